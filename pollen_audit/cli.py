@@ -1,0 +1,56 @@
+"""`pollen-audit` command line: one subcommand per check.
+
+Each check module provides ``add_arguments(parser)`` and ``run(args) -> Report``. The CLI writes
+``<out>/<check>.md`` and ``.json`` and exits 0 (clean), 1 (findings) or 2 (bad input).
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+from pathlib import Path
+
+from .report import BadInput, EXIT_BAD_INPUT
+
+# subcommand -> module (relative to the package)
+CHECKS = {
+    "signoff": "signoff",        # DRC (Magic + KLayout), LVS, PEX simulation of a cell library built from sticks
+    "yield": "yieldcheck",       # contact/via redundancy and relaxed-rule deck
+    "lefgds": "lefgds",          # LEF against GDS
+    "abut": "abut",              # abutment, grid and wells
+}
+
+
+def build_parser() -> argparse.ArgumentParser:
+    ap = argparse.ArgumentParser(prog="pollen-audit", description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="check", required=True)
+    for name, modname in CHECKS.items():
+        try:
+            mod = importlib.import_module(f".{modname}", __package__)
+        except ModuleNotFoundError as e:
+            if e.name and e.name.endswith(modname):
+                continue          # check not built yet
+            raise
+        p = sub.add_parser(name, help=(mod.__doc__ or name).strip().splitlines()[0])
+        p.add_argument("--out", type=Path, default=Path("reports"), help="report folder (default reports/)")
+        mod.add_arguments(p)
+        p.set_defaults(_mod=mod)
+    return ap
+
+
+def main(argv=None) -> int:
+    args = build_parser().parse_args(argv)
+    try:
+        report = args._mod.run(args)
+    except BadInput as e:
+        print(f"pollen-audit {args.check}: bad input: {e}", file=sys.stderr)
+        return EXIT_BAD_INPUT
+    md, js = report.write(args.out, getattr(args, "stem", None))
+    s = report.summary()
+    print(f"pollen-audit {args.check}: {s['cells']} cells, {s['errors']} errors, "
+          f"{s['warnings']} warnings in {s['seconds']} s -> {md}")
+    return report.exit_code
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

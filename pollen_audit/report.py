@@ -1,0 +1,130 @@
+"""One report shape for every check (docs/report-format.md).
+
+A check builds a ``Report``, adds findings, and calls ``write``: the Markdown and JSON files
+are written to temporary names and renamed only when both are complete, so a failing run
+never leaves a half-written report.
+"""
+from __future__ import annotations
+
+import json
+import os
+import time
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+SEVERITIES = ("error", "warning", "info")
+EXIT_CLEAN, EXIT_FINDINGS, EXIT_BAD_INPUT = 0, 1, 2
+
+
+class BadInput(Exception):
+    """Input the check cannot read: the message names the file and what is wrong (exit 2)."""
+
+
+@dataclass
+class Finding:
+    cell: str
+    rule: str
+    severity: str
+    message: str
+    net: str | None = None
+    layer: str | None = None
+    where: tuple | None = None          # (x_um, y_um)
+
+    def __post_init__(self):
+        if self.severity not in SEVERITIES:
+            raise ValueError(f"severity {self.severity!r} not in {SEVERITIES}")
+        if self.where is not None:
+            self.where = [round(float(self.where[0]), 4), round(float(self.where[1]), 4)]
+
+    def as_json(self) -> dict:
+        d = asdict(self)
+        return {k: d[k] for k in ("cell", "rule", "severity", "net", "layer", "where", "message")}
+
+
+@dataclass
+class Report:
+    check: str
+    inputs: dict
+    findings: list = field(default_factory=list)
+    cells: int = 0
+    tables: list = field(default_factory=list)   # (title, header, rows) for the Markdown summary
+    notes: list = field(default_factory=list)
+    started: float = field(default_factory=time.monotonic)
+
+    def add(self, *a, **kw) -> Finding:
+        f = Finding(*a, **kw)
+        self.findings.append(f)
+        return f
+
+    def count(self, severity: str) -> int:
+        return sum(1 for f in self.findings if f.severity == severity)
+
+    @property
+    def exit_code(self) -> int:
+        return EXIT_FINDINGS if self.count("error") else EXIT_CLEAN
+
+    def summary(self) -> dict:
+        return {"cells": self.cells, "errors": self.count("error"), "warnings": self.count("warning"),
+                "seconds": round(time.monotonic() - self.started, 2)}
+
+    def as_json(self) -> dict:
+        return {"check": self.check, "inputs": self.inputs,
+                "findings": [f.as_json() for f in self.findings], "summary": self.summary()}
+
+    def markdown(self) -> str:
+        s = self.summary()
+        out = [f"# pollen-audit {self.check}", "",
+               "| cells | errors | warnings | seconds |", "|---:|---:|---:|---:|",
+               f"| {s['cells']} | {s['errors']} | {s['warnings']} | {s['seconds']} |", ""]
+        out += ["Inputs: " + ", ".join(f"`{k}` = `{v}`" for k, v in self.inputs.items()), ""]
+        for title, header, rows in self.tables:
+            out += [f"## {title}", "", md_table(header, rows), ""]
+        if self.notes:
+            out += ["## Notes", ""] + [f"- {n}" for n in self.notes] + [""]
+        out += ["## Findings", ""]
+        if not self.findings:
+            out.append("None.")
+        else:
+            rows = [[f.cell, f.rule, f.severity, f.net or "", f.layer or "",
+                     "" if f.where is None else f"({f.where[0]:.3f}, {f.where[1]:.3f})", f.message]
+                    for f in self.findings]
+            out.append(md_table(["cell", "rule", "severity", "net", "layer", "where (um)", "message"], rows))
+        return "\n".join(out) + "\n"
+
+    def write(self, out_dir: Path, stem: str | None = None) -> tuple[Path, Path]:
+        out_dir = Path(out_dir)
+        out_dir.mkdir(parents=True, exist_ok=True)
+        stem = stem or self.check
+        md, js = out_dir / f"{stem}.md", out_dir / f"{stem}.json"
+        tmp_md, tmp_js = md.with_suffix(".md.tmp"), js.with_suffix(".json.tmp")
+        tmp_js.write_text(json.dumps(self.as_json(), indent=1) + "\n")
+        tmp_md.write_text(self.markdown())
+        os.replace(tmp_js, js)
+        os.replace(tmp_md, md)
+        return md, js
+
+
+def md_table(header, rows) -> str:
+    lines = ["| " + " | ".join(str(h) for h in header) + " |",
+             "|" + "|".join("---" for _ in header) + "|"]
+    for r in rows:
+        lines.append("| " + " | ".join(str(c) for c in r) + " |")
+    return "\n".join(lines)
+
+
+def require_file(path, kind: str) -> Path:
+    """Exit-2 style validation: the file exists, is non-empty and looks like `kind` (gds|lef|spice|lib)."""
+    p = Path(path)
+    if not p.is_file():
+        raise BadInput(f"{p}: {kind.upper()} file not found")
+    data = p.read_bytes()[:4096]
+    if not data:
+        raise BadInput(f"{p}: {kind.upper()} file is empty")
+    if kind == "gds" and not (len(data) >= 4 and data[2:4] == b"\x00\x02"):
+        raise BadInput(f"{p}: not a GDSII stream (no HEADER record at the start)")
+    if kind in ("lef", "lib", "spice"):
+        try:
+            data.decode("ascii")
+        except UnicodeDecodeError:
+            raise BadInput(f"{p}: not a text {kind.upper()} file") from None
+    return p
