@@ -1,0 +1,122 @@
+"""Hdl21 LVS schematics: export every cell through .venv-hdl21 and check the SPICE.
+
+The export needs the separate Hdl21 venv (``.venv-hdl21`` at the repository root,
+``pip install sky130-hdl21``); the tests skip when it is missing.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+VENV_PY = ROOT / ".venv-hdl21" / "bin" / "python"
+NFET, PFET = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+SUP = ["VGND", "VPWR", "VNB", "VPB"]
+L = 0.15
+
+# cell -> (ports in order, {(model, d, g, s, b, W, L): count})
+EXPECTED = {
+    "inv_1": (["A", "Y", *SUP], {
+        (NFET, "Y", "A", "VGND", "VNB", 0.65, L): 1,
+        (PFET, "Y", "A", "VPWR", "VPB", 1.00, L): 1,
+    }),
+    "inv_4": (["A", "Y", *SUP], {
+        (NFET, "Y", "A", "VGND", "VNB", 0.65, L): 4,
+        (PFET, "Y", "A", "VPWR", "VPB", 1.00, L): 4,
+    }),
+    "buf_4": (["A", "X", *SUP], {
+        (NFET, "xb", "A", "VGND", "VNB", 0.65, L): 1,
+        (PFET, "xb", "A", "VPWR", "VPB", 1.00, L): 1,
+        (NFET, "X", "xb", "VGND", "VNB", 0.65, L): 4,
+        (PFET, "X", "xb", "VPWR", "VPB", 1.00, L): 4,
+    }),
+    "tiehilo_1": (["HI", "LO", *SUP], {
+        (PFET, "HI", "LO", "VPWR", "VPB", 0.42, L): 1,
+        (NFET, "LO", "HI", "VGND", "VNB", 0.42, L): 1,
+    }),
+    "welltap": (["VGND", "VPWR"], {}),
+    "fill_1": (SUP, {}),
+    "fill_2": (SUP, {}),
+    "decap_4": (SUP, {
+        (NFET, "VGND", "VPWR", "VGND", "VNB", 0.65, L): 1,
+        (PFET, "VPWR", "VGND", "VPWR", "VPB", 1.00, L): 1,
+    }),
+}
+
+
+def parse_spice(text: str):
+    """(subckt names, {name: ports}, {name: [(model, d, g, s, b, W, L)]}) of an export."""
+    # join "+" continuation lines, drop comments
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if not raw.strip() or raw.lstrip().startswith("*"):
+            continue
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    ports, devices, cur = {}, {}, None
+    for line in lines:
+        tok = line.split()
+        if tok[0].upper() == ".SUBCKT":
+            cur = tok[1]
+            ports[cur] = [t for t in tok[2:] if "=" not in t]
+            devices[cur] = []
+        elif tok[0].upper() == ".ENDS":
+            cur = None
+        elif tok[0][0] in "xX":
+            assert cur, f"instance outside a subckt: {line}"
+            pos = [t for t in tok[1:] if "=" not in t]
+            params = dict(re.findall(r"(\w+)='?([^'\s]+)'?", line))
+            *nets, model = pos
+            devices[cur].append((model, *nets, float(params["w"]), float(params["l"])))
+    return list(ports), ports, devices
+
+
+@pytest.fixture(scope="module")
+def exported(tmp_path_factory):
+    if not VENV_PY.exists():
+        pytest.skip(f"Hdl21 venv missing ({VENV_PY.relative_to(ROOT)}); "
+                    "create it and `pip install sky130-hdl21`")
+    out = tmp_path_factory.mktemp("schematic")
+    proc = subprocess.run(
+        [str(VENV_PY), "-m", "pollen_audit.schematic", "--out", str(out), *EXPECTED],
+        cwd=ROOT, capture_output=True, text=True, timeout=300,
+    )
+    assert proc.returncode == 0, proc.stderr
+    return out
+
+
+@pytest.mark.parametrize("cell", list(EXPECTED))
+def test_cell_export(exported, cell):
+    name = f"pollen_sc__{cell}"
+    path = exported / f"{name}.spice"
+    assert path.is_file(), f"{path.name} not written"
+    names, ports, devices = parse_spice(path.read_text())
+    exp_ports, exp_devices = EXPECTED[cell]
+    assert names == [name]
+    assert ports[name] == exp_ports
+    got = Counter(
+        (m, d, g, s, b, round(w, 4), round(l, 4)) for m, d, g, s, b, w, l in devices[name]
+    )
+    assert got == Counter(exp_devices)
+
+
+def test_no_leftover_temp_files(exported):
+    assert sorted(p.name for p in exported.iterdir()) == sorted(
+        f"pollen_sc__{c}.spice" for c in EXPECTED)
+
+
+def test_unknown_cell_is_bad_input(tmp_path):
+    if not VENV_PY.exists():
+        pytest.skip("Hdl21 venv missing (.venv-hdl21)")
+    proc = subprocess.run(
+        [str(VENV_PY), "-m", "pollen_audit.schematic", "--out", str(tmp_path), "no_such_cell"],
+        cwd=ROOT, capture_output=True, text=True, timeout=120,
+    )
+    assert proc.returncode == 2
+    assert "no_such_cell" in proc.stderr
