@@ -145,10 +145,13 @@ def _statement(cell: Cell, kw: str, args: list, where: str) -> None:
     elif kw == "rect":
         layer = {"li": "locali", "m1": "metal1", "poly": "poly"}[pos[0]]
         cell.add(layer, _box(*(float(v) for v in pos[1:5])))
-    elif kw == "conts":                      # a column of diffusion/tap contacts at x
-        x = float(pos[0])
-        y_lo, y_hi = (float(pos[1]), float(pos[2])) if len(pos) >= 3 else (None, None)
-        _contact_column(cell, x, y_lo, y_hi, where)
+    elif kw == "conts":                      # a column of contacts at x on strip n|p|ntap|ptap
+        kind = STRIP_KINDS.get(pos[0])
+        if kind is None:
+            raise StickError(f"{where}: conts needs a strip kind n|p|ntap|ptap, got {pos[0]!r}")
+        x = float(pos[1])
+        y_lo, y_hi = (float(pos[2]), float(pos[3])) if len(pos) >= 4 else (None, None)
+        _contact_column(cell, kind, x, y_lo, y_hi, where)
     elif kw == "pcont":                      # poly contact with its poly and li1 pads
         x, y = float(pos[0]), float(pos[1])
         h = lic / 2
@@ -177,19 +180,21 @@ def _statement(cell: Cell, kw: str, args: list, where: str) -> None:
         raise StickError(f"{where}: unknown statement {kw!r}")
 
 
-def _strip_at(cell: Cell, x_db: int, y_db: int | None, where: str):
+STRIP_KINDS = {"n": "ndiff", "p": "pdiff", "ntap": "nsubdiff", "ptap": "psubdiff"}
+
+
+def _strip_at(cell: Cell, kind: str, x_db: int, y_db: int | None, where: str):
     for mtype, fet, box in cell.strips:
-        if box.left <= x_db <= box.right and (y_db is None or box.bottom <= y_db <= box.top):
+        if mtype == kind and box.left <= x_db <= box.right and (y_db is None or box.bottom <= y_db <= box.top):
             return mtype, box
-    raise StickError(f"{where}: contact at x={x_db * DBU:.3f} is not on a diffusion or tap strip")
+    raise StickError(f"{where}: contact at x={x_db * DBU:.3f} is not on a {kind} strip")
 
 
-def _contact_column(cell: Cell, x: float, y_lo, y_hi, where: str) -> None:
+def _contact_column(cell: Cell, kind: str, x: float, y_lo, y_hi, where: str) -> None:
     """Fill a diffusion strip at x with as many licon cuts as licon.2/licon.5a allow."""
     lic, sp, enc = T.rule("licon.1"), T.rule("licon.2"), T.rule("licon.5a")
     ymid = None if y_lo is None else _u((y_lo + y_hi) / 2)
-    mtype, strip = _strip_at(cell, _u(x), ymid, where)
-    tap = mtype.endswith("subdiff")
+    mtype, strip = _strip_at(cell, kind, _u(x), ymid, where)
     if y_lo is None:
         y_lo, y_hi = strip.bottom * DBU + enc, strip.top * DBU - enc
     span = y_hi - y_lo
@@ -205,7 +210,6 @@ def _contact_column(cell: Cell, x: float, y_lo, y_hi, where: str) -> None:
         cell.add(ctype, _box(x - h, y0, x + h, y0 + lic))
     li = T.rule("li.5")
     cell.add("locali", _box(x - h, y - li, x + h, T.snap(y + used) + li))
-    _ = tap
 
 
 # ---------------------------------------------------------------------------- template layers

@@ -17,9 +17,9 @@ import _hdl  # noqa: E402  (cells/_hdl.py)
 
 # Device sizes, micrometres. The layout may change L; keep these in sync.
 NFET_W = 0.65
-NFET_L = 0.15
-PFET_W = 1.00
-PFET_L = 0.15
+NFET_L = 0.60
+PFET_W = 0.88
+PFET_L = 0.60
 
 PORTS = _hdl.SUPPLY_PORTS
 

@@ -1,0 +1,167 @@
+"""Magic runs: GDS and LEF out, full-style DRC, extraction for LVS and for PEX (R and C).
+
+Every run happens inside a build folder (Magic's ext2sim/ext2spice write into the current
+folder). Scripts are generated Tcl, run as
+``magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc script.tcl``.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import template as T
+
+
+def rcfile() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+
+
+def run_tcl(body: str, cwd: Path, name: str = "run", timeout: int = 1800) -> str:
+    """Run a Tcl body in Magic inside `cwd`; returns stdout. Raises on a non-zero exit."""
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    script = cwd / f"{name}.tcl"
+    script.write_text("drc off\n" + body + "\nquit -noprompt\n")
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), script.name],
+                       cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    if p.returncode != 0:
+        raise RuntimeError(f"magic {name} failed in {cwd}: {p.stderr[-2000:]}")
+    return p.stdout
+
+
+# ---------------------------------------------------------------------------- DRC
+@dataclass
+class DrcResult:
+    cell: str
+    count: int
+    why: dict = field(default_factory=dict)     # rule text -> number of error boxes
+    boxes: dict = field(default_factory=dict)   # rule text -> first few boxes (um)
+
+    @property
+    def rules(self) -> list[str]:
+        return sorted(self.why)
+
+
+_DRC_TCL = """
+load {top}
+select top cell
+{flatten}
+drc style drc(full)
+drc euclidean on
+drc check
+drc catchup
+set n [drc list count total]
+puts "POLLEN_DRC_COUNT $n"
+foreach {{why boxes}} [drc listall why] {{ puts "POLLEN_DRC_WHY [llength $boxes] $why"; foreach b [lrange $boxes 0 4] {{ puts "POLLEN_DRC_BOX $b" }} }}
+"""
+
+
+def drc(mag_dir: Path, top: str, flatten: bool = True) -> DrcResult:
+    """Full-style DRC of `top` (flattened first, so that every interaction across cells is seen)."""
+    flat = f"flatten {top}_flat\nload {top}_flat\nselect top cell" if flatten else ""
+    out = run_tcl(_DRC_TCL.format(top=top, flatten=flat), mag_dir, f"drc_{top}")
+    m = re.search(r"POLLEN_DRC_COUNT (\d+)", out)
+    if not m:
+        raise RuntimeError(f"magic DRC of {top}: no count in output\n{out[-2000:]}")
+    why, boxes, cur = {}, {}, None
+    for line in out.splitlines():
+        w = re.match(r"POLLEN_DRC_WHY (\d+) (.*)", line)
+        b = re.match(r"POLLEN_DRC_BOX (.*)", line)
+        if w:
+            cur = w.group(2).strip("{}")
+            why[cur] = int(w.group(1))
+        elif b and cur:
+            boxes.setdefault(cur, []).append(tuple(round(float(v) / T.MAGIC_UNITS_PER_UM, 3) for v in b.group(1).split()))
+    return DrcResult(top, int(m.group(1)), why, boxes)
+
+
+# ---------------------------------------------------------------------------- GDS / LEF
+def write_gds(mag_dir: Path, cells: list[str], gds: Path, top: str | None = None) -> Path:
+    """One GDS holding `cells` (or the hierarchy under `top`)."""
+    gds = Path(gds).resolve()
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    if top:
+        body = f"load {top}\ngds write {gds}"
+    else:
+        loads = "\n".join(f"load {c}" for c in cells)
+        body = (f"{loads}\ncellname create pollen_lib_all\nload pollen_lib_all\n"
+                + "\n".join(f"getcell {c}" for c in cells)
+                + f"\ngds write {gds}")
+    run_tcl(body, mag_dir, f"gds_{top or 'lib'}")
+    return gds
+
+
+def write_lef(mag_dir: Path, cell: str, lef_dir: Path) -> Path:
+    lef_dir = Path(lef_dir).resolve()
+    lef_dir.mkdir(parents=True, exist_ok=True)
+    run_tcl(f"load {cell}\nlef write {lef_dir / cell}.lef", mag_dir, f"lef_{cell}")
+    return lef_dir / f"{cell}.lef"
+
+
+# ---------------------------------------------------------------------------- extraction
+def extract_lvs(mag_dir: Path, cell: str, out: Path) -> Path:
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    body = f"""load {cell}
+select top cell
+extract no all
+extract do local
+extract all
+ext2spice lvs
+ext2spice -o {out}
+"""
+    run_tcl(body, mag_dir, f"lvs_{cell}")
+    return out
+
+
+def extract_pex(mag_dir: Path, cell: str, out: Path) -> Path:
+    """Extraction with parasitic R (extresist) and C, every value kept (cthresh/rthresh 0)."""
+    out = Path(out).resolve()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    body = f"""load {cell}
+select top cell
+extract do local
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice rthresh 0
+ext2spice extresist on
+ext2spice -o {out}
+"""
+    run_tcl(body, mag_dir, f"pex_{cell}")
+    return out
+
+
+# ---------------------------------------------------------------------------- placement (.mag with `use`)
+@dataclass
+class Placement:
+    cell: str
+    x_um: float
+    y_um: float
+    width_um: float
+    mirror_x: bool = False      # flipped about X, as alternate rows are placed
+    mirror_y: bool = False
+
+    def use_lines(self, inst: str) -> list[str]:
+        w, h = T.to_magic(self.width_um), T.to_magic(T.ROW_H)
+        x, y = T.to_magic(self.x_um), T.to_magic(self.y_um)
+        a, c = (-1, x + w) if self.mirror_y else (1, x)
+        e, f = (-1, y + h) if self.mirror_x else (1, y)
+        return [f"use {self.cell} {inst}", "timestamp 0", f"transform {a} 0 {c} 0 {e} {f}", f"box 0 0 {w} {h}"]
+
+
+def write_array(mag_dir: Path, top: str, placements: list[Placement]) -> Path:
+    lines = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+    for i, p in enumerate(placements):
+        lines += p.use_lines(f"i{i}")
+    lines.append("<< end >>")
+    path = Path(mag_dir) / f"{top}.mag"
+    path.write_text("\n".join(lines) + "\n")
+    return path
