@@ -293,6 +293,7 @@ def run(args) -> Report:
     lef = leflib.parse(args.lef)
     ly = load_gds(args.gds)
     cells = select_cells(list(lef.macros), split_cells(args.cells), "LEF")
+    _PWELL_SEEN.clear()
     sev_err = "info" if getattr(args, "report_only", False) else "error"
     sev_warn = "info" if getattr(args, "report_only", False) else "warning"
     rows = []
