@@ -51,6 +51,7 @@ class Cell:
     strips: list = field(default_factory=list)     # (kind, fet_type, box)
     pins: list = field(default_factory=list)
     has_tap: bool = False
+    implants: list = field(default_factory=list)   # explicit (NSDM|PSDM, box); empty: full-width bands
 
     @property
     def width(self) -> float:
@@ -172,6 +173,9 @@ def _statement(cell: Cell, kw: str, args: list, where: str) -> None:
         if opt.get("m1", "v") == "h":
             a, b = b, a
         cell.add("metal1", _box(x - h - a, y - h - b, x + h + a, y + h + b))
+    elif kw == "implant":                    # explicit implant rectangle (n|p x0 y0 x1 y1) replaces the bands
+        layer = {"n": "NSDM", "p": "PSDM"}[pos[0]]
+        cell.implants.append((layer, _box(*(float(v) for v in pos[1:5]))))
     elif kw == "pin":
         name = pos[0]
         box = _box(*(float(v) for v in pos[1:5]))
@@ -229,6 +233,11 @@ def add_template(cell: Cell) -> None:
 def implant_hints(cell: Cell) -> dict:
     """Full-width implant bands: the lower band takes n+ unless it holds a p-tap, the upper p+ unless an n-tap."""
     w, h, ys = cell.width, T.ROW_H, T.IMPLANT_SPLIT_Y
+    if cell.implants:
+        hints = {"NSDM": [], "PSDM": [], "STDCELL": [_box(0, 0, w, h)]}
+        for layer, box in cell.implants:
+            hints[layer].append(box)
+        return hints
     kinds = {"lower": set(), "upper": set()}
     for mtype, _fet, box in cell.strips:
         band = "lower" if box.center().y < _u(ys) else "upper"

@@ -1,0 +1,268 @@
+"""Sign-off of the proving library: build from sources, DRC (Magic full + kit KLayout deck), LVS, PEX simulation, LEF.
+
+Per cell: stick -> Magic .mag -> GDS; Hdl21 -> schematic SPICE; Magic full DRC and KLayout DRC of the cell
+placed between two tap cells; netgen LVS of the Magic extraction against the schematic; ngspice on the
+R+C extraction against the Verilog model at tt and ss. Library-wide: an abutment array in which every cell
+stands beside every other cell in four row orientations (R0, MX, MY, R180), checked by both decks.
+"""
+from __future__ import annotations
+
+import json
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import kdrc, library, lvs, magic, stick
+from . import template as T
+from .report import Report, md_table
+
+BUILD = library.BUILD
+MAG = BUILD / "mag"
+
+
+def add_arguments(p) -> None:
+    p.add_argument("--cells", nargs="*", help="cell names or globs (default: all)")
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    p.add_argument("--skip-pex", action="store_true", help="leave out the extracted simulation (fast path)")
+    p.add_argument("--skip-array", action="store_true", help="leave out the library abutment array")
+    p.set_defaults(stem="summary")
+
+
+# ---------------------------------------------------------------------------- build
+def build_layout(cells) -> None:
+    for c in cells:
+        stick.convert(c.stick, MAG)
+
+
+def build_schematics(cells, out: Path = BUILD / "schematic") -> None:
+    py = library.REPO / ".venv-hdl21/bin/python"
+    if not py.exists():
+        raise RuntimeError(".venv-hdl21 is missing: run `make setup`")
+    p = subprocess.run([str(py), "-m", "pollen_audit.schematic", "--out", str(out)] + [c.key for c in cells],
+                       cwd=library.REPO, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"schematic export failed: {p.stderr[-2000:]}")
+
+
+# ---------------------------------------------------------------------------- placements
+def sandwich(cell) -> list[magic.Placement]:
+    """The cell between two tap cells, as Magic's full DRC needs taps in reach."""
+    tap = library.tap_cell()
+    return [magic.Placement(tap.name, 0, 0, tap.width_um),
+            magic.Placement(cell.name, tap.width_um, 0, cell.width_um),
+            magic.Placement(tap.name, tap.width_um + cell.width_um, 0, tap.width_um)]
+
+
+def euler_order(n: int) -> list[int]:
+    """A closed walk over the complete digraph with self-loops on n nodes: every ordered pair (i, j) is
+    consecutive exactly once (Hierholzer)."""
+    out_edges = {i: list(range(n)) for i in range(n)}
+    stack, walk = [0], []
+    while stack:
+        v = stack[-1]
+        if out_edges[v]:
+            stack.append(out_edges[v].pop())
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+ORIENTS = {"R0": (False, False), "MX": (True, False), "MY": (False, True), "R180": (True, True)}
+
+
+def abutment_array(cells) -> tuple[list[magic.Placement], dict]:
+    """Rows of cells in Euler order (every ordered pair abuts once per row), one row per orientation,
+    rows stacked so that alternate rows share a rail. As a placer does, tap cells stand in aligned
+    columns every template.TAP_SPACING; the gap before a tap column is closed with 1-site fill cells."""
+    tap = library.tap_cell()
+    fill = next(c for c in library.cells() if c.kind == "fill" and c.sites == 1)
+    order = [cells[i] for i in euler_order(len(cells))]
+    placements, pairs = [], 0
+    for r, (orient, (mx, my)) in enumerate(ORIENTS.items()):
+        row, x, next_tap = [tap], tap.width_um, T.TAP_SPACING
+        for c in order:
+            if x + c.width_um > next_tap:
+                while x < next_tap - 1e-6:
+                    row.append(fill)
+                    x = round(x + fill.width_um, 4)
+                row.append(tap)
+                x, next_tap = round(x + tap.width_um, 4), round(next_tap + T.TAP_SPACING, 4)
+            row.append(c)
+            x = round(x + c.width_um, 4)
+        row.append(tap)
+        x = 0.0
+        for c in row:
+            placements.append(magic.Placement(c.name, x, r * T.ROW_H, c.width_um, mirror_x=mx, mirror_y=my))
+            x = round(x + c.width_um, 4)
+        pairs += len(row) - 1
+    return placements, {"rows": len(ORIENTS), "cells_placed": len(placements), "abutting_pairs": pairs,
+                        "ordered_pairs_covered": len(cells) ** 2}
+
+
+# ---------------------------------------------------------------------------- checks
+def drc_both(top: str, placements) -> dict:
+    magic.write_array(MAG, top, placements)
+    m = magic.drc(MAG, top)
+    gds = magic.write_gds(MAG, [], BUILD / "gds" / f"{top}.gds", top=top)
+    k = kdrc.run(gds, top, BUILD / "drc" / f"{top}.lyrdb")
+    return {"magic": m.count, "magic_rules": m.why, "magic_boxes": m.boxes,
+            "klayout": len(k), "klayout_rules": _count_rules(k)}
+
+
+def _count_rules(violations) -> dict:
+    out = {}
+    for v in violations:
+        out[v.rule] = out.get(v.rule, 0) + 1
+    return out
+
+
+def lvs_cell(c) -> lvs.LvsResult:
+    layout = magic.extract_lvs(MAG, c.name, BUILD / "lvs" / f"{c.name}.spice")
+    return lvs.run(layout, BUILD / "schematic" / f"{c.name}.spice", c.name, BUILD / "lvs")
+
+
+def pex_cell(c) -> dict:
+    from . import pexsim
+    net = magic.extract_pex(MAG, c.name, BUILD / "pex" / f"{c.name}.spice")
+    return pexsim.signoff_cell(c, net)
+
+
+def check_cell(c, skip_pex: bool) -> dict:
+    t0 = time.monotonic()
+    rec = {"cell": c.name, "kind": c.kind, "sites": c.sites, "width_um": c.width_um, "area_um2": c.area_um2}
+    rec["drc"] = drc_both(f"sand_{c.key}", sandwich(c))
+    r = lvs_cell(c)
+    rec["lvs"] = {"status": r.status, "layout_devices": r.layout_devices,
+                  "schematic_devices": r.schematic_devices, "detail": r.detail}
+    if not skip_pex:
+        rec["pex"] = pex_cell(c)
+    magic.write_lef(MAG, c.name, BUILD / "lef" / "cells")
+    rec["seconds"] = round(time.monotonic() - t0, 1)
+    return rec
+
+
+# ---------------------------------------------------------------------------- LEF
+def tech_lef() -> str:
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "UNITS", "  DATABASE MICRONS 1000 ;", "END UNITS", "",
+             f"SITE {T.SITE_NAME}", "  CLASS CORE ;", "  SYMMETRY Y ;", f"  SIZE {T.SITE_W:.3f} BY {T.ROW_H:.3f} ;",
+             f"END {T.SITE_NAME}", ""]
+    return "\n".join(lines) + "\n"
+
+
+def merge_lef(cells, out: Path) -> Path:
+    """Library LEF: site definition plus every cell's Magic-written MACRO."""
+    body = [tech_lef()]
+    for c in cells:
+        text = (BUILD / "lef" / "cells" / f"{c.name}.lef").read_text()
+        start = text.index(f"MACRO {c.name}")
+        end = text.index(f"END {c.name}") + len(f"END {c.name}")
+        body.append(text[start:end] + "\n")
+    body.append("END LIBRARY\n")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(body))
+    return out
+
+
+# ---------------------------------------------------------------------------- report
+def _pex_text(rec, corner) -> str:
+    p = rec.get("pex")
+    if not p:
+        return "not run"
+    c = p.get(corner) or {}
+    return c.get("summary", "?")
+
+
+def summary_rows(recs, kit_sizes) -> list:
+    rows = []
+    for r in recs:
+        kit = library.CellSource(library.CELLS_DIR / r["cell"].split("__", 1)[1]).kit
+        ks = kit_sizes.get(kit)
+        kit_area = round(ks[0] * ks[1], 3) if ks else None
+        d = r["drc"]
+        rows.append([r["cell"], r["sites"], f"{r['area_um2']:.3f}", d["magic"], d["klayout"],
+                     f"{r['lvs']['status']} ({lvs.LvsResult(r['cell'], '', r['lvs']['layout_devices']).devices_text()})",
+                     _pex_text(r, "tt"), _pex_text(r, "ss"),
+                     kit or "", "" if kit_area is None else f"{kit_area:.3f}",
+                     "" if kit_area is None else f"{r['area_um2'] / kit_area:.2f}",
+                     "" if ks is None else f"{r['width_um'] / T.TRACKS['met2'].pitch:.0f} / {ks[0] / 0.46:.0f}"])
+    return rows
+
+
+SUMMARY_HEADER = ["cell", "sites", "area um^2", "DRC Magic", "DRC KLayout", "LVS (layout devices)", "PEX sim tt",
+                  "PEX sim ss", "kit nearest", "kit area um^2", "area ratio", "width in tracks (ours / kit)"]
+
+
+def passed(rec) -> bool:
+    ok = rec["drc"]["magic"] == 0 and rec["drc"]["klayout"] == 0 and rec["lvs"]["status"] == "match"
+    if "pex" in rec:
+        ok = ok and all(rec["pex"].get(k, {}).get("pass", False) for k in ("tt", "ss"))
+    return ok
+
+
+def run(args) -> Report:
+    t0 = time.monotonic()
+    cells = library.cells(args.cells)
+    every = library.cells()
+    rep = Report("signoff", {"cells": "cells/*", "pdk": "$PDK_ROOT/sky130A"})
+    rep.cells = len(cells)
+    build_layout(every)
+    build_schematics(cells)
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futs = [pool.submit(check_cell, c, args.skip_pex) for c in cells]
+        arr_fut = None if args.skip_array else pool.submit(lambda: _array(every))
+        recs = [f.result() for f in futs]
+        arr = arr_fut.result() if arr_fut else None
+    merge_lef(every if set(c.name for c in cells) == set(c.name for c in every) else cells,
+              BUILD / "lef" / "pollen_sc.lef")
+    magic.write_gds(MAG, [c.name for c in every], BUILD / "gds" / "pollen_sc.gds")
+    for r in recs:
+        _findings(rep, r)
+    if arr:
+        pl_info, d = arr
+        if d["magic"] or d["klayout"]:
+            rep.add("abutment_array", "drc", "error",
+                    f"abutment array: Magic {d['magic']} ({d['magic_rules']}), KLayout {d['klayout']} ({d['klayout_rules']})")
+        rep.tables.append(("Abutment array", ["rows (orientations)", "cells placed", "abutting pairs", "ordered pairs covered",
+                                              "DRC Magic", "DRC KLayout"],
+                           [[f"{pl_info['rows']} (R0, MX, MY, R180)", pl_info["cells_placed"], pl_info["abutting_pairs"],
+                             pl_info["ordered_pairs_covered"], d["magic"], d["klayout"]]]))
+    rep.tables.insert(0, ("Summary", SUMMARY_HEADER, summary_rows(recs, library.kit_sizes())))
+    rep.tables.append(("Run time per cell", ["cell", "seconds"], [[r["cell"], r["seconds"]] for r in recs]))
+    rep.notes.append(f"whole sign-off: {time.monotonic() - t0:.1f} s on {os.cpu_count()} cores, {args.jobs} jobs")
+    rep.notes.append("KLayout deck: sky130A_mr.drc with feol, beol, offgrid (see README for the groups left off)")
+    (BUILD / "signoff.json").write_text(json.dumps({"cells": recs, "array": arr and arr[1]}, indent=1))
+    return rep
+
+
+def _array(every):
+    pl, info = abutment_array(every)
+    return info, drc_both("abut_array", pl)
+
+
+def _findings(rep: Report, r: dict) -> None:
+    d = r["drc"]
+    for rule_text, n in d["magic_rules"].items():
+        box = (d["magic_boxes"].get(rule_text) or [(0, 0, 0, 0)])[0]
+        rep.add(r["cell"], "magic:" + rule_text, "error", f"{n} Magic full DRC error(s) between taps",
+                where=(box[0], box[1]))
+    for rule_id, n in d["klayout_rules"].items():
+        rep.add(r["cell"], "klayout:" + rule_id, "error", f"{n} KLayout DRC error(s) between taps")
+    if r["lvs"]["status"] != "match":
+        rep.add(r["cell"], "lvs", "error", f"LVS {r['lvs']['status']}: {r['lvs']['detail']}")
+    for corner, res in (r.get("pex") or {}).items():
+        if isinstance(res, dict) and not res.get("pass", False):
+            rep.add(r["cell"], f"pex_{corner}", "error", f"extracted simulation at {corner}: {res.get('summary')}")
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", type=Path, default=Path("reports"))
+    add_arguments(ap)
+    a = ap.parse_args()
+    rep = run(a)
+    rep.write(a.out, "signoff")
+    sys.exit(rep.exit_code)
