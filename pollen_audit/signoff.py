@@ -103,11 +103,12 @@ def abutment_array(cells) -> tuple[list[magic.Placement], dict]:
 
 
 # ---------------------------------------------------------------------------- checks
-def drc_both(top: str, placements) -> dict:
-    magic.write_array(MAG, top, placements)
-    m = magic.drc(MAG, top)
-    gds = magic.write_gds(MAG, [], BUILD / "gds" / f"{top}.gds", top=top)
-    k = kdrc.run(gds, top, BUILD / "drc" / f"{top}.lyrdb")
+def drc_both(top: str, placements, build: Path = BUILD) -> dict:
+    mag = build / "mag"
+    magic.write_array(mag, top, placements)
+    m = magic.drc(mag, top)
+    gds = magic.write_gds(mag, [], build / "gds" / f"{top}.gds", top=top)
+    k = kdrc.run(gds, top, build / "drc" / f"{top}.lyrdb")
     return {"magic": m.count, "magic_rules": m.why, "magic_boxes": m.boxes,
             "klayout": len(k), "klayout_rules": _count_rules(k)}
 
@@ -119,15 +120,15 @@ def _count_rules(violations) -> dict:
     return out
 
 
-def lvs_cell(c) -> lvs.LvsResult:
-    layout = magic.extract_lvs(MAG, c.name, BUILD / "lvs" / f"{c.name}.spice")
-    return lvs.run(layout, BUILD / "schematic" / f"{c.name}.spice", c.name, BUILD / "lvs")
+def lvs_cell(c, build: Path = BUILD) -> lvs.LvsResult:
+    layout = magic.extract_lvs(build / "mag", c.name, build / "lvs" / f"{c.name}.spice")
+    return lvs.run(layout, BUILD / "schematic" / f"{c.name}.spice", c.name, build / "lvs")
 
 
-def pex_cell(c) -> dict:
+def pex_cell(c, build: Path = BUILD) -> dict:
     from . import pexsim
-    net = magic.extract_pex(MAG, c.name, BUILD / "pex" / f"{c.name}.spice")
-    return pexsim.signoff_cell(c, net)
+    net = magic.extract_pex(build / "mag", c.name, build / "pex" / f"{c.name}.spice")
+    return pexsim.signoff_cell(c, net, build / "pexsim")
 
 
 def check_cell(c, skip_pex: bool) -> dict:

@@ -1,0 +1,48 @@
+# Stick diagram format (`cells/<name>/<name>.stick`)
+
+A stick file is the layout source of a cell: topology and centre lines on the template grid, in um.
+`pollen_audit/stick.py` turns it into Magic `.mag` (`python -m pollen_audit.stick FILE -o build/mag`),
+adding everything the template and the kit's rules fix: gate regions, cut sizes and arrays, enclosures and
+pads, rails with their mcons, nwell, implant bands, PR boundary and `areaid.standardc`. The schematic
+(`netlist.py`) is a separate source; LVS compares the two.
+
+One statement per line; `#` starts a comment. Coordinates are um from the cell's lower-left corner and
+must lie on the 0.005 um grid. Paths are centre lines with flush ends (the end point is the wire's end
+edge); corners are filled.
+
+| statement | meaning |
+|---|---|
+| `cell NAME` | cell name (`pollen_sc__...`) |
+| `sites N` | width in sites (0.48 um each) |
+| `class CLASS...` | LEF class (default `CORE`; `CORE WELLTAP`, `CORE SPACER`) |
+| `diff n\|p X0 X1 Y0 Y1 [fet=DEVICE]` | diffusion strip; where poly crosses it a transistor of DEVICE is formed (default `sky130_fd_pr__nfet_01v8` / `pfet_01v8`; also `_lvt`, `_hvt`) |
+| `tap n\|p X0 X1 Y0 Y1` | n-tap (in nwell, to VPWR) or p-tap (to VGND) |
+| `poly [w=L] X,Y X,Y ...` | poly centre line (gate length w, default 0.15) |
+| `pcont X Y [dir=h] [li=h]` | poly contact with its poly pad (licon.8/8a; 0.08 side vertical unless dir=h) and li1 pad (li.5; vertical unless li=h) |
+| `conts n\|p\|ntap\|ptap X [Y0 Y1]` | a column of licon cuts at X on that strip: as many as fit at 0.34 pitch in the strip height less 0.04 (or between Y0 and Y1), with the li1 cover |
+| `li [w=W] X,Y X,Y ...` | li1 centre line (width 0.17 unless w) |
+| `m1 [w=W] X,Y X,Y ...` | met1 centre line (width 0.14 unless w) |
+| `rect li\|m1\|poly X0 Y0 X1 Y1` | a rectangle |
+| `mcon X Y [m1=h]` | li1-met1 via with its met1 pad (m1.4/m1.5) |
+| `implant n\|p X0 Y0 X1 Y1` | explicit implant rectangle; when any is given, it replaces the full-width bands |
+| `pin NAME X0 Y0 X1 Y1 [dir=input\|output\|inout] [layer=li1\|met1]` | pin label box (the shape under it must exist) |
+
+Added by the converter on every cell: met1 rails 0.48 wide and li1 rails 0.17 wide on both row edges
+with one mcon per site, nwell from y = 1.55 to 3.52 and 0.19 past both sides, implant bands (n+ below
+y = 1.55 unless the band holds a p-tap; p+ above unless it holds an n-tap), `FIXED_BBOX`, `areaid.standardc`,
+supply labels VPWR/VGND (and VPB/VNB body labels on cells without taps), LEF class/site/symmetry properties.
+
+Example (`cells/inv_1/inv_1.stick`):
+
+```
+cell pollen_sc__inv_1
+sites 3
+diff n 0.335 1.105 0.30 0.95
+diff p 0.335 1.105 2.03 3.03
+poly 0.72,0.17 0.72,3.16                 # gate
+poly 0.60,1.48 0.795,1.48                # stub to the poly contact
+pcont 0.60 1.48
+conts n 0.48
+...
+pin A 0.155 1.13 0.325 1.85 dir=input
+```
