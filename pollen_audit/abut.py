@@ -1,0 +1,608 @@
+"""Abutment, grid and wells: every ordered pair of cells side by side and in alternate rows.
+
+Works on any SKY130 library (GDS + LEF). Site and row height come from the LEF's SITE (the
+macro's SITE, looked up in the LEF, the given tech LEF or the kit's tech LEFs), or from
+``pollen_audit.template`` when the library has no SITE.
+
+Per cell: width a multiple of the site width and height equal to the row height (GDS
+boundary 235/4, else 81/4, and LEF SIZE); nwell width/spacing/notches (nwell.1, nwell.2a);
+met1 VPWR/VGND rails reach both side edges with the same extent and are centred on the row
+edge; tap reach: in a row with tap cells every ``--tap-spacing`` um (cell placed at its worst
+position between two taps), every n/p diffusion is within LU.2 (15 um) of a p/n tap.
+
+Per pair (A then B): side by side with orientations R0|R0, MX|MX (both flipped about X, the
+alternate row), MY|MY, R0|MY and MY|R0; and in alternate rows (B flipped about X on top of A,
+sharing VPWR, and below A, sharing VGND; left edges aligned). At each seam: nwell merges with
+no gap/notch below nwell.2a and no sliver below nwell.1, nsdm/psdm have no gap below 0.38 um
+and do not overlap, rails meet with the same extent, and the kit's KLayout DRC deck finds
+nothing on the seam window that it does not find on the two halves alone.
+
+Scaling: each cell edge is reduced to a profile (all geometry within ``--depth`` um of the
+edge, as a canonical hash). A seam is the pair (profile, profile); seams equal under the
+mirror symmetries of the rules (flip about X, swap of sides) are one seam. The geometric
+checks and the DRC run once per distinct seam, all seams in one KLayout run, not N^2 runs.
+"""
+from __future__ import annotations
+
+import hashlib
+import math
+import os
+import tempfile
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from . import kdrc
+from . import lef as leflib
+from . import lefgds as LG
+from . import template as T
+from .report import BadInput, Report
+
+SKIP_LAYERS = {(235, 4), (81, 4), (236, 0), (83, 44)}
+NWELL, NSDM, PSDM, DIFF, TAP, MET1 = (64, 20), (93, 44), (94, 20), (65, 20), (65, 44), (68, 20)
+RAIL_NETS = ("VPWR", "VGND")
+NWELL_W, NWELL_S, IMPL = T.rule("nwell.1"), T.rule("nwell.2a"), T.rule("nsdm.1")
+LU2 = T.rule("LU.2")
+
+HORIZONTAL = [("R0", "R0"), ("MX", "MX"), ("MY", "MY"), ("R0", "MY"), ("MY", "R0")]
+VERTICAL = [("top", "VPWR"), ("bottom", "VGND")]
+
+
+def add_arguments(p):
+    p.add_argument("--gds", required=True, type=Path, help="library GDS")
+    p.add_argument("--lef", type=Path, default=None, help="library cell LEF (SITE, SIZE, CLASS)")
+    p.add_argument("--tlef", type=Path, action="append", default=[], help="tech LEF with the SITE definitions")
+    p.add_argument("--cells", nargs="*", default=[], help="cell names or globs (default: all)")
+    p.add_argument("--site", default=None, help="site name (default: from the LEF macros)")
+    p.add_argument("--tap-cell", default=None, help="tap cell (default: LEF CLASS CORE WELLTAP, else a cell with tap and no diff)")
+    p.add_argument("--tap-spacing", type=float, default=T.TAP_SPACING,
+                   help=f"tap cell pitch in a row, um (default {T.TAP_SPACING}, template.TAP_SPACING)")
+    p.add_argument("--depth", type=float, default=1.0, help="edge profile depth, um (default 1.0)")
+    p.add_argument("--no-drc", action="store_true", help="skip the kit DRC on seam windows")
+    p.add_argument("--keep", type=Path, default=None, help="keep the seam GDS and DRC report in this folder")
+    p.add_argument("--report-only", action="store_true",
+                   help="write every finding as severity info (for a library we do not own)")
+    p.add_argument("--stem", default=None, help="report file stem (default: abut)")
+
+
+# ------------------------------------------------------------------ cell model
+class CellGeo:
+    def __init__(self, ly, cell, dbu):
+        self.name = cell.name
+        box, src = LG.boundary(ly, cell)
+        if box is None:
+            raise ValueError("no PR boundary (235/4) or areaid.standardc (81/4)")
+        self.box, self.src = box, src
+        self.W, self.H = box.width(), box.height()
+        move = db.Trans(-box.left, -box.bottom)
+        self.layers = {}
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            ld = (info.layer, info.datatype)
+            if ld in SKIP_LAYERS:
+                continue
+            r = db.Region(cell.begin_shapes_rec(li))
+            if r.is_empty():
+                continue
+            self.layers[ld] = r.transformed(move).merged()
+        # rails: met1 (drawing + pin) shapes touched by a VPWR/VGND label
+        m1 = (self.layers.get(MET1, db.Region()) + self.layers.get((68, 16), db.Region())).merged()
+        self.rails = {}
+        for ld in ((68, 5), (68, 16)):
+            for s, x, y in LG.texts(ly, cell, ld):
+                if s in RAIL_NETS:
+                    pt = db.Box(x - box.left - 1, y - box.bottom - 1, x - box.left + 1, y - box.bottom + 1)
+                    hit = m1.interacting(db.Region(pt))
+                    self.rails[s] = (self.rails.get(s, db.Region()) + hit).merged()
+
+    def oriented(self, o) -> dict:
+        t = orient_trans(o, self.W, self.H)
+        return {ld: r.transformed(t) for ld, r in self.layers.items()}
+
+    def rail_oriented(self, o) -> dict:
+        t = orient_trans(o, self.W, self.H)
+        return {n: r.transformed(t) for n, r in self.rails.items()}
+
+
+def orient_trans(o, W, H) -> db.Trans:
+    return {"R0": db.Trans(), "MY": db.Trans(db.Trans.M90, db.Vector(W, 0)),
+            "MX": db.Trans(db.Trans.M0, db.Vector(0, H)), "R180": db.Trans(db.Trans.R180, db.Vector(W, H))}[o]
+
+
+def clip(geo: dict, box: db.Box, move: db.Trans) -> dict:
+    out = {}
+    rb = db.Region(box)
+    for ld, r in geo.items():
+        c = (r & rb)
+        if not c.is_empty():
+            out[ld] = c.transformed(move).merged()
+    return out
+
+
+def canon(geo: dict) -> str:
+    parts = []
+    for ld in sorted(geo):
+        polys = sorted(str(p) for p in geo[ld].each())
+        parts.append(f"{ld[0]}/{ld[1]}:" + ";".join(polys))
+    return hashlib.sha1("|".join(parts).encode()).hexdigest()[:16]
+
+
+def union(a: dict, b: dict) -> dict:
+    out = {ld: r.dup() for ld, r in a.items()}
+    for ld, r in b.items():
+        out[ld] = (out[ld] + r).merged() if ld in out else r.dup()
+    return out
+
+
+def transform(geo: dict, t) -> dict:
+    return {ld: r.transformed(t) for ld, r in geo.items()}
+
+
+# ------------------------------------------------------------------ the check
+def run(args) -> Report:
+    t_start = time.monotonic()
+    sev_err = "info" if args.report_only else "error"
+    sev_warn = "info" if args.report_only else "warning"
+    rep = Report("abut", {"gds": LG.show_path(args.gds), "lef": LG.show_path(args.lef) if args.lef else None,
+                          "cells": " ".join(LG.split_cells(args.cells)) or "all",
+                          "tap_spacing_um": args.tap_spacing, "depth_um": args.depth,
+                          "drc": not args.no_drc, "report_only": bool(args.report_only)})
+    for t in args.tlef:
+        LG.require_file(t, "lef")
+    lef = leflib.parse(args.lef) if args.lef else None
+    ly = LG.load_gds(args.gds)
+    dbu = ly.dbu
+    U = lambda v: int(round(v / dbu))  # noqa: E731
+    names = list(lef.macros) if lef else [c.name for c in ly.top_cells()]
+    cells = LG.select_cells(names, LG.split_cells(args.cells), "LEF" if lef else "GDS")
+
+    # ---- site / row
+    site_name = args.site or (next((lef.macros[n].site for n in cells if lef.macros[n].site), None) if lef else None)
+    site, where = (leflib.find_site(site_name, lef, args.tlef) if site_name else (None, ""))
+    if site is not None and site.size:
+        site_w, row_h, site_src = site.size[0], site.size[1], f"SITE {site_name} from {where}"
+    else:
+        site_w, row_h, site_src = T.SITE_W, T.ROW_H, "pollen_audit.template (no SITE found)"
+        if site_name:
+            rep.add("-", "abut.site", sev_warn, f"SITE {site_name} not defined in the LEF or a tech LEF; "
+                    f"using the template site {T.SITE_W} x {T.ROW_H} um")
+    rep.inputs["site"] = f"{site_w} x {row_h} um ({site_src})"
+    SW, RH = U(site_w), U(row_h)
+
+    # ---- per cell
+    geos = {}
+    for n in cells:
+        c = ly.cell(n)
+        if c is None:
+            rep.add(n, "abut.cell", sev_err, f"cell {n} not in the GDS")
+            continue
+        try:
+            g = CellGeo(ly, c, dbu)
+        except ValueError as e:
+            rep.add(n, "abut.boundary", sev_err, str(e))
+            continue
+        geos[n] = g
+        rep.cells += 1
+        cell_checks(rep, g, lef.macros.get(n) if lef else None, SW, RH, dbu, sev_err, sev_warn, lef, args.tlef)
+    # rows with their own site (e.g. double height) are checked for per-cell rules only
+    row_cells = [n for n in geos if geos[n].H == RH]
+    tap_reach(rep, geos, lef, row_cells, args, U, dbu, sev_err, sev_warn)
+
+    # ---- pairs via edge profiles
+    D = U(args.depth)
+    t0 = time.monotonic()
+    seams, pair_count = build_seams(geos, row_cells, D)
+    rail_checks(rep, geos, row_cells, sev_err)
+    geo_findings = seam_geometry_checks(seams, D, dbu)
+    drc_findings, drc_note = ([], "kit DRC on seams skipped (--no-drc)")
+    if not args.no_drc and seams:
+        drc_findings, drc_note = seam_drc(seams, D, dbu, args.keep)
+    for key, rule, msg, where in geo_findings + drc_findings:
+        s = seams[key]
+        (a, oa, b, ob, kind) = s["example"]
+        others = s["pairs"] - 1
+        rep.add(f"{a}|{b}", rule, sev_err,
+                f"{kind} {oa}|{ob}: {msg}" + (f" (and {others} other pair placements with the same edge profiles)"
+                                              if others else ""),
+                layer=rule.split(".")[1] if rule.startswith("abut.nwell") else None,
+                where=where)
+    dt = time.monotonic() - t0
+    n_h = sum(1 for s in seams.values() if s["axis"] == "h")
+    rep.tables.append(("Pairs and seams", ["item", "value"], [
+        ["cells in the pair check (row height)", len(row_cells)],
+        ["ordered pairs", len(row_cells) ** 2],
+        ["pair placements (5 side-by-side orientations + 2 alternate-row stackings per ordered pair)", pair_count],
+        ["distinct right/left/top/bottom edge profiles", len(set(p for g in PROFILE_IDS.values() for p in g))],
+        ["distinct seams (side by side)", n_h],
+        ["distinct seams (alternate rows)", len(seams) - n_h],
+        ["seam geometry + DRC time (s)", round(dt, 2)],
+        ["total run time (s)", round(time.monotonic() - t_start, 2)],
+    ]))
+    rep.notes += [
+        f"Site and row: {site_w} x {row_h} um from {site_src}.",
+        f"Pairs: {len(row_cells)}^2 ordered pairs x 7 placements = {pair_count} placements reduced to "
+        f"{len(seams)} distinct seams (edge profiles {args.depth} um deep, hashed; seams equal under flip "
+        "about X or swap of sides merged).",
+        drc_note,
+        "Alternate-row seams are checked with the left edges aligned; other horizontal offsets are not enumerated.",
+        "Tap reach uses taps in the same row only (no credit for the neighbouring row's taps).",
+    ]
+    return rep
+
+
+def cell_checks(rep, g: CellGeo, macro, SW, RH, dbu, sev_err, sev_warn, lef, tlefs):
+    n = g.name
+    if macro is not None and macro.site and lef is not None:
+        s, _ = leflib.find_site(macro.site, lef, tlefs)
+        rh = round(s.size[1] / dbu) if s and s.size else RH
+        sw = round(s.size[0] / dbu) if s and s.size else SW
+    else:
+        rh, sw = RH, SW
+    if g.W % sw:
+        rep.add(n, "abut.width_grid", sev_err,
+                f"cell width {g.W * dbu:.3f} um ({g.src}) is not a multiple of the site width {sw * dbu:g} um "
+                f"({g.W / sw:.3f} sites)", where=(g.W * dbu, 0))
+    if g.H != rh:
+        rep.add(n, "abut.height", sev_err, f"cell height {g.H * dbu:.3f} um ({g.src}) is not the row height {rh * dbu:g} um",
+                where=(0, g.H * dbu))
+    if macro is not None and macro.size:
+        if round(macro.size[0] / dbu) != g.W or round(macro.size[1] / dbu) != g.H:
+            rep.add(n, "abut.lef_size", sev_err, f"LEF SIZE {macro.size[0]:g} x {macro.size[1]:g} differs from the GDS "
+                    f"{g.src} {g.W * dbu:g} x {g.H * dbu:g}")
+        if round(macro.size[0] / dbu) % sw:
+            rep.add(n, "abut.width_grid", sev_err, f"LEF SIZE width {macro.size[0]:g} um is not a multiple of the "
+                    f"site width {sw * dbu:g} um")
+    nw = g.layers.get(NWELL)
+    if nw is not None:
+        for ep in nw.space_check(round(NWELL_S / dbu), False, db.Metrics.Euclidian).each():
+            c = ep.bbox().center()
+            rep.add(n, "abut.nwell.2a", sev_err, f"nwell gap/notch {ep.distance() * dbu:.3f} um < {NWELL_S} um inside the cell",
+                    layer="nwell", where=(c.x * dbu, c.y * dbu))
+        for ep in nw.width_check(round(NWELL_W / dbu), False, db.Metrics.Euclidian).each():
+            c = ep.bbox().center()
+            rep.add(n, "abut.nwell.1", sev_err, f"nwell width {ep.distance() * dbu:.3f} um < {NWELL_W} um inside the cell",
+                    layer="nwell", where=(c.x * dbu, c.y * dbu))
+    # rails reach both edges with one extent, centred on the row edge
+    if g.H == rh:
+        for net, yc in (("VGND", 0), ("VPWR", g.H)):
+            r = g.rails.get(net)
+            if r is None or r.is_empty():
+                rep.add(n, "abut.rail", sev_err, f"no met1 shape labelled {net}", net=net, layer="met1")
+                continue
+            left, right = edge_interval(r, 0), edge_interval(r, g.W)
+            if left != right:
+                rep.add(n, "abut.rail", sev_err, f"{net} rail at the left edge {fmt_iv(left, dbu)} differs from the "
+                        f"right edge {fmt_iv(right, dbu)}", net=net, layer="met1", where=(0, yc * dbu))
+            for side, iv in (("left", left), ("right", right)):
+                if not iv:
+                    rep.add(n, "abut.rail", sev_err, f"{net} rail does not reach the {side} edge", net=net, layer="met1",
+                            where=((0 if side == "left" else g.W) * dbu, yc * dbu))
+                elif len(iv) == 1 and (iv[0][0] + iv[0][1]) != 2 * yc:
+                    rep.add(n, "abut.rail", sev_err, f"{net} rail {fmt_iv(iv, dbu)} at the {side} edge is not centred "
+                            f"on the row edge y = {yc * dbu:g} um", net=net, layer="met1",
+                            where=((0 if side == "left" else g.W) * dbu, yc * dbu))
+
+
+def edge_interval(r: db.Region, x) -> tuple:
+    """y intervals (dbu) where region r touches the vertical line at x (probe 1 dbu inside)."""
+    probe = db.Region(db.Box(x - 1, -10 ** 7, x + 1, 10 ** 7))
+    ivs = sorted((p.bbox().bottom, p.bbox().top) for p in (r & probe).merged().each())
+    return tuple(ivs)
+
+
+def fmt_iv(iv, dbu):
+    return "[" + ", ".join(f"{a * dbu:.3f}..{b * dbu:.3f}" for a, b in iv) + "]" if iv else "[none]"
+
+
+# ------------------------------------------------------------------ tap reach
+def tap_reach(rep, geos, lef, row_cells, args, U, dbu, sev_err, sev_warn):
+    taps = [args.tap_cell] if args.tap_cell else []
+    if not taps and lef is not None:
+        taps = [n for n in row_cells if lef.macros[n].cls and "WELLTAP" in lef.macros[n].cls]
+    if not taps:
+        taps = [n for n in row_cells if TAP in geos[n].layers and DIFF not in geos[n].layers]
+    taps = [t for t in taps if t in geos]
+    if not taps:
+        rep.add("-", "abut.tap_reach", sev_warn, "no tap cell found (give --tap-cell): tap reach not checked")
+        return
+    tap = min(taps, key=lambda t: geos[t].W)          # the documented tap: the narrowest
+    tg = geos[tap]
+    nw_t = tg.layers.get(NWELL, db.Region())
+    ttap = tg.layers.get(TAP, db.Region())
+    ntap, ptap = ttap & nw_t, ttap - nw_t
+    S = U(args.tap_spacing)
+    rows = []
+    for n in row_cells:
+        if n in taps:
+            continue
+        g = geos[n]
+        diff = g.layers.get(DIFF)
+        if diff is None:
+            continue
+        nw = g.layers.get(NWELL, db.Region())
+        worst = 0.0
+        for kind, d, t in (("pdiff", diff & nw, ntap), ("ndiff", diff - nw, ptap)):
+            if d.is_empty():
+                continue
+            if t.is_empty():
+                rep.add(n, "abut.tap_reach", sev_err, f"tap cell {tap} has no {'n' if kind == 'pdiff' else 'p'}-tap for {kind}")
+                continue
+            tb = t.bbox()
+            span = max(S, tg.W + g.W)            # the cell must fit between two taps
+            dist = 0.0
+            # cell at the site positions between the taps; distance from each diff box to the nearest tap
+            for p in range(tg.W, span - g.W + 1, max(1, span // 100)):
+                for poly in d.each():
+                    b = poly.bbox()
+                    x0, x1 = p + b.left, p + b.right
+                    tl, tr = tb.right, span + tb.left        # facing edges of the left and right taps
+                    mid = min(max((tl + tr) / 2, x0), x1)
+                    dx = min(max(mid - tl, 0), max(tr - mid, 0))
+                    dy = max(tb.bottom - b.top, b.bottom - tb.top, 0)
+                    dist = max(dist, math.hypot(dx, dy))
+            worst = max(worst, dist * dbu)
+            if dist * dbu > LU2:
+                rep.add(n, "abut.tap_reach", sev_err,
+                        f"{kind} up to {dist * dbu:.2f} um from a {tap} tap with taps every {span * dbu:g} um "
+                        f"(LU.2: {LU2} um)")
+        rows.append([n, f"{worst:.2f}"])
+    rows.sort(key=lambda r: -float(r[1]))
+    rep.tables.append((f"Tap reach (tap {tap} every {args.tap_spacing} um; worst 10)",
+                       ["cell", "max diff-to-tap distance (um)"], rows[:10]))
+
+
+# ------------------------------------------------------------------ seams
+PROFILE_IDS: dict = {}
+
+
+def build_seams(geos, row_cells, D):
+    """Distinct seams: {key: {axis, geo, halves, pairs, example}}."""
+    PROFILE_IDS.clear()
+    prof = {}          # (cell, orient, side) -> (id, geo in seam-local coords)
+    ids = {}
+
+    def profile(n, o, side):
+        k = (n, o, side)
+        if k in prof:
+            return prof[k]
+        g = geos[n]
+        geo = g.oriented(o)
+        big = 10 ** 7
+        if side == "right":
+            win, move = db.Box(g.W - D, -big, g.W + D, big), db.Trans(-g.W, 0)
+        elif side == "left":
+            win, move = db.Box(-D, -big, D, big), db.Trans()
+        elif side == "top":
+            win, move = db.Box(-big, g.H - D, big, g.H + D), db.Trans(0, -g.H)
+        else:
+            win, move = db.Box(-big, -D, big, D), db.Trans()
+        pg = clip(geo, win, move)
+        h = canon(pg)
+        ids.setdefault(h, pg)
+        PROFILE_IDS.setdefault(n, set()).add(h)
+        prof[k] = (h, pg)
+        return prof[k]
+
+    seams = {}
+    count = 0
+    mirror_x = db.Trans(db.Trans.M0, db.Vector(0, 0))        # y -> -y
+    mirror_y = db.Trans(db.Trans.M90, db.Vector(0, 0))       # x -> -x
+    cache = {}
+    for a in row_cells:
+        for b in row_cells:
+            for oa, ob in HORIZONTAL:
+                count += 1
+                ha, ga = profile(a, oa, "right")
+                hb, gb = profile(b, ob, "left")
+                _add(seams, cache, ("h", ha, hb), ga, gb, "h", (a, oa, b, ob, "side by side"),
+                     mirror_x, mirror_y, geos[a].H)
+            for side, net in VERTICAL:
+                count += 1
+                ha, ga = profile(a, "R0", side)
+                hb, gb = profile(b, "R0", side)
+                _add(seams, cache, ("v", side, ha, hb), ga, transform(gb, mirror_x), "v",
+                     (a, "R0", b, "MX", f"alternate row ({'B above, sharing VPWR' if side == 'top' else 'B below, sharing VGND'})"),
+                     mirror_x, mirror_y, geos[a].H, side=side)
+    return seams, count
+
+
+def _add(seams, cache, pkey, ga, gb, axis, example, mirror_x, mirror_y, H, side=None):
+    if pkey in cache:
+        seams[cache[pkey]]["pairs"] += 1
+        return
+    geo = union(ga, gb)
+    # canonical under the rules' symmetries: flip about the row axis and swap of the two sides
+    if axis == "h":
+        # centre the row on y=0 for the X flip
+        c = transform(geo, db.Trans(0, -H // 2)) if H % 2 == 0 else geo
+        variants = [c, transform(c, mirror_x), transform(c, mirror_y), transform(c, db.Trans(db.Trans.R180, db.Vector(0, 0)))]
+    else:
+        variants = [geo, transform(geo, mirror_x)]
+    key = min(canon(v) for v in variants)
+    cache[pkey] = key
+    if key in seams:
+        seams[key]["pairs"] += 1
+        return
+    seams[key] = dict(axis=axis, geo=geo, halves=(ga, gb), pairs=1, example=example)
+
+
+def _near_seam(box: db.Box, axis, D) -> bool:
+    lim = D // 2
+    if axis == "h":
+        return box.left <= lim and box.right >= -lim
+    return box.bottom <= lim and box.top >= -lim
+
+
+def _geo_markers(geo: dict):
+    out = []
+    nw = geo.get(NWELL)
+    if nw is not None:
+        for ep in nw.space_check(round(NWELL_S / DBU[0]), False, db.Metrics.Euclidian).each():
+            out.append(("abut.nwell.2a", f"nwell gap/notch {ep.distance() * DBU[0]:.3f} um < {NWELL_S} um across the seam",
+                        ep.bbox()))
+        for ep in nw.width_check(round(NWELL_W / DBU[0]), False, db.Metrics.Euclidian).each():
+            out.append(("abut.nwell.1", f"nwell sliver {ep.distance() * DBU[0]:.3f} um < {NWELL_W} um at the seam", ep.bbox()))
+    for ld, nm in ((NSDM, "nsdm"), (PSDM, "psdm")):
+        r = geo.get(ld)
+        if r is None:
+            continue
+        for ep in r.space_check(round(IMPL / DBU[0]), False, db.Metrics.Euclidian).each():
+            out.append((f"abut.implant", f"{nm} gap {ep.distance() * DBU[0]:.3f} um < {IMPL} um across the seam", ep.bbox()))
+        for ep in r.width_check(round(IMPL / DBU[0]), False, db.Metrics.Euclidian).each():
+            out.append((f"abut.implant", f"{nm} sliver {ep.distance() * DBU[0]:.3f} um < {IMPL} um at the seam", ep.bbox()))
+    if NSDM in geo and PSDM in geo:
+        for p in (geo[NSDM] & geo[PSDM]).each():
+            out.append(("abut.implant", "nsdm overlaps psdm at the seam", p.bbox()))
+    return out
+
+
+DBU = [0.001]
+
+
+def seam_geometry_checks(seams, D, dbu):
+    DBU[0] = dbu
+    out = []
+    for key, s in seams.items():
+        base = {(r, _bk(b)) for h in s["halves"] for r, _, b in _geo_markers(h)}
+        for rule, msg, b in _geo_markers(s["geo"]):
+            if (rule, _bk(b)) in base or not _near_seam(b, s["axis"], D):
+                continue
+            c = b.center()
+            out.append((key, rule, msg, (c.x * dbu, c.y * dbu)))
+    return out
+
+
+def rail_checks(rep, geos, row_cells, sev_err):
+    """Rails meet with the same extent at every side-by-side seam (all pairs, from per-edge intervals)."""
+    edges = {}
+    for n in row_cells:
+        g = geos[n]
+        for o in ("R0", "MY"):
+            rails = g.rail_oriented(o)
+            edges[(n, o)] = tuple((net, edge_interval(rails[net], 0), edge_interval(rails[net], g.W))
+                                  for net in RAIL_NETS if net in rails)
+    groups = {}
+    for (n, o), e in edges.items():
+        groups.setdefault(tuple((net, r) for net, _, r in e), []).append((n, o, "right"))
+        groups.setdefault(tuple((net, l) for net, l, _ in e), []).append((n, o, "left"))
+    rights = {k: [x for x in v if x[2] == "right"] for k, v in groups.items()}
+    lefts = {k: [x for x in v if x[2] == "left"] for k, v in groups.items()}
+    rk, lk = [k for k in rights if rights[k]], [k for k in lefts if lefts[k]]
+    for kr in rk:
+        for kl in lk:
+            if kr == kl:
+                continue
+            a, oa, _ = rights[kr][0]
+            b, ob, _ = lefts[kl][0]
+            npairs = len(rights[kr]) * len(lefts[kl])
+            rep.add(f"{a}|{b}", "abut.rail", sev_err,
+                    f"side by side {oa}|{ob}: rails at the seam differ: {a} right edge "
+                    f"{dict((n, fmt_iv(iv, DBU[0])) for n, iv in kr)} vs {b} left edge "
+                    f"{dict((n, fmt_iv(iv, DBU[0])) for n, iv in kl)} ({npairs} cell/orientation pairs)",
+                    layer="met1")
+
+
+def _bk(b: db.Box):
+    return (b.left, b.bottom, b.right, b.top)
+
+
+# ------------------------------------------------------------------ seam DRC (one KLayout run)
+def seam_drc(seams, D, dbu, keep=None):
+    ly = db.Layout()
+    ly.dbu = dbu
+    top = ly.create_cell("SEAMS")
+    layer_idx = {}
+    tiles = []                      # (kind, key or half index, offset, bbox in local coords)
+    x = y = row_h = 0
+    MAXW = round(2000 / dbu)
+    GAP = round(5 / dbu)
+
+    def place(geo):
+        nonlocal x, y, row_h
+        bb = db.Box()
+        for r in geo.values():
+            bb += r.bbox()
+        if bb.empty():
+            return None
+        if x + bb.width() > MAXW:
+            x, y, row_h = 0, y + row_h + GAP, 0
+        off = db.Trans(x - bb.left, y - bb.bottom)
+        for ld, r in geo.items():
+            li = layer_idx.setdefault(ld, ly.layer(*ld))
+            top.shapes(li).insert(r.transformed(off))
+        x += bb.width() + GAP
+        row_h = max(row_h, bb.height())
+        return off, bb
+
+    halves_pos = {}
+    for key, s in seams.items():
+        p = place(s["geo"])
+        if p is None:
+            continue
+        hp = []
+        for h in s["halves"]:
+            hk = canon(h)
+            if hk not in halves_pos:
+                halves_pos[hk] = place(h)
+            hp.append(hk)
+        tiles.append((key, p, hp))
+    tmp = Path(keep) if keep else Path(tempfile.mkdtemp(prefix="pollen-abut-"))
+    tmp.mkdir(parents=True, exist_ok=True)
+    gds = tmp / "seams.gds"
+    ly.write(str(gds))
+    t0 = time.monotonic()
+    viols = kdrc.run(gds, "SEAMS", tmp / "seams_drc.xml")
+    dt = time.monotonic() - t0
+    # locate each marker in its tile
+    def locate(pt_dbu):
+        return pt_dbu
+    markers = []
+    for v in viols:
+        bb = _marker_box(v.text, dbu)
+        if bb is None:
+            continue
+        markers.append((v.rule, v.description, bb))
+    # spatial lookup: tile boxes in layout coords
+    def in_tile(off, bb, mb):
+        tb = bb.transformed(off)
+        return tb.enlarged(1, 1).contains(mb.center())
+
+    half_sets = {}
+    for hk, p in halves_pos.items():
+        if p is None:
+            continue
+        off, bb = p
+        inv = off.inverted()
+        half_sets[hk] = {(r, _bk(mb.transformed(inv))) for r, _, mb in markers if in_tile(off, bb, mb)}
+    out = []
+    for key, (off, bb), hp in tiles:
+        inv = off.inverted()
+        base = set().union(*(half_sets.get(h, set()) for h in hp))
+        s = seams[key]
+        for r, desc, mb in markers:
+            if not in_tile(off, bb, mb):
+                continue
+            lb = mb.transformed(inv)
+            if (r, _bk(lb)) in base or not _near_seam(lb, s["axis"], D):
+                continue
+            c = lb.center()
+            out.append((key, f"abut.drc.{r}", f"kit DRC {desc or r} at the seam", (c.x * dbu, c.y * dbu)))
+    if not keep:
+        for f in tmp.iterdir():
+            f.unlink()
+        tmp.rmdir()
+    note = (f"kit KLayout DRC (sky130A_mr.drc, groups {', '.join(kdrc.GROUPS)}) ran once on {len(tiles)} seam "
+            f"windows and {len(halves_pos)} half windows in {dt:.1f} s; {len(markers)} markers, {len(out)} at seams "
+            "and not on the halves alone")
+    return out, note
+
+
+def _marker_box(text, dbu):
+    import re
+    nums = [float(v) for v in re.findall(r"-?\d+(?:\.\d+)?", text)]
+    if len(nums) < 2:
+        return None
+    xs, ys = nums[0::2], nums[1::2]
+    n = min(len(xs), len(ys))
+    return db.Box(round(min(xs[:n]) / dbu), round(min(ys[:n]) / dbu), round(max(xs[:n]) / dbu), round(max(ys[:n]) / dbu))
