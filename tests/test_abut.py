@@ -1,0 +1,160 @@
+"""abut: clean kit cells pass for all pairs; a widened cell, a gap cut in a cell's nwell and a
+shifted rail are caught; a seam DRC finding is caught; bad input exits 2."""
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import hdlib  # noqa: E402
+
+from pollen_audit import cli  # noqa: E402
+
+pytestmark = pytest.mark.skipif(not hdlib.have_pdk(), reason="needs $PDK_ROOT sky130_fd_sc_hd")
+INV, NAND, TAP = hdlib.P + "inv_1", hdlib.P + "nand2_1", hdlib.P + "tapvpwrvgnd_1"
+CELLS = [INV, NAND, TAP]
+
+
+@pytest.fixture(scope="module")
+def lib(tmp_path_factory):
+    return hdlib.make_lib(tmp_path_factory.mktemp("hd"), CELLS)
+
+
+@pytest.fixture
+def copy(lib, tmp_path):
+    gds, lef = (Path(shutil.copy(p, tmp_path / p.name)) for p in lib)
+    return gds, lef, tmp_path
+
+
+def run(gds, lef, out, *extra):
+    rc = cli.main(["abut", "--gds", str(gds), "--lef", str(lef), "--tlef", str(hdlib.HD_TLEF),
+                   "--out", str(out), *extra])
+    return rc, json.loads((out / "abut.json").read_text())
+
+
+def rules_of(js, cell=None):
+    return {f["rule"] for f in js["findings"] if cell is None or f["cell"] == cell or f["cell"].startswith(cell + "|")
+            or f["cell"].endswith("|" + cell)}
+
+
+def test_clean_all_pairs_with_seam_drc(copy):
+    gds, lef, d = copy
+    rc, js = run(gds, lef, d / "r")
+    assert rc == 0, js["findings"]
+    md = (d / "r" / "abut.md").read_text()
+    assert "ordered pairs | 9" in md and "distinct seams" in md
+    assert "ran once on" in md                       # one KLayout run for all seams
+
+
+def test_widened_cell_caught(copy):
+    gds, lef, d = copy
+
+    def widen(ly):
+        c = ly.cell(INV)
+        for ld in ((81, 4), (236, 0)):
+            li = ly.find_layer(*ld)
+            for s in list(c.shapes(li).each()):
+                b = s.box
+                s.box = db.Box(b.left, b.bottom, b.right + 5, b.top)      # one 0.005 um grid step
+    hdlib.edit_gds(gds, widen)
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    assert rc == 1
+    assert "abut.width_grid" in rules_of(js, INV)
+
+
+def test_nwell_gap_caught(copy):
+    gds, lef, d = copy
+
+    def cut(ly):
+        c = ly.cell(NAND)
+        li = ly.find_layer(64, 20)
+        r = db.Region(c.shapes(li))
+        c.shapes(li).clear()
+        c.shapes(li).insert(r - db.Region(db.Box(700, -1000, 1000, 4000)))   # a 0.3 um slot through the nwell
+    hdlib.edit_gds(gds, cut)
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    assert rc == 1
+    assert "abut.nwell.2a" in rules_of(js, NAND)
+
+
+def test_nwell_pulled_back_at_edge_caught_at_seam(copy):
+    """A gap cut at the cell edge: clean inside the cell, caught at the seam."""
+    gds, lef, d = copy
+
+    def cut(ly):
+        c = ly.cell(NAND)
+        li = ly.find_layer(64, 20)
+        r = db.Region(c.shapes(li))
+        c.shapes(li).clear()
+        c.shapes(li).insert(r - db.Region(db.Box(1380 - 250, -1000, 5000, 4000)))
+    hdlib.edit_gds(gds, cut)
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    assert rc == 1
+    seam = [f for f in js["findings"] if f["rule"] == "abut.nwell.2a" and "|" in f["cell"]]
+    assert seam, js["findings"]
+
+
+def test_rail_shift_caught(copy):
+    gds, lef, d = copy
+
+    def shift(ly):
+        c = ly.cell(INV)
+        for ld in ((68, 20),):
+            li = ly.find_layer(*ld)
+            for s in list(c.shapes(li).each()):
+                if s.bbox().center().y > 2000:                        # the VPWR rail
+                    s.transform(db.Trans(0, 50))
+    hdlib.edit_gds(gds, shift)
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    assert rc == 1
+    rail = [f for f in js["findings"] if f["rule"] == "abut.rail"]
+    assert any(f["cell"] == INV and "not centred" in f["message"] for f in rail)
+    assert any("|" in f["cell"] and "rails at the seam differ" in f["message"] for f in rail)
+
+
+def test_seam_drc_caught(copy):
+    """li1 drawn up to the right edge of one cell: each cell alone is DRC clean at that spot, the
+    pair with li1 of the neighbour is not (li.3 across the seam)."""
+    gds, lef, d = copy
+
+    def add(ly):
+        c = ly.cell(INV)
+        c.shapes(ly.find_layer(67, 20)).insert(db.Box(1300, 1000, 1380, 1400))
+        c.shapes(ly.find_layer(67, 20)).insert(db.Box(1130, 1000, 1300, 1400))
+    hdlib.edit_gds(gds, add)
+    rc, js = run(gds, lef, d / "r")
+    drc = [f for f in js["findings"] if f["rule"].startswith("abut.drc.")]
+    assert rc == 1 and drc, js["findings"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "truncated", "not_gds", "lef_truncated"])
+def test_bad_input_exits_2(copy, damage, capsys):
+    gds, lef, d = copy
+    bad = d / "bad"
+    named = gds
+    if damage == "missing":
+        named = gds = d / "nope.gds"
+    elif damage == "truncated":
+        bad.write_bytes(gds.read_bytes()[:3000])
+        named = gds = bad
+    elif damage == "not_gds":
+        bad.write_bytes(b"\x89PNG\r\n\x1a\n" + b"\x00" * 100)
+        named = gds = bad
+    else:
+        bad.write_text(lef.read_text()[:2000])
+        named = lef = bad
+    rc = cli.main(["abut", "--gds", str(gds), "--lef", str(lef), "--out", str(d / "r")])
+    err = capsys.readouterr().err
+    assert rc == 2 and str(named) in err and "Traceback" not in err
+
+
+@pytest.mark.slow
+def test_hd_subset_report_only(tmp_path):
+    cells = [hdlib.P + c for c in ("inv_1", "inv_2", "buf_1", "nand2_1", "nor2_1", "a21oi_1", "dfxtp_1",
+                                   "mux2_1", "xor2_1", "tapvpwrvgnd_1", "fill_1", "decap_4")]
+    rc = cli.main(["abut", "--gds", str(hdlib.HD_GDS), "--lef", str(hdlib.HD_LEF), "--cells", *cells,
+                   "--report-only", "--out", str(tmp_path)])
+    assert rc == 0
