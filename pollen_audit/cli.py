@@ -45,6 +45,9 @@ def main(argv=None) -> int:
     except BadInput as e:
         print(f"pollen-audit {args.check}: bad input: {e}", file=sys.stderr)
         return EXIT_BAD_INPUT
+    except (OSError, RuntimeError, ValueError, KeyError) as e:   # a tool or file failed: no traceback, no report
+        print(f"pollen-audit {args.check}: failed: {type(e).__name__}: {e}", file=sys.stderr)
+        return EXIT_BAD_INPUT
     md, js = report.write(args.out, getattr(args, "stem", None))
     s = report.summary()
     print(f"pollen-audit {args.check}: {s['cells']} cells, {s['errors']} errors, "

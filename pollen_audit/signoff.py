@@ -125,10 +125,56 @@ def lvs_cell(c, build: Path = BUILD) -> lvs.LvsResult:
     return lvs.run(layout, BUILD / "schematic" / f"{c.name}.spice", c.name, build / "lvs")
 
 
+PHYSICAL_ONLY = "n/a: DRC, LVS and abutment only"
+
+
 def pex_cell(c, build: Path = BUILD) -> dict:
+    """ngspice on the R+C extraction: the Verilog model's vectors for logic, output levels under load for
+    ties, measured capacitance for decaps; taps and fills have no electrical test beyond LVS."""
     from . import pexsim
+    if c.kind in ("tap", "fill"):
+        return {k: {"pass": True, "summary": PHYSICAL_ONLY} for k in ("tt", "ss")}
     net = magic.extract_pex(build / "mag", c.name, build / "pex" / f"{c.name}.spice")
-    return pexsim.signoff_cell(c, net, build / "pexsim")
+    rundir = build / "pexsim" / c.key
+    if c.kind == "tie":
+        # Pass mark: each output within 10 % of its rail while 10 uA (far above the gate leakage of any
+        # fan-out) is drawn towards the opposite rail. The 10 kOhm-to-opposite-rail level is a stress
+        # figure, reported but not a pass mark: a tie output drives gates, not resistive loads.
+        r = pexsim.tie_levels(net, c.name, {"HI": 1, "LO": 0}, cell=c.name, rundir=rundir)
+        out = {}
+        for k, lv in r.corners.items():
+            vdd = pexsim.CORNERS[k].vdd
+            ok = k not in r.errors and all(
+                v["i_load"] is not None and (v["i_load"] >= 0.9 * vdd if v["level"] else v["i_load"] <= 0.1 * vdd)
+                for v in lv.values())
+            txt = ", ".join(f"{pin} {v['i_load']:.3f} V" for pin, v in lv.items())
+            stress = ", ".join(f"{pin} {v['r_load']:.2f} V" for pin, v in lv.items())
+            out[k] = {"pass": ok, "levels": lv,
+                      "summary": ("pass" if ok else "FAIL") + f": {txt} at 10 uA (10 kOhm stress: {stress})"}
+        for k, e in r.errors.items():
+            out[k] = {"pass": False, "summary": f"error: {e}"}
+        return out
+    if c.kind == "decap":
+        r = pexsim.decap_capacitance(net, c.name, cell=c.name, rundir=rundir)
+        out = {k: {"pass": v > 0 and not r.errors, "cap_fF": round(v, 2), "leak_nA": round(r.leak_na.get(k, 0), 3),
+                   "summary": f"{'pass' if v > 0 else 'FAIL'}: {v:.1f} fF, {r.leak_na.get(k, 0):.2f} nA"}
+               for k, v in r.cap_ff.items()}
+        for k, e in r.errors.items():
+            out[k] = {"pass": False, "summary": f"error: {e}"}
+        return out
+    r = pexsim.simulate_model(net, c.name, c.verilog, module=c.name, cell=c.name, rundir=rundir)
+    out = {}
+    for k, cr in r.corners.items():
+        npass = sum(v.passed for v in cr.vectors)
+        hi = min(cr.min_high.values()) if cr.min_high else None
+        lo = max(cr.max_low.values()) if cr.max_low else None
+        txt = (f"{npass}/{len(cr.vectors)} vectors, rise {pexsim._ps(cr.max_rise)} ps, fall {pexsim._ps(cr.max_fall)} ps, "
+               f"swing {'-' if lo is None else f'{lo:.2f}'}-{'-' if hi is None else f'{hi:.2f}'} V")
+        out[k] = {"pass": cr.passed, "summary": ("pass: " if cr.passed else "FAIL: ") + txt,
+                  "rise_ps": None if cr.max_rise is None else round(cr.max_rise * 1e12, 1),
+                  "fall_ps": None if cr.max_fall is None else round(cr.max_fall * 1e12, 1),
+                  "min_high_V": hi, "max_low_V": lo, "failures": cr.failures()}
+    return out
 
 
 def check_cell(c, skip_pex: bool) -> dict:
