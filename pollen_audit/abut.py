@@ -554,36 +554,41 @@ def seam_drc(seams, D, dbu, keep=None):
     t0 = time.monotonic()
     viols = kdrc.run(gds, "SEAMS", tmp / "seams_drc.xml")
     dt = time.monotonic() - t0
-    # locate each marker in its tile
-    def locate(pt_dbu):
-        return pt_dbu
     markers = []
     for v in viols:
         bb = _marker_box(v.text, dbu)
-        if bb is None:
-            continue
-        markers.append((v.rule, v.description, bb))
-    # spatial lookup: tile boxes in layout coords
-    def in_tile(off, bb, mb):
+        if bb is not None:
+            markers.append((v.rule, v.description, bb))
+    # spatial hash of the placed windows (layout coordinates) -> owner
+    G = round(5 / dbu)
+    grid = {}
+    owners = [("half", hk, p) for hk, p in halves_pos.items() if p is not None] + \
+             [("seam", key, p) for key, p, _ in tiles]
+    for i, (_, _, (off, bb)) in enumerate(owners):
         tb = bb.transformed(off)
-        return tb.enlarged(1, 1).contains(mb.center())
-
+        for gx in range(tb.left // G, tb.right // G + 1):
+            for gy in range(tb.bottom // G, tb.top // G + 1):
+                grid.setdefault((gx, gy), []).append(i)
+    found = {}                      # owner index -> [(rule, desc, local box)]
+    for r, desc, mb in markers:
+        c = mb.center()
+        for i in grid.get((c.x // G, c.y // G), []):
+            off, bb = owners[i][2]
+            if bb.transformed(off).enlarged(1, 1).contains(c):
+                found.setdefault(i, []).append((r, desc, mb.transformed(off.inverted())))
+                break
     half_sets = {}
-    for hk, p in halves_pos.items():
-        if p is None:
-            continue
-        off, bb = p
-        inv = off.inverted()
-        half_sets[hk] = {(r, _bk(mb.transformed(inv))) for r, _, mb in markers if in_tile(off, bb, mb)}
+    for i, (kind, hk, _) in enumerate(owners):
+        if kind == "half":
+            half_sets[hk] = {(r, _bk(lb)) for r, _, lb in found.get(i, [])}
     out = []
-    for key, (off, bb), hp in tiles:
-        inv = off.inverted()
-        base = set().union(*(half_sets.get(h, set()) for h in hp))
+    hp_of = {key: hp for key, _, hp in tiles}
+    for i, (kind, key, _) in enumerate(owners):
+        if kind != "seam":
+            continue
+        base = set().union(*(half_sets.get(h, set()) for h in hp_of[key]))
         s = seams[key]
-        for r, desc, mb in markers:
-            if not in_tile(off, bb, mb):
-                continue
-            lb = mb.transformed(inv)
+        for r, desc, lb in found.get(i, []):
             if (r, _bk(lb)) in base or not _near_seam(lb, s["axis"], D):
                 continue
             c = lb.center()
