@@ -35,15 +35,17 @@ EXPECTED = {
         (PFET, "X", "xb", "VPWR", "VPB", 1.00, L): 4,
     }),
     "tiehilo_1": (["HI", "LO", *SUP], {
-        (PFET, "HI", "LO", "VPWR", "VPB", 0.42, L): 1,
-        (NFET, "LO", "HI", "VGND", "VNB", 0.42, L): 1,
+        (NFET, "LO", "A", "VGND", "VNB", 0.65, L): 1,
+        (PFET, "A", "A", "VPWR", "VPB", 1.00, L): 1,
+        (NFET, "B", "B", "VGND", "VNB", 0.65, L): 1,
+        (PFET, "HI", "B", "VPWR", "VPB", 1.00, L): 1,
     }),
     "welltap": (["VGND", "VPWR"], {}),
     "fill_1": (SUP, {}),
     "fill_2": (SUP, {}),
     "decap_4": (SUP, {
-        (NFET, "VGND", "VPWR", "VGND", "VNB", 0.65, L): 1,
-        (PFET, "VPWR", "VGND", "VPWR", "VPB", 1.00, L): 1,
+        (NFET, "VGND", "VPWR", "VGND", "VNB", 0.65, 0.60): 1,
+        (PFET, "VPWR", "VGND", "VPWR", "VPB", 0.88, 0.60): 1,
     }),
 }
 
