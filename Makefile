@@ -10,7 +10,7 @@ LEF := build/lef/pollen_sc.lef
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup audit test test-fast clean
+.PHONY: setup audit audit-kit test test-fast clean
 
 setup: $(VENV)/.done $(HDL_VENV)/.done
 
@@ -33,9 +33,18 @@ audit: setup
 	@status=0; \
 	$(AUDIT) signoff --jobs $(JOBS) || status=1; \
 	for chk in yield lefgds abut; do \
-	  if $(AUDIT) $$chk --help >/dev/null 2>&1; then $(AUDIT) $$chk --gds $(GDS) --lef $(LEF) || status=1; fi; \
+	  $(AUDIT) $$chk --gds $(GDS) --lef $(LEF) || status=1; \
 	done; \
+	$(MAKE) --no-print-directory audit-kit; \
 	exit $$status
+
+# The same checks on the kit's sky130_fd_sc_hd, report only (findings are information, not failures).
+KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+KIT_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4 buf_1 buf_2 nand2_1 nor2_1 a21oi_1 o21ai_1 dfxtp_1 mux2_1 xor2_1 tapvpwrvgnd_1 fill_1 fill_2 decap_4 conb_1 clkbuf_1 and2_1 or2_1)
+audit-kit: setup
+	$(AUDIT) lefgds --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --report-only --stem lefgds_hd
+	$(AUDIT) yield --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem yield_hd
+	$(AUDIT) abut --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem abut_hd
 
 test: setup
 	$(VENV)/bin/pytest -q

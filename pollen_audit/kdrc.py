@@ -1,7 +1,7 @@
 """Run the kit's KLayout DRC deck (sky130A_mr.drc) on a GDS and read its report.
 
-Rule groups passed to the deck: feol, beol, offgrid (every group the deck has that applies
-to cells; `floating_met` and `seal` are left off, see README "DRC rule groups").
+Every rule group the deck has is switched on: feol, beol, offgrid, seal and floating_met
+(the deck runs none of them unless its variable is passed).
 """
 from __future__ import annotations
 
@@ -11,7 +11,7 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
-GROUPS = ("feol", "beol", "offgrid")
+GROUPS = ("feol", "beol", "offgrid", "seal", "floating_met")
 
 
 def deck() -> Path:

@@ -80,17 +80,23 @@ def drc(mag_dir: Path, top: str, flatten: bool = True) -> DrcResult:
 
 # ---------------------------------------------------------------------------- GDS / LEF
 def write_gds(mag_dir: Path, cells: list[str], gds: Path, top: str | None = None) -> Path:
-    """One GDS holding `cells` (or the hierarchy under `top`)."""
+    """A GDS of the hierarchy under `top`, or (no top) a library GDS holding `cells` as top cells."""
     gds = Path(gds).resolve()
     gds.parent.mkdir(parents=True, exist_ok=True)
     if top:
-        body = f"load {top}\ngds write {gds}"
-    else:
-        loads = "\n".join(f"load {c}" for c in cells)
-        body = (f"{loads}\ncellname create pollen_lib_all\nload pollen_lib_all\n"
-                + "\n".join(f"getcell {c}" for c in cells)
-                + f"\ngds write {gds}")
-    run_tcl(body, mag_dir, f"gds_{top or 'lib'}")
+        run_tcl(f"load {top}\ngds write {gds}", mag_dir, f"gds_{top}")
+        return gds
+    # Magic writes one hierarchy: place every cell in a holder, write, then drop the holder.
+    import klayout.db as kdb
+    holder = "pollen_lib_holder"
+    write_array(mag_dir, holder, [Placement(c, 0, 0, 0) for c in cells])
+    tmp = gds.with_suffix(".holder.gds")
+    run_tcl(f"load {holder}\ngds write {tmp}", mag_dir, "gds_lib")
+    layout = kdb.Layout()
+    layout.read(str(tmp))
+    layout.delete_cell(layout.cell(holder).cell_index())
+    layout.write(str(gds))
+    tmp.unlink()
     return gds
 
 

@@ -1,0 +1,73 @@
+# pollen-audit
+
+A Python QA kit that gates releases of SKY130 standard-cell libraries, proved on `pollen_sc`, a small
+library of our own (dual-Vt domino logic with a sleep switch, after Kursun and Friedman; see
+`../shared/refs/INDEX.md`).
+
+## The two commands
+
+```
+make audit    # rebuild every cell from source, sign it off, run every check; writes reports/
+make test     # the test suite (pytest), the same as CI runs (.ci/run)
+```
+
+Both create the virtual environments when they are missing (`make setup`):
+
+- `.venv/` (Python 3.11): this package, `klayout` (Python module), `gdstk`, `pytest`.
+- `.venv-hdl21/`: `sky130-hdl21` and `hdl21`, kept apart as the library owner asked; only
+  `python -m pollen_audit.schematic` runs in it.
+
+Tools used from the machine (not installed by the Makefile): Magic, netgen, KLayout, ngspice, Icarus
+Verilog, and the PDK at `$PDK_ROOT` (default `/opt/pdk`, `sky130A`). `.ci/run` checks that they are on
+`PATH` and then calls `make test`.
+
+`make test-fast` leaves out the whole-library run (tests marked `slow`).
+
+## What is here
+
+| path | what |
+|---|---|
+| `pollen_audit/template.py`, `TEMPLATE.md` | the cell template: one definition read by every generator and check |
+| `cells/<name>/` | one folder per cell: `<name>.stick` (layout source), `netlist.py` (Hdl21 schematic), `<name>.v` (Verilog model), `cell.toml` (kind, kit's nearest cell) |
+| `cells/STICK.md` | the stick diagram format |
+| `pollen_audit/stick.py` | stick -> Magic `.mag` converter |
+| `pollen_audit/magic.py`, `kdrc.py`, `lvs.py`, `pexsim.py`, `vmodel.py` | Magic (GDS, LEF, full DRC, extraction), the kit's KLayout deck, netgen LVS, ngspice on extracted netlists, Verilog truth tables (Icarus) |
+| `pollen_audit/signoff.py` | `pollen-audit signoff`: the per-cell sign-off loop and the abutment array |
+| `pollen_audit/yieldcheck.py`, `lefgds.py`, `abut.py` | QA checks for any SKY130 library (`pollen-audit yield|lefgds|abut`) |
+| `docs/report-format.md` | the JSON report shape shared by every check |
+| `reports/` | the reports `make audit` writes (summary table first) |
+| `build/` | everything generated (mag, GDS, LEF, extractions, simulations); never committed |
+
+## The CLI
+
+`pollen-audit <check> [--out reports] ...` writes `<out>/<check>.md` and `.json` and exits 0 when clean,
+1 on findings, 2 on bad input (a message naming the file and the problem; no traceback, no half-written
+report). `pollen-audit --help` lists the checks.
+
+## Sign-off per cell (`pollen-audit signoff`)
+
+1. Magic full DRC (`drc(full)`) of the cell between two tap cells, and of an abutment array in which every
+   cell stands beside every other cell (an Euler walk over all ordered pairs) in four rows: R0, MX, MY, R180,
+   with tap columns every 26.88 um.
+2. The kit's KLayout deck `sky130A_mr.drc` on the GDS of the same layouts.
+3. netgen LVS (`sky130A_setup.tcl`) of the Magic extraction against the Hdl21 schematic.
+4. ngspice on the R+C extraction (`extresist`, `cthresh 0`, `rthresh 0`) at tt/1.80 V/25 C and
+   ss/1.60 V/100 C, against the Verilog model for every input vector (delay and swing reported);
+   tie cell: output levels with 10 uA drawn towards the opposite rail (pass mark) and with 10 kOhm to the
+   opposite rail (stress figure, reported); decap: capacitance and leakage; tap and fill cells: DRC, LVS
+   and abutment only.
+5. LEF per cell (Magic `lef write`) and a library LEF with the `pollen_site` definition
+   (`build/lef/pollen_sc.lef`).
+
+### DRC rule groups
+
+The KLayout deck runs with every rule group it has: `feol`, `beol`, `offgrid`, `seal` and `floating_met`
+(the deck runs none of them unless its variable is passed). Density rules (`met_min_ca_density.lydrc`,
+minimum local density of metals over a window) are a chip-level check: a single cell or a short array
+cannot fill a density window, so they are run on the routed block, not on cells. Magic's full style also flags tap reach (nwell.4, LU.2, LU.3)
+on a lone cell, which is why each cell is checked between taps.
+
+## Packages
+
+All packages the owner named are served here: `sky130-hdl21`/`hdl21` from PyPI, `klayout` and `gdstk` from
+PyPI.

@@ -1,0 +1,28 @@
+# pollen-audit lefgds
+
+| cells | errors | warnings | seconds |
+|---:|---:|---:|---:|
+| 8 | 0 | 0 | 0.04 |
+
+Inputs: `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `cells` = `all`, `report_only` = `False`
+
+## Cells with findings
+
+| cell | findings | rules |
+|---|---|---|
+| (none) | 0 |  |
+
+## Findings per rule
+
+| rule | count |
+|---|---|
+| (none) | 0 |
+
+## Notes
+
+- 8 cells checked in 0.0 s
+- Pins on pwell (no drawn GDS layer in SKY130) are checked only for a label of the same name on 64/59 or 122/5,16.
+
+## Findings
+
+None.
