@@ -126,6 +126,9 @@ def lvs_cell(c, build: Path = BUILD) -> lvs.LvsResult:
 
 
 PHYSICAL_ONLY = "n/a: DRC, LVS and abutment only"
+# kind -> module with pex_signoff(cell: CellSource, netlist: Path, rundir: Path) -> {"tt": {...}, "ss": {...}},
+# each corner {"pass": bool, "summary": str, ...numbers}
+KIND_SIM = {"seq": "seqsim", "domino": "dominosim"}
 
 
 def pex_cell(c, build: Path = BUILD) -> dict:
@@ -136,6 +139,10 @@ def pex_cell(c, build: Path = BUILD) -> dict:
         return {k: {"pass": True, "summary": PHYSICAL_ONLY} for k in ("tt", "ss")}
     net = magic.extract_pex(build / "mag", c.name, build / "pex" / f"{c.name}.spice")
     rundir = build / "pexsim" / c.key
+    if c.kind in KIND_SIM:          # sequential and domino cells: their own stimulus and checks
+        import importlib
+        mod = importlib.import_module(f".{KIND_SIM[c.kind]}", __package__)
+        return mod.pex_signoff(c, net, rundir)
     if c.kind == "tie":
         # Pass mark: each output within 10 % of its rail while 10 uA (far above the gate leakage of any
         # fan-out) is drawn towards the opposite rail. The 10 kOhm-to-opposite-rail level is a stress
