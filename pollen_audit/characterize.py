@@ -1,0 +1,748 @@
+"""characterize: Liberty for pollen_sc from our own ngspice runs on the R+C extraction.
+
+``pollen-audit characterize`` simulates every cell's Magic R+C extraction (build/pex/<cell>.spice,
+VPB/VNB tied to VPWR/VGND) at each corner and writes ``views/lib/pollen_sc__<corner>.lib``
+(tt_025C_1v80, ss_100C_1v60) in sky130_fd_sc_hd's units and conventions (see ``liberty.py``).
+
+How the simulations run
+-----------------------
+One ngspice process (``Session``, interactive pipe mode) per unit of work: it loads the kit's
+models once (about 4-5 s) and then runs every point of the unit's tables with ``alter`` of the
+stimulus sources and load capacitors, one ``tran`` and a few ``meas`` per point. A unit is one
+timing arc of one cell at one corner (the first unit of a cell also measures leakage per state),
+so a cell with N arcs costs N launches per corner, and units of all cells and corners run side
+by side on ``--jobs`` cores. Results per cell and corner are kept in build/char/<corner>/<cell>.json
+(keyed by a hash of the netlist and the characterizer) so an unchanged cell is not re-simulated.
+
+Grids (documented, as the kit's)
+--------------------------------
+- input slew (20-80 %, ns): the kit's 7 values 0.01 ... 1.5; a linear ramp 0-100 % of slew / 0.6.
+- output load (pF): the 7 values of the kit's nearest cell (cell.toml ``kit``), or inv_1's.
+- constraints (setup/hold/recovery/removal): 3 x 3 related x constrained pin slew 0.01, 0.5, 1.5 ns;
+  min pulse width: 3 related pin slews; all by bisection to ``BISECT_TOL``.
+
+Per cell kind (``KINDS``): "logic" (arcs from the Verilog truth table), "tie", "decap", "fill",
+"tap" and "seq" (flip-flops: CLK, D, RESET_B/SET_B, Q/Q_N). A new kind ("domino": CLK, SLEEP,
+inputs, X) is added by writing a ``plan_<kind>(cell, corner) -> [Unit]`` and registering it in
+``KINDS``; the units can reuse ``measure_nldm`` (delay tables for an edge) and ``bisect`` (constraints).
+
+Checks (report findings)
+------------------------
+- ``--resim LIB...``: re-simulate the first timing arc of every cell (the full 7 x 7 grid) at the
+  Liberty file's corner and flag any delay or transition more than ``CHECK_TOL`` (10 %) away
+  from the file's value (values under 10 ps: 1 ps absolute).
+- default run: writes the Liberty files; with ``--diff`` it also compares them with the committed
+  ones (text equality; numbers have ``liberty.SIG`` significant digits).
+"""
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from . import library, liberty, pexsim
+from .report import BadInput, Report
+
+REPO = library.REPO
+BUILD = REPO / "build" / "char"
+LIB_DIR = REPO / "views" / "lib"
+LIBNAME = "pollen_sc"
+VERSION = 3                   # bump when a measurement changes: invalidates build/char caches
+
+
+@dataclass(frozen=True)
+class LibCorner:
+    name: str                 # tt_025C_1v80
+    sim: str                  # pexsim corner: tt / ss (model section)
+    vdd: float
+    temp: float
+
+
+CORNERS = {
+    "tt_025C_1v80": LibCorner("tt_025C_1v80", "tt", 1.80, 25.0),
+    "ss_100C_1v60": LibCorner("ss_100C_1v60", "ss", 1.60, 100.0),
+}
+SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]             # ns, the kit's
+DEFAULT_LOADS = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284]  # pF, kit inv_1
+CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]                                                  # ns, the kit's
+SLEW_FRAC = 0.6               # 20-80 % of a linear 0-100 % ramp
+BISECT_TOL = 0.002            # ns
+PUSHOUT = 0.10                # a constraint fails when clock-to-output grows by more than 10 %
+CHECK_TOL = 0.10
+CHECK_FLOOR = 0.001           # ns
+T0 = 0.1                      # ns: first edge
+
+
+def lib_path(corner: str, lib_dir: Path = LIB_DIR) -> Path:
+    return Path(lib_dir) / f"{LIBNAME}__{corner}.lib"
+
+
+def netlist_of(c) -> Path:
+    return library.BUILD / "pex" / f"{c.name}.spice"
+
+
+# ----------------------------------------------------------------------------- kit reference
+
+_kit_cache: dict = {}
+
+
+def kit_lib(corner: str) -> Path:
+    return library.pdk_root() / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+
+
+def kit_cell(name: str, corner: str = "tt_025C_1v80"):
+    """The kit cell's Liberty group (parsed from its text only), or None."""
+    key = (name, corner)
+    if key not in _kit_cache:
+        path = kit_lib(corner)
+        if not path.exists():
+            _kit_cache[key] = None
+            return None
+        if path not in _kit_cache:
+            _kit_cache[path] = path.read_text()
+        text = _kit_cache[path]
+        m = re.search(r'\n    cell \("' + re.escape(name) + r'"\) \{', text)
+        if not m:
+            _kit_cache[key] = None
+            return None
+        end = text.find('\n    cell ("', m.end())
+        chunk = text[m.start():end if end > 0 else len(text)]
+        _kit_cache[key] = liberty.parse(chunk)
+    return _kit_cache[key]
+
+
+def load_grid(c) -> list:
+    """Output loads (pF): the kit's nearest cell's index_2 (first output timing table)."""
+    k = kit_cell(c.kit) if c.kit else None
+    if k is not None:
+        for p in k.find("pin"):
+            for t in p.find("timing"):
+                for g in t.groups:
+                    if g.kind == "cell_rise" and "index_2" in g.attrs:
+                        return liberty.numbers(g.attrs["index_2"])
+    return list(DEFAULT_LOADS)
+
+
+# ----------------------------------------------------------------------------- ngspice session
+
+class SimError(RuntimeError):
+    pass
+
+
+class Session:
+    """One interactive ngspice (``ngspice -p``) on a deck with the cell, a PWL source per input
+    (``V_<pin>``, node ``in_<pin>``) and a capacitor per output (``C_<pin>``, node ``out_<pin>``).
+    ``run(lines)`` sends commands and returns the values printed by ``echo RES name value``."""
+
+    def __init__(self, netlist: Path, subckt: str, corner: LibCorner, inputs: list, outputs: list,
+                 rundir: Path, supplies: dict | None = None):
+        self.corner, self.inputs, self.outputs = corner, list(inputs), list(outputs)
+        self.rundir = Path(rundir)
+        ports = pexsim._prepare(Path(netlist), subckt, self.rundir)
+        nodes = {p: f"in_{p.lower()}" for p in inputs}
+        nodes.update({p: f"out_{p.lower()}" for p in outputs})
+        missing = [p for p in list(inputs) + list(outputs) if p not in ports]
+        if missing:
+            raise BadInput(f"{netlist}: {subckt} has no port(s) {missing} (ports {ports})")
+        c = pexsim.CORNERS[corner.sim]
+        lines = pexsim._deck_head(f"characterize {subckt}", c)
+        for p in inputs:
+            lines.append(f"V_{p} {nodes[p]} 0 PWL(0 0 1 0)")
+        for p in outputs:
+            lines.append(f"C_{p} {nodes[p]} 0 1f")
+        lines.append(pexsim._instance("XDUT", subckt, ports, nodes))
+        lines += [".end", ""]
+        (self.rundir / "deck.sp").write_text("\n".join(lines))
+        self.log = open(self.rundir / "ngspice.log", "w")
+        self.proc = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.rundir, text=True, bufsize=1,
+                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                     stderr=subprocess.STDOUT)
+        self.n = 0
+        self.trans = 0
+
+    def run(self, lines: list) -> dict:
+        self.n += 1
+        mark = f"POLLEN_DONE_{self.n}"
+        self.proc.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+        self.proc.stdin.flush()
+        vals = {}
+        for line in self.proc.stdout:
+            self.log.write(line)
+            s = line.strip()
+            if s == mark:
+                return vals
+            if s.startswith("RES "):
+                f = s.split()
+                for name, v in zip(f[1::2], f[2::2]):
+                    try:
+                        x = float(v)
+                        vals[name] = None if x <= -1e29 else x
+                    except ValueError:
+                        vals[name] = None
+            elif re.search(r"\b(timestep too small|singular matrix|unknown subckt|could not find)\b", s, re.I):
+                vals["_error"] = s
+        raise SimError(f"ngspice ended unexpectedly (log {self.rundir / 'ngspice.log'})")
+
+    def close(self):
+        try:
+            self.proc.stdin.write("quit\n")
+            self.proc.stdin.flush()
+            self.proc.wait(timeout=30)
+        except (OSError, subprocess.TimeoutExpired, ValueError):
+            self.proc.kill()
+            self.proc.wait()
+        self.log.close()
+
+    # ------------------------------------------------------------------ helpers building commands
+    def pwl(self, pin: str, pts: list) -> str:
+        """alter V_<pin> to a PWL given as [(t_ns, level 0/1 or volts)...]; levels 0/1 scale to VDD."""
+        v = self.corner.vdd
+        flat = []
+        for t, y in pts:
+            flat += [f"{t * 1e-9:.6g}", f"{(y * v if y in (0, 1) else y):.6g}"]
+        if len(pts) == 1:
+            flat += [f"{1e-6:.6g}", flat[1]]
+        return f"alter @v_{pin.lower()}[pwl] = [ {' '.join(flat)} ]"
+
+    def const(self, pin: str, level: int) -> str:
+        return self.pwl(pin, [(0.0, level)])
+
+    def load(self, pin: str, pf: float) -> str:
+        return f"alter c_{pin.lower()} = {pf * 1e-12:.6g}"
+
+    def tran(self, tstop_ns: float, max_step_ns: float) -> str:
+        self.trans += 1
+        return f"tran {max_step_ns * 1e-9 / 4:.4g} {tstop_ns * 1e-9:.6g} 0 {max_step_ns * 1e-9:.4g}"
+
+
+def meas(names_cmds: list) -> list:
+    """[(name, 'tran ... spec')] -> commands that set name (or -1e30 when the meas fails) and echo it."""
+    out = []
+    for name, spec in names_cmds:
+        out += [f"let {name} = -1e30", f"meas {spec.replace('NAME', name)}"]
+    out.append("echo RES " + " ".join(f"{n} $&{n}" for n, _ in names_cmds))
+    return out
+
+
+def node_in(p):
+    return f"v(in_{p.lower()})"
+
+
+def node_out(p):
+    return f"v(out_{p.lower()})"
+
+
+# ----------------------------------------------------------------------------- NLDM measurement
+
+def half_period(slew: float, load: float, corner: LibCorner) -> float:
+    """ns an output edge is given to settle: ramp + 0.5 ns + 60 ns/pF (tt) or 120 ns/pF (ss)."""
+    k = 60.0 if corner.sim == "tt" else 120.0
+    return slew / SLEW_FRAC * 1.2 + 0.5 + k * load
+
+
+def edge_meas(prefix: str, vdd: float, trig: str, trig_dir: str, out: str, out_dir: str,
+              t_from: float, t_to: float) -> list:
+    """delay (50-50) and transition (20-80) of ``out`` after the ``trig`` edge in [t_from, t_to] ns."""
+    h, lo, hi = vdd / 2, 0.2 * vdd, 0.8 * vdd
+    a, b = (lo, hi) if out_dir == "rise" else (hi, lo)
+    win = f"td={t_from * 1e-9:.6g}"
+    return [(f"{prefix}d", f"tran NAME trig {trig} val={h:.4g} {trig_dir}=1 {win} targ {out} val={h:.4g} {out_dir}=1 {win}"),
+            (f"{prefix}t", f"tran NAME trig {out} val={a:.4g} {out_dir}=1 {win} targ {out} val={b:.4g} {out_dir}=1 {win}")]
+
+
+@dataclass
+class Arc:
+    pin: str                  # output
+    related: str              # input
+    sense: str                # positive_unate / negative_unate / non_unate
+    side: dict                # other inputs held at these levels
+    rel_rise_out: str         # output edge when the related pin rises: "rise" / "fall"
+    when: str | None = None
+
+
+def measure_nldm(s: Session, arc: Arc, slews: list, loads: list, *, energy: bool = True) -> dict:
+    """cell_rise/cell_fall/rise_transition/fall_transition (ns) over slews x loads for a
+    combinational arc, plus internal energy (pJ, kit's split model) and input charge (pF)."""
+    vdd = s.corner.vdd
+    tabs = {k: [[None] * len(loads) for _ in slews] for k in
+            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    caps = {"rise": [], "fall": []}
+    out_up = arc.rel_rise_out
+    out_dn = "fall" if out_up == "rise" else "rise"
+    for i, sl in enumerate(slews):
+        ramp = sl / SLEW_FRAC
+        for j, ld in enumerate(loads):
+            H = half_period(sl, ld, s.corner)
+            t1, t2 = T0, T0 + H
+            cmds = [s.load(o, ld if o == arc.pin else loads[0]) for o in s.outputs]
+            cmds += [s.const(p, v) for p, v in arc.side.items()]
+            cmds.append(s.pwl(arc.related, [(0, 0), (t1, 0), (t1 + ramp, 1), (t2, 1), (t2 + ramp, 0)]))
+            cmds.append(s.tran(t2 + H, max(min(ramp / 10, H / 50), 0.001)))
+            m = edge_meas("a", vdd, node_in(arc.related), "rise", node_out(arc.pin), out_up, t1, t2)
+            m += edge_meas("b", vdd, node_in(arc.related), "fall", node_out(arc.pin), out_dn, t2, t2 + H)
+            if energy:
+                m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
+                      ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
+                      ("qa", f"tran NAME integ i(v_{arc.related.lower()}) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
+                      ("qb", f"tran NAME integ i(v_{arc.related.lower()}) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}")]
+            r = s.run(cmds + meas(m))
+            for nm in ("ad", "at", "bd", "bt"):
+                if r.get(nm) is None:
+                    raise SimError(f"{arc.related}->{arc.pin}: no {nm} at slew {sl} ns, load {ld} pF "
+                                   f"(log {s.rundir / 'ngspice.log'}) {r.get('_error', '')}")
+            ta, tb = ("cell_" + out_up, "cell_" + out_dn)
+            tabs[ta][i][j] = r["ad"] * 1e9
+            tabs[f"{out_up}_transition"][i][j] = r["at"] * 1e9
+            tabs[tb][i][j] = r["bd"] * 1e9
+            tabs[f"{out_dn}_transition"][i][j] = r["bt"] * 1e9
+            if energy:
+                half_cv2 = 0.5 * ld * vdd * vdd        # pJ
+                tabs[f"{out_up}_power"][i][j] = -r["ea"] * vdd * 1e12 - half_cv2
+                tabs[f"{out_dn}_power"][i][j] = -r["eb"] * vdd * 1e12 - half_cv2
+                caps["rise"].append(abs(r["qa"]) / vdd * 1e12)
+                caps["fall"].append(abs(r["qb"]) / vdd * 1e12)
+    return {"tables": tabs, "caps": caps}
+
+
+def leakage_states(s: Session, pins: list, states: list, when: Callable | None = None) -> list:
+    """[{"when", "value" (nW)}] with DC inputs at each state (tuples of 0/1 over ``pins``)."""
+    out = []
+    for st in states:
+        cmds = [s.const(p, v) for p, v in zip(pins, st)] + ["op", "echo RES i $&i(VPWR)"]
+        r = s.run(cmds)
+        if r.get("i") is None:
+            raise SimError(f"no leakage at state {st} (log {s.rundir / 'ngspice.log'})")
+        w = when(st) if when else "&".join(p if v else f"!{p}" for p, v in zip(pins, st))
+        out.append({"when": w, "value": -r["i"] * s.corner.vdd * 1e9})
+    return out
+
+
+# ----------------------------------------------------------------------------- bisection (constraints)
+
+def bisect(passes: Callable[[float], bool], t_pass: float, t_fail: float, tol: float = BISECT_TOL) -> float:
+    """The boundary between a passing and a failing value of a monotonic parameter (ns).
+
+    ``passes(t)`` runs one simulation. ``t_pass`` must pass and ``t_fail`` fail (either order);
+    the passing side of the final interval (width <= ``tol``) is returned (the safe value)."""
+    if not passes(t_pass):
+        raise SimError(f"bisection: the passing bound {t_pass} ns fails")
+    if passes(t_fail):
+        raise SimError(f"bisection: the failing bound {t_fail} ns passes")
+    while abs(t_pass - t_fail) > tol:
+        mid = (t_pass + t_fail) / 2
+        if passes(mid):
+            t_pass = mid
+        else:
+            t_fail = mid
+    return t_pass
+
+
+# ----------------------------------------------------------------------------- units and kinds
+
+@dataclass
+class Unit:
+    label: str
+    inputs: list              # pins driven by PWL sources
+    outputs: list             # pins loaded by capacitors
+    run: Callable             # run(session) -> fragment dict
+
+
+def _sop(pins: list, rows: list) -> str:
+    if not rows:
+        return "0"
+    if len(rows) == 2 ** len(pins):
+        return "1"
+    terms = ["&".join(p if v else f"!{p}" for p, v in zip(pins, r)) for r in rows]
+    return "(" + ") | (".join(terms) + ")" if len(terms) > 1 else f"({terms[0]})"
+
+
+def logic_function(ins: list, outs: list, table: dict, j: int) -> str:
+    """Liberty function of output j: a single input's copy/inverse, else a sum of minterms."""
+    for i, p in enumerate(ins):
+        if all(v[j] == k[i] for k, v in table.items()):
+            return p
+        if all(v[j] == 1 - k[i] for k, v in table.items()):
+            return f"(!{p})"
+    return _sop(ins, [k for k, v in table.items() if v[j] == 1])
+
+
+def logic_arcs(ins: list, outs: list, table: dict) -> list:
+    arcs = []
+    for j, o in enumerate(outs):
+        for i, p in enumerate(ins):
+            sens = [k for k in table if k[i] == 0 and table[k][j] != table[k[:i] + (1,) + k[i + 1:]][j]]
+            if not sens:
+                continue
+            ups = {table[k[:i] + (1,) + k[i + 1:]][j] for k in sens}
+            sense = "positive_unate" if ups == {1} else "negative_unate" if ups == {0} else "non_unate"
+            k = sens[0]
+            side = {q: k[n] for n, q in enumerate(ins) if n != i}
+            rel = "rise" if table[k[:i] + (1,) + k[i + 1:]][j] == 1 else "fall"
+            arcs.append(Arc(o, p, sense, side, rel))
+    return arcs
+
+
+def _cell_base(c, corner: LibCorner, pg_pins=None) -> dict:
+    d = {"name": c.name, "kind": c.kind, "area": round(c.area_um2, 4), "kit": c.kit, "sites": c.sites,
+         "width_um": c.width_um, "corner": corner.name, "pins": [], "leakage": [], "timing": [], "power": []}
+    if pg_pins is not None:
+        d["pg_pins"] = pg_pins
+    return d
+
+
+def plan_logic(c, corner: LibCorner, slews=None, loads=None) -> tuple:
+    from . import vmodel
+    ports = vmodel.parse_ports(c.verilog, c.name)
+    table = vmodel.truth_table(c.verilog, c.name)
+    ins, outs = ports.inputs, ports.outputs
+    loads = [float(liberty.fmt(x)) for x in (loads or load_grid(c))]
+    slews = [float(liberty.fmt(x)) for x in (slews or SLEWS)]
+    arcs = logic_arcs(ins, outs, table)
+    base = _cell_base(c, corner)
+    base["pins"] = [{"name": p, "direction": "input"} for p in ins] + \
+                   [{"name": o, "direction": "output", "function": logic_function(ins, outs, table, j),
+                     "max_capacitance": loads[-1]} for j, o in enumerate(outs)]
+    units = []
+    for n, a in enumerate(arcs):
+        def run(s, a=a, first=(n == 0), leak=True):
+            r = measure_nldm(s, a, slews, loads)
+            t = r["tables"]
+            frag = {"timing": [{"pin": a.pin, "related": a.related, "sense": a.sense, "type": "combinational",
+                                **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
+                                   ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}],
+                    "power": [{"pin": a.pin, "related": a.related,
+                               **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
+                                  ("rise_power", "fall_power")}}],
+                    "caps": {a.related: r["caps"]}}
+            if first and leak:
+                frag["leakage"] = leakage_states(s, ins, sorted(table, reverse=True))
+            return frag
+        units.append(Unit(f"{a.related}->{a.pin}", ins, outs, run))
+    return base, units
+
+
+def plan_tie(c, corner: LibCorner, **_) -> tuple:
+    from . import vmodel
+    ports = vmodel.parse_ports(c.verilog, c.name)
+    table = vmodel.truth_table(c.verilog, c.name)
+    levels = table[()]
+    base = _cell_base(c, corner)
+    base["pins"] = [{"name": o, "direction": "output", "function": "1" if lv else "0"}
+                    for o, lv in zip(ports.outputs, levels)]
+
+    def run(s):
+        return {"leakage": leakage_states(s, [], [()], when=lambda st: None)}
+    return base, [Unit("leakage", [], ports.outputs, run)]
+
+
+def plan_decap(c, corner: LibCorner, **_) -> tuple:
+    base = _cell_base(c, corner)
+
+    def run(s):
+        return {"leakage": leakage_states(s, [], [()], when=lambda st: None)}
+    return base, [Unit("leakage", [], [], run)]
+
+
+def plan_physical(c, corner: LibCorner, **_) -> tuple:
+    """Tap and fill cells: area and power pins only (no simulation)."""
+    net = netlist_of(c)
+    pg = None
+    if net.exists():
+        ports = pexsim.subckt_ports(net, c.name)
+        pg = [p for p in ("VGND", "VNB", "VPB", "VPWR") if p in ports]
+    base = _cell_base(c, corner, pg)
+    base["leakage"] = [{"when": None, "value": 0.0}]
+    return base, []
+
+
+KINDS = {"logic": plan_logic, "tie": plan_tie, "decap": plan_decap, "fill": plan_physical, "tap": plan_physical}
+
+
+def register_kind(kind: str, plan: Callable):
+    """Add a cell kind: ``plan(cell, corner, slews=None, loads=None) -> (base dict, [Unit])``."""
+    KINDS[kind] = plan
+
+
+def _median(v: list) -> float:
+    v = sorted(v)
+    n = len(v)
+    return (v[n // 2] if n % 2 else (v[n // 2 - 1] + v[n // 2]) / 2) if v else 0.0
+
+
+def merge(base: dict, frags: list) -> dict:
+    d = json.loads(json.dumps(base))
+    caps = {}
+    for f in frags:
+        for k in ("timing", "power", "leakage", "groups"):
+            d.setdefault(k, [])
+            d[k] += f.get(k, [])
+        for p, cc in f.get("caps", {}).items():
+            caps.setdefault(p, {"rise": [], "fall": []})
+            for e in ("rise", "fall"):
+                caps[p][e] += cc[e]
+        for p, attrs in f.get("pin_attrs", {}).items():
+            for q in d["pins"]:
+                if q["name"] == p:
+                    q.update(attrs)
+    for q in d["pins"]:
+        if q["direction"] != "input":
+            continue
+        cc = caps.get(q["name"], {"rise": [], "fall": []})
+        q.setdefault("rise_capacitance", _median(cc["rise"]))
+        q.setdefault("fall_capacitance", _median(cc["fall"]))
+        q.setdefault("capacitance", (q["rise_capacitance"] + q["fall_capacitance"]) / 2)
+    lk = [x["value"] for x in d["leakage"]]
+    d["cell_leakage"] = sum(lk) / len(lk) if lk else 0.0
+    for q in d["pins"]:
+        if q["direction"] == "output":
+            tr = [v for t in d["timing"] if t["pin"] == q["name"]
+                  for k in ("rise_transition", "fall_transition") if k in t for row in t[k]["values"] for v in row]
+            if tr:
+                q["max_transition"] = max(tr)
+    return d
+
+
+# ----------------------------------------------------------------------------- running
+
+def _digest(c, netlist: Path, extra: str = "") -> str:
+    h = hashlib.sha256()
+    h.update(f"{VERSION}|{extra}".encode())
+    for p in (netlist, c.verilog, c.folder / "cell.toml", Path(__file__), Path(liberty.__file__)):
+        if p.exists():
+            h.update(p.read_bytes())
+    return h.hexdigest()[:16]
+
+
+def run_units(jobs: list, workers: int) -> dict:
+    """jobs: [(key, netlist, subckt, corner, Unit, rundir)] -> {key: [fragment or exception]}"""
+    def one(job):
+        key, net, sub, corner, u, rundir = job
+        t0 = time.monotonic()
+        s = Session(net, sub, corner, u.inputs, u.outputs, rundir)
+        try:
+            frag = u.run(s)
+        finally:
+            s.close()
+        frag["_stats"] = {"unit": u.label, "seconds": time.monotonic() - t0, "trans": s.trans}
+        return key, frag
+    out = {}
+    with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        futs = [ex.submit(one, j) for j in jobs]
+        for f in cf.as_completed(futs):
+            try:
+                key, frag = f.result()
+            except (SimError, BadInput, OSError, pexsim.PexSimError) as e:
+                key = futs.index(f)
+                key = jobs[key][0]
+                frag = e
+            out.setdefault(key, []).append(frag)
+    return out
+
+
+def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1, force: bool = False,
+                 build: Path = BUILD, netlists: dict | None = None, slews=None, loads=None) -> dict:
+    """{(corner, cell name): cell dict or exception}. Cached per cell and corner under build/char."""
+    results, pending, bases = {}, [], {}
+    # the grid as it is written (SIG digits), so that a re-simulation from the file uses the same points
+    slews = [float(liberty.fmt(x)) for x in slews] if slews else None
+    loads = [float(liberty.fmt(x)) for x in loads] if loads else None
+    for cn in corners:
+        corner = CORNERS[cn]
+        for c in cells:
+            net = Path((netlists or {}).get(c.name, netlist_of(c)))
+            plan = KINDS.get(c.kind)
+            if plan is None:
+                results[(cn, c.name)] = BadInput(f"{c.folder}/cell.toml: no characterizer for kind {c.kind!r}")
+                continue
+            dig = _digest(c, net, f"{slews}{loads}")
+            cache = build / cn / f"{c.name}.json"
+            if not force and cache.exists():
+                try:
+                    data = json.loads(cache.read_text())
+                    if data.get("_digest") == dig:
+                        results[(cn, c.name)] = data
+                        continue
+                except ValueError:
+                    pass
+            if c.kind not in ("fill", "tap") and not net.exists():
+                results[(cn, c.name)] = BadInput(f"{net}: no extracted netlist (run `pollen-audit signoff` first)")
+                continue
+            kw = {}
+            if slews:
+                kw["slews"] = slews
+            if loads:
+                kw["loads"] = loads
+            base, units = plan(c, corner, **kw)
+            base["_digest"] = dig
+            bases[(cn, c.name)] = (base, cache)
+            for n, u in enumerate(units):
+                pending.append(((cn, c.name), net, c.name, corner, u, build / cn / c.key / f"u{n}"))
+    frags = run_units(pending, workers) if pending else {}
+    for key, (base, cache) in bases.items():
+        fl = frags.get(key, [])
+        errs = [f for f in fl if isinstance(f, Exception)]
+        if errs:
+            results[key] = errs[0]
+            continue
+        d = merge(base, fl)
+        d["_stats"] = [f["_stats"] for f in fl]
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        cache.write_text(json.dumps(d, indent=1))
+        results[key] = d
+    return results
+
+
+def write_libs(results: dict, corners: list, lib_dir: Path = LIB_DIR) -> dict:
+    paths = {}
+    for cn in corners:
+        corner = CORNERS[cn]
+        cells = [v for (k, _), v in results.items() if k == cn and isinstance(v, dict)]
+        p = lib_path(cn, lib_dir)
+        liberty.write(p, f"{LIBNAME}__{cn}", cn, corner.vdd, corner.temp, cells)
+        paths[cn] = p
+    return paths
+
+
+# ----------------------------------------------------------------------------- re-simulation check
+
+def check_lib(lib_file: Path, cells: list, workers: int, build: Path = BUILD, netlists: dict | None = None,
+              arcs_per_cell: int = 1) -> list:
+    """Re-simulate the first ``arcs_per_cell`` timing arcs of each cell in ``lib_file`` over their
+    whole grids; returns [(cell, arc, table, i, j, lib value, simulated, ok)] for every compared value."""
+    lib = liberty.read(lib_file)
+    cn = lib.attrs.get("default_operating_conditions")
+    if cn not in CORNERS:
+        raise BadInput(f"{lib_file}: operating conditions {cn!r} are not a known corner")
+    corner = CORNERS[cn]
+    jobs, expect = [], {}
+    for c in cells:
+        g = liberty.cell(lib, c.name)
+        if g is None:
+            continue
+        n = 0
+        for p in g.find("pin"):
+            for t in p.find("timing"):
+                if t.attrs.get("timing_type") != "combinational" or n >= arcs_per_cell:
+                    continue
+                tabs = {k: liberty.table(lib, c.name, p.name, t.attrs["related_pin"], k)
+                        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+                if c.kind != "logic":
+                    continue
+                base, units = plan_logic(c, corner, slews=tabs["cell_rise"]["index_1"],
+                                         loads=tabs["cell_rise"]["index_2"])
+                u = next((u for u in units if u.label == f"{t.attrs['related_pin']}->{p.name}"), None)
+                if u is None:
+                    continue
+                n += 1
+                inner = u.run
+                u = Unit(u.label, u.inputs, u.outputs, lambda s, inner=inner: inner(s, leak=False))
+                key = (c.name, u.label)
+                expect[key] = tabs
+                net = Path((netlists or {}).get(c.name, netlist_of(c)))
+                jobs.append((key, net, c.name, corner, u, build / "check" / cn / c.key / f"a{n}"))
+    got = run_units(jobs, workers)
+    rows = []
+    for key, tabs in expect.items():
+        fr = got.get(key, [])
+        if not fr or isinstance(fr[0], Exception):
+            rows.append((key[0], key[1], "error", 0, 0, math.nan, math.nan, False))
+            continue
+        t = fr[0]["timing"][0]
+        for name, tab in tabs.items():
+            for i, row in enumerate(tab["values"]):
+                for j, v in enumerate(row):
+                    sim = t[name]["values"][i][j]
+                    ok = abs(sim - v) <= max(CHECK_TOL * abs(v), CHECK_FLOOR)
+                    rows.append((key[0], key[1], name, i, j, v, sim, ok))
+    return rows
+
+
+# ----------------------------------------------------------------------------- CLI
+
+def add_arguments(p: argparse.ArgumentParser):
+    p.add_argument("--cells", nargs="*", help="cell keys or names (glob); default all")
+    p.add_argument("--corners", nargs="*", default=list(CORNERS), choices=list(CORNERS))
+    p.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    p.add_argument("--force", action="store_true", help="re-simulate cells whose cache is current")
+    p.add_argument("--lib-dir", type=Path, default=LIB_DIR, help="where to write the Liberty files")
+    p.add_argument("--diff", type=Path, default=None,
+                   help="folder of committed Liberty files to compare with the written ones")
+    p.add_argument("--resim", type=Path, nargs="*", default=None,
+                   help="Liberty file(s): re-simulate one arc per cell and compare (10 %%), write nothing")
+
+
+def run(args) -> Report:
+    cells = library.cells(args.cells)
+    if not cells:
+        raise BadInput(f"no cells match {args.cells}")
+    t0 = time.monotonic()
+    if args.resim is not None:
+        rep = Report("characterize", {"resim": [str(p) for p in args.resim]})
+        rows_md = []
+        for lf in args.resim:
+            if not Path(lf).exists():
+                raise BadInput(f"{lf}: no such Liberty file")
+            rows = check_lib(Path(lf), cells, args.jobs)
+            for cell, arc, name, i, j, v, sim, ok in rows:
+                if not ok:
+                    rep.add(cell, "resim", "error", f"{Path(lf).name} {arc} {name}[{i}][{j}] = {v:.4g} ns, "
+                            f"re-simulated {sim:.4g} ns (> {CHECK_TOL:.0%})")
+            for cell in sorted({r[0] for r in rows}):
+                rr = [r for r in rows if r[0] == cell]
+                worst = max((abs(r[6] - r[5]) / abs(r[5]) for r in rr if r[5]), default=math.nan)
+                rows_md.append((Path(lf).name, cell, rr[0][1], len(rr), sum(not r[7] for r in rr), f"{worst:.2%}"))
+        rep.cells = len(cells)
+        rep.tables.append(("Re-simulation against the Liberty tables",
+                           ["file", "cell", "arc", "values", "off > 10 %", "worst |diff|"], rows_md))
+        return rep
+    res = characterize(cells, args.corners, args.jobs, args.force)
+    dt = time.monotonic() - t0
+    rep = Report("characterize", {"cells": [c.name for c in cells], "corners": args.corners,
+                                  "jobs": args.jobs, "lib_dir": _rel(args.lib_dir)})
+    for (cn, name), v in sorted(res.items()):
+        if isinstance(v, Exception):
+            rep.add(name, "characterize", "error", f"{cn}: {v}")
+    paths = write_libs(res, args.corners, args.lib_dir)
+    rows = []
+    nsim = 0
+    for (cn, name), v in sorted(res.items()):
+        if not isinstance(v, dict):
+            continue
+        st = v.get("_stats", [])
+        nsim += sum(s["trans"] for s in st)
+        rows.append((name, cn, len(v.get("timing", [])), len(v.get("leakage", [])), len(st),
+                     sum(s["trans"] for s in st), f"{sum(s['seconds'] for s in st):.1f}"))
+    rep.tables.append(("Cells", ["cell", "corner", "arcs", "leakage states", "ngspice runs", "transients",
+                                 "ngspice seconds"], rows))
+    simulated = {k for k, v in res.items() if isinstance(v, dict) and v.get("_stats")}
+    if simulated:
+        rate = len(simulated) / 2 / (dt / 3600) if dt > 0 else 0
+        rep.notes.append(f"{len(simulated)} cell-corners simulated in {dt:.1f} s wall with {args.jobs} jobs "
+                         f"({rate:.0f} cells/hour for both corners; {nsim} transients).")
+    for cn, p in paths.items():
+        rep.notes.append(f"wrote {_rel(p)}")
+        if args.diff:
+            ref = Path(args.diff) / p.name
+            if not ref.exists():
+                rep.add(LIBNAME, "lib-diff", "error", f"{_rel(ref)} missing")
+            elif ref.read_text() != p.read_text():
+                rep.add(LIBNAME, "lib-diff", "error", f"{_rel(ref)} differs from the regenerated {_rel(p)}")
+    rep.cells = len(cells)
+    return rep
+
+
+def _rel(p) -> str:
+    try:
+        return str(Path(p).resolve().relative_to(REPO))
+    except ValueError:
+        return str(p)

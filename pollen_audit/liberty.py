@@ -1,0 +1,362 @@
+"""Liberty (.lib) writing and reading for pollen_sc, in sky130_fd_sc_hd's conventions.
+
+Units as the kit's: time 1 ns, capacitance 1 pF, voltage 1 V, leakage 1 nW, internal energy in
+pJ (V x pF; ``switching_power_split_model`` as the kit: internal energy = supply energy - C V^2 / 2
+for each output edge). Delays 50 % -> 50 %, transitions 20 % -> 80 % (slew_derate 1.0).
+
+Numbers are written with ``SIG`` significant digits so that a regeneration on another machine
+gives the same text (the committed file is diffed against the regenerated one).
+
+The writer takes plain dicts (the JSON the characterizer stores under build/char/), see
+``characterize.py`` for the shape. The reader is a small group parser sufficient for the kit's
+files and ours: ``read(path) -> Group`` and ``table(lib, cell, pin, related, name)``.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SIG = 4          # significant digits of every table value
+
+
+def fmt(x: float) -> str:
+    """``x`` with SIG significant digits, plain decimal (no exponent), '-0' folded to '0'."""
+    if x == 0 or abs(x) < 1e-12:
+        return "0"
+    s = f"{float(f'{x:.{SIG}g}'):.12f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def _q(s: str) -> str:
+    return f'"{s}"'
+
+
+def _vals(v: list) -> str:
+    return ", ".join(fmt(x) for x in v)
+
+
+def _table(ind: str, kind: str, template: str, t: dict) -> list:
+    """t: {"index_1": [...], "index_2": [...]?, "values": [[...]] or [...]}"""
+    out = [f"{ind}{kind} ({_q(template)}) {{", f"{ind}    index_1({_q(_vals(t['index_1']))});"]
+    if "index_2" in t:
+        out.append(f"{ind}    index_2({_q(_vals(t['index_2']))});")
+    rows = t["values"] if isinstance(t["values"][0], list) else [t["values"]]
+    body = ", \\\n".join(f"{ind}        {_q(_vals(r))}" for r in rows)
+    out.append(f"{ind}    values({body.lstrip()});")
+    out.append(f"{ind}}}")
+    return out
+
+
+TEMPLATES = """\
+    power_lut_template ("power_inputs_1") {
+        variable_1 : "input_transition_time";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+    }
+    power_lut_template ("power_outputs_1") {
+        variable_1 : "input_transition_time";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("constraint_3_0_1") {
+        variable_1 : "related_pin_transition";
+        index_1("1, 2, 3");
+    }
+    lu_table_template ("del_1_7_7") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("1, 2, 3, 4, 5, 6, 7");
+        index_2("1, 2, 3, 4, 5, 6, 7");
+    }
+    lu_table_template ("vio_3_3_1") {
+        variable_1 : "related_pin_transition";
+        variable_2 : "constrained_pin_transition";
+        index_1("1, 2, 3");
+        index_2("1, 2, 3");
+    }
+"""
+
+
+def header(libname: str, corner_name: str, vdd: float, temp: float, process: float = 1.0) -> list:
+    v = fmt(vdd)
+    return f"""\
+library ({_q(libname)}) {{
+    /* pollen_sc, characterized by pollen-audit (ngspice on the Magic R+C extraction). Generated: do not edit. */
+    technology("cmos");
+    delay_model : "table_lookup";
+    bus_naming_style : "%s[%d]";
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    leakage_power_unit : "1nW";
+    current_unit : "1mA";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    revision : 1.0;
+    default_cell_leakage_power : 0;
+    default_fanout_load : 1;
+    default_inout_pin_cap : 0;
+    default_input_pin_cap : 0;
+    default_max_transition : 1.5;
+    default_output_pin_cap : 0;
+    default_leakage_power_density : 0;
+    default_operating_conditions : {_q(corner_name)};
+    operating_conditions ({_q(corner_name)}) {{
+        voltage : {v};
+        process : {fmt(process)};
+        temperature : {fmt(temp)};
+        tree_type : "balanced_tree";
+    }}
+{TEMPLATES}    voltage_map("VGND", 0);
+    voltage_map("VNB", 0);
+    voltage_map("VPB", {v});
+    voltage_map("VPWR", {v});
+    in_place_swap_mode : "match_footprint";
+    input_threshold_pct_fall : 50;
+    input_threshold_pct_rise : 50;
+    nom_process : {fmt(process)};
+    nom_temperature : {fmt(temp)};
+    nom_voltage : {v};
+    output_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    slew_derate_from_library : 1;
+    slew_lower_threshold_pct_fall : 20;
+    slew_lower_threshold_pct_rise : 20;
+    slew_upper_threshold_pct_fall : 80;
+    slew_upper_threshold_pct_rise : 80;
+""".splitlines()
+
+
+PG = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None), ("VPB", "nwell", None),
+      ("VPWR", "primary_power", "VPB")]
+
+
+def cell_lines(c: dict) -> list:
+    """Liberty text of one characterized cell (dict from characterize.py)."""
+    i1, i2, i3, i4 = " " * 8, " " * 12, " " * 16, " " * 20
+    out = [f"    cell ({_q(c['name'])}) {{"]
+    for lk in c.get("leakage", []):
+        out += [f"{i1}leakage_power () {{", f"{i2}value : {fmt(lk['value'])};"]
+        if lk.get("when"):
+            out.append(f"{i2}when : {_q(lk['when'])};")
+        out.append(f"{i1}}}")
+    out.append(f"{i1}area : {fmt(c['area'])};")
+    if c.get("footprint"):
+        out.append(f"{i1}cell_footprint : {_q(c['footprint'])};")
+    out.append(f"{i1}cell_leakage_power : {fmt(c.get('cell_leakage', 0.0))};")
+    for attr in c.get("cell_attrs", []):           # e.g. "dont_touch : true" for physical cells
+        out.append(f"{i1}{attr};")
+    for grp in c.get("groups", []):                # e.g. ff ("IQ","IQ_N") { ... } from a kind plugin
+        out += [i1 + l for l in grp]
+    body = {p for p, _, _ in PG} if not c.get("pg_pins") else set(c["pg_pins"])
+    for name, typ, bias in PG:
+        if name not in body:
+            continue
+        out += [f"{i1}pg_pin ({_q(name)}) {{", f"{i2}pg_type : {_q(typ)};"]
+        if bias and bias in body:
+            out.append(f"{i2}related_bias_pin : {_q(bias)};")
+        if typ in ("pwell", "nwell"):
+            out.append(f"{i2}physical_connection : \"device_layer\";")
+        out += [f"{i2}voltage_name : {_q(name)};", f"{i1}}}"]
+    for p in c.get("pins", []):
+        out.append(f"{i1}pin ({_q(p['name'])}) {{")
+        if p["direction"] == "input":
+            out.append(f"{i2}capacitance : {fmt(p['capacitance'])};")
+            out.append(f"{i2}clock : {_q('true' if p.get('clock') else 'false')};")
+            out.append(f"{i2}direction : \"input\";")
+            out.append(f"{i2}fall_capacitance : {fmt(p['fall_capacitance'])};")
+            for ip in p.get("internal_power", []):
+                out += [f"{i2}internal_power () {{"]
+                out += _table(i3, "fall_power", "power_inputs_1", ip["fall_power"])
+                if ip.get("when"):
+                    out.append(f"{i3}when : {_q(ip['when'])};")
+                out += _table(i3, "rise_power", "power_inputs_1", ip["rise_power"])
+                out.append(f"{i2}}}")
+            out.append(f"{i2}max_transition : 1.5;")
+            out += [f"{i2}related_ground_pin : \"VGND\";", f"{i2}related_power_pin : \"VPWR\";"]
+            out.append(f"{i2}rise_capacitance : {fmt(p['rise_capacitance'])};")
+        else:
+            out.append(f"{i2}direction : \"output\";")
+            if p.get("function"):
+                out.append(f"{i2}function : {_q(p['function'])};")
+        for ip in c.get("power", []):
+            if ip["pin"] != p["name"]:
+                continue
+            out.append(f"{i2}internal_power () {{")
+            out += _table(i3, "fall_power", "power_outputs_1", ip["fall_power"])
+            out.append(f"{i3}related_pin : {_q(ip['related'])};")
+            out += _table(i3, "rise_power", "power_outputs_1", ip["rise_power"])
+            out.append(f"{i2}}}")
+        if p["direction"] == "output":
+            if p.get("max_capacitance"):
+                out.append(f"{i2}max_capacitance : {fmt(p['max_capacitance'])};")
+            if p.get("max_transition"):
+                out.append(f"{i2}max_transition : {fmt(p['max_transition'])};")
+            out += [f"{i2}related_ground_pin : \"VGND\";", f"{i2}related_power_pin : \"VPWR\";"]
+        for t in c.get("timing", []):
+            if t["pin"] != p["name"]:
+                continue
+            out.append(f"{i2}timing () {{")
+            for name in ("cell_fall", "cell_rise", "fall_transition", "rise_transition",
+                         "fall_constraint", "rise_constraint"):
+                if name in t:
+                    tmpl = t.get("template") or ("del_1_7_7" if name.startswith(("cell", "fall_t", "rise_t"))
+                                                 else "vio_3_3_1")
+                    out += _table(i3, name, tmpl, t[name])
+                if name == "fall_transition":
+                    out.append(f"{i3}related_pin : {_q(t['related'])};")
+            if not any(k in t for k in ("fall_transition", "rise_transition")):
+                out.append(f"{i3}related_pin : {_q(t['related'])};")
+            if t.get("sense"):
+                out.append(f"{i3}timing_sense : {_q(t['sense'])};")
+            out.append(f"{i3}timing_type : {_q(t['type'])};")
+            if t.get("when"):
+                out.append(f"{i3}when : {_q(t['when'])};")
+            out.append(f"{i2}}}")
+        out.append(f"{i1}}}")
+    out.append("    }")
+    return out
+
+
+def write(path, libname: str, corner_name: str, vdd: float, temp: float, cells: list) -> str:
+    lines = header(libname, corner_name, vdd, temp)
+    for c in sorted(cells, key=lambda c: c["name"]):
+        lines.append("")
+        lines += cell_lines(c)
+    lines.append("}")
+    text = "\n".join(lines) + "\n"
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(text)
+    return text
+
+
+# ----------------------------------------------------------------------------- reader
+
+@dataclass
+class Group:
+    kind: str
+    name: str
+    attrs: dict = field(default_factory=dict)       # simple and complex attributes (last wins)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind: str, name: str | None = None) -> list:
+        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+
+
+_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+
+
+def _tokens(text: str):
+    pos = 0
+    n = len(text)
+    while pos < n:
+        m = _TOK.match(text, pos)
+        if not m:
+            if text[pos:].strip() == "":
+                return
+            raise ValueError(f"Liberty: cannot read at offset {pos}: {text[pos:pos + 40]!r}")
+        pos = m.end()
+        if m.group(1) or m.group(4):
+            continue
+        tok = m.group(2) or m.group(3) or m.group(5)
+        if tok is None:
+            continue
+        yield tok
+
+
+def parse(text: str) -> Group:
+    toks = list(_tokens(text))
+    root = Group("root", "")
+    stack = [root]
+    i = 0
+    while i < len(toks):
+        t = toks[i]
+        if t == "}":
+            stack.pop()
+            i += 1
+            continue
+        if t == ";":
+            i += 1
+            continue
+        name = t
+        if i + 1 < len(toks) and toks[i + 1] == ":":
+            val = toks[i + 2]
+            stack[-1].attrs[name] = val.strip('"')
+            i += 3
+            continue
+        if i + 1 < len(toks) and toks[i + 1] == "(":
+            j = i + 2
+            args = []
+            while toks[j] != ")":
+                if toks[j] != ",":
+                    args.append(toks[j].strip('"'))
+                j += 1
+            j += 1
+            if j < len(toks) and toks[j] == "{":
+                g = Group(name, args[0] if args else "")
+                stack[-1].groups.append(g)
+                stack.append(g)
+                i = j + 1
+            else:
+                stack[-1].attrs[name] = args
+                i = j
+            continue
+        i += 1
+    return root.groups[0] if root.groups else root
+
+
+def read(path) -> Group:
+    return parse(Path(path).read_text())
+
+
+def numbers(arg) -> list:
+    """values("1, 2", "3, 4") -> [[1, 2], [3, 4]]; index_1("1, 2") -> [1, 2]."""
+    rows = [[float(x) for x in s.replace("\\", " ").split(",") if x.strip()] for s in arg]
+    return rows if len(rows) > 1 else rows[0]
+
+
+def cell(lib: Group, name: str) -> Group | None:
+    g = lib.find("cell", name)
+    return g[0] if g else None
+
+
+def timing(lib: Group, cell_name: str, pin: str, related: str, ttype: str | None = None) -> Group | None:
+    c = cell(lib, cell_name)
+    if c is None:
+        return None
+    for p in c.find("pin", pin):
+        for t in p.find("timing"):
+            if t.attrs.get("related_pin") == related and (ttype is None or t.attrs.get("timing_type") == ttype):
+                return t
+    return None
+
+
+def table(lib: Group, cell_name: str, pin: str, related: str, name: str, ttype: str | None = None) -> dict | None:
+    """{"index_1", "index_2"?, "values"} of a timing table, or None."""
+    t = timing(lib, cell_name, pin, related, ttype)
+    if t is None or not t.find(name):
+        return None
+    g = t.find(name)[0]
+    out = {"index_1": numbers(g.attrs["index_1"]), "values": numbers(g.attrs["values"])}
+    if "index_2" in g.attrs:
+        out["index_2"] = numbers(g.attrs["index_2"])
+    return out
+
+
+def lookup(tab: dict, x: float, y: float | None = None) -> float:
+    """Bilinear interpolation (and extrapolation at the edges) in a table."""
+    def seg(idx, v):
+        k = 0
+        while k < len(idx) - 2 and v > idx[k + 1]:
+            k += 1
+        return k, (v - idx[k]) / (idx[k + 1] - idx[k]) if len(idx) > 1 else 0.0
+    vals = tab["values"]
+    if "index_2" not in tab:
+        vals = vals if not isinstance(vals[0], list) else vals[0]
+        k, f = seg(tab["index_1"], x)
+        return vals[k] + f * (vals[k + 1] - vals[k])
+    i, fi = seg(tab["index_1"], x)
+    j, fj = seg(tab["index_2"], y)
+    a = vals[i][j] + fj * (vals[i][j + 1] - vals[i][j])
+    b = vals[i + 1][j] + fj * (vals[i + 1][j + 1] - vals[i + 1][j])
+    return a + fi * (b - a)
