@@ -87,3 +87,60 @@ def inverter(mod, prefix, *, a, y, wn, wp, l, fingers=1):
 def internal(mod: h.Module, name: str) -> None:
     """Add an internal (non-port) net."""
     mod.add(h.Signal(name=name))
+
+
+# ---------------------------------------------------------------------------- domino cells (issue 6)
+# Device roles fixed by the library owner; the low-Vt versions use the kit's lvt devices wherever it has them.
+NFET_LVT = prim.NMOS_1p8V_LOW     # sky130_fd_pr__nfet_01v8_lvt
+PFET_HVT = prim.PMOS_1p8V_HIGH    # sky130_fd_pr__pfet_01v8_hvt
+PFET_LVT = prim.PMOS_1p8V_LOW     # sky130_fd_pr__pfet_01v8_lvt (minimum L 0.35 in the kit's models)
+
+# Common transistor sizes (um), the same in every domino cell and style.
+DOMINO_SIZES = {
+    "eval_w": 0.65,    # evaluation stack and foot (nfet_01v8_lvt)
+    "pre_w": 0.60,     # precharge pfet
+    "keep_w": 0.60,    # keeper pfet
+    "sleep_w": 0.42,   # sleep switch (nfet_01v8)
+    "outn_w": 0.42,    # output inverter nfet
+    "outp_w": 1.00,    # output inverter pfet
+    "l": 0.15,
+    "l_plvt": 0.35,    # pfet_01v8_lvt cannot be shorter
+}
+
+
+def domino(key: str, branches, style: str = "sleep") -> h.Module:
+    """A footed domino gate: dyn precharged by CLK, pulled down through ``branches`` and the foot.
+
+    ``branches``: parallel series stacks between dyn and the foot node ``f``, each listed from dyn
+    down (e.g. AND4: [["A", "B", "C", "D"]], OR4: [["A"], ["B"], ["C"], ["D"]]).
+    ``style``: "sleep" (sleep-switch dual-Vt, Fig. 3), "dvt" (standard dual-Vt, Fig. 2(b)),
+    "lvt" (low-Vt, Fig. 2(a)). Ports: inputs in order of first appearance, CLK, [SLEEP], X, supplies.
+    """
+    s = DOMINO_SIZES
+    ins = []
+    for b in branches:
+        for p in b:
+            if p not in ins:
+                ins.append(p)
+    ports = [*sorted(ins), "CLK"] + (["SLEEP"] if style == "sleep" else []) + ["X", *SUPPLY_PORTS]
+    mod = new_cell(key, ports)
+    internal(mod, "dyn")
+    internal(mod, "f")
+    lvt = style == "lvt"
+    pk, pl = (PFET_LVT, s["l_plvt"]) if lvt else (PFET_HVT, s["l"])
+    _add(mod, pk, "mpre", s["pre_w"], pl, "dyn", "CLK", "VPWR", "VPB")
+    _add(mod, pk, "mkeep", s["keep_w"], pl, "dyn", "X", "VPWR", "VPB")
+    _add(mod, NFET_LVT, "mfoot", s["eval_w"], s["l"], "f", "CLK", "VGND", "VNB")
+    for bi, b in enumerate(branches):
+        top = "dyn"
+        for j, p in enumerate(b):
+            bot = "f" if j == len(b) - 1 else f"n{bi}_{j}"
+            if bot != "f":
+                internal(mod, bot)
+            _add(mod, NFET_LVT, f"meval{bi}_{j}", s["eval_w"], s["l"], top, p, bot, "VNB")
+            top = bot
+    if style == "sleep":
+        _add(mod, NFET, "msleep", s["sleep_w"], s["l"], "dyn", "SLEEP", "VGND", "VNB")
+    _add(mod, NFET_LVT if lvt else NFET, "moutn", s["outn_w"], s["l"], "X", "dyn", "VGND", "VNB")
+    _add(mod, PFET_LVT if lvt else PFET, "moutp", s["outp_w"], pl if lvt else s["l"], "X", "dyn", "VPWR", "VPB")
+    return mod
