@@ -5,7 +5,7 @@
 //   evaluate:  CLK = 1, SLEEP = 0            -> X = (A1 & A2) | (B1 & B2); once X has risen it stays 1
 //                                          until the next precharge (the keeper holds dyn low)
 //   sleep:     CLK held 1, SLEEP = 1     -> dyn discharged through the sleep switch, X = 1
-//                                          for every input vector
+//                                          whatever the data inputs
 //   CLK = 0 with SLEEP = 1 is not allowed (precharge fights the sleep switch): X = x
 module pollen_sc__dao22_1 (input A1, input A2, input B1, input B2, input CLK, input SLEEP, output X);
   reg x_r;
