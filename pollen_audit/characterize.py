@@ -205,11 +205,11 @@ class Session:
 
     # ------------------------------------------------------------------ helpers building commands
     def pwl(self, pin: str, pts: list) -> str:
-        """alter V_<pin> to a PWL given as [(t_ns, level 0/1 or volts)...]; levels 0/1 scale to VDD."""
+        """alter V_<pin> to a PWL given as [(t_ns, level as a fraction of VDD)...]."""
         v = self.corner.vdd
         flat = []
         for t, y in pts:
-            flat += [f"{t * 1e-9:.6g}", f"{(y * v if y in (0, 1) else y):.6g}"]
+            flat += [f"{t * 1e-9:.6g}", f"{y * v:.6g}"]
         if len(pts) == 1:
             flat += [f"{1e-6:.6g}", flat[1]]
         return f"alter @v_{pin.lower()}[pwl] = [ {' '.join(flat)} ]"
@@ -465,7 +465,374 @@ def plan_physical(c, corner: LibCorner, **_) -> tuple:
     return base, []
 
 
-KINDS = {"logic": plan_logic, "tie": plan_tie, "decap": plan_decap, "fill": plan_physical, "tap": plan_physical}
+
+# ----------------------------------------------------------------------------- flip-flops ("seq")
+
+@dataclass
+class FlopPins:
+    clk: str
+    d: str
+    q: str | None
+    qn: str | None
+    reset: str | None          # active-low clear (RESET_B)
+    set: str | None            # active-low preset (SET_B)
+
+    @property
+    def inputs(self):
+        return [p for p in (self.clk, self.d, self.reset, self.set) if p]
+
+    @property
+    def outputs(self):
+        return [p for p in (self.q, self.qn) if p]
+
+
+def flop_pins(ins: list, outs: list) -> FlopPins:
+    def pick(cands, pool):
+        return next((p for p in pool if p in cands), None)
+    f = FlopPins(pick(("CLK",), ins), pick(("D",), ins), pick(("Q",), outs), pick(("Q_N",), outs),
+                 pick(("RESET_B",), ins), pick(("SET_B",), ins))
+    if not (f.clk and f.d and (f.q or f.qn)):
+        raise BadInput(f"flop pins not recognised in inputs {ins}, outputs {outs} (CLK, D, Q/Q_N expected)")
+    return f
+
+
+class FlopBench:
+    """Stimulus and pass/fail for one rising-edge flop in a ``Session``.
+
+    Every simulation: [0, 1] ns reset (or preset, or a clocked load) to a known state, an optional
+    clock edge loading ``q0`` at 2 ns, then the event under test at ``TC`` ns. Times are of ramp
+    starts; reported constraint values are between 50 % points (as the kit's)."""
+    TC = 6.0
+
+    def __init__(self, s: Session, f: FlopPins, load: float):
+        self.s, self.f, self.load = s, f, load
+
+    def _reset_to(self, q0: int, clk_ramp: float) -> dict:
+        """pin -> [(t, level)] events bringing Q to q0 by 4 ns with CLK low, async pins inactive."""
+        f, ev = self.f, {}
+        for p in f.inputs:
+            ev[p] = [(0.0, 0 if p == f.clk else 1)]
+        if f.reset:
+            ev[f.reset] = [(0.0, 0), (1.0, 0), (1.02, 1)]
+        elif f.set:
+            ev[f.set] = [(0.0, 0), (1.0, 0), (1.02, 1)]
+        init = 0 if f.reset else 1 if f.set else None
+        if init != q0:                   # clock q0 in at 2 ns
+            ev[f.d] = [(0.0, q0)]
+            ev[f.clk] = [(0.0, 0), (2.0, 0), (2.0 + clk_ramp, 1), (3.0, 1), (3.0 + clk_ramp, 0)]
+        return ev
+
+    def simulate(self, ev: dict, t_end: float, probes: list) -> dict:
+        s = self.s
+        cmds = [s.load(o, self.load) for o in s.outputs]
+        for p in s.inputs:
+            pts = sorted(ev.get(p, [(0.0, 0)]), key=lambda x: x[0])
+            cmds.append(s.pwl(p, pts))
+        smallest = min((b[0] - a[0] for pts in ev.values() for a, b in zip(pts, pts[1:]) if b[0] > a[0]),
+                       default=0.05)
+        cmds.append(s.tran(t_end, max(min(smallest / 5, 0.02), 0.001)))
+        return s.run(cmds + meas(probes))
+
+    def q_probe(self, name: str, t: float):
+        return (name, f"tran NAME find {node_out(self.f.q or self.f.qn)} at={t * 1e-9:.6g}")
+
+    def q_level(self, v, q: int) -> bool:
+        """Is the measured Q (or Q_N) level that of Q = q (within 10 % of the rail)?"""
+        vdd = self.s.corner.vdd
+        want = q if self.f.q else 1 - q
+        return v is not None and (v >= 0.9 * vdd if want else v <= 0.1 * vdd)
+
+    def clk_q(self, t_clk: float, q_new: int) -> tuple:
+        out = self.f.q or self.f.qn
+        rising = (q_new == 1) == bool(self.f.q)
+        return ("dq", f"tran NAME trig {node_in(self.f.clk)} val={self.s.corner.vdd / 2:.4g} rise=1 "
+                      f"td={t_clk * 1e-9:.6g} targ {node_out(out)} val={self.s.corner.vdd / 2:.4g} "
+                      f"{'rise' if rising else 'fall'}=1 td={t_clk * 1e-9:.6g}")
+
+    # ---------------------------------------------------------------- captures
+    def capture(self, clk_slew: float, d_slew: float, q_old: int, q_new: int, d_at: float, d_back: float | None,
+                async_release: float | None = None) -> tuple:
+        """Clock edge at TC; D moves to q_new at TC + d_at (50 % points) and back at TC + d_back.
+        ``async_release``: RESET_B (q_new = 1) / SET_B (q_new = 0) held active and released at TC + that.
+        Returns (final Q level is q_new, clock-to-output delay in ns or None)."""
+        f, cr, dr = self.f, clk_slew / SLEW_FRAC, d_slew / SLEW_FRAC
+        ev = self._reset_to(q_old, cr)
+        tc = self.TC
+        c50 = tc + cr / 2
+        ev[f.clk] = ev[f.clk] + [(tc, 0), (tc + cr, 1), (tc + 3.0, 1), (tc + 3.0 + cr, 0)]
+        if async_release is None:
+            d0 = c50 + d_at - dr / 2
+            ev[f.d] = [(0.0, q_old), (d0, q_old), (d0 + dr, q_new)]
+            if d_back is not None:
+                d1 = c50 + d_back - dr / 2
+                ev[f.d] += [(d1, q_new), (d1 + dr, q_old)]
+        else:
+            pin = f.reset if q_new == 1 else f.set
+            ev[f.d] = [(0.0, q_new)]
+            r0 = c50 + async_release - dr / 2
+            ev[pin] = [(0.0, 0), (r0, 0), (r0 + dr, 1)]
+        t_end = tc + 2.5
+        r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05), self.clk_q(tc - 0.01, q_new)])
+        return self.q_level(r.get("qf"), q_new), (None if r.get("dq") is None else r["dq"] * 1e9)
+
+    def constraint(self, kind: str, clk_slew: float, pin_slew: float, rise: bool) -> float:
+        """setup / hold (D rising if ``rise``), recovery / removal (async pin releasing), by bisection."""
+        q_new = 1 if rise else 0
+        if kind in ("recovery", "removal"):
+            q_new = 1 if self.f.reset else 0
+        _, ref = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, None)
+        if ref is None:
+            raise SimError(f"{kind}: the flop does not capture with a 3 ns setup")
+
+        def ok_capture(res):
+            good, dly = res
+            return good and dly is not None and dly <= ref * (1 + PUSHOUT)
+        if kind == "setup":
+            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -t, None)),
+                          2.0, -1.0)
+        if kind == "hold":     # D at q_new from -3 ns, back to the old value at +t: Q must still load q_new
+            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, t)),
+                          2.0, -1.0)
+        if kind == "recovery":  # async pin released t before the clock edge: the edge must load D
+            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None,
+                                                            async_release=-t)), 2.0, -1.0)
+        if kind == "removal":   # released t after the edge: the edge must not load D (Q stays)
+            def held(t):
+                good, _ = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None, async_release=t)
+                return not good
+            return bisect(held, 2.0, -1.0)
+        raise ValueError(kind)
+
+    @staticmethod
+    def pulse(t0: float, a: int, ramp: float, w: float) -> list:
+        """PWL points of a pulse from level a to 1 - a and back, ``w`` ns wide between its 50 % points
+        (ramps of ``ramp``; narrower than a ramp: a triangle with the same slopes, peak above 50 %)."""
+        b = 1 - a
+        if w >= ramp:
+            return [(t0, a), (t0 + ramp, b), (t0 + w, b), (t0 + w + ramp, a)]
+        x = (w + ramp) / 2                       # rise time of the triangle
+        peak = a + (b - a) * x / ramp
+        return [(t0, a), (t0 + x, peak), (t0 + 2 * x, a)]
+
+    def min_pulse(self, pin: str, high: bool, slew: float) -> float:
+        """Narrowest pulse (50 %-50 %, ns) on ``pin`` that still does its job: a CLK high (low) pulse
+        loads D, a RESET_B / SET_B low pulse clears / presets. Bisection between 3 ns and 0."""
+        f, ramp = self.f, slew / SLEW_FRAC
+
+        def works(w):
+            tc = self.TC
+            if pin == f.clk:
+                q_new = 1
+                ev = self._reset_to(0, ramp)
+                if high:
+                    ev[f.d] = [(0.0, 1)]
+                    ev[f.clk] = ev[f.clk] + self.pulse(tc, 0, ramp, w)
+                else:          # clock high with D = 0 (Q = 0), D -> 1, then a low pulse of width w
+                    ev[f.clk] = ev[f.clk] + [(tc - 2.0, 0), (tc - 2.0 + ramp, 1)] + self.pulse(tc, 1, ramp, w)
+                    ev[f.d] = [(0.0, 0), (tc - 1.0, 0), (tc - 0.98, 1)]
+            else:
+                q_new = 0 if pin == f.reset else 1
+                ev = self._reset_to(1 - q_new, ramp)
+                ev[f.d] = [(0.0, 1 - q_new)]
+                ev[pin] = [(0.0, 1)] + self.pulse(tc, 1, ramp, w)
+            t_end = tc + 2 * ramp + w + 3.0
+            r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05)])
+            return self.q_level(r.get("qf"), q_new)
+        return bisect(works, 3.0, 0.0)
+
+
+def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=None) -> tuple:
+    """Rising-edge flop (dfrtp / dfstp / dfbbp-like): CLK->Q/Q_N NLDM tables, async clear/preset
+    arcs, setup/hold, recovery/removal (3 x 3), min pulse widths, leakage per state."""
+    from . import vmodel
+    ports = vmodel.parse_ports(c.verilog, c.name) if c.verilog.exists() else None
+    ins = ports.inputs if ports else c.pins["inputs"]
+    outs = ports.outputs if ports else c.pins["outputs"]
+    f = flop_pins(ins, outs)
+    loads = [float(liberty.fmt(x)) for x in (loads or load_grid(c))]
+    slews = [float(liberty.fmt(x)) for x in (slews or SLEWS)]
+    cslews = cslews or CONSTRAINT_SLEWS
+    cload = loads[min(2, len(loads) - 1)]
+    base = _cell_base(c, corner)
+    nxt = "D"
+    ff = ['ff ("IQ","IQ_N") {']
+    if f.reset:
+        ff.append(f'    clear : "!{f.reset}";')
+    if f.set and f.reset:
+        ff += ['    clear_preset_var1 : "H";', '    clear_preset_var2 : "L";']
+    ff.append('    clocked_on : "%s";' % f.clk)
+    ff.append(f'    next_state : "{nxt}";')
+    if f.set:
+        ff.append(f'    preset : "!{f.set}";')
+    ff.append("}")
+    base["groups"] = [ff]
+    base["pins"] = [{"name": p, "direction": "input", "clock": p == f.clk} for p in f.inputs] + \
+        ([{"name": f.q, "direction": "output", "function": "IQ", "max_capacitance": loads[-1]}] if f.q else []) + \
+        ([{"name": f.qn, "direction": "output", "function": "IQ_N", "max_capacitance": loads[-1]}] if f.qn else [])
+    units = []
+
+    def clk_q_unit(s):
+        b = FlopBench(s, f, loads[0])
+        tabs = {}
+        for out in f.outputs:
+            tabs[out] = {k: [[None] * len(loads) for _ in slews] for k in
+                         ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        vdd = s.corner.vdd
+        for i, sl in enumerate(slews):
+            ramp = sl / SLEW_FRAC
+            for j, ld in enumerate(loads):
+                b.load = ld
+                H = half_period(sl, ld, s.corner)
+                ev = b._reset_to(0, ramp)
+                t1 = b.TC
+                t2 = t1 + 2 * H
+                ev[f.d] = [(0.0, 1), (t1 + H, 1), (t1 + H + 0.02, 0)]
+                ev[f.clk] = ev[f.clk] + [(t1, 0), (t1 + ramp, 1), (t1 + H, 1), (t1 + H + ramp, 0),
+                                         (t2, 0), (t2 + ramp, 1)]
+                m = []
+                for out in f.outputs:
+                    up = "rise" if out == f.q else "fall"
+                    dn = "fall" if up == "rise" else "rise"
+                    m += edge_meas(f"a{out.lower()}", vdd, node_in(f.clk), "rise", node_out(out), up, t1, t1 + H)
+                    m += edge_meas(f"b{out.lower()}", vdd, node_in(f.clk), "rise", node_out(out), dn, t2, t2 + H)
+                r = b.simulate(ev, t2 + H, m)
+                for out in f.outputs:
+                    up = "rise" if out == f.q else "fall"
+                    dn = "fall" if up == "rise" else "rise"
+                    o = out.lower()
+                    for nm in (f"a{o}d", f"a{o}t", f"b{o}d", f"b{o}t"):
+                        if r.get(nm) is None:
+                            raise SimError(f"CLK->{out}: no {nm} at slew {sl}, load {ld} ({s.rundir})")
+                    tabs[out][f"cell_{up}"][i][j] = r[f"a{o}d"] * 1e9
+                    tabs[out][f"{up}_transition"][i][j] = r[f"a{o}t"] * 1e9
+                    tabs[out][f"cell_{dn}"][i][j] = r[f"b{o}d"] * 1e9
+                    tabs[out][f"{dn}_transition"][i][j] = r[f"b{o}t"] * 1e9
+        frag = {"timing": [{"pin": out, "related": f.clk, "sense": "non_unate", "type": "rising_edge",
+                            **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in tabs[out].items()}}
+                           for out in f.outputs]}
+        frag["leakage"] = flop_leakage(s, f)
+        return frag
+    units.append(Unit(f"{f.clk}->Q", f.inputs, f.outputs, clk_q_unit))
+
+    for apin in (f.reset, f.set):
+        if not apin:
+            continue
+
+        def async_unit(s, apin=apin):
+            b = FlopBench(s, f, loads[0])
+            q_new = 0 if apin == f.reset else 1
+            tabs = {out: {} for out in f.outputs}
+            for out in f.outputs:
+                edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
+                tabs[out] = {f"cell_{edge}": [[None] * len(loads) for _ in slews],
+                             f"{edge}_transition": [[None] * len(loads) for _ in slews]}
+            for i, sl in enumerate(slews):
+                ramp = sl / SLEW_FRAC
+                for j, ld in enumerate(loads):
+                    b.load = ld
+                    H = half_period(sl, ld, s.corner)
+                    ev = b._reset_to(1 - q_new, 0.05)
+                    t1 = b.TC
+                    ev[apin] = [(0.0, 1), (t1, 1), (t1 + ramp, 0)]
+                    m = []
+                    for out in f.outputs:
+                        edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
+                        m += edge_meas(f"x{out.lower()}", s.corner.vdd, node_in(apin), "fall", node_out(out), edge,
+                                       t1, t1 + H)
+                    r = b.simulate(ev, t1 + H, m)
+                    for out in f.outputs:
+                        edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
+                        o = out.lower()
+                        if r.get(f"x{o}d") is None or r.get(f"x{o}t") is None:
+                            raise SimError(f"{apin}->{out}: no edge at slew {sl}, load {ld} ({s.rundir})")
+                        tabs[out][f"cell_{edge}"][i][j] = r[f"x{o}d"] * 1e9
+                        tabs[out][f"{edge}_transition"][i][j] = r[f"x{o}t"] * 1e9
+            tl = []
+            for out in f.outputs:
+                to_q = (out == f.q)
+                ttype = ("clear" if apin == f.reset else "preset") if to_q else \
+                        ("preset" if apin == f.reset else "clear")
+                tl.append({"pin": out, "related": apin, "sense": "positive_unate" if to_q == (apin == f.reset)
+                           else "negative_unate", "type": ttype,
+                           **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in tabs[out].items()}})
+            return {"timing": tl}
+        units.append(Unit(f"{apin}->Q", f.inputs, f.outputs, async_unit))
+
+    def constraint_unit(kinds, pin):
+        def run(s):
+            b = FlopBench(s, f, cload)
+            tl = []
+            for kind in kinds:
+                t = {"pin": pin, "related": f.clk, "type": f"{kind}_rising"}
+                edges = ("rise", "fall") if kind in ("setup", "hold") else ("rise",)
+                for e in edges:
+                    t[f"{e}_constraint"] = {"index_1": cslews, "index_2": cslews, "values": [
+                        [b.constraint(kind, cs, ps, e == "rise") for ps in cslews] for cs in cslews]}
+                tl.append(t)
+            return {"timing": tl}
+        return run
+    units.append(Unit("setup/hold", f.inputs, f.outputs, constraint_unit(("setup", "hold"), f.d)))
+    for apin in (f.reset, f.set):
+        if apin:
+            units.append(Unit(f"recovery/removal {apin}", f.inputs, f.outputs,
+                              constraint_unit(("recovery", "removal"), apin)))
+
+    def mpw_unit(s):
+        b = FlopBench(s, f, cload)
+        tl = []
+        for pin, kinds in ((f.clk, ("rise", "fall")), (f.reset, ("fall",)), (f.set, ("fall",))):
+            if not pin:
+                continue
+            t = {"pin": pin, "related": pin, "type": "min_pulse_width", "template": "constraint_3_0_1"}
+            for e in kinds:      # rise_constraint: high pulse; fall_constraint: low pulse
+                t[f"{e}_constraint"] = {"index_1": cslews,
+                                        "values": [b.min_pulse(pin, e == "rise", sl) for sl in cslews]}
+            tl.append(t)
+        return {"timing": tl}
+    units.append(Unit("min_pulse_width", f.inputs, f.outputs, mpw_unit))
+    return base, units
+
+
+def flop_leakage(s: Session, f: FlopPins) -> list:
+    """Leakage per (inputs, Q) state: the state is reached by a stimulus, settles for 20 ns, and
+    the supply current is read at the end of the transient (states that cannot hold are skipped)."""
+    import itertools
+    b = FlopBench(s, f, 0.0005)
+    out = []
+    pins = f.inputs
+    for combo in itertools.product((1, 0), repeat=len(pins)):
+        st = dict(zip(pins, combo))
+        for q in (1, 0):
+            if f.reset and st[f.reset] == 0 and q == 1 and not (f.set and st[f.set] == 0):
+                continue
+            if f.set and st[f.set] == 0 and q == 0:
+                continue
+            if f.reset and f.set and st[f.reset] == 0 and st[f.set] == 0:
+                continue
+            ev = b._reset_to(q, 0.05)
+            t = 5.0
+            if q == 1 and f.set is None and not ev[f.clk][1:]:
+                pass
+            ev[f.d] = [(0.0, ev[f.d][0][1]), (t, ev[f.d][0][1]), (t + 0.05, q)]
+            if st[f.clk]:
+                ev[f.clk] = ev[f.clk] + [(t + 1, 0), (t + 1.05, 1)]
+            ev[f.d] += [(t + 2, q), (t + 2.05, st[f.d])]
+            for a in (f.reset, f.set):
+                if a:
+                    ev[a] = ev[a] + [(t + 3, 1), (t + 3.05, st[a])]
+            t_end = t + 25.0
+            r = b.simulate(ev, t_end, [b.q_probe("qf", t_end - 0.05),
+                                      ("i", f"tran NAME find i(VPWR) at={(t_end - 0.05) * 1e-9:.6g}")])
+            if not b.q_level(r.get("qf"), q) or r.get("i") is None:
+                continue
+            w = "&".join(p if st[p] else f"!{p}" for p in pins) + ("&Q" if q else "&!Q") if f.q else \
+                "&".join(p if st[p] else f"!{p}" for p in pins)
+            out.append({"when": w, "value": -r["i"] * s.corner.vdd * 1e9})
+    return out
+
+
+KINDS = {"logic": plan_logic, "tie": plan_tie, "decap": plan_decap, "fill": plan_physical, "tap": plan_physical,
+         "seq": plan_seq}
 
 
 def register_kind(kind: str, plan: Callable):
