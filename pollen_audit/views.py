@@ -1,0 +1,403 @@
+"""views: Verilog library with specify blocks, LEF copy, one-page datasheets and the kit comparison.
+
+``pollen-audit views`` reads the Liberty files written by ``pollen-audit characterize`` and writes
+
+- ``views/verilog/pollen_sc.v``: every cell's functional model (cells/<key>/<key>.v) with a
+  ``specify`` block: a path delay per timing arc (rise, fall at the typical point, tt corner);
+  for flops ``$setup``/``$hold``/``$recovery``/``$removal``/``$width`` checks. Compile with
+  ``iverilog -gspecify`` to apply the delays.
+- ``views/lef/pollen_sc.lef``: the library LEF of the sign-off run (site + every cell's MACRO).
+- ``reports/datasheets/<cell>.md`` (at most ``PAGE_LINES`` lines) and the layout picture
+  ``reports/datasheets/img/<cell>.png`` (KLayout batch render of build/gds/pollen_sc.gds; the
+  folder is git-ignored, ``make views`` regenerates it).
+- ``reports/vs_kit.md``: ratios ours / kit's nearest cell (delay, transition, input capacitance,
+  leakage, energy, area) at the typical point, both corners.
+
+Typical point: input slew and load at index 3 of 7 of the cell's own grids (the kit's slew
+0.05313 ns; the load grid is the kit's nearest cell's, so the kit is read at the same point).
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import characterize as CH, library, liberty
+from .report import BadInput, Report
+
+REPO = library.REPO
+VERILOG = REPO / "views" / "verilog" / "pollen_sc.v"
+LEF_OUT = REPO / "views" / "lef" / "pollen_sc.lef"
+SHEETS = REPO / "reports" / "datasheets"
+IMG = SHEETS / "img"
+VS_KIT = REPO / "reports" / "vs_kit.md"
+TYP = 2                       # index into the 7-point grids
+PAGE_LINES = 60
+TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+
+
+# ----------------------------------------------------------------------------- Liberty access
+
+def _tab(g) -> dict:
+    out = {"index_1": liberty.numbers(g.attrs["index_1"]), "values": liberty.numbers(g.attrs["values"])}
+    if "index_2" in g.attrs:
+        out["index_2"] = liberty.numbers(g.attrs["index_2"])
+        if not isinstance(out["values"][0], list):
+            out["values"] = [out["values"]]
+    return out
+
+
+def cell_summary(cg, at: tuple | None = None) -> dict:
+    """Numbers of one Liberty cell group: pins (cap), arcs (typical delay/transition/energy),
+    leakage. ``at`` = (slew, load) to read the tables at (default: the table's own TYP point)."""
+    if cg is None:
+        return {}
+    d = {"area": float(cg.attrs.get("area", 0)), "pins": {}, "arcs": [], "constraints": [],
+         "leak": [float(l.attrs["value"]) for l in cg.find("leakage_power")],
+         "cell_leakage": float(cg.attrs.get("cell_leakage_power", 0))}
+    for p in cg.find("pin"):
+        if p.attrs.get("direction") == "input":
+            d["pins"][p.name] = {"dir": "input", "cap": float(p.attrs.get("capacitance", 0)),
+                                 "rise_cap": float(p.attrs.get("rise_capacitance", 0)),
+                                 "fall_cap": float(p.attrs.get("fall_capacitance", 0))}
+        else:
+            d["pins"][p.name] = {"dir": p.attrs.get("direction"), "function": p.attrs.get("function")}
+        power = {}
+        for ip in p.find("internal_power"):
+            power[ip.attrs.get("related_pin")] = {g.kind: _tab(g) for g in ip.groups}
+        for t in p.find("timing"):
+            tt = t.attrs.get("timing_type", "combinational")
+            tabs = {g.kind: _tab(g) for g in t.groups}
+            rel = t.attrs.get("related_pin")
+            if "cell_rise" in tabs or "cell_fall" in tabs:
+                first = tabs.get("cell_rise") or tabs.get("cell_fall")
+                x, y = at or (first["index_1"][TYP], first["index_2"][TYP])
+                arc = {"pin": p.name, "related": rel, "type": tt, "sense": t.attrs.get("timing_sense"),
+                       "slew": x, "load": y}
+                for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    if k in tabs:
+                        arc[k] = liberty.lookup(tabs[k], x, y)
+                for k in ("rise_power", "fall_power"):
+                    if rel in power and k in power[rel]:
+                        arc[k] = liberty.lookup(power[rel][k], x, y)
+                arc["tables"] = tabs
+                d["arcs"].append(arc)
+            else:
+                c = {"pin": p.name, "related": rel, "type": tt}
+                for k in ("rise_constraint", "fall_constraint"):
+                    if k in tabs:
+                        tb = tabs[k]
+                        c[k] = tb["values"][0] if isinstance(tb["values"][0], float) else tb["values"][0][0]
+                d["constraints"].append(c)
+    return d
+
+
+def load_libs(lib_dir: Path) -> dict:
+    libs = {}
+    for cn in (TT, SS):
+        p = CH.lib_path(cn, lib_dir)
+        if not p.exists():
+            raise BadInput(f"{p}: no Liberty file (run `pollen-audit characterize` first)")
+        libs[cn] = liberty.read(p)
+    return libs
+
+
+# ----------------------------------------------------------------------------- Verilog
+
+def _ns(x: float) -> str:
+    return f"{x:.4f}".rstrip("0").rstrip(".") if x else "0"
+
+
+def specify_block(summ: dict) -> list:
+    """specify lines for a cell summary (tt corner)."""
+    out = []
+    for a in summ.get("arcs", []):
+        r, f = a.get("cell_rise"), a.get("cell_fall")
+        r = f if r is None else r
+        f = r if f is None else f
+        if a["type"] == "rising_edge":
+            out.append(f"    (posedge {a['related']} => ({a['pin']} +: 1'b1)) = ({_ns(r)}, {_ns(f)});")
+        elif a["type"] == "falling_edge":
+            out.append(f"    (negedge {a['related']} => ({a['pin']} +: 1'b1)) = ({_ns(r)}, {_ns(f)});")
+        else:
+            pol = {"positive_unate": "+", "negative_unate": "-"}.get(a.get("sense") or "", "")
+            out.append(f"    ({a['related']} {pol}=> {a['pin']}) = ({_ns(r)}, {_ns(f)});")
+    for c in summ.get("constraints", []):
+        v = [x for x in (c.get("rise_constraint"), c.get("fall_constraint")) if x is not None]
+        if not v:
+            continue
+        t = max(max(v), 0.0)
+        typ = c["type"]
+        clk = c["related"]
+        if typ.startswith("setup"):
+            out.append(f"    $setup({c['pin']}, posedge {clk}, {_ns(t)});")
+        elif typ.startswith("hold"):
+            out.append(f"    $hold(posedge {clk}, {c['pin']}, {_ns(t)});")
+        elif typ.startswith("recovery"):
+            out.append(f"    $recovery(posedge {c['pin']}, posedge {clk}, {_ns(t)});")
+        elif typ.startswith("removal"):
+            out.append(f"    $removal(posedge {c['pin']}, posedge {clk}, {_ns(t)});")
+        elif typ == "min_pulse_width":
+            if c.get("rise_constraint") is not None:
+                out.append(f"    $width(posedge {c['pin']}, {_ns(c['rise_constraint'])});")
+            if c.get("fall_constraint") is not None:
+                out.append(f"    $width(negedge {c['pin']}, {_ns(c['fall_constraint'])});")
+    if not out:
+        return []
+    return ["  specify"] + out + ["  endspecify"]
+
+
+def model_with_specify(c, summ: dict) -> str:
+    text = c.verilog.read_text()
+    text = re.sub(r"^\s*`timescale[^\n]*\n", "", text, flags=re.M)
+    spec = specify_block(summ)
+    if spec:
+        i = text.rindex("endmodule")
+        text = text[:i] + "\n".join(spec) + "\n" + text[i:]
+    return text.strip() + "\n"
+
+
+def write_verilog(cells: list, libs: dict, out: Path = VERILOG) -> Path:
+    parts = ["// pollen_sc: functional models with specify blocks (tt_025C_1v80 delays at the typical point).",
+             "// Generated by `pollen-audit views` from cells/<key>/<key>.v and views/lib: do not edit.",
+             "// Icarus: iverilog -gspecify applies the path delays.",
+             "`timescale 1ns/1ps", ""]
+    for c in cells:
+        summ = cell_summary(liberty.cell(libs[TT], c.name))
+        parts.append(model_with_specify(c, summ))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(parts))
+    return out
+
+
+# ----------------------------------------------------------------------------- LEF
+
+def write_lef(cells: list, out: Path = LEF_OUT) -> tuple:
+    """Copy build/lef/pollen_sc.lef when it holds every cell; otherwise merge the per-cell LEFs of
+    the sign-off run (as signoff does for a whole-library run). Returns (path, missing cells)."""
+    from . import signoff
+    src = library.BUILD / "lef" / "pollen_sc.lef"
+    names = [c.name for c in cells]
+    text = src.read_text() if src.exists() else ""
+    have = set(re.findall(r"^MACRO\s+(\S+)", text, re.M))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if text and set(names) <= have:
+        shutil.copyfile(src, out)
+        return out, []
+    ok = [c for c in cells if (library.BUILD / "lef" / "cells" / f"{c.name}.lef").exists()]
+    signoff.merge_lef(ok, out)
+    return out, [c.name for c in cells if c not in ok]
+
+
+# ----------------------------------------------------------------------------- pictures
+
+RENDER = r'''
+import pya, sys
+gds, outdir, names, lyp = $gds, $outdir, $names.split(","), $lyp
+for name in names:
+    v = pya.LayoutView()
+    v.set_config("background-color", "#ffffff")
+    v.set_config("grid-visible", "false")
+    v.set_config("text-visible", "true")
+    cv = v.load_layout(gds, 0)
+    if lyp:
+        v.load_layer_props(lyp)
+    ly = v.cellview(cv).layout()
+    if not ly.has_cell(name):
+        print("MISSING " + name)
+        continue
+    v.select_cell(ly.cell(name).cell_index(), cv)
+    v.max_hier()
+    v.zoom_fit()
+    v.save_image(outdir + "/" + name + ".png", 480, 520)
+    print("WROTE " + name)
+'''
+
+
+def render_pngs(cells: list, gds: Path, outdir: Path) -> dict:
+    """KLayout batch render of every cell's layout (one KLayout run). {cell: png path or None}."""
+    outdir.mkdir(parents=True, exist_ok=True)
+    script = library.BUILD / "views" / "render.py"
+    script.parent.mkdir(parents=True, exist_ok=True)
+    script.write_text(RENDER.replace("$gds", "gds").replace("$outdir", "outdir").replace("$names", "names")
+                      .replace("$lyp", "lyp"))
+    lyp = library.pdk_root() / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    names = ",".join(c.name for c in cells)
+    try:
+        r = subprocess.run(["klayout", "-zz", "-nc", "-rx", "-r", str(script), "-rd", f"gds={gds}",
+                            "-rd", f"outdir={outdir}", "-rd", f"names={names}",
+                            "-rd", f"lyp={lyp if lyp.exists() else ''}"],
+                           capture_output=True, text=True, timeout=600)
+        out = r.stdout
+    except (OSError, subprocess.TimeoutExpired) as e:
+        out = str(e)
+    wrote = set(re.findall(r"^WROTE (\S+)", out, re.M))
+    return {c.name: (outdir / f"{c.name}.png" if c.name in wrote else None) for c in cells}
+
+
+# ----------------------------------------------------------------------------- datasheets
+
+def _f(x, scale=1.0, d=1) -> str:
+    return "-" if x is None else f"{x * scale:.{d}f}"
+
+
+def _kit_at(kit_name: str, corner: str, arc: dict):
+    g = CH.kit_cell(kit_name, corner) if kit_name else None
+    return cell_summary(g, (arc["slew"], arc["load"])) if (g is not None and arc) else cell_summary(g)
+
+
+def _kit_arc(ks: dict, arc: dict):
+    if not ks or not ks.get("arcs"):
+        return None
+    same = [a for a in ks["arcs"] if a["related"] == arc["related"]] or ks["arcs"]
+    return same[0]
+
+
+def _function(c) -> list:
+    text = c.verilog.read_text()
+    body = re.search(r"\bmodule\b.*?;(.*)\bendmodule", re.sub(r"//[^\n]*", "", text), re.S)
+    lines = [l.rstrip() for l in (body.group(1) if body else "").splitlines() if l.strip()]
+    return lines[:12] if lines else ["(no logic function: physical-only cell)"]
+
+
+def datasheet(c, summ: dict, kits: dict, png: str | None) -> str:
+    tt, ss = summ.get(TT, {}), summ.get(SS, {})
+    out = [f"# {c.name}", "",
+           f"Kind: {c.kind}. Kit's nearest cell: `{c.kit or '-'}`. Width {c.sites} sites ({c.width_um} um), "
+           f"area {c.area_um2} um^2 (kit: {_f(kits.get(TT, {}).get('area'), d=3)} um^2).", "",
+           "## Function", "", "```verilog"] + _function(c) + ["```", "", "## Pins", "",
+                                                           "| pin | direction | cap tt (fF) | cap ss (fF) | kit tt (fF) |",
+                                                           "|---|---|---:|---:|---:|"]
+    for p, info in tt.get("pins", {}).items():
+        kp = kits.get(TT, {}).get("pins", {}).get(p, {})
+        if info["dir"] == "input":
+            out.append(f"| {p} | input | {_f(info['cap'], 1e3, 2)} | {_f(ss.get('pins', {}).get(p, {}).get('cap'), 1e3, 2)} "
+                       f"| {_f(kp.get('cap'), 1e3, 2)} |")
+        else:
+            out.append(f"| {p} | {info['dir']} ({info.get('function') or ''}) | | | |")
+    out += ["", "## Layout", "", f"![{c.name} layout]({png})" if png else "(no picture: run `make views`)", ""]
+    arcs = [(cn, a) for cn in (TT, SS) for a in summ.get(cn, {}).get("arcs", [])]
+    if arcs:
+        out += ["## Timing and energy at the typical point", "",
+                "| corner | arc | slew / load | delay r/f (ps) | transition r/f (ps) | energy r/f (fJ) | kit delay r/f (ps) |",
+                "|---|---|---|---:|---:|---:|---:|"]
+        for cn, a in arcs:
+            ka = _kit_arc(_kit_at(c.kit, cn, a), a)
+            out.append(f"| {cn} | {a['related']}->{a['pin']} | {a['slew']:.3g} ns / {a['load'] * 1e3:.3g} fF "
+                       f"| {_f(a.get('cell_rise'), 1e3)} / {_f(a.get('cell_fall'), 1e3)} "
+                       f"| {_f(a.get('rise_transition'), 1e3)} / {_f(a.get('fall_transition'), 1e3)} "
+                       f"| {_f(a.get('rise_power'), 1e3, 2)} / {_f(a.get('fall_power'), 1e3, 2)} "
+                       f"| {_f(ka and ka.get('cell_rise'), 1e3)} / {_f(ka and ka.get('cell_fall'), 1e3)} |")
+        out.append("")
+    cons = [(cn, k) for cn in (TT, SS) for k in summ.get(cn, {}).get("constraints", [])]
+    if cons:
+        out += ["## Constraints (fastest slews, ns)", "", "| corner | check | rise | fall |", "|---|---|---:|---:|"]
+        for cn, k in cons:
+            out.append(f"| {cn} | {k['type']} {k['pin']} vs {k['related']} | {_f(k.get('rise_constraint'), d=3)} "
+                       f"| {_f(k.get('fall_constraint'), d=3)} |")
+        out.append("")
+    out += ["## Leakage (nW, over input states)", "", "| corner | min | max | kit min | kit max |", "|---|---:|---:|---:|---:|"]
+    for cn in (TT, SS):
+        lk, kl = summ.get(cn, {}).get("leak", []), kits.get(cn, {}).get("leak", [])
+        out.append(f"| {cn} | {_f(min(lk) if lk else None, d=4)} | {_f(max(lk) if lk else None, d=4)} "
+                   f"| {_f(min(kl) if kl else None, d=4)} | {_f(max(kl) if kl else None, d=4)} |")
+    out += ["", "Source: views/lib (ngspice on the Magic R+C extraction); kit: sky130_fd_sc_hd Liberty at the same "
+            "slew and load."]
+    return "\n".join(out) + "\n"
+
+
+# ----------------------------------------------------------------------------- vs kit
+
+def _ratio(a, b) -> str:
+    if a is None or b is None or b == 0:
+        return "-"
+    return f"{a / b:.2f}"
+
+
+def vs_kit(cells: list, summs: dict) -> str:
+    out = ["# pollen_sc against sky130_fd_sc_hd (nearest cells)", "",
+           "Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load index 3 of the kit "
+           "cell's grid, so both are read at the same slew and load). Delay and transition: mean of rise and "
+           "fall; energy: mean of |rise| and |fall| internal energy; input capacitance: mean over input pins; "
+           "leakage: cell_leakage_power (mean over states); area: cell area. Generated by `pollen-audit views`.", ""]
+    for cn in (TT, SS):
+        out += [f"## {cn}", "", "| cell | kit cell | delay | transition | input cap | leakage | energy | area |",
+                "|---|---|---:|---:|---:|---:|---:|---:|"]
+        for c in cells:
+            s = summs.get(c.name, {}).get(cn, {})
+            if not s:
+                continue
+            kg = CH.kit_cell(c.kit, cn) if c.kit else None
+            a = s["arcs"][0] if s.get("arcs") else None
+            k = cell_summary(kg, (a["slew"], a["load"]) if a else None) if kg is not None else {}
+            ka = _kit_arc(k, a) if a else None
+
+            def mean(*v):
+                v = [x for x in v if x is not None]
+                return sum(v) / len(v) if v else None
+            dl = _ratio(mean(a.get("cell_rise"), a.get("cell_fall")), mean(ka.get("cell_rise"), ka.get("cell_fall"))) \
+                if a and ka else "-"
+            tr = _ratio(mean(a.get("rise_transition"), a.get("fall_transition")),
+                        mean(ka.get("rise_transition"), ka.get("fall_transition"))) if a and ka else "-"
+            en = _ratio(mean(abs(a.get("rise_power") or 0), abs(a.get("fall_power") or 0)),
+                        mean(abs(ka.get("rise_power") or 0), abs(ka.get("fall_power") or 0))) if a and ka else "-"
+            ic = [v["cap"] for v in s["pins"].values() if v["dir"] == "input"]
+            kc = [v["cap"] for v in k.get("pins", {}).values() if v["dir"] == "input"]
+            cap = _ratio(sum(ic) / len(ic), sum(kc) / len(kc)) if ic and kc else "-"
+            lk = _ratio(s.get("cell_leakage"), k.get("cell_leakage")) if k else "-"
+            ar = _ratio(s.get("area"), k.get("area")) if k else "-"
+            out.append(f"| {c.name} | {c.kit or '-'} | {dl} | {tr} | {cap} | {lk} | {en} | {ar} |")
+        out.append("")
+    return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------- CLI
+
+def add_arguments(p: argparse.ArgumentParser):
+    p.add_argument("--cells", nargs="*", help="cell keys or names (glob); default all")
+    p.add_argument("--lib-dir", type=Path, default=CH.LIB_DIR)
+    p.add_argument("--gds", type=Path, default=library.BUILD / "gds" / "pollen_sc.gds")
+    p.add_argument("--no-png", action="store_true", help="skip the KLayout pictures")
+
+
+def run(args) -> Report:
+    cells = library.cells(args.cells)
+    if not cells:
+        raise BadInput(f"no cells match {args.cells}")
+    libs = load_libs(args.lib_dir)
+    rep = Report("views", {"lib_dir": CH._rel(args.lib_dir), "gds": CH._rel(args.gds)})
+    in_lib = [c for c in cells if liberty.cell(libs[TT], c.name) is not None]
+    for c in cells:
+        if c not in in_lib:
+            rep.add(c.name, "no-liberty", "warning", "not in the Liberty files (not characterized): no view")
+    v = write_verilog(in_lib, libs)
+    lef, missing = write_lef(cells)
+    for m in missing:
+        rep.add(m, "no-lef", "error", "no per-cell LEF under build/lef/cells (run `pollen-audit signoff`)")
+    pngs = {}
+    if not args.no_png:
+        if not args.gds.exists():
+            rep.add("pollen_sc", "no-gds", "error", f"{CH._rel(args.gds)} missing: no pictures")
+        else:
+            pngs = render_pngs(in_lib, args.gds, IMG)
+    summs, rows = {}, []
+    SHEETS.mkdir(parents=True, exist_ok=True)
+    for c in in_lib:
+        summs[c.name] = {cn: cell_summary(liberty.cell(libs[cn], c.name)) for cn in (TT, SS)}
+        kits = {cn: cell_summary(CH.kit_cell(c.kit, cn)) if c.kit else {} for cn in (TT, SS)}
+        png = pngs.get(c.name)
+        if not args.no_png and png is None:
+            rep.add(c.name, "no-png", "error", "KLayout did not render the layout")
+        text = datasheet(c, summs[c.name], kits, f"img/{c.name}.png")
+        n = text.count("\n")
+        if n > PAGE_LINES:
+            rep.add(c.name, "datasheet-length", "error", f"{n} lines > {PAGE_LINES}")
+        (SHEETS / f"{c.key}.md").write_text(text)
+        rows.append((c.name, f"reports/datasheets/{c.key}.md", n, "yes" if png else "no"))
+    VS_KIT.write_text(vs_kit(in_lib, summs))
+    rep.cells = len(cells)
+    rep.tables.append(("Datasheets", ["cell", "file", "lines", "picture"], rows))
+    rep.notes += [f"wrote {CH._rel(v)}, {CH._rel(lef)}, {CH._rel(VS_KIT)}"]
+    return rep

@@ -1,0 +1,30 @@
+# pollen_sc__tiehilo_1
+
+Kind: tie. Kit's nearest cell: `sky130_fd_sc_hd__conb_1`. Width 4 sites (1.92 um), area 6.3936 um^2 (kit: 3.754 um^2).
+
+## Function
+
+```verilog
+  assign HI = 1'b1;
+  assign LO = 1'b0;
+```
+
+## Pins
+
+| pin | direction | cap tt (fF) | cap ss (fF) | kit tt (fF) |
+|---|---|---:|---:|---:|
+| HI | output (1) | | | |
+| LO | output (0) | | | |
+
+## Layout
+
+![pollen_sc__tiehilo_1 layout](img/pollen_sc__tiehilo_1.png)
+
+## Leakage (nW, over input states)
+
+| corner | min | max | kit min | kit max |
+|---|---:|---:|---:|---:|
+| tt_025C_1v80 | 0.0000 | 0.0000 | - | - |
+| ss_100C_1v60 | 0.0000 | 0.0000 | - | - |
+
+Source: views/lib (ngspice on the Magic R+C extraction); kit: sky130_fd_sc_hd Liberty at the same slew and load.
