@@ -55,3 +55,16 @@ test-fast: setup
 
 clean:
 	rm -rf build
+
+# Views (issue 5): Liberty per corner from ngspice on the R+C extraction (views/lib), Verilog with specify
+# blocks (views/verilog), the library LEF (views/lef), one-page datasheets with KLayout pictures
+# (reports/datasheets, pictures in the git-ignored img/) and reports/vs_kit.md. Needs the sign-off build.
+# views-check: one arc per cell re-simulated against the committed Liberty (10 %), and OpenSTA reads them.
+.PHONY: views views-check
+views: setup
+	$(AUDIT) characterize --jobs $(JOBS)
+	$(AUDIT) views
+	sta -no_init -no_splash -exit tests/cases/sta_all.tcl > build/sta_all.txt
+
+views-check: setup
+	$(AUDIT) characterize --resim views/lib/pollen_sc__tt_025C_1v80.lib views/lib/pollen_sc__ss_100C_1v60.lib --jobs $(JOBS) --stem characterize_resim

@@ -1044,6 +1044,7 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--lib-dir", type=Path, default=LIB_DIR, help="where to write the Liberty files")
     p.add_argument("--diff", type=Path, default=None,
                    help="folder of committed Liberty files to compare with the written ones")
+    p.add_argument("--stem", default=None, help="report file name (default characterize)")
     p.add_argument("--resim", type=Path, nargs="*", default=None,
                    help="Liberty file(s): re-simulate one arc per cell and compare (10 %%), write nothing")
 
@@ -1054,7 +1055,7 @@ def run(args) -> Report:
         raise BadInput(f"no cells match {args.cells}")
     t0 = time.monotonic()
     if args.resim is not None:
-        rep = Report("characterize", {"resim": [str(p) for p in args.resim]})
+        rep = Report("characterize", {"resim": [_rel(p) for p in args.resim]}, started=t0)
         rows_md = []
         for lf in args.resim:
             if not Path(lf).exists():
@@ -1075,7 +1076,7 @@ def run(args) -> Report:
     res = characterize(cells, args.corners, args.jobs, args.force)
     dt = time.monotonic() - t0
     rep = Report("characterize", {"cells": [c.name for c in cells], "corners": args.corners,
-                                  "jobs": args.jobs, "lib_dir": _rel(args.lib_dir)})
+                                  "jobs": args.jobs, "lib_dir": _rel(args.lib_dir)}, started=t0)
     for (cn, name), v in sorted(res.items()):
         if isinstance(v, Exception):
             rep.add(name, "characterize", "error", f"{cn}: {v}")

@@ -1,0 +1,126 @@
+"""Issue 5: Verilog with specify blocks, LEF, datasheets (pollen-audit views)."""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from pollen_audit import characterize as CH, library, liberty, magic, pexsim, signoff, stick, views, vmodel
+
+REPO = library.REPO
+
+
+def _lib_cells():
+    lib = liberty.read(CH.lib_path(views.TT))
+    names = {g.name for g in lib.find("cell")}
+    return [c for c in library.cells() if c.name in names]
+
+
+def test_verilog_library_is_current_and_compiles(tmp_path):
+    """The committed views/verilog/pollen_sc.v equals the one generated from the committed Liberty,
+    has a specify block for every timed cell, and compiles in Icarus with -gspecify."""
+    cells = _lib_cells()
+    libs = views.load_libs(CH.LIB_DIR)
+    out = views.write_verilog(cells, libs, tmp_path / "pollen_sc.v")
+    assert out.read_text() == views.VERILOG.read_text()
+    text = out.read_text()
+    for c in cells:
+        assert f"module {c.name}" in text
+        if c.kind == "logic":
+            body = text[text.index(f"module {c.name}"):]
+            body = body[:body.index("endmodule")]
+            assert "specify" in body and "=>" in body, c.name
+    r = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.out"), str(out)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+
+
+def test_specify_delay_is_applied(tmp_path):
+    """inv_1 in Icarus with -gspecify: Y falls cell_fall after A rises (the typical-point value)."""
+    summ = views.cell_summary(liberty.cell(liberty.read(CH.lib_path(views.TT)), "pollen_sc__inv_1"))
+    fall = summ["arcs"][0]["cell_fall"]
+    tb = tmp_path / "tb.v"
+    tb.write_text("`timescale 1ns/1ps\nmodule tb; reg A; wire Y; pollen_sc__inv_1 u(.A(A), .Y(Y));\n"
+                  "initial begin A = 0; #1 A = 1; #2 $finish; end\n"
+                  "always @(Y) $display(\"T %0.4f Y %b\", $realtime, Y);\nendmodule\n")
+    r = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.out"), str(tb), str(views.VERILOG)],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    out = subprocess.run(["vvp", str(tmp_path / "a.out")], capture_output=True, text=True).stdout
+    t = [float(m.group(1)) for m in re.finditer(r"T (\S+) Y 0", out)]
+    assert t and t[-1] == pytest.approx(1 + fall, abs=0.0011), out
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    root = tmp_path_factory.mktemp("pex")
+    out = {}
+    for c in _lib_cells():
+        if c.kind in ("logic", "tie"):
+            stick.convert(c.stick, root / "mag")
+            out[c.name] = (c, magic.extract_pex(root / "mag", c.name, root / "pex" / f"{c.name}.spice"))
+    return out
+
+
+def test_every_model_matches_the_extracted_netlist(netlists, tmp_path):
+    """Each view model's vectors (Icarus) against ngspice on the R+C extraction (sign-off stimulus)."""
+    bad = []
+    for name, (c, net) in netlists.items():
+        table = vmodel.truth_table(views.VERILOG, name, cache=False)
+        ports = vmodel.parse_ports(views.VERILOG, name)
+        assert table == vmodel.truth_table(c.verilog, name), name
+        if c.kind == "tie":
+            r = pexsim.tie_levels(net, name, dict(zip(ports.outputs, table[()])), cell=name,
+                                  rundir=tmp_path / name)
+            # the sign-off pass mark: levels within 10 % of the rail with 10 uA drawn (10 kOhm is a stress figure)
+            ok = not r.errors and all(
+                (v["i_load"] >= 0.9 * pexsim.CORNERS[k].vdd) if v["level"] else (v["i_load"] <= 0.1 * pexsim.CORNERS[k].vdd)
+                for k, lv in r.corners.items() for v in lv.values())
+        else:
+            r = pexsim.simulate(net, name, ports.inputs, ports.outputs, table, cell=name, rundir=tmp_path / name)
+            ok = r.passed
+        if not ok:
+            bad.append(name)
+    assert not bad
+
+
+def test_datasheets_fit_a_page_and_show_the_layout():
+    for c in _lib_cells():
+        p = REPO / "reports" / "datasheets" / f"{c.key}.md"
+        text = p.read_text()
+        assert text.count("\n") <= views.PAGE_LINES, p
+        assert f"](img/{c.name}.png)" in text
+        assert "## Pins" in text and "## Leakage" in text and "area" in text and "sites" in text
+        if c.kind == "logic":
+            assert "tt_025C_1v80" in text and "ss_100C_1v60" in text and c.kit in text
+    assert "reports/datasheets/img/" in (REPO / ".gitignore").read_text()
+    vk = (REPO / "reports" / "vs_kit.md").read_text()
+    for c in _lib_cells():
+        assert f"| {c.name} |" in vk
+
+
+def test_klayout_renders_a_cell(tmp_path):
+    c = library.cells(["inv_1"])[0]
+    stick.convert(c.stick, tmp_path / "mag")
+    gds = magic.write_gds(tmp_path / "mag", [c.name], tmp_path / "x.gds", top=c.name)
+    got = views.render_pngs([c], gds, tmp_path / "img")
+    png = got[c.name]
+    assert png is not None and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and png.stat().st_size > 2000
+
+
+@pytest.mark.slow
+def test_committed_lef_equals_regenerated(tmp_path):
+    """views/lef/pollen_sc.lef: site plus every cell's Magic LEF, regenerated from the sticks."""
+    cells = library.cells()
+    body = [signoff.tech_lef()]
+    for c in cells:
+        stick.convert(c.stick, tmp_path / "mag")
+    for c in cells:
+        text = magic.write_lef(tmp_path / "mag", c.name, tmp_path / "lef").read_text()
+        start = text.index(f"MACRO {c.name}")
+        end = text.index(f"END {c.name}") + len(f"END {c.name}")
+        body.append(text[start:end] + "\n")
+    body.append("END LIBRARY\n")
+    assert "\n".join(body) == views.LEF_OUT.read_text()
