@@ -139,6 +139,10 @@ class SimError(RuntimeError):
     pass
 
 
+class NoCharacterizer(BadInput):
+    """The cell's kind has no plan in KINDS yet (reported as a warning; the cell has no Liberty view)."""
+
+
 class Session:
     """One interactive ngspice (``ngspice -p``) on a deck with the cell, a PWL source per input
     (``V_<pin>``, node ``in_<pin>``) and a capacitor per output (``C_<pin>``, node ``out_<pin>``).
@@ -929,7 +933,8 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
             net = Path((netlists or {}).get(c.name, netlist_of(c)))
             plan = KINDS.get(c.kind)
             if plan is None:
-                results[(cn, c.name)] = BadInput(f"{c.folder}/cell.toml: no characterizer for kind {c.kind!r}")
+                results[(cn, c.name)] = NoCharacterizer(f"cells/{c.key}/cell.toml: no characterizer for kind "
+                                                         f"{c.kind!r} (register_kind)")
                 continue
             dig = _digest(c, net, f"{slews}{loads}")
             cache = build / cn / f"{c.name}.json"
@@ -1079,7 +1084,7 @@ def run(args) -> Report:
                                   "jobs": args.jobs, "lib_dir": _rel(args.lib_dir)}, started=t0)
     for (cn, name), v in sorted(res.items()):
         if isinstance(v, Exception):
-            rep.add(name, "characterize", "error", f"{cn}: {v}")
+            rep.add(name, "characterize", "warning" if isinstance(v, NoCharacterizer) else "error", f"{cn}: {v}")
     paths = write_libs(res, args.corners, args.lib_dir)
     rows = []
     nsim = 0

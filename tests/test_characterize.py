@@ -209,7 +209,9 @@ def test_flop_machinery_on_kit_dfrtp(tmp_path):
         assert 0.3 < ours / theirs < 3, (name, ours, theirs)
     su = by[("D", "CLK", "setup_rising")]["rise_constraint"]["values"][0][0]
     ho = by[("D", "CLK", "hold_rising")]["rise_constraint"]["values"][0][0]
-    assert 0 < su < 0.5 and -0.5 < ho < 0.2 and su + ho > 0          # a positive sampling window
+    assert 0 < su < 0.5 and -0.5 < ho < 0.2
+    # the sampling window (setup + hold) is not negative beyond the two bisection tolerances
+    assert su + ho > -2 * CH.BISECT_TOL
     rec = by[("RESET_B", "CLK", "recovery_rising")]["rise_constraint"]["values"][0][0]
     rem = by[("RESET_B", "CLK", "removal_rising")]["rise_constraint"]["values"][0][0]
     assert rec + rem > 0
