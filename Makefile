@@ -35,6 +35,7 @@ audit: setup
 	for chk in yield lefgds abut; do \
 	  $(AUDIT) $$chk --gds $(GDS) --lef $(LEF) || status=1; \
 	done; \
+	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory audit-kit; \
 	exit $$status
 

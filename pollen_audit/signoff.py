@@ -269,8 +269,10 @@ def run(args) -> Report:
         arr_fut = None if args.skip_array else pool.submit(lambda: _array(every))
         recs = [f.result() for f in futs]
         arr = arr_fut.result() if arr_fut else None
-    merge_lef(every if set(c.name for c in cells) == set(c.name for c in every) else cells,
-              BUILD / "lef" / "pollen_sc.lef")
+    for c in every:                 # the library LEF always holds every cell, also after a partial run
+        if not (BUILD / "lef" / "cells" / f"{c.name}.lef").exists():
+            magic.write_lef(MAG, c.name, BUILD / "lef" / "cells")
+    merge_lef(every, BUILD / "lef" / "pollen_sc.lef")
     magic.write_gds(MAG, [c.name for c in every], BUILD / "gds" / "pollen_sc.gds")
     for r in recs:
         _findings(rep, r)

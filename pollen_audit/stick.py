@@ -194,26 +194,35 @@ def _strip_at(cell: Cell, kind: str, x_db: int, y_db: int | None, where: str):
     raise StickError(f"{where}: contact at x={x_db * DBU:.3f} is not on a {kind} strip")
 
 
+def cut_ys(y_lo: float, y_hi: float) -> list[float]:
+    """Bottom y of each licon cut that fits between y_lo and y_hi (cut edges), centred (licon.1/licon.2)."""
+    lic, sp = T.rule("licon.1"), T.rule("licon.2")
+    span = y_hi - y_lo
+    if span < lic - 1e-9:
+        raise StickError(f"range {y_lo:.3f}-{y_hi:.3f} too short for a contact ({span:.3f} um)")
+    n = max(1, int(math.floor((span - lic) / (lic + sp) + 1e-9)) + 1)
+    used = n * lic + (n - 1) * sp
+    y = T.snap(y_lo + (span - used) / 2)
+    return [T.snap(y + i * (lic + sp)) for i in range(n)]
+
+
 def _contact_column(cell: Cell, kind: str, x: float, y_lo, y_hi, where: str) -> None:
     """Fill a diffusion strip at x with as many licon cuts as licon.2/licon.5a allow."""
-    lic, sp, enc = T.rule("licon.1"), T.rule("licon.2"), T.rule("licon.5a")
+    lic, enc = T.rule("licon.1"), T.rule("licon.5a")
     ymid = None if y_lo is None else _u((y_lo + y_hi) / 2)
     mtype, strip = _strip_at(cell, kind, _u(x), ymid, where)
     if y_lo is None:
         y_lo, y_hi = strip.bottom * DBU + enc, strip.top * DBU - enc
-    span = y_hi - y_lo
-    n = max(1, int(math.floor((span - lic) / (lic + sp) + 1e-9)) + 1)
-    used = n * lic + (n - 1) * sp
-    y = T.snap(y_lo + (span - used) / 2)
-    if span < lic - 1e-9:
-        raise StickError(f"{where}: strip too short for a contact ({span:.3f} um)")
+    try:
+        ys = cut_ys(y_lo, y_hi)
+    except StickError as e:
+        raise StickError(f"{where}: {e}") from None
     ctype = {"ndiff": "ndiffc", "pdiff": "pdiffc", "nsubdiff": "nsubdiffcont", "psubdiff": "psubdiffcont"}[mtype]
     h = lic / 2
-    for i in range(n):
-        y0 = T.snap(y + i * (lic + sp))
+    for y0 in ys:
         cell.add(ctype, _box(x - h, y0, x + h, y0 + lic))
     li = T.rule("li.5")
-    cell.add("locali", _box(x - h, y - li, x + h, T.snap(y + used) + li))
+    cell.add("locali", _box(x - h, ys[0] - li, x + h, ys[-1] + lic + li))
 
 
 # ---------------------------------------------------------------------------- template layers
