@@ -18,6 +18,7 @@ CHECKS = {
     "yield": "yieldcheck",       # contact/via redundancy and relaxed-rule deck
     "lefgds": "lefgds",          # LEF against GDS
     "abut": "abut",              # abutment, grid and wells
+    "margins": "margins",        # sleep-switch domino margins (issue 6), one ngspice process
     "characterize": "characterize",  # Liberty from ngspice on the R+C extraction
     "views": "views",            # Verilog with specify blocks, LEF copy, datasheets, vs_kit
 }
