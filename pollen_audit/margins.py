@@ -17,7 +17,7 @@ cells support with margin at both corners); X loaded with 10 fF (the paper's loa
 3. Noise immunity (paper's definition): a DC noise voltage Vn on every data input (and SLEEP on
    sleep-switch cells) with the 50 % duty clock; the output noise is the peak of X during the second
    evaluation; the noise immunity is the Vn at which that peak equals Vn (swept in NOISE_STEP steps,
-   interpolated). Reported per cell and as degradation against the _lvt cell of the same function.
+   interpolated, 0.05 V steps). Reported per cell and as degradation against the _lvt cell of the same function.
 4. Break-even idle cycles: per vector, the energy drawn from VPWR and from the SLEEP driver from the
    start of an idle period to the end of the wake-up precharge, less leakage over that window, is the
    overhead; N = (E_ovh(sleep) - E_ovh(other)) / ((P_leak(other) - P_leak(sleep)) * PERIOD), against the
@@ -43,7 +43,7 @@ from .report import BadInput, Report
 PERIOD = 2e-9
 SLEW = 50e-12
 LOAD = 10e-15
-NOISE_V = [round(0.20 + 0.025 * k, 3) for k in range(37)]      # 0.20 ... 1.10 V
+NOISE_V = [round(0.30 + 0.05 * k, 3) for k in range(17)]       # 0.30 ... 1.10 V
 IDLE_CYCLES = 4
 TSTEP = 10e-12
 PAPER = {"leak_ratio_dvt": "167x to 714x", "leak_ratio_lvt": "461x to 830x", "noise_degradation": "11.3 % to 14.9 %",
@@ -176,8 +176,8 @@ def build(cells: list[DCell], vdd: float):
     t_idle = 2 * T + T / 2            # the last rising edge before idle
     t_wake = t_idle + IDLE_CYCLES * T  # SLEEP falls here; CLK falls T/4 later
     for c in cells:
-        if c.style == "sleep" and c.func not in {x.func for x in cells if x.style != "sleep"}:
-            pass                       # still measured: its own awake-vs-slept numbers are reported
+        if c.func not in {x.func for x in cells if x.style != c.style}:
+            continue                   # break-even needs a comparison cell of the same function
         for v in itertools.product((0, 1), repeat=len(c.ins)):
             srcs = {p: f"DC {b * vdd}" for p, b in zip(c.ins, v)}
             clk = [(t, l) for t, l in clock_points(t_idle, None, None)]
@@ -200,7 +200,7 @@ def build(cells: list[DCell], vdd: float):
 
 def control(d: Deck, jobs, tm) -> list[str]:
     T = PERIOD
-    lines = [".control", "set noaskquit", "op"]
+    lines = [".control", "set noaskquit", "op", "option abstol=1e-12 gmin=1e-12"]
     for name, v, mode, p in jobs["leak"]:
         lines.append(f"echo LEAK {p} $&i(V{p}_VDD)")
     lines.append(f"tran {TSTEP:.6g} {tm['t_end']:.6g}")
@@ -213,6 +213,8 @@ def control(d: Deck, jobs, tm) -> list[str]:
         lines.append(f"echo NZ {p} $&nz_{p}")
     w0, w1 = tm["t_idle"] - 0.05e-9, tm["t_wake"] + T / 4 + T / 2
     for name, v, p in jobs["idle"]:
+        if not any(x[2] == p for x in jobs["idle"]):
+            continue
         lines.append(f"meas tran qd_{p} integ i(V{p}_VDD) from={w0:.6g} to={w1:.6g}")
         lines.append(f"echo QD {p} $&qd_{p}")
         if any(j[2] == p for j in jobs["idle"]) and f"V{p}_SLEEP" in "\n".join(d.lines):
