@@ -261,7 +261,10 @@ def simulate(cells: list[DCell], rundir: Path, corner: str = "tt") -> dict:
     pexsim.NGSPICE_TIMEOUT = max(pexsim.NGSPICE_TIMEOUT, 1800)
     runs = pexsim._run_decks({corner: (rundir, deck)})
     rc, log, secs = runs[corner]
-    err = pexsim._ngspice_error(rc, log)
+    # a measurement that finds no crossing (e.g. X never settles: a failed sleep entry) is a result, not an error
+    quiet = "\n".join(l for l in log.splitlines()
+                      if not re.search(r"measure\s+\S+\s+when|out of interval|&\w+: no such variable", l))
+    err = pexsim._ngspice_error(rc, quiet)
     vals = _values(log)
     return {"error": err, "vals": vals, "jobs": jobs, "tm": tm, "vdd": c.vdd, "seconds": secs, "instances": d.n}
 

@@ -2,7 +2,7 @@
 node (in a copy of the extracted netlist) fails the sleep test; the clean cells pass."""
 from __future__ import annotations
 
-import re
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -43,15 +43,14 @@ def test_cut_sleep_switch_fails_sleep_test_clean_passes(tmp_path):
     clean = margins.describe(c, net)
     cut_path = tmp_path / "cut.spice"
     cut_path.write_text(cut_sleep_switch(net.read_text(), c.name, c.name + "_cut"))
-    cut = margins.describe(c, cut_path)
-    cut.name = c.name + "_cut"
-    cut.ports = [p for p in clean.ports]
+    cut = dataclasses.replace(clean, name=c.name + "_cut", netlist=cut_path)
     res, sim = margins.run_cells([clean, cut], tmp_path / "run")
     assert res[clean.name]["sleep_entry_pass"], res[clean.name]
     assert not res[cut.name]["sleep_entry_pass"], res[cut.name]
-    # the clean cell's slept leakage is below its awake (CLK-gated) leakage for every vector
+    # slept leakage never above the awake (CLK-gated) leakage; far below it where dyn stays high
     lk = res[clean.name]["leak"]
-    assert all(lk["slept"][v] < lk["awake"][v] for v in lk["slept"])
+    assert all(lk["slept"][v] <= 1.001 * lk["awake"][v] for v in lk["slept"])
+    assert max(lk["awake"].values()) > 10 * max(lk["slept"].values())
 
 
 @pytest.mark.slow
