@@ -21,6 +21,8 @@ CHECKS = {
     "margins": "margins",        # sleep-switch domino margins (issue 6), one ngspice process
     "characterize": "characterize",  # Liberty from ngspice on the R+C extraction
     "views": "views",            # Verilog with specify blocks, LEF copy, datasheets, vs_kit
+    "pinaccess": "pinaccess",    # on-track access points per pin (issue 7), OpenROAD cross-check
+    "unique": "unique",          # KLayout XOR of each cell against kit cells of about the same width
 }
 
 
