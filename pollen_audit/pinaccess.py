@@ -412,6 +412,17 @@ def openroad_counts(lef_path, tlef_path, macros, tracks, site, site_w, row_h, ke
     return out, round(time.monotonic() - t0, 1), stats
 
 
+def _flow_path(p) -> str:
+    """show_path, or $FLOW_HOME/... for a file of the OpenROAD flow."""
+    root = os.environ.get("FLOW_HOME")
+    if root:
+        try:
+            return "$FLOW_HOME/" + str(Path(p).resolve().relative_to(Path(root).resolve()))
+        except ValueError:
+            pass
+    return show_path(p)
+
+
 # ------------------------------------------------------------------ CLI
 def add_arguments(p):
     p.add_argument("--lef", required=True, type=Path, help="library cell LEF")
@@ -442,7 +453,7 @@ def run(args) -> Report:
     elif mode == "techlef":
         tracks, track_src = tracks_techlef(tech), f"{show_path(tlef)} PITCH/OFFSET"
     else:
-        tracks, track_src = tracks_make_tracks(mode, tech), show_path(mode)
+        tracks, track_src = tracks_make_tracks(mode, tech), _flow_path(mode)
     rep = Report("pinaccess", {"lef": show_path(args.lef), "tlef": show_path(tlef), "tracks": track_src,
                                "cells": " ".join(split_cells(args.cells)) or "all",
                                "min_access": args.min_access, "openroad": bool(args.openroad),
