@@ -1,0 +1,78 @@
+"""pollen_sc__dffr_1 -- LVS schematic (Hdl21): positive-edge D flip-flop, async active-low reset.
+
+Ports: CLK D RESET_B Q VGND VPWR VNB VPB      (R = RESET_B below)
+Internal nets: ckb a b c d xm ym zm xs ys zs
+
+Static master-slave flop: transmission gates in the data path, clocked inverters closing the latch
+loops, NAND2s that force the reset. Series stacks are listed from the output node to the rail, in
+the device order the layout keeps (netgen compares series stacks literally).
+
+  INV_ck : ckb = ~CLK                        MCKN d=ckb g=CLK s=VGND; MCKP d=ckb g=CLK s=VPWR
+  TG1    : D <-> a, passes while CLK = 0     MT1N g=ckb; MT1P g=CLK
+  TINV_m : a <- ~b, on while CLK = 1         n: a -[b]- xm -[CLK]- VGND   (MTMN0, MTMN1)
+                                             p: a -[b]- ym -[ckb]- VPWR   (MTMP0, MTMP1)
+  NAND_m : b = ~(a & R)                      n: b -[a]- zm -[R]- VGND     (MNMN0, MNMN1)
+                                             p: b -[a]- VPWR, b -[R]- VPWR (MNMP0, MNMP1)
+  TG2    : a <-> c, passes while CLK = 1     MT2N g=CLK; MT2P g=ckb
+  TINV_s : c <- ~d, on while CLK = 0         n: c -[d]- xs -[ckb]- VGND   (MTSN0, MTSN1)
+                                             p: c -[d]- ys -[CLK]- VPWR   (MTSP0, MTSP1)
+  NAND_s : d = ~(c & R)                      n: d -[c]- zs -[R]- VGND     (MNSN0, MNSN1)
+                                             p: d -[c]- VPWR, d -[R]- VPWR (MNSP0, MNSP1)
+  INV_Q  : Q = ~d, OUT_FINGERS parallel fingers (MQn<i> W=OUT_NFET_W, MQp<i> W=OUT_PFET_W)
+
+CLK = 0: the master follows D (a = D), the slave holds (c = ~d, d = ~c). CLK rises: the master
+closes (a = ~b, b = ~a) and the slave takes c = a, so Q = ~d = c = D. RESET_B = 0 forces b = 1 and
+d = 1 whatever the clock, so a = 0 (CLK high) / c = 0 (CLK low) and Q = 0.
+Every device W = W (nfet_01v8 / pfet_01v8, L = L) except the output inverter.
+"""
+import sys
+from pathlib import Path
+
+_CELLS_DIR = str(Path(__file__).resolve().parent.parent)
+if _CELLS_DIR not in sys.path:
+    sys.path.insert(0, _CELLS_DIR)
+import _hdl  # noqa: E402  (cells/_hdl.py)
+
+# Device sizes, micrometres.
+W = 0.42              # every core device, n and p
+OUT_NFET_W = 0.65     # output inverter, per finger
+OUT_PFET_W = 1.00
+OUT_FINGERS = 1
+L = 0.15
+
+PORTS = ("CLK", "D", "RESET_B", "Q", *_hdl.SUPPLY_PORTS)
+
+
+def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
+          out_wp: float = OUT_PFET_W, l: float = L):
+    """The dffr topology above as pollen_sc__<key> with ``out_fingers`` output fingers."""
+    mod = _hdl.new_cell(key, PORTS)
+    for n in ("ckb", "a", "b", "c", "d", "xm", "ym", "zm", "xs", "ys", "zs"):
+        _hdl.internal(mod, n)
+    N = lambda i, d, g, s: _hdl.nfet(mod, i, w=w, l=l, d=d, g=g, s=s)
+    P = lambda i, d, g, s: _hdl.pfet(mod, i, w=w, l=l, d=d, g=g, s=s)
+    # INV_ck
+    N("MCKN", "ckb", "CLK", "VGND"); P("MCKP", "ckb", "CLK", "VPWR")
+    # TG1: D <-> a (on while CLK = 0)
+    N("MT1N", "a", "ckb", "D"); P("MT1P", "a", "CLK", "D")
+    # TINV_m: a <- ~b (on while CLK = 1)
+    N("MTMN0", "a", "b", "xm"); N("MTMN1", "xm", "CLK", "VGND")
+    P("MTMP0", "a", "b", "ym"); P("MTMP1", "ym", "ckb", "VPWR")
+    # NAND_m: b = ~(a & RESET_B)
+    N("MNMN0", "b", "a", "zm"); N("MNMN1", "zm", "RESET_B", "VGND")
+    P("MNMP0", "b", "a", "VPWR"); P("MNMP1", "b", "RESET_B", "VPWR")
+    # TG2: a <-> c (on while CLK = 1)
+    N("MT2N", "c", "CLK", "a"); P("MT2P", "c", "ckb", "a")
+    # TINV_s: c <- ~d (on while CLK = 0)
+    N("MTSN0", "c", "d", "xs"); N("MTSN1", "xs", "ckb", "VGND")
+    P("MTSP0", "c", "d", "ys"); P("MTSP1", "ys", "CLK", "VPWR")
+    # NAND_s: d = ~(c & RESET_B)
+    N("MNSN0", "d", "c", "zs"); N("MNSN1", "zs", "RESET_B", "VGND")
+    P("MNSP0", "d", "c", "VPWR"); P("MNSP1", "d", "RESET_B", "VPWR")
+    # INV_Q: Q = ~d
+    _hdl.inverter(mod, "MQ", a="d", y="Q", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
+    return mod
+
+
+def module():
+    return build("dffr_1", OUT_FINGERS)
