@@ -1,7 +1,10 @@
 """pollen_sc__dffr_1 -- LVS schematic (Hdl21): positive-edge D flip-flop, async active-low reset.
 
 Ports: CLK D RESET_B Q VGND VPWR VNB VPB      (R = RESET_B below)
-Internal nets: ckb a b c d xm ym zm xs ys zs
+Internal nets: ckb a b c dq xm ym zm xs ys zs
+
+The slave NAND output is named dq, not d: SPICE and netgen fold case, so a net d would be the
+input pin D.
 
 Static master-slave flop: transmission gates in the data path, clocked inverters closing the latch
 loops, NAND2s that force the reset. Series stacks are listed from the output node to the rail, in
@@ -14,15 +17,15 @@ the device order the layout keeps (netgen compares series stacks literally).
   NAND_m : b = ~(a & R)                      n: b -[a]- zm -[R]- VGND     (MNMN0, MNMN1)
                                              p: b -[a]- VPWR, b -[R]- VPWR (MNMP0, MNMP1)
   TG2    : a <-> c, passes while CLK = 1     MT2N g=CLK; MT2P g=ckb
-  TINV_s : c <- ~d, on while CLK = 0         n: c -[d]- xs -[ckb]- VGND   (MTSN0, MTSN1)
-                                             p: c -[d]- ys -[CLK]- VPWR   (MTSP0, MTSP1)
-  NAND_s : d = ~(c & R)                      n: d -[c]- zs -[R]- VGND     (MNSN0, MNSN1)
-                                             p: d -[c]- VPWR, d -[R]- VPWR (MNSP0, MNSP1)
-  INV_Q  : Q = ~d, OUT_FINGERS parallel fingers (MQn<i> W=OUT_NFET_W, MQp<i> W=OUT_PFET_W)
+  TINV_s : c <- ~dq, on while CLK = 0         n: c -[dq]- xs -[ckb]- VGND   (MTSN0, MTSN1)
+                                             p: c -[dq]- ys -[CLK]- VPWR   (MTSP0, MTSP1)
+  NAND_s : dq = ~(c & R)                      n: dq -[c]- zs -[R]- VGND     (MNSN0, MNSN1)
+                                             p: dq -[c]- VPWR, dq -[R]- VPWR (MNSP0, MNSP1)
+  INV_Q  : Q = ~dq, OUT_FINGERS parallel fingers (MQn<i> W=OUT_NFET_W, MQp<i> W=OUT_PFET_W)
 
-CLK = 0: the master follows D (a = D), the slave holds (c = ~d, d = ~c). CLK rises: the master
-closes (a = ~b, b = ~a) and the slave takes c = a, so Q = ~d = c = D. RESET_B = 0 forces b = 1 and
-d = 1 whatever the clock, so a = 0 (CLK high) / c = 0 (CLK low) and Q = 0.
+CLK = 0: the master follows D (a = D), the slave holds (c = ~dq, dq = ~c). CLK rises: the master
+closes (a = ~b, b = ~a) and the slave takes c = a, so Q = ~dq = c = D. RESET_B = 0 forces b = 1 and
+dq = 1 whatever the clock, so a = 0 (CLK high) / c = 0 (CLK low) and Q = 0.
 Every device W = W (nfet_01v8 / pfet_01v8, L = L) except the output inverter.
 """
 import sys
@@ -47,7 +50,7 @@ def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
           out_wp: float = OUT_PFET_W, l: float = L):
     """The dffr topology above as pollen_sc__<key> with ``out_fingers`` output fingers."""
     mod = _hdl.new_cell(key, PORTS)
-    for n in ("ckb", "a", "b", "c", "d", "xm", "ym", "zm", "xs", "ys", "zs"):
+    for n in ("ckb", "a", "b", "c", "dq", "xm", "ym", "zm", "xs", "ys", "zs"):
         _hdl.internal(mod, n)
     N = lambda i, d, g, s: _hdl.nfet(mod, i, w=w, l=l, d=d, g=g, s=s)
     P = lambda i, d, g, s: _hdl.pfet(mod, i, w=w, l=l, d=d, g=g, s=s)
@@ -64,13 +67,13 @@ def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
     # TG2: a <-> c (on while CLK = 1)
     N("MT2N", "c", "CLK", "a"); P("MT2P", "c", "ckb", "a")
     # TINV_s: c <- ~d (on while CLK = 0)
-    N("MTSN0", "c", "d", "xs"); N("MTSN1", "xs", "ckb", "VGND")
-    P("MTSP0", "c", "d", "ys"); P("MTSP1", "ys", "CLK", "VPWR")
+    N("MTSN0", "c", "dq", "xs"); N("MTSN1", "xs", "ckb", "VGND")
+    P("MTSP0", "c", "dq", "ys"); P("MTSP1", "ys", "CLK", "VPWR")
     # NAND_s: d = ~(c & RESET_B)
-    N("MNSN0", "d", "c", "zs"); N("MNSN1", "zs", "RESET_B", "VGND")
-    P("MNSP0", "d", "c", "VPWR"); P("MNSP1", "d", "RESET_B", "VPWR")
+    N("MNSN0", "dq", "c", "zs"); N("MNSN1", "zs", "RESET_B", "VGND")
+    P("MNSP0", "dq", "c", "VPWR"); P("MNSP1", "dq", "RESET_B", "VPWR")
     # INV_Q: Q = ~d
-    _hdl.inverter(mod, "MQ", a="d", y="Q", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
+    _hdl.inverter(mod, "MQ", a="dq", y="Q", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
     return mod
 
 

@@ -1,7 +1,10 @@
 """pollen_sc__dffs_1 -- LVS schematic (Hdl21): positive-edge D flip-flop, async active-low set.
 
 Ports: CLK D SET_B Q VGND VPWR VNB VPB      (S = SET_B below)
-Internal nets: ckb dn a b c d xm ym zm xs ys zs
+Internal nets: ckb dn a b c dq xm ym zm xs ys zs
+
+The slave NAND output is named dq, not d: SPICE and netgen fold case, so a net d would be the
+input pin D.
 
 The dffr core with SET_B in place of RESET_B, an input inverter (the latch stores ~D) and the output
 taken from c. Series stacks are listed from the output node to the rail, in the device order the
@@ -15,13 +18,13 @@ layout keeps (netgen compares series stacks literally).
   NAND_m : b = ~(a & S)                      n: b -[a]- zm -[S]- VGND     (MNMN0, MNMN1)
                                              p: b -[a]- VPWR, b -[S]- VPWR (MNMP0, MNMP1)
   TG2    : a <-> c, passes while CLK = 1     MT2N g=CLK; MT2P g=ckb
-  TINV_s : c <- ~d, on while CLK = 0         n: c -[d]- xs -[ckb]- VGND   (MTSN0, MTSN1)
-                                             p: c -[d]- ys -[CLK]- VPWR   (MTSP0, MTSP1)
-  NAND_s : d = ~(c & S)                      n: d -[c]- zs -[S]- VGND     (MNSN0, MNSN1)
-                                             p: d -[c]- VPWR, d -[S]- VPWR (MNSP0, MNSP1)
+  TINV_s : c <- ~dq, on while CLK = 0         n: c -[dq]- xs -[ckb]- VGND   (MTSN0, MTSN1)
+                                             p: c -[dq]- ys -[CLK]- VPWR   (MTSP0, MTSP1)
+  NAND_s : dq = ~(c & S)                      n: dq -[c]- zs -[S]- VGND     (MNSN0, MNSN1)
+                                             p: dq -[c]- VPWR, dq -[S]- VPWR (MNSP0, MNSP1)
   INV_Q  : Q = ~c, OUT_FINGERS parallel fingers (MQn<i> W=OUT_NFET_W, MQp<i> W=OUT_PFET_W)
 
-Normal operation: a = ~D, c = ~D, Q = D. SET_B = 0 forces b = 1 and d = 1, so a = 0 (CLK high) /
+Normal operation: a = ~D, c = ~D, Q = D. SET_B = 0 forces b = 1 and dq = 1, so a = 0 (CLK high) /
 c = 0 (CLK low) and Q = 1.
 """
 import sys
@@ -46,7 +49,7 @@ def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
           out_wp: float = OUT_PFET_W, l: float = L):
     """The dffs topology above as pollen_sc__<key> with ``out_fingers`` output fingers."""
     mod = _hdl.new_cell(key, PORTS)
-    for n in ("ckb", "dn", "a", "b", "c", "d", "xm", "ym", "zm", "xs", "ys", "zs"):
+    for n in ("ckb", "dn", "a", "b", "c", "dq", "xm", "ym", "zm", "xs", "ys", "zs"):
         _hdl.internal(mod, n)
     N = lambda i, d, g, s: _hdl.nfet(mod, i, w=w, l=l, d=d, g=g, s=s)
     P = lambda i, d, g, s: _hdl.pfet(mod, i, w=w, l=l, d=d, g=g, s=s)
@@ -65,11 +68,11 @@ def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
     # TG2: a <-> c (on while CLK = 1)
     N("MT2N", "c", "CLK", "a"); P("MT2P", "c", "ckb", "a")
     # TINV_s: c <- ~d (on while CLK = 0)
-    N("MTSN0", "c", "d", "xs"); N("MTSN1", "xs", "ckb", "VGND")
-    P("MTSP0", "c", "d", "ys"); P("MTSP1", "ys", "CLK", "VPWR")
+    N("MTSN0", "c", "dq", "xs"); N("MTSN1", "xs", "ckb", "VGND")
+    P("MTSP0", "c", "dq", "ys"); P("MTSP1", "ys", "CLK", "VPWR")
     # NAND_s: d = ~(c & SET_B)
-    N("MNSN0", "d", "c", "zs"); N("MNSN1", "zs", "SET_B", "VGND")
-    P("MNSP0", "d", "c", "VPWR"); P("MNSP1", "d", "SET_B", "VPWR")
+    N("MNSN0", "dq", "c", "zs"); N("MNSN1", "zs", "SET_B", "VGND")
+    P("MNSP0", "dq", "c", "VPWR"); P("MNSP1", "dq", "SET_B", "VPWR")
     # INV_Q: Q = ~c
     _hdl.inverter(mod, "MQ", a="c", y="Q", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
     return mod

@@ -2,7 +2,10 @@
 reset, outputs Q and Q_N. RESET_B dominates: RESET_B = SET_B = 0 gives Q = 0, Q_N = 1.
 
 Ports: CLK D RESET_B SET_B Q Q_N VGND VPWR VNB VPB      (R = RESET_B, S = SET_B below)
-Internal nets: ckb a b c d xm xm2 ym zm xs xs2 ys zs
+Internal nets: ckb a b c dq xm xm2 ym zm xs xs2 ys zs
+
+The slave NAND output is named dq, not d: SPICE and netgen fold case, so a net d would be the
+input pin D.
 
 Series stacks are listed from the output node to the rail, in the device order the layout keeps
 (netgen compares series stacks literally).
@@ -15,16 +18,16 @@ Series stacks are listed from the output node to the rail, in the device order t
                                              p: a -[ckb]- ym; ym -[b]- VPWR; ym -[S]- VPWR
                                                 (MTMP0, MTMP1, MTMP2)
   TG2     : a <-> c, passes while CLK = 1    MT2N g=CLK; MT2P g=ckb
-  NAND_s  : d = ~(c & R)                     n: d -[c]- zs -[R]- VGND     (MNSN0, MNSN1)
-                                             p: d -[c]- VPWR, d -[R]- VPWR (MNSP0, MNSP1)
-  TNAND_s : c <- ~(d & S), on while CLK = 0  n: c -[d]- xs -[S]- xs2 -[ckb]- VGND (MTSN0..2)
-                                             p: c -[CLK]- ys; ys -[d]- VPWR; ys -[S]- VPWR
+  NAND_s  : dq = ~(c & R)                     n: dq -[c]- zs -[R]- VGND     (MNSN0, MNSN1)
+                                             p: dq -[c]- VPWR, dq -[R]- VPWR (MNSP0, MNSP1)
+  TNAND_s : c <- ~(dq & S), on while CLK = 0  n: c -[dq]- xs -[S]- xs2 -[ckb]- VGND (MTSN0..2)
+                                             p: c -[CLK]- ys; ys -[dq]- VPWR; ys -[S]- VPWR
                                                 (MTSP0, MTSP1, MTSP2)
-  INV_Q   : Q = ~d     OUT_FINGERS fingers (MQn<i>/MQp<i>, W = OUT_NFET_W / OUT_PFET_W)
+  INV_Q   : Q = ~dq     OUT_FINGERS fingers (MQn<i>/MQp<i>, W = OUT_NFET_W / OUT_PFET_W)
   INV_QN  : Q_N = ~Q   OUT_FINGERS fingers (MQBn<i>/MQBp<i>, same widths)
 
-RESET_B = 0: b = 1, d = 1, so Q = 0 whatever SET_B does (the reset NANDs drive the nodes the set
-inputs only release). SET_B = 0 (RESET_B = 1): a = 1 (CLK high) / c = 1 (CLK low), d = 0, Q = 1.
+RESET_B = 0: b = 1, dq = 1, so Q = 0 whatever SET_B does (the reset NANDs drive the nodes the set
+inputs only release). SET_B = 0 (RESET_B = 1): a = 1 (CLK high) / c = 1 (CLK low), dq = 0, Q = 1.
 Every other device W = W (nfet_01v8 / pfet_01v8, L = L).
 """
 import sys
@@ -49,7 +52,7 @@ def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
           out_wp: float = OUT_PFET_W, l: float = L):
     """The dffsr topology above as pollen_sc__<key> with ``out_fingers`` fingers per output."""
     mod = _hdl.new_cell(key, PORTS)
-    for n in ("ckb", "a", "b", "c", "d", "xm", "xm2", "ym", "zm", "xs", "xs2", "ys", "zs"):
+    for n in ("ckb", "a", "b", "c", "dq", "xm", "xm2", "ym", "zm", "xs", "xs2", "ys", "zs"):
         _hdl.internal(mod, n)
     N = lambda i, d, g, s: _hdl.nfet(mod, i, w=w, l=l, d=d, g=g, s=s)
     P = lambda i, d, g, s: _hdl.pfet(mod, i, w=w, l=l, d=d, g=g, s=s)
@@ -66,13 +69,13 @@ def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
     # TG2: a <-> c (on while CLK = 1)
     N("MT2N", "c", "CLK", "a"); P("MT2P", "c", "ckb", "a")
     # NAND_s: d = ~(c & RESET_B)
-    N("MNSN0", "d", "c", "zs"); N("MNSN1", "zs", "RESET_B", "VGND")
-    P("MNSP0", "d", "c", "VPWR"); P("MNSP1", "d", "RESET_B", "VPWR")
+    N("MNSN0", "dq", "c", "zs"); N("MNSN1", "zs", "RESET_B", "VGND")
+    P("MNSP0", "dq", "c", "VPWR"); P("MNSP1", "dq", "RESET_B", "VPWR")
     # TNAND_s: c <- ~(d & SET_B) (on while CLK = 0)
-    N("MTSN0", "c", "d", "xs"); N("MTSN1", "xs", "SET_B", "xs2"); N("MTSN2", "xs2", "ckb", "VGND")
-    P("MTSP0", "c", "CLK", "ys"); P("MTSP1", "ys", "d", "VPWR"); P("MTSP2", "ys", "SET_B", "VPWR")
+    N("MTSN0", "c", "dq", "xs"); N("MTSN1", "xs", "SET_B", "xs2"); N("MTSN2", "xs2", "ckb", "VGND")
+    P("MTSP0", "c", "CLK", "ys"); P("MTSP1", "ys", "dq", "VPWR"); P("MTSP2", "ys", "SET_B", "VPWR")
     # INV_Q: Q = ~d; INV_QN: Q_N = ~Q
-    _hdl.inverter(mod, "MQ", a="d", y="Q", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
+    _hdl.inverter(mod, "MQ", a="dq", y="Q", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
     _hdl.inverter(mod, "MQB", a="Q", y="Q_N", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
     return mod
 
