@@ -20,7 +20,10 @@ A pin with fewer than ``--min-access`` (default 2) access points is a finding
 (``pinaccess.too_few``). ``--openroad`` also runs OpenROAD's detailed-router pin access
 (``pin_access``) on one instance of each cell and reports where its count of access points per pin
 disagrees with ours (``pinaccess.openroad_disagrees``, a warning: OpenROAD also uses off-track and
-via-in-pin points, so it is a cross-check, not the rule).
+via-in-pin points and accepts a via whose lower enclosure runs a little past the pin (the li1
+of the via then extends the pin), so it is a cross-check, not the rule). OpenROAD keeps only the
+preferred access point per pin in its database, so the comparison is: no access point on one side
+only, or OpenROAD's preferred point not among ours.
 """
 from __future__ import annotations
 
@@ -536,5 +539,6 @@ def run(args) -> Report:
                          f"({agree0} of them also without one here), {len(dis)} disagreements; "
                          f"its statistics: " + ", ".join(f"{k} {v}" for k, v in stats.items())
                          + ". OpenROAD reports only the preferred point per pin, so the comparison is "
-                         "zero/non-zero access and whether its point is one of ours.")
+                         "zero/non-zero access and whether its point is one of ours. OpenROAD also takes off-track "
+                         "points and vias whose lower shape overhangs the pin; those pins show up here.")
     return rep
