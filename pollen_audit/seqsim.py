@@ -104,6 +104,8 @@ def phases(p: Pins) -> list[Phase]:
     seq = [Phase(None, dict(lv), f"start: {init} low, CLK low")]
 
     def mv(pin, val, label=None):
+        if lv[pin] == val:          # no event, no phase
+            return
         lv[pin] = val
         what = {p.clk: "CLK rise" if val else "CLK fall"}.get(pin, f"{pin} {'rise' if val else 'fall'}")
         seq.append(Phase(pin, dict(lv), label or what))
