@@ -66,7 +66,10 @@ def run(layout: Path, schematic: Path, cell: str, out_dir: Path) -> LvsResult:
     p = subprocess.run(cmd, capture_output=True, text=True, cwd=out_dir, timeout=600)
     text = report.read_text() if report.exists() else ""
     res = LvsResult(cell, "error", device_counts(layout, cell), device_counts(schematic, cell))
-    if "Circuits match uniquely" in text or "Netlists match uniquely" in text and "Final result: Circuits match" in text:
+    if "Property errors were found" in text or "with property errors" in text:
+        res.status = "mismatch"                  # devices pair up but their W/L differ
+        res.detail = "property errors: " + "; ".join(re.findall(r"\n (\w+ circuit1: [^\n]+)", text)[:4])
+    elif "Circuits match uniquely" in text:
         res.status = "match"
     elif "has no elements and/or nodes" in text and "Cell pin lists are equivalent" in text \
             and not res.layout_devices and not res.schematic_devices:

@@ -38,8 +38,8 @@ import _hdl  # noqa: E402  (cells/_hdl.py)
 
 # Device sizes, micrometres.
 W = 0.42              # every core device, n and p
-OUT_NFET_W = 0.65     # output inverter, per finger
-OUT_PFET_W = 1.00
+OUT_NFET_W = 0.42     # output inverter, per finger (0.42: the 22-site layout routes only with every device 0.42)
+OUT_PFET_W = 0.42
 OUT_FINGERS = 1
 L = 0.15
 
