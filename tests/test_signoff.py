@@ -56,8 +56,9 @@ def test_inner_node_cut_fails_lvs(tmp_path, schematics):
                                  lambda t: re.sub(r"^rect li 0.875 1.315 1.345 1.645.*$", "", t, flags=re.M))
     r = signoff.lvs_cell(cell, build=build)
     assert r.status == "mismatch", r
-    clean = signoff.lvs_cell(library.CellSource(library.CELLS_DIR / "buf_4"))
-    assert clean.status == "match"
+    clean_build, clean_cell = _damaged_build(tmp_path / "clean", "buf_4", lambda t: t + "\n# untouched\n")
+    clean = signoff.lvs_cell(clean_cell, build=clean_build)
+    assert clean.status == "match", clean
 
 
 def test_euler_order_covers_every_ordered_pair():
