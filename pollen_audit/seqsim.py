@@ -23,7 +23,8 @@ the end. Times are between 50 % points; negative values mean D may move after th
 before it (hold).
 
 Outputs are loaded with ``LOAD``; inputs ramp in ``SLEW`` (0-100 %). VPB is tied to VPWR and VNB to VGND.
-One ngspice process per corner per group (function, timing); the four run side by side.
+One ngspice process per corner per group (function, timing); the four run side by side (``run_decks``,
+which times each process on its own; ``seconds`` in the result).
 """
 from __future__ import annotations
 
@@ -251,7 +252,8 @@ def check_function(p: Pins, seq, expect, t, w, vdd) -> dict:
                 key = f"{ph.pin}->{x} {'rise' if e == 1 else 'fall'}"
                 asy[key] = max(asy.get(key, 0.0), dly)
     ps = lambda xs: None if not xs else round(max(xs) * 1e12, 1)
-    out = {"pass": not fails, "phases": len(seq), "failures": fails[:30],
+    bad = len({f.split(" (")[0] for f in fails})
+    out = {"pass": not fails, "phases": len(seq), "phases_failed": bad, "failures": fails[:30],
            "clk_q_ps": {"rise": ps(ckq["rise"]), "fall": ps(ckq["fall"])},
            "async_q_ps": {k: round(v * 1e12, 1) for k, v in sorted(asy.items())},
            "min_high_V": None if min_high is None else round(min_high, 3),
@@ -390,6 +392,47 @@ def parse_timing(log: str, vdd: float) -> dict:
     return out
 
 
+# ----------------------------------------------------------------------------- ngspice runs
+NGSPICE_TIMEOUT = 900          # per process (s); a loaded machine runs the four side by side
+
+
+def run_decks(jobs: dict, timeout: float = NGSPICE_TIMEOUT) -> dict:
+    """jobs: key -> (rundir, deck text). All ngspice processes at once; returns key -> (returncode or
+    None on timeout, log text, seconds of that process alone)."""
+    procs = {}
+    for k, (d, deck) in jobs.items():
+        (d / "deck.sp").write_text(deck)
+        for stale in d.glob("*.txt"):
+            stale.unlink()
+        log = open(d / "ngspice.log", "w")
+        procs[k] = [subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
+                                     stdin=subprocess.DEVNULL), log, time.monotonic(), None]
+    while any(v[3] is None for v in procs.values()):
+        now = time.monotonic()
+        for v in procs.values():
+            if v[3] is not None:
+                continue
+            rc = v[0].poll()
+            if rc is None and now - v[2] > timeout:
+                v[0].kill()
+                v[0].wait()
+                v[3] = (None, now - v[2])
+            elif rc is not None:
+                v[3] = (rc, now - v[2])
+        time.sleep(0.2)
+    out = {}
+    for k, (p, log, t0, (rc, secs)) in procs.items():
+        log.close()
+        out[k] = (rc, (jobs[k][0] / "ngspice.log").read_text(errors="replace"), secs)
+    return out
+
+
+def _error(rc, log: str) -> str | None:
+    if rc is None:
+        return f"ngspice timed out after {NGSPICE_TIMEOUT} s"
+    return pexsim._ngspice_error(rc, log) or pexsim._floating(log)
+
+
 # ----------------------------------------------------------------------------- entry point
 def pex_signoff(cell, netlist: Path, rundir: Path, *, corners=("tt", "ss"), timing: bool = True) -> dict:
     """Function test and (``timing``) setup/hold bisection of a flop's netlist at each corner.
@@ -411,7 +454,6 @@ def pex_signoff(cell, netlist: Path, rundir: Path, *, corners=("tt", "ss"), timi
             missing = [x for x in p.inputs + p.outputs if x not in ports]
             if missing:
                 raise pexsim.PexSimError(f"{netlist}: {cell.name} has no port(s) {missing} (ports {ports})")
-            jobs[(cname, "function")], nodes[cname] = (d, None), None
             deck, nodes[cname] = function_deck(cell, p, seq, ports, c)
             jobs[(cname, "function")] = (d, deck)
             if timing:
@@ -421,14 +463,14 @@ def pex_signoff(cell, netlist: Path, rundir: Path, *, corners=("tt", "ss"), timi
     except pexsim.PexSimError as e:
         return {k: {"pass": False, "summary": f"error: {e}", "failures": [str(e)]} for k in corners}
     t0 = time.monotonic()
-    runs = pexsim._run_decks(jobs)
+    runs = run_decks(jobs)
     wall = time.monotonic() - t0
     out = {}
     for cname in corners:
         c = CORNERS[cname]
         d = jobs[(cname, "function")][0]
         rc, log, secs = runs[(cname, "function")]
-        err = pexsim._ngspice_error(rc, log) or pexsim._floating(log)
+        err = _error(rc, log)
         if err is None and not (d / "wave.txt").exists():
             err = "ngspice wrote no waveform"
         if err:
@@ -448,7 +490,7 @@ def pex_signoff(cell, netlist: Path, rundir: Path, *, corners=("tt", "ss"), timi
         if timing:
             rc, tlog, tsecs = runs[(cname, "timing")]
             r["seconds"]["timing"] = round(tsecs, 1)
-            terr = pexsim._ngspice_error(rc, tlog) or pexsim._floating(tlog)
+            terr = _error(rc, tlog)
             if terr:
                 timing_fail = [f"timing: {terr}"]
             else:
@@ -461,9 +503,7 @@ def pex_signoff(cell, netlist: Path, rundir: Path, *, corners=("tt", "ss"), timi
         r["function_pass"] = r["pass"]
         r["pass"] = ok
         worst = lambda dct: None if not dct or any(v is None for v in dct.values()) else max(dct.values())
-        txt = (f"{len(seq) - sum(1 for f in r['failures'] if f.startswith('phase'))}/{len(seq)} phases ok"
-               if r["function_pass"] else f"{len([f for f in r['failures'] if f.startswith('phase')])} "
-                                          f"of {len(seq)} phases wrong")
+        txt = f"{len(seq) - r['phases_failed']}/{len(seq)} phases ok"
         txt += (f", clk-Q rise {r['clk_q_ps']['rise']} / fall {r['clk_q_ps']['fall']} ps")
         if timing:
             txt += f", setup {worst(r['setup_ps'])} ps, hold {worst(r['hold_ps'])} ps"
