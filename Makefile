@@ -35,6 +35,9 @@ audit: setup
 	for chk in yield lefgds abut; do \
 	  $(AUDIT) $$chk --gds $(GDS) --lef $(LEF) || status=1; \
 	done; \
+	$(AUDIT) pinaccess --lef $(LEF) || status=1; \
+	$(AUDIT) unique --gds $(GDS) || status=1; \
+	$(AUDIT) margins || status=1; \
 	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory audit-kit; \
 	exit $$status
