@@ -33,10 +33,25 @@ Verilog, and the PDK at `$PDK_ROOT` (default `/opt/pdk`, `sky130A`). `.ci/run` c
 | `pollen_audit/stick.py` | stick -> Magic `.mag` converter |
 | `pollen_audit/magic.py`, `kdrc.py`, `lvs.py`, `pexsim.py`, `vmodel.py` | Magic (GDS, LEF, full DRC, extraction), the kit's KLayout deck, netgen LVS, ngspice on extracted netlists, Verilog truth tables (Icarus) |
 | `pollen_audit/signoff.py` | `pollen-audit signoff`: the per-cell sign-off loop and the abutment array |
-| `pollen_audit/yieldcheck.py`, `lefgds.py`, `abut.py` | QA checks for any SKY130 library (`pollen-audit yield|lefgds|abut`) |
+| `pollen_audit/yieldcheck.py`, `lefgds.py`, `abut.py`, `pinaccess.py`, `unique.py` | QA checks for any SKY130 library (`pollen-audit yield|lefgds|abut|pinaccess|unique`) |
+| `pollen_audit/characterize.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
+| `pollen_audit/margins.py`, `dominosim.py`, `seqsim.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) and the flop function/timing test |
+| `pollen_audit/cellroute.py` | design aid: routes a cell skeleton (`cells/<name>/<name>.skel`) into its stick file with li1/met1 |
 | `docs/report-format.md` | the JSON report shape shared by every check |
 | `reports/` | the reports `make audit` writes (summary table first) |
 | `build/` | everything generated (mag, GDS, LEF, extractions, simulations); never committed |
+
+## The library today
+
+| group | cells | state |
+|---|---|---|
+| support | inv_1, inv_4, buf_4, tiehilo_1, welltap, fill_1, fill_2, decap_4 | signed off (both DRC decks, LVS, PEX tt/ss), Liberty and datasheets |
+| domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; the SLEEP pins have no on-track access point (pinaccess) |
+| flops | dffr_1, dffr_2, dffs_1 | layout routed by `cellroute`; dffr_1/_2 signed off; dffs_1 DRC/LVS clean |
+| flops to do | dffs_2, dffsr_1, dffsr_2 | schematics, models and the function test exist; no layout yet |
+
+The flops are 22-23 sites (1.40x the kit's nearest flop's area, against a 1.15x target): every device is
+0.42 um wide and the breaks between blocks are wide because the in-cell router needs free columns.
 
 ## The CLI
 
