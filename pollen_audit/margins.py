@@ -37,14 +37,14 @@ from pathlib import Path
 
 from . import library, pexsim
 from .dominosim import cell_pins
-from .pexsim import CORNERS
+from .pexsim import CORNERS, LEVEL_FRACTION
 from .report import BadInput, Report
 
 PERIOD = 2e-9
 SLEW = 50e-12
 LOAD = 10e-15
-NOISE_V = [round(0.30 + 0.05 * k, 3) for k in range(17)]       # 0.30 ... 1.10 V
-IDLE_CYCLES = 4
+IDLE_CYCLES = 2
+THREADS = 2             # ngspice OpenMP threads (device evaluation)
 TSTEP = 10e-12
 PAPER = {"leak_ratio_dvt": "167x to 714x", "leak_ratio_lvt": "461x to 830x", "noise_degradation": "11.3 % to 14.9 %",
          "break_even_lvt": 42, "break_even_dvt": 57, "speedup_vs_lvt": "12 % to 21 %", "power_vs_lvt": "14.4 % to 14.6 % less"}
@@ -90,20 +90,32 @@ def describe(cell, netlist: Path) -> DCell:
 
 # ----------------------------------------------------------------------------- deck building
 class Deck:
+    """One ngspice circuit holding every instance; each DUT has its own VPWR source."""
+
+    SECTIONS = ("leak", "main")
+
     def __init__(self, vdd: float):
         self.vdd = vdd
-        self.lines: list[str] = []
+        self.sec = {s: [] for s in self.SECTIONS}   # one circuit each, loaded into the same ngspice
+        self.lines = self.sec["main"]
         self.n = 0
-        self.supplies: list[str] = []
+        self.sources: set[str] = set()
 
-    def inst(self, c: DCell, tag: str, srcs: dict, nodeset_x: float | None = None) -> str:
-        """One DUT with its own VPWR source; srcs: pin -> 'DC v' or 'PWL(...)' text."""
+    def use(self, section: str) -> None:
+        self.lines = self.sec[section]
+
+    def inst(self, c: DCell, tag: str, srcs: dict, shared: dict | None = None,
+             nodeset_x: float | None = None) -> str:
+        """One DUT; srcs: pin -> 'DC v' or 'PWL(...)' text (a source per pin); shared: pin -> node
+        driven by a source the caller adds (e.g. one noise source on every data input)."""
         self.n += 1
         p = f"u{self.n}"
         nodes = {"VPWR": f"{p}_vp", "VPB": f"{p}_vp", "X": f"{p}_x"}
         for pin, s in srcs.items():
             nodes[pin] = f"{p}_{pin.lower()}"
             self.lines.append(f"V{p}_{pin} {nodes[pin]} 0 {s}")
+            self.sources.add(f"V{p}_{pin}".lower())
+        nodes.update(shared or {})
         self.lines.append(f"V{p}_VDD {p}_vp 0 {self.vdd}")
         self.lines.append(f"C{p}_L {p}_x 0 {LOAD:.6g}")
         self.lines.append(pexsim._instance(f"X{p}", c.name, c.ports, nodes))
@@ -114,7 +126,7 @@ class Deck:
 
 
 def _pwl(points, vdd) -> str:
-    """points: [(t, level 0/1 or volts-as-float)], steps with SLEW ramps."""
+    """points: [(t, level 0/1)], steps with SLEW ramps starting at t."""
     out = []
     prev = None
     for t, v in points:
@@ -123,122 +135,182 @@ def _pwl(points, vdd) -> str:
         elif v != prev:
             out += [(t, prev), (t + SLEW, v)]
         prev = v
-    return "PWL(" + " ".join(f"{a:.6g} {b * vdd if isinstance(b, int) else b:.6g}" for a, b in out) + ")"
+    return "PWL(" + " ".join(f"{a:.6g} {b * vdd:.6g}" for a, b in out) + ")"
 
 
-def clock_points(t_end: float, idle_from: float | None = None, idle_to: float | None = None):
-    """CLK: low first half of each period; held high from idle_from (a rising edge) to idle_to."""
-    pts, t, k = [], 0.0, 0
-    while t < t_end:
-        lo = 0
-        if idle_from is not None and idle_from <= t < idle_to:
-            lo = 1
-        pts.append((t, lo))
-        pts.append((t + PERIOD / 2, 1))
-        t += PERIOD
+def clock_points(t_end: float, hold_from: float | None = None, hold_to: float | None = None):
+    """CLK, 50 % duty: low in the first half of each period, high in the second; held high from
+    ``hold_from`` (a rising edge) until ``hold_to`` (then low for half a period, then high)."""
+    T = PERIOD
+    pts, t = [], 0.0
+    while t < t_end - 1e-15:
+        if hold_from is not None and t >= hold_from:
+            break
+        pts += [(t, 0), (t + T / 2, 1)]
+        t += T
+    if hold_from is not None:
+        pts.append((hold_from, 1))
+        if hold_to is not None:
+            pts += [(hold_to, 0), (hold_to + T / 2, 1)]
     return pts
+
+
+@dataclass
+class Timing:
+    """The stimulus times (s) of one run, all derived from PERIOD."""
+    T: float = PERIOD
+
+    @property
+    def t_hold(self):          # the rising edge after which CLK is held high (sleep entry / idle)
+        return 1.5 * self.T
+
+    @property
+    def t_sl(self):            # SLEEP rises 0.1 ns after that edge (the paper: after the clock edge)
+        return self.t_hold + 0.1e-9
+
+    @property
+    def t_wake(self):          # SLEEP falls; CLK falls T/4 later (wake-up precharge)
+        return self.t_hold + IDLE_CYCLES * self.T
+
+    @property
+    def t_clk_back(self):
+        return self.t_wake + self.T / 4
+
+    @property
+    def t_end(self):
+        return max(self.t_clk_back + self.T, self.t_sl + 1.25 * self.T, 4.25 * self.T)
+
+    @property
+    def t_noise(self):         # noise runs: the op (CLK low: precharged) then one cycle; measured in
+        return 1.25 * self.T   # the evaluation half and a quarter period after it (X's peak)
 
 
 def build(cells: list[DCell], vdd: float):
     d = Deck(vdd)
-    jobs = {"sleep_entry": {}, "leak": [], "noise": [], "idle": [], "active": {}}
-    T = PERIOD
-    # 1. sleep entry: 2 cycles active with inputs 0, then CLK high, SLEEP at 2T + T/2 + 0.1 ns
-    t_sl = 2 * T + T / 2 + 0.1e-9
+    tm = Timing()
+    T = tm.T
+    jobs = {"sleep_entry": {}, "leak": [], "noise": {}, "idle": [], "active": {}}
+    d.use("main")
+    # 1. sleep entry: one cycle with every data input 0 (the dynamic node stays high), CLK held high
+    #    from t_hold, SLEEP rises at t_sl and stays high
     for c in cells:
-        if not c.has_sleep:
-            continue
-        srcs = {p: "DC 0" for p in c.ins}
-        srcs["CLK"] = _pwl(clock_points(6 * T, 2 * T, 99), vdd)
-        srcs["SLEEP"] = _pwl([(0, 0), (t_sl, 1)], vdd)
-        jobs["sleep_entry"][c.name] = (d.inst(c, "sleep entry", srcs), t_sl)
-    # 2. leakage (DC)
+        if c.has_sleep:
+            srcs = {p: "DC 0" for p in c.ins}
+            srcs["CLK"] = _pwl(clock_points(tm.t_end, tm.t_hold, None), vdd)
+            srcs["SLEEP"] = _pwl([(0, 0), (tm.t_sl, 1)], vdd)
+            jobs["sleep_entry"][c.name] = d.inst(c, "sleep entry", srcs)
+    # 2. leakage (DC operating point, a circuit of its own): per vector, slept / awake (sleep cells)
+    #    or CLK-gated; the state a precharge + evaluation leaves (X = f(v); slept: X = 1) is set by a
+    #    nodeset on X and checked after the op (a nodeset only guides the solution).
+    #    (A DC sweep of CLK from 0 to VDD, continuing each point from the last, would avoid the
+    #    nodesets, but ngspice jumps from the dyn-high state to the discharged one at CLK = 1.655 V
+    #    for a vector with the top input high: it does not follow the physical state.)
+    d.use("leak")
+    d.lines += [f"VLK_CLK lk_clk 0 DC {vdd}", f"VLK_1 lk_1 0 DC {vdd}"]
     for c in cells:
         for v in itertools.product((0, 1), repeat=len(c.ins)):
-            fx = c.f(v)
             modes = [("slept", 1), ("awake", 0)] if c.has_sleep else [("clk-gated", None)]
             for mode, sl in modes:
-                srcs = {p: f"DC {b * vdd}" for p, b in zip(c.ins, v)}
-                srcs["CLK"] = f"DC {vdd}"
+                shared = {pin: ("lk_1" if b else "0") for pin, b in zip(c.ins, v)}
+                shared["CLK"] = "lk_clk"
                 if c.has_sleep:
-                    srcs["SLEEP"] = f"DC {sl * vdd}"
-                x0 = vdd if (fx or sl) else 0.0
-                jobs["leak"].append((c.name, v, mode, d.inst(c, f"leak {mode}", srcs, nodeset_x=x0)))
-    # 3. noise: inputs (and SLEEP) at Vn, clock running
+                    shared["SLEEP"] = "lk_1" if sl else "0"
+                x = 1 if (c.f(v) or sl) else 0          # the state X must be in
+                jobs["leak"].append((c.name, v, mode, d.inst(c, f"leak {mode} {''.join(map(str, v))}",
+                                                               {}, shared=shared, nodeset_x=x * vdd), x))
+    # 3. noise: one DC source Vn on every data input (and SLEEP), 50 % clock; bisected in .control
+    d.use("main")
     for c in cells:
-        for vn in NOISE_V:
-            srcs = {p: f"DC {vn}" for p in c.ins}
-            srcs["CLK"] = _pwl(clock_points(6 * T), vdd)
-            if c.has_sleep:
-                srcs["SLEEP"] = f"DC {vn}"
-            jobs["noise"].append((c.name, vn, d.inst(c, f"noise {vn}", srcs)))
-    # 4. idle entry / exit energy per vector: 2 active cycles with v, idle (CLK high) IDLE_CYCLES periods
-    t_idle = 2 * T + T / 2            # the last rising edge before idle
-    t_wake = t_idle + IDLE_CYCLES * T  # SLEEP falls here; CLK falls T/4 later
+        p = f"n{len(jobs['noise']) + 1}"
+        shared = {pin: f"{p}_vn" for pin in c.ins + (["SLEEP"] if c.has_sleep else [])}
+        d.lines.append(f"V{p}_N {p}_vn 0 DC 0")
+        u = d.inst(c, "noise", {"CLK": _pwl(clock_points(tm.t_end), vdd)}, shared=shared)
+        jobs["noise"][c.name] = (u, f"V{p}_N")
+    # 4. idle entry / exit energy per vector (cells with a comparison cell of the same function)
+    d.use("main")
     for c in cells:
         if c.func not in {x.func for x in cells if x.style != c.style}:
-            continue                   # break-even needs a comparison cell of the same function
+            continue
         for v in itertools.product((0, 1), repeat=len(c.ins)):
             srcs = {p: f"DC {b * vdd}" for p, b in zip(c.ins, v)}
-            clk = [(t, l) for t, l in clock_points(t_idle, None, None)]
-            clk += [(t_idle, 1), (t_wake + T / 4, 0), (t_wake + T / 4 + T / 2, 1)]
-            srcs["CLK"] = _pwl(clk, vdd)
+            srcs["CLK"] = _pwl(clock_points(tm.t_end, tm.t_hold, tm.t_clk_back), vdd)
             if c.has_sleep:
-                srcs["SLEEP"] = _pwl([(0, 0), (t_idle + 0.1e-9, 1), (t_wake, 0)], vdd)
-            jobs["idle"].append((c.name, v, d.inst(c, "idle energy", srcs)))
-    # 5. active: longest branch evaluates every cycle
+                srcs["SLEEP"] = _pwl([(0, 0), (tm.t_sl, 1), (tm.t_wake, 0)], vdd)
+            jobs["idle"].append((c.name, v, d.inst(c, f"idle {''.join(map(str, v))}", srcs)))
+    # 5. active: the longest branch evaluates every cycle
     for c in cells:
         v = c.crit()
         srcs = {p: f"DC {b * vdd}" for p, b in zip(c.ins, v)}
-        srcs["CLK"] = _pwl(clock_points(6 * T), vdd)
+        srcs["CLK"] = _pwl(clock_points(tm.t_end), vdd)
         if c.has_sleep:
             srcs["SLEEP"] = "DC 0"
         jobs["active"][c.name] = (d.inst(c, "active", srcs), v)
-    t_end = t_wake + T / 4 + T
-    return d, jobs, {"t_sl": t_sl, "t_idle": t_idle, "t_wake": t_wake, "t_end": max(t_end, 6 * T)}
+    return d, jobs, tm
 
 
-def control(d: Deck, jobs, tm) -> list[str]:
-    T = PERIOD
-    lines = [".control", "set noaskquit", "op", "option abstol=1e-12 gmin=1e-12"]
-    for name, v, mode, p in jobs["leak"]:
-        lines.append(f"echo LEAK {p} $&i(V{p}_VDD)")
-    lines.append(f"tran {TSTEP:.6g} {tm['t_end']:.6g}")
-    for name, (p, t_sl) in jobs["sleep_entry"].items():
-        lines.append(f"meas tran se_{p} when v({p}_x)={0.9 * d.vdd} rise=1 from={t_sl:.6g}")
+NOISE_ITER = 10          # bisection steps on [0, VDD]: VDD / 2**10 = 1.8 mV
+TMAX = 50e-12            # largest transient step (ngspice's truncation-error control picks smaller ones)
+
+
+def control(d: Deck, jobs, tm: Timing) -> list[str]:
+    """The one .control script: op on the leakage circuit (the deck itself), then ``source`` the
+    circuit of the transients (sleep entry, idle energy, active mode, noise bisection) into the same
+    ngspice process."""
+    T, vdd = tm.T, d.vdd
+    lines = [".control", "set noaskquit", "op"]
+    for name, v, mode, p, x in jobs["leak"]:
+        lines.append(f"echo LEAK {p} $&i(V{p}_VDD) $&v({p}_x)")
+    # the transient circuit, loaded into the same ngspice (ngspice's default tolerances)
+    tr = f"tran {TSTEP:.6g} {{}} 0 {TMAX:.6g}"
+    lines += ["source main.cir", tr.format(f"{tm.t_end:.6g}")]
+    for name, p in jobs["sleep_entry"].items():
+        lines.append(f"meas tran se_{p} when v({p}_x)={0.9 * vdd:.6g} rise=1 from={tm.t_sl:.6g}")
         lines.append(f"echo SE {p} $&se_{p}")
-    t0, t1 = 3 * T + T / 2, 4 * T           # second... third evaluation window
-    for name, vn, p in jobs["noise"]:
-        lines.append(f"meas tran nz_{p} max v({p}_x) from={t0:.6g} to={t1:.6g}")
-        lines.append(f"echo NZ {p} $&nz_{p}")
-    w0, w1 = tm["t_idle"] - 0.05e-9, tm["t_wake"] + T / 4 + T / 2
+    w0, w1 = tm.t_hold - 0.05e-9, tm.t_clk_back + T / 2
     for name, v, p in jobs["idle"]:
-        if not any(x[2] == p for x in jobs["idle"]):
-            continue
         lines.append(f"meas tran qd_{p} integ i(V{p}_VDD) from={w0:.6g} to={w1:.6g}")
         lines.append(f"echo QD {p} $&qd_{p}")
-        if any(j[2] == p for j in jobs["idle"]) and f"V{p}_SLEEP" in "\n".join(d.lines):
-            lines.append(f"meas tran qs_{p} integ i(V{p}_SLEEP) from={w0:.6g} to={tm['t_wake'] - 0.05e-9:.6g}")
+        if f"v{p}_sleep" in d.sources:
+            lines.append(f"meas tran qs_{p} integ i(V{p}_SLEEP) from={w0:.6g} to={tm.t_wake - 0.05e-9:.6g}")
             lines.append(f"echo QS {p} $&qs_{p}")
     for name, (p, v) in jobs["active"].items():
-        a0, a1 = 2 * T, 4 * T
-        lines.append(f"meas tran qa_{p} integ i(V{p}_VDD) from={a0:.6g} to={a1:.6g}")
-        lines.append(f"meas tran dl_{p} trig v({p}_clk) val={d.vdd / 2} rise=3 targ v({p}_x) val={d.vdd / 2} rise=3")
+        lines.append(f"meas tran qa_{p} integ i(V{p}_VDD) from={2 * T:.6g} to={4 * T:.6g}")
+        lines.append(f"meas tran dl_{p} trig v({p}_clk) val={vdd / 2:.6g} rise=2 "
+                     f"targ v({p}_x) val={vdd / 2:.6g} rise=2")
         lines.append(f"echo QA {p} $&qa_{p} $&dl_{p}")
-    lines += ["quit", ".endc"]
+    # noise immunity: bisection, every cell at once, one short transient per step
+    nz = list(jobs["noise"].values())
+    for p, src in nz:
+        lines += [f"set lo_{p} = 0", f"set hi_{p} = {vdd}"]
+    lines.append(f"repeat {NOISE_ITER}")
+    for p, src in nz:
+        lines += [f"let m_{p} = ($lo_{p} + $hi_{p}) / 2", f"set mv_{p} = \"$&m_{p}\"",
+                  f"alter {src} dc = $mv_{p}"]
+    lines.append(tr.format(f"{tm.t_noise:.6g}"))
+    for p, src in nz:
+        lines += [f"meas tran pk_{p} max v({p}_x) from={0.5 * T:.6g} to={1.25 * T:.6g}",
+                  f"echo NZ {p} $mv_{p} $&pk_{p}",
+                  f"if pk_{p} > $mv_{p}", f"set hi_{p} = $mv_{p}", "else", f"set lo_{p} = $mv_{p}", "end"]
+    lines.append("end")
+    for p, src in nz:
+        lines.append(f"echo NI {p} $lo_{p} $hi_{p}")
+    lines += ["rusage totaltime", "quit", ".endc"]
     return lines
 
 
 def _values(log: str) -> dict:
     out = {}
-    for m in re.finditer(r"^(LEAK|SE|NZ|QD|QS|QA) (u\d+) (.*)$", log, re.M):
+    for m in re.finditer(r"^(LEAK|SE|QD|QS|QA|NZ|NI) ([un]?\w+) (.*)$", log, re.M):
         vals = []
         for tok in m.group(3).split():
             try:
                 vals.append(float(tok))
             except ValueError:
                 vals.append(math.nan)
-        out[(m.group(1), m.group(2))] = vals
+        if m.group(1) == "NZ":
+            out.setdefault(("NZ", m.group(2)), []).append(vals)
+        else:
+            out[(m.group(1), m.group(2))] = vals
     return out
 
 
@@ -252,50 +324,59 @@ def simulate(cells: list[DCell], rundir: Path, corner: str = "tt") -> dict:
         text = "\n".join(l for l in dc.netlist.read_text().splitlines() if l.strip().lower() != ".end")
         (rundir / f"cell{k}.spice").write_text(text + "\n")
         incl.append(f".include cell{k}.spice")
-    import shutil
-    shutil.copyfile(pexsim.pdk_root() / "sky130A/libs.tech/ngspice/spinit", rundir / ".spiceinit")
+    spinit = (pexsim.pdk_root() / "sky130A/libs.tech/ngspice/spinit").read_text()
+    (rundir / ".spiceinit").write_text(spinit + f"\nset num_threads={THREADS}\n")
     d, jobs, tm = build(cells, c.vdd)
-    head = [f"* pollen-audit margins ({c.name}, {c.vdd} V, {c.temp} C)", f".lib {pexsim._model_lib()} {c.lib}",
-            *incl, f".temp {c.temp:g}", ".option abstol=1e-15 gmin=1e-15"]
-    deck = "\n".join(head + d.lines + control(d, jobs, tm) + [".end", ""])
+    head = lambda what: [f"* pollen-audit margins: {what} ({c.name}, {c.vdd} V, {c.temp} C)",
+                         f".lib {pexsim._model_lib()} {c.lib}", *incl, f".temp {c.temp:g}"]
+    (rundir / "main.cir").write_text("\n".join(head("sleep entry, noise, idle energy, active") + d.sec["main"]
+                                               + [".end", ""]))
+    # leakage: a tight current tolerance and gmin (pA currents: the default gmin of 1e-12 S alone
+    # would put 1.8 pA across every junction)
+    deck = "\n".join(head("leakage") + [".option abstol=1e-15 gmin=1e-15"]
+                     + d.sec["leak"] + control(d, jobs, tm) + [".end", ""])
     pexsim.NGSPICE_TIMEOUT = max(pexsim.NGSPICE_TIMEOUT, 1800)
     runs = pexsim._run_decks({corner: (rundir, deck)})
     rc, log, secs = runs[corner]
     # a measurement that finds no crossing (e.g. X never settles: a failed sleep entry) is a result, not an error
     quiet = "\n".join(l for l in log.splitlines()
-                      if not re.search(r"measure\s+\S+\s+when|out of interval|&\w+: no such variable", l))
+                      if not re.search(r"measure\s+\S+\s+when|out of interval|&\w+: no such variable|"
+                                       r"meas\w*.*(failed|not found)", l, re.I))
     err = pexsim._ngspice_error(rc, quiet)
     vals = _values(log)
-    return {"error": err, "vals": vals, "jobs": jobs, "tm": tm, "vdd": c.vdd, "seconds": secs, "instances": d.n}
+    if err is None and not any(k[0] == "NI" for k in vals) and jobs["noise"]:
+        err = "ngspice log has no noise-immunity result (the .control script did not finish)"
+    return {"error": err, "vals": vals, "jobs": jobs, "tm": tm, "vdd": c.vdd, "seconds": secs,
+            "instances": d.n, "corner": c}
 
 
 def evaluate(cells: list[DCell], sim: dict) -> dict:
-    vals, jobs, vdd, T = sim["vals"], sim["jobs"], sim["vdd"], PERIOD
-    g = lambda kind, p, i=0: (vals.get((kind, p)) or [math.nan])[i]
+    vals, jobs, vdd, tm = sim["vals"], sim["jobs"], sim["vdd"], sim["tm"]
+    T = tm.T
+    g = lambda kind, p, i=0: (vals.get((kind, p)) or [math.nan] * (i + 1))[i]
     res = {c.name: {"style": c.style, "func": c.func} for c in cells}
     by = {c.name: c for c in cells}
-    # 1
-    for name, (p, t_sl) in jobs["sleep_entry"].items():
+    # 1 sleep entry
+    for name, p in jobs["sleep_entry"].items():
         t = g("SE", p)
-        dt = t - t_sl if not math.isnan(t) else math.nan
+        dt = t - tm.t_sl if not math.isnan(t) else math.nan
         res[name]["sleep_entry_ps"] = None if math.isnan(dt) else round(dt * 1e12, 1)
         res[name]["sleep_entry_pass"] = (not math.isnan(dt)) and dt <= T
-    # 2 leakage, amperes (VPWR source current is negative when sourcing)
-    for name, v, mode, p in jobs["leak"]:
-        i = -g("LEAK", p)
-        res[name].setdefault("leak", {}).setdefault(mode, {})["".join(map(str, v))] = i
-    # 3 noise
-    for c in cells:
-        pts = [(vn, g("NZ", p)) for n, vn, p in jobs["noise"] if n == c.name]
-        ni = None
-        for (v0, y0), (v1, y1) in zip(pts, pts[1:]):
-            if y0 < v0 and y1 >= v1:
-                a, b = y0 - v0, y1 - v1
-                ni = v0 + (v1 - v0) * (-a) / (b - a)
-                break
-        res[c.name]["noise_immunity_V"] = None if ni is None else round(ni, 4)
-    # 4 idle energy per vector (J), overhead = E_window - P_leak * window
-    w = sim["tm"]["t_wake"] + T / 4 + T / 2 - (sim["tm"]["t_idle"] - 0.05e-9)
+    # 2 leakage, amperes (the VPWR source's current is negative when it sources)
+    for name, v, mode, p, x in jobs["leak"]:
+        vs = "".join(map(str, v))
+        res[name].setdefault("leak", {}).setdefault(mode, {})[vs] = -g("LEAK", p)
+        xv = g("LEAK", p, 1)
+        if not (abs(xv - x * vdd) <= LEVEL_FRACTION * vdd):
+            res[name].setdefault("leak_state_errors", []).append(f"{mode} {vs}: X = {xv:.3g} V, expected {x}")
+    # 3 noise immunity: the bisection's final bracket [lo, hi]
+    for name, (p, src) in jobs["noise"].items():
+        lo, hi = g("NI", p, 0), g("NI", p, 1)
+        found = not (math.isnan(hi) or hi >= vdd - 1e-9)
+        res[name]["noise_immunity_V"] = round((lo + hi) / 2, 4) if found else None
+        res[name]["noise_steps"] = [[round(a, 4), round(b, 4)] for a, b in (vals.get(("NZ", p)) or [])]
+    # 4 idle window energy per vector (J) less leakage over the window
+    w = tm.t_clk_back + T / 2 - (tm.t_hold - 0.05e-9)
     for name, v, p in jobs["idle"]:
         c = by[name]
         vs = "".join(map(str, v))
@@ -303,8 +384,7 @@ def evaluate(cells: list[DCell], sim: dict) -> dict:
         if c.has_sleep:
             e += max(0.0, -g("QS", p)) * vdd
         mode = "slept" if c.has_sleep else "clk-gated"
-        pl = res[name]["leak"][mode][vs] * vdd
-        res[name].setdefault("overhead_J", {})[vs] = e - pl * w
+        res[name].setdefault("overhead_J", {})[vs] = e - res[name]["leak"][mode][vs] * vdd * w
     # 5 active
     for name, (p, v) in jobs["active"].items():
         q, dl = g("QA", p, 0), g("QA", p, 1)
@@ -327,20 +407,27 @@ def evaluate(cells: list[DCell], sim: dict) -> dict:
             ol = res[o.name]["leak"]["clk-gated"]
             ratio = {k: ol[k] / main[k] for k in main}
             r[f"ratio_{other}"] = (min(ratio.values()), max(ratio.values()))
-            ns = []
-            for k in main:
-                de = r["overhead_J"][k] - res[o.name]["overhead_J"][k]
-                dp = (ol[k] - main[k]) * vdd * T
-                ns.append(de / dp if dp > 0 else math.inf)
-            r[f"break_even_{other}"] = (min(ns), max(ns))
-            if res[o.name].get("noise_immunity_V") and r.get("noise_immunity_V") and other == "lvt":
-                pass
+            r[f"ratio_{other}_per_vector"] = {k: round(x, 2) for k, x in ratio.items()}
+            if "overhead_J" in r and "overhead_J" in res[o.name]:
+                ns = {}
+                for k in main:
+                    de = r["overhead_J"][k] - res[o.name]["overhead_J"][k]
+                    dp = (ol[k] - main[k]) * vdd * T
+                    # no saving (same state: the vector already discharges the dynamic node) -> never
+                    ns[k] = max(0.0, de) / dp if dp > 1e-3 * ol[k] * vdd * T else math.inf
+                r[f"break_even_{other}_per_vector"] = {k: (None if math.isinf(x) else round(x, 1)) for k, x in ns.items()}
+                fin = [x for x in ns.values() if not math.isinf(x)]
+                r[f"break_even_{other}"] = (min(fin), max(fin)) if fin else None
+                r[f"break_even_{other}_never"] = sorted(k for k, x in ns.items() if math.isinf(x))
         lvt = next((x for x in cells if x.func == c.func and x.style == "lvt"), None)
-        if lvt and c.style != "lvt" and r.get("noise_immunity_V") and res[lvt.name].get("noise_immunity_V"):
-            r["noise_degradation_pct"] = round(100 * (1 - r["noise_immunity_V"] / res[lvt.name]["noise_immunity_V"]), 2)
-            if r.get("eval_delay_ps") and res[lvt.name].get("eval_delay_ps"):
-                r["speedup_vs_lvt_pct"] = round(100 * (1 - r["eval_delay_ps"] / res[lvt.name]["eval_delay_ps"]), 2)
-                r["energy_vs_lvt_pct"] = round(100 * (1 - r["active_energy_fJ"] / res[lvt.name]["active_energy_fJ"]), 2)
+        if lvt and c.style != "lvt":
+            rl = res[lvt.name]
+            if r.get("noise_immunity_V") and rl.get("noise_immunity_V"):
+                r["noise_degradation_pct"] = round(100 * (1 - r["noise_immunity_V"] / rl["noise_immunity_V"]), 2)
+            if r.get("eval_delay_ps") and rl.get("eval_delay_ps"):
+                r["speedup_vs_lvt_pct"] = round(100 * (1 - r["eval_delay_ps"] / rl["eval_delay_ps"]), 2)
+            if r.get("active_energy_fJ") and rl.get("active_energy_fJ"):
+                r["energy_vs_lvt_pct"] = round(100 * (1 - r["active_energy_fJ"] / rl["active_energy_fJ"]), 2)
     return res
 
 
@@ -370,7 +457,9 @@ def run(args) -> Report:
     srcs = [c for c in library.cells(args.cells) if c.kind == "domino"]
     if not srcs:
         raise BadInput("no domino cells (cell.toml kind = \"domino\") selected")
-    rep = Report("margins", {"cells": "cells/* (kind domino)", "netlists": "build/pex/<name>.spice", "corner": "tt"})
+    rep = MarginsReport("margins", {"cells": "cells/* (kind domino)" if not args.cells else " ".join(args.cells),
+                                    "netlists": "build/pex/<name>.spice", "corner": "tt",
+                                    "clock_MHz": round(1e-6 / PERIOD), "load_fF": LOAD * 1e15})
     rep.cells = len(srcs)
     cells = []
     for c in srcs:
@@ -382,56 +471,112 @@ def run(args) -> Report:
                 raise BadInput(f"{net}: no extraction and no {mag} (run pollen-audit signoff first)")
             magic.extract_pex(mag.parent, c.name, net)
         cells.append(describe(c, net))
-    res, sim = run_cells(cells, library.BUILD / "margins")
+    import os
+    # a run folder of its own: `make audit` and a hand run may overlap
+    res, sim = run_cells(cells, library.BUILD / "margins" / f"run{os.getpid()}")
     _report(rep, cells, res, sim)
     return rep
 
 
+class MarginsReport(Report):
+    """The shared report shape plus two keys: ``tables`` (the Markdown tables as data) and
+    ``results`` (every per-cell, per-vector number)."""
+    results: dict | None = None
+
+    def as_json(self) -> dict:
+        d = super().as_json()
+        d["tables"] = [{"title": ti, "header": h, "rows": r} for ti, h, r in self.tables]
+        d["results"] = self.results or {}
+        return d
+
+
+def _f(x, fmt="{:.1f}"):
+    return "-" if x is None else fmt.format(x)
+
+
 def _report(rep: Report, cells, res, sim) -> None:
-    rows1, rows2, rows3, rows4, rows5 = [], [], [], [], []
+    T = PERIOD
+    summ, rows1, rows2, rows3, rows4, rows5 = [], [], [], [], [], []
     for c in cells:
         r = res[c.name]
         if c.has_sleep:
             ok = r["sleep_entry_pass"]
-            rows1.append([c.name, r["sleep_entry_ps"], f"{PERIOD * 1e12:.0f}", "pass" if ok else "FAIL"])
+            rows1.append([c.name, _f(r["sleep_entry_ps"]), f"{T * 1e12:.0f}", "pass" if ok else "FAIL"])
             if not ok:
-                rep.add(c.name, "sleep_entry", "error",
-                        f"X not within 10 % of VDD one clock period ({PERIOD * 1e9:.1f} ns) after SLEEP rose "
-                        f"(measured {r['sleep_entry_ps']} ps)")
+                rep.add(c.name, "margins.sleep_entry", "error",
+                        f"X not within 10 % of VDD one clock period ({T * 1e9:.1f} ns) after SLEEP rose "
+                        f"(measured {r['sleep_entry_ps']} ps)", net="X")
+        for e in r.get("leak_state_errors", []):
+            rep.add(c.name, "margins.leak_state", "error",
+                    f"leakage op not in the state precharge/evaluate (or sleep) leaves: {e}", net="X")
         rows2.append([c.name, c.style, _sci(r["leak_min_A"]), _sci(r["leak_max_A"]),
                       _rng(r.get("ratio_awake_over_slept"), "{:.1f}x"), _rng(r.get("ratio_dvt"), "{:.1f}x"),
-                      _rng(r.get("ratio_lvt"), "{:.1f}x")])
-        rows3.append([c.name, c.style, r["noise_immunity_V"], r.get("noise_degradation_pct", "-")])
+                      _rng(r.get("ratio_lvt"), "{:.0f}x")])
+        rows3.append([c.name, c.style, _f(r["noise_immunity_V"], "{:.3f}"), _f(r.get("noise_degradation_pct"))])
         if r["noise_immunity_V"] is None:
-            rep.add(c.name, "noise_immunity", "warning", f"no crossing in the {NOISE_V[0]}-{NOISE_V[-1]} V sweep")
+            rep.add(c.name, "margins.noise_immunity", "warning", "output noise stays below the input noise up to VDD")
         if c.style == "sleep" and ("break_even_lvt" in r or "break_even_dvt" in r):
-            rows4.append([c.name, _rng(r.get("break_even_lvt"), "{:.1f}"), PAPER["break_even_lvt"],
-                          _rng(r.get("break_even_dvt"), "{:.1f}"), PAPER["break_even_dvt"]])
-        rows5.append([c.name, c.style, r["active_vector"], r["eval_delay_ps"], r["active_energy_fJ"],
-                      r.get("speedup_vs_lvt_pct", "-"), r.get("energy_vs_lvt_pct", "-")])
+            be = lambda k: (_rng(r.get(k), "{:.0f}") if r.get(k) else "-") + \
+                (f"; never for {', '.join(r[k + '_never'])}" if r.get(k + "_never") else "")
+            rows4.append([c.name, be("break_even_lvt"), PAPER["break_even_lvt"], be("break_even_dvt"),
+                          PAPER["break_even_dvt"]])
+        rows5.append([c.name, c.style, r["active_vector"], _f(r["eval_delay_ps"]), _f(r["active_energy_fJ"]),
+                      _f(r.get("speedup_vs_lvt_pct")), _f(r.get("energy_vs_lvt_pct"))])
+        summ.append([c.name, c.style,
+                     ("-" if not c.has_sleep else ("pass" if r["sleep_entry_pass"] else "FAIL") +
+                      f" ({_f(r['sleep_entry_ps'], '{:.0f}')} ps)"),
+                     _sci(r["leak_max_A"]), _rng(r.get("ratio_dvt"), "{:.1f}x"), _rng(r.get("ratio_lvt"), "{:.0f}x"),
+                     _f(r["noise_immunity_V"], "{:.3f}"), _f(r.get("noise_degradation_pct")),
+                     _rng(r.get("break_even_lvt"), "{:.0f}") if r.get("break_even_lvt") else "-",
+                     _rng(r.get("break_even_dvt"), "{:.0f}") if r.get("break_even_dvt") else "-",
+                     _f(r["eval_delay_ps"], "{:.0f}"), _f(r["active_energy_fJ"]),
+                     _f(r.get("speedup_vs_lvt_pct")), _f(r.get("energy_vs_lvt_pct"))])
     rep.tables += [
-        ("1. Sleep entry (CLK held high, SLEEP raised; data inputs 0)", ["cell", "SLEEP to X at 90 % (ps)", "limit: one period (ps)", "result"], rows1),
-        ("2. Standby leakage (VPWR, tt 25 C), min/max over every data vector",
+        ("Summary (tt, 1.80 V, 25 C; 500 MHz 50 % clock; X loaded with 10 fF)",
+         ["cell", "style", "1. sleep entry (pass mark)", "2. max standby leakage",
+          f"dual-Vt / sleep (paper {PAPER['leak_ratio_dvt']})", f"low-Vt / sleep (paper {PAPER['leak_ratio_lvt']})",
+          "3. noise immunity (V)", f"degradation vs low-Vt % (paper {PAPER['noise_degradation']})",
+          f"4. break-even vs low-Vt, cycles (paper {PAPER['break_even_lvt']})",
+          f"break-even vs dual-Vt, cycles (paper {PAPER['break_even_dvt']})",
+          "5. CLK-to-X (ps)", "energy/cycle (fJ)", f"faster than low-Vt % (paper {PAPER['speedup_vs_lvt']})",
+          f"less energy than low-Vt % (paper {PAPER['power_vs_lvt']})"], summ),
+        ("1. Sleep entry (CLK held high, SLEEP raised 0.1 ns after the edge; data inputs 0)",
+         ["cell", "SLEEP (50 %) to X at 90 % VDD (ps)", "limit: one period (ps)", "result"], rows1),
+        ("2. Standby leakage (VPWR), min / max over every data vector",
          ["cell", "style", "min", "max", "awake (CLK high) / slept", f"dual-Vt / sleep (paper {PAPER['leak_ratio_dvt']})",
           f"low-Vt / sleep (paper {PAPER['leak_ratio_lvt']})"], rows2),
-        (f"3. Noise immunity (DC noise on all data inputs{' and SLEEP'}, {1e-9 / PERIOD:.1f} GHz 50 % clock)",
+        ("3. Noise immunity (one DC noise voltage on every data input and on SLEEP, 50 % clock)",
          ["cell", "style", "noise immunity (V)", f"degradation vs low-Vt % (paper {PAPER['noise_degradation']})"], rows3),
-        ("4. Break-even idle cycles (min - max over data vectors)",
+        ("4. Break-even idle cycles (min - max over the data vectors where sleeping saves leakage)",
          ["cell", "vs low-Vt (cycles)", "paper", "vs dual-Vt (cycles)", "paper"], rows4),
-        ("5. Active mode (longest branch evaluates every cycle)",
-         ["cell", "style", "vector", "CLK-to-X delay (ps)", "energy per cycle (fJ)",
-          f"faster than low-Vt % (paper {PAPER['speedup_vs_lvt']})", f"less energy than low-Vt % (paper {PAPER['power_vs_lvt']})"], rows5),
+        ("5. Active mode (the longest branch evaluates every cycle)",
+         ["cell", "style", "vector", "CLK-to-X delay (ps)", "VPWR energy per cycle (fJ)",
+          f"faster than low-Vt % (paper {PAPER['speedup_vs_lvt']})",
+          f"less energy than low-Vt % (paper {PAPER['power_vs_lvt']})"], rows5),
     ]
     rep.notes += [
-        f"one ngspice process, one deck: {sim['instances']} cell instances ({len(cells)} cells), op + tran, {sim['seconds']:.0f} s",
-        f"corner tt (1.80 V, 25 C); clock {1e-9 / PERIOD:.1f} GHz, 50 % duty (the paper's 1 GHz is beyond the 4-high "
-        "lvt stack at ss); X loaded with 10 fF",
-        "leakage: DC operating point with CLK (and SLEEP) held; the dynamic node state set by a nodeset on X = f(vector)",
-        "break-even energy: VPWR energy plus the SLEEP driver's energy from the idle start to the end of the wake-up "
-        "precharge, less leakage over that window; CLK driver energy is left out (the clock is gated the same way in "
-        "every style)",
-        "the _lvt cells' pfets are 0.35 um long (the kit's minimum for pfet_01v8_lvt); every other common transistor "
-        "has the same size in the three styles",
+        f"one ngspice process: the leakage circuit (op) and, sourced into the same process, the transient "
+        f"circuit (one tran, then {NOISE_ITER} bisection trans); {sim['instances']} cell instances of "
+        f"{len(cells)} cells; ngspice wall time {sim['seconds']:.0f} s",
+        f"corner tt (1.80 V, 25 C); clock {1e-6 / T:.0f} MHz, 50 % duty (the paper's 1 GHz is beyond the 4-high "
+        "lvt stack at ss); X loaded with 10 fF. Sleep entry at ss is in the sign-off report (250 MHz clock)",
+        "leakage: DC operating point with CLK (and SLEEP) held; the state after evaluation set by a nodeset on X "
+        "and checked after the op. A vector that discharges the dynamic node puts the dual-Vt and the awake "
+        "sleep cell in the same state as sleep, hence the 1.0x minimum ratio against dual-Vt (the paper's "
+        "167x-714x is for a whole adder, where some gate always keeps its dynamic node high)",
+        "break-even energy: VPWR energy plus the SLEEP driver's energy from the idle start to the end of the "
+        "wake-up precharge, less leakage over that window; CLK driver energy is left out (the clock is gated "
+        "the same way in every style). 'never': vectors where the comparison cell already sits in the low-leakage "
+        "state, so sleeping saves nothing. At 25 C the SKY130 leakage saved per 2 ns cycle (about 1e-18 J) is "
+        "tiny beside the wake-up energy (tens of fJ), hence break-even counts of thousands (vs low-Vt) and tens "
+        "of thousands (vs dual-Vt) of cycles, far above the paper's 42 / 57 (0.18 um, 1 GHz, much higher "
+        "leakage); a vector where the sleep cell's overhead is below the comparison cell's breaks even at once (0)",
+        "noise immunity: the sleep switch is a regular-Vt nfet_01v8 (SKY130 has no high-Vt nfet) and takes the "
+        "same noise on its gate; where that switch turns on before the low-Vt stack conducts enough, it sets "
+        "the noise immunity (the paper's high-Vt sleep switch did not)",
+        "the _lvt cells' pfets are 0.35 um long (the kit's minimum for pfet_01v8_lvt); every other common "
+        "transistor has the same size in the three styles",
     ]
+    rep.results = res
     (library.BUILD / "margins").mkdir(parents=True, exist_ok=True)
     (library.BUILD / "margins" / "results.json").write_text(json.dumps(res, indent=1, default=str))

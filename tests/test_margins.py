@@ -47,10 +47,16 @@ def test_cut_sleep_switch_fails_sleep_test_clean_passes(tmp_path):
     res, sim = margins.run_cells([clean, cut], tmp_path / "run")
     assert res[clean.name]["sleep_entry_pass"], res[clean.name]
     assert not res[cut.name]["sleep_entry_pass"], res[cut.name]
-    # slept leakage never above the awake (CLK-gated) leakage; far below it where dyn stays high
+    # the clean cell's slept leakage is below its awake (CLK-gated) leakage for every vector that
+    # leaves the dynamic node high; a vector that discharges it (A = B = 1) leaves the awake cell in
+    # the very state sleep forces (dyn low, X high, every hvt device cut off), so the two are equal
     lk = res[clean.name]["leak"]
-    assert all(lk["slept"][v] <= 1.001 * lk["awake"][v] for v in lk["slept"])
-    assert max(lk["awake"].values()) > 10 * max(lk["slept"].values())
+    assert "leak_state_errors" not in res[clean.name], res[clean.name]["leak_state_errors"]
+    for v in lk["slept"]:
+        if clean.f(tuple(int(b) for b in v)):
+            assert lk["slept"][v] == pytest.approx(lk["awake"][v], rel=1e-3), v
+        else:
+            assert lk["slept"][v] < lk["awake"][v], v
 
 
 @pytest.mark.slow
@@ -61,3 +67,11 @@ def test_margins_all_domino_cells_pass(tmp_path):
             _pex(c.key)
     rep = margins.run(argparse.Namespace(cells=None, pex_dir=PEX))
     assert rep.exit_code == 0, [f.message for f in rep.findings]
+    js = rep.as_json()
+    names = {c.name for c in library.cells() if c.kind == "domino"}
+    assert set(js["results"]) == names
+    for name, r in js["results"].items():
+        assert r["noise_immunity_V"] is not None, name
+        assert r["eval_delay_ps"] is not None and r["active_energy_fJ"] > 0, name
+        if r["style"] == "sleep":
+            assert r["sleep_entry_pass"], name
