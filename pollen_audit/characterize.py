@@ -1119,3 +1119,6 @@ def _rel(p) -> str:
         return str(Path(p).resolve().relative_to(REPO))
     except ValueError:
         return str(p)
+
+
+from . import domino_char  # noqa: E402,F401  (registers kind "domino": pollen_audit/domino_char.py)

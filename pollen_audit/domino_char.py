@@ -1,0 +1,127 @@
+"""Liberty arcs for the domino cells (kind "domino"), registered with ``characterize.register_kind``.
+
+A domino output only rises during evaluation and only falls at precharge, so the arcs are:
+
+- CLK -> X, combinational, positive_unate: CLK rise -> X rise (evaluation, the longest branch's
+  inputs high, SLEEP 0) and CLK fall -> X fall (precharge); internal power from the same runs.
+- every data input -> X, combinational, positive_unate, rise tables only (no internal power group:
+  the shared writer needs a fall table, and X has no fall event from a data pin): CLK high (after a
+  precharge), every input of the pin's branch high except the pin, which rises (the late-arriving
+  input of a domino chain). A data input falling cannot move X until the next precharge: no fall arc.
+- SLEEP -> X, combinational, positive_unate, rise tables only: CLK held high, data inputs 0 (the
+  dynamic node high), SLEEP rises and the sleep switch discharges it (sleep entry).
+- leakage per state: CLK low (precharge) for every vector, CLK high with SLEEP high (slept) for every
+  vector, CLK high with SLEEP low for the vectors that discharge the dynamic node (the only awake
+  evaluate states that a DC operating point defines without history).
+
+No setup/hold groups are written: the domino timing rules (inputs fall only while CLK is low; SLEEP
+rises after CLK rises and falls before CLK falls) are stated in docs/domino-sta.md and checked with
+OpenSTA by the clock-as-data paths through CLK -> X.
+"""
+from __future__ import annotations
+
+import itertools
+
+from . import characterize as CH
+from . import liberty
+from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, edge_meas, half_period,
+                           leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
+
+
+def _cell(c):
+    from .margins import describe
+    return describe(c, CH.netlist_of(c))
+
+
+def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t_ready: float) -> dict:
+    """cell_rise / rise_transition (ns) and the pin's input charge for a rise of ``pin`` at t_ready
+    (ns) after ``setup`` (alter commands that set the other pins' PWL sources)."""
+    vdd = s.corner.vdd
+    tabs = {k: [[None] * len(loads) for _ in slews] for k in ("cell_rise", "rise_transition", "rise_power")}
+    caps = {"rise": [], "fall": []}
+    for i, sl in enumerate(slews):
+        ramp = sl / SLEW_FRAC
+        for j, ld in enumerate(loads):
+            H = half_period(sl, ld, s.corner)
+            t1 = t_ready
+            cmds = [s.load(o, ld) for o in s.outputs] + list(setup)
+            cmds.append(s.pwl(pin, [(0, 0), (t1, 0), (t1 + ramp, 1)]))
+            cmds.append(s.tran(t1 + H, max(min(ramp / 10, H / 50), 0.001)))
+            m = edge_meas("a", vdd, node_in(pin), "rise", node_out(out), "rise", t1, t1 + H)
+            m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
+                  ("qa", f"tran NAME integ i(v_{pin.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}")]
+            r = s.run(cmds + meas(m))
+            if r.get("ad") is None or r.get("at") is None:
+                raise SimError(f"{pin}->{out}: no rise at slew {sl} ns, load {ld} pF ({s.rundir})")
+            tabs["cell_rise"][i][j] = r["ad"] * 1e9
+            tabs["rise_transition"][i][j] = r["at"] * 1e9
+            tabs["rise_power"][i][j] = -r["ea"] * vdd * 1e12 - 0.5 * ld * vdd * vdd
+            caps["rise"].append(abs(r["qa"]) / vdd * 1e12)
+    caps["fall"] = list(caps["rise"])
+    return {"tables": tabs, "caps": caps}
+
+
+def plan_domino(c, corner, slews=None, loads=None) -> tuple:
+    d = _cell(c)
+    loads = [float(liberty.fmt(x)) for x in (loads or load_grid(c))]
+    slews = [float(liberty.fmt(x)) for x in (slews or SLEWS)]
+    ins = list(d.ins) + ["CLK"] + (["SLEEP"] if d.has_sleep else [])
+    outs = ["X"]
+    base = _cell_base(c, corner)
+    sop = " | ".join("(" + "&".join(b) + ")" for b in d.branches)
+    base["pins"] = [{"name": p, "direction": "input", "clock": p == "CLK"} for p in ins] + \
+        [{"name": "X", "direction": "output", "function": f"({sop}) & CLK" + (" | SLEEP" if d.has_sleep else ""),
+          "max_capacitance": loads[-1]}]
+    crit = d.crit()
+    units = []
+
+    def clk_unit(s):
+        side = {p: b for p, b in zip(d.ins, crit)}
+        if d.has_sleep:
+            side["SLEEP"] = 0
+        r = measure_nldm(s, Arc("X", "CLK", "positive_unate", side, "rise"), slews, loads)
+        t = r["tables"]
+        frag = {"timing": [{"pin": "X", "related": "CLK", "sense": "positive_unate", "type": "combinational",
+                            **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
+                               ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}],
+                "power": [{"pin": "X", "related": "CLK",
+                           **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
+                              ("rise_power", "fall_power")}}],
+                "caps": {"CLK": r["caps"]}}
+        pins = list(d.ins) + ["CLK"] + (["SLEEP"] if d.has_sleep else [])
+        states = []
+        for v in itertools.product((1, 0), repeat=len(d.ins)):
+            states.append(v + (0,) + ((0,) if d.has_sleep else ()))
+            if d.has_sleep:
+                states.append(v + (1, 1))
+            if d.f(v):
+                states.append(v + (1,) + ((0,) if d.has_sleep else ()))
+        frag["leakage"] = leakage_states(s, pins, states)
+        return frag
+    units.append(Unit("CLK->X", ins, outs, clk_unit))
+
+    def rise_unit(pin):
+        def run(s):
+            # precharge from t = 0, CLK rises at T0 + 0.1 ns, the pin rises 0.5 ns later
+            t_clk = T0 + 0.1
+            setup = [s.pwl("CLK", [(0, 0), (t_clk, 0), (t_clk + 0.02, 1)])]
+            if pin == "SLEEP":
+                setup += [s.const(p, 0) for p in d.ins]
+            else:
+                br = next(b for b in sorted(d.branches, key=len, reverse=True) if pin in b)
+                setup += [s.const(p, int(p in br and p != pin)) for p in d.ins if p != pin]
+                if d.has_sleep:
+                    setup.append(s.const("SLEEP", 0))
+            r = measure_rise(s, pin, "X", setup, slews, loads, t_clk + 0.5)
+            t = r["tables"]
+            return {"timing": [{"pin": "X", "related": pin, "sense": "positive_unate", "type": "combinational",
+                                **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
+                                   ("cell_rise", "rise_transition")}}],
+                    "caps": {pin: r["caps"]}}     # no internal_power group: X has no fall event for this pin
+        return run
+    for p in list(d.ins) + (["SLEEP"] if d.has_sleep else []):
+        units.append(Unit(f"{p}->X", ins, outs, rise_unit(p)))
+    return base, units
+
+
+CH.register_kind("domino", plan_domino)
