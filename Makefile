@@ -10,7 +10,7 @@ LEF := build/lef/pollen_sc.lef
 JOBS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: setup audit audit-kit test test-fast clean
+.PHONY: setup audit audit-kit test test-full clean
 
 setup: $(VENV)/.done $(HDL_VENV)/.done
 
@@ -50,12 +50,14 @@ audit-kit: setup
 	$(AUDIT) yield --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem yield_hd
 	$(AUDIT) abut --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem abut_hd
 
+# The CI path: every test not marked slow (the support cells' full sign-off, every check's clean and
+# damaged cases, the flop and domino simulations on one or two cells). Whole-library runs are `slow`.
 test: setup
-	$(VENV)/bin/pytest -q
-
-# no Magic/KLayout/ngspice runs of the whole library
-test-fast: setup
 	$(VENV)/bin/pytest -q -m "not slow"
+
+# everything, including whole-library sign-off, Liberty regeneration and kit-wide runs
+test-full: setup
+	$(VENV)/bin/pytest -q
 
 clean:
 	rm -rf build

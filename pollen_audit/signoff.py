@@ -266,7 +266,9 @@ def run(args) -> Report:
     build_schematics(cells)
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futs = [pool.submit(check_cell, c, args.skip_pex) for c in cells]
-        arr_fut = None if args.skip_array else pool.submit(lambda: _array(every))
+        # the array holds the cells checked (all by default) plus the tap and 1-site fill it needs
+        arr_cells = every if len(cells) == len(every) else _with_physical(cells, every)
+        arr_fut = None if args.skip_array else pool.submit(lambda: _array(arr_cells))
         recs = [f.result() for f in futs]
         arr = arr_fut.result() if arr_fut else None
     for c in every:                 # the library LEF always holds every cell, also after a partial run
@@ -289,8 +291,14 @@ def run(args) -> Report:
     rep.tables.append(("Run time per cell", ["cell", "seconds"], [[r["cell"], r["seconds"]] for r in recs]))
     rep.notes.append(f"whole sign-off: {time.monotonic() - t0:.1f} s on {os.cpu_count()} cores, {args.jobs} jobs")
     rep.notes.append("KLayout deck: sky130A_mr.drc with feol, beol, offgrid (see README for the groups left off)")
-    (BUILD / "signoff.json").write_text(json.dumps({"cells": recs, "array": arr and arr[1]}, indent=1))
+    (BUILD / "signoff.json").write_text(json.dumps({"cells": recs, "array": arr and {**arr[0], **arr[1]}}, indent=1))
     return rep
+
+
+def _with_physical(cells, every):
+    names = {c.name for c in cells}
+    extra = [c for c in every if c.name not in names and (c.kind == "tap" or (c.kind == "fill" and c.sites == 1))]
+    return list(cells) + extra
 
 
 def _array(every):

@@ -68,6 +68,24 @@ def test_euler_order_covers_every_ordered_pair():
         assert len(pairs) == n * n and set(pairs) == {(i, j) for i in range(n) for j in range(n)}
 
 
+SUPPORT = ["inv_1", "inv_4", "buf_4", "tiehilo_1", "welltap", "fill_1", "fill_2", "decap_4"]
+
+
+def test_support_cells_sign_off(tmp_path):
+    """Issue 2 acceptance on the fast path: the 8 support cells rebuilt from source sign off (both DRC decks
+    between taps and in their abutment array, LVS match, extracted simulation at tt and ss)."""
+    import os
+    args = argparse.Namespace(cells=SUPPORT, jobs=os.cpu_count() or 2, skip_pex=False, skip_array=False, out=tmp_path)
+    rep = signoff.run(args)
+    data = json.loads((library.BUILD / "signoff.json").read_text())
+    assert sorted(c["cell"] for c in data["cells"]) == sorted(f"pollen_sc__{k}" for k in SUPPORT)
+    bad = [c["cell"] for c in data["cells"] if not signoff.passed(c)]
+    assert not bad, f"support cells failing sign-off: {bad}"
+    assert data["array"]["magic"] == 0 and data["array"]["klayout"] == 0
+    assert data["array"]["ordered_pairs_covered"] == len(SUPPORT) ** 2
+    assert rep.exit_code == 0
+
+
 @pytest.mark.slow
 def test_library_signs_off(tmp_path):
     """`make audit`'s sign-off on the whole library: every cell clean in both decks, LVS match, PEX pass."""

@@ -8,7 +8,7 @@ library of our own (dual-Vt domino logic with a sleep switch, after Kursun and F
 
 ```
 make audit    # rebuild every cell from source, sign it off, run every check; writes reports/
-make test     # the test suite (pytest), the same as CI runs (.ci/run)
+make test     # the CI test suite (pytest -m "not slow"), what .ci/run calls
 ```
 
 Both create the virtual environments when they are missing (`make setup`):
@@ -21,7 +21,10 @@ Tools used from the machine (not installed by the Makefile): Magic, netgen, KLay
 Verilog, and the PDK at `$PDK_ROOT` (default `/opt/pdk`, `sky130A`). `.ci/run` checks that they are on
 `PATH` and then calls `make test`.
 
-`make test-fast` leaves out the whole-library run (tests marked `slow`).
+`make test` runs every test not marked `slow`: the support cells' full sign-off (both DRC decks, LVS, PEX
+tt/ss, abutment array), every check's clean and damaged cases, and the flop and domino simulations on one
+or two cells. `make test-full` adds the `slow` tests: the whole library's sign-off, Liberty and LEF
+regeneration diffs, and kit-wide runs.
 
 ## What is here
 
