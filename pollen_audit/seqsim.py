@@ -30,7 +30,9 @@ from __future__ import annotations
 
 import re
 import shutil
+import os
 import subprocess
+import threading
 import tempfile
 import time
 from dataclasses import dataclass
@@ -396,18 +398,26 @@ def parse_timing(log: str, vdd: float) -> dict:
 NGSPICE_TIMEOUT = 900          # per process (s); a loaded machine runs the four side by side
 
 
+# At most one ngspice per core at a time, across every caller in this process: on a 2-core machine the
+# timeout then measures one process's own run, not its share of an overloaded machine.
+_SLOTS = threading.BoundedSemaphore(max(1, len(os.sched_getaffinity(0))))
+
+
 def run_decks(jobs: dict, timeout: float = NGSPICE_TIMEOUT) -> dict:
-    """jobs: key -> (rundir, deck text). All ngspice processes at once; returns key -> (returncode or
-    None on timeout, log text, seconds of that process alone)."""
-    procs = {}
-    for k, (d, deck) in jobs.items():
+    """jobs: key -> (rundir, deck text). ngspice processes run side by side, one per free core; returns
+    key -> (returncode or None on timeout, log text, seconds of that process alone)."""
+    pending = list(jobs.items())
+    for k, (d, deck) in pending:
         (d / "deck.sp").write_text(deck)
         for stale in d.glob("*.txt"):
             stale.unlink()
-        log = open(d / "ngspice.log", "w")
-        procs[k] = [subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
-                                     stdin=subprocess.DEVNULL), log, time.monotonic(), None]
-    while any(v[3] is None for v in procs.values()):
+    procs = {}
+    while pending or any(v[3] is None for v in procs.values()):
+        while pending and _SLOTS.acquire(blocking=False):
+            k, (d, deck) = pending.pop(0)
+            log = open(d / "ngspice.log", "w")
+            procs[k] = [subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=log, stderr=subprocess.STDOUT,
+                                         stdin=subprocess.DEVNULL), log, time.monotonic(), None]
         now = time.monotonic()
         for v in procs.values():
             if v[3] is not None:
@@ -417,8 +427,10 @@ def run_decks(jobs: dict, timeout: float = NGSPICE_TIMEOUT) -> dict:
                 v[0].kill()
                 v[0].wait()
                 v[3] = (None, now - v[2])
+                _SLOTS.release()
             elif rc is not None:
                 v[3] = (rc, now - v[2])
+                _SLOTS.release()
         time.sleep(0.2)
     out = {}
     for k, (p, log, t0, (rc, secs)) in procs.items():
