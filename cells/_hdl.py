@@ -97,7 +97,7 @@ PFET_LVT = prim.PMOS_1p8V_LOW     # sky130_fd_pr__pfet_01v8_lvt (minimum L 0.35 
 
 # Common transistor sizes (um), the same in every domino cell and style.
 DOMINO_SIZES = {
-    "eval_w": 0.65,    # evaluation stack and foot (nfet_01v8_lvt)
+    "eval_w": 0.58,    # evaluation stack and foot (nfet_01v8_lvt): lvtn stays 0.19 off VGND (lvtn.2)
     "pre_w": 0.60,     # precharge pfet
     "keep_w": 0.60,    # keeper pfet
     "sleep_w": 0.42,   # sleep switch (nfet_01v8)
