@@ -77,6 +77,9 @@ DEFAULT_LOADS = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.067888
 CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]                                                  # ns, the kit's
 SLEW_FRAC = 0.6               # 20-80 % of a linear 0-100 % ramp
 BISECT_TOL = 0.002            # ns
+GUESS_SPAN = 0.04             # ns: first bracket around the neighbouring grid point's constraint
+SETUP_RAMP = 0.1              # ns: ramps of the set-up events (reset, preset, data changes outside the
+                              # measured window); the measured edges use the grid's slews
 PUSHOUT = 0.10                # a constraint fails when clock-to-output grows by more than 10 %
 CHECK_TOL = 0.10
 CHECK_FLOOR = 0.001           # ns
@@ -333,15 +336,51 @@ def leakage_states(s: Session, pins: list, states: list, when: Callable | None =
 
 # ----------------------------------------------------------------------------- bisection (constraints)
 
-def bisect(passes: Callable[[float], bool], t_pass: float, t_fail: float, tol: float = BISECT_TOL) -> float:
+def bisect(passes: Callable[[float], bool], t_pass: float, t_fail: float, tol: float = BISECT_TOL,
+           guess: float | None = None, span: float = GUESS_SPAN) -> float:
     """The boundary between a passing and a failing value of a monotonic parameter (ns).
 
     ``passes(t)`` runs one simulation. ``t_pass`` must pass and ``t_fail`` fail (either order);
-    the passing side of the final interval (width <= ``tol``) is returned (the safe value)."""
-    if not passes(t_pass):
-        raise SimError(f"bisection: the passing bound {t_pass} ns fails")
-    if passes(t_fail):
-        raise SimError(f"bisection: the failing bound {t_fail} ns passes")
+    the passing side of the final interval (width <= ``tol``) is returned (the safe value).
+
+    With ``guess`` (e.g. the neighbouring grid point's result) the first bracket is
+    ``guess +- span``, widened (x4 each time, up to the outer bounds) until one side passes and
+    the other fails; the outer bounds are then only simulated when the bracket reaches them.
+    The final interval has the same width ``tol`` either way."""
+    if guess is not None:
+        sgn = 1.0 if t_pass > t_fail else -1.0
+        lo, hi = min(t_pass, t_fail), max(t_pass, t_fail)
+
+        def clip(t):
+            return min(max(t, lo), hi)
+        known_pass = known_fail = None
+        w = span
+        while True:                                   # a passing value on the pass side of the guess
+            p = clip(guess + sgn * w)
+            if passes(p):
+                known_pass = p
+                break
+            known_fail = p
+            if p == t_pass:
+                raise SimError(f"bisection: the passing bound {t_pass} ns fails")
+            w *= 4
+        if known_fail is None:
+            w = span
+            while True:                               # a failing value on the fail side
+                f = clip(guess - sgn * w)
+                if not passes(f):
+                    known_fail = f
+                    break
+                known_pass = f
+                if f == t_fail:
+                    raise SimError(f"bisection: the failing bound {t_fail} ns passes")
+                w *= 4
+        t_pass, t_fail = known_pass, known_fail
+    else:
+        if not passes(t_pass):
+            raise SimError(f"bisection: the passing bound {t_pass} ns fails")
+        if passes(t_fail):
+            raise SimError(f"bisection: the failing bound {t_fail} ns passes")
     while abs(t_pass - t_fail) > tol:
         mid = (t_pass + t_fail) / 2
         if passes(mid):
@@ -359,6 +398,7 @@ class Unit:
     inputs: list              # pins driven by PWL sources
     outputs: list             # pins loaded by capacitors
     run: Callable             # run(session) -> fragment dict
+    cost: float = 1.0         # relative run time: the longest units start first (shorter tail)
 
 
 def _sop(pins: list, rows: list) -> str:
@@ -510,6 +550,7 @@ class FlopBench:
 
     def __init__(self, s: Session, f: FlopPins, load: float):
         self.s, self.f, self.load = s, f, load
+        self._ref = {}
 
     def _reset_to(self, q0: int, clk_ramp: float) -> dict:
         """pin -> [(t, level)] events bringing Q to q0 by 4 ns with CLK low, async pins inactive."""
@@ -517,9 +558,9 @@ class FlopBench:
         for p in f.inputs:
             ev[p] = [(0.0, 0 if p == f.clk else 1)]
         if f.reset:
-            ev[f.reset] = [(0.0, 0), (1.0, 0), (1.02, 1)]
+            ev[f.reset] = [(0.0, 0), (1.0, 0), (1.0 + SETUP_RAMP, 1)]
         elif f.set:
-            ev[f.set] = [(0.0, 0), (1.0, 0), (1.02, 1)]
+            ev[f.set] = [(0.0, 0), (1.0, 0), (1.0 + SETUP_RAMP, 1)]
         init = 0 if f.reset else 1 if f.set else None
         if init != q0:                   # clock q0 in at 2 ns
             ev[f.d] = [(0.0, q0)]
@@ -555,7 +596,7 @@ class FlopBench:
 
     # ---------------------------------------------------------------- captures
     def capture(self, clk_slew: float, d_slew: float, q_old: int, q_new: int, d_at: float, d_back: float | None,
-                async_release: float | None = None) -> tuple:
+                async_release: float | None = None, apin: str | None = None) -> tuple:
         """Clock edge at TC; D moves to q_new at TC + d_at (50 % points) and back at TC + d_back.
         ``async_release``: RESET_B (q_new = 1) / SET_B (q_new = 0) held active and released at TC + that.
         Returns (final Q level is q_new, clock-to-output delay in ns or None)."""
@@ -571,7 +612,7 @@ class FlopBench:
                 d1 = c50 + d_back - dr / 2
                 ev[f.d] += [(d1, q_new), (d1 + dr, q_old)]
         else:
-            pin = f.reset if q_new == 1 else f.set
+            pin = apin or (f.reset if q_new == 1 else f.set)
             ev[f.d] = [(0.0, q_new)]
             r0 = c50 + async_release - dr / 2
             ev[pin] = [(0.0, 0), (r0, 0), (r0 + dr, 1)]
@@ -579,12 +620,18 @@ class FlopBench:
         r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05), self.clk_q(tc - 0.01, q_new)])
         return self.q_level(r.get("qf"), q_new), (None if r.get("dq") is None else r["dq"] * 1e9)
 
-    def constraint(self, kind: str, clk_slew: float, pin_slew: float, rise: bool) -> float:
-        """setup / hold (D rising if ``rise``), recovery / removal (async pin releasing), by bisection."""
+    def constraint(self, kind: str, clk_slew: float, pin_slew: float, rise: bool, guess: float | None = None,
+                   apin: str | None = None) -> float:
+        """setup / hold (D rising if ``rise``), recovery / removal (async pin releasing), by bisection
+        (``guess``: a neighbouring grid point's value, see ``bisect``)."""
         q_new = 1 if rise else 0
         if kind in ("recovery", "removal"):
-            q_new = 1 if self.f.reset else 0
-        _, ref = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, None)
+            apin = apin or self.f.reset or self.f.set
+            q_new = 1 if apin == self.f.reset else 0    # the edge must load the opposite of the async value
+        key = (clk_slew, pin_slew, q_new, self.load)
+        if key not in self._ref:
+            self._ref[key] = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, None)[1]
+        ref = self._ref[key]
         if ref is None:
             raise SimError(f"{kind}: the flop does not capture with a 3 ns setup")
 
@@ -593,18 +640,18 @@ class FlopBench:
             return good and dly is not None and dly <= ref * (1 + PUSHOUT)
         if kind == "setup":
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -t, None)),
-                          2.0, -1.0)
+                          2.0, -1.0, guess=guess)
         if kind == "hold":     # D at q_new from -3 ns, back to the old value at +t: Q must still load q_new
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, t)),
-                          2.0, -1.0)
+                          2.0, -1.0, guess=guess)
         if kind == "recovery":  # async pin released t before the clock edge: the edge must load D
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None,
-                                                            async_release=-t)), 2.0, -1.0)
+                                                            async_release=-t, apin=apin)), 2.0, -1.0, guess=guess)
         if kind == "removal":   # released t after the edge: the edge must not load D (Q stays)
             def held(t):
-                good, _ = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None, async_release=t)
+                good, _ = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None, async_release=t, apin=apin)
                 return not good
-            return bisect(held, 2.0, -1.0)
+            return bisect(held, 2.0, -1.0, guess=guess)
         raise ValueError(kind)
 
     @staticmethod
@@ -618,7 +665,7 @@ class FlopBench:
         peak = a + (b - a) * x / ramp
         return [(t0, a), (t0 + x, peak), (t0 + 2 * x, a)]
 
-    def min_pulse(self, pin: str, high: bool, slew: float) -> float:
+    def min_pulse(self, pin: str, high: bool, slew: float, guess: float | None = None) -> float:
         """Narrowest pulse (50 %-50 %, ns) on ``pin`` that still does its job: a CLK high (low) pulse
         loads D, a RESET_B / SET_B low pulse clears / presets. Bisection between 3 ns and 0."""
         f, ramp = self.f, slew / SLEW_FRAC
@@ -628,12 +675,12 @@ class FlopBench:
             if pin == f.clk:
                 q_new = 1
                 ev = self._reset_to(0, ramp)
-                if high:
-                    ev[f.d] = [(0.0, 1)]
+                if high:     # D = 0 through the set-up (clocked in at 2 ns on a set flop), then 1
+                    ev[f.d] = [(0.0, 0), (3.5, 0), (3.5 + SETUP_RAMP, 1)]
                     ev[f.clk] = ev[f.clk] + self.pulse(tc, 0, ramp, w)
                 else:          # clock high with D = 0 (Q = 0), D -> 1, then a low pulse of width w
                     ev[f.clk] = ev[f.clk] + [(tc - 2.0, 0), (tc - 2.0 + ramp, 1)] + self.pulse(tc, 1, ramp, w)
-                    ev[f.d] = [(0.0, 0), (tc - 1.0, 0), (tc - 0.98, 1)]
+                    ev[f.d] = [(0.0, 0), (tc - 1.0, 0), (tc - 1.0 + SETUP_RAMP, 1)]
             else:
                 q_new = 0 if pin == f.reset else 1
                 ev = self._reset_to(1 - q_new, ramp)
@@ -642,7 +689,7 @@ class FlopBench:
             t_end = tc + 2 * ramp + w + 3.0
             r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05)])
             return self.q_level(r.get("qf"), q_new)
-        return bisect(works, 3.0, 0.0)
+        return bisect(works, 3.0, 0.0, guess=guess)
 
 
 def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=None) -> tuple:
@@ -663,7 +710,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
     if f.reset:
         ff.append(f'    clear : "!{f.reset}";')
     if f.set and f.reset:
-        ff += ['    clear_preset_var1 : "H";', '    clear_preset_var2 : "L";']
+        ff += ['    clear_preset_var1 : "L";', '    clear_preset_var2 : "H";']   # RESET_B dominates (the model)
     ff.append('    clocked_on : "%s";' % f.clk)
     ff.append(f'    next_state : "{nxt}";')
     if f.set:
@@ -675,7 +722,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
         ([{"name": f.qn, "direction": "output", "function": "IQ_N", "max_capacitance": loads[-1]}] if f.qn else [])
     units = []
 
-    def clk_q_unit(s):
+    def clk_q_unit(s, leak=True):
         b = FlopBench(s, f, loads[0])
         tabs = {}
         for out in f.outputs:
@@ -690,7 +737,8 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                 ev = b._reset_to(0, ramp)
                 t1 = b.TC
                 t2 = t1 + 2 * H
-                ev[f.d] = [(0.0, 1), (t1 + H, 1), (t1 + H + 0.02, 0)]
+                # D keeps 0 through the set-up (a set flop is clocked to 0 at 2 ns), 1 for the first edge
+                ev[f.d] = [(0.0, 0), (3.5, 0), (3.5 + SETUP_RAMP, 1), (t1 + H, 1), (t1 + H + SETUP_RAMP, 0)]
                 ev[f.clk] = ev[f.clk] + [(t1, 0), (t1 + ramp, 1), (t1 + H, 1), (t1 + H + ramp, 0),
                                          (t2, 0), (t2 + ramp, 1)]
                 m = []
@@ -714,9 +762,10 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
         frag = {"timing": [{"pin": out, "related": f.clk, "sense": "non_unate", "type": "rising_edge",
                             **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in tabs[out].items()}}
                            for out in f.outputs]}
-        frag["leakage"] = flop_leakage(s, f)
+        if leak:
+            frag["leakage"] = flop_leakage(s, f)
         return frag
-    units.append(Unit(f"{f.clk}->Q", f.inputs, f.outputs, clk_q_unit))
+    units.append(Unit(f"{f.clk}->Q", f.inputs, f.outputs, clk_q_unit, cost=30))
 
     for apin in (f.reset, f.set):
         if not apin:
@@ -735,7 +784,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                 for j, ld in enumerate(loads):
                     b.load = ld
                     H = half_period(sl, ld, s.corner)
-                    ev = b._reset_to(1 - q_new, 0.05)
+                    ev = b._reset_to(1 - q_new, SETUP_RAMP)
                     t1 = b.TC
                     ev[apin] = [(0.0, 1), (t1, 1), (t1 + ramp, 0)]
                     m = []
@@ -760,7 +809,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                            else "negative_unate", "type": ttype,
                            **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in tabs[out].items()}})
             return {"timing": tl}
-        units.append(Unit(f"{apin}->Q", f.inputs, f.outputs, async_unit))
+        units.append(Unit(f"{apin}->Q", f.inputs, f.outputs, async_unit, cost=10))
 
     def constraint_unit(kinds, pin):
         def run(s):
@@ -770,16 +819,21 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                 t = {"pin": pin, "related": f.clk, "type": f"{kind}_rising"}
                 edges = ("rise", "fall") if kind in ("setup", "hold") else ("rise",)
                 for e in edges:
-                    t[f"{e}_constraint"] = {"index_1": cslews, "index_2": cslews, "values": [
-                        [b.constraint(kind, cs, ps, e == "rise") for ps in cslews] for cs in cslews]}
+                    vals = [[None] * len(cslews) for _ in cslews]
+                    for i, cs in enumerate(cslews):
+                        for j, ps in enumerate(cslews):   # warm start from the neighbouring point
+                            g = vals[i][j - 1] if j else (vals[i - 1][j] if i else None)
+                            vals[i][j] = b.constraint(kind, cs, ps, e == "rise", guess=g, apin=pin)
+                    t[f"{e}_constraint"] = {"index_1": cslews, "index_2": cslews, "values": vals}
                 tl.append(t)
             return {"timing": tl}
         return run
-    units.append(Unit("setup/hold", f.inputs, f.outputs, constraint_unit(("setup", "hold"), f.d)))
+    units.append(Unit("setup", f.inputs, f.outputs, constraint_unit(("setup",), f.d), cost=40))
+    units.append(Unit("hold", f.inputs, f.outputs, constraint_unit(("hold",), f.d), cost=40))
     for apin in (f.reset, f.set):
         if apin:
             units.append(Unit(f"recovery/removal {apin}", f.inputs, f.outputs,
-                              constraint_unit(("recovery", "removal"), apin)))
+                              constraint_unit(("recovery", "removal"), apin), cost=20))
 
     def mpw_unit(s):
         b = FlopBench(s, f, cload)
@@ -789,11 +843,13 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                 continue
             t = {"pin": pin, "related": pin, "type": "min_pulse_width", "template": "constraint_3_0_1"}
             for e in kinds:      # rise_constraint: high pulse; fall_constraint: low pulse
-                t[f"{e}_constraint"] = {"index_1": cslews,
-                                        "values": [b.min_pulse(pin, e == "rise", sl) for sl in cslews]}
+                vals = []
+                for sl in cslews:
+                    vals.append(b.min_pulse(pin, e == "rise", sl, guess=vals[-1] if vals else None))
+                t[f"{e}_constraint"] = {"index_1": cslews, "values": vals}
             tl.append(t)
         return {"timing": tl}
-    units.append(Unit("min_pulse_width", f.inputs, f.outputs, mpw_unit))
+    units.append(Unit("min_pulse_width", f.inputs, f.outputs, mpw_unit, cost=15))
     return base, units
 
 
@@ -888,7 +944,10 @@ def merge(base: dict, frags: list) -> dict:
 def _digest(c, netlist: Path, extra: str = "") -> str:
     h = hashlib.sha256()
     h.update(f"{VERSION}|{extra}".encode())
-    for p in (netlist, c.verilog, c.folder / "cell.toml", Path(__file__), Path(liberty.__file__)):
+    import sys
+    plan = KINDS.get(c.kind)
+    mod = Path(sys.modules[plan.__module__].__file__) if plan is not None else Path(__file__)
+    for p in (netlist, c.verilog, c.folder / "cell.toml", Path(__file__), Path(liberty.__file__), mod):
         if p.exists():
             h.update(p.read_bytes())
     return h.hexdigest()[:16]
@@ -959,6 +1018,7 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
             bases[(cn, c.name)] = (base, cache)
             for n, u in enumerate(units):
                 pending.append(((cn, c.name), net, c.name, corner, u, build / cn / c.key / f"u{n}"))
+    pending.sort(key=lambda j: -j[4].cost)          # stable: plan order within a cost
     frags = run_units(pending, workers) if pending else {}
     for key, (base, cache) in bases.items():
         fl = frags.get(key, [])
@@ -987,10 +1047,15 @@ def write_libs(results: dict, corners: list, lib_dir: Path = LIB_DIR) -> dict:
 
 # ----------------------------------------------------------------------------- re-simulation check
 
+RESIM_TYPES = ("combinational", "combinational_rise", "rising_edge")
+RESIM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
 def check_lib(lib_file: Path, cells: list, workers: int, build: Path = BUILD, netlists: dict | None = None,
               arcs_per_cell: int = 1) -> list:
-    """Re-simulate the first ``arcs_per_cell`` timing arcs of each cell in ``lib_file`` over their
-    whole grids; returns [(cell, arc, table, i, j, lib value, simulated, ok)] for every compared value."""
+    """Re-simulate the first ``arcs_per_cell`` delay arcs of each cell in ``lib_file`` over their
+    whole grids (every kind with a plan: logic ``A->Y``, domino ``CLK->X`` / ``A->X``, flop ``CLK->Q``);
+    returns [(cell, arc, table, i, j, lib value, simulated, ok)] for every compared value."""
     lib = liberty.read(lib_file)
     cn = lib.attrs.get("default_operating_conditions")
     if cn not in CORNERS:
@@ -999,44 +1064,58 @@ def check_lib(lib_file: Path, cells: list, workers: int, build: Path = BUILD, ne
     jobs, expect = [], {}
     for c in cells:
         g = liberty.cell(lib, c.name)
-        if g is None:
+        plan = KINDS.get(c.kind)
+        if g is None or plan is None:
             continue
+        arcs = [(p.name, t.attrs["related_pin"], t.attrs.get("timing_type", "combinational"))
+                for p in g.find("pin") for t in p.find("timing")
+                if t.attrs.get("timing_type", "combinational") in RESIM_TYPES]
+        units = None
         n = 0
-        for p in g.find("pin"):
-            for t in p.find("timing"):
-                if t.attrs.get("timing_type") != "combinational" or n >= arcs_per_cell:
-                    continue
-                tabs = {k: liberty.table(lib, c.name, p.name, t.attrs["related_pin"], k)
-                        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-                if c.kind != "logic":
-                    continue
-                base, units = plan_logic(c, corner, slews=tabs["cell_rise"]["index_1"],
-                                         loads=tabs["cell_rise"]["index_2"])
-                u = next((u for u in units if u.label == f"{t.attrs['related_pin']}->{p.name}"), None)
-                if u is None:
-                    continue
-                n += 1
-                inner = u.run
-                u = Unit(u.label, u.inputs, u.outputs, lambda s, inner=inner: inner(s, leak=False))
-                key = (c.name, u.label)
-                expect[key] = tabs
-                net = Path((netlists or {}).get(c.name, netlist_of(c)))
-                jobs.append((key, net, c.name, corner, u, build / "check" / cn / c.key / f"a{n}"))
+        for pin, rel, ttype in arcs:
+            if n >= arcs_per_cell:
+                break
+            tabs = {k: liberty.table(lib, c.name, pin, rel, k, ttype) for k in RESIM_TABLES}
+            tabs = {k: v for k, v in tabs.items() if v is not None}
+            first = tabs.get("cell_rise") or tabs.get("cell_fall")
+            if first is None:
+                continue
+            if units is None:
+                _, units = plan(c, corner, slews=first["index_1"], loads=first["index_2"])
+            want = {f"{rel}->{pin}"} | ({f"{rel}->Q"} if ttype == "rising_edge" else set())
+            u = next((u for u in units if u.label in want), None)
+            if u is None:
+                continue
+            n += 1
+            inner = u.run
+            u = Unit(u.label, u.inputs, u.outputs, lambda s, inner=inner: _no_leak(inner, s))
+            key = (c.name, f"{rel}->{pin}")
+            expect[key] = (pin, rel, tabs)
+            net = Path((netlists or {}).get(c.name, netlist_of(c)))
+            jobs.append((key, net, c.name, corner, u, build / "check" / cn / c.key / f"a{n}"))
     got = run_units(jobs, workers)
     rows = []
-    for key, tabs in expect.items():
+    for key, (pin, rel, tabs) in expect.items():
         fr = got.get(key, [])
         if not fr or isinstance(fr[0], Exception):
             rows.append((key[0], key[1], "error", 0, 0, math.nan, math.nan, False))
             continue
-        t = fr[0]["timing"][0]
+        t = next((t for t in fr[0]["timing"] if t["pin"] == pin and t["related"] == rel), None)
         for name, tab in tabs.items():
             for i, row in enumerate(tab["values"]):
                 for j, v in enumerate(row):
-                    sim = t[name]["values"][i][j]
+                    sim = t[name]["values"][i][j] if t and name in t else math.nan
                     ok = abs(sim - v) <= max(CHECK_TOL * abs(v), CHECK_FLOOR)
                     rows.append((key[0], key[1], name, i, j, v, sim, ok))
     return rows
+
+
+def _no_leak(run, s):
+    """Run a unit without its leakage part (when it has one)."""
+    import inspect
+    if "leak" in inspect.signature(run).parameters:
+        return run(s, leak=False)
+    return run(s)
 
 
 # ----------------------------------------------------------------------------- CLI
@@ -1099,9 +1178,11 @@ def run(args) -> Report:
                                  "ngspice seconds"], rows))
     simulated = {k for k, v in res.items() if isinstance(v, dict) and v.get("_stats")}
     if simulated:
-        rate = len(simulated) / 2 / (dt / 3600) if dt > 0 else 0
-        rep.notes.append(f"{len(simulated)} cell-corners simulated in {dt:.1f} s wall with {args.jobs} jobs "
-                         f"({rate:.0f} cells/hour for both corners; {nsim} transients).")
+        ncells = len({n for _, n in simulated})
+        rate = len(simulated) / len(args.corners) / (dt / 3600) if dt > 0 else 0
+        rep.notes.append(f"{ncells} cells ({len(simulated)} cell-corners) simulated in {dt:.1f} s wall with "
+                         f"{args.jobs} jobs: {rate:.1f} cells/hour for {len(args.corners)} corner(s); "
+                         f"{nsim} transients.")
     for cn, p in paths.items():
         rep.notes.append(f"wrote {_rel(p)}")
         if args.diff:

@@ -4,11 +4,11 @@ A domino output only rises during evaluation and only falls at precharge, so the
 
 - CLK -> X, combinational, positive_unate: CLK rise -> X rise (evaluation, the longest branch's
   inputs high, SLEEP 0) and CLK fall -> X fall (precharge); internal power from the same runs.
-- every data input -> X, combinational, positive_unate, rise tables only (no internal power group:
+- every data input -> X, ``combinational_rise``, positive_unate, rise tables only (no internal power group:
   the shared writer needs a fall table, and X has no fall event from a data pin): CLK high (after a
   precharge), every input of the pin's branch high except the pin, which rises (the late-arriving
   input of a domino chain). A data input falling cannot move X until the next precharge: no fall arc.
-- SLEEP -> X, combinational, positive_unate, rise tables only: CLK held high, data inputs 0 (the
+- SLEEP -> X, ``combinational_rise``, positive_unate, rise tables only: CLK held high, data inputs 0 (the
   dynamic node high), SLEEP rises and the sleep switch discharges it (sleep entry).
 - leakage per state: CLK low (precharge) for every vector, CLK high with SLEEP high (slept) for every
   vector, CLK high with SLEEP low for the vectors that discharge the dynamic node (the only awake
@@ -75,7 +75,7 @@ def plan_domino(c, corner, slews=None, loads=None) -> tuple:
     crit = d.crit()
     units = []
 
-    def clk_unit(s):
+    def clk_unit(s, leak=True):
         side = {p: b for p, b in zip(d.ins, crit)}
         if d.has_sleep:
             side["SLEEP"] = 0
@@ -96,7 +96,8 @@ def plan_domino(c, corner, slews=None, loads=None) -> tuple:
                 states.append(v + (1, 1))
             if d.f(v):
                 states.append(v + (1,) + ((0,) if d.has_sleep else ()))
-        frag["leakage"] = leakage_states(s, pins, states)
+        if leak:
+            frag["leakage"] = leakage_states(s, pins, states)
         return frag
     units.append(Unit("CLK->X", ins, outs, clk_unit))
 
@@ -114,7 +115,7 @@ def plan_domino(c, corner, slews=None, loads=None) -> tuple:
                     setup.append(s.const("SLEEP", 0))
             r = measure_rise(s, pin, "X", setup, slews, loads, t_clk + 0.5)
             t = r["tables"]
-            return {"timing": [{"pin": "X", "related": pin, "sense": "positive_unate", "type": "combinational",
+            return {"timing": [{"pin": "X", "related": pin, "sense": "positive_unate", "type": "combinational_rise",
                                 **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
                                    ("cell_rise", "rise_transition")}}],
                     "caps": {pin: r["caps"]}}     # no internal_power group: X has no fall event for this pin
