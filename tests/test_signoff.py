@@ -3,13 +3,10 @@ from __future__ import annotations
 
 import argparse
 import json
-import re
-import shutil
-from pathlib import Path
 
 import pytest
 
-from pollen_audit import library, signoff, stick
+from pollen_audit import library, signoff
 
 SCHEM = library.BUILD / "schematic"
 
@@ -20,45 +17,7 @@ def schematics():
     return SCHEM
 
 
-def _damaged_build(tmp_path: Path, key: str, edit) -> tuple[Path, library.CellSource]:
-    """Copy a cell's sources into tmp, apply `edit` to its stick text, and build it with the tap cell."""
-    src = library.CELLS_DIR / key
-    dst = tmp_path / "cells" / key
-    shutil.copytree(src, dst)
-    text = (dst / f"{key}.stick").read_text()
-    damaged = edit(text)
-    assert damaged != text, "the damage did not change the stick"
-    (dst / f"{key}.stick").write_text(damaged)
-    build = tmp_path / "build"
-    for c in (library.tap_cell(), library.CellSource(dst)):
-        stick.convert(c.stick, build / "mag")
-    return build, library.CellSource(dst)
-
-
-def test_spacing_cut_below_rule_fails_both_decks(tmp_path):
-    # inv_4's output bar sits exactly li.3 (0.17) below the p-source li column: move it 0.01 closer.
-    build, cell = _damaged_build(tmp_path, "inv_4",
-                                 lambda t: t.replace("rect li 0.875 1.13 2.005 1.85", "rect li 0.875 1.13 2.005 1.86"))
-    d = signoff.drc_both("sand_damaged", signoff.sandwich(cell), build=build)
-    assert d["magic"] > 0 and any("li.3" in r for r in d["magic_rules"])
-    assert d["klayout"] > 0 and "li.3" in d["klayout_rules"]
-
-
-def test_clean_cell_passes_both_decks(tmp_path):
-    build, cell = _damaged_build(tmp_path, "inv_4", lambda t: t + "\n# untouched\n")
-    d = signoff.drc_both("sand_clean", signoff.sandwich(cell), build=build)
-    assert d["magic"] == 0 and d["klayout"] == 0
-
-
-def test_inner_node_cut_fails_lvs(tmp_path, schematics):
-    # buf_4: remove the li1 bridge from the first stage's drain (xb) to the second stage's gate contact.
-    build, cell = _damaged_build(tmp_path, "buf_4",
-                                 lambda t: re.sub(r"^rect li 0.875 1.315 1.345 1.645.*$", "", t, flags=re.M))
-    r = signoff.lvs_cell(cell, build=build)
-    assert r.status == "mismatch", r
-    clean_build, clean_cell = _damaged_build(tmp_path / "clean", "buf_4", lambda t: t + "\n# untouched\n")
-    clean = signoff.lvs_cell(clean_cell, build=clean_build)
-    assert clean.status == "match", clean
+# The damaged-copy cases (spacing cut, inner node cut, ...) are in tests/test_ci_damages.py.
 
 
 def test_euler_order_covers_every_ordered_pair():

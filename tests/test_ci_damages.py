@@ -1,0 +1,113 @@
+"""Issue 7: the library owner's CI damages, all in one module, each made on a copy at test time and
+caught by the check named for it; the same copy without the damage passes that check.
+
+| damage                                             | check                          |
+|----------------------------------------------------|--------------------------------|
+| li1 spacing cut 0.01 um below li.3 (inv_4)         | Magic drc(full) + KLayout deck |
+| the only contact of a node removed (inv_1 gate)    | netgen LVS                     |
+| two inputs of an asymmetric cell swapped (dao21_1) | netgen LVS                     |
+| an inner node cut (buf_4 stage 1 -> stage 2)       | netgen LVS                     |
+| a LEF pin moved off its shape (inv_1 A)            | pollen-audit lefgds            |
+| a Liberty delay halved (inv_1 cell_rise)           | pollen-audit characterize --resim (the CI re-simulation) |
+"""
+from __future__ import annotations
+
+import json
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import ourlib  # noqa: E402
+
+from pollen_audit import characterize as CH, cli, liberty, library, magic, signoff  # noqa: E402
+
+TT = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def schematics():
+    signoff.build_schematics(library.cells(["inv_1", "inv_4", "buf_4", "dao21_1"]))
+
+
+# ----------------------------------------------------------------------------- DRC
+def test_spacing_cut_below_rule(tmp_path):
+    # inv_4's output bar sits exactly li.3 (0.17 um) below the p-source li1 column: 0.01 um closer
+    cut = lambda t: t.replace("rect li 0.875 1.13 2.005 1.85", "rect li 0.875 1.13 2.005 1.86")  # noqa: E731
+    build, cell = ourlib.damaged_build(tmp_path / "bad", "inv_4", cut)
+    d = signoff.drc_both("sand_bad", signoff.sandwich(cell), build=build)
+    assert d["magic"] > 0 and any("li.3" in r for r in d["magic_rules"]), d
+    assert d["klayout"] > 0 and set(d["klayout_rules"]) == {"li.3"}, d
+    build, cell = ourlib.damaged_build(tmp_path / "clean", "inv_4", ourlib.untouched)
+    d = signoff.drc_both("sand_clean", signoff.sandwich(cell), build=build)
+    assert d["magic"] == 0 and d["klayout"] == 0, d
+
+
+# ----------------------------------------------------------------------------- LVS
+LVS_DAMAGES = {
+    # the gate of inv_1 has one licon (its poly contact): without it, A's li1 pin no longer reaches the gates
+    "only contact of a node removed": ("inv_1", ourlib.drop_line("pcont 0.60 1.48")),
+    # AO21 X = A1&A2 | B1: A1 and B1 are not interchangeable
+    "asymmetric inputs swapped": ("dao21_1", ourlib.swap_pins("A1", "B1")),
+    # buf_4: the li1 bridge from the first stage's drain to the second stage's gates removed
+    "inner node cut": ("buf_4", lambda t: re.sub(r"^rect li 0.875 1.315 1.345 1.645.*$", "", t, flags=re.M)),
+}
+
+
+@pytest.mark.parametrize("label", list(LVS_DAMAGES))
+def test_lvs_catches(label, tmp_path, schematics):
+    key, edit = LVS_DAMAGES[label]
+    build, cell = ourlib.damaged_build(tmp_path / "bad", key, edit)
+    r = signoff.lvs_cell(cell, build=build)
+    assert r.status == "mismatch", (label, r)
+    build, cell = ourlib.damaged_build(tmp_path / "clean", key, ourlib.untouched)
+    r = signoff.lvs_cell(cell, build=build)
+    assert r.status == "match", (label, r)
+
+
+# ----------------------------------------------------------------------------- LEF
+def _lef_gds(tmp_path: Path, key: str) -> tuple[Path, Path, str]:
+    build, cell = ourlib.damaged_build(tmp_path, key, ourlib.untouched)
+    gds = magic.write_gds(build / "mag", [cell.name], build / "lib.gds")
+    lef = magic.write_lef(build / "mag", cell.name, build / "lef")
+    return gds, lef, cell.name
+
+
+def _lefgds(gds: Path, lef: Path, out: Path) -> tuple[int, dict]:
+    rc = cli.main(["lefgds", "--gds", str(gds), "--lef", str(lef), "--out", str(out)])
+    return rc, json.loads((out / "lefgds.json").read_text())
+
+
+def test_lef_pin_moved_off_its_shape(tmp_path):
+    gds, lef, name = _lef_gds(tmp_path, "inv_1")
+    rc, js = _lefgds(gds, lef, tmp_path / "clean")
+    assert rc == 0, js["findings"]
+    text = lef.read_text()
+    pin = re.search(r"PIN A\b.*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", text, re.S)
+    x0, y0, x1, y1 = map(float, pin.groups())
+    moved = f"RECT {x0 + 0.48:.3f} {y0:.3f} {x1 + 0.48:.3f} {y1:.3f} ;"   # one site to the right
+    lef.write_text(text[:pin.start(1) - 5] + moved + text[pin.end():])
+    rc, js = _lefgds(gds, lef, tmp_path / "bad")
+    assert rc == 1
+    assert "lefgds.pin_off_shape" in {f["rule"] for f in js["findings"] if f["cell"] == name and f["net"] == "A"}, \
+        js["findings"]
+
+
+# ----------------------------------------------------------------------------- Liberty
+def test_liberty_delay_halved(tmp_path):
+    """The CI re-simulation of one arc per cell (10 %) finds the halved value, and only that one."""
+    c = library.cells(["inv_1"])[0]
+    build, _ = ourlib.damaged_build(tmp_path, "inv_1", ourlib.untouched)
+    nets = {c.name: magic.extract_pex(build / "mag", c.name, build / "pex" / f"{c.name}.spice")}
+    src = CH.lib_path(TT)
+    text = src.read_text()
+    start = text.index(f'cell ("{c.name}")')
+    row = text.index('"', text.index("values(", text.index("cell_rise (", start))) + 1
+    first = text[row:text.index(",", row)]
+    bad = tmp_path / src.name
+    bad.write_text(text[:row] + liberty.fmt(float(first) / 2) + text[row + len(first):])
+    rows = CH.check_lib(bad, [c], 2, build=tmp_path / "b", netlists=nets)
+    failed = [(r[2], r[3], r[4]) for r in rows if not r[7]]
+    assert failed == [("cell_rise", 0, 0)], failed
