@@ -23,6 +23,7 @@ CHECKS = {
     "views": "views",            # Verilog with specify blocks, LEF copy, datasheets, vs_kit
     "pinaccess": "pinaccess",    # on-track access points per pin (issue 7), OpenROAD cross-check
     "unique": "unique",          # KLayout XOR of each cell against kit cells of about the same width
+    "block": "block",            # routed block through ORFS on platform/pollen_sc, DRC, LVS, STA (issue 7)
 }
 
 

@@ -1,0 +1,24 @@
+# pollen_block on the pollen_sc platform: `pollen-audit block` (make block) runs
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk POLLEN_GEN=build/block/platform ...
+# with the work folders under build/block/.
+export DESIGN_NAME = pollen_block
+export DESIGN_NICKNAME = pollen_block
+export PLATFORM = pollen_sc
+
+POLLEN_REPO ?= $(realpath $(dir $(DESIGN_CONFIG))/..)
+export PLATFORM_DIR = $(POLLEN_REPO)/platform/pollen_sc
+
+export VERILOG_FILES = $(POLLEN_REPO)/block/pollen_block.v
+export SDC_FILE = $(POLLEN_REPO)/block/constraint.sdc
+
+# a structural netlist of library cells: nothing for abc to restructure
+export SYNTH_ARGS = -noabc
+export CORE_UTILIZATION ?= 35
+export CORE_ASPECT_RATIO ?= 1
+export CORE_MARGIN ?= 2
+export PLACE_DENSITY ?= 0.50
+export TNS_END_PERCENT = 100
+# keep the block's own buffers (remove_buffers would take out the sleep fan-out buffer)
+export GPL_TIMING_DRIVEN = 0
+export REMOVE_ABC_BUFFERS = 0
+export DONT_BUFFER_PORTS = 1

@@ -1,0 +1,490 @@
+"""The routed block (issue 7): pollen_block through OpenROAD-flow-scripts on our own platform, then sign-off.
+
+Steps (each timed):
+
+1. platform: ``platform/pollen_sc/generate.py`` writes the runtime platform (tech LEF with pollen_site and
+   the template's tracks, make_tracks.tcl, snapshots of the sign-off GDS/LEF and of views/lib's Liberty,
+   the KLayout .lyt/.lyp) into ``build/block/platform``;
+2. flow: ``make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk`` (synthesis to the merged GDS), work
+   folders under ``build/block/orfs``;
+3. DRC: Magic full DRC of the flattened block and the kit's KLayout deck (every rule group, as the cells)
+   on ``6_final.gds``;
+4. LVS: netgen (the kit's setup) of Magic's extraction of ``6_final.gds`` against the flow's netlist
+   (OpenROAD ``write_verilog -include_pwr_gnd``, physical cells kept) with the cells' Hdl21 schematics;
+5. STA: OpenSTA on the flow's netlist with the Liberty (tt and ss from views/lib), setup and hold,
+   and the domino paths as docs/domino-sta.md describes.
+
+Cells the block uses that views/lib has no Liberty for get a stub (function and scalar timing only,
+``build/block/stub.lib``) so that the flow can run; each is an error finding: the block is signed off only
+on views/lib.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from . import kdrc, library, lvs, magic
+from . import template as T
+from .report import BadInput, Report
+
+REPO = library.REPO
+BUILD = library.BUILD
+OUT = BUILD / "block"
+DESIGN = "pollen_block"
+VIEWS_LIB = REPO / "views/lib"
+LIB_TT = "pollen_sc__tt_025C_1v80.lib"
+LIB_SS = "pollen_sc__ss_100C_1v60.lib"
+FLOPS_LATER = ("dffs_2", "dffsr_1", "dffsr_2")   # used by the block when their layout exists
+
+
+def add_arguments(p) -> None:
+    p.add_argument("--gds", type=Path, default=BUILD / "gds/pollen_sc.gds", help="library GDS (sign-off build)")
+    p.add_argument("--lef", type=Path, default=BUILD / "lef/pollen_sc.lef", help="library LEF (sign-off build)")
+    p.add_argument("--lib-dir", type=Path, default=VIEWS_LIB, help="Liberty folder (default views/lib)")
+    p.add_argument("--work", type=Path, default=OUT, help="work folder (default build/block)")
+    p.add_argument("--cores", type=int, default=3, help="NUM_CORES for the flow (default 3)")
+    p.add_argument("--skip-flow", action="store_true", help="reuse the last flow run's results")
+    p.add_argument("--stop-after", choices=("flow", "drc", "lvs"), default=None,
+                   help="stop after this step (CI budget)")
+
+
+def rel(p) -> str:
+    """Repository-relative path (or $PDK_ROOT/$FLOW_HOME form) for reports."""
+    s = str(Path(p).resolve())
+    for root, name in ((REPO, ""), (library.pdk_root(), "$PDK_ROOT/"), (flow_home(), "$FLOW_HOME/")):
+        r = str(Path(root).resolve())
+        if s.startswith(r + "/"):
+            return name + s[len(r) + 1:]
+    return s
+
+
+def flow_home() -> Path:
+    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+
+# ---------------------------------------------------------------------------- cells of the block
+def block_verilog() -> Path:
+    return REPO / "block" / f"{DESIGN}.v"
+
+
+def defines() -> list[str]:
+    """POLLEN_HAVE_<CELL> for each later flop whose layout (stick file) exists."""
+    return [f"-DPOLLEN_HAVE_{k.upper()}" for k in FLOPS_LATER if (REPO / "cells" / k / f"{k}.stick").exists()]
+
+
+def used_cells(text: str, defs: list[str]) -> set[str]:
+    """Cell names instantiated by the block Verilog under the given defines (a small `ifdef reader)."""
+    on = {d[2:] for d in defs}
+    keep, stack, out = True, [], []
+    for line in text.splitlines():
+        m = re.match(r"\s*`(ifdef|ifndef|else|endif)\s*(\w*)", line)
+        if m:
+            k, name = m.groups()
+            if k in ("ifdef", "ifndef"):
+                stack.append(keep)
+                keep = keep and ((name in on) == (k == "ifdef"))
+            elif k == "else":
+                keep = stack[-1] and not keep
+            else:
+                keep = stack.pop()
+            continue
+        if keep:
+            out.append(line)
+    return set(re.findall(r"^\s*(pollen_sc__\w+)\s+\w+\s*\(", "\n".join(out), re.M))
+
+
+def lib_cells(lib: Path) -> set[str]:
+    return set(re.findall(r'^\s*cell\s*\(\s*"?([\w]+)"?\s*\)', lib.read_text(), re.M)) if lib.exists() else set()
+
+
+# ---------------------------------------------------------------------------- stub Liberty (flow bring-up only)
+DOMINO_F = {"dand2": "A&B", "dand4": "A&B&C&D", "dor4": "A|B|C|D", "dao21": "(A1&A2)|B1", "dao22": "(A1&A2)|(B1&B2)"}
+
+
+def _pg() -> str:
+    return "".join(f'    pg_pin ("{n}") {{ pg_type : "{t}"; voltage_name : "{n}"; }}\n'
+                   for n, t in (("VGND", "primary_ground"), ("VNB", "nwell" if False else "pwell"),
+                                ("VPB", "nwell"), ("VPWR", "primary_power")))
+
+
+def _arc(related: str, kind: str = "combinational", sense: str = "positive_unate", d: float = 0.3) -> str:
+    return (f'      timing () {{ related_pin : "{related}"; timing_type : "{kind}"; timing_sense : "{sense}";\n'
+            f'        cell_rise (scalar) {{ values ("{d}"); }} cell_fall (scalar) {{ values ("{d}"); }}\n'
+            f'        rise_transition (scalar) {{ values ("0.1"); }} fall_transition (scalar) {{ values ("0.1"); }} }}\n')
+
+
+def _cons(related: str, kind: str, v: float = 0.1) -> str:
+    return (f'      timing () {{ related_pin : "{related}"; timing_type : "{kind}";\n'
+            f'        rise_constraint (scalar) {{ values ("{v}"); }} fall_constraint (scalar) {{ values ("{v}"); }} }}\n')
+
+
+def stub_cell(c: library.CellSource) -> str:
+    ins, outs = c.pins["inputs"], c.pins["outputs"]
+    pin_in = lambda n, clk=False: (f'    pin ("{n}") {{ direction : "input"; capacitance : 0.003; '
+                                   f'{"clock : true; " if clk else ""}}}\n')
+    body = [f'  cell ("{c.name}") {{\n', f"    area : {c.area_um2};\n", _pg()]
+    if c.kind == "domino":
+        f = DOMINO_F[re.sub(r"_\d+(_lvt|_dvt)?$", "", c.key)]
+        sleep = "SLEEP" in ins
+        func = f"(({f})&CLK)" + ("|SLEEP" if sleep else "")
+        for n in ins:
+            body.append(pin_in(n, n == "CLK"))
+        arcs = "".join(_arc(n) for n in ins)
+        body.append(f'    pin ("X") {{ direction : "output"; function : "{func}";\n{arcs}    }}\n')
+    elif c.kind == "seq":
+        clear = '      clear : "!RESET_B";\n' if "RESET_B" in ins else ""
+        preset = '      preset : "!SET_B";\n' if "SET_B" in ins else ""
+        both = '      clear_preset_var1 : L; clear_preset_var2 : H;\n' if clear and preset else ""
+        body.append(f'    ff ("IQ", "IQN") {{ next_state : "D"; clocked_on : "CLK";\n{clear}{preset}{both}    }}\n')
+        for n in ins:
+            if n == "D":
+                body.append(f'    pin ("D") {{ direction : "input"; capacitance : 0.003;\n'
+                            f'{_cons("CLK", "setup_rising")}{_cons("CLK", "hold_rising", 0.0)}    }}\n')
+            elif n in ("RESET_B", "SET_B"):
+                body.append(f'    pin ("{n}") {{ direction : "input"; capacitance : 0.003;\n'
+                            f'{_cons("CLK", "recovery_rising")}{_cons("CLK", "removal_rising", 0.0)}    }}\n')
+            else:
+                body.append(pin_in(n, n == "CLK"))
+        for n in outs:
+            async_arcs = "".join(_arc(a, "clear" if a == "RESET_B" else "preset",
+                                      "positive_unate" if (a == "RESET_B") == (n == "Q_N") else "negative_unate")
+                                 for a in ("RESET_B", "SET_B") if a in ins)
+            body.append(f'    pin ("{n}") {{ direction : "output"; function : "{"IQ" if n == "Q" else "IQN"}";\n'
+                        f'{_arc("CLK", "rising_edge", "non_unate", 0.4)}{async_arcs}    }}\n')
+    else:
+        raise ValueError(f"{c.name}: no stub Liberty for kind {c.kind}")
+    body.append("  }\n")
+    return "".join(body)
+
+
+def merged_lib(base: Path, stub_cells: list, out: Path) -> Path:
+    """views/lib's Liberty with stub cells appended inside its library group."""
+    text = base.read_text().rstrip()
+    if not text.endswith("}"):
+        raise BadInput(f"{rel(base)}: Liberty does not end with the library group's closing brace")
+    text = text[:-1] + "".join(stub_cell(c) for c in stub_cells) + "}\n"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+# ---------------------------------------------------------------------------- runs
+def run_cmd(cmd, cwd, log: Path, env=None, timeout=3600) -> tuple[int, float]:
+    t0 = time.monotonic()
+    with open(log, "w") as f:
+        p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=timeout)
+    return p.returncode, round(time.monotonic() - t0, 1)
+
+
+def flow_paths(work: Path) -> dict:
+    orfs = work / "orfs"
+    return {"orfs": orfs, "results": orfs / "results/pollen_sc" / DESIGN / "base",
+            "logs": orfs / "logs/pollen_sc" / DESIGN / "base", "reports": orfs / "reports/pollen_sc" / DESIGN / "base"}
+
+
+def run_flow(work: Path, gen: Path, cores: int, defs: list[str]) -> tuple[int, float, Path]:
+    fp = flow_paths(work)
+    fp["orfs"].mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores))
+    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={REPO / 'block/config.mk'}",
+           f"POLLEN_REPO={REPO}", f"POLLEN_GEN={gen}", "WORK_HOME=.", f"NUM_CORES={cores}",
+           f"VERILOG_DEFINES={' '.join(defs)}", "finish"]
+    log = work / "flow.log"
+    rc, secs = run_cmd(cmd, fp["orfs"], log, env=env)
+    return rc, secs, log
+
+
+def stage_times(logs: Path) -> list:
+    """Per-step elapsed seconds from the flow's logs (`Elapsed time: ...`)."""
+    rows = []
+    for lg in sorted(logs.glob("*.log")):
+        m = re.findall(r"Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)", lg.read_text(errors="replace"))
+        if m:
+            h, mi, s = m[-1]
+            rows.append([lg.stem, round(int(h or 0) * 3600 + int(mi) * 60 + float(s), 1)])
+    return rows
+
+
+# ---------------------------------------------------------------------------- DRC
+_GDS_READ = """gds readonly true
+gds rescale false
+gds read {gds}
+"""
+
+
+def magic_drc(gds: Path, rundir: Path) -> magic.DrcResult:
+    body = _GDS_READ.format(gds=gds) + magic._DRC_TCL.format(
+        top=DESIGN, flatten=f"flatten {DESIGN}_flat\nload {DESIGN}_flat\nselect top cell")
+    out = magic.run_tcl(body, rundir, "drc_block", timeout=3600)
+    m = re.search(r"POLLEN_DRC_COUNT (\d+)", out)
+    if not m:
+        raise RuntimeError(f"magic DRC of {DESIGN}: no count in output\n{out[-2000:]}")
+    why, boxes, cur = {}, {}, None
+    for line in out.splitlines():
+        w = re.match(r"POLLEN_DRC_WHY (\d+) (.*)", line)
+        b = re.match(r"POLLEN_DRC_BOX (.*)", line)
+        if w:
+            cur = w.group(2).strip("{}")
+            why[cur] = int(w.group(1))
+        elif b and cur:
+            boxes.setdefault(cur, []).append(tuple(round(float(v) / T.MAGIC_UNITS_PER_UM, 3) for v in b.group(1).split()))
+    return magic.DrcResult(DESIGN, int(m.group(1)), why, boxes)
+
+
+# ---------------------------------------------------------------------------- LVS
+def extract_block(gds: Path, rundir: Path) -> Path:
+    out = (rundir / f"{DESIGN}.spice").resolve()
+    body = (_GDS_READ.format(gds=gds) + f"load {DESIGN}\nselect top cell\nextract no all\nextract do local\n"
+            f"extract all\next2spice lvs\next2spice -o {out}\n")
+    magic.run_tcl(body, rundir, "extract_block", timeout=3600)
+    return out
+
+
+def write_pg_netlist(results: Path, rundir: Path) -> Path:
+    """The flow's final netlist with power pins and every instance (tap, fill and decap cells too)."""
+    out = (rundir / f"{DESIGN}.pg.v").resolve()
+    tcl = rundir / "write_pg.tcl"
+    tcl.write_text(f"read_db {(results / '6_final.odb').resolve()}\nwrite_verilog -include_pwr_gnd {out}\nexit\n")
+    p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=rundir,
+                       capture_output=True, text=True, timeout=600)
+    if p.returncode != 0 or not out.exists():
+        raise RuntimeError(f"openroad write_verilog failed: {(p.stderr or p.stdout)[-1500:]}")
+    return out
+
+
+def schematic_spice(cells: set[str], rundir: Path) -> Path:
+    """One SPICE file with the Hdl21 schematic of every cell the block holds."""
+    keys = sorted(c.removeprefix(T.LIB + "__") for c in cells)
+    sch = BUILD / "block" / "schematic"
+    py = REPO / ".venv-hdl21/bin/python"
+    if not py.exists():
+        raise RuntimeError(".venv-hdl21 is missing: run `make setup`")
+    p = subprocess.run([str(py), "-m", "pollen_audit.schematic", "--out", str(sch)] + keys,
+                       cwd=REPO, capture_output=True, text=True)
+    if p.returncode != 0:
+        raise RuntimeError(f"schematic export failed: {p.stderr[-2000:]}")
+    out = rundir / "cells.spice"
+    out.write_text("".join((sch / f"{T.LIB}__{k}.spice").read_text() + "\n" for k in keys))
+    return out
+
+
+def netgen_lvs(layout: Path, cells_spice: Path, verilog: Path, rundir: Path) -> lvs.LvsResult:
+    report = (rundir / "lvs.out").resolve()
+    tcl = rundir / "lvs.tcl"
+    tcl.write_text(
+        f"set c1 [readnet spice {layout.resolve()}]\n"
+        f"set c2 [readnet spice {cells_spice.resolve()}]\n"
+        f"readnet verilog {verilog.resolve()} $c2\n"
+        f"lvs \"$c1 {DESIGN}\" \"$c2 {DESIGN}\" {lvs.setup_tcl()} {report}\n")
+    p = subprocess.run(["netgen", "-batch", "source", str(tcl.resolve())], cwd=rundir,
+                       capture_output=True, text=True, timeout=3600)
+    (rundir / "netgen.log").write_text(p.stdout + p.stderr)
+    text = report.read_text() if report.exists() else ""
+    res = lvs.LvsResult(DESIGN, "error")
+    if "Property errors were found" in text or "with property errors" in text:
+        res.status, res.detail = "mismatch", "property errors"
+    elif re.search(r"Final result:\s*Circuits match uniquely", text) or \
+            text.rstrip().endswith("Circuits match uniquely."):
+        res.status = "match"
+    elif text:
+        res.status, res.detail = "mismatch", lvs._first_difference(text)
+    else:
+        res.detail = (p.stderr or p.stdout)[-500:]
+    m = re.findall(r"Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", text)
+    if m:
+        res.detail = (res.detail + f"; devices layout {m[-1][0]} / netlist {m[-1][1]}").strip("; ")
+    return res
+
+
+# ---------------------------------------------------------------------------- STA
+STA_TCL = """read_liberty {lib}
+read_verilog {netlist}
+link_design {top}
+read_sdc {sdc}
+{spef}
+set_propagated_clock [all_clocks]
+puts "POLLEN_WNS_SETUP [sta::format_time [sta::worst_slack_cmd max] 4]"
+puts "POLLEN_WNS_HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
+puts "POLLEN_TNS_SETUP [sta::format_time [sta::total_negative_slack_cmd max] 4]"
+puts "POLLEN_UNCONSTRAINED [llength [sta::unconstrained_endpoints]]"
+report_checks -path_delay max -format full_clock_expanded -digits 3
+report_checks -path_delay min -format full_clock_expanded -digits 3
+puts "POLLEN_DOMINO_RISE"
+report_checks -path_delay max -rise_through [get_pins u_d1/X] -digits 3
+puts "POLLEN_DOMINO_PRECHARGE"
+report_checks -path_delay min -fall_through [get_pins u_d1/X] -digits 3
+report_check_types -max_slew -max_capacitance -violators
+"""
+
+
+def sta(lib: Path, netlist: Path, sdc: Path, spef: Path | None, rundir: Path, corner: str) -> dict:
+    tcl = rundir / f"sta_{corner}.tcl"
+    tcl.write_text(STA_TCL.format(lib=lib.resolve(), netlist=netlist.resolve(), top=DESIGN, sdc=sdc.resolve(),
+                                  spef=f"read_spef {spef.resolve()}" if spef else ""))
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl.resolve())], cwd=rundir,
+                       capture_output=True, text=True, timeout=600)
+    text = p.stdout + p.stderr
+    (rundir / f"sta_{corner}.txt").write_text(text)
+    get = lambda k: (re.search(rf"{k} (\S+)", text) or [None, None])[1]
+    return {"corner": corner, "rc": p.returncode, "wns_setup": get("POLLEN_WNS_SETUP"), "wns_hold": get("POLLEN_WNS_HOLD"),
+            "tns_setup": get("POLLEN_TNS_SETUP"), "unconstrained": get("POLLEN_UNCONSTRAINED"),
+            "errors": re.findall(r"^(?:Error|Warning): .*", text, re.M)[:10], "spef": bool(spef)}
+
+
+# ---------------------------------------------------------------------------- main
+def run(args) -> Report:
+    t_all = time.monotonic()
+    work = Path(args.work).resolve()
+    gds_in, lef_in = Path(args.gds), Path(args.lef)
+    for p in (gds_in, lef_in):
+        if not p.is_file():
+            raise BadInput(f"{p}: missing; build it with `pollen-audit signoff --skip-pex --skip-array`")
+    lib_tt = Path(args.lib_dir) / LIB_TT
+    if not lib_tt.is_file():
+        raise BadInput(f"{lib_tt}: Liberty not found")
+    defs = defines()
+    used = used_cells(block_verilog().read_text(), defs)
+    rep = Report("block", {"design": f"block/{DESIGN}.v", "platform": "platform/pollen_sc", "gds": rel(gds_in),
+                           "lef": rel(lef_in), "liberty": rel(lib_tt), "flow": "$FLOW_HOME",
+                           "cores": args.cores, "defines": " ".join(defs) or "none"})
+    times = []
+    work.mkdir(parents=True, exist_ok=True)
+
+    # 1. platform and Liberty
+    t0 = time.monotonic()
+    cells_by_name = {c.name: c for c in library.cells()}
+    have = lib_cells(lib_tt)
+    missing = sorted(n for n in used if n not in have)
+    stubs = [cells_by_name[n] for n in missing]
+    for n in missing:
+        rep.add(n, "block.liberty_stub", "error",
+                f"no Liberty for {n} in {rel(lib_tt)}: the flow ran on a stub (function, scalar timing)")
+    libs = {"tt": merged_lib(lib_tt, stubs, work / "lib" / LIB_TT)}
+    lib_ss = Path(args.lib_dir) / LIB_SS
+    if lib_ss.is_file():
+        libs["ss"] = merged_lib(lib_ss, [c for c in stubs if c.name not in lib_cells(lib_ss)], work / "lib" / LIB_SS)
+    gen = work / "platform"
+    sys.path.insert(0, str(REPO / "platform/pollen_sc"))
+    import generate as platgen
+    platgen.generate(gen, gds_in, lef_in, [libs["tt"]])
+    n_in = platgen.power_pins_as_input(lef_in.read_text())
+    if n_in:
+        rep.add("-", "block.lef_power_direction", "warning",
+                f"{rel(lef_in)}: {n_in} power/ground pins are DIRECTION INPUT (the .mag ports say `inout`, which "
+                "Magic does not know: its class is `bidirectional`); OpenROAD then refuses buf_4 as a buffer "
+                "(ODB-1207, RSZ-3003). The flow's runtime LEF copy has them INOUT")
+    times.append(["platform (tech LEF, tracks, snapshots)", round(time.monotonic() - t0, 1)])
+
+    # 2. the flow
+    fp = flow_paths(work)
+    if not args.skip_flow:
+        if fp["orfs"].exists():
+            shutil.rmtree(fp["orfs"])
+        rc, secs, log = run_flow(work, gen, args.cores, defs)
+        times.append(["ORFS flow (synth .. finish)", secs])
+        if rc != 0:
+            tail = log.read_text(errors="replace")[-1500:]
+            rep.add(DESIGN, "block.flow", "error", f"the flow failed (exit {rc}); see {rel(log)}: ...{tail[-600:]}")
+            return _finish(rep, times, t_all, fp, used)
+    final_gds = fp["results"] / "6_final.gds"
+    if not final_gds.is_file():
+        raise RuntimeError(f"{rel(final_gds)}: no merged GDS from the flow")
+    rep.cells = len(used)
+    if args.stop_after == "flow":
+        return _finish(rep, times, t_all, fp, used)
+
+    # 3. DRC
+    drcdir = work / "drc"
+    t0 = time.monotonic()
+    m = magic_drc(final_gds, drcdir)
+    times.append(["Magic full DRC", round(time.monotonic() - t0, 1)])
+    t0 = time.monotonic()
+    kv = kdrc.run(final_gds, DESIGN, drcdir / f"{DESIGN}.lyrdb")
+    times.append(["KLayout DRC (sky130A_mr.drc, all groups)", round(time.monotonic() - t0, 1)])
+    for why, n in sorted(m.why.items()):
+        where = m.boxes.get(why, [None])[0]
+        rep.add(DESIGN, "block.drc.magic", "error", f"Magic: {n} x {why}; first boxes {m.boxes.get(why, [])[:3]}",
+                where=where[:2] if where else None)
+    krules = {}
+    for v in kv:
+        krules.setdefault(v.rule, []).append(v)
+    for rule, vs in sorted(krules.items()):
+        rep.add(DESIGN, f"block.drc.klayout.{rule}", "error", f"KLayout: {len(vs)} x {rule} ({vs[0].description})",
+                where=vs[0].where)
+    rep.tables.append(("DRC of the merged GDS", ["deck", "errors", "rules"],
+                       [["Magic drc(full), flattened", m.count, ", ".join(f"{k}: {v}" for k, v in m.why.items()) or "-"],
+                        ["KLayout sky130A_mr.drc (" + ", ".join(kdrc.GROUPS) + ")", len(kv),
+                         ", ".join(f"{k}: {len(v)}" for k, v in krules.items()) or "-"]]))
+    if args.stop_after == "drc":
+        return _finish(rep, times, t_all, fp, used)
+
+    # 4. LVS
+    lvsdir = work / "lvs"
+    lvsdir.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    layout = extract_block(final_gds, lvsdir)
+    pg = write_pg_netlist(fp["results"], lvsdir)
+    placed = set(re.findall(r"^\s*(pollen_sc__\w+)\s", pg.read_text(), re.M))
+    cells_sp = schematic_spice(placed, lvsdir)
+    res = netgen_lvs(layout, cells_sp, pg, lvsdir)
+    times.append(["LVS (Magic extraction, netgen)", round(time.monotonic() - t0, 1)])
+    if not res.ok:
+        rep.add(DESIGN, "block.lvs", "error", f"netgen: {res.status}: {res.detail} (see {rel(lvsdir / 'lvs.out')})")
+    rep.tables.append(("LVS", ["layout", "schematic", "result", "detail"],
+                       [[f"Magic extraction of 6_final.gds", "flow netlist (write_verilog -include_pwr_gnd) + Hdl21 cells",
+                         res.status, res.detail or "-"]]))
+    inst = _instance_counts(pg)
+    rep.tables.append(("Cells placed", ["cell", "instances", "Liberty"],
+                       [[n, k, "stub" if n in missing else ("views/lib" if n in have else "none (physical)")]
+                        for n, k in sorted(inst.items())]))
+    absent = sorted(c.name for c in library.cells() if c.name not in inst)
+    if absent:
+        rep.add("-", "block.cells_unused", "error", "row cells not in the routed block: " + ", ".join(absent))
+    if args.stop_after == "lvs":
+        return _finish(rep, times, t_all, fp, used)
+
+    # 5. STA
+    stadir = work / "sta"
+    stadir.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    spef = fp["results"] / "6_final.spef"
+    rows = []
+    for corner, lib in libs.items():
+        r = sta(lib, fp["results"] / "6_final.v", REPO / "block/constraint.sdc", spef if spef.exists() else None,
+                stadir, corner)
+        rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"], r["unconstrained"],
+                     "SPEF" if r["spef"] else "no parasitics"])
+        if r["rc"] != 0 or r["wns_setup"] is None:
+            rep.add(DESIGN, "block.sta", "error", f"OpenSTA {corner} failed: {r['errors'][:3]}")
+        else:
+            for k in ("wns_setup", "wns_hold"):
+                if float(r[k]) < 0:
+                    rep.add(DESIGN, f"block.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {rel(stadir)}/sta_{corner}.txt)")
+    times.append(["OpenSTA (tt, ss)", round(time.monotonic() - t0, 1)])
+    rep.tables.append(("Timing (OpenSTA, clk 5 ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
+                                                      "unconstrained endpoints", "wires"], rows))
+    return _finish(rep, times, t_all, fp, used)
+
+
+def _instance_counts(v: Path) -> dict:
+    out = {}
+    for n in re.findall(r"^\s*(pollen_sc__\w+)\s", v.read_text(), re.M):
+        out[n] = out.get(n, 0) + 1
+    return out
+
+
+def _finish(rep: Report, times, t_all, fp, used) -> Report:
+    flow_rows = stage_times(fp["logs"]) if fp["logs"].exists() else []
+    times.append(["make block total (this command)", round(time.monotonic() - t_all, 1)])
+    rep.tables.append(("Run time (s)", ["step", "seconds"], times))
+    if flow_rows:
+        rep.tables.append(("Flow steps (s, from the flow's logs)", ["log", "seconds"], flow_rows))
+    rep.notes.append(f"{os.cpu_count()} cores on the machine; cells used by the block Verilog: {len(used)}")
+    rep.notes.append(f"results in {rel(fp['results'])} (git-ignored): 6_final.gds, 6_final.odb, 6_final.v")
+    return rep
