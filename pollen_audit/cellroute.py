@@ -318,13 +318,13 @@ def picture(grid: Grid, use=None) -> str:
     return "\n".join(lines)
 
 
-def solve(terms: dict, cols: list, seed: int = 1, novia=(), blocked=()):
+def solve(terms: dict, cols: list, seed: int = 1, novia=(), blocked=(), rounds: int = 120):
     nets = [n for n in terms if len(terms[n]) > 1 and n not in RAILS]
     span = lambda n: max(g[0][0] for g in terms[n]) - min(g[0][0] for g in terms[n])
     order = sorted(nets, key=span, reverse=True)
     random.Random(seed).shuffle(order) if seed > 1 else None
     r = Router(terms, cols, novia, blocked)
-    rounds = r.run(order, seed=seed)
+    rounds = r.run(order, rounds=rounds, seed=seed)
     return r.grid(), order, rounds
 
 
@@ -356,6 +356,16 @@ def emit(grid: Grid, terms: dict) -> list[str]:
         layer = "li" if a[2] == LI else "m1"
         out.append(f"rect {layer} {min(x0, x1) - hw:.3f} {min(y0, y1) - hw:.3f} "
                    f"{max(x0, x1) + hw:.3f} {max(y0, y1) + hw:.3f}   # {grid.owner[a]}")
+    # two drawn vertical segments of one net in adjacent columns between the same two levels leave a
+    # 0.07 (li1) / 0.10 (met1) slot between them, a notch or hole that li.3 / m1.2 flag: fill it
+    vert = {(a[0], min(a[1], b[1]), a[2]) for e in grid.edges for a, b in [sorted(e)]
+            if a[2] == b[2] and a[0] == b[0]}
+    for (c, l, y) in sorted(vert):
+        if (c + 1, l, y) in vert and grid.owner.get((c, l, y)) == grid.owner.get((c + 1, l, y)):
+            (x0, y0), (x1, y1) = _xy(c, l), _xy(c + 1, l + 1)
+            hw = hw_li if y == LI else hw_m1
+            layer = "li" if y == LI else "m1"
+            out.append(f"rect {layer} {x0:.3f} {y0 - hw:.3f} {x1:.3f} {y1 + hw:.3f}   # {grid.owner[(c, l, y)]} (slot fill)")
     for c, l in sorted(grid.vias):
         x, yy = _xy(c, l)
         out.append(f"mcon {x:.3f} {yy:.3f} m1=h   # {grid.owner[(c, l, LI)]}")
@@ -373,16 +383,16 @@ def rail_ties(rails) -> list[str]:
     return out
 
 
-def route_file(skel: Path, out: Path, seed: int = 1) -> dict:
+def route_file(skel: Path, out: Path, seed: int = 1, rounds: int = 120) -> dict:
     text = Path(skel).read_text()
     cols, terms, rails, width, novia = parse_terminals(text)
     if cols[0] < 0.2 or cols[-1] > width - 0.2:
         raise ValueError("a column lies too close to the cell edge")
-    grid, order, rounds = solve(terms, cols, seed, novia=novia)
+    grid, order, used = solve(terms, cols, seed, novia=novia, rounds=rounds)
     body = text.split(MARK)[0].rstrip("\n").splitlines()
     lines = body + rail_ties(rails) + emit(grid, terms)
     Path(out).write_text("\n".join(lines) + "\n")
-    return {"nets": order, "vias": len(grid.vias), "rounds": rounds}
+    return {"nets": order, "vias": len(grid.vias), "rounds": used}
 
 
 def main(argv=None) -> int:
@@ -391,8 +401,9 @@ def main(argv=None) -> int:
     ap.add_argument("skeleton", type=Path)
     ap.add_argument("-o", "--out", type=Path, required=True)
     ap.add_argument("--seed", type=int, default=1)
+    ap.add_argument("--rounds", type=int, default=120, help="negotiation rounds before giving up")
     a = ap.parse_args(argv)
-    info = route_file(a.skeleton, a.out, a.seed)
+    info = route_file(a.skeleton, a.out, a.seed, a.rounds)
     print(f"routed {len(info['nets'])} nets with {info['vias']} mcons in {info['rounds']} rounds -> {a.out}")
     return 0
 
