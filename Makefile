@@ -74,3 +74,13 @@ views: setup
 
 views-check: setup
 	$(AUDIT) characterize --resim views/lib/pollen_sc__tt_025C_1v80.lib views/lib/pollen_sc__ss_100C_1v60.lib --jobs $(JOBS) --stem characterize_resim
+
+# The routed block (issue 7): the library's sign-off build (GDS, LEF; no PEX, no array), then
+# `pollen-audit block`: OpenROAD-flow-scripts on platform/pollen_sc (work folders under build/block),
+# Magic and KLayout DRC of the merged GDS, netgen LVS, OpenSTA -> reports/block.md and .json.
+BLOCK_CORES ?= 3
+.PHONY: block
+block: setup
+	$(AUDIT) signoff --skip-pex --skip-array --jobs $(BLOCK_CORES) --out build/reports-block || \
+	  echo "make block: the sign-off build has findings (build/reports-block/summary.md); going on"
+	$(AUDIT) block --cores $(BLOCK_CORES)

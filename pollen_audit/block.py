@@ -73,9 +73,31 @@ def block_verilog() -> Path:
     return REPO / "block" / f"{DESIGN}.v"
 
 
-def defines() -> list[str]:
-    """POLLEN_HAVE_<CELL> for each later flop whose layout (stick file) exists."""
-    return [f"-DPOLLEN_HAVE_{k.upper()}" for k in FLOPS_LATER if (REPO / "cells" / k / f"{k}.stick").exists()]
+def defines(lef_path: Path) -> tuple[list[str], dict]:
+    """POLLEN_HAVE_<CELL> for each later flop whose layout exists (stick file), is in the library LEF and
+    whose every signal pin has an on-track access point (pinaccess); {cell: reason} for those left out."""
+    from . import lef as leflib, pinaccess
+    lef = leflib.parse(lef_path)
+    tech = pinaccess.parse_tech(pinaccess._default_tlef())
+    tracks = pinaccess.tracks_template()
+    defs, left_out = [], {}
+    for k in FLOPS_LATER:
+        name = T.cell_name(k)
+        if not (REPO / "cells" / k / f"{k}.stick").exists():
+            continue
+        if name not in lef.macros:
+            left_out[name] = f"not in {rel(lef_path)} (run the sign-off build)"
+            continue
+        per_pin = {}
+        for r in pinaccess.pin_access(lef.macros[name], tech, tracks):
+            per_pin[r.pin] = per_pin.get(r.pin, 0) + len(r.points)
+        blocked = sorted(p for p, n in per_pin.items() if n == 0)
+        if blocked:
+            left_out[name] = (f"pin(s) {', '.join(blocked)} without an on-track access point (pinaccess; the router "
+                              "stops with DRT-0073)")
+            continue
+        defs.append(f"-DPOLLEN_HAVE_{k.upper()}")
+    return defs, left_out
 
 
 def used_cells(text: str, defs: list[str]) -> set[str]:
@@ -237,6 +259,20 @@ def magic_drc(gds: Path, rundir: Path) -> magic.DrcResult:
     return magic.DrcResult(DESIGN, int(m.group(1)), why, boxes)
 
 
+def density(gds: Path, rundir: Path) -> tuple[list, list]:
+    """The kit's chip-level density deck (met_min_ca_density.lydrc) on the block; its log has the figures."""
+    deck = library.pdk_root() / "sky130A/libs.tech/klayout/drc/met_min_ca_density.lydrc"
+    report = (rundir / f"{DESIGN}.density.lyrdb").resolve()
+    if report.exists():
+        report.unlink()
+    p = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={DESIGN}",
+                        "-rd", f"report={report}"], capture_output=True, text=True, timeout=1800)
+    if p.returncode != 0 or not report.exists():
+        raise RuntimeError(f"KLayout density deck failed: {(p.stderr or p.stdout)[-1500:]}")
+    figures = re.findall(r"(\w+_ca_density) is ([\d.]+)", p.stdout + p.stderr)
+    return kdrc.parse(report), [f"{k.replace('_ca_density', '')} {float(v):.3f}" for k, v in figures]
+
+
 # ---------------------------------------------------------------------------- LVS
 def extract_block(gds: Path, rundir: Path) -> Path:
     out = (rundir / f"{DESIGN}.spice").resolve()
@@ -312,7 +348,6 @@ set_propagated_clock [all_clocks]
 puts "POLLEN_WNS_SETUP [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "POLLEN_WNS_HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts "POLLEN_TNS_SETUP [sta::format_time [sta::total_negative_slack_cmd max] 4]"
-puts "POLLEN_UNCONSTRAINED [llength [sta::unconstrained_endpoints]]"
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
 puts "POLLEN_DOMINO_RISE"
@@ -333,7 +368,7 @@ def sta(lib: Path, netlist: Path, sdc: Path, spef: Path | None, rundir: Path, co
     (rundir / f"sta_{corner}.txt").write_text(text)
     get = lambda k: (re.search(rf"{k} (\S+)", text) or [None, None])[1]
     return {"corner": corner, "rc": p.returncode, "wns_setup": get("POLLEN_WNS_SETUP"), "wns_hold": get("POLLEN_WNS_HOLD"),
-            "tns_setup": get("POLLEN_TNS_SETUP"), "unconstrained": get("POLLEN_UNCONSTRAINED"),
+            "tns_setup": get("POLLEN_TNS_SETUP"),
             "errors": re.findall(r"^(?:Error|Warning): .*", text, re.M)[:10], "spef": bool(spef)}
 
 
@@ -348,13 +383,15 @@ def run(args) -> Report:
     lib_tt = Path(args.lib_dir) / LIB_TT
     if not lib_tt.is_file():
         raise BadInput(f"{lib_tt}: Liberty not found")
-    defs = defines()
+    defs, left_out = defines(lef_in)
     used = used_cells(block_verilog().read_text(), defs)
     rep = Report("block", {"design": f"block/{DESIGN}.v", "platform": "platform/pollen_sc", "gds": rel(gds_in),
                            "lef": rel(lef_in), "liberty": rel(lib_tt), "flow": "$FLOW_HOME",
                            "cores": args.cores, "defines": " ".join(defs) or "none"})
     times = []
     work.mkdir(parents=True, exist_ok=True)
+    for n, why in left_out.items():
+        rep.add(n, "block.cell_left_out", "error", f"{n} has a layout but is left out of the block: {why}")
 
     # 1. platform and Liberty
     t0 = time.monotonic()
@@ -407,6 +444,10 @@ def run(args) -> Report:
     t0 = time.monotonic()
     kv = kdrc.run(final_gds, DESIGN, drcdir / f"{DESIGN}.lyrdb")
     times.append(["KLayout DRC (sky130A_mr.drc, all groups)", round(time.monotonic() - t0, 1)])
+    t0 = time.monotonic()
+    dens, dens_log = density(final_gds, drcdir)
+    kv += dens
+    times.append(["KLayout density (met_min_ca_density.lydrc)", round(time.monotonic() - t0, 1)])
     for why, n in sorted(m.why.items()):
         where = m.boxes.get(why, [None])[0]
         rep.add(DESIGN, "block.drc.magic", "error", f"Magic: {n} x {why}; first boxes {m.boxes.get(why, [])[:3]}",
@@ -419,8 +460,9 @@ def run(args) -> Report:
                 where=vs[0].where)
     rep.tables.append(("DRC of the merged GDS", ["deck", "errors", "rules"],
                        [["Magic drc(full), flattened", m.count, ", ".join(f"{k}: {v}" for k, v in m.why.items()) or "-"],
-                        ["KLayout sky130A_mr.drc (" + ", ".join(kdrc.GROUPS) + ")", len(kv),
-                         ", ".join(f"{k}: {len(v)}" for k, v in krules.items()) or "-"]]))
+                        ["KLayout sky130A_mr.drc (" + ", ".join(kdrc.GROUPS) + ") and met_min_ca_density.lydrc",
+                         len(kv), ", ".join(f"{k}: {len(v)}" for k, v in krules.items()) or "-"]]))
+    rep.notes.append("density (clear area per layer, >= 0.4 required): " + (", ".join(dens_log) or "not reported"))
     if args.stop_after == "drc":
         return _finish(rep, times, t_all, fp, used)
 
@@ -443,7 +485,7 @@ def run(args) -> Report:
     rep.tables.append(("Cells placed", ["cell", "instances", "Liberty"],
                        [[n, k, "stub" if n in missing else ("views/lib" if n in have else "none (physical)")]
                         for n, k in sorted(inst.items())]))
-    absent = sorted(c.name for c in library.cells() if c.name not in inst)
+    absent = sorted(c.name for c in library.cells() if c.name not in inst and c.name not in left_out)
     if absent:
         rep.add("-", "block.cells_unused", "error", "row cells not in the routed block: " + ", ".join(absent))
     if args.stop_after == "lvs":
@@ -458,8 +500,8 @@ def run(args) -> Report:
     for corner, lib in libs.items():
         r = sta(lib, fp["results"] / "6_final.v", REPO / "block/constraint.sdc", spef if spef.exists() else None,
                 stadir, corner)
-        rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"], r["unconstrained"],
-                     "SPEF" if r["spef"] else "no parasitics"])
+        rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"],
+                     "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"])
         if r["rc"] != 0 or r["wns_setup"] is None:
             rep.add(DESIGN, "block.sta", "error", f"OpenSTA {corner} failed: {r['errors'][:3]}")
         else:
@@ -468,7 +510,7 @@ def run(args) -> Report:
                     rep.add(DESIGN, f"block.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {rel(stadir)}/sta_{corner}.txt)")
     times.append(["OpenSTA (tt, ss)", round(time.monotonic() - t0, 1)])
     rep.tables.append(("Timing (OpenSTA, clk 5 ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
-                                                      "unconstrained endpoints", "wires"], rows))
+                                                      "parasitics"], rows))
     return _finish(rep, times, t_all, fp, used)
 
 

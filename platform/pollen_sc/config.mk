@@ -50,3 +50,6 @@ export KLAYOUT_TECH_FILE = $(POLLEN_GEN)/pollen_sc.lyt
 export PWR_NETS_VOLTAGES ?= VPWR 1.8
 export GND_NETS_VOLTAGES ?= VGND 0.0
 export IR_DROP_LAYER ?= met1
+
+# OpenRCX (6_final.spef for sign-off timing): the sky130 metal stack's pattern rules, runtime copy
+export RCX_RULES = $(POLLEN_GEN)/rcx_patterns.rules

@@ -12,7 +12,8 @@ Writes into --out (never into the repository):
 - ``generated.mk``: the values config.mk needs from the template (site, tap pitch, rail width);
 - ``pollen_sc.lef`` (cell macros without the SITE, which the tech LEF holds), ``pollen_sc.gds`` and the
   Liberty given, copied so that a concurrent sign-off run cannot change them under the flow;
-- ``pollen_sc.lyt`` / ``pollen_sc.lyp``: runtime copies of the flow's sky130 KLayout technology (GDS merge).
+- ``pollen_sc.lyt`` / ``pollen_sc.lyp``: runtime copies of the flow's sky130 KLayout technology (GDS merge);
+- ``rcx_patterns.rules``: runtime copy of the flow's sky130 OpenRCX rules (same metal stack), for 6_final.spef.
 
 No number of the template is typed here: pitches, offsets, site and tap pitch come from template.py.
 """
@@ -150,6 +151,8 @@ def generate(out: Path, gds: Path, lef: Path, libs: list[Path]) -> Path:
     for p in libs:
         shutil.copyfile(p, libdir / Path(p).name)
     klayout_tech(out)
+    # OpenRCX pattern rules of the sky130 metal stack (the same layers as our tech LEF): runtime copy
+    shutil.copyfile(flow_home() / "platforms/sky130hd/rcx_patterns.rules", out / "rcx_patterns.rules")
     return out
 
 
