@@ -1001,6 +1001,7 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
                 try:
                     data = json.loads(cache.read_text())
                     if data.get("_digest") == dig:
+                        data["_cached"] = True          # in memory only: not simulated by this run
                         results[(cn, c.name)] = data
                         continue
                 except ValueError:
@@ -1167,22 +1168,41 @@ def run(args) -> Report:
     paths = write_libs(res, args.corners, args.lib_dir)
     rows = []
     nsim = 0
+    kinds = {c.name: c.kind for c in cells}
+    per_kind = {}                    # kind -> [cell-corners, ngspice seconds] (this run and cached ones)
     for (cn, name), v in sorted(res.items()):
         if not isinstance(v, dict):
             continue
         st = v.get("_stats", [])
-        nsim += sum(s["trans"] for s in st)
+        secs = sum(s["seconds"] for s in st)
+        if not v.get("_cached"):
+            nsim += sum(s["trans"] for s in st)
+        if st:
+            pk = per_kind.setdefault(kinds.get(name, "?"), [0, 0.0])
+            pk[0] += 1
+            pk[1] += secs
         rows.append((name, cn, len(v.get("timing", [])), len(v.get("leakage", [])), len(st),
-                     sum(s["trans"] for s in st), f"{sum(s['seconds'] for s in st):.1f}"))
+                     sum(s["trans"] for s in st), f"{secs:.1f}", "cache" if v.get("_cached") else "simulated"))
     rep.tables.append(("Cells", ["cell", "corner", "arcs", "leakage states", "ngspice runs", "transients",
-                                 "ngspice seconds"], rows))
-    simulated = {k for k, v in res.items() if isinstance(v, dict) and v.get("_stats")}
+                                 "ngspice seconds", "this run"], rows))
+    simulated = {k for k, v in res.items() if isinstance(v, dict) and v.get("_stats") and not v.get("_cached")}
     if simulated:
         ncells = len({n for _, n in simulated})
         rate = len(simulated) / len(args.corners) / (dt / 3600) if dt > 0 else 0
-        rep.notes.append(f"{ncells} cells ({len(simulated)} cell-corners) simulated in {dt:.1f} s wall with "
-                         f"{args.jobs} jobs: {rate:.1f} cells/hour for {len(args.corners)} corner(s); "
+        rep.notes.append(f"This run: {ncells} cells ({len(simulated)} cell-corners) simulated in {dt:.1f} s wall "
+                         f"with {args.jobs} jobs: {rate:.1f} cells/hour for {len(args.corners)} corner(s); "
                          f"{nsim} transients.")
+    else:
+        rep.notes.append(f"This run simulated nothing (every cell from build/char, {dt:.1f} s).")
+    if per_kind:
+        krows = []
+        for k, (n, secs) in sorted(per_kind.items()):
+            per = secs / n
+            krows.append((k, n, f"{per:.0f}", f"{3600 / (per * len(args.corners) / max(args.jobs, 1)):.1f}"
+                          if per > 0 else "-"))
+        rep.tables.append((f"ngspice time per kind (from the per-unit times; cells/hour on {args.jobs} jobs, "
+                           f"{len(args.corners)} corner(s), assuming full use of the jobs)",
+                           ["kind", "cell-corners", "ngspice s per cell-corner", "cells/hour"], krows))
     for cn, p in paths.items():
         rep.notes.append(f"wrote {_rel(p)}")
         if args.diff:

@@ -111,7 +111,10 @@ def _ns(x: float) -> str:
 
 
 def specify_block(summ: dict) -> list:
-    """specify lines for a cell summary (tt corner)."""
+    """specify lines for a cell summary (tt corner): one path delay per arc (rise, fall at the
+    typical point; a rise-only arc such as a domino ``combinational_rise`` gives its rise to both),
+    edge-sensitive paths for flops, and $setup/$hold/$recovery/$removal/$width checks (worst of rise
+    and fall at the fastest slews, negative values as 0)."""
     out = []
     for a in summ.get("arcs", []):
         r, f = a.get("cell_rise"), a.get("cell_fall")
@@ -130,15 +133,16 @@ def specify_block(summ: dict) -> list:
             continue
         t = max(max(v), 0.0)
         typ = c["type"]
-        clk = c["related"]
+        # the reference edge of the clock pin: *_rising -> posedge, *_falling -> negedge
+        clk = ("negedge " if typ.endswith("_falling") else "posedge ") + c["related"]
         if typ.startswith("setup"):
-            out.append(f"    $setup({c['pin']}, posedge {clk}, {_ns(t)});")
+            out.append(f"    $setup({c['pin']}, {clk}, {_ns(t)});")
         elif typ.startswith("hold"):
-            out.append(f"    $hold(posedge {clk}, {c['pin']}, {_ns(t)});")
-        elif typ.startswith("recovery"):
-            out.append(f"    $recovery(posedge {c['pin']}, posedge {clk}, {_ns(t)});")
+            out.append(f"    $hold({clk}, {c['pin']}, {_ns(t)});")
+        elif typ.startswith("recovery"):     # the async pin's release (its rising edge) against the clock
+            out.append(f"    $recovery(posedge {c['pin']}, {clk}, {_ns(t)});")
         elif typ.startswith("removal"):
-            out.append(f"    $removal(posedge {c['pin']}, posedge {clk}, {_ns(t)});")
+            out.append(f"    $removal(posedge {c['pin']}, {clk}, {_ns(t)});")
         elif typ == "min_pulse_width":
             if c.get("rise_constraint") is not None:
                 out.append(f"    $width(posedge {c['pin']}, {_ns(c['rise_constraint'])});")
@@ -249,10 +253,24 @@ def _kit_at(kit_name: str, corner: str, arc: dict):
 
 
 def _kit_arc(ks: dict, arc: dict):
+    """The kit cell's arc to compare ``arc`` with: same related pin and output, else same related pin,
+    else (domino CLK / SLEEP arcs) the kit's first arc."""
     if not ks or not ks.get("arcs"):
         return None
-    same = [a for a in ks["arcs"] if a["related"] == arc["related"]] or ks["arcs"]
-    return same[0]
+    for ok in (lambda a: a["related"] == arc["related"] and a["pin"] == arc["pin"],
+               lambda a: a["related"] == arc["related"],
+               lambda a: a["pin"] == arc["pin"], lambda a: True):
+        same = [a for a in ks["arcs"] if ok(a)]
+        if same:
+            return same[0]
+    return None
+
+
+def _kit_constraint(ks: dict, c: dict):
+    for k in (ks or {}).get("constraints", []):
+        if k["type"] == c["type"] and k["pin"] == c["pin"]:
+            return k
+    return None
 
 
 def _function(c) -> list:
@@ -260,6 +278,15 @@ def _function(c) -> list:
     body = re.search(r"\bmodule\b.*?;(.*)\bendmodule", re.sub(r"//[^\n]*", "", text), re.S)
     lines = [l.rstrip() for l in (body.group(1) if body else "").splitlines() if l.strip()]
     return lines[:12] if lines else ["(no logic function: physical-only cell)"]
+
+
+def _rf(a: dict | None, k: str, scale=1e3, d=1) -> str:
+    """'rise / fall' of an arc's values (k = 'cell' / 'transition' / 'power'), '-' where missing."""
+    if not a:
+        return "-"
+    names = {"cell": ("cell_rise", "cell_fall"), "transition": ("rise_transition", "fall_transition"),
+             "power": ("rise_power", "fall_power")}[k]
+    return " / ".join(_f(a.get(n), scale, d) for n in names)
 
 
 def datasheet(c, summ: dict, kits: dict, png: str | None) -> str:
@@ -278,25 +305,38 @@ def datasheet(c, summ: dict, kits: dict, png: str | None) -> str:
         else:
             out.append(f"| {p} | {info['dir']} ({info.get('function') or ''}) | | | |")
     out += ["", "## Layout", "", f"![{c.name} layout]({png})" if png else "(no picture: run `make views`)", ""]
-    arcs = [(cn, a) for cn in (TT, SS) for a in summ.get(cn, {}).get("arcs", [])]
+    arcs = tt.get("arcs", [])
     if arcs:
+        a0 = arcs[0]
         out += ["## Timing and energy at the typical point", "",
-                "| corner | arc | slew / load | delay r/f (ps) | transition r/f (ps) | energy r/f (fJ) | kit delay r/f (ps) |",
-                "|---|---|---|---:|---:|---:|---:|"]
-        for cn, a in arcs:
-            ka = _kit_arc(_kit_at(c.kit, cn, a), a)
-            out.append(f"| {cn} | {a['related']}->{a['pin']} | {a['slew']:.3g} ns / {a['load'] * 1e3:.3g} fF "
-                       f"| {_f(a.get('cell_rise'), 1e3)} / {_f(a.get('cell_fall'), 1e3)} "
-                       f"| {_f(a.get('rise_transition'), 1e3)} / {_f(a.get('fall_transition'), 1e3)} "
-                       f"| {_f(a.get('rise_power'), 1e3, 2)} / {_f(a.get('fall_power'), 1e3, 2)} "
-                       f"| {_f(ka and ka.get('cell_rise'), 1e3)} / {_f(ka and ka.get('cell_fall'), 1e3)} |")
+                f"Input slew {a0['slew']:.3g} ns, load {a0['load'] * 1e3:.3g} fF (both corners and the kit). "
+                "Values rise / fall in ps (delay, transition) and fJ (internal energy); '-': no such edge "
+                "(a domino output rises only on evaluation or sleep entry and falls only at precharge).", "",
+                "| arc | type | tt delay | tt transition | tt energy | ss delay | ss transition | kit tt delay | kit ss delay |",
+                "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
+        ss_arcs = ss.get("arcs", [])
+        for a in arcs:
+            b = next((x for x in ss_arcs if (x["pin"], x["related"], x["type"]) == (a["pin"], a["related"], a["type"])),
+                     None)
+            kt = _kit_arc(_kit_at(c.kit, TT, a), a)
+            ks = _kit_arc(_kit_at(c.kit, SS, b), b) if b else None
+            out.append(f"| {a['related']}->{a['pin']} | {a['type']} | {_rf(a, 'cell')} | {_rf(a, 'transition')} "
+                       f"| {_rf(a, 'power', 1e3, 2)} | {_rf(b, 'cell')} | {_rf(b, 'transition')} "
+                       f"| {_rf(kt, 'cell')} | {_rf(ks, 'cell')} |")
         out.append("")
-    cons = [(cn, k) for cn in (TT, SS) for k in summ.get(cn, {}).get("constraints", [])]
+    cons = tt.get("constraints", [])
     if cons:
-        out += ["## Constraints (fastest slews, ns)", "", "| corner | check | rise | fall |", "|---|---|---:|---:|"]
-        for cn, k in cons:
-            out.append(f"| {cn} | {k['type']} {k['pin']} vs {k['related']} | {_f(k.get('rise_constraint'), d=3)} "
-                       f"| {_f(k.get('fall_constraint'), d=3)} |")
+        out += ["## Constraints (ns, at the fastest related and constrained slews; rise / fall of the constrained pin)", "",
+                "| check | pin vs related | tt | ss | kit tt | kit ss |", "|---|---|---:|---:|---:|---:|"]
+        for k in cons:
+            k2 = next((x for x in ss.get("constraints", []) if (x["pin"], x["type"]) == (k["pin"], k["type"])), None)
+
+            def rf(x):
+                if not x:
+                    return "-"
+                return " / ".join(_f(x.get(n), d=3) for n in ("rise_constraint", "fall_constraint"))
+            out.append(f"| {k['type']} | {k['pin']} vs {k['related']} | {rf(k)} | {rf(k2)} "
+                       f"| {rf(_kit_constraint(kits.get(TT), k))} | {rf(_kit_constraint(kits.get(SS), k))} |")
         out.append("")
     out += ["## Leakage (nW, over input states)", "", "| corner | min | max | kit min | kit max |", "|---|---:|---:|---:|---:|"]
     for cn in (TT, SS):
@@ -316,39 +356,88 @@ def _ratio(a, b) -> str:
     return f"{a / b:.2f}"
 
 
+def _mean(*v):
+    v = [x for x in v if x is not None]
+    return sum(v) / len(v) if v else None
+
+
+def _common(a: dict, k: dict, names: tuple, absval=False) -> tuple:
+    """Means of ``names`` over the edges both arcs have (so a rise-only arc is compared on its rise)."""
+    both = [n for n in names if a.get(n) is not None and k.get(n) is not None]
+    f = abs if absval else (lambda x: x)
+    return (_mean(*[f(a[n]) for n in both]), _mean(*[f(k[n]) for n in both])) if both else (None, None)
+
+
+def compare_arc(c, s: dict) -> dict | None:
+    """The arc of ours that vs_kit compares: logic: the first arc; domino: the first data pin's arc
+    (the late input, X rising) against the kit's same pin; flop: CLK->Q."""
+    arcs = s.get("arcs", [])
+    if not arcs:
+        return None
+    if c.kind == "domino":
+        return next((a for a in arcs if a["related"] not in ("CLK", "SLEEP")), arcs[0])
+    if c.kind == "seq":
+        return next((a for a in arcs if a["type"] == "rising_edge"), arcs[0])
+    return arcs[0]
+
+
 def vs_kit(cells: list, summs: dict) -> str:
     out = ["# pollen_sc against sky130_fd_sc_hd (nearest cells)", "",
            "Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load index 3 of the kit "
-           "cell's grid, so both are read at the same slew and load). Delay and transition: mean of rise and "
-           "fall; energy: mean of |rise| and |fall| internal energy; input capacitance: mean over input pins; "
-           "leakage: cell_leakage_power (mean over states); area: cell area. Generated by `pollen-audit views`.", ""]
+           "cell's grid, so both are read at the same slew and load). Arc: logic cells their first arc; domino "
+           "cells the first data input rising into an evaluating gate (A->X, X rising; compared with the kit's "
+           "A->X rise only); flops CLK->Q. Delay and transition: mean over the edges both arcs have; energy: "
+           "mean |internal energy| of the arc (domino: of CLK->X, the arc that switches every cycle, against the "
+           "kit's A->X); input capacitance: mean over input pins; leakage: cell_leakage_power (mean over states); "
+           "area: cell area. Generated by `pollen-audit views` from views/lib.", ""]
+    flops = []
     for cn in (TT, SS):
-        out += [f"## {cn}", "", "| cell | kit cell | delay | transition | input cap | leakage | energy | area |",
-                "|---|---|---:|---:|---:|---:|---:|---:|"]
+        out += [f"## {cn}", "", "| cell | kit cell | arc | delay | transition | input cap | leakage | energy | area |",
+                "|---|---|---|---:|---:|---:|---:|---:|---:|"]
         for c in cells:
             s = summs.get(c.name, {}).get(cn, {})
             if not s:
                 continue
             kg = CH.kit_cell(c.kit, cn) if c.kit else None
-            a = s["arcs"][0] if s.get("arcs") else None
+            a = compare_arc(c, s)
             k = cell_summary(kg, (a["slew"], a["load"]) if a else None) if kg is not None else {}
             ka = _kit_arc(k, a) if a else None
-
-            def mean(*v):
-                v = [x for x in v if x is not None]
-                return sum(v) / len(v) if v else None
-            dl = _ratio(mean(a.get("cell_rise"), a.get("cell_fall")), mean(ka.get("cell_rise"), ka.get("cell_fall"))) \
-                if a and ka else "-"
-            tr = _ratio(mean(a.get("rise_transition"), a.get("fall_transition")),
-                        mean(ka.get("rise_transition"), ka.get("fall_transition"))) if a and ka else "-"
-            en = _ratio(mean(abs(a.get("rise_power") or 0), abs(a.get("fall_power") or 0)),
-                        mean(abs(ka.get("rise_power") or 0), abs(ka.get("fall_power") or 0))) if a and ka else "-"
+            dl = tr = en = "-"
+            if a and ka:
+                dl = _ratio(*_common(a, ka, ("cell_rise", "cell_fall")))
+                tr = _ratio(*_common(a, ka, ("rise_transition", "fall_transition")))
+                ea = a
+                if c.kind == "domino":
+                    ea = next((x for x in s["arcs"] if x["related"] == "CLK"), a)
+                en = _ratio(_mean(*[abs(ea[n]) for n in ("rise_power", "fall_power") if ea.get(n) is not None]),
+                            _mean(*[abs(ka[n]) for n in ("rise_power", "fall_power") if ka.get(n) is not None]))
             ic = [v["cap"] for v in s["pins"].values() if v["dir"] == "input"]
             kc = [v["cap"] for v in k.get("pins", {}).values() if v["dir"] == "input"]
             cap = _ratio(sum(ic) / len(ic), sum(kc) / len(kc)) if ic and kc else "-"
             lk = _ratio(s.get("cell_leakage"), k.get("cell_leakage")) if k else "-"
             ar = _ratio(s.get("area"), k.get("area")) if k else "-"
-            out.append(f"| {c.name} | {c.kit or '-'} | {dl} | {tr} | {cap} | {lk} | {en} | {ar} |")
+            arc = f"{a['related']}->{a['pin']}" if a else "-"
+            out.append(f"| {c.name} | {c.kit or '-'} | {arc} | {dl} | {tr} | {cap} | {lk} | {en} | {ar} |")
+            if c.kind == "seq" and k:
+                flops.append((cn, c, s, k))
+        out.append("")
+    if flops:
+        out += ["## Flop constraints (ours / kit, ns at the fastest slews; rise / fall of the constrained pin)", "",
+                "| corner | cell | kit cell | check | ours | kit | ratio (worst edge) |", "|---|---|---|---|---:|---:|---:|"]
+        for cn, c, s, k in flops:
+            for x in s.get("constraints", []):
+                kx = _kit_constraint(k, x)
+
+                def rf(y):
+                    return " / ".join(_f(y.get(n), d=3) for n in ("rise_constraint", "fall_constraint")) if y else "-"
+                worst = kworst = None
+                if kx:
+                    vals = [(x.get(n), kx.get(n)) for n in ("rise_constraint", "fall_constraint")
+                            if x.get(n) is not None and kx.get(n) is not None]
+                    if vals:
+                        worst, kworst = max(v for v, _ in vals), max(w for _, w in vals)
+                out.append(f"| {cn} | {c.name} | {c.kit} | {x['type']} {x['pin']} | {rf(x)} | {rf(kx)} "
+                           f"| {_ratio(worst, kworst) if kworst and kworst > 0 else '-'} |")
         out.append("")
     return "\n".join(out)
 

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import math
 import os
 import re
 import shutil
@@ -14,7 +15,7 @@ from pollen_audit import characterize as CH, library, liberty, magic, stick
 
 REPO = library.REPO
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
-JOBS = os.cpu_count() or 2
+JOBS = int(os.environ.get("JOBS") or os.cpu_count() or 2)    # make passes JOBS; at most that many ngspice at once
 
 
 def extract(cells, root: Path) -> dict:
@@ -75,6 +76,27 @@ def test_bisection_finds_the_boundary():
         CH.bisect(lambda t: True, 2.0, -1.0)
 
 
+@pytest.mark.parametrize("guess", [0.12, 0.2, -0.9, 1.9, 0.5])
+def test_bisection_from_a_guess_keeps_the_tolerance(guess):
+    """Warm start (the neighbouring grid point's value): same interval width, any guess, fewer runs
+    when the guess is close; both orders of the bounds."""
+    calls = []
+
+    def passes(t):
+        calls.append(t)
+        return t >= 0.1234
+    v = CH.bisect(passes, 2.0, -1.0, tol=0.002, guess=guess)
+    assert 0.1234 <= v <= 0.1234 + 0.002
+    if abs(guess - 0.1234) < CH.GUESS_SPAN:
+        assert len(calls) <= 8
+    v = CH.bisect(lambda t: t <= 0.3, 0.0, 3.0, tol=0.002, guess=guess)      # pass side below
+    assert 0.3 - 0.002 <= v <= 0.3
+    with pytest.raises(CH.SimError):
+        CH.bisect(lambda t: False, 2.0, -1.0, guess=guess)
+    with pytest.raises(CH.SimError):
+        CH.bisect(lambda t: True, 2.0, -1.0, guess=guess)
+
+
 def test_arcs_from_truth_tables():
     inv = {(0,): (1,), (1,): (0,)}
     a = CH.logic_arcs(["A"], ["Y"], inv)
@@ -94,7 +116,10 @@ def test_opensta_reads_every_liberty_and_times_every_cell():
     out = r.stdout + r.stderr
     assert r.returncode == 0, out
     assert not re.search(r"warning|error", out, re.I), out
-    assert out.count("slack (MET)") == 4, out
+    assert out.count("slack (MET)") >= 4 and "VIOLATED" not in out, out
+    kinds = {c.kind for c in committed_cells()}
+    if "seq" in kinds:        # the flops' setup checks are timed (a capture flop ends a path)
+        assert "library setup time" in out, out
     netlist = (REPO / "tests/cases/sta_all.v").read_text()
     for c in committed_cells():
         assert c.name in netlist, f"{c.name} is not in the STA netlist"
@@ -110,12 +135,31 @@ def test_committed_liberty_has_every_table():
                 if p.attrs.get("direction") == "input":
                     assert float(p.attrs["capacitance"]) > 0, (g.name, p.name)
                 for t in p.find("timing"):
-                    if t.attrs.get("timing_type") == "combinational":
-                        kinds = {x.kind for x in t.groups}
-                        assert kinds >= {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
-                        for x in t.groups:
-                            v = liberty.numbers(x.attrs["values"])
-                            assert len(v) == 7 and all(len(r) == 7 for r in v)
+                    ttype = t.attrs.get("timing_type")
+                    kinds = {x.kind for x in t.groups}
+                    if ttype in ("combinational", "rising_edge"):
+                        need = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+                    elif ttype == "combinational_rise":          # domino data / SLEEP arcs
+                        need = {"cell_rise", "rise_transition"}
+                    elif ttype in ("clear", "preset"):
+                        need = {"cell_fall", "fall_transition"} if ttype == "clear" else {"cell_rise", "rise_transition"}
+                    elif ttype in ("setup_rising", "hold_rising"):
+                        need = {"rise_constraint", "fall_constraint"}
+                    elif ttype in ("recovery_rising", "removal_rising"):
+                        need = {"rise_constraint"}
+                    elif ttype == "min_pulse_width":
+                        assert kinds and kinds <= {"rise_constraint", "fall_constraint"}, (g.name, p.name)
+                        continue
+                    else:
+                        pytest.fail(f"{g.name} {p.name}: unexpected timing_type {ttype}")
+                    assert kinds >= need, (g.name, p.name, ttype, kinds)
+                    for x in t.groups:
+                        v = liberty.numbers(x.attrs["values"])
+                        n = 3 if x.kind.endswith("constraint") else 7
+                        assert len(v) == n and all(len(r) == n for r in v), (g.name, p.name, ttype, x.kind)
+                        assert all(math.isfinite(y) for r in v for y in r)
+                        if x.kind.startswith("cell_") or x.kind.endswith("transition"):
+                            assert all(y > 0 for r in v for y in r), (g.name, p.name, ttype, x.kind)
             if g.find("pin") and any(p.find("timing") for p in g.find("pin")):
                 assert len(g.find("leakage_power")) >= 2 and all("when" in l.attrs for l in g.find("leakage_power"))
 

@@ -28,13 +28,38 @@ def test_verilog_library_is_current_and_compiles(tmp_path):
     text = out.read_text()
     for c in cells:
         assert f"module {c.name}" in text
-        if c.kind == "logic":
-            body = text[text.index(f"module {c.name}"):]
-            body = body[:body.index("endmodule")]
+        body = text[text.index(f"module {c.name}"):]
+        body = body[:body.index("endmodule")]
+        if c.kind in ("logic", "domino", "seq"):
             assert "specify" in body and "=>" in body, c.name
+        if c.kind == "domino":         # every data pin, CLK and SLEEP have a path to X
+            for p in c.pins["inputs"]:
+                assert re.search(rf"\({p} \+=> X\)", body), (c.name, p)
+        if c.kind == "seq":
+            assert "(posedge CLK =>" in body and "$setup(D, posedge CLK" in body and "$hold(posedge CLK, D" in body
+            assert "$width(posedge CLK" in body and "$width(negedge CLK" in body
+            for p in ("RESET_B", "SET_B"):
+                if p in c.pins["inputs"]:
+                    assert f"$recovery(posedge {p}, posedge CLK" in body and f"$removal(posedge {p}" in body
     r = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.out"), str(out)],
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
+
+
+def test_specify_edges():
+    """Constraint groups map to the clock edge of their timing_type (a domino hold against CLK falling
+    must not become posedge)."""
+    summ = {"arcs": [{"pin": "X", "related": "A", "type": "combinational_rise", "sense": "positive_unate",
+                      "cell_rise": 0.25}],
+            "constraints": [{"pin": "D", "related": "CLK", "type": "setup_rising", "rise_constraint": 0.2,
+                             "fall_constraint": 0.3},
+                            {"pin": "A", "related": "CLK", "type": "hold_falling", "fall_constraint": 0.1},
+                            {"pin": "RESET_B", "related": "CLK", "type": "removal_rising", "rise_constraint": -0.02}]}
+    lines = views.specify_block(summ)
+    assert "    (A +=> X) = (0.25, 0.25);" in lines
+    assert "    $setup(D, posedge CLK, 0.3);" in lines
+    assert "    $hold(negedge CLK, A, 0.1);" in lines
+    assert "    $removal(posedge RESET_B, posedge CLK, 0);" in lines
 
 
 def test_specify_delay_is_applied(tmp_path):
@@ -86,6 +111,46 @@ def test_every_model_matches_the_extracted_netlist(netlists, tmp_path):
     assert not bad
 
 
+def test_sequential_and_domino_view_models_equal_their_sources(tmp_path):
+    """The flop and domino views (views/verilog) against the source models that the sign-off loop
+    simulated against the extraction (seqsim, dominosim): the same random stimulus, in Icarus, gives
+    the same outputs at every sample (plain iverilog: the specify delays are not applied)."""
+    import random
+    cells = [c for c in _lib_cells() if c.kind in ("seq", "domino")]
+    if not cells:
+        pytest.skip("no flop or domino cell in the Liberty files")
+    for c in cells:
+        ins, outs = c.pins["inputs"], c.pins["outputs"]
+        src = c.verilog.read_text().replace(f"module {c.name}", f"module src_{c.name}")
+        (tmp_path / f"src_{c.key}.v").write_text(src)
+        rnd = random.Random(c.name)
+        steps = []
+        for _ in range(400):
+            v = {p: rnd.randint(0, 1) for p in ins}
+            if c.kind == "domino" and "SLEEP" in v and v["CLK"] == 0:
+                v["SLEEP"] = 0              # CLK low with SLEEP high is not allowed (x in the model)
+            steps.append(v)
+        conn = ", ".join(f".{p}({p})" for p in ins + outs)
+        oconn = ", ".join(f".{p}({p}_s)" for p in outs)
+        tb = ["`timescale 1ns/1ps", "module tb;", "  reg " + ", ".join(ins) + ";",
+              "  wire " + ", ".join(outs + [f"{o}_s" for o in outs]) + ";",
+              f"  {c.name} v ({conn});",
+              f"  src_{c.name} s ({', '.join(f'.{p}({p})' for p in ins)}, {oconn});",
+              "  integer bad = 0;", "  initial begin"]
+        for v in steps:
+            tb.append("    " + " ".join(f"{p} = {b};" for p, b in v.items()) + " #1;")
+            for o in outs:
+                tb.append(f"    if ({o} !== {o}_s) bad = bad + 1;")
+        tb += ['    $display("BAD %0d", bad);', "    $finish;", "  end", "endmodule"]
+        (tmp_path / f"tb_{c.key}.v").write_text("\n".join(tb) + "\n")
+        exe = tmp_path / f"{c.key}.out"
+        r = subprocess.run(["iverilog", "-o", str(exe), str(tmp_path / f"tb_{c.key}.v"), str(tmp_path / f"src_{c.key}.v"),
+                            str(views.VERILOG)], capture_output=True, text=True)
+        assert r.returncode == 0, (c.name, r.stderr)
+        out = subprocess.run(["vvp", str(exe)], capture_output=True, text=True).stdout
+        assert "BAD 0" in out, (c.name, out)
+
+
 def test_datasheets_fit_a_page_and_show_the_layout():
     for c in _lib_cells():
         p = REPO / "reports" / "datasheets" / f"{c.key}.md"
@@ -93,8 +158,11 @@ def test_datasheets_fit_a_page_and_show_the_layout():
         assert text.count("\n") <= views.PAGE_LINES, p
         assert f"](img/{c.name}.png)" in text
         assert "## Pins" in text and "## Leakage" in text and "area" in text and "sites" in text
-        if c.kind == "logic":
+        if c.kind in ("logic", "domino", "seq"):
             assert "tt_025C_1v80" in text and "ss_100C_1v60" in text and c.kit in text
+            assert "## Timing and energy" in text
+        if c.kind == "seq":
+            assert "setup_rising" in text and "hold_rising" in text and "min_pulse_width" in text
     assert "reports/datasheets/img/" in (REPO / ".gitignore").read_text()
     vk = (REPO / "reports" / "vs_kit.md").read_text()
     for c in _lib_cells():
