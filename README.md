@@ -49,7 +49,7 @@ regeneration diffs, and kit-wide runs.
 | group | cells | state |
 |---|---|---|
 | support | inv_1, inv_4, buf_4, tiehilo_1, welltap, fill_1, fill_2, decap_4 | signed off (both DRC decks, LVS, PEX tt/ss), Liberty and datasheets |
-| domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; the SLEEP pins have no on-track access point (pinaccess) |
+| domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points |
 | flops | dffr_1, dffr_2, dffs_1 | layout routed by `cellroute`; dffr_1/_2 signed off; dffs_1 DRC/LVS clean |
 | flops to do | dffs_2, dffsr_1, dffsr_2 | schematics, models and the function test exist; no layout yet |
 
