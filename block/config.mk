@@ -22,3 +22,7 @@ export TNS_END_PERCENT = 100
 export GPL_TIMING_DRIVEN = 0
 export REMOVE_ABC_BUFFERS = 0
 export DONT_BUFFER_PORTS = 1
+# CTS on the clock port's net only: TritonCTS traces clocks through the dominoes' CLK->X arcs and would build
+# trees on the domino outputs (data); the domino clock is clk through inverters (repair_clock_inverters
+# clones u_dclk next to its loads).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk
