@@ -390,6 +390,7 @@ def run(args) -> Report:
                            "cores": args.cores, "defines": " ".join(defs) or "none"})
     times = []
     work.mkdir(parents=True, exist_ok=True)
+    rep.result = {"work": rel(work), "defines": defs, "left_out": left_out, "stub_liberty": []}
     for n, why in left_out.items():
         rep.add(n, "block.cell_left_out", "error", f"{n} has a layout but is left out of the block: {why}")
 
@@ -399,6 +400,7 @@ def run(args) -> Report:
     have = lib_cells(lib_tt)
     missing = sorted(n for n in used if n not in have)
     stubs = [cells_by_name[n] for n in missing]
+    rep.result["stub_liberty"] = missing
     for n in missing:
         rep.add(n, "block.liberty_stub", "error",
                 f"no Liberty for {n} in {rel(lib_tt)}: the flow ran on a stub (function, scalar timing)")
@@ -424,6 +426,7 @@ def run(args) -> Report:
         if fp["orfs"].exists():
             shutil.rmtree(fp["orfs"])
         rc, secs, log = run_flow(work, gen, args.cores, defs)
+        rep.result["flow_rc"] = rc
         times.append(["ORFS flow (synth .. finish)", secs])
         if rc != 0:
             tail = log.read_text(errors="replace")[-1500:]
@@ -448,6 +451,8 @@ def run(args) -> Report:
     dens, dens_log = density(final_gds, drcdir)
     kv += dens
     times.append(["KLayout density (met_min_ca_density.lydrc)", round(time.monotonic() - t0, 1)])
+    rep.result["drc"] = {"magic": m.count, "magic_rules": m.why, "klayout": len(kv),
+                         "klayout_rules": {r: len([v for v in kv if v.rule == r]) for r in {v.rule for v in kv}}}
     for why, n in sorted(m.why.items()):
         where = m.boxes.get(why, [None])[0]
         rep.add(DESIGN, "block.drc.magic", "error", f"Magic: {n} x {why}; first boxes {m.boxes.get(why, [])[:3]}",
@@ -476,12 +481,14 @@ def run(args) -> Report:
     cells_sp = schematic_spice(placed, lvsdir)
     res = netgen_lvs(layout, cells_sp, pg, lvsdir)
     times.append(["LVS (Magic extraction, netgen)", round(time.monotonic() - t0, 1)])
+    rep.result["lvs"] = {"status": res.status, "detail": res.detail}
     if not res.ok:
         rep.add(DESIGN, "block.lvs", "error", f"netgen: {res.status}: {res.detail} (see {rel(lvsdir / 'lvs.out')})")
     rep.tables.append(("LVS", ["layout", "schematic", "result", "detail"],
                        [[f"Magic extraction of 6_final.gds", "flow netlist (write_verilog -include_pwr_gnd) + Hdl21 cells",
                          res.status, res.detail or "-"]]))
     inst = _instance_counts(pg)
+    rep.result["instances"] = inst
     rep.tables.append(("Cells placed", ["cell", "instances", "Liberty"],
                        [[n, k, "stub" if n in missing else ("views/lib" if n in have else "none (physical)")]
                         for n, k in sorted(inst.items())]))
@@ -500,6 +507,7 @@ def run(args) -> Report:
     for corner, lib in libs.items():
         r = sta(lib, fp["results"] / "6_final.v", REPO / "block/constraint.sdc", spef if spef.exists() else None,
                 stadir, corner)
+        rep.result.setdefault("sta", {})[corner] = r
         rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"],
                      "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"])
         if r["rc"] != 0 or r["wns_setup"] is None:
@@ -529,4 +537,6 @@ def _finish(rep: Report, times, t_all, fp, used) -> Report:
         rep.tables.append(("Flow steps (s, from the flow's logs)", ["log", "seconds"], flow_rows))
     rep.notes.append(f"{os.cpu_count()} cores on the machine; cells used by the block Verilog: {len(used)}")
     rep.notes.append(f"results in {rel(fp['results'])} (git-ignored): 6_final.gds, 6_final.odb, 6_final.v")
+    rep.result["times"] = times
+    (fp["orfs"].parent / "result.json").write_text(json.dumps(rep.result, indent=1) + "\n")
     return rep
