@@ -367,8 +367,10 @@ def sta(lib: Path, netlist: Path, sdc: Path, spef: Path | None, rundir: Path, co
     text = p.stdout + p.stderr
     (rundir / f"sta_{corner}.txt").write_text(text)
     get = lambda k: (re.search(rf"{k} (\S+)", text) or [None, None])[1]
+    after = lambda k: (re.search(rf"{k}.*?(-?[\d.]+)\s+slack", text, re.S) or [None, None])[1]
     return {"corner": corner, "rc": p.returncode, "wns_setup": get("POLLEN_WNS_SETUP"), "wns_hold": get("POLLEN_WNS_HOLD"),
             "tns_setup": get("POLLEN_TNS_SETUP"),
+            "domino_eval_slack": after("POLLEN_DOMINO_RISE"), "domino_precharge_hold_slack": after("POLLEN_DOMINO_PRECHARGE"),
             "errors": re.findall(r"^(?:Error|Warning): .*", text, re.M)[:10], "spef": bool(spef)}
 
 
@@ -508,7 +510,8 @@ def run(args) -> Report:
         r = sta(lib, fp["results"] / "6_final.v", REPO / "block/constraint.sdc", spef if spef.exists() else None,
                 stadir, corner)
         rep.result.setdefault("sta", {})[corner] = r
-        rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"],
+        rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"], r["domino_eval_slack"],
+                     r["domino_precharge_hold_slack"],
                      "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"])
         if r["rc"] != 0 or r["wns_setup"] is None:
             rep.add(DESIGN, "block.sta", "error", f"OpenSTA {corner} failed: {r['errors'][:3]}")
@@ -518,6 +521,7 @@ def run(args) -> Report:
                     rep.add(DESIGN, f"block.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {rel(stadir)}/sta_{corner}.txt)")
     times.append(["OpenSTA (tt, ss)", round(time.monotonic() - t0, 1)])
     rep.tables.append(("Timing (OpenSTA, clk 5 ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
+                                                      "u_d1 X rise, setup slack", "u_d1 X fall (precharge), hold slack",
                                                       "parasitics"], rows))
     return _finish(rep, times, t_all, fp, used)
 
