@@ -40,8 +40,8 @@ import _hdl  # noqa: E402  (cells/_hdl.py)
 
 # Device sizes, micrometres.
 W = 0.42              # every core device, n and p
-OUT_NFET_W = 0.65     # INV_Q and INV_QN, per finger
-OUT_PFET_W = 1.00
+OUT_NFET_W = 0.42     # INV_Q and INV_QN, per finger (every device 0.42 in the routed layout)
+OUT_PFET_W = 0.42
 OUT_FINGERS = 1
 L = 0.15
 

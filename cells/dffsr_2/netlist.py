@@ -14,8 +14,8 @@ _spec.loader.exec_module(_x1)
 
 # Device sizes, micrometres.
 W = _x1.W                 # every core device, n and p (0.42)
-OUT_NFET_W = 0.65         # output inverter(s), per finger
-OUT_PFET_W = 1.00
+OUT_NFET_W = 0.42         # output inverter(s), per finger (as dffsr_1: every device 0.42 in the routed layout)
+OUT_PFET_W = 0.42
 OUT_FINGERS = 2
 L = 0.15
 
