@@ -1,7 +1,9 @@
 """Issue 7, the routed block: the platform generated from the template, the block Verilog, and one real run
 of `pollen-audit block` (ORFS, Magic/KLayout DRC, netgen LVS, OpenSTA) with a damaged netlist caught by LVS.
 
-The full run takes 2-5 minutes (sign-off build about 1, flow 1-4, checks 0.5); it is the CI run of the block.
+The full run (the `slow` tests) takes 4-6.5 minutes on 2-3 cores of a loaded machine: sign-off build about 1,
+flow 1.5-5 (the detailed router spends 2-4 minutes on the SLEEP net at one domino cell), checks 0.3. The
+fast tests check the platform generator, the block Verilog and the stub Liberty.
 """
 from __future__ import annotations
 
@@ -97,6 +99,7 @@ def block_run(tmp_path_factory):
     return rep, work
 
 
+@pytest.mark.slow
 def test_block_routes_and_signs_off(block_run):
     rep, work = block_run
     res = json.loads((work / "result.json").read_text())
@@ -111,6 +114,7 @@ def test_block_routes_and_signs_off(block_run):
             assert inst.get(c.name, 0) >= 1, f"{c.name} not in the routed block"
 
 
+@pytest.mark.slow
 def test_block_klayout_deck_clean(block_run):
     rep, work = block_run
     rules = json.loads((work / "result.json").read_text())["drc"]["klayout_rules"]
@@ -120,6 +124,7 @@ def test_block_klayout_deck_clean(block_run):
     assert not rules, rules
 
 
+@pytest.mark.slow
 def test_lvs_catches_swapped_pins(block_run, tmp_path):
     """The same LVS on the flow's netlist with a flop's D and RESET_B swapped is a mismatch."""
     rep, work = block_run
