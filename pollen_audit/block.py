@@ -131,7 +131,7 @@ DOMINO_F = {"dand2": "A&B", "dand4": "A&B&C&D", "dor4": "A|B|C|D", "dao21": "(A1
 
 def _pg() -> str:
     return "".join(f'    pg_pin ("{n}") {{ pg_type : "{t}"; voltage_name : "{n}"; }}\n'
-                   for n, t in (("VGND", "primary_ground"), ("VNB", "nwell" if False else "pwell"),
+                   for n, t in (("VGND", "primary_ground"), ("VNB", "pwell"),
                                 ("VPB", "nwell"), ("VPWR", "primary_power")))
 
 
