@@ -17,6 +17,10 @@ no gap/notch below nwell.2a and no sliver below nwell.1, nsdm/psdm have no gap b
 and do not overlap, rails meet with the same extent, and the kit's KLayout DRC deck finds
 nothing on the seam window that it does not find on the two halves alone.
 
+Four cells at a corner: every choice of cells and orientations around a point where four cells meet
+(the VPWR and VGND seams): no layer covers the corners of two diagonal cells only (it would touch
+itself at one point: zero width and spacing, e.g. psdm.1/.2). Cheap: one layer set per cell corner.
+
 Scaling: each cell edge is reduced to a profile (all geometry within ``--depth`` um of the
 edge, as a canonical hash). A seam is the pair (profile, profile); seams equal under the
 mirror symmetries of the rules (flip about X, swap of sides) are one seam. The geometric
@@ -194,6 +198,7 @@ def run(args) -> Report:
     t0 = time.monotonic()
     seams, pair_count = build_seams(geos, row_cells, D)
     rail_checks(rep, geos, row_cells, sev_err)
+    corner_checks(rep, geos, row_cells, sev_err)
     geo_findings = seam_geometry_checks(seams, D, dbu)
     drc_findings, drc_note = ([], "kit DRC on seams skipped (--no-drc)")
     if not args.no_drc and seams:
@@ -501,6 +506,56 @@ def rail_checks(rep, geos, row_cells, sev_err):
                     f"{dict((n, fmt_iv(iv, DBU[0])) for n, iv in kr)} vs {b} left edge "
                     f"{dict((n, fmt_iv(iv, DBU[0])) for n, iv in kl)} ({npairs} cell/orientation pairs)",
                     layer="met1")
+
+
+# ------------------------------------------------------------------ four cells at one corner
+# Rows alternate: an R0-family row (R0, MY) under an MX-family row (MX, R180) shares VPWR; an MX-family row
+# under an R0-family row shares VGND. At a point where four cells meet, a layer that covers the corner of
+# two diagonal cells and not of the other two touches itself only at that point: a zero-width neck
+# (width and spacing rules of that layer, e.g. psdm.1/psdm.2).
+CORNER_SEAMS = {"VPWR": (("R0", "MY"), ("MX", "R180")), "VGND": (("MX", "R180"), ("R0", "MY"))}
+LAYER_NAMES = {NWELL: "nwell", NSDM: "nsdm", PSDM: "psdm", DIFF: "diff", TAP: "tap", MET1: "met1",
+               (78, 44): "hvtp", (125, 44): "lvtn", (67, 20): "li1", (66, 20): "poly", (95, 20): "npc"}
+
+
+def corner_layers(g: CellGeo, o: str, corner: str, eps: int = 2) -> frozenset:
+    """Layers that cover the inside of ``corner`` (ll, lr, ul, ur) of cell ``g`` placed with orientation ``o``."""
+    x = 0 if corner[1] == "l" else g.W
+    y = 0 if corner[0] == "l" else g.H
+    dx = eps if corner[1] == "l" else -eps
+    dy = eps if corner[0] == "l" else -eps
+    probe = db.Region(db.Box(min(x, x + dx), min(y, y + dy), max(x, x + dx), max(y, y + dy)))
+    return frozenset(ld for ld, r in g.oriented(o).items() if not (r & probe).is_empty()
+                     and (r & probe).area() == probe.area())
+
+
+def corner_checks(rep, geos, row_cells, sev_err):
+    """Every choice of four cells around a shared corner: no layer in a checkerboard (diagonal cells only)."""
+    found = 0
+    for net, (lower, upper) in CORNER_SEAMS.items():
+        quad = {}      # position -> {(cell, orientation): layers}
+        for pos, fam, corner in (("LL", lower, "ur"), ("LR", lower, "ul"), ("UL", upper, "lr"), ("UR", upper, "ll")):
+            quad[pos] = {(n, o): corner_layers(geos[n], o, corner) for n in row_cells for o in fam}
+        layers = set().union(*(s for q in quad.values() for s in q.values()))
+        for ld in sorted(layers):
+            has = {p: [k for k, s in q.items() if ld in s] for p, q in quad.items()}
+            lacks = {p: [k for k, s in q.items() if ld not in s] for p, q in quad.items()}
+            for diag, other in ((("LL", "UR"), ("LR", "UL")), (("LR", "UL"), ("LL", "UR"))):
+                if all(has[p] for p in diag) and all(lacks[p] for p in other):
+                    ex = {p: has[p][0] for p in diag} | {p: lacks[p][0] for p in other}
+                    name = LAYER_NAMES.get(ld, f"{ld[0]}/{ld[1]}")
+                    cells = " ".join(f"{p}={ex[p][0]}({ex[p][1]})" for p in ("UL", "UR", "LL", "LR"))
+                    n_bad = 1
+                    for p in diag:
+                        n_bad *= len(has[p])
+                    for p in other:
+                        n_bad *= len(lacks[p])
+                    rep.add(f"{ex['LL'][0]}|{ex['LR'][0]}|{ex['UL'][0]}|{ex['UR'][0]}", f"abut.corner.{name}", sev_err,
+                            f"four cells at a {net} corner: {name} covers the corner of {diag[0]} and {diag[1]} "
+                            f"but not of {other[0]} and {other[1]} (it touches itself at one point: zero width "
+                            f"and spacing); e.g. {cells}; {n_bad} such placements", layer=name)
+                    found += 1
+    return found
 
 
 def _bk(b: db.Box):

@@ -259,9 +259,10 @@ def implant_hints(cell: Cell) -> dict:
     for band, kind in (("lower", lower), ("upper", upper)):
         if len(kinds[band] & {"ndiff", "psubdiff"}) > 1 or len(kinds[band] & {"pdiff", "nsubdiff"}) > 1:
             raise StickError(f"{cell.source}: {band} band mixes diffusion and tap of opposite implant")
-    if any(kinds.values()):
-        hints[lower].append(_box(0, 0, w, ys))
-        hints[upper].append(_box(0, ys, w, h))
+    # every cell carries both bands, fill cells too: four cells meeting at a corner then never leave an
+    # implant touching itself corner to corner (psdm.1/.2, nsdm.1/.2; abut.corner)
+    hints[lower].append(_box(0, 0, w, ys))
+    hints[upper].append(_box(0, ys, w, h))
     hints["STDCELL"] = [_box(0, 0, w, h)]
     return hints
 

@@ -130,6 +130,22 @@ def test_seam_drc_caught(copy):
     assert rc == 1 and drc, js["findings"]
 
 
+def test_implant_missing_at_corners_caught(copy):
+    """The tap cell without its p+ (as a filler without implant bands): beside any cell it only leaves a
+    notch at the seam, but where four cells meet with two taps on a diagonal, the neighbours' p+ touches
+    itself at one point (psdm.1/.2), which only the four-cell corner check sees."""
+    gds, lef, d = copy
+
+    def strip(ly):
+        c = ly.cell(TAP)
+        c.shapes(ly.find_layer(94, 20)).clear()
+    hdlib.edit_gds(gds, strip)
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    corner = [f for f in js["findings"] if f["rule"] == "abut.corner.psdm"]
+    assert rc == 1 and corner, js["findings"]
+    assert TAP in corner[0]["cell"] and "VPWR corner" in corner[0]["message"]
+
+
 @pytest.mark.parametrize("damage", ["missing", "truncated", "not_gds", "lef_truncated"])
 def test_bad_input_exits_2(copy, damage, capsys):
     gds, lef, d = copy

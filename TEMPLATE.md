@@ -51,8 +51,8 @@ li.3 (y between 0.255 and 3.075).
 | n-diffusion | bottom at y = 0.30, top at most 1.21 | li1 over its first licon clears the li1 rail by li.3; difftap.9 (0.34 to nwell) |
 | p-diffusion | top at y = 3.03, bottom at least 1.73 | mirror of the above; difftap.8 (nwell encloses pdiff by 0.18) |
 | nwell | from y = 1.55 to 3.52 (0.19 past the row top), and 0.19 past the left and right edges | nwell.1 (a lone 1-site cell is 0.86 wide), nwell.2a (neighbours overlap, no notch); flipped rows overlap over the shared VPWR rail |
-| implant bands | lower band (y 0-1.55) n+ (`nsdm` 93/44), upper band (1.55-3.33) p+ (`psdm` 94/20), each over the full cell width (Magic mask hints) | nsdm/psdm.1-2 (0.38): abutting bands merge; psdm.5a (enclosure 0.125) |
-| tap cell implants | p+ from 0 to 1.17 and n+ from 1.93 to 3.33, full width | 0.38 short of the band split, so no implant meets its own kind corner to corner at a seam with a logic cell (nsdm.1/psdm.1) |
+| implant bands | lower band (y 0-1.55) n+ (`nsdm` 93/44), upper band (1.55-3.33) p+ (`psdm` 94/20), each over the full cell width (Magic mask hints), on every cell, fill cells included | nsdm/psdm.1-2 (0.38): abutting bands merge; psdm.5a (enclosure 0.125) |
+| tap cell implants | 3 sites: a 0.38 um ring that matches the bands (n+ at the bottom and lower sides, p+ at the top and upper sides), p+ over the p-tap and n+ over the n-tap inside | every cell's boundary carries the same implant profile, so no placement (side by side at any offset, alternate rows, four cells at a corner) leaves an implant touching itself corner to corner (nsdm/psdm.1-2; `pollen-audit abut`'s corner check) |
 | gates | L >= 0.15 (poly.1a), poly endcap 0.13 past diffusion (poly.8), source/drain 0.25 past the gate (poly.7), gate to licon 0.055 (licon.11) | |
 | poly contacts | 0.17 cut, poly pad 0.05/0.08 (licon.8/8a), li1 pad 0.08 on two sides (li.5), >= 0.19 from diffusion (licon.14) and 0.235 from p-diffusion (Magic licon.9 + psdm.5a); at least 0.32 from a cell edge so that npc (grown 0.1 round the cut) keeps npc.2 (0.27) to a neighbour's | |
 | diffusion contacts | as many 0.17 cuts as fit at 0.34 pitch (licon.2) with 0.04/0.06 enclosure (licon.5a/5c) | the yield check's "room for a second cut" |
@@ -69,5 +69,5 @@ OpenROAD platform place taps that way; the abutment check verifies the reach.
 ## Placement rules a user must keep
 
 - Rows alternate unflipped / flipped about X (shared rails). Any cell may also be mirrored about Y.
-- Tap cells in aligned columns across rows (as OpenROAD's `tapcell` places them). Two tap cells in
-  adjacent rows offset by less than 0.38 um + their width would put their p+ (or n+) regions corner to corner.
+- Tap cells anywhere: their boundary looks like any other cell's (a routed block's DRC found a four-cell
+  corner where a filler without implants sat diagonal to another; fill and tap cells now carry the bands).
