@@ -1,8 +1,9 @@
 """Issue 7, the routed block: the platform generated from the template, the block Verilog, and one real run
 of `pollen-audit block` (ORFS, Magic/KLayout DRC, netgen LVS, OpenSTA) with a damaged netlist caught by LVS.
 
-The full run (the `slow` tests) takes 4-6.5 minutes on 2-3 cores of a loaded machine: sign-off build about 1,
-flow 1.5-5 (the detailed router spends 2-4 minutes on the SLEEP net at one domino cell), checks 0.3. The
+The full run (the `slow` tests) takes 1-6.5 minutes on 2-3 cores of a loaded machine: sign-off build about 1
+(when build/ has no library GDS), flow 1-5 (on some placements the detailed router spends 2-4 minutes on the
+SLEEP net at a domino cell whose SLEEP pin sits in a met1 pocket), checks 0.3. The
 fast tests check the platform generator, the block Verilog and the stub Liberty.
 """
 from __future__ import annotations
