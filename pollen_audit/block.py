@@ -371,7 +371,8 @@ def sta(lib: Path, netlist: Path, sdc: Path, spef: Path | None, rundir: Path, co
     return {"corner": corner, "rc": p.returncode, "wns_setup": get("POLLEN_WNS_SETUP"), "wns_hold": get("POLLEN_WNS_HOLD"),
             "tns_setup": get("POLLEN_TNS_SETUP"),
             "domino_eval_slack": after("POLLEN_DOMINO_RISE"), "domino_precharge_hold_slack": after("POLLEN_DOMINO_PRECHARGE"),
-            "errors": re.findall(r"^(?:Error|Warning): .*", text, re.M)[:10], "spef": bool(spef)}
+            "errors": re.findall(r"^(?:Error|Warning).*", text, re.M)[:10], "spef": bool(spef),
+            "black_boxes": re.findall(r"module (\w+) not found", text)}
 
 
 # ---------------------------------------------------------------------------- main
@@ -409,7 +410,11 @@ def run(args) -> Report:
     libs = {"tt": merged_lib(lib_tt, stubs, work / "lib" / LIB_TT)}
     lib_ss = Path(args.lib_dir) / LIB_SS
     if lib_ss.is_file():
-        libs["ss"] = merged_lib(lib_ss, [c for c in stubs if c.name not in lib_cells(lib_ss)], work / "lib" / LIB_SS)
+        have_ss = lib_cells(lib_ss)
+        miss_ss = sorted(n for n in used if n not in have_ss)
+        for n in sorted(set(miss_ss) - set(missing)):
+            rep.add(n, "block.liberty_stub", "error", f"no Liberty for {n} in {rel(lib_ss)}: ss timing on a stub")
+        libs["ss"] = merged_lib(lib_ss, [cells_by_name[n] for n in miss_ss], work / "lib" / LIB_SS)
     gen = work / "platform"
     sys.path.insert(0, str(REPO / "platform/pollen_sc"))
     import generate as platgen
@@ -513,6 +518,9 @@ def run(args) -> Report:
         rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"], r["domino_eval_slack"],
                      r["domino_precharge_hold_slack"],
                      "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"])
+        if r["black_boxes"]:
+            rep.add(DESIGN, "block.sta.black_box", "error", f"OpenSTA {corner}: no Liberty cell for "
+                    + ", ".join(sorted(set(r["black_boxes"]))))
         if r["rc"] != 0 or r["wns_setup"] is None:
             rep.add(DESIGN, "block.sta", "error", f"OpenSTA {corner} failed: {r['errors'][:3]}")
         else:
