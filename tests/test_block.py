@@ -72,13 +72,12 @@ def test_block_uses_every_row_cell():
 
 def test_stub_liberty_reads_in_opensta(tmp_path):
     """The bring-up stub (cells views/lib lacks) is valid Liberty: OpenSTA links the block on it."""
-    cells = [c for c in library.cells() if c.kind in ("domino", "seq")]
-    lib = block.merged_lib(REPO / "views/lib" / block.LIB_TT, cells, tmp_path / "m.lib")
-    # the views Liberty may already hold some of them: keep one definition per cell
-    text = lib.read_text()
-    names = re.findall(r'^\s*cell\s*\(\s*"(\w+)"', text, re.M)
-    if len(names) != len(set(names)):
-        pytest.skip("views/lib already has domino/flop Liberty")
+    base = REPO / "views/lib" / block.LIB_TT
+    have = block.lib_cells(base)
+    cells = [c for c in library.cells() if c.kind in ("domino", "seq") and c.name not in have]
+    lib = block.merged_lib(base, cells, tmp_path / "m.lib")
+    names = re.findall(r'^\s*cell\s*\(\s*"(\w+)"', lib.read_text(), re.M)
+    assert len(names) == len(set(names))
     tcl = tmp_path / "t.tcl"
     tcl.write_text(f"read_liberty {lib}\nread_verilog {block.block_verilog()}\nlink_design {block.DESIGN}\n"
                    f"puts LINKED\n")
