@@ -314,8 +314,8 @@ def _rects(region: kdb.Region):
 
 
 # ---------------------------------------------------------------------------- Magic writer
-PORT_USE = {"VPWR": ("power", "inout"), "VGND": ("ground", "inout"),
-            "VPB": ("power", "inout"), "VNB": ("ground", "inout")}
+PORT_USE = {"VPWR": ("power", "bidirectional"), "VGND": ("ground", "bidirectional"),   # Magic says bidirectional for LEF INOUT
+            "VPB": ("power", "bidirectional"), "VNB": ("ground", "bidirectional")}
 
 
 def to_mag(cell: Cell) -> str:
