@@ -39,6 +39,7 @@ audit: setup
 	$(AUDIT) unique --gds $(GDS) || status=1; \
 	$(AUDIT) margins || status=1; \
 	$(MAKE) --no-print-directory views || status=1; \
+	$(MAKE) --no-print-directory block || status=1; \
 	$(MAKE) --no-print-directory audit-kit; \
 	exit $$status
 

@@ -9,6 +9,7 @@ library of our own (dual-Vt domino logic with a sleep switch, after Kursun and F
 ```
 make audit    # rebuild every cell from source, sign it off, run every check; writes reports/
 make test     # the CI test suite (pytest -m "not slow"), what .ci/run calls
+make block    # place and route pollen_block with our own ORFS platform; DRC, LVS, STA (part of make audit)
 ```
 
 Both create the virtual environments when they are missing (`make setup`):
@@ -40,6 +41,8 @@ regeneration diffs, and kit-wide runs.
 | `pollen_audit/characterize.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
 | `pollen_audit/margins.py`, `dominosim.py`, `seqsim.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) and the flop function/timing test |
 | `pollen_audit/cellroute.py` | design aid: routes a cell skeleton (`cells/<name>/<name>.skel`) into its stick file with li1/met1 |
+| `platform/pollen_sc/` | our OpenROAD-flow-scripts platform (tech LEF and tracks generated from `template.py` at run time, tap columns, met1 rail power grid) |
+| `block/`, `pollen_audit/block.py` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS against the flow's netlist with our Hdl21 cells, OpenSTA tt/ss (`reports/block.md`) |
 | `docs/report-format.md` | the JSON report shape shared by every check |
 | `reports/` | the reports `make audit` writes (summary table first) |
 | `build/` | everything generated (mag, GDS, LEF, extractions, simulations); never committed |
