@@ -1,7 +1,7 @@
 """Issue 7, the routed block: the platform generated from the template, the block Verilog, and one real run
 of `pollen-audit block` (ORFS, Magic/KLayout DRC, netgen LVS, OpenSTA) with a damaged netlist caught by LVS.
 
-The full run (the `slow` tests) takes 1-6.5 minutes on 2-3 cores of a loaded machine: sign-off build about 1
+The full run (in CI, `make test`) takes 1-6.5 minutes on 2-3 cores of a loaded machine: sign-off build about 1
 (when build/ has no library GDS), flow 1-5 (on some placements the detailed router spends 2-4 minutes on the
 SLEEP net at a domino cell whose SLEEP pin sits in a met1 pocket), checks 0.3. The
 fast tests check the platform generator, the block Verilog and the stub Liberty.
@@ -99,7 +99,6 @@ def block_run(tmp_path_factory):
     return rep, work
 
 
-@pytest.mark.slow
 def test_block_routes_and_signs_off(block_run):
     rep, work = block_run
     res = json.loads((work / "result.json").read_text())
@@ -114,17 +113,12 @@ def test_block_routes_and_signs_off(block_run):
             assert inst.get(c.name, 0) >= 1, f"{c.name} not in the routed block"
 
 
-@pytest.mark.slow
 def test_block_klayout_deck_clean(block_run):
     rep, work = block_run
     rules = json.loads((work / "result.json").read_text())["drc"]["klayout_rules"]
-    if rules and set(rules) <= {"psdm.1", "psdm.2"}:
-        pytest.xfail(f"known library defect, not waived: fill_1/fill_2 have no implant bands, so p+ of a logic "
-                     f"cell meets p+ of the next row's cell corner to corner at a fill cell ({rules})")
     assert not rules, rules
 
 
-@pytest.mark.slow
 def test_lvs_catches_swapped_pins(block_run, tmp_path):
     """The same LVS on the flow's netlist with a flop's D and RESET_B swapped is a mismatch."""
     rep, work = block_run
