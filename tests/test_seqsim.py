@@ -1,7 +1,8 @@
 """Flip-flop function test and setup/hold bisection on netlists (pollen_audit.seqsim).
 
-Until the flops' layouts (and so their R+C extractions) exist, the netlists under test are the Hdl21
-schematics exported at test time through .venv-hdl21 (they simulate the same devices), and the kit's
+The netlists under test are the Hdl21 schematics exported at test time through .venv-hdl21 (they
+simulate the same devices as the layouts; the R+C extractions of all six flops' layouts are simulated by
+`pollen-audit signoff`, which is slower), and the kit's
 dfrtp_1 / dfstp_1 / dfbbp_1 SPICE netlists (copied at test time from
 $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/) against models with the kit's pin names written here.
 Damaged copies (two pins' nets swapped, an inner node cut) must fail the function check.
