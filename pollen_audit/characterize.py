@@ -142,6 +142,10 @@ class SimError(RuntimeError):
     pass
 
 
+class BoundPasses(SimError):
+    """bisection: the failing bound passes (the boundary lies beyond it)."""
+
+
 class NoCharacterizer(BadInput):
     """The cell's kind has no plan in KINDS yet (reported as a warning; the cell has no Liberty view)."""
 
@@ -373,14 +377,14 @@ def bisect(passes: Callable[[float], bool], t_pass: float, t_fail: float, tol: f
                     break
                 known_pass = f
                 if f == t_fail:
-                    raise SimError(f"bisection: the failing bound {t_fail} ns passes")
+                    raise BoundPasses(f"bisection: the failing bound {t_fail} ns passes")
                 w *= 4
         t_pass, t_fail = known_pass, known_fail
     else:
         if not passes(t_pass):
             raise SimError(f"bisection: the passing bound {t_pass} ns fails")
         if passes(t_fail):
-            raise SimError(f"bisection: the failing bound {t_fail} ns passes")
+            raise BoundPasses(f"bisection: the failing bound {t_fail} ns passes")
     while abs(t_pass - t_fail) > tol:
         mid = (t_pass + t_fail) / 2
         if passes(mid):
@@ -616,7 +620,7 @@ class FlopBench:
             ev[f.d] = [(0.0, q_new)]
             r0 = c50 + async_release - dr / 2
             ev[pin] = [(0.0, 0), (r0, 0), (r0 + dr, 1)]
-        t_end = tc + 2.5
+        t_end = tc + cr + 2.5          # Q settles after the clock's ramp (slow clock, ss corner)
         r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05), self.clk_q(tc - 0.01, q_new)])
         return self.q_level(r.get("qf"), q_new), (None if r.get("dq") is None else r["dq"] * 1e9)
 
@@ -667,7 +671,8 @@ class FlopBench:
 
     def min_pulse(self, pin: str, high: bool, slew: float, guess: float | None = None) -> float:
         """Narrowest pulse (50 %-50 %, ns) on ``pin`` that still does its job: a CLK high (low) pulse
-        loads D, a RESET_B / SET_B low pulse clears / presets. Bisection between 3 ns and 0."""
+        loads D, a RESET_B / SET_B low pulse clears / presets. Bisection between 3 ns and 0; 0 when a
+        pulse of zero width at 50 % (a triangle peaking at 50 %, as slow as the slew) already works."""
         f, ramp = self.f, slew / SLEW_FRAC
 
         def works(w):
@@ -689,7 +694,10 @@ class FlopBench:
             t_end = tc + 2 * ramp + w + 3.0
             r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05)])
             return self.q_level(r.get("qf"), q_new)
-        return bisect(works, 3.0, 0.0, guess=guess)
+        try:
+            return bisect(works, 3.0, 0.0, guess=guess)
+        except BoundPasses:   # every pulse that reaches 50 % works (slow ramps): no width constraint at 50 %
+            return 0.0
 
 
 def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=None) -> tuple:
@@ -734,9 +742,9 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
             for j, ld in enumerate(loads):
                 b.load = ld
                 H = half_period(sl, ld, s.corner)
-                ev = b._reset_to(0, ramp)
-                t1 = b.TC
-                t2 = t1 + 2 * H
+                ev = b._reset_to(0, SETUP_RAMP)
+                t1 = b.TC + H                  # the set-up's own output edge settles into the load first
+                t2 = t1 + H + max(H, 3.0)      # D changes at t1 + H: at least 3 ns of setup for the second edge
                 # D keeps 0 through the set-up (a set flop is clocked to 0 at 2 ns), 1 for the first edge
                 ev[f.d] = [(0.0, 0), (3.5, 0), (3.5 + SETUP_RAMP, 1), (t1 + H, 1), (t1 + H + SETUP_RAMP, 0)]
                 ev[f.clk] = ev[f.clk] + [(t1, 0), (t1 + ramp, 1), (t1 + H, 1), (t1 + H + ramp, 0),
@@ -785,7 +793,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                     b.load = ld
                     H = half_period(sl, ld, s.corner)
                     ev = b._reset_to(1 - q_new, SETUP_RAMP)
-                    t1 = b.TC
+                    t1 = b.TC + H              # the set-up's own output edge settles into the load first
                     ev[apin] = [(0.0, 1), (t1, 1), (t1 + ramp, 0)]
                     m = []
                     for out in f.outputs:
@@ -822,7 +830,10 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                     vals = [[None] * len(cslews) for _ in cslews]
                     for i, cs in enumerate(cslews):
                         for j, ps in enumerate(cslews):   # warm start from the neighbouring point
-                            g = vals[i][j - 1] if j else (vals[i - 1][j] if i else None)
+                            if i and j:           # planar extrapolation from the three earlier neighbours
+                                g = vals[i - 1][j] + vals[i][j - 1] - vals[i - 1][j - 1]
+                            else:
+                                g = vals[i][j - 1] if j else (vals[i - 1][j] if i else None)
                             vals[i][j] = b.constraint(kind, cs, ps, e == "rise", guess=g, apin=pin)
                     t[f"{e}_constraint"] = {"index_1": cslews, "index_2": cslews, "values": vals}
                 tl.append(t)
