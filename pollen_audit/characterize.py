@@ -736,6 +736,9 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
         for out in f.outputs:
             tabs[out] = {k: [[None] * len(loads) for _ in slews] for k in
                          ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+        pout = f.q or f.qn           # internal power goes on one output (the same supply current)
+        ptabs = {k: [[None] * len(loads) for _ in slews] for k in ("rise_power", "fall_power")}
+        caps = {f.clk: {"rise": [], "fall": []}, f.d: {"rise": [], "fall": []}}
         vdd = s.corner.vdd
         for i, sl in enumerate(slews):
             ramp = sl / SLEW_FRAC
@@ -755,6 +758,15 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                     dn = "fall" if up == "rise" else "rise"
                     m += edge_meas(f"a{out.lower()}", vdd, node_in(f.clk), "rise", node_out(out), up, t1, t1 + H)
                     m += edge_meas(f"b{out.lower()}", vdd, node_in(f.clk), "rise", node_out(out), dn, t2, t2 + H)
+                # supply energy of each output edge (clock edge to settled), input charge of CLK and D
+                m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
+                      ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
+                      ("qcr", f"tran NAME integ i(v_{f.clk.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
+                      ("qcf", f"tran NAME integ i(v_{f.clk.lower()}) from={(t1 + H) * 1e-9:.6g} "
+                              f"to={(t2 - 0.01) * 1e-9:.6g}"),
+                      ("qdr", f"tran NAME integ i(v_{f.d.lower()}) from={3.45e-9:.6g} to={4.45e-9:.6g}"),
+                      ("qdf", f"tran NAME integ i(v_{f.d.lower()}) from={(t1 + H - 0.05) * 1e-9:.6g} "
+                              f"to={(t1 + H + 1.0) * 1e-9:.6g}")]
                 r = b.simulate(ev, t2 + H, m)
                 for out in f.outputs:
                     up = "rise" if out == f.q else "fall"
@@ -767,9 +779,24 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                     tabs[out][f"{up}_transition"][i][j] = r[f"a{o}t"] * 1e9
                     tabs[out][f"cell_{dn}"][i][j] = r[f"b{o}d"] * 1e9
                     tabs[out][f"{dn}_transition"][i][j] = r[f"b{o}t"] * 1e9
+                for nm in ("ea", "eb", "qcr", "qcf", "qdr", "qdf"):
+                    if r.get(nm) is None:
+                        raise SimError(f"CLK->{pout}: no {nm} at slew {sl}, load {ld} ({s.rundir})")
+                half_cv2 = 0.5 * ld * vdd * vdd                    # pJ, as measure_nldm (kit's split model)
+                up = "rise" if pout == f.q else "fall"
+                dn = "fall" if up == "rise" else "rise"
+                ptabs[f"{up}_power"][i][j] = -r["ea"] * vdd * 1e12 - half_cv2
+                ptabs[f"{dn}_power"][i][j] = -r["eb"] * vdd * 1e12 - half_cv2
+                caps[f.clk]["rise"].append(abs(r["qcr"]) / vdd * 1e12)
+                caps[f.clk]["fall"].append(abs(r["qcf"]) / vdd * 1e12)
+                caps[f.d]["rise"].append(abs(r["qdr"]) / vdd * 1e12)
+                caps[f.d]["fall"].append(abs(r["qdf"]) / vdd * 1e12)
         frag = {"timing": [{"pin": out, "related": f.clk, "sense": "non_unate", "type": "rising_edge",
                             **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in tabs[out].items()}}
-                           for out in f.outputs]}
+                           for out in f.outputs],
+                "power": [{"pin": pout, "related": f.clk,
+                           **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in ptabs.items()}}],
+                "caps": caps}
         if leak:
             frag["leakage"] = flop_leakage(s, f)
         return frag
@@ -783,6 +810,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
             b = FlopBench(s, f, loads[0])
             q_new = 0 if apin == f.reset else 1
             tabs = {out: {} for out in f.outputs}
+            acaps = []
             for out in f.outputs:
                 edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
                 tabs[out] = {f"cell_{edge}": [[None] * len(loads) for _ in slews],
@@ -800,7 +828,10 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                         edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
                         m += edge_meas(f"x{out.lower()}", s.corner.vdd, node_in(apin), "fall", node_out(out), edge,
                                        t1, t1 + H)
+                    m.append(("qa", f"tran NAME integ i(v_{apin.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"))
                     r = b.simulate(ev, t1 + H, m)
+                    if r.get("qa") is not None:
+                        acaps.append(abs(r["qa"]) / s.corner.vdd * 1e12)
                     for out in f.outputs:
                         edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
                         o = out.lower()
@@ -816,7 +847,8 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                 tl.append({"pin": out, "related": apin, "sense": "positive_unate" if to_q == (apin == f.reset)
                            else "negative_unate", "type": ttype,
                            **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in tabs[out].items()}})
-            return {"timing": tl}
+            # the pin's charge on its falling ramp (the rise happens in the set-up only)
+            return {"timing": tl, "caps": {apin: {"rise": list(acaps), "fall": list(acaps)}}}
         units.append(Unit(f"{apin}->Q", f.inputs, f.outputs, async_unit, cost=10))
 
     def constraint_unit(kinds, pin):

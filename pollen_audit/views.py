@@ -66,14 +66,15 @@ def cell_summary(cg, at: tuple | None = None) -> dict:
             d["pins"][p.name] = {"dir": p.attrs.get("direction"), "function": p.attrs.get("function")}
         power = {}
         for ip in p.find("internal_power"):
-            power[ip.attrs.get("related_pin")] = {g.kind: _tab(g) for g in ip.groups}
+            power[ip.attrs.get("related_pin")] = {g.kind: _tab(g) for g in ip.groups if "index_1" in g.attrs}
         for t in p.find("timing"):
             tt = t.attrs.get("timing_type", "combinational")
-            tabs = {g.kind: _tab(g) for g in t.groups}
+            tabs = {g.kind: _tab(g) for g in t.groups if "index_1" in g.attrs}   # (the kit has scalar ones)
             rel = t.attrs.get("related_pin")
             if "cell_rise" in tabs or "cell_fall" in tabs:
                 first = tabs.get("cell_rise") or tabs.get("cell_fall")
-                x, y = at or (first["index_1"][TYP], first["index_2"][TYP])
+                i1, i2 = first["index_1"], first["index_2"]
+                x, y = at or (i1[min(TYP, len(i1) - 1)], i2[min(TYP, len(i2) - 1)])
                 arc = {"pin": p.name, "related": rel, "type": tt, "sense": t.attrs.get("timing_sense"),
                        "slew": x, "load": y}
                 for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
