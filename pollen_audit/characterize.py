@@ -1011,13 +1011,12 @@ def run_units(jobs: list, workers: int) -> dict:
     out = {}
     with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         futs = [ex.submit(one, j) for j in jobs]
-        for f in cf.as_completed(futs):
+        cf.wait(futs)
+        for j, f in zip(jobs, futs):       # in job order (not completion order): a stable Liberty text
             try:
                 key, frag = f.result()
             except (SimError, BadInput, OSError, pexsim.PexSimError) as e:
-                key = futs.index(f)
-                key = jobs[key][0]
-                frag = e
+                key, frag = j[0], e
             out.setdefault(key, []).append(frag)
     return out
 
