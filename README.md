@@ -53,11 +53,12 @@ regeneration diffs, and kit-wide runs.
 |---|---|---|
 | support | inv_1, inv_4, buf_4, tiehilo_1, welltap, fill_1, fill_2, decap_4 | signed off (both DRC decks, LVS, PEX tt/ss), Liberty and datasheets |
 | domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points |
-| flops | dffr_1, dffr_2, dffs_1 | layout routed by `cellroute`; dffr_1/_2 signed off; dffs_1 DRC/LVS clean |
-| flops to do | dffs_2, dffsr_1, dffsr_2 | schematics, models and the function test exist; no layout yet |
+| flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss) |
 
-The flops are 22-23 sites (1.40x the kit's nearest flop's area, against a 1.15x target): every device is
-0.42 um wide and the breaks between blocks are wide because the in-cell router needs free columns.
+The flops are 22-28 sites, 1.33x-1.46x the kit's nearest flop's area, against a 1.15x target that is not
+met: every device is 0.42 um wide (the x2 flops have two 0.42 um output fingers, weaker than the kit's x2),
+every poly contact sits at y 1.48, and the breaks between blocks are wide because the in-cell router needs
+free columns. The tap cell is 3 sites (its implant ring matches the bands, see TEMPLATE.md).
 
 ## The CLI
 
