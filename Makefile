@@ -8,7 +8,10 @@ AUDIT := $(VENV)/bin/pollen-audit
 GDS := build/gds/pollen_sc.gds
 LEF := build/lef/pollen_sc.lef
 JOBS ?= $(shell nproc)
-export PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: point it at the folder that holds sky130A)
+endif
+export PDK_ROOT
 
 .PHONY: setup audit audit-kit test test-full clean
 

@@ -29,6 +29,7 @@ import sys
 import time
 from pathlib import Path
 
+from . import env
 from . import kdrc, library, lvs, magic
 from . import template as T
 from .report import BadInput, Report
@@ -65,7 +66,7 @@ def rel(p) -> str:
 
 
 def flow_home() -> Path:
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    return env.flow_home()
 
 
 # ---------------------------------------------------------------------------- cells of the block

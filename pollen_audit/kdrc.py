@@ -5,17 +5,18 @@ Every rule group the deck has is switched on: feol, beol, offgrid, seal and floa
 """
 from __future__ import annotations
 
-import os
 import subprocess
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import env
+
 GROUPS = ("feol", "beol", "offgrid", "seal", "floating_met")
 
 
 def deck() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+    return env.pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 
 
 @dataclass

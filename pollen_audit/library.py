@@ -8,13 +8,13 @@ cells/<dir>/cell.toml     kind (logic|seq|domino|tie|decap|tap|fill) and the kit
 from __future__ import annotations
 
 import fnmatch
-import os
 import re
 import tomllib
 from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
+from . import env
 from . import template as T
 
 REPO = Path(__file__).resolve().parent.parent
@@ -90,7 +90,7 @@ def tap_cell() -> CellSource:
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return env.pdk_root()
 
 
 def kit_lef() -> Path:

@@ -1,16 +1,17 @@
 """netgen LVS with the kit's setup (sky130A_setup.tcl), and device counts of SPICE netlists."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import env
+
 
 def setup_tcl() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    return env.pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 
 
 @dataclass

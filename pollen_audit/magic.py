@@ -6,17 +6,17 @@ folder). Scripts are generated Tcl, run as
 """
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from . import env
 from . import template as T
 
 
 def rcfile() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    return env.pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
 
 
 def run_tcl(body: str, cwd: Path, name: str = "run", timeout: int = 1800) -> str:

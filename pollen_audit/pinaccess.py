@@ -38,6 +38,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import env
 from . import lef as leflib
 from . import template as T
 from .lefgds import select_cells, show_path, split_cells
@@ -49,8 +50,7 @@ SKIP_USE = {"POWER", "GROUND"}
 
 
 def _default_tlef() -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
+    return env.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef"
 
 
 def _i(v: float) -> int:

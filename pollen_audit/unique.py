@@ -11,12 +11,12 @@ an error (``unique.equal_to_kit``). Cells without a kit cell of that width are r
 """
 from __future__ import annotations
 
-import os
 import time
 from pathlib import Path
 
 import klayout.db as db
 
+from . import env
 from .lefgds import boundary, load_gds, select_cells, show_path, split_cells
 from .report import BadInput, Report
 
@@ -25,8 +25,7 @@ KIT_SITE = 0.46
 
 
 def _default_kit_gds() -> Path:
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    return Path(root) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    return env.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 
 
 def top_cells(ly: db.Layout, prefix: str | None = None) -> list[str]:

@@ -26,7 +26,7 @@ from pollen_audit.library import CellSource
 
 ROOT = Path(__file__).resolve().parent.parent
 VENV_PY = ROOT / ".venv-hdl21" / "bin" / "python"
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = Path(os.environ.get("PDK_ROOT", ""))
 KIT_SPICE = PDK / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT = "sky130_fd_sc_hd__"
 FLOPS = ["dffr_1", "dffr_2", "dffs_1", "dffs_2", "dffsr_1", "dffsr_2"]

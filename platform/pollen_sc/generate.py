@@ -20,7 +20,6 @@ No number of the template is typed here: pitches, offsets, site and tap pitch co
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import shutil
 import sys
@@ -28,17 +27,17 @@ from pathlib import Path
 
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO))
-from pollen_audit import template as T  # noqa: E402
+from pollen_audit import env, template as T  # noqa: E402
 
 PLATFORM = "pollen_sc"
 
 
 def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    return env.pdk_root()
 
 
 def flow_home() -> Path:
-    return Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    return env.flow_home()
 
 
 def kit_tlef() -> Path:

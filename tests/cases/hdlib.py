@@ -12,7 +12,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", ""))
 HD = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd"
 HD_GDS = HD / "gds/sky130_fd_sc_hd.gds"
 HD_LEF = HD / "lef/sky130_fd_sc_hd.lef"

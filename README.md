@@ -19,7 +19,7 @@ Both create the virtual environments when they are missing (`make setup`):
   `python -m pollen_audit.schematic` runs in it.
 
 Tools used from the machine (not installed by the Makefile): Magic, netgen, KLayout, ngspice, Icarus
-Verilog, and the PDK at `$PDK_ROOT` (default `/opt/pdk`, `sky130A`). `.ci/run` checks that they are on
+Verilog, and the PDK at `$PDK_ROOT` (`sky130A`) and OpenROAD-flow-scripts at `$FLOW_HOME`; both variables must be set (a check that needs one and finds it unset exits 2 naming it). `.ci/run` checks that they are on
 `PATH` and then calls `make test`.
 
 `make test` runs every test not marked `slow`: the support cells' full sign-off (both DRC decks, LVS, PEX
