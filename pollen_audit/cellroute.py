@@ -11,7 +11,14 @@ Terminals:
   poly contact (y = 1.48)     -> nodes (col, track 3) and (col, track 4) (its li1 pad spans both)
 Each net is routed as a tree (A* from the tree to the nearest unconnected terminal), nets in
 order of span; on failure the failing net moves to the front and all nets are rerouted.
+Pin access: after routing, every net named by a `pin` statement must keep at least two on-track
+access points (pollen_audit.pinaccess): a node on a vertical track x = 0.24 + 0.48 k whose li1
+belongs to the pin net and whose met1 node and both horizontal neighbours carry no other net, so an
+mcon with its met1 pad fits. A pin net with fewer gets a reserved access point (the best candidate
+within a few li1 steps of its terminals, added as an extra terminal; the met1 node and its two
+neighbours are closed to other nets) and every net is rerouted, until each pin net has two.
 Output: the skeleton with `li`/`m1` rectangles and `mcon` statements appended after a marker line.
+When routing (or pin access) fails, the next seed (a shuffled net order) is tried, up to --seeds.
 Run: python -m pollen_audit.cellroute cells/<key>/<key>.skel -o cells/<key>/<key>.stick
 """
 from __future__ import annotations
@@ -68,6 +75,7 @@ def parse_terminals(text: str):
     Columns are every x that carries a contact or gate, plus `col X` statements (free channels).
     A diffusion contact column takes every level its li1 cover comes within li.3 of."""
     items, xs, width = [], set(), None
+    pins = []
     for raw in text.splitlines():
         line = raw.split("#", 1)[0].strip()
         if not line:
@@ -84,11 +92,14 @@ def parse_terminals(text: str):
             xs.add(round(float(pos[1]), 4))
         elif kw == "pcont":
             xs.add(round(float(pos[0]), 4))
+        elif kw == "pin" and opt.get("layer", "li1") == "li1":
+            pins.append(pos[0])
         if opt.get("net") or kw == "term":
             items.append((kw, pos, opt))
     cols = sorted(xs)
     index = {x: i for i, x in enumerate(cols)}
     terms, rails, novia = {}, [], set()
+    covered = set()                # terminal li1 nodes under which an mcon fits without drawn li1
     li_w, li_s, enc, lic = T.rule("li.1"), T.rule("li.3"), T.rule("li.5"), T.rule("licon.1")
     for kw, pos, opt in items:
         net = opt.get("net")
@@ -101,15 +112,18 @@ def parse_terminals(text: str):
             if net in RAILS:
                 rails.append((net, cols[c], pos[0], lo, hi))
             terms.setdefault(net, []).append([(c, k, LI) for k in lv])
+            covered |= {(c, k, LI) for k in lv if LEVELS[k] - li_w / 2 > lo - 1e-9 and LEVELS[k] + li_w / 2 < hi + 1e-9}
         elif kw == "pcont":
             c = index[round(float(pos[0]), 4)]
             if abs(float(pos[1]) - 1.48) > 1e-6:
                 raise ValueError("the router expects poly contacts at y = 1.48")
             terms.setdefault(net, []).append([(c, PAD_LEVELS[0], LI), (c, PAD_LEVELS[1], LI)])
+            covered |= {(c, PAD_LEVELS[0], LI), (c, PAD_LEVELS[1], LI)}
         elif kw == "term":                       # term NET X LEVEL(1-7) [m1]: an extra terminal node
             layer = M1 if "m1" in pos[3:] else LI
             terms.setdefault(pos[0], []).append([(index[round(float(pos[1]), 4)], int(pos[2]) - 1, layer)])
-    return cols, terms, rails, width, novia
+    pins = [p for p in dict.fromkeys(pins) if p in terms and p not in RAILS]
+    return cols, terms, rails, width, novia, pins, covered
 
 
 # step costs: li1 is for short vertical drops, met1 for horizontal runs
@@ -142,8 +156,9 @@ class Router:
     than one net wants (a node or its horizontal neighbour on the same layer) get dearer each round
     until every net finds room."""
 
-    def __init__(self, terms: dict, cols: list, novia=(), blocked=()):
+    def __init__(self, terms: dict, cols: list, novia=(), blocked=(), reserved=None):
         self.terms, self.cols = terms, cols
+        self.reserved = dict(reserved or {})          # met1 node -> the only net that may use it
         self.ncol = len(cols)
         self.novia, self.blocked = set(novia), set(blocked)
         self.fixed = {}                              # terminal node -> net (hard)
@@ -160,6 +175,8 @@ class Router:
     def legal(self, node, net) -> bool:
         c, l, y = node
         if not (0 <= c < self.ncol and 0 <= l < len(LEVELS)) or node in self.blocked:
+            return False
+        if self.reserved.get(node, net) != net:
             return False
         return all(self.fixed.get(h, net) == net for h in _halo(node))
 
@@ -318,18 +335,132 @@ def picture(grid: Grid, use=None) -> str:
     return "\n".join(lines)
 
 
-def solve(terms: dict, cols: list, seed: int = 1, novia=(), blocked=(), rounds: int = 120):
+def solve(terms: dict, cols: list, seed: int = 1, novia=(), blocked=(), rounds: int = 120, reserved=None):
     nets = [n for n in terms if len(terms[n]) > 1 and n not in RAILS]
     span = lambda n: max(g[0][0] for g in terms[n]) - min(g[0][0] for g in terms[n])
     order = sorted(nets, key=span, reverse=True)
     random.Random(seed).shuffle(order) if seed > 1 else None
-    r = Router(terms, cols, novia, blocked)
+    r = Router(terms, cols, novia, blocked, reserved)
     rounds = r.run(order, rounds=rounds, seed=seed)
     return r.grid(), order, rounds
 
 
+# ---------------------------------------------------------------------------- pin access
+MIN_ACCESS = 2
+ACCESS_REACH = 3                 # li1 steps a reserved access point may lie from the pin's own li1
+
+
+def on_track(x: float) -> bool:
+    tr = T.TRACKS["met2"]
+    k = (x - tr.offset) / tr.pitch
+    return abs(k - round(k)) < 1e-6
+
+
+def _drawn_li(grid: Grid, terms: dict, covered: set, net: str) -> set:
+    """(col, lvl) where the net's li1 covers a whole mcon (the li1 the emitter draws, or a contact
+    or pad cover)."""
+    term_nodes = {n for g in terms.get(net, []) for n in g}
+    used = {n for e in grid.edges for n in e}
+    out = set()
+    for (c, l, y), o in grid.owner.items():
+        if o != net or y != LI:
+            continue
+        n = (c, l, LI)
+        if n not in term_nodes or n in used or (c, l) in grid.vias or n in covered:
+            out.add((c, l))
+    return out
+
+
+def _met1_free(grid: Grid, net: str, c: int, l: int) -> bool:
+    return all(grid.owner.get((c + d, l, M1), net) == net for d in (-1, 0, 1))
+
+
+def access_points(grid: Grid, terms: dict, covered: set, net: str) -> list:
+    return sorted((c, l) for c, l in _drawn_li(grid, terms, covered, net)
+                  if on_track(grid.xs[c]) and _met1_free(grid, net, c, l))
+
+
+def _candidates(grid: Grid, terms: dict, covered: set, net: str, fixed: dict, skip: set) -> list:
+    """On-track (col, lvl) reachable in li1 from the net's li1 within ACCESS_REACH free steps (a
+    horizontal step counts two), best first: fewest other-net met1 nodes to move away, then the
+    shortest li1 extension."""
+    start = _drawn_li(grid, terms, covered, net)
+    dist = {n: 0 for n in start}
+    heap = [(0, n) for n in start]
+    while heap:
+        d, (c, l) = heapq.heappop(heap)
+        if d > dist.get((c, l), 1e9):
+            continue
+        for m, step in (((c + 1, l), 2), ((c - 1, l), 2), ((c, l + 1), 1), ((c, l - 1), 1)):
+            if not (0 <= m[0] < grid.ncol and 0 <= m[1] < len(LEVELS)) or d + step > ACCESS_REACH:
+                continue
+            if any(fixed.get((m[0] + k, m[1], LI), net) != net for k in (-1, 0, 1)):
+                continue
+            if d + step < dist.get(m, 1e9):
+                dist[m] = d + step
+                heapq.heappush(heap, (d + step, m))
+    out = []
+    for (c, l), d in dist.items():
+        if not on_track(grid.xs[c]) or (c, l) in skip:
+            continue
+        if any(fixed.get((c + k, l, M1), net) != net for k in (-1, 0, 1)):
+            continue
+        moved = sum(1 for k in (-1, 0, 1) if grid.owner.get((c + k, l, M1), net) != net)
+        lio = sum(1 for k in (-1, 0, 1) if grid.owner.get((c + k, l, LI), net) != net) if d else 0
+        out.append((2 * moved + lio + d, c, l))
+    return [(c, l) for _, c, l in sorted(out)]
+
+
+def solve_with_access(terms: dict, cols: list, pins: list, covered: set, seed: int = 1, novia=(),
+                      rounds: int = 120, tries: int = 10, log=None):
+    """Route, then reserve access points for pin nets with fewer than MIN_ACCESS and reroute; a
+    reservation that leaves the cell unroutable is dropped and the next candidate tried (up to
+    `tries` per step)."""
+    terms = {n: [list(g) for g in gs] for n, gs in terms.items()}
+    covered = set(covered)
+    reserved, taken, banned = {}, {}, set()      # met1 node -> net; net -> [(c, l)]; (net, c, l)
+    fixed = {n: net for net, gs in terms.items() for g in gs for n in g}
+    best = solve(terms, cols, seed, novia=novia, rounds=rounds, reserved=reserved)
+    while True:
+        grid = best[0]
+        have = {p: access_points(grid, terms, covered, p) for p in pins}
+        short = [p for p in pins if len(have[p]) < MIN_ACCESS]
+        if not short:
+            return (*best, terms, reserved)
+        p = min(short, key=lambda q: len(have[q]))
+        cand = [cl for cl in _candidates(grid, terms, covered, p, fixed, set(have[p]) | set(taken.get(p, [])))
+                if (p, *cl) not in banned
+                and all(reserved.get((cl[0] + k, cl[1], M1), p) == p for k in (-1, 0, 1))]
+        for c, l in cand[:tries]:
+            res2 = dict(reserved)
+            for k in (-1, 0, 1):
+                res2[(c + k, l, M1)] = p
+            terms2 = {n: list(gs) for n, gs in terms.items()}
+            new_term = (c, l, LI) not in fixed
+            if new_term:
+                terms2[p] = terms2[p] + [[(c, l, LI)]]
+            try:
+                got = solve(terms2, cols, seed, novia=novia, rounds=rounds, reserved=res2)
+            except RuntimeError:
+                banned.add((p, c, l))
+                if log:
+                    log(f"pin {p}: access point x={cols[c]:.2f} y={LEVELS[l]:.3f} leaves the cell unroutable")
+                continue
+            reserved, terms, best = res2, terms2, got
+            taken.setdefault(p, []).append((c, l))
+            if new_term:
+                fixed[(c, l, LI)] = p
+                covered.add((c, l, LI))
+            if log:
+                log(f"pin {p}: {len(have[p])} access point(s); reserved x={cols[c]:.2f} y={LEVELS[l]:.3f}")
+            break
+        else:
+            raise RuntimeError(f"pin access: pin {p} has {len(have[p])} access point(s) and no candidate "
+                               f"reservation routes")
+
+
 # ---------------------------------------------------------------------------- emit
-def emit(grid: Grid, terms: dict) -> list[str]:
+def emit(grid: Grid, terms: dict, keep=()) -> list[str]:
     _xy = lambda c, l: (grid.xs[c], LEVELS[l])
     out = [MARK]
     hw_li, hw_m1 = T.rule("li.1") / 2, T.rule("m1.1") / 2
@@ -341,7 +472,7 @@ def emit(grid: Grid, terms: dict) -> list[str]:
     term_nodes = {n for gs in terms.values() for g in gs for n in g}
     for (c, l, y), net in sorted(grid.owner.items()):
         if (c, l, y) in term_nodes and y == LI and not any((c, l, y) in e for e in grid.edges) \
-                and (c, l) not in grid.vias:
+                and (c, l) not in grid.vias and (c, l, y) not in keep:
             continue                      # an unused terminal node: the contact or pad is there already
         x, yy = _xy(c, l)
         hw = hw_li if y == LI else hw_m1
@@ -383,16 +514,27 @@ def rail_ties(rails) -> list[str]:
     return out
 
 
-def route_file(skel: Path, out: Path, seed: int = 1, rounds: int = 120) -> dict:
+def route_file(skel: Path, out: Path, seed: int = 1, rounds: int = 120, seeds: int = 8) -> dict:
     text = Path(skel).read_text()
-    cols, terms, rails, width, novia = parse_terminals(text)
+    cols, terms, rails, width, novia, pins, covered = parse_terminals(text)
     if cols[0] < 0.2 or cols[-1] > width - 0.2:
         raise ValueError("a column lies too close to the cell edge")
-    grid, order, used = solve(terms, cols, seed, novia=novia, rounds=rounds)
+    log = lambda m: print(m, file=sys.stderr)
+    for s in range(seed, seed + seeds):          # seed 1: nets by span; later seeds shuffle the order
+        try:
+            grid, order, used, terms2, reserved = solve_with_access(terms, cols, pins, covered, s, novia=novia,
+                                                                    rounds=rounds, log=log)
+            break
+        except RuntimeError as e:
+            if s == seed + seeds - 1:
+                raise
+            log(f"seed {s}: {str(e).splitlines()[-1]}; trying seed {s + 1}")
+    keep = {n for net, gs in terms2.items() for g in gs[len(terms.get(net, [])):] for n in g}   # reserved access li1
     body = text.split(MARK)[0].rstrip("\n").splitlines()
-    lines = body + rail_ties(rails) + emit(grid, terms)
+    lines = body + rail_ties(rails) + emit(grid, terms2, keep)
     Path(out).write_text("\n".join(lines) + "\n")
-    return {"nets": order, "vias": len(grid.vias), "rounds": used}
+    access = {p: len(access_points(grid, terms2, covered, p)) for p in pins}
+    return {"nets": order, "vias": len(grid.vias), "rounds": used, "access": access, "seed": s}
 
 
 def main(argv=None) -> int:
@@ -402,9 +544,11 @@ def main(argv=None) -> int:
     ap.add_argument("-o", "--out", type=Path, required=True)
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--rounds", type=int, default=120, help="negotiation rounds before giving up")
+    ap.add_argument("--seeds", type=int, default=8, help="seeds tried in turn (from --seed) while routing fails")
     a = ap.parse_args(argv)
-    info = route_file(a.skeleton, a.out, a.seed, a.rounds)
-    print(f"routed {len(info['nets'])} nets with {info['vias']} mcons in {info['rounds']} rounds -> {a.out}")
+    info = route_file(a.skeleton, a.out, a.seed, a.rounds, a.seeds)
+    print(f"routed {len(info['nets'])} nets with {info['vias']} mcons in {info['rounds']} rounds (seed {info['seed']}) -> {a.out}; "
+          "pin access points: " + ", ".join(f"{p} {n}" for p, n in info["access"].items()))
     return 0
 
 
