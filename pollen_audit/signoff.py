@@ -206,11 +206,11 @@ def tech_lef() -> str:
     return "\n".join(lines) + "\n"
 
 
-def merge_lef(cells, out: Path) -> Path:
-    """Library LEF: site definition plus every cell's Magic-written MACRO."""
+def merge_lef(cells, out: Path, lef_dir: Path = BUILD / "lef" / "cells") -> Path:
+    """Library LEF: site definition plus every cell's Magic-written MACRO (from ``lef_dir``)."""
     body = [tech_lef()]
     for c in cells:
-        text = (BUILD / "lef" / "cells" / f"{c.name}.lef").read_text()
+        text = (Path(lef_dir) / f"{c.name}.lef").read_text()
         start = text.index(f"MACRO {c.name}")
         end = text.index(f"END {c.name}") + len(f"END {c.name}")
         body.append(text[start:end] + "\n")

@@ -107,6 +107,20 @@ def test_our_library_with_openroad(tmp_path):
     assert not [f for f in js["findings"] if f["rule"] == "pinaccess.openroad_disagrees"], js["findings"]
 
 
+def test_every_pin_of_ours_has_two_access_points(tmp_path):
+    """Issue 7 target on our library, built from source at test time: no pin below two on-track points."""
+    from pollen_audit import library, magic, signoff, stick
+    cells = library.cells()
+    for c in cells:
+        stick.convert(c.stick, tmp_path / "mag")
+        magic.write_lef(tmp_path / "mag", c.name, tmp_path / "lef")
+    lef = signoff.merge_lef(cells, tmp_path / "pollen_sc.lef", lef_dir=tmp_path / "lef")
+    rc = cli.main(["pinaccess", "--lef", str(lef), "--out", str(tmp_path / "r")])
+    js = json.loads((tmp_path / "r" / "pinaccess.json").read_text())
+    assert js["summary"]["cells"] == len(cells)
+    assert rc == 0, [f["message"] for f in js["findings"] if f["severity"] == "error"]
+
+
 @pytest.mark.slow
 def test_whole_kit_report_only(tmp_path):
     rc = cli.main(["pinaccess", "--lef", str(hdlib.HD_LEF), "--tlef", str(hdlib.HD_TLEF), "--report-only",
