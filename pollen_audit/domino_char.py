@@ -28,6 +28,53 @@ from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base
                            leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
 
 
+DOM_EXTRA = 1.0   # ns added to characterize.half_period: a 4-high stack at ss evaluates in ~0.6 ns and its
+                  # 80 % point comes later (the shared window, sized for static cells, misses it)
+
+
+def window(sl: float, ld: float, corner) -> float:
+    return half_period(sl, ld, corner) + DOM_EXTRA
+
+
+def measure_clk(s, arc, slews: list, loads: list) -> dict:
+    """CLK->X tables as ``characterize.measure_nldm`` (CLK rise = evaluation, CLK fall = precharge,
+    internal energy, CLK charge) with the domino window (``window``)."""
+    vdd = s.corner.vdd
+    tabs = {k: [[None] * len(loads) for _ in slews] for k in
+            ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+    caps = {"rise": [], "fall": []}
+    for i, sl in enumerate(slews):
+        ramp = sl / SLEW_FRAC
+        for j, ld in enumerate(loads):
+            H = window(sl, ld, s.corner)
+            t1, t2 = T0, T0 + H
+            cmds = [s.load(o, ld) for o in s.outputs]
+            cmds += [s.const(p, v) for p, v in arc.side.items()]
+            cmds.append(s.pwl(arc.related, [(0, 0), (t1, 0), (t1 + ramp, 1), (t2, 1), (t2 + ramp, 0)]))
+            cmds.append(s.tran(t2 + H, max(min(ramp / 10, H / 50), 0.001)))
+            m = edge_meas("a", vdd, node_in(arc.related), "rise", node_out(arc.pin), "rise", t1, t2)
+            m += edge_meas("b", vdd, node_in(arc.related), "fall", node_out(arc.pin), "fall", t2, t2 + H)
+            m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
+                  ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
+                  ("qa", f"tran NAME integ i(v_{arc.related.lower()}) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
+                  ("qb", f"tran NAME integ i(v_{arc.related.lower()}) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}")]
+            r = s.run(cmds + meas(m))
+            for nm in ("ad", "at", "bd", "bt", "ea", "eb", "qa", "qb"):
+                if r.get(nm) is None:
+                    raise SimError(f"{arc.related}->{arc.pin}: no {nm} at slew {sl} ns, load {ld} pF "
+                                   f"(log {s.rundir / 'ngspice.log'}) {r.get('_error', '')}")
+            tabs["cell_rise"][i][j] = r["ad"] * 1e9
+            tabs["rise_transition"][i][j] = r["at"] * 1e9
+            tabs["cell_fall"][i][j] = r["bd"] * 1e9
+            tabs["fall_transition"][i][j] = r["bt"] * 1e9
+            half_cv2 = 0.5 * ld * vdd * vdd
+            tabs["rise_power"][i][j] = -r["ea"] * vdd * 1e12 - half_cv2
+            tabs["fall_power"][i][j] = -r["eb"] * vdd * 1e12 - half_cv2
+            caps["rise"].append(abs(r["qa"]) / vdd * 1e12)
+            caps["fall"].append(abs(r["qb"]) / vdd * 1e12)
+    return {"tables": tabs, "caps": caps}
+
+
 def _cell(c):
     from .margins import describe
     return describe(c, CH.netlist_of(c))
@@ -42,7 +89,7 @@ def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t
     for i, sl in enumerate(slews):
         ramp = sl / SLEW_FRAC
         for j, ld in enumerate(loads):
-            H = half_period(sl, ld, s.corner)
+            H = window(sl, ld, s.corner)
             t1 = t_ready
             cmds = [s.load(o, ld) for o in s.outputs] + list(setup)
             cmds.append(s.pwl(pin, [(0, 0), (t1, 0), (t1 + ramp, 1)]))
@@ -51,7 +98,7 @@ def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t
             m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
                   ("qa", f"tran NAME integ i(v_{pin.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}")]
             r = s.run(cmds + meas(m))
-            if r.get("ad") is None or r.get("at") is None:
+            if any(r.get(k) is None for k in ("ad", "at", "ea", "qa")):
                 raise SimError(f"{pin}->{out}: no rise at slew {sl} ns, load {ld} pF ({s.rundir})")
             tabs["cell_rise"][i][j] = r["ad"] * 1e9
             tabs["rise_transition"][i][j] = r["at"] * 1e9
@@ -79,7 +126,7 @@ def plan_domino(c, corner, slews=None, loads=None) -> tuple:
         side = {p: b for p, b in zip(d.ins, crit)}
         if d.has_sleep:
             side["SLEEP"] = 0
-        r = measure_nldm(s, Arc("X", "CLK", "positive_unate", side, "rise"), slews, loads)
+        r = measure_clk(s, Arc("X", "CLK", "positive_unate", side, "rise"), slews, loads)
         t = r["tables"]
         frag = {"timing": [{"pin": "X", "related": "CLK", "sense": "positive_unate", "type": "combinational",
                             **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
