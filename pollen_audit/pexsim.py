@@ -26,6 +26,7 @@ import math
 import os
 import re
 import shutil
+import signal
 import subprocess
 import time
 from dataclasses import dataclass, field
@@ -46,7 +47,13 @@ class Corner:
 CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 100.0)}
 LEVEL_FRACTION = 0.10          # outputs must settle within 10 % of the rail
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
-NGSPICE_TIMEOUT = 300
+NGSPICE_CPU_S = 300            # hang guard per ngspice run, in CPU seconds (the same on a loaded machine)
+NGSPICE_TIMEOUT = 1800         # wall-clock guard (s), for a run that waits without using CPU
+
+
+def _cpu_limit():
+    import resource
+    resource.setrlimit(resource.RLIMIT_CPU, (NGSPICE_CPU_S, NGSPICE_CPU_S + 5))
 
 
 class PexSimError(Exception):
@@ -143,7 +150,8 @@ def _run_decks(jobs: dict) -> dict:
             stale.unlink()
         log = open(rundir / "ngspice.log", "w")
         procs[c] = (subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=rundir, stdout=log,
-                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL),
+                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL,
+                                     preexec_fn=_cpu_limit),
                     log, time.monotonic())
     out = {}
     for c, (p, log, t0) in procs.items():
@@ -161,7 +169,9 @@ def _run_decks(jobs: dict) -> dict:
 
 def _ngspice_error(rc, log: str) -> str | None:
     if rc is None:
-        return f"ngspice timed out after {NGSPICE_TIMEOUT} s"
+        return f"ngspice timed out after {NGSPICE_TIMEOUT} s wall clock"
+    if rc in (-signal.SIGXCPU, -signal.SIGKILL):
+        return f"ngspice used more than {NGSPICE_CPU_S} s of CPU"
     bad = [l.strip() for l in log.splitlines()
            if re.search(r"\b(error|singular matrix|timestep too small|no such|not found|"
                         r"unknown subckt|could not find)\b", l, re.I)
