@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 20 | 0 | 0 | 0.32 |
+| 23 | 0 | 0 | 0.26 |
 
 Inputs: `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `cells` = `all`, `report_only` = `False`
 
@@ -20,7 +20,7 @@ Inputs: `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `c
 
 ## Notes
 
-- 20 cells checked in 0.3 s
+- 23 cells checked in 0.3 s
 - Pins on pwell (no drawn GDS layer in SKY130) are checked only for a label of the same name on 64/59 or 122/5,16.
 
 ## Findings

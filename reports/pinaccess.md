@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 20 | 10 | 0 | 0.1 |
+| 23 | 0 | 0 | 0.1 |
 
 Inputs: `lef` = `build/lef/pollen_sc.lef`, `tlef` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, `tracks` = `pollen_audit/template.py TRACKS`, `cells` = `all`, `min_access` = `2`, `openroad` = `False`, `report_only` = `False`
 
@@ -11,19 +11,22 @@ Inputs: `lef` = `build/lef/pollen_sc.lef`, `tlef` = `$PDK_ROOT/sky130A/libs.ref/
 | cell | signal pins | min | pins < 2 | access points per pin |
 |---|---|---|---|---|
 | pollen_sc__buf_4 | 2 | 2 | 0 | A:2, X:4 |
-| pollen_sc__dand2_1 | 5 | 0 | 1 | CLK:2, B:2, A:2, SLEEP:0, X:7 |
-| pollen_sc__dand4_1 | 7 | 0 | 1 | CLK:2, D:2, C:2, B:2, A:2, SLEEP:0, X:7 |
+| pollen_sc__dand2_1 | 5 | 2 | 0 | CLK:2, B:2, A:2, SLEEP:2, X:7 |
+| pollen_sc__dand4_1 | 7 | 2 | 0 | CLK:2, D:2, C:2, B:2, A:2, SLEEP:2, X:7 |
 | pollen_sc__dand4_1_dvt | 6 | 2 | 0 | CLK:2, D:2, C:2, B:2, A:2, X:7 |
 | pollen_sc__dand4_1_lvt | 6 | 2 | 0 | CLK:2, D:2, C:2, B:2, A:2, X:7 |
-| pollen_sc__dao21_1 | 6 | 0 | 1 | CLK:2, B1:2, A1:2, A2:2, SLEEP:0, X:7 |
+| pollen_sc__dao21_1 | 6 | 2 | 0 | CLK:2, B1:2, A1:2, A2:2, SLEEP:2, X:7 |
 | pollen_sc__dao21_1_dvt | 5 | 2 | 0 | CLK:2, B1:2, A1:2, A2:2, X:7 |
 | pollen_sc__dao21_1_lvt | 5 | 2 | 0 | CLK:2, B1:2, A1:2, A2:2, X:7 |
-| pollen_sc__dao22_1 | 7 | 0 | 1 | CLK:2, A2:2, A1:2, B1:2, B2:2, SLEEP:0, X:7 |
+| pollen_sc__dao22_1 | 7 | 2 | 0 | CLK:2, A2:2, A1:2, B1:2, B2:2, SLEEP:2, X:7 |
 | pollen_sc__decap_4 | 0 | - | 0 | - |
-| pollen_sc__dffr_1 | 4 | 1 | 3 | CLK:1, RESET_B:1, D:2, Q:1 |
-| pollen_sc__dffr_2 | 4 | 1 | 2 | CLK:1, RESET_B:1, D:2, Q:5 |
+| pollen_sc__dffr_1 | 4 | 2 | 0 | CLK:2, RESET_B:2, D:2, Q:2 |
+| pollen_sc__dffr_2 | 4 | 2 | 0 | CLK:2, RESET_B:2, D:2, Q:5 |
 | pollen_sc__dffs_1 | 4 | 2 | 0 | D:2, CLK:4, SET_B:3, Q:3 |
-| pollen_sc__dor4_1 | 7 | 0 | 1 | CLK:2, A:2, B:2, C:2, D:2, SLEEP:0, X:7 |
+| pollen_sc__dffs_2 | 4 | 2 | 0 | D:2, CLK:4, SET_B:3, Q:3 |
+| pollen_sc__dffsr_1 | 6 | 2 | 0 | D:2, CLK:5, RESET_B:3, SET_B:2, Q:5, Q_N:5 |
+| pollen_sc__dffsr_2 | 6 | 2 | 0 | D:2, CLK:5, RESET_B:2, SET_B:2, Q:4, Q_N:5 |
+| pollen_sc__dor4_1 | 7 | 2 | 0 | CLK:2, A:2, B:2, C:2, D:2, SLEEP:2, X:7 |
 | pollen_sc__fill_1 | 0 | - | 0 | - |
 | pollen_sc__fill_2 | 0 | - | 0 | - |
 | pollen_sc__inv_1 | 2 | 2 | 0 | A:2, Y:2 |
@@ -33,20 +36,9 @@ Inputs: `lef` = `build/lef/pollen_sc.lef`, `tlef` = `$PDK_ROOT/sky130A/libs.ref/
 
 ## Notes
 
-- 74 signal pins in 20 cells, 10 with fewer than 2 access points; tracks from pollen_audit/template.py TRACKS; vias: L1M1_PR, L1M1_PR_R, L1M1_PR_M, L1M1_PR_MR, L1M1_PR_C, M1M2_PR, M1M2_PR_R, M1M2_PR_M, M1M2_PR_MR, M1M2_PR_C.
+- 90 signal pins in 23 cells, 0 with fewer than 2 access points; tracks from pollen_audit/template.py TRACKS; vias: L1M1_PR, L1M1_PR_R, L1M1_PR_M, L1M1_PR_MR, L1M1_PR_C, M1M2_PR, M1M2_PR_R, M1M2_PR_M, M1M2_PR_MR, M1M2_PR_C.
 - An access point is an intersection of the horizontal and vertical tracks of the via's metal pair (li1/met1 pins: met1 x met2) inside the pin, where a fixed via's lower shape lies inside the pin and its upper pad keeps the upper layer's spacing to other pins and OBS. Not checked: neighbouring cells, cut-to-cut spacing, minimum area of the pad, off-track or via-in-pin points a router may also use.
 
 ## Findings
 
-| cell | rule | severity | net | layer | where (um) | message |
-|---|---|---|---|---|---|---|
-| pollen_sc__dand2_1 | pinaccess.too_few | error | SLEEP | li1 |  | pin SLEEP: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 2); points: none |
-| pollen_sc__dand4_1 | pinaccess.too_few | error | SLEEP | li1 |  | pin SLEEP: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 2); points: none |
-| pollen_sc__dao21_1 | pinaccess.too_few | error | SLEEP | li1 |  | pin SLEEP: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 2); points: none |
-| pollen_sc__dao22_1 | pinaccess.too_few | error | SLEEP | li1 |  | pin SLEEP: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 2); points: none |
-| pollen_sc__dffr_1 | pinaccess.too_few | error | CLK | li1/met1 | (0.720, 1.665) | pin CLK: 1 access point(s) < 2 (19 on-track points on the pin, blocked: via outside pin 17, spacing to other pins/OBS 1); points: (0.720, 1.665) L1M1_PR |
-| pollen_sc__dffr_1 | pinaccess.too_few | error | RESET_B | li1/met1 | (1.200, 2.035) | pin RESET_B: 1 access point(s) < 2 (14 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 2); points: (1.200, 2.035) L1M1_PR |
-| pollen_sc__dffr_1 | pinaccess.too_few | error | Q | li1 | (6.960, 2.775) | pin Q: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 2); points: (6.960, 2.775) L1M1_PR |
-| pollen_sc__dffr_2 | pinaccess.too_few | error | CLK | li1/met1 | (0.720, 1.295) | pin CLK: 1 access point(s) < 2 (22 on-track points on the pin, blocked: via outside pin 20, spacing to other pins/OBS 1); points: (0.720, 1.295) L1M1_PR |
-| pollen_sc__dffr_2 | pinaccess.too_few | error | RESET_B | li1/met1 | (1.200, 2.035) | pin RESET_B: 1 access point(s) < 2 (15 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 2); points: (1.200, 2.035) L1M1_PR |
-| pollen_sc__dor4_1 | pinaccess.too_few | error | SLEEP | li1 |  | pin SLEEP: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 2); points: none |
+None.
