@@ -33,13 +33,13 @@ def test_verilog_library_is_current_and_compiles(tmp_path):
         if c.kind in ("logic", "domino", "seq"):
             assert "specify" in body and "=>" in body, c.name
         if c.kind == "domino":         # every data pin, CLK and SLEEP have a path to X
-            for p in c.pins["inputs"]:
+            for p in vmodel.parse_ports(c.verilog, c.name).inputs:
                 assert re.search(rf"\({p} \+=> X\)", body), (c.name, p)
         if c.kind == "seq":
             assert "(posedge CLK =>" in body and "$setup(D, posedge CLK" in body and "$hold(posedge CLK, D" in body
             assert "$width(posedge CLK" in body and "$width(negedge CLK" in body
             for p in ("RESET_B", "SET_B"):
-                if p in c.pins["inputs"]:
+                if p in vmodel.parse_ports(c.verilog, c.name).inputs:
                     assert f"$recovery(posedge {p}, posedge CLK" in body and f"$removal(posedge {p}" in body
     r = subprocess.run(["iverilog", "-gspecify", "-o", str(tmp_path / "a.out"), str(out)],
                        capture_output=True, text=True)
@@ -120,7 +120,8 @@ def test_sequential_and_domino_view_models_equal_their_sources(tmp_path):
     if not cells:
         pytest.skip("no flop or domino cell in the Liberty files")
     for c in cells:
-        ins, outs = c.pins["inputs"], c.pins["outputs"]
+        ports = vmodel.parse_ports(c.verilog, c.name)
+        ins, outs = ports.inputs, ports.outputs
         src = c.verilog.read_text().replace(f"module {c.name}", f"module src_{c.name}")
         (tmp_path / f"src_{c.key}.v").write_text(src)
         rnd = random.Random(c.name)

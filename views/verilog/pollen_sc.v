@@ -11,8 +11,243 @@ module pollen_sc__buf_4 (input A, output X);
   endspecify
 endmodule
 
+// pollen_sc__dand2_1: AND2, sleep-switch dual-Vt domino (the paper's Fig. 3).
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0 and SLEEP = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1, SLEEP = 0            -> X = A & B; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   sleep:     CLK held 1, SLEEP = 1     -> dyn discharged through the sleep switch, X = 1
+//                                          whatever the data inputs
+//   CLK = 0 with SLEEP = 1 is not allowed (precharge fights the sleep switch): X = x
+module pollen_sc__dand2_1 (input A, input B, input CLK, input SLEEP, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = SLEEP ? 1'bx : 1'b0;
+    else if (CLK === 1'b1) begin
+      if (SLEEP === 1'b1) x_r = 1'b1; else if (A & B) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.1691, 0.1929);
+    (A +=> X) = (0.1604, 0.1604);
+    (B +=> X) = (0.1659, 0.1659);
+    (SLEEP +=> X) = (0.1283, 0.1283);
+  endspecify
+endmodule
+
+// pollen_sc__dand4_1: AND4, sleep-switch dual-Vt domino (the paper's Fig. 3).
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0 and SLEEP = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1, SLEEP = 0            -> X = A & B & C & D; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   sleep:     CLK held 1, SLEEP = 1     -> dyn discharged through the sleep switch, X = 1
+//                                          whatever the data inputs
+//   CLK = 0 with SLEEP = 1 is not allowed (precharge fights the sleep switch): X = x
+module pollen_sc__dand4_1 (input A, input B, input C, input D, input CLK, input SLEEP, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = SLEEP ? 1'bx : 1'b0;
+    else if (CLK === 1'b1) begin
+      if (SLEEP === 1'b1) x_r = 1'b1; else if (A & B & C & D) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.3047, 0.2239);
+    (A +=> X) = (0.2645, 0.2645);
+    (B +=> X) = (0.2823, 0.2823);
+    (C +=> X) = (0.2933, 0.2933);
+    (D +=> X) = (0.3002, 0.3002);
+    (SLEEP +=> X) = (0.1313, 0.1313);
+  endspecify
+endmodule
+
+// pollen_sc__dand4_1_dvt: AND4, standard dual-Vt domino (the paper's Fig. 2(b)), no sleep switch.
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1            -> X = A & B & C & D; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   idle: CLK gated high (no sleep input): X holds the last evaluation
+module pollen_sc__dand4_1_dvt (input A, input B, input C, input D, input CLK, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = 1'b0;
+    else if (CLK === 1'b1) begin
+      if (A & B & C & D) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.2861, 0.2128);
+    (A +=> X) = (0.2463, 0.2463);
+    (B +=> X) = (0.2643, 0.2643);
+    (C +=> X) = (0.2751, 0.2751);
+    (D +=> X) = (0.2819, 0.2819);
+  endspecify
+endmodule
+
+// pollen_sc__dand4_1_lvt: AND4, low-Vt domino (the paper's Fig. 2(a)), no sleep switch.
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1            -> X = A & B & C & D; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   idle: CLK gated high (no sleep input): X holds the last evaluation
+module pollen_sc__dand4_1_lvt (input A, input B, input C, input D, input CLK, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = 1'b0;
+    else if (CLK === 1'b1) begin
+      if (A & B & C & D) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.4014, 0.201);
+    (A +=> X) = (0.3588, 0.3588);
+    (B +=> X) = (0.3772, 0.3772);
+    (C +=> X) = (0.3881, 0.3881);
+    (D +=> X) = (0.395, 0.395);
+  endspecify
+endmodule
+
+// pollen_sc__dao21_1: AO21, sleep-switch dual-Vt domino (the paper's Fig. 3).
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0 and SLEEP = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1, SLEEP = 0            -> X = (A1 & A2) | B1; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   sleep:     CLK held 1, SLEEP = 1     -> dyn discharged through the sleep switch, X = 1
+//                                          whatever the data inputs
+//   CLK = 0 with SLEEP = 1 is not allowed (precharge fights the sleep switch): X = x
+module pollen_sc__dao21_1 (input A1, input A2, input B1, input CLK, input SLEEP, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = SLEEP ? 1'bx : 1'b0;
+    else if (CLK === 1'b1) begin
+      if (SLEEP === 1'b1) x_r = 1'b1; else if ((A1 & A2) | B1) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.2083, 0.2227);
+    (A1 +=> X) = (0.1879, 0.1879);
+    (A2 +=> X) = (0.1958, 0.1958);
+    (B1 +=> X) = (0.1375, 0.1375);
+    (SLEEP +=> X) = (0.1363, 0.1363);
+  endspecify
+endmodule
+
+// pollen_sc__dao21_1_dvt: AO21, standard dual-Vt domino (the paper's Fig. 2(b)), no sleep switch.
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1            -> X = (A1 & A2) | B1; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   idle: CLK gated high (no sleep input): X holds the last evaluation
+module pollen_sc__dao21_1_dvt (input A1, input A2, input B1, input CLK, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = 1'b0;
+    else if (CLK === 1'b1) begin
+      if ((A1 & A2) | B1) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.1971, 0.2116);
+    (A1 +=> X) = (0.1773, 0.1773);
+    (A2 +=> X) = (0.1851, 0.1851);
+    (B1 +=> X) = (0.1309, 0.1309);
+  endspecify
+endmodule
+
+// pollen_sc__dao21_1_lvt: AO21, low-Vt domino (the paper's Fig. 2(a)), no sleep switch.
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1            -> X = (A1 & A2) | B1; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   idle: CLK gated high (no sleep input): X holds the last evaluation
+module pollen_sc__dao21_1_lvt (input A1, input A2, input B1, input CLK, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = 1'b0;
+    else if (CLK === 1'b1) begin
+      if ((A1 & A2) | B1) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.2392, 0.2001);
+    (A1 +=> X) = (0.2167, 0.2167);
+    (A2 +=> X) = (0.2247, 0.2247);
+    (B1 +=> X) = (0.1545, 0.1545);
+  endspecify
+endmodule
+
+// pollen_sc__dao22_1: AO22, sleep-switch dual-Vt domino (the paper's Fig. 3).
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0 and SLEEP = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1, SLEEP = 0            -> X = (A1 & A2) | (B1 & B2); once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   sleep:     CLK held 1, SLEEP = 1     -> dyn discharged through the sleep switch, X = 1
+//                                          whatever the data inputs
+//   CLK = 0 with SLEEP = 1 is not allowed (precharge fights the sleep switch): X = x
+module pollen_sc__dao22_1 (input A1, input A2, input B1, input B2, input CLK, input SLEEP, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = SLEEP ? 1'bx : 1'b0;
+    else if (CLK === 1'b1) begin
+      if (SLEEP === 1'b1) x_r = 1'b1; else if ((A1 & A2) | (B1 & B2)) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.1929, 0.2243);
+    (A1 +=> X) = (0.1734, 0.1734);
+    (A2 +=> X) = (0.1796, 0.1796);
+    (B1 +=> X) = (0.1895, 0.1895);
+    (B2 +=> X) = (0.1975, 0.1975);
+    (SLEEP +=> X) = (0.1368, 0.1368);
+  endspecify
+endmodule
+
 // pollen_sc__decap_4: no logic function (physical-only cell)
 module pollen_sc__decap_4 ();
+endmodule
+
+// pollen_sc__dor4_1: OR4, sleep-switch dual-Vt domino (the paper's Fig. 3).
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0 and SLEEP = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1, SLEEP = 0            -> X = A | B | C | D; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   sleep:     CLK held 1, SLEEP = 1     -> dyn discharged through the sleep switch, X = 1
+//                                          whatever the data inputs
+//   CLK = 0 with SLEEP = 1 is not allowed (precharge fights the sleep switch): X = x
+module pollen_sc__dor4_1 (input A, input B, input C, input D, input CLK, input SLEEP, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = SLEEP ? 1'bx : 1'b0;
+    else if (CLK === 1'b1) begin
+      if (SLEEP === 1'b1) x_r = 1'b1; else if (A | B | C | D) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.1644, 0.2412);
+    (A +=> X) = (0.1468, 0.1468);
+    (B +=> X) = (0.1586, 0.1586);
+    (C +=> X) = (0.1586, 0.1586);
+    (D +=> X) = (0.1608, 0.1608);
+    (SLEEP +=> X) = (0.1468, 0.1468);
+  endspecify
 endmodule
 
 // pollen_sc__fill_1: no logic function (physical-only cell)

@@ -1,6 +1,7 @@
 # pollen_sc__decap_4
 
 Kind: decap. Kit's nearest cell: `sky130_fd_sc_hd__decap_4`. Width 4 sites (1.92 um), area 6.3936 um^2 (kit: 5.005 um^2).
+Layout: ![pollen_sc__decap_4 layout](img/pollen_sc__decap_4.png)
 
 ## Function
 
@@ -10,12 +11,8 @@ Kind: decap. Kit's nearest cell: `sky130_fd_sc_hd__decap_4`. Width 4 sites (1.92
 
 ## Pins
 
-| pin | direction | cap tt (fF) | cap ss (fF) | kit tt (fF) |
-|---|---|---:|---:|---:|
-
-## Layout
-
-![pollen_sc__decap_4 layout](img/pollen_sc__decap_4.png)
+| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
+|---|---:|---:|---:|
 
 ## Leakage (nW, over input states)
 

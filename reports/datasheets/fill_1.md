@@ -1,6 +1,7 @@
 # pollen_sc__fill_1
 
 Kind: fill. Kit's nearest cell: `sky130_fd_sc_hd__fill_1`. Width 1 sites (0.48 um), area 1.5984 um^2 (kit: - um^2).
+Layout: ![pollen_sc__fill_1 layout](img/pollen_sc__fill_1.png)
 
 ## Function
 
@@ -10,12 +11,8 @@ Kind: fill. Kit's nearest cell: `sky130_fd_sc_hd__fill_1`. Width 1 sites (0.48 u
 
 ## Pins
 
-| pin | direction | cap tt (fF) | cap ss (fF) | kit tt (fF) |
-|---|---|---:|---:|---:|
-
-## Layout
-
-![pollen_sc__fill_1 layout](img/pollen_sc__fill_1.png)
+| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
+|---|---:|---:|---:|
 
 ## Leakage (nW, over input states)
 

@@ -1,6 +1,7 @@
 # pollen_sc__fill_2
 
 Kind: fill. Kit's nearest cell: `sky130_fd_sc_hd__fill_2`. Width 2 sites (0.96 um), area 3.1968 um^2 (kit: - um^2).
+Layout: ![pollen_sc__fill_2 layout](img/pollen_sc__fill_2.png)
 
 ## Function
 
@@ -10,12 +11,8 @@ Kind: fill. Kit's nearest cell: `sky130_fd_sc_hd__fill_2`. Width 2 sites (0.96 u
 
 ## Pins
 
-| pin | direction | cap tt (fF) | cap ss (fF) | kit tt (fF) |
-|---|---|---:|---:|---:|
-
-## Layout
-
-![pollen_sc__fill_2 layout](img/pollen_sc__fill_2.png)
+| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
+|---|---:|---:|---:|
 
 ## Leakage (nW, over input states)
 

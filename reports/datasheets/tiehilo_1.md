@@ -1,6 +1,7 @@
 # pollen_sc__tiehilo_1
 
 Kind: tie. Kit's nearest cell: `sky130_fd_sc_hd__conb_1`. Width 4 sites (1.92 um), area 6.3936 um^2 (kit: 3.754 um^2).
+Layout: ![pollen_sc__tiehilo_1 layout](img/pollen_sc__tiehilo_1.png)
 
 ## Function
 
@@ -9,16 +10,10 @@ Kind: tie. Kit's nearest cell: `sky130_fd_sc_hd__conb_1`. Width 4 sites (1.92 um
   assign LO = 1'b0;
 ```
 
-## Pins
+## Pins (outputs, Liberty function: HI = 1; LO = 0)
 
-| pin | direction | cap tt (fF) | cap ss (fF) | kit tt (fF) |
-|---|---|---:|---:|---:|
-| HI | output (1) | | | |
-| LO | output (0) | | | |
-
-## Layout
-
-![pollen_sc__tiehilo_1 layout](img/pollen_sc__tiehilo_1.png)
+| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
+|---|---:|---:|---:|
 
 ## Leakage (nW, over input states)
 

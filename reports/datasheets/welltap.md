@@ -1,6 +1,7 @@
 # pollen_sc__welltap
 
-Kind: tap. Kit's nearest cell: `sky130_fd_sc_hd__tapvpwrvgnd_1`. Width 2 sites (0.96 um), area 3.1968 um^2 (kit: - um^2).
+Kind: tap. Kit's nearest cell: `sky130_fd_sc_hd__tapvpwrvgnd_1`. Width 3 sites (1.44 um), area 4.7952 um^2 (kit: - um^2).
+Layout: ![pollen_sc__welltap layout](img/pollen_sc__welltap.png)
 
 ## Function
 
@@ -10,12 +11,8 @@ Kind: tap. Kit's nearest cell: `sky130_fd_sc_hd__tapvpwrvgnd_1`. Width 2 sites (
 
 ## Pins
 
-| pin | direction | cap tt (fF) | cap ss (fF) | kit tt (fF) |
-|---|---|---:|---:|---:|
-
-## Layout
-
-![pollen_sc__welltap layout](img/pollen_sc__welltap.png)
+| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
+|---|---:|---:|---:|
 
 ## Leakage (nW, over input states)
 
