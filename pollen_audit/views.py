@@ -292,20 +292,22 @@ def _rf(a: dict | None, k: str, scale=1e3, d=1) -> str:
 
 def datasheet(c, summ: dict, kits: dict, png: str | None) -> str:
     tt, ss = summ.get(TT, {}), summ.get(SS, {})
+    outs = [f"{p} = {i.get('function') or '-'}" for p, i in tt.get("pins", {}).items() if i["dir"] != "input"]
     out = [f"# {c.name}", "",
            f"Kind: {c.kind}. Kit's nearest cell: `{c.kit or '-'}`. Width {c.sites} sites ({c.width_um} um), "
-           f"area {c.area_um2} um^2 (kit: {_f(kits.get(TT, {}).get('area'), d=3)} um^2).", "",
-           "## Function", "", "```verilog"] + _function(c) + ["```", "", "## Pins", "",
-                                                           "| pin | direction | cap tt (fF) | cap ss (fF) | kit tt (fF) |",
-                                                           "|---|---|---:|---:|---:|"]
+           f"area {c.area_um2} um^2 (kit: {_f(kits.get(TT, {}).get('area'), d=3)} um^2).",
+           f"Layout: ![{c.name} layout]({png})" if png else "Layout: (no picture: run `make views`)", "",
+           "## Function", "", "```verilog"] + _function(c) + ["```", "",
+                                                           "## Pins" + (f" (outputs, Liberty function: {'; '.join(outs)})"
+                                                                        if outs else ""), "",
+                                                           "| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |",
+                                                           "|---|---:|---:|---:|"]
     for p, info in tt.get("pins", {}).items():
         kp = kits.get(TT, {}).get("pins", {}).get(p, {})
         if info["dir"] == "input":
-            out.append(f"| {p} | input | {_f(info['cap'], 1e3, 2)} | {_f(ss.get('pins', {}).get(p, {}).get('cap'), 1e3, 2)} "
+            out.append(f"| {p} | {_f(info['cap'], 1e3, 2)} | {_f(ss.get('pins', {}).get(p, {}).get('cap'), 1e3, 2)} "
                        f"| {_f(kp.get('cap'), 1e3, 2)} |")
-        else:
-            out.append(f"| {p} | {info['dir']} ({info.get('function') or ''}) | | | |")
-    out += ["", "## Layout", "", f"![{c.name} layout]({png})" if png else "(no picture: run `make views`)", ""]
+    out.append("")
     arcs = tt.get("arcs", [])
     if arcs:
         a0 = arcs[0]
@@ -329,15 +331,22 @@ def datasheet(c, summ: dict, kits: dict, png: str | None) -> str:
     if cons:
         out += ["## Constraints (ns, at the fastest related and constrained slews; rise / fall of the constrained pin)", "",
                 "| check | pin vs related | tt | ss | kit tt | kit ss |", "|---|---|---:|---:|---:|---:|"]
-        for k in cons:
-            k2 = next((x for x in ss.get("constraints", []) if (x["pin"], x["type"]) == (k["pin"], k["type"])), None)
+        def rf(x):
+            if not x:
+                return "-"
+            return " / ".join(_f(x.get(n), d=3) for n in ("rise_constraint", "fall_constraint"))
 
-            def rf(x):
-                if not x:
-                    return "-"
-                return " / ".join(_f(x.get(n), d=3) for n in ("rise_constraint", "fall_constraint"))
-            out.append(f"| {k['type']} | {k['pin']} vs {k['related']} | {rf(k)} | {rf(k2)} "
-                       f"| {rf(_kit_constraint(kits.get(TT), k))} | {rf(_kit_constraint(kits.get(SS), k))} |")
+        def cells_of(k, ss_list, kt, ks):
+            k2 = next((x for x in ss_list if (x["pin"], x["type"]) == (k["pin"], k["type"])), None)
+            return [rf(k), rf(k2), rf(_kit_constraint(kt, k)), rf(_kit_constraint(ks, k))]
+        mpw = [k for k in cons if k["type"] == "min_pulse_width"]
+        for k in [k for k in cons if k["type"] != "min_pulse_width"]:
+            v = cells_of(k, ss.get("constraints", []), kits.get(TT), kits.get(SS))
+            out.append(f"| {k['type']} | {k['pin']} vs {k['related']} | " + " | ".join(v) + " |")
+        if mpw:          # one row: high / low pulse per pin
+            cols = list(zip(*[cells_of(k, ss.get("constraints", []), kits.get(TT), kits.get(SS)) for k in mpw]))
+            out.append(f"| min_pulse_width (high / low) | {', '.join(k['pin'] for k in mpw)} | "
+                       + " | ".join(", ".join(col) for col in cols) + " |")
         out.append("")
     out += ["## Leakage (nW, over input states)", "", "| corner | min | max | kit min | kit max |", "|---|---:|---:|---:|---:|"]
     for cn in (TT, SS):

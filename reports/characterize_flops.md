@@ -73,5 +73,5 @@ Inputs: `cells` = `['pollen_sc__buf_4', 'pollen_sc__dand2_1', 'pollen_sc__dand4_
 
 | cell | rule | severity | net | layer | where (um) | message |
 |---|---|---|---|---|---|---|
-| pollen_sc__dand4_1 | characterize | error |  |  |  | ss_100C_1v60: D->X: no rise at slew 0.01 ns, load 0.0005 pF (/work/main/build/char/ss_100C_1v60/dand4_1/u4) |
-| pollen_sc__dand4_1_lvt | characterize | error |  |  |  | ss_100C_1v60: CLK->X: no ad at slew 0.01 ns, load 0.0005 pF (log /work/main/build/char/ss_100C_1v60/dand4_1_lvt/u0/ngspice.log)  |
+| pollen_sc__dand4_1 | characterize | error |  |  |  | ss_100C_1v60: D->X: no rise at slew 0.01 ns, load 0.0005 pF (build/char/ss_100C_1v60/dand4_1/u4) |
+| pollen_sc__dand4_1_lvt | characterize | error |  |  |  | ss_100C_1v60: CLK->X: no ad at slew 0.01 ns, load 0.0005 pF (log build/char/ss_100C_1v60/dand4_1_lvt/u0/ngspice.log)  |
