@@ -2,9 +2,9 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 17 | 15 | 1 | 73.75 |
+| 18 | 6 | 0 | 202.19 |
 
-Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `liberty` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `flow` = `$FLOW_HOME`, `cores` = `3`, `defines` = `-DPOLLEN_HAVE_DFFSR_1 -DPOLLEN_HAVE_DFFSR_2`
+Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `liberty` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `flow` = `$FLOW_HOME`, `cores` = `2`, `defines` = `-DPOLLEN_HAVE_DFFS_2 -DPOLLEN_HAVE_DFFSR_1 -DPOLLEN_HAVE_DFFSR_2`
 
 ## DRC of the merged GDS
 
@@ -17,30 +17,31 @@ Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `g
 
 | layout | schematic | result | detail |
 |---|---|---|---|
-| Magic extraction of 6_final.gds | flow netlist (write_verilog -include_pwr_gnd) + Hdl21 cells | match | devices layout 229 / netlist 229 |
+| Magic extraction of 6_final.gds | flow netlist (write_verilog -include_pwr_gnd) + Hdl21 cells | match | devices layout 230 / netlist 230 |
 
 ## Cells placed
 
 | cell | instances | Liberty |
 |---|---|---|
 | pollen_sc__buf_4 | 6 | views/lib |
-| pollen_sc__dand2_1 | 1 | stub |
-| pollen_sc__dand4_1 | 1 | stub |
-| pollen_sc__dand4_1_dvt | 1 | stub |
-| pollen_sc__dand4_1_lvt | 1 | stub |
-| pollen_sc__dao21_1 | 1 | stub |
-| pollen_sc__dao21_1_dvt | 1 | stub |
-| pollen_sc__dao21_1_lvt | 1 | stub |
-| pollen_sc__dao22_1 | 2 | stub |
-| pollen_sc__decap_4 | 173 | views/lib |
+| pollen_sc__dand2_1 | 1 | views/lib |
+| pollen_sc__dand4_1 | 1 | views/lib |
+| pollen_sc__dand4_1_dvt | 1 | views/lib |
+| pollen_sc__dand4_1_lvt | 1 | views/lib |
+| pollen_sc__dao21_1 | 1 | views/lib |
+| pollen_sc__dao21_1_dvt | 1 | views/lib |
+| pollen_sc__dao21_1_lvt | 1 | views/lib |
+| pollen_sc__dao22_1 | 2 | views/lib |
+| pollen_sc__decap_4 | 174 | views/lib |
 | pollen_sc__dffr_1 | 10 | stub |
 | pollen_sc__dffr_2 | 5 | stub |
-| pollen_sc__dffs_1 | 4 | stub |
+| pollen_sc__dffs_1 | 3 | stub |
+| pollen_sc__dffs_2 | 1 | stub |
 | pollen_sc__dffsr_1 | 1 | stub |
 | pollen_sc__dffsr_2 | 1 | stub |
-| pollen_sc__dor4_1 | 1 | stub |
-| pollen_sc__fill_1 | 22 | views/lib |
-| pollen_sc__fill_2 | 25 | views/lib |
+| pollen_sc__dor4_1 | 1 | views/lib |
+| pollen_sc__fill_1 | 25 | views/lib |
+| pollen_sc__fill_2 | 21 | views/lib |
 | pollen_sc__inv_1 | 1 | views/lib |
 | pollen_sc__inv_4 | 14 | views/lib |
 | pollen_sc__tiehilo_1 | 4 | views/lib |
@@ -50,69 +51,59 @@ Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `g
 
 | corner | WNS setup (ns) | TNS setup | WNS hold (ns) | u_d1 X rise, setup slack | u_d1 X fall (precharge), hold slack | parasitics |
 |---|---|---|---|---|---|---|
-| tt | 1.1253 | 0.0000 | 0.3383 | 1.150 | 0.379 | 6_final.spef (OpenRCX) |
-| ss | 1.0317 | 0.0000 | 0.3626 | 1.060 | 0.419 | 6_final.spef (OpenRCX) |
+| tt | 1.3826 | 0.0000 | 0.2429 | 1.383 | 0.325 | 6_final.spef (OpenRCX) |
+| ss | 0.4796 | 0.0000 | 0.3763 | 1.069 | 0.498 | 6_final.spef (OpenRCX) |
 
 ## Run time (s)
 
 | step | seconds |
 |---|---|
-| platform (tech LEF, tracks, snapshots) | 0.1 |
-| ORFS flow (synth .. finish) | 59.8 |
-| Magic full DRC | 2.1 |
-| KLayout DRC (sky130A_mr.drc, all groups) | 5.5 |
-| KLayout density (met_min_ca_density.lydrc) | 2.3 |
-| LVS (Magic extraction, netgen) | 3.3 |
-| OpenSTA (tt, ss) | 0.1 |
-| make block total (this command) | 73.8 |
+| platform (tech LEF, tracks, snapshots) | 0.0 |
+| ORFS flow (synth .. finish) | 163.5 |
+| Magic full DRC | 6.9 |
+| KLayout DRC (sky130A_mr.drc, all groups) | 17.4 |
+| KLayout density (met_min_ca_density.lydrc) | 6.0 |
+| LVS (Magic extraction, netgen) | 8.1 |
+| OpenSTA (tt, ss) | 0.4 |
+| make block total (this command) | 202.2 |
 
 ## Flow steps (s, from the flow's logs)
 
 | log | seconds |
 |---|---|
-| 1_1_yosys_canonicalize | 0.2 |
-| 1_2_yosys | 0.3 |
-| 1_synth | 0.3 |
-| 2_1_floorplan | 0.3 |
-| 2_2_floorplan_macro | 0.3 |
-| 2_3_floorplan_tapcell | 0.3 |
-| 2_4_floorplan_pdn | 0.3 |
-| 3_1_place_gp_skip_io | 0.7 |
-| 3_2_place_iop | 0.4 |
-| 3_3_place_gp | 0.5 |
-| 3_4_place_resized | 0.4 |
-| 3_5_place_dp | 0.3 |
-| 4_1_cts | 1.5 |
-| 5_1_grt | 11.3 |
-| 5_2_route | 14.8 |
-| 5_3_fillcell | 0.3 |
-| 6_1_fill | 0.2 |
-| 6_1_merge | 2.5 |
-| 6_report | 1.9 |
+| 1_1_yosys_canonicalize | 0.4 |
+| 1_2_yosys | 0.8 |
+| 1_synth | 0.6 |
+| 2_1_floorplan | 0.6 |
+| 2_2_floorplan_macro | 0.6 |
+| 2_3_floorplan_tapcell | 0.7 |
+| 2_4_floorplan_pdn | 0.6 |
+| 3_1_place_gp_skip_io | 1.3 |
+| 3_2_place_iop | 0.6 |
+| 3_3_place_gp | 1.3 |
+| 3_4_place_resized | 0.8 |
+| 3_5_place_dp | 0.7 |
+| 4_1_cts | 3.2 |
+| 5_1_grt | 38.0 |
+| 5_2_route | 56.8 |
+| 5_3_fillcell | 0.8 |
+| 6_1_fill | 0.5 |
+| 6_1_merge | 5.5 |
+| 6_report | 5.8 |
 
 ## Notes
 
-- density (clear area per layer, >= 0.4 required): li1 0.819, m1 0.807, m2 0.966, m3 0.965, m4 0.902, m5 1.000
-- 8 cores on the machine; cells used by the block Verilog: 17
+- density (clear area per layer, >= 0.4 required): li1 0.818, m1 0.808, m2 0.967, m3 0.966, m4 0.902, m5 1.000
+- 8 cores on the machine; cells used by the block Verilog: 18
 - results in build/block/orfs/results/pollen_sc/pollen_block/base (git-ignored): 6_final.gds, 6_final.odb, 6_final.v
 
 ## Findings
 
 | cell | rule | severity | net | layer | where (um) | message |
 |---|---|---|---|---|---|---|
-| pollen_sc__dffs_2 | block.cell_left_out | error |  |  |  | pollen_sc__dffs_2 has a layout but is left out of the block: pin(s) D, Q without an on-track access point (pinaccess; the router stops with DRT-0073) |
-| pollen_sc__dand2_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dand2_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dand4_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dand4_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dand4_1_dvt | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dand4_1_dvt in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dand4_1_lvt | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dand4_1_lvt in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dao21_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dao21_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dao21_1_dvt | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dao21_1_dvt in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dao21_1_lvt | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dao21_1_lvt in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dao22_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dao22_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
 | pollen_sc__dffr_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffr_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
 | pollen_sc__dffr_2 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffr_2 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
 | pollen_sc__dffs_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffs_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
+| pollen_sc__dffs_2 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffs_2 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
 | pollen_sc__dffsr_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffsr_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
 | pollen_sc__dffsr_2 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffsr_2 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dor4_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dor4_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| - | block.lef_power_direction | warning |  |  |  | build/lef/pollen_sc.lef: 90 power/ground pins are DIRECTION INPUT (the .mag ports say `inout`, which Magic does not know: its class is `bidirectional`); OpenROAD then refuses buf_4 as a buffer (ODB-1207, RSZ-3003). The flow's runtime LEF copy has them INOUT |
