@@ -8,6 +8,7 @@ AUDIT := $(VENV)/bin/pollen-audit
 GDS := build/gds/pollen_sc.gds
 LEF := build/lef/pollen_sc.lef
 JOBS ?= $(shell nproc)
+export JOBS
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
@@ -72,6 +73,7 @@ clean:
 # views-check: one arc per cell re-simulated against the committed Liberty (10 %), and OpenSTA reads them.
 .PHONY: views views-check
 views: setup
+	test -d build/pex || $(AUDIT) signoff --skip-array --jobs $(JOBS) --out build/reports-views
 	$(AUDIT) characterize --jobs $(JOBS)
 	$(AUDIT) views
 	sta -no_init -no_splash -exit tests/cases/sta_all.tcl > build/sta_all.txt

@@ -60,3 +60,10 @@ fall = the rise value for the rise-only arcs).
 - Liberty leakage comes from `characterize`'s session at ngspice's default gmin (1e-12 S), which
   adds pA per junction: the slept values (about 0.015 nW) are gmin-limited; the margins report
   (gmin 1e-15) has the physical ones (2.9 pA, 0.005 nW).
+
+## As written (views/lib, the block's SDC)
+- The data-pin and SLEEP arcs are `timing_type : combinational_rise` (X only rises from a data pin or
+  SLEEP); CLK -> X is combinational with both edges (evaluate rise, precharge fall).
+- The clock is stopped at every domino output (`set_sense -type clock -stop_propagation` on X), so
+  OpenSTA times X as data launched by CLK, and CTS builds no tree on the domino outputs (the block runs
+  CTS on `clk` only).
