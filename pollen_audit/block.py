@@ -242,22 +242,7 @@ gds read {gds}
 
 
 def magic_drc(gds: Path, rundir: Path) -> magic.DrcResult:
-    body = _GDS_READ.format(gds=gds) + magic._DRC_TCL.format(
-        top=DESIGN, flatten=f"flatten {DESIGN}_flat\nload {DESIGN}_flat\nselect top cell")
-    out = magic.run_tcl(body, rundir, "drc_block", timeout=3600)
-    m = re.search(r"POLLEN_DRC_COUNT (\d+)", out)
-    if not m:
-        raise RuntimeError(f"magic DRC of {DESIGN}: no count in output\n{out[-2000:]}")
-    why, boxes, cur = {}, {}, None
-    for line in out.splitlines():
-        w = re.match(r"POLLEN_DRC_WHY (\d+) (.*)", line)
-        b = re.match(r"POLLEN_DRC_BOX (.*)", line)
-        if w:
-            cur = w.group(2).strip("{}")
-            why[cur] = int(w.group(1))
-        elif b and cur:
-            boxes.setdefault(cur, []).append(tuple(round(float(v) / T.MAGIC_UNITS_PER_UM, 3) for v in b.group(1).split()))
-    return magic.DrcResult(DESIGN, int(m.group(1)), why, boxes)
+    return magic.drc(rundir, DESIGN, prelude=_GDS_READ.format(gds=gds), timeout=3600)
 
 
 def density(gds: Path, rundir: Path) -> tuple[list, list]:

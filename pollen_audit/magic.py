@@ -59,10 +59,16 @@ foreach {{why boxes}} [drc listall why] {{ puts "POLLEN_DRC_WHY [llength $boxes]
 """
 
 
-def drc(mag_dir: Path, top: str, flatten: bool = True) -> DrcResult:
-    """Full-style DRC of `top` (flattened first, so that every interaction across cells is seen)."""
+def drc(mag_dir: Path, top: str, flatten: bool = True, prelude: str = "", timeout: int = 1800) -> DrcResult:
+    """Full-style DRC of `top` (flattened first, so that every interaction across cells is seen).
+    ``prelude``: Tcl run before it (e.g. reading a GDS instead of .mag files)."""
     flat = f"flatten {top}_flat\nload {top}_flat\nselect top cell" if flatten else ""
-    out = run_tcl(_DRC_TCL.format(top=top, flatten=flat), mag_dir, f"drc_{top}")
+    out = run_tcl(prelude + _DRC_TCL.format(top=top, flatten=flat), mag_dir, f"drc_{top}", timeout=timeout)
+    return parse_drc(top, out)
+
+
+def parse_drc(top: str, out: str) -> DrcResult:
+    """The count, rule texts and boxes (um) that _DRC_TCL prints."""
     m = re.search(r"POLLEN_DRC_COUNT (\d+)", out)
     if not m:
         raise RuntimeError(f"magic DRC of {top}: no count in output\n{out[-2000:]}")
