@@ -996,6 +996,17 @@ def _digest(c, netlist: Path, extra: str = "") -> str:
     return h.hexdigest()[:16]
 
 
+def snapshot(net: Path, folder: Path) -> Path:
+    """This run's own copy of the extraction (the digest and every simulation read the copy), so that a
+    sign-off rewriting build/pex while the simulations run cannot mix two layouts in one cell."""
+    if not net.exists():
+        return net
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "netlist.spice"
+    shutil.copyfile(net, copy)
+    return copy
+
+
 def run_units(jobs: list, workers: int) -> dict:
     """jobs: [(key, netlist, subckt, corner, Unit, rundir)] -> {key: [fragment or exception]}"""
     def one(job):
@@ -1037,6 +1048,7 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
                 results[(cn, c.name)] = NoCharacterizer(f"cells/{c.key}/cell.toml: no characterizer for kind "
                                                          f"{c.kind!r} (register_kind)")
                 continue
+            net = snapshot(net, build / cn / c.key)
             dig = _digest(c, net, f"{slews}{loads}")
             cache = build / cn / f"{c.name}.json"
             if not force and cache.exists():

@@ -230,6 +230,16 @@ def write(path, libname: str, corner_name: str, vdd: float, temp: float, cells: 
     return text
 
 
+def cell_text(text: str, name: str) -> str | None:
+    """The text of one cell group as ``write`` lays it out (from its ``cell`` line to its closing
+    brace at the same indent), or None: for diffing a few regenerated cells against a whole file."""
+    start = text.find(f"\n    cell ({_q(name)}) {{\n")
+    if start < 0:
+        return None
+    end = text.find("\n    }\n", start + 1)
+    return text[start + 1:end + 6]
+
+
 # ----------------------------------------------------------------------------- reader
 
 @dataclass

@@ -194,10 +194,13 @@ def test_resim_catches_a_halved_delay(tmp_path, inv_netlist):
     assert all(r[7] for r in good)
 
 
-@pytest.mark.slow
-def test_committed_liberty_equals_regenerated(tmp_path):
-    """Regenerate every committed cell at both corners (clean build, no cache) and diff the text."""
-    cells = committed_cells()
+CI_REGEN = ["inv_1", "inv_4", "buf_4", "tiehilo_1", "decap_4", "fill_1", "welltap"]
+
+
+def regenerate_and_diff(cells: list, tmp_path: Path) -> None:
+    """Rebuild ``cells`` from source (stick -> Magic -> R+C extraction), simulate them at both corners
+    without cache and compare each cell group's text with the committed Liberty files."""
+    import difflib
     nets = extract([c for c in cells if c.kind not in ("fill", "tap")], tmp_path)
     res = CH.characterize(cells, [TT, SS], JOBS, force=True, build=tmp_path / "char", netlists=nets)
     errs = {k: v for k, v in res.items() if isinstance(v, Exception)}
@@ -206,10 +209,27 @@ def test_committed_liberty_equals_regenerated(tmp_path):
     CH.write_libs(res, [TT, SS], out)
     for cn in (TT, SS):
         a, b = CH.lib_path(cn).read_text(), CH.lib_path(cn, out).read_text()
-        if a != b:
-            import difflib
-            diff = "".join(list(difflib.unified_diff(a.splitlines(True), b.splitlines(True)))[:40])
-            pytest.fail(f"{cn}: committed Liberty differs from the regenerated one:\n{diff}")
+        for c in cells:
+            old, new = liberty.cell_text(a, c.name), liberty.cell_text(b, c.name)
+            assert old is not None, f"{c.name} missing from the committed {cn} Liberty"
+            if old != new:
+                diff = "".join(list(difflib.unified_diff(old.splitlines(True), (new or "").splitlines(True)))[:40])
+                pytest.fail(f"{cn} {c.name}: committed Liberty differs from the regenerated one:\n{diff}")
+
+
+def test_committed_liberty_equals_regenerated_support_cells(tmp_path):
+    """The CI slice of the regeneration diff: the support cells (the whole library is the slow test)."""
+    regenerate_and_diff(library.cells(CI_REGEN), tmp_path)
+
+
+@pytest.mark.slow
+def test_committed_liberty_equals_regenerated(tmp_path):
+    """Every cell of the library at both corners (clean build, no cache); the files hold no other cell."""
+    cells = library.cells()
+    regenerate_and_diff(cells, tmp_path)
+    for cn in (TT, SS):
+        names = {g.name for g in liberty.read(CH.lib_path(cn)).find("cell")}
+        assert names == {c.name for c in cells}
 
 
 @pytest.mark.slow

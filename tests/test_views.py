@@ -179,7 +179,6 @@ def test_klayout_renders_a_cell(tmp_path):
     assert png is not None and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and png.stat().st_size > 2000
 
 
-@pytest.mark.slow
 def test_committed_lef_equals_regenerated(tmp_path):
     """views/lef/pollen_sc.lef: site plus every cell's Magic LEF, regenerated from the sticks."""
     cells = library.cells()

@@ -1,7 +1,7 @@
 # OpenSTA: read every pollen_sc Liberty file and time tests/cases/sta_all.v at each corner.
 # Run from the repository root:  sta -no_init -no_splash -exit tests/cases/sta_all.tcl
-# One clock `clk` (5 ns) drives the domino CLK pins (evaluate while high); the domino
-# chain is timed as data through its CLK->X and A->X arcs (docs/domino-sta.md).
+# One clock `clk` (5 ns) drives the domino CLK pins (evaluate while high) and, inverted, the launch and
+# capture flops (CLK falling); the domino chain is timed as data through its CLK->X and A->X arcs (docs/domino-sta.md).
 define_corners tt ss
 read_liberty -corner tt views/lib/pollen_sc__tt_025C_1v80.lib
 read_liberty -corner ss views/lib/pollen_sc__ss_100C_1v60.lib
@@ -11,10 +11,10 @@ create_clock -name clk -period 5 [get_ports clk]
 set_clock_transition 0.05 [get_clocks clk]
 # domino outputs are data, not clock nets (the clock reaches X through CLK->X and is timed as data)
 set_sense -type clock -stop_propagation [get_pins -of_objects [get_cells d*] -filter "direction == output"]
-set_input_delay 0.1 -clock clk [get_ports {in in2 sleep}]
-set_input_transition 0.05 [get_ports {in in2 sleep}]
-set_output_delay 0.1 -clock clk [get_ports {out hi lo}]
-set_load 0.01 [get_ports {out hi lo}]
+set_input_delay 0.1 -clock clk [get_ports {in in2 sleep rst_n set_n}]
+set_input_transition 0.05 [get_ports {in in2 sleep rst_n set_n}]
+set_output_delay 0.1 -clock clk [get_ports {out out5 q6 q6_n hi lo}]
+set_load 0.01 [get_ports {out out5 q6 q6_n hi lo}]
 foreach c {tt ss} {
   report_checks -corner $c -path_delay max -fields {slew cap input_pins} -digits 4
   report_checks -corner $c -path_delay min -digits 4

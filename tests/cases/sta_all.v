@@ -1,15 +1,20 @@
 // A small netlist using every pollen_sc cell, timed by OpenSTA (tests/cases/sta_all.tcl).
-// Static chain (from `in`) -> a chain of the nine domino gates (CLK = clk, evaluate while clk
-// is high; X of one stage is a late-rising input of the next) -> `out`; SLEEP of the sleep-switch cells from the
-// `sleep` port. (The flops join when their Liberty is regenerated from the current layouts.)
-module sta_all (input clk, input sleep, input in, input in2, output out, output hi, output lo);
-  wire n1, n2, n3, q1, q3;
+// Launch flops (clocked on CLK falling through an inverter, so the domino inputs change only while
+// CLK is low) -> static chain -> a chain of the nine domino gates (evaluate while clk is high; X of
+// one stage is a late-rising input of the next) -> capture flops on CLK falling (end of evaluation);
+// SLEEP of the sleep-switch cells from the `sleep` port; two set/reset flops on clk rising.
+module sta_all (input clk, input rst_n, input set_n, input sleep, input in, input in2,
+                output out, output out5, output q6, output q6_n, output hi, output lo);
+  wire ckn, la, lb, n1, n2, n3, q1, q3, q5, q5_n;
   wire x1, x2, x3, x4, x5, x6, x7, x8, x9;
-  pollen_sc__inv_1 u1 (.A(in), .Y(n1));
+  pollen_sc__inv_1 u9 (.A(clk), .Y(ckn));
+  pollen_sc__dffr_1 f1 (.CLK(ckn), .D(in), .RESET_B(rst_n), .Q(la));
+  pollen_sc__dffs_1 f2 (.CLK(ckn), .D(in2), .SET_B(set_n), .Q(lb));
+  pollen_sc__inv_1 u1 (.A(la), .Y(n1));
   pollen_sc__inv_4 u2 (.A(n1), .Y(n2));
   pollen_sc__buf_4 u3 (.A(n2), .X(n3));
   assign q1 = n3;
-  assign q3 = in2;
+  assign q3 = lb;
   pollen_sc__dand2_1 d1 (.A(q1), .B(q3), .CLK(clk), .SLEEP(sleep), .X(x1));
   pollen_sc__dand4_1 d2 (.A(x1), .B(q1), .C(q3), .D(n3), .CLK(clk), .SLEEP(sleep), .X(x2));
   pollen_sc__dor4_1 d3 (.A(x2), .B(q1), .C(q3), .D(n3), .CLK(clk), .SLEEP(sleep), .X(x3));
@@ -19,7 +24,10 @@ module sta_all (input clk, input sleep, input in, input in2, output out, output 
   pollen_sc__dand4_1_dvt d7 (.A(x6), .B(q1), .C(q3), .D(n3), .CLK(clk), .X(x7));
   pollen_sc__dao21_1_lvt d8 (.A1(x7), .A2(q1), .B1(q3), .CLK(clk), .X(x8));
   pollen_sc__dao21_1_dvt d9 (.A1(x8), .A2(q1), .B1(q3), .CLK(clk), .X(x9));
-  assign out = x9;
+  pollen_sc__dffr_2 f3 (.CLK(ckn), .D(x9), .RESET_B(rst_n), .Q(out));
+  pollen_sc__dffs_2 f4 (.CLK(ckn), .D(x5), .SET_B(set_n), .Q(out5));
+  pollen_sc__dffsr_1 f5 (.CLK(clk), .D(out), .RESET_B(rst_n), .SET_B(set_n), .Q(q5), .Q_N(q5_n));
+  pollen_sc__dffsr_2 f6 (.CLK(clk), .D(q5_n), .RESET_B(rst_n), .SET_B(set_n), .Q(q6), .Q_N(q6_n));
   pollen_sc__tiehilo_1 u4 (.HI(hi), .LO(lo));
   pollen_sc__decap_4 u5 ();
   pollen_sc__fill_1 u6 ();
