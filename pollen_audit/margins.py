@@ -44,7 +44,6 @@ PERIOD = 2e-9
 SLEW = 50e-12
 LOAD = 10e-15
 IDLE_CYCLES = 2
-THREADS = 2             # ngspice OpenMP threads (device evaluation)
 TSTEP = 10e-12
 PAPER = {"leak_ratio_dvt": "167x to 714x", "leak_ratio_lvt": "461x to 830x", "noise_degradation": "11.3 % to 14.9 %",
          "break_even_lvt": 42, "break_even_dvt": 57, "speedup_vs_lvt": "12 % to 21 %", "power_vs_lvt": "14.4 % to 14.6 % less"}
@@ -324,8 +323,7 @@ def simulate(cells: list[DCell], rundir: Path, corner: str = "tt") -> dict:
         text = "\n".join(l for l in dc.netlist.read_text().splitlines() if l.strip().lower() != ".end")
         (rundir / f"cell{k}.spice").write_text(text + "\n")
         incl.append(f".include cell{k}.spice")
-    spinit = (pexsim.pdk_root() / "sky130A/libs.tech/ngspice/spinit").read_text()
-    (rundir / ".spiceinit").write_text(spinit + f"\nset num_threads={THREADS}\n")
+    (rundir / ".spiceinit").write_text(pexsim.spiceinit())
     d, jobs, tm = build(cells, c.vdd)
     head = lambda what: [f"* pollen-audit margins: {what} ({c.name}, {c.vdd} V, {c.temp} C)",
                          f".lib {pexsim._model_lib()} {c.lib}", *incl, f".temp {c.temp:g}"]

@@ -47,6 +47,7 @@ class Corner:
 CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 100.0)}
 LEVEL_FRACTION = 0.10          # outputs must settle within 10 % of the rail
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
+NGSPICE_THREADS = 1            # OpenMP threads per ngspice (see spiceinit)
 NGSPICE_CPU_S = 300            # hang guard per ngspice run, in CPU seconds (the same on a loaded machine)
 NGSPICE_TIMEOUT = 1800         # wall-clock guard (s), for a run that waits without using CPU
 
@@ -100,11 +101,19 @@ def _prepare(netlist: Path, subckt: str, rundir: Path) -> list:
     text = "\n".join(l for l in netlist.read_text().splitlines()
                      if l.strip().lower() != ".end")
     (rundir / "cell.spice").write_text(text + "\n")
+    (rundir / ".spiceinit").write_text(spiceinit())
+    return ports
+
+
+def spiceinit() -> str:
+    """The kit's spinit plus ``num_threads``: one OpenMP thread per ngspice. Our runs go side by side
+    on every core, and two threads per process on a full machine made a flop deck 4x slower in wall
+    time (dffr_1 function deck: 26 s with one thread, 104 s with two, 8 other ngspice running; 10 s
+    and 9.5 s on an idle machine)."""
     spinit = pdk_root() / "sky130A/libs.tech/ngspice/spinit"
     if not spinit.exists():
         raise PexSimError(f"kit spinit not found under $PDK_ROOT ({spinit})")
-    shutil.copyfile(spinit, rundir / ".spiceinit")
-    return ports
+    return spinit.read_text() + f"\nset num_threads={NGSPICE_THREADS}\n"
 
 
 def _model_lib() -> Path:
