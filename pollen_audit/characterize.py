@@ -82,6 +82,8 @@ SETUP_RAMP = 0.1              # ns: ramps of the set-up events (reset, preset, d
                               # measured window); the measured edges use the grid's slews
 PUSHOUT = 0.10                # a constraint fails when clock-to-output grows by more than 10 %
 CHECK_TOL = 0.10
+ASYNC_WINDOW_GROWTH = (1, 2, 4)  # async pin -> Q: the window is half_period x these until both edges land
+                                 # (dffsr SET_B->Q at ss, fast slew, light load: 0.66 ns > 0.58 ns)
 CHECK_FLOOR = 0.001           # ns
 T0 = 0.1                      # ns: first edge
 
@@ -202,7 +204,7 @@ class Session:
                         vals[name] = None
             elif re.search(r"\b(timestep too small|singular matrix|unknown subckt|could not find)\b", s, re.I):
                 vals["_error"] = s
-        raise SimError(f"ngspice ended unexpectedly (log {self.rundir / 'ngspice.log'})")
+        raise SimError(f"ngspice ended unexpectedly (log {_rel(self.rundir / 'ngspice.log')})")
 
     def close(self):
         try:
@@ -310,7 +312,7 @@ def measure_nldm(s: Session, arc: Arc, slews: list, loads: list, *, energy: bool
             for nm in ("ad", "at", "bd", "bt"):
                 if r.get(nm) is None:
                     raise SimError(f"{arc.related}->{arc.pin}: no {nm} at slew {sl} ns, load {ld} pF "
-                                   f"(log {s.rundir / 'ngspice.log'}) {r.get('_error', '')}")
+                                   f"(log {_rel(s.rundir / 'ngspice.log')}) {r.get('_error', '')}")
             ta, tb = ("cell_" + out_up, "cell_" + out_dn)
             tabs[ta][i][j] = r["ad"] * 1e9
             tabs[f"{out_up}_transition"][i][j] = r["at"] * 1e9
@@ -332,7 +334,7 @@ def leakage_states(s: Session, pins: list, states: list, when: Callable | None =
         cmds = [s.const(p, v) for p, v in zip(pins, st)] + ["op", "echo RES i $&i(VPWR)"]
         r = s.run(cmds)
         if r.get("i") is None:
-            raise SimError(f"no leakage at state {st} (log {s.rundir / 'ngspice.log'})")
+            raise SimError(f"no leakage at state {st} (log {_rel(s.rundir / 'ngspice.log')})")
         w = when(st) if when else "&".join(p if v else f"!{p}" for p, v in zip(pins, st))
         out.append({"when": w, "value": -r["i"] * s.corner.vdd * 1e9})
     return out
@@ -774,14 +776,14 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                     o = out.lower()
                     for nm in (f"a{o}d", f"a{o}t", f"b{o}d", f"b{o}t"):
                         if r.get(nm) is None:
-                            raise SimError(f"CLK->{out}: no {nm} at slew {sl}, load {ld} ({s.rundir})")
+                            raise SimError(f"CLK->{out}: no {nm} at slew {sl}, load {ld} ({_rel(s.rundir)})")
                     tabs[out][f"cell_{up}"][i][j] = r[f"a{o}d"] * 1e9
                     tabs[out][f"{up}_transition"][i][j] = r[f"a{o}t"] * 1e9
                     tabs[out][f"cell_{dn}"][i][j] = r[f"b{o}d"] * 1e9
                     tabs[out][f"{dn}_transition"][i][j] = r[f"b{o}t"] * 1e9
                 for nm in ("ea", "eb", "qcr", "qcf", "qdr", "qdf"):
                     if r.get(nm) is None:
-                        raise SimError(f"CLK->{pout}: no {nm} at slew {sl}, load {ld} ({s.rundir})")
+                        raise SimError(f"CLK->{pout}: no {nm} at slew {sl}, load {ld} ({_rel(s.rundir)})")
                 half_cv2 = 0.5 * ld * vdd * vdd                    # pJ, as measure_nldm (kit's split model)
                 up = "rise" if pout == f.q else "fall"
                 dn = "fall" if up == "rise" else "rise"
@@ -820,23 +822,29 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                 for j, ld in enumerate(loads):
                     b.load = ld
                     H = half_period(sl, ld, s.corner)
-                    ev = b._reset_to(1 - q_new, SETUP_RAMP)
                     t1 = b.TC + H              # the set-up's own output edge settles into the load first
-                    ev[apin] = [(0.0, 1), (t1, 1), (t1 + ramp, 0)]
-                    m = []
-                    for out in f.outputs:
-                        edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
-                        m += edge_meas(f"x{out.lower()}", s.corner.vdd, node_in(apin), "fall", node_out(out), edge,
-                                       t1, t1 + H)
-                    m.append(("qa", f"tran NAME integ i(v_{apin.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"))
-                    r = b.simulate(ev, t1 + H, m)
+                    for grow in ASYNC_WINDOW_GROWTH:    # a slow asynchronous path gets a longer window
+                        W = H * grow
+                        ev = b._reset_to(1 - q_new, SETUP_RAMP)
+                        ev[apin] = [(0.0, 1), (t1, 1), (t1 + ramp, 0)]
+                        m = []
+                        for out in f.outputs:
+                            edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
+                            m += edge_meas(f"x{out.lower()}", s.corner.vdd, node_in(apin), "fall", node_out(out),
+                                           edge, t1, t1 + W)
+                        m.append(("qa", f"tran NAME integ i(v_{apin.lower()}) from={t1 * 1e-9:.6g} "
+                                        f"to={(t1 + W) * 1e-9:.6g}"))
+                        r = b.simulate(ev, t1 + W, m)
+                        if all(r.get(f"x{o.lower()}{k}") is not None for o in f.outputs for k in "dt"):
+                            break
                     if r.get("qa") is not None:
                         acaps.append(abs(r["qa"]) / s.corner.vdd * 1e12)
                     for out in f.outputs:
                         edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
                         o = out.lower()
                         if r.get(f"x{o}d") is None or r.get(f"x{o}t") is None:
-                            raise SimError(f"{apin}->{out}: no edge at slew {sl}, load {ld} ({s.rundir})")
+                            raise SimError(f"{apin}->{out}: no edge within {W:.3g} ns at slew {sl}, load {ld} "
+                                           f"({_rel(s.rundir)})")
                         tabs[out][f"cell_{edge}"][i][j] = r[f"x{o}d"] * 1e9
                         tabs[out][f"{edge}_transition"][i][j] = r[f"x{o}t"] * 1e9
             tl = []

@@ -24,7 +24,7 @@ import itertools
 
 from . import characterize as CH
 from . import liberty
-from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, edge_meas, half_period,
+from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, _rel, edge_meas, half_period,
                            leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
 
 
@@ -62,7 +62,7 @@ def measure_clk(s, arc, slews: list, loads: list) -> dict:
             for nm in ("ad", "at", "bd", "bt", "ea", "eb", "qa", "qb"):
                 if r.get(nm) is None:
                     raise SimError(f"{arc.related}->{arc.pin}: no {nm} at slew {sl} ns, load {ld} pF "
-                                   f"(log {s.rundir / 'ngspice.log'}) {r.get('_error', '')}")
+                                   f"(log {_rel(s.rundir / 'ngspice.log')}) {r.get('_error', '')}")
             tabs["cell_rise"][i][j] = r["ad"] * 1e9
             tabs["rise_transition"][i][j] = r["at"] * 1e9
             tabs["cell_fall"][i][j] = r["bd"] * 1e9
@@ -99,7 +99,7 @@ def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t
                   ("qa", f"tran NAME integ i(v_{pin.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}")]
             r = s.run(cmds + meas(m))
             if any(r.get(k) is None for k in ("ad", "at", "ea", "qa")):
-                raise SimError(f"{pin}->{out}: no rise at slew {sl} ns, load {ld} pF ({s.rundir})")
+                raise SimError(f"{pin}->{out}: no rise at slew {sl} ns, load {ld} pF ({_rel(s.rundir)})")
             tabs["cell_rise"][i][j] = r["ad"] * 1e9
             tabs["rise_transition"][i][j] = r["at"] * 1e9
             tabs["rise_power"][i][j] = -r["ea"] * vdd * 1e12 - 0.5 * ld * vdd * vdd
