@@ -514,10 +514,16 @@ def run(args) -> Report:
                 if float(r[k]) < 0:
                     rep.add(DESIGN, f"block.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {rel(stadir)}/sta_{corner}.txt)")
     times.append(["OpenSTA (tt, ss)", round(time.monotonic() - t0, 1)])
-    rep.tables.append(("Timing (OpenSTA, clk 5 ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
+    rep.tables.append((f"Timing (OpenSTA, clk {clock_period_ns(REPO / 'block/constraint.sdc')} ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
                                                       "u_d1 X rise, setup slack", "u_d1 X fall (precharge), hold slack",
                                                       "parasitics"], rows))
     return _finish(rep, times, t_all, fp, used)
+
+
+def clock_period_ns(sdc: Path) -> str:
+    """The block's clock period as its SDC sets it (``set clk_period <ns>``)."""
+    m = re.search(r"^set clk_period\s+([0-9.]+)", sdc.read_text(), re.M)
+    return m.group(1) if m else "?"
 
 
 def _instance_counts(v: Path) -> dict:

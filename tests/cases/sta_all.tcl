@@ -1,17 +1,19 @@
 # OpenSTA: read every pollen_sc Liberty file and time tests/cases/sta_all.v at each corner.
 # Run from the repository root:  sta -no_init -no_splash -exit tests/cases/sta_all.tcl
-# One clock `clk` (5 ns) drives the domino CLK pins (evaluate while high) and, inverted, the launch and
+# One clock `clk` (10 ns: the nine-stage domino chain evaluates in its high half, 4 ns at ss) drives the domino CLK pins (evaluate while high) and, inverted, the launch and
 # capture flops (CLK falling); the domino chain is timed as data through its CLK->X and A->X arcs (docs/domino-sta.md).
 define_corners tt ss
 read_liberty -corner tt views/lib/pollen_sc__tt_025C_1v80.lib
 read_liberty -corner ss views/lib/pollen_sc__ss_100C_1v60.lib
 read_verilog tests/cases/sta_all.v
 link_design sta_all
-create_clock -name clk -period 5 [get_ports clk]
+create_clock -name clk -period 10 [get_ports clk]
 set_clock_transition 0.05 [get_clocks clk]
 # domino outputs are data, not clock nets (the clock reaches X through CLK->X and is timed as data)
 set_sense -type clock -stop_propagation [get_pins -of_objects [get_cells d*] -filter "direction == output"]
-set_input_delay 0.1 -clock clk [get_ports {in in2 sleep rst_n set_n}]
+set_input_delay 0.1 -clock clk [get_ports {in in2 sleep}]
+# reset and set are released away from the clock edges (removal and recovery both timed)
+set_input_delay 1.0 -clock clk [get_ports {rst_n set_n}]
 set_input_transition 0.05 [get_ports {in in2 sleep rst_n set_n}]
 set_output_delay 0.1 -clock clk [get_ports {out out5 q6 q6_n hi lo}]
 set_load 0.01 [get_ports {out out5 q6 q6_n hi lo}]

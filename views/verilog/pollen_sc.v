@@ -222,6 +222,162 @@ endmodule
 module pollen_sc__decap_4 ();
 endmodule
 
+// pollen_sc__dffr_1 functional model: positive-edge D flip-flop, asynchronous active-low reset.
+// RESET_B = 0 clears Q at once (whatever CLK does); while it is low, clock edges are ignored.
+// (No SET_B on this cell, so there is no set/reset conflict.)
+module pollen_sc__dffr_1 (input CLK, input D, input RESET_B, output reg Q);
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else          Q <= D;
+  // specify block (timing arcs) goes here
+  specify
+    (posedge CLK => (Q +: 1'b1)) = (0.4481, 0.2594);
+    (RESET_B +=> Q) = (0.1777, 0.1777);
+    $width(posedge CLK, 0.186);
+    $width(negedge CLK, 0.1802);
+    $setup(D, posedge CLK, 0.1895);
+    $hold(posedge CLK, D, 0.0078);
+    $recovery(posedge RESET_B, posedge CLK, 0.0444);
+    $removal(posedge RESET_B, posedge CLK, 0);
+    $width(negedge RESET_B, 0.1348);
+  endspecify
+endmodule
+
+// pollen_sc__dffr_2 functional model: positive-edge D flip-flop, asynchronous active-low reset.
+// RESET_B = 0 clears Q at once (whatever CLK does); while it is low, clock edges are ignored.
+// (No SET_B on this cell, so there is no set/reset conflict.)
+module pollen_sc__dffr_2 (input CLK, input D, input RESET_B, output reg Q);
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B) Q <= 1'b0;
+    else          Q <= D;
+  // specify block (timing arcs) goes here
+  specify
+    (posedge CLK => (Q +: 1'b1)) = (0.4329, 0.2618);
+    (RESET_B +=> Q) = (0.1825, 0.1825);
+    $width(posedge CLK, 0.1831);
+    $width(negedge CLK, 0.1816);
+    $setup(D, posedge CLK, 0.1968);
+    $hold(posedge CLK, D, 0.0078);
+    $recovery(posedge RESET_B, posedge CLK, 0.0503);
+    $removal(posedge RESET_B, posedge CLK, 0);
+    $width(negedge RESET_B, 0.1494);
+  endspecify
+endmodule
+
+// pollen_sc__dffs_1 functional model: positive-edge D flip-flop, asynchronous active-low set.
+// SET_B = 0 sets Q = 1 at once (whatever CLK does); while it is low, clock edges are ignored.
+// (No RESET_B on this cell, so there is no set/reset conflict.)
+module pollen_sc__dffs_1 (input CLK, input D, input SET_B, output reg Q);
+  always @(posedge CLK or negedge SET_B)
+    if (!SET_B) Q <= 1'b1;
+    else        Q <= D;
+  // specify block (timing arcs) goes here
+  specify
+    (posedge CLK => (Q +: 1'b1)) = (0.2222, 0.3364);
+    (SET_B -=> Q) = (0.2986, 0.2986);
+    $width(posedge CLK, 0.1099);
+    $width(negedge CLK, 0.2095);
+    $setup(D, posedge CLK, 0.5);
+    $hold(posedge CLK, D, 0);
+    $recovery(posedge SET_B, posedge CLK, 0.0928);
+    $removal(posedge SET_B, posedge CLK, 0);
+    $width(negedge SET_B, 0.123);
+  endspecify
+endmodule
+
+// pollen_sc__dffs_2 functional model: positive-edge D flip-flop, asynchronous active-low set.
+// SET_B = 0 sets Q = 1 at once (whatever CLK does); while it is low, clock edges are ignored.
+// (No RESET_B on this cell, so there is no set/reset conflict.)
+module pollen_sc__dffs_2 (input CLK, input D, input SET_B, output reg Q);
+  always @(posedge CLK or negedge SET_B)
+    if (!SET_B) Q <= 1'b1;
+    else        Q <= D;
+  // specify block (timing arcs) goes here
+  specify
+    (posedge CLK => (Q +: 1'b1)) = (0.2158, 0.3475);
+    (SET_B -=> Q) = (0.2951, 0.2951);
+    $width(posedge CLK, 0.1304);
+    $width(negedge CLK, 0.2139);
+    $setup(D, posedge CLK, 0.5088);
+    $hold(posedge CLK, D, 0);
+    $recovery(posedge SET_B, posedge CLK, 0.1001);
+    $removal(posedge SET_B, posedge CLK, 0);
+    $width(negedge SET_B, 0.1333);
+  endspecify
+endmodule
+
+// pollen_sc__dffsr_1 functional model: positive-edge D flip-flop, asynchronous active-low set and
+// reset, outputs Q and Q_N = ~Q.
+// RESET_B = 0 clears (Q = 0), SET_B = 0 sets (Q = 1), at once and whatever CLK does; while either
+// is low, clock edges are ignored. Both low: RESET_B dominates, Q = 0 and Q_N = 1 (Q_N stays the
+// complement of Q in every state). Releasing one of the two while the other stays low applies the
+// other at once (level-sensitive, not edge-sensitive).
+module pollen_sc__dffsr_1 (input CLK, input D, input RESET_B, input SET_B, output reg Q, output Q_N);
+  assign Q_N = ~Q;
+  always @(posedge CLK or negedge RESET_B or negedge SET_B)
+    if (!RESET_B)     Q <= 1'b0;
+    else if (!SET_B)  Q <= 1'b1;
+    else              Q <= D;
+  // RESET_B released while SET_B is still low: the set takes over at once.
+  always @(posedge RESET_B)
+    if (!SET_B)       Q <= 1'b1;
+  // specify block (timing arcs) goes here
+  specify
+    (posedge CLK => (Q +: 1'b1)) = (0.5183, 0.2917);
+    (RESET_B +=> Q) = (0.1916, 0.1916);
+    (SET_B -=> Q) = (0.4816, 0.4816);
+    (posedge CLK => (Q_N +: 1'b1)) = (0.4051, 0.6018);
+    (RESET_B -=> Q_N) = (0.305, 0.305);
+    (SET_B +=> Q_N) = (0.5652, 0.5652);
+    $width(posedge CLK, 0.2358);
+    $width(negedge CLK, 0.189);
+    $setup(D, posedge CLK, 0.1587);
+    $hold(posedge CLK, D, 0.0137);
+    $recovery(posedge RESET_B, posedge CLK, 0.0298);
+    $removal(posedge RESET_B, posedge CLK, 0);
+    $width(negedge RESET_B, 0.1567);
+    $recovery(posedge SET_B, posedge CLK, 0);
+    $removal(posedge SET_B, posedge CLK, 0.1968);
+    $width(negedge SET_B, 0.252);
+  endspecify
+endmodule
+
+// pollen_sc__dffsr_2 functional model: positive-edge D flip-flop, asynchronous active-low set and
+// reset, outputs Q and Q_N = ~Q.
+// RESET_B = 0 clears (Q = 0), SET_B = 0 sets (Q = 1), at once and whatever CLK does; while either
+// is low, clock edges are ignored. Both low: RESET_B dominates, Q = 0 and Q_N = 1 (Q_N stays the
+// complement of Q in every state). Releasing one of the two while the other stays low applies the
+// other at once (level-sensitive, not edge-sensitive).
+module pollen_sc__dffsr_2 (input CLK, input D, input RESET_B, input SET_B, output reg Q, output Q_N);
+  assign Q_N = ~Q;
+  always @(posedge CLK or negedge RESET_B or negedge SET_B)
+    if (!RESET_B)     Q <= 1'b0;
+    else if (!SET_B)  Q <= 1'b1;
+    else              Q <= D;
+  // RESET_B released while SET_B is still low: the set takes over at once.
+  always @(posedge RESET_B)
+    if (!SET_B)       Q <= 1'b1;
+  // specify block (timing arcs) goes here
+  specify
+    (posedge CLK => (Q +: 1'b1)) = (0.5046, 0.2948);
+    (RESET_B +=> Q) = (0.1961, 0.1961);
+    (SET_B -=> Q) = (0.4624, 0.4624);
+    (posedge CLK => (Q_N +: 1'b1)) = (0.3791, 0.5629);
+    (RESET_B -=> Q_N) = (0.2805, 0.2805);
+    (SET_B +=> Q_N) = (0.5205, 0.5205);
+    $width(posedge CLK, 0.2505);
+    $width(negedge CLK, 0.1875);
+    $setup(D, posedge CLK, 0.1587);
+    $hold(posedge CLK, D, 0.0137);
+    $recovery(posedge RESET_B, posedge CLK, 0.0298);
+    $removal(posedge RESET_B, posedge CLK, 0);
+    $width(negedge RESET_B, 0.1831);
+    $recovery(posedge SET_B, posedge CLK, 0);
+    $removal(posedge SET_B, posedge CLK, 0.2012);
+    $width(negedge SET_B, 0.2607);
+  endspecify
+endmodule
+
 // pollen_sc__dor4_1: OR4, sleep-switch dual-Vt domino (the paper's Fig. 3).
 // Behaviour (the domino phases; a domino output is monotonic within an evaluation):
 //   precharge: CLK = 0 and SLEEP = 0          -> dynamic node high, X = 0

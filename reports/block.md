@@ -2,9 +2,9 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 18 | 6 | 0 | 202.19 |
+| 18 | 0 | 0 | 93.47 |
 
-Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `liberty` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `flow` = `$FLOW_HOME`, `cores` = `2`, `defines` = `-DPOLLEN_HAVE_DFFS_2 -DPOLLEN_HAVE_DFFSR_1 -DPOLLEN_HAVE_DFFSR_2`
+Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `liberty` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `flow` = `$FLOW_HOME`, `cores` = `3`, `defines` = `-DPOLLEN_HAVE_DFFS_2 -DPOLLEN_HAVE_DFFSR_1 -DPOLLEN_HAVE_DFFSR_2`
 
 ## DRC of the merged GDS
 
@@ -33,12 +33,12 @@ Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `g
 | pollen_sc__dao21_1_lvt | 1 | views/lib |
 | pollen_sc__dao22_1 | 2 | views/lib |
 | pollen_sc__decap_4 | 174 | views/lib |
-| pollen_sc__dffr_1 | 10 | stub |
-| pollen_sc__dffr_2 | 5 | stub |
-| pollen_sc__dffs_1 | 3 | stub |
-| pollen_sc__dffs_2 | 1 | stub |
-| pollen_sc__dffsr_1 | 1 | stub |
-| pollen_sc__dffsr_2 | 1 | stub |
+| pollen_sc__dffr_1 | 10 | views/lib |
+| pollen_sc__dffr_2 | 5 | views/lib |
+| pollen_sc__dffs_1 | 3 | views/lib |
+| pollen_sc__dffs_2 | 1 | views/lib |
+| pollen_sc__dffsr_1 | 1 | views/lib |
+| pollen_sc__dffsr_2 | 1 | views/lib |
 | pollen_sc__dor4_1 | 1 | views/lib |
 | pollen_sc__fill_1 | 25 | views/lib |
 | pollen_sc__fill_2 | 21 | views/lib |
@@ -47,49 +47,49 @@ Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `g
 | pollen_sc__tiehilo_1 | 4 | views/lib |
 | pollen_sc__welltap | 45 | views/lib |
 
-## Timing (OpenSTA, clk 5 ns)
+## Timing (OpenSTA, clk 6.0 ns)
 
 | corner | WNS setup (ns) | TNS setup | WNS hold (ns) | u_d1 X rise, setup slack | u_d1 X fall (precharge), hold slack | parasitics |
 |---|---|---|---|---|---|---|
-| tt | 1.3826 | 0.0000 | 0.2429 | 1.383 | 0.325 | 6_final.spef (OpenRCX) |
-| ss | 0.4796 | 0.0000 | 0.3763 | 1.069 | 0.498 | 6_final.spef (OpenRCX) |
+| tt | 1.6516 | 0.0000 | 0.1766 | 1.721 | 0.263 | 6_final.spef (OpenRCX) |
+| ss | 0.1166 | 0.0000 | 0.2709 | 1.027 | 0.393 | 6_final.spef (OpenRCX) |
 
 ## Run time (s)
 
 | step | seconds |
 |---|---|
 | platform (tech LEF, tracks, snapshots) | 0.0 |
-| ORFS flow (synth .. finish) | 163.5 |
-| Magic full DRC | 6.9 |
-| KLayout DRC (sky130A_mr.drc, all groups) | 17.4 |
-| KLayout density (met_min_ca_density.lydrc) | 6.0 |
-| LVS (Magic extraction, netgen) | 8.1 |
-| OpenSTA (tt, ss) | 0.4 |
-| make block total (this command) | 202.2 |
+| ORFS flow (synth .. finish) | 74.0 |
+| Magic full DRC | 3.3 |
+| KLayout DRC (sky130A_mr.drc, all groups) | 9.1 |
+| KLayout density (met_min_ca_density.lydrc) | 2.7 |
+| LVS (Magic extraction, netgen) | 4.2 |
+| OpenSTA (tt, ss) | 0.2 |
+| make block total (this command) | 93.5 |
 
 ## Flow steps (s, from the flow's logs)
 
 | log | seconds |
 |---|---|
-| 1_1_yosys_canonicalize | 0.4 |
-| 1_2_yosys | 0.8 |
-| 1_synth | 0.6 |
-| 2_1_floorplan | 0.6 |
-| 2_2_floorplan_macro | 0.6 |
-| 2_3_floorplan_tapcell | 0.7 |
-| 2_4_floorplan_pdn | 0.6 |
-| 3_1_place_gp_skip_io | 1.3 |
-| 3_2_place_iop | 0.6 |
-| 3_3_place_gp | 1.3 |
-| 3_4_place_resized | 0.8 |
-| 3_5_place_dp | 0.7 |
-| 4_1_cts | 3.2 |
-| 5_1_grt | 38.0 |
-| 5_2_route | 56.8 |
-| 5_3_fillcell | 0.8 |
-| 6_1_fill | 0.5 |
-| 6_1_merge | 5.5 |
-| 6_report | 5.8 |
+| 1_1_yosys_canonicalize | 0.2 |
+| 1_2_yosys | 0.4 |
+| 1_synth | 0.3 |
+| 2_1_floorplan | 0.3 |
+| 2_2_floorplan_macro | 0.3 |
+| 2_3_floorplan_tapcell | 0.4 |
+| 2_4_floorplan_pdn | 0.4 |
+| 3_1_place_gp_skip_io | 0.5 |
+| 3_2_place_iop | 0.4 |
+| 3_3_place_gp | 0.6 |
+| 3_4_place_resized | 0.5 |
+| 3_5_place_dp | 0.5 |
+| 4_1_cts | 1.9 |
+| 5_1_grt | 14.2 |
+| 5_2_route | 21.1 |
+| 5_3_fillcell | 0.4 |
+| 6_1_fill | 0.4 |
+| 6_1_merge | 3.2 |
+| 6_report | 2.8 |
 
 ## Notes
 
@@ -99,11 +99,4 @@ Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `g
 
 ## Findings
 
-| cell | rule | severity | net | layer | where (um) | message |
-|---|---|---|---|---|---|---|
-| pollen_sc__dffr_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffr_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dffr_2 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffr_2 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dffs_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffs_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dffs_2 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffs_2 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dffsr_1 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffsr_1 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
-| pollen_sc__dffsr_2 | block.liberty_stub | error |  |  |  | no Liberty for pollen_sc__dffsr_2 in views/lib/pollen_sc__tt_025C_1v80.lib: the flow ran on a stub (function, scalar timing) |
+None.

@@ -16,6 +16,12 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 2.04 | 2.59 | 0.67 | 1129.75 | 2.65 | 2.34 |
 | pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 1.34 | 1.63 | 0.55 | 55.53 | 1.63 | 2.37 |
 | pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | 0.00 | - | 1.28 |
+| pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 1.03 | 1.81 | 3.04 | 75.58 | 1.00 | 1.41 |
+| pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.95 | 1.61 | 2.91 | 84.30 | 1.01 | 1.40 |
+| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.65 | 3.11 | 1.56 | 87.55 | 0.72 | 1.40 |
+| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.64 | 3.37 | 1.56 | 84.14 | 0.70 | 1.46 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.86 | 3.20 | 3.00 | 94.13 | 13.45 | 1.33 |
+| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.85 | 2.47 | 3.15 | 96.56 | 17.22 | 1.38 |
 | pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.41 | 1.72 | 0.84 | 226.37 | 2.34 | 2.98 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
@@ -38,6 +44,12 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.73 | 2.31 | 0.65 | 3.16 | 2.53 | 2.34 |
 | pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 1.07 | 1.36 | 0.53 | 0.25 | 1.54 | 2.37 |
 | pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | -0.00 | - | 1.28 |
+| pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 0.83 | 1.44 | 3.28 | 0.07 | 0.96 | 1.41 |
+| pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.75 | 1.27 | 3.11 | 0.08 | 0.98 | 1.40 |
+| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.52 | 2.49 | 1.61 | 0.07 | 0.68 | 1.40 |
+| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.51 | 2.67 | 1.59 | 0.07 | 0.65 | 1.46 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.71 | 2.59 | 3.20 | 0.09 | 10.31 | 1.33 |
+| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.70 | 1.97 | 3.36 | 0.10 | 13.64 | 1.38 |
 | pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.25 | 1.40 | 0.86 | 0.63 | 2.30 | 2.98 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
@@ -45,3 +57,92 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 0.86 | 0.93 | 1.16 | 0.93 | 1.01 | 1.53 |
 | pollen_sc__tiehilo_1 | sky130_fd_sc_hd__conb_1 | - | - | - | - | 0.00 | - | 1.70 |
 | pollen_sc__welltap | sky130_fd_sc_hd__tapvpwrvgnd_1 | - | - | - | - | - | - | - |
+
+## Flop constraints (ours / kit, ns at the fastest slews; rise / fall of the constrained pin)
+
+| corner | cell | kit cell | check | ours | kit | ratio (worst edge) |
+|---|---|---|---|---:|---:|---:|
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.186 / 0.180 | 0.154 / 0.210 | 0.88 |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.190 / 0.093 | 0.057 / 0.107 | 1.77 |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | 0.006 / 0.008 | -0.032 / -0.040 | - |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | recovery_rising RESET_B | 0.044 / - | -0.229 / - | - |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | removal_rising RESET_B | -0.016 / - | 0.301 / - | -0.05 |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width RESET_B | - / 0.135 | - / 0.181 | 0.75 |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width CLK | 0.183 / 0.182 | 0.170 / 0.212 | 0.87 |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | setup_rising D | 0.197 / 0.099 | 0.061 / 0.108 | 1.82 |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | hold_rising D | 0.006 / 0.008 | -0.032 / -0.036 | - |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | 0.050 / - | -0.219 / - | - |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | -0.017 / - | 0.301 / - | -0.06 |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.149 | - / 0.231 | 0.65 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.110 / 0.209 | 0.327 / 0.192 | 0.64 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.197 / 0.500 | 0.052 / 0.064 | 7.78 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.045 / -0.027 | -0.032 / -0.010 | - |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.093 / - | -0.131 / - | - |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.035 / - | 0.148 / - | -0.23 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.123 | - / 0.215 | 0.57 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.130 / 0.214 | 0.357 / 0.196 | 0.60 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.206 / 0.509 | 0.052 / 0.067 | 7.63 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.045 / -0.026 | -0.030 / -0.005 | - |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.100 / - | -0.130 / - | - |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.042 / - | 0.150 / - | -0.28 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.133 | - / 0.226 | 0.59 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.236 / 0.189 | 0.209 / 0.270 | 0.87 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.159 / 0.096 | 0.072 / 0.170 | 0.93 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.005 / 0.014 | -0.047 / -0.086 | - |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.030 / - | 0.064 / - | 0.46 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.016 / - | -0.038 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.157 | - / 0.218 | 0.72 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.051 / - | -0.040 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.197 / - | 0.117 / - | 1.69 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.252 | - / 0.252 | 1.00 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.251 / 0.188 | 0.209 / 0.270 | 0.93 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.159 / 0.093 | 0.072 / 0.170 | 0.93 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.006 / 0.014 | -0.047 / -0.086 | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.030 / - | 0.064 / - | 0.46 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.014 / - | -0.038 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.183 | - / 0.218 | 0.84 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.054 / - | -0.040 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.201 / - | 0.117 / - | 1.72 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.261 | - / 0.252 | 1.03 |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.312 / 0.261 | 0.326 / 0.464 | 0.67 |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.272 / 0.154 | 0.128 / 0.268 | 1.01 |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | 0.005 / 0.009 | -0.073 / -0.090 | - |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | recovery_rising RESET_B | 0.059 / - | -0.465 / - | - |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | removal_rising RESET_B | -0.024 / - | 0.621 / - | -0.04 |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width RESET_B | - / 0.196 | - / 0.372 | 0.53 |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width CLK | 0.303 / 0.264 | 0.354 / 0.466 | 0.65 |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | setup_rising D | 0.283 / 0.162 | 0.134 / 0.268 | 1.06 |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | hold_rising D | 0.006 / 0.009 | -0.073 / -0.082 | - |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | 0.066 / - | -0.450 / - | - |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | -0.026 / - | 0.621 / - | -0.04 |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.217 | - / 0.481 | 0.45 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.192 / 0.314 | 0.753 / 0.408 | 0.42 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.326 / 0.679 | 0.117 / 0.148 | 4.57 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.057 / -0.052 | -0.066 / -0.009 | - |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.121 / - | -0.258 / - | - |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.055 / - | 0.291 / - | -0.19 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.179 | - / 0.344 | 0.52 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.229 / 0.322 | 0.832 / 0.418 | 0.39 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.339 / 0.683 | 0.117 / 0.158 | 4.33 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.057 / -0.052 | -0.060 / -0.003 | - |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.129 / - | -0.254 / - | - |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.068 / - | 0.293 / - | -0.23 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.193 | - / 0.379 | 0.51 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.407 / 0.275 | 0.435 / 0.342 | 0.94 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.238 / 0.156 | 0.148 / 0.399 | 0.60 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.003 / 0.017 | -0.106 / -0.205 | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.050 / - | 0.108 / - | 0.46 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.023 / - | -0.049 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.231 | - / 0.438 | 0.53 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.074 / - | -0.079 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.299 / - | 0.236 / - | 1.27 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.368 | - / 0.530 | 0.69 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.428 / 0.273 | 0.435 / 0.342 | 0.98 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.238 / 0.153 | 0.148 / 0.399 | 0.60 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.003 / 0.017 | -0.106 / -0.205 | - |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.047 / - | 0.108 / - | 0.44 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.021 / - | -0.049 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.270 | - / 0.438 | 0.62 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.077 / - | -0.079 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.305 / - | 0.236 / - | 1.29 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.381 | - / 0.530 | 0.72 |

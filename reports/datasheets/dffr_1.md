@@ -15,8 +15,8 @@ Layout: ![pollen_sc__dffr_1 layout](img/pollen_sc__dffr_1.png)
 
 | input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
 |---|---:|---:|---:|
-| CLK | 7.05 | 6.96 | 1.79 |
-| D | 9.71 | 9.75 | 1.98 |
+| CLK | 7.12 | 7.03 | 1.79 |
+| D | 9.72 | 9.77 | 1.98 |
 | RESET_B | 5.52 | 5.45 | 3.60 |
 
 ## Timing and energy at the typical point
@@ -25,7 +25,7 @@ Input slew 0.0531 ns, load 3.52 fF (both corners and the kit). Values rise / fal
 
 | arc | type | tt delay | tt transition | tt energy | ss delay | ss transition | kit tt delay | kit ss delay |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| CLK->Q | rising_edge | 447.0 / 258.9 | 114.8 / 59.2 | 25.68 / 11.14 | 722.0 / 415.2 | 161.5 / 90.5 | 323.0 / 360.8 | 636.9 / 731.5 |
+| CLK->Q | rising_edge | 448.1 / 259.4 | 115.7 / 59.6 | 25.81 / 11.18 | 723.6 / 416.0 | 162.7 / 91.0 | 323.0 / 360.8 | 636.9 / 731.5 |
 | RESET_B->Q | clear | - / 177.7 | - / 62.7 | - / - | - / 261.4 | - / 94.0 | - / 202.5 | - / 408.6 |
 
 ## Constraints (ns, at the fastest related and constrained slews; rise / fall of the constrained pin)
