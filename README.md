@@ -23,9 +23,10 @@ Verilog, and the PDK at `$PDK_ROOT` (`sky130A`) and OpenROAD-flow-scripts at `$F
 `PATH` and then calls `make test`.
 
 `make test` runs every test not marked `slow`: the support cells' full sign-off (both DRC decks, LVS, PEX
-tt/ss, abutment array), every check's clean and damaged cases, and the flop and domino simulations on one
-or two cells. `make test-full` adds the `slow` tests: the whole library's sign-off, Liberty and LEF
-regeneration diffs, and kit-wide runs.
+tt/ss, abutment array), every check's clean and damaged cases, the flop and domino simulations on one
+or two cells, the routed block, the committed LEF against the regenerated one, and the support cells' Liberty
+regenerated from source and diffed against the committed text. `make test-full` adds the `slow` tests: the whole library's sign-off, the whole Liberty
+regeneration diff (about 24 min on 8 jobs), and kit-wide runs.
 
 ## What is here
 
@@ -53,7 +54,7 @@ regeneration diffs, and kit-wide runs.
 |---|---|---|
 | support | inv_1, inv_4, buf_4, tiehilo_1, welltap, fill_1, fill_2, decap_4 | signed off (both DRC decks, LVS, PEX tt/ss), Liberty and datasheets |
 | domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points |
-| flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss); the router keeps two on-track access points per pin |
+| flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss), Liberty (clk-Q, async arcs, setup/hold/recovery/removal, min pulse width) and datasheets; the router keeps two on-track access points per pin |
 
 The flops are 22-28 sites, 1.33x-1.46x the kit's nearest flop's area, against a 1.15x target that is not
 met: every device is 0.42 um wide (the x2 flops have two 0.42 um output fingers, weaker than the kit's x2),

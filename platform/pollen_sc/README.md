@@ -28,7 +28,8 @@ Generated at run time (never committed), from `template.py` and the sign-off bui
 buffers), `DONT_BUFFER_PORTS=1`, and `CTS_ARGS ... -clk_nets clk`: TritonCTS otherwise follows the clock through the
 dominoes' CLK->X arcs and builds clock trees on the domino outputs (data). The SDC stops clock propagation at
 the domino outputs (`set_sense -type clock -stop_propagation`); OpenSTA still times the clock-as-data
-evaluation path (docs/domino-sta.md).
+evaluation path (docs/domino-sta.md). The clock is 6 ns (`block/constraint.sdc`): the dominoes evaluate in its
+low half, and at ss_100C_1v60 the worst half-cycle path (dand4_1_lvt CLK->X, dao22_1, dffr_2 setup) takes 2.88 ns.
 
 ## Reproduce
 
