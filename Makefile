@@ -54,6 +54,7 @@ audit-kit: setup
 	$(AUDIT) lefgds --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --report-only --stem lefgds_hd
 	$(AUDIT) yield --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem yield_hd
 	$(AUDIT) abut --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem abut_hd
+	$(AUDIT) pinaccess --lef $(KIT)/lef/sky130_fd_sc_hd.lef --tlef $(KIT)/techlef/sky130_fd_sc_hd__nom.tlef --report-only --stem pinaccess_hd
 
 # The CI path: every test not marked slow (the support cells' full sign-off, every check's clean and
 # damaged cases, the flop and domino simulations on one or two cells). Whole-library runs are `slow`.
