@@ -514,7 +514,8 @@ def run(args) -> Report:
                 if float(r[k]) < 0:
                     rep.add(DESIGN, f"block.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {rel(stadir)}/sta_{corner}.txt)")
     times.append(["OpenSTA (tt, ss)", round(time.monotonic() - t0, 1)])
-    rep.tables.append((f"Timing (OpenSTA, clk {clock_period_ns(REPO / 'block/constraint.sdc')} ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
+    period = clock_period_ns(REPO / "block/constraint.sdc")
+    rep.tables.append((f"Timing (OpenSTA, clk {period} ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
                                                       "u_d1 X rise, setup slack", "u_d1 X fall (precharge), hold slack",
                                                       "parasitics"], rows))
     return _finish(rep, times, t_all, fp, used)
