@@ -197,9 +197,10 @@ def test_resim_catches_a_halved_delay(tmp_path, inv_netlist):
 CI_REGEN = ["inv_1", "inv_4", "buf_4", "tiehilo_1", "decap_4", "fill_1", "welltap"]
 
 
-def regenerate_and_diff(cells: list, tmp_path: Path) -> None:
+def regenerate_and_diff(cells: list, tmp_path: Path) -> Path:
     """Rebuild ``cells`` from source (stick -> Magic -> R+C extraction), simulate them at both corners
-    without cache and compare each cell group's text with the committed Liberty files."""
+    without cache and compare each cell group's text with the committed Liberty files; returns the
+    folder of the regenerated files."""
     import difflib
     nets = extract([c for c in cells if c.kind not in ("fill", "tap")], tmp_path)
     res = CH.characterize(cells, [TT, SS], JOBS, force=True, build=tmp_path / "char", netlists=nets)
@@ -215,6 +216,7 @@ def regenerate_and_diff(cells: list, tmp_path: Path) -> None:
             if old != new:
                 diff = "".join(list(difflib.unified_diff(old.splitlines(True), (new or "").splitlines(True)))[:40])
                 pytest.fail(f"{cn} {c.name}: committed Liberty differs from the regenerated one:\n{diff}")
+    return out
 
 
 def test_committed_liberty_equals_regenerated_support_cells(tmp_path):
@@ -224,12 +226,11 @@ def test_committed_liberty_equals_regenerated_support_cells(tmp_path):
 
 @pytest.mark.slow
 def test_committed_liberty_equals_regenerated(tmp_path):
-    """Every cell of the library at both corners (clean build, no cache); the files hold no other cell."""
+    """Every cell of the library at both corners (clean build, no cache); the whole files equal."""
     cells = library.cells()
-    regenerate_and_diff(cells, tmp_path)
-    for cn in (TT, SS):
-        names = {g.name for g in liberty.read(CH.lib_path(cn)).find("cell")}
-        assert names == {c.name for c in cells}
+    out = regenerate_and_diff(cells, tmp_path)
+    for cn in (TT, SS):             # the whole text, header included
+        assert CH.lib_path(cn).read_text() == CH.lib_path(cn, out).read_text(), cn
 
 
 @pytest.mark.slow
