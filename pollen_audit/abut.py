@@ -146,8 +146,8 @@ def transform(geo: dict, t) -> dict:
 # ------------------------------------------------------------------ the check
 def run(args) -> Report:
     t_start = time.monotonic()
-    sev_err = "info" if args.report_only else "error"
-    sev_warn = "info" if args.report_only else "warning"
+    sev_err = "error"
+    sev_warn = "warning"
     rep = Report("abut", {"gds": LG.show_path(args.gds), "lef": LG.show_path(args.lef) if args.lef else None,
                           "cells": " ".join(LG.split_cells(args.cells)) or "all",
                           "tap_spacing_um": args.tap_spacing, "depth_um": args.depth,

@@ -54,7 +54,7 @@ from . import library, liberty, pexsim
 from .report import BadInput, Report
 
 REPO = library.REPO
-BUILD = REPO / "build" / "char"
+BUILD = library.BUILD / "char"
 LIB_DIR = REPO / "views" / "lib"
 LIBNAME = "pollen_sc"
 VERSION = 3                   # bump when a measurement changes: invalidates build/char caches

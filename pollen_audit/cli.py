@@ -54,10 +54,12 @@ def main(argv=None) -> int:
     except (OSError, RuntimeError, ValueError, KeyError) as e:   # a tool or file failed: no traceback, no report
         print(f"pollen-audit {args.check}: failed: {type(e).__name__}: {e}", file=sys.stderr)
         return EXIT_BAD_INPUT
+    report.report_only = bool(getattr(args, "report_only", False))   # changes the exit code only
     md, js = report.write(args.out, getattr(args, "stem", None))
     s = report.summary()
     print(f"pollen-audit {args.check}: {s['cells']} cells, {s['errors']} errors, "
-          f"{s['warnings']} warnings in {s['seconds']} s -> {md}")
+          f"{s['warnings']} warnings in {s['seconds']} s -> {md}"
+          + (" (report only: exit 0)" if report.report_only else ""))
     return report.exit_code
 
 

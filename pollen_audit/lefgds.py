@@ -294,8 +294,8 @@ def run(args) -> Report:
     ly = load_gds(args.gds)
     cells = select_cells(list(lef.macros), split_cells(args.cells), "LEF")
     _PWELL_SEEN.clear()
-    sev_err = "info" if getattr(args, "report_only", False) else "error"
-    sev_warn = "info" if getattr(args, "report_only", False) else "warning"
+    sev_err = "error"
+    sev_warn = "warning"
     rows = []
     for name in cells:
         n0 = len(rep.findings)

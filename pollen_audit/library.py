@@ -8,6 +8,7 @@ cells/<dir>/cell.toml     kind (logic|seq|domino|tie|decap|tap|fill) and the kit
 from __future__ import annotations
 
 import fnmatch
+import os
 import re
 import tomllib
 from dataclasses import dataclass
@@ -15,11 +16,14 @@ from functools import cached_property
 from pathlib import Path
 
 from . import env
+from .report import BadInput
 from . import template as T
 
 REPO = Path(__file__).resolve().parent.parent
 CELLS_DIR = REPO / "cells"
-BUILD = REPO / "build"
+# Everything generated goes here. $POLLEN_BUILD moves it (the tests give each session a fresh folder, so no
+# test reads what an earlier run left in build/).
+BUILD = Path(os.environ.get("POLLEN_BUILD") or REPO / "build").resolve()
 
 
 @dataclass(frozen=True)
@@ -82,6 +86,9 @@ def cells(patterns: list[str] | None = None) -> list[CellSource]:
              if d.is_dir() and (d / f"{d.name}.stick").exists()]
     if not patterns:
         return found
+    for p in patterns:        # a pattern that names nothing is a typo, not an empty library (exit 2)
+        if not any(fnmatch.fnmatch(c.key, p) or fnmatch.fnmatch(c.name, p) for c in found):
+            raise BadInput(f"--cells {p!r}: no such cell under cells/ (names or globs such as 'inv_*')")
     return [c for c in found if any(fnmatch.fnmatch(c.key, p) or fnmatch.fnmatch(c.name, p) for p in patterns)]
 
 

@@ -31,8 +31,10 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parent.parent
-BUILD = REPO / "build" / "pexsim"
+from . import library
+
+REPO = library.REPO
+BUILD = library.BUILD / "pexsim"
 
 
 @dataclass(frozen=True)

@@ -461,7 +461,7 @@ def run(args) -> Report:
                                "cells": " ".join(split_cells(args.cells)) or "all",
                                "min_access": args.min_access, "openroad": bool(args.openroad),
                                "report_only": bool(args.report_only)})
-    sev = "info" if args.report_only else "error"
+    sev = "error"
     rows, ours, points = [], {}, {}
     n_pins = n_short = 0
     for name in cells:
@@ -512,7 +512,7 @@ def run(args) -> Report:
         theirs, secs, stats = openroad_counts(args.lef, tlef, macros, tracks, site, s.size[0], s.size[1],
                                               args.keep)
         dis = []
-        sev_w = "info" if args.report_only else "warning"
+        sev_w = "warning"
         for key, n in ours.items():
             if key not in theirs:
                 continue

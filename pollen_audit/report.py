@@ -50,6 +50,7 @@ class Report:
     tables: list = field(default_factory=list)   # (title, header, rows) for the Markdown summary
     notes: list = field(default_factory=list)
     started: float = field(default_factory=time.monotonic)
+    report_only: bool = False      # --report-only: the exit code is 0 whatever is found; counts stay true
 
     def add(self, *a, **kw) -> Finding:
         f = Finding(*a, **kw)
@@ -61,11 +62,11 @@ class Report:
 
     @property
     def exit_code(self) -> int:
-        return EXIT_FINDINGS if self.count("error") else EXIT_CLEAN
+        return EXIT_FINDINGS if self.count("error") and not self.report_only else EXIT_CLEAN
 
     def summary(self) -> dict:
         return {"cells": self.cells, "errors": self.count("error"), "warnings": self.count("warning"),
-                "seconds": round(time.monotonic() - self.started, 2)}
+                "report_only": self.report_only, "seconds": round(time.monotonic() - self.started, 2)}
 
     def as_json(self) -> dict:
         return {"check": self.check, "inputs": self.inputs,
@@ -73,7 +74,11 @@ class Report:
 
     def markdown(self) -> str:
         s = self.summary()
-        out = [f"# pollen-audit {self.check}", "",
+        out = [f"# pollen-audit {self.check}", ""]
+        if self.report_only:
+            out += ["Report only (`--report-only`): the exit code is 0; the counts below are the findings' "
+                    "real severities.", ""]
+        out += [
                "| cells | errors | warnings | seconds |", "|---:|---:|---:|---:|",
                f"| {s['cells']} | {s['errors']} | {s['warnings']} | {s['seconds']} |", ""]
         out += ["Inputs: " + ", ".join(f"`{k}` = `{v}`" for k, v in self.inputs.items()), ""]

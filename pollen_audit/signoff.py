@@ -220,6 +220,17 @@ def merge_lef(cells, out: Path, lef_dir: Path = BUILD / "lef" / "cells") -> Path
     return out
 
 
+def library_views(every, built: set = frozenset()) -> tuple[Path, Path]:
+    """The library LEF and GDS (build/lef/pollen_sc.lef, build/gds/pollen_sc.gds) from the Magic views in
+    build/mag, which must hold every cell; cells in `built` already had their LEF written by this run."""
+    for c in every:
+        if c.name not in built:
+            magic.write_lef(MAG, c.name, BUILD / "lef" / "cells")
+    lef = merge_lef(every, BUILD / "lef" / "pollen_sc.lef")
+    gds = magic.write_gds(MAG, [c.name for c in every], BUILD / "gds" / "pollen_sc.gds")
+    return gds, lef
+
+
 # ---------------------------------------------------------------------------- report
 def _pex_text(rec, corner) -> str:
     p = rec.get("pex")
@@ -271,11 +282,7 @@ def run(args) -> Report:
         arr_fut = None if args.skip_array else pool.submit(lambda: _array(arr_cells))
         recs = [f.result() for f in futs]
         arr = arr_fut.result() if arr_fut else None
-    for c in every:                 # the library LEF always holds every cell, also after a partial run
-        if not (BUILD / "lef" / "cells" / f"{c.name}.lef").exists():
-            magic.write_lef(MAG, c.name, BUILD / "lef" / "cells")
-    merge_lef(every, BUILD / "lef" / "pollen_sc.lef")
-    magic.write_gds(MAG, [c.name for c in every], BUILD / "gds" / "pollen_sc.gds")
+    library_views(every, built={r["cell"] for r in recs})
     for r in recs:
         _findings(rep, r)
     if arr:

@@ -94,7 +94,7 @@ def run(args) -> Report:
         raise BadInput(f"{show_path(kit_path)}: no kit cell with a PR boundary or areaid.standardc")
     t0 = time.monotonic()
     kit_shapes = [Shapes(kit_ly, n) for n in kit]
-    sev = "info" if args.report_only else "error"
+    sev = "error"
     rows, compared = [], 0
     tol = args.kit_site + 1e-6
     for name in ours:

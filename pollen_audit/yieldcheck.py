@@ -107,8 +107,8 @@ def run(args) -> Report:
     if names is None:
         names = [c.name for c in ly.top_cells()]
     cells = LG.select_cells(names, LG.split_cells(args.cells), "LEF" if args.lef else "GDS")
-    err = "info" if args.report_only else "error"
-    warn = "info" if args.report_only else "warning"
+    err = "error"
+    warn = "warning"
     count_rows, relaxed_rows = [], []
     totals = {}
     for name in cells:

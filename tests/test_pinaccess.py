@@ -15,7 +15,6 @@ pytestmark = pytest.mark.skipif(not hdlib.have_pdk(), reason="needs $PDK_ROOT sk
 CLKINV = hdlib.P + "clkinv_1"
 CELLS = [CLKINV, hdlib.P + "clkinv_2"]
 ROOT = Path(__file__).resolve().parents[1]
-OUR_LEF = ROOT / "build/lef/pollen_sc.lef"
 
 
 @pytest.fixture(scope="module")
@@ -67,7 +66,8 @@ def test_met1_obs_over_pin_blocks_access(lef, tmp_path):
 def test_report_only(lef, tmp_path):
     hdlib.edit_macro(lef, CLKINV, "RECT 0.085 0.375 0.325 1.325 ;", "RECT 0.085 0.375 0.325 0.700 ;")
     rc, js = run(lef, tmp_path / "r", "--report-only")
-    assert rc == 0 and {f["severity"] for f in js["findings"]} == {"info"}
+    assert rc == 0 and js["summary"]["errors"] >= 1
+    assert "A" in {f["net"] for f in js["findings"] if f["severity"] == "error"}
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "tracks"])
@@ -97,10 +97,10 @@ def test_openroad_agrees_on_kit_cells(lef, tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(not OUR_LEF.is_file(), reason="needs build/lef/pollen_sc.lef (pollen-audit signoff)")
 @pytest.mark.skipif(not shutil.which("openroad"), reason="needs openroad")
-def test_our_library_with_openroad(tmp_path):
-    rc = cli.main(["pinaccess", "--lef", str(OUR_LEF), "--openroad", "--out", str(tmp_path)])
+def test_our_library_with_openroad(tmp_path, library_views):
+    _, our_lef = library_views
+    rc = cli.main(["pinaccess", "--lef", str(our_lef), "--openroad", "--out", str(tmp_path)])
     js = json.loads((tmp_path / "pinaccess.json").read_text())
     assert rc in (0, 1)
     assert js["inputs"]["tracks"] == "pollen_audit/template.py TRACKS"

@@ -11,8 +11,6 @@ import hdlib  # noqa: E402
 from pollen_audit import cli  # noqa: E402
 
 pytestmark = pytest.mark.skipif(not hdlib.have_pdk(), reason="needs $PDK_ROOT sky130_fd_sc_hd")
-ROOT = Path(__file__).resolve().parents[1]
-OUR_GDS = ROOT / "build/gds/pollen_sc.gds"
 KIT = [hdlib.P + c for c in ("inv_1", "inv_2", "nand2_1", "buf_1")]
 
 
@@ -51,8 +49,10 @@ def test_copied_kit_cell_is_equal(lib, tmp_path):
 
 
 def test_report_only(lib, tmp_path):
+    rc_gate, gate = run(lib, tmp_path / "g")
     rc, js = run(lib, tmp_path / "r", "--report-only")
-    assert rc == 0 and all(f["severity"] == "info" for f in js["findings"])
+    assert rc_gate == 1 and rc == 0
+    assert js["summary"]["errors"] == gate["summary"]["errors"] >= 1
 
 
 @pytest.mark.parametrize("damage", ["missing", "not_gds", "no_cell"])
@@ -72,9 +72,9 @@ def test_bad_input_exits_2(lib, tmp_path, damage, capsys):
 
 
 @pytest.mark.slow
-@pytest.mark.skipif(not OUR_GDS.is_file(), reason="needs build/gds/pollen_sc.gds (pollen-audit signoff)")
-def test_our_library_against_whole_kit(tmp_path):
-    rc = cli.main(["unique", "--gds", str(OUR_GDS), "--out", str(tmp_path)])
+def test_our_library_against_whole_kit(tmp_path, library_views):
+    our_gds, _ = library_views
+    rc = cli.main(["unique", "--gds", str(our_gds), "--out", str(tmp_path)])
     js = json.loads((tmp_path / "unique.json").read_text())
     assert rc == 0, [f for f in js["findings"] if f["severity"] == "error"]
     assert js["summary"]["cells"] >= 17

@@ -74,11 +74,17 @@ def test_deleted_licon_reported_but_lvs_unchanged(copy):
     assert abs(f[0]["where"][0] - 0.465) < 1e-6 and abs(f[0]["where"][1] - 0.74) < 1e-6
 
 
-def test_report_only_makes_info(copy):
+def test_report_only_changes_the_exit_code_only(copy):
+    """--report-only exits 0 but keeps every finding's real severity and the true counts."""
     gds, lef, d = copy
     hdlib.edit_gds(gds, delete_licon)
-    rc, js = run(gds, d / "r", "--cells", INV, "--report-only")
-    assert rc == 0 and all(f["severity"] == "info" for f in js["findings"])
+    rc, gate = run(gds, d / "gate", "--cells", INV)
+    rc_ro, js = run(gds, d / "r", "--cells", INV, "--report-only")
+    assert rc == 1 and rc_ro == 0
+    assert [f["severity"] for f in js["findings"]] == [f["severity"] for f in gate["findings"]]
+    assert js["summary"]["errors"] == gate["summary"]["errors"] >= 1
+    assert js["summary"]["report_only"] is True
+    assert f"| {js['summary']['errors']} |" in (d / "r" / "yield.md").read_text()
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "not_gds", "bad_rules"])
