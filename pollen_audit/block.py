@@ -32,7 +32,7 @@ from pathlib import Path
 from . import env
 from . import kdrc, library, lvs, magic
 from . import template as T
-from .report import BadInput, Report
+from .report import BadInput, Report, ToolError
 
 REPO = library.REPO
 BUILD = library.BUILD
@@ -254,7 +254,7 @@ def density(gds: Path, rundir: Path) -> tuple[list, list]:
     p = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={DESIGN}",
                         "-rd", f"report={report}"], capture_output=True, text=True, timeout=1800)
     if p.returncode != 0 or not report.exists():
-        raise RuntimeError(f"KLayout density deck failed: {(p.stderr or p.stdout)[-1500:]}")
+        raise ToolError(f"KLayout density deck failed: {(p.stderr or p.stdout)[-1500:]}")
     figures = re.findall(r"(\w+_ca_density) is ([\d.]+)", p.stdout + p.stderr)
     return kdrc.parse(report), [f"{k.replace('_ca_density', '')} {float(v):.3f}" for k, v in figures]
 
@@ -276,7 +276,7 @@ def write_pg_netlist(results: Path, rundir: Path) -> Path:
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=rundir,
                        capture_output=True, text=True, timeout=600)
     if p.returncode != 0 or not out.exists():
-        raise RuntimeError(f"openroad write_verilog failed: {(p.stderr or p.stdout)[-1500:]}")
+        raise ToolError(f"openroad write_verilog failed: {(p.stderr or p.stdout)[-1500:]}")
     return out
 
 
@@ -303,21 +303,15 @@ def netgen_lvs(layout: Path, cells_spice: Path, verilog: Path, rundir: Path) -> 
         f"set c1 [readnet spice {layout.resolve()}]\n"
         f"set c2 [readnet spice {cells_spice.resolve()}]\n"
         f"readnet verilog {verilog.resolve()} $c2\n"
-        f"lvs \"$c1 {DESIGN}\" \"$c2 {DESIGN}\" {lvs.setup_tcl()} {report}\n")
+        f"lvs \"$c1 {DESIGN}\" \"$c2 {DESIGN}\" {lvs.setup_tcl()} {report} -json\n")
+    for stale in (report, report.with_suffix(".json")):
+        stale.unlink(missing_ok=True)
     p = subprocess.run(["netgen", "-batch", "source", str(tcl.resolve())], cwd=rundir,
                        capture_output=True, text=True, timeout=3600)
     (rundir / "netgen.log").write_text(p.stdout + p.stderr)
     text = report.read_text() if report.exists() else ""
     res = lvs.LvsResult(DESIGN, "error")
-    if "Property errors were found" in text or "with property errors" in text:
-        res.status, res.detail = "mismatch", "property errors"
-    elif re.search(r"Final result:\s*Circuits match uniquely", text) or \
-            text.rstrip().endswith("Circuits match uniquely."):
-        res.status = "match"
-    elif text:
-        res.status, res.detail = "mismatch", lvs._first_difference(text)
-    else:
-        res.detail = (p.stderr or p.stdout)[-500:]
+    res.status, res.detail = lvs.verdict(report, DESIGN, tool_output=p.stdout + p.stderr)
     m = re.findall(r"Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", text)
     if m:
         res.detail = (res.detail + f"; devices layout {m[-1][0]} / netlist {m[-1][1]}").strip("; ")
@@ -427,7 +421,7 @@ def run(args) -> Report:
             return _finish(rep, times, t_all, fp, used)
     final_gds = fp["results"] / "6_final.gds"
     if not final_gds.is_file():
-        raise RuntimeError(f"{rel(final_gds)}: no merged GDS from the flow")
+        raise ToolError(f"{rel(final_gds)}: no merged GDS from the flow")
     rep.cells = len(used)
     if args.stop_after == "flow":
         return _finish(rep, times, t_all, fp, used)

@@ -1,16 +1,18 @@
 """`pollen-audit` command line: one subcommand per check.
 
 Each check module provides ``add_arguments(parser)`` and ``run(args) -> Report``. The CLI writes
-``<out>/<check>.md`` and ``.json`` and exits 0 (clean), 1 (findings) or 2 (bad input).
+``<out>/<check>.md`` and ``.json`` and exits 0 (clean), 1 (findings), 2 (bad input) or 3 (a tool crashed or failed).
 """
 from __future__ import annotations
 
 import argparse
 import importlib
+import os
+import subprocess
 import sys
 from pathlib import Path
 
-from .report import BadInput, EXIT_BAD_INPUT
+from .report import BadInput, ToolError, EXIT_BAD_INPUT, EXIT_TOOL_FAILED
 
 # subcommand -> module (relative to the package)
 CHECKS = {
@@ -49,11 +51,17 @@ def main(argv=None) -> int:
     try:
         report = args._mod.run(args)
     except BadInput as e:
-        print(f"pollen-audit {args.check}: bad input: {e}", file=sys.stderr)
+        print(f"pollen-audit {args.check}: bad input: {_one_line(e)}", file=sys.stderr)
         return EXIT_BAD_INPUT
-    except (OSError, RuntimeError, ValueError, KeyError) as e:   # a tool or file failed: no traceback, no report
-        print(f"pollen-audit {args.check}: failed: {type(e).__name__}: {e}", file=sys.stderr)
-        return EXIT_BAD_INPUT
+    except (ToolError, subprocess.TimeoutExpired) as e:
+        print(f"pollen-audit {args.check}: tool failed: {_one_line(e)}", file=sys.stderr)
+        return EXIT_TOOL_FAILED
+    except Exception as e:   # noqa: BLE001 - never a traceback: one line, and the way to get the traceback
+        if os.environ.get("POLLEN_AUDIT_DEBUG"):
+            raise
+        print(f"pollen-audit {args.check}: internal error: {type(e).__name__}: {_one_line(e)} "
+              f"(POLLEN_AUDIT_DEBUG=1 shows the traceback)", file=sys.stderr)
+        return EXIT_TOOL_FAILED
     report.report_only = bool(getattr(args, "report_only", False))   # changes the exit code only
     md, js = report.write(args.out, getattr(args, "stem", None))
     s = report.summary()
@@ -61,6 +69,12 @@ def main(argv=None) -> int:
           f"{s['warnings']} warnings in {s['seconds']} s -> {md}"
           + (" (report only: exit 0)" if report.report_only else ""))
     return report.exit_code
+
+
+def _one_line(e: Exception) -> str:
+    """The message on one line (a tool's log tail is kept short: the log file is named in it)."""
+    text = " ".join(str(e).split())
+    return text if len(text) <= 600 else text[:300] + " ... " + text[-280:]
 
 
 if __name__ == "__main__":

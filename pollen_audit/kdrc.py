@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import env
+from .report import ToolError
 
 GROUPS = ("feol", "beol", "offgrid", "seal", "floating_met")
 
@@ -36,7 +37,7 @@ def run(gds: Path, top: str, report: Path, groups=GROUPS, timeout=1800) -> list[
            "-rd", f"report={report}", "-rd", "thr=1"] + [a for g in groups for a in ("-rd", f"{g}=1")]
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=timeout)
     if p.returncode != 0 or not report.exists():
-        raise RuntimeError(f"KLayout DRC failed on {gds.name}: {p.stderr[-2000:] or p.stdout[-2000:]}")
+        raise ToolError(f"KLayout DRC failed on {gds.name}: {p.stderr[-2000:] or p.stdout[-2000:]}")
     return parse(report)
 
 

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import env
+from .report import ToolError
 from . import template as T
 
 
@@ -28,7 +29,7 @@ def run_tcl(body: str, cwd: Path, name: str = "run", timeout: int = 1800) -> str
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile()), script.name],
                        cwd=cwd, capture_output=True, text=True, timeout=timeout)
     if p.returncode != 0:
-        raise RuntimeError(f"magic {name} failed in {cwd}: {p.stderr[-2000:]}")
+        raise ToolError(f"magic {name} failed in {cwd}: {p.stderr[-2000:]}")
     return p.stdout
 
 
@@ -71,7 +72,7 @@ def parse_drc(top: str, out: str) -> DrcResult:
     """The count, rule texts and boxes (um) that _DRC_TCL prints."""
     m = re.search(r"POLLEN_DRC_COUNT (\d+)", out)
     if not m:
-        raise RuntimeError(f"magic DRC of {top}: no count in output\n{out[-2000:]}")
+        raise ToolError(f"magic DRC of {top}: no count in output\n{out[-2000:]}")
     why, boxes, cur = {}, {}, None
     for line in out.splitlines():
         w = re.match(r"POLLEN_DRC_WHY (\d+) (.*)", line)

@@ -38,7 +38,7 @@ from pathlib import Path
 from . import library, pexsim
 from .dominosim import cell_pins
 from .pexsim import CORNERS, LEVEL_FRACTION
-from .report import BadInput, Report
+from .report import BadInput, Report, ToolError
 
 PERIOD = 2e-9
 SLEW = 50e-12
@@ -432,7 +432,7 @@ def evaluate(cells: list[DCell], sim: dict) -> dict:
 def run_cells(cells: list[DCell], rundir: Path) -> tuple[dict, dict]:
     sim = simulate(cells, rundir)
     if sim["error"]:
-        raise RuntimeError(f"margins ngspice run failed: {sim['error']}")
+        raise ToolError(f"margins ngspice run failed: {sim['error']}")
     return evaluate(cells, sim), sim
 
 

@@ -32,6 +32,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import library
+from .report import BadInput
 
 REPO = library.REPO
 BUILD = library.BUILD / "pexsim"
@@ -58,7 +59,7 @@ def _cpu_limit():
     resource.setrlimit(resource.RLIMIT_CPU, (NGSPICE_CPU_S, NGSPICE_CPU_S + 5))
 
 
-class PexSimError(Exception):
+class PexSimError(BadInput):
     """Bad input (netlist, pins, table): the message names the file or pin."""
 
 

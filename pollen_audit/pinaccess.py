@@ -42,7 +42,7 @@ from . import env
 from . import lef as leflib
 from . import template as T
 from .lefgds import select_cells, show_path, split_cells
-from .report import BadInput, Report, require_file
+from .report import BadInput, Report, ToolError, require_file
 
 DBU = 1000                       # integer nm
 METAL_ORDER = ["li1", "met1", "met2", "met3", "met4", "met5"]
@@ -404,7 +404,7 @@ def openroad_counts(lef_path, tlef_path, macros, tracks, site, site_w, row_h, ke
         (d / "openroad.log").write_text("\n".join(logs))
     if "PAOK" not in log or (failed - zero):
         tail = "\n".join(log.splitlines()[-15:])
-        raise RuntimeError(f"openroad pin_access failed (exit {p.returncode}):\n{tail}")
+        raise ToolError(f"openroad pin_access failed (exit {p.returncode}):\n{tail}")
     for line in log.splitlines():
         if line.startswith("PA "):
             _, cell, pin, *pts = line.split()

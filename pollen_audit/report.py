@@ -13,11 +13,16 @@ from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
 SEVERITIES = ("error", "warning", "info")
-EXIT_CLEAN, EXIT_FINDINGS, EXIT_BAD_INPUT = 0, 1, 2
+EXIT_CLEAN, EXIT_FINDINGS, EXIT_BAD_INPUT, EXIT_TOOL_FAILED = 0, 1, 2, 3
 
 
 class BadInput(Exception):
     """Input the check cannot read: the message names the file and what is wrong (exit 2)."""
+
+
+class ToolError(RuntimeError):
+    """An external tool (Magic, netgen, KLayout, ngspice, OpenROAD, ...) crashed or failed on input that was
+    valid: not the user's input's fault (exit 3, reported as a tool failure)."""
 
 
 @dataclass
