@@ -11,7 +11,8 @@ failed run never leaves a half-written report.
 |---:|---|
 | 0 | clean: no finding of severity `error` (warnings and infos may be present) |
 | 1 | at least one `error` finding |
-| 2 | bad input: a file is missing, empty, truncated or not the kind expected (GDS, LEF, TOML rule deck, SPICE); the message on stderr names the file and what is wrong; no report is written |
+| 2 | bad input: a file is missing, empty, truncated or not the kind expected (GDS, LEF, TOML rule deck, SPICE), or `--cells` names no cell; the message on stderr names the file and what is wrong; no report is written |
+| 3 | a tool failed: Magic, netgen, KLayout, ngspice or OpenROAD crashed or gave no result on valid input (or an internal error); one line on stderr says which; no report is written. `POLLEN_AUDIT_DEBUG=1` shows the Python traceback |
 
 Release scripts gate on the exit code or on `summary.errors`.
 
@@ -51,14 +52,19 @@ Release scripts gate on the exit code or on `summary.errors`.
 | `summary.cells` | int | cells checked |
 | `summary.errors` | int | findings with severity `error` |
 | `summary.warnings` | int | findings with severity `warning` |
+| `summary.report_only` | bool | the run was `--report-only` (exit 0 whatever the counts) |
 | `summary.seconds` | float | wall time of the check |
 
 ### Severities
 
 * `error`: a rule of the check is broken; the library should not be released.
 * `warning`: a recommendation is not met (e.g. the relaxed-rule deck of `yield`, a floating label).
-* `info`: report only. `--report-only` turns every finding into `info`; it is used when the
-  checks are run on a library we do not own (e.g. the kit's `sky130_fd_sc_hd`).
+* `info`: a fact worth knowing that breaks no rule.
+
+`--report-only` (used when the checks run on a library we do not own, e.g. the kit's
+`sky130_fd_sc_hd`) changes only the exit code, which is then 0: every finding keeps its real
+severity, the summary counts them as they are, `summary.report_only` is `true` and the Markdown
+says so under its heading.
 
 ## Markdown
 
