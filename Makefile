@@ -14,7 +14,7 @@ $(error PDK_ROOT is not set: point it at the folder that holds sky130A)
 endif
 export PDK_ROOT
 
-.PHONY: setup audit audit-kit test test-full clean
+.PHONY: setup audit audit-kit test test-full clean release targets
 
 setup: $(VENV)/.done $(HDL_VENV)/.done
 
@@ -34,7 +34,7 @@ $(HDL_VENV)/.done:
 # Each check writes reports/<check>.md and .json; a check's findings do not stop the others.
 audit: setup
 	@mkdir -p reports
-	@status=0; \
+	@start=$$(date +%s); status=0; \
 	$(AUDIT) signoff --jobs $(JOBS) || status=1; \
 	for chk in yield lefgds abut; do \
 	  $(AUDIT) $$chk --gds $(GDS) --lef $(LEF) || status=1; \
@@ -45,6 +45,7 @@ audit: setup
 	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory block || status=1; \
 	$(MAKE) --no-print-directory audit-kit; \
+	$(AUDIT) targets --record make_audit $$(( $$(date +%s) - start )) --cores $(JOBS) || true; \
 	exit $$status
 
 # The same checks on the kit's sky130_fd_sc_hd, report only (findings are information, not failures).
@@ -67,6 +68,18 @@ test-full: setup
 
 clean:
 	rm -rf build
+
+# The figures we aim at (pollen_audit/targets.py): reports/targets.md and TARGETS.md, exit 1 while one is unmet.
+targets: setup
+	$(AUDIT) targets
+
+# A release is cut only when every target is met: the tarball of views (LEF, Liberty, Verilog) and the GDS.
+RELEASE := build/release/pollen_sc-$(shell git describe --tags --always 2>/dev/null || echo dev).tar.gz
+release: setup
+	@$(AUDIT) targets --out build/release || { echo "make release: refused, targets unmet (TARGETS.md)"; exit 1; }
+	test -f $(GDS) || $(AUDIT) signoff --skip-pex --skip-array --jobs $(JOBS) --out build/release
+	tar -czf $(RELEASE) views/lef views/lib views/verilog -C build gds/pollen_sc.gds
+	@echo "make release: $(RELEASE)"
 
 # Views (issue 5): Liberty per corner from ngspice on the R+C extraction (views/lib), Verilog with specify
 # blocks (views/verilog), the library LEF (views/lef), one-page datasheets with KLayout pictures

@@ -334,6 +334,7 @@ puts "POLLEN_DOMINO_RISE"
 report_checks -path_delay max -rise_through [get_pins u_d1/X] -digits 3
 puts "POLLEN_DOMINO_PRECHARGE"
 report_checks -path_delay min -fall_through [get_pins u_d1/X] -digits 3
+puts "POLLEN_LIMITS"
 report_check_types -max_slew -max_capacitance -violators
 """
 
@@ -352,7 +353,46 @@ def sta(lib: Path, netlist: Path, sdc: Path, spef: Path | None, rundir: Path, co
             "tns_setup": get("POLLEN_TNS_SETUP"),
             "domino_eval_slack": after("POLLEN_DOMINO_RISE"), "domino_precharge_hold_slack": after("POLLEN_DOMINO_PRECHARGE"),
             "errors": re.findall(r"^(?:Error|Warning).*", text, re.M)[:10], "spef": bool(spef),
-            "black_boxes": re.findall(r"module (\w+) not found", text)}
+            "black_boxes": re.findall(r"module (\w+) not found", text), **limit_violations(text)}
+
+
+def limit_violations(sta_text: str) -> dict:
+    """{"max_slew_violations": [pin, ...], "max_capacitance_violations": [pin, ...]} from OpenSTA's
+    `report_check_types -max_slew -max_capacitance -violators` (after the POLLEN_LIMITS marker)."""
+    out = {"max_slew_violations": [], "max_capacitance_violations": []}
+    if "POLLEN_LIMITS" not in sta_text:
+        return out
+    key = None
+    for line in sta_text.split("POLLEN_LIMITS", 1)[1].splitlines():
+        low = line.strip().lower()
+        if low.startswith("max slew"):
+            key = "max_slew_violations"
+        elif low.startswith("max capacitance"):
+            key = "max_capacitance_violations"
+        elif low.startswith(("max fanout", "min ")):
+            key = None
+        elif key and "(VIOLATED)" in line:
+            out[key].append(line.split()[0])
+    return out
+
+
+def sta_findings(rep: Report, r: dict, where: str) -> None:
+    """The block's timing gate at one corner: STA ran and linked every cell, setup and hold slack >= 0, no
+    max-slew and no max-capacitance violation."""
+    corner = r["corner"]
+    if r["black_boxes"]:
+        rep.add(DESIGN, "block.sta.black_box", "error", f"OpenSTA {corner}: no Liberty cell for "
+                + ", ".join(sorted(set(r["black_boxes"]))))
+    if r["rc"] != 0 or r["wns_setup"] is None or r["wns_hold"] is None:
+        rep.add(DESIGN, "block.sta", "error", f"OpenSTA {corner} failed: {r['errors'][:3]}")
+        return
+    for k in ("wns_setup", "wns_hold"):
+        if float(r[k]) < 0:
+            rep.add(DESIGN, f"block.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {where})")
+    for k, what in (("max_slew_violations", "max_slew"), ("max_capacitance_violations", "max_capacitance")):
+        if r[k]:
+            rep.add(DESIGN, f"block.sta.{what}", "error",
+                    f"{corner}: {len(r[k])} {what} violation(s): {', '.join(r[k][:5])} (see {where})")
 
 
 # ---------------------------------------------------------------------------- main
@@ -496,21 +536,15 @@ def run(args) -> Report:
                 stadir, corner)
         rep.result.setdefault("sta", {})[corner] = r
         rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"], r["domino_eval_slack"],
-                     r["domino_precharge_hold_slack"],
+                     r["domino_precharge_hold_slack"], len(r["max_slew_violations"]),
+                     len(r["max_capacitance_violations"]),
                      "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"])
-        if r["black_boxes"]:
-            rep.add(DESIGN, "block.sta.black_box", "error", f"OpenSTA {corner}: no Liberty cell for "
-                    + ", ".join(sorted(set(r["black_boxes"]))))
-        if r["rc"] != 0 or r["wns_setup"] is None:
-            rep.add(DESIGN, "block.sta", "error", f"OpenSTA {corner} failed: {r['errors'][:3]}")
-        else:
-            for k in ("wns_setup", "wns_hold"):
-                if float(r[k]) < 0:
-                    rep.add(DESIGN, f"block.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {rel(stadir)}/sta_{corner}.txt)")
+        sta_findings(rep, r, f"{rel(stadir)}/sta_{corner}.txt")
     times.append(["OpenSTA (tt, ss)", round(time.monotonic() - t0, 1)])
     period = clock_period_ns(REPO / "block/constraint.sdc")
     rep.tables.append((f"Timing (OpenSTA, clk {period} ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
                                                       "u_d1 X rise, setup slack", "u_d1 X fall (precharge), hold slack",
+                                                      "max slew violations", "max cap violations",
                                                       "parasitics"], rows))
     return _finish(rep, times, t_all, fp, used)
 

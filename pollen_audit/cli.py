@@ -26,6 +26,7 @@ CHECKS = {
     "pinaccess": "pinaccess",    # on-track access points per pin (issue 7), OpenROAD cross-check
     "unique": "unique",          # KLayout XOR of each cell against kit cells of about the same width
     "block": "block",            # routed block through ORFS on platform/pollen_sc, DRC, LVS, STA (issue 7)
+    "targets": "targets",        # the figures we aim at, from the views and reports; unmet ones -> TARGETS.md
 }
 
 

@@ -86,14 +86,11 @@ def test_stub_liberty_reads_in_opensta(tmp_path):
 
 
 @pytest.fixture(scope="module")
-def block_run(tmp_path_factory):
-    if not (library.BUILD / "gds/pollen_sc.gds").exists() or not (library.BUILD / "lef/pollen_sc.lef").exists():
-        p = subprocess.run([str(REPO / ".venv/bin/pollen-audit"), "signoff", "--skip-pex", "--skip-array",
-                            "--jobs", "3", "--out", str(tmp_path_factory.mktemp("signoff"))], cwd=REPO)
-        assert p.returncode in (0, 1)
+def block_run(tmp_path_factory, library_views):
+    gds, lef = library_views                 # built from the sticks in this session's build folder
     work = library.BUILD / "block-test"
     out = tmp_path_factory.mktemp("rep")
-    args = argparse.Namespace(gds=library.BUILD / "gds/pollen_sc.gds", lef=library.BUILD / "lef/pollen_sc.lef",
+    args = argparse.Namespace(gds=gds, lef=lef,
                               lib_dir=REPO / "views/lib", work=work, cores=3, skip_flow=False, stop_after=None, out=out)
     rep = block.run(args)
     return rep, work
@@ -105,8 +102,12 @@ def test_block_routes_and_signs_off(block_run):
     assert res.get("flow_rc") == 0, [f.message for f in rep.findings if f.rule == "block.flow"]
     assert res["drc"]["magic"] == 0, res["drc"]["magic_rules"]
     assert res["lvs"]["status"] == "match", res["lvs"]
-    for corner, r in res["sta"].items():
+    assert set(res["sta"]) == {"tt", "ss"}
+    for corner, r in res["sta"].items():       # the timing gate, at every corner with Liberty
         assert r["rc"] == 0 and r["wns_setup"] is not None, (corner, r["errors"])
+        assert float(r["wns_setup"]) >= 0 and float(r["wns_hold"]) >= 0, (corner, r)
+        assert not r["max_slew_violations"] and not r["max_capacitance_violations"], (corner, r)
+    assert not [f for f in rep.findings if f.rule.startswith("block.sta")], rep.findings
     inst = res["instances"]
     for c in library.cells():
         if c.name not in res["left_out"]:
@@ -135,3 +136,20 @@ def test_lvs_catches_swapped_pins(block_run, tmp_path):
     shutil.copy(lvsdir / "cells.spice", tmp_path / "cells.spice")
     res = block.netgen_lvs(lvsdir / f"{block.DESIGN}.spice", tmp_path / "cells.spice", damaged, tmp_path)
     assert res.status == "mismatch", res.detail
+
+
+def test_timing_gate_catches_a_tight_clock_and_slew_limit(block_run, tmp_path):
+    """The same STA on the routed block with a 0.5 ns clock and a 1 ps max transition: the gate reports
+    negative setup slack and max-slew violations (rules block.sta.wns_setup, block.sta.max_slew)."""
+    rep, work = block_run
+    fp = block.flow_paths(work)
+    sdc = tmp_path / "tight.sdc"
+    sdc.write_text((REPO / "block/constraint.sdc").read_text().replace("set clk_period 6.0", "set clk_period 0.5")
+                   + "set_max_transition 0.001 [current_design]\n")
+    lib = work / "lib" / block.LIB_TT
+    r = block.sta(lib, fp["results"] / "6_final.v", sdc, None, tmp_path, "tt")
+    assert r["max_slew_violations"], r
+    damaged = block.Report("block", {})
+    block.sta_findings(damaged, r, "sta_tt.txt")
+    assert {"block.sta.wns_setup", "block.sta.max_slew"} <= {f.rule for f in damaged.findings}, damaged.findings
+    assert damaged.exit_code == 1
