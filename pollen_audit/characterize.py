@@ -12,7 +12,8 @@ stimulus sources and load capacitors, one ``tran`` and a few ``meas`` per point.
 timing arc of one cell at one corner (the first unit of a cell also measures leakage per state),
 so a cell with N arcs costs N launches per corner, and units of all cells and corners run side
 by side on ``--jobs`` cores. Results per cell and corner are kept in build/char/<corner>/<cell>.json
-(keyed by a hash of the netlist and the characterizer) so an unchanged cell is not re-simulated.
+(keyed by ``cache_key_parts``: netlist, cell sources, grid, kit model files, ngspice version and the
+pollen_audit modules used) so an unchanged cell is not re-simulated.
 
 Grids (documented, as the kit's)
 --------------------------------
@@ -28,9 +29,13 @@ inputs, X) is added by writing a ``plan_<kind>(cell, corner) -> [Unit]`` and reg
 
 Checks (report findings)
 ------------------------
-- ``--resim LIB...``: re-simulate the first timing arc of every cell (the full 7 x 7 grid) at the
-  Liberty file's corner and flag any delay or transition more than ``CHECK_TOL`` (10 %) away
-  from the file's value (values under 10 ps: 1 ps absolute).
+- ``--resim LIB...``: parse each file strictly (a parse error: exit 2, ``file:line: what``); every
+  selected library cell must have a cell group and the file no other cell (``characterize.resim.cell_missing``
+  / ``cell_extra``); then up to ``RESIM_ARCS`` units per cell (a delay arc, then a second kind where the
+  cell has one: the domino data arc, the flop setup) are re-simulated at the Liberty file's corner, delay
+  arcs at 3 x 3 points of their grid (table corners, edges and an interior point), constraints at the
+  fastest-slew corner, and any value more than ``CHECK_TOL`` (10 %) away from the file's is flagged
+  (values under 10 ps: 1 ps absolute; constraints: at least the bisection step ``BISECT_TOL``).
 - default run: writes the Liberty files; with ``--diff`` it also compares them with the committed
   ones (text equality; numbers have ``liberty.SIG`` significant digits).
 """
@@ -106,23 +111,27 @@ def kit_lib(corner: str) -> Path:
 
 
 def kit_cell(name: str, corner: str = "tt_025C_1v80"):
-    """The kit cell's Liberty group (parsed from its text only), or None."""
-    key = (name, corner)
+    """The kit cell's Liberty group (parsed from its text only), or None. Kept in memory per process,
+    keyed on the file's path, size and mtime (a changed or moved kit is read again)."""
+    path = kit_lib(corner)
+    if not path.exists():
+        return None
+    st = path.stat()
+    fkey = (str(path), st.st_size, st.st_mtime_ns)
+    key = (name, fkey)
     if key not in _kit_cache:
-        path = kit_lib(corner)
-        if not path.exists():
-            _kit_cache[key] = None
-            return None
-        if path not in _kit_cache:
-            _kit_cache[path] = path.read_text()
-        text = _kit_cache[path]
+        if fkey not in _kit_cache:
+            _kit_cache[fkey] = path.read_text()
+        text = _kit_cache[fkey]
         m = re.search(r'\n    cell \("' + re.escape(name) + r'"\) \{', text)
         if not m:
             _kit_cache[key] = None
             return None
         end = text.find('\n    cell ("', m.end())
-        chunk = text[m.start():end if end > 0 else len(text)]
-        _kit_cache[key] = liberty.parse(chunk)
+        if end < 0:                      # the last cell: stop before the library's closing brace
+            end = text.rstrip().rfind("}")
+        chunk = text[m.start():end]
+        _kit_cache[key] = liberty.parse(chunk, str(path), text.count("\n", 0, m.start()) + 1)
     return _kit_cache[key]
 
 
@@ -503,9 +512,10 @@ def plan_decap(c, corner: LibCorner, **_) -> tuple:
     return base, [Unit("leakage", [], [], run)]
 
 
-def plan_physical(c, corner: LibCorner, **_) -> tuple:
-    """Tap and fill cells: area and power pins only (no simulation)."""
-    net = netlist_of(c)
+def plan_physical(c, corner: LibCorner, netlist=None, **_) -> tuple:
+    """Tap and fill cells: area and power pins only (no simulation); the power pins from ``netlist``
+    (this run's extraction, default build/pex) when there is one."""
+    net = Path(netlist) if netlist else netlist_of(c)
     pg = None
     if net.exists():
         ports = pexsim.subckt_ports(net, c.name)
@@ -946,6 +956,18 @@ KINDS = {"logic": plan_logic, "tie": plan_tie, "decap": plan_decap, "fill": plan
          "seq": plan_seq}
 
 
+def call_plan(plan: Callable, c, corner: LibCorner, netlist: Path | None = None, **kw) -> tuple:
+    """``plan(c, corner, **kw)``, with ``netlist=`` (the extraction this run simulates) and ``cslews=``
+    passed only to the plans that take them."""
+    import inspect
+    params = inspect.signature(plan).parameters
+    if netlist is not None and "netlist" in params:
+        kw["netlist"] = netlist
+    if "cslews" in kw and "cslews" not in params:
+        kw.pop("cslews")
+    return plan(c, corner, **kw)
+
+
 def register_kind(kind: str, plan: Callable):
     """Add a cell kind: ``plan(cell, corner, slews=None, loads=None) -> (base dict, [Unit])``."""
     KINDS[kind] = plan
@@ -992,16 +1014,158 @@ def merge(base: dict, frags: list) -> dict:
 
 # ----------------------------------------------------------------------------- running
 
-def _digest(c, netlist: Path, extra: str = "") -> str:
+# ----------------------------------------------------------------------------- cache keys
+# A cached cell (build/char/<corner>/<cell>.json) is reused only when its key covers everything that made it:
+# the cell's sources (every file in cells/<key>/ and its Verilog), this run's netlist snapshot, the grids, the
+# kit's model files that the decks include (the corner's section of the combined sky130.lib.spice and every
+# file it pulls in, and the spinit), the ngspice version string and the code (every pollen_audit module that
+# characterize.py and the kind's plan import, transitively).
+
+NGSPICE = "ngspice"           # the simulator every deck runs in
+_file_hash_memo: dict = {}    # (path, size, mtime_ns) -> sha256: a file is hashed once per process and version
+_tool_memo: dict = {}
+
+
+def file_hash(p: Path) -> str:
+    """sha256 of a file's bytes (memoized on path, size and mtime), or 'missing'."""
+    try:
+        st = Path(p).stat()
+    except OSError:
+        return "missing"
+    k = (str(p), st.st_size, st.st_mtime_ns)
+    if k not in _file_hash_memo:
+        _file_hash_memo[k] = hashlib.sha256(Path(p).read_bytes()).hexdigest()
+    return _file_hash_memo[k]
+
+
+_SPICE_INC = re.compile(r'^[ \t]*\.(include|inc|lib)[ \t]+"?([^"\s]+)"?(?:[ \t]+([^\s*]+))?', re.I | re.M)
+
+
+def spice_section(text: str, section: str) -> str | None:
+    m = re.search(r"^\s*\.lib\s+" + re.escape(section) + r"\s*$(.*?)^\s*\.endl\b", text, re.S | re.M | re.I)
+    return m.group(1) if m else None
+
+
+def model_files(lib: Path, section: str | None, seen: set | None = None) -> list:
+    """The files a deck's ``.lib <lib> <section>`` reads: ``lib`` and every ``.include`` / ``.lib file
+    section`` reached from the section (paths relative to the including file), in reading order."""
+    seen = set() if seen is None else seen
+    key = (str(lib), section)
+    if key in seen:
+        return []
+    seen.add(key)
+    out = [Path(lib)]
+    try:
+        text = Path(lib).read_text(errors="replace")
+    except OSError:
+        return out
+    body = spice_section(text, section) if section else text
+    if body is None:
+        return out
+    for kind, name, sec in _SPICE_INC.findall(body):
+        f = (Path(lib).parent / name)
+        if kind.lower() == "lib" and sec:
+            out += model_files(f, sec, seen)
+        elif kind.lower() != "lib":
+            out += model_files(f, None, seen)
+    return out
+
+
+def models_key(corner: LibCorner) -> str:
+    """Hash of the kit model files (relative path and bytes) of the corner's section, and of the spinit."""
+    root = library.pdk_root()
+    lib = pexsim._model_lib()
+    h = hashlib.sha256(f"{pexsim.CORNERS[corner.sim].lib}".encode())
+    files = model_files(lib, pexsim.CORNERS[corner.sim].lib) + [root / "sky130A/libs.tech/ngspice/spinit"]
+    for f in dict.fromkeys(files):
+        try:
+            rel = Path(os.path.normpath(f)).relative_to(root)
+        except ValueError:
+            rel = Path(f)
+        h.update(f"{rel}|{file_hash(f)}\n".encode())
+    return h.hexdigest()[:16]
+
+
+def tool_key() -> str:
+    """ngspice's version string (``ngspice -v``), read once per binary (path, mtime)."""
+    exe = shutil.which(NGSPICE)
+    if exe is None:
+        raise BadInput(f"{NGSPICE}: not on PATH")
+    st = os.stat(exe)
+    k = (exe, st.st_mtime_ns, st.st_size)
+    if k not in _tool_memo:
+        r = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
+        lines = [l.strip("* ").strip() for l in (r.stdout + r.stderr).splitlines() if "ngspice" in l.lower()]
+        if not lines:
+            raise RuntimeError(f"{NGSPICE} -v printed no version")
+        _tool_memo[k] = lines[0]
+    return _tool_memo[k]
+
+
+PKG = Path(__file__).resolve().parent
+
+
+def code_files(start: list, pkg: Path | None = None) -> list:
+    """``start`` and every module of the package in ``pkg`` that they import (``from . import x``,
+    ``from .x import y``, ``from pollen_audit(.x) import y``, at any depth in the file), transitively."""
+    import ast
+    pkg = Path(pkg or PKG)
+    todo, done = [Path(s) for s in start], {}
+    while todo:
+        f = todo.pop()
+        if f in done or not f.exists():
+            continue
+        done[f] = True
+        tree = ast.parse(f.read_text(), str(f))
+        for node in ast.walk(tree):
+            if not isinstance(node, ast.ImportFrom):
+                continue
+            mod = node.module or ""
+            if node.level == 0:
+                if not (mod == pkg.name or mod.startswith(pkg.name + ".")):
+                    continue
+                mod = mod[len(pkg.name):].lstrip(".")
+            elif node.level > 1:
+                continue
+            if mod:
+                todo.append(pkg / (mod.replace(".", "/") + ".py"))
+            else:
+                todo += [pkg / f"{a.name}.py" for a in node.names]
+    return sorted(done)
+
+
+def code_key(start: list, pkg: Path | None = None) -> str:
+    """Hash of ``code_files`` (path in the package and bytes)."""
+    pkg = Path(pkg or PKG)
     h = hashlib.sha256()
-    h.update(f"{VERSION}|{extra}".encode())
+    for f in code_files(start, pkg):
+        h.update(f"{f.relative_to(pkg)}|{file_hash(f)}\n".encode())
+    return h.hexdigest()[:16]
+
+
+def plan_module_file(c) -> Path:
+    """The file (under ``PKG``) of the module that defines the cell kind's plan."""
     import sys
     plan = KINDS.get(c.kind)
-    mod = Path(sys.modules[plan.__module__].__file__) if plan is not None else Path(__file__)
-    for p in (netlist, c.verilog, c.folder / "cell.toml", Path(__file__), Path(liberty.__file__), mod):
-        if p.exists():
-            h.update(p.read_bytes())
-    return h.hexdigest()[:16]
+    f = Path(sys.modules[plan.__module__].__file__ if plan is not None else __file__).resolve()
+    return PKG / f.relative_to(Path(__file__).resolve().parent)
+
+
+def cache_key_parts(c, netlist: Path, corner: LibCorner, extra: str = "") -> dict:
+    """The named parts of a cell's cache key (see the comment above ``NGSPICE``)."""
+    src = hashlib.sha256()
+    files = sorted(p for p in Path(c.folder).iterdir() if p.is_file() and not p.name.startswith("."))
+    for p in dict.fromkeys(files + [Path(c.verilog)]):
+        src.update(f"{p.name}|{file_hash(p)}\n".encode())
+    return {"version": str(VERSION), "grid": extra, "corner": corner.name,
+            "netlist": file_hash(netlist), "sources": src.hexdigest()[:16],
+            "models": models_key(corner), "ngspice": tool_key(),
+            "code": code_key([PKG / "characterize.py", plan_module_file(c)])}
+
+
+def _digest(c, netlist: Path, extra: str = "", corner: LibCorner | None = None) -> str:
+    parts = cache_key_parts(c, netlist, corner or CORNERS["tt_025C_1v80"], extra)
+    return hashlib.sha256(json.dumps(parts, sort_keys=True).encode()).hexdigest()[:16]
 
 
 def snapshot(net: Path, folder: Path) -> Path:
@@ -1057,7 +1221,7 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
                                                          f"{c.kind!r} (register_kind)")
                 continue
             net = snapshot(net, build / cn / c.key)
-            dig = _digest(c, net, f"{slews}{loads}")
+            dig = _digest(c, net, f"{slews}{loads}", corner)
             cache = build / cn / f"{c.name}.json"
             if not force and cache.exists():
                 try:
@@ -1076,7 +1240,7 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
                 kw["slews"] = slews
             if loads:
                 kw["loads"] = loads
-            base, units = plan(c, corner, **kw)
+            base, units = call_plan(plan, c, corner, net, **kw)
             base["_digest"] = dig
             bases[(cn, c.name)] = (base, cache)
             for n, u in enumerate(units):
@@ -1110,67 +1274,220 @@ def write_libs(results: dict, corners: list, lib_dir: Path = LIB_DIR) -> dict:
 
 # ----------------------------------------------------------------------------- re-simulation check
 
-RESIM_TYPES = ("combinational", "combinational_rise", "rising_edge")
-RESIM_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# timing types re-simulated, in the order they are picked (one unit each, up to ``RESIM_ARCS`` per cell)
+RESIM_TYPES = ("combinational", "rising_edge", "combinational_rise", "setup_rising", "hold_rising")
+RESIM_DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+RESIM_CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+RESIM_ARCS = 2                # units per cell: a delay arc and, where the cell has one, a second kind
+TIMED_KINDS = ("logic", "domino", "seq")   # kinds that must have at least one re-simulated arc
+
+
+def resim_indices(n: int, interior: int) -> list:
+    """Grid indices re-simulated along one axis of n: both ends and one interior point (``interior``
+    steps from the middle, so the slew and load axes pick different interior indices)."""
+    if n <= 3:
+        return list(range(n))
+    mid = min(max(n // 2 + interior, 1), n - 2)
+    return [0, mid, n - 1]
+
+
+def lib_coverage(lib, cells: list, every: list | None = None) -> tuple:
+    """(missing, extra): cells of ``cells`` with a characterizer that the Liberty group ``lib`` lacks,
+    and cells of ``lib`` that are not library cells (``every``, default the whole library)."""
+    every = library.cells() if every is None else every
+    names = [g.name for g in lib.find("cell")]
+    known = {c.name for c in every} | {c.name for c in cells}
+    missing = [c.name for c in cells if c.kind in KINDS and c.name not in names]
+    extra = sorted({n for n in names if n not in known})
+    dup = sorted({n for n in names if names.count(n) > 1})
+    return missing, extra + [f"{n} (twice)" for n in dup]
+
+
+def _file_arcs(g) -> list:
+    """[(pin, related, timing_type, {table: {index_1, index_2?, values}})] of a Liberty cell group."""
+    out = []
+    for p in g.find("pin"):
+        for tg in p.find("timing"):
+            tt = tg.attrs.get("timing_type", "combinational")
+            tabs = {}
+            for x in tg.groups:
+                if "values" in x.attrs and "index_1" in x.attrs:
+                    tb = {"index_1": liberty.numbers(x.attrs["index_1"]), "values": liberty.numbers(x.attrs["values"])}
+                    if "index_2" in x.attrs:
+                        tb["index_2"] = liberty.numbers(x.attrs["index_2"])
+                        if not isinstance(tb["values"][0], list):
+                            tb["values"] = [tb["values"]]
+                    tabs[x.kind] = tb
+            out.append((p.name, tg.attrs.get("related_pin"), tt, tabs))
+    return out
+
+
+def _unit_label(pin: str, rel: str, ttype: str) -> set:
+    if ttype == "rising_edge":
+        return {f"{rel}->{pin}", f"{rel}->Q"}
+    if ttype in ("setup_rising", "hold_rising"):
+        return {ttype.split("_")[0]}
+    return {f"{rel}->{pin}"}
+
+
+def resim_plan(c, lib_cell, corner: LibCorner, netlist: Path, arcs_per_cell: int = RESIM_ARCS) -> tuple:
+    """The units to re-simulate for one cell and what to compare: ([Unit], [(unit label, pin, related,
+    timing_type, {table: (file table, slew indices, load indices)})], problems). Delay units run the
+    product of ``resim_indices`` on both axes (4 table corners, 4 edge points, 1 interior point);
+    constraint units run the first point of their grid (the fastest slews)."""
+    plan = KINDS[c.kind]
+    arcs = [a for a in _file_arcs(lib_cell) if a[2] in RESIM_TYPES]
+    units, compare, problems, chosen = [], [], [], {}
+    by_label: dict = {}
+    for ttype in RESIM_TYPES:
+        for pin, rel, tt, tabs in arcs:
+            if tt != ttype or len(chosen) >= arcs_per_cell and not (_unit_label(pin, rel, tt) & set(chosen)):
+                continue
+            first = tabs.get("cell_rise") or tabs.get("cell_fall") or tabs.get("rise_constraint") or \
+                tabs.get("fall_constraint")
+            if first is None or "index_2" not in first:
+                problems.append(f"{rel}->{pin} {tt}: no two-dimensional table")
+                continue
+            delay = tt not in ("setup_rising", "hold_rising")
+            n1, n2 = len(first["index_1"]), len(first["index_2"])
+            ii = resim_indices(n1, -1) if delay else [0]
+            jj = resim_indices(n2, +1) if delay else [0]
+            key = ("delay" if delay else "constraint", tuple(first["index_1"]), tuple(first["index_2"]))
+            if key not in by_label:
+                if delay:
+                    kw = {"slews": [first["index_1"][i] for i in ii], "loads": [first["index_2"][j] for j in jj]}
+                else:   # the delay grid of the cell (the constraint load is a point of it), the constraint corner
+                    d = next((a[3].get("cell_rise") or a[3].get("cell_fall") for a in arcs
+                              if a[3].get("cell_rise") or a[3].get("cell_fall")), None)
+                    kw = {"slews": d["index_1"] if d else None, "loads": d["index_2"] if d else None,
+                          "cslews": [first["index_1"][0]]}
+                    if first["index_1"][0] != first["index_2"][0]:
+                        problems.append(f"{rel}->{pin} {tt}: index_1[0] != index_2[0]")
+                        continue
+                by_label[key] = {u.label: u for u in call_plan(plan, c, corner, netlist, **kw)[1]}
+            u = next((by_label[key][l] for l in sorted(_unit_label(pin, rel, tt)) if l in by_label[key]), None)
+            if u is None:
+                problems.append(f"{rel}->{pin} {tt}: no such arc in the characterizer's plan")
+                continue
+            if u.label not in chosen:
+                chosen[u.label] = u
+                units.append(u)
+            names = RESIM_DELAY_TABLES if delay else RESIM_CONSTRAINT_TABLES
+            compare.append((u.label, pin, rel, tt, {k: (tabs[k], ii, jj) for k in names if k in tabs}))
+            break                      # one arc of this type (more arcs of a chosen unit come along below)
+    for pin, rel, tt, tabs in arcs:    # the other arcs a chosen unit measures anyway (CLK->Q_N with CLK->Q)
+        lab = _unit_label(pin, rel, tt) & set(chosen)
+        if lab and not any(x[1:4] == (pin, rel, tt) for x in compare) and tt not in ("setup_rising", "hold_rising"):
+            first = tabs.get("cell_rise") or tabs.get("cell_fall")
+            ii = resim_indices(len(first["index_1"]), -1)
+            jj = resim_indices(len(first["index_2"]), +1)
+            compare.append((sorted(lab)[0], pin, rel, tt, {k: (tabs[k], ii, jj) for k in RESIM_DELAY_TABLES
+                                                           if k in tabs}))
+    if c.kind in TIMED_KINDS and not compare:
+        problems.append("no timing arc to re-simulate")
+    return units, compare, problems
 
 
 def check_lib(lib_file: Path, cells: list, workers: int, build: Path = BUILD, netlists: dict | None = None,
-              arcs_per_cell: int = 1) -> list:
-    """Re-simulate the first ``arcs_per_cell`` delay arcs of each cell in ``lib_file`` over their
-    whole grids (every kind with a plan: logic ``A->Y``, domino ``CLK->X`` / ``A->X``, flop ``CLK->Q``);
-    returns [(cell, arc, table, i, j, lib value, simulated, ok)] for every compared value."""
+              arcs_per_cell: int = RESIM_ARCS) -> list:
+    """Re-simulate up to ``arcs_per_cell`` arcs of each cell in ``lib_file`` (a delay arc first; then a
+    second timing type where the cell has one: domino data -> X, flop setup) at the points of
+    ``resim_plan`` and compare every delay / transition / constraint table there with the file.
+    Returns [(cell, arc, table, i, j, lib value, simulated, ok)] with the file's table indices; a row
+    with table "error" / "missing ..." and i = j = -1 is a cell or table that could not be compared."""
     lib = liberty.read(lib_file)
     cn = lib.attrs.get("default_operating_conditions")
     if cn not in CORNERS:
         raise BadInput(f"{lib_file}: operating conditions {cn!r} are not a known corner")
     corner = CORNERS[cn]
-    jobs, expect = [], {}
+    jobs, expect, rows = [], [], []
     for c in cells:
         g = liberty.cell(lib, c.name)
-        plan = KINDS.get(c.kind)
-        if g is None or plan is None:
+        if g is None or c.kind not in KINDS:
             continue
-        arcs = [(p.name, t.attrs["related_pin"], t.attrs.get("timing_type", "combinational"))
-                for p in g.find("pin") for t in p.find("timing")
-                if t.attrs.get("timing_type", "combinational") in RESIM_TYPES]
-        units = None
-        n = 0
-        for pin, rel, ttype in arcs:
-            if n >= arcs_per_cell:
-                break
-            tabs = {k: liberty.table(lib, c.name, pin, rel, k, ttype) for k in RESIM_TABLES}
-            tabs = {k: v for k, v in tabs.items() if v is not None}
-            first = tabs.get("cell_rise") or tabs.get("cell_fall")
-            if first is None:
-                continue
-            if units is None:
-                _, units = plan(c, corner, slews=first["index_1"], loads=first["index_2"])
-            want = {f"{rel}->{pin}"} | ({f"{rel}->Q"} if ttype == "rising_edge" else set())
-            u = next((u for u in units if u.label in want), None)
-            if u is None:
-                continue
-            n += 1
+        net = Path((netlists or {}).get(c.name, netlist_of(c)))
+        units, compare, problems = resim_plan(c, g, corner, net, arcs_per_cell)
+        for msg in problems:
+            rows.append((c.name, "-", f"error: {msg}", -1, -1, math.nan, math.nan, False))
+        for n, u in enumerate(units):
             inner = u.run
-            u = Unit(u.label, u.inputs, u.outputs, lambda s, inner=inner: _no_leak(inner, s))
-            key = (c.name, f"{rel}->{pin}")
-            expect[key] = (pin, rel, tabs)
-            net = Path((netlists or {}).get(c.name, netlist_of(c)))
-            jobs.append((key, net, c.name, corner, u, build / "check" / cn / c.key / f"a{n}"))
+            u2 = Unit(u.label, u.inputs, u.outputs, lambda s, inner=inner: _no_leak(inner, s), u.cost)
+            jobs.append(((c.name, u.label), net, c.name, corner, u2, build / "check" / cn / c.key / f"a{n}"))
+        expect += [(c.name, *x) for x in compare]
+    jobs.sort(key=lambda j: -j[4].cost)
     got = run_units(jobs, workers)
-    rows = []
-    for key, (pin, rel, tabs) in expect.items():
-        fr = got.get(key, [])
+    for cell, label, pin, rel, tt, tabs in expect:
+        arc = f"{rel}->{pin}" + ("" if tt in ("combinational", "combinational_rise") else f" {tt}")
+        fr = got.get((cell, label), [])
         if not fr or isinstance(fr[0], Exception):
-            rows.append((key[0], key[1], "error", 0, 0, math.nan, math.nan, False))
+            rows.append((cell, arc, f"error: {fr[0] if fr else 'not simulated'}", -1, -1, math.nan, math.nan, False))
             continue
-        t = next((t for t in fr[0]["timing"] if t["pin"] == pin and t["related"] == rel), None)
-        for name, tab in tabs.items():
-            for i, row in enumerate(tab["values"]):
-                for j, v in enumerate(row):
-                    sim = t[name]["values"][i][j] if t and name in t else math.nan
-                    ok = abs(sim - v) <= max(CHECK_TOL * abs(v), CHECK_FLOOR)
-                    rows.append((key[0], key[1], name, i, j, v, sim, ok))
+        t = next((x for x in fr[0]["timing"] if x["pin"] == pin and x["related"] == rel and x["type"] == tt), None)
+        for name, (tab, ii, jj) in tabs.items():
+            floor = max(CHECK_FLOOR, BISECT_TOL) if name.endswith("constraint") else CHECK_FLOOR
+            for a, i in enumerate(ii):
+                for b, j in enumerate(jj):
+                    v = tab["values"][i][j]
+                    try:
+                        sim = t[name]["values"][a][b]
+                    except (TypeError, KeyError, IndexError):
+                        sim = math.nan
+                    ok = abs(sim - v) <= max(CHECK_TOL * abs(v), floor)
+                    rows.append((cell, arc, name, i, j, v, sim, ok))
+        if t is not None:
+            for name in t:
+                if name in RESIM_DELAY_TABLES + RESIM_CONSTRAINT_TABLES and name not in tabs:
+                    rows.append((cell, arc, f"missing {name}", -1, -1, math.nan, math.nan, False))
     return rows
+
+
+def run_resim(args, cells: list, t0: float) -> Report:
+    """``--resim``: every file is parsed first (a parse error is bad input, nothing written), then
+    checked for coverage (rules ``characterize.resim.cell_missing`` / ``cell_extra``) and re-simulated
+    (``characterize.resim.value_off``, ``characterize.resim.not_compared``)."""
+    files = [Path(lf) for lf in args.resim]
+    if not files:
+        raise BadInput("--resim: no Liberty file given")
+    libs = {}
+    for lf in files:
+        if not lf.exists():
+            raise BadInput(f"{lf}: no such Liberty file")
+        libs[lf] = liberty.read(lf)
+    rep = Report("characterize", {"resim": [_rel(p) for p in files], "jobs": args.jobs,
+                                  "arcs_per_cell": RESIM_ARCS}, started=t0)
+    rows_md = []
+    every = library.cells()
+    for lf in files:
+        missing, extra = lib_coverage(libs[lf], cells, every)
+        for name in missing:
+            rep.add(name, "characterize.resim.cell_missing", "error", f"{lf.name}: no cell group for this library cell")
+        for name in extra:
+            rep.add(name, "characterize.resim.cell_extra", "error", f"{lf.name}: cell group of no library cell")
+        t1 = time.monotonic()
+        rows = check_lib(lf, cells, args.jobs)
+        dt = time.monotonic() - t1
+        for cell, arc, name, i, j, v, sim, ok in rows:
+            if ok:
+                continue
+            if i < 0:
+                rep.add(cell, "characterize.resim.not_compared", "error", f"{lf.name} {arc}: {name}")
+            else:
+                rep.add(cell, "characterize.resim.value_off", "error",
+                        f"{lf.name} {arc} {name}[{i}][{j}] = {v:.4g} ns, re-simulated {sim:.4g} ns (> {CHECK_TOL:.0%})")
+        for cell in sorted({r[0] for r in rows}):
+            rr = [r for r in rows if r[0] == cell]
+            arcs = sorted({r[1] for r in rr if r[3] >= 0})
+            worst = max((abs(r[6] - r[5]) / abs(r[5]) for r in rr if r[5] and r[3] >= 0), default=math.nan)
+            rows_md.append((lf.name, cell, ", ".join(arcs), len(arcs), sum(r[3] >= 0 for r in rr),
+                            sum(not r[7] for r in rr), f"{worst:.2%}"))
+        rep.notes.append(f"{lf.name}: {len({r[0] for r in rows})} cells re-simulated in {dt:.1f} s wall "
+                         f"with {args.jobs} jobs")
+    rep.cells = len(cells)
+    rep.tables.append(("Re-simulation against the Liberty tables (delay arcs: slew index 0, mid-1, last x load "
+                       "index 0, mid+1, last; constraints: the fastest-slew corner)",
+                       ["file", "cell", "arcs", "n arcs", "values", "off > 10 % / not compared", "worst |diff|"],
+                       rows_md))
+    return rep
 
 
 def _no_leak(run, s):
@@ -1193,7 +1510,8 @@ def add_arguments(p: argparse.ArgumentParser):
                    help="folder of committed Liberty files to compare with the written ones")
     p.add_argument("--stem", default=None, help="report file name (default characterize)")
     p.add_argument("--resim", type=Path, nargs="*", default=None,
-                   help="Liberty file(s): re-simulate one arc per cell and compare (10 %%), write nothing")
+                   help="Liberty file(s): every library cell present, up to two arcs per cell re-simulated at "
+                        "table corners and an interior point and compared (10 %%)")
 
 
 def run(args) -> Report:
@@ -1202,24 +1520,7 @@ def run(args) -> Report:
         raise BadInput(f"no cells match {args.cells}")
     t0 = time.monotonic()
     if args.resim is not None:
-        rep = Report("characterize", {"resim": [_rel(p) for p in args.resim]}, started=t0)
-        rows_md = []
-        for lf in args.resim:
-            if not Path(lf).exists():
-                raise BadInput(f"{lf}: no such Liberty file")
-            rows = check_lib(Path(lf), cells, args.jobs)
-            for cell, arc, name, i, j, v, sim, ok in rows:
-                if not ok:
-                    rep.add(cell, "resim", "error", f"{Path(lf).name} {arc} {name}[{i}][{j}] = {v:.4g} ns, "
-                            f"re-simulated {sim:.4g} ns (> {CHECK_TOL:.0%})")
-            for cell in sorted({r[0] for r in rows}):
-                rr = [r for r in rows if r[0] == cell]
-                worst = max((abs(r[6] - r[5]) / abs(r[5]) for r in rr if r[5]), default=math.nan)
-                rows_md.append((Path(lf).name, cell, rr[0][1], len(rr), sum(not r[7] for r in rr), f"{worst:.2%}"))
-        rep.cells = len(cells)
-        rep.tables.append(("Re-simulation against the Liberty tables",
-                           ["file", "cell", "arc", "values", "off > 10 %", "worst |diff|"], rows_md))
-        return rep
+        return run_resim(args, cells, t0)
     res = characterize(cells, args.corners, args.jobs, args.force)
     dt = time.monotonic() - t0
     rep = Report("characterize", {"cells": [c.name for c in cells], "corners": args.corners,

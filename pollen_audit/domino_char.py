@@ -75,9 +75,11 @@ def measure_clk(s, arc, slews: list, loads: list) -> dict:
     return {"tables": tabs, "caps": caps}
 
 
-def _cell(c):
+def _cell(c, netlist=None):
+    """The domino cell's description (branches, pins, style) with the ports of ``netlist`` (this run's
+    extraction; default build/pex)."""
     from .margins import describe
-    return describe(c, CH.netlist_of(c))
+    return describe(c, netlist or CH.netlist_of(c))
 
 
 def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t_ready: float) -> dict:
@@ -108,8 +110,8 @@ def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t
     return {"tables": tabs, "caps": caps}
 
 
-def plan_domino(c, corner, slews=None, loads=None) -> tuple:
-    d = _cell(c)
+def plan_domino(c, corner, slews=None, loads=None, netlist=None) -> tuple:
+    d = _cell(c, netlist)
     loads = [float(liberty.fmt(x)) for x in (loads or load_grid(c))]
     slews = [float(liberty.fmt(x)) for x in (slews or SLEWS)]
     ins = list(d.ins) + ["CLK"] + (["SLEEP"] if d.has_sleep else [])

@@ -17,6 +17,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .report import BadInput
+
 SIG = 4          # significant digits of every table value
 
 
@@ -253,70 +255,131 @@ class Group:
         return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
 
 
-_TOK = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+_TOK = re.compile(r'[ \t\r\f\v]*(?:(\n)|(/\*.*?\*/)|("(?:[^"\\\n]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+_PUNCT = set("{}();:,")
 
 
-def _tokens(text: str):
-    pos = 0
-    n = len(text)
+class LibertyError(BadInput):
+    """A Liberty file that cannot be read: ``file:line: what`` (exit 2 through the CLI)."""
+
+
+def _tokens(text: str, source: str, line0: int = 1):
+    """(token, line, indent of the token's line if the token is the first on it else None)."""
+    pos, n, line = 0, len(text), line0
+    bol = True                       # at the beginning of a line (only blanks so far)
+    line_start = 0
     while pos < n:
         m = _TOK.match(text, pos)
         if not m:
             if text[pos:].strip() == "":
                 return
-            raise ValueError(f"Liberty: cannot read at offset {pos}: {text[pos:pos + 40]!r}")
+            what = "unterminated string" if text[pos:].lstrip()[:1] == '"' else \
+                   "unterminated comment" if text[pos:].lstrip()[:2] == "/*" else "cannot read"
+            raise LibertyError(f"{source}:{line}: {what} at {text[pos:pos + 40].strip()!r}")
         pos = m.end()
-        if m.group(1) or m.group(4):
+        if m.group(1):
+            line += 1
+            bol, line_start = True, pos
             continue
-        tok = m.group(2) or m.group(3) or m.group(5)
-        if tok is None:
+        if m.group(2) or m.group(5):
+            line += m.group(0).count("\n")
+            if m.group(5) or "\n" in m.group(2):
+                bol, line_start = False, pos
             continue
-        yield tok
+        tok = m.group(3) or m.group(4) or m.group(6)
+        tok_start = m.start(3) if m.group(3) else m.start(4) if m.group(4) else m.start(6)
+        indent = tok_start - line_start if bol else None
+        bol = False
+        yield tok, line, indent
+        if m.group(3):
+            line += tok.count("\n")
 
 
-def parse(text: str) -> Group:
-    toks = list(_tokens(text))
+def parse(text: str, source: str = "<liberty>", line0: int = 1) -> Group:
+    """The first top-level group of ``text``. Strict: balanced braces, ``name : value ;`` simple
+    attributes, ``name (args) ;`` complex attributes and ``name (args) { ... }`` groups only; anything
+    else raises ``LibertyError`` naming ``source`` and the line (``line0`` is the line of text[0])."""
+    toks = list(_tokens(text, source, line0))
     root = Group("root", "")
-    stack = [root]
-    i = 0
-    while i < len(toks):
-        t = toks[i]
+    stack = [(root, 0, 0)]           # (group, line opened, indent of its opening line)
+    hint = None                      # first '}' whose indent differs from its group's opening line
+    i, n = 0, len(toks)
+    last_line = toks[-1][1] if toks else line0
+
+    def err(line, what):
+        raise LibertyError(f"{source}:{line}: {what}")
+    while i < n:
+        t, line, indent = toks[i]
         if t == "}":
-            stack.pop()
+            if len(stack) == 1:
+                err(line, "'}' without an open group (one '{' too few or one '}' too many)")
+            g, gl, gi = stack.pop()
+            if hint is None and indent is not None and gi is not None and indent != gi:
+                hint = (line, g, gl)
             i += 1
             continue
         if t == ";":
             i += 1
             continue
-        name = t
-        if i + 1 < len(toks) and toks[i + 1] == ":":
-            val = toks[i + 2]
-            stack[-1].attrs[name] = val.strip('"')
+        if t in _PUNCT:
+            err(line, f"unexpected {t!r}")
+        nxt = toks[i + 1][0] if i + 1 < n else None
+        if nxt == ":":
+            if i + 2 >= n or toks[i + 2][0] in _PUNCT:
+                err(line, f"attribute {t!r} has no value")
+            stack[-1][0].attrs[t] = toks[i + 2][0].strip('"')
             i += 3
+            if i < n and toks[i][0] == ";":
+                i += 1
             continue
-        if i + 1 < len(toks) and toks[i + 1] == "(":
+        if nxt == "(":
             j = i + 2
             args = []
-            while toks[j] != ")":
-                if toks[j] != ",":
-                    args.append(toks[j].strip('"'))
+            while j < n and toks[j][0] != ")":
+                if toks[j][0] in ("{", "}", ";", "(", ":"):
+                    err(toks[j][1], f"{t} (...: {toks[j][0]!r} before the closing ')'")
+                if toks[j][0] != ",":
+                    args.append(toks[j][0].strip('"'))
                 j += 1
+            if j >= n:
+                err(line, f"{t} (...: no closing ')' before the end of the file")
             j += 1
-            if j < len(toks) and toks[j] == "{":
-                g = Group(name, args[0] if args else "")
-                stack[-1].groups.append(g)
-                stack.append(g)
+            if j < n and toks[j][0] == "{":
+                g = Group(t, args[0] if args else "")
+                stack[-1][0].groups.append(g)
+                stack.append((g, line, indent))
                 i = j + 1
             else:
-                stack[-1].attrs[name] = args
+                stack[-1][0].attrs[t] = args
                 i = j
             continue
-        i += 1
-    return root.groups[0] if root.groups else root
+        err(line, f"expected ':' or '(' after {t!r}, found {nxt!r}" if nxt else f"{t!r} at the end of the file")
+    if len(stack) > 1:
+        g, gl, _ = stack[-1]
+        opened = ", ".join(f"{x.kind} ({x.name}) line {xl}" for x, xl, _ in stack[1:])
+        if hint:
+            hl, hg, hgl = hint
+            err(hl, f"unbalanced braces: this '}}' closes {hg.kind} ({hg.name}) opened at line {hgl} at another "
+                    f"indent (a '}}' is probably missing above it); the file ends with {len(stack) - 1} group(s) "
+                    f"unclosed: {opened}")
+        err(last_line, f"unbalanced braces: the file ends inside {len(stack) - 1} group(s): {opened}")
+    if not root.groups:
+        err(line0, "no Liberty group")
+    if len(root.groups) > 1:
+        g = root.groups[1]
+        err(line0, f"{len(root.groups)} top-level groups ({root.groups[0].kind}, {g.kind} ({g.name}) ...): "
+                   f"one expected")
+    return root.groups[0]
 
 
 def read(path) -> Group:
-    return parse(Path(path).read_text())
+    """Parse a Liberty file (``LibertyError``, a ``BadInput``, names the file and line of a problem)."""
+    p = Path(path)
+    try:
+        text = p.read_text()
+    except (OSError, UnicodeDecodeError) as e:
+        raise LibertyError(f"{p}: cannot read: {e}") from None
+    return parse(text, str(p))
 
 
 def numbers(arg) -> list:

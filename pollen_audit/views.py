@@ -13,15 +13,21 @@
 - ``reports/vs_kit.md``: ratios ours / kit's nearest cell (delay, transition, input capacitance,
   leakage, energy, area) at the typical point, both corners.
 
+All of these are built in a staging folder under ``--out-root`` (default the repository) and moved into
+place only when the whole run succeeds: a bad Liberty (exit 2) or an error finding (exit 1) leaves the
+committed files untouched.
+
 Typical point: input slew and load at index 3 of 7 of the cell's own grids (the kit's slew
 0.05313 ns; the load grid is the kit's nearest cell's, so the kit is read at the same point).
 """
 from __future__ import annotations
 
 import argparse
+import os
 import re
 import shutil
 import subprocess
+import tempfile
 from pathlib import Path
 
 from . import characterize as CH, library, liberty
@@ -179,21 +185,31 @@ def write_verilog(cells: list, libs: dict, out: Path = VERILOG) -> Path:
 
 # ----------------------------------------------------------------------------- LEF
 
+def _sources_mtime(c) -> float:
+    """The newest modification time of a cell's source files (cells/<key>/*)."""
+    return max((f.stat().st_mtime for f in Path(c.folder).iterdir() if f.is_file()), default=0.0)
+
+
 def write_lef(cells: list, out: Path = LEF_OUT) -> tuple:
-    """Copy build/lef/pollen_sc.lef when it holds every cell; otherwise merge the per-cell LEFs of
-    the sign-off run (as signoff does for a whole-library run). Returns (path, missing cells)."""
+    """Copy build/lef/pollen_sc.lef when it holds every cell and is newer than every cell's sources;
+    otherwise merge the per-cell LEFs of the sign-off run (as signoff does for a whole-library run).
+    Returns (path, missing cells, stale cells): a cell whose per-cell LEF is missing, or older than its
+    sources (cells/<key>/), is left out of the merge and named."""
     from . import signoff
     src = library.BUILD / "lef" / "pollen_sc.lef"
     names = [c.name for c in cells]
     text = src.read_text() if src.exists() else ""
     have = set(re.findall(r"^MACRO\s+(\S+)", text, re.M))
     out.parent.mkdir(parents=True, exist_ok=True)
-    if text and set(names) <= have:
+    if text and set(names) <= have and all(_sources_mtime(c) <= src.stat().st_mtime for c in cells):
         shutil.copyfile(src, out)
-        return out, []
-    ok = [c for c in cells if (library.BUILD / "lef" / "cells" / f"{c.name}.lef").exists()]
+        return out, [], []
+    per = {c.name: library.BUILD / "lef" / "cells" / f"{c.name}.lef" for c in cells}
+    missing = [c.name for c in cells if not per[c.name].exists()]
+    stale = [c.name for c in cells if c.name not in missing and _sources_mtime(c) > per[c.name].stat().st_mtime]
+    ok = [c for c in cells if c.name not in missing and c.name not in stale]
     signoff.merge_lef(ok, out)
-    return out, [c.name for c in cells if c not in ok]
+    return out, missing, stale
 
 
 # ----------------------------------------------------------------------------- pictures
@@ -459,30 +475,86 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--lib-dir", type=Path, default=CH.LIB_DIR)
     p.add_argument("--gds", type=Path, default=library.BUILD / "gds" / "pollen_sc.gds")
     p.add_argument("--no-png", action="store_true", help="skip the KLayout pictures")
+    p.add_argument("--out-root", type=Path, default=REPO,
+                   help="folder that receives views/verilog, views/lef, reports/datasheets and reports/vs_kit.md "
+                        "(default: the repository)")
+
+
+def outputs(root: Path) -> dict:
+    """The output paths of a run under ``root`` (the repository by default)."""
+    root = Path(root)
+    rel = {"verilog": VERILOG, "lef": LEF_OUT, "sheets": SHEETS, "img": IMG, "vs_kit": VS_KIT}
+    return {k: root / v.relative_to(REPO) for k, v in rel.items()}
+
+
+def publish(stage: Path, root: Path) -> list:
+    """Move every file of ``stage`` to the same relative path under ``root`` (each by an atomic rename
+    when both are on one file system); returns the destination paths."""
+    moved = []
+    for f in sorted(x for x in stage.rglob("*") if x.is_file()):
+        dest = root / f.relative_to(stage)
+        dest.parent.mkdir(parents=True, exist_ok=True)
+        try:
+            os.replace(f, dest)
+        except OSError:
+            shutil.move(str(f), str(dest))
+        moved.append(dest)
+    return moved
 
 
 def run(args) -> Report:
+    """Everything is built in a staging folder under ``--out-root`` and moved into place only when the
+    whole run succeeded (no exception, no error finding): bad input (exit 2) or findings (exit 1) leave
+    the outputs as they were."""
     cells = library.cells(args.cells)
     if not cells:
         raise BadInput(f"no cells match {args.cells}")
     libs = load_libs(args.lib_dir)
-    rep = Report("views", {"lib_dir": CH._rel(args.lib_dir), "gds": CH._rel(args.gds)})
+    root = Path(args.out_root).resolve()
+    root.mkdir(parents=True, exist_ok=True)
+    final = outputs(root)
+    stage = Path(tempfile.mkdtemp(prefix=".views-stage-", dir=root))
+    try:
+        rep = build(args, cells, libs, stage, root)
+        if rep.count("error"):
+            rep.notes.append(f"nothing written under {CH._rel(root)}: {rep.count('error')} error(s) "
+                             "(the outputs are published only by a run without errors)")
+        else:
+            publish(stage, root)
+            rep.notes.append(f"wrote {CH._rel(final['verilog'])}, {CH._rel(final['lef'])}, "
+                             f"{CH._rel(final['vs_kit'])}, {CH._rel(final['sheets'])}/")
+    finally:
+        shutil.rmtree(stage, ignore_errors=True)
+    return rep
+
+
+def build(args, cells: list, libs: dict, stage: Path, root: Path) -> Report:
+    """The run's outputs under ``stage`` (laid out as under ``root``) and its report."""
+    out = outputs(stage)
+    rep = Report("views", {"lib_dir": CH._rel(args.lib_dir), "gds": CH._rel(args.gds),
+                           "out_root": CH._rel(root)})
     in_lib = [c for c in cells if liberty.cell(libs[TT], c.name) is not None]
     for c in cells:
         if c not in in_lib:
             rep.add(c.name, "no-liberty", "warning", "not in the Liberty files (not characterized): no view")
-    v = write_verilog(in_lib, libs)
-    lef, missing = write_lef(cells)
+    write_verilog(in_lib, libs, out["verilog"])
+    lef, missing, stale = write_lef(cells, out["lef"])
     for m in missing:
         rep.add(m, "no-lef", "error", "no per-cell LEF under build/lef/cells (run `pollen-audit signoff`)")
+    for m in stale:
+        rep.add(m, "views.stale_lef", "error", "build/lef/cells LEF older than the cell's sources "
+                "(run `pollen-audit signoff`)")
     pngs = {}
     if not args.no_png:
         if not args.gds.exists():
             rep.add("pollen_sc", "no-gds", "error", f"{CH._rel(args.gds)} missing: no pictures")
+        elif any(_sources_mtime(c) > args.gds.stat().st_mtime for c in in_lib):
+            rep.add("pollen_sc", "views.stale_gds", "error", f"{CH._rel(args.gds)} is older than the sources of "
+                    f"{', '.join(c.key for c in in_lib if _sources_mtime(c) > args.gds.stat().st_mtime)}")
         else:
-            pngs = render_pngs(in_lib, args.gds, IMG)
+            pngs = render_pngs(in_lib, args.gds, out["img"])
     summs, rows = {}, []
-    SHEETS.mkdir(parents=True, exist_ok=True)
+    out["sheets"].mkdir(parents=True, exist_ok=True)
     for c in in_lib:
         summs[c.name] = {cn: cell_summary(liberty.cell(libs[cn], c.name)) for cn in (TT, SS)}
         kits = {cn: cell_summary(CH.kit_cell(c.kit, cn)) if c.kit else {} for cn in (TT, SS)}
@@ -493,10 +565,10 @@ def run(args) -> Report:
         n = text.count("\n")
         if n > PAGE_LINES:
             rep.add(c.name, "datasheet-length", "error", f"{n} lines > {PAGE_LINES}")
-        (SHEETS / f"{c.key}.md").write_text(text)
+        (out["sheets"] / f"{c.key}.md").write_text(text)
         rows.append((c.name, f"reports/datasheets/{c.key}.md", n, "yes" if png else "no"))
-    VS_KIT.write_text(vs_kit(in_lib, summs))
+    out["vs_kit"].parent.mkdir(parents=True, exist_ok=True)
+    out["vs_kit"].write_text(vs_kit(in_lib, summs))
     rep.cells = len(cells)
     rep.tables.append(("Datasheets", ["cell", "file", "lines", "picture"], rows))
-    rep.notes += [f"wrote {CH._rel(v)}, {CH._rel(lef)}, {CH._rel(VS_KIT)}"]
     return rep

@@ -173,8 +173,8 @@ def inv_netlist(tmp_path_factory):
 
 
 def test_resim_catches_a_halved_delay(tmp_path, inv_netlist):
-    """CI check: the first arc of a cell re-simulated over its grid lands within 10 % of every table
-    value; a copy with one delay halved is caught (and only that value)."""
+    """CI check: inv_1's arc re-simulated at the table corners, edges and an interior point lands
+    within 10 % of the file's values; a copy with one delay halved is caught (and only that value)."""
     c, nets = inv_netlist
     src = CH.lib_path(TT)
     bad = tmp_path / src.name
@@ -189,9 +189,210 @@ def test_resim_catches_a_halved_delay(tmp_path, inv_netlist):
     rows = CH.check_lib(bad, [c], JOBS, build=tmp_path / "b", netlists=nets)
     failed = [(r[2], r[3], r[4]) for r in rows if not r[7]]
     assert failed == [("cell_rise", 0, 0)], rows
-    assert len(rows) == 4 * 49
+    assert len(rows) == 4 * 9           # inv_1 has one arc: 4 tables at 3 x 3 points
+    assert {(r[3], r[4]) for r in rows} == {(i, j) for i in (0, 2, 6) for j in (0, 4, 6)}
     good = [r for r in rows if (r[2], r[3], r[4]) != ("cell_rise", 0, 0)]
     assert all(r[7] for r in good)
+
+
+# ----------------------------------------------------------------------------- --resim cannot be fooled
+
+RESIM_CELLS = ["inv_1", "inv_4", "dand2_1"]
+
+
+@pytest.fixture(scope="module")
+def resim_nets(tmp_path_factory):
+    cells = library.cells(RESIM_CELLS)
+    return cells, extract(cells, tmp_path_factory.mktemp("pex_resim"))
+
+
+def _resim_cli(monkeypatch, nets: dict, lib: Path, out: Path, cells: list) -> tuple:
+    """`pollen-audit characterize --resim lib --cells ...` on this test's extractions: (rc, findings)."""
+    from pollen_audit import cli
+    monkeypatch.setattr(CH, "netlist_of", lambda c: nets[c.name])
+    rc = cli.main(["characterize", "--resim", str(lib), "--cells", *cells, "--jobs", str(min(JOBS, 3)),
+                   "--out", str(out)])
+    js = out / "characterize.json"
+    return rc, (json.loads(js.read_text())["findings"] if js.exists() else None)
+
+
+def _cell_span(text: str, name: str) -> tuple:
+    body = liberty.cell_text(text, name)
+    start = text.index(body)
+    return start, start + len(body)
+
+
+def test_liberty_parse_errors_name_file_and_line(tmp_path):
+    text = CH.lib_path(TT).read_text()
+    lines = text.split("\n")
+    liberty.parse(text, "ok.lib")                                  # the clean file parses
+    k = next(i for i, l in enumerate(lines) if l == "            }" and i > 400)   # a timing group's end
+    with pytest.raises(liberty.LibertyError, match=r"^x\.lib:\d+: unbalanced braces"):
+        liberty.parse("\n".join(lines[:k] + lines[k + 1:]), "x.lib")
+    with pytest.raises(liberty.LibertyError, match=r"^x\.lib:300: unbalanced braces: the file ends inside"):
+        liberty.parse("\n".join(lines[:300]), "x.lib")              # truncated after a whole line
+    with pytest.raises(liberty.LibertyError, match=r"^x\.lib:\d+: unterminated string"):
+        liberty.parse(text[:text.index("values(", 20000) + 12], "x.lib")     # truncated inside a string
+    with pytest.raises(liberty.LibertyError, match=r"^x\.lib:4: '}' without an open group"):
+        liberty.parse("library (x) {\n  a : 1;\n}\n}\n", "x.lib")
+    with pytest.raises(liberty.LibertyError, match=r"^x\.lib:2: cell \(\.\.\.: '\{' before the closing '\)'"):
+        liberty.parse('library (x) {\n  cell ("a" {\n  }\n}\n', "x.lib")
+    with pytest.raises(liberty.LibertyError, match=r"^x\.lib:2: expected ':' or '\(' after 'area'"):
+        liberty.parse("library (x) {\n  area 1.0;\n}\n", "x.lib")
+    bad = tmp_path / "bad.lib"
+    bad.write_text("library (x) {\n")
+    with pytest.raises(liberty.LibertyError, match=rf"^{re.escape(str(bad))}:1: "):
+        liberty.read(bad)
+
+
+def test_resim_cell_deleted_or_extra(tmp_path, monkeypatch, resim_nets):
+    """A cell group deleted from a copy of the committed Liberty: exit 1, characterize.resim.cell_missing
+    for it and nothing else; a cell group of no library cell: characterize.resim.cell_extra."""
+    cells, nets = resim_nets
+    text = CH.lib_path(TT).read_text()
+    s, e = _cell_span(text, "pollen_sc__inv_4")
+    bad = tmp_path / "deleted" / CH.lib_path(TT).name
+    bad.parent.mkdir()
+    bad.write_text(text[:s] + text[e:])
+    rc, f = _resim_cli(monkeypatch, nets, bad, tmp_path / "r1", ["inv_1", "inv_4"])
+    assert rc == 1
+    assert [(x["cell"], x["rule"]) for x in f] == [("pollen_sc__inv_4", "characterize.resim.cell_missing")], f
+    s, e = _cell_span(text, "pollen_sc__inv_1")
+    extra = text[s:e].replace("pollen_sc__inv_1", "pollen_sc__inv_9")
+    bad = tmp_path / "extra" / CH.lib_path(TT).name
+    bad.parent.mkdir()
+    bad.write_text(text[:e] + extra + text[e:])
+    rc, f = _resim_cli(monkeypatch, nets, bad, tmp_path / "r2", ["inv_1"])
+    assert rc == 1
+    assert [(x["cell"], x["rule"]) for x in f] == [("pollen_sc__inv_9", "characterize.resim.cell_extra")], f
+
+
+def test_resim_brace_removed_is_bad_input(tmp_path, monkeypatch, capsys, resim_nets):
+    """A closing brace removed: exit 2, 'file:line:' on stderr, no report written."""
+    cells, nets = resim_nets
+    text = CH.lib_path(TT).read_text()
+    s, e = _cell_span(text, "pollen_sc__inv_1")
+    k = text.rindex("\n            }\n", s, e)            # the last timing group of inv_1 loses its '}'
+    bad = tmp_path / CH.lib_path(TT).name
+    bad.write_text(text[:k] + text[k + len("\n            }"):])
+    out = tmp_path / "rep"
+    rc, f = _resim_cli(monkeypatch, nets, bad, out, ["inv_1"])
+    err = capsys.readouterr().err
+    assert rc == 2 and f is None
+    assert re.search(re.escape(str(bad)) + r":\d+: unbalanced braces", err), err
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_resim_interior_point_scaled(tmp_path, resim_nets):
+    """One interior value (inv_1 cell_fall at slew index 2, load index 4) scaled by 1.3: exactly that point
+    fails; the domino cell's two arcs (CLK->X, a data arc) are both compared and pass."""
+    cells, nets = resim_nets
+    src = CH.lib_path(TT)
+    lib = liberty.read(src)
+    tab = liberty.table(lib, "pollen_sc__inv_1", "Y", "A", "cell_fall")
+    v = tab["values"][2][4]
+    text = src.read_text()
+    s, e = _cell_span(text, "pollen_sc__inv_1")
+    k = text.index("cell_fall (", s)
+    rows_at = text.index("values(", k)
+    row2 = text.index('"', text.index("\n", text.index("\n", rows_at) + 1)) + 1   # the third row's string
+    vals = text[row2:text.index('"', row2)].split(", ")
+    assert float(vals[4]) == v
+    vals[4] = liberty.fmt(v * 1.3)
+    bad = tmp_path / src.name
+    bad.write_text(text[:row2] + ", ".join(vals) + text[text.index('"', row2):])
+    use = [c for c in cells if c.name in ("pollen_sc__inv_1", "pollen_sc__dand2_1")]
+    rows = CH.check_lib(bad, use, min(JOBS, 3), build=tmp_path / "b", netlists=nets)
+    failed = [(r[0], r[2], r[3], r[4]) for r in rows if not r[7]]
+    assert failed == [("pollen_sc__inv_1", "cell_fall", 2, 4)], failed
+    dom = {r[1] for r in rows if r[0] == "pollen_sc__dand2_1"}
+    assert "CLK->X" in dom and any(a.endswith("->X") and a != "CLK->X" for a in dom), dom
+
+
+def test_resim_clean_file_passes(tmp_path, monkeypatch, resim_nets):
+    """The committed Liberty, re-simulated on this session's extractions: exit 0, no finding."""
+    cells, nets = resim_nets
+    rc, f = _resim_cli(monkeypatch, nets, CH.lib_path(TT), tmp_path / "r", RESIM_CELLS)
+    assert rc == 0 and f == [], f
+
+
+# ----------------------------------------------------------------------------- cache keys
+
+def _fake_pdk(tmp_path: Path) -> Path:
+    """A copy of $PDK_ROOT whose combined model folder is a real copy (the rest linked)."""
+    real = library.pdk_root() / "sky130A"
+    root = tmp_path / "pdk"
+    (root / "sky130A" / "libs.tech").mkdir(parents=True)
+    for d in real.iterdir():
+        if d.name != "libs.tech":
+            (root / "sky130A" / d.name).symlink_to(d)
+    for d in (real / "libs.tech").iterdir():
+        if d.name != "combined":
+            (root / "sky130A" / "libs.tech" / d.name).symlink_to(d)
+    shutil.copytree(real / "libs.tech" / "combined", root / "sky130A" / "libs.tech" / "combined", symlinks=True)
+    return root
+
+
+def test_cache_key_covers_models_tool_code_sources(tmp_path, monkeypatch):
+    """build/char is reused only with the same kit models, ngspice version, code and cell sources: each
+    change below alters its key part and the next run re-makes the cell instead of reusing it."""
+    c = library.cells(["fill_1"])[0]                 # no simulation: the cache machinery only
+    build = tmp_path / "char"
+
+    def run():
+        d = CH.characterize([c], [TT], 1, build=build)[(TT, c.name)]
+        assert isinstance(d, dict), d
+        return bool(d.get("_cached"))
+
+    def parts():
+        return CH.cache_key_parts(c, CH.netlist_of(c), CH.CORNERS[TT])
+    assert run() is False and run() is True
+    p0 = parts()
+    # the kit's models: one file that the tt section pulls in (two includes deep) edited
+    pdk = _fake_pdk(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(pdk))
+    assert parts() == p0                             # the same bytes: the same key
+    fet = pdk / "sky130A/libs.tech/combined/continuous/models_fet.spice"
+    fet.write_text(fet.read_text() + "* edited\n")
+    p1 = parts()
+    assert p1["models"] != p0["models"] and {k for k in p0 if p0[k] != p1[k]} == {"models"}
+    assert run() is False and run() is True
+    # a model file of another corner's section only: the tt key stays
+    ss = pdk / "sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice"
+    ss.write_text(ss.read_text() + "* edited\n")
+    assert parts() == p1
+    # the ngspice version
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho '** ngspice-99 : a different build'\n")
+    fake.chmod(0o755)
+    monkeypatch.setattr(CH, "NGSPICE", str(fake))
+    p2 = parts()
+    assert p2["ngspice"] == "ngspice-99 : a different build" and {k for k in p1 if p1[k] != p2[k]} == {"ngspice"}
+    assert run() is False and run() is True
+    # the code: a copy of the package with one module that characterize imports edited
+    pkg = tmp_path / "code" / "pollen_audit"
+    shutil.copytree(CH.PKG, pkg, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(CH, "PKG", pkg)
+    assert parts() == p2
+    (pkg / "unique.py").write_text((pkg / "unique.py").read_text() + "\n# edited\n")   # not used by characterize
+    assert parts() == p2
+    (pkg / "pexsim.py").write_text((pkg / "pexsim.py").read_text() + "\n# edited\n")
+    p3 = parts()
+    assert {k for k in p2 if p2[k] != p3[k]} == {"code"}
+    assert run() is False and run() is True
+    # the cell's sources: a copy of its folder with cell.toml edited
+    cdir = tmp_path / "cells" / c.key
+    shutil.copytree(c.folder, cdir)
+    c2 = library.CellSource(cdir)
+    assert CH.cache_key_parts(c2, CH.netlist_of(c2), CH.CORNERS[TT]) == p3
+    (cdir / "cell.toml").write_text((cdir / "cell.toml").read_text() + "# edited\n")
+    assert CH.cache_key_parts(c2, CH.netlist_of(c2), CH.CORNERS[TT])["sources"] != p3["sources"]
+
+
+def test_code_files_follow_imports():
+    files = {f.name for f in CH.code_files([CH.PKG / "characterize.py"])}
+    assert {"characterize.py", "liberty.py", "pexsim.py", "domino_char.py", "margins.py", "vmodel.py"} <= files
+    assert "unique.py" not in files and "views.py" not in files
 
 
 CI_REGEN = ["inv_1", "inv_4", "buf_4", "tiehilo_1", "decap_4", "fill_1", "welltap"]

@@ -192,3 +192,68 @@ def test_committed_lef_equals_regenerated(tmp_path):
         body.append(text[start:end] + "\n")
     body.append("END LIBRARY\n")
     assert "\n".join(body) == views.LEF_OUT.read_text()
+
+
+# ----------------------------------------------------------------------------- nothing written on failure
+
+def _outputs_copy(root: Path) -> dict:
+    """A copy of the committed outputs under ``root``; returns {relative path: bytes} of every file."""
+    import shutil
+    for rel in ("views/verilog", "views/lef", "reports/datasheets"):
+        shutil.copytree(REPO / rel, root / rel, ignore=shutil.ignore_patterns("img"))
+    shutil.copyfile(views.VS_KIT, root / "reports" / "vs_kit.md")
+    return _snapshot(root)
+
+
+def _snapshot(root: Path) -> dict:
+    return {str(p.relative_to(root)): p.read_bytes() for p in sorted(root.rglob("*")) if p.is_file()}
+
+
+def _lib_copy(dst: Path) -> Path:
+    import shutil
+    shutil.copytree(CH.LIB_DIR, dst)
+    return dst
+
+
+def test_bad_liberty_is_bad_input_and_writes_nothing(tmp_path, capsys):
+    """views with a truncated Liberty in a copied lib dir: exit 2 naming file and line, no report, and the
+    output folder byte-for-byte unchanged (no staging folder left)."""
+    from pollen_audit import cli
+    root = tmp_path / "root"
+    before = _outputs_copy(root)
+    libs = _lib_copy(tmp_path / "lib")
+    tt = CH.lib_path(views.TT, libs)
+    text = tt.read_text()
+    tt.write_text(text[:len(text) * 2 // 3])
+    rc = cli.main(["views", "--lib-dir", str(libs), "--out-root", str(root), "--no-png", "--out", str(tmp_path / "rep")])
+    err = capsys.readouterr().err
+    assert rc == 2
+    assert re.search(re.escape(str(tt)) + r":\d+: ", err), err
+    assert _snapshot(root) == before
+    assert not (tmp_path / "rep").exists()
+
+
+def test_views_with_errors_write_nothing(tmp_path):
+    """A run with an error finding (the GDS for the pictures missing): exit 1, outputs unchanged."""
+    from pollen_audit import cli
+    root = tmp_path / "root"
+    before = _outputs_copy(root)
+    rc = cli.main(["views", "--out-root", str(root), "--gds", str(tmp_path / "none.gds"), "--out", str(tmp_path / "rep")])
+    assert rc == 1
+    assert "no-gds" in (tmp_path / "rep" / "views.md").read_text()
+    assert _snapshot(root) == before
+
+
+def test_views_clean_run_publishes(tmp_path, library_views):
+    """The clean run (this session's LEF, no pictures) writes every output under --out-root; the Verilog
+    and LEF equal the committed ones."""
+    from pollen_audit import cli
+    root = tmp_path / "root"
+    rc = cli.main(["views", "--out-root", str(root), "--no-png", "--out", str(tmp_path / "rep")])
+    assert rc == 0, (tmp_path / "rep" / "views.md").read_text()
+    assert (root / "views/verilog/pollen_sc.v").read_text() == views.VERILOG.read_text()
+    assert (root / "views/lef/pollen_sc.lef").read_text() == views.LEF_OUT.read_text()
+    for c in _lib_cells():
+        assert (root / "reports/datasheets" / f"{c.key}.md").exists()
+    assert (root / "reports/vs_kit.md").exists()
+    assert [p.name for p in root.iterdir()] and not [p for p in root.iterdir() if p.name.startswith(".views-stage")]
