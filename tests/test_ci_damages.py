@@ -97,7 +97,8 @@ def test_lef_pin_moved_off_its_shape(tmp_path):
 
 # ----------------------------------------------------------------------------- Liberty
 def test_liberty_delay_halved(tmp_path):
-    """The CI re-simulation of one arc per cell (10 %) finds the halved value, and only that one."""
+    """The CI re-simulation (inv_1's arc at 3 x 3 points of its grid: table corners, edges and an interior
+    point; 10 %) finds the halved value at the (0, 0) corner, and only that one."""
     c = library.cells(["inv_1"])[0]
     build, _ = ourlib.damaged_build(tmp_path, "inv_1", ourlib.untouched)
     nets = {c.name: magic.extract_pex(build / "mag", c.name, build / "pex" / f"{c.name}.spice")}
