@@ -1417,7 +1417,8 @@ def check_lib(lib_file: Path, cells: list, workers: int, build: Path = BUILD, ne
     jobs.sort(key=lambda j: -j[4].cost)
     got = run_units(jobs, workers)
     for cell, label, pin, rel, tt, tabs in expect:
-        arc = f"{rel}->{pin}" + ("" if tt in ("combinational", "combinational_rise") else f" {tt}")
+        arc = (f"{pin} {tt} (vs {rel})" if tt.endswith(("setup_rising", "hold_rising")) else
+               f"{rel}->{pin}" + ("" if tt in ("combinational", "combinational_rise") else f" {tt}"))
         fr = got.get((cell, label), [])
         if not fr or isinstance(fr[0], Exception):
             rows.append((cell, arc, f"error: {fr[0] if fr else 'not simulated'}", -1, -1, math.nan, math.nan, False))
