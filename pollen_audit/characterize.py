@@ -55,7 +55,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import library, liberty, pexsim
+from . import buildkey, library, liberty, pexsim
+from .buildkey import file_hash
 from .report import BadInput, Report
 
 REPO = library.REPO
@@ -1022,22 +1023,6 @@ def merge(base: dict, frags: list) -> dict:
 # characterize.py and the kind's plan import, transitively).
 
 NGSPICE = "ngspice"           # the simulator every deck runs in
-_file_hash_memo: dict = {}    # (path, size, mtime_ns) -> sha256: a file is hashed once per process and version
-_tool_memo: dict = {}
-
-
-def file_hash(p: Path) -> str:
-    """sha256 of a file's bytes (memoized on path, size and mtime), or 'missing'."""
-    try:
-        st = Path(p).stat()
-    except OSError:
-        return "missing"
-    k = (str(p), st.st_size, st.st_mtime_ns)
-    if k not in _file_hash_memo:
-        _file_hash_memo[k] = hashlib.sha256(Path(p).read_bytes()).hexdigest()
-    return _file_hash_memo[k]
-
-
 _SPICE_INC = re.compile(r'^[ \t]*\.(include|inc|lib)[ \t]+"?([^"\s]+)"?(?:[ \t]+([^\s*]+))?', re.I | re.M)
 
 
@@ -1074,73 +1059,25 @@ def model_files(lib: Path, section: str | None, seen: set | None = None) -> list
 def models_key(corner: LibCorner) -> str:
     """Hash of the kit model files (relative path and bytes) of the corner's section, and of the spinit."""
     root = library.pdk_root()
-    lib = pexsim._model_lib()
-    h = hashlib.sha256(f"{pexsim.CORNERS[corner.sim].lib}".encode())
-    files = model_files(lib, pexsim.CORNERS[corner.sim].lib) + [root / "sky130A/libs.tech/ngspice/spinit"]
-    for f in dict.fromkeys(files):
-        try:
-            rel = Path(os.path.normpath(f)).relative_to(root)
-        except ValueError:
-            rel = Path(f)
-        h.update(f"{rel}|{file_hash(f)}\n".encode())
-    return h.hexdigest()[:16]
+    section = pexsim.CORNERS[corner.sim].lib
+    files = model_files(pexsim._model_lib(), section) + [root / "sky130A/libs.tech/ngspice/spinit"]
+    return f"{section}:{buildkey.files_key(files, root)}"
 
 
 def tool_key() -> str:
-    """ngspice's version string (``ngspice -v``), read once per binary (path, mtime)."""
-    exe = shutil.which(NGSPICE)
-    if exe is None:
-        raise BadInput(f"{NGSPICE}: not on PATH")
-    st = os.stat(exe)
-    k = (exe, st.st_mtime_ns, st.st_size)
-    if k not in _tool_memo:
-        r = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=60, stdin=subprocess.DEVNULL)
-        lines = [l.strip("* ").strip() for l in (r.stdout + r.stderr).splitlines() if "ngspice" in l.lower()]
-        if not lines:
-            raise RuntimeError(f"{NGSPICE} -v printed no version")
-        _tool_memo[k] = lines[0]
-    return _tool_memo[k]
+    """ngspice's version string (``ngspice -v``), read once per binary."""
+    return buildkey.tool_version(NGSPICE, ["-v"], "ngspice")
 
 
 PKG = Path(__file__).resolve().parent
 
 
 def code_files(start: list, pkg: Path | None = None) -> list:
-    """``start`` and every module of the package in ``pkg`` that they import (``from . import x``,
-    ``from .x import y``, ``from pollen_audit(.x) import y``, at any depth in the file), transitively."""
-    import ast
-    pkg = Path(pkg or PKG)
-    todo, done = [Path(s) for s in start], {}
-    while todo:
-        f = todo.pop()
-        if f in done or not f.exists():
-            continue
-        done[f] = True
-        tree = ast.parse(f.read_text(), str(f))
-        for node in ast.walk(tree):
-            if not isinstance(node, ast.ImportFrom):
-                continue
-            mod = node.module or ""
-            if node.level == 0:
-                if not (mod == pkg.name or mod.startswith(pkg.name + ".")):
-                    continue
-                mod = mod[len(pkg.name):].lstrip(".")
-            elif node.level > 1:
-                continue
-            if mod:
-                todo.append(pkg / (mod.replace(".", "/") + ".py"))
-            else:
-                todo += [pkg / f"{a.name}.py" for a in node.names]
-    return sorted(done)
+    return buildkey.code_files(start, pkg or PKG)
 
 
 def code_key(start: list, pkg: Path | None = None) -> str:
-    """Hash of ``code_files`` (path in the package and bytes)."""
-    pkg = Path(pkg or PKG)
-    h = hashlib.sha256()
-    for f in code_files(start, pkg):
-        h.update(f"{f.relative_to(pkg)}|{file_hash(f)}\n".encode())
-    return h.hexdigest()[:16]
+    return buildkey.code_key(start, pkg or PKG)
 
 
 def plan_module_file(c) -> Path:

@@ -9,12 +9,11 @@ testbench ties to 1/0). A tie cell has outputs only (``assign HI = 1'b1; assign 
 
 ``truth_table(path)`` generates a testbench that applies every input vector, runs ``iverilog``
 and ``vvp`` and returns ``{input_tuple: output_tuple}`` (tuples of 0/1 in port order; an output
-that is X or Z is returned as ``None``). Results are cached per file hash under
-``build/vmodel/``.
+that is X or Z is returned as ``None``). Results are cached under ``build/vmodel/``, keyed on the
+model's bytes, the Icarus version and this module's code (``buildkey``).
 """
 from __future__ import annotations
 
-import hashlib
 import itertools
 import json
 import re
@@ -24,11 +23,12 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-REPO = Path(__file__).resolve().parent.parent
-CACHE_DIR = REPO / "build" / "vmodel"
+from . import buildkey, library
+
+REPO = library.REPO
+CACHE_DIR = library.BUILD / "vmodel"
 POWER_PINS = {"VPWR": 1, "VGND": 0, "VPB": 1, "VNB": 0}
 MAX_INPUTS = 10
-_CACHE_VERSION = 1
 
 
 class ModelError(Exception):
@@ -160,21 +160,21 @@ def truth_table(path, module: str | None = None, cache: bool = True) -> dict:
     """{input_tuple: output_tuple} for every input vector (port order, see ``parse_ports``)."""
     path = Path(path)
     ports = parse_ports(path, module)
-    digest = hashlib.sha256(path.read_bytes()).hexdigest()[:16]
-    cfile = CACHE_DIR / f"{ports.module}-{digest}.json"
-    if cache and cfile.exists():
+    parts = {"model": buildkey.file_hash(path), "iverilog": buildkey.tool_version("iverilog", ["-V"], "Icarus"),
+             "code": buildkey.code_key([Path(__file__)])}
+    cfile = CACHE_DIR / f"{ports.module}-{buildkey.digest(parts)}.json"
+    if cache and buildkey.current(cfile, parts):
         try:
             data = json.loads(cfile.read_text())
-            if data.get("version") == _CACHE_VERSION:
-                return {tuple(k): tuple(v) for k, v in data["table"]}
+            return {tuple(k): tuple(v) for k, v in data["table"]}
         except (ValueError, KeyError, TypeError):
             pass
     table = _run(path, ports)
     if cache:
         CACHE_DIR.mkdir(parents=True, exist_ok=True)
         tmp = cfile.with_suffix(".tmp")
-        tmp.write_text(json.dumps({"version": _CACHE_VERSION, "module": ports.module,
-                                   "inputs": ports.inputs, "outputs": ports.outputs,
+        tmp.write_text(json.dumps({"module": ports.module, "inputs": ports.inputs, "outputs": ports.outputs,
                                    "table": [[list(k), list(v)] for k, v in table.items()]}))
         tmp.replace(cfile)
+        buildkey.stamp(cfile, parts)
     return table
