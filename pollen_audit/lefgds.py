@@ -9,15 +9,30 @@ Works on any SKY130 library (GDS + LEF). Per cell:
 * every GDS metal shape (li1, met1..met5) is covered by a pin port or an OBS rectangle;
 * LEF SIZE/ORIGIN equal the GDS PR boundary (235/4) or, without one, the areaid.standardc box (81/4);
 * CLASS, SITE and SYMMETRY are present, every pin has DIRECTION and USE, and power pins are
-  USE POWER / GROUND.
+  USE POWER / GROUND;
+* the pin sets agree both ways: every net labelled in the GDS cell itself (top-level texts on
+  li1/met1..met5 xx/5, xx/16, on nwell 64/5, 64/16 and on the pwell label layers 64/59, 122/5,
+  122/16, where SKY130 libraries put VPB and VNB) is a LEF pin (``lefgds.gds_pin_missing_in_lef``,
+  which also names any LEF OBS lying over that net's metal), and every LEF pin has a GDS label of
+  its name (``lefgds.lef_pin_missing_in_gds``);
+* with ``--verilog`` / ``--liberty``: for every selected cell defined there, the signal pin set
+  and each signal pin's DIRECTION agree with the module ports (input/output/inout) and the Liberty
+  ``pin`` groups (``lefgds.pin_set_mismatch``, ``lefgds.direction_mismatch``). Power and ground
+  pins (LEF USE POWER/GROUND, Liberty ``pg_pin``) may be absent there; when declared they must be
+  LEF pins, and their direction is not compared (the kit's Verilog declares them ``input``, its
+  LEF ``INOUT``).
 
 The GDS helpers here (``load_gds``, ``select_cells``, ``boundary``, ``LAYERS``) are shared by
 the yield and abut checks.
 """
 from __future__ import annotations
 
+import bisect
 import fnmatch
+import gzip
+import re
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -280,8 +295,12 @@ def add_arguments(p):
     p.add_argument("--gds", required=True, type=Path, help="library GDS")
     p.add_argument("--lef", required=True, type=Path, help="library cell LEF")
     p.add_argument("--cells", nargs="*", default=[], help="cell names or globs (default: all LEF macros)")
+    p.add_argument("--verilog", nargs="+", default=[], type=Path, metavar="FILE",
+                   help="Verilog files: module ports must match the LEF pins and their DIRECTION")
+    p.add_argument("--liberty", nargs="+", default=[], type=Path, metavar="FILE",
+                   help="Liberty files (.lib or .lib.gz): pin groups must match the LEF pins and DIRECTION")
     p.add_argument("--report-only", action="store_true",
-                   help="write every finding as severity info (for a library we do not own)")
+                   help="exit 0 whatever the findings (findings keep their severity; for a library we do not own)")
     p.add_argument("--stem", default=None, help="report file stem (default: lefgds)")
 
 
@@ -293,13 +312,21 @@ def run(args) -> Report:
     lef = leflib.parse(args.lef)
     ly = load_gds(args.gds)
     cells = select_cells(list(lef.macros), split_cells(args.cells), "LEF")
+    verilog, liberty = list(getattr(args, "verilog", []) or []), list(getattr(args, "liberty", []) or [])
+    views = read_views(verilog, liberty, lef)
+    rep.inputs["verilog"] = " ".join(show_path(f) for f in verilog) or "none"
+    rep.inputs["liberty"] = " ".join(show_path(f) for f in liberty) or "none"
     _PWELL_SEEN.clear()
     sev_err = "error"
     sev_warn = "warning"
     rows = []
     for name in cells:
         n0 = len(rep.findings)
-        check_macro(rep, lef.macros[name], ly, sev_err, sev_warn)
+        conn = check_macro(rep, lef.macros[name], ly, sev_err, sev_warn)
+        tied = body_ties(lef.macros[name], conn) if views and conn is not None else {}
+        for v in views:
+            if name in v.cells:
+                check_view_pins(rep, lef.macros[name], v.cells[name], sev_err, tied)
         rep.cells += 1
         fs = rep.findings[n0:]
         if fs:
@@ -312,14 +339,19 @@ def run(args) -> Report:
     rep.notes.append(f"{len(cells)} cells checked in {time.monotonic() - t0:.1f} s")
     rep.notes.append("Pins on pwell (no drawn GDS layer in SKY130) are checked only for a label of the "
                      "same name on 64/59 or 122/5,16.")
+    for v in views:
+        n = len([c for c in cells if c in v.cells])
+        rep.notes.append(f"{v.kind} {show_path(v.path)}: pins and directions compared on {n} of the {len(cells)} "
+                         f"cells ({len(v.cells)} cells defined there)")
     return rep
 
 
 def check_macro(rep: Report, m: leflib.Macro, ly: db.Layout, sev_err="error", sev_warn="warning"):
+    """All LEF/GDS checks of one macro; returns the cell's extracted connectivity (None: no GDS cell)."""
     cell = ly.cell(m.name)
     if cell is None:
         rep.add(m.name, "lefgds.cell", sev_err, f"MACRO {m.name} has no GDS cell of that name")
-        return
+        return None
     dbu = ly.dbu
     for what, val in (("CLASS", m.cls), ("SITE", m.site), ("SYMMETRY", m.symmetry),
                       ("SIZE", m.size), ("ORIGIN", m.origin)):
@@ -339,6 +371,7 @@ def check_macro(rep: Report, m: leflib.Macro, ly: db.Layout, sev_err="error", se
                     f"({want[0]:g},{want[1]:g})-({want[2]:g},{want[3]:g}); GDS {src} is "
                     f"({got[0]:g},{got[1]:g})-({got[2]:g},{got[3]:g})", where=(got[0], got[1]))
     conn = Conn(ly, cell)
+    check_pin_sets(rep, m, ly, cell, conn, sev_err)
     for name, ln, x, y in conn.floating_labels:
         rep.add(m.name, "lefgds.label_floating", sev_warn, f"label {name!r} is not on a {ln} shape",
                 net=name, layer=ln, where=(x, y))
@@ -374,6 +407,7 @@ def check_macro(rep: Report, m: leflib.Macro, ly: db.Layout, sev_err="error", se
             rep.add(m.name, "lefgds.obs_missing", sev_err,
                     f"{lname} metal {bb.width() * dbu:.3f} x {bb.height() * dbu:.3f} um is covered by neither "
                     f"a pin port nor OBS", layer=lname, where=_um(bb.center(), dbu))
+    return conn
 
 
 _PWELL_SEEN: set = set()
@@ -418,3 +452,324 @@ def check_pin_shape(rep, m, pin, shp, ly, cell, conn, dbu, sev_err, sev_warn):
                     f"pin {pin.name} {shp.layer} rect ({x0:g},{y0:g})-({x1:g},{y1:g}) lies on {desc}, "
                     f"not on a shape connected to label {pin.name!r}",
                     net=pin.name, layer=shp.layer, where=where)
+
+
+# ------------------------------------------------------------------ pin sets, both directions
+# label layers of pin names in the cell itself: metals (xx/5, xx/16), nwell (VPB), pwell (VNB)
+PIN_LABEL_LAYERS = [(ln, ld) for ln in METALS for ld in LAYERS[ln][2]] \
+    + [("nwell", ld) for ld in LAYERS["nwell"][2]] + [("pwell", ld) for ld in PWELL_LABELS]
+
+
+def pin_labels(ly: db.Layout, cell: db.Cell) -> dict:
+    """{name: [(layer name, x_dbu, y_dbu)]} of the texts drawn in `cell` itself (not its
+    subcells: a subcell's labels name its own nets) on the pin label layers."""
+    out = {}
+    for lname, ld in PIN_LABEL_LAYERS:
+        li = ly.find_layer(*ld)
+        if li is None:
+            continue
+        for s in cell.shapes(li).each():
+            if s.is_text():
+                out.setdefault(s.text_string, []).append((lname, s.text.x, s.text.y))
+    return out
+
+
+def obs_over_net(m: leflib.Macro, conn: Conn, lname, x_dbu, y_dbu) -> list:
+    """[(metal, area_um2, (x_um, y_um))] of LEF OBS overlapping the metal of the net at the label."""
+    if lname not in METALS:
+        return []
+    net = conn.net_at(lname, x_dbu, y_dbu)
+    if net is None:
+        return []
+    dbu, out = conn.dbu, []
+    for metal in METALS:
+        obs = lef_region(m.obs, dbu, metal)
+        if obs.is_empty():
+            continue
+        shapes = conn.l2n.shapes_of_net(net, conn.reg[metal], True).merged()
+        hidden = shapes & obs
+        if not hidden.is_empty():
+            out.append((metal, hidden.area() * dbu * dbu, _um(hidden.bbox().center(), dbu)))
+    return out
+
+
+def check_pin_sets(rep: Report, m: leflib.Macro, ly: db.Layout, cell: db.Cell, conn: Conn, sev_err="error"):
+    """Every labelled GDS pin net is a LEF pin, and every LEF pin has a GDS label of its name."""
+    labels = pin_labels(ly, cell)
+    dbu = ly.dbu
+    for name in sorted(set(labels) - set(m.pins)):
+        lname, x, y = labels[name][0]
+        hidden = [h for ln, lx, ly_ in labels[name] for h in obs_over_net(m, conn, ln, lx, ly_)]
+        msg = (f"GDS label {name!r} ({lname} at ({x * dbu:g}, {y * dbu:g})) names a net that is not a "
+               f"pin of the LEF MACRO")
+        if hidden:
+            seen = {}
+            for metal, a, _ in hidden:
+                seen[metal] = max(seen.get(metal, 0.0), a)
+            msg += "; its metal lies under LEF OBS (" + ", ".join(
+                f"{metal} {a:.4f} um2" for metal, a in seen.items()) + ")"
+        rep.add(m.name, "lefgds.gds_pin_missing_in_lef", sev_err, msg, net=name, layer=lname,
+                where=(x * dbu, y * dbu))
+    for name in m.pins:
+        if name not in labels:
+            rep.add(m.name, "lefgds.lef_pin_missing_in_gds", sev_err,
+                    f"LEF pin {name} has no GDS label {name!r} in the cell (metal xx/5, xx/16, nwell 64/5, "
+                    f"64/16 or pwell 64/59, 122/5, 122/16)", net=name)
+
+
+# ------------------------------------------------------------------ Verilog / Liberty pin views
+DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+
+
+@dataclass
+class CellPins:
+    """The pins of one cell as one view (a Verilog module or a Liberty cell group) declares them."""
+    cell: str
+    where: str                                    # file:line for messages
+    pins: dict = field(default_factory=dict)      # name -> INPUT/OUTPUT/INOUT (None if undeclared)
+    power: set = field(default_factory=set)       # Liberty pg_pin names
+
+
+@dataclass
+class View:
+    kind: str                                     # "verilog" | "liberty"
+    path: Path
+    cells: dict = field(default_factory=dict)     # cell -> [CellPins] (a module may be defined per `ifdef)
+
+
+def _blank(m) -> str:
+    """Replacement keeping the line count of a removed comment or string."""
+    return "\n" * m.group(0).count("\n") + " "
+
+
+class _Lines:
+    """Line number of an offset in `text` (bisect over the newline offsets: the kit's files are 10 MB)."""
+
+    def __init__(self, text: str):
+        self.nl = [m.start() for m in re.finditer("\n", text)]
+
+    def __call__(self, pos: int) -> int:
+        return bisect.bisect_left(self.nl, pos) + 1
+
+
+def _read_text(path: Path, kind: str) -> str:
+    if not path.is_file():
+        raise BadInput(f"{path}: {kind} file not found")
+    raw = path.read_bytes()
+    if raw[:2] == b"\x1f\x8b":
+        try:
+            raw = gzip.decompress(raw)
+        except (OSError, EOFError) as e:
+            raise BadInput(f"{path}: unreadable gzip ({e})") from None
+    if not raw.strip():
+        raise BadInput(f"{path}: {kind} file is empty")
+    try:
+        return raw.decode("ascii")
+    except UnicodeDecodeError:
+        if b"\x00" in raw[:4096]:
+            raise BadInput(f"{path}: not a text {kind} file") from None
+        return raw.decode("latin-1")
+
+
+_V_COMMENT = re.compile(r'//[^\n]*|/\*.*?\*/|"(?:[^"\\\n]|\\.)*"', re.S)
+_V_MODULE = re.compile(r"\b(?:macro)?module\s+([A-Za-z_][\w$]*)\s*(?:#\s*\((?:[^()]|\([^()]*\))*\)\s*)?"
+                       r"(?:\(([^;]*)\))?\s*;(.*?)\bendmodule\b", re.S)
+_V_DECL = re.compile(r"\b(input|output|inout)\b([^;]*);")
+_V_NOISE = re.compile(r"\[[^\]]*\]|\b(?:wire|reg|logic|signed|unsigned|tri|wand|wor|var|supply0|supply1)\b")
+
+
+def _v_names(decl: str) -> list:
+    """Identifiers of one declaration list ('wire [3:0] a, b = 1'): ranges and net types dropped."""
+    out = []
+    for part in _V_NOISE.sub(" ", decl).split(","):
+        part = part.split("=")[0].strip()
+        if re.fullmatch(r"\\?[A-Za-z_][\w$]*", part):
+            out.append(part.lstrip("\\"))
+    return out
+
+
+def read_verilog(path) -> View:
+    """Module port lists and directions, ANSI (module m (input A, output X);) or not (ports in the
+    header, input/output/inout in the body). Comments, strings and `directives are skipped;
+    a module defined more than once (the kit's `ifdef variants) gives one entry per definition."""
+    path = Path(path)
+    text = _V_COMMENT.sub(_blank, _read_text(path, "Verilog"))
+    text = re.sub(r"`[^\n]*", " ", text)
+    _line = _Lines(text)
+    view = View("verilog", path)
+    starts = [mm.start() for mm in re.finditer(r"\b(?:macro)?module\b", text)]
+    ends = {mm.start() for mm in _V_MODULE.finditer(text)}
+    for s in starts:
+        if s not in ends:
+            raise BadInput(f"{path}:{_line(s)}: module header or endmodule not found")
+    for mm in _V_MODULE.finditer(text):
+        name, header, body = mm.group(1), mm.group(2) or "", mm.group(3)
+        cp = CellPins(name, f"{show_path(path)}:{_line(mm.start())}")
+        if re.search(r"\b(input|output|inout)\b", header):
+            cur = None
+            for part in header.split(","):
+                d = re.match(r"\s*(input|output|inout)\b", part)
+                if d:
+                    cur = d.group(1).upper()
+                    part = part[d.end():]
+                for n in _v_names(part):
+                    cp.pins[n] = cur
+        else:
+            for part in header.split(","):
+                part = part.strip()
+                if part:
+                    cp.pins[part.lstrip("\\").split("[")[0].strip()] = None
+            for d in _V_DECL.finditer(body):
+                for n in _v_names(d.group(2)):
+                    if n in cp.pins:
+                        cp.pins[n] = d.group(1).upper()
+        view.cells.setdefault(name, []).append(cp)
+    if not view.cells:
+        raise BadInput(f"{path}: no Verilog module found")
+    return view
+
+
+_L_COMMENT = re.compile(r"/\*.*?\*/", re.S)
+_L_EVENT = re.compile(r'[{}]|\bdirection\s*:\s*"?(\w+)"?')     # the kit's ccsnoise files are 60 MB
+_L_IDENT = re.compile(r"[A-Za-z_]\w*$")
+
+
+def _l_header(text: str, brace: int):
+    """(kind, [names]) of the group whose '{' is at `brace` ('name (a, b) {'), or ('{', [])."""
+    i = brace - 1
+    while i >= 0 and text[i] in " \t\r\n":
+        i -= 1
+    if i < 0 or text[i] != ")":
+        return "{", []
+    lp = text.rfind("(", max(0, i - 4000), i)
+    if lp < 0:
+        return "{", []
+    j = lp - 1
+    while j >= 0 and text[j] in " \t\r\n":
+        j -= 1
+    m = _L_IDENT.search(text, max(0, j - 200), j + 1)
+    if not m:
+        return "{", []
+    names = [n.strip().strip('"') for n in text[lp + 1:i].split(",") if n.strip()]
+    return m.group(0), names
+
+
+def read_liberty(path) -> View:
+    """Liberty cell groups: their pin / bus / bundle groups with direction, and pg_pin names.
+    Pins of direction internal are not ports. Unbalanced braces are bad input (file and line)."""
+    path = Path(path)
+    text = _L_COMMENT.sub(_blank, _read_text(path, "Liberty"))
+    _line = _Lines(text)
+    view = View("liberty", path)
+    stack = []          # [(kind, [names], offset, CellPins or None)]
+    for mm in _L_EVENT.finditer(text):
+        c = mm.group(0)
+        if c == "{":
+            kind, names = _l_header(text, mm.start())
+            cp = None
+            if kind == "cell" and names:
+                cp = CellPins(names[0], f"{show_path(path)}:{_line(mm.start())}")
+                view.cells.setdefault(names[0], []).append(cp)
+            elif stack and stack[-1][0] == "cell":
+                cp = stack[-1][3]
+                if kind in ("pin", "bus", "bundle"):
+                    for n in names:
+                        cp.pins[n] = None
+                elif kind == "pg_pin":
+                    cp.power.update(names)
+            stack.append((kind, names, mm.start(), cp))
+        elif c == "}":
+            if not stack:
+                raise BadInput(f"{path}:{_line(mm.start())}: '}}' closes no group")
+            stack.pop()
+        elif len(stack) >= 2 and stack[-2][0] == "cell" and stack[-1][0] in ("pin", "bus", "bundle"):
+            cp, d = stack[-1][3], mm.group(1).upper()
+            for n in stack[-1][1]:
+                if d == "INTERNAL":
+                    cp.pins.pop(n, None)
+                else:
+                    cp.pins[n] = d
+    if stack:
+        kind, names, pos, _ = stack[-1]
+        raise BadInput(f"{path}:{_line(pos)}: {kind} ({', '.join(names)}) has no closing brace")
+    if not view.cells:
+        raise BadInput(f"{path}: no Liberty cell group found")
+    return view
+
+
+def read_views(verilog, liberty, lef: leflib.Lef) -> list:
+    views = [read_verilog(f) for f in verilog] + [read_liberty(f) for f in liberty]
+    for v in views:
+        if not set(v.cells) & set(lef.macros):
+            raise BadInput(f"{v.path}: none of its {len(v.cells)} {v.kind} cells is a MACRO of the LEF")
+    return views
+
+
+def check_view_pins(rep: Report, m: leflib.Macro, defs: list, sev_err="error", tied=None):
+    """Pin set and signal DIRECTION of LEF MACRO `m` against one file's definitions of the cell (a
+    Verilog module may be defined once per `ifdef branch): one finding per disagreement, naming
+    every line where it occurs."""
+    found = {}                      # (rule, net, message with {where}) -> [where]
+    for cp in defs:
+        for rule, net, msg in view_pin_diffs(m, cp, tied or {}):
+            found.setdefault((rule, net, msg), []).append(cp.where)
+    for (rule, net, msg), wheres in found.items():
+        path = wheres[0].rsplit(":", 1)[0]
+        lines = ",".join(w.rsplit(":", 1)[1] for w in wheres)
+        rep.add(m.name, rule, sev_err, msg.format(where=f"{path}:{lines}"), net=net)
+
+
+def view_pin_diffs(m: leflib.Macro, cp: CellPins, tied=None) -> list:
+    """[(rule, pin, message with a {where} field)] between LEF MACRO `m` and one view of the cell.
+    Signal pins: same set, same DIRECTION. Power/ground pins: may be missing from the view; a
+    pin the view declares must be a LEF pin, except a body pin that `tied` (``body_ties``) shows
+    wired to a LEF rail in the layout (the tap cells: the kit's pp Verilog and our Liberty keep
+    VPB/VNB there, the LEF has only VPWR/VGND)."""
+    tied = tied or {}
+    power = {n for n, p in m.pins.items() if p.use in ("POWER", "GROUND")}
+    signal = [n for n in m.pins if n not in power]
+    declared = set(cp.pins) | cp.power
+    out = []
+    for n in signal:
+        if n not in declared:
+            out.append(("lefgds.pin_set_mismatch", n, f"LEF pin {n} is not a pin of {m.name} in {{where}}"))
+        elif n in cp.power:
+            out.append(("lefgds.pin_set_mismatch", n,
+                        f"LEF signal pin {n} (USE {m.pins[n].use}) is a pg_pin in {{where}}"))
+    for n in sorted(declared - set(m.pins) - set(tied)):
+        out.append(("lefgds.pin_set_mismatch", n, f"pin {n} of {m.name} in {{where}} is not a LEF pin"))
+    for n in signal:
+        if n not in cp.pins or m.pins[n].direction is None:
+            continue            # missing above; a LEF pin without DIRECTION is lefgds.pin_direction
+        got = cp.pins[n]
+        if got != m.pins[n].direction:
+            out.append(("lefgds.direction_mismatch", n,
+                        f"pin {n}: LEF DIRECTION {m.pins[n].direction}, {{where}} says "
+                        f"{got.lower() if got else 'no direction'}"))
+    return out
+
+
+BODY_PINS = {"VPB": ("nwell", "POWER"), "VNB": ("pwell", "GROUND")}
+
+
+def body_ties(m: leflib.Macro, conn: Conn) -> dict:
+    """{body pin: LEF rail} for VPB / VNB that are not LEF pins but whose well the layout ties to
+    a LEF pin of that kind: every nwell piece on a net labelled with a USE POWER pin (VPB), every
+    p-tap (tap outside nwell) on a net labelled with a USE GROUND pin (VNB)."""
+    out = {}
+    for body, (well, use) in BODY_PINS.items():
+        if body in m.pins:
+            continue
+        rails = {n for n, p in m.pins.items() if p.use == use}
+        if well == "nwell":
+            shapes = conn.flat("nwell")
+            nets = conn.nets_on("nwell", shapes) if not shapes.is_empty() else {}
+        else:
+            shapes = conn.flat("tap") - conn.flat("nwell")
+            nets = conn.nets_on("tap", shapes) if not shapes.is_empty() else {}
+        if shapes.is_empty() or len(nets) < len(list(shapes.each())):
+            continue            # no well / tap, or a piece with no net
+        names = [conn.names_of(n) & rails for n in nets.values()]
+        if names and all(names):
+            out[body] = "/".join(sorted(set().union(*names)))
+    return out
