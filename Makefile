@@ -36,9 +36,10 @@ audit: setup
 	@mkdir -p reports
 	@start=$$(date +%s); status=0; \
 	$(AUDIT) signoff --jobs $(JOBS) || status=1; \
-	for chk in yield lefgds abut; do \
+	for chk in yield abut; do \
 	  $(AUDIT) $$chk --gds $(GDS) --lef $(LEF) || status=1; \
 	done; \
+	$(AUDIT) lefgds --gds $(GDS) --lef $(LEF) --verilog views/verilog/pollen_sc.v --liberty views/lib/*.lib || status=1; \
 	$(AUDIT) pinaccess --lef $(LEF) || status=1; \
 	$(AUDIT) unique --gds $(GDS) || status=1; \
 	$(AUDIT) margins || status=1; \
@@ -52,7 +53,8 @@ audit: setup
 KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 KIT_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4 buf_1 buf_2 nand2_1 nor2_1 a21oi_1 o21ai_1 dfxtp_1 mux2_1 xor2_1 tapvpwrvgnd_1 fill_1 fill_2 decap_4 conb_1 clkbuf_1 and2_1 or2_1)
 audit-kit: setup
-	$(AUDIT) lefgds --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --report-only --stem lefgds_hd
+	$(AUDIT) lefgds --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef \
+	  --verilog $(KIT)/verilog/sky130_fd_sc_hd.v --liberty $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --report-only --stem lefgds_hd
 	$(AUDIT) yield --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem yield_hd
 	$(AUDIT) abut --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem abut_hd
 	$(AUDIT) pinaccess --lef $(KIT)/lef/sky130_fd_sc_hd.lef --tlef $(KIT)/techlef/sky130_fd_sc_hd__nom.tlef --report-only --stem pinaccess_hd
