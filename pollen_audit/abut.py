@@ -10,9 +10,11 @@ met1 VPWR/VGND rails reach both side edges with the same extent and are centred 
 edge; tap reach: in a row with tap cells every ``--tap-spacing`` um (cell placed at its worst
 position between two taps), every n/p diffusion is within LU.2 (15 um) of a p/n tap.
 
-Per pair (A then B): side by side with orientations R0|R0, MX|MX (both flipped about X, the
-alternate row), MY|MY, R0|MY and MY|R0; and in alternate rows (B flipped about X on top of A,
-sharing VPWR, and below A, sharing VGND; left edges aligned). At each seam: nwell merges with
+Per pair (A then B), every placement a placer can make (``required_abutments``): rows alternate R0
+and MX, and a cell with SYMMETRY Y may also stand flipped about Y in its row. Side by side: R0|R0,
+R0|MY, MY|R0, MY|MY (an R0 row) and MX|MX, MX|R180, R180|MX, R180|R180 (an MX row). Stacked, A below
+B with left edges aligned: A R0 or MY under B MX or R180 (sharing VPWR) and A MX or R180 under B R0
+or MY (sharing VGND). At each seam: nwell merges with
 no gap/notch below nwell.2a and no sliver below nwell.1, nsdm/psdm have no gap below 0.38 um
 and do not overlap, rails meet with the same extent, and the kit's KLayout DRC deck finds
 nothing on the seam window that it does not find on the two halves alone.
@@ -49,8 +51,49 @@ RAIL_NETS = ("VPWR", "VGND")
 NWELL_W, NWELL_S, IMPL = T.rule("nwell.1"), T.rule("nwell.2a"), T.rule("nsdm.1")
 LU2 = T.rule("LU.2")
 
-HORIZONTAL = [("R0", "R0"), ("MX", "MX"), ("MY", "MY"), ("R0", "MY"), ("MY", "R0")]
-VERTICAL = [("top", "VPWR"), ("bottom", "VGND")]
+# ------------------------------------------------------------------ what a placer can make
+# Rows alternate R0 (DEF N) and MX (FS). In a row every cell stands in the row's orientation or, where the
+# macro has SYMMETRY Y, flipped about Y: R0 or MY in an R0 row, MX or R180 in an MX row. An R0 row under an
+# MX row shares VPWR (the two cells' top edges meet); an MX row under an R0 row shares VGND.
+ROW_FAMILIES = {"R0": ("R0", "MY"), "MX": ("MX", "R180")}
+STACKS = (("VPWR", "R0", "MX"), ("VGND", "MX", "R0"))        # (shared rail, lower row, upper row)
+ALL_ORIENTS = ("R0", "MX", "MY", "R180")
+
+
+def placer_orients(symmetry) -> tuple:
+    """Orientations a placer may give a macro: the two row orientations R0 and MX, and MY and R180 when the
+    macro has SYMMETRY Y (or when no LEF SYMMETRY is known: then every orientation is checked)."""
+    if symmetry is None or "Y" in [s.upper() for s in symmetry]:
+        return ALL_ORIENTS
+    return ("R0", "MX")
+
+
+def side_by_side_orients(allowed_a, allowed_b) -> list:
+    """(left, right) orientation pairs of two cells side by side in one row."""
+    return [(oa, ob) for fam in ROW_FAMILIES.values() for oa in fam if oa in allowed_a
+            for ob in fam if ob in allowed_b]
+
+
+def stacked_orients(allowed_below, allowed_above) -> list:
+    """(rail, below, above) orientation combinations of two cells in alternate rows."""
+    return [(net, ob, oa) for net, lo, up in STACKS for ob in ROW_FAMILIES[lo] if ob in allowed_below
+            for oa in ROW_FAMILIES[up] if oa in allowed_above]
+
+
+def required_abutments(names, allowed: dict | None = None, fits=None) -> set:
+    """Every placement of two cells that a placer can make: ("side", left, right, o_left, o_right) for each
+    ordered pair side by side and ("stack", below, above, o_below, o_above) for each ordered pair in
+    alternate rows (both shared rails). ``allowed``: cell -> orientations (default: all four). ``fits(a, b)``:
+    whether a and b can stand side by side at all (e.g. between two tap columns); default: always."""
+    allowed = allowed or {}
+    req = set()
+    for a in names:
+        for b in names:
+            oa, ob = allowed.get(a, ALL_ORIENTS), allowed.get(b, ALL_ORIENTS)
+            if fits is None or fits(a, b):
+                req |= {("side", a, b, x, y) for x, y in side_by_side_orients(oa, ob)}
+            req |= {("stack", a, b, x, y) for _, x, y in stacked_orients(oa, ob)}
+    return req
 
 
 def add_arguments(p):
@@ -196,7 +239,10 @@ def run(args) -> Report:
     # ---- pairs via edge profiles
     D = U(args.depth)
     t0 = time.monotonic()
-    seams, pair_count = build_seams(geos, row_cells, D)
+    allowed = {n: placer_orients(lef.macros[n].symmetry if lef and n in lef.macros else None) for n in row_cells}
+    seams, made = build_seams(geos, row_cells, D, allowed)
+    required = required_abutments(row_cells, allowed)
+    pair_count = len(made)
     rail_checks(rep, geos, row_cells, sev_err)
     corner_checks(rep, geos, row_cells, sev_err)
     geo_findings = seam_geometry_checks(seams, D, dbu)
@@ -207,9 +253,11 @@ def run(args) -> Report:
         s = seams[key]
         (a, oa, b, ob, kind) = s["example"]
         others = s["pairs"] - 1
+        combos = [f"{k[1]}|{k[2]}" for k in s["examples"]]
         rep.add(f"{a}|{b}", rule, sev_err,
-                f"{kind} {oa}|{ob}: {msg}" + (f" (and {others} other pair placements with the same edge profiles)"
-                                              if others else ""),
+                f"{placement_text(s['example'])}: {msg}"
+                + (f" (and {others} other pair placements with the same edge profiles; orientations "
+                   f"{', '.join(combos)})" if others else ""),
                 layer=rule.split(".")[1] if rule.startswith("abut.nwell") else None,
                 where=where)
     dt = time.monotonic() - t0
@@ -217,7 +265,11 @@ def run(args) -> Report:
     rep.tables.append(("Pairs and seams", ["item", "value"], [
         ["cells in the pair check (row height)", len(row_cells)],
         ["ordered pairs", len(row_cells) ** 2],
-        ["pair placements (5 side-by-side orientations + 2 alternate-row stackings per ordered pair)", pair_count],
+        ["pair placements required (side by side in every row orientation pair a placer can make, stacked in "
+         "every orientation combination of alternate rows; SYMMETRY Y allows MY/R180)", len(required)],
+        ["pair placements checked", pair_count],
+        ["required pair placements not checked", len(required - made)],
+        ["of them side by side / stacked", f"{sum(m[0] == 'side' for m in made)} / {sum(m[0] == 'stack' for m in made)}"],
         ["distinct right/left/top/bottom edge profiles", len(set(p for g in PROFILE_IDS.values() for p in g))],
         ["distinct seams (side by side)", n_h],
         ["distinct seams (alternate rows)", len(seams) - n_h],
@@ -226,7 +278,9 @@ def run(args) -> Report:
     ]))
     rep.notes += [
         f"Site and row: {site_w} x {row_h} um from {site_src}.",
-        f"Pairs: {len(row_cells)}^2 ordered pairs x 7 placements = {pair_count} placements reduced to "
+        f"Pairs: {len(row_cells)}^2 ordered pairs in up to 8 side-by-side orientation pairs (R0|R0, R0|MY, "
+        "MY|R0, MY|MY in an R0 row; MX|MX, MX|R180, R180|MX, R180|R180 in an MX row) and 8 stackings (R0 or MY "
+        f"under MX or R180, sharing VPWR; MX or R180 under R0 or MY, sharing VGND) = {pair_count} placements reduced to "
         f"{len(seams)} distinct seams (edge profiles {args.depth} um deep, hashed; seams equal under flip "
         "about X or swap of sides merged).",
         drc_note,
@@ -361,8 +415,10 @@ def tap_reach(rep, geos, lef, row_cells, args, U, dbu, sev_err, sev_warn):
 PROFILE_IDS: dict = {}
 
 
-def build_seams(geos, row_cells, D):
-    """Distinct seams: {key: {axis, geo, halves, pairs, example}}."""
+def build_seams(geos, row_cells, D, allowed=None):
+    """Distinct seams: {key: {axis, geo, halves, pairs, examples}} and the set of placements made
+    (required_abutments' tuples). ``allowed``: cell -> orientations a placer may give it (placer_orients)."""
+    allowed = {n: ALL_ORIENTS for n in row_cells} | (allowed or {})
     PROFILE_IDS.clear()
     prof = {}          # (cell, orient, side) -> (id, geo in seam-local coords)
     ids = {}
@@ -390,31 +446,30 @@ def build_seams(geos, row_cells, D):
         return prof[k]
 
     seams = {}
-    count = 0
+    made = set()
     mirror_x = db.Trans(db.Trans.M0, db.Vector(0, 0))        # y -> -y
     mirror_y = db.Trans(db.Trans.M90, db.Vector(0, 0))       # x -> -x
     cache = {}
     for a in row_cells:
         for b in row_cells:
-            for oa, ob in HORIZONTAL:
-                count += 1
+            for oa, ob in side_by_side_orients(allowed[a], allowed[b]):
+                made.add(("side", a, b, oa, ob))
                 ha, ga = profile(a, oa, "right")
                 hb, gb = profile(b, ob, "left")
                 _add(seams, cache, ("h", ha, hb), ga, gb, "h", (a, oa, b, ob, "side by side"),
                      mirror_x, mirror_y, geos[a].H)
-            for side, net in VERTICAL:
-                count += 1
-                ha, ga = profile(a, "R0", side)
-                hb, gb = profile(b, "R0", side)
-                _add(seams, cache, ("v", side, ha, hb), ga, transform(gb, mirror_x), "v",
-                     (a, "R0", b, "MX", f"alternate row ({'B above, sharing VPWR' if side == 'top' else 'B below, sharing VGND'})"),
-                     mirror_x, mirror_y, geos[a].H, side=side)
-    return seams, count
+            # a below, b above (left edges aligned): a's top edge on b's bottom edge
+            for net, ob_, oa_ in stacked_orients(allowed[a], allowed[b]):
+                made.add(("stack", a, b, ob_, oa_))
+                ha, ga = profile(a, ob_, "top")
+                hb, gb = profile(b, oa_, "bottom")
+                _add(seams, cache, ("v", ha, hb), ga, gb, "v",
+                     (a, ob_, b, oa_, f"stacked, sharing {net}:"), mirror_x, mirror_y, geos[a].H)
+    return seams, made
 
-
-def _add(seams, cache, pkey, ga, gb, axis, example, mirror_x, mirror_y, H, side=None):
+def _add(seams, cache, pkey, ga, gb, axis, example, mirror_x, mirror_y, H):
     if pkey in cache:
-        seams[cache[pkey]]["pairs"] += 1
+        _record(seams[cache[pkey]], example)
         return
     geo = union(ga, gb)
     # canonical under the rules' symmetries: flip about the row axis and swap of the two sides
@@ -426,10 +481,23 @@ def _add(seams, cache, pkey, ga, gb, axis, example, mirror_x, mirror_y, H, side=
         variants = [geo, transform(geo, mirror_x)]
     key = min(canon(v) for v in variants)
     cache[pkey] = key
-    if key in seams:
-        seams[key]["pairs"] += 1
-        return
-    seams[key] = dict(axis=axis, geo=geo, halves=(ga, gb), pairs=1, example=example)
+    if key not in seams:
+        seams[key] = dict(axis=axis, geo=geo, halves=(ga, gb), pairs=0, example=example, examples={})
+    _record(seams[key], example)
+
+
+def _record(seam, example):
+    """Count one pair placement on ``seam`` and keep the first example of each orientation combination."""
+    seam["pairs"] += 1
+    a, oa, b, ob, kind = example
+    seam["examples"].setdefault((kind, oa, ob), example)
+
+
+def placement_text(example) -> str:
+    a, oa, b, ob, kind = example
+    if kind == "side by side":
+        return f"side by side {oa}|{ob} ({a} {oa} left of {b} {ob})"
+    return f"{kind} {a} {oa} under {b} {ob}"
 
 
 def _near_seam(box: db.Box, axis, D) -> bool:

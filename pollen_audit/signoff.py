@@ -2,20 +2,24 @@
 
 Per cell: stick -> Magic .mag -> GDS; Hdl21 -> schematic SPICE; Magic full DRC and KLayout DRC of the cell
 placed between two tap cells; netgen LVS of the Magic extraction against the schematic; ngspice on the
-R+C extraction against the Verilog model at tt and ss. Library-wide: an abutment array in which every cell
-stands beside every other cell in four row orientations (R0, MX, MY, R180), checked by both decks.
+R+C extraction against the Verilog model at tt and ss. Library-wide: an abutment array in which every ordered
+pair of cells stands side by side and stacked in every orientation combination a placer can make (rows
+alternating R0/MX, cells flipped MY in their row; tap columns every TAP_SPACING), its coverage counted from
+the placements, checked by both decks in tiles.
 """
 from __future__ import annotations
 
 import json
+import math
 import os
+import random
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kdrc, library, lvs, magic, stick
+from . import abut, kdrc, library, lvs, magic, stick
 from . import template as T
 from .report import Report, md_table
 
@@ -59,8 +63,14 @@ def sandwich(cell) -> list[magic.Placement]:
 def euler_order(n: int) -> list[int]:
     """A closed walk over the complete digraph with self-loops on n nodes: every ordered pair (i, j) is
     consecutive exactly once (Hierholzer)."""
-    out_edges = {i: list(range(n)) for i in range(n)}
-    stack, walk = [0], []
+    return euler_walk({i: list(range(n)) for i in range(n)}, 0)
+
+
+def euler_walk(succ: dict, start) -> list:
+    """Hierholzer: a closed walk using every edge of the digraph ``succ`` (node -> successors) once; the
+    digraph must be connected with in-degree = out-degree at every node."""
+    out_edges = {v: list(w) for v, w in succ.items()}
+    stack, walk = [start], []
     while stack:
         v = stack[-1]
         if out_edges[v]:
@@ -70,36 +80,262 @@ def euler_order(n: int) -> list[int]:
     return walk[::-1]
 
 
-ORIENTS = {"R0": (False, False), "MX": (True, False), "MY": (False, True), "R180": (True, True)}
+ORIENTS = {"R0": (False, False), "MX": (True, False), "MY": (False, True), "R180": (True, True)}  # (mirror_x, mirror_y)
+ROW_FAMILIES = abut.ROW_FAMILIES  # row orientation -> orientations a cell may take in that row
+ARRAY_TILE_ROWS = 24            # rows per DRC tile of the array (the tiles run in parallel)
+ARRAY_JOBS = 3
+ARRAY_STACK_ROWS = 9            # rows per band of stacked columns (odd: every column starts in an R0 row)
+
+
+def _orient_of(p: magic.Placement) -> str:
+    return next(o for o, f in ORIENTS.items() if f == (p.mirror_x, p.mirror_y))
+
+
+def abutting(placements) -> set:
+    """The pairs that truly abut in ``placements``, from their coordinates: ("side", left, right, o_left,
+    o_right) for cells in one row whose edges touch, ("stack", below, above, o_below, o_above) for cells in
+    adjacent rows whose x extents overlap (a shared stretch of rail)."""
+    rows = {}
+    for p in placements:
+        rows.setdefault(round(p.y_um / T.ROW_H), []).append(p)
+    out = set()
+    for r, row in rows.items():
+        row.sort(key=lambda p: p.x_um)
+        for a, b in zip(row, row[1:]):
+            if abs(a.x_um + a.width_um - b.x_um) < 1e-6:
+                out.add(("side", a.cell, b.cell, _orient_of(a), _orient_of(b)))
+        above = sorted(rows.get(r + 1, []), key=lambda p: p.x_um)
+        j = 0
+        for a in row:                       # sweep: both rows sorted by x
+            while j < len(above) and above[j].x_um + above[j].width_um <= a.x_um + 1e-6:
+                j += 1
+            k = j
+            while k < len(above) and above[k].x_um < a.x_um + a.width_um - 1e-6:
+                out.add(("stack", a.cell, above[k].cell, _orient_of(a), _orient_of(above[k])))
+                k += 1
+    return out
+
+
+def _row_orient(r: int) -> str:
+    return "R0" if r % 2 == 0 else "MX"
+
+
+class _Row:
+    """One row being filled left to right, with tap cells in aligned columns every template.TAP_SPACING
+    (as platform/pollen_sc/tapcell.tcl places them) and 1-site fill closing the gap before a column."""
+
+    def __init__(self, tap, fill, r: int):
+        self.tap, self.fill, self.orient = tap, fill, _row_orient(r)
+        self.items, self.x, self.next_tap = [], 0.0, 0.0
+        self.put(tap, self.orient)
+        self.next_tap = T.TAP_SPACING
+
+    def put(self, c, orient):
+        self.items.append((c, orient, self.x))
+        self.x = round(self.x + c.width_um, 4)
+
+    def pad_to(self, x_um: float):
+        while self.x < x_um - 1e-6:
+            self.put(self.fill, self.orient)
+
+    def tap_column(self):
+        self.pad_to(self.next_tap)
+        self.put(self.tap, self.orient)
+        self.next_tap = round(self.next_tap + T.TAP_SPACING, 4)
+
+    def close(self):
+        self.put(self.tap, self.orient)
+
+
+def fits_between_taps(a, b, tap) -> bool:
+    """Whether cells a and b can stand side by side between two tap columns TAP_SPACING apart."""
+    return tap.width_um + a.width_um + b.width_um <= T.TAP_SPACING + 1e-6
+
+
+def _side_rows(walk, r0: int, row_len_um: float, tap, fill) -> list:
+    """Rows r0, r0 + 2, ... holding ``walk`` ((cell, orientation) items, every consecutive two side by side).
+    Where the next cell would cross a tap column or the row's end, the column (or a new row) comes first and
+    the previous cell is placed again after it, so that no consecutive pair is split; only a pair too wide
+    to stand between two columns (``fits_between_taps``), which no placer can make, is left split."""
+    rows, row, prev = [], _Row(tap, fill, r0), None
+    for c, o in walk:
+        if prev is not None and row.x + c.width_um > row_len_um:
+            row.close()
+            rows.append(row)
+            row = _Row(tap, fill, r0 + 2 * len(rows))
+            row.put(*prev)
+        if row.x + c.width_um > row.next_tap + 1e-6:
+            row.tap_column()
+            if prev is not None and fits_between_taps(prev[0], c, tap):
+                row.put(*prev)
+        row.put(c, o)
+        prev = (c, o)
+    row.close()
+    rows.append(row)
+    return rows
+
+
+def _staircase(x_um: list, w_um: list) -> list:
+    """Left edges >= x_um (each row's next free x) such that cells k and k + 1 share at least one site
+    of x extent; rows are only ever moved right (padded), so it ends."""
+    s, eps = list(x_um), 1e-6
+    changed = True
+    while changed:
+        changed = False
+        for k in range(1, len(s)):
+            if s[k] + w_um[k] - T.SITE_W < s[k - 1] - eps:
+                s[k], changed = round(s[k - 1] - w_um[k] + T.SITE_W, 4), True
+            if s[k - 1] + w_um[k - 1] - T.SITE_W < s[k] - eps:
+                s[k - 1], changed = round(s[k] - w_um[k - 1] + T.SITE_W, 4), True
+    return s
+
+
+def _trails(edges) -> list:
+    """The edges of a digraph ((u, v) pairs) as few trails (node lists) as a greedy walk finds: each trail
+    starts where a node has more out- than in-edges left (else anywhere) and runs until it is stuck."""
+    out, deg = {}, {}
+    for u, v in sorted(edges, key=_node_key):
+        out.setdefault(u, []).append(v)
+        deg[u] = deg.get(u, 0) + 1
+        deg[v] = deg.get(v, 0) - 1
+    trails = []
+    while any(out.values()):
+        u = next((n for n in sorted(out, key=_node_key) if out[n] and deg[n] > 0), None) or \
+            next(n for n in sorted(out, key=_node_key) if out[n])
+        trail = [u]
+        while out.get(u):
+            v = out[u].pop()
+            deg[u] -= 1
+            deg[v] += 1
+            trail.append(v)
+            u = v
+        trails.append(trail)
+    return trails
+
+
+def _node_key(x):
+    if isinstance(x, tuple) and len(x) == 2 and isinstance(x[0], tuple):
+        return tuple(_node_key(y) for y in x)
+    c, o = x
+    return (c.name, o)
+
+
+def _stack_bands(trails, r0: int, row_len_um: float, tap, fill, height: int = ARRAY_STACK_ROWS) -> list:
+    """Rows from r0 up holding each trail (cells alternating R0-family / MX-family orientations, every
+    consecutive two to be stacked) as staircase columns ``height`` rows tall: each cell of a column shares
+    at least one site of rail with the cell below it (``_staircase``), a row that is behind padded with
+    fill only as far as that needs. A column starts with the node the previous one ended on (or the one
+    before it, or a tap cell, to match the family of the band's first row), so no consecutive pair is split."""
+    rows, band_r, queue = [], r0, [list(t) for t in trails if len(t) > 1]
+    t, i = 0, 0
+    while t < len(queue):
+        band = [_Row(tap, fill, band_r + k) for k in range(height)]
+        while t < len(queue):
+            trail = queue[t]
+            if trail[i][1] in ROW_FAMILIES[band[0].orient]:
+                s = i
+            elif i > 0:
+                s = i - 1
+            else:
+                trail.insert(0, (tap, band[0].orient))
+                s = 0
+            col = trail[s:s + height]
+            starts = _staircase([row.x for row in band[:len(col)]], [c.width_um for c, _ in col])
+            end = max(x + c.width_um for x, (c, _) in zip(starts, col))
+            if end > row_len_um and band[0].x > T.TAP_SPACING:
+                break
+            if end > band[0].next_tap + 1e-6:
+                for row in band:
+                    row.tap_column()
+                starts = _staircase([row.x for row in band[:len(col)]], [c.width_um for c, _ in col])
+            for row, x, item in zip(band, starts, col):
+                row.pad_to(x)
+                row.put(*item)
+            i = s + len(col) - 1
+            if i >= len(trail) - 1:
+                t, i = t + 1, 0
+        for row in band:
+            row.close()
+        rows += band
+        band_r += height
+    return rows
+
+
+def _placements(rows: dict) -> list:
+    return [magic.Placement(c.name, x, r * T.ROW_H, c.width_um, *ORIENTS[o])
+            for r, row in sorted(rows.items()) for c, o, x in row.items]
 
 
 def abutment_array(cells) -> tuple[list[magic.Placement], dict]:
-    """Rows of cells in Euler order (every ordered pair abuts once per row), one row per orientation,
-    rows stacked so that alternate rows share a rail. As a placer does, tap cells stand in aligned
-    columns every template.TAP_SPACING; the gap before a tap column is closed with 1-site fill cells."""
+    """Every pair of ``cells`` placed as a placer can place it (abut.required_abutments), as a placer places
+    cells: rows alternating R0 and MX, tap cells in aligned columns every template.TAP_SPACING.
+
+    Side by side: every orientation pair of an R0 row (R0|R0, R0|MY, MY|R0, MY|MY) and of an MX row (MX|MX,
+    MX|R180, R180|MX, R180|R180), each row family one Euler walk over (cell, orientation) folded into
+    alternate rows; a pair that would straddle a tap column is placed again after it. Pairs too wide to
+    stand between two tap columns cannot be made by a placer and are not required (listed in the info).
+    Stacked: every orientation combination of alternate rows (R0 or MY under MX or R180, sharing VPWR; MX or
+    R180 under R0 or MY, sharing VGND). Most of these the side-by-side rows already make (the two families'
+    walks run in different orders); the rest are placed as staircase columns above them.
+    Coverage is computed from the placements made (``abutting``), not assumed."""
     tap = library.tap_cell()
     fill = next(c for c in library.cells() if c.kind == "fill" and c.sites == 1)
-    order = [cells[i] for i in euler_order(len(cells))]
-    placements, pairs = [], 0
-    for r, (orient, (mx, my)) in enumerate(ORIENTS.items()):
-        row, x, next_tap = [tap], tap.width_um, T.TAP_SPACING
-        for c in order:
-            if x + c.width_um > next_tap:
-                while x < next_tap - 1e-6:
-                    row.append(fill)
-                    x = round(x + fill.width_um, 4)
-                row.append(tap)
-                x, next_tap = round(x + tap.width_um, 4), round(next_tap + T.TAP_SPACING, 4)
-            row.append(c)
-            x = round(x + c.width_um, 4)
-        row.append(tap)
-        x = 0.0
-        for c in row:
-            placements.append(magic.Placement(c.name, x, r * T.ROW_H, c.width_um, mirror_x=mx, mirror_y=my))
-            x = round(x + c.width_um, 4)
-        pairs += len(row) - 1
-    return placements, {"rows": len(ORIENTS), "cells_placed": len(placements), "abutting_pairs": pairs,
-                        "ordered_pairs_covered": len(cells) ** 2}
+    side = {fam: [(c, o) for c in cells for o in os_] for fam, os_ in ROW_FAMILIES.items()}
+    # each family's walk in its own pseudo-random (fixed seed) successor order, so that the cells of an
+    # R0 row and of the MX row on it are not the same sequence and stand on many different cells
+    walks = {fam: euler_walk({v: random.Random(f"{fam}{k}").sample(nodes, len(nodes)) for k, v in enumerate(nodes)},
+                             nodes[0]) for fam, nodes in side.items()}
+    total_um = sum(c.width_um for w in walks.values() for c, _ in w) * 1.5
+    row_len_um = T.TAP_SPACING * max(2, math.ceil(math.sqrt(total_um * T.ROW_H) / T.TAP_SPACING))
+    side_rows = {fam: _side_rows(w, 0 if fam == "R0" else 1, row_len_um, tap, fill) for fam, w in walks.items()}
+    rows = {}
+    for fam, rs in side_rows.items():
+        for k, row in enumerate(rs):
+            rows[2 * k + (0 if fam == "R0" else 1)] = row
+    n_side = 2 * max(len(r) for r in side_rows.values())
+    # DRC runs per tile of whole rows (side rows) or whole bands (stacked columns); only pairs within a tile count
+    tiles = [(r, min(r + ARRAY_TILE_ROWS, n_side)) for r in range(0, n_side, ARRAY_TILE_ROWS)]
+    # the stackings the side-by-side rows did not make: stacked columns of their own
+    names = {c.name: c for c in cells}
+    made = abutting_in_tiles(_placements(rows), tiles)
+    lo, up = side["R0"], side["MX"]
+    edges = {(u, v) for u in lo for v in up} | {(u, v) for u in up for v in lo}
+    todo = {(u, v) for u, v in edges if ("stack", u[0].name, v[0].name, u[1], v[1]) not in made}
+    bands = _stack_bands(_trails(todo), n_side, row_len_um, tap, fill)
+    for k, row in enumerate(bands):
+        rows[n_side + k] = row
+    step = ARRAY_STACK_ROWS * max(1, ARRAY_TILE_ROWS // ARRAY_STACK_ROWS)
+    tiles += [(r, min(r + step, n_side + len(bands))) for r in range(n_side, n_side + len(bands), step)]
+    placements = _placements(rows)
+    got = abutting_in_tiles(placements, tiles)
+    req = abut.required_abutments([c.name for c in cells],
+                                  fits=lambda a, b: fits_between_taps(names[a], names[b], tap))
+    too_wide = sorted({(a.name, b.name) for a in cells for b in cells if not fits_between_taps(a, b, tap)})
+    return placements, {
+        "rows": 1 + max(rows), "cells_placed": len(placements), "width_um": round(max(r.x for r in rows.values()), 2),
+        "abutting_pairs": len(got), "ordered_pairs": len(cells) ** 2,
+        "required": len(req), "covered": len(req & got), "missing": sorted(req - got)[:20],
+        "side_by_side": f"{len({g for g in got & req if g[0] == 'side'})}/{len({q for q in req if q[0] == 'side'})}",
+        "stacked": f"{len({g for g in got & req if g[0] == 'stack'})}/{len({q for q in req if q[0] == 'stack'})}",
+        "pairs_wider_than_tap_pitch": [f"{a}|{b}" for a, b in too_wide], "tiles": tiles}
+
+
+def tile_placements(placements, tiles) -> list:
+    """``placements`` split by tiles (row ranges [lo, hi))."""
+    out = [[] for _ in tiles]
+    for p in placements:
+        r = round(p.y_um / T.ROW_H)
+        k = next(i for i, (lo, hi) in enumerate(tiles) if lo <= r < hi)
+        out[k].append(p)
+    return out
+
+
+def abutting_in_tiles(placements, tiles) -> set:
+    """``abutting`` within each tile (pairs that straddle two tiles are not checked together)."""
+    got = set()
+    for t in tile_placements(placements, tiles):
+        got |= abutting(t)
+    return got
 
 
 # ---------------------------------------------------------------------------- checks
@@ -290,10 +526,21 @@ def run(args) -> Report:
         if d["magic"] or d["klayout"]:
             rep.add("abutment_array", "drc", "error",
                     f"abutment array: Magic {d['magic']} ({d['magic_rules']}), KLayout {d['klayout']} ({d['klayout_rules']})")
-        rep.tables.append(("Abutment array", ["rows (orientations)", "cells placed", "abutting pairs", "ordered pairs covered",
-                                              "DRC Magic", "DRC KLayout"],
-                           [[f"{pl_info['rows']} (R0, MX, MY, R180)", pl_info["cells_placed"], pl_info["abutting_pairs"],
-                             pl_info["ordered_pairs_covered"], d["magic"], d["klayout"]]]))
+        if pl_info["covered"] < pl_info["required"]:
+            rep.add("abutment_array", "abutment_array.coverage", "error",
+                    f"abutment array: {pl_info['covered']} of {pl_info['required']} required pair placements made; "
+                    f"e.g. {pl_info['missing'][:3]}")
+        rep.tables.append(("Abutment array", ["rows (R0/MX alternating)", "DRC tiles", "cells placed",
+                                              "ordered pairs", "pair placements required", "made (from the placements)",
+                                              "side by side", "stacked", "DRC Magic", "DRC KLayout", "seconds"],
+                           [[pl_info["rows"], d["tiles"], pl_info["cells_placed"], pl_info["ordered_pairs"],
+                             pl_info["required"], pl_info["covered"], pl_info["side_by_side"], pl_info["stacked"],
+                             d["magic"], d["klayout"], d.get("seconds", "")]]))
+        rep.notes.append("Abutment array: every ordered pair side by side in the 8 orientation pairs a placer makes "
+                         "(R0|R0, R0|MY, MY|R0, MY|MY in R0 rows; MX|MX, MX|R180, R180|MX, R180|R180 in MX rows) and "
+                         "stacked in the 8 alternate-row combinations (R0/MY under MX/R180 on VPWR, MX/R180 under R0/MY on "
+                         "VGND); coverage counted from the placements. Not required (no placer makes them: wider than "
+                         f"the space between two tap columns): {', '.join(pl_info['pairs_wider_than_tap_pitch']) or 'none'}.")
     rep.tables.insert(0, ("Summary", SUMMARY_HEADER, summary_rows(recs, library.kit_sizes())))
     rep.tables.append(("Run time per cell", ["cell", "seconds"], [[r["cell"], r["seconds"]] for r in recs]))
     rep.notes.append(f"whole sign-off: {time.monotonic() - t0:.1f} s on {os.cpu_count()} cores, {args.jobs} jobs")
@@ -309,8 +556,29 @@ def _with_physical(cells, every):
 
 
 def _array(every):
+    t0 = time.monotonic()
     pl, info = abutment_array(every)
-    return info, drc_both("abut_array", pl)
+    d = array_drc(pl, info)
+    d["seconds"] = round(time.monotonic() - t0, 1)
+    return info, d
+
+
+def array_drc(placements, info, build: Path = BUILD, jobs: int = ARRAY_JOBS) -> dict:
+    """Both decks on each tile of the abutment array (info["tiles"]), ``jobs`` tiles at a time; the counts,
+    rules and Magic boxes of all tiles together (boxes in array coordinates)."""
+    parts = tile_placements(placements, info["tiles"])
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        res = list(pool.map(lambda kp: drc_both(f"abut_array_{kp[0]}", kp[1], build=build), enumerate(parts)))
+    out = {"magic": 0, "magic_rules": {}, "magic_boxes": {}, "klayout": 0, "klayout_rules": {}, "tiles": len(parts)}
+    for d in res:
+        out["magic"] += d["magic"]
+        out["klayout"] += d["klayout"]
+        for k in ("magic_rules", "klayout_rules"):
+            for rule, n in d[k].items():
+                out[k][rule] = out[k].get(rule, 0) + n
+        for rule, boxes in d["magic_boxes"].items():
+            out["magic_boxes"].setdefault(rule, []).extend(boxes)
+    return out
 
 
 def _findings(rep: Report, r: dict) -> None:

@@ -11,7 +11,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import hdlib  # noqa: E402
 
-from pollen_audit import cli  # noqa: E402
+from pollen_audit import abut, cli  # noqa: E402
 
 pytestmark = pytest.mark.skipif(not hdlib.have_pdk(), reason="needs $PDK_ROOT sky130_fd_sc_hd")
 INV, NAND, TAP = hdlib.P + "inv_1", hdlib.P + "nand2_1", hdlib.P + "tapvpwrvgnd_1"
@@ -144,6 +144,61 @@ def test_implant_missing_at_corners_caught(copy):
     corner = [f for f in js["findings"] if f["rule"] == "abut.corner.psdm"]
     assert rc == 1 and corner, js["findings"]
     assert TAP in corner[0]["cell"] and "VPWR corner" in corner[0]["message"]
+
+
+def test_every_placer_placement_checked(copy):
+    """Side by side in the 8 row orientation pairs and stacked in the 8 alternate-row combinations, for each
+    of the 3 x 3 ordered pairs (hd cells have SYMMETRY X Y: every orientation); the made set is the
+    required set."""
+    gds, lef, d = copy
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    assert rc == 0, js["findings"]
+    md = (d / "r" / "abut.md").read_text()
+    assert "pair placements checked | 144 |" in md and "required pair placements not checked | 0 |" in md
+    assert "side by side / stacked | 72 / 72 |" in md
+    req = abut.required_abutments(["a", "b"])
+    assert {q[3:] for q in req if q[0] == "side"} == {
+        ("R0", "R0"), ("R0", "MY"), ("MY", "R0"), ("MY", "MY"),
+        ("MX", "MX"), ("MX", "R180"), ("R180", "MX"), ("R180", "R180")}
+    assert {q[3:] for q in req if q[0] == "stack"} == {
+        ("R0", "MX"), ("R0", "R180"), ("MY", "MX"), ("MY", "R180"),          # sharing VPWR
+        ("MX", "R0"), ("MX", "MY"), ("R180", "R0"), ("R180", "MY")}          # sharing VGND
+    # without SYMMETRY Y a placer only uses the row orientations
+    assert abut.placer_orients(["X"]) == ("R0", "MX")
+    assert {q[3:] for q in abut.required_abutments(["a"], {"a": ("R0", "MX")})} == {
+        ("R0", "R0"), ("MX", "MX"), ("R0", "MX"), ("MX", "R0")}
+
+
+@pytest.fixture(scope="module")
+def nand_lib(tmp_path_factory):
+    return hdlib.make_lib(tmp_path_factory.mktemp("hd_nand"), [NAND, TAP])
+
+
+def test_gate_to_top_edge_clashes_only_r0_under_r180(nand_lib, tmp_path):
+    """nand2_1's right gate drawn up to the top (VPWR) edge. Stacked R0 under MX the gate meets its own
+    mirror image (one poly, clean); stacked R0 under R180 it ends 0.105 um below the other gate of the
+    flipped copy (poly.2: 0.21 um), and MY under MX is its mirror image. Today's check stacked R0 under MX
+    only and passed it. The clean copy passes."""
+    gds, lef = (Path(shutil.copy(p, tmp_path / p.name)) for p in nand_lib)
+    rc, js = run(gds, lef, tmp_path / "clean")
+    assert rc == 0, js["findings"]
+
+    def extend(ly):
+        li = ly.find_layer(66, 20)
+        gate = [p for p in db.Region(ly.cell(NAND).shapes(li)).merged().each() if p.bbox().left == 835]
+        assert len(gate) == 1 and gate[0].bbox().top == 2615, "nand2_1's right gate is not where this test expects"
+        ly.cell(NAND).shapes(li).insert(db.Box(835, 2615, 985, 2720))
+    hdlib.edit_gds(gds, extend)
+    rc, js = run(gds, lef, tmp_path / "bad")
+    assert rc == 1
+    found = [f for f in js["findings"] if f["severity"] == "error"]
+    assert found and {f["rule"] for f in found} == {"abut.drc.poly.2"}, found
+    for f in found:
+        assert f["cell"] == f"{NAND}|{NAND}", f
+        assert f"sharing VPWR: {NAND} R0 under {NAND} R180" in f["message"] or \
+            f"sharing VPWR: {NAND} MY under {NAND} MX" in f["message"], f
+        assert "orientations R0|R180, MY|MX)" in f["message"], f
+        assert "R0|MX" not in f["message"]
 
 
 @pytest.mark.parametrize("damage", ["missing", "truncated", "not_gds", "lef_truncated"])

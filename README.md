@@ -70,8 +70,10 @@ report). `pollen-audit --help` lists the checks.
 ## Sign-off per cell (`pollen-audit signoff`)
 
 1. Magic full DRC (`drc(full)`) of the cell between two tap cells, and of an abutment array in which every
-   cell stands beside every other cell (an Euler walk over all ordered pairs) in four rows: R0, MX, MY, R180,
-   with tap columns every 26.88 um.
+   ordered pair stands side by side in the 8 orientation pairs of R0 and MX rows (R0|R0, R0|MY, MY|R0, MY|MY;
+   MX|MX, MX|R180, R180|MX, R180|R180) and stacked in the 8 alternate-row combinations (R0/MY under MX/R180,
+   MX/R180 under R0/MY), with tap columns every 26.88 um; coverage is counted from the placements
+   (pairs wider than the space between two tap columns, which no placer makes, are listed, not placed).
 2. The kit's KLayout deck `sky130A_mr.drc` on the GDS of the same layouts.
 3. netgen LVS (`sky130A_setup.tcl`) of the Magic extraction against the Hdl21 schematic.
 4. ngspice on the R+C extraction (`extresist`, `cthresh 0`, `rthresh 0`) at tt/1.80 V/25 C and
