@@ -83,13 +83,13 @@ release: setup
 	tar -czf $(RELEASE) views/lef views/lib views/verilog -C build gds/pollen_sc.gds
 	@echo "make release: $(RELEASE)"
 
-# Views (issue 5): Liberty per corner from ngspice on the R+C extraction (views/lib), Verilog with specify
+# Views (issue 5): Liberty per corner from ngspice on the R+C extraction (views/lib; each extraction is rebuilt
+# from its stick unless build/pex holds one made under the same key), Verilog with specify
 # blocks (views/verilog), the library LEF (views/lef), one-page datasheets with KLayout pictures
 # (reports/datasheets, pictures in the git-ignored img/) and reports/vs_kit.md. Needs the sign-off build.
 # views-check: one arc per cell re-simulated against the committed Liberty (10 %), and OpenSTA reads them.
 .PHONY: views views-check
 views: setup
-	test -d build/pex || $(AUDIT) signoff --skip-array --jobs $(JOBS) --out build/reports-views
 	$(AUDIT) characterize --jobs $(JOBS)
 	$(AUDIT) views
 	sta -no_init -no_splash -exit tests/cases/sta_all.tcl > build/sta_all.txt

@@ -99,7 +99,9 @@ def lib_path(corner: str, lib_dir: Path = LIB_DIR) -> Path:
 
 
 def netlist_of(c) -> Path:
-    return library.BUILD / "pex" / f"{c.name}.spice"
+    """The cell's current R+C extraction (build/pex/<name>.spice, rebuilt from the stick when stale)."""
+    from .signoff import extraction
+    return extraction(c)
 
 
 # ----------------------------------------------------------------------------- kit reference

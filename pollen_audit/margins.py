@@ -439,8 +439,9 @@ def run_cells(cells: list[DCell], rundir: Path) -> tuple[dict, dict]:
 # ----------------------------------------------------------------------------- CLI
 def add_arguments(p) -> None:
     p.add_argument("--cells", nargs="*", help="domino cell names or globs (default: every kind = domino cell)")
-    p.add_argument("--pex-dir", type=Path, default=library.BUILD / "pex",
-                   help="folder with <name>.spice R+C extractions (default build/pex; missing ones are extracted)")
+    p.add_argument("--pex-dir", type=Path, default=None,
+                   help="folder with <name>.spice R+C extractions to use as they are (default: build/pex, each "
+                        "extraction rebuilt from its stick unless it is current)")
 
 
 def _sci(x, unit="A") -> str:
@@ -456,18 +457,19 @@ def run(args) -> Report:
     if not srcs:
         raise BadInput("no domino cells (cell.toml kind = \"domino\") selected")
     rep = MarginsReport("margins", {"cells": "cells/* (kind domino)" if not args.cells else " ".join(args.cells),
-                                    "netlists": "build/pex/<name>.spice", "corner": "tt",
+                                    "netlists": "build/pex/<name>.spice" if args.pex_dir is None
+                                    else f"{args.pex_dir}/<name>.spice", "corner": "tt",
                                     "clock_MHz": round(1e-6 / PERIOD), "load_fF": LOAD * 1e15})
     rep.cells = len(srcs)
     cells = []
     for c in srcs:
-        net = Path(args.pex_dir) / f"{c.name}.spice"
-        if not net.exists():
-            from . import magic
-            mag = library.BUILD / "mag" / f"{c.name}.mag"
-            if not mag.exists():
-                raise BadInput(f"{net}: no extraction and no {mag} (run pollen-audit signoff first)")
-            magic.extract_pex(mag.parent, c.name, net)
+        if args.pex_dir is None:
+            from .signoff import extraction
+            net = extraction(c)
+        else:
+            net = Path(args.pex_dir) / f"{c.name}.spice"
+            if not net.exists():
+                raise BadInput(f"{net}: no such extraction")
         cells.append(describe(c, net))
     import os
     # a run folder of its own: `make audit` and a hand run may overlap

@@ -19,7 +19,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import abut, kdrc, library, lvs, magic, stick
+from . import abut, buildkey, env, kdrc, library, lvs, magic, stick
 from . import template as T
 from .report import Report, md_table
 
@@ -361,6 +361,28 @@ def lvs_cell(c, build: Path = BUILD) -> lvs.LvsResult:
     return lvs.run(layout, BUILD / "schematic" / f"{c.name}.spice", c.name, build / "lvs")
 
 
+def extraction_key(c) -> dict:
+    """What a cell's R+C extraction is made of: its stick, the converter and Magic code, Magic's tech set-up
+    for sky130A and Magic's version."""
+    tech = env.pdk_root() / "sky130A/libs.tech/magic"
+    return {"stick": buildkey.file_hash(c.stick),
+            "code": buildkey.code_key([buildkey.PKG / "stick.py", buildkey.PKG / "magic.py"]),
+            "tech": buildkey.files_key([tech / "sky130A.tech", tech / "sky130A.magicrc"], env.pdk_root()),
+            "magic": buildkey.tool_version("magic", ["--version"], ".")}
+
+
+def extraction(c, build: Path = BUILD) -> Path:
+    """build/pex/<name>.spice, the cell's Magic R+C extraction, rebuilt from its stick unless the one there
+    was made under the same key (``extraction_key``)."""
+    out = Path(build) / "pex" / f"{c.name}.spice"
+    parts = extraction_key(c)
+    if not buildkey.current(out, parts):
+        stick.convert(c.stick, Path(build) / "mag")
+        magic.extract_pex(Path(build) / "mag", c.name, out)
+        buildkey.stamp(out, parts)
+    return out
+
+
 PHYSICAL_ONLY = "n/a: DRC, LVS and abutment only"
 # kind -> module with pex_signoff(cell: CellSource, netlist: Path, rundir: Path) -> {"tt": {...}, "ss": {...}},
 # each corner {"pass": bool, "summary": str, ...numbers}
@@ -373,7 +395,7 @@ def pex_cell(c, build: Path = BUILD) -> dict:
     from . import pexsim
     if c.kind in ("tap", "fill"):
         return {k: {"pass": True, "summary": PHYSICAL_ONLY} for k in ("tt", "ss")}
-    net = magic.extract_pex(build / "mag", c.name, build / "pex" / f"{c.name}.spice")
+    net = extraction(c, build)
     rundir = build / "pexsim" / c.key
     if c.kind in KIND_SIM:          # sequential and domino cells: their own stimulus and checks
         import importlib

@@ -141,3 +141,20 @@ def test_crashed_ngspice_is_a_tool_failure(tmp_path, monkeypatch, capsys):
     err = capsys.readouterr().err
     assert rc == 3 and "tool failed" in err and "ngspice" in err, err
     assert "Traceback" not in err and not (tmp_path / "r").exists()
+
+
+# ----------------------------------------------------------------------------- keyed builds
+def test_extraction_is_rebuilt_when_what_made_it_changes(tmp_path, monkeypatch):
+    """build/pex/<cell>.spice is reused only under the same key: the stick, the converter/Magic code, Magic's
+    tech files and version. Each change rebuilds it; no change reuses it."""
+    build, cell = ourlib.damaged_build(tmp_path, "inv_1", ourlib.untouched)
+    net = signoff.extraction(cell, build)
+    first = net.stat().st_mtime_ns
+    assert signoff.extraction(cell, build).stat().st_mtime_ns == first          # current: reused
+    cell.stick.write_text(cell.stick.read_text().replace("pin A 0.155 1.13", "pin A 0.155 1.12"))
+    assert signoff.extraction(cell, build).stat().st_mtime_ns != first          # the stick changed
+    second = net.stat().st_mtime_ns
+    real = signoff.buildkey.tool_version
+    monkeypatch.setattr(signoff.buildkey, "tool_version",
+                        lambda exe, args, word: "9.9.999" if exe == "magic" else real(exe, args, word))
+    assert signoff.extraction(cell, build).stat().st_mtime_ns != second         # another Magic

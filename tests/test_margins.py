@@ -7,18 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from pollen_audit import library, magic, margins, signoff, stick
+from pollen_audit import library, margins, signoff
 
-PEX = library.BUILD / "pex"
 
 
 def _pex(key: str) -> Path:
-    c = library.CellSource(library.CELLS_DIR / key)
-    net = PEX / f"{c.name}.spice"
-    if not net.exists():
-        stick.convert(c.stick, library.BUILD / "mag")
-        magic.extract_pex(library.BUILD / "mag", c.name, net)
-    return net
+    return signoff.extraction(library.CellSource(library.CELLS_DIR / key))
 
 
 def cut_sleep_switch(text: str, name: str, new: str) -> str:
@@ -62,10 +56,7 @@ def test_cut_sleep_switch_fails_sleep_test_clean_passes(tmp_path):
 @pytest.mark.slow
 def test_margins_all_domino_cells_pass(tmp_path):
     import argparse
-    for c in library.cells():
-        if c.kind == "domino":
-            _pex(c.key)
-    rep = margins.run(argparse.Namespace(cells=None, pex_dir=PEX))
+    rep = margins.run(argparse.Namespace(cells=None, pex_dir=None))
     assert rep.exit_code == 0, [f.message for f in rep.findings]
     js = rep.as_json()
     names = {c.name for c in library.cells() if c.kind == "domino"}
