@@ -106,36 +106,15 @@ def netlist_of(c) -> Path:
 
 # ----------------------------------------------------------------------------- kit reference
 
-_kit_cache: dict = {}
-
-
 def kit_lib(corner: str) -> Path:
     return library.pdk_root() / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 
 
 def kit_cell(name: str, corner: str = "tt_025C_1v80"):
-    """The kit cell's Liberty group (parsed from its text only), or None. Kept in memory per process,
-    keyed on the file's path, size and mtime (a changed or moved kit is read again)."""
+    """The kit cell's Liberty group (parsed from its text only), or None (``liberty.LibertyFile``: read once
+    per process, again when the file changes)."""
     path = kit_lib(corner)
-    if not path.exists():
-        return None
-    st = path.stat()
-    fkey = (str(path), st.st_size, st.st_mtime_ns)
-    key = (name, fkey)
-    if key not in _kit_cache:
-        if fkey not in _kit_cache:
-            _kit_cache[fkey] = path.read_text()
-        text = _kit_cache[fkey]
-        m = re.search(r'\n    cell \("' + re.escape(name) + r'"\) \{', text)
-        if not m:
-            _kit_cache[key] = None
-            return None
-        end = text.find('\n    cell ("', m.end())
-        if end < 0:                      # the last cell: stop before the library's closing brace
-            end = text.rstrip().rfind("}")
-        chunk = text[m.start():end]
-        _kit_cache[key] = liberty.parse(chunk, str(path), text.count("\n", 0, m.start()) + 1)
-    return _kit_cache[key]
+    return liberty.LibertyFile.open(path).cell(name) if path.exists() else None
 
 
 def load_grid(c) -> list:

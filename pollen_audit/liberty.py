@@ -433,3 +433,60 @@ def lookup(tab: dict, x: float, y: float | None = None) -> float:
     a = vals[i][j] + fj * (vals[i][j + 1] - vals[i][j])
     b = vals[i + 1][j] + fj * (vals[i + 1][j + 1] - vals[i + 1][j])
     return a + fi * (b - a)
+
+
+# ----------------------------------------------------------------------------- one cell of a large file
+class LibertyFile:
+    """A Liberty file read once, its cell groups parsed on demand (a 72 MB kit file is not parsed whole):
+    ``LibertyFile.open(path).cell(name)``. Files are kept per process, keyed on path, size and mtime."""
+    _open: dict = {}
+
+    def __init__(self, path: Path):
+        self.path = Path(path)
+        try:
+            self.text = self.path.read_text()
+        except (OSError, UnicodeDecodeError) as e:
+            raise LibertyError(f"{self.path}: cannot read: {e}") from None
+        head = self.text[:max(0, self.text.find("\n    cell ("))]
+        self.templates = {m.group(1): m.group(2) for m in re.finditer(
+            r'lu_table_template\s*\(\s*"?([\w.]+)"?\s*\)\s*\{\s*variable_1\s*:\s*"?(\w+)"?', head)}
+        self._cells: dict = {}
+
+    @classmethod
+    def open(cls, path) -> "LibertyFile":
+        st = Path(path).stat()
+        key = (str(path), st.st_size, st.st_mtime_ns)
+        if key not in cls._open:
+            cls._open[key] = cls(Path(path))
+        return cls._open[key]
+
+    def cell(self, name: str) -> Group | None:
+        if name not in self._cells:
+            m = re.search(r'\n\s*cell \(\s*"?' + re.escape(name) + r'"?\s*\) \{', self.text)
+            if not m:
+                self._cells[name] = None
+            else:
+                line = self.text.count("\n", 0, m.start()) + 2
+                end = _group_end(self.text, m.end() - 1, str(self.path), line)
+                self._cells[name] = parse(self.text[m.start() + 1:end], str(self.path), line)
+        return self._cells[name]
+
+    def value(self, grp: Group, slew_ns: float, load_pf: float) -> float:
+        """A delay table read at (input slew, load), whatever the template's axis order."""
+        tab = {"index_1": numbers(grp.attrs["index_1"]), "values": numbers(grp.attrs["values"])}
+        if "index_2" in grp.attrs:
+            tab["index_2"] = numbers(grp.attrs["index_2"])
+        first = self.templates.get(grp.name, "input_net_transition")
+        x, y = (load_pf, slew_ns) if "capacitance" in first else (slew_ns, load_pf)
+        return lookup(tab, x, y if "index_2" in tab else None)
+
+
+def _group_end(text: str, brace: int, source: str, line: int) -> int:
+    """Index just past the '}' that closes the '{' at `brace` (Liberty strings hold no braces)."""
+    depth = 0
+    for m in re.compile(r"[{}]").finditer(text, brace):
+        depth += 1 if m.group(0) == "{" else -1
+        if depth == 0:
+            return m.end()
+    raise LibertyError(f"{source}:{line}: unbalanced braces: the group opened here is never closed")
+

@@ -20,7 +20,6 @@ from __future__ import annotations
 
 import json
 import os
-import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -58,55 +57,12 @@ class Figure:
         return self.value is not None and self.value <= self.limit + 1e-9
 
 
-# ----------------------------------------------------------------------------- Liberty reading
-class LibText:
-    """One Liberty file read once; cell groups parsed on demand (a 72 MB kit file is not parsed whole)."""
-
-    def __init__(self, path: Path):
-        self.path = Path(path)
-        self.text = self.path.read_text()
-        head = self.text[:self.text.find("\n    cell (")]
-        self.templates = {m.group(1): m.group(2) for m in re.finditer(
-            r'lu_table_template\s*\(\s*"?([\w.]+)"?\s*\)\s*\{\s*variable_1\s*:\s*"?(\w+)"?', head)}
-        self._cells: dict = {}
-
-    def cell(self, name: str) -> liberty.Group | None:
-        if name not in self._cells:
-            m = re.search(r'\n\s*cell \(\s*"?' + re.escape(name) + r'"?\s*\) \{', self.text)
-            if not m:
-                self._cells[name] = None
-            else:
-                end = _group_end(self.text, m.end() - 1)
-                self._cells[name] = liberty.parse(self.text[m.start():end], str(self.path),
-                                                  self.text.count("\n", 0, m.start()) + 1)
-        return self._cells[name]
-
-    def value(self, grp: liberty.Group, slew_ns: float, load_pf: float) -> float:
-        """A 2-D delay table read at (input slew, load), whatever the template's axis order."""
-        tab = {"index_1": liberty.numbers(grp.attrs["index_1"]), "values": liberty.numbers(grp.attrs["values"])}
-        if "index_2" in grp.attrs:
-            tab["index_2"] = liberty.numbers(grp.attrs["index_2"])
-        first = self.templates.get(grp.name, "input_net_transition")
-        x, y = (load_pf, slew_ns) if "capacitance" in first else (slew_ns, load_pf)
-        return liberty.lookup(tab, x, y if "index_2" in tab else None)
-
-
-def _group_end(text: str, brace: int) -> int:
-    """Index just past the '}' that closes the '{' at `brace` (Liberty strings hold no braces)."""
-    depth = 0
-    for m in re.compile(r"[{}]").finditer(text, brace):
-        depth += 1 if m.group(0) == "{" else -1
-        if depth == 0:
-            return m.end()
-    raise liberty.LibertyError(f"{text.count(chr(10), 0, brace) + 1}: unbalanced braces")
-
-
 def arcs(c: liberty.Group, out: str):
     for p in c.find("pin", out):
         yield from p.find("timing")
 
 
-def delay(lib: LibText, c: liberty.Group, out: str, related: set, kinds: tuple, pt: tuple,
+def delay(lib: liberty.LibertyFile, c: liberty.Group, out: str, related: set, kinds: tuple, pt: tuple,
           types: tuple | None = None) -> float | None:
     vals = [lib.value(t.find(k)[0], *pt) for t in arcs(c, out) if t.attrs.get("related_pin") in related
             and (types is None or t.attrs.get("timing_type", "combinational") in types)
@@ -127,7 +83,7 @@ def pin_cap(c: liberty.Group, pin: str) -> float | None:
     return float(p[0].attrs["capacitance"]) if p and "capacitance" in p[0].attrs else None
 
 
-def setup(lib: LibText, c: liberty.Group, pin: str, slew_ns: float) -> float | None:
+def setup(lib: liberty.LibertyFile, c: liberty.Group, pin: str, slew_ns: float) -> float | None:
     """The worse of rise/fall setup of `pin` with clock and data both at `slew_ns`."""
     vals = []
     for p in c.find("pin", pin):
@@ -157,7 +113,7 @@ def _ratio(tid, what, goal_key, ours, theirs, source, unit="ns") -> Figure:
                   f"{r:.2f}x ({ours:.4g} / {theirs:.4g} {unit})")
 
 
-def library_figures(ours: LibText, hs: LibText) -> list[Figure]:
+def library_figures(ours: liberty.LibertyFile, hs: liberty.LibertyFile) -> list[Figure]:
     out = []
     src = f"views/lib/{OUR_LIB.name} vs $FLOW_HOME/platforms/sky130hs/lib/{hs.path.name}"
     for c in library.cells():
@@ -270,7 +226,7 @@ def run(args) -> Report:
         record_time(key, float(secs), args.cores)
     rep = Report("targets", {"ours": f"views/lib/{OUR_LIB.name}", "hs": "$FLOW_HOME/platforms/sky130hs/lib/"
                              + hs_lib().name, "points": "P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)"})
-    figs = library_figures(LibText(liberty_file(OUR_LIB)), LibText(liberty_file(hs_lib()))) + process_figures()
+    figs = library_figures(liberty.LibertyFile.open(liberty_file(OUR_LIB)), liberty.LibertyFile.open(liberty_file(hs_lib()))) + process_figures()
     rep.cells = len(library.cells())
     unmet = [f for f in figs if not f.met]
     for f in unmet:
