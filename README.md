@@ -10,6 +10,8 @@ library of our own (dual-Vt domino logic with a sleep switch, after Kursun and F
 make audit    # rebuild every cell from source, sign it off, run every check; writes reports/
 make test     # the CI test suite (pytest -m "not slow"), what .ci/run calls
 make block    # place and route pollen_block with our own ORFS platform; DRC, LVS, STA (part of make audit)
+make targets  # the figures we aim at, from views/lib and reports/: TARGETS.md lists the unmet ones
+make release  # refused while TARGETS.md has a row; else a tarball of views/ and the GDS in build/release
 ```
 
 Both create the virtual environments when they are missing (`make setup`):
@@ -20,7 +22,14 @@ Both create the virtual environments when they are missing (`make setup`):
 
 Tools used from the machine (not installed by the Makefile): Magic, netgen, KLayout, ngspice, Icarus
 Verilog, and the PDK at `$PDK_ROOT` (`sky130A`) and OpenROAD-flow-scripts at `$FLOW_HOME`; both variables must be set (a check that needs one and finds it unset exits 2 naming it). `.ci/run` checks that they are on
-`PATH` and then calls `make test`.
+`PATH`, calls `make test` with `CI=true` (a skipped or xfailed test is then a failure: nothing is skipped in
+CI) and prints the targets table at the end (it does not fail CI by itself).
+
+Tests never read what an earlier run left in `build/`: each pytest session builds into a fresh folder of its
+own (`$POLLEN_BUILD`, set by `tests/conftest.py`; `POLLEN_KEEP_BUILD=1` keeps it). Cached results are reused
+only under a key that covers what made them (`pollen_audit/buildkey.py`): an extraction (`build/pex`) its
+stick, the converter and Magic code, Magic's tech files and version; a characterized cell (`build/char`) its
+sources, netlist, grid, the kit model files the decks read, the ngspice version and the code.
 
 `make test` runs every test not marked `slow`: the support cells' full sign-off (both DRC decks, LVS, PEX
 tt/ss, abutment array), every check's clean and damaged cases, the flop and domino simulations on one
@@ -39,6 +48,8 @@ regeneration diff (about 24 min on 8 jobs), and kit-wide runs.
 | `pollen_audit/magic.py`, `kdrc.py`, `lvs.py`, `pexsim.py`, `vmodel.py` | Magic (GDS, LEF, full DRC, extraction), the kit's KLayout deck, netgen LVS, ngspice on extracted netlists, Verilog truth tables (Icarus) |
 | `pollen_audit/signoff.py` | `pollen-audit signoff`: the per-cell sign-off loop and the abutment array |
 | `pollen_audit/yieldcheck.py`, `lefgds.py`, `abut.py`, `pinaccess.py`, `unique.py` | QA checks for any SKY130 library (`pollen-audit yield|lefgds|abut|pinaccess|unique`) |
+| `pollen_audit/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
+| `pollen_audit/buildkey.py` | cache keys: file bytes, tool versions, the code that made a result |
 | `pollen_audit/characterize.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
 | `pollen_audit/margins.py`, `dominosim.py`, `seqsim.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) and the flop function/timing test |
 | `pollen_audit/cellroute.py` | design aid: routes a cell skeleton (`cells/<name>/<name>.skel`) into its stick file with li1/met1 |
@@ -64,8 +75,19 @@ free columns. The tap cell is 3 sites (its implant ring matches the bands, see T
 ## The CLI
 
 `pollen-audit <check> [--out reports] ...` writes `<out>/<check>.md` and `.json` and exits 0 when clean,
-1 on findings, 2 on bad input (a message naming the file and the problem; no traceback, no half-written
-report). `pollen-audit --help` lists the checks.
+1 on findings, 2 on bad input (a message naming the file and the problem, e.g. a Liberty `file:line`, or a
+`--cells` pattern that names no cell), 3 when a tool (Magic, netgen, KLayout, ngspice, OpenROAD) crashed; never
+a traceback, never a half-written report. `--report-only` changes only the exit code (0): the findings keep
+their real severity and the counts stay true. `pollen-audit --help` lists the checks.
+
+What each check catches that a weaker one would pass (issue 12, `tests/test_gate.py` and each check's tests):
+LVS compares port lists and nets from netgen's text and JSON (`lvs.verdict`, one rule for cells and the block),
+so a tap or fill cell with VPWR shorted to VGND is a mismatch; `unique` calls a cell equal to a kit cell
+within 1 % XOR per layer after trying mirrors and offsets, against hd and hs by default; `lefgds` checks
+both directions (every labelled GDS pin is a LEF pin and back) and pin sets and directions against Verilog
+and Liberty; `characterize --resim` needs every library cell in the file and re-simulates two arcs per cell
+at 3 x 3 table points; `views` publishes nothing unless the whole run is clean; the block's STA gate (setup
+and hold slack >= 0, no max slew or capacitance violation) is asserted at every corner.
 
 ## Sign-off per cell (`pollen-audit signoff`)
 
