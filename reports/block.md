@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 18 | 0 | 0 | 93.47 |
+| 18 | 0 | 0 | 67.14 |
 
 Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `liberty` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `flow` = `$FLOW_HOME`, `cores` = `3`, `defines` = `-DPOLLEN_HAVE_DFFS_2 -DPOLLEN_HAVE_DFFSR_1 -DPOLLEN_HAVE_DFFSR_2`
 
@@ -49,47 +49,47 @@ Inputs: `design` = `block/pollen_block.v`, `platform` = `platform/pollen_sc`, `g
 
 ## Timing (OpenSTA, clk 6.0 ns)
 
-| corner | WNS setup (ns) | TNS setup | WNS hold (ns) | u_d1 X rise, setup slack | u_d1 X fall (precharge), hold slack | parasitics |
-|---|---|---|---|---|---|---|
-| tt | 1.6516 | 0.0000 | 0.1766 | 1.721 | 0.263 | 6_final.spef (OpenRCX) |
-| ss | 0.1166 | 0.0000 | 0.2709 | 1.027 | 0.393 | 6_final.spef (OpenRCX) |
+| corner | WNS setup (ns) | TNS setup | WNS hold (ns) | u_d1 X rise, setup slack | u_d1 X fall (precharge), hold slack | max slew violations | max cap violations | parasitics |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.6516 | 0.0000 | 0.1766 | 1.721 | 0.263 | 0 | 0 | 6_final.spef (OpenRCX) |
+| ss | 0.1166 | 0.0000 | 0.2709 | 1.027 | 0.393 | 0 | 0 | 6_final.spef (OpenRCX) |
 
 ## Run time (s)
 
 | step | seconds |
 |---|---|
 | platform (tech LEF, tracks, snapshots) | 0.0 |
-| ORFS flow (synth .. finish) | 74.0 |
-| Magic full DRC | 3.3 |
-| KLayout DRC (sky130A_mr.drc, all groups) | 9.1 |
-| KLayout density (met_min_ca_density.lydrc) | 2.7 |
-| LVS (Magic extraction, netgen) | 4.2 |
-| OpenSTA (tt, ss) | 0.2 |
-| make block total (this command) | 93.5 |
+| ORFS flow (synth .. finish) | 55.4 |
+| Magic full DRC | 2.4 |
+| KLayout DRC (sky130A_mr.drc, all groups) | 4.7 |
+| KLayout density (met_min_ca_density.lydrc) | 2.1 |
+| LVS (Magic extraction, netgen) | 2.3 |
+| OpenSTA (tt, ss) | 0.1 |
+| make block total (this command) | 67.2 |
 
 ## Flow steps (s, from the flow's logs)
 
 | log | seconds |
 |---|---|
 | 1_1_yosys_canonicalize | 0.2 |
-| 1_2_yosys | 0.4 |
+| 1_2_yosys | 0.3 |
 | 1_synth | 0.3 |
 | 2_1_floorplan | 0.3 |
 | 2_2_floorplan_macro | 0.3 |
-| 2_3_floorplan_tapcell | 0.4 |
-| 2_4_floorplan_pdn | 0.4 |
-| 3_1_place_gp_skip_io | 0.5 |
-| 3_2_place_iop | 0.4 |
-| 3_3_place_gp | 0.6 |
-| 3_4_place_resized | 0.5 |
-| 3_5_place_dp | 0.5 |
-| 4_1_cts | 1.9 |
-| 5_1_grt | 14.2 |
-| 5_2_route | 21.1 |
-| 5_3_fillcell | 0.4 |
-| 6_1_fill | 0.4 |
-| 6_1_merge | 3.2 |
-| 6_report | 2.8 |
+| 2_3_floorplan_tapcell | 0.3 |
+| 2_4_floorplan_pdn | 0.3 |
+| 3_1_place_gp_skip_io | 0.3 |
+| 3_2_place_iop | 0.3 |
+| 3_3_place_gp | 0.4 |
+| 3_4_place_resized | 0.3 |
+| 3_5_place_dp | 0.3 |
+| 4_1_cts | 1.4 |
+| 5_1_grt | 11.7 |
+| 5_2_route | 15.7 |
+| 5_3_fillcell | 0.3 |
+| 6_1_fill | 0.2 |
+| 6_1_merge | 2.0 |
+| 6_report | 1.6 |
 
 ## Notes
 

@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 9 | 0 | 0 | 153.92 |
+| 9 | 0 | 0 | 86.79 |
 
 Inputs: `cells` = `cells/* (kind domino)`, `netlists` = `build/pex/<name>.spice`, `corner` = `tt`, `clock_MHz` = `500`, `load_fF` = `10.0`
 
@@ -81,7 +81,7 @@ Inputs: `cells` = `cells/* (kind domino)`, `netlists` = `build/pex/<name>.spice`
 
 ## Notes
 
-- one ngspice process: the leakage circuit (op) and, sourced into the same process, the transient circuit (one tran, then 10 bisection trans); 263 cell instances of 9 cells; ngspice wall time 153 s
+- one ngspice process: the leakage circuit (op) and, sourced into the same process, the transient circuit (one tran, then 10 bisection trans); 263 cell instances of 9 cells; ngspice wall time 86 s
 - corner tt (1.80 V, 25 C); clock 500 MHz, 50 % duty (the paper's 1 GHz is beyond the 4-high lvt stack at ss); X loaded with 10 fF. Sleep entry at ss is in the sign-off report (250 MHz clock)
 - leakage: DC operating point with CLK (and SLEEP) held; the state after evaluation set by a nodeset on X and checked after the op. A vector that discharges the dynamic node puts the dual-Vt and the awake sleep cell in the same state as sleep, hence the 1.0x minimum ratio against dual-Vt (the paper's 167x-714x is for a whole adder, where some gate always keeps its dynamic node high)
 - break-even energy: VPWR energy plus the SLEEP driver's energy from the idle start to the end of the wake-up precharge, less leakage over that window; CLK driver energy is left out (the clock is gated the same way in every style). 'never': vectors where the comparison cell already sits in the low-leakage state, so sleeping saves nothing. At 25 C the SKY130 leakage saved per 2 ns cycle (about 1e-18 J) is tiny beside the wake-up energy (tens of fJ), hence break-even counts of thousands (vs low-Vt) and tens of thousands (vs dual-Vt) of cycles, far above the paper's 42 / 57 (0.18 um, 1 GHz, much higher leakage); a vector where the sleep cell's overhead is below the comparison cell's breaks even at once (0)

@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 0 | 0 | 0.1 |
+| 23 | 0 | 0 | 0.12 |
 
 Inputs: `lef` = `build/lef/pollen_sc.lef`, `tlef` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, `tracks` = `pollen_audit/template.py TRACKS`, `cells` = `all`, `min_access` = `2`, `openroad` = `False`, `report_only` = `False`
 

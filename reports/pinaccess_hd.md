@@ -1,8 +1,10 @@
 # pollen-audit pinaccess
 
+Report only (`--report-only`): the exit code is 0; the counts below are the findings' real severities.
+
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 437 | 0 | 0 | 1.98 |
+| 437 | 585 | 0 | 0.87 |
 
 Inputs: `lef` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef`, `tlef` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, `tracks` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef PITCH/OFFSET`, `cells` = `all`, `min_access` = `2`, `openroad` = `False`, `report_only` = `True`
 
@@ -457,588 +459,588 @@ Inputs: `lef` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.
 
 | cell | rule | severity | net | layer | where (um) | message |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a2bb2o_1 | pinaccess.too_few | info | A2_N | li1 | (1.610, 1.190) | pin A2_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2bb2o_2 | pinaccess.too_few | info | A1_N | li1 |  | pin A1_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a2bb2o_2 | pinaccess.too_few | info | A2_N | li1 |  | pin A2_N: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a2bb2o_2 | pinaccess.too_few | info | B1 | li1 |  | pin B1: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a2bb2o_2 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a2bb2o_4 | pinaccess.too_few | info | A2_N | li1 | (3.910, 1.190) | pin A2_N: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2bb2o_4 | pinaccess.too_few | info | B2 | li1 | (1.150, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2bb2oi_1 | pinaccess.too_few | info | A1_N | li1 |  | pin A1_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a2bb2oi_1 | pinaccess.too_few | info | A2_N | li1 | (1.150, 1.190) | pin A2_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2bb2oi_1 | pinaccess.too_few | info | B1 | li1 |  | pin B1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a2bb2oi_1 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a2bb2oi_2 | pinaccess.too_few | info | B2 | li1 | (1.150, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21bo_2 | pinaccess.too_few | info | B1_N | li1 |  | pin B1_N: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a21bo_4 | pinaccess.too_few | info | A1 | li1 | (4.830, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21bo_4 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a21boi_1 | pinaccess.too_few | info | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21boi_2 | pinaccess.too_few | info | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21boi_2 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a21o_1 | pinaccess.too_few | info | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21o_1 | pinaccess.too_few | info | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21o_2 | pinaccess.too_few | info | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21o_4 | pinaccess.too_few | info | A1 | li1 | (4.370, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21o_4 | pinaccess.too_few | info | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21oi_1 | pinaccess.too_few | info | A2 | li1 | (1.610, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a21oi_2 | pinaccess.too_few | info | A1 | li1 | (1.150, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a22o_1 | pinaccess.too_few | info | A2 | li1 | (2.070, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a22o_1 | pinaccess.too_few | info | B2 | li1 | (0.230, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a22o_2 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a22o_2 | pinaccess.too_few | info | B2 | li1 | (0.230, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a22o_4 | pinaccess.too_few | info | A1 | li1 | (5.290, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a22o_4 | pinaccess.too_few | info | B1 | li1 | (3.450, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a22oi_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a22oi_2 | pinaccess.too_few | info | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a22oi_2 | pinaccess.too_few | info | B2 | li1 | (0.690, 1.190) | pin B2: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a31o_2 | pinaccess.too_few | info | A1 | li1 | (2.070, 0.510) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.070, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__a31o_2 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a31o_4 | pinaccess.too_few | info | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a31oi_1 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a31oi_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a31oi_1 | pinaccess.too_few | info | A3 | li1 | (0.230, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a31oi_1 | pinaccess.too_few | info | B1 | li1 | (2.070, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | info | A3 | li1 |  | pin A3: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | info | B1 | li1 |  | pin B1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a32o_2 | pinaccess.too_few | info | A1 | li1 | (2.990, 0.510) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__a32o_2 | pinaccess.too_few | info | B1 | li1 |  | pin B1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a32o_2 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | info | A1 | li1 | (1.610, 0.510) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | info | A3 | li1 | (2.530, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | info | B1 | li1 | (1.150, 1.530) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | info | B2 | li1 | (0.230, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | info | Y | li1 | (0.690, 1.870) | pin Y: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.870) L1M1_PR |
-| sky130_fd_sc_hd__a41o_1 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a41o_2 | pinaccess.too_few | info | A3 | li1 | (2.990, 1.530) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__a41o_2 | pinaccess.too_few | info | A4 | li1 |  | pin A4: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a41o_2 | pinaccess.too_few | info | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a41o_4 | pinaccess.too_few | info | A1 | li1 | (3.910, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a41o_4 | pinaccess.too_few | info | X | li1 |  | pin X: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a41oi_2 | pinaccess.too_few | info | A1 | li1 | (2.070, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a41oi_2 | pinaccess.too_few | info | A2 | li1 | (2.990, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_1 | pinaccess.too_few | info | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_1 | pinaccess.too_few | info | A2 | li1 | (1.150, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_1 | pinaccess.too_few | info | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_1 | pinaccess.too_few | info | C1 | li1 | (2.990, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_2 | pinaccess.too_few | info | A1 | li1 | (2.070, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_2 | pinaccess.too_few | info | A2 | li1 | (1.610, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_2 | pinaccess.too_few | info | B1 | li1 |  | pin B1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a211o_2 | pinaccess.too_few | info | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_4 | pinaccess.too_few | info | A1 | li1 | (5.290, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211o_4 | pinaccess.too_few | info | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a211oi_4 | pinaccess.too_few | info | B1 | met1 |  | pin B1: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a211oi_4 | pinaccess.too_few | info | Y | li1 | (7.130, 1.870) | pin Y: 1 access point(s) < 2 (20 on-track points on the pin, blocked: via outside pin 19, spacing to other pins/OBS 0); points: (7.130, 1.870) L1M1_PR |
-| sky130_fd_sc_hd__a221o_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a221o_1 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a221o_1 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a221o_1 | pinaccess.too_few | info | X | li1 | (3.450, 2.210) | pin X: 1 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: (3.450, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__a221o_2 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a221o_2 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a221o_2 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a221o_2 | pinaccess.too_few | info | X | li1 | (3.450, 2.210) | pin X: 1 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: (3.450, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__a221o_4 | pinaccess.too_few | info | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a221o_4 | pinaccess.too_few | info | B1 | li1 | (5.750, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (5.750, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a221o_4 | pinaccess.too_few | info | C1 | li1 | (4.370, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a221oi_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a221oi_1 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a221oi_1 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a221oi_1 | pinaccess.too_few | info | Y | li1 | (1.150, 0.510) | pin Y: 1 access point(s) < 2 (17 on-track points on the pin, blocked: via outside pin 16, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__a221oi_2 | pinaccess.too_few | info | A1 | li1 | (4.370, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a221oi_2 | pinaccess.too_few | info | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | info | B1 | li1 |  | pin B1: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | info | C2 | li1 |  | pin C2: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a311o_1 | pinaccess.too_few | info | A3 | li1 | (1.150, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311o_1 | pinaccess.too_few | info | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311o_1 | pinaccess.too_few | info | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311o_2 | pinaccess.too_few | info | A3 | li1 | (1.610, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311o_2 | pinaccess.too_few | info | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311o_2 | pinaccess.too_few | info | C1 | li1 | (3.910, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311o_4 | pinaccess.too_few | info | A2 | li1 | (5.750, 1.190) | pin A2: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (5.750, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311o_4 | pinaccess.too_few | info | A3 | li1 | (4.830, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311o_4 | pinaccess.too_few | info | X | li1 |  | pin X: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__a311oi_1 | pinaccess.too_few | info | A1 | li1 | (1.150, 0.510) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__a311oi_1 | pinaccess.too_few | info | A3 | li1 | (0.230, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311oi_1 | pinaccess.too_few | info | B1 | li1 | (2.070, 2.210) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__a311oi_1 | pinaccess.too_few | info | C1 | li1 | (2.530, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a311oi_2 | pinaccess.too_few | info | B1 | li1 | (3.910, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2111o_1 | pinaccess.too_few | info | A2 | li1 | (3.910, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2111o_4 | pinaccess.too_few | info | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2111oi_1 | pinaccess.too_few | info | A1 | li1 | (2.530, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2111oi_2 | pinaccess.too_few | info | A2 | li1 | (4.370, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2111oi_2 | pinaccess.too_few | info | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__a2111oi_2 | pinaccess.too_few | info | D1 | li1 | (1.150, 1.190) | pin D1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__and2_1 | pinaccess.too_few | info | B | li1 | (1.150, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__and2_2 | pinaccess.too_few | info | B | li1 | (1.150, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__and2_4 | pinaccess.too_few | info | B | li1 | (0.690, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__and2b_2 | pinaccess.too_few | info | A_N | li1 |  | pin A_N: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and2b_4 | pinaccess.too_few | info | B | li1 |  | pin B: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and3_1 | pinaccess.too_few | info | A | li1 | (0.230, 0.850) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__and3_1 | pinaccess.too_few | info | B | li1 | (1.150, 2.210) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__and3_1 | pinaccess.too_few | info | C | li1 |  | pin C: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and3_2 | pinaccess.too_few | info | A | li1 | (0.230, 0.850) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.230, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__and3_2 | pinaccess.too_few | info | B | li1 | (1.150, 2.210) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__and3_4 | pinaccess.too_few | info | C | li1 | (1.610, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__and3b_1 | pinaccess.too_few | info | B | li1 | (2.070, 2.210) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__and3b_2 | pinaccess.too_few | info | B | li1 | (2.070, 2.210) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__and3b_2 | pinaccess.too_few | info | C | li1 |  | pin C: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and3b_4 | pinaccess.too_few | info | C | li1 | (1.610, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__and4_2 | pinaccess.too_few | info | X | li1 |  | pin X: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and4_4 | pinaccess.too_few | info | D | li1 | (2.070, 0.850) | pin D: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.070, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__and4b_1 | pinaccess.too_few | info | C | li1 |  | pin C: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and4b_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and4b_4 | pinaccess.too_few | info | D | li1 | (2.990, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__and4bb_1 | pinaccess.too_few | info | A_N | li1 | (0.690, 1.870) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.870) L1M1_PR |
-| sky130_fd_sc_hd__and4bb_1 | pinaccess.too_few | info | B_N | li1 | (0.690, 0.850) | pin B_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__and4bb_2 | pinaccess.too_few | info | A_N | li1 |  | pin A_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and4bb_2 | pinaccess.too_few | info | C | li1 |  | pin C: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__and4bb_4 | pinaccess.too_few | info | D | li1 | (2.990, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__buf_1 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__buf_2 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__buf_4 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__buf_6 | pinaccess.too_few | info | A | li1 | (0.690, 1.190) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__bufbuf_8 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__bufbuf_16 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__bufinv_8 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__clkbuf_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__clkdlybuf4s15_1 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__clkdlybuf4s18_1 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__clkdlybuf4s18_2 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__clkdlybuf4s25_1 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__clkdlybuf4s50_1 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__clkdlybuf4s50_2 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__clkinv_16 | pinaccess.too_few | info | A | met1 |  | pin A: 0 access point(s) < 2 (19 on-track points on the pin, blocked: via outside pin 19, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfbbn_1 | pinaccess.too_few | info | RESET_B | li1 | (9.430, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (9.430, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dfbbn_1 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfbbn_2 | pinaccess.too_few | info | RESET_B | li1 | (9.430, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (9.430, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dfbbn_2 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfbbn_2 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfbbp_1 | pinaccess.too_few | info | RESET_B | li1 | (9.430, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (9.430, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dfbbp_1 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrbp_1 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrbp_1 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrbp_2 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrbp_2 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrbp_2 | pinaccess.too_few | info | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrtn_1 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrtp_1 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrtp_2 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfrtp_4 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfsbp_1 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfsbp_1 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfsbp_2 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfstp_1 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfstp_1 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfstp_2 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfstp_4 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfxbp_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfxbp_2 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfxtp_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dfxtp_2 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dlclkp_1 | pinaccess.too_few | info | CLK | met1 |  | pin CLK: 0 access point(s) < 2 (12 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dlclkp_2 | pinaccess.too_few | info | CLK | met1 |  | pin CLK: 0 access point(s) < 2 (12 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dlclkp_4 | pinaccess.too_few | info | CLK | met1 |  | pin CLK: 0 access point(s) < 2 (12 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dlclkp_4 | pinaccess.too_few | info | GATE | li1 |  | pin GATE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dlrbn_1 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrbn_2 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrbn_2 | pinaccess.too_few | info | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrbp_1 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrbp_2 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrbp_2 | pinaccess.too_few | info | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrbp_2 | pinaccess.too_few | info | Q | li1 | (6.210, 1.190) | pin Q: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (6.210, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrbp_2 | pinaccess.too_few | info | Q_N | li1 | (8.050, 1.190) | pin Q_N: 1 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: (8.050, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtn_1 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtn_2 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtn_2 | pinaccess.too_few | info | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtn_4 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtn_4 | pinaccess.too_few | info | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtp_1 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtp_2 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtp_2 | pinaccess.too_few | info | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtp_4 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlrtp_4 | pinaccess.too_few | info | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxbn_1 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxbn_2 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxbn_2 | pinaccess.too_few | info | Q | li1 | (5.750, 1.190) | pin Q: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (5.750, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxbn_2 | pinaccess.too_few | info | Q_N | li1 | (7.590, 1.190) | pin Q_N: 1 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: (7.590, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxbp_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__dlxtn_1 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxtn_2 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxtn_2 | pinaccess.too_few | info | Q | li1 | (5.750, 1.190) | pin Q: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (5.750, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxtn_4 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__dlxtp_1 | pinaccess.too_few | info | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__ebufn_2 | pinaccess.too_few | info | TE_B | li1 | (1.150, 0.850) | pin TE_B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 1); points: (1.150, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__ebufn_4 | pinaccess.too_few | info | TE_B | li1 | (1.150, 0.850) | pin TE_B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 1); points: (1.150, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__edfxbp_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__edfxbp_1 | pinaccess.too_few | info | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__edfxbp_1 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__edfxbp_1 | pinaccess.too_few | info | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__edfxtp_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__edfxtp_1 | pinaccess.too_few | info | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__edfxtp_1 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__einvn_2 | pinaccess.too_few | info | A | li1 | (2.990, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__einvn_2 | pinaccess.too_few | info | TE_B | li1 | (0.230, 1.190) | pin TE_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__einvn_4 | pinaccess.too_few | info | TE_B | li1 | (0.230, 1.190) | pin TE_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__einvn_8 | pinaccess.too_few | info | TE_B | li1 | (0.230, 1.190) | pin TE_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__fa_1 | pinaccess.too_few | info | A | met1 |  | pin A: 0 access point(s) < 2 (12 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fa_1 | pinaccess.too_few | info | B | met1 |  | pin B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fa_1 | pinaccess.too_few | info | CIN | li1 | (5.290, 1.870) | pin CIN: 1 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: (5.290, 1.870) L1M1_PR |
-| sky130_fd_sc_hd__fa_2 | pinaccess.too_few | info | A | met1 |  | pin A: 0 access point(s) < 2 (11 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fa_2 | pinaccess.too_few | info | B | met1 |  | pin B: 0 access point(s) < 2 (11 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fa_2 | pinaccess.too_few | info | CIN | li1 |  | pin CIN: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fa_2 | pinaccess.too_few | info | SUM | li1 | (7.590, 0.510) | pin SUM: 1 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: (7.590, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__fa_4 | pinaccess.too_few | info | A | met1 |  | pin A: 0 access point(s) < 2 (11 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fa_4 | pinaccess.too_few | info | B | met1 |  | pin B: 0 access point(s) < 2 (11 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fa_4 | pinaccess.too_few | info | CIN | li1 |  | pin CIN: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fah_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__fah_1 | pinaccess.too_few | info | B | met1 |  | pin B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fah_1 | pinaccess.too_few | info | CI | li1 | (9.890, 0.850) | pin CI: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (9.890, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__fahcin_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__fahcin_1 | pinaccess.too_few | info | B | met1 |  | pin B: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fahcin_1 | pinaccess.too_few | info | CIN | li1 | (10.810, 1.190) | pin CIN: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (10.810, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__fahcin_1 | pinaccess.too_few | info | COUT | li1 |  | pin COUT: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fahcon_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__fahcon_1 | pinaccess.too_few | info | B | met1 |  | pin B: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__fahcon_1 | pinaccess.too_few | info | CI | li1 | (10.810, 1.190) | pin CI: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (10.810, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__fahcon_1 | pinaccess.too_few | info | COUT_N | li1 |  | pin COUT_N: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__inv_1 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__inv_1 | pinaccess.too_few | info | Y | li1 |  | pin Y: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__inv_2 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | pinaccess.too_few | info | A | li1 | (0.690, 0.850) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 0.850) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | pinaccess.too_few | info | A | met1 |  | pin A: 0 access point(s) < 2 (19 on-track points on the pin, blocked: via outside pin 19, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_inputiso0n_1 | pinaccess.too_few | info | SLEEP_B | li1 | (1.150, 1.190) | pin SLEEP_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_inputiso1n_1 | pinaccess.too_few | info | SLEEP_B | li1 | (0.230, 1.190) | pin SLEEP_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_inputisolatch_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | pinaccess.too_few | info | SLEEP | li1 | (1.150, 1.190) | pin SLEEP: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_isobufsrc_1 | pinaccess.too_few | info | X | li1 | (2.070, 2.210) | pin X: 1 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | pinaccess.too_few | info | A | li1 | (2.990, 1.190) | pin A: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_isobufsrc_2 | pinaccess.too_few | info | SLEEP | li1 | (0.690, 1.190) | pin SLEEP: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_isobufsrc_4 | pinaccess.too_few | info | A | li1 | (4.830, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_isobufsrc_8 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | pinaccess.too_few | info | X | li1 |  | pin X: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | pinaccess.too_few | info | X | li1 |  | pin X: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | pinaccess.too_few | info | X | li1 |  | pin X: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | pinaccess.too_few | info | X | li1 |  | pin X: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__macro_sparecell | pinaccess.too_few | info | LO | met1 |  | pin LO: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__maj3_1 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__maj3_2 | pinaccess.too_few | info | B | li1 | (2.070, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__maj3_4 | pinaccess.too_few | info | B | li1 | (2.070, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__maj3_4 | pinaccess.too_few | info | C | li1 | (0.690, 1.190) | pin C: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__mux2_1 | pinaccess.too_few | info | A0 | li1 |  | pin A0: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux2_4 | pinaccess.too_few | info | A1 | li1 | (2.070, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__mux2_4 | pinaccess.too_few | info | S | li1 | (2.990, 1.190) | pin S: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__mux2_8 | pinaccess.too_few | info | A0 | li1 | (5.750, 0.510) | pin A0: 1 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: (5.750, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__mux2_8 | pinaccess.too_few | info | A1 | met1 |  | pin A1: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux2_8 | pinaccess.too_few | info | S | met1 |  | pin S: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux2i_1 | pinaccess.too_few | info | A0 | li1 | (0.230, 1.190) | pin A0: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__mux2i_2 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux2i_2 | pinaccess.too_few | info | Y | li1 |  | pin Y: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux4_1 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux4_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux4_1 | pinaccess.too_few | info | A3 | li1 |  | pin A3: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux4_2 | pinaccess.too_few | info | S0 | met1 |  | pin S0: 0 access point(s) < 2 (14 on-track points on the pin, blocked: via outside pin 14, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux4_4 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__mux4_4 | pinaccess.too_few | info | S0 | met1 |  | pin S0: 0 access point(s) < 2 (14 on-track points on the pin, blocked: via outside pin 14, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__nand2_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand2_1 | pinaccess.too_few | info | B | li1 | (0.230, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand2b_1 | pinaccess.too_few | info | A_N | li1 | (0.230, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand2b_1 | pinaccess.too_few | info | B | li1 |  | pin B: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__nand2b_2 | pinaccess.too_few | info | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand2b_4 | pinaccess.too_few | info | A_N | li1 | (0.230, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand3_1 | pinaccess.too_few | info | A | li1 | (1.610, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand3_2 | pinaccess.too_few | info | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand3b_1 | pinaccess.too_few | info | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand3b_1 | pinaccess.too_few | info | B | li1 | (1.610, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand3b_1 | pinaccess.too_few | info | C | li1 | (1.150, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand3b_2 | pinaccess.too_few | info | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand3b_4 | pinaccess.too_few | info | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand4_1 | pinaccess.too_few | info | B | li1 | (1.150, 0.510) | pin B: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__nand4_1 | pinaccess.too_few | info | D | li1 | (0.230, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand4_2 | pinaccess.too_few | info | A | li1 | (4.370, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand4_2 | pinaccess.too_few | info | C | li1 | (1.610, 1.190) | pin C: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand4b_1 | pinaccess.too_few | info | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand4b_1 | pinaccess.too_few | info | D | li1 | (1.150, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand4b_1 | pinaccess.too_few | info | Y | li1 | (2.990, 0.510) | pin Y: 1 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: (2.990, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__nand4b_4 | pinaccess.too_few | info | A_N | li1 | (0.230, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand4bb_1 | pinaccess.too_few | info | A_N | li1 |  | pin A_N: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__nand4bb_1 | pinaccess.too_few | info | D | li1 | (1.150, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nand4bb_2 | pinaccess.too_few | info | A_N | li1 |  | pin A_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__nor2_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor2_1 | pinaccess.too_few | info | B | li1 | (0.230, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor2b_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor2b_1 | pinaccess.too_few | info | Y | li1 | (2.070, 2.210) | pin Y: 1 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__nor2b_2 | pinaccess.too_few | info | A | li1 | (0.690, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor2b_2 | pinaccess.too_few | info | B_N | li1 | (2.990, 1.190) | pin B_N: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor2b_4 | pinaccess.too_few | info | B_N | li1 | (4.830, 1.190) | pin B_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor3_1 | pinaccess.too_few | info | C | li1 | (0.230, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor3_4 | pinaccess.too_few | info | C | li1 | (4.370, 1.190) | pin C: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor3b_2 | pinaccess.too_few | info | C_N | li1 | (4.370, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor3b_4 | pinaccess.too_few | info | C_N | li1 | (0.230, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor4_2 | pinaccess.too_few | info | A | li1 | (0.690, 1.190) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor4_2 | pinaccess.too_few | info | B | li1 | (1.610, 1.190) | pin B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor4_2 | pinaccess.too_few | info | D | li1 | (3.450, 1.190) | pin D: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor4bb_1 | pinaccess.too_few | info | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor4bb_1 | pinaccess.too_few | info | Y | li1 | (2.990, 0.510) | pin Y: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__nor4bb_2 | pinaccess.too_few | info | C_N | li1 | (1.150, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor4bb_4 | pinaccess.too_few | info | C_N | li1 | (0.230, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__nor4bb_4 | pinaccess.too_few | info | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2bb2a_1 | pinaccess.too_few | info | A1_N | li1 |  | pin A1_N: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o2bb2a_1 | pinaccess.too_few | info | A2_N | li1 |  | pin A2_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o2bb2a_2 | pinaccess.too_few | info | A1_N | li1 |  | pin A1_N: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o2bb2a_2 | pinaccess.too_few | info | A2_N | li1 | (1.610, 0.510) | pin A2_N: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__o2bb2a_2 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o2bb2a_4 | pinaccess.too_few | info | A2_N | li1 | (3.910, 1.190) | pin A2_N: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2bb2a_4 | pinaccess.too_few | info | B2 | li1 | (1.150, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2bb2ai_1 | pinaccess.too_few | info | A1_N | li1 | (0.230, 1.190) | pin A1_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2bb2ai_1 | pinaccess.too_few | info | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2bb2ai_2 | pinaccess.too_few | info | A2_N | li1 | (1.150, 1.190) | pin A2_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2bb2ai_2 | pinaccess.too_few | info | B2 | li1 | (4.370, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2bb2ai_4 | pinaccess.too_few | info | Y | li1 | (7.590, 1.870) | pin Y: 1 access point(s) < 2 (14 on-track points on the pin, blocked: via outside pin 13, spacing to other pins/OBS 0); points: (7.590, 1.870) L1M1_PR |
-| sky130_fd_sc_hd__o21a_1 | pinaccess.too_few | info | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21a_2 | pinaccess.too_few | info | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21a_2 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o21a_4 | pinaccess.too_few | info | A2 | li1 | (4.370, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21ai_0 | pinaccess.too_few | info | B1 | li1 | (1.610, 1.530) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__o21ai_1 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o21ai_1 | pinaccess.too_few | info | B1 | li1 | (1.610, 1.530) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__o21ai_2 | pinaccess.too_few | info | A2 | li1 | (1.150, 1.190) | pin A2: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21ba_1 | pinaccess.too_few | info | A1 | li1 | (3.450, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21ba_1 | pinaccess.too_few | info | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21ba_1 | pinaccess.too_few | info | B1_N | li1 | (1.150, 1.190) | pin B1_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21ba_2 | pinaccess.too_few | info | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21ba_2 | pinaccess.too_few | info | X | li1 | (1.150, 0.510) | pin X: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__o21bai_1 | pinaccess.too_few | info | A1 | li1 | (2.530, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21bai_1 | pinaccess.too_few | info | A2 | li1 | (1.610, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21bai_2 | pinaccess.too_few | info | B1_N | li1 | (0.230, 1.190) | pin B1_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o21bai_4 | pinaccess.too_few | info | B1_N | li1 | (0.230, 1.190) | pin B1_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22a_1 | pinaccess.too_few | info | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22a_1 | pinaccess.too_few | info | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22a_1 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o22a_2 | pinaccess.too_few | info | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22a_2 | pinaccess.too_few | info | B2 | li1 | (2.070, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22a_4 | pinaccess.too_few | info | A2 | li1 | (5.290, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22a_4 | pinaccess.too_few | info | B2 | li1 | (3.450, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22ai_1 | pinaccess.too_few | info | A1 | li1 | (2.070, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22ai_1 | pinaccess.too_few | info | B2 | li1 | (1.150, 1.530) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__o22ai_1 | pinaccess.too_few | info | Y | li1 | (1.150, 2.210) | pin Y: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (1.150, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__o22ai_2 | pinaccess.too_few | info | A1 | li1 | (3.910, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22ai_2 | pinaccess.too_few | info | A2 | li1 | (2.990, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22ai_2 | pinaccess.too_few | info | B1 | li1 | (0.690, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o22ai_2 | pinaccess.too_few | info | B2 | li1 | (1.610, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31a_1 | pinaccess.too_few | info | A1 | li1 | (1.150, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31a_1 | pinaccess.too_few | info | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31a_2 | pinaccess.too_few | info | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31a_2 | pinaccess.too_few | info | A2 | li1 | (2.070, 1.190) | pin A2: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31a_2 | pinaccess.too_few | info | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31a_4 | pinaccess.too_few | info | A1 | li1 | (5.290, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31a_4 | pinaccess.too_few | info | A3 | li1 | (3.910, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31ai_1 | pinaccess.too_few | info | A1 | li1 | (0.230, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o31ai_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o31ai_1 | pinaccess.too_few | info | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o32a_1 | pinaccess.too_few | info | A1 | li1 | (1.150, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o32a_1 | pinaccess.too_few | info | B1 | li1 | (3.450, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o32a_2 | pinaccess.too_few | info | B1 | li1 | (3.910, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o32a_2 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | info | A1 | li1 | (0.690, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | info | A2 | li1 | (1.610, 1.190) | pin A2: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | info | A3 | li1 | (2.530, 1.190) | pin A3: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | info | B1 | li1 |  | pin B1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | info | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o32ai_1 | pinaccess.too_few | info | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o32ai_2 | pinaccess.too_few | info | A3 | li1 | (2.530, 1.190) | pin A3: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41a_1 | pinaccess.too_few | info | A1 | li1 | (3.910, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41a_1 | pinaccess.too_few | info | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41a_2 | pinaccess.too_few | info | B1 | li1 | (2.070, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41a_4 | pinaccess.too_few | info | A3 | li1 | (4.830, 1.190) | pin A3: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41a_4 | pinaccess.too_few | info | A4 | li1 | (3.910, 1.190) | pin A4: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41a_4 | pinaccess.too_few | info | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41ai_1 | pinaccess.too_few | info | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41ai_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o41ai_1 | pinaccess.too_few | info | B1 | li1 | (0.230, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o41ai_2 | pinaccess.too_few | info | B1 | li1 | (0.230, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211a_1 | pinaccess.too_few | info | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211a_1 | pinaccess.too_few | info | A2 | li1 | (2.070, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211a_1 | pinaccess.too_few | info | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211a_1 | pinaccess.too_few | info | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211a_2 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o211a_2 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o211a_2 | pinaccess.too_few | info | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211a_2 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211a_4 | pinaccess.too_few | info | A1 | li1 |  | pin A1: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o211a_4 | pinaccess.too_few | info | A2 | li1 | (5.290, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211a_4 | pinaccess.too_few | info | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o211ai_1 | pinaccess.too_few | info | A1 | li1 | (0.230, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221a_1 | pinaccess.too_few | info | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221a_1 | pinaccess.too_few | info | A2 | li1 |  | pin A2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o221a_1 | pinaccess.too_few | info | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221a_1 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221a_2 | pinaccess.too_few | info | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221a_2 | pinaccess.too_few | info | B1 | li1 |  | pin B1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o221a_2 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221a_4 | pinaccess.too_few | info | A2 | li1 | (3.910, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221a_4 | pinaccess.too_few | info | B2 | li1 | (2.070, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221a_4 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | info | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | info | A2 | li1 | (2.530, 1.530) | pin A2: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.530, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | info | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | info | B2 | li1 | (1.610, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_2 | pinaccess.too_few | info | A2 | li1 | (4.370, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_2 | pinaccess.too_few | info | B2 | li1 | (2.530, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_2 | pinaccess.too_few | info | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o221ai_4 | pinaccess.too_few | info | B2 | li1 | (4.830, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311a_1 | pinaccess.too_few | info | A1 | li1 | (1.150, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311a_1 | pinaccess.too_few | info | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311a_1 | pinaccess.too_few | info | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311a_2 | pinaccess.too_few | info | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311a_2 | pinaccess.too_few | info | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311a_2 | pinaccess.too_few | info | C1 | li1 | (3.910, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311a_4 | pinaccess.too_few | info | X | li1 | (0.230, 1.190) | pin X: 1 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311ai_0 | pinaccess.too_few | info | A3 | li1 | (1.610, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311ai_1 | pinaccess.too_few | info | A3 | li1 | (1.610, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o311ai_1 | pinaccess.too_few | info | C1 | li1 | (2.990, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2111a_1 | pinaccess.too_few | info | D1 | li1 | (1.610, 1.190) | pin D1: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2111a_2 | pinaccess.too_few | info | A1 | li1 | (4.370, 1.190) | pin A1: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2111a_2 | pinaccess.too_few | info | A2 | li1 | (3.450, 1.190) | pin A2: 1 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2111a_2 | pinaccess.too_few | info | C1 | li1 |  | pin C1: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__o2111a_4 | pinaccess.too_few | info | A1 | li1 | (4.370, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2111a_4 | pinaccess.too_few | info | B1 | li1 | (2.070, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__o2111ai_2 | pinaccess.too_few | info | D1 | li1 | (0.230, 1.190) | pin D1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or2_2 | pinaccess.too_few | info | B | li1 |  | pin B: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__or2_4 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or2b_1 | pinaccess.too_few | info | B_N | li1 | (0.230, 1.190) | pin B_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or2b_2 | pinaccess.too_few | info | B_N | li1 | (0.230, 1.190) | pin B_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or2b_4 | pinaccess.too_few | info | A | li1 | (2.070, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or3_1 | pinaccess.too_few | info | C | li1 | (0.230, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or3_2 | pinaccess.too_few | info | C | li1 | (0.230, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or3_4 | pinaccess.too_few | info | A | li1 | (1.610, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or3_4 | pinaccess.too_few | info | C | li1 | (0.230, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or3b_1 | pinaccess.too_few | info | C_N | li1 | (0.230, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or3b_2 | pinaccess.too_few | info | X | li1 | (1.150, 0.510) | pin X: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__or3b_4 | pinaccess.too_few | info | A | li1 | (2.530, 1.530) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__or4_1 | pinaccess.too_few | info | A | li1 | (1.610, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4_2 | pinaccess.too_few | info | A | li1 | (1.610, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4_4 | pinaccess.too_few | info | A | li1 | (2.070, 1.530) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__or4_4 | pinaccess.too_few | info | C | li1 |  | pin C: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__or4b_1 | pinaccess.too_few | info | A | li1 | (2.530, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4b_2 | pinaccess.too_few | info | A | li1 | (2.070, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4b_2 | pinaccess.too_few | info | D_N | li1 | (0.230, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4b_2 | pinaccess.too_few | info | X | li1 | (1.150, 0.510) | pin X: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
-| sky130_fd_sc_hd__or4b_4 | pinaccess.too_few | info | A | li1 | (2.990, 1.530) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__or4bb_1 | pinaccess.too_few | info | A | li1 | (2.990, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4bb_1 | pinaccess.too_few | info | B | li1 | (2.990, 2.210) | pin B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__or4bb_1 | pinaccess.too_few | info | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4bb_2 | pinaccess.too_few | info | A | li1 | (2.990, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4bb_2 | pinaccess.too_few | info | B | li1 | (2.990, 2.210) | pin B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 2.210) L1M1_PR |
-| sky130_fd_sc_hd__or4bb_2 | pinaccess.too_few | info | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__or4bb_4 | pinaccess.too_few | info | A | li1 | (3.450, 1.530) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__or4bb_4 | pinaccess.too_few | info | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__probe_p_8 | pinaccess.too_few | info | X | met3/met4 |  | pin X: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__probec_p_8 | pinaccess.too_few | info | X | met2/met3/met4 |  | pin X: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfbbn_1 | pinaccess.too_few | info | RESET_B | li1 | (11.730, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (11.730, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__sdfbbn_1 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfbbn_2 | pinaccess.too_few | info | RESET_B | li1 | (11.730, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (11.730, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__sdfbbn_2 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfbbn_2 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfbbn_2 | pinaccess.too_few | info | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfbbp_1 | pinaccess.too_few | info | RESET_B | li1 | (11.730, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (11.730, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__sdfbbp_1 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrbp_1 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrbp_1 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrbp_2 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrbp_2 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrtn_1 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrtn_1 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrtp_1 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrtp_1 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrtp_2 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrtp_2 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrtp_4 | pinaccess.too_few | info | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfrtp_4 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfsbp_1 | pinaccess.too_few | info | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfsbp_1 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfsbp_2 | pinaccess.too_few | info | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfsbp_2 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfstp_1 | pinaccess.too_few | info | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfstp_1 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfstp_2 | pinaccess.too_few | info | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfstp_2 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfstp_4 | pinaccess.too_few | info | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfstp_4 | pinaccess.too_few | info | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxbp_1 | pinaccess.too_few | info | D | li1 | (2.530, 1.530) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__sdfxbp_1 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxbp_2 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxbp_2 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxbp_2 | pinaccess.too_few | info | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxtp_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxtp_1 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxtp_1 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxtp_2 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxtp_2 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxtp_4 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdfxtp_4 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sdlclkp_1 | pinaccess.too_few | info | CLK | li1 | (4.830, 1.190) | pin CLK: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__sdlclkp_2 | pinaccess.too_few | info | CLK | li1 | (4.830, 1.190) | pin CLK: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__sdlclkp_4 | pinaccess.too_few | info | CLK | met1 |  | pin CLK: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | info | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | info | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | info | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | info | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | info | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | info | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | info | Q | li1 |  | pin Q: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_4 | pinaccess.too_few | info | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_4 | pinaccess.too_few | info | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_4 | pinaccess.too_few | info | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__sedfxtp_4 | pinaccess.too_few | info | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__xnor2_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_1 | pinaccess.too_few | info | A | li1 | (7.130, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.130, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_1 | pinaccess.too_few | info | B | li1 | (6.670, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (6.670, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_1 | pinaccess.too_few | info | C | li1 | (2.070, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_2 | pinaccess.too_few | info | A | li1 | (7.590, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.590, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_2 | pinaccess.too_few | info | B | li1 | (7.130, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.130, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_2 | pinaccess.too_few | info | C | li1 | (2.530, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_4 | pinaccess.too_few | info | A | li1 | (8.510, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (8.510, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_4 | pinaccess.too_few | info | B | li1 | (8.050, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (8.050, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__xnor3_4 | pinaccess.too_few | info | C | li1 | (3.450, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xor2_1 | pinaccess.too_few | info | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xor2_2 | pinaccess.too_few | info | B | met1 |  | pin B: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__xor2_4 | pinaccess.too_few | info | X | met1 |  | pin X: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__xor3_1 | pinaccess.too_few | info | A | li1 | (7.590, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.590, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xor3_1 | pinaccess.too_few | info | B | li1 | (7.130, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.130, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__xor3_1 | pinaccess.too_few | info | C | li1 | (2.070, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xor3_2 | pinaccess.too_few | info | A | li1 | (8.050, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (8.050, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xor3_2 | pinaccess.too_few | info | B | li1 | (7.590, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.590, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__xor3_2 | pinaccess.too_few | info | C | li1 | (2.530, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
-| sky130_fd_sc_hd__xor3_4 | pinaccess.too_few | info | A | li1 |  | pin A: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
-| sky130_fd_sc_hd__xor3_4 | pinaccess.too_few | info | B | li1 | (8.050, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (8.050, 1.530) L1M1_PR |
-| sky130_fd_sc_hd__xor3_4 | pinaccess.too_few | info | C | li1 | (2.990, 1.190) | pin C: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2bb2o_1 | pinaccess.too_few | error | A2_N | li1 | (1.610, 1.190) | pin A2_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2bb2o_2 | pinaccess.too_few | error | A1_N | li1 |  | pin A1_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a2bb2o_2 | pinaccess.too_few | error | A2_N | li1 |  | pin A2_N: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a2bb2o_2 | pinaccess.too_few | error | B1 | li1 |  | pin B1: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a2bb2o_2 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a2bb2o_4 | pinaccess.too_few | error | A2_N | li1 | (3.910, 1.190) | pin A2_N: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2bb2o_4 | pinaccess.too_few | error | B2 | li1 | (1.150, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2bb2oi_1 | pinaccess.too_few | error | A1_N | li1 |  | pin A1_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a2bb2oi_1 | pinaccess.too_few | error | A2_N | li1 | (1.150, 1.190) | pin A2_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2bb2oi_1 | pinaccess.too_few | error | B1 | li1 |  | pin B1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a2bb2oi_1 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a2bb2oi_2 | pinaccess.too_few | error | B2 | li1 | (1.150, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21bo_2 | pinaccess.too_few | error | B1_N | li1 |  | pin B1_N: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a21bo_4 | pinaccess.too_few | error | A1 | li1 | (4.830, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21bo_4 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a21boi_1 | pinaccess.too_few | error | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21boi_2 | pinaccess.too_few | error | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21boi_2 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a21o_1 | pinaccess.too_few | error | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21o_1 | pinaccess.too_few | error | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21o_2 | pinaccess.too_few | error | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21o_4 | pinaccess.too_few | error | A1 | li1 | (4.370, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21o_4 | pinaccess.too_few | error | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21oi_1 | pinaccess.too_few | error | A2 | li1 | (1.610, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a21oi_2 | pinaccess.too_few | error | A1 | li1 | (1.150, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a22o_1 | pinaccess.too_few | error | A2 | li1 | (2.070, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a22o_1 | pinaccess.too_few | error | B2 | li1 | (0.230, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a22o_2 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a22o_2 | pinaccess.too_few | error | B2 | li1 | (0.230, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a22o_4 | pinaccess.too_few | error | A1 | li1 | (5.290, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a22o_4 | pinaccess.too_few | error | B1 | li1 | (3.450, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a22oi_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a22oi_2 | pinaccess.too_few | error | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a22oi_2 | pinaccess.too_few | error | B2 | li1 | (0.690, 1.190) | pin B2: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a31o_2 | pinaccess.too_few | error | A1 | li1 | (2.070, 0.510) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.070, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__a31o_2 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a31o_4 | pinaccess.too_few | error | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a31oi_1 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a31oi_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a31oi_1 | pinaccess.too_few | error | A3 | li1 | (0.230, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a31oi_1 | pinaccess.too_few | error | B1 | li1 | (2.070, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | error | A3 | li1 |  | pin A3: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | error | B1 | li1 |  | pin B1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a32o_1 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a32o_2 | pinaccess.too_few | error | A1 | li1 | (2.990, 0.510) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__a32o_2 | pinaccess.too_few | error | B1 | li1 |  | pin B1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a32o_2 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | error | A1 | li1 | (1.610, 0.510) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | error | A3 | li1 | (2.530, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | error | B1 | li1 | (1.150, 1.530) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | error | B2 | li1 | (0.230, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a32oi_1 | pinaccess.too_few | error | Y | li1 | (0.690, 1.870) | pin Y: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.870) L1M1_PR |
+| sky130_fd_sc_hd__a41o_1 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a41o_2 | pinaccess.too_few | error | A3 | li1 | (2.990, 1.530) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__a41o_2 | pinaccess.too_few | error | A4 | li1 |  | pin A4: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a41o_2 | pinaccess.too_few | error | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a41o_4 | pinaccess.too_few | error | A1 | li1 | (3.910, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a41o_4 | pinaccess.too_few | error | X | li1 |  | pin X: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a41oi_2 | pinaccess.too_few | error | A1 | li1 | (2.070, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a41oi_2 | pinaccess.too_few | error | A2 | li1 | (2.990, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_1 | pinaccess.too_few | error | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_1 | pinaccess.too_few | error | A2 | li1 | (1.150, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_1 | pinaccess.too_few | error | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_1 | pinaccess.too_few | error | C1 | li1 | (2.990, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_2 | pinaccess.too_few | error | A1 | li1 | (2.070, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_2 | pinaccess.too_few | error | A2 | li1 | (1.610, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_2 | pinaccess.too_few | error | B1 | li1 |  | pin B1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a211o_2 | pinaccess.too_few | error | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_4 | pinaccess.too_few | error | A1 | li1 | (5.290, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211o_4 | pinaccess.too_few | error | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a211oi_4 | pinaccess.too_few | error | B1 | met1 |  | pin B1: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a211oi_4 | pinaccess.too_few | error | Y | li1 | (7.130, 1.870) | pin Y: 1 access point(s) < 2 (20 on-track points on the pin, blocked: via outside pin 19, spacing to other pins/OBS 0); points: (7.130, 1.870) L1M1_PR |
+| sky130_fd_sc_hd__a221o_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a221o_1 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a221o_1 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a221o_1 | pinaccess.too_few | error | X | li1 | (3.450, 2.210) | pin X: 1 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: (3.450, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__a221o_2 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a221o_2 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a221o_2 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a221o_2 | pinaccess.too_few | error | X | li1 | (3.450, 2.210) | pin X: 1 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: (3.450, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__a221o_4 | pinaccess.too_few | error | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a221o_4 | pinaccess.too_few | error | B1 | li1 | (5.750, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (5.750, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a221o_4 | pinaccess.too_few | error | C1 | li1 | (4.370, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a221oi_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a221oi_1 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a221oi_1 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a221oi_1 | pinaccess.too_few | error | Y | li1 | (1.150, 0.510) | pin Y: 1 access point(s) < 2 (17 on-track points on the pin, blocked: via outside pin 16, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__a221oi_2 | pinaccess.too_few | error | A1 | li1 | (4.370, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a221oi_2 | pinaccess.too_few | error | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | error | B1 | li1 |  | pin B1: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a222oi_1 | pinaccess.too_few | error | C2 | li1 |  | pin C2: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a311o_1 | pinaccess.too_few | error | A3 | li1 | (1.150, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311o_1 | pinaccess.too_few | error | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311o_1 | pinaccess.too_few | error | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311o_2 | pinaccess.too_few | error | A3 | li1 | (1.610, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311o_2 | pinaccess.too_few | error | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311o_2 | pinaccess.too_few | error | C1 | li1 | (3.910, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311o_4 | pinaccess.too_few | error | A2 | li1 | (5.750, 1.190) | pin A2: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (5.750, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311o_4 | pinaccess.too_few | error | A3 | li1 | (4.830, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311o_4 | pinaccess.too_few | error | X | li1 |  | pin X: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__a311oi_1 | pinaccess.too_few | error | A1 | li1 | (1.150, 0.510) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__a311oi_1 | pinaccess.too_few | error | A3 | li1 | (0.230, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311oi_1 | pinaccess.too_few | error | B1 | li1 | (2.070, 2.210) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__a311oi_1 | pinaccess.too_few | error | C1 | li1 | (2.530, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a311oi_2 | pinaccess.too_few | error | B1 | li1 | (3.910, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2111o_1 | pinaccess.too_few | error | A2 | li1 | (3.910, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2111o_4 | pinaccess.too_few | error | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2111oi_1 | pinaccess.too_few | error | A1 | li1 | (2.530, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2111oi_2 | pinaccess.too_few | error | A2 | li1 | (4.370, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2111oi_2 | pinaccess.too_few | error | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__a2111oi_2 | pinaccess.too_few | error | D1 | li1 | (1.150, 1.190) | pin D1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__and2_1 | pinaccess.too_few | error | B | li1 | (1.150, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__and2_2 | pinaccess.too_few | error | B | li1 | (1.150, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__and2_4 | pinaccess.too_few | error | B | li1 | (0.690, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__and2b_2 | pinaccess.too_few | error | A_N | li1 |  | pin A_N: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and2b_4 | pinaccess.too_few | error | B | li1 |  | pin B: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and3_1 | pinaccess.too_few | error | A | li1 | (0.230, 0.850) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 0.850) L1M1_PR |
+| sky130_fd_sc_hd__and3_1 | pinaccess.too_few | error | B | li1 | (1.150, 2.210) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__and3_1 | pinaccess.too_few | error | C | li1 |  | pin C: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and3_2 | pinaccess.too_few | error | A | li1 | (0.230, 0.850) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.230, 0.850) L1M1_PR |
+| sky130_fd_sc_hd__and3_2 | pinaccess.too_few | error | B | li1 | (1.150, 2.210) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__and3_4 | pinaccess.too_few | error | C | li1 | (1.610, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__and3b_1 | pinaccess.too_few | error | B | li1 | (2.070, 2.210) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__and3b_2 | pinaccess.too_few | error | B | li1 | (2.070, 2.210) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__and3b_2 | pinaccess.too_few | error | C | li1 |  | pin C: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and3b_4 | pinaccess.too_few | error | C | li1 | (1.610, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__and4_2 | pinaccess.too_few | error | X | li1 |  | pin X: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and4_4 | pinaccess.too_few | error | D | li1 | (2.070, 0.850) | pin D: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.070, 0.850) L1M1_PR |
+| sky130_fd_sc_hd__and4b_1 | pinaccess.too_few | error | C | li1 |  | pin C: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and4b_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and4b_4 | pinaccess.too_few | error | D | li1 | (2.990, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__and4bb_1 | pinaccess.too_few | error | A_N | li1 | (0.690, 1.870) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.870) L1M1_PR |
+| sky130_fd_sc_hd__and4bb_1 | pinaccess.too_few | error | B_N | li1 | (0.690, 0.850) | pin B_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 0.850) L1M1_PR |
+| sky130_fd_sc_hd__and4bb_2 | pinaccess.too_few | error | A_N | li1 |  | pin A_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and4bb_2 | pinaccess.too_few | error | C | li1 |  | pin C: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__and4bb_4 | pinaccess.too_few | error | D | li1 | (2.990, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__buf_1 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__buf_2 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__buf_4 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__buf_6 | pinaccess.too_few | error | A | li1 | (0.690, 1.190) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__bufbuf_8 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__bufbuf_16 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__bufinv_8 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__clkbuf_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__clkdlybuf4s15_1 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__clkdlybuf4s18_1 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__clkdlybuf4s18_2 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__clkdlybuf4s25_1 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__clkdlybuf4s50_1 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__clkdlybuf4s50_2 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__clkinv_16 | pinaccess.too_few | error | A | met1 |  | pin A: 0 access point(s) < 2 (19 on-track points on the pin, blocked: via outside pin 19, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfbbn_1 | pinaccess.too_few | error | RESET_B | li1 | (9.430, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (9.430, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dfbbn_1 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfbbn_2 | pinaccess.too_few | error | RESET_B | li1 | (9.430, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (9.430, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dfbbn_2 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfbbn_2 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfbbp_1 | pinaccess.too_few | error | RESET_B | li1 | (9.430, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (9.430, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dfbbp_1 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrbp_1 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrbp_1 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrbp_2 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrbp_2 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrbp_2 | pinaccess.too_few | error | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrtn_1 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrtp_1 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrtp_2 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfrtp_4 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfsbp_1 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfsbp_1 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfsbp_2 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfstp_1 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfstp_1 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfstp_2 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfstp_4 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfxbp_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfxbp_2 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfxtp_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dfxtp_2 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dlclkp_1 | pinaccess.too_few | error | CLK | met1 |  | pin CLK: 0 access point(s) < 2 (12 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dlclkp_2 | pinaccess.too_few | error | CLK | met1 |  | pin CLK: 0 access point(s) < 2 (12 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dlclkp_4 | pinaccess.too_few | error | CLK | met1 |  | pin CLK: 0 access point(s) < 2 (12 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dlclkp_4 | pinaccess.too_few | error | GATE | li1 |  | pin GATE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dlrbn_1 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrbn_2 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrbn_2 | pinaccess.too_few | error | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrbp_1 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrbp_2 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrbp_2 | pinaccess.too_few | error | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrbp_2 | pinaccess.too_few | error | Q | li1 | (6.210, 1.190) | pin Q: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (6.210, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrbp_2 | pinaccess.too_few | error | Q_N | li1 | (8.050, 1.190) | pin Q_N: 1 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: (8.050, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtn_1 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtn_2 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtn_2 | pinaccess.too_few | error | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtn_4 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtn_4 | pinaccess.too_few | error | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtp_1 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtp_2 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtp_2 | pinaccess.too_few | error | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtp_4 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlrtp_4 | pinaccess.too_few | error | RESET_B | li1 | (4.830, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxbn_1 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxbn_2 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxbn_2 | pinaccess.too_few | error | Q | li1 | (5.750, 1.190) | pin Q: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (5.750, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxbn_2 | pinaccess.too_few | error | Q_N | li1 | (7.590, 1.190) | pin Q_N: 1 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: (7.590, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxbp_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__dlxtn_1 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxtn_2 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxtn_2 | pinaccess.too_few | error | Q | li1 | (5.750, 1.190) | pin Q: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (5.750, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxtn_4 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__dlxtp_1 | pinaccess.too_few | error | D | li1 | (1.610, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__ebufn_2 | pinaccess.too_few | error | TE_B | li1 | (1.150, 0.850) | pin TE_B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 1); points: (1.150, 0.850) L1M1_PR |
+| sky130_fd_sc_hd__ebufn_4 | pinaccess.too_few | error | TE_B | li1 | (1.150, 0.850) | pin TE_B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 1); points: (1.150, 0.850) L1M1_PR |
+| sky130_fd_sc_hd__edfxbp_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__edfxbp_1 | pinaccess.too_few | error | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__edfxbp_1 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__edfxbp_1 | pinaccess.too_few | error | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__edfxtp_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__edfxtp_1 | pinaccess.too_few | error | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__edfxtp_1 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__einvn_2 | pinaccess.too_few | error | A | li1 | (2.990, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__einvn_2 | pinaccess.too_few | error | TE_B | li1 | (0.230, 1.190) | pin TE_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__einvn_4 | pinaccess.too_few | error | TE_B | li1 | (0.230, 1.190) | pin TE_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__einvn_8 | pinaccess.too_few | error | TE_B | li1 | (0.230, 1.190) | pin TE_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__fa_1 | pinaccess.too_few | error | A | met1 |  | pin A: 0 access point(s) < 2 (12 on-track points on the pin, blocked: via outside pin 12, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fa_1 | pinaccess.too_few | error | B | met1 |  | pin B: 0 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 10, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fa_1 | pinaccess.too_few | error | CIN | li1 | (5.290, 1.870) | pin CIN: 1 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: (5.290, 1.870) L1M1_PR |
+| sky130_fd_sc_hd__fa_2 | pinaccess.too_few | error | A | met1 |  | pin A: 0 access point(s) < 2 (11 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fa_2 | pinaccess.too_few | error | B | met1 |  | pin B: 0 access point(s) < 2 (11 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fa_2 | pinaccess.too_few | error | CIN | li1 |  | pin CIN: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fa_2 | pinaccess.too_few | error | SUM | li1 | (7.590, 0.510) | pin SUM: 1 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: (7.590, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__fa_4 | pinaccess.too_few | error | A | met1 |  | pin A: 0 access point(s) < 2 (11 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fa_4 | pinaccess.too_few | error | B | met1 |  | pin B: 0 access point(s) < 2 (11 on-track points on the pin, blocked: via outside pin 11, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fa_4 | pinaccess.too_few | error | CIN | li1 |  | pin CIN: 0 access point(s) < 2 (8 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fah_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__fah_1 | pinaccess.too_few | error | B | met1 |  | pin B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fah_1 | pinaccess.too_few | error | CI | li1 | (9.890, 0.850) | pin CI: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (9.890, 0.850) L1M1_PR |
+| sky130_fd_sc_hd__fahcin_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__fahcin_1 | pinaccess.too_few | error | B | met1 |  | pin B: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fahcin_1 | pinaccess.too_few | error | CIN | li1 | (10.810, 1.190) | pin CIN: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (10.810, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__fahcin_1 | pinaccess.too_few | error | COUT | li1 |  | pin COUT: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fahcon_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__fahcon_1 | pinaccess.too_few | error | B | met1 |  | pin B: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__fahcon_1 | pinaccess.too_few | error | CI | li1 | (10.810, 1.190) | pin CI: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (10.810, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__fahcon_1 | pinaccess.too_few | error | COUT_N | li1 |  | pin COUT_N: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__inv_1 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__inv_1 | pinaccess.too_few | error | Y | li1 |  | pin Y: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__inv_2 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_clkbufkapwr_2 | pinaccess.too_few | error | A | li1 | (0.690, 0.850) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 0.850) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_clkinvkapwr_16 | pinaccess.too_few | error | A | met1 |  | pin A: 0 access point(s) < 2 (19 on-track points on the pin, blocked: via outside pin 19, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_inputiso0n_1 | pinaccess.too_few | error | SLEEP_B | li1 | (1.150, 1.190) | pin SLEEP_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_inputiso1n_1 | pinaccess.too_few | error | SLEEP_B | li1 | (0.230, 1.190) | pin SLEEP_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_inputisolatch_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | pinaccess.too_few | error | SLEEP | li1 | (1.150, 1.190) | pin SLEEP: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_isobufsrc_1 | pinaccess.too_few | error | X | li1 | (2.070, 2.210) | pin X: 1 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | pinaccess.too_few | error | A | li1 | (2.990, 1.190) | pin A: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_isobufsrc_2 | pinaccess.too_few | error | SLEEP | li1 | (0.690, 1.190) | pin SLEEP: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_isobufsrc_4 | pinaccess.too_few | error | A | li1 | (4.830, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_isobufsrc_8 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | pinaccess.too_few | error | X | li1 |  | pin X: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | pinaccess.too_few | error | X | li1 |  | pin X: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | pinaccess.too_few | error | X | li1 |  | pin X: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | pinaccess.too_few | error | X | li1 |  | pin X: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__macro_sparecell | pinaccess.too_few | error | LO | met1 |  | pin LO: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__maj3_1 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__maj3_2 | pinaccess.too_few | error | B | li1 | (2.070, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__maj3_4 | pinaccess.too_few | error | B | li1 | (2.070, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__maj3_4 | pinaccess.too_few | error | C | li1 | (0.690, 1.190) | pin C: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__mux2_1 | pinaccess.too_few | error | A0 | li1 |  | pin A0: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux2_4 | pinaccess.too_few | error | A1 | li1 | (2.070, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__mux2_4 | pinaccess.too_few | error | S | li1 | (2.990, 1.190) | pin S: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__mux2_8 | pinaccess.too_few | error | A0 | li1 | (5.750, 0.510) | pin A0: 1 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: (5.750, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__mux2_8 | pinaccess.too_few | error | A1 | met1 |  | pin A1: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux2_8 | pinaccess.too_few | error | S | met1 |  | pin S: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux2i_1 | pinaccess.too_few | error | A0 | li1 | (0.230, 1.190) | pin A0: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__mux2i_2 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux2i_2 | pinaccess.too_few | error | Y | li1 |  | pin Y: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux4_1 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux4_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux4_1 | pinaccess.too_few | error | A3 | li1 |  | pin A3: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux4_2 | pinaccess.too_few | error | S0 | met1 |  | pin S0: 0 access point(s) < 2 (14 on-track points on the pin, blocked: via outside pin 14, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux4_4 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__mux4_4 | pinaccess.too_few | error | S0 | met1 |  | pin S0: 0 access point(s) < 2 (14 on-track points on the pin, blocked: via outside pin 14, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__nand2_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand2_1 | pinaccess.too_few | error | B | li1 | (0.230, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand2b_1 | pinaccess.too_few | error | A_N | li1 | (0.230, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand2b_1 | pinaccess.too_few | error | B | li1 |  | pin B: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__nand2b_2 | pinaccess.too_few | error | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand2b_4 | pinaccess.too_few | error | A_N | li1 | (0.230, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand3_1 | pinaccess.too_few | error | A | li1 | (1.610, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand3_2 | pinaccess.too_few | error | A | li1 | (0.230, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand3b_1 | pinaccess.too_few | error | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand3b_1 | pinaccess.too_few | error | B | li1 | (1.610, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand3b_1 | pinaccess.too_few | error | C | li1 | (1.150, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand3b_2 | pinaccess.too_few | error | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand3b_4 | pinaccess.too_few | error | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand4_1 | pinaccess.too_few | error | B | li1 | (1.150, 0.510) | pin B: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__nand4_1 | pinaccess.too_few | error | D | li1 | (0.230, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand4_2 | pinaccess.too_few | error | A | li1 | (4.370, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand4_2 | pinaccess.too_few | error | C | li1 | (1.610, 1.190) | pin C: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand4b_1 | pinaccess.too_few | error | A_N | li1 | (0.690, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand4b_1 | pinaccess.too_few | error | D | li1 | (1.150, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand4b_1 | pinaccess.too_few | error | Y | li1 | (2.990, 0.510) | pin Y: 1 access point(s) < 2 (10 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: (2.990, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__nand4b_4 | pinaccess.too_few | error | A_N | li1 | (0.230, 1.190) | pin A_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand4bb_1 | pinaccess.too_few | error | A_N | li1 |  | pin A_N: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__nand4bb_1 | pinaccess.too_few | error | D | li1 | (1.150, 1.190) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nand4bb_2 | pinaccess.too_few | error | A_N | li1 |  | pin A_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__nor2_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor2_1 | pinaccess.too_few | error | B | li1 | (0.230, 1.190) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor2b_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor2b_1 | pinaccess.too_few | error | Y | li1 | (2.070, 2.210) | pin Y: 1 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: (2.070, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__nor2b_2 | pinaccess.too_few | error | A | li1 | (0.690, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor2b_2 | pinaccess.too_few | error | B_N | li1 | (2.990, 1.190) | pin B_N: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor2b_4 | pinaccess.too_few | error | B_N | li1 | (4.830, 1.190) | pin B_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor3_1 | pinaccess.too_few | error | C | li1 | (0.230, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor3_4 | pinaccess.too_few | error | C | li1 | (4.370, 1.190) | pin C: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor3b_2 | pinaccess.too_few | error | C_N | li1 | (4.370, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor3b_4 | pinaccess.too_few | error | C_N | li1 | (0.230, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4_2 | pinaccess.too_few | error | A | li1 | (0.690, 1.190) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4_2 | pinaccess.too_few | error | B | li1 | (1.610, 1.190) | pin B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4_2 | pinaccess.too_few | error | D | li1 | (3.450, 1.190) | pin D: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4bb_1 | pinaccess.too_few | error | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4bb_1 | pinaccess.too_few | error | Y | li1 | (2.990, 0.510) | pin Y: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__nor4bb_2 | pinaccess.too_few | error | C_N | li1 | (1.150, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4bb_4 | pinaccess.too_few | error | C_N | li1 | (0.230, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__nor4bb_4 | pinaccess.too_few | error | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2bb2a_1 | pinaccess.too_few | error | A1_N | li1 |  | pin A1_N: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o2bb2a_1 | pinaccess.too_few | error | A2_N | li1 |  | pin A2_N: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o2bb2a_2 | pinaccess.too_few | error | A1_N | li1 |  | pin A1_N: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o2bb2a_2 | pinaccess.too_few | error | A2_N | li1 | (1.610, 0.510) | pin A2_N: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__o2bb2a_2 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o2bb2a_4 | pinaccess.too_few | error | A2_N | li1 | (3.910, 1.190) | pin A2_N: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2bb2a_4 | pinaccess.too_few | error | B2 | li1 | (1.150, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2bb2ai_1 | pinaccess.too_few | error | A1_N | li1 | (0.230, 1.190) | pin A1_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2bb2ai_1 | pinaccess.too_few | error | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2bb2ai_2 | pinaccess.too_few | error | A2_N | li1 | (1.150, 1.190) | pin A2_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2bb2ai_2 | pinaccess.too_few | error | B2 | li1 | (4.370, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2bb2ai_4 | pinaccess.too_few | error | Y | li1 | (7.590, 1.870) | pin Y: 1 access point(s) < 2 (14 on-track points on the pin, blocked: via outside pin 13, spacing to other pins/OBS 0); points: (7.590, 1.870) L1M1_PR |
+| sky130_fd_sc_hd__o21a_1 | pinaccess.too_few | error | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21a_2 | pinaccess.too_few | error | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21a_2 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o21a_4 | pinaccess.too_few | error | A2 | li1 | (4.370, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21ai_0 | pinaccess.too_few | error | B1 | li1 | (1.610, 1.530) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__o21ai_1 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o21ai_1 | pinaccess.too_few | error | B1 | li1 | (1.610, 1.530) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__o21ai_2 | pinaccess.too_few | error | A2 | li1 | (1.150, 1.190) | pin A2: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21ba_1 | pinaccess.too_few | error | A1 | li1 | (3.450, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21ba_1 | pinaccess.too_few | error | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21ba_1 | pinaccess.too_few | error | B1_N | li1 | (1.150, 1.190) | pin B1_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21ba_2 | pinaccess.too_few | error | A2 | li1 | (2.530, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21ba_2 | pinaccess.too_few | error | X | li1 | (1.150, 0.510) | pin X: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__o21bai_1 | pinaccess.too_few | error | A1 | li1 | (2.530, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21bai_1 | pinaccess.too_few | error | A2 | li1 | (1.610, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21bai_2 | pinaccess.too_few | error | B1_N | li1 | (0.230, 1.190) | pin B1_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o21bai_4 | pinaccess.too_few | error | B1_N | li1 | (0.230, 1.190) | pin B1_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22a_1 | pinaccess.too_few | error | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22a_1 | pinaccess.too_few | error | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22a_1 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o22a_2 | pinaccess.too_few | error | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22a_2 | pinaccess.too_few | error | B2 | li1 | (2.070, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22a_4 | pinaccess.too_few | error | A2 | li1 | (5.290, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22a_4 | pinaccess.too_few | error | B2 | li1 | (3.450, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22ai_1 | pinaccess.too_few | error | A1 | li1 | (2.070, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22ai_1 | pinaccess.too_few | error | B2 | li1 | (1.150, 1.530) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__o22ai_1 | pinaccess.too_few | error | Y | li1 | (1.150, 2.210) | pin Y: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (1.150, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__o22ai_2 | pinaccess.too_few | error | A1 | li1 | (3.910, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22ai_2 | pinaccess.too_few | error | A2 | li1 | (2.990, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22ai_2 | pinaccess.too_few | error | B1 | li1 | (0.690, 1.190) | pin B1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o22ai_2 | pinaccess.too_few | error | B2 | li1 | (1.610, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31a_1 | pinaccess.too_few | error | A1 | li1 | (1.150, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31a_1 | pinaccess.too_few | error | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31a_2 | pinaccess.too_few | error | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31a_2 | pinaccess.too_few | error | A2 | li1 | (2.070, 1.190) | pin A2: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31a_2 | pinaccess.too_few | error | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31a_4 | pinaccess.too_few | error | A1 | li1 | (5.290, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31a_4 | pinaccess.too_few | error | A3 | li1 | (3.910, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31ai_1 | pinaccess.too_few | error | A1 | li1 | (0.230, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o31ai_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o31ai_1 | pinaccess.too_few | error | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o32a_1 | pinaccess.too_few | error | A1 | li1 | (1.150, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o32a_1 | pinaccess.too_few | error | B1 | li1 | (3.450, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o32a_2 | pinaccess.too_few | error | B1 | li1 | (3.910, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o32a_2 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | error | A1 | li1 | (0.690, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (0.690, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | error | A2 | li1 | (1.610, 1.190) | pin A2: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | error | A3 | li1 | (2.530, 1.190) | pin A3: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | error | B1 | li1 |  | pin B1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o32a_4 | pinaccess.too_few | error | B2 | li1 |  | pin B2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o32ai_1 | pinaccess.too_few | error | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o32ai_2 | pinaccess.too_few | error | A3 | li1 | (2.530, 1.190) | pin A3: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41a_1 | pinaccess.too_few | error | A1 | li1 | (3.910, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41a_1 | pinaccess.too_few | error | B1 | li1 | (1.610, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41a_2 | pinaccess.too_few | error | B1 | li1 | (2.070, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41a_4 | pinaccess.too_few | error | A3 | li1 | (4.830, 1.190) | pin A3: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41a_4 | pinaccess.too_few | error | A4 | li1 | (3.910, 1.190) | pin A4: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41a_4 | pinaccess.too_few | error | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41ai_1 | pinaccess.too_few | error | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41ai_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o41ai_1 | pinaccess.too_few | error | B1 | li1 | (0.230, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o41ai_2 | pinaccess.too_few | error | B1 | li1 | (0.230, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211a_1 | pinaccess.too_few | error | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211a_1 | pinaccess.too_few | error | A2 | li1 | (2.070, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211a_1 | pinaccess.too_few | error | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211a_1 | pinaccess.too_few | error | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211a_2 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o211a_2 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o211a_2 | pinaccess.too_few | error | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211a_2 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211a_4 | pinaccess.too_few | error | A1 | li1 |  | pin A1: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o211a_4 | pinaccess.too_few | error | A2 | li1 | (5.290, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (5.290, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211a_4 | pinaccess.too_few | error | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o211ai_1 | pinaccess.too_few | error | A1 | li1 | (0.230, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221a_1 | pinaccess.too_few | error | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221a_1 | pinaccess.too_few | error | A2 | li1 |  | pin A2: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o221a_1 | pinaccess.too_few | error | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221a_1 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221a_2 | pinaccess.too_few | error | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221a_2 | pinaccess.too_few | error | B1 | li1 |  | pin B1: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o221a_2 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221a_4 | pinaccess.too_few | error | A2 | li1 | (3.910, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221a_4 | pinaccess.too_few | error | B2 | li1 | (2.070, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221a_4 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | error | A1 | li1 | (2.990, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | error | A2 | li1 | (2.530, 1.530) | pin A2: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (2.530, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | error | B1 | li1 | (1.150, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | error | B2 | li1 | (1.610, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_1 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_2 | pinaccess.too_few | error | A2 | li1 | (4.370, 1.190) | pin A2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_2 | pinaccess.too_few | error | B2 | li1 | (2.530, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_2 | pinaccess.too_few | error | C1 | li1 | (0.230, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o221ai_4 | pinaccess.too_few | error | B2 | li1 | (4.830, 1.190) | pin B2: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311a_1 | pinaccess.too_few | error | A1 | li1 | (1.150, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311a_1 | pinaccess.too_few | error | B1 | li1 | (2.530, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311a_1 | pinaccess.too_few | error | C1 | li1 | (3.450, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311a_2 | pinaccess.too_few | error | A1 | li1 | (1.610, 1.190) | pin A1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311a_2 | pinaccess.too_few | error | B1 | li1 | (2.990, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311a_2 | pinaccess.too_few | error | C1 | li1 | (3.910, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.910, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311a_4 | pinaccess.too_few | error | X | li1 | (0.230, 1.190) | pin X: 1 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 8, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311ai_0 | pinaccess.too_few | error | A3 | li1 | (1.610, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311ai_1 | pinaccess.too_few | error | A3 | li1 | (1.610, 1.190) | pin A3: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o311ai_1 | pinaccess.too_few | error | C1 | li1 | (2.990, 1.190) | pin C1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2111a_1 | pinaccess.too_few | error | D1 | li1 | (1.610, 1.190) | pin D1: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2111a_2 | pinaccess.too_few | error | A1 | li1 | (4.370, 1.190) | pin A1: 1 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2111a_2 | pinaccess.too_few | error | A2 | li1 | (3.450, 1.190) | pin A2: 1 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2111a_2 | pinaccess.too_few | error | C1 | li1 |  | pin C1: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__o2111a_4 | pinaccess.too_few | error | A1 | li1 | (4.370, 1.190) | pin A1: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (4.370, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2111a_4 | pinaccess.too_few | error | B1 | li1 | (2.070, 1.190) | pin B1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__o2111ai_2 | pinaccess.too_few | error | D1 | li1 | (0.230, 1.190) | pin D1: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or2_2 | pinaccess.too_few | error | B | li1 |  | pin B: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__or2_4 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or2b_1 | pinaccess.too_few | error | B_N | li1 | (0.230, 1.190) | pin B_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or2b_2 | pinaccess.too_few | error | B_N | li1 | (0.230, 1.190) | pin B_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or2b_4 | pinaccess.too_few | error | A | li1 | (2.070, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or3_1 | pinaccess.too_few | error | C | li1 | (0.230, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or3_2 | pinaccess.too_few | error | C | li1 | (0.230, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or3_4 | pinaccess.too_few | error | A | li1 | (1.610, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or3_4 | pinaccess.too_few | error | C | li1 | (0.230, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or3b_1 | pinaccess.too_few | error | C_N | li1 | (0.230, 1.190) | pin C_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or3b_2 | pinaccess.too_few | error | X | li1 | (1.150, 0.510) | pin X: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__or3b_4 | pinaccess.too_few | error | A | li1 | (2.530, 1.530) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__or4_1 | pinaccess.too_few | error | A | li1 | (1.610, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4_2 | pinaccess.too_few | error | A | li1 | (1.610, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.610, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4_4 | pinaccess.too_few | error | A | li1 | (2.070, 1.530) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__or4_4 | pinaccess.too_few | error | C | li1 |  | pin C: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__or4b_1 | pinaccess.too_few | error | A | li1 | (2.530, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4b_2 | pinaccess.too_few | error | A | li1 | (2.070, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4b_2 | pinaccess.too_few | error | D_N | li1 | (0.230, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (0.230, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4b_2 | pinaccess.too_few | error | X | li1 | (1.150, 0.510) | pin X: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 0.510) L1M1_PR |
+| sky130_fd_sc_hd__or4b_4 | pinaccess.too_few | error | A | li1 | (2.990, 1.530) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__or4bb_1 | pinaccess.too_few | error | A | li1 | (2.990, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4bb_1 | pinaccess.too_few | error | B | li1 | (2.990, 2.210) | pin B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__or4bb_1 | pinaccess.too_few | error | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4bb_2 | pinaccess.too_few | error | A | li1 | (2.990, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4bb_2 | pinaccess.too_few | error | B | li1 | (2.990, 2.210) | pin B: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 2.210) L1M1_PR |
+| sky130_fd_sc_hd__or4bb_2 | pinaccess.too_few | error | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__or4bb_4 | pinaccess.too_few | error | A | li1 | (3.450, 1.530) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__or4bb_4 | pinaccess.too_few | error | D_N | li1 | (1.150, 1.190) | pin D_N: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__probe_p_8 | pinaccess.too_few | error | X | met3/met4 |  | pin X: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__probec_p_8 | pinaccess.too_few | error | X | met2/met3/met4 |  | pin X: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfbbn_1 | pinaccess.too_few | error | RESET_B | li1 | (11.730, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (11.730, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__sdfbbn_1 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfbbn_2 | pinaccess.too_few | error | RESET_B | li1 | (11.730, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (11.730, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__sdfbbn_2 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfbbn_2 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfbbn_2 | pinaccess.too_few | error | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfbbp_1 | pinaccess.too_few | error | RESET_B | li1 | (11.730, 1.190) | pin RESET_B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (11.730, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__sdfbbp_1 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrbp_1 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrbp_1 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrbp_2 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrbp_2 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrtn_1 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrtn_1 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrtp_1 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrtp_1 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrtp_2 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrtp_2 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrtp_4 | pinaccess.too_few | error | RESET_B | met1 |  | pin RESET_B: 0 access point(s) < 2 (9 on-track points on the pin, blocked: via outside pin 9, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfrtp_4 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfsbp_1 | pinaccess.too_few | error | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfsbp_1 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfsbp_2 | pinaccess.too_few | error | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfsbp_2 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfstp_1 | pinaccess.too_few | error | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfstp_1 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfstp_2 | pinaccess.too_few | error | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfstp_2 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfstp_4 | pinaccess.too_few | error | SCE | met1 |  | pin SCE: 0 access point(s) < 2 (5 on-track points on the pin, blocked: via outside pin 5, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfstp_4 | pinaccess.too_few | error | SET_B | met1 |  | pin SET_B: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxbp_1 | pinaccess.too_few | error | D | li1 | (2.530, 1.530) | pin D: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__sdfxbp_1 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxbp_2 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxbp_2 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxbp_2 | pinaccess.too_few | error | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxtp_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxtp_1 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxtp_1 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxtp_2 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxtp_2 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxtp_4 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdfxtp_4 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sdlclkp_1 | pinaccess.too_few | error | CLK | li1 | (4.830, 1.190) | pin CLK: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__sdlclkp_2 | pinaccess.too_few | error | CLK | li1 | (4.830, 1.190) | pin CLK: 1 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: (4.830, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__sdlclkp_4 | pinaccess.too_few | error | CLK | met1 |  | pin CLK: 0 access point(s) < 2 (3 on-track points on the pin, blocked: via outside pin 3, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | error | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (6 on-track points on the pin, blocked: via outside pin 6, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_1 | pinaccess.too_few | error | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | error | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxbp_2 | pinaccess.too_few | error | Q_N | li1 |  | pin Q_N: 0 access point(s) < 2 (4 on-track points on the pin, blocked: via outside pin 4, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | error | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_1 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | error | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_2 | pinaccess.too_few | error | Q | li1 |  | pin Q: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_4 | pinaccess.too_few | error | D | li1 |  | pin D: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_4 | pinaccess.too_few | error | DE | li1 |  | pin DE: 0 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_4 | pinaccess.too_few | error | SCD | li1 |  | pin SCD: 0 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 2, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__sedfxtp_4 | pinaccess.too_few | error | SCE | li1 |  | pin SCE: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__xnor2_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_1 | pinaccess.too_few | error | A | li1 | (7.130, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.130, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_1 | pinaccess.too_few | error | B | li1 | (6.670, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (6.670, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_1 | pinaccess.too_few | error | C | li1 | (2.070, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_2 | pinaccess.too_few | error | A | li1 | (7.590, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.590, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_2 | pinaccess.too_few | error | B | li1 | (7.130, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.130, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_2 | pinaccess.too_few | error | C | li1 | (2.530, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_4 | pinaccess.too_few | error | A | li1 | (8.510, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (8.510, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_4 | pinaccess.too_few | error | B | li1 | (8.050, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (8.050, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__xnor3_4 | pinaccess.too_few | error | C | li1 | (3.450, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (3.450, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xor2_1 | pinaccess.too_few | error | A | li1 | (1.150, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (1.150, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xor2_2 | pinaccess.too_few | error | B | met1 |  | pin B: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__xor2_4 | pinaccess.too_few | error | X | met1 |  | pin X: 0 access point(s) < 2 (7 on-track points on the pin, blocked: via outside pin 7, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__xor3_1 | pinaccess.too_few | error | A | li1 | (7.590, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.590, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xor3_1 | pinaccess.too_few | error | B | li1 | (7.130, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.130, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__xor3_1 | pinaccess.too_few | error | C | li1 | (2.070, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.070, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xor3_2 | pinaccess.too_few | error | A | li1 | (8.050, 1.190) | pin A: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (8.050, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xor3_2 | pinaccess.too_few | error | B | li1 | (7.590, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (7.590, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__xor3_2 | pinaccess.too_few | error | C | li1 | (2.530, 1.190) | pin C: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (2.530, 1.190) L1M1_PR |
+| sky130_fd_sc_hd__xor3_4 | pinaccess.too_few | error | A | li1 |  | pin A: 0 access point(s) < 2 (0 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: none |
+| sky130_fd_sc_hd__xor3_4 | pinaccess.too_few | error | B | li1 | (8.050, 1.530) | pin B: 1 access point(s) < 2 (1 on-track points on the pin, blocked: via outside pin 0, spacing to other pins/OBS 0); points: (8.050, 1.530) L1M1_PR |
+| sky130_fd_sc_hd__xor3_4 | pinaccess.too_few | error | C | li1 | (2.990, 1.190) | pin C: 1 access point(s) < 2 (2 on-track points on the pin, blocked: via outside pin 1, spacing to other pins/OBS 0); points: (2.990, 1.190) L1M1_PR |

@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 0 | 0 | 1328.86 |
+| 23 | 0 | 0 | 258.84 |
 
 Inputs: `cells` = `cells/*`, `pdk` = `$PDK_ROOT/sky130A`
 
@@ -36,41 +36,42 @@ Inputs: `cells` = `cells/*`, `pdk` = `$PDK_ROOT/sky130A`
 
 ## Abutment array
 
-| rows (orientations) | cells placed | abutting pairs | ordered pairs covered | DRC Magic | DRC KLayout |
-|---|---|---|---|---|---|
-| 4 (R0, MX, MY, R180) | 8852 | 8848 | 529 | 0 | 0 |
+| rows (R0/MX alternating) | DRC tiles | cells placed | ordered pairs | pair placements required | made (from the placements) | side by side | stacked | DRC Magic | DRC KLayout | seconds |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 159 | 8 | 38060 | 529 | 8432 | 8432 | 4200/4200 | 4232/4232 | 0 | 0 | 154.8 |
 
 ## Run time per cell
 
 | cell | seconds |
 |---|---|
-| pollen_sc__buf_4 | 47.2 |
-| pollen_sc__dand2_1 | 71.8 |
-| pollen_sc__dand4_1 | 126.0 |
-| pollen_sc__dand4_1_dvt | 108.8 |
-| pollen_sc__dand4_1_lvt | 121.0 |
-| pollen_sc__dao21_1 | 93.5 |
-| pollen_sc__dao21_1_dvt | 63.5 |
-| pollen_sc__dao21_1_lvt | 51.0 |
-| pollen_sc__dao22_1 | 212.2 |
-| pollen_sc__decap_4 | 28.2 |
-| pollen_sc__dffr_1 | 350.2 |
-| pollen_sc__dffr_2 | 368.1 |
-| pollen_sc__dffs_1 | 496.0 |
-| pollen_sc__dffs_2 | 612.6 |
-| pollen_sc__dffsr_1 | 542.5 |
-| pollen_sc__dffsr_2 | 533.3 |
-| pollen_sc__dor4_1 | 280.7 |
-| pollen_sc__fill_1 | 16.2 |
-| pollen_sc__fill_2 | 18.4 |
-| pollen_sc__inv_1 | 34.0 |
-| pollen_sc__inv_4 | 31.5 |
-| pollen_sc__tiehilo_1 | 19.4 |
-| pollen_sc__welltap | 7.9 |
+| pollen_sc__buf_4 | 22.1 |
+| pollen_sc__dand2_1 | 22.7 |
+| pollen_sc__dand4_1 | 27.3 |
+| pollen_sc__dand4_1_dvt | 26.2 |
+| pollen_sc__dand4_1_lvt | 26.4 |
+| pollen_sc__dao21_1 | 25.4 |
+| pollen_sc__dao21_1_dvt | 23.9 |
+| pollen_sc__dao21_1_lvt | 24.2 |
+| pollen_sc__dao22_1 | 26.2 |
+| pollen_sc__decap_4 | 18.0 |
+| pollen_sc__dffr_1 | 59.4 |
+| pollen_sc__dffr_2 | 80.4 |
+| pollen_sc__dffs_1 | 178.8 |
+| pollen_sc__dffs_2 | 155.0 |
+| pollen_sc__dffsr_1 | 153.7 |
+| pollen_sc__dffsr_2 | 184.6 |
+| pollen_sc__dor4_1 | 27.8 |
+| pollen_sc__fill_1 | 10.8 |
+| pollen_sc__fill_2 | 11.4 |
+| pollen_sc__inv_1 | 27.2 |
+| pollen_sc__inv_4 | 30.5 |
+| pollen_sc__tiehilo_1 | 34.8 |
+| pollen_sc__welltap | 18.3 |
 
 ## Notes
 
-- whole sign-off: 1328.9 s on 8 cores, 4 jobs
+- Abutment array: every ordered pair side by side in the 8 orientation pairs a placer makes (R0|R0, R0|MY, MY|R0, MY|MY in R0 rows; MX|MX, MX|R180, R180|MX, R180|R180 in MX rows) and stacked in the 8 alternate-row combinations (R0/MY under MX/R180 on VPWR, MX/R180 under R0/MY on VGND); coverage counted from the placements. Not required (no placer makes them: wider than the space between two tap columns): pollen_sc__dffsr_1|pollen_sc__dffsr_1, pollen_sc__dffsr_1|pollen_sc__dffsr_2, pollen_sc__dffsr_2|pollen_sc__dffsr_1, pollen_sc__dffsr_2|pollen_sc__dffsr_2.
+- whole sign-off: 258.8 s on 8 cores, 8 jobs
 - KLayout deck: sky130A_mr.drc with feol, beol, offgrid (see README for the groups left off)
 
 ## Findings

@@ -2,42 +2,46 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 0 | 0 | 0.75 |
+| 23 | 0 | 0 | 44.05 |
 
-Inputs: `gds` = `build/gds/pollen_sc.gds`, `kit_gds` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds`, `cells` = `all`, `kit_cells` = `all`, `width_tolerance_um` = `0.46`, `layers` = `diff 65/20, poly 66/20, li1 67/20, met1 68/20`, `report_only` = `False`
+Inputs: `gds` = `build/gds/pollen_sc.gds`, `kit_gds` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds, sky130_fd_sc_hs.gds`, `cells` = `all`, `kit_cells` = `all`, `width_tolerance_um` = `0.46`, `max_xor_fraction` = `0.01`, `xor_floor_um2` = `0.005`, `mirrors` = `R0, MX, MY, R180`, `layers` = `diff 65/20, poly 66/20, li1 67/20, met1 68/20`, `report_only` = `False`
 
-## Smallest XOR area per cell
+## Closest kit cell per cell (smallest normalized XOR over mirrors and offsets)
 
-| cell | width um | kit cells compared | closest kit cell | XOR area um^2 | per layer um^2 |
-|---|---|---|---|---|---|
-| pollen_sc__dffr_1 | 10.560 | 16 | sky130_fd_sc_hd__sdfxtp_2 | 54.1305 | diff 11.087, poly 10.521, li1 15.432, met1 17.091 |
-| pollen_sc__dffr_2 | 11.040 | 14 | sky130_fd_sc_hd__dfrbp_1 | 56.5301 | diff 10.956, poly 10.045, li1 16.931, met1 18.598 |
-| pollen_sc__dffs_1 | 11.040 | 14 | sky130_fd_sc_hd__dfrbp_1 | 56.2425 | diff 11.052, poly 11.077, li1 16.130, met1 17.984 |
-| pollen_sc__dffs_2 | 11.520 | 8 | sky130_fd_sc_hd__edfxbp_1 | 60.8803 | diff 12.670, poly 10.492, li1 18.344, met1 19.375 |
-| pollen_sc__dffsr_1 | 12.960 | 8 | sky130_fd_sc_hd__sdfstp_2 | 66.2460 | diff 13.459, poly 11.183, li1 20.682, met1 20.922 |
-| pollen_sc__dffsr_2 | 13.440 | 6 | sky130_fd_sc_hd__sedfxtp_1 | 70.1899 | diff 13.858, poly 12.056, li1 21.015, met1 23.260 |
-| pollen_sc__dor4_1 | 6.720 | 25 | sky130_fd_sc_hd__dlclkp_1 | 29.5047 | diff 6.482, poly 5.604, li1 9.758, met1 7.661 |
-| pollen_sc__dao22_1 | 6.240 | 37 | sky130_fd_sc_hd__and4bb_4 | 26.7100 | diff 6.840, poly 5.437, li1 8.073, met1 6.360 |
-| pollen_sc__dao21_1_lvt | 5.280 | 39 | sky130_fd_sc_hd__and4b_4 | 23.3875 | diff 6.323, poly 5.044, li1 6.716, met1 5.304 |
-| pollen_sc__dao21_1_dvt | 5.280 | 39 | sky130_fd_sc_hd__and4b_4 | 23.1377 | diff 6.424, poly 4.716, li1 6.704, met1 5.294 |
-| pollen_sc__dao21_1 | 5.760 | 48 | sky130_ef_sc_hd__fill_12 | 23.9236 | diff 6.622, poly 2.107, li1 9.229, met1 5.966 |
-| pollen_sc__dand4_1_lvt | 5.280 | 39 | sky130_ef_sc_hd__fill_12 | 23.5412 | diff 6.792, poly 2.792, li1 8.540, met1 5.417 |
-| pollen_sc__dand4_1_dvt | 5.280 | 39 | sky130_ef_sc_hd__fill_12 | 22.9746 | diff 6.883, poly 2.107, li1 8.578, met1 5.406 |
-| pollen_sc__dand4_1 | 5.760 | 48 | sky130_ef_sc_hd__fill_12 | 23.6532 | diff 6.682, poly 2.330, li1 8.776, met1 5.865 |
-| pollen_sc__dand2_1 | 4.800 | 32 | sky130_fd_sc_hd__and4bb_1 | 20.3524 | diff 4.373, poly 4.208, li1 6.693, met1 5.078 |
-| pollen_sc__buf_4 | 3.840 | 78 | sky130_ef_sc_hd__fill_8 | 15.1846 | diff 4.305, poly 2.583, li1 4.610, met1 3.686 |
-| pollen_sc__welltap | 1.440 | 28 | sky130_fd_sc_hd__fill_4 | 2.6734 | diff 0.000, poly 0.000, li1 0.907, met1 1.766 |
-| pollen_sc__tiehilo_1 | 1.920 | 37 | sky130_ef_sc_hd__fill_4 | 6.7998 | diff 1.948, poly 0.996, li1 2.012, met1 1.843 |
-| pollen_sc__inv_4 | 2.880 | 72 | sky130_fd_sc_hd__lpflow_bleeder_1 | 11.3424 | diff 2.894, poly 2.295, li1 3.389, met1 2.765 |
-| pollen_sc__inv_1 | 1.440 | 28 | sky130_fd_sc_hd__inv_1 | 4.3558 | diff 0.982, poly 0.431, li1 1.560, met1 1.382 |
-| pollen_sc__fill_2 | 0.960 | 16 | sky130_fd_sc_hd__fill_2 | 1.2480 | diff 0.000, poly 0.000, li1 0.326, met1 0.922 |
-| pollen_sc__fill_1 | 0.480 | 9 | sky130_fd_sc_hd__fill_1 | 0.6240 | diff 0.000, poly 0.000, li1 0.163, met1 0.461 |
-| pollen_sc__decap_4 | 1.920 | 37 | sky130_fd_sc_hd__fill_4 | 6.9283 | diff 1.912, poly 1.560, li1 1.613, met1 1.843 |
+| cell | width um | kit cells compared | closest kit cell | transform | XOR % of drawn | XOR area um^2 | per layer um^2 |
+|---|---|---|---|---|---|---|---|
+| pollen_sc__dffr_1 | 10.560 | 22 | sky130_fd_sc_hs__mux4_2 (sky130_fd_sc_hs) | MX, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 64.96 | 44.8248 | diff 14.087, poly 9.286, li1 14.843, met1 6.609 |
+| pollen_sc__dffr_2 | 11.040 | 23 | sky130_fd_sc_hs__dfrtp_1 (sky130_fd_sc_hs) | MY, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 63.83 | 44.3327 | diff 11.184, poly 10.244, li1 15.588, met1 7.316 |
+| pollen_sc__dffs_1 | 11.040 | 23 | sky130_fd_sc_hs__dfstp_1 (sky130_fd_sc_hs) | R180, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 64.30 | 44.0670 | diff 10.078, poly 12.223, li1 15.507, met1 6.259 |
+| pollen_sc__dffs_2 | 11.520 | 12 | sky130_fd_sc_hs__clkinv_16 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 63.39 | 50.2118 | diff 13.196, poly 12.531, li1 16.783, met1 7.702 |
+| pollen_sc__dffsr_1 | 12.960 | 14 | sky130_fd_sc_hs__edfxtp_1 (sky130_fd_sc_hs) | R0, kit boundary at (+0.025, +0.000) um (poly bbox centre) | 62.38 | 48.8813 | diff 11.511, poly 12.030, li1 17.587, met1 7.753 |
+| pollen_sc__dffsr_2 | 13.440 | 10 | sky130_fd_sc_hs__sdfrtp_1 (sky130_fd_sc_hs) | MX, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 64.12 | 54.5006 | diff 12.054, poly 14.686, li1 18.735, met1 9.026 |
+| pollen_sc__dor4_1 | 6.720 | 37 | sky130_fd_sc_hs__a222oi_2 (sky130_fd_sc_hs) | MY, kit boundary at (-0.165, +0.000) um (poly bbox centre) | 58.77 | 23.6070 | diff 5.925, poly 5.522, li1 10.109, met1 2.051 |
+| pollen_sc__dao22_1 | 6.240 | 48 | sky130_fd_sc_hs__a21oi_4 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 58.81 | 21.9276 | diff 6.051, poly 6.363, li1 8.016, met1 1.497 |
+| pollen_sc__dao21_1_lvt | 5.280 | 51 | sky130_fd_sc_hs__clkdlyinv5sd2_1 (sky130_fd_sc_hs) | MY, kit boundary at (+0.055, +0.000) um (diff bbox lower-left) | 53.92 | 15.1587 | diff 3.551, poly 3.196, li1 7.117, met1 1.294 |
+| pollen_sc__dao21_1_dvt | 5.280 | 51 | sky130_fd_sc_hs__clkdlyinv5sd2_1 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 56.47 | 15.8227 | diff 3.785, poly 3.423, li1 7.416, met1 1.199 |
+| pollen_sc__dao21_1 | 5.760 | 69 | sky130_fd_sc_hs__a221oi_2 (sky130_fd_sc_hs) | R0, kit boundary at (-0.215, +0.000) um (poly bbox centre) | 58.64 | 20.4261 | diff 5.562, poly 4.875, li1 8.156, met1 1.833 |
+| pollen_sc__dand4_1_lvt | 5.280 | 51 | sky130_fd_sc_hs__clkdlyinv5sd2_1 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 53.53 | 14.7285 | diff 3.294, poly 3.464, li1 6.933, met1 1.037 |
+| pollen_sc__dand4_1_dvt | 5.280 | 51 | sky130_fd_sc_hs__clkdlyinv5sd2_1 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 55.63 | 15.2009 | diff 3.646, poly 3.470, li1 7.038, met1 1.048 |
+| pollen_sc__dand4_1 | 5.760 | 69 | sky130_fd_sc_hs__a221oi_2 (sky130_fd_sc_hs) | R0, kit boundary at (-0.215, +0.000) um (poly bbox centre) | 59.04 | 20.3125 | diff 5.701, poly 4.784, li1 8.129, met1 1.698 |
+| pollen_sc__dand2_1 | 4.800 | 58 | sky130_fd_sc_hs__a2bb2o_2 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 55.96 | 14.9464 | diff 3.294, poly 3.767, li1 6.753, met1 1.132 |
+| pollen_sc__buf_4 | 3.840 | 113 | sky130_fd_sc_hs__or4_2 (sky130_fd_sc_hs) | R0, kit boundary at (-0.052, +0.000) um (poly bbox centre) | 42.01 | 9.5428 | diff 1.787, poly 2.671, li1 4.908, met1 0.177 |
+| pollen_sc__welltap | 1.440 | 34 | sky130_fd_sc_hs__inv_1 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 63.21 | 3.7995 | diff 1.469, poly 0.669, li1 1.632, met1 0.029 |
+| pollen_sc__tiehilo_1 | 1.920 | 46 | sky130_fd_sc_hs__buf_1 (sky130_fd_sc_hs) | R0, kit boundary at (-0.140, +0.010) um (diff+poly centroid + grid step) | 41.18 | 4.0499 | diff 0.893, poly 0.784, li1 2.030, met1 0.343 |
+| pollen_sc__inv_4 | 2.880 | 90 | sky130_fd_sc_hs__a22oi_1 (sky130_fd_sc_hs) | MY, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 35.68 | 5.5939 | diff 1.150, poly 1.176, li1 3.210, met1 0.058 |
+| pollen_sc__inv_1 | 1.440 | 34 | sky130_fd_sc_hs__inv_1 (sky130_fd_sc_hs) | R0, kit boundary at (-0.180, +0.000) um (diff bbox centre) | 36.16 | 2.4055 | diff 0.414, poly 0.352, li1 1.265, met1 0.374 |
+| pollen_sc__fill_2 | 0.960 | 21 | sky130_fd_sc_hs__fill_2 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 1.52 | 0.0192 | diff 0.000, poly 0.000, li1 0.000, met1 0.019 |
+| pollen_sc__fill_1 | 0.480 | 14 | sky130_fd_sc_hs__fill_1 (sky130_fd_sc_hs) | R0, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 1.52 | 0.0096 | diff 0.000, poly 0.000, li1 0.000, met1 0.010 |
+| pollen_sc__decap_4 | 1.920 | 46 | sky130_fd_sc_hs__decap_4 (sky130_fd_sc_hs) | MY, kit boundary at (+0.000, +0.000) um (boundary lower-left) | 43.69 | 4.7202 | diff 1.048, poly 1.270, li1 2.363, met1 0.038 |
 
 ## Notes
 
-- 717 cell pairs compared in 0.7 s (after reading the GDS); 446 kit cells with a boundary.
-- Origins are the lower-left corners of the PR boundaries (235/4, else 81/4); no mirroring or shifting is tried, so a copy moved or mirrored inside its boundary is not found equal.
+- Equal means XOR <= max(1 % of the union area, 0.005 um^2) on each of diff, poly, li1, met1 and in total, for the best of mirrors R0, MX, MY, R180 and offsets aligning the boundary, each layer's bounding box and the diff+poly centroid (+- one 5 nm grid step). An equal cell without diff and poly (rails only) is a warning (unique.equal_rails_only), not an error.
+- Closest pair against sky130_fd_sc_hd, cells with devices: pollen_sc__inv_1 vs sky130_fd_sc_hd__inv_1, XOR 60.24 % of the drawn area (R0, kit boundary at (+0.060, +0.610) um (boundary upper-right)).
+- Closest pair against sky130_fd_sc_hd, rails-only cells (no diff, no poly): pollen_sc__fill_2 vs sky130_fd_sc_hd__fill_2, XOR 67.61 % of the drawn area (R0, kit boundary at (+0.000, +0.000) um (boundary lower-left)).
+- Closest pair against sky130_fd_sc_hs, cells with devices: pollen_sc__inv_4 vs sky130_fd_sc_hs__a22oi_1, XOR 35.68 % of the drawn area (MY, kit boundary at (+0.000, +0.000) um (boundary lower-left)).
+- Closest pair against sky130_fd_sc_hs, rails-only cells (no diff, no poly): pollen_sc__fill_2 vs sky130_fd_sc_hs__fill_2, XOR 1.52 % of the drawn area (R0, kit boundary at (+0.000, +0.000) um (boundary lower-left)).
+- 945 cell pairs searched in 44.0 s (after reading our GDS), 836 kit cells with a boundary; pairs whose area difference alone rules out both equal and closest are skipped.
 
 ## Findings
 

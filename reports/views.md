@@ -2,9 +2,9 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 0 | 0 | 5.27 |
+| 23 | 0 | 0 | 3.94 |
 
-Inputs: `lib_dir` = `views/lib`, `gds` = `build/gds/pollen_sc.gds`
+Inputs: `lib_dir` = `views/lib`, `gds` = `build/gds/pollen_sc.gds`, `out_root` = `.`
 
 ## Datasheets
 
@@ -36,7 +36,7 @@ Inputs: `lib_dir` = `views/lib`, `gds` = `build/gds/pollen_sc.gds`
 
 ## Notes
 
-- wrote views/verilog/pollen_sc.v, views/lef/pollen_sc.lef, reports/vs_kit.md
+- wrote views/verilog/pollen_sc.v, views/lef/pollen_sc.lef, reports/vs_kit.md, reports/datasheets/
 
 ## Findings
 
