@@ -7,6 +7,9 @@ PY := $(VENV)/bin/python
 AUDIT := $(VENV)/bin/pollen-audit
 GDS := build/gds/pollen_sc.gds
 LEF := build/lef/pollen_sc.lef
+TLEF := build/lef/pollen_sc.tlef
+# our template's tap pitch and tech LEF, for the checks that take any library (they learn them from options)
+TAP_SPACING = $(shell $(PY) -c 'from pollen_audit.flow import template as T; print(T.TAP_SPACING)')
 JOBS ?= $(shell nproc)
 export JOBS
 ifndef PDK_ROOT
@@ -36,11 +39,10 @@ audit: setup
 	@mkdir -p reports
 	@start=$$(date +%s); status=0; \
 	$(AUDIT) signoff --jobs $(JOBS) || status=1; \
-	for chk in yield abut; do \
-	  $(AUDIT) $$chk --gds $(GDS) --lef $(LEF) || status=1; \
-	done; \
+	$(AUDIT) yield --gds $(GDS) --lef $(LEF) || status=1; \
+	$(AUDIT) abut --gds $(GDS) --lef $(LEF) --tap-spacing $(TAP_SPACING) || status=1; \
 	$(AUDIT) lefgds --gds $(GDS) --lef $(LEF) --verilog views/verilog/pollen_sc.v --liberty views/lib/*.lib || status=1; \
-	$(AUDIT) pinaccess --lef $(LEF) || status=1; \
+	$(AUDIT) pinaccess --lef $(LEF) --tlef $(TLEF) || status=1; \
 	$(AUDIT) unique --gds $(GDS) || status=1; \
 	$(AUDIT) margins || status=1; \
 	$(MAKE) --no-print-directory views || status=1; \
@@ -71,7 +73,7 @@ test-full: setup
 clean:
 	rm -rf build
 
-# The figures we aim at (pollen_audit/targets.py): reports/targets.md and TARGETS.md, exit 1 while one is unmet.
+# The figures we aim at (pollen_audit/flow/targets.py): reports/targets.md and TARGETS.md, exit 1 while one is unmet.
 targets: setup
 	$(AUDIT) targets
 

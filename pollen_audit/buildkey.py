@@ -73,7 +73,8 @@ def tool_version(exe_name: str, args: list, word: str) -> str:
 
 def code_files(start: list, pkg: Path = PKG) -> list:
     """``start`` and every module of the package in ``pkg`` that they import (``from . import x``,
-    ``from .x import y``, ``from pollen_audit(.x) import y``, at any depth in the file), transitively."""
+    ``from ..tools import magic``, ``from .x import y``, ``from pollen_audit(.x) import y``, at any depth in
+    the file), transitively."""
     pkg = Path(pkg)
     todo, done = [Path(s) for s in start], {}
     while todo:
@@ -82,20 +83,27 @@ def code_files(start: list, pkg: Path = PKG) -> list:
             continue
         done[f] = True
         for node in ast.walk(ast.parse(f.read_text(), str(f))):
-            if not isinstance(node, ast.ImportFrom):
-                continue
-            mod = node.module or ""
-            if node.level == 0:
-                if not (mod == pkg.name or mod.startswith(pkg.name + ".")):
-                    continue
-                mod = mod[len(pkg.name):].lstrip(".")
-            elif node.level > 1:
-                continue
-            if mod:
-                todo.append(pkg / (mod.replace(".", "/") + ".py"))
-            else:
-                todo += [pkg / f"{a.name}.py" for a in node.names]
+            if isinstance(node, ast.ImportFrom):
+                todo += _imported(node, f, pkg)
     return sorted(done)
+
+
+def _imported(node: ast.ImportFrom, f: Path, pkg: Path) -> list:
+    """The package files an ``from ... import ...`` in file ``f`` can read (modules or packages)."""
+    mod = node.module or ""
+    if node.level == 0:
+        if not (mod == pkg.name or mod.startswith(pkg.name + ".")):
+            return []
+        base, mod = pkg, mod[len(pkg.name):].lstrip(".")
+    else:
+        base = f.parent
+        for _ in range(node.level - 1):
+            base = base.parent
+    if mod:
+        base = base.joinpath(*mod.split("."))
+    out = [base.with_suffix(".py"), base / "__init__.py"] if mod else [base / "__init__.py"]
+    out += [base / f"{a.name}.py" for a in node.names]
+    return [p for p in out if p.exists()]
 
 
 def code_key(start: list, pkg: Path = PKG) -> str:

@@ -14,19 +14,22 @@ from pathlib import Path
 
 from .report import BadInput, ToolError, EXIT_BAD_INPUT, EXIT_TOOL_FAILED
 
-# subcommand -> module (relative to the package)
+# subcommand -> module (relative to the package). The checks take any SKY130 library; the flow commands
+# build and measure our own proving library (pollen_sc).
 CHECKS = {
-    "signoff": "signoff",        # DRC (Magic + KLayout), LVS, PEX simulation of a cell library built from sticks
-    "yield": "yieldcheck",       # contact/via redundancy and relaxed-rule deck
-    "lefgds": "lefgds",          # LEF against GDS
-    "abut": "abut",              # abutment, grid and wells
-    "margins": "margins",        # sleep-switch domino margins (issue 6), one ngspice process
-    "characterize": "characterize",  # Liberty from ngspice on the R+C extraction
-    "views": "views",            # Verilog with specify blocks, LEF copy, datasheets, vs_kit
-    "pinaccess": "pinaccess",    # on-track access points per pin (issue 7), OpenROAD cross-check
-    "unique": "unique",          # KLayout XOR of each cell against kit cells of about the same width
-    "block": "block",            # routed block through ORFS on platform/pollen_sc, DRC, LVS, STA (issue 7)
-    "targets": "targets",        # the figures we aim at, from the views and reports; unmet ones -> TARGETS.md
+    # checks (pollen_audit/checks): any library's GDS, LEF, Liberty
+    "yield": "checks.yieldcheck",        # contact/via redundancy and relaxed-rule deck
+    "lefgds": "checks.lefgds",           # LEF against GDS (both ways), pins against Verilog and Liberty
+    "abut": "checks.abut",               # abutment in every placer orientation, grid and wells
+    "pinaccess": "checks.pinaccess",     # on-track access points per pin, OpenROAD cross-check
+    "unique": "checks.unique",           # XOR of each cell against the kits' cells (mirrors, offsets)
+    # the proving library's flow (pollen_audit/flow)
+    "signoff": "flow.signoff",           # DRC (Magic + KLayout), LVS, PEX simulation of cells built from sticks
+    "characterize": "flow.characterize", # Liberty from ngspice on the R+C extraction
+    "views": "flow.views",               # Verilog with specify blocks, LEF copy, datasheets, vs_kit
+    "margins": "flow.margins",           # sleep-switch domino margins, one ngspice process
+    "block": "flow.block",               # routed block through ORFS on platform/pollen_sc, DRC, LVS, STA
+    "targets": "flow.targets",           # the figures we aim at; unmet ones -> TARGETS.md
 }
 
 
@@ -34,12 +37,7 @@ def build_parser() -> argparse.ArgumentParser:
     ap = argparse.ArgumentParser(prog="pollen-audit", description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="check", required=True)
     for name, modname in CHECKS.items():
-        try:
-            mod = importlib.import_module(f".{modname}", __package__)
-        except ModuleNotFoundError as e:
-            if e.name and e.name.endswith(modname):
-                continue          # check not built yet
-            raise
+        mod = importlib.import_module(f".{modname}", __package__)
         p = sub.add_parser(name, help=(mod.__doc__ or name).strip().splitlines()[0])
         p.add_argument("--out", type=Path, default=Path("reports"), help="report folder (default reports/)")
         mod.add_arguments(p)

@@ -26,6 +26,12 @@ def pdk_root() -> Path:
     return _from_env("PDK_ROOT", "the folder that holds sky130A", "sky130A")
 
 
+def build_dir() -> Path:
+    """Where everything generated goes: $POLLEN_BUILD, else build/ beside the package (the repository's
+    build/). The tests give each session a fresh folder, so no test reads what an earlier run left."""
+    return Path(os.environ.get("POLLEN_BUILD") or Path(__file__).resolve().parents[1] / "build").resolve()
+
+
 def flow_home() -> Path:
     """$FLOW_HOME, OpenROAD-flow-scripts' flow folder."""
     return _from_env("FLOW_HOME", "OpenROAD-flow-scripts' flow folder", "Makefile")

@@ -41,9 +41,15 @@ def pytest_sessionfinish(session, exitstatus):
 
 
 @pytest.fixture(scope="session")
+def library_tlef(library_views) -> Path:
+    """Our tech LEF (the kit's layers and vias, our site and tracks), written beside the library LEF."""
+    return library_views[1].with_suffix(".tlef")
+
+
+@pytest.fixture(scope="session")
 def library_views() -> tuple[Path, Path]:
-    """Our library's GDS and LEF, built from the sticks in this session's build folder."""
-    from pollen_audit import library, signoff
+    """Our library's GDS and LEF (and tech LEF), built from the sticks in this session's build folder."""
+    from pollen_audit.flow import library, signoff
     every = library.cells()
     signoff.build_layout(every)
     return signoff.library_views(every)

@@ -11,7 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import hdlib  # noqa: E402
 
-from pollen_audit import abut, cli  # noqa: E402
+from pollen_audit.checks import abut
+from pollen_audit import cli  # noqa: E402
 
 pytestmark = pytest.mark.skipif(not hdlib.have_pdk(), reason="needs $PDK_ROOT sky130_fd_sc_hd")
 INV, NAND, TAP = hdlib.P + "inv_1", hdlib.P + "nand2_1", hdlib.P + "tapvpwrvgnd_1"

@@ -9,7 +9,6 @@ fast tests check the platform generator, the block Verilog and the stub Liberty.
 from __future__ import annotations
 
 import argparse
-import importlib.util
 import json
 import re
 import shutil
@@ -17,17 +16,14 @@ import subprocess
 
 import pytest
 
-from pollen_audit import block, library
-from pollen_audit import template as T
+from pollen_audit.flow import block, library
+from pollen_audit.flow import template as T
 
 REPO = library.REPO
 
 
 def _generate_mod():
-    spec = importlib.util.spec_from_file_location("pollen_platform_generate", REPO / "platform/pollen_sc/generate.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
+    return library.platform_generator()
 
 
 def test_tech_lef_and_tracks_come_from_the_template():

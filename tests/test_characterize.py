@@ -11,7 +11,9 @@ from pathlib import Path
 
 import pytest
 
-from pollen_audit import characterize as CH, library, liberty, magic, stick
+from pollen_audit.flow import characterize as CH, library, stick
+from pollen_audit.formats import liberty
+from pollen_audit.tools import magic
 
 REPO = library.REPO
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -374,9 +376,9 @@ def test_cache_key_covers_models_tool_code_sources(tmp_path, monkeypatch):
     shutil.copytree(CH.PKG, pkg, ignore=shutil.ignore_patterns("__pycache__"))
     monkeypatch.setattr(CH, "PKG", pkg)
     assert parts() == p2
-    (pkg / "unique.py").write_text((pkg / "unique.py").read_text() + "\n# edited\n")   # not used by characterize
+    (pkg / "checks/unique.py").write_text((pkg / "checks/unique.py").read_text() + "\n# edited\n")   # not used by characterize
     assert parts() == p2
-    (pkg / "pexsim.py").write_text((pkg / "pexsim.py").read_text() + "\n# edited\n")
+    (pkg / "flow/pexsim.py").write_text((pkg / "flow/pexsim.py").read_text() + "\n# edited\n")
     p3 = parts()
     assert {k for k in p2 if p2[k] != p3[k]} == {"code"}
     assert run() is False and run() is True
@@ -390,7 +392,7 @@ def test_cache_key_covers_models_tool_code_sources(tmp_path, monkeypatch):
 
 
 def test_code_files_follow_imports():
-    files = {f.name for f in CH.code_files([CH.PKG / "characterize.py"])}
+    files = {f.name for f in CH.code_files([CH.PKG / "flow" / "characterize.py"])}
     assert {"characterize.py", "liberty.py", "pexsim.py", "domino_char.py", "margins.py", "vmodel.py"} <= files
     assert "unique.py" not in files and "views.py" not in files
 

@@ -22,7 +22,10 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import ourlib  # noqa: E402
 
-from pollen_audit import characterize as CH, cli, liberty, library, magic, signoff  # noqa: E402
+from pollen_audit.flow import characterize as CH, library, signoff
+from pollen_audit import cli
+from pollen_audit.formats import liberty
+from pollen_audit.tools import magic  # noqa: E402
 
 TT = "tt_025C_1v80"
 

@@ -7,7 +7,7 @@ import shutil
 
 import pytest
 
-from pollen_audit import dominosim, library, signoff, stick
+from pollen_audit.flow import dominosim, library, signoff, stick
 
 DOMINO = [c for c in library.cells() if c.kind == "domino"]
 NAMES = {c.key for c in DOMINO}

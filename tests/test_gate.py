@@ -12,7 +12,9 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import hdlib  # noqa: E402
 import ourlib  # noqa: E402
 
-from pollen_audit import cli, library, lvs, signoff  # noqa: E402
+from pollen_audit import cli  # noqa: E402
+from pollen_audit.flow import extraction, library, signoff  # noqa: E402
+from pollen_audit.tools import lvs  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -131,7 +133,8 @@ def test_crashed_magic_is_a_tool_failure(tmp_path, monkeypatch, capsys):
 
 
 def test_crashed_ngspice_is_a_tool_failure(tmp_path, monkeypatch, capsys):
-    from pollen_audit import magic, stick
+    from pollen_audit.tools import magic
+    from pollen_audit.flow import stick
     c = library.cells(["dand2_1"])[0]
     pex = tmp_path / "pex"
     stick.convert(c.stick, tmp_path / "mag")
@@ -148,13 +151,13 @@ def test_extraction_is_rebuilt_when_what_made_it_changes(tmp_path, monkeypatch):
     """build/pex/<cell>.spice is reused only under the same key: the stick, the converter/Magic code, Magic's
     tech files and version. Each change rebuilds it; no change reuses it."""
     build, cell = ourlib.damaged_build(tmp_path, "inv_1", ourlib.untouched)
-    net = signoff.extraction(cell, build)
+    net = extraction.current(cell, build)
     first = net.stat().st_mtime_ns
-    assert signoff.extraction(cell, build).stat().st_mtime_ns == first          # current: reused
+    assert extraction.current(cell, build).stat().st_mtime_ns == first          # current: reused
     cell.stick.write_text(cell.stick.read_text().replace("pin A 0.155 1.13", "pin A 0.155 1.12"))
-    assert signoff.extraction(cell, build).stat().st_mtime_ns != first          # the stick changed
+    assert extraction.current(cell, build).stat().st_mtime_ns != first          # the stick changed
     second = net.stat().st_mtime_ns
-    real = signoff.buildkey.tool_version
-    monkeypatch.setattr(signoff.buildkey, "tool_version",
+    real = extraction.buildkey.tool_version
+    monkeypatch.setattr(extraction.buildkey, "tool_version",
                         lambda exe, args, word: "9.9.999" if exe == "magic" else real(exe, args, word))
-    assert signoff.extraction(cell, build).stat().st_mtime_ns != second         # another Magic
+    assert extraction.current(cell, build).stat().st_mtime_ns != second         # another Magic

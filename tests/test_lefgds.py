@@ -284,7 +284,7 @@ def test_tap_body_pins_tied_in_layout(tap_copy, tmp_path):
 
 def test_our_library_with_our_views(library_views, tmp_path):
     """Our GDS and LEF built from source, against views/verilog and views/lib: clean both ways."""
-    from pollen_audit import library
+    from pollen_audit.flow import library
     gds, lef = library_views
     views = library.REPO / "views"
     libs = sorted(str(p) for p in (views / "lib").glob("*.lib"))
@@ -295,7 +295,7 @@ def test_our_library_with_our_views(library_views, tmp_path):
 
 
 def test_our_library_pin_renamed(library_views, tmp_path):
-    from pollen_audit import library
+    from pollen_audit.flow import library
     gds, lef = library_views
     lef = Path(shutil.copy(lef, tmp_path / "lib.lef"))
     cell = "pollen_sc__inv_1"

@@ -7,12 +7,12 @@ from pathlib import Path
 
 import pytest
 
-from pollen_audit import library, margins, signoff
+from pollen_audit.flow import extraction, library, margins
 
 
 
 def _pex(key: str) -> Path:
-    return signoff.extraction(library.CellSource(library.CELLS_DIR / key))
+    return extraction.current(library.CellSource(library.CELLS_DIR / key))
 
 
 def cut_sleep_switch(text: str, name: str, new: str) -> str:

@@ -13,7 +13,8 @@ from pathlib import Path
 
 import pytest
 
-from pollen_audit import pexsim, vmodel
+from pollen_audit.flow import pexsim
+from pollen_audit.tools import vmodel
 
 CASES = Path(__file__).parent / "cases"
 PDK = Path(os.environ.get("PDK_ROOT", "PDK_ROOT-is-not-set"))

@@ -98,26 +98,24 @@ def test_openroad_agrees_on_kit_cells(lef, tmp_path):
 
 @pytest.mark.slow
 @pytest.mark.skipif(not shutil.which("openroad"), reason="needs openroad")
-def test_our_library_with_openroad(tmp_path, library_views):
+def test_our_library_with_openroad(tmp_path, library_views, library_tlef):
     _, our_lef = library_views
-    rc = cli.main(["pinaccess", "--lef", str(our_lef), "--openroad", "--out", str(tmp_path)])
+    rc = cli.main(["pinaccess", "--lef", str(our_lef), "--tlef", str(library_tlef), "--openroad",
+                   "--out", str(tmp_path)])
     js = json.loads((tmp_path / "pinaccess.json").read_text())
-    assert rc in (0, 1)
-    assert js["inputs"]["tracks"] == "pollen_audit/template.py TRACKS"
+    assert rc == 0, [f["message"] for f in js["findings"] if f["severity"] == "error"]
+    assert js["inputs"]["tracks"].endswith("pollen_sc.tlef PITCH/OFFSET")
     assert not [f for f in js["findings"] if f["rule"] == "pinaccess.openroad_disagrees"], js["findings"]
 
 
-def test_every_pin_of_ours_has_two_access_points(tmp_path):
-    """Issue 7 target on our library, built from source at test time: no pin below two on-track points."""
-    from pollen_audit import library, magic, signoff, stick
-    cells = library.cells()
-    for c in cells:
-        stick.convert(c.stick, tmp_path / "mag")
-        magic.write_lef(tmp_path / "mag", c.name, tmp_path / "lef")
-    lef = signoff.merge_lef(cells, tmp_path / "pollen_sc.lef", lef_dir=tmp_path / "lef")
-    rc = cli.main(["pinaccess", "--lef", str(lef), "--out", str(tmp_path / "r")])
+def test_every_pin_of_ours_has_two_access_points(tmp_path, library_views, library_tlef):
+    """Issue 7 target on our library, built from source at test time: no pin below two on-track points, on
+    the tracks of our tech LEF (the check learns them from its input, not from our template)."""
+    from pollen_audit.flow import library
+    _, lef = library_views
+    rc = cli.main(["pinaccess", "--lef", str(lef), "--tlef", str(library_tlef), "--out", str(tmp_path / "r")])
     js = json.loads((tmp_path / "r" / "pinaccess.json").read_text())
-    assert js["summary"]["cells"] == len(cells)
+    assert js["summary"]["cells"] == len(library.cells())
     assert rc == 0, [f["message"] for f in js["findings"] if f["severity"] == "error"]
 
 

@@ -86,7 +86,7 @@ def exported(tmp_path_factory):
                     "create it and `pip install sky130-hdl21`")
     out = tmp_path_factory.mktemp("schematic")
     proc = subprocess.run(
-        [str(VENV_PY), "-m", "pollen_audit.schematic", "--out", str(out), *EXPECTED],
+        [str(VENV_PY), "-m", "pollen_audit.flow.schematic", "--out", str(out), *EXPECTED],
         cwd=ROOT, capture_output=True, text=True, timeout=300,
     )
     assert proc.returncode == 0, proc.stderr
@@ -117,7 +117,7 @@ def test_unknown_cell_is_bad_input(tmp_path):
     if not VENV_PY.exists():
         pytest.skip("Hdl21 venv missing (.venv-hdl21)")
     proc = subprocess.run(
-        [str(VENV_PY), "-m", "pollen_audit.schematic", "--out", str(tmp_path), "no_such_cell"],
+        [str(VENV_PY), "-m", "pollen_audit.flow.schematic", "--out", str(tmp_path), "no_such_cell"],
         cwd=ROOT, capture_output=True, text=True, timeout=120,
     )
     assert proc.returncode == 2

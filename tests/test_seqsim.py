@@ -1,4 +1,4 @@
-"""Flip-flop function test and setup/hold bisection on netlists (pollen_audit.seqsim).
+"""Flip-flop function test and setup/hold bisection on netlists (pollen_audit.flow.seqsim).
 
 The netlists under test are the Hdl21 schematics exported at test time through .venv-hdl21 (they
 simulate the same devices as the layouts; the R+C extractions of all six flops' layouts are simulated by
@@ -21,8 +21,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from pollen_audit import seqsim
-from pollen_audit.library import CellSource
+from pollen_audit.flow import seqsim
+from pollen_audit.flow.library import CellSource
 
 ROOT = Path(__file__).resolve().parent.parent
 VENV_PY = ROOT / ".venv-hdl21" / "bin" / "python"
@@ -77,7 +77,7 @@ def schematics(tmp_path_factory):
     if not VENV_PY.exists():
         pytest.skip("Hdl21 venv missing (.venv-hdl21)")
     out = tmp_path_factory.mktemp("flop_schematics")
-    r = subprocess.run([str(VENV_PY), "-m", "pollen_audit.schematic", "--out", str(out), *FLOPS],
+    r = subprocess.run([str(VENV_PY), "-m", "pollen_audit.flow.schematic", "--out", str(out), *FLOPS],
                        cwd=ROOT, capture_output=True, text=True)
     assert r.returncode == 0, r.stderr
     return out

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from pollen_audit import library, signoff
+from pollen_audit.flow import library, signoff
 
 SCHEM = library.BUILD / "schematic"
 
@@ -40,8 +40,8 @@ def test_abutment_array_covers_every_placement(which):
     every ordered pair side by side in the 8 row orientation pairs and stacked in the 8 alternate-row
     combinations; only the pairs too wide to stand between two tap columns (no placer makes them) are left
     out. Rows hold only their family's orientations, nothing overlaps, and tap columns stay aligned."""
-    from pollen_audit import abut
-    from pollen_audit import template as T
+    from pollen_audit.checks import abut
+    from pollen_audit.flow import template as T
     cells = library.cells(SUPPORT) if which == "support" else library.cells()
     pl, info = signoff.abutment_array(cells)
     got = signoff.abutting_in_tiles(pl, info["tiles"])
@@ -75,7 +75,7 @@ BUF4_GATE_TO_TOP = "\nrect poly 1.685 3.16 1.835 3.33   # the x = 1.76 gate draw
 
 def _stacked_at(pl, box):
     """(below cell, orientation, above cell, orientation) of stacked cells whose seam the box touches."""
-    from pollen_audit import template as T
+    from pollen_audit.flow import template as T
     x0, y0, x1, y1 = box
     out = set()
     for k in range(int(y0 // T.ROW_H), int(y1 // T.ROW_H) + 2):
@@ -94,7 +94,7 @@ def test_abutment_array_catches_gate_at_top_edge(tmp_path):
     gate (poly.2: 0.21 um). The array of buf_4, tap and fill (all 144 required placements) fails in both
     decks with poly.2, with a Magic marker on an R0-under-R180 buf_4 seam (today's array never stacked R0
     under R180); the untouched copy is clean."""
-    from pollen_audit import stick
+    from pollen_audit.flow import stick
     sys.path.insert(0, str(Path(__file__).parent / "cases"))
     import ourlib
     fill = next(c for c in library.cells() if c.kind == "fill" and c.sites == 1)

@@ -8,7 +8,8 @@ import re
 import subprocess
 import sys
 
-from pollen_audit import cli, library, targets
+from pollen_audit import cli
+from pollen_audit.flow import library, targets
 
 REPO = library.REPO
 

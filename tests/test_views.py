@@ -7,7 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from pollen_audit import characterize as CH, library, liberty, magic, pexsim, signoff, stick, views, vmodel
+from pollen_audit.flow import characterize as CH, library, pexsim, signoff, stick, views
+from pollen_audit.formats import liberty
+from pollen_audit.tools import magic, vmodel
 
 REPO = library.REPO
 

@@ -11,7 +11,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import hdlib  # noqa: E402
 
-from pollen_audit import cli, lefgds  # noqa: E402
+from pollen_audit import cli
+from pollen_audit.checks import lefgds  # noqa: E402
 
 pytestmark = pytest.mark.skipif(not hdlib.have_pdk(), reason="needs $PDK_ROOT sky130_fd_sc_hd")
 INV = hdlib.P + "inv_1"

@@ -9,7 +9,7 @@ from __future__ import annotations
 import shutil
 from pathlib import Path
 
-from pollen_audit import library, stick
+from pollen_audit.flow import library, stick
 
 
 def damaged_build(tmp_path: Path, key: str, edit) -> tuple[Path, library.CellSource]:

@@ -23,7 +23,7 @@ from __future__ import annotations
 import itertools
 
 from . import characterize as CH
-from . import liberty
+from ..formats import liberty
 from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, _rel, edge_meas, half_period,
                            leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
 

@@ -10,8 +10,8 @@ import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import env
-from .report import ToolError
+from .. import env
+from ..report import ToolError
 
 GROUPS = ("feol", "beol", "offgrid", "seal", "floating_met")
 

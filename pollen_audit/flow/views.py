@@ -30,8 +30,9 @@ import subprocess
 import tempfile
 from pathlib import Path
 
-from . import characterize as CH, library, liberty
-from .report import BadInput, Report
+from . import characterize as CH, library
+from ..formats import liberty
+from ..report import BadInput, Report
 
 REPO = library.REPO
 VERILOG = REPO / "views" / "verilog" / "pollen_sc.v"

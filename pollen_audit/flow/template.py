@@ -6,69 +6,17 @@ TEMPLATE.md explains each choice. Nothing here is copied from a kit cell.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
+
+from ..sky130 import RULES, rule  # noqa: F401  (the generators read the kit's rule values through the template)
 
 LIB = "pollen_sc"            # library prefix: cells are named pollen_sc__<func>_<drive>
 GRID_UM = 0.005               # manufacturing grid (x.1b offgrid rules)
-MAGIC_UNITS_PER_UM = 200      # Magic internal units at `magscale 1 2` (0.005 um each)
 
 # ---------------------------------------------------------------- row and site
 ROW_H = 3.33                  # 9 horizontal tracks of 0.37 um
 SITE_W = 0.48
 SITE_NAME = "pollen_site"
-
-# ---------------------------------------------------------------- kit rules used by the generators (um)
-@dataclass(frozen=True)
-class Rule:
-    rid: str                  # the kit's rule id
-    value: float              # um (or um^2 for areas)
-    what: str
-
-
-RULES = {r.rid: r for r in [
-    Rule("difftap.1", 0.15, "min diff/tap width"),
-    Rule("difftap.3", 0.27, "min diff/tap spacing"),
-    Rule("difftap.8", 0.18, "nwell enclosure of pdiff"),
-    Rule("difftap.9", 0.34, "ndiff spacing to nwell"),
-    Rule("difftap.10", 0.18, "nwell enclosure of n-tap"),
-    Rule("difftap.11", 0.13, "p-tap spacing to nwell"),
-    Rule("nwell.1", 0.84, "min nwell width"),
-    Rule("nwell.2a", 1.27, "min nwell spacing"),
-    Rule("poly.1a", 0.15, "min poly width (gate length)"),
-    Rule("poly.2", 0.21, "min poly spacing"),
-    Rule("poly.4", 0.075, "poly spacing to diff"),
-    Rule("poly.7", 0.25, "diff extension beyond gate (source/drain)"),
-    Rule("poly.8", 0.13, "poly endcap beyond diff"),
-    Rule("licon.1", 0.17, "licon size"),
-    Rule("licon.2", 0.17, "licon spacing"),
-    Rule("licon.5a", 0.04, "diff enclosure of licon"),
-    Rule("licon.5c", 0.06, "diff enclosure of licon on one of two adjacent sides"),
-    Rule("licon.7", 0.12, "tap enclosure of licon in one direction"),
-    Rule("licon.8", 0.05, "poly enclosure of licon"),
-    Rule("licon.8a", 0.08, "poly enclosure of licon on one of two adjacent sides"),
-    Rule("licon.11", 0.055, "diff licon spacing to gate"),
-    Rule("licon.14", 0.19, "poly licon spacing to diff"),
-    Rule("li.1", 0.17, "min li1 width"),
-    Rule("li.3", 0.17, "min li1 spacing"),
-    Rule("li.5", 0.08, "li1 enclosure of licon on two opposite sides"),
-    Rule("li.6", 0.0561, "min li1 area"),
-    Rule("ct.1", 0.17, "mcon size"),
-    Rule("ct.2", 0.19, "mcon spacing"),
-    Rule("m1.1", 0.14, "min met1 width"),
-    Rule("m1.2", 0.14, "min met1 spacing"),
-    Rule("m1.4", 0.03, "met1 enclosure of mcon"),
-    Rule("m1.5", 0.06, "met1 enclosure of mcon on two adjacent sides"),
-    Rule("m1.6", 0.083, "min met1 area"),
-    Rule("nsdm.1", 0.38, "min n+/p+ implant spacing"),
-    Rule("nsdm.2", 0.38, "min n+/p+ implant width"),
-    Rule("psdm.5a", 0.125, "implant enclosure of diff/tap"),
-    Rule("LU.2", 15.0, "max distance from an n/p diffusion to a tap of the same well (latch-up)"),
-]}
-
-
-def rule(rid: str) -> float:
-    return RULES[rid].value
-
 
 # ---------------------------------------------------------------- power rails (met1 over li1, mcon stitched)
 RAIL_M1_W = 0.48              # met1 rail, centred on the row edge: 0.24 inside the cell
@@ -126,19 +74,6 @@ DEVICES = {
     "sky130_fd_pr__pfet_01v8_lvt": "pfetlvt",
 }
 
-# ---------------------------------------------------------------- GDS layers (kit numbers, for checks that read GDS)
-GDS = {
-    "nwell": (64, 20), "pwell_label": (64, 59), "diff": (65, 20), "tap": (65, 44),
-    "poly": (66, 20), "licon1": (66, 44), "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "hvtp": (78, 44), "lvtn": (125, 44),
-    "li1": (67, 20), "li1_label": (67, 5), "li1_pin": (67, 16), "mcon": (67, 44),
-    "met1": (68, 20), "met1_label": (68, 5), "met1_pin": (68, 16), "via": (68, 44),
-    "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16), "via2": (69, 44),
-    "met3": (70, 20), "nwell_label": (64, 5), "nwell_pin": (64, 16),
-    "areaid.standardc": (81, 4), "prBoundary": (235, 4),
-}
-
-
 def cell_name(func: str, drive: int | None = None) -> str:
     return f"{LIB}__{func}" + (f"_{drive}" if drive is not None else "")
 
@@ -146,10 +81,3 @@ def cell_name(func: str, drive: int | None = None) -> str:
 def snap(v_um: float) -> float:
     """Round to the manufacturing grid."""
     return round(round(v_um / GRID_UM) * GRID_UM, 4)
-
-
-def to_magic(v_um: float) -> int:
-    n = v_um * MAGIC_UNITS_PER_UM
-    if abs(n - round(n)) > 1e-6:
-        raise ValueError(f"{v_um} um is off the {GRID_UM} um grid")
-    return int(round(n))

@@ -17,7 +17,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .report import BadInput
+from ..report import BadInput
 
 SIG = 4          # significant digits of every table value
 

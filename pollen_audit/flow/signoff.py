@@ -19,9 +19,11 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import abut, buildkey, env, kdrc, library, lvs, magic, stick
+from ..checks import abut
+from ..report import Report
+from ..tools import kdrc, lvs, magic
+from . import extraction, library, stick
 from . import template as T
-from .report import Report, md_table
 
 BUILD = library.BUILD
 MAG = BUILD / "mag"
@@ -45,7 +47,7 @@ def build_schematics(cells, out: Path = BUILD / "schematic") -> None:
     py = library.REPO / ".venv-hdl21/bin/python"
     if not py.exists():
         raise RuntimeError(".venv-hdl21 is missing: run `make setup`")
-    p = subprocess.run([str(py), "-m", "pollen_audit.schematic", "--out", str(out)] + [c.key for c in cells],
+    p = subprocess.run([str(py), "-m", "pollen_audit.flow.schematic", "--out", str(out)] + [c.key for c in cells],
                        cwd=library.REPO, capture_output=True, text=True)
     if p.returncode != 0:
         raise RuntimeError(f"schematic export failed: {p.stderr[-2000:]}")
@@ -55,9 +57,9 @@ def build_schematics(cells, out: Path = BUILD / "schematic") -> None:
 def sandwich(cell) -> list[magic.Placement]:
     """The cell between two tap cells, as Magic's full DRC needs taps in reach."""
     tap = library.tap_cell()
-    return [magic.Placement(tap.name, 0, 0, tap.width_um),
-            magic.Placement(cell.name, tap.width_um, 0, cell.width_um),
-            magic.Placement(tap.name, tap.width_um + cell.width_um, 0, tap.width_um)]
+    return [magic.Placement(tap.name, 0, 0, tap.width_um, T.ROW_H),
+            magic.Placement(cell.name, tap.width_um, 0, cell.width_um, T.ROW_H),
+            magic.Placement(tap.name, tap.width_um + cell.width_um, 0, tap.width_um, T.ROW_H)]
 
 
 def euler_order(n: int) -> list[int]:
@@ -262,7 +264,7 @@ def _stack_bands(trails, r0: int, row_len_um: float, tap, fill, height: int = AR
 
 
 def _placements(rows: dict) -> list:
-    return [magic.Placement(c.name, x, r * T.ROW_H, c.width_um, *ORIENTS[o])
+    return [magic.Placement(c.name, x, r * T.ROW_H, c.width_um, T.ROW_H, *ORIENTS[o])
             for r, row in sorted(rows.items()) for c, o, x in row.items]
 
 
@@ -361,28 +363,6 @@ def lvs_cell(c, build: Path = BUILD) -> lvs.LvsResult:
     return lvs.run(layout, BUILD / "schematic" / f"{c.name}.spice", c.name, build / "lvs")
 
 
-def extraction_key(c) -> dict:
-    """What a cell's R+C extraction is made of: its stick, the converter and Magic code, Magic's tech set-up
-    for sky130A and Magic's version."""
-    tech = env.pdk_root() / "sky130A/libs.tech/magic"
-    return {"stick": buildkey.file_hash(c.stick),
-            "code": buildkey.code_key([buildkey.PKG / "stick.py", buildkey.PKG / "magic.py"]),
-            "tech": buildkey.files_key([tech / "sky130A.tech", tech / "sky130A.magicrc"], env.pdk_root()),
-            "magic": buildkey.tool_version("magic", ["--version"], ".")}
-
-
-def extraction(c, build: Path = BUILD) -> Path:
-    """build/pex/<name>.spice, the cell's Magic R+C extraction, rebuilt from its stick unless the one there
-    was made under the same key (``extraction_key``)."""
-    out = Path(build) / "pex" / f"{c.name}.spice"
-    parts = extraction_key(c)
-    if not buildkey.current(out, parts):
-        stick.convert(c.stick, Path(build) / "mag")
-        magic.extract_pex(Path(build) / "mag", c.name, out)
-        buildkey.stamp(out, parts)
-    return out
-
-
 PHYSICAL_ONLY = "n/a: DRC, LVS and abutment only"
 # kind -> module with pex_signoff(cell: CellSource, netlist: Path, rundir: Path) -> {"tt": {...}, "ss": {...}},
 # each corner {"pass": bool, "summary": str, ...numbers}
@@ -395,7 +375,7 @@ def pex_cell(c, build: Path = BUILD) -> dict:
     from . import pexsim
     if c.kind in ("tap", "fill"):
         return {k: {"pass": True, "summary": PHYSICAL_ONLY} for k in ("tt", "ss")}
-    net = extraction(c, build)
+    net = extraction.current(c, build)
     rundir = build / "pexsim" / c.key
     if c.kind in KIND_SIM:          # sequential and domino cells: their own stimulus and checks
         import importlib
@@ -480,10 +460,12 @@ def merge_lef(cells, out: Path, lef_dir: Path = BUILD / "lef" / "cells") -> Path
 
 def library_views(every, built: set = frozenset()) -> tuple[Path, Path]:
     """The library LEF and GDS (build/lef/pollen_sc.lef, build/gds/pollen_sc.gds) from the Magic views in
-    build/mag, which must hold every cell; cells in `built` already had their LEF written by this run."""
+    build/mag, which must hold every cell (cells in `built` already had their LEF written by this run), and
+    our tech LEF (build/lef/pollen_sc.tlef: the kit's layers, our site and tracks) for the checks."""
     for c in every:
         if c.name not in built:
             magic.write_lef(MAG, c.name, BUILD / "lef" / "cells")
+    library.write_tech_lef(BUILD / "lef" / "pollen_sc.tlef")
     lef = merge_lef(every, BUILD / "lef" / "pollen_sc.lef")
     gds = magic.write_gds(MAG, [c.name for c in every], BUILD / "gds" / "pollen_sc.gds")
     return gds, lef

@@ -51,7 +51,7 @@ class Phase:
 
 def cell_pins(cell) -> tuple[list, bool]:
     """(data inputs, has_sleep) from the Verilog model's ports."""
-    from .vmodel import _strip_comments
+    from ..tools.vmodel import _strip_comments
     text = _strip_comments(Path(cell.verilog).read_text())
     allin = re.findall(r"\binput\s+(?:wire\s+)?(\w+)", text)
     ins = [p for p in allin if p not in ("CLK", "SLEEP")]

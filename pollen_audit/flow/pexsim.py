@@ -32,7 +32,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import library
-from .report import BadInput
+from ..report import BadInput
 
 REPO = library.REPO
 BUILD = library.BUILD / "pexsim"
@@ -513,7 +513,7 @@ def nodes_name(pin: str, is_input: bool) -> str:
 
 def simulate_model(netlist, subckt: str, model, *, module: str | None = None, **kw) -> PexSimResult:
     """``simulate`` with pins and truth table read from a Verilog model file."""
-    from . import vmodel
+    from ..tools import vmodel
     ports = vmodel.parse_ports(model, module)
     table = vmodel.truth_table(model, module)
     return simulate(netlist, subckt, ports.inputs, ports.outputs, table, **kw)

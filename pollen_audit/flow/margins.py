@@ -38,7 +38,7 @@ from pathlib import Path
 from . import library, pexsim
 from .dominosim import cell_pins
 from .pexsim import CORNERS, LEVEL_FRACTION
-from .report import BadInput, Report, ToolError
+from ..report import BadInput, Report, ToolError
 
 PERIOD = 2e-9
 SLEW = 50e-12
@@ -464,8 +464,8 @@ def run(args) -> Report:
     cells = []
     for c in srcs:
         if args.pex_dir is None:
-            from .signoff import extraction
-            net = extraction(c)
+            from . import extraction
+            net = extraction.current(c)
         else:
             net = Path(args.pex_dir) / f"{c.name}.spice"
             if not net.exists():

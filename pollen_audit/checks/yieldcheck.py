@@ -25,9 +25,9 @@ from pathlib import Path
 import klayout.db as db
 
 from . import lefgds as LG
-from .report import BadInput, Report
+from ..report import BadInput, Report
 
-DEFAULT_RULES = Path(__file__).resolve().parent.parent / "rules" / "relaxed.toml"
+DEFAULT_RULES = Path(__file__).resolve().parents[2] / "rules" / "relaxed.toml"
 
 # cut -> size, spacing, lower enclosure variants (ex, ey), upper enclosure variants, keep-away
 # Lower kinds for licon1: sd (diff minus gate), tap, poly.
@@ -101,7 +101,7 @@ def run(args) -> Report:
         LG.require_file(args.spice, "spice")
     names = None
     if args.lef:
-        from . import lef as leflib
+        from ..formats import lef as leflib
         names = list(leflib.parse(args.lef).macros)
     ly = LG.load_gds(args.gds)
     if names is None:

@@ -11,7 +11,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .report import BadInput, require_file
+from ..report import BadInput, require_file
 
 
 @dataclass

@@ -15,6 +15,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..tools import magic
 from . import template as T
 
 DBU = T.GRID_UM               # one database unit = one Magic internal unit at magscale 1 2
@@ -25,7 +26,7 @@ class StickError(ValueError):
 
 
 def _u(v_um: float) -> int:
-    return T.to_magic(v_um)
+    return magic.to_magic(v_um)
 
 
 def _box(x0, y0, x1, y1) -> kdb.Box:
@@ -176,7 +177,7 @@ def _statement(cell: Cell, kw: str, args: list, where: str) -> None:
     elif kw == "implant":                    # explicit implant rectangle (n|p x0 y0 x1 y1) replaces the bands
         layer = {"n": "NSDM", "p": "PSDM"}[pos[0]]
         cell.implants.append((layer, _box(*(float(v) for v in pos[1:5]))))
-    elif kw in ("col", "term"):              # router hints (pollen_audit.cellroute); no geometry
+    elif kw in ("col", "term"):              # router hints (pollen_audit.flow.cellroute); no geometry
         pass
     elif kw == "pin":
         name = pos[0]

@@ -25,14 +25,14 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from pathlib import Path
 
-from . import env
-from . import kdrc, library, lvs, magic
+from .. import env
+from ..tools import kdrc, lvs, magic
+from . import library
 from . import template as T
-from .report import BadInput, Report, ToolError
+from ..report import BadInput, Report, ToolError
 
 REPO = library.REPO
 BUILD = library.BUILD
@@ -77,10 +77,11 @@ def block_verilog() -> Path:
 def defines(lef_path: Path) -> tuple[list[str], dict]:
     """POLLEN_HAVE_<CELL> for each later flop whose layout exists (stick file), is in the library LEF and
     whose every signal pin has an on-track access point (pinaccess); {cell: reason} for those left out."""
-    from . import lef as leflib, pinaccess
+    from ..formats import lef as leflib
+    from ..checks import pinaccess
     lef = leflib.parse(lef_path)
-    tech = pinaccess.parse_tech(pinaccess._default_tlef())
-    tracks = pinaccess.tracks_template()
+    tech = pinaccess.parse_tech(library.write_tech_lef(OUT / "pollen_sc.tlef"))
+    tracks = pinaccess.tracks_techlef(tech)
     defs, left_out = [], {}
     for k in FLOPS_LATER:
         name = T.cell_name(k)
@@ -287,7 +288,7 @@ def schematic_spice(cells: set[str], rundir: Path) -> Path:
     py = REPO / ".venv-hdl21/bin/python"
     if not py.exists():
         raise RuntimeError(".venv-hdl21 is missing: run `make setup`")
-    p = subprocess.run([str(py), "-m", "pollen_audit.schematic", "--out", str(sch)] + keys,
+    p = subprocess.run([str(py), "-m", "pollen_audit.flow.schematic", "--out", str(sch)] + keys,
                        cwd=REPO, capture_output=True, text=True)
     if p.returncode != 0:
         raise RuntimeError(f"schematic export failed: {p.stderr[-2000:]}")
@@ -436,8 +437,7 @@ def run(args) -> Report:
             rep.add(n, "block.liberty_stub", "error", f"no Liberty for {n} in {rel(lib_ss)}: ss timing on a stub")
         libs["ss"] = merged_lib(lib_ss, [cells_by_name[n] for n in miss_ss], work / "lib" / LIB_SS)
     gen = work / "platform"
-    sys.path.insert(0, str(REPO / "platform/pollen_sc"))
-    import generate as platgen
+    platgen = library.platform_generator()
     platgen.generate(gen, gds_in, lef_in, [libs["tt"]])
     n_in = platgen.power_pins_as_input(lef_in.read_text())
     if n_in:

@@ -23,10 +23,9 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import buildkey, library
+from .. import buildkey, env
 
-REPO = library.REPO
-CACHE_DIR = library.BUILD / "vmodel"
+CACHE_DIR = env.build_dir() / "vmodel"
 POWER_PINS = {"VPWR": 1, "VGND": 0, "VPB": 1, "VNB": 0}
 MAX_INPUTS = 10
 

@@ -2,7 +2,7 @@
 
 Run with the Hdl21 venv (hdl21 + sky130-hdl21), from the repository root::
 
-    .venv-hdl21/bin/python -m pollen_audit.schematic [--out build/schematic] [cells...]
+    .venv-hdl21/bin/python -m pollen_audit.flow.schematic [--out build/schematic] [cells...]
 
 For each cell ``<name>`` it imports ``cells/<name>/netlist.py`` by file path,
 calls its ``module()`` (an Hdl21 Module named ``pollen_sc__<name>``), compiles
@@ -25,7 +25,7 @@ import time
 from pathlib import Path
 
 LIB_PREFIX = "pollen_sc__"
-DEFAULT_CELLS_DIR = Path(__file__).resolve().parent.parent / "cells"
+DEFAULT_CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
 # Device subcircuits the export may instantiate (full kit names).
 KIT_DEVICE = re.compile(r"^sky130_fd_pr__\w+$")
 
@@ -100,7 +100,7 @@ def export_cell(cells_dir: Path, cell: str, out: Path) -> Path:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="python -m pollen_audit.schematic", description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(prog="python -m pollen_audit.flow.schematic", description=__doc__.splitlines()[0])
     ap.add_argument("cells", nargs="*", help="cell folder names (default: all cells with a netlist.py)")
     ap.add_argument("--out", type=Path, default=Path("build/schematic"), help="output directory")
     ap.add_argument("--cells-dir", type=Path, default=DEFAULT_CELLS_DIR, help="cells directory")

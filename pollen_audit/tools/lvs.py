@@ -8,7 +8,7 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import env
+from .. import env
 
 
 def setup_tcl() -> Path:

@@ -2,7 +2,7 @@
 
 Works on any SKY130 library (GDS + LEF). Site and row height come from the LEF's SITE (the
 macro's SITE, looked up in the LEF, the given tech LEF or the kit's tech LEFs), or from
-``pollen_audit.template`` when the library has no SITE.
+``pollen_audit.flow.template`` when the library has no SITE.
 
 Per cell: width a multiple of the site width and height equal to the row height (GDS
 boundary 235/4, else 81/4, and LEF SIZE); nwell width/spacing/notches (nwell.1, nwell.2a);
@@ -32,24 +32,27 @@ from __future__ import annotations
 
 import hashlib
 import math
-import os
+import re
 import tempfile
 import time
 from pathlib import Path
 
 import klayout.db as db
 
-from . import kdrc
-from . import lef as leflib
+from ..tools import kdrc
+from ..formats import lef as leflib
 from . import lefgds as LG
-from . import template as T
-from .report import BadInput, Report
+from .. import sky130
+from ..report import BadInput, Report
 
 SKIP_LAYERS = {(235, 4), (81, 4), (236, 0), (83, 44)}
 NWELL, NSDM, PSDM, DIFF, TAP, MET1 = (64, 20), (93, 44), (94, 20), (65, 20), (65, 44), (68, 20)
 RAIL_NETS = ("VPWR", "VGND")
-NWELL_W, NWELL_S, IMPL = T.rule("nwell.1"), T.rule("nwell.2a"), T.rule("nsdm.1")
-LU2 = T.rule("LU.2")
+NWELL_W, NWELL_S, IMPL = sky130.rule("nwell.1"), sky130.rule("nwell.2a"), sky130.rule("nsdm.1")
+LU2 = sky130.rule("LU.2")
+# Tap pitch when neither --tap-spacing nor --tapcell is given: the sky130hd/sky130hs platforms of
+# OpenROAD-flow-scripts place taps with `tapcell -distance 14` (um).
+DEFAULT_TAP_SPACING_UM = 14.0
 
 # ------------------------------------------------------------------ what a placer can make
 # Rows alternate R0 (DEF N) and MX (FS). In a row every cell stands in the row's orientation or, where the
@@ -96,6 +99,36 @@ def required_abutments(names, allowed: dict | None = None, fits=None) -> set:
     return req
 
 
+def site_from_cells(ly: db.Layout, names: list) -> tuple[float, float]:
+    """(site width, row height) in um from the cells' boundaries, when no SITE is given: the most common
+    height, and the greatest common divisor of the widths of the cells of that height."""
+    from collections import Counter
+    boxes = [LG.boundary(ly, ly.cell(n))[0] for n in names if ly.cell(n) is not None]
+    boxes = [b for b in boxes if b is not None]
+    if not boxes:
+        raise BadInput("no SITE (give --lef with SITE or --tlef) and no cell with a PR boundary to learn it from")
+    h = Counter(b.height() for b in boxes).most_common(1)[0][0]
+    w = 0
+    for b in boxes:
+        if b.height() == h:
+            w = math.gcd(w, b.width())
+    return w * ly.dbu, h * ly.dbu
+
+
+def tap_spacing_um(args) -> tuple[float, str]:
+    """The tap pitch and where it came from: --tap-spacing, else the --tapcell script's `-distance`, else the
+    stated default."""
+    if args.tap_spacing is not None:
+        return args.tap_spacing, "--tap-spacing"
+    if args.tapcell is not None:
+        text = LG.require_file(args.tapcell, "tcl").read_text()
+        m = re.search(r"-distance\s+([0-9.]+)", text)
+        if not m:
+            raise BadInput(f"{args.tapcell}: no `tapcell -distance N` in this tapcell script")
+        return float(m.group(1)), f"{LG.show_path(args.tapcell)} (-distance)"
+    return DEFAULT_TAP_SPACING_UM, "default (sky130hd/hs platforms' tapcell -distance 14)"
+
+
 def add_arguments(p):
     p.add_argument("--gds", required=True, type=Path, help="library GDS")
     p.add_argument("--lef", type=Path, default=None, help="library cell LEF (SITE, SIZE, CLASS)")
@@ -103,8 +136,11 @@ def add_arguments(p):
     p.add_argument("--cells", nargs="*", default=[], help="cell names or globs (default: all)")
     p.add_argument("--site", default=None, help="site name (default: from the LEF macros)")
     p.add_argument("--tap-cell", default=None, help="tap cell (default: LEF CLASS CORE WELLTAP, else a cell with tap and no diff)")
-    p.add_argument("--tap-spacing", type=float, default=T.TAP_SPACING,
-                   help=f"tap cell pitch in a row, um (default {T.TAP_SPACING}, template.TAP_SPACING)")
+    p.add_argument("--tap-spacing", type=float, default=None,
+                   help=f"tap cell pitch in a row, um (default: from --tapcell, else {DEFAULT_TAP_SPACING_UM}, the "
+                        "sky130hd/hs platforms' `tapcell -distance 14`)")
+    p.add_argument("--tapcell", type=Path, default=None,
+                   help="the library's ORFS tapcell script: the pitch is its `tapcell -distance N`")
     p.add_argument("--depth", type=float, default=1.0, help="edge profile depth, um (default 1.0)")
     p.add_argument("--no-drc", action="store_true", help="skip the kit DRC on seam windows")
     p.add_argument("--keep", type=Path, default=None, help="keep the seam GDS and DRC report in this folder")
@@ -191,9 +227,10 @@ def run(args) -> Report:
     t_start = time.monotonic()
     sev_err = "error"
     sev_warn = "warning"
+    args.tap_spacing, tap_src = tap_spacing_um(args)
     rep = Report("abut", {"gds": LG.show_path(args.gds), "lef": LG.show_path(args.lef) if args.lef else None,
                           "cells": " ".join(LG.split_cells(args.cells)) or "all",
-                          "tap_spacing_um": args.tap_spacing, "depth_um": args.depth,
+                          "tap_spacing_um": f"{args.tap_spacing} ({tap_src})", "depth_um": args.depth,
                           "drc": not args.no_drc, "report_only": bool(args.report_only)})
     for t in args.tlef:
         LG.require_file(t, "lef")
@@ -210,10 +247,12 @@ def run(args) -> Report:
     if site is not None and site.size:
         site_w, row_h, site_src = site.size[0], site.size[1], f"SITE {site_name} from {where}"
     else:
-        site_w, row_h, site_src = T.SITE_W, T.ROW_H, "pollen_audit.template (no SITE found)"
+        site_w, row_h = site_from_cells(ly, cells)
+        site_src = "no SITE found: row height = the most common cell height, site width = the greatest " \
+                   "common divisor of the cell widths"
         if site_name:
             rep.add("-", "abut.site", sev_warn, f"SITE {site_name} not defined in the LEF or a tech LEF; "
-                    f"using the template site {T.SITE_W} x {T.ROW_H} um")
+                    f"using {site_w} x {row_h} um from the cells' boundaries")
     rep.inputs["site"] = f"{site_w} x {row_h} um ({site_src})"
     SW, RH = U(site_w), U(row_h)
 

@@ -37,8 +37,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import lef as leflib
-from .report import BadInput, Report, require_file
+from ..formats import lef as leflib
+from ..report import BadInput, Report, require_file
 
 # LEF layer name -> (drawing, pin, [label purposes])
 LAYERS = {

@@ -5,10 +5,9 @@ non-routing layers are left out) and each routing layer the pin has shapes on:
 
 * candidate points are the intersections of the horizontal and vertical routing tracks of the
   via's two metal layers (li1 and met1 pins: met1 x met2 tracks; a metN pin, N >= 2: metN x metN+1),
-  in the cell's own coordinates. Tracks come from ``template.TRACKS`` (``--tracks template``, the
-  default for a LEF whose macros use ``pollen_site``), from the tech LEF's layer PITCH/OFFSET and
-  DIRECTION (``--tracks techlef``) or from an OpenROAD platform's ``make_tracks.tcl`` (a file path;
-  the preferred direction of each layer is taken from the tech LEF);
+  in the cell's own coordinates. Tracks come from the tech LEF's layer PITCH/OFFSET and DIRECTION
+  (``--tracks techlef``, the default) or from an OpenROAD platform's ``make_tracks.tcl`` (a file
+  path; the preferred direction of each layer is taken from the tech LEF);
 * a point is an access point when one of the tech LEF's fixed vias from the pin layer to the next
   layer up (``VIA ... DEFAULT``: L1M1_PR, L1M1_PR_R, ... for li1; M1M2_PR, ... for met1) placed
   there has its lower-layer shape inside the pin shape (union of the pin's rects/polygons on that
@@ -38,11 +37,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import env
-from . import lef as leflib
-from . import template as T
+from .. import env
+from ..formats import lef as leflib
 from .lefgds import select_cells, show_path, split_cells
-from .report import BadInput, Report, ToolError, require_file
+from ..report import BadInput, Report, ToolError, require_file
 
 DBU = 1000                       # integer nm
 METAL_ORDER = ["li1", "met1", "met2", "met3", "met4", "met5"]
@@ -136,10 +134,6 @@ class Track:
     direction: str                   # HORIZONTAL (a y line) | VERTICAL (an x line)
     pitch: float
     offset: float
-
-
-def tracks_template() -> dict:
-    return {k: Track(v.direction, v.pitch, v.offset) for k, v in T.TRACKS.items()}
 
 
 def tracks_techlef(tech: Tech) -> dict:
@@ -432,8 +426,8 @@ def add_arguments(p):
     p.add_argument("--tlef", type=Path, default=None,
                    help="tech LEF with layers and fixed vias (default: $PDK_ROOT sky130_fd_sc_hd__nom.tlef)")
     p.add_argument("--tracks", default=None,
-                   help="'template' (pollen_sc TRACKS), 'techlef' (layer PITCH/OFFSET) or a make_tracks.tcl "
-                        "file (default: template for pollen_site macros, else techlef)")
+                   help="'techlef' (the tech LEF's layer PITCH/OFFSET, the default) or an OpenROAD platform's "
+                        "make_tracks.tcl file")
     p.add_argument("--cells", nargs="*", default=[], help="cell names or globs (default: all LEF macros)")
     p.add_argument("--min-access", type=int, default=2, help="access points a pin needs (default 2)")
     p.add_argument("--openroad", action="store_true", help="cross-check with OpenROAD's pin_access")
@@ -449,11 +443,8 @@ def run(args) -> Report:
     lef = leflib.parse(args.lef)
     tech = parse_tech(tlef)
     cells = select_cells(list(lef.macros), split_cells(args.cells), "LEF")
-    sites = {lef.macros[c].site for c in cells}
-    mode = args.tracks or ("template" if sites == {T.SITE_NAME} else "techlef")
-    if mode == "template":
-        tracks, track_src = tracks_template(), "pollen_audit/template.py TRACKS"
-    elif mode == "techlef":
+    mode = args.tracks or "techlef"
+    if mode == "techlef":
         tracks, track_src = tracks_techlef(tech), f"{show_path(tlef)} PITCH/OFFSET"
     else:
         tracks, track_src = tracks_make_tracks(mode, tech), _flow_path(mode)

@@ -55,9 +55,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from . import buildkey, library, liberty, pexsim
-from .buildkey import file_hash
-from .report import BadInput, Report
+from .. import buildkey
+from . import library, pexsim
+from ..formats import liberty
+from ..buildkey import file_hash
+from ..report import BadInput, Report
 
 REPO = library.REPO
 BUILD = library.BUILD / "char"
@@ -100,8 +102,8 @@ def lib_path(corner: str, lib_dir: Path = LIB_DIR) -> Path:
 
 def netlist_of(c) -> Path:
     """The cell's current R+C extraction (build/pex/<name>.spice, rebuilt from the stick when stale)."""
-    from .signoff import extraction
-    return extraction(c)
+    from . import extraction
+    return extraction.current(c)
 
 
 # ----------------------------------------------------------------------------- kit reference
@@ -442,7 +444,7 @@ def _cell_base(c, corner: LibCorner, pg_pins=None) -> dict:
 
 
 def plan_logic(c, corner: LibCorner, slews=None, loads=None) -> tuple:
-    from . import vmodel
+    from ..tools import vmodel
     ports = vmodel.parse_ports(c.verilog, c.name)
     table = vmodel.truth_table(c.verilog, c.name)
     ins, outs = ports.inputs, ports.outputs
@@ -473,7 +475,7 @@ def plan_logic(c, corner: LibCorner, slews=None, loads=None) -> tuple:
 
 
 def plan_tie(c, corner: LibCorner, **_) -> tuple:
-    from . import vmodel
+    from ..tools import vmodel
     ports = vmodel.parse_ports(c.verilog, c.name)
     table = vmodel.truth_table(c.verilog, c.name)
     levels = table[()]
@@ -697,7 +699,7 @@ class FlopBench:
 def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=None) -> tuple:
     """Rising-edge flop (dfrtp / dfstp / dfbbp-like): CLK->Q/Q_N NLDM tables, async clear/preset
     arcs, setup/hold, recovery/removal (3 x 3), min pulse widths, leakage per state."""
-    from . import vmodel
+    from ..tools import vmodel
     ports = vmodel.parse_ports(c.verilog, c.name) if c.verilog.exists() else None
     ins = ports.inputs if ports else c.pins["inputs"]
     outs = ports.outputs if ports else c.pins["outputs"]
@@ -1050,7 +1052,7 @@ def tool_key() -> str:
     return buildkey.tool_version(NGSPICE, ["-v"], "ngspice")
 
 
-PKG = Path(__file__).resolve().parent
+PKG = buildkey.PKG                 # the package root: code keys name files relative to it
 
 
 def code_files(start: list, pkg: Path | None = None) -> list:
@@ -1066,7 +1068,7 @@ def plan_module_file(c) -> Path:
     import sys
     plan = KINDS.get(c.kind)
     f = Path(sys.modules[plan.__module__].__file__ if plan is not None else __file__).resolve()
-    return PKG / f.relative_to(Path(__file__).resolve().parent)
+    return PKG / f.relative_to(buildkey.PKG)
 
 
 def cache_key_parts(c, netlist: Path, corner: LibCorner, extra: str = "") -> dict:
@@ -1078,7 +1080,7 @@ def cache_key_parts(c, netlist: Path, corner: LibCorner, extra: str = "") -> dic
     return {"version": str(VERSION), "grid": extra, "corner": corner.name,
             "netlist": file_hash(netlist), "sources": src.hexdigest()[:16],
             "models": models_key(corner), "ngspice": tool_key(),
-            "code": code_key([PKG / "characterize.py", plan_module_file(c)])}
+            "code": code_key([PKG / "flow" / "characterize.py", plan_module_file(c)])}
 
 
 def _digest(c, netlist: Path, extra: str = "", corner: LibCorner | None = None) -> str:
@@ -1504,4 +1506,4 @@ def _rel(p) -> str:
         return str(p)
 
 
-from . import domino_char  # noqa: E402,F401  (registers kind "domino": pollen_audit/domino_char.py)
+from . import domino_char  # noqa: E402,F401  (registers kind "domino": pollen_audit/flow/domino_char.py)

@@ -1,7 +1,7 @@
 """The proving library's sources: one folder per cell under cells/.
 
 cells/<dir>/<dir>.stick   stick diagram (layout source)
-cells/<dir>/netlist.py    Hdl21 schematic (LVS source, exported by pollen_audit.schematic)
+cells/<dir>/netlist.py    Hdl21 schematic (LVS source, exported by pollen_audit.flow.schematic)
 cells/<dir>/<dir>.v       Verilog functional model
 cells/<dir>/cell.toml     kind (logic|seq|domino|tie|decap|tap|fill) and the kit's nearest cell
 """
@@ -15,15 +15,13 @@ from dataclasses import dataclass
 from functools import cached_property
 from pathlib import Path
 
-from . import env
-from .report import BadInput
+from .. import env
+from ..report import BadInput
 from . import template as T
 
-REPO = Path(__file__).resolve().parent.parent
+REPO = Path(__file__).resolve().parents[2]
 CELLS_DIR = REPO / "cells"
-# Everything generated goes here. $POLLEN_BUILD moves it (the tests give each session a fresh folder, so no
-# test reads what an earlier run left in build/).
-BUILD = Path(os.environ.get("POLLEN_BUILD") or REPO / "build").resolve()
+BUILD = env.build_dir()         # $POLLEN_BUILD or build/ (pollen_audit.env)
 
 
 @dataclass(frozen=True)
@@ -90,6 +88,23 @@ def cells(patterns: list[str] | None = None) -> list[CellSource]:
         if not any(fnmatch.fnmatch(c.key, p) or fnmatch.fnmatch(c.name, p) for c in found):
             raise BadInput(f"--cells {p!r}: no such cell under cells/ (names or globs such as 'inv_*')")
     return [c for c in found if any(fnmatch.fnmatch(c.key, p) or fnmatch.fnmatch(c.name, p) for p in patterns)]
+
+
+def platform_generator():
+    """platform/pollen_sc/generate.py as a module: our ORFS platform (tech LEF, tracks) from the template."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("pollen_platform_generate", REPO / "platform/pollen_sc/generate.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def write_tech_lef(out: Path = BUILD / "lef" / "pollen_sc.tlef") -> Path:
+    """Our tech LEF (the kit's layers and vias, our site and track pitches) for the checks and the flow."""
+    gen = platform_generator()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(gen.tech_lef(gen.kit_tlef().read_text()))
+    return out
 
 
 def tap_cell() -> CellSource:

@@ -11,9 +11,19 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import env
-from .report import ToolError
-from . import template as T
+from .. import env
+from ..report import ToolError
+
+
+UNITS_PER_UM = 200            # Magic internal units at `magscale 1 2`: 0.005 um, sky130's manufacturing grid
+
+
+def to_magic(v_um: float) -> int:
+    """um -> Magic units (magscale 1 2); a value off the 0.005 um grid is an error."""
+    n = v_um * UNITS_PER_UM
+    if abs(n - round(n)) > 1e-6:
+        raise ValueError(f"{v_um} um is off the {1 / UNITS_PER_UM} um grid")
+    return int(round(n))
 
 
 def rcfile() -> Path:
@@ -81,7 +91,7 @@ def parse_drc(top: str, out: str) -> DrcResult:
             cur = w.group(2).strip("{}")
             why[cur] = int(w.group(1))
         elif b and cur:
-            boxes.setdefault(cur, []).append(tuple(round(float(v) / T.MAGIC_UNITS_PER_UM, 3) for v in b.group(1).split()))
+            boxes.setdefault(cur, []).append(tuple(round(float(v) / UNITS_PER_UM, 3) for v in b.group(1).split()))
     return DrcResult(top, int(m.group(1)), why, boxes)
 
 
@@ -96,7 +106,7 @@ def write_gds(mag_dir: Path, cells: list[str], gds: Path, top: str | None = None
     # Magic writes one hierarchy: place every cell in a holder, write, then drop the holder.
     import klayout.db as kdb
     holder = "pollen_lib_holder"
-    write_array(mag_dir, holder, [Placement(c, 0, 0, 0) for c in cells])
+    write_array(mag_dir, holder, [Placement(c, 0, 0, 0, 0) for c in cells])
     tmp = gds.with_suffix(".holder.gds")
     run_tcl(f"load {holder}\ngds write {tmp}", mag_dir, "gds_lib")
     layout = kdb.Layout()
@@ -159,12 +169,13 @@ class Placement:
     x_um: float
     y_um: float
     width_um: float
+    height_um: float            # the cell's row height: a flip about X keeps the cell in its row
     mirror_x: bool = False      # flipped about X, as alternate rows are placed
     mirror_y: bool = False
 
     def use_lines(self, inst: str) -> list[str]:
-        w, h = T.to_magic(self.width_um), T.to_magic(T.ROW_H)
-        x, y = T.to_magic(self.x_um), T.to_magic(self.y_um)
+        w, h = to_magic(self.width_um), to_magic(self.height_um)
+        x, y = to_magic(self.x_um), to_magic(self.y_um)
         a, c = (-1, x + w) if self.mirror_y else (1, x)
         e, f = (-1, y + h) if self.mirror_x else (1, y)
         return [f"use {self.cell} {inst}", "timestamp 0", f"transform {a} 0 {c} 0 {e} {f}", f"box 0 0 {w} {h}"]

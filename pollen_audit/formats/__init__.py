@@ -1,0 +1,1 @@
+"""File formats read and written by the checks: LEF, Liberty, GDS helpers."""

@@ -1,0 +1,1 @@
+"""Drivers of the external tools: Magic, KLayout DRC, netgen LVS, Icarus Verilog."""

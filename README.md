@@ -18,7 +18,7 @@ Both create the virtual environments when they are missing (`make setup`):
 
 - `.venv/` (Python 3.11): this package, `klayout` (Python module), `gdstk`, `pytest`.
 - `.venv-hdl21/`: `sky130-hdl21` and `hdl21`, kept apart as the library owner asked; only
-  `python -m pollen_audit.schematic` runs in it.
+  `python -m pollen_audit.flow.schematic` runs in it.
 
 Tools used from the machine (not installed by the Makefile): Magic, netgen, KLayout, ngspice, Icarus
 Verilog, and the PDK at `$PDK_ROOT` (`sky130A`) and OpenROAD-flow-scripts at `$FLOW_HOME`; both variables must be set (a check that needs one and finds it unset exits 2 naming it). `.ci/run` checks that they are on
@@ -39,22 +39,30 @@ regeneration diff (about 24 min on 8 jobs), and kit-wide runs.
 
 ## What is here
 
+The package has two products with one seam between them. `pollen_audit/checks/` take any SKY130 library and
+learn what they need from their inputs (and the kit's own files); they never import the proving library's
+flow (`tests/test_structure.py` holds them to it): site, rows, tracks and tap pitch come from a tech LEF,
+the LEF or options with stated defaults. `pollen_audit/flow/` builds and measures our library. Both use the
+shared layers below them.
+
 | path | what |
 |---|---|
-| `pollen_audit/template.py`, `TEMPLATE.md` | the cell template: one definition read by every generator and check |
+| `pollen_audit/cli.py`, `report.py`, `env.py`, `buildkey.py` | the CLI (one subcommand per check), the report shape and exit codes, `$PDK_ROOT`/`$FLOW_HOME`/the build folder, cache keys (file bytes, tool versions, the code that made a result) |
+| `pollen_audit/sky130.py` | the process kit's facts both sides share: GDS layer numbers, rule values (ids as the kit's deck) |
+| `pollen_audit/formats/` | readers and writers: `lef.py`, `liberty.py` (strict, `file:line` errors; `LibertyFile` reads single cells of large files) |
+| `pollen_audit/tools/` | drivers of the external tools: `magic.py` (GDS, LEF, full DRC, extraction), `kdrc.py` (the kit's KLayout deck), `lvs.py` (netgen, the one LVS pass rule), `vmodel.py` (Verilog truth tables with Icarus) |
+| `pollen_audit/checks/` | **the kit**: `yieldcheck.py`, `lefgds.py`, `abut.py`, `pinaccess.py`, `unique.py` (`pollen-audit yield|lefgds|abut|pinaccess|unique`) |
+| `pollen_audit/flow/` | **the proving library's flow**: below |
+| `pollen_audit/flow/template.py`, `TEMPLATE.md` | the cell template: one definition read by every generator |
 | `cells/<name>/` | one folder per cell: `<name>.stick` (layout source), `netlist.py` (Hdl21 schematic), `<name>.v` (Verilog model), `cell.toml` (kind, kit's nearest cell) |
-| `cells/STICK.md` | the stick diagram format |
-| `pollen_audit/stick.py` | stick -> Magic `.mag` converter |
-| `pollen_audit/magic.py`, `kdrc.py`, `lvs.py`, `pexsim.py`, `vmodel.py` | Magic (GDS, LEF, full DRC, extraction), the kit's KLayout deck, netgen LVS, ngspice on extracted netlists, Verilog truth tables (Icarus) |
-| `pollen_audit/signoff.py` | `pollen-audit signoff`: the per-cell sign-off loop and the abutment array |
-| `pollen_audit/yieldcheck.py`, `lefgds.py`, `abut.py`, `pinaccess.py`, `unique.py` | QA checks for any SKY130 library (`pollen-audit yield|lefgds|abut|pinaccess|unique`) |
-| `pollen_audit/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
-| `pollen_audit/buildkey.py` | cache keys: file bytes, tool versions, the code that made a result |
-| `pollen_audit/characterize.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
-| `pollen_audit/margins.py`, `dominosim.py`, `seqsim.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) and the flop function/timing test |
-| `pollen_audit/cellroute.py` | design aid: routes a cell skeleton (`cells/<name>/<name>.skel`) into its stick file with li1/met1 |
+| `cells/STICK.md`, `pollen_audit/flow/stick.py`, `cellroute.py` | the stick diagram format, the stick -> Magic `.mag` converter, and the in-cell router that turns a skeleton (`.skel`) into a stick |
+| `pollen_audit/flow/signoff.py`, `extraction.py`, `pexsim.py`, `seqsim.py`, `dominosim.py` | `pollen-audit signoff`: per-cell DRC, LVS, extracted simulation (logic, flops, domino) and the abutment array; extractions kept current by key |
+| `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
+| `pollen_audit/flow/margins.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) |
+| `pollen_audit/flow/block.py`, `block/` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS, OpenSTA tt/ss with the timing gate (`reports/block.md`) |
+| `pollen_audit/flow/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
 | `platform/pollen_sc/` | our OpenROAD-flow-scripts platform (tech LEF and tracks generated from `template.py` at run time, tap columns, met1 rail power grid) |
-| `block/`, `pollen_audit/block.py` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS against the flow's netlist with our Hdl21 cells, OpenSTA tt/ss (`reports/block.md`) |
+| `block/`, `pollen_audit/flow/block.py` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS against the flow's netlist with our Hdl21 cells, OpenSTA tt/ss (`reports/block.md`) |
 | `docs/report-format.md` | the JSON report shape shared by every check |
 | `reports/` | the reports `make audit` writes (summary table first) |
 | `build/` | everything generated (mag, GDS, LEF, extractions, simulations); never committed |

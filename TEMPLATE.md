@@ -1,8 +1,10 @@
 # The pollen_sc cell template
 
-One definition, in code: `pollen_audit/template.py`. Every generator (stick converter, LEF writer,
-abutment array, OpenROAD platform) and every check reads it; no layer number, pitch or rule value is
-typed a second time. This page explains each choice and the kit rule it meets. Rule ids are those
+One definition, in code: `pollen_audit/flow/template.py`. Every generator of the proving library (stick
+converter, in-cell router, LEF writer, abutment array, OpenROAD platform and its tech LEF) reads it; the
+kit's rule values and layer numbers it uses come from `pollen_audit/sky130.py`, so no layer number, pitch
+or rule value is typed a second time. The checks that take any library do not read this template: they
+are given our tech LEF (`build/lef/pollen_sc.tlef`, generated from it) and tap pitch like any library's. This page explains each choice and the kit rule it meets. Rule ids are those
 of the SkyWater SKY130 rules as named in `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc`
 and in Magic's `sky130A.tech`.
 

@@ -1,7 +1,7 @@
 # Stick diagram format (`cells/<name>/<name>.stick`)
 
 A stick file is the layout source of a cell: topology and centre lines on the template grid, in um.
-`pollen_audit/stick.py` turns it into Magic `.mag` (`python -m pollen_audit.stick FILE -o build/mag`),
+`pollen_audit/flow/stick.py` turns it into Magic `.mag` (`python -m pollen_audit.flow.stick FILE -o build/mag`),
 adding everything the template and the kit's rules fix: gate regions, cut sizes and arrays, enclosures and
 pads, rails with their mcons, nwell, implant bands, PR boundary and `areaid.standardc`. The schematic
 (`netlist.py`) is a separate source; LVS compares the two.

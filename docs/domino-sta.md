@@ -2,7 +2,7 @@
 
 The domino cells (`kind = "domino"`: `dand2_1`, `dand4_1`, `dor4_1`, `dao21_1`, `dao22_1` and the
 `_lvt` / `_dvt` comparison cells) get Liberty views from `pollen-audit characterize` through
-`pollen_audit/domino_char.py`:
+`pollen_audit/flow/domino_char.py`:
 
 | arc | type / sense | tables | stimulus |
 |---|---|---|---|
@@ -13,7 +13,7 @@ The domino cells (`kind = "domino"`: `dand2_1`, `dand4_1`, `dor4_1`, `dao21_1`, 
 CLK is a clock pin (`clock : true`). `X`'s function is `(f) & CLK | SLEEP` (without `| SLEEP` on
 the `_lvt`/`_dvt` cells). No fall arc exists from a data pin or from SLEEP: the keeper holds X until
 the next precharge, and the only falling edge of X is caused by CLK falling. The Verilog views get
-`(pin +=> X)` path delays from these arcs through `pollen_audit/views.py`'s `specify_block` (rise =
+`(pin +=> X)` path delays from these arcs through `pollen_audit/flow/views.py`'s `specify_block` (rise =
 fall = the rise value for the rise-only arcs).
 
 ## How OpenSTA should see a stage

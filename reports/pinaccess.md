@@ -4,7 +4,7 @@
 |---:|---:|---:|---:|
 | 23 | 0 | 0 | 0.12 |
 
-Inputs: `lef` = `build/lef/pollen_sc.lef`, `tlef` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, `tracks` = `pollen_audit/template.py TRACKS`, `cells` = `all`, `min_access` = `2`, `openroad` = `False`, `report_only` = `False`
+Inputs: `lef` = `build/lef/pollen_sc.lef`, `tlef` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, `tracks` = `pollen_audit/flow/template.py TRACKS`, `cells` = `all`, `min_access` = `2`, `openroad` = `False`, `report_only` = `False`
 
 ## Access points per pin
 
@@ -36,7 +36,7 @@ Inputs: `lef` = `build/lef/pollen_sc.lef`, `tlef` = `$PDK_ROOT/sky130A/libs.ref/
 
 ## Notes
 
-- 90 signal pins in 23 cells, 0 with fewer than 2 access points; tracks from pollen_audit/template.py TRACKS; vias: L1M1_PR, L1M1_PR_R, L1M1_PR_M, L1M1_PR_MR, L1M1_PR_C, M1M2_PR, M1M2_PR_R, M1M2_PR_M, M1M2_PR_MR, M1M2_PR_C.
+- 90 signal pins in 23 cells, 0 with fewer than 2 access points; tracks from pollen_audit/flow/template.py TRACKS; vias: L1M1_PR, L1M1_PR_R, L1M1_PR_M, L1M1_PR_MR, L1M1_PR_C, M1M2_PR, M1M2_PR_R, M1M2_PR_M, M1M2_PR_MR, M1M2_PR_C.
 - An access point is an intersection of the horizontal and vertical tracks of the via's metal pair (li1/met1 pins: met1 x met2) inside the pin, where a fixed via's lower shape lies inside the pin and its upper pad keeps the upper layer's spacing to other pins and OBS. Not checked: neighbouring cells, cut-to-cut spacing, minimum area of the pad, off-track or via-in-pin points a router may also use.
 
 ## Findings

@@ -2,11 +2,11 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 65 | 0 | 1.09 |
+| 23 | 64 | 0 | 1.69 |
 
 Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`, `points` = `P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)`
 
-## Unmet targets (65 of 75)
+## Unmet targets (64 of 75)
 
 | target | figure | goal | today | measured from |
 |---|---|---|---|---|
@@ -74,9 +74,8 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | invbuf_area.inv_4 | pollen_sc__inv_4: area vs sky130_fd_sc_hs__inv_4 | <= 1.00x | 1.20x (9.59 / 7.992 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | char_vs_kit.max_delay_error | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay/transition error | <= 5 % | not measured | reports/char_vs_kit.json summary.max_delay_error_pct |
 | time.make_audit | `make audit` wall time on 8 cores | <= 15 min | 32.7 min on 8 cores (2026-12-16) | reports/timings.json make_audit |
-| time.ci_make_test | `.ci/run (make test)` wall time on 2 cores | <= 20 min | not measured | reports/timings.json ci_make_test |
 
-## Met targets (10)
+## Met targets (11)
 
 | target | figure | goal | today | measured from |
 |---|---|---|---|---|
@@ -90,6 +89,7 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | flop_area.dffsr_1 | pollen_sc__dffsr_1: area vs sky130_fd_sc_hs__dfbbp_1 | <= 1.00x | 1.00x (43.16 / 43.16 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | domino_delay.dor4_1.P1 | pollen_sc__dor4_1: worse of CLK->X evaluate and data->X vs sky130_fd_sc_hs__or4_1 worst input->X at P1 | <= 0.70x | 0.68x (0.1756 / 0.2593 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | invbuf_area.inv_1 | pollen_sc__inv_1: area vs sky130_fd_sc_hs__inv_1 | <= 1.00x | 1.00x (4.795 / 4.795 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| time.ci_make_test | `.ci/run (make test)` wall time on 2 cores | <= 20 min | 10.0 min on 2 cores (2026-12-16) | reports/timings.json ci_make_test |
 
 ## Findings
 
@@ -159,4 +159,3 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | inv_4 | target.invbuf_area | error |  |  |  | pollen_sc__inv_4: area vs sky130_fd_sc_hs__inv_4: 1.20x (9.59 / 7.992 um^2), goal <= 1.00x |
 | max_delay_error | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay/transition error: not measured, goal <= 5 % |
 | make_audit | target.time | error |  |  |  | `make audit` wall time on 8 cores: 32.7 min on 8 cores (2026-12-16), goal <= 15 min |
-| ci_make_test | target.time | error |  |  |  | `.ci/run (make test)` wall time on 2 cores: not measured, goal <= 20 min |

@@ -1,11 +1,11 @@
 # pollen_sc: an OpenROAD-flow-scripts platform of our own
 
-Used by `make block` (`pollen-audit block`, `pollen_audit/block.py`) to place and route `block/pollen_block.v`.
+Used by `make block` (`pollen-audit block`, `pollen_audit/flow/block.py`) to place and route `block/pollen_block.v`.
 
 | file | what |
 |---|---|
 | `config.mk` | the platform: views, tie/buffer/tap/fill cells, routing layers (met1..met4), KLayout tech for the GDS merge |
-| `generate.py` | writes the runtime files into `$(POLLEN_GEN)` (`build/block/platform`) from `pollen_audit/template.py` |
+| `generate.py` | writes the runtime files into `$(POLLEN_GEN)` (`build/block/platform`) from `pollen_audit/flow/template.py` |
 | `pdn.tcl` | VPWR/VGND (VPB/VNB tied to them); met1 followpins on the cells' rails (template rail width), met4 straps every 28 met4 tracks, the block's power pins on met4 |
 | `tapcell.tcl` | `pollen_sc__welltap` in aligned columns every `TAP_SPACING` (26.88 um) from each row's start, plus one at a row's end when the last column is more than half a pitch away (TEMPLATE.md, LU.2/LU.3) |
 | `setRC.tcl`, `fastroute.tcl` | wire RC from the tech LEF's per-layer values; routing layers from config.mk |
