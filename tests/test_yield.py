@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import hdlib  # noqa: E402
 
 from pollen_audit import cli
-from pollen_audit.checks import lefgds  # noqa: E402
+from pollen_audit.formats import gds as gdsfmt  # noqa: E402
 
 pytestmark = pytest.mark.skipif(not hdlib.have_pdk(), reason="needs $PDK_ROOT sky130_fd_sc_hd")
 INV = hdlib.P + "inv_1"
@@ -37,8 +37,8 @@ def run(gds, out, *extra):
 
 
 def netlist(gds, cell):
-    ly = lefgds.load_gds(gds)
-    conn = lefgds.Conn(ly, ly.cell(cell), devices=True)
+    ly = gdsfmt.load_gds(gds)
+    conn = gdsfmt.Conn(ly, ly.cell(cell), devices=True)
     conn.layout = ly              # keep the layout and extractor alive with the netlist
     return conn
 

@@ -41,7 +41,7 @@ import klayout.db as db
 
 from ..tools import kdrc
 from ..formats import lef as leflib
-from . import lefgds as LG
+from ..formats import gds as LG
 from .. import sky130
 from ..report import BadInput, Report
 

@@ -39,7 +39,7 @@ import klayout.db as db
 
 from .. import env
 from ..formats import lef as leflib
-from .lefgds import select_cells, show_path, split_cells
+from ..formats.gds import select_cells, show_path, split_cells
 from ..report import BadInput, Report, ToolError, require_file
 
 DBU = 1000                       # integer nm

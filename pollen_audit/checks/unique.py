@@ -42,7 +42,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import env
-from .lefgds import boundary, load_gds, select_cells, show_path, split_cells
+from ..formats.gds import boundary, load_gds, select_cells, show_path, split_cells
 from ..report import BadInput, Report
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}

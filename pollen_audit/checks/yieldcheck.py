@@ -1,7 +1,7 @@
 """Yield review: single contacts/vias where a second cut fits, and a relaxed-rule deck.
 
 Works on any SKY130 library GDS. Per cell, the connectivity is extracted from the layout
-(KLayout LayoutToNetlist, see ``lefgds.Conn``). Every cut (licon1, mcon, via, via2..via4) is
+(KLayout LayoutToNetlist, see ``pollen_audit.formats.gds.Conn``). Every cut (licon1, mcon, via, via2..via4) is
 assigned to a *connection*: the pair (lower shape, upper shape) it joins, e.g. one source/drain
 diffusion region and one li1 shape. A connection made by a single cut is reported when a
 second cut fits on the overlap of the two shapes with the kit's cut size, cut spacing and
@@ -24,7 +24,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import lefgds as LG
+from ..formats import gds as LG
 from ..report import BadInput, Report
 
 DEFAULT_RULES = Path(__file__).resolve().parents[2] / "rules" / "relaxed.toml"
@@ -272,7 +272,7 @@ def room(lower_poly, upper_poly, cut_poly, all_cuts: db.Region, lay, rr, U, extr
                 continue
             centres = avail.sized(-h) - forbid
             for poly in centres.each():
-                return LG._interior(poly)
+                return LG.interior_point(poly)
     return None
 
 
