@@ -13,7 +13,9 @@ files and ours: ``read(path) -> Group`` and ``table(lib, cell, pin, related, nam
 """
 from __future__ import annotations
 
+import gzip
 import re
+import zlib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -246,13 +248,39 @@ def cell_text(text: str, name: str) -> str | None:
 
 @dataclass
 class Group:
+    """One Liberty group ``kind (name, ...) { ... }``.
+
+    ``names`` holds every name of the header (``pin (A, B)`` -> ["A", "B"]); ``name`` is the first, for
+    the callers that expect one. ``attrs`` maps each simple/complex attribute to its LAST value (a
+    Liberty reader's usual reading); ``all(attr)`` gives every value in file order (e.g. the library's
+    ``voltage_map`` lines). ``groups`` keeps every sub-group in file order; ``line`` is the header's line."""
     kind: str
     name: str
     attrs: dict = field(default_factory=dict)       # simple and complex attributes (last wins)
     groups: list = field(default_factory=list)
+    names: list = field(default_factory=list)
+    line: int = 0
+    repeated: dict = field(default_factory=dict)    # attr -> [every value] for attributes given more than once
+
+    def __post_init__(self):
+        if not self.names and self.name:
+            self.names = [self.name]
 
     def find(self, kind: str, name: str | None = None) -> list:
-        return [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+        """Sub-groups of ``kind`` (and having ``name`` among their names)."""
+        return [g for g in self.groups if g.kind == kind and (name is None or name in g.names)]
+
+    def all(self, attr: str) -> list:
+        """Every value of attribute ``attr`` in file order ([] if absent); ``attrs[attr]`` is the last."""
+        if attr in self.repeated:
+            return list(self.repeated[attr])
+        return [self.attrs[attr]] if attr in self.attrs else []
+
+    def set(self, attr: str, value) -> None:
+        """Add one value of ``attr`` (the parser's way in: a repeated attribute keeps all its values)."""
+        if attr in self.attrs:
+            self.repeated.setdefault(attr, [self.attrs[attr]]).append(value)
+        self.attrs[attr] = value
 
 
 _TOK = re.compile(r'[ \t\r\f\v]*(?:(\n)|(/\*.*?\*/)|("(?:[^"\\\n]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
@@ -295,12 +323,11 @@ def _tokens(text: str, source: str, line0: int = 1):
             line += tok.count("\n")
 
 
-def parse(text: str, source: str = "<liberty>", line0: int = 1) -> Group:
-    """The first top-level group of ``text``. Strict: balanced braces, ``name : value ;`` simple
-    attributes, ``name (args) ;`` complex attributes and ``name (args) { ... }`` groups only; anything
-    else raises ``LibertyError`` naming ``source`` and the line (``line0`` is the line of text[0])."""
+def _parse_into(root: Group, text: str, source: str, line0: int) -> None:
+    """Parse the statements of ``text`` into ``root`` (attributes and groups). Strict: balanced braces,
+    ``name : value ;`` simple attributes, ``name (args) ;`` complex attributes and ``name (args) { ... }``
+    groups only; anything else raises ``LibertyError`` naming ``source`` and the line."""
     toks = list(_tokens(text, source, line0))
-    root = Group("root", "")
     stack = [(root, 0, 0)]           # (group, line opened, indent of its opening line)
     hint = None                      # first '}' whose indent differs from its group's opening line
     i, n = 0, len(toks)
@@ -327,7 +354,7 @@ def parse(text: str, source: str = "<liberty>", line0: int = 1) -> Group:
         if nxt == ":":
             if i + 2 >= n or toks[i + 2][0] in _PUNCT:
                 err(line, f"attribute {t!r} has no value")
-            stack[-1][0].attrs[t] = toks[i + 2][0].strip('"')
+            stack[-1][0].set(t, toks[i + 2][0].strip('"'))
             i += 3
             if i < n and toks[i][0] == ";":
                 i += 1
@@ -345,17 +372,16 @@ def parse(text: str, source: str = "<liberty>", line0: int = 1) -> Group:
                 err(line, f"{t} (...: no closing ')' before the end of the file")
             j += 1
             if j < n and toks[j][0] == "{":
-                g = Group(t, args[0] if args else "")
+                g = Group(t, args[0] if args else "", names=args, line=line)
                 stack[-1][0].groups.append(g)
                 stack.append((g, line, indent))
                 i = j + 1
             else:
-                stack[-1][0].attrs[t] = args
+                stack[-1][0].set(t, args)
                 i = j
             continue
         err(line, f"expected ':' or '(' after {t!r}, found {nxt!r}" if nxt else f"{t!r} at the end of the file")
     if len(stack) > 1:
-        g, gl, _ = stack[-1]
         opened = ", ".join(f"{x.kind} ({x.name}) line {xl}" for x, xl, _ in stack[1:])
         if hint:
             hl, hg, hgl = hint
@@ -363,23 +389,57 @@ def parse(text: str, source: str = "<liberty>", line0: int = 1) -> Group:
                     f"indent (a '}}' is probably missing above it); the file ends with {len(stack) - 1} group(s) "
                     f"unclosed: {opened}")
         err(last_line, f"unbalanced braces: the file ends inside {len(stack) - 1} group(s): {opened}")
+
+
+def parse(text: str, source: str = "<liberty>", line0: int = 1) -> Group:
+    """The one top-level group of ``text`` (strict, see ``_parse_into``; ``line0`` is the line of
+    text[0]): errors raise ``LibertyError`` naming ``source`` and the line."""
+    root = Group("root", "")
+    _parse_into(root, text, source, line0)
     if not root.groups:
-        err(line0, "no Liberty group")
+        raise LibertyError(f"{source}:{line0}: no Liberty group")
     if len(root.groups) > 1:
         g = root.groups[1]
-        err(line0, f"{len(root.groups)} top-level groups ({root.groups[0].kind}, {g.kind} ({g.name}) ...): "
-                   f"one expected")
+        raise LibertyError(f"{source}:{g.line or line0}: {len(root.groups)} top-level groups ({root.groups[0].kind}, "
+                           f"{g.kind} ({g.name}) ...): one expected")
+    if root.attrs:
+        a = next(iter(root.attrs))
+        raise LibertyError(f"{source}:{line0}: attribute {a!r} outside the {root.groups[0].kind} group")
     return root.groups[0]
 
 
-def read(path) -> Group:
-    """Parse a Liberty file (``LibertyError``, a ``BadInput``, names the file and line of a problem)."""
+def read_text(path) -> str:
+    """The text of a Liberty file, plain or gzip-compressed (recognised by its magic bytes, whatever the
+    name). A file that is neither UTF-8 text nor gzip raises ``LibertyError`` naming the file."""
     p = Path(path)
     try:
-        text = p.read_text()
-    except (OSError, UnicodeDecodeError) as e:
-        raise LibertyError(f"{p}: cannot read: {e}") from None
-    return parse(text, str(p))
+        data = p.read_bytes()
+    except OSError as e:
+        raise LibertyError(f"{p}: cannot read: {e.strerror or e}") from None
+    if data[:2] == b"\x1f\x8b":
+        try:
+            data = gzip.decompress(data)
+        except (OSError, EOFError, zlib.error) as e:
+            raise LibertyError(f"{p}: a damaged gzip file: {e}") from None
+        what = "gzip-compressed data that is not text"
+    else:
+        what = "neither text nor gzip" + (" (named .gz, but without the gzip magic bytes)"
+                                          if p.name.endswith(".gz") else "")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as e:
+        raise LibertyError(f"{p}: {what}: byte 0x{data[e.start]:02x} at offset {e.start} is not UTF-8") from None
+    nul = text.find("\0")
+    if nul >= 0:
+        raise LibertyError(f"{p}: {what}: a NUL byte at offset {nul}")
+    return text
+
+
+def read(path) -> Group:
+    """Parse a whole Liberty file, plain or .gz (``LibertyError``, a ``BadInput``, names the file and
+    line of a problem). For large kit files ``LibertyFile`` checks the structure and parses cells on
+    demand."""
+    return parse(read_text(path), str(Path(path)))
 
 
 def numbers(arg) -> list:
@@ -393,13 +453,33 @@ def cell(lib: Group, name: str) -> Group | None:
     return g[0] if g else None
 
 
-def timing(lib: Group, cell_name: str, pin: str, related: str, ttype: str | None = None) -> Group | None:
+def pins(c: Group) -> list:
+    """(name, group) for every pin name of cell ``c``: ``pin (A, B)`` gives A and B; the pins inside
+    ``bus`` and ``bundle`` groups are included (the bus/bundle group itself is not a pin)."""
+    out = []
+    for g in c.groups:
+        if g.kind == "pin":
+            out += [(n, g) for n in g.names]
+        elif g.kind in ("bus", "bundle"):
+            out += [(n, p) for p in g.find("pin") for n in p.names]
+    return out
+
+
+def pin(c: Group, name: str) -> Group | None:
+    """The pin group of cell ``c`` that carries ``name`` (through multi-name pins, buses, bundles)."""
+    return next((g for n, g in pins(c) if n == name), None)
+
+
+def timing(lib: Group, cell_name: str, pin_name: str, related: str, ttype: str | None = None) -> Group | None:
     c = cell(lib, cell_name)
     if c is None:
         return None
-    for p in c.find("pin", pin):
+    for n, p in pins(c):
+        if n != pin_name:
+            continue
         for t in p.find("timing"):
-            if t.attrs.get("related_pin") == related and (ttype is None or t.attrs.get("timing_type") == ttype):
+            if related in t.attrs.get("related_pin", "").split() and \
+                    (ttype is None or t.attrs.get("timing_type") == ttype):
                 return t
     return None
 
@@ -435,41 +515,197 @@ def lookup(tab: dict, x: float, y: float | None = None) -> float:
     return a + fi * (b - a)
 
 
-# ----------------------------------------------------------------------------- one cell of a large file
+# ----------------------------------------------------------------------------- a whole large file
+# One regex pass over the file that stops at every brace and comment (strings, one line each as the
+# tokenizer reads them, are skipped as wholes inside the regex, so a brace in a string is not counted;
+# an unterminated string or comment is an event, and an error): the structural scan of LibertyFile.
+_EVENT = re.compile(r'(?:[^"{}/]++|"[^"\\\n]*+(?:\\.[^"\\\n]*+)*+"|/(?!\*))*+'
+                    r'(?:([{}])|(/\*.*?\*/)|(")|(/\*))', re.S)
+_HEADER = re.compile(r'\s*([A-Za-z_][\w.]*)\s*\(([^(){};]*)\)\s*')
+_CELL_HEAD = re.compile(r'\s*cell\s*\(')
+_DEEP = ("group", [], 0, 0)          # a group below the library's children (parsed with its cell)
+_SEMI = re.compile(r'"[^"\\]*(?:\\.[^"\\]*)*"|;')
+
+
+@dataclass
+class _Span:
+    """A group found by the scan: header kind and names, text span [start, end), line of its header."""
+    kind: str
+    names: list
+    start: int
+    end: int
+    line: int
+
+
 class LibertyFile:
-    """A Liberty file read once, its cell groups parsed on demand (a 72 MB kit file is not parsed whole):
-    ``LibertyFile.open(path).cell(name)``. Files are kept per process, keyed on path, size and mtime."""
+    """A whole Liberty file (plain or .gz), its structure checked by one scan, its cells parsed on demand:
+    ``LibertyFile.open(path).cell(name)``.
+
+    The scan (``_scan``) walks every string, comment and brace of the file: braces must balance, strings
+    and comments must end, there is one top-level group, every ``cell`` group sits directly in it (a
+    ``cell`` found deeper means a '}' is missing in the cell before; one found outside means a '}' too
+    many). The library's own statements (everything but the cells: units, templates, voltage_map ...)
+    are parsed strictly at once into ``library``; each cell is parsed strictly when first asked for
+    (``cell``), or all of them by ``parse_all``. Files are kept per process, keyed on path, size, mtime."""
     _open: dict = {}
 
     def __init__(self, path: Path):
         self.path = Path(path)
-        try:
-            self.text = self.path.read_text()
-        except (OSError, UnicodeDecodeError) as e:
-            raise LibertyError(f"{self.path}: cannot read: {e}") from None
-        head = self.text[:max(0, self.text.find("\n    cell ("))]
-        self.templates = {m.group(1): m.group(2) for m in re.finditer(
-            r'lu_table_template\s*\(\s*"?([\w.]+)"?\s*\)\s*\{\s*variable_1\s*:\s*"?(\w+)"?', head)}
+        self.source = str(self.path)
+        self.text = read_text(self.path)
+        self.spans: list = []            # the cell groups, in file order
+        self._by_name: dict = {}
+        self.library = self._scan()
+        self.templates = {g.name: g.attrs.get("variable_1", "") for g in self.library.find("lu_table_template")}
         self._cells: dict = {}
 
     @classmethod
     def open(cls, path) -> "LibertyFile":
-        st = Path(path).stat()
+        try:
+            st = Path(path).stat()
+        except OSError as e:
+            raise LibertyError(f"{path}: cannot read: {e.strerror or e}") from None
         key = (str(path), st.st_size, st.st_mtime_ns)
         if key not in cls._open:
             cls._open[key] = cls(Path(path))
         return cls._open[key]
 
+    # --- the scan
+    def _line(self, pos: int) -> int:
+        return self.text.count("\n", 0, pos) + 1
+
+    def _err(self, pos: int, what: str):
+        raise LibertyError(f"{self.source}:{self._line(pos)}: {what}")
+
+    def _header(self, last: int, brace: int) -> tuple:
+        """(kind, names, start) of the group whose '{' is at ``brace``: the header is what follows the
+        last ';' (outside strings) after ``last``, the end of the previous brace or comment."""
+        start = self.text.rfind(";", last, brace) + 1 or last
+        if self.text.count('"', start, brace) % 2:         # that ';' sits in a string: find the real one
+            semis = [m.end() for m in _SEMI.finditer(self.text, last, brace) if m.group(0) == ";"]
+            start = semis[-1] if semis else last
+        m = _HEADER.fullmatch(self.text, start, brace)
+        if m is None:
+            self._err(brace, "'{' without a group header 'name (...)' before it")
+        names = [a.strip().strip('"') for a in m.group(2).split(",") if a.strip()]
+        return m.group(1), names, m.start(1)
+
+    def _scan(self) -> Group:
+        text, src = self.text, self.source
+        stack: list = []                 # (kind, names, header start, brace) of the open groups
+        last = 0                         # end of the last brace or comment
+        lib = None
+        pieces: list = []                # [start, end) of the library's own statements (between cells)
+        piece_start = None
+        for m in _EVENT.finditer(text):
+            b, _, uq, uc = m.groups()
+            if uq or uc:
+                self._err(m.end() - len(uq or uc), "unterminated " + ("string" if uq else "comment"))
+            if b == "{":
+                if len(stack) >= 2:          # inside a cell: only a misplaced 'cell' header matters here
+                    brace = m.end() - 1
+                    if not _CELL_HEAD.match(text, text.rfind(";", last, brace) + 1 or last):
+                        stack.append(_DEEP)
+                        last = m.end()
+                        continue
+                kind, names, hstart = self._header(last, m.end() - 1)
+                if not stack and lib is not None:
+                    self._err(hstart, f"a second top-level group {kind} ({', '.join(names)}) after "
+                                      f"{lib[0]} ({', '.join(lib[1])}) closed at line {self._line(lib[3])}"
+                                      + (" (one '}' too many above?)" if kind == "cell" else ""))
+                if kind == "cell" and len(stack) != 1:
+                    self._nested_cell(stack, kind, names, hstart)
+                if len(stack) == 1 and kind == "cell":
+                    pieces.append((piece_start, hstart))
+                if not stack:
+                    lib = (kind, names, hstart, None)
+                    piece_start = m.end()
+                stack.append((kind, names, hstart, m.end() - 1))
+            elif b == "}":
+                if not stack:
+                    self._err(m.end() - 1, "'}' without an open group (one '{' too few or one '}' too many)")
+                kind, names, hstart, _ = stack.pop()
+                if len(stack) == 1 and kind == "cell":
+                    self.spans.append(_Span(kind, names, hstart, m.end(), 0))
+                    piece_start = m.end()
+                elif not stack:
+                    lib = (*lib[:3], m.end() - 1)
+                    pieces.append((piece_start, m.end() - 1))
+            last = m.end()
+        if stack:
+            self._unclosed(stack)
+        if lib is None:
+            raise LibertyError(f"{src}:1: no Liberty group")
+        lib_start = lib[2]
+        for what, a, b in (("before", 0, lib_start), ("after", lib[3] + 1, len(text))):
+            junk = re.sub(r"/\*.*?\*/", "", text[a:b], flags=re.S).strip()
+            if junk:
+                self._err(a + text[a:b].find(junk[:20]) if junk[:20] in text[a:b] else a,
+                          f"text {what} the {lib[0]} group: {junk[:40]!r}")
+        return self._library(lib, lib_start, pieces)
+
+    def _library(self, lib: tuple, lib_start: int, pieces: list) -> Group:
+        """The library group with its own statements parsed (strictly) and the cells' lines set."""
+        text = self.text
+        g = Group(lib[0], lib[1][0] if lib[1] else "", names=list(lib[1]), line=self._line(lib_start))
+        spans = iter(self.spans)
+        pos, line = 0, 1
+        for a, b in pieces:
+            line += text.count("\n", pos, a)
+            pos = a
+            _parse_into(g, text[a:b], self.source, line)
+            sp = next(spans, None)
+            if sp is not None:
+                line += text.count("\n", pos, sp.start)
+                pos = sp.start
+                sp.line = line
+                for n in sp.names:
+                    self._by_name.setdefault(n, sp)
+        return g
+
+    def _nested_cell(self, stack: list, kind: str, names: list, hstart: int):
+        """A cell header at the wrong depth: name the cell it sits in and where its '}' goes missing."""
+        where = f"cell ({', '.join(names)})"
+        if not stack:
+            self._err(hstart, f"{where} outside the library group (one '}}' too many above it)")
+        outer = next((x for x in stack[1:] if x[0] == "cell"), stack[-1])
+        ol = self._line(outer[2])
+        hint = ""
+        try:
+            parse(self.text[outer[2]:hstart], self.source, ol)
+        except LibertyError as e:
+            hint = f" ({str(e).split(': ', 1)[1]})" if "unbalanced braces: this" in str(e) else ""
+        self._err(hstart, f"unbalanced braces: {where} is inside {outer[0]} ({', '.join(outer[1])}) opened "
+                          f"at line {ol}: a '}}' is missing in it{hint}")
+
+    def _unclosed(self, stack: list):
+        opened = ", ".join(f"{k} ({', '.join(n)}) line {self._line(h)}" for k, n, h, _ in stack if k != _DEEP[0])
+        deep = sum(1 for x in stack if x is _DEEP)
+        opened += f" and {deep} group(s) inside" if deep else ""
+        self._err(len(self.text.rstrip()), f"unbalanced braces: the file ends inside {len(stack)} group(s): {opened}")
+
+    # --- cells
+    def names(self) -> list:
+        """Every cell name, in file order (a ``cell (a, b)`` group gives both)."""
+        return [n for sp in self.spans for n in sp.names]
+
     def cell(self, name: str) -> Group | None:
-        if name not in self._cells:
-            m = re.search(r'\n\s*cell \(\s*"?' + re.escape(name) + r'"?\s*\) \{', self.text)
-            if not m:
-                self._cells[name] = None
-            else:
-                line = self.text.count("\n", 0, m.start()) + 2
-                end = _group_end(self.text, m.end() - 1, str(self.path), line)
-                self._cells[name] = parse(self.text[m.start() + 1:end], str(self.path), line)
-        return self._cells[name]
+        sp = self._by_name.get(name)
+        if sp is None:
+            return None
+        key = sp.start
+        if key not in self._cells:
+            self._cells[key] = parse(self.text[sp.start:sp.end], self.source, sp.line)
+        return self._cells[key]
+
+    def parse_all(self) -> Group:
+        """The whole library: its own statements and every cell (each parsed strictly), in file order
+        of the cells after the library's statements."""
+        lib = Group(self.library.kind, self.library.name, dict(self.library.attrs), list(self.library.groups),
+                    list(self.library.names), self.library.line,
+                    {k: list(v) for k, v in self.library.repeated.items()})
+        lib.groups += [self.cell(sp.names[0]) for sp in self.spans]
+        return lib
 
     def value(self, grp: Group, slew_ns: float, load_pf: float) -> float:
         """A delay table read at (input slew, load), whatever the template's axis order."""
@@ -479,14 +715,3 @@ class LibertyFile:
         first = self.templates.get(grp.name, "input_net_transition")
         x, y = (load_pf, slew_ns) if "capacitance" in first else (slew_ns, load_pf)
         return lookup(tab, x, y if "index_2" in tab else None)
-
-
-def _group_end(text: str, brace: int, source: str, line: int) -> int:
-    """Index just past the '}' that closes the '{' at `brace` (Liberty strings hold no braces)."""
-    depth = 0
-    for m in re.compile(r"[{}]").finditer(text, brace):
-        depth += 1 if m.group(0) == "{" else -1
-        if depth == 0:
-            return m.end()
-    raise LibertyError(f"{source}:{line}: unbalanced braces: the group opened here is never closed")
-
