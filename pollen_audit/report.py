@@ -56,6 +56,7 @@ class Report:
     notes: list = field(default_factory=list)
     started: float = field(default_factory=time.monotonic)
     report_only: bool = False      # --report-only: the exit code is 0 whatever is found; counts stay true
+    md_omit: object = None         # predicate: findings summarised in a table, listed one by one in the JSON only
 
     def add(self, *a, **kw) -> Finding:
         f = Finding(*a, **kw)
@@ -92,12 +93,16 @@ class Report:
         if self.notes:
             out += ["## Notes", ""] + [f"- {n}" for n in self.notes] + [""]
         out += ["## Findings", ""]
-        if not self.findings:
+        listed = [f for f in self.findings if not (self.md_omit and self.md_omit(f))]
+        if len(listed) < len(self.findings):
+            out += [f"{len(self.findings) - len(listed)} findings are summarised in the tables above and listed "
+                    "one by one in the JSON only.", ""]
+        if not listed:
             out.append("None.")
         else:
             rows = [[f.cell, f.rule, f.severity, f.net or "", f.layer or "",
                      "" if f.where is None else f"({f.where[0]:.3f}, {f.where[1]:.3f})", f.message]
-                    for f in self.findings]
+                    for f in listed]
             out.append(md_table(["cell", "rule", "severity", "net", "layer", "where (um)", "message"], rows))
         return "\n".join(out) + "\n"
 

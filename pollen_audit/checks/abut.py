@@ -238,8 +238,7 @@ def run(args) -> Report:
     ly = LG.load_gds(args.gds)
     dbu = ly.dbu
     U = lambda v: int(round(v / dbu))  # noqa: E731
-    names = list(lef.macros) if lef else [c.name for c in ly.top_cells()]
-    cells = LG.select_cells(names, LG.split_cells(args.cells), "LEF" if lef else "GDS")
+    cells = LG.find_cells(ly, LG.split_cells(args.cells), list(lef.macros) if lef else None)
 
     # ---- site / row
     site_name = args.site or (next((lef.macros[n].site for n in cells if lef.macros[n].site), None) if lef else None)
@@ -355,11 +354,11 @@ def cell_checks(rep, g: CellGeo, macro, SW, RH, dbu, sev_err, sev_warn, lef, tle
     if nw is not None:
         for ep in nw.space_check(round(NWELL_S / dbu), False, db.Metrics.Euclidian).each():
             c = ep.bbox().center()
-            rep.add(n, "abut.nwell.2a", sev_err, f"nwell gap/notch {ep.distance() * dbu:.3f} um < {NWELL_S} um inside the cell",
+            rep.add(n, "abut.nwell.2a", sev_err, f"nwell gap/notch {LG.edge_pair_distance(ep) * dbu:.3f} um < {NWELL_S} um inside the cell",
                     layer="nwell", where=(c.x * dbu, c.y * dbu))
         for ep in nw.width_check(round(NWELL_W / dbu), False, db.Metrics.Euclidian).each():
             c = ep.bbox().center()
-            rep.add(n, "abut.nwell.1", sev_err, f"nwell width {ep.distance() * dbu:.3f} um < {NWELL_W} um inside the cell",
+            rep.add(n, "abut.nwell.1", sev_err, f"nwell width {LG.edge_pair_distance(ep) * dbu:.3f} um < {NWELL_W} um inside the cell",
                     layer="nwell", where=(c.x * dbu, c.y * dbu))
     # rails reach both edges with one extent, centred on the row edge
     if g.H == rh:
@@ -551,18 +550,18 @@ def _geo_markers(geo: dict):
     nw = geo.get(NWELL)
     if nw is not None:
         for ep in nw.space_check(round(NWELL_S / DBU[0]), False, db.Metrics.Euclidian).each():
-            out.append(("abut.nwell.2a", f"nwell gap/notch {ep.distance() * DBU[0]:.3f} um < {NWELL_S} um across the seam",
+            out.append(("abut.nwell.2a", f"nwell gap/notch {LG.edge_pair_distance(ep) * DBU[0]:.3f} um < {NWELL_S} um across the seam",
                         ep.bbox()))
         for ep in nw.width_check(round(NWELL_W / DBU[0]), False, db.Metrics.Euclidian).each():
-            out.append(("abut.nwell.1", f"nwell sliver {ep.distance() * DBU[0]:.3f} um < {NWELL_W} um at the seam", ep.bbox()))
+            out.append(("abut.nwell.1", f"nwell sliver {LG.edge_pair_distance(ep) * DBU[0]:.3f} um < {NWELL_W} um at the seam", ep.bbox()))
     for ld, nm in ((NSDM, "nsdm"), (PSDM, "psdm")):
         r = geo.get(ld)
         if r is None:
             continue
         for ep in r.space_check(round(IMPL / DBU[0]), False, db.Metrics.Euclidian).each():
-            out.append((f"abut.implant", f"{nm} gap {ep.distance() * DBU[0]:.3f} um < {IMPL} um across the seam", ep.bbox()))
+            out.append((f"abut.implant", f"{nm} gap {LG.edge_pair_distance(ep) * DBU[0]:.3f} um < {IMPL} um across the seam", ep.bbox()))
         for ep in r.width_check(round(IMPL / DBU[0]), False, db.Metrics.Euclidian).each():
-            out.append((f"abut.implant", f"{nm} sliver {ep.distance() * DBU[0]:.3f} um < {IMPL} um at the seam", ep.bbox()))
+            out.append((f"abut.implant", f"{nm} sliver {LG.edge_pair_distance(ep) * DBU[0]:.3f} um < {IMPL} um at the seam", ep.bbox()))
     if NSDM in geo and PSDM in geo:
         for p in (geo[NSDM] & geo[PSDM]).each():
             out.append(("abut.implant", "nsdm overlaps psdm at the seam", p.bbox()))

@@ -42,7 +42,7 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import env
-from ..formats.gds import boundary, load_gds, select_cells, show_path, split_cells
+from ..formats.gds import boundary, library_cells, load_gds, select_cells, show_path, split_cells
 from ..report import BadInput, Report
 
 LAYERS = {"diff": (65, 20), "poly": (66, 20), "li1": (67, 20), "met1": (68, 20)}
@@ -60,15 +60,9 @@ def default_kit_gds() -> list[Path]:
 
 
 def top_cells(ly: db.Layout, prefix: str | None = None) -> list[str]:
-    """Cells that look like standard cells: those with a PR boundary or areaid.standardc."""
-    out = []
-    for c in ly.each_cell():
-        if prefix and not c.name.startswith(prefix):
-            continue
-        box, _ = boundary(ly, c)
-        if box is not None:
-            out.append(c.name)
-    return out
+    """Cells that look like standard cells, at any depth: those with a PR boundary or areaid.standardc that
+    are not wrappers of other such cells (``formats.gds.library_cells``)."""
+    return [n for n in library_cells(ly) if not prefix or n.startswith(prefix)]
 
 
 def _ring_moments(pts) -> tuple[float, float, float]:

@@ -18,8 +18,10 @@ below kit + margin is a warning (a separate table, not sign-off).
 """
 from __future__ import annotations
 
+import os
 import time
 import tomllib
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -68,7 +70,13 @@ def add_arguments(p):
     p.add_argument("--rules", type=Path, default=DEFAULT_RULES, help="relaxed-rule deck (TOML)")
     p.add_argument("--report-only", action="store_true",
                    help="write every finding as severity info (for a library we do not own)")
+    p.add_argument("--jobs", type=int, default=default_jobs(),
+                   help="cells analysed in parallel processes (default: the CPU count, at most 8)")
     p.add_argument("--stem", default=None, help="report file stem (default: yield)")
+
+
+def default_jobs() -> int:
+    return max(1, min(8, os.cpu_count() or 1))
 
 
 def load_rules(path) -> list[dict]:
@@ -104,20 +112,21 @@ def run(args) -> Report:
         from ..formats import lef as leflib
         names = list(leflib.parse(args.lef).macros)
     ly = LG.load_gds(args.gds)
-    if names is None:
-        names = [c.name for c in ly.top_cells()]
-    cells = LG.select_cells(names, LG.split_cells(args.cells), "LEF" if args.lef else "GDS")
+    cells = LG.find_cells(ly, LG.split_cells(args.cells), names)
     err = "error"
     warn = "warning"
     count_rows, relaxed_rows = [], []
-    totals = {}
+    totals, per_rule = {}, {r["id"]: dict(places=0, cells=set(), below_kit=0, least=None) for r in rules}
+    present = [n for n in cells if ly.cell(n) is not None]
+    t0 = time.monotonic()
+    results = analyse_cells(args.gds, ly, present, rules, max(1, args.jobs))
+    t_cells = time.monotonic() - t0
     for name in cells:
-        cell = ly.cell(name)
-        if cell is None:
+        if name not in results:
             rep.add(name, "yield.cell", err, f"cell {name} not in the GDS")
             continue
         rep.cells += 1
-        res = analyse_cell(ly, cell, rules)
+        res = results[name]
         for key, st in res["stats"].items():
             t = totals.setdefault(key, [0, 0, 0, 0, 0])
             for i, v in enumerate(st):
@@ -135,22 +144,36 @@ def run(args) -> Report:
         count_rows.append([name, res["cuts"], res["connections"], n_single, n_room,
                            sum(1 for s in singles if s["room"] and s["lower"] == "poly")])
         for r in res["relaxed"]:
-            rep.add(name, f"relaxed.{r['id']}", warn,
-                    f"{r['what']} {r['measured']:.3f} um < kit {r['kit']:g} + margin {r['margin']:g} um"
-                    + (" (below the kit value: a sign-off DRC error)" if r["measured"] < r["kit"] - 1e-9 else ""),
-                    layer=r["layer"], where=r["where"])
+            if below_kit(r):
+                rep.add(name, f"drc.{r['id']}", err,
+                        f"{r['what']} {r['measured']:.3f} um < kit {r['kit']:g} um: a sign-off DRC error "
+                        f"(Euclidean distance, as the kit deck measures it)", layer=r["layer"], where=r["where"])
+            else:
+                rep.add(name, f"relaxed.{r['id']}", warn,
+                        f"{r['what']} {r['measured']:.3f} um < kit {r['kit']:g} + margin {r['margin']:g} um",
+                        layer=r["layer"], where=r["where"])
         per = {}
         for r in res["relaxed"]:
             per[r["id"]] = per.get(r["id"], 0) + 1
-        relaxed_rows.append([name] + [per.get(r["id"], 0) for r in rules])
+        if per:
+            relaxed_rows.append([name] + [per.get(r["id"], 0) for r in rules])
+        per_rule_rows(per_rule, name, res["relaxed"])
     rep.tables.append(("Cuts per cell", ["cell", "cuts", "connections", "single-cut connections",
                                          "single with room for a second", "of which licon on poly"], count_rows))
     rep.tables.append(("Cuts per layer pair (all cells)",
                        ["cut", "lower", "cuts", "connections", "single", "single with room (kit)",
                         "single with room (relaxed)"],
                        [[k[0], k[1]] + v for k, v in sorted(totals.items())]))
-    rep.tables.append(("Relaxed-rule deck (warnings, not sign-off): places below kit + margin per cell",
-                       ["cell"] + [r["id"] for r in rules], relaxed_rows))
+    rep.tables.append(("Relaxed-rule deck (warnings, not sign-off): places below kit + margin per rule",
+                       ["rule", "kit + margin (um)", "places", "cells", "of which below the kit value (errors)",
+                        "least distance (um)"],
+                       [[r["id"], f"{r['kit'] + r['margin']:g}", per_rule[r["id"]]["places"],
+                         len(per_rule[r["id"]]["cells"]), per_rule[r["id"]]["below_kit"],
+                         "-" if per_rule[r["id"]]["least"] is None else f"{per_rule[r['id']]['least']:.3f}"]
+                        for r in rules]))
+    rep.tables.append(("Relaxed-rule deck: places below kit + margin per cell (cells with any; every place is "
+                       "in the JSON)", ["cell"] + [r["id"] for r in rules], relaxed_rows))
+    rep.md_omit = lambda f: f.rule.startswith("relaxed.")
     rep.tables.append(("Relaxed-rule deck", ["rule", "kind", "kit (um)", "margin (um)", "reason"],
                        [[r["id"], r["kind"], r["kit"], r["margin"], r["reason"]] for r in rules]))
     rep.notes += [
@@ -158,10 +181,59 @@ def run(args) -> Report:
         "connectivity and its labels.",
         "Room test: kit cut size/spacing/enclosures (one-of-two-sides enclosures tried as x-wide and y-wide "
         "variants), keep-away licon.11a (0.05 um, the kit's value for FETs inside areaid:sc)/licon.14; npc enclosure (licon.15) not required; exact fits count.",
+        f"Distances are Euclidean (corner to corner as well as edge to edge), as the kit's DRC deck measures "
+        f"them; a place below the kit value itself is an error (drc.<rule>), the rest of the relaxed deck are "
+        f"warnings (relaxed.<rule>), listed one by one in the JSON only.",
+        f"{len(results)} cells analysed in {t_cells:.1f} s on {max(1, args.jobs)} processes.",
         "SKY130 hd cells contact poly with a single licon on a minimum pad (licon.8/8a); where the pad "
         "has no room this is not flagged; where the layout has room it is flagged like any other single cut.",
     ]
     return rep
+
+
+def below_kit(r) -> bool:
+    """The measured distance is below the kit's own value (a sign-off DRC error), beyond rounding."""
+    return r["measured"] < r["kit"] - 1e-9
+
+
+def per_rule_rows(per_rule, name, relaxed):
+    for r in relaxed:
+        t = per_rule[r["id"]]
+        t["places"] += 1
+        t["cells"].add(name)
+        t["below_kit"] += below_kit(r)
+        t["least"] = r["measured"] if t["least"] is None else min(t["least"], r["measured"])
+
+
+# ------------------------------------------------------------------ per cell, in parallel processes
+_WORKER: dict = {}
+
+
+def _init_worker(gds, rules):
+    _WORKER["ly"], _WORKER["rules"] = LG.load_gds(gds), rules
+
+
+def _analyse_named(name):
+    ly = _WORKER["ly"]
+    return name, analyse_cell(ly, ly.cell(name), _WORKER["rules"])
+
+
+def analyse_cells(gds, ly, names, rules, jobs) -> dict:
+    """{cell: analyse_cell result}; with jobs > 1 the cells are shared out to that many processes (each reads
+    the GDS once), largest cells first."""
+    if jobs <= 1 or len(names) < 2:
+        return {n: analyse_cell(ly, ly.cell(n), rules) for n in names}
+    order = sorted(names, key=lambda n: -ly.cell(n).bbox().area())
+    with ProcessPoolExecutor(min(jobs, len(names)), initializer=_init_worker, initargs=(str(gds), rules)) as ex:
+        got = dict(ex.map(_analyse_named, order, chunksize=4))
+    return {n: got[n] for n in names}
+
+
+def _plain(region: db.Region) -> db.Region:
+    out = db.Region()
+    for poly in region.each():
+        out.insert(poly)
+    return out
 
 
 def _merged_polys(region: db.Region):
@@ -169,12 +241,15 @@ def _merged_polys(region: db.Region):
 
 
 def analyse_cell(ly: db.Layout, cell: db.Cell, rules) -> dict:
+    _POLY_CACHE.clear()
+    _FORBID_CACHE.clear()
     conn = LG.Conn(ly, cell)
     dbu = ly.dbu
     U = lambda v: int(round(v / dbu))  # noqa: E731
     F = conn.flat
-    lay = {n: F(n) for n in ("sd", "tap", "poly", "diff", "gate", "nwell") + LG.METALS}
-    cut_regions = {c: conn.reg[c].dup().flatten() for c in LG.CUTS}
+    # plain (flat, in-memory) copies: DRC functions on the extractor's deep regions cost ten times more
+    lay = {n: _plain(F(n)) for n in ("sd", "tap", "poly", "diff", "gate", "nwell") + LG.METALS}
+    cut_regions = {c: _plain(conn.reg[c].dup().flatten()) for c in LG.CUTS}
     margins = {}
     for r in rules:
         if r.get("room") and r["id"] in ROOM_MARGIN_TARGET:
@@ -232,11 +307,13 @@ def analyse_cell(ly: db.Layout, cell: db.Cell, rules) -> dict:
                                 room_relaxed=fit_relaxed is not None,
                                 fit=(fit.x * dbu, fit.y * dbu) if fit is not None else None))
     _POLY_CACHE.clear()
+    _FORBID_CACHE.clear()
     relaxed = relaxed_deck(lay, cut_regions, rules, U, dbu)
     return dict(stats=stats, singles=singles, cuts=n_cuts, connections=n_conn, relaxed=relaxed)
 
 
 _POLY_CACHE: dict = {}
+_FORBID_CACHE: dict = {}     # per cell: (cuts region, cut rule, keep margin) -> where no second cut centre may go
 
 
 def _poly_cache(lay, kind):
@@ -256,11 +333,15 @@ def room(lower_poly, upper_poly, cut_poly, all_cuts: db.Region, lay, rr, U, extr
     half = U(rr["size"]) / 2.0
     h = int(half) - 1                         # exact fits count (one dbu slack)
     lm, um_, km = extra.get("lower", 0.0), extra.get("upper", 0.0), extra.get("keep", 0.0)
-    forbid = all_cuts.sized(U(rr["space"]) + int(half) - 1)
-    for nm, d, _rid in rr["keep"]:
-        reg = lay.get(nm)
-        if reg is not None and not reg.is_empty():
-            forbid += reg.sized(U(d + km) + int(half) - 1)
+    fkey = (id(all_cuts), rr["rules"], km)
+    forbid = _FORBID_CACHE.get(fkey)
+    if forbid is None:
+        forbid = all_cuts.sized(U(rr["space"]) + int(half) - 1)
+        for nm, d, _rid in rr["keep"]:
+            reg = lay.get(nm)
+            if reg is not None and not reg.is_empty():
+                forbid += reg.sized(U(d + km) + int(half) - 1)
+        _FORBID_CACHE[fkey] = forbid = forbid.merged()
     for lex, ley in rr["lower"]:
         lo = db.Region(lower_poly).sized(-U(lex + lm), -U(ley + lm), 2)
         if lo.is_empty():
@@ -309,8 +390,35 @@ def relaxed_deck(lay, cut_regions, rules, U, dbu) -> list[dict]:
                 what, layer = f"{r['a']} to {r['b']}", r["a"]
         except KeyError as e:
             raise BadInput(f"relaxed deck rule {r['id']}: unknown layer {e}") from None
-        for ep in eps.each():
+        for group in marker_places(list(eps.each())):
+            dist, ep = min((LG.edge_pair_distance(e), i, e) for i, e in enumerate(group))[::2]
             c = ep.bbox().center()
-            out.append(dict(id=r["id"], kit=r["kit"], margin=r["margin"], measured=ep.distance() * dbu,
+            out.append(dict(id=r["id"], kit=r["kit"], margin=r["margin"], measured=dist * dbu,
                             what=what, layer=layer, where=(c.x * dbu, c.y * dbu)))
     return out
+
+
+def marker_places(eps) -> list[list]:
+    """DRC markers grouped into places: markers whose boxes overlap (share area) are one place. A corner-to-corner
+    near miss gives two markers (the two vertical and the two horizontal edges) that overlap each other."""
+    boxes = [e.bbox() for e in eps]
+    parent = list(range(len(eps)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    order = sorted(range(len(eps)), key=lambda i: boxes[i].left)
+    for k, i in enumerate(order):
+        for j in order[k + 1:]:
+            if boxes[j].left >= boxes[i].right:
+                break
+            if boxes[i].overlaps(boxes[j]) and (boxes[i] & boxes[j]).area() > 0:
+                parent[root(j)] = root(i)
+    groups = {}
+    for i in range(len(eps)):
+        groups.setdefault(root(i), []).append(eps[i])
+    return list(groups.values())
+

@@ -4,6 +4,7 @@ tables they use. Paths in reports go through ``show_path`` ($PDK_ROOT/... or rel
 from __future__ import annotations
 
 import fnmatch
+import math
 from pathlib import Path
 
 import klayout.db as db
@@ -46,6 +47,51 @@ def load_gds(path) -> db.Layout:
     if ly.cells() == 0:
         raise BadInput(f"{p}: GDS has no cells")
     return ly
+
+
+BOUNDARY_LAYERS = (PR_BOUNDARY, AREAID_SC, (236, 0))   # a cell's own outline: prBoundary, areaid.standardc, boundary
+
+
+def _own_outline(ly: db.Layout, cell: db.Cell):
+    """Bounding box (dbu) of the cell's own (not its children's) boundary shapes, or None."""
+    box = db.Box()
+    for ld in BOUNDARY_LAYERS:
+        li = ly.find_layer(*ld)
+        if li is not None and not cell.shapes(li).is_empty():
+            box += db.Region(cell.shapes(li)).bbox()
+    return None if box.empty() else box
+
+
+def library_cells(ly: db.Layout, macros=None) -> list[str]:
+    """The library's cells at any depth of the GDS hierarchy.
+
+    With ``macros`` (the LEF's MACRO names): those names, in LEF order (each is looked up by name, so a cell
+    wrapped under other cells is found). Without: every cell with a boundary (235/4 or 81/4, its own or its
+    children's) that is not a wrapper. A wrapper places other cells that have a boundary and is not itself one
+    row tall: it has no outline of its own (235/4, 81/4, 236/0), or its outline is taller than the tallest cell it
+    places (hdll's 2 mm ``sky130_fd_sc_hdll__tap`` and its ``__muxb`` collection). A one-row composite that draws
+    its own outline (hd's ``macro_sparecell``, made of inv/nand/nor/conb instances) is a cell."""
+    if macros is not None:
+        return list(macros)
+    has_bnd = {c.cell_index(): boundary(ly, c)[0] for c in ly.each_cell()}
+    out = []
+    for c in ly.each_cell():
+        if has_bnd[c.cell_index()] is None:
+            continue
+        placed = [has_bnd[i] for i in c.called_cells() if has_bnd[i] is not None]
+        if placed:
+            own = _own_outline(ly, c)
+            if own is None or own.height() > max(b.height() for b in placed):
+                continue
+        out.append(c.name)
+    return out
+
+
+def find_cells(ly: db.Layout, patterns, macros=None, what=None) -> list[str]:
+    """``library_cells`` filtered by ``patterns`` (names or globs; none: all). A LEF macro missing from the
+    GDS stays in the list (the check reports it); an unknown pattern is bad input."""
+    names = library_cells(ly, macros)
+    return select_cells(names, patterns, what or ("LEF" if macros is not None else "GDS"))
 
 
 def select_cells(names, patterns, what="library") -> list[str]:
@@ -251,3 +297,22 @@ def lef_region(shapes, dbu, layer=None) -> db.Region:
         pts = [db.Point(round(x / dbu), round(y / dbu)) for x, y in s.points]
         r.insert(db.Polygon(pts))
     return r.merged()
+
+
+def _point_to_segment(p: db.Point, e: db.Edge) -> float:
+    ax, ay, bx, by = e.p1.x, e.p1.y, e.p2.x, e.p2.y
+    dx, dy = bx - ax, by - ay
+    L2 = dx * dx + dy * dy
+    t = 0.0 if L2 == 0 else max(0.0, min(1.0, ((p.x - ax) * dx + (p.y - ay) * dy) / L2))
+    return math.hypot(p.x - ax - t * dx, p.y - ay - t * dy)
+
+
+def edge_pair_distance(ep: db.EdgePair) -> float:
+    """Euclidean distance (dbu) between the two edges of a DRC marker: the least distance between any two of
+    their points. KLayout's EdgePair.distance() is 0 for a corner-to-corner marker (two zero-length edges at
+    the facing corners), which read as a 0.000 um violation where the shapes are about 0.2 um apart."""
+    a, b = ep.first, ep.second
+    if a.intersects(b):
+        return 0.0
+    return min(_point_to_segment(a.p1, b), _point_to_segment(a.p2, b),
+               _point_to_segment(b.p1, a), _point_to_segment(b.p2, a))
