@@ -23,6 +23,7 @@ CHECKS = {
     "abut": "checks.abut",               # abutment in every placer orientation, grid and wells
     "pinaccess": "checks.pinaccess",     # on-track access points per pin, OpenROAD cross-check
     "unique": "checks.unique",           # XOR of each cell against the kits' cells (mirrors, offsets)
+    "views-check": "checks.viewscheck",  # views agree: cell lists, pins, power, functions, Liberty tables, corners
     # the proving library's flow (pollen_audit/flow)
     "signoff": "flow.signoff",           # DRC (Magic + KLayout), LVS, PEX simulation of cells built from sticks
     "characterize": "flow.characterize", # Liberty from ngspice on the R+C extraction

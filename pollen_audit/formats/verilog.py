@@ -89,6 +89,23 @@ def _v_names(decl: str) -> list:
     return out
 
 
+_V_RANGE = re.compile(r"\[\s*(\d+)\s*:\s*(\d+)\s*\]")
+
+
+def _v_range(decl: str):
+    """(msb, lsb) of a declaration's leading constant range ('[3:0] D'), or None."""
+    m = _V_RANGE.search(decl)
+    return (int(m.group(1)), int(m.group(2))) if m else None
+
+
+def _v_bits(names: list, rng) -> list:
+    """Vector names expanded to their bits in declaration order ('D' [3:0] -> D[3] .. D[0])."""
+    if rng is None:
+        return list(names)
+    step = -1 if rng[0] >= rng[1] else 1
+    return [f"{n}[{i}]" for n in names for i in range(rng[0], rng[1] + step, step)]
+
+
 def read_verilog(path) -> View:
     """Module port lists and directions, ANSI (module m (input A, output X);) or not (ports in the
     header, input/output/inout in the body). Comments, strings and `directives are skipped;
@@ -107,13 +124,15 @@ def read_verilog(path) -> View:
         name, header, body = mm.group(1), mm.group(2) or "", mm.group(3)
         cp = CellPins(name, f"{show_path(path)}:{_line(mm.start())}")
         if re.search(r"\b(input|output|inout)\b", header):
-            cur = None
+            cur, rng = None, None
             for part in header.split(","):
                 d = re.match(r"\s*(input|output|inout)\b", part)
                 if d:
-                    cur = d.group(1).upper()
+                    cur, rng = d.group(1).upper(), _v_range(part)
                     part = part[d.end():]
-                for n in _v_names(part):
+                elif _V_NOISE.search(part):
+                    rng = _v_range(part)
+                for n in _v_bits(_v_names(part), rng):
                     cp.pins[n] = cur
         else:
             for part in header.split(","):
@@ -121,9 +140,16 @@ def read_verilog(path) -> View:
                 if part:
                     cp.pins[part.lstrip("\\").split("[")[0].strip()] = None
             for d in _V_DECL.finditer(body):
+                rng = _v_range(d.group(2))
                 for n in _v_names(d.group(2)):
-                    if n in cp.pins:
+                    if n not in cp.pins:
+                        continue
+                    if rng is None:
                         cp.pins[n] = d.group(1).upper()
+                    else:                       # a vector port: its bits replace the name, in place
+                        bits = _v_bits([n], rng)
+                        cp.pins = {k2: v2 for k, v in cp.pins.items()
+                                   for k2, v2 in ([(b, d.group(1).upper()) for b in bits] if k == n else [(k, v)])}
         for d in _V_SUPPLY.finditer(body):
             for n in _v_names(d.group(2)):
                 cp.supplies[n] = int(d.group(1))
