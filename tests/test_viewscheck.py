@@ -274,3 +274,41 @@ def test_our_library(library_views, tmp_path):
     assert errors(js) - {"views.load_monotonic", "views.corner_order"} == set()
     md = (tmp_path / "r/views-check.md").read_text()
     assert "sequential" in md and "cells simulated" in md
+
+
+def _kit_views(name):
+    import os
+    hd, pdk = hdlib.HD, Path(os.environ.get("PDK_ROOT", ""))
+    if name == "hd":
+        return {"gds": [hd / "gds/sky130_fd_sc_hd.gds"],
+                "lef": [hd / "lef/sky130_fd_sc_hd.lef", hd / "lef/sky130_ef_sc_hd.lef"],
+                "liberty": [hd / f"lib/sky130_fd_sc_hd__{c}.lib" for c in viewlib.CORNERS],
+                "verilog": [hd / "verilog/primitives.v", hd / "verilog/sky130_fd_sc_hd.v"],
+                "spice": sorted((hd / "spice").glob("*.spice")), "cdl": [hd / "cdl/sky130_fd_sc_hd.cdl"]}
+    if name == "hdll":
+        ll = pdk / "sky130_fd_sc_hdll"
+        return {"gds": [ll / "gds/sky130_fd_sc_hdll.gds"], "lef": [ll / "lef/sky130_fd_sc_hdll_merged.lef"],
+                "liberty": [ll / f"nldm/sky130_fd_sc_hdll__{c}.lib.gz"
+                            for c in ("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95")],
+                "verilog": [ll / "verilog/primitives.v", ll / "verilog/sky130_fd_sc_hdll.v"],
+                "cdl": [ll / "cdl/sky130_fd_sc_hdll.cdl"]}
+    hs = Path(os.environ.get("FLOW_HOME", "")) / "platforms/sky130hs"
+    return {"gds": [hs / "gds/sky130_fd_sc_hs.gds"], "lef": [hs / "lef/sky130_fd_sc_hs_merged.lef"],
+            "liberty": [hs / f"lib/sky130_fd_sc_hs__{c}.lib" for c in ("tt_025C_1v80", "tt_100C_1v80")]}
+
+
+@pytest.mark.slow
+@pytest.mark.parametrize("name", ["hd", "hdll", "hs"])
+def test_whole_kit_library(name, tmp_path):
+    """A whole SkyWater library, every view on the machine: runs within the 60 s budget, no bad input, and
+    every Liberty function agrees with SkyWater's Verilog (hd, hdll; hs has no Verilog here)."""
+    import time
+    views = _kit_views(name)
+    t0 = time.monotonic()
+    rc, js = run(views, tmp_path / "r", "--report-only")
+    assert rc == 0 and time.monotonic() - t0 < 60
+    assert js["summary"]["cells"] > 300
+    assert not {"views.function", "views.function_x", "views.function_syntax", "views.function_pin",
+                "views.function_corner"} & {f["rule"] for f in js["findings"]}
+    if "verilog" in views:
+        assert "cells simulated" in (tmp_path / "r/views-check.md").read_text()
