@@ -1134,7 +1134,7 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
     for cn in corners:
         corner = CORNERS[cn]
         for c in cells:
-            net = Path((netlists or {}).get(c.name, netlist_of(c)))
+            net = Path((netlists or {}).get(c.name) or netlist_of(c))
             plan = KINDS.get(c.kind)
             if plan is None:
                 results[(cn, c.name)] = NoCharacterizer(f"cells/{c.key}/cell.toml: no characterizer for kind "
@@ -1325,7 +1325,7 @@ def check_lib(lib_file: Path, cells: list, workers: int, build: Path = BUILD, ne
         g = liberty.cell(lib, c.name)
         if g is None or c.kind not in KINDS:
             continue
-        net = Path((netlists or {}).get(c.name, netlist_of(c)))
+        net = Path((netlists or {}).get(c.name) or netlist_of(c))
         units, compare, problems = resim_plan(c, g, corner, net, arcs_per_cell)
         for msg in problems:
             rows.append((c.name, "-", f"error: {msg}", -1, -1, math.nan, math.nan, False))
