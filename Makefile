@@ -44,6 +44,7 @@ audit: setup
 	$(AUDIT) lefgds --gds $(GDS) --lef $(LEF) --verilog views/verilog/pollen_sc.v --liberty views/lib/*.lib || status=1; \
 	$(AUDIT) pinaccess --lef $(LEF) --tlef $(TLEF) || status=1; \
 	$(AUDIT) unique --gds $(GDS) || status=1; \
+	$(AUDIT) views-check --gds $(GDS) --lef $(LEF) --liberty views/lib/*.lib --verilog views/verilog/pollen_sc.v || status=1; \
 	$(AUDIT) margins || status=1; \
 	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory block || status=1; \
@@ -89,14 +90,14 @@ release: setup
 # from its stick unless build/pex holds one made under the same key), Verilog with specify
 # blocks (views/verilog), the library LEF (views/lef), one-page datasheets with KLayout pictures
 # (reports/datasheets, pictures in the git-ignored img/) and reports/vs_kit.md. Needs the sign-off build.
-# views-check: one arc per cell re-simulated against the committed Liberty (10 %), and OpenSTA reads them.
-.PHONY: views views-check
+# resim: two arcs per cell re-simulated at 3 x 3 table points against the committed Liberty (10 %).
+.PHONY: views resim
 views: setup
 	$(AUDIT) characterize --jobs $(JOBS)
 	$(AUDIT) views
 	sta -no_init -no_splash -exit tests/cases/sta_all.tcl > build/sta_all.txt
 
-views-check: setup
+resim: setup
 	$(AUDIT) characterize --resim views/lib/pollen_sc__tt_025C_1v80.lib views/lib/pollen_sc__ss_100C_1v60.lib --jobs $(JOBS) --stem characterize_resim
 
 # The routed block (issue 7): the library's sign-off build (GDS, LEF; no PEX, no array), then

@@ -213,6 +213,23 @@ def test_corners_swapped(views, tmp_path):
     assert errors(js) == {"views.corner_order"}
 
 
+def test_corner_inversion_where_the_input_ramp_dominates():
+    """An ss value below tt's at a point whose input slew (1.5 ns) exceeds the output transition (0.2 ns) is
+    info (views.corner_order_input_ramp); the same inversion at a fast input (0.01 ns, output edge 0.1 ns) is
+    an error (views.corner_order)."""
+    idx = [[0.01, 1.5], [0.001, 0.01]]
+    slow = {"idx": idx, "values": [[0.20, 0.30], [0.40, 0.50]]}
+    trans = {"idx": idx, "values": [[0.10, 0.15], [0.20, 0.25]], "slew_axis": 0}
+    fast_ramp = {"idx": idx, "values": [[0.10, 0.20], [0.45, 0.40]]}      # ss < tt at (1.5, 0.001) only
+    bad, ramp = viewscheck.faster_points(slow, fast_ramp, trans)
+    assert bad is None and ramp[0] == 1
+    fast_quick = {"idx": idx, "values": [[0.25, 0.20], [0.30, 0.40]]}     # ss < tt at (0.01, 0.001) only
+    bad, ramp = viewscheck.faster_points(slow, fast_quick, trans)
+    assert bad[0] == 1 and ramp is None
+    bad, ramp = viewscheck.faster_points(slow, fast_ramp, None)             # no transition table: all ordered
+    assert bad[0] == 1 and ramp is None
+
+
 def test_leakage_not_higher_when_hot(views, tmp_path):
     """Two tt corners at 25 C and 100 C (the 100 C file is tt's text renamed, its leakage divided by 10)."""
     tt = lib(views, "tt_025C")
@@ -262,16 +279,17 @@ def test_function_parser():
 
 def test_our_library(library_views, tmp_path):
     """Our GDS and LEF built from source, views/lib (tt, ss) and views/verilog: cell lists, pins, power pins
-    and functions agree. The Liberty table rules (views.load_monotonic, views.corner_order) find
-    characterization defects of ours that are open (reported, not waived: the check still exits 1 on them);
-    every other rule is asserted clean here."""
+    and functions agree and corners are ordered. views.load_monotonic finds characterization defects of ours
+    that are open (TARGETS.md row views_check.errors; the check still exits 1 on them); every other rule is
+    asserted clean here."""
     from pollen_audit.flow import library
     gds, lef = library_views[0], library_views[1]
     views = {"gds": [gds], "lef": [lef], "liberty": sorted((library.REPO / "views/lib").glob("*.lib")),
              "verilog": [library.REPO / "views/verilog/pollen_sc.v"]}
     rc, js = run(views, tmp_path / "r")
     assert js["summary"]["cells"] == len(library.cells())
-    assert errors(js) - {"views.load_monotonic", "views.corner_order"} == set()
+    assert errors(js) <= {"views.load_monotonic"}
+    assert rc == (1 if errors(js) else 0)
     md = (tmp_path / "r/views-check.md").read_text()
     assert "sequential" in md and "cells simulated" in md
 

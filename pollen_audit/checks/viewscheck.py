@@ -655,7 +655,7 @@ def cell_summary(c, name, templates, label, findings, types=None, style="%s[%d]"
                     tab = check_table(tg, templates, f"pin {pname} related {rp or '(none)'} "
                                                      f"{t.attrs.get('timing_type', 'combinational')} {tg.kind}",
                                       tg.kind in DELAYS + TRANSITIONS, add, pname)
-                    if tab and tg.kind in DELAYS:
+                    if tab and tg.kind in DELAYS + TRANSITIONS:
                         k = f"{key}/{tg.kind}"
                         while k in tables:
                             k += "+"
@@ -768,7 +768,8 @@ def check_timing_values(tg, rows, idx, tmpl, what, add, net) -> dict:
             add("views.load_monotonic", "error",
                 f"{what}: {len(dips)} step(s) decrease with load (worst {d:g} between load points {j + 1} and "
                 f"{j + 2} at the other index's point {i + 1})", net)
-    return {"idx": idx, "values": rows, "load_axis": axis}
+    slew = next((k for k, v in enumerate(variables_) if v in ("input_net_transition", "input_transition_time")), None)
+    return {"idx": idx, "values": rows, "load_axis": axis, "slew_axis": slew}
 
 
 def seq_vars(seq: list) -> dict:
@@ -902,27 +903,56 @@ def check_corners(rep: Report, libs: list, chosen: set):
 COMPARED = {"delay tables": 0, "leakage values": 0}
 
 
+TRANSITION_OF = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+
+
 def compare_speed(rep, slow, fast, chosen):
     """Every delay table of the slow corner no lower than the fast corner's at the same point
-    (the fast table read at the slow table's index points inside its own range)."""
+    (the fast table read at the slow table's index points inside its own range).
+
+    Points where the input ramp is slower than the output edge (input slew above the slow corner's output
+    transition there) are not ordered: a 50 %-50 % delay then measures where the ramp crosses the cell's
+    switching threshold, whose ratio to VDD moves with the corner's voltage and thresholds, not the cell's
+    speed (the kit's own hd/hdll tables invert there too). Those inversions are counted as
+    ``views.corner_order_input_ramp`` (info); everywhere else an inversion is ``views.corner_order``."""
     for cell in sorted(chosen & set(slow["cells"]) & set(fast["cells"])):
         ts, tf = slow["cells"][cell]["tables"], fast["cells"][cell]["tables"]
-        for key in sorted(set(ts) & set(tf)):
+        for key in sorted(k for k in set(ts) & set(tf) if k.split("/")[-1].rstrip("+") in DELAYS):
             COMPARED["delay tables"] += 1
-            worst = faster_points(ts[key], tf[key])
+            tkey = key.rsplit("/", 1)[0] + "/" + TRANSITION_OF[key.split("/")[-1].rstrip("+")]
+            worst, ramp = faster_points(ts[key], tf[key], ts.get(tkey))
+            pin, rel, ttype = key.split("/")[:3]
+            arc = (f"{key.split('/')[-1]} {rel}->{pin} ({ttype}): {slow['corner']['name']} ({slow['label']}) is "
+                   f"faster than {fast['corner']['name']} ({fast['label']})")
             if worst:
                 n, (d, pt, vs, vf) = worst
-                pin, rel, ttype = key.split("/")[:3]
                 rep.add(cell, "views.corner_order", "error",
-                        f"{key.split('/')[-1]} {rel}->{pin} ({ttype}): {slow['corner']['name']} "
-                        f"({slow['label']}) is faster than {fast['corner']['name']} ({fast['label']}) at {n} "
-                        f"point(s); worst at (index {pt}): {vs:g} < {vf:g}", net=pin)
+                        f"{arc} at {n} point(s); worst at (index {pt}): {vs:g} < {vf:g}", net=pin)
+            if ramp:
+                n, (d, pt, vs, vf) = ramp
+                rep.add(cell, "views.corner_order_input_ramp", "info",
+                        f"{arc} at {n} point(s) where the input slew exceeds the output transition (not ordered "
+                        f"there); worst at (index {pt}): {vs:g} < {vf:g}", net=pin)
 
 
-def faster_points(s: dict, f: dict):
+def _ramp_dominated(trans: dict | None, i: int, j: int, x: float, y: float) -> bool:
+    """The input slew at point (i, j) exceeds the output transition there (``trans``: the slow corner's
+    transition table of the same arc, same grid)."""
+    if trans is None or trans.get("slew_axis") is None or len(trans["values"]) <= i or \
+            len(trans["values"][i]) <= j:
+        return False
+    slew = (x, y)[trans["slew_axis"]]
+    return slew > trans["values"][i][j]
+
+
+def faster_points(s: dict, f: dict, trans: dict | None = None):
+    """((count, worst) of the points where the slow table is below the fast one, (count, worst) of those
+    among them where the input ramp dominates); each None when there is none."""
     if len(s["idx"]) != len(f["idx"]) or len(s["idx"]) > 2 or any(ix is None for ix in s["idx"] + f["idx"]):
-        return None
-    bad = []
+        return None, None
+    if trans is not None and trans["idx"] != s["idx"]:
+        trans = None
+    bad, ramp = [], []
     if len(s["idx"]) == 2:
         for i, x in enumerate(s["idx"][0]):
             for j, y in enumerate(s["idx"][1]):
@@ -931,7 +961,7 @@ def faster_points(s: dict, f: dict):
                 vf = liberty.lookup({"index_1": f["idx"][0], "index_2": f["idx"][1], "values": f["values"]}, x, y)
                 vs = s["values"][i][j]
                 if vs < vf:
-                    bad.append((vs - vf, f"{x:g}, {y:g}", vs, vf))
+                    (ramp if _ramp_dominated(trans, i, j, x, y) else bad).append((vs - vf, f"{x:g}, {y:g}", vs, vf))
     elif len(s["idx"]) == 1:
         for i, x in enumerate(s["idx"][0]):
             if f["idx"][0][0] <= x <= f["idx"][0][-1] and len(f["idx"][0]) > 1:
@@ -939,7 +969,7 @@ def faster_points(s: dict, f: dict):
                 vs = s["values"][0][i]
                 if vs < vf:
                     bad.append((vs - vf, f"{x:g}", vs, vf))
-    return (len(bad), min(bad)) if bad else None
+    return ((len(bad), min(bad)) if bad else None), ((len(ramp), min(ramp)) if ramp else None)
 
 
 def compare_leakage(rep, hot, cold, chosen):

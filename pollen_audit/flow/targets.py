@@ -10,6 +10,7 @@ P1 = 0.05 ns input slew / 5 fF load and P2 = 0.2 ns / 20 fF (bilinear in the tab
 - flops: CLK->Q rise and fall <= 1.0x; setup + CLK->Q <= 1.0x; D capacitance <= 1.2x; area <= 1.0x.
 - inv/buf: worst A->Y/X delay <= 1.0x; area <= 1.0x.
 - characterizer against the kit's own Liberty (reports/char_vs_kit.json): max delay error <= 5 %.
+- views-check on our library (reports/views-check.json): 0 errors.
 - run times (reports/timings.json): `make audit` <= 15 min on 8 cores, CI (`make test`) <= 20 min on 2 cores.
 
 A figure whose source is missing counts as unmet ("not measured"). ``pollen-audit targets`` writes
@@ -34,10 +35,11 @@ OUR_LIB = REPO / "views/lib/pollen_sc__tt_025C_1v80.lib"
 TARGETS_MD = REPO / "TARGETS.md"
 TIMINGS = REPO / "reports/timings.json"
 CHAR_VS_KIT = REPO / "reports/char_vs_kit.json"
+VIEWS_CHECK = REPO / "reports/views-check.json"
 POINTS = {"P1": (0.05, 0.005), "P2": (0.2, 0.020)}          # (input slew ns, load pF)
 GOALS = {"domino_delay": 0.7, "domino_area": 1.15, "flop_clk_q": 1.0, "flop_setup_clk_q": 1.0,
          "flop_d_cap": 1.2, "flop_area": 1.0, "invbuf_delay": 1.0, "invbuf_area": 1.0,
-         "char_vs_kit_max_pct": 5.0, "audit_minutes_8_cores": 15.0, "ci_minutes_2_cores": 20.0}
+         "char_vs_kit_max_pct": 5.0, "views_check_errors": 0, "audit_minutes_8_cores": 15.0, "ci_minutes_2_cores": 20.0}
 
 
 def hs_lib() -> Path:
@@ -188,6 +190,11 @@ def process_figures() -> list[Figure]:
                       "their SPICE): max delay/transition error", f"<= {lim:.0f} %", err, lim,
                       "reports/char_vs_kit.json summary.max_delay_error_pct",
                       "not measured" if err is None else f"{err:.1f} %"))
+    vc = _json(VIEWS_CHECK).get("summary", {})
+    n = vc.get("errors")
+    out.append(Figure("views_check.errors", "views-check on our library (cell lists, pins, functions, Liberty "
+                      "tables, corner order): errors", "0", n, GOALS["views_check_errors"],
+                      "reports/views-check.json summary.errors", "not measured" if n is None else f"{n} errors"))
     tm = _json(TIMINGS)
     for key, gk, cores in (("make_audit", "audit_minutes_8_cores", 8), ("ci_make_test", "ci_minutes_2_cores", 2)):
         rec = tm.get(key) or {}

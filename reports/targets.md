@@ -2,11 +2,11 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 64 | 0 | 1.69 |
+| 23 | 65 | 0 | 0.98 |
 
 Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`, `points` = `P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)`
 
-## Unmet targets (64 of 75)
+## Unmet targets (65 of 76)
 
 | target | figure | goal | today | measured from |
 |---|---|---|---|---|
@@ -73,6 +73,7 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | invbuf_delay.inv_4.P2 | pollen_sc__inv_4: worst delay vs sky130_fd_sc_hs__inv_4 at P2 | <= 1.00x | 1.08x (0.1123 / 0.1039 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | invbuf_area.inv_4 | pollen_sc__inv_4: area vs sky130_fd_sc_hs__inv_4 | <= 1.00x | 1.20x (9.59 / 7.992 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | char_vs_kit.max_delay_error | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay/transition error | <= 5 % | not measured | reports/char_vs_kit.json summary.max_delay_error_pct |
+| views_check.errors | views-check on our library (cell lists, pins, functions, Liberty tables, corner order): errors | 0 | 18 errors | reports/views-check.json summary.errors |
 | time.make_audit | `make audit` wall time on 8 cores | <= 15 min | 32.7 min on 8 cores (2026-12-16) | reports/timings.json make_audit |
 
 ## Met targets (11)
@@ -158,4 +159,5 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | inv_4 | target.invbuf_delay | error |  |  |  | pollen_sc__inv_4: worst delay vs sky130_fd_sc_hs__inv_4 at P2: 1.08x (0.1123 / 0.1039 ns), goal <= 1.00x |
 | inv_4 | target.invbuf_area | error |  |  |  | pollen_sc__inv_4: area vs sky130_fd_sc_hs__inv_4: 1.20x (9.59 / 7.992 um^2), goal <= 1.00x |
 | max_delay_error | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay/transition error: not measured, goal <= 5 % |
+| errors | target.views_check | error |  |  |  | views-check on our library (cell lists, pins, functions, Liberty tables, corner order): errors: 18 errors, goal 0 |
 | make_audit | target.time | error |  |  |  | `make audit` wall time on 8 cores: 32.7 min on 8 cores (2026-12-16), goal <= 15 min |
