@@ -8,8 +8,12 @@ Numbers are written with ``SIG`` significant digits so that a regeneration on an
 gives the same text (the committed file is diffed against the regenerated one).
 
 The writer takes plain dicts (the JSON the characterizer stores under build/char/), see
-``characterize.py`` for the shape. The reader is a small group parser sufficient for the kit's
-files and ours: ``read(path) -> Group`` and ``table(lib, cell, pin, related, name)``.
+``characterize.py`` for the shape. The reader is strict (unbalanced braces, unterminated strings,
+stray text -> ``LibertyError`` with file:line) and reads plain or gzip-compressed files:
+``read(path) -> Group`` parses a whole file; ``LibertyFile.open(path)`` checks a large file's
+structure in one scan and parses its cells on demand (``cell``, ``parse_all``). Repeated attributes
+are all kept (``Group.all``), groups keep every name (``Group.names``, ``pins``), and
+``table(lib, cell, pin, related, name)`` reads a timing table.
 """
 from __future__ import annotations
 
@@ -283,7 +287,8 @@ class Group:
         self.attrs[attr] = value
 
 
-_TOK = re.compile(r'[ \t\r\f\v]*(?:(\n)|(/\*.*?\*/)|("(?:[^"\\\n]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
+_TOK = re.compile(r'(\n)|[ \t\r\f\v]+|(/\*.*?\*/)|("[^"\\\n]*(?:\\.[^"\\\n]*)*")|([{}();:,])|(\\\n)'
+                  r'|([^\s{}();:,"]+)', re.S)
 _PUNCT = set("{}();:,")
 
 
@@ -293,34 +298,33 @@ class LibertyError(BadInput):
 
 def _tokens(text: str, source: str, line0: int = 1):
     """(token, line, indent of the token's line if the token is the first on it else None)."""
-    pos, n, line = 0, len(text), line0
-    bol = True                       # at the beginning of a line (only blanks so far)
-    line_start = 0
-    while pos < n:
-        m = _TOK.match(text, pos)
-        if not m:
-            if text[pos:].strip() == "":
-                return
-            what = "unterminated string" if text[pos:].lstrip()[:1] == '"' else \
-                   "unterminated comment" if text[pos:].lstrip()[:2] == "/*" else "cannot read"
-            raise LibertyError(f"{source}:{line}: {what} at {text[pos:pos + 40].strip()!r}")
+    line, bol, line_start, pos = line0, True, 0, 0
+    for m in _TOK.finditer(text):
+        if m.start() != pos:
+            break                                    # a character no token begins with
         pos = m.end()
-        if m.group(1):
+        k = m.lastindex
+        if k is None:                                # blanks
+            continue
+        if k == 1:                                   # newline
             line += 1
             bol, line_start = True, pos
             continue
-        if m.group(2) or m.group(5):
-            line += m.group(0).count("\n")
-            if m.group(5) or "\n" in m.group(2):
+        tok = m.group(k)
+        if k == 2 or k == 5:                         # comment, backslash-newline
+            if "\n" in tok:
+                line += tok.count("\n")
                 bol, line_start = False, pos
             continue
-        tok = m.group(3) or m.group(4) or m.group(6)
-        tok_start = m.start(3) if m.group(3) else m.start(4) if m.group(4) else m.start(6)
-        indent = tok_start - line_start if bol else None
+        yield tok, line, (m.start() - line_start if bol else None)
         bol = False
-        yield tok, line, indent
-        if m.group(3):
+        if k == 3 and "\n" in tok:
             line += tok.count("\n")
+    if pos < len(text):
+        rest = text[pos:].lstrip()
+        what = "unterminated string" if rest[:1] == '"' else "unterminated comment" if rest[:2] == "/*" else \
+               "cannot read"
+        raise LibertyError(f"{source}:{line}: {what} at {text[pos:pos + 40].strip()!r}")
 
 
 def _parse_into(root: Group, text: str, source: str, line0: int) -> None:
@@ -674,7 +678,8 @@ class LibertyFile:
         try:
             parse(self.text[outer[2]:hstart], self.source, ol)
         except LibertyError as e:
-            hint = f" ({str(e).split(': ', 1)[1]})" if "unbalanced braces: this" in str(e) else ""
+            m = re.search(r":(\d+): unbalanced braces: (this '}' closes .*? at another indent)", str(e))
+            hint = f" (the '}}' at line {m.group(1)} {m.group(2)[9:]}: the missing '}}' is above it)" if m else ""
         self._err(hstart, f"unbalanced braces: {where} is inside {outer[0]} ({', '.join(outer[1])}) opened "
                           f"at line {ol}: a '}}' is missing in it{hint}")
 
