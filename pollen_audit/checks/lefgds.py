@@ -27,15 +27,14 @@ The GDS helpers (``load_gds``, ``select_cells``, ``boundary``, ``Conn``, the lay
 """
 from __future__ import annotations
 
-import re
 import time
 from pathlib import Path
 
 import klayout.db as db
 
 from ..formats import lef as leflib
-from ..formats.verilog import (CellPins, View, LineIndex as _Lines, blank_keep_lines as _blank,  # noqa: F401
-                               read_text as _read_text, read_verilog)
+from ..formats import liberty
+from ..formats.verilog import CellPins, View, read_verilog
 from ..formats.gds import (LAYERS, METALS, PWELL_LABELS, Conn, boundary, layer_region, lef_region, load_gds,
                            select_cells, show_path, split_cells, texts)
 from ..report import BadInput, Report
@@ -280,69 +279,22 @@ def check_pin_sets(rep: Report, m: leflib.Macro, ly: db.Layout, cell: db.Cell, c
 
 
 
-_L_COMMENT = re.compile(r"/\*.*?\*/", re.S)
-_L_EVENT = re.compile(r'[{}]|\bdirection\s*:\s*"?(\w+)"?')     # the kit's ccsnoise files are 60 MB
-_L_IDENT = re.compile(r"[A-Za-z_]\w*$")
-
-
-def _l_header(text: str, brace: int):
-    """(kind, [names]) of the group whose '{' is at `brace` ('name (a, b) {'), or ('{', [])."""
-    i = brace - 1
-    while i >= 0 and text[i] in " \t\r\n":
-        i -= 1
-    if i < 0 or text[i] != ")":
-        return "{", []
-    lp = text.rfind("(", max(0, i - 4000), i)
-    if lp < 0:
-        return "{", []
-    j = lp - 1
-    while j >= 0 and text[j] in " \t\r\n":
-        j -= 1
-    m = _L_IDENT.search(text, max(0, j - 200), j + 1)
-    if not m:
-        return "{", []
-    names = [n.strip().strip('"') for n in text[lp + 1:i].split(",") if n.strip()]
-    return m.group(0), names
-
-
 def read_liberty(path) -> View:
-    """Liberty cell groups: their pin / bus / bundle groups with direction, and pg_pin names.
-    Pins of direction internal are not ports. Unbalanced braces are bad input (file and line)."""
+    """Liberty cell groups (formats.liberty: a strict whole-file scan, cells parsed on demand; .lib.gz read
+    too): their pins (multi-name pins and the pins of bus/bundle groups) with direction, and pg_pin names.
+    Pins of direction internal are not ports."""
     path = Path(path)
-    text = _L_COMMENT.sub(_blank, _read_text(path, "Liberty"))
-    _line = _Lines(text)
+    lf = liberty.LibertyFile.open(path)
     view = View("liberty", path)
-    stack = []          # [(kind, [names], offset, CellPins or None)]
-    for mm in _L_EVENT.finditer(text):
-        c = mm.group(0)
-        if c == "{":
-            kind, names = _l_header(text, mm.start())
-            cp = None
-            if kind == "cell" and names:
-                cp = CellPins(names[0], f"{show_path(path)}:{_line(mm.start())}")
-                view.cells.setdefault(names[0], []).append(cp)
-            elif stack and stack[-1][0] == "cell":
-                cp = stack[-1][3]
-                if kind in ("pin", "bus", "bundle"):
-                    for n in names:
-                        cp.pins[n] = None
-                elif kind == "pg_pin":
-                    cp.power.update(names)
-            stack.append((kind, names, mm.start(), cp))
-        elif c == "}":
-            if not stack:
-                raise BadInput(f"{path}:{_line(mm.start())}: '}}' closes no group")
-            stack.pop()
-        elif len(stack) >= 2 and stack[-2][0] == "cell" and stack[-1][0] in ("pin", "bus", "bundle"):
-            cp, d = stack[-1][3], mm.group(1).upper()
-            for n in stack[-1][1]:
-                if d == "INTERNAL":
-                    cp.pins.pop(n, None)
-                else:
-                    cp.pins[n] = d
-    if stack:
-        kind, names, pos, _ = stack[-1]
-        raise BadInput(f"{path}:{_line(pos)}: {kind} ({', '.join(names)}) has no closing brace")
+    for name in dict.fromkeys(lf.names()):
+        c = lf.cell(name)
+        cp = CellPins(name, f"{show_path(path)}:{c.line}")
+        for pname, g in liberty.pins(c):
+            d = str(g.attrs.get("direction", "")).upper() or None
+            if d != "INTERNAL":
+                cp.pins[pname] = d
+        cp.power = {n for g in c.find("pg_pin") for n in g.names}
+        view.cells.setdefault(name, []).append(cp)
     if not view.cells:
         raise BadInput(f"{path}: no Liberty cell group found")
     return view
