@@ -71,6 +71,15 @@ LAYERS = {
     "met2": (69, 20), "met2_label": (69, 5), "met2_pin": (69, 16), "via2": (69, 44),
     "met3": (70, 20), "nwell_label": (64, 5), "nwell_pin": (64, 16),
     "areaid.standardc": (81, 4), "prBoundary": (235, 4),
+    "dnwell": (64, 18), "pwbm": (19, 44), "hvi": (75, 20), "hvtr": (18, 20), "hvntm": (125, 20),
+    "tunm": (80, 20), "rpm": (86, 20), "urpm": (79, 20), "ldntm": (11, 44), "via3": (70, 44), "met4": (71, 20),
+    "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "cap2m": (97, 44), "pad": (76, 20), "nsm": (61, 20),
 }
+
+# The drawing layers that make a mask (the rest of LAYERS are pins, labels, markers and outlines: 64/16 nwell
+# pin, 122/16 pwell pin, 81/4 areaid ... are not on any mask).
+MASK_LAYERS = ("dnwell", "nwell", "pwbm", "diff", "tap", "poly", "licon1", "npc", "nsdm", "psdm", "hvi", "hvtp",
+               "hvtr", "lvtn", "hvntm", "tunm", "rpm", "urpm", "ldntm", "li1", "mcon", "met1", "via", "met2", "via2",
+               "met3", "via3", "met4", "via4", "met5", "capm", "cap2m", "pad", "nsm")
 
 

@@ -10,6 +10,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import hdlib  # noqa: E402
+import wrapgds  # noqa: E402
 
 from pollen_audit.checks import abut
 from pollen_audit import cli  # noqa: E402
@@ -147,6 +148,36 @@ def test_implant_missing_at_corners_caught(copy):
     assert TAP in corner[0]["cell"] and "VPWR corner" in corner[0]["message"]
 
 
+def corner_boxes(ld):
+    """Boxes 0.4 um square on layer ``ld`` at the four corners of inv_1 (1.38 x 2.72 um)."""
+    def add(ly):
+        li = ly.layer(*ld)
+        for x, y in ((0, 0), (980, 0), (0, 2320), (980, 2320)):
+            ly.cell(INV).shapes(li).insert(db.Box(x, y, x + 400, y + 400))
+    return add
+
+
+@pytest.mark.parametrize("ld, name", [((122, 16), "pwell pin"), ((64, 16), "nwell pin")])
+def test_pin_layer_at_four_cell_corner_is_not_a_finding(copy, ld, name):
+    """A pin layer on inv_1's corners only (inv_1 on one diagonal of four cells, nand2_1/tap on the other) is no
+    mask: it cannot neck, so the four-cell corner check says nothing."""
+    gds, lef, d = copy
+    hdlib.edit_gds(gds, corner_boxes(ld))
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    assert rc == 0, js["findings"]
+    assert not [f for f in js["findings"] if f["rule"].startswith("abut.corner")]
+
+
+def test_mask_layer_at_four_cell_corner_is_a_finding(copy):
+    """The same boxes on hvtp (78/44, a mask): it touches itself at one point where four cells meet."""
+    gds, lef, d = copy
+    hdlib.edit_gds(gds, corner_boxes((78, 44)))
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    corner = [f for f in js["findings"] if f["rule"].startswith("abut.corner")]
+    assert rc == 1 and {f["rule"] for f in corner} == {"abut.corner.hvtp"}, js["findings"]
+    assert all(INV in f["cell"] for f in corner)
+
+
 def test_every_placer_placement_checked(copy):
     """Side by side in the 8 row orientation pairs and stacked in the 8 alternate-row combinations, for each
     of the 3 x 3 ordered pairs (hd cells have SYMMETRY X Y: every orientation); the made set is the
@@ -230,3 +261,114 @@ def test_hd_subset_report_only(tmp_path):
     rc = cli.main(["abut", "--gds", str(hdlib.HD_GDS), "--lef", str(hdlib.HD_LEF), "--cells", *cells,
                    "--report-only", "--out", str(tmp_path)])
     assert rc == 0
+
+
+def test_wrapped_gds_only_finds_cells_at_depth(lib, tmp_path):
+    """The cells wrapped under two extra top cells (as hdll's GDS is): a GDS-only run finds them by name at any
+    depth and exits as the unwrapped copy does; the wrappers are not taken for cells."""
+    wrapped = wrapgds.wrap_cells(lib[0], tmp_path / "wrapped.gds")
+
+    def gds_only(gds, out, *extra):
+        rc = cli.main(["abut", "--gds", str(gds), "--out", str(out), "--no-drc", *extra])
+        return rc, json.loads((out / "abut.json").read_text())
+
+    rc_flat, flat = gds_only(lib[0], tmp_path / "flat")
+    rc, js = gds_only(wrapped, tmp_path / "w")
+    assert rc == rc_flat == 0, js["findings"]
+    assert js["summary"]["cells"] == flat["summary"]["cells"] == 3
+    assert not [f for f in js["findings"] if any(w in f["cell"] for w in wrapgds.WRAPPERS)]
+    rc, js = gds_only(wrapped, tmp_path / "one", "--cells", INV, TAP)
+    assert rc == 0 and js["summary"]["cells"] == 2, js["findings"]
+
+
+def test_wrapped_damage_found_by_name(lib, tmp_path):
+    """A widened inv_1 below the wrappers is found, as in the unwrapped copy."""
+    wrapped = wrapgds.wrap_cells(lib[0], tmp_path / "wrapped.gds")
+
+    def widen(ly):
+        li = ly.find_layer(81, 4)
+        for s in list(ly.cell(INV).shapes(li).each()):
+            b = s.box
+            s.box = db.Box(b.left, b.bottom, b.right + 5, b.top)
+    hdlib.edit_gds(wrapped, widen)
+    rc = cli.main(["abut", "--gds", str(wrapped), "--lef", str(lib[1]), "--tlef", str(hdlib.HD_TLEF),
+                   "--cells", INV, "--no-drc", "--out", str(tmp_path / "r")])
+    js = json.loads((tmp_path / "r" / "abut.json").read_text())
+    assert rc == 1 and "abut.width_grid" in rules_of(js, INV), js["findings"]
+
+
+def _pull_nwell_back(ly):
+    c = ly.cell(NAND)
+    li = ly.find_layer(64, 20)
+    r = db.Region(c.shapes(li))
+    c.shapes(li).clear()
+    c.shapes(li).insert(r - db.Region(db.Box(1380 - 250, -1000, 5000, 4000)))
+
+
+def _li1_to_edge(ly):
+    c = ly.cell(INV)
+    c.shapes(ly.find_layer(67, 20)).insert(db.Box(1130, 1000, 1380, 1400))
+
+
+def _psdm_step(ly):
+    """psdm of inv_1 cut back 0.2 um over its lower right edge: the sections differ, a notch at the seam."""
+    c = ly.cell(INV)
+    li = ly.find_layer(94, 20)
+    r = db.Region(c.shapes(li))
+    c.shapes(li).clear()
+    c.shapes(li).insert(r - db.Region(db.Box(1180, 1400, 1500, 1700)))
+
+
+def _poly_to_top(ly):
+    li = ly.find_layer(66, 20)
+    ly.cell(NAND).shapes(li).insert(db.Box(835, 2615, 985, 2720))
+
+
+@pytest.mark.parametrize("damage", [None, _pull_nwell_back, _li1_to_edge, _psdm_step, _poly_to_top])
+def test_contract_agrees_with_the_full_check(copy, damage):
+    """Every placement's seam checked in full (--no-contract) finds the same rules as the contract run, which
+    checks only the rules it cannot prove on the seam; on the clean copy both find nothing."""
+    gds, lef, d = copy
+    if damage is not None:
+        hdlib.edit_gds(gds, damage)
+    rc, js = run(gds, lef, d / "c")
+    rc_full, full = run(gds, lef, d / "f", "--no-contract")
+    rules = {f["rule"] for f in js["findings"] if "|" in f["cell"]}
+    assert rc == rc_full and rules == {f["rule"] for f in full["findings"] if "|" in f["cell"]}, (js, full)
+    assert (rc == 0) == (damage is None), js["findings"]
+    md = (d / "c" / "abut.md").read_text()
+    assert "required pair placements not checked | 0 |" in md
+    if damage is None:     # 80 of 144 proved for every rule, the rest for all but the implant/npc/mcon rules
+        assert "proved clean by the abutment contract for every rule (abut.Contract) | 80 |" in md
+        assert "proved for all but some rules, those checked on the seam drawn with their layers | 64 |" in md
+
+
+TALL = [hdlib.P + "lpflow_lsbuf_lh_isowell_4", hdlib.P + "lpflow_lsbuf_lh_isowell_tap_1"]
+
+
+@pytest.fixture(scope="module")
+def tall_lib(tmp_path_factory):
+    return hdlib.make_lib(tmp_path_factory.mktemp("hd_tall"), [INV] + TALL)
+
+
+def test_double_height_cells(tall_lib, tmp_path):
+    """Two rows tall: isowell_4 (SITE unithd, 5.44 um) and isowell_tap_1 (SITE unithddbl) have VGND at 0 and
+    5.44 um and VPWR at 2.72 um; neither is a height or rail finding. VPWR moved 0.05 um up is."""
+    gds, lef = (Path(shutil.copy(p, tmp_path / p.name)) for p in tall_lib)
+    rc, js = run(gds, lef, tmp_path / "clean", "--no-drc")
+    assert not [f for f in js["findings"] if f["rule"] in ("abut.height", "abut.rail")], js["findings"]
+
+    def shift(ly):
+        c = ly.cell(TALL[1])
+        li = ly.find_layer(68, 20)
+        moved = 0
+        for s in list(c.shapes(li).each()):
+            b = s.bbox()
+            if b.bottom < 2720 < b.top and b.left <= 0:                  # the VPWR rail in the middle
+                s.transform(db.Trans(0, 50))
+                moved += 1
+        assert moved == 1
+    hdlib.edit_gds(gds, shift)
+    rc, js = run(gds, lef, tmp_path / "bad", "--no-drc")
+    rail = [f for f in js["findings"] if f["rule"] == "abut.rail" and f["cell"] == TALL[1]]
+    assert rc == 1 and rail and all("y = 2.72 um" in f["message"] for f in rail), js["findings"]

@@ -20,7 +20,7 @@ and do not overlap, rails meet with the same extent, and the kit's KLayout DRC d
 nothing on the seam window that it does not find on the two halves alone.
 
 Four cells at a corner: every choice of cells and orientations around a point where four cells meet
-(the VPWR and VGND seams): no layer covers the corners of two diagonal cells only (it would touch
+(the VPWR and VGND seams): no mask layer (``sky130.MASK_LAYERS``; pins and markers are not masks) covers the corners of two diagonal cells only (it would touch
 itself at one point: zero width and spacing, e.g. psdm.1/.2). Cheap: one layer set per cell corner.
 
 Scaling: each cell edge is reduced to a profile (all geometry within ``--depth`` um of the
@@ -88,15 +88,7 @@ def required_abutments(names, allowed: dict | None = None, fits=None) -> set:
     ordered pair side by side and ("stack", below, above, o_below, o_above) for each ordered pair in
     alternate rows (both shared rails). ``allowed``: cell -> orientations (default: all four). ``fits(a, b)``:
     whether a and b can stand side by side at all (e.g. between two tap columns); default: always."""
-    allowed = allowed or {}
-    req = set()
-    for a in names:
-        for b in names:
-            oa, ob = allowed.get(a, ALL_ORIENTS), allowed.get(b, ALL_ORIENTS)
-            if fits is None or fits(a, b):
-                req |= {("side", a, b, x, y) for x, y in side_by_side_orients(oa, ob)}
-            req |= {("stack", a, b, x, y) for _, x, y in stacked_orients(oa, ob)}
-    return req
+    return set(iter_required_abutments(names, allowed, fits))
 
 
 def site_from_cells(ly: db.Layout, names: list) -> tuple[float, float]:
@@ -143,6 +135,9 @@ def add_arguments(p):
                    help="the library's ORFS tapcell script: the pitch is its `tapcell -distance N`")
     p.add_argument("--depth", type=float, default=1.0, help="edge profile depth, um (default 1.0)")
     p.add_argument("--no-drc", action="store_true", help="skip the kit DRC on seam windows")
+    p.add_argument("--no-contract", action="store_true",
+                   help="check every placement's seam in full instead of first testing the abutment contract "
+                        "(slow on a whole library; to validate the contract)")
     p.add_argument("--keep", type=Path, default=None, help="keep the seam GDS and DRC report in this folder")
     p.add_argument("--report-only", action="store_true",
                    help="write every finding as severity info (for a library we do not own)")
@@ -157,6 +152,7 @@ class CellGeo:
         if box is None:
             raise ValueError("no PR boundary (235/4) or areaid.standardc (81/4)")
         self.box, self.src = box, src
+        self._oriented, self._huge = {}, {}
         self.W, self.H = box.width(), box.height()
         move = db.Trans(-box.left, -box.bottom)
         self.layers = {}
@@ -180,8 +176,17 @@ class CellGeo:
                     self.rails[s] = (self.rails.get(s, db.Region()) + hit).merged()
 
     def oriented(self, o) -> dict:
-        t = orient_trans(o, self.W, self.H)
-        return {ld: r.transformed(t) for ld, r in self.layers.items()}
+        if o not in self._oriented:
+            t = orient_trans(o, self.W, self.H)
+            self._oriented[o] = {ld: r.transformed(t) for ld, r in self.layers.items()}
+        return self._oriented[o]
+
+    def huge(self, ld) -> bool:
+        """The layer has a shape wider than HUGE_WIDTH_UM in both directions (the kit's "huge metal" rules)."""
+        if ld not in self._huge:
+            r = self.layers.get(ld)
+            self._huge[ld] = r is not None and not r.sized(-round(HUGE_WIDTH_UM / DBU[0] / 2)).is_empty()
+        return self._huge[ld]
 
     def rail_oriented(self, o) -> dict:
         t = orient_trans(o, self.W, self.H)
@@ -231,12 +236,14 @@ def run(args) -> Report:
     rep = Report("abut", {"gds": LG.show_path(args.gds), "lef": LG.show_path(args.lef) if args.lef else None,
                           "cells": " ".join(LG.split_cells(args.cells)) or "all",
                           "tap_spacing_um": f"{args.tap_spacing} ({tap_src})", "depth_um": args.depth,
-                          "drc": not args.no_drc, "report_only": bool(args.report_only)})
+                          "drc": not args.no_drc, "contract": not args.no_contract,
+                          "report_only": bool(args.report_only)})
     for t in args.tlef:
         LG.require_file(t, "lef")
     lef = leflib.parse(args.lef) if args.lef else None
     ly = LG.load_gds(args.gds)
     dbu = ly.dbu
+    DBU[0] = dbu
     U = lambda v: int(round(v / dbu))  # noqa: E731
     cells = LG.find_cells(ly, LG.split_cells(args.cells), list(lef.macros) if lef else None)
 
@@ -278,9 +285,11 @@ def run(args) -> Report:
     D = U(args.depth)
     t0 = time.monotonic()
     allowed = {n: placer_orients(lef.macros[n].symmetry if lef and n in lef.macros else None) for n in row_cells}
-    seams, made = build_seams(geos, row_cells, D, allowed)
-    required = required_abutments(row_cells, allowed)
-    pair_count = len(made)
+    st = {}
+    seams, pair_count = build_seams(geos, row_cells, D, allowed, st, not args.no_contract)
+    t_seams = time.monotonic() - t0
+    n_required = sum(1 for _ in iter_required_abutments(row_cells, allowed))
+    n_side = sum(1 for _ in iter_required_abutments(row_cells, allowed) if _[0] == "side")
     rail_checks(rep, geos, row_cells, sev_err)
     corner_checks(rep, geos, row_cells, sev_err)
     geo_findings = seam_geometry_checks(seams, D, dbu)
@@ -304,26 +313,43 @@ def run(args) -> Report:
         ["cells in the pair check (row height)", len(row_cells)],
         ["ordered pairs", len(row_cells) ** 2],
         ["pair placements required (side by side in every row orientation pair a placer can make, stacked in "
-         "every orientation combination of alternate rows; SYMMETRY Y allows MY/R180)", len(required)],
+         "every orientation combination of alternate rows; SYMMETRY Y allows MY/R180)", n_required],
         ["pair placements checked", pair_count],
-        ["required pair placements not checked", len(required - made)],
-        ["of them side by side / stacked", f"{sum(m[0] == 'side' for m in made)} / {sum(m[0] == 'stack' for m in made)}"],
-        ["distinct right/left/top/bottom edge profiles", len(set(p for g in PROFILE_IDS.values() for p in g))],
-        ["distinct seams (side by side)", n_h],
-        ["distinct seams (alternate rows)", len(seams) - n_h],
-        ["seam geometry + DRC time (s)", round(dt, 2)],
+        ["required pair placements not checked", n_required - pair_count],
+        ["of them side by side / stacked", f"{n_side} / {pair_count - n_side}"],
+        ["proved clean by the abutment contract for every rule (abut.Contract)", st["cleared"]],
+        ["proved for all but some rules, those checked on the seam drawn with their layers", st["by_rule"]],
+        *[[f"of them checked for the rules on {name}", n] for name, n in sorted(st["rules"].items())],
+        ["checked in full (a cell draws beyond the edge where the neighbour has no such shape, or "
+         "--no-contract)", st["full"]],
+        ["classes of equal edge sections (one representative seam of each checked in full)", st["classes"]],
+        ["distinct right/left/top/bottom edge profiles", st["profiles"]],
+        ["distinct seams checked (side by side)", n_h],
+        ["distinct seams checked (alternate rows)", len(seams) - n_h],
+        ["pair classification time (s)", round(t_seams, 2)],
+        ["seam geometry + DRC time (s)", round(dt - t_seams, 2)],
         ["total run time (s)", round(time.monotonic() - t_start, 2)],
     ]))
     rep.notes += [
         f"Site and row: {site_w} x {row_h} um from {site_src}.",
         f"Pairs: {len(row_cells)}^2 ordered pairs in up to 8 side-by-side orientation pairs (R0|R0, R0|MY, "
         "MY|R0, MY|MY in an R0 row; MX|MX, MX|R180, R180|MX, R180|R180 in an MX row) and 8 stackings (R0 or MY "
-        f"under MX or R180, sharing VPWR; MX or R180 under R0 or MY, sharing VGND) = {pair_count} placements reduced to "
-        f"{len(seams)} distinct seams (edge profiles {args.depth} um deep, hashed; seams equal under flip "
-        "about X or swap of sides merged).",
+        f"under MX or R180, sharing VPWR; MX or R180 under R0 or MY, sharing VGND) = {pair_count} placements. "
+        f"Each is first tested rule by rule against the abutment contract (abut.Contract): {st['cleared']} are "
+        f"proved for every rule, {st['by_rule']} for all but some rules, which are checked on the seam drawn "
+        f"with those rules' layers, and {st['full']} are checked in full; with one representative of each of the "
+        f"{st['classes']} classes of equal edge sections checked in full too, that is {len(seams)} distinct "
+        f"seams (edge profiles of the mask layers, max({args.depth} um, the layer's rule reach) deep, hashed; "
+        "seams equal under flip about X or swap of sides merged).",
+        "The contract is a proof that the seam adds no violation when each cell is clean alone (the cells' own "
+        "DRC is the sign-off's business, not this check's): rule distances are the kit deck's (abut.SPACE_UM, "
+        "SEPARATION_UM; a mask layer without a known rule interacts at any distance and sends its pairs to the "
+        "full check).",
         drc_note,
         "Alternate-row seams are checked with the left edges aligned; other horizontal offsets are not enumerated.",
         "Tap reach uses taps in the same row only (no credit for the neighbouring row's taps).",
+        f"{len(geos) - len(row_cells)} cells taller than one row ({', '.join(sorted(set(geos) - set(row_cells))) or '-'})"
+        " are checked for the per-cell rules only, not in pairs.",
     ]
     return rep
 
@@ -340,8 +366,9 @@ def cell_checks(rep, g: CellGeo, macro, SW, RH, dbu, sev_err, sev_warn, lef, tle
         rep.add(n, "abut.width_grid", sev_err,
                 f"cell width {g.W * dbu:.3f} um ({g.src}) is not a multiple of the site width {sw * dbu:g} um "
                 f"({g.W / sw:.3f} sites)", where=(g.W * dbu, 0))
-    if g.H != rh:
-        rep.add(n, "abut.height", sev_err, f"cell height {g.H * dbu:.3f} um ({g.src}) is not the row height {rh * dbu:g} um",
+    if g.H % RH or g.H % rh:
+        rep.add(n, "abut.height", sev_err, f"cell height {g.H * dbu:.3f} um ({g.src}) is not a multiple of the row "
+                f"height {RH * dbu:g} um" + (f" and of its SITE height {rh * dbu:g} um" if rh != RH else ""),
                 where=(0, g.H * dbu))
     if macro is not None and macro.size:
         if round(macro.size[0] / dbu) != g.W or round(macro.size[1] / dbu) != g.H:
@@ -360,20 +387,26 @@ def cell_checks(rep, g: CellGeo, macro, SW, RH, dbu, sev_err, sev_warn, lef, tle
             c = ep.bbox().center()
             rep.add(n, "abut.nwell.1", sev_err, f"nwell width {LG.edge_pair_distance(ep) * dbu:.3f} um < {NWELL_W} um inside the cell",
                     layer="nwell", where=(c.x * dbu, c.y * dbu))
-    # rails reach both edges with one extent, centred on the row edge
-    if g.H == rh:
-        for net, yc in (("VGND", 0), ("VPWR", g.H)):
+    # rails reach both edges with one extent, centred on the row edges: a cell k rows tall has a rail on each of
+    # its k + 1 row edges, VGND on the bottom one and alternating up (rows alternate R0 and MX)
+    if g.H % RH == 0:
+        for j in range(g.H // RH + 1):
+            net, yc = ("VGND" if j % 2 == 0 else "VPWR"), j * RH
             r = g.rails.get(net)
             if r is None or r.is_empty():
                 rep.add(n, "abut.rail", sev_err, f"no met1 shape labelled {net}", net=net, layer="met1")
                 continue
+            near = db.Region(db.Box(-1, yc - RH // 2, g.W + 1, yc + RH // 2))
+            r = r & near
             left, right = edge_interval(r, 0), edge_interval(r, g.W)
             if left != right:
-                rep.add(n, "abut.rail", sev_err, f"{net} rail at the left edge {fmt_iv(left, dbu)} differs from the "
-                        f"right edge {fmt_iv(right, dbu)}", net=net, layer="met1", where=(0, yc * dbu))
+                rep.add(n, "abut.rail", sev_err, f"{net} rail at the row edge y = {yc * dbu:g} um: at the left edge "
+                        f"{fmt_iv(left, dbu)} differs from the right edge {fmt_iv(right, dbu)}", net=net,
+                        layer="met1", where=(0, yc * dbu))
             for side, iv in (("left", left), ("right", right)):
                 if not iv:
-                    rep.add(n, "abut.rail", sev_err, f"{net} rail does not reach the {side} edge", net=net, layer="met1",
+                    rep.add(n, "abut.rail", sev_err, f"{net} rail does not reach the {side} edge at the row edge "
+                            f"y = {yc * dbu:g} um", net=net, layer="met1",
                             where=((0 if side == "left" else g.W) * dbu, yc * dbu))
                 elif len(iv) == 1 and (iv[0][0] + iv[0][1]) != 2 * yc:
                     rep.add(n, "abut.rail", sev_err, f"{net} rail {fmt_iv(iv, dbu)} at the {side} edge is not centred "
@@ -450,62 +483,297 @@ def tap_reach(rep, geos, lef, row_cells, args, U, dbu, sev_err, sev_warn):
 
 
 # ------------------------------------------------------------------ seams
+# What can interact across a seam: the kit deck's (sky130A_mr.drc) and this check's seam rules by mask layer.
+# Same-layer spacing (um); a mask layer not listed may interact at any distance (its pairs get the full check).
+SPACE_UM = {"dnwell": 6.3, "nwell": 1.27, "diff": 0.27, "tap": 0.27, "poly": 0.21, "npc": 0.27, "licon1": 0.17,
+            "li1": 0.17, "mcon": 0.19, "met1": 0.14, "via": 0.17, "met2": 0.14, "via2": 0.2, "met3": 0.3, "via3": 0.2,
+            "met4": 0.3, "via4": 0.8, "met5": 1.6, "nsdm": 0.38, "psdm": 0.38, "hvtp": 0.38, "hvtr": 0.38,
+            "lvtn": 0.38, "hvi": 0.7, "hvntm": 0.7, "tunm": 0.5, "rpm": 0.84, "urpm": 0.84, "ldntm": 0.7,
+            "capm": 0.84, "cap2m": 0.84, "pad": 1.27, "nsm": 4.0}
+HUGE_SPACE_UM = {"met1": 0.28, "met2": 0.28, "met3": 0.4, "met4": 0.4}     # m1.3ab .. m4.5ab: metal wider than 3 um
+HUGE_WIDTH_UM = 3.0
+# Rules between two layers (um): difftap.3 (diff and tap are one layer to it), hvtr.2, licon.4, capm.2b/.5/.11,
+# cap2m.2b/.5/.11.
+SEPARATION_UM = (("diff", "tap", 0.27), ("hvtr", "hvtp", 0.38), ("licon1", "npc", 0.09), ("capm", "via3", 0.14),
+                 ("capm", "met3", 1.2), ("cap2m", "via4", 0.2), ("cap2m", "met4", 1.2))
+
+
+def reach_um(name) -> float:
+    """The largest distance at which a shape of this mask layer takes part in a rule (inf when unknown)."""
+    r = [SPACE_UM.get(name, math.inf), HUGE_SPACE_UM.get(name, 0.0)]
+    r += [d for a, b, d in SEPARATION_UM if name in (a, b)]
+    return max(r)
+
+
+BIG = 10 ** 8
+
+
+class Edge:
+    """One cell edge in one orientation, in seam-local coordinates (the edge on x = 0 or y = 0, the cell on the
+    ``inside`` sign): its geometry within reach (``geo``, hashed as ``key``) and the facts the abutment contract
+    is tested on:
+
+    - ``sec``: per mask layer, the intervals along the edge where shapes touch or cross it (its edge section);
+    - ``m``: per mask layer, the least distance from the edge of its other shapes (not touching the edge) and of
+      the parts of touching shapes outside their own section (overhang), within the layer's reach;
+    - ``cross``: the parts of shapes beyond the edge (in the neighbour's area)."""
+    __slots__ = ("key", "geo", "sec", "sections", "m", "near", "cross", "cross_key", "axis", "inside", "span", "_only",
+                 "layers")
+
+    def __init__(self, g: "CellGeo", o: str, side: str, D: int):
+        self.axis = "h" if side in ("left", "right") else "v"
+        self.inside = -1 if side in ("right", "top") else 1
+        self.span = g.W if self.axis == "v" else g.H          # length along the edge
+        move = {"right": db.Trans(-g.W, 0), "left": db.Trans(), "top": db.Trans(0, -g.H), "bottom": db.Trans()}[side]
+        geo = {}
+        for ld, r in g.oriented(o).items():
+            if ld not in MASK_LAYERS:
+                continue
+            d = _depth(ld, D)
+            c = r.transformed(move) & db.Region(self._band(-d, d))
+            if not c.is_empty():
+                geo[ld] = c.merged()
+        self.geo = geo
+        self.key = canon(geo)
+        sec, m, cross = [], {}, {}
+        self.near = {}                 # per layer: least distance of any of its shapes from the edge (0: touching)
+        beyond = db.Region(self._band(0, BIG) if self.inside < 0 else self._band(-BIG, 0))
+        strip = db.Region(self._band(-1, 1))
+        for ld, r in sorted(geo.items()):
+            touching = r.interacting(beyond)
+            ivs = tuple(sorted(self._along(p.bbox()) for p in (touching & strip).merged().each()))
+            if ivs:
+                sec.append((ld, ivs))
+            c = touching & beyond
+            if not c.is_empty():
+                cross[ld] = c
+            cols = db.Region()
+            for lo, hi in ivs:
+                cols.insert(self._column(lo, hi))
+            rest = (r - touching) + (touching - beyond - cols)
+            dists = [self._dist(p.bbox()) for p in rest.each()]
+            if dists:
+                m[ld] = min(dists)
+            near = dists + ([0] if ivs else [])
+            if near:
+                self.near[ld] = min(near)
+        self.sec, self.m, self.cross = tuple(sec), m, cross
+        self.sections = dict(sec)
+        self.layers = frozenset(geo)
+        self.cross_key = canon(cross)
+        self._only = {}
+
+    def only(self, layers) -> tuple:
+        """(key, geometry) of this profile drawn with ``layers`` only."""
+        if layers not in self._only:
+            g = {ld: self.geo[ld] for ld in layers if ld in self.geo}
+            self._only[layers] = (canon(g), g)
+        return self._only[layers]
+
+    def _band(self, lo, hi) -> db.Box:
+        return db.Box(lo, -BIG, hi, BIG) if self.axis == "h" else db.Box(-BIG, lo, BIG, hi)
+
+    def _column(self, lo, hi) -> db.Box:
+        return db.Box(-BIG, lo, BIG, hi) if self.axis == "h" else db.Box(lo, -BIG, hi, BIG)
+
+    def _along(self, b: db.Box) -> tuple:
+        return (b.bottom, b.top) if self.axis == "h" else (b.left, b.right)
+
+    def _dist(self, b: db.Box) -> int:
+        """Distance (dbu) of a box on the inside from the edge."""
+        if self.axis == "h":
+            return b.left if self.inside > 0 else -b.right
+        return b.bottom if self.inside > 0 else -b.top
+
+
+def _depth(ld, D) -> int:
+    """Profile depth (dbu) for a layer: --depth, or the layer's reach when that is larger."""
+    r = reach_um(MASK_LAYERS[ld])
+    return D if math.isinf(r) else max(D, round(r / DBU[0]))
+
+
+class Contract:
+    """The abutment contract of a pair of facing edges A | B, tested per kit rule without building the seam.
+
+    For a distance rule (layer L1, layer L2, distance r; L1 = L2 for a spacing), a shape of one cell that does not
+    touch the edge is at least its distance m from the edge, so two such shapes are at least m_A + m_B apart
+    (clause N). A shape of B near the edge is no closer to A's shapes that touch the edge than to B's own when both
+    cells' edge sections of that layer are equal (same intervals on the edge, and no part of a touching shape
+    beside its own interval within reach: ``Edge.m`` counts such overhang as a non-touching shape); and what
+    each cell draws beyond the edge lies on the other cell's own shapes of that layer (clause X). Then, each cell
+    being clean alone (the cells' own DRC), the seam adds no violation of that rule.
+
+    ``groups`` returns, for a pair, the layer sets whose seam must still be checked geometrically: a rule whose
+    layers' sections differ (and whose other layer comes within r of the edge) or that fails clause N is
+    checked on the seam drawn with that rule's layers only; a pair failing clause X is checked in full (None)."""
+
+    def __init__(self):
+        rules = {}
+        for ld, n in MASK_LAYERS.items():
+            rules[(ld, ld)] = SPACE_UM.get(n, math.inf)
+        for a, b, d in SEPARATION_UM:
+            la, lb = sky130.LAYERS[a], sky130.LAYERS[b]
+            rules[(la, lb)] = max(rules.get((la, lb), 0), d)
+        self.rules = rules
+        self.dbu_rules = [(l1, l2, self._dbu(r), frozenset((l1, l2))) for (l1, l2), r in rules.items()]
+        self._reach = {ld: self._dbu(reach_um(n)) for ld, n in MASK_LAYERS.items()}
+        self._in, self._form = {}, {}
+
+    @staticmethod
+    def _dbu(r) -> float:
+        return math.inf if math.isinf(r) else round(r / DBU[0])
+
+    def reach(self, ld) -> int:
+        r = self._reach.get(ld, math.inf)
+        return BIG if math.isinf(r) else r
+
+    def groups(self, a: Edge, b: Edge, huge: frozenset):
+        lim = min(a.span, b.span)
+        for x, y in ((a, b), (b, a)):
+            if not x.cross:
+                continue
+            k = (x.cross_key, y.key, lim if x.axis == "v" else 0)
+            if k not in self._in:
+                self._in[k] = self._covered(x, y, lim)
+            if not self._in[k]:
+                return None
+        return self._rule_groups(a, b, huge)
+
+    def _differ(self, a: Edge, b: Edge, layers) -> set:
+        """Layers whose edge sections differ where the two cells face each other. Side by side both span the
+        row. Stacked (left edges aligned): up to the layer's reach beyond the narrower cell's end but not beyond
+        the wider one's (there a third cell stands); a section that reaches its cell's end goes on (as in a row
+        of abutted cells)."""
+        if a.axis == "h" or a.span == b.span:
+            sa, sb = a.sections, b.sections
+            return {ld for ld in layers if sa.get(ld) != sb.get(ld)}
+        n, w = (a, b) if a.span < b.span else (b, a)
+        out = set()
+        for ld in layers:
+            lim = min(n.span + self.reach(ld), w.span)
+            if self._upto(n, ld, lim) != self._upto(w, ld, lim):
+                out.add(ld)
+        return out
+
+    def _upto(self, e: Edge, ld, lim):
+        k = (id(e), ld, lim)
+        f = self._form.get(k)
+        if f is None:
+            f = self._form[k] = tuple((lo, lim if hi >= e.span else min(hi, lim))
+                                      for lo, hi in e.sections.get(ld, ()) if lo < lim)
+        return f
+
+    def _rule_groups(self, a: Edge, b: Edge, huge) -> tuple:
+        out = set()
+        layers = a.layers | b.layers
+        differ = self._differ(a, b, layers)
+        am, bm, an, bn, inf = a.m, b.m, a.near, b.near, math.inf
+        for l1, l2, r, grp in self.dbu_rules:
+            if l1 not in layers or l2 not in layers:
+                continue
+            if huge and l1 == l2 and l1 in huge:
+                r = max(r, self._dbu(HUGE_SPACE_UM.get(MASK_LAYERS[l1], 0)))
+            if differ and (l1 in differ and (l1 == l2 or min(an.get(l2, inf), bn.get(l2, inf)) < r)
+                           or l2 in differ and min(an.get(l1, inf), bn.get(l1, inf)) < r):
+                out.add(grp)                  # sections differ: touching shapes may meet other shapes
+            elif am.get(l1, inf) + bm.get(l2, inf) < r or am.get(l2, inf) + bm.get(l1, inf) < r:
+                out.add(grp)                  # clause N fails
+        # the check's own seam rules on the implants (abut.implant: nsdm and psdm together)
+        if differ and {NSDM, PSDM} & differ and NSDM in layers and PSDM in layers:
+            out.add(frozenset((NSDM, PSDM)))
+        return tuple(sorted(tuple(sorted(g)) for g in out))
+
+    @staticmethod
+    def _covered(x: Edge, y: Edge, lim) -> bool:
+        window = db.Region(db.Box(0, -BIG, lim, BIG))
+        for ld, c in x.cross.items():
+            if x.axis == "v":
+                c = c & window                # stacked: beyond the narrower cell stands a third cell
+            if not (c - y.geo.get(ld, db.Region())).is_empty():
+                return False
+        return True
+
+
 PROFILE_IDS: dict = {}
 
 
-def build_seams(geos, row_cells, D, allowed=None):
-    """Distinct seams: {key: {axis, geo, halves, pairs, examples}} and the set of placements made
-    (required_abutments' tuples). ``allowed``: cell -> orientations a placer may give it (placer_orients)."""
+def build_seams(geos, row_cells, D, allowed=None, stats=None, contract_on=True):
+    """Distinct seams to check: {key: {axis, geo, halves, pairs, examples, layers}}, and the number of
+    placements classified. Every placement of ``required_abutments`` (iterated, none skipped) is tested against
+    the abutment contract (``Contract``): the rules it does not prove are checked on the seam drawn with those
+    rules' layers only (a pair failing clause X: with every layer); one representative seam of each class of
+    equal edge sections is checked in full as well. Seams are de-duplicated by the two edge profiles (of the
+    layers drawn) and the rules' symmetries. ``stats`` (a dict) receives the counts."""
     allowed = {n: ALL_ORIENTS for n in row_cells} | (allowed or {})
     PROFILE_IDS.clear()
-    prof = {}          # (cell, orient, side) -> (id, geo in seam-local coords)
-    ids = {}
+    edges, by_key = {}, {}
+    contract = Contract()
 
-    def profile(n, o, side):
+    def edge(n, o, side):
         k = (n, o, side)
-        if k in prof:
-            return prof[k]
-        g = geos[n]
-        geo = g.oriented(o)
-        big = 10 ** 7
-        if side == "right":
-            win, move = db.Box(g.W - D, -big, g.W + D, big), db.Trans(-g.W, 0)
-        elif side == "left":
-            win, move = db.Box(-D, -big, D, big), db.Trans()
-        elif side == "top":
-            win, move = db.Box(-big, g.H - D, big, g.H + D), db.Trans(0, -g.H)
-        else:
-            win, move = db.Box(-big, -D, big, D), db.Trans()
-        pg = clip(geo, win, move)
-        h = canon(pg)
-        ids.setdefault(h, pg)
-        PROFILE_IDS.setdefault(n, set()).add(h)
-        prof[k] = (h, pg)
-        return prof[k]
+        if k not in edges:
+            e = Edge(geos[n], o, side, D)
+            e = by_key.setdefault((side, e.key), e)        # equal profiles share one object (and its caches)
+            edges[k] = e
+            PROFILE_IDS.setdefault(n, set()).add(e.key)
+        return edges[k]
 
-    seams = {}
-    made = set()
+    seams, cache = {}, {}
+    st = stats if stats is not None else {}
+    st.update(cleared=0, by_rule=0, full=0, classes=0, rules={})
+    classes = set()
     mirror_x = db.Trans(db.Trans.M0, db.Vector(0, 0))        # y -> -y
     mirror_y = db.Trans(db.Trans.M90, db.Vector(0, 0))       # x -> -x
-    cache = {}
-    for a in row_cells:
-        for b in row_cells:
-            for oa, ob in side_by_side_orients(allowed[a], allowed[b]):
-                made.add(("side", a, b, oa, ob))
-                ha, ga = profile(a, oa, "right")
-                hb, gb = profile(b, ob, "left")
-                _add(seams, cache, ("h", ha, hb), ga, gb, "h", (a, oa, b, ob, "side by side"),
-                     mirror_x, mirror_y, geos[a].H)
-            # a below, b above (left edges aligned): a's top edge on b's bottom edge
-            for net, ob_, oa_ in stacked_orients(allowed[a], allowed[b]):
-                made.add(("stack", a, b, ob_, oa_))
-                ha, ga = profile(a, ob_, "top")
-                hb, gb = profile(b, oa_, "bottom")
-                _add(seams, cache, ("v", ha, hb), ga, gb, "v",
-                     (a, ob_, b, oa_, f"stacked, sharing {net}:"), mirror_x, mirror_y, geos[a].H)
-    return seams, made
+    huge_of = {n: frozenset(ld for ld in geos[n].layers if ld in MASK_LAYERS and geos[n].huge(ld)) for n in row_cells}
+    placed = 0
+    for kind, a, b, oa, ob in iter_required_abutments(row_cells, allowed):
+        placed += 1
+        if kind == "side":
+            ea, eb = edge(a, oa, "right"), edge(b, ob, "left")
+            example, axis = (a, oa, b, ob, "side by side"), "h"
+        else:
+            net = "VPWR" if oa in ROW_FAMILIES["R0"] else "VGND"
+            ea, eb = edge(a, oa, "top"), edge(b, ob, "bottom")
+            example, axis = (a, oa, b, ob, f"stacked, sharing {net}:"), "v"
+        groups = contract.groups(ea, eb, huge_of[a] | huge_of[b]) if contract_on else None
+        if groups is None:
+            st["full"] += 1
+            _add(seams, cache, (axis, None, ea.key, eb.key), ea.geo, eb.geo, axis, example, mirror_x, mirror_y,
+                 geos[a].H, None)
+            continue
+        if groups:
+            st["by_rule"] += 1
+        else:
+            st["cleared"] += 1
+        for grp in groups:
+            name = "+".join(MASK_LAYERS[ld] for ld in grp)
+            st["rules"][name] = st["rules"].get(name, 0) + 1
+            ga, gb = ea.only(grp), eb.only(grp)
+            _add(seams, cache, (axis, grp, ga[0], gb[0]), ga[1], gb[1], axis, example, mirror_x, mirror_y,
+                 geos[a].H, grp)
+        ck = (axis, ea.sec, eb.sec, min(ea.span, eb.span) if axis == "v" else 0)
+        if ck not in classes:
+            classes.add(ck)                                  # one representative of the class: checked in full
+            _add(seams, cache, (axis, None, ea.key, eb.key), ea.geo, eb.geo, axis, example, mirror_x, mirror_y,
+                 geos[a].H, None)
+    st["classes"] = len(classes)
+    st["profiles"] = len(by_key)
+    return seams, placed
 
-def _add(seams, cache, pkey, ga, gb, axis, example, mirror_x, mirror_y, H):
+
+def iter_required_abutments(names, allowed: dict | None = None, fits=None):
+    """The placements of ``required_abutments``, one at a time (a whole library has millions)."""
+    allowed = allowed or {}
+    for a in names:
+        for b in names:
+            oa, ob = allowed.get(a, ALL_ORIENTS), allowed.get(b, ALL_ORIENTS)
+            if fits is None or fits(a, b):
+                for x, y in side_by_side_orients(oa, ob):
+                    yield ("side", a, b, x, y)
+            for _, x, y in stacked_orients(oa, ob):
+                yield ("stack", a, b, x, y)
+
+def _add(seams, cache, pkey, ga, gb, axis, example, mirror_x, mirror_y, H, layers=None):
     if pkey in cache:
         _record(seams[cache[pkey]], example)
         return
@@ -520,7 +788,8 @@ def _add(seams, cache, pkey, ga, gb, axis, example, mirror_x, mirror_y, H):
     key = min(canon(v) for v in variants)
     cache[pkey] = key
     if key not in seams:
-        seams[key] = dict(axis=axis, geo=geo, halves=(ga, gb), pairs=0, example=example, examples={})
+        seams[key] = dict(axis=axis, geo=geo, halves=(ga, gb), pairs=0, example=example, examples={},
+                          layers=layers)
     _record(seams[key], example)
 
 
@@ -620,8 +889,10 @@ def rail_checks(rep, geos, row_cells, sev_err):
 # two diagonal cells and not of the other two touches itself only at that point: a zero-width neck
 # (width and spacing rules of that layer, e.g. psdm.1/psdm.2).
 CORNER_SEAMS = {"VPWR": (("R0", "MY"), ("MX", "R180")), "VGND": (("MX", "R180"), ("R0", "MY"))}
-LAYER_NAMES = {NWELL: "nwell", NSDM: "nsdm", PSDM: "psdm", DIFF: "diff", TAP: "tap", MET1: "met1",
-               (78, 44): "hvtp", (125, 44): "lvtn", (67, 20): "li1", (66, 20): "poly", (95, 20): "npc"}
+# Only mask layers can neck at a corner: pins (nwell 64/16, pwell 122/16), labels and markers are not drawn on any
+# mask (the list is the kit's, sky130.MASK_LAYERS).
+MASK_LAYERS = {sky130.LAYERS[n]: n for n in sky130.MASK_LAYERS}
+LAYER_NAMES = dict(MASK_LAYERS)
 
 
 def corner_layers(g: CellGeo, o: str, corner: str, eps: int = 2) -> frozenset:
@@ -631,7 +902,7 @@ def corner_layers(g: CellGeo, o: str, corner: str, eps: int = 2) -> frozenset:
     dx = eps if corner[1] == "l" else -eps
     dy = eps if corner[0] == "l" else -eps
     probe = db.Region(db.Box(min(x, x + dx), min(y, y + dy), max(x, x + dx), max(y, y + dy)))
-    return frozenset(ld for ld, r in g.oriented(o).items() if not (r & probe).is_empty()
+    return frozenset(ld for ld, r in g.oriented(o).items() if ld in MASK_LAYERS and not (r & probe).is_empty()
                      and (r & probe).area() == probe.area())
 
 
