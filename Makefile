@@ -48,19 +48,56 @@ audit: setup
 	$(AUDIT) margins || status=1; \
 	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory block || status=1; \
-	$(MAKE) --no-print-directory audit-kit; \
 	$(AUDIT) targets --record make_audit $$(( $$(date +%s) - start )) --cores $(JOBS) || true; \
 	exit $$status
 
-# The same checks on the kit's sky130_fd_sc_hd, report only (findings are information, not failures).
-KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-KIT_CELLS := $(addprefix sky130_fd_sc_hd__,inv_1 inv_2 inv_4 buf_1 buf_2 nand2_1 nor2_1 a21oi_1 o21ai_1 dfxtp_1 mux2_1 xor2_1 tapvpwrvgnd_1 fill_1 fill_2 decap_4 conb_1 clkbuf_1 and2_1 or2_1)
-audit-kit: setup
-	$(AUDIT) lefgds --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef \
-	  --verilog $(KIT)/verilog/sky130_fd_sc_hd.v --liberty $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib --report-only --stem lefgds_hd
-	$(AUDIT) yield --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem yield_hd
-	$(AUDIT) abut --gds $(KIT)/gds/sky130_fd_sc_hd.gds --lef $(KIT)/lef/sky130_fd_sc_hd.lef --cells $(KIT_CELLS) --report-only --stem abut_hd
-	$(AUDIT) pinaccess --lef $(KIT)/lef/sky130_fd_sc_hd.lef --tlef $(KIT)/techlef/sky130_fd_sc_hd__nom.tlef --report-only --stem pinaccess_hd
+# Every applicable check on SkyWater's whole libraries, report only (a finding is information, not a
+# failure; bad input or a crashed tool still stops the run): reports/kit/<library>/<check>.md and .json, then
+# reports/kit/README.md (pollen-audit kit-report: counts, and the defects reviewed by hand in defects.toml).
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+HD_TLEF := $(HD)/techlef/sky130_fd_sc_hd__nom.tlef
+HDLL := $(PDK_ROOT)/sky130_fd_sc_hdll
+HS = $(FLOW_HOME)/platforms/sky130hs
+KIT_OUT := reports/kit
+KIT_RUN = $(AUDIT) $(1) --report-only --out $(KIT_OUT)/$(2)
+.PHONY: audit-kit audit-kit-hd audit-kit-hdll audit-kit-hs
+audit-kit: audit-kit-hd audit-kit-hdll audit-kit-hs
+	$(AUDIT) kit-report --dir $(KIT_OUT) --out build/kit-report
+
+audit-kit-hd: setup
+	$(call KIT_RUN,yield,hd) --gds $(HD)/gds/sky130_fd_sc_hd.gds --lef $(HD)/lef/sky130_fd_sc_hd.lef --jobs $(JOBS)
+	$(call KIT_RUN,lefgds,hd) --gds $(HD)/gds/sky130_fd_sc_hd.gds --lef $(HD)/lef/sky130_fd_sc_hd.lef \
+	  --verilog $(HD)/verilog/sky130_fd_sc_hd.v --liberty $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+	$(call KIT_RUN,abut,hd) --gds $(HD)/gds/sky130_fd_sc_hd.gds --lef $(HD)/lef/sky130_fd_sc_hd.lef --tlef $(HD_TLEF) \
+	  --tapcell $(FLOW_HOME)/platforms/sky130hd/tapcell.tcl
+	$(call KIT_RUN,pinaccess,hd) --lef $(HD)/lef/sky130_fd_sc_hd.lef --tlef $(HD_TLEF) --openroad --jobs $(JOBS)
+	$(call KIT_RUN,views-check,hd) --gds $(HD)/gds/sky130_fd_sc_hd.gds --lef $(HD)/lef/sky130_fd_sc_hd.lef \
+	  --liberty $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
+	  $(HD)/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib --verilog $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v \
+	  --cdl $(HD)/cdl/sky130_fd_sc_hd.cdl --jobs $(JOBS)
+
+audit-kit-hdll: setup
+	$(call KIT_RUN,yield,hdll) --gds $(HDLL)/gds/sky130_fd_sc_hdll.gds --lef $(HDLL)/lef/sky130_fd_sc_hdll_merged.lef --jobs $(JOBS)
+	$(call KIT_RUN,lefgds,hdll) --gds $(HDLL)/gds/sky130_fd_sc_hdll.gds --lef $(HDLL)/lef/sky130_fd_sc_hdll_merged.lef \
+	  --verilog $(HDLL)/verilog/sky130_fd_sc_hdll.v --liberty $(HDLL)/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz
+	$(call KIT_RUN,abut,hdll) --gds $(HDLL)/gds/sky130_fd_sc_hdll.gds --lef $(HDLL)/lef/sky130_fd_sc_hdll_merged.lef \
+	  --tlef $(HD_TLEF)
+	$(call KIT_RUN,pinaccess,hdll) --lef $(HDLL)/lef/sky130_fd_sc_hdll_merged.lef --tlef $(HD_TLEF) --openroad --jobs $(JOBS)
+	$(call KIT_RUN,views-check,hdll) --gds $(HDLL)/gds/sky130_fd_sc_hdll.gds --lef $(HDLL)/lef/sky130_fd_sc_hdll_merged.lef \
+	  --liberty $(HDLL)/nldm/sky130_fd_sc_hdll__tt_025C_1v80.lib.gz $(HDLL)/nldm/sky130_fd_sc_hdll__ss_n40C_1v44.lib.gz \
+	  $(HDLL)/nldm/sky130_fd_sc_hdll__ff_100C_1v95.lib.gz --verilog $(HDLL)/verilog/primitives.v \
+	  $(HDLL)/verilog/sky130_fd_sc_hdll.v --cdl $(HDLL)/cdl/sky130_fd_sc_hdll.cdl --jobs $(JOBS)
+
+audit-kit-hs: setup
+	$(call KIT_RUN,yield,hs) --gds $(HS)/gds/sky130_fd_sc_hs.gds --lef $(HS)/lef/sky130_fd_sc_hs_merged.lef --jobs $(JOBS)
+	$(call KIT_RUN,lefgds,hs) --gds $(HS)/gds/sky130_fd_sc_hs.gds --lef $(HS)/lef/sky130_fd_sc_hs_merged.lef \
+	  --liberty $(HS)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib
+	$(call KIT_RUN,abut,hs) --gds $(HS)/gds/sky130_fd_sc_hs.gds --lef $(HS)/lef/sky130_fd_sc_hs_merged.lef \
+	  --tlef $(HS)/lef/sky130_fd_sc_hs.tlef --tapcell $(HS)/tapcell.tcl
+	$(call KIT_RUN,pinaccess,hs) --lef $(HS)/lef/sky130_fd_sc_hs_merged.lef --tlef $(HS)/lef/sky130_fd_sc_hs.tlef \
+	  --tracks $(HS)/make_tracks.tcl --openroad --jobs $(JOBS)
+	$(call KIT_RUN,views-check,hs) --gds $(HS)/gds/sky130_fd_sc_hs.gds --lef $(HS)/lef/sky130_fd_sc_hs_merged.lef \
+	  --liberty $(HS)/lib/sky130_fd_sc_hs__tt_025C_1v80.lib $(HS)/lib/sky130_fd_sc_hs__tt_100C_1v80.lib --jobs $(JOBS)
 
 # The CI path: every test not marked slow (the support cells' full sign-off, every check's clean and
 # damaged cases, the flop and domino simulations on one or two cells). Whole-library runs are `slow`.

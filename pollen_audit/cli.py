@@ -22,7 +22,8 @@ CHECKS = {
     "lefgds": "checks.lefgds",           # LEF against GDS (both ways), pins against Verilog and Liberty
     "abut": "checks.abut",               # abutment in every placer orientation, grid and wells
     "pinaccess": "checks.pinaccess",     # on-track access points per pin, OpenROAD cross-check
-    "unique": "checks.unique",           # XOR of each cell against the kits' cells (mirrors, offsets)
+    "unique": "checks.unique",
+    "kit-report": "checks.kitreport",    # counts of every check on whole libraries, and their reviewed defects           # XOR of each cell against the kits' cells (mirrors, offsets)
     "views-check": "checks.viewscheck",  # views agree: cell lists, pins, power, functions, Liberty tables, corners
     # the proving library's flow (pollen_audit/flow)
     "signoff": "flow.signoff",           # DRC (Magic + KLayout), LVS, PEX simulation of cells built from sticks

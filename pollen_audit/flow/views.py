@@ -26,12 +26,12 @@ import argparse
 import os
 import re
 import shutil
-import subprocess
 import tempfile
 from pathlib import Path
 
 from . import characterize as CH, library
 from ..formats import liberty
+from ..tools import render
 from ..report import BadInput, Report
 
 REPO = library.REPO
@@ -215,48 +215,10 @@ def write_lef(cells: list, out: Path = LEF_OUT) -> tuple:
 
 # ----------------------------------------------------------------------------- pictures
 
-RENDER = r'''
-import pya, sys
-gds, outdir, names, lyp = $gds, $outdir, $names.split(","), $lyp
-for name in names:
-    v = pya.LayoutView()
-    v.set_config("background-color", "#ffffff")
-    v.set_config("grid-visible", "false")
-    v.set_config("text-visible", "true")
-    cv = v.load_layout(gds, 0)
-    if lyp:
-        v.load_layer_props(lyp)
-    ly = v.cellview(cv).layout()
-    if not ly.has_cell(name):
-        print("MISSING " + name)
-        continue
-    v.select_cell(ly.cell(name).cell_index(), cv)
-    v.max_hier()
-    v.zoom_fit()
-    v.save_image(outdir + "/" + name + ".png", 480, 520)
-    print("WROTE " + name)
-'''
-
-
 def render_pngs(cells: list, gds: Path, outdir: Path) -> dict:
     """KLayout batch render of every cell's layout (one KLayout run). {cell: png path or None}."""
-    outdir.mkdir(parents=True, exist_ok=True)
-    script = library.BUILD / "views" / "render.py"
-    script.parent.mkdir(parents=True, exist_ok=True)
-    script.write_text(RENDER.replace("$gds", "gds").replace("$outdir", "outdir").replace("$names", "names")
-                      .replace("$lyp", "lyp"))
-    lyp = library.pdk_root() / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    names = ",".join(c.name for c in cells)
-    try:
-        r = subprocess.run(["klayout", "-zz", "-nc", "-rx", "-r", str(script), "-rd", f"gds={gds}",
-                            "-rd", f"outdir={outdir}", "-rd", f"names={names}",
-                            "-rd", f"lyp={lyp if lyp.exists() else ''}"],
-                           capture_output=True, text=True, timeout=600)
-        out = r.stdout
-    except (OSError, subprocess.TimeoutExpired) as e:
-        out = str(e)
-    wrote = set(re.findall(r"^WROTE (\S+)", out, re.M))
-    return {c.name: (outdir / f"{c.name}.png" if c.name in wrote else None) for c in cells}
+    done = render.render(gds, [(c.name, outdir / f"{c.name}.png", None) for c in cells])
+    return {c.name: (outdir / f"{c.name}.png" if done.get(outdir / f"{c.name}.png") else None) for c in cells}
 
 
 # ----------------------------------------------------------------------------- datasheets
