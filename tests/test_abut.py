@@ -372,3 +372,37 @@ def test_double_height_cells(tall_lib, tmp_path):
     rc, js = run(gds, lef, tmp_path / "bad", "--no-drc")
     rail = [f for f in js["findings"] if f["rule"] == "abut.rail" and f["cell"] == TALL[1]]
     assert rc == 1 and rail and all("y = 2.72 um" in f["message"] for f in rail), js["findings"]
+
+
+@pytest.mark.slow
+def test_hdll_whole_library(tmp_path):
+    """Every pair placement of all of hdll (1.7 million) classified: what is left are SkyWater's own (muxb cells'
+    poly 0.100 um from the row edge against a neighbour's at 0.105: poly.2 across the VPWR seam; muxb8to1_4's
+    areaid.standardc 10 nm left of the LEF's box), no other per-cell finding."""
+    hdll = Path(hdlib.PDK_ROOT) / "sky130_fd_sc_hdll"
+    rc = cli.main(["abut", "--gds", str(hdll / "gds/sky130_fd_sc_hdll.gds"), "--lef",
+                   str(hdll / "lef/sky130_fd_sc_hdll_merged.lef"), "--tlef", str(hdlib.HD_TLEF), "--report-only",
+                   "--out", str(tmp_path)])
+    js = json.loads((tmp_path / "abut.json").read_text())
+    md = (tmp_path / "abut.md").read_text()
+    assert rc == 0 and "required pair placements not checked | 0 |" in md
+    poly = [f for f in js["findings"] if f["rule"] == "abut.drc.poly.2"]
+    assert poly and all("muxb" in f["cell"] for f in poly)
+    cell_rules = {(f["cell"], f["rule"]) for f in js["findings"] if "|" not in f["cell"]}
+    assert cell_rules == {("sky130_fd_sc_hdll__muxb8to1_4", "abut.outline")}, cell_rules
+
+
+def test_outline_moved_from_the_lef_box(copy):
+    """inv_1's areaid.standardc moved 10 nm left (as hdll's muxb8to1_4 has it): one abut.outline finding; the
+    cell is checked in the LEF's box, where its rails still meet both edges (no rail finding)."""
+    gds, lef, d = copy
+
+    def move(ly):
+        li = ly.find_layer(81, 4)
+        for s in list(ly.cell(INV).shapes(li).each()):
+            s.transform(db.Trans(-10, 0))
+    hdlib.edit_gds(gds, move)
+    rc, js = run(gds, lef, d / "r", "--no-drc")
+    assert rc == 1
+    assert [f["rule"] for f in js["findings"] if f["cell"] == INV] == ["abut.outline"], js["findings"]
+    assert "moved by (-0.01, +0) um" in js["findings"][0]["message"]

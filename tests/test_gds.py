@@ -70,3 +70,13 @@ def test_edge_pair_distance_corner_to_corner(dx, dy, um):
     assert eps
     for ep in eps:
         assert G.edge_pair_distance(ep) == pytest.approx(um * 1000, abs=0.5)
+
+
+def test_show_path_names_kit_roots(tmp_path, monkeypatch):
+    """Report paths under $PDK_ROOT or $FLOW_HOME are written with the variable, never absolute."""
+    (tmp_path / "pdk" / "x").mkdir(parents=True)
+    (tmp_path / "flow" / "platforms").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path / "flow"))
+    assert G.show_path(tmp_path / "pdk" / "x" / "a.gds") == "$PDK_ROOT/x/a.gds"
+    assert G.show_path(tmp_path / "flow" / "platforms" / "tapcell.tcl") == "$FLOW_HOME/platforms/tapcell.tcl"

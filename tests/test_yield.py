@@ -1,6 +1,7 @@
 """yield: clean kit cells pass; deleting one of two licons is reported while the extracted
 netlist (LVS-like connectivity, with devices) is unchanged; bad input exits 2."""
 import json
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -194,3 +195,17 @@ def test_wrapped_deleted_licon_found_by_name(wrapped, tmp_path):
     rc, js = run(gds, tmp_path / "r", "--cells", INV)
     assert rc == 1
     assert [f["cell"] for f in js["findings"] if f["rule"] == "yield.single_licon1"] == [INV]
+
+
+@pytest.mark.slow
+def test_hdll_whole_gds_only(tmp_path):
+    """hdll's GDS wraps its 332 cells under two top cells (__tap, 2 mm wide, and __muxb): a GDS-only run finds the
+    LEF's 332 macros and no wrapper, and the kit cells (DRC clean) have no place below a kit rule value."""
+    hdll = Path(hdlib.PDK_ROOT) / "sky130_fd_sc_hdll"
+    macros = re.findall(r"^MACRO (\S+)", (hdll / "lef/sky130_fd_sc_hdll_merged.lef").read_text(), re.M)
+    rc, js = run(hdll / "gds/sky130_fd_sc_hdll.gds", tmp_path, "--report-only", "--jobs", "3")
+    assert rc == 0 and js["summary"]["cells"] == len(macros) == 332
+    cells = {f["cell"] for f in js["findings"]}
+    assert cells <= set(macros) and not {"sky130_fd_sc_hdll__tap", "sky130_fd_sc_hdll__muxb"} & cells
+    assert not [f for f in js["findings"] if f["rule"].startswith("drc.")]
+    assert js["summary"]["warnings"] > 30000                     # the relaxed deck, every place in the JSON

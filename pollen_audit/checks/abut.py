@@ -1,13 +1,13 @@
 """Abutment, grid and wells: every ordered pair of cells side by side and in alternate rows.
 
-Works on any SKY130 library (GDS + LEF). Site and row height come from the LEF's SITE (the
-macro's SITE, looked up in the LEF, the given tech LEF or the kit's tech LEFs), or from
-``pollen_audit.flow.template`` when the library has no SITE.
+Works on any SKY130 library (GDS, with or without a LEF; cells are found at any depth of the GDS,
+``formats.gds.library_cells``). Site and row height come from the LEF's SITE (the macro's SITE, looked up
+in the LEF or the given tech LEF), else from the cells' boundaries (``site_from_cells``).
 
-Per cell: width a multiple of the site width and height equal to the row height (GDS
+Per cell: width a multiple of the site width and height a multiple of the row height (GDS
 boundary 235/4, else 81/4, and LEF SIZE); nwell width/spacing/notches (nwell.1, nwell.2a);
-met1 VPWR/VGND rails reach both side edges with the same extent and are centred on the row
-edge; tap reach: in a row with tap cells every ``--tap-spacing`` um (cell placed at its worst
+met1 VPWR/VGND rails reach both side edges with the same extent and are centred on each row
+edge the cell spans (VGND at the bottom, alternating up); cells taller than one row are not paired; tap reach: in a row with tap cells every ``--tap-spacing`` um (cell placed at its worst
 position between two taps), every n/p diffusion is within LU.2 (15 um) of a p/n tap.
 
 Per pair (A then B), every placement a placer can make (``required_abutments``): rows alternate R0
@@ -23,10 +23,15 @@ Four cells at a corner: every choice of cells and orientations around a point wh
 (the VPWR and VGND seams): no mask layer (``sky130.MASK_LAYERS``; pins and markers are not masks) covers the corners of two diagonal cells only (it would touch
 itself at one point: zero width and spacing, e.g. psdm.1/.2). Cheap: one layer set per cell corner.
 
-Scaling: each cell edge is reduced to a profile (all geometry within ``--depth`` um of the
-edge, as a canonical hash). A seam is the pair (profile, profile); seams equal under the
-mirror symmetries of the rules (flip about X, swap of sides) are one seam. The geometric
-checks and the DRC run once per distinct seam, all seams in one KLayout run, not N^2 runs.
+Scaling (a whole library: millions of pair placements): each cell edge is reduced to a profile (the mask
+layers within max(``--depth``, the layer's rule reach) of the edge) with its edge sections, the least
+distance of its other shapes from the edge, and what it draws beyond the edge. Every placement is first tested
+rule by rule against the abutment contract (``Contract``: what it proves and why is in its docstring); the
+rules it does not prove for a pair are checked on the seam drawn with those rules' layers, a pair whose cell
+draws beyond the edge off the neighbour's own shapes is checked in full, and one representative of each class
+of equal edge sections is checked in full as well. Seams equal under the rules' symmetries (flip about X, swap
+of sides) are one seam; the geometric checks and the kit DRC run once per distinct seam, all seams in one
+KLayout run. ``--no-contract`` checks every placement's seam in full (to validate the contract).
 """
 from __future__ import annotations
 
@@ -146,12 +151,18 @@ def add_arguments(p):
 
 # ------------------------------------------------------------------ cell model
 class CellGeo:
-    def __init__(self, ly, cell, dbu):
+    """A cell's mask and label geometry in its placement frame (lower-left corner at 0, 0). The frame is the LEF
+    macro's box (``frame``: SIZE at -ORIGIN) when one is given, as a placer places it, else the GDS outline;
+    ``gds_box`` keeps the GDS outline (235/4, else 81/4)."""
+
+    def __init__(self, ly, cell, dbu, frame: db.Box | None = None):
         self.name = cell.name
-        box, src = LG.boundary(ly, cell)
-        if box is None:
+        gbox, src = LG.boundary(ly, cell)
+        if gbox is None:
             raise ValueError("no PR boundary (235/4) or areaid.standardc (81/4)")
-        self.box, self.src = box, src
+        self.gds_box, self.src = gbox, src
+        box = frame if frame is not None else gbox
+        self.box = box
         self._oriented, self._huge = {}, {}
         self.W, self.H = box.width(), box.height()
         move = db.Trans(-box.left, -box.bottom)
@@ -193,19 +204,18 @@ class CellGeo:
         return {n: r.transformed(t) for n, r in self.rails.items()}
 
 
+def lef_frame(macro, dbu) -> db.Box | None:
+    """The box (dbu, GDS coordinates of the cell) where a placer puts the macro: SIZE, lower-left at -ORIGIN."""
+    if macro is None or not macro.size:
+        return None
+    ox, oy = macro.origin or (0.0, 0.0)
+    x0, y0 = -round(ox / dbu), -round(oy / dbu)
+    return db.Box(x0, y0, x0 + round(macro.size[0] / dbu), y0 + round(macro.size[1] / dbu))
+
+
 def orient_trans(o, W, H) -> db.Trans:
     return {"R0": db.Trans(), "MY": db.Trans(db.Trans.M90, db.Vector(W, 0)),
             "MX": db.Trans(db.Trans.M0, db.Vector(0, H)), "R180": db.Trans(db.Trans.R180, db.Vector(W, H))}[o]
-
-
-def clip(geo: dict, box: db.Box, move: db.Trans) -> dict:
-    out = {}
-    rb = db.Region(box)
-    for ld, r in geo.items():
-        c = (r & rb)
-        if not c.is_empty():
-            out[ld] = c.transformed(move).merged()
-    return out
 
 
 def canon(geo: dict) -> str:
@@ -270,7 +280,7 @@ def run(args) -> Report:
             rep.add(n, "abut.cell", sev_err, f"cell {n} not in the GDS")
             continue
         try:
-            g = CellGeo(ly, c, dbu)
+            g = CellGeo(ly, c, dbu, lef_frame(lef.macros.get(n) if lef else None, dbu))
         except ValueError as e:
             rep.add(n, "abut.boundary", sev_err, str(e))
             continue
@@ -362,18 +372,26 @@ def cell_checks(rep, g: CellGeo, macro, SW, RH, dbu, sev_err, sev_warn, lef, tle
         sw = round(s.size[0] / dbu) if s and s.size else SW
     else:
         rh, sw = RH, SW
-    if g.W % sw:
+    gw, gh = g.gds_box.width(), g.gds_box.height()
+    if gw % sw:
         rep.add(n, "abut.width_grid", sev_err,
-                f"cell width {g.W * dbu:.3f} um ({g.src}) is not a multiple of the site width {sw * dbu:g} um "
-                f"({g.W / sw:.3f} sites)", where=(g.W * dbu, 0))
-    if g.H % RH or g.H % rh:
-        rep.add(n, "abut.height", sev_err, f"cell height {g.H * dbu:.3f} um ({g.src}) is not a multiple of the row "
+                f"cell width {gw * dbu:.3f} um ({g.src}) is not a multiple of the site width {sw * dbu:g} um "
+                f"({gw / sw:.3f} sites)", where=(gw * dbu, 0))
+    if gh % RH or gh % rh:
+        rep.add(n, "abut.height", sev_err, f"cell height {gh * dbu:.3f} um ({g.src}) is not a multiple of the row "
                 f"height {RH * dbu:g} um" + (f" and of its SITE height {rh * dbu:g} um" if rh != RH else ""),
-                where=(0, g.H * dbu))
+                where=(0, gh * dbu))
     if macro is not None and macro.size:
-        if round(macro.size[0] / dbu) != g.W or round(macro.size[1] / dbu) != g.H:
+        if round(macro.size[0] / dbu) != gw or round(macro.size[1] / dbu) != gh:
             rep.add(n, "abut.lef_size", sev_err, f"LEF SIZE {macro.size[0]:g} x {macro.size[1]:g} differs from the GDS "
-                    f"{g.src} {g.W * dbu:g} x {g.H * dbu:g}")
+                    f"{g.src} {gw * dbu:g} x {gh * dbu:g}")
+        elif g.gds_box != g.box:
+            b, f = g.gds_box, g.box
+            rep.add(n, "abut.outline", sev_err,
+                    f"GDS {g.src} outline ({b.left * dbu:g}, {b.bottom * dbu:g}; {b.right * dbu:g}, {b.top * dbu:g}) "
+                    f"is moved by ({(b.left - f.left) * dbu:+g}, {(b.bottom - f.bottom) * dbu:+g}) um from where the "
+                    f"LEF places the macro ({f.left * dbu:g}, {f.bottom * dbu:g}; {f.right * dbu:g}, {f.top * dbu:g}: "
+                    "SIZE at -ORIGIN); the checks use the LEF box", where=(b.left * dbu, b.bottom * dbu))
         if round(macro.size[0] / dbu) % sw:
             rep.add(n, "abut.width_grid", sev_err, f"LEF SIZE width {macro.size[0]:g} um is not a multiple of the "
                     f"site width {sw * dbu:g} um")
@@ -828,9 +846,9 @@ def _geo_markers(geo: dict):
         if r is None:
             continue
         for ep in r.space_check(round(IMPL / DBU[0]), False, db.Metrics.Euclidian).each():
-            out.append((f"abut.implant", f"{nm} gap {LG.edge_pair_distance(ep) * DBU[0]:.3f} um < {IMPL} um across the seam", ep.bbox()))
+            out.append(("abut.implant", f"{nm} gap {LG.edge_pair_distance(ep) * DBU[0]:.3f} um < {IMPL} um across the seam", ep.bbox()))
         for ep in r.width_check(round(IMPL / DBU[0]), False, db.Metrics.Euclidian).each():
-            out.append((f"abut.implant", f"{nm} sliver {LG.edge_pair_distance(ep) * DBU[0]:.3f} um < {IMPL} um at the seam", ep.bbox()))
+            out.append(("abut.implant", f"{nm} sliver {LG.edge_pair_distance(ep) * DBU[0]:.3f} um < {IMPL} um at the seam", ep.bbox()))
     if NSDM in geo and PSDM in geo:
         for p in (geo[NSDM] & geo[PSDM]).each():
             out.append(("abut.implant", "nsdm overlaps psdm at the seam", p.bbox()))

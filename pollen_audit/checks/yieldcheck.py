@@ -181,9 +181,9 @@ def run(args) -> Report:
         "connectivity and its labels.",
         "Room test: kit cut size/spacing/enclosures (one-of-two-sides enclosures tried as x-wide and y-wide "
         "variants), keep-away licon.11a (0.05 um, the kit's value for FETs inside areaid:sc)/licon.14; npc enclosure (licon.15) not required; exact fits count.",
-        f"Distances are Euclidean (corner to corner as well as edge to edge), as the kit's DRC deck measures "
-        f"them; a place below the kit value itself is an error (drc.<rule>), the rest of the relaxed deck are "
-        f"warnings (relaxed.<rule>), listed one by one in the JSON only.",
+        "Distances are Euclidean (corner to corner as well as edge to edge), as the kit's DRC deck measures "
+        "them; a place below the kit value itself is an error (drc.<rule>), the rest of the relaxed deck are "
+        "warnings (relaxed.<rule>), listed one by one in the JSON only.",
         f"{len(results)} cells analysed in {t_cells:.1f} s on {max(1, args.jobs)} processes.",
         "SKY130 hd cells contact poly with a single licon on a minimum pad (licon.8/8a); where the pad "
         "has no room this is not flagged; where the layout has room it is flagged like any other single cut.",

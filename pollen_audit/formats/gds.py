@@ -111,19 +111,20 @@ def select_cells(names, patterns, what="library") -> list[str]:
 
 
 def show_path(p) -> str:
-    """A path for reports: $PDK_ROOT/... or relative to the working directory, never absolute."""
+    """A path for reports: $PDK_ROOT/..., $FLOW_HOME/... or relative to the working directory, never absolute."""
     import os
     p = Path(p)
     try:
         ap = p.resolve()
     except OSError:
         return str(p)
-    root = os.environ.get("PDK_ROOT")
-    if root:
-        try:
-            return "$PDK_ROOT/" + str(ap.relative_to(Path(root).resolve()))
-        except ValueError:
-            pass
+    for var in ("PDK_ROOT", "FLOW_HOME"):
+        root = os.environ.get(var)
+        if root:
+            try:
+                return f"${var}/" + str(ap.relative_to(Path(root).resolve()))
+            except ValueError:
+                pass
     try:
         return str(ap.relative_to(Path.cwd().resolve()))
     except ValueError:
