@@ -93,7 +93,7 @@ def test_pattern_matching_nothing_is_bad_input(check, kit_copy, tmp_path, capsys
 def test_report_json_summary_is_read_back(tmp_path, kit_copy):
     """--report-only on a damaged kit copy: exit 0, and the JSON summary still counts the errors."""
     gds, lef = kit_copy
-    text = Path(lef).read_text().replace("  PIN A\n", "  PIN AX\n", 1)
+    text = Path(lef).read_text().replace("  PIN A\n", "  PIN AX\n", 1).replace("  END A\n", "  END AX\n", 1)
     bad = tmp_path / "bad.lef"
     bad.write_text(text)
     rc = cli.main(["lefgds", "--gds", str(gds), "--lef", str(bad), "--report-only", "--out", str(tmp_path)])
