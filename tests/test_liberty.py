@@ -288,3 +288,16 @@ def test_every_cell_of_each_kit_library_parses(lib):
     assert [c.line for c in cells] == lines
     assert all("area" in c.attrs and c.find("pg_pin") for c in cells)
     print(f"{lib}: {len(cells)} cells, scan {scan_s:.2f} s, parse of every cell {parse_s:.2f} s")
+
+
+def test_bus_without_pin_groups_stands_for_its_bits(tmp_path):
+    """hdll's muxb4to1_1 declares `bus (D)` of `bus_type : bus4` with no pin groups: its pins are D[3]..D[0]
+    (the library's `type (bus4)` gives bit_from 3, bit_to 0); a copy whose type says 0..1 gives D[0], D[1]."""
+    lf = liberty.LibertyFile.open(KIT_TT["hdll"])
+    c = lf.cell("sky130_fd_sc_hdll__muxb4to1_1")
+    names = [n for n, _ in liberty.pins(c, lf.library)]
+    assert names[:4] == ["D[3]", "D[2]", "D[1]", "D[0]"] and "Z" in names
+    assert "D" not in [n for n, _ in liberty.pins(c)]             # without the library the bits are unknown
+    lib = liberty.parse('library (x) { type (bus2) { base_type : array ; data_type : bit ; bit_width : 2 ; '
+                        'bit_from : 0 ; bit_to : 1 ; } cell (c) { bus (D) { bus_type : bus2 ; direction : input ; } } }')
+    assert [n for n, _ in liberty.pins(liberty.cell(lib, "c"), lib)] == ["D[0]", "D[1]"]

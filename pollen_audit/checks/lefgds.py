@@ -289,7 +289,7 @@ def read_liberty(path) -> View:
     for name in dict.fromkeys(lf.names()):
         c = lf.cell(name)
         cp = CellPins(name, f"{show_path(path)}:{c.line}")
-        for pname, g in liberty.pins(c):
+        for pname, g in liberty.pins(c, lf.library):
             d = str(g.attrs.get("direction", "")).upper() or None
             if d != "INTERNAL":
                 cp.pins[pname] = d

@@ -457,16 +457,30 @@ def cell(lib: Group, name: str) -> Group | None:
     return g[0] if g else None
 
 
-def pins(c: Group) -> list:
+def pins(c: Group, lib: Group | None = None) -> list:
     """(name, group) for every pin name of cell ``c``: ``pin (A, B)`` gives A and B; the pins inside
-    ``bus`` and ``bundle`` groups are included (the bus/bundle group itself is not a pin)."""
+    ``bus`` and ``bundle`` groups are included (the bus/bundle group itself is not a pin). A bus with no pin
+    groups of its own stands for its bits: with the library group ``lib``, its ``bus_type`` (a library
+    ``type`` group: bit_from, bit_to) gives ``D[3]`` ... ``D[0]``, each carried by the bus group."""
     out = []
     for g in c.groups:
         if g.kind == "pin":
             out += [(n, g) for n in g.names]
         elif g.kind in ("bus", "bundle"):
-            out += [(n, p) for p in g.find("pin") for n in p.names]
+            members = [(n, p) for p in g.find("pin") for n in p.names]
+            if not members and g.kind == "bus" and lib is not None:
+                members = [(f"{n}[{i}]", g) for n in g.names for i in bus_bits(lib, g.attrs.get("bus_type"))]
+            out += members
     return out
+
+
+def bus_bits(lib: Group, type_name: str | None) -> list:
+    """The bit indices of a library ``type`` (bit_from first), or [] when the type is not defined."""
+    t = lib.find("type", type_name) if type_name else []
+    if not t or "bit_from" not in t[0].attrs or "bit_to" not in t[0].attrs:
+        return []
+    a, b = int(float(t[0].attrs["bit_from"])), int(float(t[0].attrs["bit_to"]))
+    return list(range(a, b - 1, -1)) if a >= b else list(range(a, b + 1))
 
 
 def pin(c: Group, name: str) -> Group | None:
