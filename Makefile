@@ -72,6 +72,7 @@ audit-kit-hd: setup
 	  --tapcell $(FLOW_HOME)/platforms/sky130hd/tapcell.tcl
 	$(call KIT_RUN,pinaccess,hd) --lef $(HD)/lef/sky130_fd_sc_hd.lef --tlef $(HD_TLEF) --openroad --jobs $(JOBS)
 	$(call KIT_RUN,views-check,hd) --gds $(HD)/gds/sky130_fd_sc_hd.gds --lef $(HD)/lef/sky130_fd_sc_hd.lef \
+	  $(HD)/lef/sky130_ef_sc_hd.lef \
 	  --liberty $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib \
 	  $(HD)/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib --verilog $(HD)/verilog/primitives.v $(HD)/verilog/sky130_fd_sc_hd.v \
 	  --cdl $(HD)/cdl/sky130_fd_sc_hd.cdl --jobs $(JOBS)

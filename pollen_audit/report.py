@@ -14,6 +14,7 @@ from pathlib import Path
 
 SEVERITIES = ("error", "warning", "info")
 EXIT_CLEAN, EXIT_FINDINGS, EXIT_BAD_INPUT, EXIT_TOOL_FAILED = 0, 1, 2, 3
+MD_PER_RULE = 25          # the Markdown lists at most this many findings per rule (the JSON lists all)
 
 
 class BadInput(Exception):
@@ -97,6 +98,15 @@ class Report:
         if len(listed) < len(self.findings):
             out += [f"{len(self.findings) - len(listed)} findings are summarised in the tables above and listed "
                     "one by one in the JSON only.", ""]
+        per_rule = {}
+        for f in listed:
+            per_rule.setdefault(f.rule, []).append(f)
+        if any(len(fs) > MD_PER_RULE for fs in per_rule.values()):
+            out += [md_table(["rule", "severity", "findings", "listed here"],
+                             [[r, fs[0].severity, len(fs), min(len(fs), MD_PER_RULE)] for r, fs in per_rule.items()]),
+                    "", f"At most {MD_PER_RULE} findings per rule are listed here; the JSON lists every one.", ""]
+            keep = {id(f) for fs in per_rule.values() for f in fs[:MD_PER_RULE]}
+            listed = [f for f in listed if id(f) in keep]
         if not listed:
             out.append("None.")
         else:
@@ -122,8 +132,8 @@ class Report:
 def md_table(header, rows) -> str:
     lines = ["| " + " | ".join(str(h) for h in header) + " |",
              "|" + "|".join("---" for _ in header) + "|"]
-    for r in rows:
-        lines.append("| " + " | ".join(str(c) for c in r) + " |")
+    for r in rows:        # a '|' inside a value (abut's cell pairs "A|B") is escaped, not a column break
+        lines.append("| " + " | ".join(str(c).replace("|", "\\|") for c in r) + " |")
     return "\n".join(lines)
 
 

@@ -6,7 +6,8 @@
 1. per library and check: cells, errors, warnings, seconds (a table);
 2. per library and check: the findings per rule (a table), so a reader sees what kind of findings there are;
 3. the real defects in the library's own files, from ``<dir>/defects.toml``: each entry names the library,
-   the check, the rule and the cell (and optionally the net) of a finding, and says why it is a defect of the
+   the check, the rule and the cell (and optionally the net, and text the message contains) of a finding, and
+   says why it is a defect of the
    library rather than of our check. An entry must match a finding in that library's report: an entry that
    no longer matches one is bad input (the list cannot go stale silently). Each defect gets a picture of the
    cell (KLayout) with the finding's place marked when the finding has one.
@@ -24,12 +25,16 @@ from ..report import BadInput, Report, md_table
 from ..tools import render
 
 MARK_UM = 0.4          # half-size of the marker box drawn around a finding's place
+ZOOM_UM = 2.5          # a marked picture shows this much around the marker box
 
 
 def add_arguments(p):
     p.add_argument("--dir", type=Path, default=Path("reports/kit"), help="kit reports folder (default reports/kit)")
     p.add_argument("--defects", type=Path, default=None, help="reviewed defects (default <dir>/defects.toml)")
     p.add_argument("--no-png", action="store_true", help="leave out the pictures")
+    p.add_argument("--gds", nargs="*", default=[], metavar="LIBRARY=GDS",
+                   help="a library's GDS for the pictures (default: the gds input its reports name, where that is "
+                        "under $PDK_ROOT or $FLOW_HOME)")
     p.add_argument("--stem", default="kit-report")
 
 
@@ -73,14 +78,17 @@ def match(defect: dict, reports: dict, path: Path) -> dict:
                        f"library {defect['library']}")
     for f in rep["findings"]:
         if f["rule"] == defect["rule"] and f["cell"] == defect["cell"] and \
-                (not defect.get("net") or f.get("net") == defect["net"]):
+                (not defect.get("net") or f.get("net") == defect["net"]) and \
+                defect.get("contains", "") in f["message"]:
             return f
     raise BadInput(f"{path}: defect {defect['library']}/{defect['cell']} {defect['rule']}"
                    f"{' net ' + defect['net'] if defect.get('net') else ''}: no such finding in the "
                    f"{defect['check']} report any more (fixed upstream, or the check changed: review the entry)")
 
 
-def _gds(reports: dict, library: str) -> Path | None:
+def _gds(reports: dict, library: str, given: dict) -> Path | None:
+    if library in given:
+        return Path(given[library])
     for rep in reports.get(library, {}).values():
         g = rep.get("inputs", {}).get("gds")
         if isinstance(g, list):
@@ -113,20 +121,22 @@ def run(args) -> Report:
                 rules.append([lib, name, rule, sev, n])
     rep.tables.append(("Checks per library (whole libraries, --report-only)",
                        ["library", "check", "cells", "errors", "warnings", "seconds"], rows))
+    given = dict(g.split("=", 1) for g in args.gds if "=" in g)
     pics = {}
     if found and not args.no_png:
         jobs = {}
         for d, f in found:
-            gds = _gds(reports, d["library"])
+            gds = _gds(reports, d["library"], given)
             if gds is None:
                 continue
-            png = root / "img" / f"{d['library']}__{d['cell']}__{d['rule'].replace('.', '_')}.png"
-            w = f.get("where")
+            cell = d["cell"].split("|")[0]          # a pair finding (abut): the first cell, no mark (seam coords)
+            png = root / "img" / f"{d['library']}__{cell}__{d['rule'].replace('.', '_')}.png"
+            w = f.get("where") if "|" not in d["cell"] else None
             box = (w[0] - MARK_UM, w[1] - MARK_UM, w[0] + MARK_UM, w[1] + MARK_UM) if w else None
-            jobs.setdefault(gds, []).append((d["cell"], png, box))
+            jobs.setdefault(gds, []).append((cell, png, box))
             pics[(d["library"], d["cell"], d["rule"])] = png
         for gds, js in jobs.items():
-            done = render.render(gds, js)
+            done = render.render(gds, js, 560, 420, zoom_um=ZOOM_UM)
             for (lib_cell_rule, png) in list(pics.items()):
                 if png in done and not done[png]:
                     pics.pop(lib_cell_rule)

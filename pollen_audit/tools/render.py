@@ -39,6 +39,8 @@ for name, out, mark in zip(names, outs, marks):
         a.fmt_x = ""
         a.fmt_y = ""
         v.insert_annotation(a)
+        if float(zoom) > 0:
+            v.zoom_box(pya.DBox(x0 - float(zoom), y0 - float(zoom), x1 + float(zoom), y1 + float(zoom)))
     v.save_image(out, int(width), int(height))
     print("WROTE " + name)
 '''
@@ -49,8 +51,10 @@ def lyp() -> Path | None:
     return p if p.exists() else None
 
 
-def render(gds: Path, jobs: list, width_px: int = 480, height_px: int = 520, timeout_s: int = 600) -> dict:
-    """``jobs``: [(cell, png path, marker box (x0, y0, x1, y1) um or None)]. Returns {png path: written?}."""
+def render(gds: Path, jobs: list, width_px: int = 480, height_px: int = 520, timeout_s: int = 600,
+           zoom_um: float = 0.0) -> dict:
+    """``jobs``: [(cell, png path, marker box (x0, y0, x1, y1) um or None)]. With ``zoom_um`` > 0 a marked
+    picture shows the marker box and that much around it instead of the whole cell. Returns {png: written?}."""
     if not jobs:
         return {}
     for _, out, _ in jobs:
@@ -61,7 +65,7 @@ def render(gds: Path, jobs: list, width_px: int = 480, height_px: int = 520, tim
         marks = [":".join(f"{v:.4f}" for v in m) if m else "" for _, _, m in jobs]
         args = {"gds": str(gds), "lyp": str(lyp() or ""), "names": ",".join(c for c, _, _ in jobs),
                 "outs": ",".join(str(o) for _, o, _ in jobs), "marks": ",".join(marks),
-                "width": str(width_px), "height": str(height_px)}
+                "width": str(width_px), "height": str(height_px), "zoom": str(zoom_um)}
         cmd = ["klayout", "-zz", "-nc", "-rx", "-r", str(script)]
         for k, v in args.items():
             cmd += ["-rd", f"{k}={v}"]
