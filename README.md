@@ -10,6 +10,7 @@ library of our own (dual-Vt domino logic with a sleep switch, after Kursun and F
 make audit    # rebuild every cell from source, sign it off, run every check; writes reports/
 make test     # the CI test suite (pytest -m "not slow"), what .ci/run calls
 make block    # place and route pollen_block with our own ORFS platform; DRC, LVS, STA (part of make audit)
+make audit-kit  # every applicable check on SkyWater's whole hd, hdll and hs: reports/kit/ (about 20 min on 6 jobs)
 make targets  # the figures we aim at, from views/lib and reports/: TARGETS.md lists the unmet ones
 make release  # refused while TARGETS.md has a row; else a tarball of views/ and the GDS in build/release
 ```
@@ -49,9 +50,9 @@ shared layers below them.
 |---|---|
 | `pollen_audit/cli.py`, `report.py`, `env.py`, `buildkey.py` | the CLI (one subcommand per check), the report shape and exit codes, `$PDK_ROOT`/`$FLOW_HOME`/the build folder, cache keys (file bytes, tool versions, the code that made a result) |
 | `pollen_audit/sky130.py` | the process kit's facts both sides share: GDS layer numbers, rule values (ids as the kit's deck) |
-| `pollen_audit/formats/` | readers and writers: `lef.py`, `liberty.py` (strict, `file:line` errors; `LibertyFile` reads single cells of large files) |
-| `pollen_audit/tools/` | drivers of the external tools: `magic.py` (GDS, LEF, full DRC, extraction), `kdrc.py` (the kit's KLayout deck), `lvs.py` (netgen, the one LVS pass rule), `vmodel.py` (Verilog truth tables with Icarus) |
-| `pollen_audit/checks/` | **the kit**: `yieldcheck.py`, `lefgds.py`, `abut.py`, `pinaccess.py`, `unique.py` (`pollen-audit yield|lefgds|abut|pinaccess|unique`) |
+| `pollen_audit/formats/` | readers and writers: `lef.py` (LEF 5.8 as the SKY130 libraries use it, checked against OpenROAD's odb), `liberty.py` (strict, `file:line` errors, `.lib.gz`; `LibertyFile` scans a whole file and parses cells on demand), `verilog.py` (module ports), `gds.py` (cells at any depth, boundaries, labels, connectivity) |
+| `pollen_audit/tools/` | drivers of the external tools: `magic.py` (GDS, LEF, full DRC, extraction), `kdrc.py` (the kit's KLayout deck), `lvs.py` (netgen, the one LVS pass rule), `vmodel.py` (Verilog truth tables with Icarus), `render.py` (KLayout pictures) |
+| `pollen_audit/checks/` | **the kit**: `yieldcheck.py`, `lefgds.py`, `abut.py`, `pinaccess.py`, `unique.py`, `viewscheck.py` (`pollen-audit yield|lefgds|abut|pinaccess|unique|views-check`) and `kitreport.py` (`pollen-audit kit-report`, the summary of `make audit-kit`) |
 | `pollen_audit/flow/` | **the proving library's flow**: below |
 | `pollen_audit/flow/template.py`, `TEMPLATE.md` | the cell template: one definition read by every generator |
 | `cells/<name>/` | one folder per cell: `<name>.stick` (layout source), `netlist.py` (Hdl21 schematic), `<name>.v` (Verilog model), `cell.toml` (kind, kit's nearest cell) |
@@ -62,9 +63,8 @@ shared layers below them.
 | `pollen_audit/flow/block.py`, `block/` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS, OpenSTA tt/ss with the timing gate (`reports/block.md`) |
 | `pollen_audit/flow/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
 | `platform/pollen_sc/` | our OpenROAD-flow-scripts platform (tech LEF and tracks generated from `template.py` at run time, tap columns, met1 rail power grid) |
-| `block/`, `pollen_audit/flow/block.py` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS against the flow's netlist with our Hdl21 cells, OpenSTA tt/ss (`reports/block.md`) |
 | `docs/report-format.md` | the JSON report shape shared by every check |
-| `reports/` | the reports `make audit` writes (summary table first) |
+| `reports/` | the reports `make audit` writes (summary table first); `reports/kit/` what `make audit-kit` writes on SkyWater's libraries (Markdown committed, JSON regenerated), with `reports/kit/README.md` and the defects reviewed by hand (`reports/kit/defects.toml`) |
 | `build/` | everything generated (mag, GDS, LEF, extractions, simulations); never committed |
 
 ## The library today
@@ -96,6 +96,15 @@ both directions (every labelled GDS pin is a LEF pin and back) and pin sets and 
 and Liberty; `characterize --resim` needs every library cell in the file and re-simulates two arcs per cell
 at 3 x 3 table points; `views` publishes nothing unless the whole run is clean; the block's STA gate (setup
 and hold slack >= 0, no max slew or capacitance violation) is asserted at every corner.
+
+## SkyWater's libraries, audited whole (`make audit-kit`)
+
+Every applicable check runs on every cell of sky130_fd_sc_hd (GDS, LEF, tt/ss/ff Liberty, Verilog, CDL),
+sky130_fd_sc_hdll (`$PDK_ROOT/sky130_fd_sc_hdll`, its merged LEF with the hd tech LEF, `.lib.gz`) and
+sky130_fd_sc_hs (`$FLOW_HOME/platforms/sky130hs`, its tech LEF, tracks and `tapcell.tcl`), `--report-only`.
+`reports/kit/README.md` gives the counts and times per library and check, then the defects of the libraries'
+own files that were reviewed by hand (each with the cell, the place and a picture), then every rule's count.
+Findings that came from our own assumptions were fixed in the checks, not listed.
 
 ## Sign-off per cell (`pollen-audit signoff`)
 

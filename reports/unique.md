@@ -2,9 +2,9 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 0 | 0 | 44.05 |
+| 23 | 0 | 0 | 42.95 |
 
-Inputs: `gds` = `build/gds/pollen_sc.gds`, `kit_gds` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds, sky130_fd_sc_hs.gds`, `cells` = `all`, `kit_cells` = `all`, `width_tolerance_um` = `0.46`, `max_xor_fraction` = `0.01`, `xor_floor_um2` = `0.005`, `mirrors` = `R0, MX, MY, R180`, `layers` = `diff 65/20, poly 66/20, li1 67/20, met1 68/20`, `report_only` = `False`
+Inputs: `gds` = `build/gds/pollen_sc.gds`, `kit_gds` = `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds, $FLOW_HOME/platforms/sky130hs/gds/sky130_fd_sc_hs.gds`, `cells` = `all`, `kit_cells` = `all`, `width_tolerance_um` = `0.46`, `max_xor_fraction` = `0.01`, `xor_floor_um2` = `0.005`, `mirrors` = `R0, MX, MY, R180`, `layers` = `diff 65/20, poly 66/20, li1 67/20, met1 68/20`, `report_only` = `False`
 
 ## Closest kit cell per cell (smallest normalized XOR over mirrors and offsets)
 
@@ -41,7 +41,7 @@ Inputs: `gds` = `build/gds/pollen_sc.gds`, `kit_gds` = `$PDK_ROOT/sky130A/libs.r
 - Closest pair against sky130_fd_sc_hd, rails-only cells (no diff, no poly): pollen_sc__fill_2 vs sky130_fd_sc_hd__fill_2, XOR 67.61 % of the drawn area (R0, kit boundary at (+0.000, +0.000) um (boundary lower-left)).
 - Closest pair against sky130_fd_sc_hs, cells with devices: pollen_sc__inv_4 vs sky130_fd_sc_hs__a22oi_1, XOR 35.68 % of the drawn area (MY, kit boundary at (+0.000, +0.000) um (boundary lower-left)).
 - Closest pair against sky130_fd_sc_hs, rails-only cells (no diff, no poly): pollen_sc__fill_2 vs sky130_fd_sc_hs__fill_2, XOR 1.52 % of the drawn area (R0, kit boundary at (+0.000, +0.000) um (boundary lower-left)).
-- 945 cell pairs searched in 44.0 s (after reading our GDS), 836 kit cells with a boundary; pairs whose area difference alone rules out both equal and closest are skipped.
+- 945 cell pairs searched in 42.9 s (after reading our GDS), 836 kit cells with a boundary; pairs whose area difference alone rules out both equal and closest are skipped.
 
 ## Findings
 
