@@ -61,7 +61,8 @@ HS = $(FLOW_HOME)/platforms/sky130hs
 KIT_OUT := reports/kit
 KIT_RUN = $(AUDIT) $(1) --report-only --out $(KIT_OUT)/$(2)
 .PHONY: audit-kit audit-kit-hd audit-kit-hdll audit-kit-hs
-audit-kit: audit-kit-hd audit-kit-hdll audit-kit-hs
+audit-kit: setup
+	$(MAKE) --no-print-directory -j3 audit-kit-hd audit-kit-hdll audit-kit-hs
 	$(AUDIT) kit-report --dir $(KIT_OUT) --out build/kit-report
 
 audit-kit-hd: setup

@@ -10,7 +10,7 @@ library of our own (dual-Vt domino logic with a sleep switch, after Kursun and F
 make audit    # rebuild every cell from source, sign it off, run every check; writes reports/
 make test     # the CI test suite (pytest -m "not slow"), what .ci/run calls
 make block    # place and route pollen_block with our own ORFS platform; DRC, LVS, STA (part of make audit)
-make audit-kit  # every applicable check on SkyWater's whole hd, hdll and hs: reports/kit/ (about 20 min on 6 jobs)
+make audit-kit  # every applicable check on SkyWater's whole hd, hdll and hs: reports/kit/ (the three in parallel)
 make targets  # the figures we aim at, from views/lib and reports/: TARGETS.md lists the unmet ones
 make release  # refused while TARGETS.md has a row; else a tarball of views/ and the GDS in build/release
 ```
