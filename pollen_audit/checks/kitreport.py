@@ -3,7 +3,8 @@
 ``make audit-kit`` runs every applicable check on whole libraries (``--report-only``) into
 ``reports/kit/<library>/<check>.json``. This command reads those reports and writes ``<dir>/README.md``:
 
-1. per library and check: cells, errors, warnings, seconds (a table);
+1. per library and check: cells, errors, warnings, seconds (a table; also ``<dir>/summary.json``, which
+   ``pollen-audit targets`` reads for the run-time budgets);
 2. per library and check: the findings per rule (a table), so a reader sees what kind of findings there are;
 3. the real defects in the library's own files, from ``<dir>/defects.toml``: each entry names the library,
    the check, the rule and the cell (and optionally the net, and text the message contains) of a finding, and
@@ -154,6 +155,9 @@ def run(args) -> Report:
         rep.add(d["cell"], d["rule"], "info", f"{d['library']} {d['check']}: {f['message']} -- {d['why']}",
                 net=f.get("net"), layer=f.get("layer"), where=f.get("where"))
     (root / "README.md").write_text(readme(rep, reports))
+    summary = {lib: {name: {k: r["summary"].get(k) for k in ("cells", "errors", "warnings", "seconds")}
+                     for name, r in checks.items()} for lib, checks in reports.items()}
+    (root / "summary.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
     return rep
 
 

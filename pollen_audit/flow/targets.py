@@ -11,7 +11,8 @@ P1 = 0.05 ns input slew / 5 fF load and P2 = 0.2 ns / 20 fF (bilinear in the tab
 - inv/buf: worst A->Y/X delay <= 1.0x; area <= 1.0x.
 - characterizer against the kit's own Liberty (reports/char_vs_kit.json): max delay error <= 5 %.
 - views-check on our library (reports/views-check.json): 0 errors.
-- run times (reports/timings.json): `make audit` <= 15 min on 8 cores, CI (`make test`) <= 20 min on 2 cores.
+- run times (reports/timings.json): `make audit` <= 15 min on 8 cores, CI (`make test`) <= 20 min on 2 cores;
+  each check on a whole kit library (reports/kit/summary.json): <= 60 s, abut <= 10 min.
 
 A figure whose source is missing counts as unmet ("not measured"). ``pollen-audit targets`` writes
 reports/targets.md/.json and TARGETS.md, and exits 1 while a target is unmet (`make release` refuses then;
@@ -36,10 +37,11 @@ TARGETS_MD = REPO / "TARGETS.md"
 TIMINGS = REPO / "reports/timings.json"
 CHAR_VS_KIT = REPO / "reports/char_vs_kit.json"
 VIEWS_CHECK = REPO / "reports/views-check.json"
+KIT_SUMMARY = REPO / "reports/kit/summary.json"
 POINTS = {"P1": (0.05, 0.005), "P2": (0.2, 0.020)}          # (input slew ns, load pF)
 GOALS = {"domino_delay": 0.7, "domino_area": 1.15, "flop_clk_q": 1.0, "flop_setup_clk_q": 1.0,
          "flop_d_cap": 1.2, "flop_area": 1.0, "invbuf_delay": 1.0, "invbuf_area": 1.0,
-         "char_vs_kit_max_pct": 5.0, "views_check_errors": 0, "audit_minutes_8_cores": 15.0, "ci_minutes_2_cores": 20.0}
+         "char_vs_kit_max_pct": 5.0, "views_check_errors": 0, "kit_check_seconds": 60.0, "kit_abut_seconds": 600.0, "audit_minutes_8_cores": 15.0, "ci_minutes_2_cores": 20.0}
 
 
 def hs_lib() -> Path:
@@ -195,6 +197,13 @@ def process_figures() -> list[Figure]:
     out.append(Figure("views_check.errors", "views-check on our library (cell lists, pins, functions, Liberty "
                       "tables, corner order): errors", "0", n, GOALS["views_check_errors"],
                       "reports/views-check.json summary.errors", "not measured" if n is None else f"{n} errors"))
+    for lib, checks in sorted(_json(KIT_SUMMARY).items()):
+        for name, s in sorted(checks.items()):
+            key = "kit_abut_seconds" if name == "abut" else "kit_check_seconds"
+            lim, v = GOALS[key], s.get("seconds")
+            out.append(Figure(f"kit_time.{lib}.{name}", f"`{name}` on the whole {lib} library (make audit-kit)",
+                              f"<= {lim:.0f} s", v, lim, "reports/kit/summary.json",
+                              "not measured" if v is None else f"{v:.0f} s"))
     tm = _json(TIMINGS)
     for key, gk, cores in (("make_audit", "audit_minutes_8_cores", 8), ("ci_make_test", "ci_minutes_2_cores", 2)):
         rec = tm.get(key) or {}

@@ -2,11 +2,11 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 65 | 0 | 0.78 |
+| 23 | 66 | 0 | 0.89 |
 
 Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`, `points` = `P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)`
 
-## Unmet targets (65 of 76)
+## Unmet targets (66 of 91)
 
 | target | figure | goal | today | measured from |
 |---|---|---|---|---|
@@ -74,9 +74,10 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | invbuf_area.inv_4 | pollen_sc__inv_4: area vs sky130_fd_sc_hs__inv_4 | <= 1.00x | 1.20x (9.59 / 7.992 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | char_vs_kit.max_delay_error | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay/transition error | <= 5 % | not measured | reports/char_vs_kit.json summary.max_delay_error_pct |
 | views_check.errors | views-check on our library (cell lists, pins, functions, Liberty tables, corner order): errors | 0 | 18 errors | reports/views-check.json summary.errors |
+| kit_time.hdll.pinaccess | `pinaccess` on the whole hdll library (make audit-kit) | <= 60 s | 116 s | reports/kit/summary.json |
 | time.make_audit | `make audit` wall time on 8 cores | <= 15 min | 32.7 min on 8 cores (2026-12-16) | reports/timings.json make_audit |
 
-## Met targets (11)
+## Met targets (25)
 
 | target | figure | goal | today | measured from |
 |---|---|---|---|---|
@@ -90,6 +91,20 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | flop_area.dffsr_1 | pollen_sc__dffsr_1: area vs sky130_fd_sc_hs__dfbbp_1 | <= 1.00x | 1.00x (43.16 / 43.16 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | domino_delay.dor4_1.P1 | pollen_sc__dor4_1: worse of CLK->X evaluate and data->X vs sky130_fd_sc_hs__or4_1 worst input->X at P1 | <= 0.70x | 0.68x (0.1756 / 0.2593 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | invbuf_area.inv_1 | pollen_sc__inv_1: area vs sky130_fd_sc_hs__inv_1 | <= 1.00x | 1.00x (4.795 / 4.795 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| kit_time.hd.abut | `abut` on the whole hd library (make audit-kit) | <= 600 s | 353 s | reports/kit/summary.json |
+| kit_time.hd.lefgds | `lefgds` on the whole hd library (make audit-kit) | <= 60 s | 6 s | reports/kit/summary.json |
+| kit_time.hd.pinaccess | `pinaccess` on the whole hd library (make audit-kit) | <= 60 s | 32 s | reports/kit/summary.json |
+| kit_time.hd.views-check | `views-check` on the whole hd library (make audit-kit) | <= 60 s | 3 s | reports/kit/summary.json |
+| kit_time.hd.yield | `yield` on the whole hd library (make audit-kit) | <= 60 s | 4 s | reports/kit/summary.json |
+| kit_time.hdll.abut | `abut` on the whole hdll library (make audit-kit) | <= 600 s | 350 s | reports/kit/summary.json |
+| kit_time.hdll.lefgds | `lefgds` on the whole hdll library (make audit-kit) | <= 60 s | 5 s | reports/kit/summary.json |
+| kit_time.hdll.views-check | `views-check` on the whole hdll library (make audit-kit) | <= 60 s | 4 s | reports/kit/summary.json |
+| kit_time.hdll.yield | `yield` on the whole hdll library (make audit-kit) | <= 60 s | 4 s | reports/kit/summary.json |
+| kit_time.hs.abut | `abut` on the whole hs library (make audit-kit) | <= 600 s | 282 s | reports/kit/summary.json |
+| kit_time.hs.lefgds | `lefgds` on the whole hs library (make audit-kit) | <= 60 s | 7 s | reports/kit/summary.json |
+| kit_time.hs.pinaccess | `pinaccess` on the whole hs library (make audit-kit) | <= 60 s | 39 s | reports/kit/summary.json |
+| kit_time.hs.views-check | `views-check` on the whole hs library (make audit-kit) | <= 60 s | 7 s | reports/kit/summary.json |
+| kit_time.hs.yield | `yield` on the whole hs library (make audit-kit) | <= 60 s | 4 s | reports/kit/summary.json |
 | time.ci_make_test | `.ci/run (make test)` wall time on 2 cores | <= 20 min | 10.0 min on 2 cores (2026-12-16) | reports/timings.json ci_make_test |
 
 ## Findings
@@ -160,4 +175,5 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | inv_4 | target.invbuf_area | error |  |  |  | pollen_sc__inv_4: area vs sky130_fd_sc_hs__inv_4: 1.20x (9.59 / 7.992 um^2), goal <= 1.00x |
 | max_delay_error | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay/transition error: not measured, goal <= 5 % |
 | errors | target.views_check | error |  |  |  | views-check on our library (cell lists, pins, functions, Liberty tables, corner order): errors: 18 errors, goal 0 |
+| hdll | target.kit_time | error |  |  |  | `pinaccess` on the whole hdll library (make audit-kit): 116 s, goal <= 60 s |
 | make_audit | target.time | error |  |  |  | `make audit` wall time on 8 cores: 32.7 min on 8 cores (2026-12-16), goal <= 15 min |
