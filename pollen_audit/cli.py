@@ -42,6 +42,7 @@ def build_parser() -> argparse.ArgumentParser:
         mod = importlib.import_module(f".{modname}", __package__)
         p = sub.add_parser(name, help=(mod.__doc__ or name).strip().splitlines()[0])
         p.add_argument("--out", type=Path, default=Path("reports"), help="report folder (default reports/)")
+        p.add_argument("-q", "--quiet", action="store_true", help="no progress lines on stderr")
         mod.add_arguments(p)
         p.set_defaults(_mod=mod)
     return ap
