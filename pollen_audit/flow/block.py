@@ -32,11 +32,13 @@ from .. import env
 from ..tools import kdrc, lvs, magic
 from . import library
 from . import template as T
+from ..progress import Progress
 from ..report import BadInput, Report, ToolError
 
 REPO = library.REPO
 BUILD = library.BUILD
 OUT = BUILD / "block"
+STAGES = 7          # platform, flow, Magic DRC, KLayout DRC, density, LVS, STA (progress lines)
 DESIGN = "pollen_block"
 VIEWS_LIB = REPO / "views/lib"
 LIB_TT = "pollen_sc__tt_025C_1v80.lib"
@@ -413,6 +415,11 @@ def run(args) -> Report:
                            "lef": rel(lef_in), "liberty": rel(lib_tt), "flow": "$FLOW_HOME",
                            "cores": args.cores, "defines": " ".join(defs) or "none"})
     times = []
+    prog = Progress("block", STAGES, quiet=getattr(args, "quiet", False))
+
+    def stage(name: str, secs: float) -> None:
+        times.append([name, secs])
+        prog.done(name)
     work.mkdir(parents=True, exist_ok=True)
     rep.result = {"work": rel(work), "defines": defs, "left_out": left_out, "stub_liberty": []}
     for n, why in left_out.items():
@@ -445,7 +452,7 @@ def run(args) -> Report:
                 f"{rel(lef_in)}: {n_in} power/ground pins are DIRECTION INPUT (the .mag ports say `inout`, which "
                 "Magic does not know: its class is `bidirectional`); OpenROAD then refuses buf_4 as a buffer "
                 "(ODB-1207, RSZ-3003). The flow's runtime LEF copy has them INOUT")
-    times.append(["platform (tech LEF, tracks, snapshots)", round(time.monotonic() - t0, 1)])
+    stage("platform (tech LEF, tracks, snapshots)", round(time.monotonic() - t0, 1))
 
     # 2. the flow
     fp = flow_paths(work)
@@ -454,7 +461,7 @@ def run(args) -> Report:
             shutil.rmtree(fp["orfs"])
         rc, secs, log = run_flow(work, gen, args.cores, defs)
         rep.result["flow_rc"] = rc
-        times.append(["ORFS flow (synth .. finish)", secs])
+        stage("ORFS flow (synth .. finish)", secs)
         if rc != 0:
             tail = log.read_text(errors="replace")[-1500:]
             rep.add(DESIGN, "block.flow", "error", f"the flow failed (exit {rc}); see {rel(log)}: ...{tail[-600:]}")
@@ -470,14 +477,14 @@ def run(args) -> Report:
     drcdir = work / "drc"
     t0 = time.monotonic()
     m = magic_drc(final_gds, drcdir)
-    times.append(["Magic full DRC", round(time.monotonic() - t0, 1)])
+    stage("Magic full DRC", round(time.monotonic() - t0, 1))
     t0 = time.monotonic()
     kv = kdrc.run(final_gds, DESIGN, drcdir / f"{DESIGN}.lyrdb")
-    times.append(["KLayout DRC (sky130A_mr.drc, all groups)", round(time.monotonic() - t0, 1)])
+    stage("KLayout DRC (sky130A_mr.drc, all groups)", round(time.monotonic() - t0, 1))
     t0 = time.monotonic()
     dens, dens_log = density(final_gds, drcdir)
     kv += dens
-    times.append(["KLayout density (met_min_ca_density.lydrc)", round(time.monotonic() - t0, 1)])
+    stage("KLayout density (met_min_ca_density.lydrc)", round(time.monotonic() - t0, 1))
     rep.result["drc"] = {"magic": m.count, "magic_rules": m.why, "klayout": len(kv),
                          "klayout_rules": {r: len([v for v in kv if v.rule == r]) for r in {v.rule for v in kv}}}
     for why, n in sorted(m.why.items()):
@@ -507,7 +514,7 @@ def run(args) -> Report:
     placed = set(re.findall(r"^\s*(pollen_sc__\w+)\s", pg.read_text(), re.M))
     cells_sp = schematic_spice(placed, lvsdir)
     res = netgen_lvs(layout, cells_sp, pg, lvsdir)
-    times.append(["LVS (Magic extraction, netgen)", round(time.monotonic() - t0, 1)])
+    stage("LVS (Magic extraction, netgen)", round(time.monotonic() - t0, 1))
     rep.result["lvs"] = {"status": res.status, "detail": res.detail}
     if not res.ok:
         rep.add(DESIGN, "block.lvs", "error", f"netgen: {res.status}: {res.detail} (see {rel(lvsdir / 'lvs.out')})")
@@ -540,7 +547,7 @@ def run(args) -> Report:
                      len(r["max_capacitance_violations"]),
                      "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"])
         sta_findings(rep, r, f"{rel(stadir)}/sta_{corner}.txt")
-    times.append(["OpenSTA (tt, ss)", round(time.monotonic() - t0, 1)])
+    stage("OpenSTA (tt, ss)", round(time.monotonic() - t0, 1))
     period = clock_period_ns(REPO / "block/constraint.sdc")
     rep.tables.append((f"Timing (OpenSTA, clk {period} ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
                                                       "u_d1 X rise, setup slack", "u_d1 X fall (precharge), hold slack",

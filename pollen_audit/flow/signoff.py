@@ -20,6 +20,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..checks import abut
+from ..progress import Progress
 from ..report import Report
 from ..tools import kdrc, lvs, magic
 from . import extraction, library, stick
@@ -515,11 +516,16 @@ def run(args) -> Report:
     rep.cells = len(cells)
     build_layout(every)
     build_schematics(cells)
+    prog = Progress("signoff", len(cells) + (0 if args.skip_array else 1), quiet=getattr(args, "quiet", False))
     with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         futs = [pool.submit(check_cell, c, args.skip_pex) for c in cells]
+        for c, f in zip(cells, futs):
+            f.add_done_callback(lambda _f, n=c.key: prog.done(n))
         # the array holds the cells checked (all by default) plus the tap and 1-site fill it needs
         arr_cells = every if len(cells) == len(every) else _with_physical(cells, every)
         arr_fut = None if args.skip_array else pool.submit(lambda: _array(arr_cells))
+        if arr_fut:
+            arr_fut.add_done_callback(lambda _f: prog.done("abutment array"))
         recs = [f.result() for f in futs]
         arr = arr_fut.result() if arr_fut else None
     library_views(every, built={r["cell"] for r in recs})
