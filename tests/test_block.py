@@ -98,7 +98,8 @@ def test_block_routes_and_signs_off(block_run):
     assert res.get("flow_rc") == 0, [f.message for f in rep.findings if f.rule == "block.flow"]
     assert res["drc"]["magic"] == 0, res["drc"]["magic_rules"]
     assert res["lvs"]["status"] == "match", res["lvs"]
-    assert set(res["sta"]) == {"tt", "ss"}
+    assert set(res["sta"]) == {c for c, name in block.STA_LIBS.items() if (REPO / "views/lib" / name).exists()}
+    assert {"tt", "ss"} <= set(res["sta"])
     for corner, r in res["sta"].items():       # the timing gate, at every corner with Liberty
         assert r["rc"] == 0 and r["wns_setup"] is not None, (corner, r["errors"])
         assert float(r["wns_setup"]) >= 0 and float(r["wns_hold"]) >= 0, (corner, r)

@@ -43,6 +43,10 @@ DESIGN = "pollen_block"
 VIEWS_LIB = REPO / "views/lib"
 LIB_TT = "pollen_sc__tt_025C_1v80.lib"
 LIB_SS = "pollen_sc__ss_100C_1v60.lib"
+LIB_FF = "pollen_sc__ff_n40C_1v95.lib"
+# STA corners: tt is required (the flow runs on it); ss and ff are timed when their Liberty is there. Setup is
+# met at the slow corner and hold at the fast one, but the gate holds every corner to both.
+STA_LIBS = {"tt": LIB_TT, "ss": LIB_SS, "ff": LIB_FF}
 FLOPS_LATER = ("dffs_2", "dffsr_1", "dffsr_2")   # used by the block when their layout exists
 
 
@@ -436,13 +440,15 @@ def run(args) -> Report:
         rep.add(n, "block.liberty_stub", "error",
                 f"no Liberty for {n} in {rel(lib_tt)}: the flow ran on a stub (function, scalar timing)")
     libs = {"tt": merged_lib(lib_tt, stubs, work / "lib" / LIB_TT)}
-    lib_ss = Path(args.lib_dir) / LIB_SS
-    if lib_ss.is_file():
-        have_ss = lib_cells(lib_ss)
-        miss_ss = sorted(n for n in used if n not in have_ss)
-        for n in sorted(set(miss_ss) - set(missing)):
-            rep.add(n, "block.liberty_stub", "error", f"no Liberty for {n} in {rel(lib_ss)}: ss timing on a stub")
-        libs["ss"] = merged_lib(lib_ss, [cells_by_name[n] for n in miss_ss], work / "lib" / LIB_SS)
+    for corner, name in STA_LIBS.items():
+        lib_c = Path(args.lib_dir) / name
+        if corner == "tt" or not lib_c.is_file():
+            continue
+        have_c = lib_cells(lib_c)
+        miss_c = sorted(n for n in used if n not in have_c)
+        for n in sorted(set(miss_c) - set(missing)):
+            rep.add(n, "block.liberty_stub", "error", f"no Liberty for {n} in {rel(lib_c)}: {corner} timing on a stub")
+        libs[corner] = merged_lib(lib_c, [cells_by_name[n] for n in miss_c], work / "lib" / name)
     gen = work / "platform"
     platgen = library.platform_generator()
     platgen.generate(gen, gds_in, lef_in, [libs["tt"]])
@@ -547,7 +553,7 @@ def run(args) -> Report:
                      len(r["max_capacitance_violations"]),
                      "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"])
         sta_findings(rep, r, f"{rel(stadir)}/sta_{corner}.txt")
-    stage("OpenSTA (tt, ss)", round(time.monotonic() - t0, 1))
+    stage(f"OpenSTA ({', '.join(libs)})", round(time.monotonic() - t0, 1))
     period = clock_period_ns(REPO / "block/constraint.sdc")
     rep.tables.append((f"Timing (OpenSTA, clk {period} ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
                                                       "u_d1 X rise, setup slack", "u_d1 X fall (precharge), hold slack",
