@@ -42,7 +42,8 @@ IMG = SHEETS / "img"
 VS_KIT = REPO / "reports" / "vs_kit.md"
 TYP = 2                       # index into the 7-point grids
 PAGE_LINES = 60
-TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+TT, SS, FF = "tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"
+REQUIRED, OPTIONAL = (TT, SS), (FF,)       # a corner in OPTIONAL is shown when its Liberty is committed
 
 
 # ----------------------------------------------------------------------------- Liberty access
@@ -103,13 +104,20 @@ def cell_summary(cg, at: tuple | None = None) -> dict:
 
 
 def load_libs(lib_dir: Path) -> dict:
+    """{corner: library group} for tt and ss (required) and ff (when its file is there), in that order."""
     libs = {}
-    for cn in (TT, SS):
+    for cn in REQUIRED + OPTIONAL:
         p = CH.lib_path(cn, lib_dir)
         if not p.exists():
+            if cn in OPTIONAL:
+                continue
             raise BadInput(f"{p}: no Liberty file (run `pollen-audit characterize` first)")
         libs[cn] = liberty.read(p)
     return libs
+
+
+def _short(cn: str) -> str:
+    return cn.split("_")[0]
 
 
 # ----------------------------------------------------------------------------- Verilog
@@ -270,65 +278,75 @@ def _rf(a: dict | None, k: str, scale=1e3, d=1) -> str:
 
 
 def datasheet(c, summ: dict, kits: dict, png: str | None) -> str:
-    tt, ss = summ.get(TT, {}), summ.get(SS, {})
+    """One page: function, pins, timing and energy at the typical point, constraints and leakage at every
+    corner in ``summ`` (tt first), beside the kit's nearest cell at the same corners."""
+    cns = [cn for cn in REQUIRED + OPTIONAL if cn in summ]
+    tt = summ.get(TT, {})
+    short = [_short(cn) for cn in cns]
     outs = [f"{p} = {i.get('function') or '-'}" for p, i in tt.get("pins", {}).items() if i["dir"] != "input"]
     out = [f"# {c.name}", "",
            f"Kind: {c.kind}. Kit's nearest cell: `{c.kit or '-'}`. Width {c.sites} sites ({c.width_um} um), "
-           f"area {c.area_um2} um^2 (kit: {_f(kits.get(TT, {}).get('area'), d=3)} um^2).",
+           f"area {c.area_um2} um^2 (kit: {_f(kits.get(TT, {}).get('area'), d=3)} um^2). Corners: {', '.join(cns)}.",
            f"Layout: ![{c.name} layout]({png})" if png else "Layout: (no picture: run `make views`)", "",
            "## Function", "", "```verilog"] + _function(c) + ["```", "",
                                                            "## Pins" + (f" (outputs, Liberty function: {'; '.join(outs)})"
                                                                         if outs else ""), "",
-                                                           "| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |",
-                                                           "|---|---:|---:|---:|"]
+                                                           "| input | " + " | ".join(f"cap {s} (fF)" for s in short)
+                                                           + " | kit tt (fF) |",
+                                                           "|---|" + "---:|" * (len(cns) + 1)]
     for p, info in tt.get("pins", {}).items():
         kp = kits.get(TT, {}).get("pins", {}).get(p, {})
         if info["dir"] == "input":
-            out.append(f"| {p} | {_f(info['cap'], 1e3, 2)} | {_f(ss.get('pins', {}).get(p, {}).get('cap'), 1e3, 2)} "
-                       f"| {_f(kp.get('cap'), 1e3, 2)} |")
+            caps = [_f(summ[cn].get("pins", {}).get(p, {}).get("cap"), 1e3, 2) for cn in cns]
+            out.append(f"| {p} | " + " | ".join(caps) + f" | {_f(kp.get('cap'), 1e3, 2)} |")
     out.append("")
     arcs = tt.get("arcs", [])
     if arcs:
         a0 = arcs[0]
+        head = ["arc", "type", "tt delay", "tt transition", "tt energy"] + \
+            [f"{s} {q}" for s in short[1:] for q in ("delay", "transition")] + [f"kit {s} delay" for s in short]
         out += ["## Timing and energy at the typical point", "",
-                f"Input slew {a0['slew']:.3g} ns, load {a0['load'] * 1e3:.3g} fF (both corners and the kit). "
+                f"Input slew {a0['slew']:.3g} ns, load {a0['load'] * 1e3:.3g} fF (every corner and the kit). "
                 "Values rise / fall in ps (delay, transition) and fJ (internal energy); '-': no such edge "
                 "(a domino output rises only on evaluation or sleep entry and falls only at precharge).", "",
-                "| arc | type | tt delay | tt transition | tt energy | ss delay | ss transition | kit tt delay | kit ss delay |",
-                "|---|---|---:|---:|---:|---:|---:|---:|---:|"]
-        ss_arcs = ss.get("arcs", [])
+                "| " + " | ".join(head) + " |", "|---|---|" + "---:|" * (len(head) - 2)]
         for a in arcs:
-            b = next((x for x in ss_arcs if (x["pin"], x["related"], x["type"]) == (a["pin"], a["related"], a["type"])),
-                     None)
-            kt = _kit_arc(_kit_at(c.kit, TT, a), a)
-            ks = _kit_arc(_kit_at(c.kit, SS, b), b) if b else None
-            out.append(f"| {a['related']}->{a['pin']} | {a['type']} | {_rf(a, 'cell')} | {_rf(a, 'transition')} "
-                       f"| {_rf(a, 'power', 1e3, 2)} | {_rf(b, 'cell')} | {_rf(b, 'transition')} "
-                       f"| {_rf(kt, 'cell')} | {_rf(ks, 'cell')} |")
+            same = {cn: next((x for x in summ[cn].get("arcs", [])
+                              if (x["pin"], x["related"], x["type"]) == (a["pin"], a["related"], a["type"])), None)
+                    for cn in cns[1:]}
+            kit = [_kit_arc(_kit_at(c.kit, cn, a if cn == TT else same.get(cn)), a) if (cn == TT or same.get(cn))
+                   else None for cn in cns]
+            row = [f"{a['related']}->{a['pin']}", a["type"], _rf(a, "cell"), _rf(a, "transition"),
+                   _rf(a, "power", 1e3, 2)]
+            row += [v for cn in cns[1:] for v in (_rf(same[cn], "cell"), _rf(same[cn], "transition"))]
+            row += [_rf(k, "cell") for k in kit]
+            out.append("| " + " | ".join(row) + " |")
         out.append("")
     cons = tt.get("constraints", [])
     if cons:
         out += ["## Constraints (ns, at the fastest related and constrained slews; rise / fall of the constrained pin)", "",
-                "| check | pin vs related | tt | ss | kit tt | kit ss |", "|---|---|---:|---:|---:|---:|"]
+                "| check | pin vs related | " + " | ".join(short) + " | " + " | ".join(f"kit {s}" for s in short)
+                + " |", "|---|---|" + "---:|" * (2 * len(cns))]
+
         def rf(x):
             if not x:
                 return "-"
             return " / ".join(_f(x.get(n), d=3) for n in ("rise_constraint", "fall_constraint"))
 
-        def cells_of(k, ss_list, kt, ks):
-            k2 = next((x for x in ss_list if (x["pin"], x["type"]) == (k["pin"], k["type"])), None)
-            return [rf(k), rf(k2), rf(_kit_constraint(kt, k)), rf(_kit_constraint(ks, k))]
+        def cells_of(k):
+            ours = [k] + [next((x for x in summ[cn].get("constraints", []) if (x["pin"], x["type"]) ==
+                               (k["pin"], k["type"])), None) for cn in cns[1:]]
+            return [rf(x) for x in ours] + [rf(_kit_constraint(kits.get(cn), k)) for cn in cns]
         mpw = [k for k in cons if k["type"] == "min_pulse_width"]
         for k in [k for k in cons if k["type"] != "min_pulse_width"]:
-            v = cells_of(k, ss.get("constraints", []), kits.get(TT), kits.get(SS))
-            out.append(f"| {k['type']} | {k['pin']} vs {k['related']} | " + " | ".join(v) + " |")
+            out.append(f"| {k['type']} | {k['pin']} vs {k['related']} | " + " | ".join(cells_of(k)) + " |")
         if mpw:          # one row: high / low pulse per pin
-            cols = list(zip(*[cells_of(k, ss.get("constraints", []), kits.get(TT), kits.get(SS)) for k in mpw]))
+            cols = list(zip(*[cells_of(k) for k in mpw]))
             out.append(f"| min_pulse_width (high / low) | {', '.join(k['pin'] for k in mpw)} | "
                        + " | ".join(", ".join(col) for col in cols) + " |")
         out.append("")
     out += ["## Leakage (nW, over input states)", "", "| corner | min | max | kit min | kit max |", "|---|---:|---:|---:|---:|"]
-    for cn in (TT, SS):
+    for cn in cns:
         lk, kl = summ.get(cn, {}).get("leak", []), kits.get(cn, {}).get("leak", [])
         out.append(f"| {cn} | {_f(min(lk) if lk else None, d=4)} | {_f(max(lk) if lk else None, d=4)} "
                    f"| {_f(min(kl) if kl else None, d=4)} | {_f(max(kl) if kl else None, d=4)} |")
@@ -380,7 +398,7 @@ def vs_kit(cells: list, summs: dict) -> str:
            "kit's A->X); input capacitance: mean over input pins; leakage: cell_leakage_power (mean over states); "
            "area: cell area. Generated by `pollen-audit views` from views/lib.", ""]
     flops = []
-    for cn in (TT, SS):
+    for cn in [cn for cn in REQUIRED + OPTIONAL if any(cn in s for s in summs.values())]:
         out += [f"## {cn}", "", "| cell | kit cell | arc | delay | transition | input cap | leakage | energy | area |",
                 "|---|---|---|---:|---:|---:|---:|---:|---:|"]
         for c in cells:
@@ -519,8 +537,8 @@ def build(args, cells: list, libs: dict, stage: Path, root: Path) -> Report:
     summs, rows = {}, []
     out["sheets"].mkdir(parents=True, exist_ok=True)
     for c in in_lib:
-        summs[c.name] = {cn: cell_summary(liberty.cell(libs[cn], c.name)) for cn in (TT, SS)}
-        kits = {cn: cell_summary(CH.kit_cell(c.kit, cn)) if c.kit else {} for cn in (TT, SS)}
+        summs[c.name] = {cn: cell_summary(liberty.cell(libs[cn], c.name)) for cn in libs}
+        kits = {cn: cell_summary(CH.kit_cell(c.kit, cn)) if c.kit else {} for cn in libs}
         png = pngs.get(c.name)
         if not args.no_png and png is None:
             rep.add(c.name, "no-png", "error", "KLayout did not render the layout")
