@@ -1,11 +1,12 @@
-"""margins: sleep-switch domino margins on the extracted netlists, all cells in one ngspice process.
+"""margins: sleep-switch domino margins on the extracted netlists, all cells in one ngspice process
+per temperature.
 
-Issue 6, use case 5. Every domino cell (``kind = "domino"``) is instantiated, many times, in ONE
-ngspice deck on its R+C extraction (``build/pex/<name>.spice``, written by ``pollen-audit signoff``;
-extracted here when missing) and one ngspice process runs ``op`` then ``tran`` on it. Corner tt
-(1.80 V, 25 C); clock ``PERIOD`` = 2 ns (500 MHz, 50 % duty: the paper used 1 GHz in 0.18 um; our
-4-high lvt stacks evaluate in about 0.33 ns at tt and 0.6 ns at ss, so 500 MHz is what these SKY130
-cells support with margin at both corners); X loaded with 10 fF (the paper's load).
+Issue 6, use case 5; issue 14 (three temperatures). Every domino cell (``kind = "domino"``) is
+instantiated, many times, in ONE ngspice deck on its R+C extraction (``extraction.current``) and one
+ngspice process runs ``op`` then ``tran`` on it, at each of ``TEMPS_C`` = -40, 25, 100 C (the three
+processes at once). Corner tt, 1.80 V, temperature by ``.temp``; clock ``PERIOD`` = 2 ns (500 MHz,
+50 % duty: the paper used 1 GHz in 0.18 um; our 4-high lvt stacks evaluate in about 0.33 ns at tt and
+0.6 ns at ss, so 500 MHz is what these SKY130 cells support with margin at both corners); X loaded with 10 fF (the paper's load).
 
 1. Sleep entry (pass mark): a sleep-switch cell evaluates the vector that leaves its dynamic node
    high (all data inputs 0), CLK is then held high and SLEEP rises 0.1 ns after the clock edge; X must
@@ -16,26 +17,32 @@ cells support with margin at both corners); X loaded with 10 fF (the paper's loa
    evaluation is given by a nodeset on X (X = f(v)); min / max and the per-vector ratio (like Fig. 5).
 3. Noise immunity (paper's definition): a DC noise voltage Vn on every data input (and SLEEP on
    sleep-switch cells) with the 50 % duty clock; the output noise is the peak of X during the second
-   evaluation; the noise immunity is the Vn at which that peak equals Vn (swept in NOISE_STEP steps,
-   interpolated, 0.05 V steps). Reported per cell and as degradation against the _lvt cell of the same function.
-4. Break-even idle cycles: per vector, the energy drawn from VPWR and from the SLEEP driver from the
-   start of an idle period to the end of the wake-up precharge, less leakage over that window, is the
-   overhead; N = (E_ovh(sleep) - E_ovh(other)) / ((P_leak(other) - P_leak(sleep)) * PERIOD), against the
-   _lvt and _dvt cells. Reported beside the paper's 42 / 57 cycles; not a pass mark.
+   evaluation; the noise immunity is the Vn at which that peak equals Vn (bisected, NOISE_ITER steps
+   on [0, VDD]). Reported per cell and as degradation against the _lvt cell of the same function.
+4. Sleep/wake overhead and break-even idle cycles: per vector and temperature, the energy drawn from
+   VPWR and from the SLEEP driver from the start of an idle period to the end of the wake-up precharge,
+   less leakage over that window, is the idle overhead E_ovh; the sleep cell's sleep/wake overhead is
+   E_ovh(slept) - E_ovh(awake, SLEEP low) of the same cell. Break-even
+   N = (E_ovh(sleep) - E_ovh(other)) / ((P_leak(other) - P_leak(sleep)) * PERIOD), against the _lvt and
+   _dvt cells, from that temperature's overheads and leakages. Reported beside the paper's 42 / 57
+   cycles; not a pass mark.
 5. Active mode: CLK-to-X evaluation delay (50 %-50 %) and VPWR energy per cycle while the longest
    branch evaluates every cycle, for the three styles of AND4 and AO21.
 """
 from __future__ import annotations
 
 import ast
+import dataclasses
 import itertools
 import json
 import math
 import re
 from dataclasses import dataclass, field
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import library, pexsim
+from ..progress import Progress
 from .dominosim import cell_pins
 from .pexsim import CORNERS, LEVEL_FRACTION
 from ..report import BadInput, Report, ToolError
@@ -91,7 +98,7 @@ def describe(cell, netlist: Path) -> DCell:
 class Deck:
     """One ngspice circuit holding every instance; each DUT has its own VPWR source."""
 
-    SECTIONS = ("leak", "main")
+    SECTIONS = ("leak", "main", "noise")
 
     def __init__(self, vdd: float):
         self.vdd = vdd
@@ -168,6 +175,10 @@ class Timing:
         return self.t_hold + 0.1e-9
 
     @property
+    def t_sl_idle(self):       # idle periods: SLEEP rises half a period after that edge, once the slowest
+        return self.t_hold + self.T / 2   # evaluation (0.67 ns: low-Vt AND4 at 100 C) is over
+
+    @property
     def t_wake(self):          # SLEEP falls; CLK falls T/4 later (wake-up precharge)
         return self.t_hold + IDLE_CYCLES * self.T
 
@@ -187,7 +198,6 @@ class Timing:
 def build(cells: list[DCell], vdd: float):
     d = Deck(vdd)
     tm = Timing()
-    T = tm.T
     jobs = {"sleep_entry": {}, "leak": [], "noise": {}, "idle": [], "active": {}}
     d.use("main")
     # 1. sleep entry: one cycle with every data input 0 (the dynamic node stays high), CLK held high
@@ -217,25 +227,33 @@ def build(cells: list[DCell], vdd: float):
                 x = 1 if (c.f(v) or sl) else 0          # the state X must be in
                 jobs["leak"].append((c.name, v, mode, d.inst(c, f"leak {mode} {''.join(map(str, v))}",
                                                                {}, shared=shared, nodeset_x=x * vdd), x))
-    # 3. noise: one DC source Vn on every data input (and SLEEP), 50 % clock; bisected in .control
-    d.use("main")
+    # 3. noise: one DC source Vn on every data input (and SLEEP), 50 % clock; bisected in .control,
+    #    a circuit of its own (its NOISE_ITER short transients do not carry the other instances)
+    d.use("noise")
     for c in cells:
         p = f"n{len(jobs['noise']) + 1}"
         shared = {pin: f"{p}_vn" for pin in c.ins + (["SLEEP"] if c.has_sleep else [])}
         d.lines.append(f"V{p}_N {p}_vn 0 DC 0")
         u = d.inst(c, "noise", {"CLK": _pwl(clock_points(tm.t_end), vdd)}, shared=shared)
         jobs["noise"][c.name] = (u, f"V{p}_N")
-    # 4. idle entry / exit energy per vector (cells with a comparison cell of the same function)
+    # 4. idle entry / exit energy per vector: every sleep cell slept and, the same idle period with
+    #    SLEEP held low, awake (the difference is its sleep/wake overhead); the dual-Vt / low-Vt cells
+    #    of a function that has a sleep cell, CLK-gated (for the break-even)
     d.use("main")
+    sleep_funcs = {x.func for x in cells if x.has_sleep}
     for c in cells:
-        if c.func not in {x.func for x in cells if x.style != c.style}:
+        if not (c.has_sleep or c.func in sleep_funcs):
             continue
         for v in itertools.product((0, 1), repeat=len(c.ins)):
-            srcs = {p: f"DC {b * vdd}" for p, b in zip(c.ins, v)}
-            srcs["CLK"] = _pwl(clock_points(tm.t_end, tm.t_hold, tm.t_clk_back), vdd)
-            if c.has_sleep:
-                srcs["SLEEP"] = _pwl([(0, 0), (tm.t_sl, 1), (tm.t_wake, 0)], vdd)
-            jobs["idle"].append((c.name, v, d.inst(c, f"idle {''.join(map(str, v))}", srcs)))
+            for mode in (("slept", "awake") if c.has_sleep else ("clk-gated",)):
+                srcs = {p: f"DC {b * vdd}" for p, b in zip(c.ins, v)}
+                srcs["CLK"] = _pwl(clock_points(tm.t_end, tm.t_hold, tm.t_clk_back), vdd)
+                if mode == "slept":
+                    srcs["SLEEP"] = _pwl([(0, 0), (tm.t_sl_idle, 1), (tm.t_wake, 0)], vdd)
+                elif mode == "awake":
+                    srcs["SLEEP"] = "DC 0"
+                jobs["idle"].append((c.name, v, mode,
+                                     d.inst(c, f"idle {mode} {''.join(map(str, v))}", srcs)))
     # 5. active: the longest branch evaluates every cycle
     for c in cells:
         v = c.crit()
@@ -253,8 +271,8 @@ TMAX = 50e-12            # largest transient step (ngspice's truncation-error co
 
 def control(d: Deck, jobs, tm: Timing) -> list[str]:
     """The one .control script: op on the leakage circuit (the deck itself), then ``source`` the
-    circuit of the transients (sleep entry, idle energy, active mode, noise bisection) into the same
-    ngspice process."""
+    circuit of the transients (sleep entry, idle energy, active mode) and then the noise circuit (its
+    bisection) into the same ngspice process."""
     T, vdd = tm.T, d.vdd
     lines = [".control", "set noaskquit", "op"]
     for name, v, mode, p, x in jobs["leak"]:
@@ -266,10 +284,10 @@ def control(d: Deck, jobs, tm: Timing) -> list[str]:
         lines.append(f"meas tran se_{p} when v({p}_x)={0.9 * vdd:.6g} rise=1 from={tm.t_sl:.6g}")
         lines.append(f"echo SE {p} $&se_{p}")
     w0, w1 = tm.t_hold - 0.05e-9, tm.t_clk_back + T / 2
-    for name, v, p in jobs["idle"]:
+    for name, v, mode, p in jobs["idle"]:
         lines.append(f"meas tran qd_{p} integ i(V{p}_VDD) from={w0:.6g} to={w1:.6g}")
         lines.append(f"echo QD {p} $&qd_{p}")
-        if f"v{p}_sleep" in d.sources:
+        if mode == "slept":
             lines.append(f"meas tran qs_{p} integ i(V{p}_SLEEP) from={w0:.6g} to={tm.t_wake - 0.05e-9:.6g}")
             lines.append(f"echo QS {p} $&qs_{p}")
     for name, (p, v) in jobs["active"].items():
@@ -277,7 +295,8 @@ def control(d: Deck, jobs, tm: Timing) -> list[str]:
         lines.append(f"meas tran dl_{p} trig v({p}_clk) val={vdd / 2:.6g} rise=2 "
                      f"targ v({p}_x) val={vdd / 2:.6g} rise=2")
         lines.append(f"echo QA {p} $&qa_{p} $&dl_{p}")
-    # noise immunity: bisection, every cell at once, one short transient per step
+    # noise immunity: bisection on the noise circuit, every cell at once, one short transient per step
+    lines.append("source noise.cir")
     nz = list(jobs["noise"].values())
     for p, src in nz:
         lines += [f"set lo_{p} = 0", f"set hi_{p} = {vdd}"]
@@ -298,6 +317,9 @@ def control(d: Deck, jobs, tm: Timing) -> list[str]:
 
 
 def _values(log: str) -> dict:
+    # ngspice's stderr notes (e.g. "Note: Starting dynamic gmin stepping") share the log with the
+    # buffered stdout and may land inside an echoed line: take them out first
+    log = re.sub(r"(?:Note|Warning): [^\n]*\n", "", log)
     out = {}
     for m in re.finditer(r"^(LEAK|SE|QD|QS|QA|NZ|NI) ([un]?\w+) (.*)$", log, re.M):
         vals = []
@@ -314,8 +336,19 @@ def _values(log: str) -> dict:
 
 
 # ----------------------------------------------------------------------------- run + evaluate
-def simulate(cells: list[DCell], rundir: Path, corner: str = "tt") -> dict:
-    c = CORNERS[corner]
+def temp_corner(temp_C: float, corner: str = "tt"):
+    """The corner's models and supply at ``temp_C`` (``.temp``)."""
+    base = CORNERS[corner]
+    return dataclasses.replace(base, name=f"{base.name}_{_tname(temp_C)}C", temp=float(temp_C))
+
+
+def _tname(temp_C: float) -> str:
+    return f"n{-temp_C:g}" if temp_C < 0 else f"{temp_C:g}"
+
+
+def simulate(cells: list[DCell], rundir: Path, temp_C: float = 25.0, corner: str = "tt") -> dict:
+    """One ngspice process (the leakage op, then the transients sourced into it) at ``temp_C``."""
+    c = temp_corner(temp_C, corner)
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
     incl = []
@@ -327,15 +360,16 @@ def simulate(cells: list[DCell], rundir: Path, corner: str = "tt") -> dict:
     d, jobs, tm = build(cells, c.vdd)
     head = lambda what: [f"* pollen-audit margins: {what} ({c.name}, {c.vdd} V, {c.temp} C)",
                          f".lib {pexsim._model_lib()} {c.lib}", *incl, f".temp {c.temp:g}"]
-    (rundir / "main.cir").write_text("\n".join(head("sleep entry, noise, idle energy, active") + d.sec["main"]
+    (rundir / "main.cir").write_text("\n".join(head("sleep entry, idle energy, active") + d.sec["main"]
                                                + [".end", ""]))
+    (rundir / "noise.cir").write_text("\n".join(head("noise immunity") + d.sec["noise"] + [".end", ""]))
     # leakage: a tight current tolerance and gmin (pA currents: the default gmin of 1e-12 S alone
     # would put 1.8 pA across every junction)
     deck = "\n".join(head("leakage") + [".option abstol=1e-15 gmin=1e-15"]
                      + d.sec["leak"] + control(d, jobs, tm) + [".end", ""])
     pexsim.NGSPICE_TIMEOUT = max(pexsim.NGSPICE_TIMEOUT, 1800)
-    runs = pexsim._run_decks({corner: (rundir, deck)})
-    rc, log, secs = runs[corner]
+    runs = pexsim._run_decks({c.name: (rundir, deck)})
+    rc, log, secs = runs[c.name]
     # a measurement that finds no crossing (e.g. X never settles: a failed sleep entry) is a result, not an error
     quiet = "\n".join(l for l in log.splitlines()
                       if not re.search(r"measure\s+\S+\s+when|out of interval|&\w+: no such variable|"
@@ -345,7 +379,7 @@ def simulate(cells: list[DCell], rundir: Path, corner: str = "tt") -> dict:
     if err is None and not any(k[0] == "NI" for k in vals) and jobs["noise"]:
         err = "ngspice log has no noise-immunity result (the .control script did not finish)"
     return {"error": err, "vals": vals, "jobs": jobs, "tm": tm, "vdd": c.vdd, "seconds": secs,
-            "instances": d.n, "corner": c}
+            "instances": d.n, "corner": c, "temp_C": c.temp}
 
 
 def evaluate(cells: list[DCell], sim: dict) -> dict:
@@ -353,7 +387,6 @@ def evaluate(cells: list[DCell], sim: dict) -> dict:
     T = tm.T
     g = lambda kind, p, i=0: (vals.get((kind, p)) or [math.nan] * (i + 1))[i]
     res = {c.name: {"style": c.style, "func": c.func} for c in cells}
-    by = {c.name: c for c in cells}
     # 1 sleep entry
     for name, p in jobs["sleep_entry"].items():
         t = g("SE", p)
@@ -375,14 +408,24 @@ def evaluate(cells: list[DCell], sim: dict) -> dict:
         res[name]["noise_steps"] = [[round(a, 4), round(b, 4)] for a, b in (vals.get(("NZ", p)) or [])]
     # 4 idle window energy per vector (J) less leakage over the window
     w = tm.t_clk_back + T / 2 - (tm.t_hold - 0.05e-9)
-    for name, v, p in jobs["idle"]:
-        c = by[name]
+    for name, v, mode, p in jobs["idle"]:
         vs = "".join(map(str, v))
         e = -g("QD", p) * vdd
-        if c.has_sleep:
-            e += max(0.0, -g("QS", p)) * vdd
-        mode = "slept" if c.has_sleep else "clk-gated"
-        res[name].setdefault("overhead_J", {})[vs] = e - res[name]["leak"][mode][vs] * vdd * w
+        if mode == "slept":
+            e_sl = max(0.0, -g("QS", p)) * vdd
+            res[name].setdefault("sleep_driver_J", {})[vs] = e_sl
+            e += e_sl
+        key = "overhead_awake_J" if mode == "awake" else "overhead_J"
+        res[name].setdefault(key, {})[vs] = e - res[name]["leak"][mode][vs] * vdd * w
+    # the sleep/wake overhead: the idle period slept less the same idle period awake (CLK gated)
+    for c in cells:
+        r = res[c.name]
+        if c.has_sleep and "overhead_J" in r and "overhead_awake_J" in r:
+            r["sleep_wake_J"] = {k: r["overhead_J"][k] - r["overhead_awake_J"][k] for k in r["overhead_J"]}
+            sw = list(r["sleep_wake_J"].values())
+            r["sleep_wake_fJ"] = (min(sw) * 1e15, max(sw) * 1e15)
+            sd = list(r["sleep_driver_J"].values())
+            r["sleep_driver_fJ"] = (min(sd) * 1e15, max(sd) * 1e15)
     # 5 active
     for name, (p, v) in jobs["active"].items():
         q, dl = g("QA", p, 0), g("QA", p, 1)
@@ -429,11 +472,24 @@ def evaluate(cells: list[DCell], sim: dict) -> dict:
     return res
 
 
-def run_cells(cells: list[DCell], rundir: Path) -> tuple[dict, dict]:
-    sim = simulate(cells, rundir)
-    if sim["error"]:
-        raise ToolError(f"margins ngspice run failed: {sim['error']}")
-    return evaluate(cells, sim), sim
+TEMPS_C = (-40.0, 25.0, 100.0)     # tt, 1.80 V at each (issue 14)
+
+
+def run_cells(cells: list[DCell], rundir: Path, temps_C=TEMPS_C, prog: Progress | None = None) -> tuple[dict, dict]:
+    """One ngspice process per temperature, all at once (at most len(temps_C) processes).
+
+    Returns ({temp_C: {cell: result}}, {temp_C: sim})."""
+    def one(t):
+        sim = simulate(cells, Path(rundir) / f"t{_tname(t)}", t)
+        if prog:
+            prog.done(f"{t:g} C ({sim['seconds']:.0f} s ngspice)")
+        return t, sim
+    with ThreadPoolExecutor(max_workers=len(temps_C)) as ex:
+        sims = dict(ex.map(one, temps_C))
+    bad = [f"{t:g} C: {s['error']}" for t, s in sims.items() if s["error"]]
+    if bad:
+        raise ToolError("margins ngspice run failed: " + "; ".join(bad))
+    return {t: evaluate(cells, sims[t]) for t in temps_C}, sims
 
 
 # ----------------------------------------------------------------------------- CLI
@@ -459,6 +515,7 @@ def run(args) -> Report:
     rep = MarginsReport("margins", {"cells": "cells/* (kind domino)" if not args.cells else " ".join(args.cells),
                                     "netlists": "build/pex/<name>.spice" if args.pex_dir is None
                                     else f"{args.pex_dir}/<name>.spice", "corner": "tt",
+                                    "vdd_V": CORNERS["tt"].vdd, "temperatures_C": " ".join(f"{t:g}" for t in TEMPS_C),
                                     "clock_MHz": round(1e-6 / PERIOD), "load_fF": LOAD * 1e15})
     rep.cells = len(srcs)
     cells = []
@@ -472,21 +529,25 @@ def run(args) -> Report:
                 raise BadInput(f"{net}: no such extraction")
         cells.append(describe(c, net))
     import os
+    import time
+    prog = Progress("margins", len(TEMPS_C), quiet=getattr(args, "quiet", False))
+    t0 = time.monotonic()
     # a run folder of its own: `make audit` and a hand run may overlap
-    res, sim = run_cells(cells, library.BUILD / "margins" / f"run{os.getpid()}")
-    _report(rep, cells, res, sim)
+    res, sims = run_cells(cells, library.BUILD / "margins" / f"run{os.getpid()}", TEMPS_C, prog)
+    _report(rep, cells, res, sims, time.monotonic() - t0)
     return rep
 
 
 class MarginsReport(Report):
-    """The shared report shape plus two keys: ``tables`` (the Markdown tables as data) and
-    ``results`` (every per-cell, per-vector number)."""
+    """The shared report shape plus three keys: ``tables`` (the Markdown tables as data), ``results``
+    (temperature "-40" / "25" / "100" -> cell -> every per-vector number) and ``temperatures_C``."""
     results: dict | None = None
 
     def as_json(self) -> dict:
         d = super().as_json()
         d["tables"] = [{"title": ti, "header": h, "rows": r} for ti, h, r in self.tables]
         d["results"] = self.results or {}
+        d["temperatures_C"] = [float(t) for t in (self.results or {})]
         return d
 
 
@@ -494,89 +555,166 @@ def _f(x, fmt="{:.1f}"):
     return "-" if x is None else fmt.format(x)
 
 
-def _report(rep: Report, cells, res, sim) -> None:
+def _tkey(t: float) -> str:
+    """The JSON key of a temperature: "-40", "25", "100"."""
+    return f"{t:g}"
+
+
+def _cols(temps) -> list:
+    return [f"{t:g} C" for t in temps]
+
+
+def _growth(hi, lo) -> str:
+    return "-" if not (hi and lo) else f"{hi / lo:.1f}x"
+
+
+def _report(rep: Report, cells, res: dict, sims: dict, wall_s: float) -> None:
+    """res, sims: {temp_C: ...}. One table per figure, the temperatures as columns."""
     T = PERIOD
-    summ, rows1, rows2, rows3, rows4, rows5 = [], [], [], [], [], []
-    for c in cells:
-        r = res[c.name]
-        if c.has_sleep:
-            ok = r["sleep_entry_pass"]
-            rows1.append([c.name, _f(r["sleep_entry_ps"]), f"{T * 1e12:.0f}", "pass" if ok else "FAIL"])
-            if not ok:
+    temps = list(res)
+    tc = _cols(temps)
+    at = lambda name, key: [res[t][name].get(key) for t in temps]
+    sleepers = [c for c in cells if c.has_sleep]
+    comps = [(c, o) for c in sleepers for o in ("lvt", "dvt")
+             if any(x.func == c.func and x.style == o for x in cells)]
+    # findings (every temperature)
+    for t in temps:
+        for c in cells:
+            r = res[t][c.name]
+            if c.has_sleep and not r["sleep_entry_pass"]:
                 rep.add(c.name, "margins.sleep_entry", "error",
-                        f"X not within 10 % of VDD one clock period ({T * 1e9:.1f} ns) after SLEEP rose "
+                        f"{t:g} C: X not within 10 % of VDD one clock period ({T * 1e9:.1f} ns) after SLEEP rose "
                         f"(measured {r['sleep_entry_ps']} ps)", net="X")
-        for e in r.get("leak_state_errors", []):
-            rep.add(c.name, "margins.leak_state", "error",
-                    f"leakage op not in the state precharge/evaluate (or sleep) leaves: {e}", net="X")
-        rows2.append([c.name, c.style, _sci(r["leak_min_A"]), _sci(r["leak_max_A"]),
-                      _rng(r.get("ratio_awake_over_slept"), "{:.1f}x"), _rng(r.get("ratio_dvt"), "{:.1f}x"),
-                      _rng(r.get("ratio_lvt"), "{:.0f}x")])
-        rows3.append([c.name, c.style, _f(r["noise_immunity_V"], "{:.3f}"), _f(r.get("noise_degradation_pct"))])
-        if r["noise_immunity_V"] is None:
-            rep.add(c.name, "margins.noise_immunity", "warning", "output noise stays below the input noise up to VDD")
-        if c.style == "sleep" and ("break_even_lvt" in r or "break_even_dvt" in r):
-            be = lambda k: (_rng(r.get(k), "{:.0f}") if r.get(k) else "-") + \
-                (f"; never for {', '.join(r[k + '_never'])}" if r.get(k + "_never") else "")
-            rows4.append([c.name, be("break_even_lvt"), PAPER["break_even_lvt"], be("break_even_dvt"),
-                          PAPER["break_even_dvt"]])
-        rows5.append([c.name, c.style, r["active_vector"], _f(r["eval_delay_ps"]), _f(r["active_energy_fJ"]),
-                      _f(r.get("speedup_vs_lvt_pct")), _f(r.get("energy_vs_lvt_pct"))])
-        summ.append([c.name, c.style,
-                     ("-" if not c.has_sleep else ("pass" if r["sleep_entry_pass"] else "FAIL") +
-                      f" ({_f(r['sleep_entry_ps'], '{:.0f}')} ps)"),
-                     _sci(r["leak_max_A"]), _rng(r.get("ratio_dvt"), "{:.1f}x"), _rng(r.get("ratio_lvt"), "{:.0f}x"),
-                     _f(r["noise_immunity_V"], "{:.3f}"), _f(r.get("noise_degradation_pct")),
-                     _rng(r.get("break_even_lvt"), "{:.0f}") if r.get("break_even_lvt") else "-",
-                     _rng(r.get("break_even_dvt"), "{:.0f}") if r.get("break_even_dvt") else "-",
-                     _f(r["eval_delay_ps"], "{:.0f}"), _f(r["active_energy_fJ"]),
-                     _f(r.get("speedup_vs_lvt_pct")), _f(r.get("energy_vs_lvt_pct"))])
+            for e in r.get("leak_state_errors", []):
+                rep.add(c.name, "margins.leak_state", "error",
+                        f"{t:g} C: leakage op not in the state precharge/evaluate (or sleep) leaves: {e}", net="X")
+            if r["noise_immunity_V"] is None:
+                rep.add(c.name, "margins.noise_immunity", "warning",
+                        f"{t:g} C: output noise stays below the input noise up to VDD")
+    # 1. sleep entry
+    rows1 = []
+    for c in sleepers:
+        fails = [f"{t:g} C" for t in temps if not res[t][c.name]["sleep_entry_pass"]]
+        rows1.append([c.name, *[_f(x) for x in at(c.name, "sleep_entry_ps")], f"{T * 1e12:.0f}",
+                      "pass" if not fails else "FAIL at " + ", ".join(fails)])
+    # 2. leakage
+    rows2, rows2b, rows2c = [], [], []
+    for c in cells:
+        mx, mn = at(c.name, "leak_max_A"), at(c.name, "leak_min_A")
+        t25 = temps.index(25.0) if 25.0 in temps else None
+        grow = [_growth(mx[-1], mx[t25]), _growth(mx[t25], mx[0])] if t25 is not None else ["-", "-"]
+        rows2.append([c.name, c.style, *[f"{_sci(a)} / {_sci(b)}" for a, b in zip(mn, mx)], *grow])
+        if c.has_sleep:
+            rows2b.append([c.name, *[_rng(x, "{:.1f}x") for x in at(c.name, "ratio_awake_over_slept")]])
+    for c, o in comps:
+        rows2c.append([c.name, {"lvt": "low-Vt", "dvt": "dual-Vt"}[o],
+                       *[_rng(x, "{:.3g}x") for x in at(c.name, f"ratio_{o}")],
+                       PAPER[f"leak_ratio_{o}"]])
+    # 3. noise immunity
+    rows3 = [[c.name, c.style, *[_f(x, "{:.3f}") for x in at(c.name, "noise_immunity_V")],
+              *[_f(x) for x in at(c.name, "noise_degradation_pct")]] for c in cells]
+    # 4. sleep/wake overhead and break-even
+    rows4a = [[c.name, *[_rng(x, "{:.1f}") for x in at(c.name, "sleep_wake_fJ")],
+               *[_rng(x, "{:.2f}") for x in at(c.name, "sleep_driver_fJ")]] for c in sleepers]
+    rows4b = []
+    for c, o in comps:
+        cell_t = []
+        for t in temps:
+            r = res[t][c.name]
+            txt = _rng(r.get(f"break_even_{o}"), "{:.3g}") if r.get(f"break_even_{o}") else "never"
+            nv = r.get(f"break_even_{o}_never") or []
+            if nv and r.get(f"break_even_{o}"):
+                txt += f"; never for {', '.join(nv)}"
+            cell_t.append(txt)
+        rows4b.append([c.name, {"lvt": "low-Vt", "dvt": "dual-Vt"}[o], *cell_t, PAPER[f"break_even_{o}"]])
+    # 5. active mode
+    rows5 = [[c.name, c.style, res[temps[0]][c.name]["active_vector"],
+              *[_f(x) for x in at(c.name, "eval_delay_ps")], *[_f(x) for x in at(c.name, "active_energy_fJ")]]
+             for c in cells]
+    rows5b = [[c.name, c.style, *[_f(x) for x in at(c.name, "speedup_vs_lvt_pct")],
+               *[_f(x) for x in at(c.name, "energy_vs_lvt_pct")]]
+              for c in cells if c.style != "lvt" and res[temps[0]][c.name].get("speedup_vs_lvt_pct") is not None]
+    tt = lambda what: [f"{what} {x}" for x in tc]
     rep.tables += [
-        ("Summary (tt, 1.80 V, 25 C; 500 MHz 50 % clock; X loaded with 10 fF)",
-         ["cell", "style", "1. sleep entry (pass mark)", "2. max standby leakage",
-          f"dual-Vt / sleep (paper {PAPER['leak_ratio_dvt']})", f"low-Vt / sleep (paper {PAPER['leak_ratio_lvt']})",
-          "3. noise immunity (V)", f"degradation vs low-Vt % (paper {PAPER['noise_degradation']})",
-          f"4. break-even vs low-Vt, cycles (paper {PAPER['break_even_lvt']})",
-          f"break-even vs dual-Vt, cycles (paper {PAPER['break_even_dvt']})",
-          "5. CLK-to-X (ps)", "energy/cycle (fJ)", f"faster than low-Vt % (paper {PAPER['speedup_vs_lvt']})",
-          f"less energy than low-Vt % (paper {PAPER['power_vs_lvt']})"], summ),
-        ("1. Sleep entry (CLK held high, SLEEP raised 0.1 ns after the edge; data inputs 0)",
-         ["cell", "SLEEP (50 %) to X at 90 % VDD (ps)", "limit: one period (ps)", "result"], rows1),
-        ("2. Standby leakage (VPWR), min / max over every data vector",
-         ["cell", "style", "min", "max", "awake (CLK high) / slept", f"dual-Vt / sleep (paper {PAPER['leak_ratio_dvt']})",
-          f"low-Vt / sleep (paper {PAPER['leak_ratio_lvt']})"], rows2),
+        ("1. Sleep entry (CLK held high, SLEEP raised 0.1 ns after the edge; data inputs 0): "
+         "SLEEP (50 %) to X at 90 % VDD, ps",
+         ["cell", *tc, "limit: one period (ps)", "result"], rows1),
+        ("2. Standby leakage (VPWR), min / max over every data vector (sleep cells slept, the others CLK-gated)",
+         ["cell", "style", *tc, f"max {temps[-1]:g} C / 25 C", f"max 25 C / {temps[0]:g} C"], rows2),
+        ("2b. Sleep cells: awake (CLK gated high) / slept leakage, min - max over the data vectors",
+         ["cell", *tc], rows2b),
+        ("2c. Comparison cell / sleep cell standby leakage, min - max over the data vectors",
+         ["sleep cell", "vs", *tc, "paper (adder)"], rows2c),
         ("3. Noise immunity (one DC noise voltage on every data input and on SLEEP, 50 % clock)",
-         ["cell", "style", "noise immunity (V)", f"degradation vs low-Vt % (paper {PAPER['noise_degradation']})"], rows3),
-        ("4. Break-even idle cycles (min - max over the data vectors where sleeping saves leakage)",
-         ["cell", "vs low-Vt (cycles)", "paper", "vs dual-Vt (cycles)", "paper"], rows4),
-        ("5. Active mode (the longest branch evaluates every cycle)",
-         ["cell", "style", "vector", "CLK-to-X delay (ps)", "VPWR energy per cycle (fJ)",
-          f"faster than low-Vt % (paper {PAPER['speedup_vs_lvt']})",
-          f"less energy than low-Vt % (paper {PAPER['power_vs_lvt']})"], rows5),
+         ["cell", "style", *tt("V at"), *tt("degradation vs low-Vt % at")], rows3),
+        ("4a. Sleep/wake energy overhead, fJ: the idle period slept less the same idle period awake "
+         "(min - max over the data vectors), and the SLEEP driver's part",
+         ["cell", *tt("overhead at"), *tt("SLEEP driver at")], rows4a),
+        ("4b. Break-even idle cycles (min - max over the data vectors where sleeping saves leakage; "
+         "'never': sleeping saves no leakage at that temperature)",
+         ["sleep cell", "vs", *tc, "paper (adder, 42 / 57)"], rows4b),
+        ("5. Active mode (the longest branch evaluates every cycle): CLK-to-X delay (ps) and VPWR energy per cycle (fJ)",
+         ["cell", "style", "vector", *tt("delay at"), *tt("energy at")], rows5),
+        (f"5b. Against the low-Vt cell of the same function (paper: {PAPER['speedup_vs_lvt']} faster, "
+         f"{PAPER['power_vs_lvt']} power)",
+         ["cell", "style", *tt("faster % at"), *tt("less energy % at")], rows5b),
     ]
+    secs = ", ".join(f"{t:g} C {sims[t]['seconds']:.0f} s" for t in temps)
+    n_inst = sims[temps[0]]["instances"]
     rep.notes += [
-        f"one ngspice process: the leakage circuit (op) and, sourced into the same process, the transient "
-        f"circuit (one tran, then {NOISE_ITER} bisection trans); {sim['instances']} cell instances of "
-        f"{len(cells)} cells; ngspice wall time {sim['seconds']:.0f} s",
-        f"corner tt (1.80 V, 25 C); clock {1e-6 / T:.0f} MHz, 50 % duty (the paper's 1 GHz is beyond the 4-high "
-        "lvt stack at ss); X loaded with 10 fF. Sleep entry at ss is in the sign-off report (250 MHz clock)",
+        f"one ngspice process per temperature, the three at once: the leakage circuit (op) and, sourced into the "
+        f"same process, the transient circuit (one tran) and the noise circuit ({NOISE_ITER} bisection trans); {n_inst} cell "
+        f"instances of {len(cells)} cells per temperature; ngspice wall time {secs}; the three temperatures "
+        f"took {wall_s:.0f} s wall clock together",
+        f"corner tt models and 1.80 V at {', '.join(tc)} (temperature by .temp); clock {1e-6 / T:.0f} MHz, 50 % "
+        "duty (the paper's 1 GHz is beyond the 4-high lvt stack at ss); X loaded with 10 fF. Sleep entry at ss "
+        "is in the sign-off report (250 MHz clock)",
+        "the paper (Kursun and Friedman) does not state the temperature of its simulations in the text; it only "
+        "assumes that the junction temperature does not change during the standby mode. Its figures are for a "
+        "whole 8-bit adder in 0.18 um at 1 GHz, ours for single SKY130 gates: they are shown beside ours, not as "
+        "pass marks",
         "leakage: DC operating point with CLK (and SLEEP) held; the state after evaluation set by a nodeset on X "
         "and checked after the op. A vector that discharges the dynamic node puts the dual-Vt and the awake "
         "sleep cell in the same state as sleep, hence the 1.0x minimum ratio against dual-Vt (the paper's "
         "167x-714x is for a whole adder, where some gate always keeps its dynamic node high)",
-        "break-even energy: VPWR energy plus the SLEEP driver's energy from the idle start to the end of the "
-        "wake-up precharge, less leakage over that window; CLK driver energy is left out (the clock is gated "
-        "the same way in every style). 'never': vectors where the comparison cell already sits in the low-leakage "
-        "state, so sleeping saves nothing. At 25 C the SKY130 leakage saved per 2 ns cycle (about 1e-18 J) is "
-        "tiny beside the wake-up energy (tens of fJ), hence break-even counts of thousands (vs low-Vt) and tens "
-        "of thousands (vs dual-Vt) of cycles, far above the paper's 42 / 57 (0.18 um, 1 GHz, much higher "
-        "leakage); a vector where the sleep cell's overhead is below the comparison cell's breaks even at once (0)",
+        _cold_note(cells, res, temps),
+        "sleep/wake overhead (4a): VPWR energy plus the SLEEP driver's energy from the idle start (0.05 ns before "
+        "the last evaluation edge) to the end of the wake-up precharge, less the state's leakage over that window, "
+        "slept minus awake (CLK gated high, SLEEP low), measured per vector and per temperature. Large "
+        "(tens of fJ) for vectors that leave the dynamic node high: sleep discharges it and the wake-up precharge "
+        "recharges it, and X rises and falls; small (about the SLEEP gate's 3 fJ) where the vector had "
+        "discharged it anyway. In the idle periods SLEEP rises half a period after the clock edge, once every "
+        "evaluation is over (the sleep-entry test raises it 0.1 ns after the edge: there, on a slow branch "
+        "still evaluating, the sleep switch speeds up the discharge and would mix a change in the evaluation's "
+        "own energy into the overhead). CLK driver energy is left out (the clock is gated the same way in "
+        "every style)",
+        "break-even (4b): N = (E_ovh(sleep cell, slept) - E_ovh(other cell)) / ((P_leak(other) - P_leak(slept)) * "
+        "PERIOD) per vector, with the overheads and leakages of that temperature; 'never' where the comparison "
+        "cell already sits in the low-leakage state, so sleeping saves nothing; 0 where the sleep cell's overhead "
+        "is below the comparison cell's. The overhead changes by a few per cent from -40 C to 100 C while the "
+        "leakage saved changes by orders of magnitude, so the break-even counts do too",
         "noise immunity: the sleep switch is a regular-Vt nfet_01v8 (SKY130 has no high-Vt nfet) and takes the "
         "same noise on its gate; where that switch turns on before the low-Vt stack conducts enough, it sets "
         "the noise immunity (the paper's high-Vt sleep switch did not)",
         "the _lvt cells' pfets are 0.35 um long (the kit's minimum for pfet_01v8_lvt); every other common "
         "transistor has the same size in the three styles",
     ]
-    rep.results = res
+    rep.results = {_tkey(t): res[t] for t in temps}
     (library.BUILD / "margins").mkdir(parents=True, exist_ok=True)
-    (library.BUILD / "margins" / "results.json").write_text(json.dumps(res, indent=1, default=str))
+    (library.BUILD / "margins" / "results.json").write_text(json.dumps(rep.results, indent=1, default=str))
+
+
+def _cold_note(cells, res, temps) -> str:
+    """What sets the slept leakage at the low temperatures, with this run's numbers."""
+    sl = lambda t: [res[t][c.name]["leak_max_A"] for c in cells if c.has_sleep]
+    lo, mid = temps[0], (25.0 if 25.0 in temps else temps[len(temps) // 2])
+    txt = (f"slept leakage, max over the sleep cells: {', '.join(f'{t:g} C {max(sl(t)) * 1e12:.3g} pA' for t in temps)}. "
+           f"Between {lo:g} C and {mid:g} C it hardly changes: it is gate-induced drain leakage (GIDL) of the "
+           "high-Vt precharge / keeper pfets (gate at VDD, drain on the discharged dynamic node), which the models "
+           "make almost independent of temperature; subthreshold leakage takes over at the high temperature")
+    worse = sorted({c.name for c in cells if c.has_sleep for o in ("dvt",)
+                    if (res[lo][c.name].get(f"ratio_{o}") or (2, 2))[0] < 1})
+    if worse:
+        txt += (f". At {lo:g} C the dual-Vt cell in its low-leakage state leaks less than the slept cell "
+                f"(ratio < 1x: {', '.join(worse)}) for some vectors")
+    return txt
