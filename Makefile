@@ -137,7 +137,14 @@ views: setup
 	sta -no_init -no_splash -exit tests/cases/sta_all.tcl > build/sta_all.txt
 
 resim: setup
-	$(AUDIT) characterize --resim views/lib/pollen_sc__tt_025C_1v80.lib views/lib/pollen_sc__ss_100C_1v60.lib --jobs $(JOBS) --stem characterize_resim
+	$(AUDIT) characterize --resim views/lib/pollen_sc__tt_025C_1v80.lib views/lib/pollen_sc__ss_100C_1v60.lib views/lib/pollen_sc__ff_n40C_1v95.lib --jobs $(JOBS) --stem characterize_resim
+
+# Benchmark (issue 14; not a test): a few cells of each kind characterized at the three corners without cache ->
+# reports/bench.md (ngspice seconds and cell-corners per hour per core, per kind; the `make audit` time from
+# reports/timings.json; every earlier run from reports/bench_history.json) with the machine's core count.
+.PHONY: bench
+bench: setup
+	$(AUDIT) characterize --bench --jobs $(JOBS) --stem bench
 
 # The routed block (issue 7): the library's sign-off build (GDS, LEF; no PEX, no array), then
 # `pollen-audit block`: OpenROAD-flow-scripts on platform/pollen_sc (work folders under build/block),

@@ -16,7 +16,8 @@ from pollen_audit.formats import liberty
 from pollen_audit.tools import magic
 
 REPO = library.REPO
-TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+TT, SS, FF = "tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"
+ALL = (TT, SS, FF)             # the committed Liberty corners, named as the kit names them
 JOBS = int(os.environ.get("JOBS") or os.cpu_count() or 2)    # make passes JOBS; at most that many ngspice at once
 
 
@@ -99,6 +100,36 @@ def test_bisection_from_a_guess_keeps_the_tolerance(guess):
         CH.bisect(lambda t: True, 2.0, -1.0, guess=guess)
 
 
+def test_bisection_with_margins_keeps_the_tolerance_in_fewer_runs():
+    """A test that returns (passes, margin) (the flops' clock-to-output pushout): the same guarantee
+    (passing side of an interval <= tol around the boundary) in at most half the runs of the plain
+    bisection; a margin that lies (not smooth, None on one side) still ends within the tolerance."""
+    bound = 0.1234
+
+    def smooth(t):
+        calls.append(t)
+        m = 0.02 * (math.exp(3 * (t - bound)) - 1)          # pushout-like: steep on one side
+        return m >= 0, m
+    plain = []
+    CH.bisect(lambda t: plain.append(t) or t >= bound, 2.0, -1.0, tol=0.002, guess=0.15)
+    for guess in (0.15, None, 1.5):
+        calls = []
+        v = CH.bisect(smooth, 2.0, -1.0, tol=0.002, guess=guess)
+        assert bound <= v <= bound + 0.002, (guess, v)
+        if guess == 0.15:
+            assert len(calls) <= len(plain) / 2 + 1, (calls, plain)
+
+    def liar(t):                        # margin says "far" everywhere, or nothing on the fail side
+        return (t >= bound, 5.0 if t >= bound else None)
+    v = CH.bisect(liar, 2.0, -1.0, tol=0.002, guess=0.5)
+    assert bound <= v <= bound + 0.002
+
+    def wrong_scale(t):                 # a margin with a kink: interpolation overshoots, halving rescues
+        return t >= bound, (t - bound) * (100.0 if t >= bound else 0.01)
+    v = CH.bisect(wrong_scale, 2.0, -1.0, tol=0.002, guess=None)
+    assert bound <= v <= bound + 0.002
+
+
 def test_arcs_from_truth_tables():
     inv = {(0,): (1,), (1,): (0,)}
     a = CH.logic_arcs(["A"], ["Y"], inv)
@@ -125,12 +156,15 @@ def test_opensta_reads_every_liberty_and_times_every_cell():
     netlist = (REPO / "tests/cases/sta_all.v").read_text()
     for c in committed_cells():
         assert c.name in netlist, f"{c.name} is not in the STA netlist"
-    for cn in (TT, SS):
+    for cn in ALL:
         assert CH.lib_path(cn).exists()
+        assert f"read_liberty -corner {cn.split('_')[0]} {CH.lib_path(cn).relative_to(REPO)}" in \
+            (REPO / "tests/cases/sta_all.tcl").read_text(), cn
 
 
 def test_committed_liberty_has_every_table():
-    for cn in (TT, SS):
+    assert sorted(CH.CORNERS) == sorted(ALL)
+    for cn in ALL:
         lib = liberty.read(CH.lib_path(cn))
         for g in lib.find("cell"):
             for p in g.find("pin"):
@@ -195,6 +229,42 @@ def test_resim_catches_a_halved_delay(tmp_path, inv_netlist):
     assert {(r[3], r[4]) for r in rows} == {(i, j) for i in (0, 2, 6) for j in (0, 4, 6)}
     good = [r for r in rows if (r[2], r[3], r[4]) != ("cell_rise", 0, 0)]
     assert all(r[7] for r in good)
+
+
+# ----------------------------------------------------------------------------- hang guard
+
+FAKE_NGSPICE = """#!/bin/sh
+# a stand-in for ngspice: prints its version for the cache key, then {what}
+if [ "$1" = "-v" ]; then echo '** ngspice-45 : fake for the hang-guard test'; exit 0; fi
+{body}
+"""
+
+
+@pytest.mark.parametrize("what, body, guard", [
+    ("sleeps (the wall-clock guard)", "exec sleep 300", "hung: no result within 1 s wall"),
+    ("spins on the CPU (the RLIMIT_CPU guard)", "while :; do :; done", "killed by the CPU guard (1 CPU s"),
+])
+def test_hung_ngspice_is_stopped_and_names_the_unit(tmp_path, monkeypatch, inv_netlist, what, body, guard):
+    """A fake ngspice (the NGSPICE name) that never answers: the session's guard fires within seconds,
+    the cell-corner is an error naming cell, corner and arc, and the fake's process is gone."""
+    import time
+    c, nets = inv_netlist
+    fake = tmp_path / "ngspice"
+    fake.write_text(FAKE_NGSPICE.format(what=what, body=body))
+    fake.chmod(0o755)
+    monkeypatch.setattr(CH, "NGSPICE", str(fake))
+    monkeypatch.setattr(CH, "RUN_TIMEOUT_S", 1 if "sleep" in body else 60)
+    monkeypatch.setattr(CH, "SESSION_CPU_S", 1)
+    t0 = time.monotonic()
+    res = CH.characterize([c], [TT], 1, force=True, build=tmp_path / "char", netlists=nets)
+    dt = time.monotonic() - t0
+    err = res[(TT, c.name)]
+    assert isinstance(err, CH.SimError), err
+    assert str(err).startswith(f"{c.name} {TT} A->Y: ngspice "), err
+    assert guard in str(err), err
+    assert dt < 30, dt
+    r = subprocess.run(["pgrep", "-f", str(fake)], capture_output=True, text=True)
+    assert r.stdout.strip() == "", r.stdout
 
 
 # ----------------------------------------------------------------------------- --resim cannot be fooled
@@ -401,17 +471,17 @@ CI_REGEN = ["inv_1", "inv_4", "buf_4", "tiehilo_1", "decap_4", "fill_1", "wellta
 
 
 def regenerate_and_diff(cells: list, tmp_path: Path) -> Path:
-    """Rebuild ``cells`` from source (stick -> Magic -> R+C extraction), simulate them at both corners
+    """Rebuild ``cells`` from source (stick -> Magic -> R+C extraction), simulate them at the three corners
     without cache and compare each cell group's text with the committed Liberty files; returns the
     folder of the regenerated files."""
     import difflib
     nets = extract([c for c in cells if c.kind not in ("fill", "tap")], tmp_path)
-    res = CH.characterize(cells, [TT, SS], JOBS, force=True, build=tmp_path / "char", netlists=nets)
+    res = CH.characterize(cells, list(ALL), JOBS, force=True, build=tmp_path / "char", netlists=nets)
     errs = {k: v for k, v in res.items() if isinstance(v, Exception)}
     assert not errs, errs
     out = tmp_path / "lib"
-    CH.write_libs(res, [TT, SS], out)
-    for cn in (TT, SS):
+    CH.write_libs(res, list(ALL), out)
+    for cn in ALL:
         a, b = CH.lib_path(cn).read_text(), CH.lib_path(cn, out).read_text()
         for c in cells:
             old, new = liberty.cell_text(a, c.name), liberty.cell_text(b, c.name)
@@ -423,16 +493,17 @@ def regenerate_and_diff(cells: list, tmp_path: Path) -> Path:
 
 
 def test_committed_liberty_equals_regenerated_support_cells(tmp_path):
-    """The CI slice of the regeneration diff: the support cells (the whole library is the slow test)."""
+    """The CI slice of the regeneration diff: the support cells at the three corners (the whole library is
+    the slow test)."""
     regenerate_and_diff(library.cells(CI_REGEN), tmp_path)
 
 
 @pytest.mark.slow
 def test_committed_liberty_equals_regenerated(tmp_path):
-    """Every cell of the library at both corners (clean build, no cache); the whole files equal."""
+    """Every cell of the library at the three corners (clean build, no cache); the whole files equal."""
     cells = library.cells()
     out = regenerate_and_diff(cells, tmp_path)
-    for cn in (TT, SS):             # the whole text, header included
+    for cn in ALL:             # the whole text, header included
         assert CH.lib_path(cn).read_text() == CH.lib_path(cn, out).read_text(), cn
 
 

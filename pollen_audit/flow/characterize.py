@@ -2,7 +2,7 @@
 
 ``pollen-audit characterize`` simulates every cell's Magic R+C extraction (build/pex/<cell>.spice,
 VPB/VNB tied to VPWR/VGND) at each corner and writes ``views/lib/pollen_sc__<corner>.lib``
-(tt_025C_1v80, ss_100C_1v60) in sky130_fd_sc_hd's units and conventions (see ``liberty.py``).
+(tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) in sky130_fd_sc_hd's units and conventions (see ``liberty.py``).
 
 How the simulations run
 -----------------------
@@ -47,15 +47,20 @@ import hashlib
 import json
 import math
 import os
+import queue
 import re
+import resource
 import shutil
+import signal
 import subprocess
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
 from .. import buildkey
+from ..progress import Progress
 from . import library, pexsim
 from ..formats import liberty
 from ..buildkey import file_hash
@@ -79,6 +84,7 @@ class LibCorner:
 CORNERS = {
     "tt_025C_1v80": LibCorner("tt_025C_1v80", "tt", 1.80, 25.0),
     "ss_100C_1v60": LibCorner("ss_100C_1v60", "ss", 1.60, 100.0),
+    "ff_n40C_1v95": LibCorner("ff_n40C_1v95", "ff", 1.95, -40.0),
 }
 SLEWS = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]             # ns, the kit's
 DEFAULT_LOADS = [0.0005, 0.00133517, 0.00356533, 0.00952062, 0.0254232, 0.0678883, 0.181284]  # pF, kit inv_1
@@ -86,6 +92,8 @@ CONSTRAINT_SLEWS = [0.01, 0.5, 1.5]                                             
 SLEW_FRAC = 0.6               # 20-80 % of a linear 0-100 % ramp
 BISECT_TOL = 0.002            # ns
 GUESS_SPAN = 0.04             # ns: first bracket around the neighbouring grid point's constraint
+INTERP_WIDTH = 0.1            # ns: brackets this narrow are closed by interpolating the margins (``bisect``);
+                              # wider ones are halved (a pushout margin is far from linear over 3 ns)
 SETUP_RAMP = 0.1              # ns: ramps of the set-up events (reset, preset, data changes outside the
                               # measured window); the measured edges use the grid's slews
 PUSHOUT = 0.10                # a constraint fails when clock-to-output grows by more than 10 %
@@ -93,6 +101,13 @@ CHECK_TOL = 0.10
 ASYNC_WINDOW_GROWTH = (1, 2, 4)  # async pin -> Q: the window is half_period x these until both edges land
                                  # (dffsr SET_B->Q at ss, fast slew, light load: 0.66 ns > 0.58 ns)
 CHECK_FLOOR = 0.001           # ns
+PREFIX_SETTLE = 0.9           # ns: a capture's clock edge comes this long after the set-up's last event (the
+                              # reset's release or the set-up clock's fall) at the earliest
+FLOP_MAX_STEP = 0.02          # ns: a flop transient's largest time step (a fifth of its shortest ramp or interval)
+FLOP_MIN_STEP = 0.005         # ns: ... and no finer than this. The step holds for the WHOLE transient (ngspice has
+                              # one maximum step), so the 0.01 ns slews' ramp / 5 = 3.3 ps made a 10 ns setup run
+                              # 2.6x slower than 5 ps does; the clock-to-output delays move by < 0.5 ps
+                              # (dffr_1, tt: 0.39476 -> 0.39467 ns; reports/bench.md)
 T0 = 0.1                      # ns: first edge
 
 
@@ -145,6 +160,16 @@ class NoCharacterizer(BadInput):
     """The cell's kind has no plan in KINDS yet (reported as a warning; the cell has no Liberty view)."""
 
 
+SESSION_CPU_S = 3600          # CPU guard per ngspice session (RLIMIT_CPU, as pexsim's per run): the longest
+                              # unit (a flop's setup table at ss) uses about 150 CPU s
+RUN_TIMEOUT_S = 600           # wall-clock guard per command batch (one point: a tran and its meas, <= 10 s)
+
+
+def _session_cpu_limit():
+    """preexec_fn of every session: the same RLIMIT_CPU guard as ``pexsim._cpu_limit``, per session."""
+    resource.setrlimit(resource.RLIMIT_CPU, (int(SESSION_CPU_S), int(SESSION_CPU_S) + 5))
+
+
 class Session:
     """One interactive ngspice (``ngspice -p``) on a deck with the cell, a PWL source per input
     (``V_<pin>``, node ``in_<pin>``) and a capacitor per output (``C_<pin>``, node ``out_<pin>``).
@@ -170,19 +195,47 @@ class Session:
         lines += [".end", ""]
         (self.rundir / "deck.sp").write_text("\n".join(lines))
         self.log = open(self.rundir / "ngspice.log", "w")
-        self.proc = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.rundir, text=True, bufsize=1,
+        self.proc = subprocess.Popen([NGSPICE, "-p", "deck.sp"], cwd=self.rundir, text=True, bufsize=1,
                                      stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT)
+                                     stderr=subprocess.STDOUT, preexec_fn=_session_cpu_limit)
+        self.lines: queue.Queue = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
         self.n = 0
         self.trans = 0
+
+    def _read(self):
+        """Reader thread: every line of ngspice's output into ``self.lines``, then None at its end."""
+        try:
+            for line in self.proc.stdout:
+                self.lines.put(line)
+        except (OSError, ValueError):
+            pass
+        self.lines.put(None)
+
+    def _next_line(self, deadline: float, what: str):
+        """The next output line, or SimError when the wall-clock guard (``RUN_TIMEOUT_S`` per command
+        batch) passes first: ngspice is killed (a hung simulation never holds a worker)."""
+        try:
+            return self.lines.get(timeout=max(0.0, deadline - time.monotonic()))
+        except queue.Empty:
+            self.proc.kill()
+            raise SimError(f"ngspice hung: no result within {RUN_TIMEOUT_S:g} s wall ({what}; "
+                           f"log {_rel(self.rundir / 'ngspice.log')})") from None
 
     def run(self, lines: list) -> dict:
         self.n += 1
         mark = f"POLLEN_DONE_{self.n}"
-        self.proc.stdin.write("\n".join(lines) + f"\necho {mark}\n")
-        self.proc.stdin.flush()
+        try:
+            self.proc.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+            self.proc.stdin.flush()
+        except (OSError, ValueError):
+            pass                        # ngspice gone: reported below from its output's end
         vals = {}
-        for line in self.proc.stdout:
+        deadline = time.monotonic() + RUN_TIMEOUT_S
+        while True:
+            line = self._next_line(deadline, f"command batch {self.n}")
+            if line is None:
+                break
             self.log.write(line)
             s = line.strip()
             if s == mark:
@@ -197,7 +250,11 @@ class Session:
                         vals[name] = None
             elif re.search(r"\b(timestep too small|singular matrix|unknown subckt|could not find)\b", s, re.I):
                 vals["_error"] = s
-        raise SimError(f"ngspice ended unexpectedly (log {_rel(self.rundir / 'ngspice.log')})")
+        self.log.flush()
+        rc = self.proc.wait()
+        cpu = rc in (-signal.SIGXCPU, -signal.SIGKILL)
+        why = f"killed by the CPU guard ({SESSION_CPU_S:g} CPU s per session)" if cpu else f"exit {rc}"
+        raise SimError(f"ngspice ended unexpectedly: {why} (log {_rel(self.rundir / 'ngspice.log')})")
 
     def close(self):
         try:
@@ -207,6 +264,11 @@ class Session:
         except (OSError, subprocess.TimeoutExpired, ValueError):
             self.proc.kill()
             self.proc.wait()
+        for f in (self.proc.stdin, self.proc.stdout):
+            try:
+                f.close()
+            except (OSError, ValueError):
+                pass
         self.log.close()
 
     # ------------------------------------------------------------------ helpers building commands
@@ -251,8 +313,8 @@ def node_out(p):
 # ----------------------------------------------------------------------------- NLDM measurement
 
 def half_period(slew: float, load: float, corner: LibCorner) -> float:
-    """ns an output edge is given to settle: ramp + 0.5 ns + 60 ns/pF (tt) or 120 ns/pF (ss)."""
-    k = 60.0 if corner.sim == "tt" else 120.0
+    """ns an output edge is given to settle: ramp + 0.5 ns + 60 ns/pF (tt, ff) or 120 ns/pF (ss)."""
+    k = 120.0 if corner.sim == "ss" else 60.0
     return slew / SLEW_FRAC * 1.2 + 0.5 + k * load
 
 
@@ -335,19 +397,37 @@ def leakage_states(s: Session, pins: list, states: list, when: Callable | None =
 
 # ----------------------------------------------------------------------------- bisection (constraints)
 
-def bisect(passes: Callable[[float], bool], t_pass: float, t_fail: float, tol: float = BISECT_TOL,
+def _outcome(r) -> tuple:
+    """A test's result as (passes, margin): a bool has no margin; a (bool, margin) pair keeps it."""
+    if isinstance(r, tuple):
+        ok, m = r
+        return bool(ok), (None if m is None else float(m))
+    return bool(r), None
+
+
+def bisect(passes: Callable, t_pass: float, t_fail: float, tol: float = BISECT_TOL,
            guess: float | None = None, span: float = GUESS_SPAN) -> float:
     """The boundary between a passing and a failing value of a monotonic parameter (ns).
 
-    ``passes(t)`` runs one simulation. ``t_pass`` must pass and ``t_fail`` fail (either order);
-    the passing side of the final interval (width <= ``tol``) is returned (the safe value).
+    ``passes(t)`` runs one simulation and returns a bool, or (bool, margin) where the margin is a
+    continuous measure of how far the result is from the pass/fail threshold (positive passing,
+    negative failing; e.g. the allowed clock-to-output delay minus the measured one, or None when
+    the run fails outright). ``t_pass`` must pass and ``t_fail`` fail (either order); the passing
+    side of the final interval (width <= ``tol``, both ends simulated or the outer bound) is
+    returned (the safe value) -- the same guarantee with or without margins and guess.
 
     With ``guess`` (e.g. the neighbouring grid point's result) the first bracket is
     ``guess +- span``, widened (x4 each time, up to the outer bounds) until one side passes and
     the other fails; the outer bounds are then only simulated when the bracket reaches them.
-    The final interval has the same width ``tol`` either way."""
+
+    Inside the bracket: once it is at most ``INTERP_WIDTH`` wide and both ends have margins, the boundary is estimated by linear
+    interpolation of the margins (regula falsi) and the two values ``tol / 2`` either side of the
+    estimate are simulated, so a good estimate closes the interval to ``tol`` in two runs; a round
+    that does not halve the interval is followed by a plain halving (never slower than bisection
+    by more than a factor of two, on a margin that is not smooth)."""
+    sgn = 1.0 if t_pass > t_fail else -1.0           # direction from the fail side to the pass side
+    mp = mf = None                                   # margins at the current pass / fail ends
     if guess is not None:
-        sgn = 1.0 if t_pass > t_fail else -1.0
         lo, hi = min(t_pass, t_fail), max(t_pass, t_fail)
 
         def clip(t):
@@ -356,10 +436,11 @@ def bisect(passes: Callable[[float], bool], t_pass: float, t_fail: float, tol: f
         w = span
         while True:                                   # a passing value on the pass side of the guess
             p = clip(guess + sgn * w)
-            if passes(p):
-                known_pass = p
+            ok, m = _outcome(passes(p))
+            if ok:
+                known_pass, mp = p, m
                 break
-            known_fail = p
+            known_fail, mf = p, m
             if p == t_pass:
                 raise SimError(f"bisection: the passing bound {t_pass} ns fails")
             w *= 4
@@ -367,25 +448,44 @@ def bisect(passes: Callable[[float], bool], t_pass: float, t_fail: float, tol: f
             w = span
             while True:                               # a failing value on the fail side
                 f = clip(guess - sgn * w)
-                if not passes(f):
-                    known_fail = f
+                ok, m = _outcome(passes(f))
+                if not ok:
+                    known_fail, mf = f, m
                     break
-                known_pass = f
+                known_pass, mp = f, m
                 if f == t_fail:
                     raise BoundPasses(f"bisection: the failing bound {t_fail} ns passes")
                 w *= 4
         t_pass, t_fail = known_pass, known_fail
     else:
-        if not passes(t_pass):
+        ok, mp = _outcome(passes(t_pass))
+        if not ok:
             raise SimError(f"bisection: the passing bound {t_pass} ns fails")
-        if passes(t_fail):
+        ok, mf = _outcome(passes(t_fail))
+        if ok:
             raise BoundPasses(f"bisection: the failing bound {t_fail} ns passes")
-    while abs(t_pass - t_fail) > tol:
-        mid = (t_pass + t_fail) / 2
-        if passes(mid):
-            t_pass = mid
+
+    def probe(t):
+        nonlocal t_pass, t_fail, mp, mf
+        ok, m = _outcome(passes(t))
+        if ok:
+            t_pass, mp = t, m
         else:
-            t_fail = mid
+            t_fail, mf = t, m
+    halve = False
+    while abs(t_pass - t_fail) > tol:
+        width = abs(t_pass - t_fail)
+        if not halve and width <= INTERP_WIDTH and mp is not None and mf is not None and mp >= 0 > mf:
+            est = t_pass + (t_fail - t_pass) * mp / (mp - mf)
+            d = -sgn                                  # from the pass end towards the fail end
+            for x in (est - d * tol / 2, est + d * tol / 2):
+                inside = (x - t_pass) * d > 0 and (t_fail - x) * d > 0
+                if inside and abs(t_pass - t_fail) > tol:
+                    probe(x)
+            halve = abs(t_pass - t_fail) > width / 2
+            continue
+        probe((t_pass + t_fail) / 2)
+        halve = False
     return t_pass
 
 
@@ -575,7 +675,7 @@ class FlopBench:
             cmds.append(s.pwl(p, pts))
         smallest = min((b[0] - a[0] for pts in ev.values() for a, b in zip(pts, pts[1:]) if b[0] > a[0]),
                        default=0.05)
-        cmds.append(s.tran(t_end, max(min(smallest / 5, 0.02), 0.001)))
+        cmds.append(s.tran(t_end, max(min(smallest / 5, FLOP_MAX_STEP), FLOP_MIN_STEP)))
         return s.run(cmds + meas(probes))
 
     def q_probe(self, name: str, t: float):
@@ -597,12 +697,19 @@ class FlopBench:
     # ---------------------------------------------------------------- captures
     def capture(self, clk_slew: float, d_slew: float, q_old: int, q_new: int, d_at: float, d_back: float | None,
                 async_release: float | None = None, apin: str | None = None) -> tuple:
-        """Clock edge at TC; D moves to q_new at TC + d_at (50 % points) and back at TC + d_back.
-        ``async_release``: RESET_B (q_new = 1) / SET_B (q_new = 0) held active and released at TC + that.
-        Returns (final Q level is q_new, clock-to-output delay in ns or None)."""
+        """A clock edge (its 50 % point: c50); D moves to q_new at c50 + d_at (50 % points) and back at
+        c50 + d_back. ``async_release``: RESET_B (q_new = 1) / SET_B (q_new = 0) held active and released
+        at c50 + that. Returns (final Q level is q_new, clock-to-output delay in ns or None).
+
+        The edge comes as early as the set-up allows (``capture_edge``), not at a fixed TC: a run costs
+        its length over the time step, and most of a 9.5 ns run at TC = 6 ns was waiting."""
         f, cr, dr = self.f, clk_slew / SLEW_FRAC, d_slew / SLEW_FRAC
-        ev = self._reset_to(q_old, cr)
-        tc = self.TC
+        ev = self._reset_to(q_old, SETUP_RAMP)
+        if async_release is None:
+            earliest = d_at - dr / 2                  # the first D event, from c50
+        else:
+            earliest = async_release - dr / 2
+        tc = self.capture_edge(ev, cr, earliest)
         c50 = tc + cr / 2
         ev[f.clk] = ev[f.clk] + [(tc, 0), (tc + cr, 1), (tc + 3.0, 1), (tc + 3.0 + cr, 0)]
         if async_release is None:
@@ -620,6 +727,17 @@ class FlopBench:
         r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05), self.clk_q(tc - 0.01, q_new)])
         return self.q_level(r.get("qf"), q_new), (None if r.get("dq") is None else r["dq"] * 1e9)
 
+    def capture_edge(self, ev: dict, cr: float, earliest: float) -> float:
+        """Start of the measured clock ramp (ns) after the set-up ``ev``: at least ``PREFIX_SETTLE`` after
+        its last event (the reset's release, or the set-up clock's fall), and late enough that the first
+        D or asynchronous-pin event, ``earliest`` ns from the clock's 50 % point, comes after the set-up's
+        clock pulse when there is one (without one, D and the held pin are free from t = 0: the reset
+        holds Q)."""
+        f = self.f
+        last = max(t for pts in ev.values() for t, _ in pts)
+        lock = max(t for t, _ in ev[f.clk]) if len(ev[f.clk]) > 1 else 0.0
+        return max(last + PREFIX_SETTLE, lock - earliest - cr / 2)
+
     def constraint(self, kind: str, clk_slew: float, pin_slew: float, rise: bool, guess: float | None = None,
                    apin: str | None = None) -> float:
         """setup / hold (D rising if ``rise``), recovery / removal (async pin releasing), by bisection
@@ -636,8 +754,19 @@ class FlopBench:
             raise SimError(f"{kind}: the flop does not capture with a 3 ns setup")
 
         def ok_capture(res):
+            """(passes, margin): the margin is ln(allowed pushout / measured pushout) of the clock-to-output
+            delay, positive passing -- near linear in the constraint time, as the pushout grows about
+            exponentially towards the failure -- so that ``bisect`` can interpolate the boundary; None
+            when the edge loads the wrong value or the pushout is under 5 % of the allowed one (noise)."""
             good, dly = res
-            return good and dly is not None and dly <= ref * (1 + PUSHOUT)
+            if not good or dly is None:
+                return False, None
+            ok = dly <= ref * (1 + PUSHOUT)
+            allowed, pushout = ref * PUSHOUT, dly - ref
+            margin = math.log(allowed / pushout) if pushout > 0.05 * allowed else None
+            if margin is not None and (margin >= 0) != ok:     # rounding at the threshold: the verdict rules
+                margin = None
+            return ok, margin
         if kind == "setup":
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -t, None)),
                           2.0, -1.0, guess=guess)
@@ -1099,34 +1228,84 @@ def snapshot(net: Path, folder: Path) -> Path:
     return copy
 
 
-def run_units(jobs: list, workers: int) -> dict:
-    """jobs: [(key, netlist, subckt, corner, Unit, rundir)] -> {key: [fragment or exception]}"""
+def run_units(jobs: list, workers: int, progress=None) -> dict:
+    """jobs: [(key, netlist, subckt, corner, Unit or [Unit], rundir)] -> {key: [fragment or exception]}.
+
+    A job with a list of units runs them one after the other in ONE ngspice session (the models are
+    loaded once: about 3 s, most of a small cell's time); the units of a list must drive and load the
+    same pins. Fragments are returned in job order (then unit order), never in completion order, so
+    the Liberty text is stable. An error names the unit (cell, corner, arc) and fails only that job;
+    ``progress.done(unit)`` is called once per finished unit."""
     def one(job):
-        key, net, sub, corner, u, rundir = job
+        key, net, sub, corner, units, rundir = job
+
+        def label(u):
+            return f"{sub} {corner.name} {u.label}"
+        units = units if isinstance(units, list) else [units]
+        frags = []
         t0 = time.monotonic()
-        s = Session(net, sub, corner, u.inputs, u.outputs, rundir)
+        s = None
         try:
-            frag = u.run(s)
+            s = Session(net, sub, corner, units[0].inputs, units[0].outputs, rundir)
+            for u in units:
+                n0 = s.trans
+                try:
+                    frag = u.run(s)
+                except SimError as e:
+                    raise SimError(f"{label(u)}: {e}") from None
+                t1 = time.monotonic()
+                frag["_stats"] = {"unit": u.label, "seconds": t1 - t0, "trans": s.trans - n0,
+                                  "session": len(units) > 1 and u is not units[0]}
+                t0 = t1
+                frags.append(frag)
+                if progress is not None:
+                    progress.done(label(u))
         finally:
-            s.close()
-        frag["_stats"] = {"unit": u.label, "seconds": time.monotonic() - t0, "trans": s.trans}
-        return key, frag
+            if s is not None:
+                s.close()
+        return frags
     out = {}
     with cf.ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
         futs = [ex.submit(one, j) for j in jobs]
         cf.wait(futs)
         for j, f in zip(jobs, futs):       # in job order (not completion order): a stable Liberty text
             try:
-                key, frag = f.result()
+                frags = f.result()
             except (SimError, BadInput, OSError, pexsim.PexSimError) as e:
-                key, frag = j[0], e
-            out.setdefault(key, []).append(frag)
+                frags = [e]
+            out.setdefault(j[0], []).extend(frags)
     return out
 
 
+GROUP_COST = 5                 # units cheaper than this (logic, domino, tie, decap arcs: ~0.1-2 s of simulation
+                               # each, 3 s of model loading) share one session per cell and corner; the flop
+                               # units (cost 10-40, 20-100 s each) keep a session each and run side by side
+
+
+def group_units(units: list) -> list:
+    """[Unit or [Unit]]: the cheap units of one cell (same pins) in one list, in plan order; the others alone."""
+    cheap = [u for u in units if u.cost < GROUP_COST]
+    if len(cheap) < 2 or len({(tuple(u.inputs), tuple(u.outputs)) for u in cheap}) != 1:
+        return list(units)
+    out, placed = [], False
+    for u in units:
+        if u.cost >= GROUP_COST:
+            out.append(u)
+        elif not placed:
+            out.append(cheap)
+            placed = True
+    return out
+
+
+def _job_cost(u) -> float:
+    return sum(x.cost for x in u) if isinstance(u, list) else u.cost
+
+
 def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1, force: bool = False,
-                 build: Path = BUILD, netlists: dict | None = None, slews=None, loads=None) -> dict:
-    """{(corner, cell name): cell dict or exception}. Cached per cell and corner under build/char."""
+                 build: Path = BUILD, netlists: dict | None = None, slews=None, loads=None,
+                 progress: Progress | None = None) -> dict:
+    """{(corner, cell name): cell dict or exception}. Cached per cell and corner under build/char.
+    ``progress``: one line per finished unit (its total is set here, to the units this run simulates)."""
     results, pending, bases = {}, [], {}
     # the grid as it is written (SIG digits), so that a re-simulation from the file uses the same points
     slews = [float(liberty.fmt(x)) for x in slews] if slews else None
@@ -1163,10 +1342,15 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
             base, units = call_plan(plan, c, corner, net, **kw)
             base["_digest"] = dig
             bases[(cn, c.name)] = (base, cache)
-            for n, u in enumerate(units):
+            for n, u in enumerate(group_units(units)):
                 pending.append(((cn, c.name), net, c.name, corner, u, build / cn / c.key / f"u{n}"))
-    pending.sort(key=lambda j: -j[4].cost)          # stable: plan order within a cost
-    frags = run_units(pending, workers) if pending else {}
+    pending.sort(key=lambda j: -_job_cost(j[4]))      # stable: plan order within a cost
+    if progress is None:
+        progress = Progress("characterize", sum(len(j[4]) if isinstance(j[4], list) else 1 for j in pending),
+                            quiet=True)
+    else:
+        progress.total = sum(len(j[4]) if isinstance(j[4], list) else 1 for j in pending)
+    frags = run_units(pending, workers, progress) if pending else {}
     for key, (base, cache) in bases.items():
         fl = frags.get(key, [])
         errs = [f for f in fl if isinstance(f, Exception)]
@@ -1309,7 +1493,7 @@ def resim_plan(c, lib_cell, corner: LibCorner, netlist: Path, arcs_per_cell: int
 
 
 def check_lib(lib_file: Path, cells: list, workers: int, build: Path = BUILD, netlists: dict | None = None,
-              arcs_per_cell: int = RESIM_ARCS) -> list:
+              arcs_per_cell: int = RESIM_ARCS, progress: Progress | None = None) -> list:
     """Re-simulate up to ``arcs_per_cell`` arcs of each cell in ``lib_file`` (a delay arc first; then a
     second timing type where the cell has one: domino data -> X, flop setup) at the points of
     ``resim_plan`` and compare every delay / transition / constraint table there with the file.
@@ -1335,7 +1519,9 @@ def check_lib(lib_file: Path, cells: list, workers: int, build: Path = BUILD, ne
             jobs.append(((c.name, u.label), net, c.name, corner, u2, build / "check" / cn / c.key / f"a{n}"))
         expect += [(c.name, *x) for x in compare]
     jobs.sort(key=lambda j: -j[4].cost)
-    got = run_units(jobs, workers)
+    if progress is not None:
+        progress.total = len(jobs)
+    got = run_units(jobs, workers, progress)
     for cell, label, pin, rel, tt, tabs in expect:
         arc = (f"{pin} {tt} (vs {rel})" if tt.endswith(("setup_rising", "hold_rising")) else
                f"{rel}->{pin}" + ("" if tt in ("combinational", "combinational_rise") else f" {tt}"))
@@ -1385,7 +1571,8 @@ def run_resim(args, cells: list, t0: float) -> Report:
         for name in extra:
             rep.add(name, "characterize.resim.cell_extra", "error", f"{lf.name}: cell group of no library cell")
         t1 = time.monotonic()
-        rows = check_lib(lf, cells, args.jobs)
+        rows = check_lib(lf, cells, args.jobs,
+                         progress=Progress(f"characterize --resim {lf.name}", 0, quiet=getattr(args, "quiet", False)))
         dt = time.monotonic() - t1
         for cell, arc, name, i, j, v, sim, ok in rows:
             if ok:
@@ -1430,6 +1617,12 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--diff", type=Path, default=None,
                    help="folder of committed Liberty files to compare with the written ones")
     p.add_argument("--stem", default=None, help="report file name (default characterize)")
+    p.add_argument("--compare-with", type=Path, default=None,
+                   help="folder of earlier Liberty files: the report gets the max / median differences of every "
+                        "table class (delays, transitions, constraints, power, leakage) from them")
+    p.add_argument("--bench", action="store_true",
+                   help="throughput benchmark (make bench): BENCH_CELLS at every corner without cache; writes "
+                        "reports/bench.md with ngspice seconds and cell-corners per hour per core, per kind")
     p.add_argument("--resim", type=Path, nargs="*", default=None,
                    help="Liberty file(s): every library cell present, up to two arcs per cell re-simulated at "
                         "table corners and an interior point and compared (10 %%)")
@@ -1442,7 +1635,10 @@ def run(args) -> Report:
     t0 = time.monotonic()
     if args.resim is not None:
         return run_resim(args, cells, t0)
-    res = characterize(cells, args.corners, args.jobs, args.force)
+    if getattr(args, "bench", False):
+        return run_bench(args, t0)
+    res = characterize(cells, args.corners, args.jobs, args.force,
+                       progress=Progress("characterize", 0, quiet=getattr(args, "quiet", False)))
     dt = time.monotonic() - t0
     rep = Report("characterize", {"cells": [c.name for c in cells], "corners": args.corners,
                                   "jobs": args.jobs, "lib_dir": _rel(args.lib_dir)}, started=t0)
@@ -1465,7 +1661,8 @@ def run(args) -> Report:
             pk = per_kind.setdefault(kinds.get(name, "?"), [0, 0.0])
             pk[0] += 1
             pk[1] += secs
-        rows.append((name, cn, len(v.get("timing", [])), len(v.get("leakage", [])), len(st),
+        rows.append((name, cn, len(v.get("timing", [])), len(v.get("leakage", [])),
+                     sum(not s.get("session") for s in st),
                      sum(s["trans"] for s in st), f"{secs:.1f}", "cache" if v.get("_cached") else "simulated"))
     rep.tables.append(("Cells", ["cell", "corner", "arcs", "leakage states", "ngspice runs", "transients",
                                  "ngspice seconds", "this run"], rows))
@@ -1495,6 +1692,174 @@ def run(args) -> Report:
                 rep.add(LIBNAME, "lib-diff", "error", f"{_rel(ref)} missing")
             elif ref.read_text() != p.read_text():
                 rep.add(LIBNAME, "lib-diff", "error", f"{_rel(ref)} differs from the regenerated {_rel(p)}")
+    if getattr(args, "compare_with", None):
+        rep.tables.append(difference_table(args.compare_with, paths))
+    rep.cells = len(cells)
+    return rep
+
+
+# ----------------------------------------------------------------------------- accuracy against earlier files
+
+def table_class(kind: str) -> str | None:
+    if kind.startswith("cell_"):
+        return "delay"
+    if kind.endswith("_transition"):
+        return "transition"
+    if kind.endswith("_constraint"):
+        return "constraint"
+    if kind.endswith("_power"):
+        return "internal energy"
+    return None
+
+
+def lib_values(path: Path) -> dict:
+    """{(cell, pin, related, timing type or 'power', table, i, j): value} and {(cell, 'leakage', when): nW}."""
+    lib = liberty.read(path)
+    out = {}
+    for g in lib.find("cell"):
+        for lp in g.find("leakage_power"):
+            out[(g.name, "leakage", lp.attrs.get("when"))] = float(lp.attrs["value"])
+        for pin in g.find("pin"):
+            groups = [(t, t.attrs.get("timing_type", "combinational"), t.attrs.get("related_pin"))
+                      for t in pin.find("timing")]
+            groups += [(t, "power", t.attrs.get("related_pin")) for t in pin.find("internal_power")]
+            for tg, tt, rel in groups:
+                for x in tg.groups:
+                    if "values" not in x.attrs:
+                        continue
+                    vals = liberty.numbers(x.attrs["values"])
+                    rows = vals if vals and isinstance(vals[0], list) else [vals]
+                    for i, row in enumerate(rows):
+                        for j, v in enumerate(row):
+                            out[(g.name, pin.name, rel, tt, x.kind, i, j)] = v
+    return out
+
+
+def lib_differences(old: Path, new: Path) -> dict:
+    """{table class: {"n", "max_abs" (ns, pJ or nW), "median_abs", "max_rel", "median_rel", "worst"}} over the
+    values present in both files (relative differences of values whose size is above 1 ps / 1 fJ / 0.001 nW)."""
+    a, b = lib_values(old), lib_values(new)
+    by: dict = {}
+    for k in sorted(set(a) & set(b), key=str):
+        cls = "leakage" if k[1] == "leakage" else table_class(k[4])
+        if cls is None:
+            continue
+        d = abs(b[k] - a[k])
+        rel = d / abs(a[k]) if abs(a[k]) > 1e-3 else 0.0
+        by.setdefault(cls, []).append((d, rel, k))
+    out = {}
+    for cls, v in sorted(by.items()):
+        ds, rs = [x[0] for x in v], [x[1] for x in v]
+        w = max(v, key=lambda x: x[0])
+        out[cls] = {"n": len(v), "max_abs": max(ds), "median_abs": _median(ds), "max_rel": max(rs),
+                    "median_rel": _median(rs), "worst": " ".join(str(x) for x in w[2] if x is not None),
+                    "worst_old": a[w[2]], "worst_new": b[w[2]]}
+    return out
+
+
+def difference_table(folder: Path, paths: dict) -> tuple:
+    rows = []
+    for cn, p in paths.items():
+        ref = Path(folder) / p.name
+        if not ref.exists():
+            rows.append((cn, "-", 0, "-", "-", "-", "-", f"{_rel(ref)} missing"))
+            continue
+        for cls, d in lib_differences(ref, p).items():
+            rows.append((cn, cls, d["n"], f"{d['max_abs']:.4g}", f"{d['median_abs']:.3g}", f"{d['max_rel']:.2%}",
+                         f"{d['median_rel']:.3%}", f"{d['worst']}: {d['worst_old']:.4g} -> {d['worst_new']:.4g}"))
+    return (f"Differences from {_rel(folder)} (values in both files; ns, pJ, nW)",
+            ["corner", "table class", "values", "max |diff|", "median |diff|", "max rel", "median rel", "largest"],
+            rows)
+
+
+# ----------------------------------------------------------------------------- benchmark (make bench)
+
+BENCH_CELLS = ["inv_1", "buf_4", "dand4_1", "dffr_1", "dffsr_1", "tiehilo_1", "decap_4"]
+BENCH_HISTORY = "bench_history.json"      # beside the report: every run's figures (the first is the "before")
+
+
+def _git_commit() -> str:
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, capture_output=True, text=True,
+                           timeout=30)
+        return r.stdout.strip() or "?"
+    except (OSError, subprocess.TimeoutExpired):
+        return "?"
+
+
+def per_kind_seconds(res: dict, kinds: dict) -> dict:
+    """{kind: [cell-corners, ngspice seconds]} over the simulated cell-corners of ``res``."""
+    out: dict = {}
+    for (cn, name), v in res.items():
+        if isinstance(v, dict) and v.get("_stats"):
+            pk = out.setdefault(kinds.get(name, "?"), [0, 0.0])
+            pk[0] += 1
+            pk[1] += sum(x["seconds"] for x in v["_stats"])
+    return out
+
+
+def library_estimate_s(per_kind: dict, corners: int, cores: int) -> float:
+    """Whole-library wall time (s) on ``cores`` from the per-kind ngspice seconds, assuming full use of the
+    cores (the benchmark's cells stand for their kind)."""
+    total = 0.0
+    for c in library.cells():
+        n, secs = per_kind.get(c.kind, (0, 0.0))
+        total += secs / n * corners if n else 0.0
+    return total / max(cores, 1)
+
+
+def run_bench(args, t0: float) -> Report:
+    """``--bench``: BENCH_CELLS (or --cells) at --corners, no cache, --jobs at once; ngspice seconds per
+    cell-corner per kind and the throughput per core, the ``make audit`` time of reports/timings.json, and
+    every earlier run of the benchmark (``BENCH_HISTORY``)."""
+    cells = library.cells(args.cells or BENCH_CELLS)
+    cores = os.cpu_count() or 1
+    res = characterize(cells, args.corners, args.jobs, force=True, build=BUILD / "bench",
+                       progress=Progress("bench", 0, quiet=getattr(args, "quiet", False)))
+    wall = time.monotonic() - t0
+    rep = Report("characterize", {"bench": [c.name for c in cells], "corners": args.corners, "jobs": args.jobs,
+                                  "cores": cores}, started=t0)
+    for (cn, name), v in sorted(res.items()):
+        if isinstance(v, Exception):
+            rep.add(name, "characterize.bench", "error", f"{cn}: {v}")
+    pk = per_kind_seconds(res, {c.name: c.kind for c in cells})
+    run_rec = {"date": time.strftime("%Y-%m-%d %H:%M"), "commit": _git_commit(), "cores": cores, "jobs": args.jobs,
+               "corners": list(args.corners), "cells": [c.name for c in cells], "wall_s": round(wall, 1),
+               "per_kind": {k: [n, round(secs, 1)] for k, (n, secs) in sorted(pk.items())}}
+    hist_path = Path(args.out) / BENCH_HISTORY
+    try:
+        history = json.loads(hist_path.read_text()) if hist_path.exists() else []
+    except ValueError:
+        history = []
+    history.append(run_rec)
+    hist_path.parent.mkdir(parents=True, exist_ok=True)
+    hist_path.write_text(json.dumps(history, indent=1) + "\n")
+    kinds = sorted({k for h in history for k in h["per_kind"]})
+    rows = []
+    for h in history:
+        per = {k: h["per_kind"][k][1] / h["per_kind"][k][0] for k in h["per_kind"] if h["per_kind"][k][0]}
+        est = library_estimate_s({k: tuple(v) for k, v in h["per_kind"].items()}, 3, 8)
+        rows.append((h.get("label", h["date"]), h["commit"], f"{h['jobs']} / {h['cores']}",
+                     ", ".join(h["corners"]),
+                     *[f"{per[k]:.0f} s, {3600 / per[k]:.0f}/h" if per.get(k) else "-" for k in kinds],
+                     f"{est / 60:.1f} min"))
+    rep.tables.append(("Characterization throughput per kind (ngspice seconds per cell-corner, cell-corners per "
+                       "hour per core; each run on its jobs / the machine's cores)",
+                       ["run", "commit", "jobs / cores", "corners", *kinds,
+                        "library at 3 corners on 8 cores (estimate)"], rows))
+    tim = Path(args.out) / "timings.json"
+    try:
+        t = json.loads(tim.read_text())
+        rep.tables.append(("Whole-flow times (reports/timings.json)", ["what", "seconds", "cores", "date"],
+                           [(k, v.get("seconds"), v.get("cores"), v.get("date")) for k, v in sorted(t.items())]))
+    except (OSError, ValueError):
+        rep.notes.append(f"{_rel(tim)}: not readable (no `make audit` time yet)")
+    rep.notes.append(f"This run: {len(cells)} cells x {len(args.corners)} corners in {wall:.0f} s wall on "
+                     f"{args.jobs} jobs; the machine has {cores} cores (load average "
+                     f"{os.getloadavg()[0]:.1f} at the end). ngspice seconds are wall seconds of each session: "
+                     f"a busy machine inflates them.")
+    rep.notes.append("The library estimate sums each library cell's kind figure over 3 corners and divides by 8 "
+                     "cores (full use); the flop figure is the mean of dffr_1 and dffsr_1.")
     rep.cells = len(cells)
     return rep
 

@@ -46,7 +46,8 @@ class Corner:
     temp: float
 
 
-CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 100.0)}
+CORNERS = {"tt": Corner("tt", "tt", 1.80, 25.0), "ss": Corner("ss", "ss", 1.60, 100.0),
+           "ff": Corner("ff", "ff", 1.95, -40.0)}     # ff: characterization's third corner (signoff runs tt, ss)
 LEVEL_FRACTION = 0.10          # outputs must settle within 10 % of the rail
 SUPPLY_PINS = ("VPWR", "VGND", "VPB", "VNB")
 NGSPICE_THREADS = 1            # OpenMP threads per ngspice (see spiceinit)
