@@ -128,7 +128,7 @@ release: setup
 # Views (issue 5): Liberty per corner from ngspice on the R+C extraction (views/lib; each extraction is rebuilt
 # from its stick unless build/pex holds one made under the same key), Verilog with specify
 # blocks (views/verilog), the library LEF (views/lef), one-page datasheets with KLayout pictures
-# (reports/datasheets, pictures in the git-ignored img/) and reports/vs_kit.md. Needs the sign-off build.
+# (reports/datasheets, small PNGs in img/, committed) and reports/vs_kit.md. Needs the sign-off build.
 # resim: two arcs per cell re-simulated at 3 x 3 table points against the committed Liberty (10 %).
 .PHONY: views resim
 views: setup

@@ -166,7 +166,15 @@ def test_datasheets_fit_a_page_and_show_the_layout():
             assert "## Timing and energy" in text
         if c.kind == "seq":
             assert "setup_rising" in text and "hold_rising" in text and "min_pulse_width" in text
-    assert "reports/datasheets/img/" in (REPO / ".gitignore").read_text()
+    # the pictures are committed (small PNGs), so a datasheet shows its cell in every clone
+    assert "reports/datasheets/img" not in (REPO / ".gitignore").read_text()
+    tracked = set(subprocess.run(["git", "ls-files", "reports/datasheets/img"], cwd=REPO, capture_output=True,
+                                 text=True, check=True).stdout.split())
+    for c in _lib_cells():
+        png = REPO / "reports/datasheets/img" / f"{c.name}.png"
+        assert f"reports/datasheets/img/{c.name}.png" in tracked, f"{png.name} is not committed"
+        data = png.read_bytes()
+        assert data[:8] == b"\x89PNG\r\n\x1a\n" and 2000 < len(data) < 150_000, (png.name, len(data))
     vk = (REPO / "reports" / "vs_kit.md").read_text()
     for c in _lib_cells():
         assert f"| {c.name} |" in vk

@@ -165,6 +165,9 @@ SESSION_CPU_S = 3600          # CPU guard per ngspice session (RLIMIT_CPU, as pe
 RUN_TIMEOUT_S = 600           # wall-clock guard per command batch (one point: a tran and its meas, <= 10 s)
 
 
+CLK_TCK = os.sysconf("SC_CLK_TCK")
+
+
 def _session_cpu_limit():
     """preexec_fn of every session: the same RLIMIT_CPU guard as ``pexsim._cpu_limit``, per session."""
     resource.setrlimit(resource.RLIMIT_CPU, (int(SESSION_CPU_S), int(SESSION_CPU_S) + 5))
@@ -255,6 +258,15 @@ class Session:
         cpu = rc in (-signal.SIGXCPU, -signal.SIGKILL)
         why = f"killed by the CPU guard ({SESSION_CPU_S:g} CPU s per session)" if cpu else f"exit {rc}"
         raise SimError(f"ngspice ended unexpectedly: {why} (log {_rel(self.rundir / 'ngspice.log')})")
+
+    def cpu_seconds(self) -> float:
+        """CPU seconds (user + system) this ngspice has used so far, from /proc (0 where unreadable): a
+        figure a busy machine does not inflate as it does wall seconds."""
+        try:
+            f = Path(f"/proc/{self.proc.pid}/stat").read_text().rsplit(")", 1)[1].split()
+            return (int(f[11]) + int(f[12])) / CLK_TCK
+        except (OSError, IndexError, ValueError):
+            return 0.0
 
     def close(self):
         try:
@@ -1248,14 +1260,14 @@ def run_units(jobs: list, workers: int, progress=None) -> dict:
         try:
             s = Session(net, sub, corner, units[0].inputs, units[0].outputs, rundir)
             for u in units:
-                n0 = s.trans
+                n0, c0 = s.trans, s.cpu_seconds()
                 try:
                     frag = u.run(s)
                 except SimError as e:
                     raise SimError(f"{label(u)}: {e}") from None
                 t1 = time.monotonic()
-                frag["_stats"] = {"unit": u.label, "seconds": t1 - t0, "trans": s.trans - n0,
-                                  "session": len(units) > 1 and u is not units[0]}
+                frag["_stats"] = {"unit": u.label, "seconds": t1 - t0, "cpu": s.cpu_seconds() - c0,
+                                  "trans": s.trans - n0, "session": len(units) > 1 and u is not units[0]}
                 t0 = t1
                 frags.append(frag)
                 if progress is not None:
@@ -1649,23 +1661,26 @@ def run(args) -> Report:
     rows = []
     nsim = 0
     kinds = {c.name: c.kind for c in cells}
-    per_kind = {}                    # kind -> [cell-corners, ngspice seconds] (this run and cached ones)
+    per_kind = {}                    # kind -> [cell-corners, ngspice seconds, ngspice CPU seconds] (this run and cached)
     for (cn, name), v in sorted(res.items()):
         if not isinstance(v, dict):
             continue
         st = v.get("_stats", [])
         secs = sum(s["seconds"] for s in st)
+        cpu = sum(s.get("cpu", 0.0) for s in st)
         if not v.get("_cached"):
             nsim += sum(s["trans"] for s in st)
         if st:
-            pk = per_kind.setdefault(kinds.get(name, "?"), [0, 0.0])
+            pk = per_kind.setdefault(kinds.get(name, "?"), [0, 0.0, 0.0])
             pk[0] += 1
             pk[1] += secs
+            pk[2] += cpu
         rows.append((name, cn, len(v.get("timing", [])), len(v.get("leakage", [])),
                      sum(not s.get("session") for s in st),
-                     sum(s["trans"] for s in st), f"{secs:.1f}", "cache" if v.get("_cached") else "simulated"))
+                     sum(s["trans"] for s in st), f"{secs:.1f}", f"{cpu:.1f}",
+                     "cache" if v.get("_cached") else "simulated"))
     rep.tables.append(("Cells", ["cell", "corner", "arcs", "leakage states", "ngspice runs", "transients",
-                                 "ngspice seconds", "this run"], rows))
+                                 "ngspice seconds", "ngspice CPU s", "this run"], rows))
     simulated = {k for k, v in res.items() if isinstance(v, dict) and v.get("_stats") and not v.get("_cached")}
     if simulated:
         ncells = len({n for _, n in simulated})
@@ -1677,13 +1692,15 @@ def run(args) -> Report:
         rep.notes.append(f"This run simulated nothing (every cell from build/char, {dt:.1f} s).")
     if per_kind:
         krows = []
-        for k, (n, secs) in sorted(per_kind.items()):
-            per = secs / n
-            krows.append((k, n, f"{per:.0f}", f"{3600 / (per * len(args.corners) / max(args.jobs, 1)):.1f}"
-                          if per > 0 else "-"))
+        for k, (n, secs, cpu) in sorted(per_kind.items()):
+            per, per_cpu = secs / n, cpu / n
+            krows.append((k, n, f"{per:.0f}", f"{per_cpu:.0f}",
+                          f"{3600 / (per * len(args.corners) / max(args.jobs, 1)):.1f}" if per > 0 else "-"))
         rep.tables.append((f"ngspice time per kind (from the per-unit times; cells/hour on {args.jobs} jobs, "
-                           f"{len(args.corners)} corner(s), assuming full use of the jobs)",
-                           ["kind", "cell-corners", "ngspice s per cell-corner", "cells/hour"], krows))
+                           f"{len(args.corners)} corner(s), assuming full use of the jobs; CPU seconds are what a "
+                           f"busy machine does not inflate)",
+                           ["kind", "cell-corners", "ngspice s per cell-corner", "ngspice CPU s per cell-corner",
+                            "cells/hour"], krows))
     for cn, p in paths.items():
         rep.notes.append(f"wrote {_rel(p)}")
         if args.diff:
@@ -1788,23 +1805,25 @@ def _git_commit() -> str:
 
 
 def per_kind_seconds(res: dict, kinds: dict) -> dict:
-    """{kind: [cell-corners, ngspice seconds]} over the simulated cell-corners of ``res``."""
+    """{kind: [cell-corners, ngspice wall seconds, ngspice CPU seconds]} over the simulated cell-corners."""
     out: dict = {}
     for (cn, name), v in res.items():
         if isinstance(v, dict) and v.get("_stats"):
-            pk = out.setdefault(kinds.get(name, "?"), [0, 0.0])
+            pk = out.setdefault(kinds.get(name, "?"), [0, 0.0, 0.0])
             pk[0] += 1
             pk[1] += sum(x["seconds"] for x in v["_stats"])
+            pk[2] += sum(x.get("cpu", 0.0) for x in v["_stats"])
     return out
 
 
-def library_estimate_s(per_kind: dict, corners: int, cores: int) -> float:
-    """Whole-library wall time (s) on ``cores`` from the per-kind ngspice seconds, assuming full use of the
-    cores (the benchmark's cells stand for their kind)."""
+def library_estimate_s(per_kind: dict, corners: int, cores: int, which: int = 2) -> float:
+    """Whole-library wall time (s) on ``cores`` idle cores from the per-kind ngspice seconds (``which``: 1 wall,
+    2 CPU seconds per cell-corner), assuming full use of the cores (the benchmark's cells stand for their kind)."""
     total = 0.0
     for c in library.cells():
-        n, secs = per_kind.get(c.kind, (0, 0.0))
-        total += secs / n * corners if n else 0.0
+        v = per_kind.get(c.kind)
+        if v and v[0] and len(v) > which:
+            total += v[which] / v[0] * corners
     return total / max(cores, 1)
 
 
@@ -1825,7 +1844,7 @@ def run_bench(args, t0: float) -> Report:
     pk = per_kind_seconds(res, {c.name: c.kind for c in cells})
     run_rec = {"date": time.strftime("%Y-%m-%d %H:%M"), "commit": _git_commit(), "cores": cores, "jobs": args.jobs,
                "corners": list(args.corners), "cells": [c.name for c in cells], "wall_s": round(wall, 1),
-               "per_kind": {k: [n, round(secs, 1)] for k, (n, secs) in sorted(pk.items())}}
+               "per_kind": {k: [n, round(secs, 1), round(cpu, 1)] for k, (n, secs, cpu) in sorted(pk.items())}}
     hist_path = Path(args.out) / BENCH_HISTORY
     try:
         history = json.loads(hist_path.read_text()) if hist_path.exists() else []
@@ -1837,16 +1856,25 @@ def run_bench(args, t0: float) -> Report:
     kinds = sorted({k for h in history for k in h["per_kind"]})
     rows = []
     for h in history:
-        per = {k: h["per_kind"][k][1] / h["per_kind"][k][0] for k in h["per_kind"] if h["per_kind"][k][0]}
-        est = library_estimate_s({k: tuple(v) for k, v in h["per_kind"].items()}, 3, 8)
+        pk = {k: v for k, v in h["per_kind"].items() if v[0]}
+
+        def cell(k):
+            if k not in pk:
+                return "-"
+            n, wall, *cpu = pk[k]
+            txt = f"{wall / n:.0f} s wall"
+            if cpu:
+                txt += f", {cpu[0] / n:.0f} s CPU ({3600 * n / cpu[0]:.0f}/h per core)"
+            return txt
+        has_cpu = all(len(v) > 2 for v in pk.values())
+        est = library_estimate_s(pk, 3, 8, 2 if has_cpu else 1)
         rows.append((h.get("label", h["date"]), h["commit"], f"{h['jobs']} / {h['cores']}",
-                     ", ".join(h["corners"]),
-                     *[f"{per[k]:.0f} s, {3600 / per[k]:.0f}/h" if per.get(k) else "-" for k in kinds],
-                     f"{est / 60:.1f} min"))
-    rep.tables.append(("Characterization throughput per kind (ngspice seconds per cell-corner, cell-corners per "
-                       "hour per core; each run on its jobs / the machine's cores)",
+                     ", ".join(h["corners"]), *[cell(k) for k in kinds],
+                     f"{est / 60:.1f} min ({'CPU' if has_cpu else 'wall'} s)"))
+    rep.tables.append(("Characterization throughput per kind (ngspice seconds per cell-corner, wall and CPU; "
+                       "cell-corners per hour per core from the CPU seconds; each run on its jobs / the machine's cores)",
                        ["run", "commit", "jobs / cores", "corners", *kinds,
-                        "library at 3 corners on 8 cores (estimate)"], rows))
+                        "library at 3 corners on 8 idle cores (estimate)"], rows))
     tim = Path(args.out) / "timings.json"
     try:
         t = json.loads(tim.read_text())
@@ -1858,8 +1886,11 @@ def run_bench(args, t0: float) -> Report:
                      f"{args.jobs} jobs; the machine has {cores} cores (load average "
                      f"{os.getloadavg()[0]:.1f} at the end). ngspice seconds are wall seconds of each session: "
                      f"a busy machine inflates them.")
-    rep.notes.append("The library estimate sums each library cell's kind figure over 3 corners and divides by 8 "
-                     "cores (full use); the flop figure is the mean of dffr_1 and dffsr_1.")
+    rep.notes.append("The library estimate sums each library cell's kind figure (CPU seconds where the run has them, "
+                     "else wall seconds) over 3 corners and divides by 8 cores (full use of 8 idle cores); the flop "
+                     "figure is the mean of dffr_1 and dffsr_1. CPU seconds are counted from /proc per ngspice "
+                     "session: unlike wall seconds they do not grow when other work shares the machine (they grow a "
+                     "little with cache and hyper-thread contention).")
     rep.cells = len(cells)
     return rep
 

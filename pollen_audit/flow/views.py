@@ -9,7 +9,7 @@
 - ``views/lef/pollen_sc.lef``: the library LEF of the sign-off run (site + every cell's MACRO).
 - ``reports/datasheets/<cell>.md`` (at most ``PAGE_LINES`` lines) and the layout picture
   ``reports/datasheets/img/<cell>.png`` (KLayout batch render of build/gds/pollen_sc.gds; the
-  folder is git-ignored, ``make views`` regenerates it).
+  small PNGs, committed so that a datasheet shows its cell in every clone; ``make views`` regenerates them).
 - ``reports/vs_kit.md``: ratios ours / kit's nearest cell (delay, transition, input capacitance,
   leakage, energy, area) at the typical point, both corners.
 
