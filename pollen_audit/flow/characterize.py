@@ -1711,6 +1711,15 @@ def run(args) -> Report:
                 rep.add(LIBNAME, "lib-diff", "error", f"{_rel(ref)} differs from the regenerated {_rel(p)}")
     if getattr(args, "compare_with", None):
         rep.tables.append(difference_table(args.compare_with, paths))
+    every = {(cn, c.name) for cn in CORNERS for c in library.cells()}
+    if not args.cells and set(args.corners) == set(CORNERS) and simulated >= every - {
+            k for k, v in res.items() if isinstance(v, dict) and not v.get("_stats")}:
+        from . import targets           # the whole library, every corner, nothing from the cache: a timed run
+        targets.record_time("characterize_library", dt, os.cpu_count() or 1, Path(args.out) / "timings.json",
+                            jobs=args.jobs, cell_corners=len(simulated),
+                            load_average=round(os.getloadavg()[0], 1))
+        rep.notes.append(f"recorded as characterize_library in {_rel(Path(args.out) / 'timings.json')} "
+                         f"({dt / 60:.1f} min on {args.jobs} jobs; load average {os.getloadavg()[0]:.1f} at the end)")
     rep.cells = len(cells)
     return rep
 

@@ -13,6 +13,9 @@ P1 = 0.05 ns input slew / 5 fF load and P2 = 0.2 ns / 20 fF (bilinear in the tab
 - views-check on our library (reports/views-check.json): 0 errors.
 - run times (reports/timings.json): `make audit` <= 15 min on 8 cores, CI (`make test`) <= 20 min on 2 cores;
   each check on a whole kit library (reports/kit/summary.json): <= 60 s, abut <= 10 min.
+- characterization (issue 14): the whole library at the three corners <= 15 min on 8 jobs (reports/timings.json
+  characterize_library, written by a full uncached `pollen-audit characterize` run), and the flops <= 300
+  ngspice CPU seconds per flop and corner (the newest run of reports/bench_history.json, `make bench`).
 
 A figure whose source is missing counts as unmet ("not measured"). ``pollen-audit targets`` writes
 reports/targets.md/.json and TARGETS.md, and exits 1 while a target is unmet (`make release` refuses then;
@@ -38,10 +41,12 @@ TIMINGS = REPO / "reports/timings.json"
 CHAR_VS_KIT = REPO / "reports/char_vs_kit.json"
 VIEWS_CHECK = REPO / "reports/views-check.json"
 KIT_SUMMARY = REPO / "reports/kit/summary.json"
+BENCH_HISTORY = REPO / "reports/bench_history.json"
 POINTS = {"P1": (0.05, 0.005), "P2": (0.2, 0.020)}          # (input slew ns, load pF)
 GOALS = {"domino_delay": 0.7, "domino_area": 1.15, "flop_clk_q": 1.0, "flop_setup_clk_q": 1.0,
          "flop_d_cap": 1.2, "flop_area": 1.0, "invbuf_delay": 1.0, "invbuf_area": 1.0,
-         "char_vs_kit_max_pct": 5.0, "views_check_errors": 0, "kit_check_seconds": 60.0, "kit_abut_seconds": 600.0, "audit_minutes_8_cores": 15.0, "ci_minutes_2_cores": 20.0}
+         "char_vs_kit_max_pct": 5.0, "views_check_errors": 0, "kit_check_seconds": 60.0, "kit_abut_seconds": 600.0, "audit_minutes_8_cores": 15.0, "ci_minutes_2_cores": 20.0,
+         "char_library_minutes_8_jobs": 15.0, "char_flop_cpu_s": 300.0}
 
 
 def hs_lib() -> Path:
@@ -218,9 +223,32 @@ def process_figures() -> list[Figure]:
     return out
 
 
-def record_time(key: str, seconds: float, cores: int, path: Path = TIMINGS) -> None:
+def characterization_figures() -> list[Figure]:
+    out = []
+    rec = _json(TIMINGS).get("characterize_library") or {}
+    lim = GOALS["char_library_minutes_8_jobs"]
+    v = rec.get("seconds") / 60 if rec.get("seconds") and rec.get("jobs") == 8 else None
+    txt = "not measured on 8 jobs" if v is None else f"{v:.1f} min on {rec['jobs']} jobs ({rec.get('date', '?')})"
+    out.append(Figure("char_time.library_3_corners", "`pollen-audit characterize`: the whole library at the three "
+                      "corners, no cache", f"<= {lim:.0f} min", None if v is None else round(v, 1), lim,
+                      "reports/timings.json characterize_library", txt))
+    try:
+        runs = json.loads(BENCH_HISTORY.read_text())
+    except (OSError, ValueError):
+        runs = []
+    seq = (runs[-1].get("per_kind", {}).get("seq") if runs else None) or []
+    lim = GOALS["char_flop_cpu_s"]
+    v = seq[2] / seq[0] if len(seq) > 2 and seq[0] else None
+    out.append(Figure("char_time.flop_per_corner", "ngspice CPU seconds per flop and corner (make bench)",
+                      f"<= {lim:.0f} s", None if v is None else round(v, 1), lim,
+                      "reports/bench_history.json (newest run) per_kind.seq",
+                      "not measured" if v is None else f"{v:.0f} s ({runs[-1].get('commit', '?')})"))
+    return out
+
+
+def record_time(key: str, seconds: float, cores: int, path: Path = TIMINGS, **extra) -> None:
     data = _json(path)
-    data[key] = {"seconds": round(seconds, 1), "cores": cores, "date": time.strftime("%Y-%m-%d")}
+    data[key] = {"seconds": round(seconds, 1), "cores": cores, "date": time.strftime("%Y-%m-%d"), **extra}
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".json.tmp")
     tmp.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
@@ -244,7 +272,7 @@ def run(args) -> Report:
         record_time(key, float(secs), args.cores)
     rep = Report("targets", {"ours": f"views/lib/{OUR_LIB.name}", "hs": "$FLOW_HOME/platforms/sky130hs/lib/"
                              + hs_lib().name, "points": "P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)"})
-    figs = library_figures(liberty.LibertyFile.open(liberty_file(OUR_LIB)), liberty.LibertyFile.open(liberty_file(hs_lib()))) + process_figures()
+    figs = library_figures(liberty.LibertyFile.open(liberty_file(OUR_LIB)), liberty.LibertyFile.open(liberty_file(hs_lib()))) + process_figures() + characterization_figures()
     rep.cells = len(library.cells())
     unmet = [f for f in figs if not f.met]
     for f in unmet:
