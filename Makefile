@@ -146,6 +146,16 @@ resim: setup
 bench: setup
 	$(AUDIT) characterize --bench --jobs $(JOBS) --stem bench
 
+# The kit's static adder (issue 16): block/adder/adder8.v (Verilog `+`, launch and capture flops) through ORFS on
+# sky130hs and sky130hd at ADDER_PERIOD ns (two flows at once, 2 cores each) and the clock sweep ADDER_SWEEP (routed
+# and timed only); OpenSTA at tt, the exhaustive function test of each routed netlist, power from VCDs ->
+# reports/adder_kit.md and .json; work folders in build/adder-kit.
+ADDER_PERIOD ?= 1.5
+ADDER_SWEEP ?= 1.45 sky130hs:1.2 sky130hs:1.1
+.PHONY: adder-kit
+adder-kit: setup
+	$(AUDIT) adder-kit --period $(ADDER_PERIOD) --also $(ADDER_SWEEP) --cores 2 --jobs 2
+
 # The routed block (issue 7): the library's sign-off build (GDS, LEF; no PEX, no array), then
 # `pollen-audit block`: OpenROAD-flow-scripts on platform/pollen_sc (work folders under build/block),
 # Magic and KLayout DRC of the merged GDS, netgen LVS, OpenSTA -> reports/block.md and .json.

@@ -31,6 +31,7 @@ CHECKS = {
     "views": "flow.views",               # Verilog with specify blocks, LEF copy, datasheets, vs_kit
     "margins": "flow.margins",           # sleep-switch domino margins, one ngspice process
     "block": "flow.block",               # routed block through ORFS on platform/pollen_sc, DRC, LVS, STA
+    "adder-kit": "flow.adder",           # the paper's 8-bit adder as the kit's static adder (ORFS on hs, hd), measured
     "targets": "flow.targets",           # the figures we aim at; unmet ones -> TARGETS.md
 }
 
