@@ -149,9 +149,10 @@ bench: setup
 # The kit's static adder (issue 16): block/adder/adder8.v (Verilog `+`, launch and capture flops) through ORFS on
 # sky130hs and sky130hd at ADDER_PERIOD ns (two flows at once, 2 cores each) and the clock sweep ADDER_SWEEP (routed
 # and timed only); OpenSTA at tt, the exhaustive function test of each routed netlist, power from VCDs ->
-# reports/adder_kit.md and .json; work folders in build/adder-kit.
-ADDER_PERIOD ?= 1.5
-ADDER_SWEEP ?= 1.45 sky130hs:1.2 sky130hs:1.1
+# reports/adder_kit.md and .json; work folders in build/adder-kit. 1.45 ns is the fastest period (0.05 ns steps)
+# that closes on both: sky130hd fails at 1.4; sky130hs alone closes at 1.1 and fails at 1.05 (the sweep shows it).
+ADDER_PERIOD ?= 1.45
+ADDER_SWEEP ?= 1.4 sky130hs:1.1 sky130hs:1.05
 .PHONY: adder-kit
 adder-kit: setup
 	$(AUDIT) adder-kit --period $(ADDER_PERIOD) --also $(ADDER_SWEEP) --cores 2 --jobs 2

@@ -127,7 +127,7 @@ def kit_run(tmp_path_factory):
 def test_kit_adders_close_and_pass_the_exhaustive_test(kit_run):
     rep, _ = kit_run
     assert not [f for f in rep.findings if f.severity == "error"], rep.findings
-    for r in rep.result:
+    for r in rep.results:
         assert r["flow_rc"] == 0 and r["closes"], r["sta"]
         assert r["function"]["ok"], r["function"]
         assert r["power"]["random"]["groups"]["total"]["total"] > 0

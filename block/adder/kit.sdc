@@ -2,7 +2,7 @@
 # (`pollen-audit adder-kit --period`), else the default below, the fastest that closed on both sky130hs and
 # sky130hd (reports/adder_kit.md).
 current_design adder8
-set clk_period 2.0
+set clk_period 1.45
 if {[info exists ::env(ADDER_CLK_PERIOD)]} { set clk_period $::env(ADDER_CLK_PERIOD) }
 create_clock -name clk -period $clk_period [get_ports clk]
 # the adder is register to register; the ports see 20 % of the period outside

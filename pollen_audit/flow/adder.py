@@ -47,7 +47,7 @@ TOP = "adder8"
 KIT_MK = ADDER / "kit.mk"
 KIT_SDC = ADDER / "kit.sdc"
 PLATFORMS = ("sky130hs", "sky130hd")
-PERIOD_NS = 1.5            # the fastest clock that closed on both (reports/adder_kit.md's sweep)
+PERIOD_NS = 1.45           # the fastest clock that closed on both (reports/adder_kit.md, clock sweep)
 WORK = library.BUILD / "adder-kit"
 NICK = "adder8_kit"
 UNIT_DELAY = "#0.001"      # 1 ps on the kit models' 1ns/1ps timescale
@@ -379,8 +379,8 @@ def run_one(platform: str, period: float, work: Path, cores: int, full: bool, sk
         if r["flow_rc"] != 0:
             r["flow_tail"] = (wd / "flow.log").read_text(errors="replace")[-600:]
             return r
-    else:
-        r["flow_rc"], r["flow_seconds"] = 0, None
+    else:               # the routed results of an earlier run: its flow time, when its result.json has one
+        r["flow_rc"], r["flow_seconds"] = 0, _earlier_flow_seconds(work, platform, period)
     if not (fp["results"] / "6_final.v").is_file():
         raise ToolError(f"{block.rel(fp['results'])}: no routed netlist (6_final.v)")
     r["flow_steps"] = block.stage_times(fp["logs"])
@@ -413,6 +413,16 @@ def run_one(platform: str, period: float, work: Path, cores: int, full: bool, sk
     r["power"] = pw
     r["power_seconds"] = round(time.monotonic() - t0, 1)
     return r
+
+
+def _earlier_flow_seconds(work: Path, platform: str, period: float) -> float | None:
+    p = work / "result.json"
+    try:
+        old = json.loads(p.read_text()) if p.is_file() else []
+    except json.JSONDecodeError:
+        return None
+    return next((r.get("flow_seconds") for r in old if r.get("platform") == platform
+                 and r.get("period_ns") == period), None)
 
 
 # ---------------------------------------------------------------------------- the command
@@ -448,10 +458,12 @@ def run(args) -> Report:
             raise BadInput(f"{block.rel(f)}: missing")
     runs = [(p, args.period, True) for p in args.platforms] + \
         [(p, ns, False) for p, ns in _also(args.also, args.platforms) if ns != args.period]
-    rep = Report("adder-kit", {"design": block.rel(REF), "config": block.rel(KIT_MK), "sdc": block.rel(KIT_SDC),
+    rep = AdderKitReport("adder-kit", {"design": block.rel(REF), "config": block.rel(KIT_MK), "sdc": block.rel(KIT_SDC),
                                "platforms": " ".join(args.platforms), "period_ns": args.period,
                                "sweep": " ".join(f"{p}:{ns:g}" for p, ns, full in runs if not full) or "none",
-                               "flow": "$FLOW_HOME", "cores_per_flow": args.cores, "jobs": args.jobs})
+                               "flow": "$FLOW_HOME", "cores_per_flow": args.cores, "jobs": args.jobs,
+                               "routed": "by an earlier run (--skip-flow; its flow times)" if args.skip_flow
+                               else "by this run"})
     prog = Progress("adder-kit", len(runs), quiet=getattr(args, "quiet", False))
     t_all = time.monotonic()
 
@@ -467,11 +479,12 @@ def run(args) -> Report:
     rep.tables.append(("Run time (s)", ["what", "seconds"],
                        [[f"{r['platform']} {r['period_ns']:g} ns: ORFS flow (synth .. finish)", r.get("flow_seconds")]
                         for r in results]
-                       + [[f"{r['platform']}: OpenSTA", r.get("sta_seconds")] for r in results if "sta" in r]
-                       + [[f"{r['platform']}: exhaustive function test (Icarus)", r["function"]["seconds"]]
-                          for r in results if "function" in r]
-                       + [[f"{r['platform']}: power (8 simulations with VCD, OpenSTA)", r["power_seconds"]]
-                          for r in results if "power" in r]
+                       + [[f"{r['platform']} {r['period_ns']:g} ns: OpenSTA", r.get("sta_seconds")]
+                          for r in results if "sta" in r]
+                       + [[f"{r['platform']} {r['period_ns']:g} ns: exhaustive function test (Icarus)",
+                           r["function"]["seconds"]] for r in results if "function" in r]
+                       + [[f"{r['platform']} {r['period_ns']:g} ns: power ({2 + len(VECTORS)} simulations with VCD, "
+                           "OpenSTA)", r["power_seconds"]] for r in results if "power" in r]
                        + [[f"make adder-kit total ({args.jobs} flows at once, {args.cores} cores each)",
                            round(time.monotonic() - t_all, 1)]]))
     steps = [r for r in results if r.get("flow_steps") and r["period_ns"] == args.period]
@@ -479,10 +492,31 @@ def run(args) -> Report:
         names = [n for n, _ in steps[0]["flow_steps"]]
         rows = [[n] + [dict(r["flow_steps"]).get(n) for r in steps] for n in names]
         rep.tables.append(("Flow steps (s, from the flow's logs)", ["log"] + [r["platform"] for r in steps], rows))
-    rep.result = results
+    rep.results = json.loads(scrub(json.dumps(results)))
     work.mkdir(parents=True, exist_ok=True)
-    (work / "result.json").write_text(json.dumps(results, indent=1) + "\n")
+    (work / "result.json").write_text(json.dumps(rep.results, indent=1) + "\n")
     return rep
+
+
+class AdderKitReport(Report):
+    """The shared report shape plus ``tables`` (the Markdown tables as data) and ``results`` (per platform and
+    period: flow, area, STA, function test, power), as margins.json."""
+    results: list | None = None
+
+    def as_json(self) -> dict:
+        d = super().as_json()
+        d["tables"] = [{"title": ti, "header": h, "rows": r} for ti, h, r in self.tables]
+        d["results"] = self.results or []
+        return d
+
+
+def scrub(text: str) -> str:
+    """No machine path in a report: the repository's own become relative, the kit's and the flow's
+    $PDK_ROOT/... and $FLOW_HOME/..."""
+    for root, name in ((REPO, ""), (env.pdk_root(), "$PDK_ROOT/"), (env.flow_home(), "$FLOW_HOME/")):
+        for r in {str(Path(root)), str(Path(root).resolve())}:
+            text = text.replace(r + "/", name)
+    return text
 
 
 def energy_pj(pw: dict, period: float) -> float:
@@ -558,7 +592,7 @@ def _report(rep: Report, results: list, period: float) -> None:
                           ["utilization"] + [r["area"]["utilization"] for r in ok]]))
     if all("power" in r for r in ok):
         rows = []
-        for name in ok[0]["power"]:
+        for name in (n for n in ok[0]["power"] if not n.startswith("leak_")):
             for g in ("sequential", "combinational", "clock", "total"):
                 rows.append([name, g] + [_pw_cell(r["power"][name]["groups"].get(g), r["period_ns"]) for r in ok])
         rep.tables.append(("Power by group (OpenSTA report_power on the VCD; W, and energy per cycle in pJ)",
@@ -589,8 +623,9 @@ def _report(rep: Report, results: list, period: float) -> None:
         "evaluates every cycle).",
         f"Leakage per vector: the vector on the inputs for 4 cycles, then the clock stopped high (as the paper gates "
         f"an idle adder) and {HOLD_NS:g} ns dumped; report_power's leakage is the Liberty's state-dependent "
-        "leakage at those states. sky130_fd_sc_hd's Liberty gives leakage some 40x below sky130_fd_sc_hs's for "
-        "the same cells (their Liberty values, not a measurement here).",
+        "leakage at those states (the clock's own power in those runs is left out: OpenSTA takes a clock's "
+        "activity from the SDC, not from the VCD). The hd figures are far below the hs ones because the two "
+        "Liberty files' leakage values are; neither is an extraction.",
         "Function: the routed netlist (6_final.v) against block/adder/adder8.v for every (a, b) in Icarus "
         "(block/adder/adder_tb.v), -DFUNCTIONAL with UNIT_DELAY = 1 ps on the kit's sequential models. "
         "sky130_fd_sc_hs has no Verilog models on this machine: each hs cell runs on the sky130_fd_sc_hd model of "

@@ -10,6 +10,7 @@ library of our own (dual-Vt domino logic with a sleep switch, after Kursun and F
 make audit    # rebuild every cell from source, sign it off, run every check; writes reports/
 make test     # the CI test suite (pytest -m "not slow"), what .ci/run calls
 make block    # place and route pollen_block with our own ORFS platform; DRC, LVS, STA (part of make audit)
+make adder-kit  # the paper's 8-bit adder as the kit's static adder, routed on sky130hs and sky130hd: reports/adder_kit.md
 make audit-kit  # every applicable check on SkyWater's whole hd, hdll and hs: reports/kit/ (the three in parallel)
 make targets  # the figures we aim at, from views/lib and reports/: TARGETS.md lists the unmet ones
 make release  # refused while TARGETS.md has a row; else a tarball of views/ and the GDS in build/release
@@ -61,6 +62,7 @@ shared layers below them.
 | `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
 | `pollen_audit/flow/margins.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) |
 | `pollen_audit/flow/block.py`, `block/` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS, OpenSTA tt/ss with the timing gate (`reports/block.md`) |
+| `pollen_audit/flow/adder.py`, `block/adder/` | issue 16's 8-bit adder: the Verilog reference, the exhaustive gate-level function test (`adder_tb.v`, Icarus), the domino adders' design (`block/adder/README.md`) and `pollen-audit adder-kit`: the kit's static adder through ORFS on sky130hs and sky130hd, STA, area, energy and leakage (`reports/adder_kit.md`) |
 | `pollen_audit/flow/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
 | `platform/pollen_sc/` | our OpenROAD-flow-scripts platform (tech LEF and tracks generated from `template.py` at run time, tap columns, met1 rail power grid) |
 | `docs/report-format.md` | the JSON report shape shared by every check |

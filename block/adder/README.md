@@ -1,0 +1,182 @@
+# The paper's 8-bit adder (issue 16)
+
+Kursun and Friedman's Section IV (`../shared/refs/000_61627d3dc429618c.txt`) evaluates "eight input
+clock-delayed domino carry lookahead adders" in three styles (low-Vt, standard dual-Vt, sleep-switch
+dual-Vt) in 0.18 um. Their Fig. 4 (the block diagram), Table I (the input vectors) and the supply and
+threshold values are missing from the text; the captions and the prose remain. This note writes down what the
+text fixes, what it leaves open and what we chose, for the three domino adders and for the kit's static adder
+that they are compared with.
+
+| file | what |
+|---|---|
+| `adder8.v` | the reference: Verilog `+` between launch and capture flops, ports `clk, a[7:0], b[7:0] -> s[7:0], cout`; the kit's static adder is this file synthesized |
+| `adder_tb.v` | the function test bench: any netlist of `adder8` against the reference for a list of input pairs (all 2^16 in the exhaustive test), optional VCD |
+| `kit.mk`, `kit.sdc` | the kit's static adder through ORFS on sky130hs and sky130hd (`make adder-kit`, `reports/adder_kit.md`) |
+
+## What the paper fixes
+
+- Blocks: a first-stage propagate/generate block (PG), a lookahead-carry block (C) and a sum block (S).
+- Sleep switches in every P, G and S gate, none in the C gates: in sleep the P and G dynamic nodes are
+  discharged by their switches, their outputs rise, and the C gates evaluate and discharge "in a domino
+  fashion". The S gates take inverted P and C signals, so they would not all discharge that way: they get
+  switches too.
+- The sum is a domino XOR fed with true and inverted signals (the issue: a domino AO22 of true and inverted
+  inputs).
+- Clock-delayed domino with delay elements; the dual-Vt adders have dual-Vt delay elements (their lower
+  leakage and power are named as part of the dual-Vt adders' advantage).
+- 1 GHz clock, 50 % duty cycle, 10 fF on each sum output; common transistors of the sleep-switch and the
+  standard dual-Vt adders sized alike.
+- Idle: the clock is gated high (every precharge pMOS off). Sleep entry: SLEEP rises after the rising clock
+  edge has reached the gates of the last (most delayed) stage; the adder is in its low-leakage state 829-850
+  ps after the clock is gated. Wake-up: SLEEP falls before the clock restarts; waking takes one precharge.
+
+## Our choices
+
+### Logic
+
+For bit i (0..7), with no carry-in (the reference has none):
+
+- PG block: `G_i = A_i & B_i` (domino AND2) and `P_i = A_i ^ B_i` as a domino AO22 of the true and inverted
+  inputs, `(A_i & ~B_i) | (~A_i & B_i)`. P is the half-sum, so the same P serves the carries and the sums.
+  `~A_i`, `~B_i` come from static inverters on the launch flops' Q: they settle during the precharge half,
+  before evaluation starts, so a domino gate may take them.
+- C block: a **Sklansky prefix** network of domino AO21 (`G = G_hi | P_hi & G_lo`) and AND2
+  (`P = P_hi & P_lo`) cells, three levels, the carries `C_{i+1} = G_{i:0}`:
+
+  | level | AO21 (group generate) | AND2 (group propagate) |
+  |---|---|---|
+  | 1 | G1:0, G3:2, G5:4, G7:6 | P3:2, P5:4, P7:6 |
+  | 2 | G2:0, G3:0, G6:4, G7:4 | P6:4, P7:4 |
+  | 3 | G4:0, G5:0, G6:0, G7:0 | - |
+
+  12 AO21 and 5 AND2. Why Sklansky: three levels for 8 bits (a ripple of AO21 would take seven; Kogge-Stone
+  also three, but with 27 cells against 17 and more wiring), and every cell is a 2-input AO21/AND2 that the library has or
+  gets in all three styles. Its cost is fan-out: G3:0 drives the four level-3 cells, the S4 gate and an
+  inverter (6 loads on a `_1` domino cell); the routed STA says whether it needs a `_2`.
+- S block: `S_i = P_i ^ C_i` for i = 1..7 as a domino AO22, `(P_i & ~C_i) | (~P_i & C_i)`, with `~P_i`,
+  `~C_i` from static inverters on the domino outputs. `S_0 = P_0` (no carry-in) and `cout = C_8 = G7:0` go
+  to their capture flops directly.
+- Totals per adder: 40 domino gates (8 G, 8 P, 17 C, 7 S), 30 static inverters (16 on the inputs, 14 on
+  P1..7 and C1..7), 25 flops (16 launch, 9 capture), the delay chain, the clock gate and the sleep controller.
+
+### Clock phases (domino clock high = evaluate, as our cells and the paper)
+
+- `clk` (port, free running) clocks the flops: launch on its rise; the domino clock is its inverse, so the
+  launch flops' Q and the input inverters change in the precharge half.
+- `CLK_PG = NAND2(clk, run)`: `~clk` while running, held high ("gated high") when `run = 0`. It clocks the
+  PG and the C blocks: the C gates' inputs only rise during evaluation (true P and G), so they evaluate as
+  a plain footed domino cascade on the same clock.
+- `CLK_S = CLK_PG` through a chain of delay elements (as many as STA needs, each a clock buffer of the adder's
+  own style): the S gates start evaluating only after the latest carry and its inverter have settled,
+  because their inverted inputs fall during the evaluation (that is what clock delay is for here).
+- Capture: the sums and `cout` are sampled at the next `clk` rise (the PG block's precharge). Evaluation
+  window: `T/2 >= t(CLK_PG->P/G) + 3 t(AO21) + t(inv) [= delay chain, with margin] + t(S) + t(setup)`. From
+  the committed tt Liberty at the typical point (`views/verilog/pollen_sc.v`'s specify values: dao22_1
+  CLK->X 0.19-0.22 ns, dao21_1_dvt A->X 0.18, inv_1 0.06, dffr_1 setup 0.19) that is about 1.2 ns before wires and
+  fan-out: a clock near 2.5 ns (400 MHz) at tt, not the paper's 1 GHz in 0.18 um. The routed STA decides.
+- Hazard, timed by STA: when `CLK_PG` falls at the capture edge, P and C precharge, `~P`/`~C` rise while
+  `CLK_S` is still high, and an S gate may evaluate falsely until `CLK_S` falls. The capture flops must have
+  sampled before: a hold check that OpenSTA makes by itself (`CLK_PG` fall -> P fall -> inverter rise -> S
+  `A->X` rise -> capture D). If it fails, the option is an asymmetric delay element (rise delayed, fall
+  fast); its energy is part of the measured energy either way, as in the paper's adder.
+- The sleep-switch adder uses the dual-Vt delay element: with the clock gated high, each inverter's off
+  device is the one on the precharge (falling) edge, which is high-Vt, so the delay element needs no sleep
+  switch.
+
+### Cells
+
+| role | low-Vt adder | dual-Vt adder | sleep-switch adder | in `cells/` |
+|---|---|---|---|---|
+| G (AND2) | `dand2_1_lvt` | `dand2_1_dvt` | `dand2_1` | only `dand2_1` |
+| P (AO22, XOR) | `dao22_1_lvt` | `dao22_1_dvt` | `dao22_1` | only `dao22_1` |
+| C group generate (AO21) | `dao21_1_lvt` | `dao21_1_dvt` | `dao21_1_dvt` (no switch) | yes |
+| C group propagate (AND2) | `dand2_1_lvt` | `dand2_1_dvt` | `dand2_1_dvt` (no switch) | to add |
+| S (AO22, XOR) | `dao22_1_lvt` | `dao22_1_dvt` | `dao22_1` | only `dao22_1` |
+| delay element | low-Vt (kit analogue `clkdlybuf4s50_1`) | dual-Vt (`dlygate4sd3_1`) | dual-Vt | to add, both |
+| clock gate `CLK_PG` | static `nand2_1` (or an integrated clock gate) | same | same | to add |
+| inverters, SLEEP buffer | `inv_1`, `buf_4` | same | same | yes |
+| flops, sleep controller | `dffr_1` (RESET_B tied high), `dffs_1` | same | same | yes |
+
+To add (each through sign-off, views and margins, sized as the cells issue asks): `dand2_1_lvt`,
+`dand2_1_dvt`, `dao22_1_lvt`, `dao22_1_dvt`, the two delay elements, a static `nand2_1`. Common devices keep
+the sizes of the sleep-switch cells; the three adders use one netlist written by one generator (only the
+cell names change), so their shapes are the same by construction.
+
+### SLEEP against each stage's clock
+
+Our domino models make X = x for SLEEP = 1 with CLK = 0 (the precharge pMOS would fight the sleep switch),
+so every SLEEP pin must rise after its own cell's CLK has risen and fall before that CLK falls. The sleep
+controller (on the free-running `clk`) orders it as the paper does: `run` falls (the clock gate holds
+`CLK_PG`, and so `CLK_S`, high from that evaluation on); one cycle later SLEEP rises; on wake-up SLEEP falls
+one cycle before `run` rises. `run`'s flop is clocked by `~clk` so that `run` changes while `clk` is low and
+the NAND2 output is high anyway (no glitch).
+
+The SDC states each stage's clock and checks every SLEEP pin against the CLK pin of its own cell. One
+generated clock (`CLK_PG`, the inverse of `clk` through the gate) propagates through the delay chain, so each
+CLK pin has its own latency (`CLK_S` pins later than `CLK_PG` pins); the clock stops at the domino outputs
+(`set_sense -stop_propagation`, as `block/constraint.sdc`):
+
+```
+foreach_in_collection c [get_cells -filter "ref_name =~ pollen_sc__d*"] {   ;# the cells with a SLEEP pin
+  set_data_check -rise_from [get_pins $c/CLK] -rise_to [get_pins $c/SLEEP] -hold  $sleep_margin
+  set_data_check -fall_from [get_pins $c/CLK] -fall_to [get_pins $c/SLEEP] -setup $sleep_margin
+}
+# inverted inputs of an S gate must have fallen before its delayed CLK rises
+set_data_check -rise_from [S gates' CLK pins] -fall_to [their ~P, ~C pins] -setup $margin
+```
+
+With the clock running these checks pair SLEEP with the same cycle's edges, which is stricter than the
+sequence above (SLEEP moves only while the clock is gated): if a SLEEP flop clocked by `CLK_S` (SLEEP
+then rises after the last stage's edge by construction) cannot also fall before the first `CLK_PG` fall
+(`T/2 >= delay chain + clock-to-Q + SLEEP buffer`), the one-cycle separation is stated as a multicycle on
+those paths and the order is proved by the gate-level simulation of a sleep/wake sequence instead. STA
+reports every check at every corner with Liberty.
+
+### The six leakage vectors (the paper's Table I is missing)
+
+Chosen from what the text says of its vectors: one keeps every dynamic node high (the worst dual-Vt state,
+leakage through low-Vt devices in both the low-Vt and dual-Vt adders); two keep G and C high while P and S
+discharge, one for each stack state of the G gate (Fig. 6); the carry chain "through the critical path of the
+carry block" for delay and active power, here in both operand orders.
+
+| vector | a | b | state (clock gated high) |
+|---|---|---|---|
+| V1 | 00 | 00 | nothing evaluates: every dynamic node high |
+| V2 | FF | 00 | P and S evaluate; G and C high (G stack: A on, B off) |
+| V3 | 00 | FF | P and S evaluate; G and C high (G stack: A off, B on) |
+| V4 | FF | FF | G, C and S7..S1 evaluate; P high |
+| V5 | 01 | FF | generate at bit 0, propagate at bits 7..1: the longest carry chain (delay, active energy) |
+| V6 | FF | 01 | the same chain, operands swapped |
+
+Leakage per vector: the vector applied, the clock gated high, and for the sleep adder SLEEP raised; measured
+after the nodes settle. The static kit adder gets the same six (clock stopped high) in `reports/adder_kit.md`.
+
+## The paper's numbers to compare with (`reports/adder.md`)
+
+| figure | paper (0.18 um, 1 GHz) | where the text gives it |
+|---|---|---|
+| leakage, sleep vs low-Vt | 461x to 830x lower (six vectors) | IV-A |
+| leakage, sleep vs dual-Vt | 167x to 714x lower | IV-A |
+| leakage, dual-Vt vs low-Vt | 1.2x to 2.8x lower | IV-A |
+| stack effect, dual-Vt | P and S gates 2415x and 1149x less leakage for the two "P and S discharge" vectors than for all-high; G gates 2.3x and 2.1x, C gates 1.7x more than in the both-inputs-low state | IV-B |
+| stack effect, low-Vt | P and S gates 3.3x and 1.7x less | IV-B |
+| carry-chain delay, sleep vs low-Vt | 12 % and 21 % faster (two vectors); dual-Vt about the same as sleep | IV-C |
+| active power, sleep vs low-Vt | 14.4 % and 14.6 % lower | IV-C |
+| sleep entry after clock gating | 829 to 850 ps (less than one period) | IV-D |
+| wake-up | one precharge | IV-D |
+| break-even idle cycles | 42 against low-Vt, 57 against dual-Vt (same sizes); 47 and 69 with keepers sized for equal noise immunity | IV-D, V |
+| noise immunity | sleep-switch gates 11.3 % to 14.9 % below low-Vt; sleep G gates within 1.7 % of standard dual-Vt | V, Table II |
+| leakage with equal noise immunity | sleep 366x to 660x below low-Vt, 132x to 565x below dual-Vt | V |
+
+Not comparable as such: the paper's 0.18 um process, supply and thresholds (missing from the text) are not
+SKY130's; the ratios and orders are the comparison, not the absolute values. The paper has no flops; our
+adders have launch and capture flops (and the kit's static adder the same ones), and the 10 fF sits on the
+ports after the capture flops in STA (`kit.sdc`), and on each sum node itself in the extracted (ngspice)
+measurement of the domino adders.
+
+## The kit's static adder
+
+`make adder-kit` (`pollen-audit adder-kit`, `pollen_audit/flow/adder.py`): `adder8.v` through ORFS on
+sky130hs and sky130hd at one clock for both (`ADDER_PERIOD` in the Makefile, the default in `kit.sdc`: the
+fastest that closed on both, with a sweep of faster periods that shows where each stops closing), OpenSTA at tt with the flow's SPEF, the exhaustive function test of each routed netlist, and
+energy and leakage from VCDs of that netlist. Results: `reports/adder_kit.md`.
