@@ -191,8 +191,9 @@ def _signature(lib: liberty.LibertyFile, name: str) -> dict | None:
 def hs_models(cells: set[str], rundir: Path) -> tuple[list[Path], dict]:
     """Models for sky130_fd_sc_hs cells: a wrapper per cell around the hd model of the same function
     (sky130_fd_sc_hs__<f>_<n> -> sky130_fd_sc_hd__<f>_<n>, or another drive of <f> where hd lacks n, or else
-    the first hd cell with the same Liberty signature, e.g. clkdlyinv3sd1_1 -> clkinv_1), accepted when the hs Liberty (ORFS platform) and the
-    hd Liberty ($PDK_ROOT) give the two the same signal pins, directions, functions and ff groups.
+    the first hd cell with the same Liberty signature: clkdlyinv3sd1_1 -> an hd inverter), accepted when the hs
+    Liberty (ORFS platform) and the hd Liberty ($PDK_ROOT) give the two the same signal pins, directions,
+    functions and ff groups.
     Returns the model files and {hs cell: hd cell it stands on}; a cell without a twin is bad input."""
     hs = liberty.LibertyFile.open(kit_lib("sky130hs"))
     hd = liberty.LibertyFile.open(hd_lib())
@@ -377,7 +378,7 @@ def run_one(platform: str, period: float, work: Path, cores: int, full: bool, sk
     if not skip_flow:
         r["flow_rc"], r["flow_seconds"] = run_flow(wd, platform, period, cores)
         if r["flow_rc"] != 0:
-            r["flow_tail"] = (wd / "flow.log").read_text(errors="replace")[-600:]
+            r["flow_tail"] = scrub((wd / "flow.log").read_text(errors="replace")[-600:])
             return r
     else:               # the routed results of an earlier run: its flow time, when its result.json has one
         r["flow_rc"], r["flow_seconds"] = 0, _earlier_flow_seconds(work, platform, period)
@@ -485,7 +486,8 @@ def run(args) -> Report:
                            r["function"]["seconds"]] for r in results if "function" in r]
                        + [[f"{r['platform']} {r['period_ns']:g} ns: power ({2 + len(VECTORS)} simulations with VCD, "
                            "OpenSTA)", r["power_seconds"]] for r in results if "power" in r]
-                       + [[f"make adder-kit total ({args.jobs} flows at once, {args.cores} cores each)",
+                       + [[("pollen-audit adder-kit --skip-flow total" if args.skip_flow else
+                            f"make adder-kit total ({args.jobs} flows at once, {args.cores} cores each)"),
                            round(time.monotonic() - t_all, 1)]]))
     steps = [r for r in results if r.get("flow_steps") and r["period_ns"] == args.period]
     if steps:
@@ -530,7 +532,8 @@ def _report(rep: Report, results: list, period: float) -> None:
         where = f"{r['platform']} {r['period_ns']:g} ns"
         if r.get("flow_rc"):
             rep.add(r["platform"], "adder_kit.flow", "error",
-                    f"{where}: the flow failed (exit {r['flow_rc']}); see {r['work']}/flow.log: ...{r['flow_tail'][-300:]}")
+                    f"{where}: the flow failed (exit {r['flow_rc']}); see {r['work']}/flow.log: "
+                    f"...{r['flow_tail'][-300:]}")
             continue
         s = r["sta"]
         closes = float(s["wns_setup"]) >= 0 and float(s["wns_hold"]) >= 0 and not s["max_slew_violations"] \
@@ -597,8 +600,8 @@ def _report(rep: Report, results: list, period: float) -> None:
                 rows.append([name, g] + [_pw_cell(r["power"][name]["groups"].get(g), r["period_ns"]) for r in ok])
         rep.tables.append(("Power by group (OpenSTA report_power on the VCD; W, and energy per cycle in pJ)",
                            ["run", "group", *hdr[1:]], rows))
-        rep.tables.append(("Leakage per vector (clock stopped high, inputs held; nW)", ["vector", "a, b", "what",
-                                                                                        *hdr[1:]],
+        rep.tables.append(("Leakage per vector (clock stopped high, inputs held; nW)",
+                           ["vector", "a, b", "its state in a domino adder (block/adder/README.md)", *hdr[1:]],
                            [[v, f"{a:02X}, {b:02X}", what] + [
                                f"{r['power'][f'leak_{v}']['groups']['total']['leakage'] * 1e9:.3f}" for r in ok]
                             for v, (a, b, what) in VECTORS.items()]))
@@ -630,7 +633,7 @@ def _report(rep: Report, results: list, period: float) -> None:
         "(block/adder/adder_tb.v), -DFUNCTIONAL with UNIT_DELAY = 1 ps on the kit's sequential models. "
         "sky130_fd_sc_hs has no Verilog models on this machine: each hs cell runs on the sky130_fd_sc_hd model of "
         "the same function, after both Liberty files were found to give the two the same pins, functions and ff "
-        "groups (result.json: hs_models_on_hd).",
+        "groups (the JSON's results: hs_models_on_hd).",
         "The paper's adder runs at 1 GHz (0.18 um); its delay, power and leakage numbers are for the domino adders "
         "(block/adder/README.md) and are compared with these in reports/adder.md when the domino adders exist.",
     ]
