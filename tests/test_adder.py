@@ -88,6 +88,31 @@ def test_gate_level_netlist_passes_and_a_swapped_cell_fails(hd_netlist, tmp_path
     assert not bad.ok and bad.netlist_errors > 0 and bad.reference_errors == 0, (what, bad)
 
 
+def test_our_flop_models_with_their_path_delays(tmp_path):
+    """The bench with our library's models (views/verilog, specify delays applied): launch and capture flops
+    from pollen_sc around a behavioural sum, as the domino adders will have them."""
+    net = tmp_path / "ours.v"
+    net.write_text("""module adder8 (input clk, input [7:0] a, input [7:0] b, output [7:0] s, output cout);
+  wire [7:0] ra, rb;
+  wire [8:0] sum = ra + rb;
+  genvar i;
+  for (i = 0; i < 8; i = i + 1) begin : bit_
+    pollen_sc__dffr_1 ua (.CLK(clk), .D(a[i]), .RESET_B(1'b1), .Q(ra[i]));
+    pollen_sc__dffr_1 ub (.CLK(clk), .D(b[i]), .RESET_B(1'b1), .Q(rb[i]));
+    pollen_sc__dffr_2 us (.CLK(clk), .D(sum[i]), .RESET_B(1'b1), .Q(s[i]));
+  end
+  pollen_sc__dffr_2 uc (.CLK(clk), .D(sum[8]), .RESET_B(1'b1), .Q(cout));
+endmodule
+""")
+    models = [adder.REPO / "views/verilog/pollen_sc.v"]
+    r = adder.simulate(net, models, tmp_path / "sim", adder.exhaustive(), extra=("-gspecify",))
+    assert r.ok, (r, r.mismatches)
+    # at a period shorter than clock-to-Q the capture flops see the old sums: the bench says so
+    fast = adder.simulate(net, models, tmp_path / "fast", adder.exhaustive()[:2000], period_ns=0.6,
+                          extra=("-gspecify",))
+    assert not fast.ok and fast.netlist_errors + fast.netlist_x > 0, fast
+
+
 def test_hs_cells_run_on_hd_models_of_the_same_function(tmp_path):
     cells = {"sky130_fd_sc_hs__xor2_1", "sky130_fd_sc_hs__dfxtp_1", "sky130_fd_sc_hs__clkdlyinv3sd1_1",
              "sky130_fd_sc_hs__a21oi_2"}

@@ -117,13 +117,21 @@ CLK pin has its own latency (`CLK_S` pins later than `CLK_PG` pins); the clock s
 (`set_sense -stop_propagation`, as `block/constraint.sdc`):
 
 ```
-foreach_in_collection c [get_cells -filter "ref_name =~ pollen_sc__d*"] {   ;# the cells with a SLEEP pin
-  set_data_check -rise_from [get_pins $c/CLK] -rise_to [get_pins $c/SLEEP] -hold  $sleep_margin
-  set_data_check -fall_from [get_pins $c/CLK] -fall_to [get_pins $c/SLEEP] -setup $sleep_margin
+foreach_in_collection slp [get_pins -hierarchical */SLEEP] {     ;# every sleep-switch gate, each with its own CLK
+  set c [get_full_name [get_cells -of_objects $slp]]
+  set_data_check -rise_from [get_pins $c/CLK] -rise_to $slp -hold  $sleep_margin   ;# rises after CLK rose
+  set_data_check -fall_from [get_pins $c/CLK] -fall_to $slp -setup $sleep_margin   ;# falls before CLK falls
 }
-# inverted inputs of an S gate must have fallen before its delayed CLK rises
-set_data_check -rise_from [S gates' CLK pins] -fall_to [their ~P, ~C pins] -setup $margin
+# the inverted inputs of an XOR gate (A2, B1 of (P & ~C) | (~P & C), and of (A & ~B) | (~A & B) in the P gates)
+# may fall only while its CLK is low: before CLK_S rises for an S gate, before CLK_PG rises for a P gate
+foreach s [concat $sum_gates $p_gates] {
+  set_data_check -rise_from [get_pins $s/CLK] -fall_to [get_pins "$s/A2 $s/B1"] -setup $margin
+}
 ```
+
+(`-from` names the reference pin and `-to` the checked one: `-setup` wants the checked edge before the
+reference edge, `-hold` after it. To be run in OpenSTA on the first netlist: the syntax above is the plan,
+not yet a tested file.)
 
 With the clock running these checks pair SLEEP with the same cycle's edges, which is stricter than the
 sequence above (SLEEP moves only while the clock is gated): if a SLEEP flop clocked by `CLK_S` (SLEEP
