@@ -1,10 +1,11 @@
 """Issue 16, the paper's 8-bit adder: the reference and the exhaustive function test both ways, the kit's hs cell
 models, and (slow) the kit's static adder routed on sky130hs and sky130hd.
 
-Fast (about half a minute): the bench passes the reference against itself, and a netlist Yosys maps onto
+Fast (10-30 s): the bench passes the reference against itself, and a netlist Yosys maps onto
 sky130_fd_sc_hd from it, on all 2^16 input pairs; it fails a netlist with one cell swapped, an RTL wrong on
-one single input pair of the 65536, an output left floating (x) and a wrong reference.
-Slow: `pollen-audit adder-kit` at the committed clock on both platforms (ORFS, 2 flows x 2 cores, 3-8 minutes),
+one single input pair of the 65536, an output left floating (x) and a wrong reference; our own flop models
+(views/verilog, with their specify delays) run in it too.
+Slow: `pollen-audit adder-kit` at the committed clock on both platforms (ORFS, 2 flows x 2 cores, 2.5-8 minutes),
 timing met at tt, the routed netlists pass the exhaustive test, and one with a cell swapped fails it.
 """
 from __future__ import annotations
