@@ -77,10 +77,12 @@ def pfet(mod, inst, *, w, l, d, g, s, b="VPB"):
     _add(mod, PFET, inst, w, l, d, g, s, b)
 
 
-def inverter(mod, prefix, *, a, y, wn, wp, l, fingers=1):
-    """``fingers`` parallel nfet/pfet pairs a -> y (VGND/VPWR sources)."""
+def inverter(mod, prefix, *, a, y, wn, wp, l, fingers=1, pfingers=None):
+    """``fingers`` parallel nfets and ``pfingers`` (default ``fingers``) parallel pfets a -> y (VGND/VPWR
+    sources)."""
     for i in range(fingers):
         nfet(mod, f"{prefix}n{i}", w=wn, l=l, d=y, g=a, s="VGND")
+    for i in range(fingers if pfingers is None else pfingers):
         pfet(mod, f"{prefix}p{i}", w=wp, l=l, d=y, g=a, s="VPWR")
 
 

@@ -37,8 +37,8 @@ def schematics():
 
 # ----------------------------------------------------------------------------- DRC
 def test_spacing_cut_below_rule(tmp_path):
-    # inv_4's output bar sits exactly li.3 (0.17 um) below the p-source li1 column: 0.01 um closer
-    cut = lambda t: t.replace("rect li 0.875 1.13 2.005 1.85", "rect li 0.875 1.13 2.005 1.86")  # noqa: E731
+    # inv_4's output bar starts exactly li.3 (0.17 um) right of the input contact's li1 pad: 0.01 um closer
+    cut = lambda t: t.replace("rect li 0.635 1.21 1.765 1.38", "rect li 0.625 1.21 1.765 1.38")  # noqa: E731
     build, cell = ourlib.damaged_build(tmp_path / "bad", "inv_4", cut)
     d = signoff.drc_both("sand_bad", signoff.sandwich(cell), build=build)
     assert d["magic"] > 0 and any("li.3" in r for r in d["magic_rules"]), d
@@ -51,11 +51,11 @@ def test_spacing_cut_below_rule(tmp_path):
 # ----------------------------------------------------------------------------- LVS
 LVS_DAMAGES = {
     # the gate of inv_1 has one licon (its poly contact): without it, A's li1 pin no longer reaches the gates
-    "only contact of a node removed": ("inv_1", ourlib.drop_line("pcont 0.60 1.48")),
+    "only contact of a node removed": ("inv_1", ourlib.drop_line("pcont 0.38 1.44")),
     # AO21 X = A1&A2 | B1: A1 and B1 are not interchangeable
     "asymmetric inputs swapped": ("dao21_1", ourlib.swap_pins("A1", "B1")),
-    # buf_4: the li1 bridge from the first stage's drain to the second stage's gates removed
-    "inner node cut": ("buf_4", lambda t: re.sub(r"^rect li 0.875 1.315 1.345 1.645.*$", "", t, flags=re.M)),
+    # buf_4: the li1 bridge from the first stage's drain (xb) to the second stage's poly contact removed
+    "inner node cut": ("buf_4", lambda t: re.sub(r"^li 0.72,1.44 1.43,1.44 .*$", "", t, flags=re.M)),
 }
 
 
@@ -90,7 +90,8 @@ def test_lef_pin_moved_off_its_shape(tmp_path):
     text = lef.read_text()
     pin = re.search(r"PIN A\b.*?RECT ([\d.]+) ([\d.]+) ([\d.]+) ([\d.]+) ;", text, re.S)
     x0, y0, x1, y1 = map(float, pin.groups())
-    moved = f"RECT {x0 + 0.48:.3f} {y0:.3f} {x1 + 0.48:.3f} {y1:.3f} ;"   # one site to the right
+    # two sites to the right, onto empty li1 (one site lands on the output Y's drain column: lefgds.pin_net)
+    moved = f"RECT {x0 + 0.96:.3f} {y0:.3f} {x1 + 0.96:.3f} {y1:.3f} ;"
     lef.write_text(text[:pin.start(1) - 5] + moved + text[pin.end():])
     rc, js = _lefgds(gds, lef, tmp_path / "bad")
     assert rc == 1
@@ -101,11 +102,15 @@ def test_lef_pin_moved_off_its_shape(tmp_path):
 # ----------------------------------------------------------------------------- Liberty
 def test_liberty_delay_halved(tmp_path):
     """The CI re-simulation (inv_1's arc at 3 x 3 points of its grid: table corners, edges and an interior
-    point; 10 %) finds the halved value at the (0, 0) corner, and only that one."""
+    point; 10 %) finds the halved value at the (0, 0) corner, and only that one. The Liberty damaged is the
+    clean copy's own, characterized here: the committed file follows a changed cell only once the lead
+    regenerates it (test_characterize's regeneration diff holds it to the sources)."""
     c = library.cells(["inv_1"])[0]
     build, _ = ourlib.damaged_build(tmp_path, "inv_1", ourlib.untouched)
     nets = {c.name: magic.extract_pex(build / "mag", c.name, build / "pex" / f"{c.name}.spice")}
-    src = CH.lib_path(TT)
+    res = CH.characterize([c], [TT], 2, force=True, build=tmp_path / "char", netlists=nets)
+    CH.write_libs(res, [TT], tmp_path / "clean")
+    src = CH.lib_path(TT, tmp_path / "clean")
     text = src.read_text()
     start = text.index(f'cell ("{c.name}")')
     row = text.index('"', text.index("values(", text.index("cell_rise (", start))) + 1

@@ -32,17 +32,23 @@ with one mcon per site, nwell from y = 1.55 to 3.52 and 0.19 past both sides, im
 y = 1.55 unless the band holds a p-tap; p+ above unless it holds an n-tap), `FIXED_BBOX`, `areaid.standardc`,
 supply labels VPWR/VGND (and VPB/VNB body labels on cells without taps), LEF class/site/symmetry properties.
 
-Example (`cells/inv_1/inv_1.stick`):
+Example (`cells/inv_1/inv_1.stick`, drawn by `pollen_audit/flow/sizing.py`; one n finger, two p fingers sharing
+their drain, contacted pitch 0.43):
 
 ```
 cell pollen_sc__inv_1
 sites 3
-diff n 0.335 1.105 0.30 0.95
-diff p 0.335 1.105 2.03 3.03
-poly 0.72,0.17 0.72,3.16                 # gate
-poly 0.60,1.48 0.795,1.48                # stub to the poly contact
-pcont 0.60 1.48
-conts n 0.48
+diff p 0.145 1.295 2.03 3.03
+diff n 0.575 1.295 0.3 1.05
+poly 0.935,0.17 0.935,3.16               # gate 2: the n finger and the second p finger
+poly 0.505,1.44 0.505,3.16               # gate 1: first p finger, from the gate bar
+poly w=0.27 0.38,1.44 1.01,1.44          # gate bar in the middle band
+pcont 0.38 1.44
+conts p 0.29 2 2.99                      # p source 1 (clear of the A bar)
+conts p 0.72                             # p drain (shared)
 ...
-pin A 0.155 1.13 0.325 1.85 dir=input
+li 0.72,0.29 0.72,3.04                   # drain column: Y
+li 0.24,0.84 0.24,1.75                   # input bar on the x = 0.24 track, over the contact's pad
+pin A 0.155 0.84 0.325 1.75 dir=input
+pin Y 0.635 1.13 0.805 1.85 dir=output
 ```
