@@ -231,6 +231,65 @@ def test_resim_catches_a_halved_delay(tmp_path, inv_netlist):
     assert all(r[7] for r in good)
 
 
+# ----------------------------------------------------------------------------- leakage (issue 15)
+
+def _leakage(c, net: Path, corner: str, pins: list, outs: list, states: list, rundir: Path) -> list:
+    s = CH.Session(net, c.name, CH.CORNERS[corner], pins, outs, rundir)
+    try:
+        return [x["value"] for x in CH.leakage_states(s, pins, states)]
+    finally:
+        s.close()
+
+
+def _nfet_width(text: str, subckt: str) -> float:
+    """Total nfet_01v8 width (um) of ``subckt`` in a SPICE text (ours in um, the kit's 'w=650000u')."""
+    body = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.S | re.M).group(0)
+    ws = [float(m) for m in re.findall(r"nfet_01v8 .*?\bw=([\d.e+-]+)", body)]
+    return sum(w / 1e6 if w > 1000 else w for w in ws)
+
+
+def leakage_problems(tmp_path: Path, nets: dict) -> list:
+    """What is wrong with the leakage the characterizer measures, or []: tiehilo_1 and decap_4 must be positive
+    and no more than the measurement's floor (the models give them no leakage path) at every corner; inv_1 with
+    A low (one off nfet) within 2x of the kit's hd inv_1 in that state, scaled by the nfet width."""
+    out = []
+    tie, decap, inv = (library.cells([k])[0] for k in ("tiehilo_1", "decap_4", "inv_1"))
+    for c, outs in ((tie, ["HI", "LO"]), (decap, [])):
+        for cn in ALL:
+            floor = CH.LEAK_FLOOR_A * CH.CORNERS[cn].vdd * 1e9
+            for v in _leakage(c, nets[c.name], cn, [], outs, [()], tmp_path / c.key / cn):
+                if not 0 < v <= 1.01 * floor:
+                    out.append(f"{c.key} {cn}: {v:.3g} nW (floor {floor:.3g} nW)")
+    (ours,) = _leakage(inv, nets[inv.name], TT, ["A"], ["Y"], [(0,)], tmp_path / "inv_1")
+    kit = CH.kit_cell("sky130_fd_sc_hd__inv_1")
+    theirs = next(float(g.attrs["value"]) for g in kit.find("leakage_power") if g.attrs.get("when") == '"!A"'
+                  or g.attrs.get("when") == "!A")
+    kit_sp = (library.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
+    scale = _nfet_width(nets[inv.name].read_text(), inv.name) / _nfet_width(kit_sp, "sky130_fd_sc_hd__inv_1")
+    r = ours / (theirs * scale)
+    if not 0.5 <= r <= 2.0:
+        out.append(f"inv_1 !A tt: {ours:.3g} nW, {r:.2f}x the kit's hd inv_1 ({theirs:.3g} nW) x {scale:.2f}")
+    return out
+
+
+def test_leakage_positive_and_free_of_gmin(tmp_path, monkeypatch):
+    """The tie cell and the decap (every junction at zero bias, no gate current in the models: the op leaves only
+    +-4e-16 A of residue, either sign) report the floor, never 0 or negative; inv_1's off nfet leaks what the kit's
+    does. Damaged measurements fail: ngspice's default gmin left in the op (1e-12 S across the off nfet's drain
+    junction: +1.8 pA, about 15x), and a supply current taken with the wrong sign (a SimError)."""
+    cells = library.cells(["tiehilo_1", "decap_4", "inv_1"])
+    nets = extract(cells, tmp_path / "x")
+    assert leakage_problems(tmp_path / "clean", nets) == []
+    monkeypatch.setattr(CH, "LEAK_GMIN", CH.GMIN_DEFAULT)
+    bad = leakage_problems(tmp_path / "gmin", nets)
+    assert len(bad) == 1 and bad[0].startswith("inv_1 !A tt:"), bad
+    monkeypatch.undo()
+    i_delivered = -0.28e-9                   # inv_1 with A high draws about 0.28 nA: ngspice's i(VPWR) < 0
+    assert CH.leak_nw(i_delivered, 1.8, "A") == pytest.approx(0.28e-9 * 1.8 * 1e9)
+    with pytest.raises(CH.SimError, match="flows into the supply"):
+        CH.leak_nw(-i_delivered, 1.8, "A")
+
+
 # ----------------------------------------------------------------------------- hang guard
 
 FAKE_NGSPICE = """#!/bin/sh

@@ -70,7 +70,7 @@ REPO = library.REPO
 BUILD = library.BUILD / "char"
 LIB_DIR = REPO / "views" / "lib"
 LIBNAME = "pollen_sc"
-VERSION = 3                   # bump when a measurement changes: invalidates build/char caches
+VERSION = 4                   # bump when a measurement changes: invalidates build/char caches
 
 
 @dataclass(frozen=True)
@@ -382,16 +382,38 @@ def measure_nldm(s: Session, arc: Arc, slews: list, loads: list, *, energy: bool
     return {"tables": tabs, "caps": caps}
 
 
+# Leakage (issue 15). ngspice puts gmin (default 1e-12 S) across every junction: an off nfet whose drain sits at
+# VDD then draws gmin x VDD = 1.8 pA more than the device leaks (inv_1 with Wn 0.65, A low, tt: 1.9 pA instead of
+# 0.12 pA; the kit's hd inv_1, the same nfet, 0.11 pA; at ff_n40C 270x), and no temperature or corner moves it.
+# The op runs with LEAK_GMIN.
+# A cell with no leakage path in the models (the tie cell: every junction at zero bias; decap_4: on devices at
+# Vds = 0; the models have no gate current, igcmod = igbmod = 0) leaves only the solver's residue, +-4e-16 A
+# whichever sign, with any gmin or tolerance: the measurement cannot resolve less than LEAK_FLOOR_A, and such a
+# state reports that floor. A current into the supply beyond the floor is a broken measurement (SimError).
+LEAK_GMIN = 1e-15             # S, during the leakage op
+GMIN_DEFAULT = 1e-12          # S, ngspice's default, put back after the op (the transients keep it)
+LEAK_FLOOR_A = 1e-15          # A: the op's resolution of the supply current (2.5x the largest residue seen)
+
+
+def leak_nw(i_vpwr: float, vdd: float, what: str) -> float:
+    """Leakage power (nW) from ngspice's current through the VPWR source (negative while it delivers)."""
+    i = -i_vpwr
+    if i < -LEAK_FLOOR_A:
+        raise SimError(f"{what}: {i:.3g} A flows into the supply (more than the {LEAK_FLOOR_A:g} A resolution)")
+    return max(i, LEAK_FLOOR_A) * vdd * 1e9
+
+
 def leakage_states(s: Session, pins: list, states: list, when: Callable | None = None) -> list:
     """[{"when", "value" (nW)}] with DC inputs at each state (tuples of 0/1 over ``pins``)."""
     out = []
     for st in states:
-        cmds = [s.const(p, v) for p, v in zip(pins, st)] + ["op", "echo RES i $&i(VPWR)"]
+        cmds = [s.const(p, v) for p, v in zip(pins, st)] + [f"option gmin={LEAK_GMIN:g}", "op",
+                                                             "echo RES i $&i(VPWR)", f"option gmin={GMIN_DEFAULT:g}"]
         r = s.run(cmds)
         if r.get("i") is None:
             raise SimError(f"no leakage at state {st} (log {_rel(s.rundir / 'ngspice.log')})")
         w = when(st) if when else "&".join(p if v else f"!{p}" for p, v in zip(pins, st))
-        out.append({"when": w, "value": -r["i"] * s.corner.vdd * 1e9})
+        out.append({"when": w, "value": leak_nw(r["i"], s.corner.vdd, f"leakage at state {st}")})
     return out
 
 
