@@ -7,7 +7,7 @@ transient (``characterize.measure_nldm``) at exactly P1 and P2 (``targets.POINTS
 beside hs's Liberty at the same points (bilinear in its tables, as ``targets`` reads them):
 
     .venv/bin/python -m pollen_audit.flow.sizing inv_1            # the sweep table (Markdown)
-    .venv/bin/python -m pollen_audit.flow.sizing inv_1 --write wn=0.55 wp=1.08
+    .venv/bin/python -m pollen_audit.flow.sizing inv_1 --write wn=0.75 wp=1.0   # the committed inv_1
 
 ``delay`` is the worse of cell_rise and cell_fall (what ``targets`` compares); ``cap`` the input charge over
 the swing at that point (characterize's method: the Liberty capacitance is its median over the whole grid).

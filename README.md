@@ -57,6 +57,7 @@ shared layers below them.
 | `pollen_audit/flow/template.py`, `TEMPLATE.md` | the cell template: one definition read by every generator |
 | `cells/<name>/` | one folder per cell: `<name>.stick` (layout source), `netlist.py` (Hdl21 schematic), `<name>.v` (Verilog model), `cell.toml` (kind, kit's nearest cell) |
 | `cells/STICK.md`, `pollen_audit/flow/stick.py`, `cellroute.py` | the stick diagram format, the stick -> Magic `.mag` converter, and the in-cell router that turns a skeleton (`.skel`) into a stick |
+| `pollen_audit/flow/sizing.py` | inv_1, inv_4 and buf_4 drawn from their sizes, and the sweep that sized them: each point extracted (R+C) and measured at P1/P2 beside sky130_fd_sc_hs (`python -m pollen_audit.flow.sizing inv_1`) |
 | `pollen_audit/flow/signoff.py`, `extraction.py`, `pexsim.py`, `seqsim.py`, `dominosim.py` | `pollen-audit signoff`: per-cell DRC, LVS, extracted simulation (logic, flops, domino) and the abutment array; extractions kept current by key |
 | `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
 | `pollen_audit/flow/margins.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) |
