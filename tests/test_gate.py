@@ -154,7 +154,9 @@ def test_extraction_is_rebuilt_when_what_made_it_changes(tmp_path, monkeypatch):
     net = extraction.current(cell, build)
     first = net.stat().st_mtime_ns
     assert extraction.current(cell, build).stat().st_mtime_ns == first          # current: reused
-    cell.stick.write_text(cell.stick.read_text().replace("pin A 0.155 1.13", "pin A 0.155 1.12"))
+    edited = cell.stick.read_text().replace("pin A 0.155 0.84", "pin A 0.155 0.85")
+    assert edited != cell.stick.read_text()
+    cell.stick.write_text(edited)
     assert extraction.current(cell, build).stat().st_mtime_ns != first          # the stick changed
     second = net.stat().st_mtime_ns
     real = extraction.buildkey.tool_version

@@ -21,18 +21,18 @@ L = 0.15
 # cell -> (ports in order, {(model, d, g, s, b, W, L): count})
 EXPECTED = {
     "inv_1": (["A", "Y", *SUP], {
-        (NFET, "Y", "A", "VGND", "VNB", 0.65, L): 1,
-        (PFET, "Y", "A", "VPWR", "VPB", 1.00, L): 1,
+        (NFET, "Y", "A", "VGND", "VNB", 0.75, L): 1,
+        (PFET, "Y", "A", "VPWR", "VPB", 1.00, L): 2,
     }),
     "inv_4": (["A", "Y", *SUP], {
-        (NFET, "Y", "A", "VGND", "VNB", 0.65, L): 4,
-        (PFET, "Y", "A", "VPWR", "VPB", 1.00, L): 4,
+        (NFET, "Y", "A", "VGND", "VNB", 0.50, L): 4,
+        (PFET, "Y", "A", "VPWR", "VPB", 1.27, L): 4,
     }),
     "buf_4": (["A", "X", *SUP], {
-        (NFET, "xb", "A", "VGND", "VNB", 0.65, L): 1,
-        (PFET, "xb", "A", "VPWR", "VPB", 1.00, L): 1,
-        (NFET, "X", "xb", "VGND", "VNB", 0.65, L): 4,
-        (PFET, "X", "xb", "VPWR", "VPB", 1.00, L): 4,
+        (NFET, "xb", "A", "VGND", "VNB", 0.50, L): 2,
+        (PFET, "xb", "A", "VPWR", "VPB", 1.27, L): 2,
+        (NFET, "X", "xb", "VGND", "VNB", 0.60, L): 3,
+        (PFET, "X", "xb", "VPWR", "VPB", 1.27, L): 3,
     }),
     "tiehilo_1": (["HI", "LO", *SUP], {
         (NFET, "LO", "A", "VGND", "VNB", 0.65, L): 1,
