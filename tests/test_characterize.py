@@ -248,28 +248,31 @@ def _nfet_width(text: str, subckt: str) -> float:
     return sum(w / 1e6 if w > 1000 else w for w in ws)
 
 
-def leakage_problems(tmp_path: Path, nets: dict) -> list:
-    """What is wrong with the leakage the characterizer measures, or []: tiehilo_1 and decap_4 must be positive
-    and no more than the measurement's floor (the models give them no leakage path) at every corner; inv_1 with
-    A low (one off nfet) within 2x of the kit's hd inv_1 in that state, scaled by the nfet width."""
+def floor_problems(tmp_path: Path, nets: dict) -> list:
+    """tiehilo_1 and decap_4 (no leakage path in the models) must report a positive leakage no larger than the
+    measurement's floor at every corner: what is wrong, or []."""
     out = []
-    tie, decap, inv = (library.cells([k])[0] for k in ("tiehilo_1", "decap_4", "inv_1"))
-    for c, outs in ((tie, ["HI", "LO"]), (decap, [])):
+    for c, outs in ((library.cells(["tiehilo_1"])[0], ["HI", "LO"]), (library.cells(["decap_4"])[0], [])):
         for cn in ALL:
             floor = CH.LEAK_FLOOR_A * CH.CORNERS[cn].vdd * 1e9
             for v in _leakage(c, nets[c.name], cn, [], outs, [()], tmp_path / c.key / cn):
                 if not 0 < v <= 1.01 * floor:
                     out.append(f"{c.key} {cn}: {v:.3g} nW (floor {floor:.3g} nW)")
+    return out
+
+
+def off_state_problems(tmp_path: Path, nets: dict) -> list:
+    """inv_1 with A low (one off nfet) must leak within 2x of the kit's hd inv_1 in that state, scaled by the nfet
+    width (tt): what is wrong, or []."""
+    inv = library.cells(["inv_1"])[0]
     (ours,) = _leakage(inv, nets[inv.name], TT, ["A"], ["Y"], [(0,)], tmp_path / "inv_1")
     kit = CH.kit_cell("sky130_fd_sc_hd__inv_1")
-    theirs = next(float(g.attrs["value"]) for g in kit.find("leakage_power") if g.attrs.get("when") == '"!A"'
-                  or g.attrs.get("when") == "!A")
+    theirs = next(float(g.attrs["value"]) for g in kit.find("leakage_power") if g.attrs.get("when") in ('"!A"', "!A"))
     kit_sp = (library.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
     scale = _nfet_width(nets[inv.name].read_text(), inv.name) / _nfet_width(kit_sp, "sky130_fd_sc_hd__inv_1")
     r = ours / (theirs * scale)
-    if not 0.5 <= r <= 2.0:
-        out.append(f"inv_1 !A tt: {ours:.3g} nW, {r:.2f}x the kit's hd inv_1 ({theirs:.3g} nW) x {scale:.2f}")
-    return out
+    return [] if 0.5 <= r <= 2.0 else \
+        [f"inv_1 !A tt: {ours:.3g} nW, {r:.2f}x the kit's hd inv_1 ({theirs:.3g} nW) x {scale:.2f}"]
 
 
 def test_leakage_positive_and_free_of_gmin(tmp_path, monkeypatch):
@@ -279,9 +282,10 @@ def test_leakage_positive_and_free_of_gmin(tmp_path, monkeypatch):
     junction: +1.8 pA, about 15x), and a supply current taken with the wrong sign (a SimError)."""
     cells = library.cells(["tiehilo_1", "decap_4", "inv_1"])
     nets = extract(cells, tmp_path / "x")
-    assert leakage_problems(tmp_path / "clean", nets) == []
+    assert floor_problems(tmp_path / "floor", nets) == []
+    assert off_state_problems(tmp_path / "clean", nets) == []
     monkeypatch.setattr(CH, "LEAK_GMIN", CH.GMIN_DEFAULT)
-    bad = leakage_problems(tmp_path / "gmin", nets)
+    bad = off_state_problems(tmp_path / "gmin", nets)
     assert len(bad) == 1 and bad[0].startswith("inv_1 !A tt:"), bad
     monkeypatch.undo()
     i_delivered = -0.28e-9                   # inv_1 with A high draws about 0.28 nA: ngspice's i(VPWR) < 0
