@@ -144,3 +144,40 @@ def domino(key: str, branches, style: str = "sleep") -> h.Module:
     _add(mod, NFET_LVT if lvt else NFET, "moutn", s["outn_w"], s["l"], "X", "dyn", "VGND", "VNB")
     _add(mod, PFET_LVT if lvt else PFET, "moutp", s["outp_w"], pl if lvt else s["l"], "X", "dyn", "VPWR", "VPB")
     return mod
+
+
+# ---------------------------------------------------------------------------- clock delay elements (issue 16)
+# Four inverters A -> n1 -> n2 -> n3 -> X. The devices that switch on when A rises (the evaluate edge: stage 1
+# and 3 nfets, stage 2 and 4 pfets) are the fast ones (nfet_01v8_lvt; pfet_01v8 in the dual-Vt element, as the
+# domino cells' output pfet, pfet_01v8_lvt in the low-Vt one); the ones that switch on when A falls (the
+# precharge edge: stage 1 and 3 pfets, stage 2 and 4 nfets) are high-Vt in the dual-Vt element (pfet_01v8_hvt,
+# and nfet_01v8 -- SKY130 has no high-Vt nfet; the domino cells' output nfet is the same device) and low-Vt in
+# the low-Vt element. Sizes are common to both styles: (stage, "n"|"p") -> (W, L) in um.
+DELAY_LL = 0.45      # the long evaluate-edge gates (stage 2 pfet, stage 3 nfet); cells/dly_1/netlist.py: the sweep
+DELAY_WPRE = 0.83    # the precharge-edge devices of stages 1-3
+DELAY_SIZES = {
+    (1, "n"): (0.42, 0.15), (1, "p"): (DELAY_WPRE, 0.35),
+    (2, "n"): (DELAY_WPRE, 0.15), (2, "p"): (0.42, DELAY_LL),
+    (3, "n"): (0.42, DELAY_LL), (3, "p"): (DELAY_WPRE, 0.35),
+    (4, "n"): (0.65, 0.15), (4, "p"): (1.00, 0.35),
+}
+
+
+def delay_element(key: str, style: str, sizes: dict = DELAY_SIZES) -> h.Module:
+    mod = new_cell(key, ("A", "X", *SUPPLY_PORTS))
+    nets = ["A", "n1", "n2", "n3", "X"]
+    for n in nets[1:-1]:
+        internal(mod, n)
+    for s in (1, 2, 3, 4):
+        a, y = nets[s - 1], nets[s]
+        rise_n = s in (1, 3)
+        if style == "lvt":
+            nk, pk = NFET_LVT, PFET_LVT
+        else:
+            nk = NFET_LVT if rise_n else NFET
+            pk = PFET_HVT if rise_n else PFET     # not pfet_01v8_lvt: Magic's lvtn.9 keeps LVTN 0.74 um from HVTP
+        wn, ln = sizes[s, "n"]
+        wp, lp = sizes[s, "p"]
+        _add(mod, nk, f"mn{s}", wn, ln, y, a, "VGND", "VNB")
+        _add(mod, pk, f"mp{s}", wp, lp, y, a, "VPWR", "VPB")
+    return mod

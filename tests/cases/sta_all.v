@@ -3,10 +3,13 @@
 // CLK is low) -> static chain -> a chain of the nine domino gates (evaluate while clk is high; X of
 // one stage is a late-rising input of the next) -> capture flops on CLK falling (end of evaluation);
 // SLEEP of the sleep-switch cells from the `sleep` port; two set/reset flops on clk rising.
-module sta_all (input clk, input rst_n, input set_n, input sleep, input in, input in2,
-                output out, output out5, output q6, output q6_n, output hi, output lo);
+// A clock-delayed domino stage as the adder's (block/adder/README.md): the clock gated by `run` through the
+// static NAND2 (CLK_PG = NAND2(~clk, run) = clk while run = 1), delayed by the two delay elements (dual-Vt,
+// then low-Vt) to clock a domino AND2 on x5, captured on CLK falling like the chain's end.
+module sta_all (input clk, input rst_n, input set_n, input sleep, input in, input in2, input run,
+                output out, output out5, output out10, output q6, output q6_n, output hi, output lo);
   wire ckn, la, lb, n1, n2, n3, q1, q3, q5, q5_n;
-  wire x1, x2, x3, x4, x5, x6, x7, x8, x9;
+  wire x1, x2, x3, x4, x5, x6, x7, x8, x9, x10, ckg, ckd1, ckd2;
   pollen_sc__inv_1 u9 (.A(clk), .Y(ckn));
   pollen_sc__dffr_1 f1 (.CLK(ckn), .D(in), .RESET_B(rst_n), .Q(la));
   pollen_sc__dffs_1 f2 (.CLK(ckn), .D(in2), .SET_B(set_n), .Q(lb));
@@ -26,6 +29,11 @@ module sta_all (input clk, input rst_n, input set_n, input sleep, input in, inpu
   pollen_sc__dao21_1_dvt d9 (.A1(x8), .A2(q1), .B1(q3), .CLK(clk), .X(x9));
   pollen_sc__dffr_2 f3 (.CLK(ckn), .D(x9), .RESET_B(rst_n), .Q(out));
   pollen_sc__dffs_2 f4 (.CLK(ckn), .D(x5), .SET_B(set_n), .Q(out5));
+  pollen_sc__nand2_1 g1 (.A(ckn), .B(run), .Y(ckg));
+  pollen_sc__dly_1 dl1 (.A(ckg), .X(ckd1));
+  pollen_sc__dly_1_lvt dl2 (.A(ckd1), .X(ckd2));
+  pollen_sc__dand2_1 d10 (.A(x5), .B(q1), .CLK(ckd2), .SLEEP(sleep), .X(x10));
+  pollen_sc__dffr_1 f7 (.CLK(ckn), .D(x10), .RESET_B(rst_n), .Q(out10));
   pollen_sc__dffsr_1 f5 (.CLK(clk), .D(out), .RESET_B(rst_n), .SET_B(set_n), .Q(q5), .Q_N(q5_n));
   pollen_sc__dffsr_2 f6 (.CLK(clk), .D(q5_n), .RESET_B(rst_n), .SET_B(set_n), .Q(q6), .Q_N(q6_n));
   pollen_sc__tiehilo_1 u4 (.HI(hi), .LO(lo));

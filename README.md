@@ -58,6 +58,7 @@ shared layers below them.
 | `pollen_audit/flow/template.py`, `TEMPLATE.md` | the cell template: one definition read by every generator |
 | `cells/<name>/` | one folder per cell: `<name>.stick` (layout source), `netlist.py` (Hdl21 schematic), `<name>.v` (Verilog model), `cell.toml` (kind, kit's nearest cell) |
 | `cells/STICK.md`, `pollen_audit/flow/stick.py`, `cellroute.py` | the stick diagram format, the stick -> Magic `.mag` converter, and the in-cell router that turns a skeleton (`.skel`) into a stick |
+| `pollen_audit/flow/sweep_static.py` | the sizing sweeps of issue 16's static cells (nand2_1, dly_1, dly_1_lvt): each point drawn as a stick, extracted and measured as `characterize` does; `--write` writes the committed stick |
 | `pollen_audit/flow/signoff.py`, `extraction.py`, `pexsim.py`, `seqsim.py`, `dominosim.py` | `pollen-audit signoff`: per-cell DRC, LVS, extracted simulation (logic, flops, domino) and the abutment array; extractions kept current by key |
 | `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
 | `pollen_audit/flow/margins.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) |
@@ -76,6 +77,7 @@ shared layers below them.
 | support | inv_1, inv_4, buf_4, tiehilo_1, welltap, fill_1, fill_2, decap_4 | signed off (both DRC decks, LVS, PEX tt/ss), Liberty and datasheets |
 | domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points |
 | flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss), Liberty (clk-Q, async arcs, setup/hold/recovery/removal, min pulse width) and datasheets; the router keeps two on-track access points per pin |
+| static, issue 16 | nand2_1 (the adder's clock gate), dly_1 (dual-Vt clock delay element), dly_1_lvt (low-Vt) | signed off (both DRC decks, LVS, PEX tt/ss); abutment clean; every pin 2+ on-track access points; sized by `python -m pollen_audit.flow.sweep_static` (the sweep in each `netlist.py`): nand2_1 1.17x hs nand2_1's delay at equal area (P1), the delay elements 0.55 / 0.34 ns rising at tt |
 
 The flops are 22-28 sites, 1.33x-1.46x the kit's nearest flop's area, against a 1.15x target that is not
 met: every device is 0.42 um wide (the x2 flops have two 0.42 um output fingers, weaker than the kit's x2),

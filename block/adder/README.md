@@ -82,6 +82,16 @@ For bit i (0..7), with no carry-in (the reference has none):
 - The sleep-switch adder uses the dual-Vt delay element: with the clock gated high, each inverter's off
   device is the one on the precharge (falling) edge, which is high-Vt, so the delay element needs no sleep
   switch.
+- The delay elements (`cells/dly_1`, `cells/dly_1_lvt`, issue 16; sizing in their `netlist.py`): four inverters,
+  the same sizes in both styles, the delay in two long (0.45 um) evaluate-edge devices, the precharge-edge
+  devices short, so both are asymmetric already (rise delayed, fall faster, which shortens the hazard window
+  above). Target: the dual-Vt element delays the rising (evaluate) edge by about 0.5 ns at tt, so a chain of
+  two covers the 0.8 ns of `t(CLK_PG->P/G) + 3 t(AO21) + t(inv)` with room for wires and fan-out. Extracted
+  (R+C), tt, 0.05 ns input slew / 5 fF, rise / fall: `dly_1` 0.55 / 0.39 ns, `dly_1_lvt` 0.34 / 0.19 ns (its
+  pfets are low-Vt, `dly_1`'s evaluate-edge pfets are `pfet_01v8`: Magic's lvtn.9 keeps LVTN 0.74 um from
+  HVTP). Two elements are then 1.1 ns in the dual-Vt adders and 0.68 ns in the low-Vt one, whose gates are
+  faster too; the same chain length keeps the three netlists alike, STA says whether the low-Vt adder
+  needs a third.
 
 ### Cells
 
@@ -92,13 +102,13 @@ For bit i (0..7), with no carry-in (the reference has none):
 | C group generate (AO21) | `dao21_1_lvt` | `dao21_1_dvt` | `dao21_1_dvt` (no switch) | yes |
 | C group propagate (AND2) | `dand2_1_lvt` | `dand2_1_dvt` | `dand2_1_dvt` (no switch) | to add |
 | S (AO22, XOR) | `dao22_1_lvt` | `dao22_1_dvt` | `dao22_1` | only `dao22_1` |
-| delay element | low-Vt (kit analogue `clkdlybuf4s50_1`) | dual-Vt (`dlygate4sd3_1`) | dual-Vt | to add, both |
-| clock gate `CLK_PG` | static `nand2_1` (or an integrated clock gate) | same | same | to add |
+| delay element | `dly_1_lvt` (kit analogue `clkdlybuf4s50_1`) | `dly_1` (`dlygate4sd3_1`) | `dly_1` | yes, both |
+| clock gate `CLK_PG` | static `nand2_1` (or an integrated clock gate) | same | same | yes |
 | inverters, SLEEP buffer | `inv_1`, `buf_4` | same | same | yes |
 | flops, sleep controller | `dffr_1` (RESET_B tied high), `dffs_1` | same | same | yes |
 
 To add (each through sign-off, views and margins, sized as the cells issue asks): `dand2_1_lvt`,
-`dand2_1_dvt`, `dao22_1_lvt`, `dao22_1_dvt`, the two delay elements, a static `nand2_1`. Common devices keep
+`dand2_1_dvt`, `dao22_1_lvt`, `dao22_1_dvt` (the two delay elements and `nand2_1` are in: below). Common devices keep
 the sizes of the sleep-switch cells; the three adders use one netlist written by one generator (only the
 cell names change), so their shapes are the same by construction.
 
