@@ -25,11 +25,20 @@ swing:
   | 0.865 | 1 | 3 | 80.8 / 57.4 | 230.4 / 168.2 | 3.23 |
   | 0.865 | 1.1 | 3 | 76.1 / 57.9 | 217.8 / 168.7 | 3.32 |
   | 0.865 | 1.27 | 3 | 69.8 / 58.8 | 201.3 / 169.6 | 3.46 |
+With the poly contacts lower (yc, default 1.44) the pfet can grow to 1.30, where the nwell (from y 1.55,
+0.18 around p diffusion, diff/tap.8) stops it (1.38 at yc 1.33 fails that rule):
+  .venv/bin/python -m pollen_audit.flow.sweep_static nand2_1 --points wn=0.75,wp=1.3,yc=1.4 wn=0.8,wp=1.3,yc=1.4
+  | wn | wp | yc | sites | P1 rise / fall ps | P2 rise / fall ps | cap fF |
+  |---|---|---|---|---|---|---|
+  | 0.75 | 1.3 | 1.4 | 3 | 67.1 / 64.6 | 197.0 / 185.9 | 3.33 |
+  | 0.8 | 1.3 | 1.4 | 3 | 67.9 / 61.7 | 197.8 / 177.9 | 3.40 |
+  | 0.75 | 1.38 | 1.33 | 3 | 65.9 / 64.8 | 193.2 / 185.8 | 3.41 |   (fails diff/tap.8)
 Chosen: Wn 0.75 (two in series), Wp 1.27 (one per input) -- the smallest worst delay of the sweep: P1 68.0 ps
 = 1.17x hs (58.2), P2 199.4 ps = 1.09x (182.8), input cap 3.31 fF = 1.16x. The 1.0x goal is not reached at
 equal area: the rise is the worse edge at every point, and 1.27 um is the tallest pfet the template's band
-leaves above the poly contacts (p diffusion from y 1.76); a second p finger per input needs a fourth site.
-n 0.865 (the tallest n strip) buys fall only.
+leaves above the poly contacts at y 1.44 (p diffusion from y 1.76), and lowering the contacts buys 1 % (1.30
+um, the nwell's limit: 67.1 ps); a second p finger per input needs a fourth site. n 0.865 (the tallest n
+strip) buys fall only. Liberty (characterize, tt): P1 68.0 / 64.3 ps, P2 198.1 / 183.9 ps, A/B 3.21 / 3.31 fF.
 """
 import sys
 from pathlib import Path

@@ -35,20 +35,22 @@ def _f(v: float) -> str:
 
 
 # ----------------------------------------------------------------------------- nand2_1
-def nand2_1(wn: float = 0.75, wp: float = 1.1) -> str:
+def nand2_1(wn: float = 0.75, wp: float = 1.27, yc: float = 1.44) -> str:
     """Three sites, contacted pitch 0.43 (contact 0.17 + 2 x licon.11 0.055 + gate 0.15).
 
     n: VGND 0.29 | A 0.505 | (no contact) | B 0.935 | Y 1.15 -- B next to the output, the faster input
     p: VPWR 0.29 | A 0.505 | Y 0.72 | B 0.935 | VPWR 1.15
-    Poly contacts at y 1.44 outside the gates (A at 0.38, B at 1.06); Y is the p drain column at x 0.72
+    Poly contacts at y = yc (1.44; lower leaves room for a taller pfet) outside the gates (A at 0.38, B at 1.06); Y is the p drain column at x 0.72
     joined to the n drain by a li1 bar under B's pin."""
     n1, p0 = round(0.30 + wn, 3), round(3.03 - wp, 3)
-    if n1 > 1.165 + 1e-9 or p0 < 1.76 - 1e-9:
-        raise ValueError(f"wn {wn} (<= 0.865) / wp {wp} (<= 1.27) do not fit")
-    ncut = _f(min(n1 - 0.04, 0.96))
+    n_max = round(yc - 0.085 - 0.19, 3)                   # licon.14
+    p_min = max(round(yc + 0.085 + 0.235, 3), 1.73)       # licon.9 + psdm.5a; nwell (from 1.55) encloses by 0.18
+    if n1 > n_max + 1e-9 or p0 < p_min - 1e-9 or yc < 1.295:
+        raise ValueError(f"wn {wn} (<= {n_max - 0.30:.3f}) / wp {wp} (<= {3.03 - p_min:.3f}) do not fit at yc {yc}")
+    ncut = _f(math.floor(round(min(n1 - 0.04, 0.96, yc - 0.415) * 100, 6)) / 100)   # n cuts' li1 0.17 under the pins and the contacts' pads
     pcut = _f(max(p0 + 0.04, 2.0))
     return f"""# pollen_sc__nand2_1: static 2-input NAND, Wn {_f(wn)} (two in series) / Wp {_f(wp)} (two in parallel), L 0.15,
-# three sites. Drawn by pollen_audit/flow/sweep_static.py (nand2_1 wn={_f(wn)} wp={_f(wp)}); the sweep is in netlist.py.
+# three sites. Drawn by pollen_audit/flow/sweep_static.py (nand2_1 wn={_f(wn)} wp={_f(wp)}{'' if yc == 1.44 else f' yc={_f(yc)}'}); the sweep is in netlist.py.
 # Columns (contacted pitch 0.43): n: VGND 0.29 | A 0.505 | B 0.935 | Y 1.15;  p: VPWR 0.29 | A 0.505 | Y 0.72 | B 0.935 | VPWR 1.15.
 # A on the x = 0.24 track, B on x = 1.20, Y the drain column at x = 0.72 (met1 tracks 1.295, 1.665).
 cell pollen_sc__nand2_1
@@ -57,10 +59,10 @@ diff n 0.145 1.295 0.3 {_f(n1)}
 diff p 0.145 1.295 {_f(p0)} 3.03
 poly 0.505,0.17 0.505,3.16               # A
 poly 0.935,0.17 0.935,3.16               # B
-poly w=0.27 0.38,1.44 0.58,1.44          # A's stub to its poly contact
-pcont 0.38 1.44
-poly w=0.27 0.86,1.44 1.06,1.44          # B's stub to its poly contact
-pcont 1.06 1.44
+poly w=0.27 0.38,{_f(yc)} 0.58,{_f(yc)}          # A's stub to its poly contact
+pcont 0.38 {_f(yc)}
+poly w=0.27 0.86,{_f(yc)} 1.06,{_f(yc)}          # B's stub to its poly contact
+pcont 1.06 {_f(yc)}
 conts n 0.29 0.34 {ncut}                     # n source (VGND), clear of A's pin
 li 0.29,0 0.29,0.5
 conts n 1.15 0.34 {ncut}                     # n drain (Y), clear of B's pin
@@ -73,9 +75,9 @@ li 0.72,0.785 0.72,3.04                  # Y column
 rect li 0.635 0.785 1.235 0.955          # Y bar to the n drain, under B's pin
 li 1.15,0.29 1.15,0.87
 li 0.24,1.21 0.24,1.75                   # A's pin column
-li 0.24,1.44 0.38,1.44
+li 0.24,{_f(yc)} 0.38,{_f(yc)}
 li 1.2,1.21 1.2,1.75                     # B's pin column
-li 1.06,1.44 1.2,1.44
+li 1.06,{_f(yc)} 1.2,{_f(yc)}
 pin A 0.155 1.21 0.325 1.75 dir=input
 pin B 1.115 1.21 1.285 1.75 dir=input
 pin Y 0.635 1.13 0.805 1.85 dir=output
