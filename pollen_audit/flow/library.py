@@ -3,7 +3,7 @@
 cells/<dir>/<dir>.stick   stick diagram (layout source)
 cells/<dir>/netlist.py    Hdl21 schematic (LVS source, exported by pollen_audit.flow.schematic)
 cells/<dir>/<dir>.v       Verilog functional model
-cells/<dir>/cell.toml     kind (logic|seq|domino|tie|decap|tap|fill) and the kit's nearest cell
+cells/<dir>/cell.toml     kind (logic|seq|domino|tie|decap|tap|fill), the kit's nearest cell, role (delay)
 """
 from __future__ import annotations
 
@@ -56,6 +56,11 @@ class CellSource:
     @property
     def kit(self) -> str | None:
         return self.meta.get("kit")
+
+    @property
+    def role(self) -> str | None:
+        """cell.toml ``role``: e.g. "delay" for a clock delay element (a logic cell that is meant to be slow)."""
+        return self.meta.get("role")
 
     @cached_property
     def sites(self) -> int:

@@ -222,16 +222,21 @@ def hs_figures(key: str) -> dict:
     return out
 
 
-def point(key: str, params: dict, work: Path) -> dict:
-    """Draw, convert, extract and measure one sweep point."""
-    text = GENERATORS[key](**params)
+def draw_and_extract(key: str, text: str, params: dict, work: Path) -> tuple:
+    """One sweep point's stick ``text`` written into its own folder under ``work``, converted and extracted
+    (R+C): (netlist, cell name, folder). Shared by every sizing sweep (this module, ``sweep_static``)."""
     folder = work / "_".join(f"{k}{v:g}" for k, v in params.items())
     folder.mkdir(parents=True, exist_ok=True)
     st = folder / f"{key}.stick"
     st.write_text(text)
     mag = stick.convert(st, folder / "mag")
     name = f"pollen_sc__{key}"
-    net = magic.extract_pex(mag.parent, name, folder / f"{name}.spice")
+    return magic.extract_pex(mag.parent, name, folder / f"{name}.spice"), name, folder
+
+
+def point(key: str, params: dict, work: Path) -> dict:
+    """Draw, convert, extract and measure one sweep point."""
+    net, name, folder = draw_and_extract(key, GENERATORS[key](**params), params, work)
     out = "X" if key.startswith("buf") else "Y"
     return measure(net, name, "A", out, not key.startswith("buf"), folder / "sim")
 

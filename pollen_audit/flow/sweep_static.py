@@ -22,9 +22,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from . import characterize as CH, library, stick, targets
+from . import characterize as CH, library, sizing, targets
 from ..formats import liberty
-from ..tools import magic
 
 NFET, NLVT = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"
 PFET, PHVT, PLVT = "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_lvt"
@@ -248,13 +247,7 @@ def kit_figures(key: str) -> dict:
 
 def point(key: str, params: dict, work: Path) -> dict:
     text = GENERATORS[key](**params)
-    folder = work / "_".join(f"{k}{v:g}" for k, v in params.items())
-    folder.mkdir(parents=True, exist_ok=True)
-    st = folder / f"{key}.stick"
-    st.write_text(text)
-    mag = stick.convert(st, folder / "mag")
-    name = f"pollen_sc__{key}"
-    net = magic.extract_pex(mag.parent, name, folder / f"{name}.spice")
+    net, name, folder = sizing.draw_and_extract(key, text, params, work)
     res = measure(net, name, key, folder / "sim")
     res["sites"] = int(text.split("\nsites ", 1)[1].split()[0])
     return res

@@ -8,7 +8,8 @@ P1 = 0.05 ns input slew / 5 fF load and P2 = 0.2 ns / 20 fF (bilinear in the tab
 - domino (sleep-switch cells): delay = the worse of CLK->X evaluate (cell_rise) and every data pin -> X, over
   the hs static cell's worst input -> X (cell_rise and cell_fall): <= 0.7x; area <= 1.15x.
 - flops: CLK->Q rise and fall <= 1.0x; setup + CLK->Q <= 1.0x; D capacitance <= 1.2x; area <= 1.0x.
-- inv/buf: worst A->Y/X delay <= 1.0x; area <= 1.0x.
+- inv/buf and the other static logic cells (nand2_1): worst input->output delay <= 1.0x; area <= 1.0x
+  (clock delay elements, cell.toml role = "delay", have no such goal).
 - characterizer against the kit's own Liberty (reports/char_vs_kit.json): max delay error <= 5 %.
 - views-check on our library (reports/views-check.json): 0 errors.
 - run times (reports/timings.json): `make audit` <= 15 min on 8 cores, CI (`make test`) <= 20 min on 2 cores;
@@ -163,7 +164,7 @@ def library_figures(ours: liberty.LibertyFile, hs: liberty.LibertyFile) -> list[
             out.append(_ratio(f"flop_d_cap.{base}", f"{c.name}: D capacitance vs {kit}", "flop_d_cap",
                               pin_cap(mine, "D") if mine else None, pin_cap(theirs, "D") if theirs else None, src, "pF"))
             out.append(_area(c, mine, theirs, kit, "flop_area", src))
-        elif c.kind == "logic" and kit:
+        elif c.kind == "logic" and kit and c.role != "delay":   # a delay element is meant to be slow: no goal
             for pn, pt in POINTS.items():
                 a = b = None
                 if mine is not None and theirs is not None:
