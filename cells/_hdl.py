@@ -95,7 +95,26 @@ NFET_LVT = prim.NMOS_1p8V_LOW     # sky130_fd_pr__nfet_01v8_lvt
 PFET_HVT = prim.PMOS_1p8V_HIGH    # sky130_fd_pr__pfet_01v8_hvt
 PFET_LVT = prim.PMOS_1p8V_LOW     # sky130_fd_pr__pfet_01v8_lvt (minimum L 0.35 in the kit's models)
 
-# Common transistor sizes (um), the same in every domino cell and style.
+# Common transistor sizes (um). DOMINO_SIZES is the library's first sizing (issue 6); DOMINO_SIZING holds
+# the sizes chosen by simulation per function (issue 15), over DOMINO_SIZES. The three styles of a function
+# (dand4_1, dand4_1_lvt, dand4_1_dvt) read the same entry, so they share the sizes of their common devices
+# (the paper's rule). Lengths: *_l (default "l"; lvt pfets "l_plvt").
+#
+# How DOMINO_SIZING was chosen (each sleep cell's netlist.py has its sweep and figures):
+# ``python -m pollen_audit.flow.domino_sweep CELL --base k=v ... --set k=v1,v2 ...`` runs the schematic in
+# ngspice at tt, 1.80 V, 25 C (wiring estimated as 0.7 fF on dyn and on X) and gives the delay as the targets
+# read it (the worse of CLK->X evaluation and every data pin->X, 50 %-50 %, at P1 0.05 ns / 5 fF and P2
+# 0.2 ns / 20 fF), the margins check's noise immunity (NI) and the sleep entry. The rule: the fastest sizes
+# whose NI stays within 10 % of the issue-6 cell's (reports/margins.md, 25 C). What bounds them:
+# - evaluation + foot width: 0.82 is the most the template leaves (diffusion from y 0.37, so that lvtn stays
+#   0.19 off VGND, to 1.19 under the poly-contact row at y 1.475 that feeds the input pin bars);
+# - output pfet: 1.15 keeps the lvt version's p diffusion (top 2.96) 0.235 from that row;
+# - fingers: a second finger per evaluation device needs a longer diffusion row (area) and lowers NI further
+#   (AND2 / AND4 with three 0.9 um fingers per evaluation device and a 3.5 um output pfet: 65-101 ps at P1,
+#   NI 0.74-0.89 V, below every floor);
+# - keeper: the weakest whose NI keeps the floor (it fights every evaluation while X is low);
+# - sleep switch: L 0.40 (a weaker switch at the noise voltage, as the paper's high-Vt one) buys NI back for
+#   the stacks it limits (AND2, AND4), at 250 ps sleep entry instead of 200 ps (tt).
 DOMINO_SIZES = {
     "eval_w": 0.58,    # evaluation stack and foot (nfet_01v8_lvt): lvtn stays 0.19 off VGND (lvtn.2)
     "pre_w": 0.60,     # precharge pfet
@@ -106,6 +125,29 @@ DOMINO_SIZES = {
     "l": 0.15,
     "l_plvt": 0.35,    # pfet_01v8_lvt cannot be shorter
 }
+DOMINO_SIZING = {
+    "and2": {"eval_w": 0.82, "pre_w": 0.42, "keep_w": 0.42, "sleep_w": 0.42, "sleep_l": 0.40,
+             "outn_w": 0.42, "outp_w": 1.15},
+    "ao21": {"eval_w": 0.82, "pre_w": 0.50, "keep_w": 0.50, "sleep_w": 0.42, "sleep_l": 0.40,
+             "outn_w": 0.42, "outp_w": 1.15},
+    "ao22": {"eval_w": 0.82, "pre_w": 0.50, "keep_w": 0.50, "sleep_w": 0.42, "sleep_l": 0.40,
+             "outn_w": 0.42, "outp_w": 1.15},
+    "or4": {"eval_w": 0.82, "pre_w": 0.60, "keep_w": 0.60, "sleep_w": 0.42, "sleep_l": 0.40,
+            "outn_w": 0.42, "outp_w": 1.15},
+    "and4": {"eval_w": 0.82, "pre_w": 0.42, "keep_w": 0.42, "sleep_w": 0.42, "sleep_l": 0.40,
+             "outn_w": 0.42, "outp_w": 1.15},
+}
+
+
+def domino_function(key: str) -> str:
+    """The function a domino cell key implements: dand4_1, dand4_1_lvt -> and4."""
+    import re
+    return re.sub(r"^d|_\d+(_lvt|_dvt)?$", "", key)
+
+
+def domino_sizes(key: str) -> dict:
+    """The sizes (um) of the domino cell ``key``: DOMINO_SIZES with its function's DOMINO_SIZING entry."""
+    return {**DOMINO_SIZES, **DOMINO_SIZING.get(domino_function(key), {})}
 
 
 def domino(key: str, branches, style: str = "sleep") -> h.Module:
@@ -116,7 +158,7 @@ def domino(key: str, branches, style: str = "sleep") -> h.Module:
     ``style``: "sleep" (sleep-switch dual-Vt, Fig. 3), "dvt" (standard dual-Vt, Fig. 2(b)),
     "lvt" (low-Vt, Fig. 2(a)). Ports: inputs in order of first appearance, CLK, [SLEEP], X, supplies.
     """
-    s = DOMINO_SIZES
+    s = domino_sizes(key)
     ins = []
     for b in branches:
         for p in b:
@@ -128,8 +170,8 @@ def domino(key: str, branches, style: str = "sleep") -> h.Module:
     internal(mod, "f")
     lvt = style == "lvt"
     pk, pl = (PFET_LVT, s["l_plvt"]) if lvt else (PFET_HVT, s["l"])
-    _add(mod, pk, "mpre", s["pre_w"], pl, "dyn", "CLK", "VPWR", "VPB")
-    _add(mod, pk, "mkeep", s["keep_w"], pl, "dyn", "X", "VPWR", "VPB")
+    _add(mod, pk, "mpre", s["pre_w"], max(pl, s.get("pre_l", pl)), "dyn", "CLK", "VPWR", "VPB")
+    _add(mod, pk, "mkeep", s["keep_w"], max(pl, s.get("keep_l", pl)), "dyn", "X", "VPWR", "VPB")
     _add(mod, NFET_LVT, "mfoot", s["eval_w"], s["l"], "f", "CLK", "VGND", "VNB")
     for bi, b in enumerate(branches):
         top = "dyn"
@@ -140,7 +182,7 @@ def domino(key: str, branches, style: str = "sleep") -> h.Module:
             _add(mod, NFET_LVT, f"meval{bi}_{j}", s["eval_w"], s["l"], top, p, bot, "VNB")
             top = bot
     if style == "sleep":
-        _add(mod, NFET, "msleep", s["sleep_w"], s["l"], "dyn", "SLEEP", "VGND", "VNB")
+        _add(mod, NFET, "msleep", s["sleep_w"], s.get("sleep_l", s["l"]), "dyn", "SLEEP", "VGND", "VNB")
     _add(mod, NFET_LVT if lvt else NFET, "moutn", s["outn_w"], s["l"], "X", "dyn", "VGND", "VNB")
     _add(mod, PFET_LVT if lvt else PFET, "moutp", s["outp_w"], pl if lvt else s["l"], "X", "dyn", "VPWR", "VPB")
     return mod

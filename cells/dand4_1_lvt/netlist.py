@@ -15,7 +15,9 @@ Device roles (fixed by the library owner; SKY130 has no high-Vt nfet):
   evaluation meval* nfet_01v8_lvt  inputs, dyn -> f
   out nfet   moutn  nfet_01v8_lvt  dyn, X -> VGND
   out pfet   moutp  pfet_01v8_lvt  dyn, X -> VPWR   (L 0.35)
-Sizes: cells/_hdl.py DOMINO_SIZES (common to every domino cell and style).
+Sizing (issue 15): cells/_hdl.py DOMINO_SIZING["and4"], the same as dand4_1 for every common device
+  (the paper's rule: a fair three-way comparison); the sweep that chose them is in cells/dand4_1/netlist.py.
+  Every pfet is L 0.35 (the kit's minimum for pfet_01v8_lvt).
 
 Foot: yes. The stack has a clocked nfet_01v8_lvt foot (mfoot) between the evaluation network and
 VGND, as the paper's gates have: the inputs of a first-stage gate come from static logic or flops and

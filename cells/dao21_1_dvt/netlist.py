@@ -15,7 +15,8 @@ Device roles (fixed by the library owner; SKY130 has no high-Vt nfet):
   evaluation meval* nfet_01v8_lvt  inputs, dyn -> f
   out nfet   moutn  nfet_01v8      dyn, X -> VGND
   out pfet   moutp  pfet_01v8      dyn, X -> VPWR
-Sizes: cells/_hdl.py DOMINO_SIZES (common to every domino cell and style).
+Sizing (issue 15): cells/_hdl.py DOMINO_SIZING["ao21"], the same as dao21_1 for every common device
+  (the paper's rule: a fair three-way comparison); the sweep that chose them is in cells/dao21_1/netlist.py.
 
 Foot: yes. The stack has a clocked nfet_01v8_lvt foot (mfoot) between the evaluation network and
 VGND, as the paper's gates have: the inputs of a first-stage gate come from static logic or flops and

@@ -16,7 +16,19 @@ Device roles (fixed by the library owner; SKY130 has no high-Vt nfet):
   sleep      msleep nfet_01v8      SLEEP, dyn -> VGND
   out nfet   moutn  nfet_01v8      dyn, X -> VGND
   out pfet   moutp  pfet_01v8      dyn, X -> VPWR
-Sizes: cells/_hdl.py DOMINO_SIZES (common to every domino cell and style).
+Sizing (issue 15; um, L 0.15 unless given): cells/_hdl.py DOMINO_SIZING["ao22"], shared by dao22_1 only.
+  evaluation + foot nfet_01v8_lvt 0.82 (one finger each); precharge 0.5; keeper 0.5 (keeper/evaluation
+  width ratio 0.61); sleep switch nfet_01v8 0.42, L 0.40; output nfet 0.42, output pfet 1.15.
+Sweep: python -m pollen_audit.flow.domino_sweep dao22_1 --base k=v ... --set k=v1,v2 ... (the method,
+  the sizes of issue 6 and the limits every domino cell shares: cells/_hdl.py, above DOMINO_SIZING).
+  Figures P1 / P2 ps, NI V:
+  issue-6 sizes                                  164.6 / 329.8   NI 0.969
+  evaluation 0.82, precharge 0.50, output pfet 1.15, sleep L 0.40; keeper 0.42 / 0.50 / 0.60:
+    117.6 / 229.4 NI 0.880;  121.5 / 239.8 NI 0.906  <- chosen;  126.8 / 253.7 NI 0.938
+  The noise-immunity floor is 0.9x the issue-6 cell's (reports/margins.md, 25 C): 0.878 V (issue 6: 0.975 V).
+Measured on the R+C extraction (pollen-audit characterize --cells dao22_1 --corners tt_025C_1v80
+  --lib-dir build/scratch_lib, ratios as pollen_audit/flow/targets.py): P1 146 ps (0.88x hs a22o_1 166 ps), P2
+  281 ps (1.05x, 268 ps); 10 sites (1.43x hs a22o_1's 7; issue 6: 1.27x / 1.52x, 13 sites)
 
 Foot: yes. The stack has a clocked nfet_01v8_lvt foot (mfoot) between the evaluation network and
 VGND, as the paper's gates have: the inputs of a first-stage gate come from static logic or flops and

@@ -695,7 +695,14 @@ def _report(rep: Report, cells, res: dict, sims: dict, wall_s: float) -> None:
         "leakage saved changes by orders of magnitude, so the break-even counts do too",
         "noise immunity: the sleep switch is a regular-Vt nfet_01v8 (SKY130 has no high-Vt nfet) and takes the "
         "same noise on its gate; where that switch turns on before the low-Vt stack conducts enough, it sets "
-        "the noise immunity (the paper's high-Vt sleep switch did not)",
+        "the noise immunity (the paper's high-Vt sleep switch did not). The trade of issue 15: the sleep cells "
+        "were sized for speed (evaluation devices 0.82 um instead of 0.58, keepers 0.42-0.60 um instead of 0.60, "
+        "output pfet 1.15 um instead of 1.00), which lowers the noise immunity; a longer sleep switch (L 0.40 "
+        "instead of 0.15, weaker at the noise voltage as a high-Vt switch would be) buys part of it back, and "
+        "each sleep cell's keeper was chosen so that its noise immunity stays within 10 % of the issue-6 cell's "
+        "at 25 C (the sweep and its figures are in each cell's netlist.py). The _lvt and _dvt cells share the "
+        "new sizes (the paper's rule) but have no sleep switch to trade: their noise immunity falls with the "
+        "keeper",
         "the _lvt cells' pfets are 0.35 um long (the kit's minimum for pfet_01v8_lvt); every other common "
         "transistor has the same size in the three styles",
     ]

@@ -60,6 +60,7 @@ shared layers below them.
 | `pollen_audit/flow/signoff.py`, `extraction.py`, `pexsim.py`, `seqsim.py`, `dominosim.py` | `pollen-audit signoff`: per-cell DRC, LVS, extracted simulation (logic, flops, domino) and the abutment array; extractions kept current by key |
 | `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
 | `pollen_audit/flow/margins.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) |
+| `pollen_audit/flow/domino_sweep.py` | pre-layout sizing sweep of a domino cell (`python -m pollen_audit.flow.domino_sweep CELL --set key=v1,v2`): delay at P1/P2 as the targets read it, noise immunity as margins defines it, sleep entry |
 | `pollen_audit/flow/block.py`, `block/` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS, OpenSTA tt/ss with the timing gate (`reports/block.md`) |
 | `pollen_audit/flow/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
 | `platform/pollen_sc/` | our OpenROAD-flow-scripts platform (tech LEF and tracks generated from `template.py` at run time, tap columns, met1 rail power grid) |
@@ -72,7 +73,7 @@ shared layers below them.
 | group | cells | state |
 |---|---|---|
 | support | inv_1, inv_4, buf_4, tiehilo_1, welltap, fill_1, fill_2, decap_4 | signed off (both DRC decks, LVS, PEX tt/ss), Liberty and datasheets |
-| domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points |
+| domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points; sized by simulation per function (`cells/_hdl.py` DOMINO_SIZING, the sweep in each cell's `netlist.py`), one n-diffusion row per cell: 7-10 sites, 1.29x-1.43x the hs cell of the same function |
 | flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss), Liberty (clk-Q, async arcs, setup/hold/recovery/removal, min pulse width) and datasheets; the router keeps two on-track access points per pin |
 
 The flops are 22-28 sites, 1.33x-1.46x the kit's nearest flop's area, against a 1.15x target that is not

@@ -46,3 +46,19 @@ conts n 0.48
 ...
 pin A 0.155 1.13 0.325 1.85 dir=input
 ```
+
+## One diffusion row for many devices (the domino cells)
+
+A row of devices that share diffusion is drawn as overlapping `diff` boxes, each with its own height and
+device type: a gate is formed where a poly crosses a box and takes that box's `fet=` type, so a box must
+not reach under another box's gate. The domino cells (issue 15) put every nfet in one row this way, e.g.
+`cells/dand4_1/dand4_1.stick`: a 0.42 um `nfet_01v8` box (X | output nfet | VGND), a 0.82 um
+`nfet_01v8_lvt` box (VGND | CLK D C B A | dyn) and a 0.42 um `nfet_01v8` box (dyn | SLEEP | VGND) that
+overlap at the shared contact columns. Rules that set the spacing in such a row: a poly leaving a short box
+keeps 0.075 um from the taller box next to it (poly.4); a regular-Vt gate keeps 0.415 um across diffusion
+from a low-Vt gate (Magic's lvtn.3b) and 0.36 um otherwise (lvtn.3a); lvt and hvt boxes stop 0.37 um from
+the row edge, so that the implant Magic grows 0.18 um round their gates stays 0.19 um off it (lvtn.2 and
+hvtp spacing across flipped rows). A gate longer than
+0.15 um is a `poly w=L` path over the box (the sleep switch, L 0.40) or a `rect poly` (the lvt pfets,
+L 0.35), with a 0.15 um poly to its contact where the wide one would crowd a neighbour. No new statement
+was needed for this.
