@@ -127,3 +127,22 @@ def test_margins_all_domino_cells_pass(tmp_path):
             if r["style"] == "lvt":
                 dvt = name.replace("_lvt", "_dvt")
                 assert r["leak_max_A"] > res[dvt]["leak_max_A"], (t, name)
+
+
+def test_leakage_nodeset_sets_the_dynamic_node(tmp_path):
+    """The leakage op's nodesets: X and, opposite, the dynamic node found at the output pfet's gate of the
+    extraction (without it, Newton settled dand2_1's awake 00 state at -40 C on the unstable point between
+    the keeper's two states: X 1.71 V, 3.2 uA)."""
+    net = tmp_path / "c.spice"
+    net.write_text(".subckt pollen_sc__c A CLK X VGND VPWR VNB VPB\n"
+                   "X0 a_1_2.t1 CLK.t1 VPWR.t0 VPB.t1 sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15\n"
+                   "X1 VPWR.t2 a_1_2.t5 X.t1 VPB.t0 sky130_fd_pr__pfet_01v8 w=1.15 l=0.15\n"
+                   "X2 X.t0 a_1_2.t4 VGND.t0 VNB.t0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
+    assert margins.dyn_node(net) == "a_1_2.t5"
+    c = margins.DCell("pollen_sc__c", "c", net, ["A"], False, [["A"]], dyn="a_1_2.t5",
+                      ports=["A", "CLK", "X", "VGND", "VPWR", "VNB", "VPB"])
+    d = margins.Deck(1.8)
+    p = d.inst(c, "leak", {}, shared={"A": "0", "CLK": "lk_clk"}, nodeset_x=0.0)
+    assert f".nodeset v({p}_x)=0" in d.lines and f".nodeset v(x{p}.a_1_2.t5)=1.8" in d.lines
+    net.write_text(net.read_text().replace("X.t1", "Y.t1"))
+    assert margins.dyn_node(net) is None

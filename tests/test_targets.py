@@ -83,3 +83,19 @@ def test_ci_turns_skip_and_xfail_into_failures(tmp_path):
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                         str(REPO / "tests/cases/skip_probe.py")], cwd=REPO, capture_output=True, text=True, env=env)
     assert p.returncode == 0 and "1 skipped" in p.stdout and "1 xfailed" in p.stdout, p.stdout
+
+
+def test_ours_option_reads_another_liberty(tmp_path):
+    """--ours: the figures come from the given Liberty (e.g. a characterize --lib-dir scratch file), which
+    the report names; a cell missing from it is 'not measured'."""
+    src = targets.OUR_LIB.read_text()
+    start = src.index('cell ("pollen_sc__dand4_1")')
+    end = src.index('cell ("', start + 10)
+    lib = tmp_path / "pollen_sc__tt_025C_1v80.lib"
+    lib.write_text(src[:start] + src[end:])
+    rc = cli.main(["targets", "--ours", str(lib), "--targets-md", str(tmp_path / "T.md"), "--out", str(tmp_path / "r")])
+    assert rc == 1
+    js = json.loads((tmp_path / "r" / "targets.json").read_text())
+    assert str(lib) in json.dumps(js)
+    md = (tmp_path / "T.md").read_text()
+    assert "domino_delay.dand4_1.P1" in md and "not measured" in _row(md, "domino_delay.dand4_1.P1")

@@ -67,6 +67,7 @@ class DCell:
     func: str = ""            # e.g. "and4"
     style: str = "sleep"      # sleep | dvt | lvt
     ports: list = field(default_factory=list)
+    dyn: str | None = None    # the extraction's node at the output inverter's gate (the dynamic node), if found
 
     def f(self, v) -> int:
         val = dict(zip(self.ins, v))
@@ -91,7 +92,21 @@ def describe(cell, netlist: Path) -> DCell:
     if not Path(netlist).exists():
         raise BadInput(f"{netlist}: extracted netlist missing (run pollen-audit signoff first)")
     return DCell(cell.name, cell.key, Path(netlist), ins, has_sleep, branches, func, style,
-                 pexsim.subckt_ports(netlist, cell.name))
+                 pexsim.subckt_ports(netlist, cell.name), dyn_node(netlist))
+
+
+def dyn_node(netlist: Path) -> str | None:
+    """The node at the gate of the output pfet (a pfet between X and VPWR) of an extracted domino cell:
+    the dynamic node, for the leakage op's nodeset. None when no single such gate is found (e.g. a
+    netlist in another form)."""
+    gates = set()
+    for line in Path(netlist).read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 6 and tok[0][:1] in "Xx" and "pfet" in tok[5]:
+            d, g, s = (t.split(".")[0] for t in (tok[1], tok[2], tok[3]))
+            if {d, s} == {"X", "VPWR"}:
+                gates.add(tok[2])
+    return gates.pop() if len(gates) == 1 else None
 
 
 # ----------------------------------------------------------------------------- deck building
@@ -127,6 +142,8 @@ class Deck:
         self.lines.append(pexsim._instance(f"X{p}", c.name, c.ports, nodes))
         if nodeset_x is not None:
             self.lines.append(f".nodeset v({p}_x)={nodeset_x:.4g}")
+            if c.dyn:        # and the dynamic node opposite (X = 1: discharged), so that Newton starts in the state
+                self.lines.append(f".nodeset v(x{p}.{c.dyn.lower()})={self.vdd - nodeset_x:.4g}")
         self.lines.append(f"* {p}: {c.name} {tag}")
         return p
 

@@ -121,7 +121,7 @@ def _ratio(tid, what, goal_key, ours, theirs, source, unit="ns") -> Figure:
 
 def library_figures(ours: liberty.LibertyFile, hs: liberty.LibertyFile) -> list[Figure]:
     out = []
-    src = f"views/lib/{OUR_LIB.name} vs $FLOW_HOME/platforms/sky130hs/lib/{hs.path.name}"
+    src = f"{_shown(ours.path)} vs $FLOW_HOME/platforms/sky130hs/lib/{hs.path.name}"
     for c in library.cells():
         kit = hs_name(c.kit)
         mine, theirs = ours.cell(c.name), hs.cell(kit) if kit else None
@@ -233,6 +233,9 @@ def add_arguments(p) -> None:
     p.add_argument("--record", nargs=2, metavar=("KEY", "SECONDS"), default=None,
                    help="record a run time (make_audit | ci_make_test) in reports/timings.json, with the core count")
     p.add_argument("--cores", type=int, default=os.cpu_count() or 1, help="cores the recorded run had")
+    p.add_argument("--ours", type=Path, default=None,
+                   help="our tt Liberty to read (default views/lib/pollen_sc__tt_025C_1v80.lib), e.g. a "
+                        "characterize --lib-dir scratch file; its missing cells are 'not measured'")
 
 
 def run(args) -> Report:
@@ -242,9 +245,10 @@ def run(args) -> Report:
             from ..report import BadInput
             raise BadInput(f"--record {key}: one of make_audit, ci_make_test")
         record_time(key, float(secs), args.cores)
-    rep = Report("targets", {"ours": f"views/lib/{OUR_LIB.name}", "hs": "$FLOW_HOME/platforms/sky130hs/lib/"
+    ours = Path(getattr(args, "ours", None) or OUR_LIB)
+    rep = Report("targets", {"ours": _shown(ours), "hs": "$FLOW_HOME/platforms/sky130hs/lib/"
                              + hs_lib().name, "points": "P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)"})
-    figs = library_figures(liberty.LibertyFile.open(liberty_file(OUR_LIB)), liberty.LibertyFile.open(liberty_file(hs_lib()))) + process_figures()
+    figs = library_figures(liberty.LibertyFile.open(liberty_file(ours)), liberty.LibertyFile.open(liberty_file(hs_lib()))) + process_figures()
     rep.cells = len(library.cells())
     unmet = [f for f in figs if not f.met]
     for f in unmet:
@@ -256,6 +260,14 @@ def run(args) -> Report:
     rep.tables.append((f"Met targets ({len(figs) - len(unmet)})", header, rows([f for f in figs if f.met])))
     write_targets_md(args.targets_md, figs)
     return rep
+
+
+def _shown(p: Path) -> str:
+    """A path as the report shows it: relative to the repository when inside it."""
+    try:
+        return str(Path(p).resolve().relative_to(REPO.resolve()))
+    except ValueError:
+        return str(p)
 
 
 def liberty_file(p: Path) -> Path:
