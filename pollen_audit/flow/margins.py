@@ -1,10 +1,10 @@
-"""margins: sleep-switch domino margins on the extracted netlists, all cells in one ngspice process
-per temperature.
+"""margins: sleep-switch domino margins on the extracted netlists, all cells in one transient ngspice
+process per temperature (and one leakage op per cell).
 
 Issue 6, use case 5; issue 14 (three temperatures). Every domino cell (``kind = "domino"``) is
-instantiated, many times, in ONE ngspice deck on its R+C extraction (``extraction.current``) and one
-ngspice process runs ``op`` then ``tran`` on it, at each of ``TEMPS_C`` = -40, 25, 100 C (the three
-processes at once). Corner tt, 1.80 V, temperature by ``.temp``; clock ``PERIOD`` = 2 ns (500 MHz,
+instantiated, many times, in ONE transient ngspice deck on its R+C extraction (``extraction.current``),
+and each cell's leakage instances in a small op deck of their own (a single op over every cell did not
+converge at -40 C), at each of ``TEMPS_C`` = -40, 25, 100 C (the three temperatures at once). Corner tt, 1.80 V, temperature by ``.temp``; clock ``PERIOD`` = 2 ns (500 MHz,
 50 % duty: the paper used 1 GHz in 0.18 um; our 4-high lvt stacks evaluate in about 0.33 ns at tt and
 0.6 ns at ss, so 500 MHz is what these SKY130 cells support with margin at both corners); X loaded with 10 fF (the paper's load).
 
@@ -113,17 +113,20 @@ def dyn_node(netlist: Path) -> str | None:
 class Deck:
     """One ngspice circuit holding every instance; each DUT has its own VPWR source."""
 
-    SECTIONS = ("leak", "main", "noise")
+    SECTIONS = ("main", "noise")
 
     def __init__(self, vdd: float):
         self.vdd = vdd
-        self.sec = {s: [] for s in self.SECTIONS}   # one circuit each, loaded into the same ngspice
-        self.lines = self.sec["main"]
+        self.sec = {s: [] for s in self.SECTIONS}   # one circuit each, loaded into the same ngspice; the
+        self.lines = self.sec["main"]              # leakage circuits "leak0", "leak1", ... are added by use()
         self.n = 0
         self.sources: set[str] = set()
 
     def use(self, section: str) -> None:
-        self.lines = self.sec[section]
+        self.lines = self.sec.setdefault(section, [])
+
+    def leak_sections(self) -> list[str]:
+        return sorted((k for k in self.sec if k.startswith("leak")), key=lambda k: int(k[4:]))
 
     def inst(self, c: DCell, tag: str, srcs: dict, shared: dict | None = None,
              nodeset_x: float | None = None) -> str:
@@ -231,9 +234,12 @@ def build(cells: list[DCell], vdd: float):
     #    (A DC sweep of CLK from 0 to VDD, continuing each point from the last, would avoid the
     #    nodesets, but ngspice jumps from the dyn-high state to the discharged one at CLK = 1.655 V
     #    for a vector with the top input high: it does not follow the physical state.)
-    d.use("leak")
-    d.lines += [f"VLK_CLK lk_clk 0 DC {vdd}", f"VLK_1 lk_1 0 DC {vdd}"]
-    for c in cells:
+    #    One leakage circuit per cell ("leak<k>", each its own op): a single op over every instance of
+    #    every cell did not converge at -40 C (ngspice fell back to gmin stepping past the CPU guard and
+    #    left some awake states wrong), while each cell's circuit alone settles in its state.
+    for k, c in enumerate(cells):
+        d.use(f"leak{k}")
+        d.lines += [f"VLK_CLK lk_clk 0 DC {vdd}", f"VLK_1 lk_1 0 DC {vdd}"]
         for v in itertools.product((0, 1), repeat=len(c.ins)):
             modes = [("slept", 1), ("awake", 0)] if c.has_sleep else [("clk-gated", None)]
             for mode, sl in modes:
@@ -286,17 +292,23 @@ NOISE_ITER = 10          # bisection steps on [0, VDD]: VDD / 2**10 = 1.8 mV
 TMAX = 50e-12            # largest transient step (ngspice's truncation-error control picks smaller ones)
 
 
-def control(d: Deck, jobs, tm: Timing) -> list[str]:
-    """The one .control script: op on the leakage circuit (the deck itself), then ``source`` the
-    circuit of the transients (sleep entry, idle energy, active mode) and then the noise circuit (its
-    bisection) into the same ngspice process."""
-    T, vdd = tm.T, d.vdd
+def leak_control(d: Deck, jobs, section: str) -> list[str]:
+    """The .control script of one cell's leakage circuit (its own ngspice process): op, then each instance's
+    VPWR current and X."""
+    members = {line.split(":")[0][2:] for line in d.sec[section] if line.startswith("* u")}
     lines = [".control", "set noaskquit", "op"]
-    for name, v, mode, p, x in jobs["leak"]:
-        lines.append(f"echo LEAK {p} $&i(V{p}_VDD) $&v({p}_x)")
+    lines += [f"echo LEAK {p} $&i(V{p}_VDD) $&v({p}_x)" for _, _, _, p, _ in jobs["leak"] if p in members]
+    return lines + ["rusage totaltime", "quit", ".endc"]
+
+
+def control(d: Deck, jobs, tm: Timing) -> list[str]:
+    """The .control script of the transient circuit (sleep entry, idle energy, active mode: the deck itself),
+    then the noise circuit ``source``d into the same ngspice process (its bisection)."""
+    T, vdd = tm.T, d.vdd
+    lines = [".control", "set noaskquit"]
     # the transient circuit, loaded into the same ngspice (ngspice's default tolerances)
     tr = f"tran {TSTEP:.6g} {{}} 0 {TMAX:.6g}"
-    lines += ["source main.cir", tr.format(f"{tm.t_end:.6g}")]
+    lines += [tr.format(f"{tm.t_end:.6g}")]
     for name, p in jobs["sleep_entry"].items():
         lines.append(f"meas tran se_{p} when v({p}_x)={0.9 * vdd:.6g} rise=1 from={tm.t_sl:.6g}")
         lines.append(f"echo SE {p} $&se_{p}")
@@ -363,35 +375,55 @@ def _tname(temp_C: float) -> str:
     return f"n{-temp_C:g}" if temp_C < 0 else f"{temp_C:g}"
 
 
-def simulate(cells: list[DCell], rundir: Path, temp_C: float = 25.0, corner: str = "tt") -> dict:
-    """One ngspice process (the leakage op, then the transients sourced into it) at ``temp_C``."""
-    c = temp_corner(temp_C, corner)
-    rundir = Path(rundir)
-    rundir.mkdir(parents=True, exist_ok=True)
-    incl = []
-    for k, dc in enumerate(cells):
-        text = "\n".join(l for l in dc.netlist.read_text().splitlines() if l.strip().lower() != ".end")
-        (rundir / f"cell{k}.spice").write_text(text + "\n")
-        incl.append(f".include cell{k}.spice")
-    (rundir / ".spiceinit").write_text(pexsim.spiceinit())
-    d, jobs, tm = build(cells, c.vdd)
-    head = lambda what: [f"* pollen-audit margins: {what} ({c.name}, {c.vdd} V, {c.temp} C)",
-                         f".lib {pexsim._model_lib()} {c.lib}", *incl, f".temp {c.temp:g}"]
-    (rundir / "main.cir").write_text("\n".join(head("sleep entry, idle energy, active") + d.sec["main"]
-                                               + [".end", ""]))
-    (rundir / "noise.cir").write_text("\n".join(head("noise immunity") + d.sec["noise"] + [".end", ""]))
-    # leakage: a tight current tolerance and gmin (pA currents: the default gmin of 1e-12 S alone
-    # would put 1.8 pA across every junction)
-    deck = "\n".join(head("leakage") + [".option abstol=1e-15 gmin=1e-15"]
-                     + d.sec["leak"] + control(d, jobs, tm) + [".end", ""])
-    pexsim.NGSPICE_TIMEOUT = max(pexsim.NGSPICE_TIMEOUT, 1800)
-    runs = pexsim._run_decks({c.name: (rundir, deck)})
-    rc, log, secs = runs[c.name]
-    # a measurement that finds no crossing (e.g. X never settles: a failed sleep entry) is a result, not an error
+def _run_error(rc, log: str, name: str) -> str | None:
+    """ngspice's error in one run (a measurement that finds no crossing, e.g. X never settles in a failed sleep
+    entry, is a result, not an error)."""
     quiet = "\n".join(l for l in log.splitlines()
                       if not re.search(r"measure\s+\S+\s+when|out of interval|&\w+: no such variable|"
                                        r"meas\w*.*(failed|not found)", l, re.I))
-    err = pexsim._ngspice_error(rc, quiet)
+    e = pexsim._ngspice_error(rc, quiet)
+    return None if e is None else f"{name}: {e}"
+
+
+def simulate(cells: list[DCell], rundir: Path, temp_C: float = 25.0, corner: str = "tt") -> dict:
+    """The ngspice runs at ``temp_C``: one leakage op per cell (all at once), then one process for the
+    transients (sleep entry, idle energy, active mode) with the noise circuit sourced into it."""
+    c = temp_corner(temp_C, corner)
+    rundir = Path(rundir)
+    rundir.mkdir(parents=True, exist_ok=True)
+    for k, dc in enumerate(cells):
+        text = "\n".join(l for l in dc.netlist.read_text().splitlines() if l.strip().lower() != ".end")
+        (rundir / f"cell{k}.spice").write_text(text + "\n")
+    (rundir / ".spiceinit").write_text(pexsim.spiceinit())
+    d, jobs, tm = build(cells, c.vdd)
+
+    def head(what: str, up: str = "") -> list:
+        return [f"* pollen-audit margins: {what} ({c.name}, {c.vdd} V, {c.temp} C)",
+                f".lib {pexsim._model_lib()} {c.lib}", *[f".include {up}cell{k}.spice" for k in range(len(cells))],
+                f".temp {c.temp:g}"]
+    (rundir / "noise.cir").write_text("\n".join(head("noise immunity") + d.sec["noise"] + [".end", ""]))
+    pexsim.NGSPICE_TIMEOUT = max(pexsim.NGSPICE_TIMEOUT, 1800)
+    # leakage: one circuit and one ngspice per cell (all at once), a tight current tolerance and gmin (pA
+    # currents: the default gmin of 1e-12 S alone would put 1.8 pA across every junction). One op over every
+    # cell's instances did not converge at -40 C, and several circuits sourced into one process stalled.
+    leak = {}
+    for sec in d.leak_sections():
+        sub = rundir / sec
+        sub.mkdir(exist_ok=True)
+        (sub / ".spiceinit").write_text(pexsim.spiceinit())
+        text = "\n".join(head(f"leakage ({sec})", "../") + [".option abstol=1e-15 gmin=1e-15"] + d.sec[sec]
+                         + leak_control(d, jobs, sec) + [".end", ""])
+        leak[sec] = (sub, text)
+    runs = pexsim._run_decks(leak)
+    deck = "\n".join(head("sleep entry, idle energy, active") + d.sec["main"] + control(d, jobs, tm) + [".end", ""])
+    runs["main"] = pexsim._run_decks({"main": (rundir, deck)})["main"]
+    err, logs, secs = None, [], 0.0
+    for name, (rc, log, dt) in runs.items():
+        logs.append(log)
+        secs += dt
+        err = err or _run_error(rc, log, name)
+    log = "\n".join(logs)
+    # a measurement that finds no crossing (e.g. X never settles: a failed sleep entry) is a result, not an error
     vals = _values(log)
     if err is None and not any(k[0] == "NI" for k in vals) and jobs["noise"]:
         err = "ngspice log has no noise-immunity result (the .control script did not finish)"
@@ -679,10 +711,11 @@ def _report(rep: Report, cells, res: dict, sims: dict, wall_s: float) -> None:
     secs = ", ".join(f"{t:g} C {sims[t]['seconds']:.0f} s" for t in temps)
     n_inst = sims[temps[0]]["instances"]
     rep.notes += [
-        f"one ngspice process per temperature, the three at once: the leakage circuit (op) and, sourced into the "
-        f"same process, the transient circuit (one tran) and the noise circuit ({NOISE_ITER} bisection trans); {n_inst} cell "
-        f"instances of {len(cells)} cells per temperature; ngspice wall time {secs}; the three temperatures "
-        f"took {wall_s:.0f} s wall clock together",
+        f"per temperature (the three at once): one leakage op per cell, each in an ngspice of its own (one op "
+        f"over every cell's instances did not converge at -40 C), then one ngspice for the transient circuit (one "
+        f"tran) with the noise circuit ({NOISE_ITER} bisection trans) sourced into it; {n_inst} cell "
+        f"instances of {len(cells)} cells per temperature; ngspice seconds (summed over the runs) {secs}; the "
+        f"three temperatures took {wall_s:.0f} s wall clock together",
         f"corner tt models and 1.80 V at {', '.join(tc)} (temperature by .temp); clock {1e-6 / T:.0f} MHz, 50 % "
         "duty (the paper's 1 GHz is beyond the 4-high lvt stack at ss); X loaded with 10 fF. Sleep entry at ss "
         "is in the sign-off report (250 MHz clock)",
