@@ -28,6 +28,7 @@ CHECKS = {
     # the proving library's flow (pollen_audit/flow)
     "signoff": "flow.signoff",           # DRC (Magic + KLayout), LVS, PEX simulation of cells built from sticks
     "characterize": "flow.characterize", # Liberty from ngspice on the R+C extraction
+    "char-vs-kit": "flow.charkit",       # the characterizer on kit cells from their SPICE, against the kit's Liberty
     "views": "flow.views",               # Verilog with specify blocks, LEF copy, datasheets, vs_kit
     "margins": "flow.margins",           # sleep-switch domino margins, one ngspice process
     "block": "flow.block",               # routed block through ORFS on platform/pollen_sc, DRC, LVS, STA

@@ -58,6 +58,8 @@ class Report:
     started: float = field(default_factory=time.monotonic)
     report_only: bool = False      # --report-only: the exit code is 0 whatever is found; counts stay true
     md_omit: object = None         # predicate: findings summarised in a table, listed one by one in the JSON only
+    figures: dict = field(default_factory=dict)   # a check's own figures, added to the JSON's summary
+    details: dict = field(default_factory=dict)   # a check's own data, written to the JSON only (key "details")
 
     def add(self, *a, **kw) -> Finding:
         f = Finding(*a, **kw)
@@ -73,11 +75,15 @@ class Report:
 
     def summary(self) -> dict:
         return {"cells": self.cells, "errors": self.count("error"), "warnings": self.count("warning"),
-                "report_only": self.report_only, "seconds": round(time.monotonic() - self.started, 2)}
+                "report_only": self.report_only, "seconds": round(time.monotonic() - self.started, 2),
+                **self.figures}
 
     def as_json(self) -> dict:
-        return {"check": self.check, "inputs": self.inputs,
-                "findings": [f.as_json() for f in self.findings], "summary": self.summary()}
+        out = {"check": self.check, "inputs": self.inputs,
+               "findings": [f.as_json() for f in self.findings], "summary": self.summary()}
+        if self.details:
+            out["details"] = self.details
+        return out
 
     def markdown(self) -> str:
         s = self.summary()

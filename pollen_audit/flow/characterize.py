@@ -178,7 +178,7 @@ class Session:
     def __init__(self, netlist: Path, subckt: str, corner: LibCorner, inputs: list, outputs: list,
                  rundir: Path, supplies: dict | None = None):
         self.corner, self.inputs, self.outputs = corner, list(inputs), list(outputs)
-        self.rundir = Path(rundir)
+        self.rundir, self.subckt = Path(rundir), subckt
         ports = pexsim._prepare(Path(netlist), subckt, self.rundir)
         nodes = {p: f"in_{p.lower()}" for p in inputs}
         nodes.update({p: f"out_{p.lower()}" for p in outputs})
@@ -288,9 +288,10 @@ class Session:
     def load(self, pin: str, pf: float) -> str:
         return f"alter c_{pin.lower()} = {pf * 1e-12:.6g}"
 
-    def tran(self, tstop_ns: float, max_step_ns: float) -> str:
+    def tran(self, tstop_ns: float, max_step_ns: float, tstart_ns: float = 0.0) -> str:
+        """``tran`` to ``tstop_ns``; points before ``tstart_ns`` are computed but not kept."""
         self.trans += 1
-        return f"tran {max_step_ns * 1e-9 / 4:.4g} {tstop_ns * 1e-9:.6g} 0 {max_step_ns * 1e-9:.4g}"
+        return f"tran {max_step_ns * 1e-9 / 4:.4g} {tstop_ns * 1e-9:.6g} {tstart_ns * 1e-9:.6g} {max_step_ns * 1e-9:.4g}"
 
 
 def meas(names_cmds: list) -> list:
@@ -667,7 +668,9 @@ class FlopBench:
             ev[f.clk] = [(0.0, 0), (2.0, 0), (2.0 + clk_ramp, 1), (3.0, 1), (3.0 + clk_ramp, 0)]
         return ev
 
-    def simulate(self, ev: dict, t_end: float, probes: list) -> dict:
+    def simulate(self, ev: dict, t_end: float, probes: list, keep_from: float = 0.0, after: list = ()) -> dict:
+        """One transient of the events ``ev`` to ``t_end`` ns, the ``probes`` measured; points from
+        ``keep_from`` ns on are kept, and the commands ``after`` run once the transient is done."""
         s = self.s
         cmds = [s.load(o, self.load) for o in s.outputs]
         for p in s.inputs:
@@ -675,8 +678,8 @@ class FlopBench:
             cmds.append(s.pwl(p, pts))
         smallest = min((b[0] - a[0] for pts in ev.values() for a, b in zip(pts, pts[1:]) if b[0] > a[0]),
                        default=0.05)
-        cmds.append(s.tran(t_end, max(min(smallest / 5, FLOP_MAX_STEP), FLOP_MIN_STEP)))
-        return s.run(cmds + meas(probes))
+        cmds.append(s.tran(t_end, max(min(smallest / 5, FLOP_MAX_STEP), FLOP_MIN_STEP), keep_from))
+        return s.run(cmds + meas(probes) + list(after))
 
     def q_probe(self, name: str, t: float):
         return (name, f"tran NAME find {node_out(self.f.q or self.f.qn)} at={t * 1e-9:.6g}")
@@ -920,7 +923,8 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                             **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in tabs[out].items()}}
                            for out in f.outputs],
                 "power": [{"pin": pout, "related": f.clk,
-                           **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in ptabs.items()}}],
+                           **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in ptabs.items()},
+                           "less_input": {"rise_power": (f.clk, "rise"), "fall_power": (f.clk, "rise")}}],
                 "caps": caps}
         if leak:
             frag["leakage"] = flop_leakage(s, f)
@@ -1024,18 +1028,96 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
             tl.append(t)
         return {"timing": tl}
     units.append(Unit("min_pulse_width", f.inputs, f.outputs, mpw_unit, cost=15))
+    units.append(Unit("input power", f.inputs, f.outputs,
+                      lambda s: {"pin_attrs": flop_input_power(s, f, slews, loads[0])}, cost=10))
     return base, units
 
 
-def flop_leakage(s: Session, f: FlopPins) -> list:
-    """Leakage per (inputs, Q) state: the state is reached by a stimulus, settles for 20 ns, and
-    the supply current is read at the end of the transient (states that cannot hold are skipped)."""
+def flop_input_power(s: Session, f: FlopPins, slews: list, load: float) -> dict:
+    """Internal energy (pJ) of the flop's input pins when the output does not switch, per input slew, as the
+    kit's ``internal_power`` of an input pin (``rise_power`` / ``fall_power`` vs the pin's own slew, no
+    related pin): the energy drawn from VPWR from the pin's edge until the cell settles.
+
+    - CLK: both edges with D = Q (the clock edge loads the value Q already has), mean of Q = 0 and Q = 1.
+      These are the clock energy of every cycle in which Q does not switch, and of the falling clock edge of
+      every cycle (the CLK -> Q arcs' energy covers the rising edge that switches Q).
+    - D: both edges while CLK is high (the master latch closed: the usual time for D to move, just after the
+      launching edge), Q unchanged. This is the kit's condition: on sky130_fd_sc_hd__dfrtp_1's layout (Magic
+      R+C, tt) it gives -0.52 / 5.89 fJ against the kit's -0.82 / 6.13 fJ, where D moving while CLK is low
+      (the master transparent) takes 12.4 / 18.6 fJ; that case is not in the table, as in the kit's.
+    - RESET_B / SET_B: a low pulse while Q already holds the pin's value (CLK low, D = Q).
+
+    One transient per (Q, slew) holds every event in turn; a run whose Q moves by more than 10 % of the rail
+    at any time is an error (an event switched the output)."""
+    vdd = s.corner.vdd
+    b = FlopBench(s, f, load)
+    acc: dict = {}                   # (pin, edge) -> [[energies] per slew]
+    pins = [f.clk, f.d] + [p for p in (f.reset, f.set) if p]
+    for p in pins:
+        for e in ("rise", "fall"):
+            acc[(p, e)] = [[] for _ in slews]
+    out = f.q or f.qn
+    for q in (0, 1):
+        apins = [p for p in (f.reset, f.set) if p and (q == 0) == (p == f.reset)]
+        for i, sl in enumerate(slews):
+            ramp = sl / SLEW_FRAC
+            H = half_period(sl, load, s.corner)
+            ev = b._reset_to(q, SETUP_RAMP)
+            t = max(tt for pts in ev.values() for tt, _ in pts) + PREFIX_SETTLE
+            ev[f.d] = [(0.0, q)]
+            wins = []                # (pin, edge of the pin, start, end)
+
+            def edge(pin, lvl_from, t0):
+                ev[pin] = ev[pin] + [(t0, lvl_from), (t0 + ramp, 1 - lvl_from)]
+                wins.append((pin, "rise" if lvl_from == 0 else "fall", t0, t0 + H))
+                return t0 + H
+            t = edge(f.clk, 0, t)                     # CLK rises with D = Q
+            t = edge(f.d, q, t)                       # CLK high: D away and back
+            t = edge(f.d, 1 - q, t)
+            t = edge(f.clk, 1, t)                     # CLK falls
+            for a in apins:                           # the asynchronous pin's low pulse, Q already its value
+                t = edge(a, 1, t)
+                t = edge(a, 0, t)
+            m = [(f"e{k}", f"tran NAME integ i(VPWR) from={a0 * 1e-9:.6g} to={a1 * 1e-9:.6g}")
+                 for k, (_, _, a0, a1) in enumerate(wins)]
+            t_first = wins[0][2]
+            m += [("qmax", f"tran NAME max {node_out(out)} from={t_first * 1e-9:.6g} to={t * 1e-9:.6g}"),
+                  ("qmin", f"tran NAME min {node_out(out)} from={t_first * 1e-9:.6g} to={t * 1e-9:.6g}")]
+            r = b.simulate(ev, t, m)
+            want = q if f.q else 1 - q
+            lo, hi = r.get("qmin"), r.get("qmax")
+            if lo is None or hi is None or (want and lo < 0.9 * vdd) or (not want and hi > 0.1 * vdd):
+                raise SimError(f"input power: the output moved (Q = {q}, slew {sl} ns: {out} between {lo} and "
+                               f"{hi} V; log {_rel(s.rundir / 'ngspice.log')})")
+            for k, (pin, e, _, _) in enumerate(wins):
+                if r.get(f"e{k}") is None:
+                    raise SimError(f"input power: no energy for {pin} {e} at slew {sl} ns ({_rel(s.rundir)})")
+                acc[(pin, e)][i].append(-r[f"e{k}"] * vdd * 1e12)
+    attrs = {}
+    for p in pins:
+        tabs = {}
+        for e in ("rise", "fall"):
+            vals = [sum(v) / len(v) for v in acc[(p, e)]]
+            tabs[f"{e}_power"] = {"index_1": list(slews), "values": vals}
+        attrs[p] = {"internal_power": [tabs]}
+    return attrs
+
+
+LEAK_SETTLE = 3.0             # ns: a leakage state's transient goes on this long after its last event (it only
+                              # has to land in the state; the DC operating point below does the rest)
+LEAK_OP_TIMEOUT_S = 600       # wall-clock guard of the flop leakage deck (one operating point)
+LEAK_GMIN = 1e-15             # S: ngspice's gmin in the flop leakage deck. The default 1e-12 S beside every junction
+                              # draws pA from the supply, 25-35 % of a flop's leakage at tt (dffr_1: 0.112 nW
+                              # with 1e-12, 0.079 nW with 1e-15); a numerical aid, not a current of the cell
+
+
+def flop_states(f: FlopPins) -> list:
+    """The (input levels, Q) states of a flop that can hold: every input vector, Q = 1 and 0, less the ones
+    the asynchronous pins forbid."""
     import itertools
-    b = FlopBench(s, f, 0.0005)
     out = []
-    pins = f.inputs
-    for combo in itertools.product((1, 0), repeat=len(pins)):
-        st = dict(zip(pins, combo))
+    for combo in itertools.product((1, 0), repeat=len(f.inputs)):
+        st = dict(zip(f.inputs, combo))
         for q in (1, 0):
             if f.reset and st[f.reset] == 0 and q == 1 and not (f.set and st[f.set] == 0):
                 continue
@@ -1043,26 +1125,122 @@ def flop_leakage(s: Session, f: FlopPins) -> list:
                 continue
             if f.reset and f.set and st[f.reset] == 0 and st[f.set] == 0:
                 continue
-            ev = b._reset_to(q, 0.05)
-            t = 5.0
-            if q == 1 and f.set is None and not ev[f.clk][1:]:
-                pass
-            ev[f.d] = [(0.0, ev[f.d][0][1]), (t, ev[f.d][0][1]), (t + 0.05, q)]
-            if st[f.clk]:
-                ev[f.clk] = ev[f.clk] + [(t + 1, 0), (t + 1.05, 1)]
-            ev[f.d] += [(t + 2, q), (t + 2.05, st[f.d])]
-            for a in (f.reset, f.set):
-                if a:
-                    ev[a] = ev[a] + [(t + 3, 1), (t + 3.05, st[a])]
-            t_end = t + 25.0
-            r = b.simulate(ev, t_end, [b.q_probe("qf", t_end - 0.05),
-                                      ("i", f"tran NAME find i(VPWR) at={(t_end - 0.05) * 1e-9:.6g}")])
-            if not b.q_level(r.get("qf"), q) or r.get("i") is None:
-                continue
-            w = "&".join(p if st[p] else f"!{p}" for p in pins) + ("&Q" if q else "&!Q") if f.q else \
-                "&".join(p if st[p] else f"!{p}" for p in pins)
-            out.append({"when": w, "value": -r["i"] * s.corner.vdd * 1e9})
+            out.append((st, q))
     return out
+
+
+def _last_point(raw: Path) -> dict:
+    """{vector name: value} at the last point of an ngspice ASCII raw file (``write`` with filetype=ascii)."""
+    lines = raw.read_text().splitlines()
+    names, k = [], 0
+    while k < len(lines) and not lines[k].startswith("Variables:"):
+        k += 1
+    k += 1
+    while k < len(lines) and not lines[k].startswith("Values:"):
+        f = lines[k].split()
+        if len(f) >= 2:
+            names.append(f[1])
+        k += 1
+    vals = [float(x.split()[-1]) for x in lines[k + 1:] if x.strip()]
+    n = len(names)
+    if n == 0 or len(vals) < n:
+        raise SimError(f"{_rel(raw)}: no values")
+    last = vals[len(vals) - n:]
+    return dict(zip(names, last))
+
+
+def flop_leakage(s: Session, f: FlopPins) -> list:
+    """Leakage per (inputs, Q) state, as the DC operating point of that state.
+
+    A flop has two DC solutions for most input vectors (its latches hold either value), so a plain ``op``
+    cannot choose Q. Until now the supply current was read at the end of a 25 ns transient, but there the
+    internal nodes are still relaxing and the reading was mostly their capacitive current: dffr_1 at tt,
+    state !CLK&D&!RESET_B&!Q read 2.2 nW at 25 ns, 0.62 nW at 100 ns, 0.25 nW at 300 ns and 0.12 nW at 1 us.
+    That current depends little on temperature (the tt -> ss_100C rise of the flops was 1.6x, the static
+    cells' 5.5x). Now each state is reached by the same stimulus (a short transient), the voltage of every
+    node of the cell at its end is read, and one DC operating point of a deck with one copy of the cell per
+    state gives every state's supply current at once: each copy has its own inputs and supply source and
+    the transient's node voltages as ``.nodeset`` (Newton starts there and lands in the state the transient
+    reached; the Q level of each copy is checked). States that do not hold are skipped."""
+    b = FlopBench(s, f, 0.0005)
+    vdd = s.corner.vdd
+    states = []
+    for n, (st, q) in enumerate(flop_states(f)):
+        ev = b._reset_to(q, 0.05)
+        t = 5.0
+        ev[f.d] = [(0.0, ev[f.d][0][1]), (t, ev[f.d][0][1]), (t + 0.05, q)]
+        if st[f.clk]:
+            ev[f.clk] = ev[f.clk] + [(t + 1, 0), (t + 1.05, 1)]
+        ev[f.d] += [(t + 2, q), (t + 2.05, st[f.d])]
+        for a in (f.reset, f.set):
+            if a:
+                ev[a] = ev[a] + [(t + 3, 1), (t + 3.05, st[a])]
+        t_end = t + 3.05 + LEAK_SETTLE
+        raw = s.rundir / f"leak{n}.raw"
+        if raw.exists():
+            raw.unlink()
+        r = b.simulate(ev, t_end, [b.q_probe("qf", t_end - 0.05)], keep_from=t_end - 0.1,
+                       after=["set filetype=ascii", f"write {raw.name}"])
+        if not b.q_level(r.get("qf"), q) or not raw.exists():
+            continue
+        volts = {k[2:-1]: v for k, v in _last_point(raw).items() if k.startswith("v(xdut.") or k.startswith("v(out_")}
+        raw.unlink()
+        states.append((st, q, volts))
+    if not states:
+        return []
+    res = _leak_op(s, f, states)
+    out = []
+    for k, (st, q, _) in enumerate(states):
+        i, vq = res.get(f"i{k}"), res.get(f"q{k}")
+        if i is None or not b.q_level(vq, q):
+            continue
+        pins = f.inputs
+        w = "&".join(p if st[p] else f"!{p}" for p in pins) + ("&Q" if q else "&!Q") if f.q else \
+            "&".join(p if st[p] else f"!{p}" for p in pins)
+        out.append({"when": w, "value": -i * vdd * 1e9})
+    return out
+
+
+def _leak_op(s: Session, f: FlopPins, states: list) -> dict:
+    """One ``ngspice -b`` operating point of a deck with a copy of the cell per state (see ``flop_leakage``):
+    {"i<k>": supply current (A), "q<k>": output level (V)}."""
+    vdd = s.corner.vdd
+    ports = pexsim.subckt_ports(s.rundir / "cell.spice", s.subckt)
+    lines = pexsim._deck_head(f"flop leakage {s.subckt}", pexsim.CORNERS[s.corner.sim])
+    out = f.q or f.qn
+    for k, (st, q, volts) in enumerate(states):
+        nodes = {p: f"in_{p.lower()}_{k}" for p in f.inputs}
+        nodes.update({o: f"out_{o.lower()}_{k}" for o in f.outputs})
+        nodes.update({p: f"vpwr{k}" for p in ports if p.upper() in ("VPWR", "VPB")})
+        lines += [f"V_{p}_{k} in_{p.lower()}_{k} 0 {st[p] * vdd:.6g}" for p in f.inputs]
+        lines.append(f"VPWR{k} vpwr{k} 0 {vdd:.6g}")
+        lines.append(pexsim._instance(f"X{k}", s.subckt, ports, nodes))
+        for name, v in volts.items():
+            node = f"x{k}.{name[5:]}" if name.startswith("xdut.") else f"{name}_{k}"
+            lines.append(f".nodeset v({node})={v:.6g}")
+    lines += [f".option gmin={LEAK_GMIN:g}", ".control", "op"]
+    lines += [f"echo RES i{k} $&i(VPWR{k}) q{k} $&v(out_{out.lower()}_{k})" for k in range(len(states))]
+    lines += ["quit", ".endc", ".end", ""]
+    deck = s.rundir / "leak_op.sp"
+    deck.write_text("\n".join(lines))
+    try:
+        r = subprocess.run([NGSPICE, "-b", deck.name], cwd=s.rundir, capture_output=True, text=True,
+                           timeout=LEAK_OP_TIMEOUT_S, preexec_fn=_session_cpu_limit)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"flop leakage: no operating point within {LEAK_OP_TIMEOUT_S} s ({_rel(deck)})") from None
+    (s.rundir / "leak_op.log").write_text(r.stdout + r.stderr)
+    vals = {}
+    for line in r.stdout.splitlines():
+        if line.startswith("RES "):
+            fl = line.split()
+            for name, v in zip(fl[1::2], fl[2::2]):
+                try:
+                    vals[name] = float(v)
+                except ValueError:
+                    pass
+    if not vals:
+        raise SimError(f"flop leakage: the operating point failed (log {_rel(s.rundir / 'leak_op.log')})")
+    return vals
 
 
 KINDS = {"logic": plan_logic, "tie": plan_tie, "decap": plan_decap, "fill": plan_physical, "tap": plan_physical,
@@ -1092,6 +1270,23 @@ def _median(v: list) -> float:
     return (v[n // 2] if n % 2 else (v[n // 2 - 1] + v[n // 2]) / 2) if v else 0.0
 
 
+def _less_input_energy(d: dict):
+    """Output internal-power tables marked ``less_input`` ({"rise_power": (input pin, "rise"), ...}) lose the
+    input pin's own internal energy of that edge at the same slew (row by row), as the kit splits them: a
+    clock edge costs the CLK pin's energy whether the output switches or not, and the output arc carries
+    only the extra energy of the switching (dfrtp_1's layout, tt, 0.01 ns / 0.5 fF: CLK -> Q rise 34.0 fJ in
+    all, CLK rise without Q switching 15.8 fJ, the kit's Q rise_power 18.1 fJ). Without the split, a tool
+    that adds both would count the clock edge twice."""
+    pins = {q["name"]: q for q in d["pins"]}
+    for g in d.get("power", []):
+        for table, (pin, edge) in g.pop("less_input", {}).items():
+            ips = pins.get(pin, {}).get("internal_power") or []
+            if not ips or f"{edge}_power" not in ips[0]:
+                raise SimError(f"{d['name']}: {g['pin']} {table} needs {pin}'s {edge}_power, which was not measured")
+            e = ips[0][f"{edge}_power"]["values"]
+            g[table]["values"] = [[v - e[i] for v in row] for i, row in enumerate(g[table]["values"])]
+
+
 def merge(base: dict, frags: list) -> dict:
     d = json.loads(json.dumps(base))
     caps = {}
@@ -1107,6 +1302,7 @@ def merge(base: dict, frags: list) -> dict:
             for q in d["pins"]:
                 if q["name"] == p:
                     q.update(attrs)
+    _less_input_energy(d)
     for q in d["pins"]:
         if q["direction"] != "input":
             continue
@@ -1303,9 +1499,12 @@ def _job_cost(u) -> float:
 
 def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1, force: bool = False,
                  build: Path = BUILD, netlists: dict | None = None, slews=None, loads=None,
-                 progress: Progress | None = None) -> dict:
+                 progress: Progress | None = None, grids: dict | None = None) -> dict:
     """{(corner, cell name): cell dict or exception}. Cached per cell and corner under build/char.
-    ``progress``: one line per finished unit (its total is set here, to the units this run simulates)."""
+    ``progress``: one line per finished unit (its total is set here, to the units this run simulates).
+    ``grids``: {(corner, cell name): {"slews": [...], "loads": [...], "cslews": [...]?}}, a cell's own table
+    indices at a corner (e.g. a kit cell's, pollen-audit char-vs-kit), instead of ``slews`` / ``loads`` (and
+    of ``CONSTRAINT_SLEWS`` for the plans that take ``cslews``)."""
     results, pending, bases = {}, [], {}
     # the grid as it is written (SIG digits), so that a re-simulation from the file uses the same points
     slews = [float(liberty.fmt(x)) for x in slews] if slews else None
@@ -1320,7 +1519,11 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
                                                          f"{c.kind!r} (register_kind)")
                 continue
             net = snapshot(net, build / cn / c.key)
-            dig = _digest(c, net, f"{slews}{loads}", corner)
+            g = (grids or {}).get((cn, c.name), {})
+            c_slews = [float(liberty.fmt(x)) for x in g["slews"]] if g.get("slews") else slews
+            c_loads = [float(liberty.fmt(x)) for x in g["loads"]] if g.get("loads") else loads
+            c_cslews = [float(liberty.fmt(x)) for x in g["cslews"]] if g.get("cslews") else None
+            dig = _digest(c, net, f"{c_slews}{c_loads}" + (f"{c_cslews}" if c_cslews else ""), corner)
             cache = build / cn / f"{c.name}.json"
             if not force and cache.exists():
                 try:
@@ -1335,10 +1538,12 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
                 results[(cn, c.name)] = BadInput(f"{net}: no extracted netlist (run `pollen-audit signoff` first)")
                 continue
             kw = {}
-            if slews:
-                kw["slews"] = slews
-            if loads:
-                kw["loads"] = loads
+            if c_slews:
+                kw["slews"] = c_slews
+            if c_loads:
+                kw["loads"] = c_loads
+            if c_cslews:
+                kw["cslews"] = c_cslews
             base, units = call_plan(plan, c, corner, net, **kw)
             base["_digest"] = dig
             bases[(cn, c.name)] = (base, cache)

@@ -135,7 +135,8 @@ def plan_domino(c, corner, slews=None, loads=None, netlist=None) -> tuple:
                                ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}],
                 "power": [{"pin": "X", "related": "CLK",
                            **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
-                              ("rise_power", "fall_power")}}],
+                              ("rise_power", "fall_power")},
+                           "less_input": {"rise_power": ("CLK", "rise"), "fall_power": ("CLK", "fall")}}],
                 "caps": {"CLK": r["caps"]}}
         pins = list(d.ins) + ["CLK"] + (["SLEEP"] if d.has_sleep else [])
         states = []
@@ -171,7 +172,48 @@ def plan_domino(c, corner, slews=None, loads=None, netlist=None) -> tuple:
         return run
     for p in list(d.ins) + (["SLEEP"] if d.has_sleep else []):
         units.append(Unit(f"{p}->X", ins, outs, rise_unit(p)))
+    units.append(Unit("input power", ins, outs, lambda s: {"pin_attrs": input_power(s, d, slews, loads[0])}))
     return base, units
+
+
+def input_power(s, d, slews: list, load: float) -> dict:
+    """Internal energy (pJ) of the CLK and data pins when X does not switch, per input slew (the kit's
+    input-pin ``internal_power``: energy drawn from VPWR from the pin's edge until the cell settles):
+
+    - CLK: both edges with every data input 0 (and SLEEP 0): the evaluation finds no path, X stays low, and
+      the clock still switches the precharge and foot devices (the clock energy of every cycle in which X
+      does not rise, which the CLK -> X arc's energy does not cover);
+    - each data input: both edges while CLK is low (precharge: X is held low).
+
+    SLEEP always moves X (X = ... | SLEEP), so it has no such table. A run in which X rises above 10 % of VDD is
+    an error."""
+    vdd = s.corner.vdd
+    pins = list(d.ins) + ["CLK"]
+    acc = {(p, e): [] for p in pins for e in ("rise", "fall")}
+    for sl in slews:
+        ramp = sl / SLEW_FRAC
+        H = window(sl, load, s.corner)
+        ev = {p: [(0.0, 0)] for p in s.inputs}
+        wins, t = [], T0
+        for p in pins:
+            ev[p] = ev[p] + [(t, 0), (t + ramp, 1), (t + H, 1), (t + H + ramp, 0)]
+            wins += [(p, "rise", t, t + H), (p, "fall", t + H, t + 2 * H)]
+            t += 2 * H
+        cmds = [s.load(o, load) for o in s.outputs] + [s.pwl(p, ev[p]) for p in s.inputs]
+        cmds.append(s.tran(t, max(min(ramp / 10, H / 50), 0.001)))
+        m = [(f"e{k}", f"tran NAME integ i(VPWR) from={a * 1e-9:.6g} to={b * 1e-9:.6g}")
+             for k, (_, _, a, b) in enumerate(wins)]
+        m.append(("xmax", f"tran NAME max {node_out('X')} from={T0 * 1e-9:.6g} to={t * 1e-9:.6g}"))
+        r = s.run(cmds + meas(m))
+        if r.get("xmax") is None or r["xmax"] > 0.1 * vdd:
+            raise SimError(f"input power: X rose to {r.get('xmax')} V at slew {sl} ns "
+                           f"(log {_rel(s.rundir / 'ngspice.log')})")
+        for k, (p, e, _, _) in enumerate(wins):
+            if r.get(f"e{k}") is None:
+                raise SimError(f"input power: no energy for {p} {e} at slew {sl} ns ({_rel(s.rundir)})")
+            acc[(p, e)].append(-r[f"e{k}"] * vdd * 1e12)
+    return {p: {"internal_power": [{f"{e}_power": {"index_1": list(slews), "values": acc[(p, e)]}
+                                    for e in ("rise", "fall")}]} for p in pins}
 
 
 CH.register_kind("domino", plan_domino)
