@@ -139,6 +139,16 @@ views: setup
 resim: setup
 	$(AUDIT) characterize --resim views/lib/pollen_sc__tt_025C_1v80.lib views/lib/pollen_sc__ss_100C_1v60.lib views/lib/pollen_sc__ff_n40C_1v95.lib --jobs $(JOBS) --stem characterize_resim
 
+# The characterizer on kit cells whose answer is known (issue 15): sky130_fd_sc_hd inv_1, nand2_1, and4_1, a21o_1,
+# dfrtp_1 and dfstp_1 simulated by our characterizer at tt_025C_1v80 and ss_100C_1v60 on the kit's own table
+# indices, from the kit's SPICE and from the kit's layouts extracted by Magic R+C (as our cells), and compared
+# table by table with the kit's Liberty -> reports/char_vs_kit.md and .json (the kit's files are copied into
+# build/charkit at run time; about 15 min + 40 min on 3 jobs on a loaded machine).
+CHAR_VS_KIT_JOBS ?= 3
+.PHONY: char-vs-kit
+char-vs-kit: setup
+	$(AUDIT) char-vs-kit --jobs $(CHAR_VS_KIT_JOBS)
+
 # Benchmark (issue 14; not a test): a few cells of each kind characterized at the three corners without cache ->
 # reports/bench.md (ngspice seconds and cell-corners per hour per core, per kind; the `make audit` time from
 # reports/timings.json; every earlier run from reports/bench_history.json) with the machine's core count.

@@ -547,9 +547,10 @@ def test_flop_machinery_on_kit_dfrtp(tmp_path):
         ours, theirs = ck[name]["values"][0][0], kitval("Q", "CLK", "rising_edge", name)
         assert 0.3 < ours / theirs < 3, (name, ours, theirs)
     su = by[("D", "CLK", "setup_rising")]["rise_constraint"]["values"][0][0]
-    ho = by[("D", "CLK", "hold_rising")]["rise_constraint"]["values"][0][0]
+    ho = by[("D", "CLK", "hold_rising")]["fall_constraint"]["values"][0][0]    # D falls after loading a 1
     assert 0 < su < 0.5 and -0.5 < ho < 0.2
-    # the sampling window (setup + hold) is not negative beyond the two bisection tolerances
+    # the sampling window of a 1 (setup of D rising + hold of D falling) is not negative beyond the two
+    # bisection tolerances
     assert su + ho > -2 * CH.BISECT_TOL
     rec = by[("RESET_B", "CLK", "recovery_rising")]["rise_constraint"]["values"][0][0]
     rem = by[("RESET_B", "CLK", "removal_rising")]["rise_constraint"]["values"][0][0]

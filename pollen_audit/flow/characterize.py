@@ -329,6 +329,15 @@ def edge_meas(prefix: str, vdd: float, trig: str, trig_dir: str, out: str, out_d
             (f"{prefix}t", f"tran NAME trig {out} val={a:.4g} {out_dir}=1 {win} targ {out} val={b:.4g} {out_dir}=1 {win}")]
 
 
+def charge_meas(name: str, pin: str, t0: float, ramp: float) -> tuple:
+    """The charge into ``pin`` during its input ramp (from its start ``t0`` to its end, ns): the input
+    capacitance is that charge over VDD (the pin's capacitance as the driver sees it while it switches, as
+    the kit's: on sky130_fd_sc_hd__inv_1's layout extracted by Magic, tt, 0.0531 ns / 3.57 fF, this gives
+    2.390 / 2.215 fF rise / fall against the kit's 2.390 / 2.214 fF; the charge until the output has settled,
+    which we took before, is 2.62 / 2.61 fF: it adds the Miller charge that arrives after the input ramp)."""
+    return (name, f"tran NAME integ i(v_{pin.lower()}) from={t0 * 1e-9:.6g} to={(t0 + ramp) * 1e-9:.6g}")
+
+
 @dataclass
 class Arc:
     pin: str                  # output
@@ -362,8 +371,7 @@ def measure_nldm(s: Session, arc: Arc, slews: list, loads: list, *, energy: bool
             if energy:
                 m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
                       ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
-                      ("qa", f"tran NAME integ i(v_{arc.related.lower()}) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
-                      ("qb", f"tran NAME integ i(v_{arc.related.lower()}) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}")]
+                      charge_meas("qa", arc.related, t1, ramp), charge_meas("qb", arc.related, t2, ramp)]
             r = s.run(cmds + meas(m))
             for nm in ("ad", "at", "bd", "bt"):
                 if r.get(nm) is None:
@@ -743,15 +751,28 @@ class FlopBench:
 
     def constraint(self, kind: str, clk_slew: float, pin_slew: float, rise: bool, guess: float | None = None,
                    apin: str | None = None) -> float:
-        """setup / hold (D rising if ``rise``), recovery / removal (async pin releasing), by bisection
-        (``guess``: a neighbouring grid point's value, see ``bisect``)."""
+        """setup / hold (``rise``: the constrained edge of D rises, as Liberty's rise_constraint: for setup
+        the edge before the clock that brings the value to load, for hold the edge after the clock that takes
+        the loaded value away, so a hold rise_constraint loads 0), recovery / removal (async pin releasing),
+        by bisection (``guess``: a neighbouring grid point's value, see ``bisect``).
+
+        (Until issue 15 the hold tables had the edges the wrong way round: the "rise" table was measured with
+        D falling after the clock. On the kit's dfrtp_1 from its SPICE, tt, the first row of our "rise" table,
+        -0.038 / -0.226 / -0.442 ns, was the kit's fall_constraint row, -0.040 / -0.239 / -0.496 ns.)"""
         q_new = 1 if rise else 0
+        if kind == "hold":
+            q_new = 1 - q_new                           # the late edge leaves the loaded value
         if kind in ("recovery", "removal"):
             apin = apin or self.f.reset or self.f.set
             q_new = 1 if apin == self.f.reset else 0    # the edge must load the opposite of the async value
+        # the search spans and the reference's setup grow with the two ramps (0-100 %): the kit's ss tables go
+        # to 5 ns slews (8.3 ns ramps), where a 2 ns bound passed nothing and a 3 ns reference setup put D's
+        # ramp across the clock edge
+        span = (clk_slew + pin_slew) / SLEW_FRAC
+        hi, lo = 2.0 + span, -1.0 - span
         key = (clk_slew, pin_slew, q_new, self.load)
         if key not in self._ref:
-            self._ref[key] = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, None)[1]
+            self._ref[key] = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0 - span, None)[1]
         ref = self._ref[key]
         if ref is None:
             raise SimError(f"{kind}: the flop does not capture with a 3 ns setup")
@@ -772,18 +793,19 @@ class FlopBench:
             return ok, margin
         if kind == "setup":
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -t, None)),
-                          2.0, -1.0, guess=guess)
-        if kind == "hold":     # D at q_new from -3 ns, back to the old value at +t: Q must still load q_new
-            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, t)),
-                          2.0, -1.0, guess=guess)
+                          hi, lo, guess=guess)
+        if kind == "hold":     # D at q_new from -3 ns, back to the old value at +t (the constrained edge): Q must
+                               # still load q_new
+            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0 - span, t)),
+                          hi, lo, guess=guess)
         if kind == "recovery":  # async pin released t before the clock edge: the edge must load D
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None,
-                                                            async_release=-t, apin=apin)), 2.0, -1.0, guess=guess)
+                                                            async_release=-t, apin=apin)), hi, lo, guess=guess)
         if kind == "removal":   # released t after the edge: the edge must not load D (Q stays)
             def held(t):
                 good, _ = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None, async_release=t, apin=apin)
                 return not good
-            return bisect(held, 2.0, -1.0, guess=guess)
+            return bisect(held, hi, lo, guess=guess)
         raise ValueError(kind)
 
     @staticmethod
@@ -799,33 +821,37 @@ class FlopBench:
 
     def min_pulse(self, pin: str, high: bool, slew: float, guess: float | None = None) -> float:
         """Narrowest pulse (50 %-50 %, ns) on ``pin`` that still does its job: a CLK high (low) pulse
-        loads D, a RESET_B / SET_B low pulse clears / presets. Bisection between 3 ns and 0; 0 when a
-        pulse of zero width at 50 % (a triangle peaking at 50 %, as slow as the slew) already works."""
+        loads D, a RESET_B / SET_B low pulse clears / presets. The pulses reach the rail: a pulse of this slew
+        is at least as wide as its ramp (0-100 %), so the search runs from the ramp to the ramp + 3 ns and the
+        value is the ramp when a pulse that just reaches the rail already works, as the kit's tables are
+        (dfrtp_1: 0.8333 and 2.5 ns at 0.5 and 1.5 ns slews). Until issue 15 narrower pulses were tried as
+        triangles that do not reach the rail, down to one peaking at 50 %, and a slow-slew table could read
+        0 (dfstp_1 from its layout, CLK low pulse at 1.5 ns: 0 against the kit's 2.5 ns)."""
         f, ramp = self.f, slew / SLEW_FRAC
 
         def works(w):
-            tc = self.TC
+            tc = self.TC + 2 * ramp       # the set-up and the low pulse's preceding rise end before it
             if pin == f.clk:
                 q_new = 1
-                ev = self._reset_to(0, ramp)
+                ev = self._reset_to(0, SETUP_RAMP)
                 if high:     # D = 0 through the set-up (clocked in at 2 ns on a set flop), then 1
                     ev[f.d] = [(0.0, 0), (3.5, 0), (3.5 + SETUP_RAMP, 1)]
                     ev[f.clk] = ev[f.clk] + self.pulse(tc, 0, ramp, w)
                 else:          # clock high with D = 0 (Q = 0), D -> 1, then a low pulse of width w
-                    ev[f.clk] = ev[f.clk] + [(tc - 2.0, 0), (tc - 2.0 + ramp, 1)] + self.pulse(tc, 1, ramp, w)
+                    ev[f.clk] = ev[f.clk] + [(tc - 2.0 - ramp, 0), (tc - 2.0, 1)] + self.pulse(tc, 1, ramp, w)
                     ev[f.d] = [(0.0, 0), (tc - 1.0, 0), (tc - 1.0 + SETUP_RAMP, 1)]
             else:
                 q_new = 0 if pin == f.reset else 1
-                ev = self._reset_to(1 - q_new, ramp)
+                ev = self._reset_to(1 - q_new, SETUP_RAMP)
                 ev[f.d] = [(0.0, 1 - q_new)]
                 ev[pin] = [(0.0, 1)] + self.pulse(tc, 1, ramp, w)
             t_end = tc + 2 * ramp + w + 3.0
             r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05)])
             return self.q_level(r.get("qf"), q_new)
         try:
-            return bisect(works, 3.0, 0.0, guess=guess)
-        except BoundPasses:   # every pulse that reaches 50 % works (slow ramps): no width constraint at 50 %
-            return 0.0
+            return bisect(works, ramp + 3.0, ramp, guess=guess)
+        except BoundPasses:   # the narrowest pulse that reaches the rail works: the ramp is the constraint
+            return ramp
 
 
 def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=None) -> tuple:
@@ -889,12 +915,8 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                 # supply energy of each output edge (clock edge to settled), input charge of CLK and D
                 m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
                       ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
-                      ("qcr", f"tran NAME integ i(v_{f.clk.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
-                      ("qcf", f"tran NAME integ i(v_{f.clk.lower()}) from={(t1 + H) * 1e-9:.6g} "
-                              f"to={(t2 - 0.01) * 1e-9:.6g}"),
-                      ("qdr", f"tran NAME integ i(v_{f.d.lower()}) from={3.45e-9:.6g} to={4.45e-9:.6g}"),
-                      ("qdf", f"tran NAME integ i(v_{f.d.lower()}) from={(t1 + H - 0.05) * 1e-9:.6g} "
-                              f"to={(t1 + H + 1.0) * 1e-9:.6g}")]
+                      charge_meas("qcr", f.clk, t1, ramp), charge_meas("qcf", f.clk, t1 + H, ramp),
+                      charge_meas("qdr", f.d, 3.5, SETUP_RAMP), charge_meas("qdf", f.d, t1 + H, SETUP_RAMP)]
                 r = b.simulate(ev, t2 + H, m)
                 for out in f.outputs:
                     up = "rise" if out == f.q else "fall"
@@ -959,8 +981,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                             edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
                             m += edge_meas(f"x{out.lower()}", s.corner.vdd, node_in(apin), "fall", node_out(out),
                                            edge, t1, t1 + W)
-                        m.append(("qa", f"tran NAME integ i(v_{apin.lower()}) from={t1 * 1e-9:.6g} "
-                                        f"to={(t1 + W) * 1e-9:.6g}"))
+                        m.append(charge_meas("qa", apin, t1, ramp))
                         r = b.simulate(ev, t1 + W, m)
                         if all(r.get(f"x{o.lower()}{k}") is not None for o in f.outputs for k in "dt"):
                             break
@@ -1289,6 +1310,7 @@ def _less_input_energy(d: dict):
 
 def merge(base: dict, frags: list) -> dict:
     d = json.loads(json.dumps(base))
+    frags = json.loads(json.dumps(frags))         # the cell's own copy: the fragments stay as they were
     caps = {}
     for f in frags:
         for k in ("timing", "power", "leakage", "groups"):

@@ -1,12 +1,19 @@
 """char-vs-kit: our characterizer on kit cells whose answer is known, compared with the kit's own Liberty.
 
 ``pollen-audit char-vs-kit`` (``make char-vs-kit``) copies what it needs from the kit at run time into
-build/charkit/kit/ (sky130_fd_sc_hd's SPICE and the Liberty files of the compared corners; nothing of the
-kit is committed), writes for each kit cell a small source folder (a Verilog model made from the kit
-Liberty's function, a cell.toml with our kind) and runs ``characterize.characterize`` on the cell's
-subcircuit from the kit SPICE with the kit cell's own table indices (slews and loads of its first
-delay table, per corner). Our Liberty for these cells goes to build/charkit/lib/; then every table is
-compared with the kit's, cell by cell:
+build/charkit/kit/ (sky130_fd_sc_hd's SPICE, the layouts of the compared cells and the Liberty files of the
+compared corners; nothing of the kit is committed), writes for each kit cell a small source folder (a Verilog
+model made from the kit Liberty's function, a cell.toml with our kind) and runs ``characterize.characterize``
+on the cell with the kit cell's own table indices (slews and loads of its first delay table, and a flop's
+constraint slews, per corner). Two netlists (``--netlist``):
+
+- ``spice``: the cell's subcircuit from the kit's SPICE, as the issue asks. It has the devices only: no
+  source/drain areas (no junction capacitance or leakage) and no wiring R or C.
+- ``pex``: the cell's layout (the kit's .mag) extracted by Magic with R and C exactly as our own cells are
+  (``magic.extract_pex``): the like-for-like test of the characterizer, whose input is always an extraction.
+
+Our Liberty for these cells goes to build/charkit/<netlist>/lib/; then every table is compared with the
+kit's, cell by cell:
 
 - delay (cell_rise / cell_fall) and transition (rise / fall_transition): relative error per table entry,
   (ours - kit) / kit; an entry whose kit value is under ``REL_FLOOR`` (10 ps) is divided by the floor
@@ -17,8 +24,9 @@ compared with the kit's, cell by cell:
 - leakage: cell_leakage_power and every state (``when`` matched as a set of literals): ratio ours / kit.
 - internal power (output arcs and input pins): listed (no goal).
 
-The kit cells are mapped onto our plans by ``KIT_CELLS`` (kind) and their pin names (``flop_pins``:
-CLK, D, RESET_B / SET_B, Q; the logic cells' function from the kit Liberty).
+The goals are ``targets.GOALS`` (the targets table reads the JSON summary's first-level figures, which are
+the first netlist's). The kit cells are mapped onto our plans by ``KIT_CELLS`` (kind) and their pin names
+(``flop_pins``: CLK, D, RESET_B / SET_B, Q; the logic cells' function from the kit Liberty).
 """
 from __future__ import annotations
 
@@ -44,8 +52,6 @@ CORNERS = ["tt_025C_1v80", "ss_100C_1v60"]
 BUILD = library.BUILD / "charkit"
 STEM = "char_vs_kit"
 REL_FLOOR = 0.010             # ns: relative errors of values under this are taken against it
-GOALS = {"median_delay_pct": 3.0, "max_delay_pct": 10.0, "median_transition_pct": 3.0,
-         "max_transition_pct": 10.0, "max_cap_pct": 10.0, "max_setup_hold_ps": 30.0}
 SITE_W = 0.46                 # um, the kit's unithd site
 NETLISTS = {"spice": f"$PDK_ROOT/sky130A/libs.ref/{KIT}/spice/{KIT}.spice subcircuits (devices only: no "
                      "parasitic R or C, no source/drain areas)",
@@ -422,16 +428,11 @@ def summarize(per: dict) -> dict:
 
 
 def goal_rows(s: dict) -> list:
-    """(figure, goal, value, met) for the issue's goals."""
-    spec = [("median delay error", "median_delay_error_pct", GOALS["median_delay_pct"], "%"),
-            ("max delay error", "max_delay_error_pct", GOALS["max_delay_pct"], "%"),
-            ("median transition error", "median_transition_error_pct", GOALS["median_transition_pct"], "%"),
-            ("max transition error", "max_transition_error_pct", GOALS["max_transition_pct"], "%"),
-            ("max input capacitance error", "max_cap_error_pct", GOALS["max_cap_pct"], "%"),
-            ("max setup/hold difference", "max_setup_hold_error_ps", GOALS["max_setup_hold_ps"], "ps")]
+    """(figure, summary key, goal, value, met) for the issue's goals (``targets.CHAR_VS_KIT_FIGURES``)."""
+    from .targets import CHAR_VS_KIT_FIGURES, GOALS
     out = []
-    for what, key, lim, unit in spec:
-        v = s.get(key)
+    for key, what, gk, unit in CHAR_VS_KIT_FIGURES:
+        v, lim = s.get(key), GOALS[gk]
         out.append((what, key, f"<= {lim:g} {unit}", v, v is not None and v <= lim + 1e-9))
     return out
 
@@ -445,9 +446,22 @@ def add_arguments(p: argparse.ArgumentParser):
     p.add_argument("--force", action="store_true", help="re-simulate cells whose cache is current")
     p.add_argument("--build", type=Path, default=None, help="work folder (default build/charkit)")
     p.add_argument("--stem", default=STEM, help=f"report file name (default {STEM})")
-    p.add_argument("--netlist", choices=("spice", "pex"), default="spice",
-                   help="the kit's SPICE subcircuits (default; no parasitics), or its layouts extracted with "
-                        "Magic R+C as our own cells are (pex)")
+    p.add_argument("--netlist", nargs="+", choices=("spice", "pex"), default=["spice", "pex"],
+                   help="what to simulate: the kit's SPICE subcircuits (spice: no parasitics) and/or its layouts "
+                        "extracted with Magic R+C as our own cells are (pex); the summary's first-level figures "
+                        "(what targets.py reads) are the first one's (default: spice pex)")
+
+
+def simulate(keys: list, corners: list, netlist: str, build: Path, files: dict, jobs: int, force: bool,
+             progress) -> tuple:
+    """Our characterizer on the kit cells ``keys`` from ``netlist`` ("spice" / "pex"), on the kit's grids:
+    (cells, {(corner, cell name): result or exception}, {corner: our Liberty file})."""
+    cells, nets = prepare(keys, build / netlist, files, netlist)
+    klibs = {cn: liberty.LibertyFile.open(files[cn]) for cn in corners}
+    grids = {(cn, c.name): kit_grid(klibs[cn].cell(c.name)) for cn in corners for c in cells}
+    res = CH.characterize(cells, corners, jobs, force, build=build / netlist / "char", netlists=nets, grids=grids,
+                          progress=progress)
+    return cells, res, CH.write_libs(res, corners, build / netlist / "lib")
 
 
 def run(args) -> Report:
@@ -455,47 +469,56 @@ def run(args) -> Report:
     keys = args.cells or list(KIT_CELLS)
     build = Path(args.build) if args.build else BUILD
     files = copy_kit(build / "kit", args.corners)
-    cells, nets = prepare(keys, build / args.netlist, files, args.netlist)
     klibs = {cn: liberty.LibertyFile.open(files[cn]) for cn in args.corners}
-    grids = {(cn, c.name): kit_grid(klibs[cn].cell(c.name)) for cn in args.corners for c in cells}
-    res = CH.characterize(cells, args.corners, args.jobs, args.force, build=build / args.netlist / "char",
-                          netlists=nets,
-                          grids=grids, progress=Progress("char-vs-kit", 0, quiet=getattr(args, "quiet", False)))
-    rep = Report("char-vs-kit", {"cells": [c.name for c in cells], "corners": args.corners, "jobs": args.jobs,
-                                 "kit": f"$PDK_ROOT/sky130A/libs.ref/{KIT} (spice, lib)",
-                                 "netlist": NETLISTS[args.netlist]}, started=t0)
-    for (cn, name), v in sorted(res.items()):
-        if isinstance(v, Exception):
-            rep.add(name, "char_vs_kit.characterize", "error", f"{cn}: {v}")
-    paths = CH.write_libs(res, args.corners, build / args.netlist / "lib")
-    per = {}
-    for cn in args.corners:
-        ours = liberty.LibertyFile.open(paths[cn])
-        for c in cells:
-            if isinstance(res.get((cn, c.name)), dict):
-                per[(cn, c.key)] = compare_cell(ours.cell(c.name), klibs[cn].cell(c.name))
-    s = summarize(per)
-    rep.figures = dict(s)
-    rep.cells = len(cells)
-    goals = goal_rows(s)
-    for what, key, goal, v, met in goals:
-        if not met:
-            rep.add("-", f"char_vs_kit.{key}", "error", f"{what}: {v} (goal {goal})")
-    rep.tables.append(("Summary: goals (every compared cell and corner)", ["figure", "goal", "today", "met"],
-                       [(w, g, "not measured" if v is None else v, "yes" if m else "no") for w, _, g, v, m in goals]))
-    write_details(rep, per, s)
-    rep.notes += notes(per)
+    rep = Report("char-vs-kit", {"cells": [f"{KIT}__{k}" for k in keys], "corners": args.corners, "jobs": args.jobs,
+                                 "kit": f"$PDK_ROOT/sky130A/libs.ref/{KIT} (spice, mag, lib)",
+                                 "netlists": {n: NETLISTS[n] for n in args.netlist}}, started=t0)
+    per_nl, sums = {}, {}
+    for nl in args.netlist:
+        cells, res, paths = simulate(keys, args.corners, nl, build, files, args.jobs, args.force,
+                                     Progress(f"char-vs-kit {nl}", 0, quiet=getattr(args, "quiet", False)))
+        for (cn, name), v in sorted(res.items()):
+            if isinstance(v, Exception):
+                rep.add(name, "char_vs_kit.characterize", "error", f"{nl} {cn}: {v}")
+        per = {}
+        for cn in args.corners:
+            ours = liberty.LibertyFile.open(paths[cn])
+            for c in cells:
+                if isinstance(res.get((cn, c.name)), dict):
+                    per[(cn, c.key)] = compare_cell(ours.cell(c.name), klibs[cn].cell(c.name))
+        per_nl[nl], sums[nl] = per, summarize(per)
+        rep.cells = len(cells)
+    first = args.netlist[0]
+    rep.figures = {**sums[first], "netlist": first, "by_netlist": sums}
+    goals = {nl: goal_rows(s) for nl, s in sums.items()}
+    for nl, rows in goals.items():
+        for what, key, goal, v, met in rows:
+            if not met:
+                rep.add("-", f"char_vs_kit.{key}", "error" if nl == first else "warning",
+                        f"{nl}: {what} {v} (goal {goal})")
+    rep.tables.append((f"Summary: the goals over every compared cell and corner (the targets read the "
+                       f"{first} column)", ["figure", "goal"] + [f"{nl}: today" for nl in args.netlist],
+                       [(w, g, *[_goal_text(goals[nl][k]) for nl in args.netlist])
+                        for k, (w, _, g, _, _) in enumerate(goals[first])]))
+    rep.notes += notes(per_nl, sums)
+    for nl in args.netlist:
+        write_details(rep, per_nl[nl], nl)
     rep.notes.append(f"Simulated with {args.jobs} jobs in {time.monotonic() - t0:.0f} s wall; our Liberty for these "
-                     f"cells in build/charkit/lib (not committed).")
-    rep.details = {f"{cn} {k}": v for (cn, k), v in sorted(per.items())}
+                     f"cells is in build/charkit/<netlist>/lib (not committed).")
+    rep.details = {nl: {f"{cn} {k}": v for (cn, k), v in sorted(per.items())} for nl, per in per_nl.items()}
     return rep
+
+
+def _goal_text(row) -> str:
+    _, _, _, v, met = row
+    return "not measured" if v is None else f"{v:g} ({'met' if met else 'not met'})"
 
 
 def _fmt(v, nd=2):
     return "-" if v is None else f"{v:.{nd}f}"
 
 
-def write_details(rep: Report, per: dict, s: dict):
+def write_details(rep: Report, per: dict, nl: str):
     cls_rows = []
     for cls in ("delay", "transition", "setup/hold", "recovery/removal/mpw"):
         for cn in sorted({k[0] for k in per}):
@@ -509,20 +532,20 @@ def write_details(rep: Report, per: dict, s: dict):
                 unit = "ps" if "/" in cls else "%"
                 cls_rows.append((cls, cn, key, st["n"], f"{st['median']:.2f} {unit}", f"{st['max']:.2f} {unit}",
                                  f"{st['signed_median']:+.2f} {unit}"))
-    rep.tables.append(("Per table class, corner and cell (|error|: median, max; signed median: ours above (+) or "
-                       "below (-) the kit)", ["class", "corner", "cell", "values", "median", "max", "signed median"],
-                       cls_rows))
+    rep.tables.append((f"{nl}: per table class, corner and cell (|error|: median, max; signed median: ours above "
+                       "(+) or below (-) the kit)", ["class", "corner", "cell", "values", "median", "max",
+                                                      "signed median"], cls_rows))
     rows = []
     for (cn, key), r in sorted(per.items()):
         for t in r["tables"]:
             u = t["unit"]
             rows.append((cn, key, t["arc"], t["type"], t["table"], f"{t['median']:.2f} {u}", f"{t['max']:.2f} {u}",
                          f"[{t['worst_at'][0]}][{t['worst_at'][1]}] {t['worst_ours']:.4g} vs {t['worst_kit']:.4g}"))
-    rep.tables.append(("Per cell and table", ["corner", "cell", "arc", "timing type", "table", "median |err|",
+    rep.tables.append((f"{nl}: per cell and table", ["corner", "cell", "arc", "timing type", "table", "median |err|",
                                               "max |err|", "worst entry: ours vs kit (ns)"], rows))
     crow = [(cn, key, c["pin"], c["attr"], f"{c['ours']:.5f}", f"{c['kit']:.5f}", f"{c['error_pct']:+.1f} %")
             for (cn, key), r in sorted(per.items()) for c in r["caps"]]
-    rep.tables.append(("Input capacitance (pF)", ["corner", "cell", "pin", "attribute", "ours", "kit", "error"], crow))
+    rep.tables.append((f"{nl}: input capacitance (pF)", ["corner", "cell", "pin", "attribute", "ours", "kit", "error"], crow))
     lrow = []
     for (cn, key), r in sorted(per.items()):
         lk = r["leakage"]
@@ -530,7 +553,7 @@ def write_details(rep: Report, per: dict, s: dict):
         lrow.append((cn, key, f"{lk['ours']:.4g}", f"{lk['kit']:.4g}",
                      f"{lk['ours'] / lk['kit']:.3g}" if lk["kit"] > 0 else "-",
                      f"{min(st):.3g} .. {max(st):.3g}" if st else "-", len(lk["states"])))
-    rep.tables.append(("Leakage (nW): cell_leakage_power and the states both files have",
+    rep.tables.append((f"{nl}: leakage (nW), cell_leakage_power and the states both files have",
                        ["corner", "cell", "ours", "kit", "ours / kit", "per state ours / kit", "states"], lrow))
     prow = []
     for (cn, key), r in sorted(per.items()):
@@ -539,12 +562,12 @@ def write_details(rep: Report, per: dict, s: dict):
                          "missing" if p.get("ours_range_fj") is None and p.get("ours", 0) is None else
                          f"{p['ours_range_fj'][0]} .. {p['ours_range_fj'][1]}",
                          f"{p['kit_range_fj'][0]} .. {p['kit_range_fj'][1]}"))
-    rep.tables.append(("Internal power (fJ per edge; range over the table)",
+    rep.tables.append((f"{nl}: internal power (fJ per edge; range over the table)",
                        ["corner", "cell", "pin", "related", "table", "ours", "kit"], prow))
     miss = [(cn, key, m) for (cn, key), r in sorted(per.items()) for m in r["missing"]]
     if miss:
-        rep.tables.append(("Kit tables we do not write (not compared)", ["corner", "cell", "table"], miss))
+        rep.tables.append((f"{nl}: kit tables we do not write (not compared)", ["corner", "cell", "table"], miss))
 
 
-def notes(per: dict) -> list:
+def notes(per_nl: dict, sums: dict) -> list:
     return []

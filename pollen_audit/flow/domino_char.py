@@ -24,8 +24,8 @@ import itertools
 
 from . import characterize as CH
 from ..formats import liberty
-from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, _rel, edge_meas, half_period,
-                           leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
+from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, _rel, charge_meas, edge_meas,
+                           half_period, leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
 
 
 DOM_EXTRA = 1.0   # ns added to characterize.half_period: a 4-high stack at ss evaluates in ~0.6 ns and its
@@ -56,8 +56,7 @@ def measure_clk(s, arc, slews: list, loads: list) -> dict:
             m += edge_meas("b", vdd, node_in(arc.related), "fall", node_out(arc.pin), "fall", t2, t2 + H)
             m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
                   ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
-                  ("qa", f"tran NAME integ i(v_{arc.related.lower()}) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
-                  ("qb", f"tran NAME integ i(v_{arc.related.lower()}) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}")]
+                  charge_meas("qa", arc.related, t1, ramp), charge_meas("qb", arc.related, t2, ramp)]
             r = s.run(cmds + meas(m))
             for nm in ("ad", "at", "bd", "bt", "ea", "eb", "qa", "qb"):
                 if r.get(nm) is None:
@@ -98,7 +97,7 @@ def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t
             cmds.append(s.tran(t1 + H, max(min(ramp / 10, H / 50), 0.001)))
             m = edge_meas("a", vdd, node_in(pin), "rise", node_out(out), "rise", t1, t1 + H)
             m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
-                  ("qa", f"tran NAME integ i(v_{pin.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}")]
+                  charge_meas("qa", pin, t1, ramp)]
             r = s.run(cmds + meas(m))
             if any(r.get(k) is None for k in ("ad", "at", "ea", "qa")):
                 raise SimError(f"{pin}->{out}: no rise at slew {sl} ns, load {ld} pF ({_rel(s.rundir)})")

@@ -9,7 +9,9 @@ P1 = 0.05 ns input slew / 5 fF load and P2 = 0.2 ns / 20 fF (bilinear in the tab
   the hs static cell's worst input -> X (cell_rise and cell_fall): <= 0.7x; area <= 1.15x.
 - flops: CLK->Q rise and fall <= 1.0x; setup + CLK->Q <= 1.0x; D capacitance <= 1.2x; area <= 1.0x.
 - inv/buf: worst A->Y/X delay <= 1.0x; area <= 1.0x.
-- characterizer against the kit's own Liberty (reports/char_vs_kit.json): max delay error <= 5 %.
+- characterizer against the kit's own Liberty (reports/char_vs_kit.json, `pollen-audit char-vs-kit`: kit cells
+  simulated from the kit's SPICE): delay and transition median error <= 3 %, max <= 10 %; input capacitance
+  <= 10 %; setup/hold within 30 ps (issue 15).
 - views-check on our library (reports/views-check.json): 0 errors.
 - run times (reports/timings.json): `make audit` <= 15 min on 8 cores, CI (`make test`) <= 20 min on 2 cores;
   each check on a whole kit library (reports/kit/summary.json): <= 60 s, abut <= 10 min.
@@ -41,7 +43,18 @@ KIT_SUMMARY = REPO / "reports/kit/summary.json"
 POINTS = {"P1": (0.05, 0.005), "P2": (0.2, 0.020)}          # (input slew ns, load pF)
 GOALS = {"domino_delay": 0.7, "domino_area": 1.15, "flop_clk_q": 1.0, "flop_setup_clk_q": 1.0,
          "flop_d_cap": 1.2, "flop_area": 1.0, "invbuf_delay": 1.0, "invbuf_area": 1.0,
-         "char_vs_kit_max_pct": 5.0, "views_check_errors": 0, "kit_check_seconds": 60.0, "kit_abut_seconds": 600.0, "audit_minutes_8_cores": 15.0, "ci_minutes_2_cores": 20.0}
+         "char_vs_kit_median_pct": 3.0, "char_vs_kit_max_pct": 10.0, "char_vs_kit_cap_pct": 10.0,
+         "char_vs_kit_setup_hold_ps": 30.0, "views_check_errors": 0, "kit_check_seconds": 60.0, "kit_abut_seconds": 600.0, "audit_minutes_8_cores": 15.0, "ci_minutes_2_cores": 20.0}
+
+
+CHAR_VS_KIT_FIGURES = [        # (summary key, figure, goal key, unit)
+    ("median_delay_error_pct", "median delay error", "char_vs_kit_median_pct", "%"),
+    ("max_delay_error_pct", "max delay error", "char_vs_kit_max_pct", "%"),
+    ("median_transition_error_pct", "median transition error", "char_vs_kit_median_pct", "%"),
+    ("max_transition_error_pct", "max transition error", "char_vs_kit_max_pct", "%"),
+    ("max_cap_error_pct", "max input capacitance error", "char_vs_kit_cap_pct", "%"),
+    ("max_setup_hold_error_ps", "max setup/hold difference", "char_vs_kit_setup_hold_ps", "ps"),
+]
 
 
 def hs_lib() -> Path:
@@ -185,13 +198,12 @@ def _json(path: Path) -> dict:
 
 def process_figures() -> list[Figure]:
     out = []
-    cvk = _json(CHAR_VS_KIT)
-    err = cvk.get("summary", {}).get("max_delay_error_pct")
-    lim = GOALS["char_vs_kit_max_pct"]
-    out.append(Figure("char_vs_kit.max_delay_error", "characterizer vs the kit's own Liberty (hd cells from "
-                      "their SPICE): max delay/transition error", f"<= {lim:.0f} %", err, lim,
-                      "reports/char_vs_kit.json summary.max_delay_error_pct",
-                      "not measured" if err is None else f"{err:.1f} %"))
+    cvk = _json(CHAR_VS_KIT).get("summary", {})
+    for key, what, gk, unit in CHAR_VS_KIT_FIGURES:
+        v, lim = cvk.get(key), GOALS[gk]
+        out.append(Figure(f"char_vs_kit.{key}", f"characterizer vs the kit's own Liberty (hd cells from their "
+                          f"SPICE): {what}", f"<= {lim:g} {unit}", v, lim, f"reports/char_vs_kit.json summary.{key}",
+                          "not measured" if v is None else f"{v:.1f} {unit}"))
     vc = _json(VIEWS_CHECK).get("summary", {})
     n = vc.get("errors")
     out.append(Figure("views_check.errors", "views-check on our library (cell lists, pins, functions, Liberty "
