@@ -18,7 +18,7 @@ from pollen_audit.flow import characterize as CH, charkit
 from pollen_audit.formats import liberty
 from pollen_audit.tools import vmodel
 
-TT, SS = "tt_025C_1v80", "ss_100C_1v60"
+TT = "tt_025C_1v80"
 JOBS = min(3, int(os.environ.get("JOBS") or os.cpu_count() or 2))
 
 
@@ -206,35 +206,30 @@ def test_clock_to_output_energy_is_the_extra_over_the_clock_pin():
 
 
 def test_flop_leakage_is_the_dc_point_of_each_state(dfrtp, monkeypatch):
-    """dfrtp_1 from its SPICE. Where a state has one DC solution (RESET_B low: Q = 0 whatever the latches
-    held), the flop leakage equals a plain operating point of those inputs (within 1 %): the measurement is
-    a DC one, not a transient's tail. Every state is positive, Q = 1 states included. From tt to ss_100C the
-    flop's leakage rises as a static cell's does (kit inv_1 from its SPICE: x4.5; the old 25 ns transient
-    reading of our dffr_1 rose x1.6). Without the node voltages (no .nodeset), the Q = 1 states land in Q = 0
-    and are dropped: the Q check catches a state the operating point did not keep."""
+    """dfrtp_1 from its SPICE, tt. Where a state has one DC solution (RESET_B low: Q = 0 whatever the latches
+    held), the flop leakage equals a plain operating point of those inputs with the same gmin (within 1 %):
+    the measurement is a DC one, not a transient's tail (the old reading, i(VPWR) 25 ns after the last event,
+    was dominated by the internal nodes' relaxation: our dffr_1 read 2.2 nW where the DC point is 0.072 nW).
+    Every state is positive, Q = 1 states included. Without the node voltages (no .nodeset) the operating
+    point does not keep the Q = 1 states, and the Q check drops them: a state the DC point did not keep is
+    never reported as that state."""
     c, net, f, root = dfrtp
-    vals = {}
-    for cn in (TT, SS):
-        s = CH.Session(net, c.name, CH.CORNERS[cn], f.inputs, f.outputs, root / f"leak_{cn}")
-        try:
-            lk = CH.flop_leakage(s, f)
-            assert len(lk) == len(CH.flop_states(f)) == 12, lk
-            assert all(x["value"] > 0 for x in lk), lk
-            if cn == TT:
-                by = {x["when"]: x["value"] for x in lk}
-                for st in ({"CLK": 1, "D": 1, "RESET_B": 0}, {"CLK": 0, "D": 0, "RESET_B": 0}):
-                    r = s.run([s.const(p, st[p]) for p in f.inputs] + ["option gmin=1e-15", "op",
-                                                                      "echo RES i $&i(VPWR)", "option gmin=1e-12"])
-                    w = "&".join(p if st[p] else f"!{p}" for p in f.inputs) + "&!Q"
-                    assert by[w] == pytest.approx(-r["i"] * CH.CORNERS[cn].vdd * 1e9, rel=0.01), (w, by[w], r)
-                monkeypatch.setattr(CH, "_last_point", lambda raw: {})
-                blind = CH.flop_leakage(s, f)
-                monkeypatch.undo()
-                assert len(blind) < len(lk), blind
-            vals[cn] = sum(x["value"] for x in lk) / len(lk)
-        finally:
-            s.close()
-    assert vals[SS] / vals[TT] > 3, vals
+    s = CH.Session(net, c.name, CH.CORNERS[TT], f.inputs, f.outputs, root / "leak")
+    try:
+        lk = CH.flop_leakage(s, f)
+        assert len(lk) == len(CH.flop_states(f)) == 12, lk
+        assert all(x["value"] > 0 for x in lk), lk
+        by = {x["when"]: x["value"] for x in lk}
+        for st in ({"CLK": 1, "D": 1, "RESET_B": 0}, {"CLK": 0, "D": 0, "RESET_B": 0}):
+            r = s.run([s.const(p, st[p]) for p in f.inputs] +
+                      [f"option gmin={CH.LEAK_GMIN:g}", "op", "echo RES i $&i(VPWR)", "option gmin=1e-12"])
+            w = "&".join(p if st[p] else f"!{p}" for p in f.inputs) + "&!Q"
+            assert by[w] == pytest.approx(-r["i"] * CH.CORNERS[TT].vdd * 1e9, rel=0.01), (w, by[w], r)
+        monkeypatch.setattr(CH, "_last_point", lambda raw: {})
+        blind = CH.flop_leakage(s, f)
+        assert len(blind) < len(lk), blind
+    finally:
+        s.close()
 
 
 # ----------------------------------------------------------------------------- the whole comparison

@@ -83,3 +83,24 @@ def test_ci_turns_skip_and_xfail_into_failures(tmp_path):
     p = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider",
                         str(REPO / "tests/cases/skip_probe.py")], cwd=REPO, capture_output=True, text=True, env=env)
     assert p.returncode == 0 and "1 skipped" in p.stdout and "1 xfailed" in p.stdout, p.stdout
+
+
+def test_characterizer_goals_are_the_issues(tmp_path, monkeypatch):
+    """The char-vs-kit figures (reports/char_vs_kit.json summary) against issue 15's goals: delay and transition
+    median <= 3 %, max <= 10 %, input capacitance <= 10 %, setup/hold <= 30 ps. A summary that meets them all
+    leaves no row; one figure over its goal (max delay 12 %) is the one row; a missing file is 'not measured'."""
+    good = {"median_delay_error_pct": 2.5, "max_delay_error_pct": 9.9, "median_transition_error_pct": 3.0,
+            "max_transition_error_pct": 8.0, "max_cap_error_pct": 10.0, "max_setup_hold_error_ps": 29.0}
+    f = tmp_path / "cvk.json"
+    monkeypatch.setattr(targets, "CHAR_VS_KIT", f)
+    f.write_text(json.dumps({"summary": good}))
+    figs = {x.tid: x for x in targets.process_figures() if x.tid.startswith("char_vs_kit.")}
+    assert len(figs) == 6 and all(x.met for x in figs.values()), figs
+    assert figs["char_vs_kit.median_delay_error_pct"].goal == "<= 3 %"
+    assert figs["char_vs_kit.max_setup_hold_error_ps"].goal == "<= 30 ps"
+    f.write_text(json.dumps({"summary": {**good, "max_delay_error_pct": 12.0}}))
+    unmet = [x.tid for x in targets.process_figures() if x.tid.startswith("char_vs_kit.") and not x.met]
+    assert unmet == ["char_vs_kit.max_delay_error_pct"]
+    monkeypatch.setattr(targets, "CHAR_VS_KIT", tmp_path / "none.json")
+    figs = [x for x in targets.process_figures() if x.tid.startswith("char_vs_kit.")]
+    assert all(not x.met and x.text == "not measured" for x in figs)

@@ -109,6 +109,10 @@ FLOP_MIN_STEP = 0.005         # ns: ... and no finer than this. The step holds f
                               # 2.6x slower than 5 ps does; the clock-to-output delays move by < 0.5 ps
                               # (dffr_1, tt: 0.39476 -> 0.39467 ns; reports/bench.md)
 T0 = 0.1                      # ns: first edge
+FLOP_SETTLE = 1.0             # ns added to half_period for a flop's clock-to-output edges and its input-pin energy
+                              # windows: the kit's dfrtp_1 layout at ss, 0.01 ns / 0.5 fF, has Q falling 20 % only
+                              # after the 0.58 ns window (its 20-80 % transition was not measured), and an energy
+                              # window that closes before the cell settles misses energy
 
 
 def lib_path(corner: str, lib_dir: Path = LIB_DIR) -> Path:
@@ -722,7 +726,9 @@ class FlopBench:
             earliest = async_release - dr / 2
         tc = self.capture_edge(ev, cr, earliest)
         c50 = tc + cr / 2
-        ev[f.clk] = ev[f.clk] + [(tc, 0), (tc + cr, 1), (tc + 3.0, 1), (tc + 3.0 + cr, 0)]
+        # the clock stays high 3 ns after its ramp (a ramp over 3 ns, the kit's ss slews of 2.5 and 5 ns, made the
+        # points go back in time, and the bisection then measured a broken clock: setup and hold off by 2.5 ns)
+        ev[f.clk] = ev[f.clk] + [(tc, 0), (tc + cr, 1), (tc + cr + 3.0, 1), (tc + 2 * cr + 3.0, 0)]
         if async_release is None:
             d0 = c50 + d_at - dr / 2
             ev[f.d] = [(0.0, q_old), (d0, q_old), (d0 + dr, q_new)]
@@ -770,9 +776,11 @@ class FlopBench:
         # ramp across the clock edge
         span = (clk_slew + pin_slew) / SLEW_FRAC
         hi, lo = 2.0 + span, -1.0 - span
+        early = -3.0 - span - pin_slew / SLEW_FRAC     # D's first edge for the reference and the hold runs: its
+                                                       # ramp ends 2 ns before the earliest return (lo) starts
         key = (clk_slew, pin_slew, q_new, self.load)
         if key not in self._ref:
-            self._ref[key] = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0 - span, None)[1]
+            self._ref[key] = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, early, None)[1]
         ref = self._ref[key]
         if ref is None:
             raise SimError(f"{kind}: the flop does not capture with a 3 ns setup")
@@ -796,7 +804,7 @@ class FlopBench:
                           hi, lo, guess=guess)
         if kind == "hold":     # D at q_new from -3 ns, back to the old value at +t (the constrained edge): Q must
                                # still load q_new
-            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0 - span, t)),
+            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, early, t)),
                           hi, lo, guess=guess)
         if kind == "recovery":  # async pin released t before the clock edge: the edge must load D
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None,
@@ -898,7 +906,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
             ramp = sl / SLEW_FRAC
             for j, ld in enumerate(loads):
                 b.load = ld
-                H = half_period(sl, ld, s.corner)
+                H = half_period(sl, ld, s.corner) + FLOP_SETTLE
                 ev = b._reset_to(0, SETUP_RAMP)
                 t1 = b.TC + H                  # the set-up's own output edge settles into the load first
                 t2 = t1 + H + max(H, 3.0)      # D changes at t1 + H: at least 3 ns of setup for the second edge
@@ -1082,7 +1090,7 @@ def flop_input_power(s: Session, f: FlopPins, slews: list, load: float) -> dict:
         apins = [p for p in (f.reset, f.set) if p and (q == 0) == (p == f.reset)]
         for i, sl in enumerate(slews):
             ramp = sl / SLEW_FRAC
-            H = half_period(sl, load, s.corner)
+            H = half_period(sl, load, s.corner) + FLOP_SETTLE
             ev = b._reset_to(q, SETUP_RAMP)
             t = max(tt for pts in ev.values() for tt, _ in pts) + PREFIX_SETTLE
             ev[f.d] = [(0.0, q)]
@@ -1129,7 +1137,8 @@ LEAK_SETTLE = 3.0             # ns: a leakage state's transient goes on this lon
 LEAK_OP_TIMEOUT_S = 600       # wall-clock guard of the flop leakage deck (one operating point)
 LEAK_GMIN = 1e-15             # S: ngspice's gmin in the flop leakage deck. The default 1e-12 S beside every junction
                               # draws pA from the supply, 25-35 % of a flop's leakage at tt (dffr_1: 0.112 nW
-                              # with 1e-12, 0.079 nW with 1e-15); a numerical aid, not a current of the cell
+                              # with 1e-12, 0.081 nW with 1e-15, the mean of its 12 states); a numerical aid,
+                              # not a current of the cell
 
 
 def flop_states(f: FlopPins) -> list:
@@ -1176,13 +1185,16 @@ def flop_leakage(s: Session, f: FlopPins) -> list:
     A flop has two DC solutions for most input vectors (its latches hold either value), so a plain ``op``
     cannot choose Q. Until now the supply current was read at the end of a 25 ns transient, but there the
     internal nodes are still relaxing and the reading was mostly their capacitive current: dffr_1 at tt,
-    state !CLK&D&!RESET_B&!Q read 2.2 nW at 25 ns, 0.62 nW at 100 ns, 0.25 nW at 300 ns and 0.12 nW at 1 us.
+    state !CLK&D&!RESET_B&!Q read 2.2 nW at 25 ns, 0.62 nW at 100 ns, 0.25 nW at 300 ns and 0.12 nW at 1 us;
+    its DC operating point is 0.072 nW (0.048 nW with gmin 1e-15 S).
     That current depends little on temperature (the tt -> ss_100C rise of the flops was 1.6x, the static
     cells' 5.5x). Now each state is reached by the same stimulus (a short transient), the voltage of every
     node of the cell at its end is read, and one DC operating point of a deck with one copy of the cell per
     state gives every state's supply current at once: each copy has its own inputs and supply source and
     the transient's node voltages as ``.nodeset`` (Newton starts there and lands in the state the transient
-    reached; the Q level of each copy is checked). States that do not hold are skipped."""
+    reached; the Q level of each copy is checked). States that do not hold are skipped. dffr_1's mean over its
+    12 states (default gmin) is now 0.112 nW at tt and 0.708 nW at ss_100C_1v60 (6.3x; the transient reading
+    gave 0.881 and 1.388 nW, 1.6x)."""
     b = FlopBench(s, f, 0.0005)
     vdd = s.corner.vdd
     states = []

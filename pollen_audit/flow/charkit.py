@@ -474,6 +474,7 @@ def run(args) -> Report:
                                  "kit": f"$PDK_ROOT/sky130A/libs.ref/{KIT} (spice, mag, lib)",
                                  "netlists": {n: NETLISTS[n] for n in args.netlist}}, started=t0)
     per_nl, sums = {}, {}
+    n_sim = n_cached = 0
     for nl in args.netlist:
         cells, res, paths = simulate(keys, args.corners, nl, build, files, args.jobs, args.force,
                                      Progress(f"char-vs-kit {nl}", 0, quiet=getattr(args, "quiet", False)))
@@ -487,6 +488,8 @@ def run(args) -> Report:
                 if isinstance(res.get((cn, c.name)), dict):
                     per[(cn, c.key)] = compare_cell(ours.cell(c.name), klibs[cn].cell(c.name))
         per_nl[nl], sums[nl] = per, summarize(per)
+        n_cached += sum(1 for v in res.values() if isinstance(v, dict) and v.get("_cached"))
+        n_sim += sum(1 for v in res.values() if isinstance(v, dict) and not v.get("_cached"))
         rep.cells = len(cells)
     first = args.netlist[0]
     rep.figures = {**sums[first], "netlist": first, "by_netlist": sums}
@@ -500,13 +503,29 @@ def run(args) -> Report:
                        f"{first} column)", ["figure", "goal"] + [f"{nl}: today" for nl in args.netlist],
                        [(w, g, *[_goal_text(goals[nl][k]) for nl in args.netlist])
                         for k, (w, _, g, _, _) in enumerate(goals[first])]))
-    rep.notes += notes(per_nl, sums)
+    prow = []
+    for cn in args.corners:
+        prow += probe(build, files, cn, CH.lib_path(cn, build / "spice" / "lib") if "spice" in args.netlist else None)
+    rep.tables.append((f"Independent decks (hand-written ngspice, none of the characterizer's code) on the kit's "
+                       f"{PROBE_CELL} SPICE: the same point measured by a plain deck and by our characterizer, a "
+                       f"pull-up of another threshold, and leakage with two gmin values",
+                       ["corner", "what", "plain deck", "our characterizer (spice)", "kit's Liberty"],
+                       [(cn, w, _num(a), _num(b), _num(k)) for cn, w, a, b, k in prow]))
+    rep.notes += notes(per_nl, sums, klibs, prow)
     for nl in args.netlist:
         write_details(rep, per_nl[nl], nl)
-    rep.notes.append(f"Simulated with {args.jobs} jobs in {time.monotonic() - t0:.0f} s wall; our Liberty for these "
-                     f"cells is in build/charkit/<netlist>/lib (not committed).")
-    rep.details = {nl: {f"{cn} {k}": v for (cn, k), v in sorted(per.items())} for nl, per in per_nl.items()}
+    rep.notes.append(f"This run: {n_sim} cell-corners simulated, {n_cached} from build/charkit/<netlist>/char (kept "
+                     f"under a key of the code, netlist, grid, models and ngspice), {args.jobs} jobs, "
+                     f"{time.monotonic() - t0:.0f} s wall; our Liberty for these cells is in build/charkit/<netlist>/lib "
+                     f"(not committed).")
+    rep.details = {nl: {f"{cn} {k}": _without_errors(v) for (cn, k), v in sorted(per.items())}
+                   for nl, per in per_nl.items()}
     return rep
+
+
+def _without_errors(r: dict) -> dict:
+    """A cell's comparison for the JSON: the per-entry error lists left out (their statistics stay)."""
+    return {**r, "tables": [{k: v for k, v in tb.items() if k != "errors"} for tb in r["tables"]]}
 
 
 def _goal_text(row) -> str:
@@ -514,8 +533,8 @@ def _goal_text(row) -> str:
     return "not measured" if v is None else f"{v:g} ({'met' if met else 'not met'})"
 
 
-def _fmt(v, nd=2):
-    return "-" if v is None else f"{v:.{nd}f}"
+def _num(v) -> str:
+    return "-" if v is None else f"{v:.4g}"
 
 
 def write_details(rep: Report, per: dict, nl: str):
@@ -569,5 +588,180 @@ def write_details(rep: Report, per: dict, nl: str):
         rep.tables.append((f"{nl}: kit tables we do not write (not compared)", ["corner", "cell", "table"], miss))
 
 
-def notes(per_nl: dict, sums: dict) -> list:
-    return []
+# ----------------------------------------------------------------------------- independent probes
+
+PROBE_CELL, PROBE_POINT = "inv_1", (3, 6)     # a drive-limited point of inv_1 (0.12 ns at tt, the largest load)
+
+
+def _ngspice_batch(deck: Path) -> dict:
+    """Run one ngspice deck in batch mode (beside the kit's spinit); {name: value} of its ``echo RES`` lines."""
+    import subprocess
+    (deck.parent / ".spiceinit").write_text(pexsim.spiceinit())
+    r = subprocess.run([CH.NGSPICE, "-b", deck.name], cwd=deck.parent, capture_output=True, text=True,
+                       timeout=300)
+    (deck.parent / "ngspice.log").write_text(r.stdout + r.stderr)
+    vals = {}
+    for line in r.stdout.splitlines():
+        if line.startswith("RES "):
+            f = line.split()
+            for k, v in zip(f[1::2], f[2::2]):
+                try:
+                    vals[k] = float(v)
+                except ValueError:
+                    vals[k] = None
+    return vals
+
+
+def probe(build: Path, files: dict, corner: str, ours_lib: Path | None) -> list:
+    """Hand-written ngspice decks (none of the characterizer's code) on the kit's inv_1 SPICE:
+
+    - cell_rise and rise_transition at ``PROBE_POINT`` (input falling, the pull-up charging the largest load),
+      with the kit's pull-up (pfet_01v8_hvt) and with the same device as pfet_01v8;
+    - leakage of both input states by ``op``, with ngspice's default gmin (1e-12 S) and with 1e-15 S.
+
+    Rows: (what, deck value, our characterizer's value (spice netlist), the kit's value)."""
+    c = CORNERS_SIM[corner]
+    name = f"{KIT}__{PROBE_CELL}"
+    kit = liberty.LibertyFile.open(files[corner]).cell(name)
+    tabs = _tables(kit)[("Y", "A", "combinational")]
+    i, j = PROBE_POINT
+    sl, ld = tabs["cell_rise"]["index_1"][i], tabs["cell_rise"]["index_2"][j]
+    sub = subckt_text(files["spice"].read_text(), name)
+    ports = sub.split("\n", 1)[0].split()[2:]
+    conn = {"A": "a", "Y": "y", "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+    ramp = sl / CH.SLEW_FRAC
+    rows = []
+    ours = None
+    if ours_lib is not None and Path(ours_lib).exists():
+        ours = _tables(liberty.LibertyFile.open(ours_lib).cell(name)).get(("Y", "A", "combinational"))
+    for variant, text in (("pfet_01v8_hvt (the kit's SPICE)", sub),
+                          ("pfet_01v8 (pull-up swapped)", sub.replace("pfet_01v8_hvt", "pfet_01v8"))):
+        folder = build / "probe" / corner / ("svt" if "swapped" in variant else "hvt")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "cell.spice").write_text(text)
+        t1 = 0.1
+        deck = [f"* probe {name} {corner}", f".lib {pexsim._model_lib()} {c.lib}", ".include cell.spice",
+                f".temp {c.temp:g}", f"VPWR vpwr 0 {c.vdd}",
+                f"VA a 0 PWL(0 {c.vdd} {t1}n {c.vdd} {t1 + ramp:.6g}n 0)",
+                f"X1 {' '.join(conn[p] for p in ports)} {name}", f"C1 y 0 {ld}p",
+                ".control", f"tran {max(ramp / 50, 0.001):.4g}n {t1 + 2 * CH.half_period(sl, ld, CH.CORNERS[corner]):.6g}n",
+                f"meas tran d trig v(a) val={c.vdd / 2} fall=1 targ v(y) val={c.vdd / 2} rise=1",
+                f"meas tran tr trig v(y) val={0.2 * c.vdd} rise=1 targ v(y) val={0.8 * c.vdd} rise=1",
+                "echo RES d $&d tr $&tr"]
+        if "hvt" in folder.name:
+            for g in ("1e-12", "1e-15"):
+                deck += [f"option gmin={g}", "alter VA dc=0", "op", f"echo RES l0_{g} $&i(VPWR)",
+                         f"alter VA dc={c.vdd}", "op", f"echo RES l1_{g} $&i(VPWR)"]
+        deck += [".endc", ".end", ""]
+        (folder / "probe.sp").write_text("\n".join(deck))
+        r = _ngspice_batch(folder / "probe.sp")
+        for key, table, what in (("d", "cell_rise", "cell_rise"), ("tr", "rise_transition", "rise_transition")):
+            v = r.get(key)
+            rows.append((corner, f"{what} at {sl:g} ns / {ld * 1000:g} fF, {variant}",
+                         None if v is None else v * 1e9,
+                         ours[table]["values"][i][j] if ours and "hvt" in folder.name else None,
+                         tabs[table]["values"][i][j]))
+        if "hvt" in folder.name:
+            kl = {_when_key(x.attrs.get("when")): float(x.attrs["value"]) for x in kit.find("leakage_power")}
+            for st, w in (("0", "!A"), ("1", "A")):
+                for g in ("1e-12", "1e-15"):
+                    v = r.get(f"l{st}_{g}")
+                    rows.append((corner, f"leakage {w} (nW), op with gmin {g} S", None if v is None else -v * c.vdd * 1e9,
+                                 None, kl.get(_when_key(w))))
+    return rows
+
+
+CORNERS_SIM = {cn: pexsim.CORNERS[v.sim] for cn, v in CH.CORNERS.items()}
+for _cn, _lc in CH.CORNERS.items():            # the Liberty corner's voltage and temperature, the model section
+    CORNERS_SIM[_cn] = pexsim.Corner(_cn, pexsim.CORNERS[_lc.sim].lib, _lc.vdd, _lc.temp)
+
+
+def _signed(per: dict, cls: str, corner: str | None = None) -> float | None:
+    e = [x for (cn, _), r in per.items() if corner in (None, cn) for tb in r["tables"] if tb["class"] == cls
+         for x in tb["errors"]]
+    return _stat(e).get("signed_median") if e else None
+
+
+def _probe_text(prow: list) -> str:
+    """The probe's pull-up rows as 'corner: hvt +x % / svt +y %' (plain deck against the kit, cell_rise and
+    rise_transition)."""
+    parts = []
+    for cn in sorted({r[0] for r in prow}):
+        bits = []
+        for dev in ("pfet_01v8_hvt", "pfet_01v8 ("):
+            rr = [r for r in prow if r[0] == cn and dev in r[1] and r[1].startswith(("cell_rise", "rise_tr"))]
+            if rr and all(r[2] is not None and r[4] for r in rr):
+                bits.append(f"{dev.split(' ')[0]} " + " / ".join(f"{100 * (r[2] - r[4]) / r[4]:+.0f} %" for r in rr))
+        if bits:
+            parts.append(f"{cn}: " + ", ".join(bits))
+    return "; ".join(parts)
+
+
+def notes(per_nl: dict, sums: dict, klibs: dict, prow: list) -> list:
+    """What the figures mean and why we differ, with this run's numbers (see also the probe table)."""
+    out = []
+    degrade = sorted({t.attrs.get("violation_delay_degrade_pct") for lf in klibs.values()
+                      for k in KIT_CELLS if KIT_CELLS[k] == "seq" for p in lf.cell(f"{KIT}__{k}").find("pin")
+                      for t in p.find("timing") if t.attrs.get("timing_type", "").endswith("_rising")} - {None})
+    out.append(f"Constraint criterion: every setup, hold, recovery and removal group of the kit's flops carries "
+               f"`violation_delay_degrade_pct : {', '.join(degrade) or '?'}`: a constraint is where clock-to-output "
+               f"grows by that much, which is our criterion (characterize.PUSHOUT = {CH.PUSHOUT:.0%} clock-to-output "
+               f"pushout, bisection to {CH.BISECT_TOL * 1000:g} ps). Its minimum pulse widths at slow slews are the "
+               f"ramp itself (0.8333 ns at 0.5 ns, 2.5 ns at 1.5 ns): the narrowest pulse that reaches the rail, "
+               f"which we now take too.")
+    for nl, per in per_nl.items():
+        parts = []
+        for cls in ("delay", "transition"):
+            for cn in sorted({k[0] for k in per}):
+                v = _signed(per, cls, cn)
+                if v is not None:
+                    parts.append(f"{cls} {cn} {v:+.1f} %")
+        if parts:
+            out.append(f"{nl}: signed median error (ours - kit; + is slower): " + ", ".join(parts) + ".")
+    out.append("Why the timing differs, in the order of size: (1) the models. The kit does not say what its Liberty "
+               "was made from (no header names a tool, a netlist or a model version). The probe table measures the "
+               "drive-limited rise of inv_1 (its pull-up charging the largest load) with a plain deck, cell_rise / "
+               "rise_transition against the kit's Liberty, with the kit's pfet_01v8_hvt and with pfet_01v8 in its "
+               f"place: {_probe_text(prow)}. The kit's pull-ups are stronger than the PDK's hvt model (at tt as "
+               "strong as its standard-Vt pfet), while the falls (nfet_01v8) of the same cells are much closer "
+               "(spice netlist, inv_1 at the largest load: within 5 % at tt). That one device type makes every "
+               "rise slower than the kit and moves every "
+               "switching point, the delays at slow input slews most (there a delay is the time between two "
+               "threshold crossings, a small difference of two large times). (2) the netlist: the kit's SPICE "
+               "has no parasitics (no source/drain areas, so no junction capacitance; no wiring R or C), so on "
+               "the spice netlist everything is faster than the kit at light loads; the kit's layouts extracted "
+               "by Magic (R and C, as our cells) add them, and the remaining difference is then mostly (1). The "
+               "plain decks agree with our characterizer on the same netlist (probe table), so the measurement "
+               "itself (thresholds, ramps, windows) is not the difference.")
+    sh = []
+    for nl, per in per_nl.items():
+        for cn in sorted({k[0] for k in per}):
+            e = [x for (c2, _), r in per.items() if c2 == cn for tb in r["tables"] if tb["class"] == "setup/hold"
+                 for x in tb["errors"]]
+            first = [x for (c2, _), r in per.items() if c2 == cn for tb in r["tables"] if tb["class"] == "setup/hold"
+                     for x in tb["errors"][:3]]             # the fastest clock slew's row
+            if e:
+                sh.append(f"{nl} {cn}: median {_stat(e)['median']:.0f} ps, max {_stat(e)['max']:.0f} ps, on the "
+                          f"fastest clock's row median {_stat(first)['median']:.0f} ps")
+    out.append("Setup/hold (|ours - kit|): " + "; ".join(sh) + ". The rows of slow clocks differ most. Not measured "
+               "apart (left open): a flop switches where the clock crosses its first inverter's threshold, not at "
+               "50 %, and that threshold moves with the pull-up strength (the models, above) by a time that grows "
+               "with the clock ramp, which ss's 2.5 and 5 ns slews (4.2 and 8.3 ns ramps) would magnify. Hold tables are compared edge for edge "
+               "(rise_constraint: D rising after the clock); they were swapped before issue 15.")
+    out.append("Leakage: the kit SPICE has no source/drain areas, so its cells have no junction leakage (the layout "
+               "extraction has it); ngspice's default gmin (1e-12 S beside every junction) adds pA-level current "
+               "that is a large part of a tt leakage (probe table: inv_1 !A with gmin 1e-12 S against 1e-15 S). "
+               "The flops' leakage is now a DC operating point per state with gmin 1e-15 S (characterize."
+               "flop_leakage); the static cells' leakage still uses the default gmin (a change of every "
+               "committed cell's leakage, left to the owner of the tie/decap leakage change). At ss_100C_1v60 the "
+               "kit's Liberty leakage is two to four orders of magnitude above what the PDK's models give for the same devices "
+               "(the probe's op values against the kit's): not reproducible with these models, so the ss ratio "
+               "says nothing about the characterizer.")
+    out.append("Input capacitance: the charge the input driver delivers during its own ramp (0-100 %) over VDD, the "
+               "kit's definition (inv_1's layout, tt: 2.390 / 2.215 fF against the kit's 2.390 / 2.214 fF at "
+               "0.0531 ns / 3.57 fF); our table value is the median over the arc's grid points.")
+    out.append("Internal power: the kit puts the clock's energy on the CLK pin (both edges, Q not switching) and only "
+               "the energy beyond it on CLK -> Q, as we now do; D's pin energy is the kit's with CLK high. Kit "
+               "tables we do not write (a flop's Q internal power related to RESET_B / SET_B, the logic cells' "
+               "input-pin power) are listed as missing, not compared.")
+    return out

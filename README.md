@@ -12,6 +12,7 @@ make test     # the CI test suite (pytest -m "not slow"), what .ci/run calls
 make block    # place and route pollen_block with our own ORFS platform; DRC, LVS, STA (part of make audit)
 make audit-kit  # every applicable check on SkyWater's whole hd, hdll and hs: reports/kit/ (the three in parallel)
 make targets  # the figures we aim at, from views/lib and reports/: TARGETS.md lists the unmet ones
+make char-vs-kit  # our characterizer on kit cells whose Liberty is known: reports/char_vs_kit.md
 make release  # refused while TARGETS.md has a row; else a tarball of views/ and the GDS in build/release
 ```
 
@@ -59,6 +60,7 @@ shared layers below them.
 | `cells/STICK.md`, `pollen_audit/flow/stick.py`, `cellroute.py` | the stick diagram format, the stick -> Magic `.mag` converter, and the in-cell router that turns a skeleton (`.skel`) into a stick |
 | `pollen_audit/flow/signoff.py`, `extraction.py`, `pexsim.py`, `seqsim.py`, `dominosim.py` | `pollen-audit signoff`: per-cell DRC, LVS, extracted simulation (logic, flops, domino) and the abutment array; extractions kept current by key |
 | `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
+| `pollen_audit/flow/charkit.py` | `pollen-audit char-vs-kit`: the characterizer on sky130_fd_sc_hd cells (their SPICE, their layouts extracted as ours) against the kit's Liberty, table by table (`reports/char_vs_kit.md`) |
 | `pollen_audit/flow/margins.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) |
 | `pollen_audit/flow/block.py`, `block/` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS, OpenSTA tt/ss with the timing gate (`reports/block.md`) |
 | `pollen_audit/flow/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
@@ -130,6 +132,22 @@ The KLayout deck runs with every rule group it has: `feol`, `beol`, `offgrid`, `
 minimum local density of metals over a window) are a chip-level check: a single cell or a short array
 cannot fill a density window, so they are run on the routed block, not on cells. Magic's full style also flags tap reach (nwell.4, LU.2, LU.3)
 on a lone cell, which is why each cell is checked between taps.
+
+## The characterizer against the kit (`make char-vs-kit`)
+
+`pollen-audit char-vs-kit` runs our characterizer on sky130_fd_sc_hd cells whose Liberty is known (inv_1,
+nand2_1, and4_1, a21o_1, dfrtp_1, dfstp_1) at tt_025C_1v80 and ss_100C_1v60, on each kit cell's own table
+indices, and compares every table with the kit's (`reports/char_vs_kit.md`, summary first; the JSON summary holds
+the figures `targets` reads). The kit's files are copied into `build/charkit/` at run time. Two netlists: the kit's
+SPICE (what the issue asks; devices only, no parasitics) and the kit's layouts extracted by Magic R+C as our own
+cells are (the like-for-like test). Hand-written ngspice decks beside them measure the same points without our
+code (they agree with the characterizer to 0.1 %) and with the kit's pfet_01v8_hvt pull-up swapped for pfet_01v8:
+the kit's Liberty has stronger pull-ups than the PDK's hvt model, which, with the SPICE's missing parasitics, is
+most of the remaining difference. What the comparison found wrong in the characterizer, and fixed: the hold
+tables' edges were swapped; input capacitance counted the Miller charge after the input ramp; flop leakage was a
+transient's tail (now a DC operating point per state); the clock-to-output energy counted the clock edge that
+the CLK pin's new internal power carries; minimum pulse widths could be 0; a clock ramp longer than 3 ns
+(the kit's ss grid) broke the constraint stimulus; flop windows closed before a slow Q edge ended.
 
 ## Packages
 
