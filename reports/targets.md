@@ -2,11 +2,11 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 23 | 66 | 0 | 0.77 |
+| 23 | 71 | 0 | 0.85 |
 
 Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`, `points` = `P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)`
 
-## Unmet targets (66 of 91)
+## Unmet targets (71 of 96)
 
 | target | figure | goal | today | measured from |
 |---|---|---|---|---|
@@ -72,7 +72,12 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | invbuf_delay.inv_4.P1 | pollen_sc__inv_4: worst delay vs sky130_fd_sc_hs__inv_4 at P1 | <= 1.00x | 1.23x (0.04222 / 0.03434 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | invbuf_delay.inv_4.P2 | pollen_sc__inv_4: worst delay vs sky130_fd_sc_hs__inv_4 at P2 | <= 1.00x | 1.08x (0.1123 / 0.1039 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | invbuf_area.inv_4 | pollen_sc__inv_4: area vs sky130_fd_sc_hs__inv_4 | <= 1.00x | 1.20x (9.59 / 7.992 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| char_vs_kit.max_delay_error | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay/transition error | <= 5 % | not measured | reports/char_vs_kit.json summary.max_delay_error_pct |
+| char_vs_kit.median_delay_error_pct | characterizer vs the kit's own Liberty (hd cells from their SPICE): median delay error | <= 3 % | 21.5 % | reports/char_vs_kit.json summary.median_delay_error_pct |
+| char_vs_kit.max_delay_error_pct | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay error | <= 10 % | 301.2 % | reports/char_vs_kit.json summary.max_delay_error_pct |
+| char_vs_kit.median_transition_error_pct | characterizer vs the kit's own Liberty (hd cells from their SPICE): median transition error | <= 3 % | 14.2 % | reports/char_vs_kit.json summary.median_transition_error_pct |
+| char_vs_kit.max_transition_error_pct | characterizer vs the kit's own Liberty (hd cells from their SPICE): max transition error | <= 10 % | 160.1 % | reports/char_vs_kit.json summary.max_transition_error_pct |
+| char_vs_kit.max_cap_error_pct | characterizer vs the kit's own Liberty (hd cells from their SPICE): max input capacitance error | <= 10 % | 51.0 % | reports/char_vs_kit.json summary.max_cap_error_pct |
+| char_vs_kit.max_setup_hold_error_ps | characterizer vs the kit's own Liberty (hd cells from their SPICE): max setup/hold difference | <= 30 ps | 677.3 ps | reports/char_vs_kit.json summary.max_setup_hold_error_ps |
 | views_check.errors | views-check on our library (cell lists, pins, functions, Liberty tables, corner order): errors | 0 | 18 errors | reports/views-check.json summary.errors |
 | kit_time.hdll.pinaccess | `pinaccess` on the whole hdll library (make audit-kit) | <= 60 s | 116 s | reports/kit/summary.json |
 | time.make_audit | `make audit` wall time on 8 cores | <= 15 min | 32.7 min on 8 cores (2026-12-16) | reports/timings.json make_audit |
@@ -173,7 +178,12 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | inv_4 | target.invbuf_delay | error |  |  |  | pollen_sc__inv_4: worst delay vs sky130_fd_sc_hs__inv_4 at P1: 1.23x (0.04222 / 0.03434 ns), goal <= 1.00x |
 | inv_4 | target.invbuf_delay | error |  |  |  | pollen_sc__inv_4: worst delay vs sky130_fd_sc_hs__inv_4 at P2: 1.08x (0.1123 / 0.1039 ns), goal <= 1.00x |
 | inv_4 | target.invbuf_area | error |  |  |  | pollen_sc__inv_4: area vs sky130_fd_sc_hs__inv_4: 1.20x (9.59 / 7.992 um^2), goal <= 1.00x |
-| max_delay_error | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay/transition error: not measured, goal <= 5 % |
+| median_delay_error_pct | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): median delay error: 21.5 %, goal <= 3 % |
+| max_delay_error_pct | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): max delay error: 301.2 %, goal <= 10 % |
+| median_transition_error_pct | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): median transition error: 14.2 %, goal <= 3 % |
+| max_transition_error_pct | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): max transition error: 160.1 %, goal <= 10 % |
+| max_cap_error_pct | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): max input capacitance error: 51.0 %, goal <= 10 % |
+| max_setup_hold_error_ps | target.char_vs_kit | error |  |  |  | characterizer vs the kit's own Liberty (hd cells from their SPICE): max setup/hold difference: 677.3 ps, goal <= 30 ps |
 | errors | target.views_check | error |  |  |  | views-check on our library (cell lists, pins, functions, Liberty tables, corner order): errors: 18 errors, goal 0 |
 | hdll | target.kit_time | error |  |  |  | `pinaccess` on the whole hdll library (make audit-kit): 116 s, goal <= 60 s |
 | make_audit | target.time | error |  |  |  | `make audit` wall time on 8 cores: 32.7 min on 8 cores (2026-12-16), goal <= 15 min |
