@@ -1072,7 +1072,7 @@ def flop_input_power(s: Session, f: FlopPins, slews: list, load: float) -> dict:
       every cycle (the CLK -> Q arcs' energy covers the rising edge that switches Q).
     - D: both edges while CLK is high (the master latch closed: the usual time for D to move, just after the
       launching edge), Q unchanged. This is the kit's condition: on sky130_fd_sc_hd__dfrtp_1's layout (Magic
-      R+C, tt) it gives -0.52 / 5.89 fJ against the kit's -0.82 / 6.13 fJ, where D moving while CLK is low
+      R+C, tt, 0.01 ns) it gives -0.54 / 5.86 fJ against the kit's -0.82 / 6.13 fJ, where D moving while CLK is low
       (the master transparent) takes 12.4 / 18.6 fJ; that case is not in the table, as in the kit's.
     - RESET_B / SET_B: a low pulse while Q already holds the pin's value (CLK low, D = Q).
 
