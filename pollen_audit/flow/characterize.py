@@ -1068,8 +1068,8 @@ def flop_input_power(s: Session, f: FlopPins, slews: list, load: float) -> dict:
     related pin): the energy drawn from VPWR from the pin's edge until the cell settles.
 
     - CLK: both edges with D = Q (the clock edge loads the value Q already has), mean of Q = 0 and Q = 1.
-      These are the clock energy of every cycle in which Q does not switch, and of the falling clock edge of
-      every cycle (the CLK -> Q arcs' energy covers the rising edge that switches Q).
+      A tool adds them at every clock edge; the CLK -> Q arcs carry only the extra energy of switching Q
+      (``_less_input_energy``), so both clock edges are counted once whether Q switches or not.
     - D: both edges while CLK is high (the master latch closed: the usual time for D to move, just after the
       launching edge), Q unchanged. This is the kit's condition: on sky130_fd_sc_hd__dfrtp_1's layout (Magic
       R+C, tt, 0.01 ns) it gives -0.54 / 5.86 fJ against the kit's -0.82 / 6.13 fJ, where D moving while CLK is low
