@@ -70,7 +70,7 @@ REPO = library.REPO
 BUILD = library.BUILD / "char"
 LIB_DIR = REPO / "views" / "lib"
 LIBNAME = "pollen_sc"
-VERSION = 4                   # bump when a measurement changes: invalidates build/char caches
+VERSION = 5                   # bump when a measurement changes: invalidates build/char caches
 
 
 @dataclass(frozen=True)
@@ -109,6 +109,10 @@ FLOP_MIN_STEP = 0.005         # ns: ... and no finer than this. The step holds f
                               # 2.6x slower than 5 ps does; the clock-to-output delays move by < 0.5 ps
                               # (dffr_1, tt: 0.39476 -> 0.39467 ns; reports/bench.md)
 T0 = 0.1                      # ns: first edge
+FLOP_SETTLE = 1.0             # ns added to half_period for a flop's clock-to-output edges and its input-pin energy
+                              # windows: the kit's dfrtp_1 layout at ss, 0.01 ns / 0.5 fF, has Q falling 20 % only
+                              # after the 0.58 ns window (its 20-80 % transition was not measured), and an energy
+                              # window that closes before the cell settles misses energy
 
 
 def lib_path(corner: str, lib_dir: Path = LIB_DIR) -> Path:
@@ -181,7 +185,7 @@ class Session:
     def __init__(self, netlist: Path, subckt: str, corner: LibCorner, inputs: list, outputs: list,
                  rundir: Path, supplies: dict | None = None):
         self.corner, self.inputs, self.outputs = corner, list(inputs), list(outputs)
-        self.rundir = Path(rundir)
+        self.rundir, self.subckt = Path(rundir), subckt
         ports = pexsim._prepare(Path(netlist), subckt, self.rundir)
         nodes = {p: f"in_{p.lower()}" for p in inputs}
         nodes.update({p: f"out_{p.lower()}" for p in outputs})
@@ -300,9 +304,10 @@ class Session:
     def load(self, pin: str, pf: float) -> str:
         return f"alter c_{pin.lower()} = {pf * 1e-12:.6g}"
 
-    def tran(self, tstop_ns: float, max_step_ns: float) -> str:
+    def tran(self, tstop_ns: float, max_step_ns: float, tstart_ns: float = 0.0) -> str:
+        """``tran`` to ``tstop_ns``; points before ``tstart_ns`` are computed but not kept."""
         self.trans += 1
-        return f"tran {max_step_ns * 1e-9 / 4:.4g} {tstop_ns * 1e-9:.6g} 0 {max_step_ns * 1e-9:.4g}"
+        return f"tran {max_step_ns * 1e-9 / 4:.4g} {tstop_ns * 1e-9:.6g} {tstart_ns * 1e-9:.6g} {max_step_ns * 1e-9:.4g}"
 
 
 def meas(names_cmds: list) -> list:
@@ -340,6 +345,15 @@ def edge_meas(prefix: str, vdd: float, trig: str, trig_dir: str, out: str, out_d
             (f"{prefix}t", f"tran NAME trig {out} val={a:.4g} {out_dir}=1 {win} targ {out} val={b:.4g} {out_dir}=1 {win}")]
 
 
+def charge_meas(name: str, pin: str, t0: float, ramp: float) -> tuple:
+    """The charge into ``pin`` during its input ramp (from its start ``t0`` to its end, ns): the input
+    capacitance is that charge over VDD (the pin's capacitance as the driver sees it while it switches, as
+    the kit's: on sky130_fd_sc_hd__inv_1's layout extracted by Magic, tt, 0.0531 ns / 3.57 fF, this gives
+    2.390 / 2.215 fF rise / fall against the kit's 2.390 / 2.214 fF; the charge until the output has settled,
+    which we took before, is 2.62 / 2.61 fF: it adds the Miller charge that arrives after the input ramp)."""
+    return (name, f"tran NAME integ i(v_{pin.lower()}) from={t0 * 1e-9:.6g} to={(t0 + ramp) * 1e-9:.6g}")
+
+
 @dataclass
 class Arc:
     pin: str                  # output
@@ -373,8 +387,7 @@ def measure_nldm(s: Session, arc: Arc, slews: list, loads: list, *, energy: bool
             if energy:
                 m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
                       ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
-                      ("qa", f"tran NAME integ i(v_{arc.related.lower()}) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
-                      ("qb", f"tran NAME integ i(v_{arc.related.lower()}) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}")]
+                      charge_meas("qa", arc.related, t1, ramp), charge_meas("qb", arc.related, t2, ramp)]
             r = s.run(cmds + meas(m))
             for nm in ("ad", "at", "bd", "bt"):
                 if r.get(nm) is None:
@@ -701,7 +714,9 @@ class FlopBench:
             ev[f.clk] = [(0.0, 0), (2.0, 0), (2.0 + clk_ramp, 1), (3.0, 1), (3.0 + clk_ramp, 0)]
         return ev
 
-    def simulate(self, ev: dict, t_end: float, probes: list) -> dict:
+    def simulate(self, ev: dict, t_end: float, probes: list, keep_from: float = 0.0, after: list = ()) -> dict:
+        """One transient of the events ``ev`` to ``t_end`` ns, the ``probes`` measured; points from
+        ``keep_from`` ns on are kept, and the commands ``after`` run once the transient is done."""
         s = self.s
         cmds = [s.load(o, self.load) for o in s.outputs]
         for p in s.inputs:
@@ -709,8 +724,8 @@ class FlopBench:
             cmds.append(s.pwl(p, pts))
         smallest = min((b[0] - a[0] for pts in ev.values() for a, b in zip(pts, pts[1:]) if b[0] > a[0]),
                        default=0.05)
-        cmds.append(s.tran(t_end, max(min(smallest / 5, FLOP_MAX_STEP), FLOP_MIN_STEP)))
-        return s.run(cmds + meas(probes))
+        cmds.append(s.tran(t_end, max(min(smallest / 5, FLOP_MAX_STEP), FLOP_MIN_STEP), keep_from))
+        return s.run(cmds + meas(probes) + list(after))
 
     def q_probe(self, name: str, t: float):
         return (name, f"tran NAME find {node_out(self.f.q or self.f.qn)} at={t * 1e-9:.6g}")
@@ -745,7 +760,9 @@ class FlopBench:
             earliest = async_release - dr / 2
         tc = self.capture_edge(ev, cr, earliest)
         c50 = tc + cr / 2
-        ev[f.clk] = ev[f.clk] + [(tc, 0), (tc + cr, 1), (tc + 3.0, 1), (tc + 3.0 + cr, 0)]
+        # the clock stays high 3 ns after its ramp (a ramp over 3 ns, the kit's ss slews of 2.5 and 5 ns, made the
+        # points go back in time, and the bisection then measured a broken clock: setup and hold off by 2.5 ns)
+        ev[f.clk] = ev[f.clk] + [(tc, 0), (tc + cr, 1), (tc + cr + 3.0, 1), (tc + 2 * cr + 3.0, 0)]
         if async_release is None:
             d0 = c50 + d_at - dr / 2
             ev[f.d] = [(0.0, q_old), (d0, q_old), (d0 + dr, q_new)]
@@ -774,15 +791,30 @@ class FlopBench:
 
     def constraint(self, kind: str, clk_slew: float, pin_slew: float, rise: bool, guess: float | None = None,
                    apin: str | None = None) -> float:
-        """setup / hold (D rising if ``rise``), recovery / removal (async pin releasing), by bisection
-        (``guess``: a neighbouring grid point's value, see ``bisect``)."""
+        """setup / hold (``rise``: the constrained edge of D rises, as Liberty's rise_constraint: for setup
+        the edge before the clock that brings the value to load, for hold the edge after the clock that takes
+        the loaded value away, so a hold rise_constraint loads 0), recovery / removal (async pin releasing),
+        by bisection (``guess``: a neighbouring grid point's value, see ``bisect``).
+
+        (Until issue 15 the hold tables had the edges the wrong way round: the "rise" table was measured with
+        D falling after the clock. On the kit's dfrtp_1 from its SPICE, tt, the first row of our "rise" table,
+        -0.038 / -0.226 / -0.442 ns, was the kit's fall_constraint row, -0.040 / -0.239 / -0.496 ns.)"""
         q_new = 1 if rise else 0
+        if kind == "hold":
+            q_new = 1 - q_new                           # the late edge leaves the loaded value
         if kind in ("recovery", "removal"):
             apin = apin or self.f.reset or self.f.set
             q_new = 1 if apin == self.f.reset else 0    # the edge must load the opposite of the async value
+        # the search spans and the reference's setup grow with the two ramps (0-100 %): the kit's ss tables go
+        # to 5 ns slews (8.3 ns ramps), where a 2 ns bound passed nothing and a 3 ns reference setup put D's
+        # ramp across the clock edge
+        span = (clk_slew + pin_slew) / SLEW_FRAC
+        hi, lo = 2.0 + span, -1.0 - span
+        early = -3.0 - span - pin_slew / SLEW_FRAC     # D's first edge for the reference and the hold runs: its
+                                                       # ramp ends 2 ns before the earliest return (lo) starts
         key = (clk_slew, pin_slew, q_new, self.load)
         if key not in self._ref:
-            self._ref[key] = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, None)[1]
+            self._ref[key] = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, early, None)[1]
         ref = self._ref[key]
         if ref is None:
             raise SimError(f"{kind}: the flop does not capture with a 3 ns setup")
@@ -803,18 +835,19 @@ class FlopBench:
             return ok, margin
         if kind == "setup":
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -t, None)),
-                          2.0, -1.0, guess=guess)
-        if kind == "hold":     # D at q_new from -3 ns, back to the old value at +t: Q must still load q_new
-            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, -3.0, t)),
-                          2.0, -1.0, guess=guess)
+                          hi, lo, guess=guess)
+        if kind == "hold":     # D at q_new from -3 ns, back to the old value at +t (the constrained edge): Q must
+                               # still load q_new
+            return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, early, t)),
+                          hi, lo, guess=guess)
         if kind == "recovery":  # async pin released t before the clock edge: the edge must load D
             return bisect(lambda t: ok_capture(self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None,
-                                                            async_release=-t, apin=apin)), 2.0, -1.0, guess=guess)
+                                                            async_release=-t, apin=apin)), hi, lo, guess=guess)
         if kind == "removal":   # released t after the edge: the edge must not load D (Q stays)
             def held(t):
                 good, _ = self.capture(clk_slew, pin_slew, 1 - q_new, q_new, 0, None, async_release=t, apin=apin)
                 return not good
-            return bisect(held, 2.0, -1.0, guess=guess)
+            return bisect(held, hi, lo, guess=guess)
         raise ValueError(kind)
 
     @staticmethod
@@ -830,33 +863,37 @@ class FlopBench:
 
     def min_pulse(self, pin: str, high: bool, slew: float, guess: float | None = None) -> float:
         """Narrowest pulse (50 %-50 %, ns) on ``pin`` that still does its job: a CLK high (low) pulse
-        loads D, a RESET_B / SET_B low pulse clears / presets. Bisection between 3 ns and 0; 0 when a
-        pulse of zero width at 50 % (a triangle peaking at 50 %, as slow as the slew) already works."""
+        loads D, a RESET_B / SET_B low pulse clears / presets. The pulses reach the rail: a pulse of this slew
+        is at least as wide as its ramp (0-100 %), so the search runs from the ramp to the ramp + 3 ns and the
+        value is the ramp when a pulse that just reaches the rail already works, as the kit's tables are
+        (dfrtp_1: 0.8333 and 2.5 ns at 0.5 and 1.5 ns slews). Until issue 15 narrower pulses were tried as
+        triangles that do not reach the rail, down to one peaking at 50 %, and a slow-slew table could read
+        0 (dfstp_1 from its layout, CLK low pulse at 1.5 ns: 0 against the kit's 2.5 ns)."""
         f, ramp = self.f, slew / SLEW_FRAC
 
         def works(w):
-            tc = self.TC
+            tc = self.TC + 2 * ramp       # the set-up and the low pulse's preceding rise end before it
             if pin == f.clk:
                 q_new = 1
-                ev = self._reset_to(0, ramp)
+                ev = self._reset_to(0, SETUP_RAMP)
                 if high:     # D = 0 through the set-up (clocked in at 2 ns on a set flop), then 1
                     ev[f.d] = [(0.0, 0), (3.5, 0), (3.5 + SETUP_RAMP, 1)]
                     ev[f.clk] = ev[f.clk] + self.pulse(tc, 0, ramp, w)
                 else:          # clock high with D = 0 (Q = 0), D -> 1, then a low pulse of width w
-                    ev[f.clk] = ev[f.clk] + [(tc - 2.0, 0), (tc - 2.0 + ramp, 1)] + self.pulse(tc, 1, ramp, w)
+                    ev[f.clk] = ev[f.clk] + [(tc - 2.0 - ramp, 0), (tc - 2.0, 1)] + self.pulse(tc, 1, ramp, w)
                     ev[f.d] = [(0.0, 0), (tc - 1.0, 0), (tc - 1.0 + SETUP_RAMP, 1)]
             else:
                 q_new = 0 if pin == f.reset else 1
-                ev = self._reset_to(1 - q_new, ramp)
+                ev = self._reset_to(1 - q_new, SETUP_RAMP)
                 ev[f.d] = [(0.0, 1 - q_new)]
                 ev[pin] = [(0.0, 1)] + self.pulse(tc, 1, ramp, w)
             t_end = tc + 2 * ramp + w + 3.0
             r = self.simulate(ev, t_end, [self.q_probe("qf", t_end - 0.05)])
             return self.q_level(r.get("qf"), q_new)
         try:
-            return bisect(works, 3.0, 0.0, guess=guess)
-        except BoundPasses:   # every pulse that reaches 50 % works (slow ramps): no width constraint at 50 %
-            return 0.0
+            return bisect(works, ramp + 3.0, ramp, guess=guess)
+        except BoundPasses:   # the narrowest pulse that reaches the rail works: the ramp is the constraint
+            return ramp
 
 
 def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=None) -> tuple:
@@ -903,7 +940,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
             ramp = sl / SLEW_FRAC
             for j, ld in enumerate(loads):
                 b.load = ld
-                H = half_period(sl, ld, s.corner)
+                H = half_period(sl, ld, s.corner) + FLOP_SETTLE
                 ev = b._reset_to(0, SETUP_RAMP)
                 t1 = b.TC + H                  # the set-up's own output edge settles into the load first
                 t2 = t1 + H + max(H, 3.0)      # D changes at t1 + H: at least 3 ns of setup for the second edge
@@ -920,12 +957,8 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                 # supply energy of each output edge (clock edge to settled), input charge of CLK and D
                 m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
                       ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
-                      ("qcr", f"tran NAME integ i(v_{f.clk.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
-                      ("qcf", f"tran NAME integ i(v_{f.clk.lower()}) from={(t1 + H) * 1e-9:.6g} "
-                              f"to={(t2 - 0.01) * 1e-9:.6g}"),
-                      ("qdr", f"tran NAME integ i(v_{f.d.lower()}) from={3.45e-9:.6g} to={4.45e-9:.6g}"),
-                      ("qdf", f"tran NAME integ i(v_{f.d.lower()}) from={(t1 + H - 0.05) * 1e-9:.6g} "
-                              f"to={(t1 + H + 1.0) * 1e-9:.6g}")]
+                      charge_meas("qcr", f.clk, t1, ramp), charge_meas("qcf", f.clk, t1 + H, ramp),
+                      charge_meas("qdr", f.d, 3.5, SETUP_RAMP), charge_meas("qdf", f.d, t1 + H, SETUP_RAMP)]
                 r = b.simulate(ev, t2 + H, m)
                 for out in f.outputs:
                     up = "rise" if out == f.q else "fall"
@@ -954,7 +987,8 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                             **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in tabs[out].items()}}
                            for out in f.outputs],
                 "power": [{"pin": pout, "related": f.clk,
-                           **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in ptabs.items()}}],
+                           **{k: {"index_1": slews, "index_2": loads, "values": v} for k, v in ptabs.items()},
+                           "less_input": {"rise_power": (f.clk, "rise"), "fall_power": (f.clk, "rise")}}],
                 "caps": caps}
         if leak:
             frag["leakage"] = flop_leakage(s, f)
@@ -989,8 +1023,7 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
                             edge = "rise" if (out == f.q) == (q_new == 1) else "fall"
                             m += edge_meas(f"x{out.lower()}", s.corner.vdd, node_in(apin), "fall", node_out(out),
                                            edge, t1, t1 + W)
-                        m.append(("qa", f"tran NAME integ i(v_{apin.lower()}) from={t1 * 1e-9:.6g} "
-                                        f"to={(t1 + W) * 1e-9:.6g}"))
+                        m.append(charge_meas("qa", apin, t1, ramp))
                         r = b.simulate(ev, t1 + W, m)
                         if all(r.get(f"x{o.lower()}{k}") is not None for o in f.outputs for k in "dt"):
                             break
@@ -1058,18 +1091,96 @@ def plan_seq(c, corner: LibCorner, slews=None, loads=None, cslews=None, netlist=
             tl.append(t)
         return {"timing": tl}
     units.append(Unit("min_pulse_width", f.inputs, f.outputs, mpw_unit, cost=15))
+    units.append(Unit("input power", f.inputs, f.outputs,
+                      lambda s: {"pin_attrs": flop_input_power(s, f, slews, loads[0])}, cost=10))
     return base, units
 
 
-def flop_leakage(s: Session, f: FlopPins) -> list:
-    """Leakage per (inputs, Q) state: the state is reached by a stimulus, settles for 20 ns, and
-    the supply current is read at the end of the transient (states that cannot hold are skipped)."""
+def flop_input_power(s: Session, f: FlopPins, slews: list, load: float) -> dict:
+    """Internal energy (pJ) of the flop's input pins when the output does not switch, per input slew, as the
+    kit's ``internal_power`` of an input pin (``rise_power`` / ``fall_power`` vs the pin's own slew, no
+    related pin): the energy drawn from VPWR from the pin's edge until the cell settles.
+
+    - CLK: both edges with D = Q (the clock edge loads the value Q already has), mean of Q = 0 and Q = 1.
+      A tool adds them at every clock edge; the CLK -> Q arcs carry only the extra energy of switching Q
+      (``_less_input_energy``), so both clock edges are counted once whether Q switches or not.
+    - D: both edges while CLK is high (the master latch closed: the usual time for D to move, just after the
+      launching edge), Q unchanged. This is the kit's condition: on sky130_fd_sc_hd__dfrtp_1's layout (Magic
+      R+C, tt, 0.01 ns) it gives -0.54 / 5.86 fJ against the kit's -0.82 / 6.13 fJ, where D moving while CLK is low
+      (the master transparent) takes 12.4 / 18.6 fJ; that case is not in the table, as in the kit's.
+    - RESET_B / SET_B: a low pulse while Q already holds the pin's value (CLK low, D = Q).
+
+    One transient per (Q, slew) holds every event in turn; a run whose Q moves by more than 10 % of the rail
+    at any time is an error (an event switched the output)."""
+    vdd = s.corner.vdd
+    b = FlopBench(s, f, load)
+    acc: dict = {}                   # (pin, edge) -> [[energies] per slew]
+    pins = [f.clk, f.d] + [p for p in (f.reset, f.set) if p]
+    for p in pins:
+        for e in ("rise", "fall"):
+            acc[(p, e)] = [[] for _ in slews]
+    out = f.q or f.qn
+    for q in (0, 1):
+        apins = [p for p in (f.reset, f.set) if p and (q == 0) == (p == f.reset)]
+        for i, sl in enumerate(slews):
+            ramp = sl / SLEW_FRAC
+            H = half_period(sl, load, s.corner) + FLOP_SETTLE
+            ev = b._reset_to(q, SETUP_RAMP)
+            t = max(tt for pts in ev.values() for tt, _ in pts) + PREFIX_SETTLE
+            ev[f.d] = [(0.0, q)]
+            wins = []                # (pin, edge of the pin, start, end)
+
+            def edge(pin, lvl_from, t0):
+                ev[pin] = ev[pin] + [(t0, lvl_from), (t0 + ramp, 1 - lvl_from)]
+                wins.append((pin, "rise" if lvl_from == 0 else "fall", t0, t0 + H))
+                return t0 + H
+            t = edge(f.clk, 0, t)                     # CLK rises with D = Q
+            t = edge(f.d, q, t)                       # CLK high: D away and back
+            t = edge(f.d, 1 - q, t)
+            t = edge(f.clk, 1, t)                     # CLK falls
+            for a in apins:                           # the asynchronous pin's low pulse, Q already its value
+                t = edge(a, 1, t)
+                t = edge(a, 0, t)
+            m = [(f"e{k}", f"tran NAME integ i(VPWR) from={a0 * 1e-9:.6g} to={a1 * 1e-9:.6g}")
+                 for k, (_, _, a0, a1) in enumerate(wins)]
+            t_first = wins[0][2]
+            m += [("qmax", f"tran NAME max {node_out(out)} from={t_first * 1e-9:.6g} to={t * 1e-9:.6g}"),
+                  ("qmin", f"tran NAME min {node_out(out)} from={t_first * 1e-9:.6g} to={t * 1e-9:.6g}")]
+            r = b.simulate(ev, t, m)
+            want = q if f.q else 1 - q
+            lo, hi = r.get("qmin"), r.get("qmax")
+            if lo is None or hi is None or (want and lo < 0.9 * vdd) or (not want and hi > 0.1 * vdd):
+                raise SimError(f"input power: the output moved (Q = {q}, slew {sl} ns: {out} between {lo} and "
+                               f"{hi} V; log {_rel(s.rundir / 'ngspice.log')})")
+            for k, (pin, e, _, _) in enumerate(wins):
+                if r.get(f"e{k}") is None:
+                    raise SimError(f"input power: no energy for {pin} {e} at slew {sl} ns ({_rel(s.rundir)})")
+                acc[(pin, e)][i].append(-r[f"e{k}"] * vdd * 1e12)
+    attrs = {}
+    for p in pins:
+        tabs = {}
+        for e in ("rise", "fall"):
+            vals = [sum(v) / len(v) for v in acc[(p, e)]]
+            tabs[f"{e}_power"] = {"index_1": list(slews), "values": vals}
+        attrs[p] = {"internal_power": [tabs]}
+    return attrs
+
+
+LEAK_SETTLE = 3.0             # ns: a leakage state's transient goes on this long after its last event (it only
+                              # has to land in the state; the DC operating point below does the rest)
+LEAK_OP_TIMEOUT_S = 600       # wall-clock guard of the flop leakage deck (one operating point)
+# LEAK_GMIN (above) is the flop leakage deck's gmin too. The default 1e-12 S beside every junction draws pA from
+# the supply, 25-35 % of a flop's leakage at tt (dffr_1: 0.112 nW with 1e-12, 0.081 nW with 1e-15, the mean of
+# its 12 states); a numerical aid, not a current of the cell.
+
+
+def flop_states(f: FlopPins) -> list:
+    """The (input levels, Q) states of a flop that can hold: every input vector, Q = 1 and 0, less the ones
+    the asynchronous pins forbid."""
     import itertools
-    b = FlopBench(s, f, 0.0005)
     out = []
-    pins = f.inputs
-    for combo in itertools.product((1, 0), repeat=len(pins)):
-        st = dict(zip(pins, combo))
+    for combo in itertools.product((1, 0), repeat=len(f.inputs)):
+        st = dict(zip(f.inputs, combo))
         for q in (1, 0):
             if f.reset and st[f.reset] == 0 and q == 1 and not (f.set and st[f.set] == 0):
                 continue
@@ -1077,26 +1188,125 @@ def flop_leakage(s: Session, f: FlopPins) -> list:
                 continue
             if f.reset and f.set and st[f.reset] == 0 and st[f.set] == 0:
                 continue
-            ev = b._reset_to(q, 0.05)
-            t = 5.0
-            if q == 1 and f.set is None and not ev[f.clk][1:]:
-                pass
-            ev[f.d] = [(0.0, ev[f.d][0][1]), (t, ev[f.d][0][1]), (t + 0.05, q)]
-            if st[f.clk]:
-                ev[f.clk] = ev[f.clk] + [(t + 1, 0), (t + 1.05, 1)]
-            ev[f.d] += [(t + 2, q), (t + 2.05, st[f.d])]
-            for a in (f.reset, f.set):
-                if a:
-                    ev[a] = ev[a] + [(t + 3, 1), (t + 3.05, st[a])]
-            t_end = t + 25.0
-            r = b.simulate(ev, t_end, [b.q_probe("qf", t_end - 0.05),
-                                      ("i", f"tran NAME find i(VPWR) at={(t_end - 0.05) * 1e-9:.6g}")])
-            if not b.q_level(r.get("qf"), q) or r.get("i") is None:
-                continue
-            w = "&".join(p if st[p] else f"!{p}" for p in pins) + ("&Q" if q else "&!Q") if f.q else \
-                "&".join(p if st[p] else f"!{p}" for p in pins)
-            out.append({"when": w, "value": -r["i"] * s.corner.vdd * 1e9})
+            out.append((st, q))
     return out
+
+
+def _last_point(raw: Path) -> dict:
+    """{vector name: value} at the last point of an ngspice ASCII raw file (``write`` with filetype=ascii)."""
+    lines = raw.read_text().splitlines()
+    names, k = [], 0
+    while k < len(lines) and not lines[k].startswith("Variables:"):
+        k += 1
+    k += 1
+    while k < len(lines) and not lines[k].startswith("Values:"):
+        f = lines[k].split()
+        if len(f) >= 2:
+            names.append(f[1])
+        k += 1
+    vals = [float(x.split()[-1]) for x in lines[k + 1:] if x.strip()]
+    n = len(names)
+    if n == 0 or len(vals) < n:
+        raise SimError(f"{_rel(raw)}: no values")
+    last = vals[len(vals) - n:]
+    return dict(zip(names, last))
+
+
+def flop_leakage(s: Session, f: FlopPins) -> list:
+    """Leakage per (inputs, Q) state, as the DC operating point of that state.
+
+    A flop has two DC solutions for most input vectors (its latches hold either value), so a plain ``op``
+    cannot choose Q. Until now the supply current was read at the end of a 25 ns transient, but there the
+    internal nodes are still relaxing and the reading was mostly their capacitive current: dffr_1 at tt,
+    state !CLK&D&!RESET_B&!Q read 2.2 nW at 25 ns, 0.62 nW at 100 ns, 0.25 nW at 300 ns and 0.12 nW at 1 us;
+    its DC operating point is 0.072 nW (0.048 nW with gmin 1e-15 S).
+    That current depends little on temperature (the tt -> ss_100C rise of the flops was 1.6x, the static
+    cells' 5.5x). Now each state is reached by the same stimulus (a short transient), the voltage of every
+    node of the cell at its end is read, and one DC operating point of a deck with one copy of the cell per
+    state gives every state's supply current at once: each copy has its own inputs and supply source and
+    the transient's node voltages as ``.nodeset`` (Newton starts there and lands in the state the transient
+    reached; the Q level of each copy is checked). States that do not hold are skipped. dffr_1's mean over its
+    12 states (default gmin) is now 0.112 nW at tt and 0.708 nW at ss_100C_1v60 (6.3x; the transient reading
+    gave 0.881 and 1.388 nW, 1.6x)."""
+    b = FlopBench(s, f, 0.0005)
+    vdd = s.corner.vdd
+    states = []
+    for n, (st, q) in enumerate(flop_states(f)):
+        ev = b._reset_to(q, 0.05)
+        t = 5.0
+        ev[f.d] = [(0.0, ev[f.d][0][1]), (t, ev[f.d][0][1]), (t + 0.05, q)]
+        if st[f.clk]:
+            ev[f.clk] = ev[f.clk] + [(t + 1, 0), (t + 1.05, 1)]
+        ev[f.d] += [(t + 2, q), (t + 2.05, st[f.d])]
+        for a in (f.reset, f.set):
+            if a:
+                ev[a] = ev[a] + [(t + 3, 1), (t + 3.05, st[a])]
+        t_end = t + 3.05 + LEAK_SETTLE
+        raw = s.rundir / f"leak{n}.raw"
+        if raw.exists():
+            raw.unlink()
+        r = b.simulate(ev, t_end, [b.q_probe("qf", t_end - 0.05)], keep_from=t_end - 0.1,
+                       after=["set filetype=ascii", f"write {raw.name}"])
+        if not b.q_level(r.get("qf"), q) or not raw.exists():
+            continue
+        volts = {k[2:-1]: v for k, v in _last_point(raw).items() if k.startswith("v(xdut.") or k.startswith("v(out_")}
+        raw.unlink()
+        states.append((st, q, volts))
+    if not states:
+        return []
+    res = _leak_op(s, f, states)
+    out = []
+    for k, (st, q, _) in enumerate(states):
+        i, vq = res.get(f"i{k}"), res.get(f"q{k}")
+        if i is None or not b.q_level(vq, q):
+            continue
+        pins = f.inputs
+        w = "&".join(p if st[p] else f"!{p}" for p in pins) + ("&Q" if q else "&!Q") if f.q else \
+            "&".join(p if st[p] else f"!{p}" for p in pins)
+        out.append({"when": w, "value": -i * vdd * 1e9})
+    return out
+
+
+def _leak_op(s: Session, f: FlopPins, states: list) -> dict:
+    """One ``ngspice -b`` operating point of a deck with a copy of the cell per state (see ``flop_leakage``):
+    {"i<k>": supply current (A), "q<k>": output level (V)}."""
+    vdd = s.corner.vdd
+    ports = pexsim.subckt_ports(s.rundir / "cell.spice", s.subckt)
+    lines = pexsim._deck_head(f"flop leakage {s.subckt}", pexsim.CORNERS[s.corner.sim])
+    out = f.q or f.qn
+    for k, (st, q, volts) in enumerate(states):
+        nodes = {p: f"in_{p.lower()}_{k}" for p in f.inputs}
+        nodes.update({o: f"out_{o.lower()}_{k}" for o in f.outputs})
+        nodes.update({p: f"vpwr{k}" for p in ports if p.upper() in ("VPWR", "VPB")})
+        lines += [f"V_{p}_{k} in_{p.lower()}_{k} 0 {st[p] * vdd:.6g}" for p in f.inputs]
+        lines.append(f"VPWR{k} vpwr{k} 0 {vdd:.6g}")
+        lines.append(pexsim._instance(f"X{k}", s.subckt, ports, nodes))
+        for name, v in volts.items():
+            node = f"x{k}.{name[5:]}" if name.startswith("xdut.") else f"{name}_{k}"
+            lines.append(f".nodeset v({node})={v:.6g}")
+    lines += [f".option gmin={LEAK_GMIN:g}", ".control", "op"]
+    lines += [f"echo RES i{k} $&i(VPWR{k}) q{k} $&v(out_{out.lower()}_{k})" for k in range(len(states))]
+    lines += ["quit", ".endc", ".end", ""]
+    deck = s.rundir / "leak_op.sp"
+    deck.write_text("\n".join(lines))
+    try:
+        r = subprocess.run([NGSPICE, "-b", deck.name], cwd=s.rundir, capture_output=True, text=True,
+                           timeout=LEAK_OP_TIMEOUT_S, preexec_fn=_session_cpu_limit)
+    except subprocess.TimeoutExpired:
+        raise SimError(f"flop leakage: no operating point within {LEAK_OP_TIMEOUT_S} s ({_rel(deck)})") from None
+    (s.rundir / "leak_op.log").write_text(r.stdout + r.stderr)
+    vals = {}
+    for line in r.stdout.splitlines():
+        if line.startswith("RES "):
+            fl = line.split()
+            for name, v in zip(fl[1::2], fl[2::2]):
+                try:
+                    vals[name] = float(v)
+                except ValueError:
+                    pass
+    if not vals:
+        raise SimError(f"flop leakage: the operating point failed (log {_rel(s.rundir / 'leak_op.log')})")
+    return vals
 
 
 KINDS = {"logic": plan_logic, "tie": plan_tie, "decap": plan_decap, "fill": plan_physical, "tap": plan_physical,
@@ -1126,8 +1336,26 @@ def _median(v: list) -> float:
     return (v[n // 2] if n % 2 else (v[n // 2 - 1] + v[n // 2]) / 2) if v else 0.0
 
 
+def _less_input_energy(d: dict):
+    """Output internal-power tables marked ``less_input`` ({"rise_power": (input pin, "rise"), ...}) lose the
+    input pin's own internal energy of that edge at the same slew (row by row), as the kit splits them: a
+    clock edge costs the CLK pin's energy whether the output switches or not, and the output arc carries
+    only the extra energy of the switching (dfrtp_1's layout, tt, 0.01 ns / 0.5 fF: CLK -> Q rise 34.0 fJ in
+    all, CLK rise without Q switching 15.8 fJ, the kit's Q rise_power 18.1 fJ). Without the split, a tool
+    that adds both would count the clock edge twice."""
+    pins = {q["name"]: q for q in d["pins"]}
+    for g in d.get("power", []):
+        for table, (pin, edge) in g.pop("less_input", {}).items():
+            ips = pins.get(pin, {}).get("internal_power") or []
+            if not ips or f"{edge}_power" not in ips[0]:
+                raise SimError(f"{d['name']}: {g['pin']} {table} needs {pin}'s {edge}_power, which was not measured")
+            e = ips[0][f"{edge}_power"]["values"]
+            g[table]["values"] = [[v - e[i] for v in row] for i, row in enumerate(g[table]["values"])]
+
+
 def merge(base: dict, frags: list) -> dict:
     d = json.loads(json.dumps(base))
+    frags = json.loads(json.dumps(frags))         # the cell's own copy: the fragments stay as they were
     caps = {}
     for f in frags:
         for k in ("timing", "power", "leakage", "groups"):
@@ -1141,6 +1369,7 @@ def merge(base: dict, frags: list) -> dict:
             for q in d["pins"]:
                 if q["name"] == p:
                     q.update(attrs)
+    _less_input_energy(d)
     for q in d["pins"]:
         if q["direction"] != "input":
             continue
@@ -1337,9 +1566,12 @@ def _job_cost(u) -> float:
 
 def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1, force: bool = False,
                  build: Path = BUILD, netlists: dict | None = None, slews=None, loads=None,
-                 progress: Progress | None = None) -> dict:
+                 progress: Progress | None = None, grids: dict | None = None) -> dict:
     """{(corner, cell name): cell dict or exception}. Cached per cell and corner under build/char.
-    ``progress``: one line per finished unit (its total is set here, to the units this run simulates)."""
+    ``progress``: one line per finished unit (its total is set here, to the units this run simulates).
+    ``grids``: {(corner, cell name): {"slews": [...], "loads": [...], "cslews": [...]?}}, a cell's own table
+    indices at a corner (e.g. a kit cell's, pollen-audit char-vs-kit), instead of ``slews`` / ``loads`` (and
+    of ``CONSTRAINT_SLEWS`` for the plans that take ``cslews``)."""
     results, pending, bases = {}, [], {}
     # the grid as it is written (SIG digits), so that a re-simulation from the file uses the same points
     slews = [float(liberty.fmt(x)) for x in slews] if slews else None
@@ -1354,7 +1586,11 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
                                                          f"{c.kind!r} (register_kind)")
                 continue
             net = snapshot(net, build / cn / c.key)
-            dig = _digest(c, net, f"{slews}{loads}", corner)
+            g = (grids or {}).get((cn, c.name), {})
+            c_slews = [float(liberty.fmt(x)) for x in g["slews"]] if g.get("slews") else slews
+            c_loads = [float(liberty.fmt(x)) for x in g["loads"]] if g.get("loads") else loads
+            c_cslews = [float(liberty.fmt(x)) for x in g["cslews"]] if g.get("cslews") else None
+            dig = _digest(c, net, f"{c_slews}{c_loads}" + (f"{c_cslews}" if c_cslews else ""), corner)
             cache = build / cn / f"{c.name}.json"
             if not force and cache.exists():
                 try:
@@ -1369,10 +1605,12 @@ def characterize(cells: list, corners: list, workers: int = os.cpu_count() or 1,
                 results[(cn, c.name)] = BadInput(f"{net}: no extracted netlist (run `pollen-audit signoff` first)")
                 continue
             kw = {}
-            if slews:
-                kw["slews"] = slews
-            if loads:
-                kw["loads"] = loads
+            if c_slews:
+                kw["slews"] = c_slews
+            if c_loads:
+                kw["loads"] = c_loads
+            if c_cslews:
+                kw["cslews"] = c_cslews
             base, units = call_plan(plan, c, corner, net, **kw)
             base["_digest"] = dig
             bases[(cn, c.name)] = (base, cache)

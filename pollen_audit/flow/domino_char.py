@@ -24,8 +24,8 @@ import itertools
 
 from . import characterize as CH
 from ..formats import liberty
-from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, _rel, edge_meas, half_period,
-                           leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
+from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, _rel, charge_meas, edge_meas,
+                           half_period, leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
 
 
 DOM_EXTRA = 1.0   # ns added to characterize.half_period: a 4-high stack at ss evaluates in ~0.6 ns and its
@@ -56,8 +56,7 @@ def measure_clk(s, arc, slews: list, loads: list) -> dict:
             m += edge_meas("b", vdd, node_in(arc.related), "fall", node_out(arc.pin), "fall", t2, t2 + H)
             m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
                   ("eb", f"tran NAME integ i(VPWR) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}"),
-                  ("qa", f"tran NAME integ i(v_{arc.related.lower()}) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
-                  ("qb", f"tran NAME integ i(v_{arc.related.lower()}) from={t2 * 1e-9:.6g} to={(t2 + H) * 1e-9:.6g}")]
+                  charge_meas("qa", arc.related, t1, ramp), charge_meas("qb", arc.related, t2, ramp)]
             r = s.run(cmds + meas(m))
             for nm in ("ad", "at", "bd", "bt", "ea", "eb", "qa", "qb"):
                 if r.get(nm) is None:
@@ -98,7 +97,7 @@ def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t
             cmds.append(s.tran(t1 + H, max(min(ramp / 10, H / 50), 0.001)))
             m = edge_meas("a", vdd, node_in(pin), "rise", node_out(out), "rise", t1, t1 + H)
             m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
-                  ("qa", f"tran NAME integ i(v_{pin.lower()}) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}")]
+                  charge_meas("qa", pin, t1, ramp)]
             r = s.run(cmds + meas(m))
             if any(r.get(k) is None for k in ("ad", "at", "ea", "qa")):
                 raise SimError(f"{pin}->{out}: no rise at slew {sl} ns, load {ld} pF ({_rel(s.rundir)})")
@@ -135,7 +134,8 @@ def plan_domino(c, corner, slews=None, loads=None, netlist=None) -> tuple:
                                ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}}],
                 "power": [{"pin": "X", "related": "CLK",
                            **{k: {"index_1": slews, "index_2": loads, "values": t[k]} for k in
-                              ("rise_power", "fall_power")}}],
+                              ("rise_power", "fall_power")},
+                           "less_input": {"rise_power": ("CLK", "rise"), "fall_power": ("CLK", "fall")}}],
                 "caps": {"CLK": r["caps"]}}
         pins = list(d.ins) + ["CLK"] + (["SLEEP"] if d.has_sleep else [])
         states = []
@@ -171,7 +171,48 @@ def plan_domino(c, corner, slews=None, loads=None, netlist=None) -> tuple:
         return run
     for p in list(d.ins) + (["SLEEP"] if d.has_sleep else []):
         units.append(Unit(f"{p}->X", ins, outs, rise_unit(p)))
+    units.append(Unit("input power", ins, outs, lambda s: {"pin_attrs": input_power(s, d, slews, loads[0])}))
     return base, units
+
+
+def input_power(s, d, slews: list, load: float) -> dict:
+    """Internal energy (pJ) of the CLK and data pins when X does not switch, per input slew (the kit's
+    input-pin ``internal_power``: energy drawn from VPWR from the pin's edge until the cell settles):
+
+    - CLK: both edges with every data input 0 (and SLEEP 0): the evaluation finds no path, X stays low, and
+      the clock still switches the precharge and foot devices (the clock energy of every cycle in which X
+      does not rise, which the CLK -> X arc's energy does not cover);
+    - each data input: both edges while CLK is low (precharge: X is held low).
+
+    SLEEP always moves X (X = ... | SLEEP), so it has no such table. A run in which X rises above 10 % of VDD is
+    an error."""
+    vdd = s.corner.vdd
+    pins = list(d.ins) + ["CLK"]
+    acc = {(p, e): [] for p in pins for e in ("rise", "fall")}
+    for sl in slews:
+        ramp = sl / SLEW_FRAC
+        H = window(sl, load, s.corner)
+        ev = {p: [(0.0, 0)] for p in s.inputs}
+        wins, t = [], T0
+        for p in pins:
+            ev[p] = ev[p] + [(t, 0), (t + ramp, 1), (t + H, 1), (t + H + ramp, 0)]
+            wins += [(p, "rise", t, t + H), (p, "fall", t + H, t + 2 * H)]
+            t += 2 * H
+        cmds = [s.load(o, load) for o in s.outputs] + [s.pwl(p, ev[p]) for p in s.inputs]
+        cmds.append(s.tran(t, max(min(ramp / 10, H / 50), 0.001)))
+        m = [(f"e{k}", f"tran NAME integ i(VPWR) from={a * 1e-9:.6g} to={b * 1e-9:.6g}")
+             for k, (_, _, a, b) in enumerate(wins)]
+        m.append(("xmax", f"tran NAME max {node_out('X')} from={T0 * 1e-9:.6g} to={t * 1e-9:.6g}"))
+        r = s.run(cmds + meas(m))
+        if r.get("xmax") is None or r["xmax"] > 0.1 * vdd:
+            raise SimError(f"input power: X rose to {r.get('xmax')} V at slew {sl} ns "
+                           f"(log {_rel(s.rundir / 'ngspice.log')})")
+        for k, (p, e, _, _) in enumerate(wins):
+            if r.get(f"e{k}") is None:
+                raise SimError(f"input power: no energy for {p} {e} at slew {sl} ns ({_rel(s.rundir)})")
+            acc[(p, e)].append(-r[f"e{k}"] * vdd * 1e12)
+    return {p: {"internal_power": [{f"{e}_power": {"index_1": list(slews), "values": acc[(p, e)]}
+                                    for e in ("rise", "fall")}]} for p in pins}
 
 
 CH.register_kind("domino", plan_domino)
