@@ -1,8 +1,17 @@
 """pollen_sc__dffr_2 -- LVS schematic (Hdl21): positive-edge D flip-flop, async active-low reset, drive x2.
 
-The topology, port order, internal nets and core device sizes are those of dffr_1 (see the
-docstring of cells/dffr_1/netlist.py, which builds both); only the output inverter(s) differ:
-OUT_FINGERS = 2 parallel fingers of W = OUT_NFET_W (nfet) / OUT_PFET_W (pfet), L = L each.
+The topology, port order, internal nets and core device sizes are those of dffr_1 (see the docstring of
+cells/dffr_1/netlist.py, which builds both); only the output inverter differs: two fingers of dffr_1's
+(n 0.65 / p 1.0 each), sharing one VGND/VPWR contact column between them (Q [sb] VGND/VPWR [sb] Q).
+
+Sizing: two fingers, so that Q drives twice dffr_1's load with the same pull-up and pull-down per unit
+load. Pre-layout (`.venv-hdl21/bin/python cells/_flopsweep.py dffr_2 --load-scale 2`: P1 0.05 ns / 10 fF,
+P2 0.2 ns / 40 fF; ns, CLK->Q rise / fall):
+
+  dffr_2 at twice the load    P1 0.286 / 0.190, s+cq 0.489   P2 0.436 / 0.295, s+cq 0.720
+  dffr_1 at the P1/P2 load    P1 0.264 / 0.171, s+cq 0.469   P2 0.413 / 0.273, s+cq 0.698
+
+so twice the load costs 6-11 % more CLK->Q: NAND_s (one size in both) now drives two INV_Q fingers.
 """
 import importlib.util
 from pathlib import Path
@@ -12,15 +21,16 @@ _spec = importlib.util.spec_from_file_location(
 _x1 = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(_x1)
 
-# Device sizes, micrometres.
-W = _x1.W                 # every core device, n and p (0.42)
-OUT_NFET_W = 0.42         # output inverter(s), per finger (as dffr_1: every device 0.42 in the routed layout)
-OUT_PFET_W = 0.42
-OUT_FINGERS = 2
-L = 0.15
-
+SIZES = dict(_x1.SIZES, q_fingers=2)
+OUT_FINGERS = SIZES["q_fingers"]
+L = _x1.L
 PORTS = _x1.PORTS
+NETS = _x1.NETS
+
+
+def build(key: str, sizes: dict | None = None, l: float = L):
+    return _x1.build(key, dict(SIZES, **(sizes or {})), l=l)
 
 
 def module():
-    return _x1.build("dffr_2", OUT_FINGERS, w=W, out_wn=OUT_NFET_W, out_wp=OUT_PFET_W, l=L)
+    return build("dffr_2")

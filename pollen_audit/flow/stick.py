@@ -177,7 +177,7 @@ def _statement(cell: Cell, kw: str, args: list, where: str) -> None:
     elif kw == "implant":                    # explicit implant rectangle (n|p x0 y0 x1 y1) replaces the bands
         layer = {"n": "NSDM", "p": "PSDM"}[pos[0]]
         cell.implants.append((layer, _box(*(float(v) for v in pos[1:5]))))
-    elif kw in ("col", "term"):              # router hints (pollen_audit.flow.cellroute); no geometry
+    elif kw in ("col", "term", "route"):     # router hints (pollen_audit.flow.cellroute); no geometry
         pass
     elif kw == "pin":
         name = pos[0]

@@ -75,10 +75,13 @@ shared layers below them.
 | domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points |
 | flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss), Liberty (clk-Q, async arcs, setup/hold/recovery/removal, min pulse width) and datasheets; the router keeps two on-track access points per pin |
 
-The flops are 22-28 sites, 1.33x-1.46x the kit's nearest flop's area, against a 1.15x target that is not
-met: every device is 0.42 um wide (the x2 flops have two 0.42 um output fingers, weaker than the kit's x2),
-every poly contact sits at y 1.48, and the breaks between blocks are wide because the in-cell router needs
-free columns. The tap cell is 3 sites (its implant ring matches the bands, see TEMPLATE.md).
+The flops are 22-28 sites. dffr_1 (23 sites, the hs dfrtp_1's width) and dffr_2 (24, dfrtp_2's) have the
+issue-15 topology: a clocked input inverter (D drives two gates), a static master inverter driving the slave
+transmission gate, the reset in the master's clocked feedback; widths per diffusion strip from a simulated
+sweep (`cells/_flopsweep.py`, figures in `cells/dffr_1/netlist.py`), crossed gates (a gate column cut between
+the rows, n and p halves contacted at y 1.11 and 1.85) placed by `cellroute`. The other four keep the
+earlier all-0.42 um layouts (every poly contact at y 1.48, wide breaks for the router's free columns).
+The tap cell is 3 sites (its implant ring matches the bands, see TEMPLATE.md).
 
 ## The CLI
 

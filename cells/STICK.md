@@ -46,3 +46,19 @@ conts n 0.48
 ...
 pin A 0.155 1.13 0.325 1.85 dir=input
 ```
+
+## Skeletons (`<name>.skel`) and the in-cell router
+
+A skeleton is a stick file whose `conts` and `pcont` statements carry `net=NAME`;
+`python -m pollen_audit.flow.cellroute SKEL -o STICK [--seed N]` appends the li1/met1 routes, mcons and
+fills (see the module docstring). What the router reads:
+
+| statement | for the router |
+|---|---|
+| `conts n\|p X [Y0 Y1] net=N` | a terminal on every routing level its li1 cover comes within li.3 of; without `Y0 Y1` the column fills its strip less licon.5a, as the converter does (one 0.17 cut on a 0.42 strip: levels 0.555 and 0.925) |
+| `pcont X Y net=N` | Y midway between two met1 tracks (0.74, 1.11, 1.48, 1.85, 2.22, 2.59); its li1 pad is a terminal on both. A gate column cut between the rows (two `poly` pieces, n gate contacted at 1.11 and p gate at 1.85) carries a different net on each half: crossed clock or data gates without a diffusion break |
+| `col X` | a routing column with no contact or gate (a diffusion break, a cell edge, uncontacted diffusion between two gates); every 0.24 um between the first and last column must be a column, or the router stops naming the gap |
+| `term NET X LEVEL [m1]` | an extra terminal node |
+
+Gaps narrower than li.3 / m1.2 between shapes of one net (a via pad set diagonally to a wire of its net)
+are filled (`(notch fill)` rectangles).
