@@ -4,7 +4,8 @@ process per temperature (and one leakage op per cell).
 Issue 6, use case 5; issue 14 (three temperatures). Every domino cell (``kind = "domino"``) is
 instantiated, many times, in ONE transient ngspice deck on its R+C extraction (``extraction.current``),
 and each cell's leakage instances in a small op deck of their own (a single op over every cell did not
-converge at -40 C), at each of ``TEMPS_C`` = -40, 25, 100 C (the three temperatures at once). Corner tt, 1.80 V, temperature by ``.temp``; clock ``PERIOD`` = 2 ns (500 MHz,
+converge at -40 C; an instance whose op still leaves its state is solved again alone), at each of
+``TEMPS_C`` = -40, 25, 100 C (the three temperatures at once). Corner tt, 1.80 V, temperature by ``.temp``; clock ``PERIOD`` = 2 ns (500 MHz,
 50 % duty: the paper used 1 GHz in 0.18 um; our 4-high lvt stacks evaluate in about 0.33 ns at tt and
 0.6 ns at ss, so 500 MHz is what these SKY130 cells support with margin at both corners); X loaded with 10 fF (the paper's load).
 
@@ -121,6 +122,7 @@ class Deck:
         self.lines = self.sec["main"]              # leakage circuits "leak0", "leak1", ... are added by use()
         self.n = 0
         self.sources: set[str] = set()
+        self.inst_lines: dict[str, list] = {}       # instance -> its lines (a leakage op may be re-run alone)
 
     def use(self, section: str) -> None:
         self.lines = self.sec.setdefault(section, [])
@@ -134,6 +136,7 @@ class Deck:
         driven by a source the caller adds (e.g. one noise source on every data input)."""
         self.n += 1
         p = f"u{self.n}"
+        start = len(self.lines)
         nodes = {"VPWR": f"{p}_vp", "VPB": f"{p}_vp", "X": f"{p}_x"}
         for pin, s in srcs.items():
             nodes[pin] = f"{p}_{pin.lower()}"
@@ -148,6 +151,7 @@ class Deck:
             if c.dyn:        # and the dynamic node opposite (X = 1: discharged), so that Newton starts in the state
                 self.lines.append(f".nodeset v(x{p}.{c.dyn.lower()})={self.vdd - nodeset_x:.4g}")
         self.lines.append(f"* {p}: {c.name} {tag}")
+        self.inst_lines[p] = self.lines[start:]
         return p
 
 
@@ -292,10 +296,11 @@ NOISE_ITER = 10          # bisection steps on [0, VDD]: VDD / 2**10 = 1.8 mV
 TMAX = 50e-12            # largest transient step (ngspice's truncation-error control picks smaller ones)
 
 
-def leak_control(d: Deck, jobs, section: str) -> list[str]:
+def leak_control(d: Deck, jobs, section: str, members: set | None = None) -> list[str]:
     """The .control script of one cell's leakage circuit (its own ngspice process): op, then each instance's
-    VPWR current and X."""
-    members = {line.split(":")[0][2:] for line in d.sec[section] if line.startswith("* u")}
+    VPWR current and X (``members``: the instances in the circuit; default every one of ``section``)."""
+    if members is None:
+        members = {line.split(":")[0][2:] for line in d.sec[section] if line.startswith("* u")}
     lines = [".control", "set noaskquit", "op"]
     lines += [f"echo LEAK {p} $&i(V{p}_VDD) $&v({p}_x)" for _, _, _, p, _ in jobs["leak"] if p in members]
     return lines + ["rusage totaltime", "quit", ".endc"]
@@ -415,6 +420,23 @@ def simulate(cells: list[DCell], rundir: Path, temp_C: float = 25.0, corner: str
                          + leak_control(d, jobs, sec) + [".end", ""])
         leak[sec] = (sub, text)
     runs = pexsim._run_decks(leak)
+    # an instance whose op left the state (a bistable keeper loop: when Newton from the nodesets fails, ngspice's
+    # gmin / source stepping ignores them and may settle in the other state) is solved again alone, where
+    # Newton from its nodesets converges; the state is checked again in ``evaluate``
+    vals = _values("\n".join(log for _, log, _ in runs.values()))
+    again = {}
+    for name, v, mode, p, x in jobs["leak"]:
+        got = vals.get(("LEAK", p))
+        if got is None or len(got) < 2 or not abs(got[1] - x * c.vdd) <= LEVEL_FRACTION * c.vdd:
+            sub = rundir / f"alone_{p}"
+            sub.mkdir(exist_ok=True)
+            (sub / ".spiceinit").write_text(pexsim.spiceinit())
+            text = "\n".join(head(f"leakage ({p} alone)", "../") + [".option abstol=1e-15 gmin=1e-15"]
+                             + [f"VLK_CLK lk_clk 0 DC {c.vdd}", f"VLK_1 lk_1 0 DC {c.vdd}"] + d.inst_lines[p]
+                             + leak_control(d, jobs, "", {p}) + [".end", ""])
+            again[f"alone_{p}"] = (sub, text)
+    if again:
+        runs.update(pexsim._run_decks(again))
     deck = "\n".join(head("sleep entry, idle energy, active") + d.sec["main"] + control(d, jobs, tm) + [".end", ""])
     runs["main"] = pexsim._run_decks({"main": (rundir, deck)})["main"]
     err, logs, secs = None, [], 0.0
