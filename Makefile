@@ -128,7 +128,7 @@ release: setup
 # Views (issue 5): Liberty per corner from ngspice on the R+C extraction (views/lib; each extraction is rebuilt
 # from its stick unless build/pex holds one made under the same key), Verilog with specify
 # blocks (views/verilog), the library LEF (views/lef), one-page datasheets with KLayout pictures
-# (reports/datasheets, pictures in the git-ignored img/) and reports/vs_kit.md. Needs the sign-off build.
+# (reports/datasheets, small PNGs in img/, committed) and reports/vs_kit.md. Needs the sign-off build.
 # resim: two arcs per cell re-simulated at 3 x 3 table points against the committed Liberty (10 %).
 .PHONY: views resim
 views: setup
@@ -145,6 +145,17 @@ resim: setup
 .PHONY: bench
 bench: setup
 	$(AUDIT) characterize --bench --jobs $(JOBS) --stem bench
+
+# The kit's static adder (issue 16): block/adder/adder8.v (Verilog `+`, launch and capture flops) through ORFS on
+# sky130hs and sky130hd at ADDER_PERIOD ns (two flows at once, 2 cores each) and the clock sweep ADDER_SWEEP (routed
+# and timed only); OpenSTA at tt, the exhaustive function test of each routed netlist, power from VCDs ->
+# reports/adder_kit.md and .json; work folders in build/adder-kit. 1.45 ns is the fastest period (0.05 ns steps)
+# that closes on both: sky130hd fails at 1.4; sky130hs alone closes at 1.1 and fails at 1.05 (the sweep shows it).
+ADDER_PERIOD ?= 1.45
+ADDER_SWEEP ?= 1.4 sky130hs:1.1 sky130hs:1.05
+.PHONY: adder-kit
+adder-kit: setup
+	$(AUDIT) adder-kit --period $(ADDER_PERIOD) --also $(ADDER_SWEEP) --cores 2 --jobs 2
 
 # The routed block (issue 7): the library's sign-off build (GDS, LEF; no PEX, no array), then
 # `pollen-audit block`: OpenROAD-flow-scripts on platform/pollen_sc (work folders under build/block),
