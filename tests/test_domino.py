@@ -13,9 +13,10 @@ DOMINO = [c for c in library.cells() if c.kind == "domino"]
 NAMES = {c.key for c in DOMINO}
 
 
-def test_nine_domino_cells():
+def test_thirteen_domino_cells():
     assert NAMES == {"dand2_1", "dand4_1", "dor4_1", "dao21_1", "dao22_1",
-                     "dand4_1_lvt", "dand4_1_dvt", "dao21_1_lvt", "dao21_1_dvt"}
+                     "dand4_1_lvt", "dand4_1_dvt", "dao21_1_lvt", "dao21_1_dvt",
+                     "dand2_1_lvt", "dand2_1_dvt", "dao22_1_lvt", "dao22_1_dvt"}
     for c in DOMINO:
         ins, has_sleep = dominosim.cell_pins(c)
         assert has_sleep == (not c.key.endswith(("_lvt", "_dvt"))), c.key

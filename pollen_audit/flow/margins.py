@@ -12,8 +12,9 @@ processes at once). Corner tt, 1.80 V, temperature by ``.temp``; clock ``PERIOD`
    high (all data inputs 0), CLK is then held high and SLEEP rises 0.1 ns after the clock edge; X must
    be within 10 % of VDD before one clock period has passed since SLEEP rose.
 2. Sleep leakage spread: VPWR current (DC operating point, state set by the vector) for every data
-   vector: the sleep cell slept (CLK 1, SLEEP 1), the sleep cell awake with CLK gated high, and for
-   AND4 / AO21 the plain dual-Vt (_dvt) and low-Vt (_lvt) cells with CLK gated high. The state after
+   vector: the sleep cell slept (CLK 1, SLEEP 1), the sleep cell awake with CLK gated high, and the plain
+   dual-Vt (_dvt) and low-Vt (_lvt) cells with CLK gated high (AND2, AND4, AO21, AO22: every function with a
+   cell of each style; the comparisons pair cells by function, so a new style variant joins them by itself). The state after
    evaluation is given by a nodeset on X (X = f(v)); min / max and the per-vector ratio (like Fig. 5).
 3. Noise immunity (paper's definition): a DC noise voltage Vn on every data input (and SLEEP on
    sleep-switch cells) with the 50 % duty clock; the output noise is the peak of X during the second
@@ -27,7 +28,7 @@ processes at once). Corner tt, 1.80 V, temperature by ``.temp``; clock ``PERIOD`
    _dvt cells, from that temperature's overheads and leakages. Reported beside the paper's 42 / 57
    cycles; not a pass mark.
 5. Active mode: CLK-to-X evaluation delay (50 %-50 %) and VPWR energy per cycle while the longest
-   branch evaluates every cycle, for the three styles of AND4 and AO21.
+   branch evaluates every cycle, for every domino cell (the three styles of AND2, AND4, AO21 and AO22).
 """
 from __future__ import annotations
 

@@ -18,8 +18,8 @@ set_input_delay 0.1 -clock clk [get_ports run]
 # reset and set are released away from the clock edges (removal and recovery both timed)
 set_input_delay 1.0 -clock clk [get_ports {rst_n set_n}]
 set_input_transition 0.05 [get_ports {in in2 sleep run rst_n set_n}]
-set_output_delay 0.1 -clock clk [get_ports {out out5 out10 q6 q6_n hi lo}]
-set_load 0.01 [get_ports {out out5 out10 q6 q6_n hi lo}]
+set_output_delay 0.1 -clock clk [get_ports {out out5 out10 out14 q6 q6_n hi lo}]
+set_load 0.01 [get_ports {out out5 out10 out14 q6 q6_n hi lo}]
 # setup and hold at every corner (hold is tightest at ff)
 foreach c {tt ss ff} {
   report_checks -corner $c -path_delay max -fields {slew cap input_pins} -digits 4

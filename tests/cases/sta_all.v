@@ -6,10 +6,15 @@
 // A clock-delayed domino stage as the adder's (block/adder/README.md): the clock gated by `run` through the
 // static NAND2 (CLK_PG = NAND2(~clk, run) = clk while run = 1), delayed by the two delay elements (dual-Vt,
 // then low-Vt) to clock a domino AND2 on x5, captured on CLK falling like the chain's end.
+// The adder's other two styles: a C-block group propagate (AND2 without sleep switch, dual-Vt then low-Vt,
+// domino to domino) on the gated clock CLK_PG, and an S-gate-shaped AO22 (true and inverted inputs as the
+// XOR (P & ~C) | (~P & C): the inverted one falls during CLK_PG's evaluation, before the delayed clock rises;
+// dual-Vt then low-Vt) on the delayed clock, captured on CLK falling.
 module sta_all (input clk, input rst_n, input set_n, input sleep, input in, input in2, input run,
-                output out, output out5, output out10, output q6, output q6_n, output hi, output lo);
+                output out, output out5, output out10, output out14, output q6, output q6_n, output hi, output lo);
   wire ckn, la, lb, n1, n2, n3, q1, q3, q5, q5_n;
   wire x1, x2, x3, x4, x5, x6, x7, x8, x9, x10, ckg, ckd1, ckd2;
+  wire x11, x12, x12_n, x13, x14;
   pollen_sc__inv_1 u9 (.A(clk), .Y(ckn));
   pollen_sc__dffr_1 f1 (.CLK(ckn), .D(in), .RESET_B(rst_n), .Q(la));
   pollen_sc__dffs_1 f2 (.CLK(ckn), .D(in2), .SET_B(set_n), .Q(lb));
@@ -34,6 +39,12 @@ module sta_all (input clk, input rst_n, input set_n, input sleep, input in, inpu
   pollen_sc__dly_1_lvt dl2 (.A(ckd1), .X(ckd2));
   pollen_sc__dand2_1 d10 (.A(x5), .B(q1), .CLK(ckd2), .SLEEP(sleep), .X(x10));
   pollen_sc__dffr_1 f7 (.CLK(ckn), .D(x10), .RESET_B(rst_n), .Q(out10));
+  pollen_sc__dand2_1_dvt d11 (.A(q1), .B(q3), .CLK(ckg), .X(x11));
+  pollen_sc__dand2_1_lvt d12 (.A(x11), .B(n3), .CLK(ckg), .X(x12));
+  pollen_sc__inv_1 u10 (.A(x12), .Y(x12_n));
+  pollen_sc__dao22_1_dvt d13 (.A1(x10), .A2(x12_n), .B1(n1), .B2(x12), .CLK(ckd2), .X(x13));
+  pollen_sc__dao22_1_lvt d14 (.A1(x13), .A2(x12_n), .B1(n1), .B2(x12), .CLK(ckd2), .X(x14));
+  pollen_sc__dffr_1 f8 (.CLK(ckn), .D(x14), .RESET_B(rst_n), .Q(out14));
   pollen_sc__dffsr_1 f5 (.CLK(clk), .D(out), .RESET_B(rst_n), .SET_B(set_n), .Q(q5), .Q_N(q5_n));
   pollen_sc__dffsr_2 f6 (.CLK(clk), .D(q5_n), .RESET_B(rst_n), .SET_B(set_n), .Q(q6), .Q_N(q6_n));
   pollen_sc__tiehilo_1 u4 (.HI(hi), .LO(lo));

@@ -77,7 +77,7 @@ shared layers below them.
 | group | cells | state |
 |---|---|---|
 | support | inv_1, inv_4, buf_4, tiehilo_1, welltap, fill_1, fill_2, decap_4 | signed off (both DRC decks, LVS, PEX tt/ss), Liberty and datasheets |
-| domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points; sized by simulation per function (`cells/_hdl.py` DOMINO_SIZING, the sweep in each cell's `netlist.py`), one n-diffusion row per cell: 7-10 sites, 1.29x-1.43x the hs cell of the same function |
+| domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt, dand2_1_lvt, dand2_1_dvt, dao22_1_lvt, dao22_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points; sized by simulation per function (`cells/_hdl.py` DOMINO_SIZING, the sweep in each cell's `netlist.py`), one n-diffusion row per cell: the sleep-switch cells 7-10 sites, 1.29x-1.43x the hs cell of the same function; the low-Vt (`_lvt`) and standard dual-Vt (`_dvt`) comparison cells (the paper's Fig. 2; issue 16 adds AND2 and AO22 for the adders) share their sleep cell's sizes, 6-8 sites |
 | flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss), Liberty (clk-Q, async arcs, setup/hold/recovery/removal, min pulse width) and datasheets; the router keeps two on-track access points per pin |
 | static, issue 16 | nand2_1 (the adder's clock gate), dly_1 (dual-Vt clock delay element), dly_1_lvt (low-Vt) | signed off (both DRC decks, LVS, PEX tt/ss); abutment clean; every pin 2+ on-track access points; sized by `python -m pollen_audit.flow.sweep_static` (the sweep in each `netlist.py`): nand2_1 1.17x hs nand2_1's delay at equal area (P1), the delay elements 0.55 / 0.34 ns rising at tt |
 

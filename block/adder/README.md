@@ -97,20 +97,22 @@ For bit i (0..7), with no carry-in (the reference has none):
 
 | role | low-Vt adder | dual-Vt adder | sleep-switch adder | in `cells/` |
 |---|---|---|---|---|
-| G (AND2) | `dand2_1_lvt` | `dand2_1_dvt` | `dand2_1` | only `dand2_1` |
-| P (AO22, XOR) | `dao22_1_lvt` | `dao22_1_dvt` | `dao22_1` | only `dao22_1` |
+| G (AND2) | `dand2_1_lvt` | `dand2_1_dvt` | `dand2_1` | yes |
+| P (AO22, XOR) | `dao22_1_lvt` | `dao22_1_dvt` | `dao22_1` | yes |
 | C group generate (AO21) | `dao21_1_lvt` | `dao21_1_dvt` | `dao21_1_dvt` (no switch) | yes |
-| C group propagate (AND2) | `dand2_1_lvt` | `dand2_1_dvt` | `dand2_1_dvt` (no switch) | to add |
-| S (AO22, XOR) | `dao22_1_lvt` | `dao22_1_dvt` | `dao22_1` | only `dao22_1` |
+| C group propagate (AND2) | `dand2_1_lvt` | `dand2_1_dvt` | `dand2_1_dvt` (no switch) | yes |
+| S (AO22, XOR) | `dao22_1_lvt` | `dao22_1_dvt` | `dao22_1` | yes |
 | delay element | `dly_1_lvt` (kit analogue `clkdlybuf4s50_1`) | `dly_1` (`dlygate4sd3_1`) | `dly_1` | yes, both |
 | clock gate `CLK_PG` | static `nand2_1` (or an integrated clock gate) | same | same | yes |
 | inverters, SLEEP buffer | `inv_1`, `buf_4` | same | same | yes |
 | flops, sleep controller | `dffr_1` (RESET_B tied high), `dffs_1` | same | same | yes |
 
-To add (each through sign-off, views and margins, sized as the cells issue asks): `dand2_1_lvt`,
-`dand2_1_dvt`, `dao22_1_lvt`, `dao22_1_dvt` (the two delay elements and `nand2_1` are in: below). Common devices keep
-the sizes of the sleep-switch cells; the three adders use one netlist written by one generator (only the
-cell names change), so their shapes are the same by construction.
+Every cell of the table is in `cells/`: `dand2_1_lvt`, `dand2_1_dvt`, `dao22_1_lvt`, `dao22_1_dvt` (issue 16) are
+their sleep-switch cell without the switch (`_dvt`) or with every device low-Vt (`_lvt`, pfets L 0.35), drawn
+from `cells/_hdl.py`'s domino generator with the sleep cell's DOMINO_SIZING entry: common devices keep the sizes
+of the sleep-switch cells (6 sites for the AND2s, 8 for the AO22s, against 7 and 10 with the switch); their
+Liberty and datasheets come with the lead's next views run. The three adders use one netlist written by one
+generator (only the cell names change), so their shapes are the same by construction.
 
 ### SLEEP against each stage's clock
 
