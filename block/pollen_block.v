@@ -9,6 +9,10 @@
 //          at the next edge, as docs/domino-sta.md asks); buf_4 fans it out to the sleep dominoes.
 // stage 1  every domino cell on the launch flops' Q; stage 2: dao22_1 on stage-1 outputs
 //          (domino to domino), its SLEEP tied low (a tie cell from synthesis).
+// stage 3  clock-delayed domino (issue 16's cells): dclk through dly_1 (dual-Vt) clocks the AND2 comparison
+//          cells (_dvt, _lvt) on stage-1 outputs; that clock through dly_1_lvt clocks the AO22 comparison cells
+//          on stage-1 and stage-3 outputs (the adder's clock plan: a later stage's clock waits for its inputs).
+// static   nand2_1 on two stage-1 outputs.
 // capture  flops of each kind; one reset flop with RESET_B tied high (tie cell).
 // Tie, tap, fill and decap cells come from the flow (hilomap, tapcell, filler_placement).
 //
@@ -19,7 +23,7 @@ module pollen_block (
   input  wire       rst_n,
   input  wire       sleep_req,
   input  wire [7:0] din,
-  output wire [11:0] dout
+  output wire [16:0] dout
 );
   wire [7:0] q;
   wire dclk, slp_q, slp;
@@ -60,8 +64,20 @@ module pollen_block (
   // ------------------------------------------------------------ domino stage 2 (domino to domino)
   pollen_sc__dao22_1     u_e0 (.A1(x[1]), .A2(x[2]), .B1(x[5]), .B2(x[6]), .CLK(dclk), .SLEEP(1'b0), .X(y));
 
+  // ------------------------------------------------------------ stage 3: clock-delayed domino (issue 16)
+  wire dclk_d, dclk_d2;
+  wire [3:0] z;
+  pollen_sc__dly_1       u_dly0 (.A(dclk), .X(dclk_d));
+  pollen_sc__dly_1_lvt   u_dly1 (.A(dclk_d), .X(dclk_d2));
+  pollen_sc__dand2_1_dvt u_f0 (.A(x[5]), .B(x[6]), .CLK(dclk_d), .X(z[0]));
+  pollen_sc__dand2_1_lvt u_f1 (.A(x[7]), .B(x[8]), .CLK(dclk_d), .X(z[1]));
+  pollen_sc__dao22_1_dvt u_f2 (.A1(z[0]), .A2(x[1]), .B1(z[1]), .B2(x[2]), .CLK(dclk_d2), .X(z[2]));
+  pollen_sc__dao22_1_lvt u_f3 (.A1(x[3]), .A2(z[1]), .B1(x[0]), .B2(z[0]), .CLK(dclk_d2), .X(z[3]));
+
   // ------------------------------------------------------------ static logic after a domino
+  wire nd;
   pollen_sc__inv_1 u_inv (.A(x[0]), .Y(x0_n));
+  pollen_sc__nand2_1 u_nd (.A(x[3]), .B(x[4]), .Y(nd));
 
   // ------------------------------------------------------------ capture flops
   pollen_sc__dffr_2 u_c0 (.CLK(clk), .D(x0_n), .RESET_B(rst_n), .Q(dout[0]));
@@ -74,6 +90,11 @@ module pollen_block (
   pollen_sc__dffr_1 u_c7 (.CLK(clk), .D(x[7]), .RESET_B(rst_n), .Q(dout[7]));
   pollen_sc__dffr_1 u_c8 (.CLK(clk), .D(x[8]), .RESET_B(rst_n), .Q(dout[8]));
   pollen_sc__dffr_2 u_c9 (.CLK(clk), .D(y), .RESET_B(rst_n), .Q(dout[9]));
+  pollen_sc__dffr_1 u_c12 (.CLK(clk), .D(z[0]), .RESET_B(rst_n), .Q(dout[12]));
+  pollen_sc__dffr_1 u_c13 (.CLK(clk), .D(z[1]), .RESET_B(rst_n), .Q(dout[13]));
+  pollen_sc__dffr_1 u_c14 (.CLK(clk), .D(z[2]), .RESET_B(rst_n), .Q(dout[14]));
+  pollen_sc__dffr_1 u_c15 (.CLK(clk), .D(z[3]), .RESET_B(rst_n), .Q(dout[15]));
+  pollen_sc__dffr_1 u_c16 (.CLK(clk), .D(nd), .RESET_B(rst_n), .Q(dout[16]));
 `ifdef POLLEN_HAVE_DFFSR_1
   wire qn10;
   pollen_sc__dffsr_1 u_c10 (.CLK(clk), .D(x[0]), .RESET_B(rst_n), .SET_B(1'b1), .Q(dout[10]), .Q_N(qn10));
