@@ -1971,7 +1971,7 @@ def run(args) -> Report:
                 rep.add(LIBNAME, "lib-diff", "error", f"{_rel(ref)} differs from the regenerated {_rel(p)}")
     if getattr(args, "compare_with", None):
         rep.tables.append(difference_table(args.compare_with, paths))
-    every = {(cn, c.name) for cn in CORNERS for c in library.cells()}
+    every = {(cn, c.name) for cn in CORNERS for c in cells}          # the library as this run read it
     if not args.cells and set(args.corners) == set(CORNERS) and simulated >= every - {
             k for k, v in res.items() if isinstance(v, dict) and not v.get("_stats")}:
         from . import targets           # the whole library, every corner, nothing from the cache: a timed run

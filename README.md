@@ -14,6 +14,8 @@ make adder-kit  # the paper's 8-bit adder as the kit's static adder, routed on s
 make audit-kit  # every applicable check on SkyWater's whole hd, hdll and hs: reports/kit/ (the three in parallel)
 make targets  # the figures we aim at, from views/lib and reports/: TARGETS.md lists the unmet ones
 make char-vs-kit  # our characterizer on kit cells whose Liberty is known: reports/char_vs_kit.md
+make bench    # characterization throughput (ngspice wall and CPU seconds per cell-corner, per kind): reports/bench.md
+make resim    # two arcs per cell re-simulated against the committed Liberty at its three corners
 make release  # refused while TARGETS.md has a row; else a tarball of views/ and the GDS in build/release
 ```
 
@@ -57,16 +59,16 @@ shared layers below them.
 | `pollen_audit/checks/` | **the kit**: `yieldcheck.py`, `lefgds.py`, `abut.py`, `pinaccess.py`, `unique.py`, `viewscheck.py` (`pollen-audit yield|lefgds|abut|pinaccess|unique|views-check`) and `kitreport.py` (`pollen-audit kit-report`, the summary of `make audit-kit`) |
 | `pollen_audit/flow/` | **the proving library's flow**: below |
 | `pollen_audit/flow/template.py`, `TEMPLATE.md` | the cell template: one definition read by every generator |
-| `cells/<name>/` | one folder per cell: `<name>.stick` (layout source), `netlist.py` (Hdl21 schematic), `<name>.v` (Verilog model), `cell.toml` (kind, kit's nearest cell) |
+| `cells/<name>/` | one folder per cell: `<name>.stick` (layout source), `netlist.py` (Hdl21 schematic, with the sizing and the sweep that chose it), `<name>.v` (Verilog model), `cell.toml` (kind, kit's nearest cell, role) |
 | `cells/STICK.md`, `pollen_audit/flow/stick.py`, `cellroute.py` | the stick diagram format, the stick -> Magic `.mag` converter, and the in-cell router that turns a skeleton (`.skel`) into a stick |
 | `pollen_audit/flow/sizing.py` | inv_1, inv_4 and buf_4 drawn from their sizes, and the sweep that sized them: each point extracted (R+C) and measured at P1/P2 beside sky130_fd_sc_hs (`python -m pollen_audit.flow.sizing inv_1`) |
 | `pollen_audit/flow/sweep_static.py` | the sizing sweeps of issue 16's static cells (nand2_1, dly_1, dly_1_lvt): each point drawn as a stick, extracted and measured as `characterize` does; `--write` writes the committed stick |
 | `pollen_audit/flow/signoff.py`, `extraction.py`, `pexsim.py`, `seqsim.py`, `dominosim.py` | `pollen-audit signoff`: per-cell DRC, LVS, extracted simulation (logic, flops, domino) and the abutment array; extractions kept current by key |
-| `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty from ngspice on the R+C extraction, Verilog with specify blocks, datasheets (`views/`, `reports/datasheets/`) |
+| `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 from ngspice on the R+C extraction (one ngspice session per cell-corner for the cheap arcs, one per flop arc, each with a CPU and a wall-clock guard naming cell, corner and arc; wall and CPU seconds per unit in `reports/characterize.md`; `--bench` for `make bench`), Verilog with specify blocks, datasheets with committed pictures (`views/`, `reports/datasheets/`) |
 | `pollen_audit/flow/charkit.py` | `pollen-audit char-vs-kit`: the characterizer on sky130_fd_sc_hd cells (their SPICE, their layouts extracted as ours) against the kit's Liberty, table by table (`reports/char_vs_kit.md`) |
 | `pollen_audit/flow/margins.py` | domino margins (sleep entry, leakage, noise immunity, break-even, delay/energy) |
 | `pollen_audit/flow/domino_sweep.py` | pre-layout sizing sweep of a domino cell (`python -m pollen_audit.flow.domino_sweep CELL --set key=v1,v2`): delay at P1/P2 as the targets read it, noise immunity as margins defines it, sleep entry |
-| `pollen_audit/flow/block.py`, `block/` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS, OpenSTA tt/ss with the timing gate (`reports/block.md`) |
+| `pollen_audit/flow/block.py`, `block/` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS, OpenSTA at every committed Liberty corner (tt, ss, ff) with the timing gate (`reports/block.md`) |
 | `pollen_audit/flow/adder.py`, `block/adder/` | issue 16's 8-bit adder: the Verilog reference, the exhaustive gate-level function test (`adder_tb.v`, Icarus), the domino adders' design (`block/adder/README.md`) and `pollen-audit adder-kit`: the kit's static adder through ORFS on sky130hs and sky130hd, STA, area, energy and leakage (`reports/adder_kit.md`) |
 | `pollen_audit/flow/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
 | `platform/pollen_sc/` | our OpenROAD-flow-scripts platform (tech LEF and tracks generated from `template.py` at run time, tap columns, met1 rail power grid) |
