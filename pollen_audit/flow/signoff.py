@@ -554,7 +554,8 @@ def run(args) -> Report:
     rep.tables.insert(0, ("Summary", SUMMARY_HEADER, summary_rows(recs, library.kit_sizes())))
     rep.tables.append(("Run time per cell", ["cell", "seconds"], [[r["cell"], r["seconds"]] for r in recs]))
     rep.notes.append(f"whole sign-off: {time.monotonic() - t0:.1f} s on {os.cpu_count()} cores, {args.jobs} jobs")
-    rep.notes.append("KLayout deck: sky130A_mr.drc with feol, beol, offgrid (see README for the groups left off)")
+    rep.notes.append(f"KLayout deck: sky130A_mr.drc with every rule group it has ({', '.join(kdrc.GROUPS)}); its density "
+                     "rules are a chip-level check, run on the routed block (README)")
     (BUILD / "signoff.json").write_text(json.dumps({"cells": recs, "array": arr and {**arr[0], **arr[1]}}, indent=1))
     return rep
 

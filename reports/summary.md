@@ -86,7 +86,7 @@ Inputs: `cells` = `cells/*`, `pdk` = `$PDK_ROOT/sky130A`
 
 - Abutment array: every ordered pair side by side in the 8 orientation pairs a placer makes (R0|R0, R0|MY, MY|R0, MY|MY in R0 rows; MX|MX, MX|R180, R180|MX, R180|R180 in MX rows) and stacked in the 8 alternate-row combinations (R0/MY under MX/R180 on VPWR, MX/R180 under R0/MY on VGND); coverage counted from the placements. Not required (no placer makes them: wider than the space between two tap columns): pollen_sc__dffsr_1|pollen_sc__dffsr_1, pollen_sc__dffsr_1|pollen_sc__dffsr_2, pollen_sc__dffsr_2|pollen_sc__dffsr_1, pollen_sc__dffsr_2|pollen_sc__dffsr_2.
 - whole sign-off: 405.0 s on 8 cores, 6 jobs
-- KLayout deck: sky130A_mr.drc with feol, beol, offgrid (see README for the groups left off)
+- KLayout deck: sky130A_mr.drc with every rule group it has (feol, beol, offgrid, seal, floating_met); its density rules are a chip-level check, run on the routed block (README)
 
 ## Findings
 
