@@ -48,6 +48,7 @@ audit: setup
 	$(AUDIT) margins || status=1; \
 	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory block || status=1; \
+	$(MAKE) --no-print-directory adder-kit || status=1; \
 	$(AUDIT) targets --record make_audit $$(( $$(date +%s) - start )) --cores $(JOBS) || true; \
 	exit $$status
 
