@@ -7,7 +7,7 @@
 module pollen_sc__buf_4 (input A, output X);
   assign X = A;
   specify
-    (A +=> X) = (0.0988, 0.1264);
+    (A +=> X) = (0.0808, 0.0814);
   endspecify
 endmodule
 
@@ -30,10 +30,56 @@ module pollen_sc__dand2_1 (input A, input B, input CLK, input SLEEP, output X);
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.1691, 0.1929);
-    (A +=> X) = (0.1604, 0.1604);
-    (B +=> X) = (0.1659, 0.1659);
-    (SLEEP +=> X) = (0.1283, 0.1283);
+    (CLK +=> X) = (0.1125, 0.2577);
+    (A +=> X) = (0.1038, 0.1038);
+    (B +=> X) = (0.1094, 0.1094);
+    (SLEEP +=> X) = (0.1521, 0.1521);
+  endspecify
+endmodule
+
+// pollen_sc__dand2_1_dvt: AND2, standard dual-Vt domino (the paper's Fig. 2(b)), no sleep switch.
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1            -> X = A & B; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   idle: CLK gated high (no sleep input): X holds the last evaluation
+module pollen_sc__dand2_1_dvt (input A, input B, input CLK, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = 1'b0;
+    else if (CLK === 1'b1) begin
+      if (A & B) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.1101, 0.2504);
+    (A +=> X) = (0.1014, 0.1014);
+    (B +=> X) = (0.1071, 0.1071);
+  endspecify
+endmodule
+
+// pollen_sc__dand2_1_lvt: AND2, low-Vt domino (the paper's Fig. 2(a)), no sleep switch.
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1            -> X = A & B; once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   idle: CLK gated high (no sleep input): X holds the last evaluation
+module pollen_sc__dand2_1_lvt (input A, input B, input CLK, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = 1'b0;
+    else if (CLK === 1'b1) begin
+      if (A & B) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.1286, 0.2433);
+    (A +=> X) = (0.1181, 0.1181);
+    (B +=> X) = (0.124, 0.124);
   endspecify
 endmodule
 
@@ -56,12 +102,12 @@ module pollen_sc__dand4_1 (input A, input B, input C, input D, input CLK, input 
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.3047, 0.2239);
-    (A +=> X) = (0.2645, 0.2645);
-    (B +=> X) = (0.2823, 0.2823);
-    (C +=> X) = (0.2933, 0.2933);
-    (D +=> X) = (0.3002, 0.3002);
-    (SLEEP +=> X) = (0.1313, 0.1313);
+    (CLK +=> X) = (0.1687, 0.321);
+    (A +=> X) = (0.1323, 0.1323);
+    (B +=> X) = (0.1467, 0.1467);
+    (C +=> X) = (0.1571, 0.1571);
+    (D +=> X) = (0.1642, 0.1642);
+    (SLEEP +=> X) = (0.1548, 0.1548);
   endspecify
 endmodule
 
@@ -82,11 +128,11 @@ module pollen_sc__dand4_1_dvt (input A, input B, input C, input D, input CLK, ou
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.2861, 0.2128);
-    (A +=> X) = (0.2463, 0.2463);
-    (B +=> X) = (0.2643, 0.2643);
-    (C +=> X) = (0.2751, 0.2751);
-    (D +=> X) = (0.2819, 0.2819);
+    (CLK +=> X) = (0.1651, 0.3139);
+    (A +=> X) = (0.1287, 0.1287);
+    (B +=> X) = (0.1432, 0.1432);
+    (C +=> X) = (0.1536, 0.1536);
+    (D +=> X) = (0.1607, 0.1607);
   endspecify
 endmodule
 
@@ -107,11 +153,11 @@ module pollen_sc__dand4_1_lvt (input A, input B, input C, input D, input CLK, ou
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.4014, 0.201);
-    (A +=> X) = (0.3588, 0.3588);
-    (B +=> X) = (0.3772, 0.3772);
-    (C +=> X) = (0.3881, 0.3881);
-    (D +=> X) = (0.395, 0.395);
+    (CLK +=> X) = (0.189, 0.2925);
+    (A +=> X) = (0.1502, 0.1502);
+    (B +=> X) = (0.165, 0.165);
+    (C +=> X) = (0.1756, 0.1756);
+    (D +=> X) = (0.1828, 0.1828);
   endspecify
 endmodule
 
@@ -134,11 +180,11 @@ module pollen_sc__dao21_1 (input A1, input A2, input B1, input CLK, input SLEEP,
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.2083, 0.2227);
-    (A1 +=> X) = (0.1879, 0.1879);
-    (A2 +=> X) = (0.1958, 0.1958);
-    (B1 +=> X) = (0.1375, 0.1375);
-    (SLEEP +=> X) = (0.1363, 0.1363);
+    (CLK +=> X) = (0.1365, 0.2767);
+    (A1 +=> X) = (0.1211, 0.1211);
+    (A2 +=> X) = (0.1276, 0.1276);
+    (B1 +=> X) = (0.1073, 0.1073);
+    (SLEEP +=> X) = (0.179, 0.179);
   endspecify
 endmodule
 
@@ -159,10 +205,10 @@ module pollen_sc__dao21_1_dvt (input A1, input A2, input B1, input CLK, output X
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.1971, 0.2116);
-    (A1 +=> X) = (0.1773, 0.1773);
-    (A2 +=> X) = (0.1851, 0.1851);
-    (B1 +=> X) = (0.1309, 0.1309);
+    (CLK +=> X) = (0.1263, 0.2464);
+    (A1 +=> X) = (0.113, 0.113);
+    (A2 +=> X) = (0.1197, 0.1197);
+    (B1 +=> X) = (0.0937, 0.0937);
   endspecify
 endmodule
 
@@ -183,10 +229,10 @@ module pollen_sc__dao21_1_lvt (input A1, input A2, input B1, input CLK, output X
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.2392, 0.2001);
-    (A1 +=> X) = (0.2167, 0.2167);
-    (A2 +=> X) = (0.2247, 0.2247);
-    (B1 +=> X) = (0.1545, 0.1545);
+    (CLK +=> X) = (0.1476, 0.2351);
+    (A1 +=> X) = (0.1323, 0.1323);
+    (A2 +=> X) = (0.1391, 0.1391);
+    (B1 +=> X) = (0.1098, 0.1098);
   endspecify
 endmodule
 
@@ -209,12 +255,62 @@ module pollen_sc__dao22_1 (input A1, input A2, input B1, input B2, input CLK, in
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.1929, 0.2243);
-    (A1 +=> X) = (0.1734, 0.1734);
-    (A2 +=> X) = (0.1796, 0.1796);
-    (B1 +=> X) = (0.1895, 0.1895);
-    (B2 +=> X) = (0.1975, 0.1975);
-    (SLEEP +=> X) = (0.1368, 0.1368);
+    (CLK +=> X) = (0.136, 0.2766);
+    (A1 +=> X) = (0.1208, 0.1208);
+    (A2 +=> X) = (0.1273, 0.1273);
+    (B1 +=> X) = (0.1246, 0.1246);
+    (B2 +=> X) = (0.1325, 0.1325);
+    (SLEEP +=> X) = (0.179, 0.179);
+  endspecify
+endmodule
+
+// pollen_sc__dao22_1_dvt: AO22, standard dual-Vt domino (the paper's Fig. 2(b)), no sleep switch.
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1            -> X = (A1 & A2) | (B1 & B2); once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   idle: CLK gated high (no sleep input): X holds the last evaluation
+module pollen_sc__dao22_1_dvt (input A1, input A2, input B1, input B2, input CLK, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = 1'b0;
+    else if (CLK === 1'b1) begin
+      if ((A1 & A2) | (B1 & B2)) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.127, 0.2478);
+    (A1 +=> X) = (0.1132, 0.1132);
+    (A2 +=> X) = (0.1201, 0.1201);
+    (B1 +=> X) = (0.1087, 0.1087);
+    (B2 +=> X) = (0.1143, 0.1143);
+  endspecify
+endmodule
+
+// pollen_sc__dao22_1_lvt: AO22, low-Vt domino (the paper's Fig. 2(a)), no sleep switch.
+// Behaviour (the domino phases; a domino output is monotonic within an evaluation):
+//   precharge: CLK = 0          -> dynamic node high, X = 0
+//   evaluate:  CLK = 1            -> X = (A1 & A2) | (B1 & B2); once X has risen it stays 1
+//                                          until the next precharge (the keeper holds dyn low)
+//   idle: CLK gated high (no sleep input): X holds the last evaluation
+module pollen_sc__dao22_1_lvt (input A1, input A2, input B1, input B2, input CLK, output X);
+  reg x_r;
+  always @* begin
+    if (CLK === 1'b0) x_r = 1'b0;
+    else if (CLK === 1'b1) begin
+      if ((A1 & A2) | (B1 & B2)) x_r = 1'b1;
+    end
+    else x_r = 1'bx;
+  end
+  assign X = x_r;
+  specify
+    (CLK +=> X) = (0.148, 0.2357);
+    (A1 +=> X) = (0.1324, 0.1324);
+    (A2 +=> X) = (0.1394, 0.1394);
+    (B1 +=> X) = (0.1272, 0.1272);
+    (B2 +=> X) = (0.1329, 0.1329);
   endspecify
 endmodule
 
@@ -231,15 +327,15 @@ module pollen_sc__dffr_1 (input CLK, input D, input RESET_B, output reg Q);
     else          Q <= D;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.4481, 0.2594);
-    (RESET_B +=> Q) = (0.1777, 0.1777);
-    $width(posedge CLK, 0.186);
-    $width(negedge CLK, 0.1802);
-    $setup(D, posedge CLK, 0.1895);
-    $hold(posedge CLK, D, 0.0078);
-    $recovery(posedge RESET_B, posedge CLK, 0.0444);
-    $removal(posedge RESET_B, posedge CLK, 0);
-    $width(negedge RESET_B, 0.1348);
+    (posedge CLK => (Q +: 1'b1)) = (0.2839, 0.1895);
+    (RESET_B +=> Q) = (0.1318, 0.1318);
+    $width(posedge CLK, 0.1221);
+    $width(negedge CLK, 0.2071);
+    $setup(D, posedge CLK, 0.2146);
+    $hold(posedge CLK, D, 0);
+    $recovery(posedge RESET_B, posedge CLK, 0);
+    $removal(posedge RESET_B, posedge CLK, 0.1751);
+    $width(negedge RESET_B, 0.0958);
   endspecify
 endmodule
 
@@ -252,15 +348,15 @@ module pollen_sc__dffr_2 (input CLK, input D, input RESET_B, output reg Q);
     else          Q <= D;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.4329, 0.2618);
-    (RESET_B +=> Q) = (0.1825, 0.1825);
-    $width(posedge CLK, 0.1831);
-    $width(negedge CLK, 0.1816);
-    $setup(D, posedge CLK, 0.1968);
-    $hold(posedge CLK, D, 0.0078);
-    $recovery(posedge RESET_B, posedge CLK, 0.0503);
-    $removal(posedge RESET_B, posedge CLK, 0);
-    $width(negedge RESET_B, 0.1494);
+    (posedge CLK => (Q +: 1'b1)) = (0.2876, 0.2029);
+    (RESET_B +=> Q) = (0.1404, 0.1404);
+    $width(posedge CLK, 0.128);
+    $width(negedge CLK, 0.2086);
+    $setup(D, posedge CLK, 0.2144);
+    $hold(posedge CLK, D, 0);
+    $recovery(posedge RESET_B, posedge CLK, 0);
+    $removal(posedge RESET_B, posedge CLK, 0.1736);
+    $width(negedge RESET_B, 0.1133);
   endspecify
 endmodule
 
@@ -273,15 +369,15 @@ module pollen_sc__dffs_1 (input CLK, input D, input SET_B, output reg Q);
     else        Q <= D;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.2222, 0.3364);
+    (posedge CLK => (Q +: 1'b1)) = (0.222, 0.3364);
     (SET_B -=> Q) = (0.2986, 0.2986);
-    $width(posedge CLK, 0.1099);
-    $width(negedge CLK, 0.2095);
+    $width(posedge CLK, 0.109);
+    $width(negedge CLK, 0.2086);
     $setup(D, posedge CLK, 0.5);
     $hold(posedge CLK, D, 0);
-    $recovery(posedge SET_B, posedge CLK, 0.0928);
+    $recovery(posedge SET_B, posedge CLK, 0.0934);
     $removal(posedge SET_B, posedge CLK, 0);
-    $width(negedge SET_B, 0.123);
+    $width(negedge SET_B, 0.1221);
   endspecify
 endmodule
 
@@ -296,13 +392,13 @@ module pollen_sc__dffs_2 (input CLK, input D, input SET_B, output reg Q);
   specify
     (posedge CLK => (Q +: 1'b1)) = (0.2158, 0.3475);
     (SET_B -=> Q) = (0.2951, 0.2951);
-    $width(posedge CLK, 0.1304);
-    $width(negedge CLK, 0.2139);
-    $setup(D, posedge CLK, 0.5088);
+    $width(posedge CLK, 0.1309);
+    $width(negedge CLK, 0.2144);
+    $setup(D, posedge CLK, 0.5091);
     $hold(posedge CLK, D, 0);
-    $recovery(posedge SET_B, posedge CLK, 0.1001);
+    $recovery(posedge SET_B, posedge CLK, 0.1008);
     $removal(posedge SET_B, posedge CLK, 0);
-    $width(negedge SET_B, 0.1333);
+    $width(negedge SET_B, 0.1324);
   endspecify
 endmodule
 
@@ -323,22 +419,22 @@ module pollen_sc__dffsr_1 (input CLK, input D, input RESET_B, input SET_B, outpu
     if (!SET_B)       Q <= 1'b1;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.5183, 0.2917);
+    (posedge CLK => (Q +: 1'b1)) = (0.5186, 0.2917);
     (RESET_B +=> Q) = (0.1916, 0.1916);
     (SET_B -=> Q) = (0.4816, 0.4816);
-    (posedge CLK => (Q_N +: 1'b1)) = (0.4051, 0.6018);
+    (posedge CLK => (Q_N +: 1'b1)) = (0.4052, 0.6021);
     (RESET_B -=> Q_N) = (0.305, 0.305);
     (SET_B +=> Q_N) = (0.5652, 0.5652);
-    $width(posedge CLK, 0.2358);
-    $width(negedge CLK, 0.189);
-    $setup(D, posedge CLK, 0.1587);
-    $hold(posedge CLK, D, 0.0137);
-    $recovery(posedge RESET_B, posedge CLK, 0.0298);
+    $width(posedge CLK, 0.2364);
+    $width(negedge CLK, 0.1881);
+    $setup(D, posedge CLK, 0.1578);
+    $hold(posedge CLK, D, 0.0135);
+    $recovery(posedge RESET_B, posedge CLK, 0.0307);
     $removal(posedge RESET_B, posedge CLK, 0);
-    $width(negedge RESET_B, 0.1567);
+    $width(negedge RESET_B, 0.1558);
     $recovery(posedge SET_B, posedge CLK, 0);
-    $removal(posedge SET_B, posedge CLK, 0.1968);
-    $width(negedge SET_B, 0.252);
+    $removal(posedge SET_B, posedge CLK, 0.196);
+    $width(negedge SET_B, 0.251);
   endspecify
 endmodule
 
@@ -359,22 +455,38 @@ module pollen_sc__dffsr_2 (input CLK, input D, input RESET_B, input SET_B, outpu
     if (!SET_B)       Q <= 1'b1;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.5046, 0.2948);
+    (posedge CLK => (Q +: 1'b1)) = (0.5049, 0.2948);
     (RESET_B +=> Q) = (0.1961, 0.1961);
     (SET_B -=> Q) = (0.4624, 0.4624);
-    (posedge CLK => (Q_N +: 1'b1)) = (0.3791, 0.5629);
+    (posedge CLK => (Q_N +: 1'b1)) = (0.3792, 0.5632);
     (RESET_B -=> Q_N) = (0.2805, 0.2805);
     (SET_B +=> Q_N) = (0.5205, 0.5205);
-    $width(posedge CLK, 0.2505);
-    $width(negedge CLK, 0.1875);
-    $setup(D, posedge CLK, 0.1587);
-    $hold(posedge CLK, D, 0.0137);
-    $recovery(posedge RESET_B, posedge CLK, 0.0298);
+    $width(posedge CLK, 0.251);
+    $width(negedge CLK, 0.1866);
+    $setup(D, posedge CLK, 0.1586);
+    $hold(posedge CLK, D, 0.0138);
+    $recovery(posedge RESET_B, posedge CLK, 0.0295);
     $removal(posedge RESET_B, posedge CLK, 0);
-    $width(negedge RESET_B, 0.1831);
+    $width(negedge RESET_B, 0.1837);
     $recovery(posedge SET_B, posedge CLK, 0);
-    $removal(posedge SET_B, posedge CLK, 0.2012);
-    $width(negedge SET_B, 0.2607);
+    $removal(posedge SET_B, posedge CLK, 0.202);
+    $width(negedge SET_B, 0.2613);
+  endspecify
+endmodule
+
+// pollen_sc__dly_1 functional model: dual-Vt clock delay element (sleep-switch and standard dual-Vt adders), a non-inverting buffer
+module pollen_sc__dly_1 (input A, output X);
+  assign X = A;
+  specify
+    (A +=> X) = (0.5282, 0.3866);
+  endspecify
+endmodule
+
+// pollen_sc__dly_1_lvt functional model: low-Vt clock delay element (low-Vt adder), a non-inverting buffer
+module pollen_sc__dly_1_lvt (input A, output X);
+  assign X = A;
+  specify
+    (A +=> X) = (0.3298, 0.1894);
   endspecify
 endmodule
 
@@ -397,12 +509,12 @@ module pollen_sc__dor4_1 (input A, input B, input C, input D, input CLK, input S
   end
   assign X = x_r;
   specify
-    (CLK +=> X) = (0.1644, 0.2412);
-    (A +=> X) = (0.1468, 0.1468);
-    (B +=> X) = (0.1586, 0.1586);
-    (C +=> X) = (0.1586, 0.1586);
-    (D +=> X) = (0.1608, 0.1608);
-    (SLEEP +=> X) = (0.1468, 0.1468);
+    (CLK +=> X) = (0.1344, 0.2542);
+    (A +=> X) = (0.1228, 0.1228);
+    (B +=> X) = (0.1227, 0.1227);
+    (C +=> X) = (0.1213, 0.1213);
+    (D +=> X) = (0.122, 0.122);
+    (SLEEP +=> X) = (0.2201, 0.2201);
   endspecify
 endmodule
 
@@ -418,7 +530,7 @@ endmodule
 module pollen_sc__inv_1 (input A, output Y);
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0587, 0.0433);
+    (A -=> Y) = (0.0431, 0.0428);
   endspecify
 endmodule
 
@@ -426,7 +538,16 @@ endmodule
 module pollen_sc__inv_4 (input A, output Y);
   assign Y = ~A;
   specify
-    (A -=> Y) = (0.0438, 0.0331);
+    (A -=> Y) = (0.0381, 0.038);
+  endspecify
+endmodule
+
+// pollen_sc__nand2_1 functional model
+module pollen_sc__nand2_1 (input A, input B, output Y);
+  assign Y = ~(A & B);
+  specify
+    (A -=> Y) = (0.0616, 0.0576);
+    (B -=> Y) = (0.055, 0.0538);
   endspecify
 endmodule
 

@@ -6,27 +6,34 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 
 | cell | kit cell | arc | delay | transition | input cap | leakage | energy | area |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.96 | 1.11 | 1.14 | 265.99 | 1.16 | 1.70 |
-| pollen_sc__dand2_1 | sky130_fd_sc_hd__and2_1 | A->X | 1.37 | 1.50 | 0.91 | 89.68 | 2.29 | 2.55 |
-| pollen_sc__dand4_1 | sky130_fd_sc_hd__and4_1 | A->X | 1.59 | 1.70 | 0.84 | 76.38 | 3.00 | 2.19 |
-| pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 1.48 | 1.63 | 0.89 | 143.23 | 2.81 | 2.01 |
-| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 2.16 | 2.32 | 0.99 | 1651.08 | 4.38 | 2.01 |
-| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 1.77 | 2.00 | 0.55 | 35.61 | 2.04 | 2.55 |
-| pollen_sc__dao21_1_dvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.67 | 1.93 | 0.58 | 55.61 | 1.92 | 2.34 |
-| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 2.04 | 2.59 | 0.67 | 1129.75 | 2.65 | 2.34 |
-| pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 1.34 | 1.63 | 0.55 | 55.53 | 1.63 | 2.37 |
+| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.69 | 0.92 | 2.09 | 284.30 | 1.07 | 1.49 |
+| pollen_sc__dand2_1 | sky130_fd_sc_hd__and2_1 | A->X | 0.88 | 1.09 | 1.13 | 89.98 | 1.92 | 1.79 |
+| pollen_sc__dand2_1_dvt | sky130_fd_sc_hd__and2_1 | A->X | 0.86 | 1.08 | 1.15 | 159.44 | 1.86 | 1.53 |
+| pollen_sc__dand2_1_lvt | sky130_fd_sc_hd__and2_1 | A->X | 1.01 | 1.39 | 1.23 | 2825.13 | 2.54 | 1.53 |
+| pollen_sc__dand4_1 | sky130_fd_sc_hd__and4_1 | A->X | 0.80 | 1.11 | 0.99 | 76.64 | 2.34 | 1.64 |
+| pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 0.77 | 1.10 | 0.98 | 146.43 | 2.28 | 1.46 |
+| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 0.90 | 1.42 | 1.02 | 2024.00 | 2.99 | 1.46 |
+| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 1.14 | 1.41 | 0.66 | 34.90 | 1.82 | 1.92 |
+| pollen_sc__dao21_1_dvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.07 | 1.37 | 0.70 | 55.68 | 1.61 | 1.49 |
+| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.25 | 1.80 | 0.73 | 1290.17 | 2.18 | 1.49 |
+| pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 0.94 | 1.19 | 0.65 | 54.42 | 1.47 | 1.82 |
+| pollen_sc__dao22_1_dvt | sky130_fd_sc_hd__a22o_1 | A1->X | 0.88 | 1.16 | 0.68 | 91.17 | 1.31 | 1.46 |
+| pollen_sc__dao22_1_lvt | sky130_fd_sc_hd__a22o_1 | A1->X | 1.03 | 1.52 | 0.70 | 1822.90 | 1.77 | 1.46 |
 | pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | 0.00 | - | 1.28 |
-| pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 1.03 | 1.81 | 3.04 | 75.58 | 1.00 | 1.41 |
-| pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.95 | 1.61 | 2.91 | 84.30 | 1.01 | 1.40 |
-| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.65 | 3.11 | 1.56 | 87.55 | 0.72 | 1.40 |
-| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.64 | 3.37 | 1.56 | 84.14 | 0.70 | 1.46 |
-| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.86 | 3.20 | 3.00 | 94.13 | 13.45 | 1.33 |
-| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.85 | 2.47 | 3.15 | 96.56 | 17.22 | 1.38 |
-| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.41 | 1.72 | 0.84 | 226.37 | 2.34 | 2.98 |
+| pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 0.69 | 1.05 | 2.17 | 126.41 | 1.67 | 1.47 |
+| pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.67 | 1.06 | 2.22 | 171.79 | 1.82 | 1.46 |
+| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.65 | 3.11 | 1.47 | 9.20 | 0.83 | 1.40 |
+| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.64 | 3.37 | 1.46 | 9.44 | 0.81 | 1.46 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.86 | 3.20 | 2.39 | 7.69 | 14.38 | 1.33 |
+| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.85 | 2.47 | 2.54 | 9.37 | 17.97 | 1.38 |
+| pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.83 | 1.29 | 1.61 | 0.61 | 1.07 | 1.60 |
+| pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.58 | 0.87 | 1.39 | 2012.82 | 0.89 | 1.60 |
+| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.18 | 1.40 | 1.03 | 216.06 | 2.31 | 2.13 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
-| pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 1.04 | 1.19 | 1.25 | 47.97 | 1.06 | 1.28 |
-| pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 1.01 | 1.14 | 1.18 | 229.01 | 1.05 | 1.53 |
+| pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.88 | 0.90 | 1.77 | 94.71 | 1.43 | 1.28 |
+| pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 1.00 | 1.13 | 1.07 | 244.92 | 1.12 | 1.28 |
+| pollen_sc__nand2_1 | sky130_fd_sc_hd__nand2_1 | A->Y | 1.07 | 1.12 | 1.25 | 128.99 | 2.32 | 1.28 |
 | pollen_sc__tiehilo_1 | sky130_fd_sc_hd__conb_1 | - | - | - | - | 0.00 | - | 1.70 |
 | pollen_sc__welltap | sky130_fd_sc_hd__tapvpwrvgnd_1 | - | - | - | - | - | - | - |
 
@@ -34,27 +41,69 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 
 | cell | kit cell | arc | delay | transition | input cap | leakage | energy | area |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.75 | 0.88 | 1.11 | 1.02 | 1.10 | 1.70 |
-| pollen_sc__dand2_1 | sky130_fd_sc_hd__and2_1 | A->X | 1.18 | 1.22 | 0.93 | 0.31 | 2.25 | 2.55 |
-| pollen_sc__dand4_1 | sky130_fd_sc_hd__and4_1 | A->X | 1.67 | 1.39 | 0.85 | 0.34 | 3.44 | 2.19 |
-| pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 1.53 | 1.32 | 0.90 | 0.66 | 3.20 | 2.01 |
-| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 2.89 | 2.20 | 1.01 | 3.90 | 5.99 | 2.01 |
-| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 1.47 | 1.61 | 0.53 | 0.20 | 1.98 | 2.55 |
-| pollen_sc__dao21_1_dvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.37 | 1.54 | 0.57 | 0.32 | 1.85 | 2.34 |
-| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.73 | 2.31 | 0.65 | 3.16 | 2.53 | 2.34 |
-| pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 1.07 | 1.36 | 0.53 | 0.25 | 1.54 | 2.37 |
-| pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | -0.00 | - | 1.28 |
-| pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 0.83 | 1.44 | 3.28 | 0.07 | 0.96 | 1.41 |
-| pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.75 | 1.27 | 3.11 | 0.08 | 0.98 | 1.40 |
-| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.52 | 2.49 | 1.61 | 0.07 | 0.68 | 1.40 |
-| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.51 | 2.67 | 1.59 | 0.07 | 0.65 | 1.46 |
-| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.71 | 2.59 | 3.20 | 0.09 | 10.31 | 1.33 |
-| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.70 | 1.97 | 3.36 | 0.10 | 13.64 | 1.38 |
-| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.25 | 1.40 | 0.86 | 0.63 | 2.30 | 2.98 |
+| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.53 | 0.74 | 1.99 | 1.03 | 1.03 | 1.49 |
+| pollen_sc__dand2_1 | sky130_fd_sc_hd__and2_1 | A->X | 0.68 | 0.83 | 1.12 | 0.31 | 1.81 | 1.79 |
+| pollen_sc__dand2_1_dvt | sky130_fd_sc_hd__and2_1 | A->X | 0.66 | 0.82 | 1.13 | 0.56 | 1.75 | 1.53 |
+| pollen_sc__dand2_1_lvt | sky130_fd_sc_hd__and2_1 | A->X | 0.81 | 1.16 | 1.23 | 4.58 | 2.35 | 1.53 |
+| pollen_sc__dand4_1 | sky130_fd_sc_hd__and4_1 | A->X | 0.58 | 0.83 | 1.00 | 0.34 | 2.24 | 1.64 |
+| pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 0.56 | 0.82 | 0.99 | 0.66 | 2.18 | 1.46 |
+| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 0.68 | 1.16 | 1.04 | 4.73 | 2.81 | 1.46 |
+| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 0.87 | 1.11 | 0.62 | 0.20 | 1.71 | 1.92 |
+| pollen_sc__dao21_1_dvt | sky130_fd_sc_hd__a21o_1 | A1->X | 0.79 | 1.07 | 0.65 | 0.32 | 1.52 | 1.49 |
+| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 0.97 | 1.52 | 0.69 | 3.48 | 2.02 | 1.49 |
+| pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 0.68 | 0.96 | 0.61 | 0.25 | 1.34 | 1.82 |
+| pollen_sc__dao22_1_dvt | sky130_fd_sc_hd__a22o_1 | A1->X | 0.62 | 0.92 | 0.63 | 0.42 | 1.20 | 1.46 |
+| pollen_sc__dao22_1_lvt | sky130_fd_sc_hd__a22o_1 | A1->X | 0.76 | 1.32 | 0.66 | 4.06 | 1.59 | 1.46 |
+| pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | 0.00 | - | 1.28 |
+| pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 0.51 | 0.79 | 2.31 | 0.47 | 1.66 | 1.47 |
+| pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.48 | 0.77 | 2.35 | 0.55 | 1.80 | 1.46 |
+| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.52 | 2.49 | 1.49 | 0.04 | 0.79 | 1.40 |
+| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.51 | 2.67 | 1.48 | 0.04 | 0.75 | 1.46 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.71 | 2.59 | 2.49 | 0.04 | 11.80 | 1.33 |
+| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.70 | 1.97 | 2.65 | 0.05 | 14.76 | 1.38 |
+| pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.63 | 0.99 | 1.65 | 0.00 | 1.09 | 1.60 |
+| pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.53 | 0.78 | 1.42 | 4.69 | 0.91 | 1.60 |
+| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 0.99 | 1.11 | 1.01 | 0.63 | 2.24 | 2.13 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
-| pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.91 | 0.96 | 1.26 | 0.35 | 1.04 | 1.28 |
-| pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 0.86 | 0.93 | 1.16 | 0.93 | 1.01 | 1.53 |
+| pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.76 | 0.68 | 1.75 | 0.70 | 1.39 | 1.28 |
+| pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 0.87 | 0.93 | 1.03 | 0.93 | 1.08 | 1.28 |
+| pollen_sc__nand2_1 | sky130_fd_sc_hd__nand2_1 | A->Y | 0.87 | 0.83 | 1.21 | 0.63 | 2.27 | 1.28 |
+| pollen_sc__tiehilo_1 | sky130_fd_sc_hd__conb_1 | - | - | - | - | 0.00 | - | 1.70 |
+| pollen_sc__welltap | sky130_fd_sc_hd__tapvpwrvgnd_1 | - | - | - | - | - | - | - |
+
+## ff_n40C_1v95
+
+| cell | kit cell | arc | delay | transition | input cap | leakage | energy | area |
+|---|---|---|---:|---:|---:|---:|---:|---:|
+| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.80 | 1.04 | 2.10 | 21.94 | 1.09 | 1.49 |
+| pollen_sc__dand2_1 | sky130_fd_sc_hd__and2_1 | A->X | 1.04 | 1.31 | 1.10 | 14.13 | 2.01 | 1.79 |
+| pollen_sc__dand2_1_dvt | sky130_fd_sc_hd__and2_1 | A->X | 1.02 | 1.30 | 1.12 | 22.30 | 1.96 | 1.53 |
+| pollen_sc__dand2_1_lvt | sky130_fd_sc_hd__and2_1 | A->X | 1.12 | 1.46 | 1.22 | 678.87 | 2.73 | 1.53 |
+| pollen_sc__dand4_1 | sky130_fd_sc_hd__and4_1 | A->X | 0.98 | 1.36 | 0.99 | 12.12 | 2.44 | 1.64 |
+| pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 0.96 | 1.35 | 1.00 | 20.54 | 2.38 | 1.46 |
+| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 1.06 | 1.54 | 1.01 | 413.30 | 3.20 | 1.46 |
+| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 1.35 | 1.66 | 0.69 | 10.08 | 1.93 | 1.92 |
+| pollen_sc__dao21_1_dvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.28 | 1.63 | 0.72 | 14.83 | 1.70 | 1.49 |
+| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.40 | 1.86 | 0.76 | 534.25 | 2.34 | 1.49 |
+| pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 1.19 | 1.48 | 0.68 | 7.83 | 1.64 | 1.82 |
+| pollen_sc__dao22_1_dvt | sky130_fd_sc_hd__a22o_1 | A1->X | 1.13 | 1.46 | 0.71 | 12.08 | 1.46 | 1.46 |
+| pollen_sc__dao22_1_lvt | sky130_fd_sc_hd__a22o_1 | A1->X | 1.24 | 1.67 | 0.73 | 367.62 | 2.00 | 1.46 |
+| pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | 0.00 | - | 1.28 |
+| pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 0.81 | 1.22 | 2.14 | 22.52 | 1.71 | 1.47 |
+| pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.79 | 1.27 | 2.19 | 22.21 | 1.83 | 1.46 |
+| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.69 | 3.37 | 1.47 | 1.19 | 0.86 | 1.40 |
+| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.67 | 3.64 | 1.45 | 1.22 | 0.86 | 1.46 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.93 | 3.44 | 2.34 | 0.86 | 13.49 | 1.33 |
+| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.92 | 2.67 | 2.48 | 1.05 | 16.88 | 1.38 |
+| pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.88 | 1.33 | 1.54 | 0.12 | 1.05 | 1.60 |
+| pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.61 | 0.92 | 1.43 | 429.50 | 0.90 | 1.60 |
+| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.33 | 1.65 | 1.04 | 115.70 | 2.34 | 2.13 |
+| pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
+| pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
+| pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.98 | 0.98 | 1.83 | 36.11 | 1.47 | 1.28 |
+| pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 1.12 | 1.20 | 1.10 | 21.95 | 1.17 | 1.28 |
+| pollen_sc__nand2_1 | sky130_fd_sc_hd__nand2_1 | A->Y | 1.20 | 1.19 | 1.29 | 21.90 | 2.35 | 1.28 |
 | pollen_sc__tiehilo_1 | sky130_fd_sc_hd__conb_1 | - | - | - | - | 0.00 | - | 1.70 |
 | pollen_sc__welltap | sky130_fd_sc_hd__tapvpwrvgnd_1 | - | - | - | - | - | - | - |
 
@@ -62,87 +111,129 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 
 | corner | cell | kit cell | check | ours | kit | ratio (worst edge) |
 |---|---|---|---|---:|---:|---:|
-| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.186 / 0.180 | 0.154 / 0.210 | 0.88 |
-| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.190 / 0.093 | 0.057 / 0.107 | 1.77 |
-| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | 0.006 / 0.008 | -0.032 / -0.040 | - |
-| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | recovery_rising RESET_B | 0.044 / - | -0.229 / - | - |
-| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | removal_rising RESET_B | -0.016 / - | 0.301 / - | -0.05 |
-| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width RESET_B | - / 0.135 | - / 0.181 | 0.75 |
-| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width CLK | 0.183 / 0.182 | 0.170 / 0.212 | 0.87 |
-| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | setup_rising D | 0.197 / 0.099 | 0.061 / 0.108 | 1.82 |
-| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | hold_rising D | 0.006 / 0.008 | -0.032 / -0.036 | - |
-| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | 0.050 / - | -0.219 / - | - |
-| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | -0.017 / - | 0.301 / - | -0.06 |
-| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.149 | - / 0.231 | 0.65 |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.110 / 0.209 | 0.327 / 0.192 | 0.64 |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.197 / 0.500 | 0.052 / 0.064 | 7.78 |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.045 / -0.027 | -0.032 / -0.010 | - |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.122 / 0.207 | 0.154 / 0.210 | 0.98 |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.180 / 0.215 | 0.057 / 0.107 | 2.01 |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | -0.024 / -0.099 | -0.032 / -0.040 | - |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | recovery_rising RESET_B | -0.122 / - | -0.229 / - | - |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | removal_rising RESET_B | 0.175 / - | 0.301 / - | 0.58 |
+| tt_025C_1v80 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width RESET_B | - / 0.096 | - / 0.181 | 0.53 |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width CLK | 0.128 / 0.209 | 0.170 / 0.212 | 0.99 |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | setup_rising D | 0.181 / 0.214 | 0.061 / 0.108 | 1.98 |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | hold_rising D | -0.024 / -0.099 | -0.032 / -0.036 | - |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | -0.121 / - | -0.219 / - | - |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | 0.174 / - | 0.301 / - | 0.58 |
+| tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.113 | - / 0.231 | 0.49 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.109 / 0.209 | 0.327 / 0.192 | 0.64 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.198 / 0.500 | 0.052 / 0.064 | 7.78 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.027 / -0.045 | -0.032 / -0.010 | - |
 | tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.093 / - | -0.131 / - | - |
 | tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.035 / - | 0.148 / - | -0.23 |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.123 | - / 0.215 | 0.57 |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.130 / 0.214 | 0.357 / 0.196 | 0.60 |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.206 / 0.509 | 0.052 / 0.067 | 7.63 |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.045 / -0.026 | -0.030 / -0.005 | - |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.100 / - | -0.130 / - | - |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.122 | - / 0.215 | 0.57 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.131 / 0.214 | 0.357 / 0.196 | 0.60 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.207 / 0.509 | 0.052 / 0.067 | 7.63 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.027 / -0.044 | -0.030 / -0.005 | - |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.101 / - | -0.130 / - | - |
 | tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.042 / - | 0.150 / - | -0.28 |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.133 | - / 0.226 | 0.59 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.236 / 0.189 | 0.209 / 0.270 | 0.87 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.159 / 0.096 | 0.072 / 0.170 | 0.93 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.005 / 0.014 | -0.047 / -0.086 | - |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.030 / - | 0.064 / - | 0.46 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.016 / - | -0.038 / - | - |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.157 | - / 0.218 | 0.72 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.132 | - / 0.226 | 0.59 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.236 / 0.188 | 0.209 / 0.270 | 0.88 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.158 / 0.096 | 0.072 / 0.170 | 0.93 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.014 / 0.005 | -0.047 / -0.086 | - |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.031 / - | 0.064 / - | 0.48 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.015 / - | -0.038 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.156 | - / 0.218 | 0.71 |
 | tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.051 / - | -0.040 / - | - |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.197 / - | 0.117 / - | 1.69 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.252 | - / 0.252 | 1.00 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.251 / 0.188 | 0.209 / 0.270 | 0.93 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.159 / 0.093 | 0.072 / 0.170 | 0.93 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.006 / 0.014 | -0.047 / -0.086 | - |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.030 / - | 0.064 / - | 0.46 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.196 / - | 0.117 / - | 1.68 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.251 | - / 0.252 | 1.00 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.251 / 0.187 | 0.209 / 0.270 | 0.93 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.159 / 0.094 | 0.072 / 0.170 | 0.93 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.014 / 0.006 | -0.047 / -0.086 | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.029 / - | 0.064 / - | 0.46 |
 | tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.014 / - | -0.038 / - | - |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.183 | - / 0.218 | 0.84 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.054 / - | -0.040 / - | - |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.201 / - | 0.117 / - | 1.72 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.261 | - / 0.252 | 1.03 |
-| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.312 / 0.261 | 0.326 / 0.464 | 0.67 |
-| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.272 / 0.154 | 0.128 / 0.268 | 1.01 |
-| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | 0.005 / 0.009 | -0.073 / -0.090 | - |
-| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | recovery_rising RESET_B | 0.059 / - | -0.465 / - | - |
-| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | removal_rising RESET_B | -0.024 / - | 0.621 / - | -0.04 |
-| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width RESET_B | - / 0.196 | - / 0.372 | 0.53 |
-| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width CLK | 0.303 / 0.264 | 0.354 / 0.466 | 0.65 |
-| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | setup_rising D | 0.283 / 0.162 | 0.134 / 0.268 | 1.06 |
-| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | hold_rising D | 0.006 / 0.009 | -0.073 / -0.082 | - |
-| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | 0.066 / - | -0.450 / - | - |
-| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | -0.026 / - | 0.621 / - | -0.04 |
-| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.217 | - / 0.481 | 0.45 |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.192 / 0.314 | 0.753 / 0.408 | 0.42 |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.326 / 0.679 | 0.117 / 0.148 | 4.57 |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.057 / -0.052 | -0.066 / -0.009 | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.184 | - / 0.218 | 0.84 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.053 / - | -0.040 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.202 / - | 0.117 / - | 1.73 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.261 | - / 0.252 | 1.04 |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.187 / 0.318 | 0.326 / 0.464 | 0.69 |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.282 / 0.310 | 0.128 / 0.268 | 1.16 |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | -0.039 / -0.129 | -0.073 / -0.090 | - |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | recovery_rising RESET_B | -0.181 / - | -0.465 / - | - |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | removal_rising RESET_B | 0.247 / - | 0.621 / - | 0.40 |
+| ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width RESET_B | - / 0.127 | - / 0.372 | 0.34 |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width CLK | 0.194 / 0.320 | 0.354 / 0.466 | 0.69 |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | setup_rising D | 0.283 / 0.308 | 0.134 / 0.268 | 1.15 |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | hold_rising D | -0.039 / -0.127 | -0.073 / -0.082 | - |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | -0.179 / - | -0.450 / - | - |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | 0.244 / - | 0.621 / - | 0.39 |
+| ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.147 | - / 0.481 | 0.31 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.191 / 0.314 | 0.753 / 0.408 | 0.42 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.328 / 0.679 | 0.117 / 0.148 | 4.58 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.052 / -0.056 | -0.066 / -0.009 | - |
 | ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.121 / - | -0.258 / - | - |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.055 / - | 0.291 / - | -0.19 |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.179 | - / 0.344 | 0.52 |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.229 / 0.322 | 0.832 / 0.418 | 0.39 |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.339 / 0.683 | 0.117 / 0.158 | 4.33 |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.057 / -0.052 | -0.060 / -0.003 | - |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.129 / - | -0.254 / - | - |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.056 / - | 0.291 / - | -0.19 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.178 | - / 0.344 | 0.52 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.228 / 0.323 | 0.832 / 0.418 | 0.39 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.340 / 0.684 | 0.117 / 0.158 | 4.34 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.053 / -0.057 | -0.060 / -0.003 | - |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.128 / - | -0.254 / - | - |
 | ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.068 / - | 0.293 / - | -0.23 |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.193 | - / 0.379 | 0.51 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.407 / 0.275 | 0.435 / 0.342 | 0.94 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.192 | - / 0.379 | 0.51 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.408 / 0.275 | 0.435 / 0.342 | 0.94 |
 | ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.238 / 0.156 | 0.148 / 0.399 | 0.60 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.003 / 0.017 | -0.106 / -0.205 | - |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.050 / - | 0.108 / - | 0.46 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.023 / - | -0.049 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.016 / 0.003 | -0.106 / -0.205 | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.050 / - | 0.108 / - | 0.47 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.024 / - | -0.049 / - | - |
 | ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.231 | - / 0.438 | 0.53 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.074 / - | -0.079 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.073 / - | -0.079 / - | - |
 | ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.299 / - | 0.236 / - | 1.27 |
 | ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.368 | - / 0.530 | 0.69 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.428 / 0.273 | 0.435 / 0.342 | 0.98 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.428 / 0.273 | 0.435 / 0.342 | 0.99 |
 | ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.238 / 0.153 | 0.148 / 0.399 | 0.60 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.003 / 0.017 | -0.106 / -0.205 | - |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.047 / - | 0.108 / - | 0.44 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.016 / 0.003 | -0.106 / -0.205 | - |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.048 / - | 0.108 / - | 0.44 |
 | ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.021 / - | -0.049 / - | - |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.270 | - / 0.438 | 0.62 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.077 / - | -0.079 / - | - |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.305 / - | 0.236 / - | 1.29 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.269 | - / 0.438 | 0.61 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.078 / - | -0.079 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.304 / - | 0.236 / - | 1.29 |
 | ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.381 | - / 0.530 | 0.72 |
+| ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.087 / 0.156 | 0.074 / 0.098 | 1.58 |
+| ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.137 / 0.162 | 0.033 / 0.067 | 2.43 |
+| ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | -0.018 / -0.080 | -0.019 / -0.027 | - |
+| ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | recovery_rising RESET_B | -0.088 / - | -0.144 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | removal_rising RESET_B | 0.133 / - | 0.189 / - | 0.71 |
+| ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width RESET_B | - / 0.081 | - / 0.202 | 0.40 |
+| ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width CLK | 0.094 / 0.157 | 0.078 / 0.099 | 1.58 |
+| ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | setup_rising D | 0.137 / 0.162 | 0.035 / 0.068 | 2.38 |
+| ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | hold_rising D | -0.017 / -0.079 | -0.019 / -0.025 | - |
+| ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | -0.087 / - | -0.136 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | 0.132 / - | 0.189 / - | 0.70 |
+| ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.094 | - / 0.190 | 0.50 |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.074 / 0.153 | 0.086 / 0.103 | 1.49 |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.135 / 0.399 | 0.031 / 0.041 | 9.70 |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.016 / -0.038 | -0.019 / -0.010 | - |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.091 / - | -0.082 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.024 / - | 0.096 / - | -0.25 |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.091 | - / 0.110 | 0.83 |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.088 / 0.157 | 0.091 / 0.104 | 1.51 |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.143 / 0.413 | 0.031 / 0.044 | 9.50 |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.015 / -0.037 | -0.018 / -0.007 | - |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.103 / - | -0.081 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.030 / - | 0.097 / - | -0.31 |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.099 | - / 0.118 | 0.84 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.148 / 0.138 | 0.082 / 0.108 | 1.37 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.117 / 0.066 | 0.044 / 0.096 | 1.22 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.011 / 0.006 | -0.027 / -0.054 | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.022 / - | 0.044 / - | 0.51 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.011 / - | -0.027 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.115 | - / 0.130 | 0.88 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.038 / - | -0.025 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.141 / - | 0.074 / - | 1.90 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.184 | - / 0.142 | 1.29 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.160 / 0.138 | 0.082 / 0.108 | 1.48 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.118 / 0.065 | 0.044 / 0.096 | 1.23 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.012 / 0.006 | -0.027 / -0.054 | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.022 / - | 0.044 / - | 0.51 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.011 / - | -0.027 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.135 | - / 0.130 | 1.04 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.040 / - | -0.025 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.145 / - | 0.074 / - | 1.96 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.191 | - / 0.142 | 1.34 |

@@ -1,6 +1,6 @@
 # pollen_sc__dand4_1_lvt
 
-Kind: domino. Kit's nearest cell: `sky130_fd_sc_hd__and4_1`. Width 11 sites (5.28 um), area 17.5824 um^2 (kit: 8.758 um^2).
+Kind: domino. Kit's nearest cell: `sky130_fd_sc_hd__and4_1`. Width 8 sites (3.84 um), area 12.7872 um^2 (kit: 8.758 um^2). Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95.
 Layout: ![pollen_sc__dand4_1_lvt layout](img/pollen_sc__dand4_1_lvt.png)
 
 ## Function
@@ -19,31 +19,32 @@ Layout: ![pollen_sc__dand4_1_lvt layout](img/pollen_sc__dand4_1_lvt.png)
 
 ## Pins (outputs, Liberty function: X = ((A&B&C&D)) & CLK)
 
-| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
-|---|---:|---:|---:|
-| A | 1.14 | 1.11 | 1.53 |
-| B | 1.22 | 1.19 | 1.55 |
-| C | 1.22 | 1.19 | 1.54 |
-| D | 1.21 | 1.19 | 1.57 |
-| CLK | 2.90 | 2.82 | - |
+| input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
+|---|---:|---:|---:|---:|
+| A | 1.12 | 1.04 | 1.22 | 1.53 |
+| B | 1.25 | 1.24 | 1.34 | 1.55 |
+| C | 1.35 | 1.33 | 1.42 | 1.54 |
+| D | 1.44 | 1.41 | 1.49 | 1.57 |
+| CLK | 2.75 | 2.70 | 2.81 | - |
 
 ## Timing and energy at the typical point
 
-Input slew 0.0531 ns, load 3.43 fF (both corners and the kit). Values rise / fall in ps (delay, transition) and fJ (internal energy); '-': no such edge (a domino output rises only on evaluation or sleep entry and falls only at precharge).
+Input slew 0.0531 ns, load 3.43 fF (every corner and the kit). Values rise / fall in ps (delay, transition) and fJ (internal energy); '-': no such edge (a domino output rises only on evaluation or sleep entry and falls only at precharge).
 
-| arc | type | tt delay | tt transition | tt energy | ss delay | ss transition | kit tt delay | kit ss delay |
-|---|---|---:|---:|---:|---:|---:|---:|---:|
-| CLK->X | combinational | 401.4 / 201.0 | 143.9 / 66.6 | 56.10 / 26.66 | 1068.0 / 295.9 | 248.0 / 101.4 | 166.3 / 150.1 | 339.4 / 298.1 |
-| A->X | combinational_rise | 358.8 / - | 143.9 / - | - / - | 982.3 / - | 248.1 / - | 166.3 / 150.1 | 339.4 / 298.1 |
-| B->X | combinational_rise | 377.2 / - | 143.9 / - | - / - | 1022.0 / - | 247.9 / - | 177.9 / 174.8 | 366.7 / 347.2 |
-| C->X | combinational_rise | 388.1 / - | 144.0 / - | - / - | 1044.0 / - | 248.1 / - | 184.0 / 189.8 | 380.9 / 375.3 |
-| D->X | combinational_rise | 395.0 / - | 144.0 / - | - / - | 1057.0 / - | 247.9 / - | 189.8 / 199.7 | 393.5 / 396.0 |
+| arc | type | tt delay | tt transition | tt energy | ss delay | ss transition | ff delay | ff transition | kit tt delay | kit ss delay | kit ff delay |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| CLK->X | combinational | 189.0 / 292.5 | 89.0 / 73.9 | 31.13 / 25.37 | 305.0 / 456.6 | 132.5 / 108.9 | 127.9 / 206.2 | 64.8 / 56.4 | 166.3 / 150.1 | 339.4 / 298.1 | 101.3 / 100.4 |
+| A->X | combinational_rise | 150.2 / - | 88.3 / - | - / - | 230.7 / - | 131.4 / - | 107.8 / - | 64.2 / - | 166.3 / 150.1 | 339.4 / 298.1 | 101.3 / 100.4 |
+| B->X | combinational_rise | 165.0 / - | 89.0 / - | - / - | 261.2 / - | 132.3 / - | 115.4 / - | 64.6 / - | 177.9 / 174.8 | 366.7 / 347.2 | 107.6 / 116.3 |
+| C->X | combinational_rise | 175.6 / - | 89.2 / - | - / - | 282.0 / - | 132.3 / - | 120.5 / - | 64.6 / - | 184.0 / 189.8 | 380.9 / 375.3 | 110.1 / 126.4 |
+| D->X | combinational_rise | 182.8 / - | 89.2 / - | - / - | 295.4 / - | 132.5 / - | 124.2 / - | 64.8 / - | 189.8 / 199.7 | 393.5 / 396.0 | 113.2 / 133.9 |
 
 ## Leakage (nW, over input states)
 
 | corner | min | max | kit min | kit max |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 5.4190 | 8.6490 | 0.0020 | 0.0038 |
-| ss_100C_1v60 | 15.6000 | 19.9900 | 3.6094 | 8.3389 |
+| tt_025C_1v80 | 6.6130 | 11.1900 | 0.0020 | 0.0038 |
+| ss_100C_1v60 | 15.9700 | 19.4700 | 3.6094 | 8.3389 |
+| ff_n40C_1v95 | 2.0990 | 7.6210 | 0.0001 | 0.0063 |
 
 Source: views/lib (ngspice on the Magic R+C extraction); kit: sky130_fd_sc_hd Liberty at the same slew and load.

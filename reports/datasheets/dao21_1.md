@@ -1,6 +1,6 @@
 # pollen_sc__dao21_1
 
-Kind: domino. Kit's nearest cell: `sky130_fd_sc_hd__a21o_1`. Width 12 sites (5.76 um), area 19.1808 um^2 (kit: 7.507 um^2).
+Kind: domino. Kit's nearest cell: `sky130_fd_sc_hd__a21o_1`. Width 9 sites (4.32 um), area 14.3856 um^2 (kit: 7.507 um^2). Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95.
 Layout: ![pollen_sc__dao21_1 layout](img/pollen_sc__dao21_1.png)
 
 ## Function
@@ -19,31 +19,32 @@ Layout: ![pollen_sc__dao21_1 layout](img/pollen_sc__dao21_1.png)
 
 ## Pins (outputs, Liberty function: X = ((A1&A2) | (B1)) & CLK | SLEEP)
 
-| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
-|---|---:|---:|---:|
-| A1 | 1.25 | 1.22 | 2.39 |
-| A2 | 1.16 | 1.13 | 2.33 |
-| B1 | 1.18 | 1.15 | 2.42 |
-| CLK | 1.99 | 1.95 | - |
-| SLEEP | 0.93 | 0.91 | - |
+| input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
+|---|---:|---:|---:|---:|
+| A1 | 1.38 | 1.24 | 1.53 | 2.39 |
+| A2 | 1.47 | 1.42 | 1.59 | 2.33 |
+| B1 | 1.31 | 1.16 | 1.42 | 2.42 |
+| CLK | 2.22 | 2.17 | 2.26 | - |
+| SLEEP | 1.51 | 1.49 | 1.54 | - |
 
 ## Timing and energy at the typical point
 
-Input slew 0.0531 ns, load 3.54 fF (both corners and the kit). Values rise / fall in ps (delay, transition) and fJ (internal energy); '-': no such edge (a domino output rises only on evaluation or sleep entry and falls only at precharge).
+Input slew 0.0531 ns, load 3.54 fF (every corner and the kit). Values rise / fall in ps (delay, transition) and fJ (internal energy); '-': no such edge (a domino output rises only on evaluation or sleep entry and falls only at precharge).
 
-| arc | type | tt delay | tt transition | tt energy | ss delay | ss transition | kit tt delay | kit ss delay |
-|---|---|---:|---:|---:|---:|---:|---:|---:|
-| CLK->X | combinational | 208.3 / 222.7 | 89.3 / 71.2 | 28.09 / 21.37 | 335.5 / 337.6 | 122.3 / 111.6 | 106.0 / 157.3 | 201.3 / 282.8 |
-| A1->X | combinational_rise | 187.9 / - | 89.4 / - | - / - | 295.2 / - | 122.4 / - | 106.0 / 157.3 | 201.3 / 282.8 |
-| A2->X | combinational_rise | 195.8 / - | 89.5 / - | - / - | 312.2 / - | 122.4 / - | 110.4 / 178.6 | 211.1 / 313.0 |
-| B1->X | combinational_rise | 137.5 / - | 76.2 / - | - / - | 201.1 / - | 101.6 / - | 83.0 / 154.9 | 138.2 / 276.7 |
-| SLEEP->X | combinational_rise | 136.3 / - | 72.7 / - | - / - | 202.0 / - | 96.2 / - | 106.0 / 157.3 | 201.3 / 282.8 |
+| arc | type | tt delay | tt transition | tt energy | ss delay | ss transition | ff delay | ff transition | kit tt delay | kit ss delay | kit ff delay |
+|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
+| CLK->X | combinational | 136.5 / 276.7 | 63.7 / 73.4 | 23.55 / 20.56 | 205.6 / 426.6 | 84.8 / 113.0 | 101.7 / 195.8 | 53.9 / 55.4 | 106.0 / 157.3 | 201.3 / 282.8 | 69.8 / 105.9 |
+| A1->X | combinational_rise | 121.1 / - | 63.2 / - | - / - | 175.5 / - | 84.5 / - | 94.2 / - | 53.8 / - | 106.0 / 157.3 | 201.3 / 282.8 | 69.8 / 105.9 |
+| A2->X | combinational_rise | 127.6 / - | 63.6 / - | - / - | 189.7 / - | 84.7 / - | 97.1 / - | 53.9 / - | 110.4 / 178.6 | 211.1 / 313.0 | 73.3 / 120.7 |
+| B1->X | combinational_rise | 107.3 / - | 59.0 / - | - / - | 147.4 / - | 76.5 / - | 86.6 / - | 51.3 / - | 83.0 / 154.9 | 138.2 / 276.7 | 53.6 / 78.4 |
+| SLEEP->X | combinational_rise | 179.0 / - | 72.2 / - | - / - | 286.4 / - | 102.8 / - | 128.3 / - | 57.8 / - | 106.0 / 157.3 | 201.3 / 282.8 | 69.8 / 105.9 |
 
 ## Leakage (nW, over input states)
 
 | corner | min | max | kit min | kit max |
 |---|---:|---:|---:|---:|
-| tt_025C_1v80 | 0.0149 | 0.5332 | 0.0006 | 0.0114 |
-| ss_100C_1v60 | 0.0140 | 2.8710 | 1.0172 | 9.3984 |
+| tt_025C_1v80 | 0.0063 | 0.5316 | 0.0006 | 0.0114 |
+| ss_100C_1v60 | 0.0049 | 2.8750 | 1.0172 | 9.3984 |
+| ff_n40C_1v95 | 0.0131 | 0.1271 | 0.0009 | 0.0063 |
 
 Source: views/lib (ngspice on the Magic R+C extraction); kit: sky130_fd_sc_hd Liberty at the same slew and load.

@@ -1,6 +1,6 @@
 # pollen_sc__tiehilo_1
 
-Kind: tie. Kit's nearest cell: `sky130_fd_sc_hd__conb_1`. Width 4 sites (1.92 um), area 6.3936 um^2 (kit: 3.754 um^2).
+Kind: tie. Kit's nearest cell: `sky130_fd_sc_hd__conb_1`. Width 4 sites (1.92 um), area 6.3936 um^2 (kit: 3.754 um^2). Corners: tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95.
 Layout: ![pollen_sc__tiehilo_1 layout](img/pollen_sc__tiehilo_1.png)
 
 ## Function
@@ -12,8 +12,8 @@ Layout: ![pollen_sc__tiehilo_1 layout](img/pollen_sc__tiehilo_1.png)
 
 ## Pins (outputs, Liberty function: HI = 1; LO = 0)
 
-| input | cap tt (fF) | cap ss (fF) | kit tt (fF) |
-|---|---:|---:|---:|
+| input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
+|---|---:|---:|---:|---:|
 
 ## Leakage (nW, over input states)
 
@@ -21,5 +21,6 @@ Layout: ![pollen_sc__tiehilo_1 layout](img/pollen_sc__tiehilo_1.png)
 |---|---:|---:|---:|---:|
 | tt_025C_1v80 | 0.0000 | 0.0000 | - | - |
 | ss_100C_1v60 | 0.0000 | 0.0000 | - | - |
+| ff_n40C_1v95 | 0.0000 | 0.0000 | - | - |
 
 Source: views/lib (ngspice on the Magic R+C extraction); kit: sky130_fd_sc_hd Liberty at the same slew and load.
