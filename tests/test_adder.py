@@ -108,8 +108,12 @@ endmodule
     models = [adder.REPO / "views/verilog/pollen_sc.v"]
     r = adder.simulate(net, models, tmp_path / "sim", adder.exhaustive(), extra=("-gspecify",))
     assert r.ok, (r, r.mismatches)
-    # at a period shorter than clock-to-Q the capture flops see the old sums: the bench says so
-    fast = adder.simulate(net, models, tmp_path / "fast", adder.exhaustive()[:2000], period_ns=0.6,
+    # at a period shorter than clock-to-Q (half the launch flop's faster CLK->Q edge in its specify block) the
+    # capture flops see the old sums: the bench says so
+    spec = re.search(r"module pollen_sc__dffr_1 .*?\(posedge CLK => \(Q \+: 1'b1\)\) = \(([\d.]+), ([\d.]+)\)",
+                     models[0].read_text(), re.S)
+    period = round(min(float(spec.group(1)), float(spec.group(2))) / 2, 3)
+    fast = adder.simulate(net, models, tmp_path / "fast", adder.exhaustive()[:2000], period_ns=period,
                           extra=("-gspecify",))
     assert not fast.ok and fast.netlist_errors + fast.netlist_x > 0, fast
 
