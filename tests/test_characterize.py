@@ -194,8 +194,18 @@ def test_committed_liberty_has_every_table():
                         n = 3 if x.kind.endswith("constraint") else 7
                         assert len(v) == n and all(len(r) == n for r in v), (g.name, p.name, ttype, x.kind)
                         assert all(math.isfinite(y) for r in v for y in r)
-                        if x.kind.startswith("cell_") or x.kind.endswith("transition"):
+                        if x.kind.endswith("transition"):
                             assert all(y > 0 for r in v for y in r), (g.name, p.name, ttype, x.kind)
+                        elif x.kind.startswith("cell_"):
+                            # a 50 %-50 % delay (index_1: input slew) may be negative only where the input ramp is slower than the
+                            # output edge (the output crosses half VDD before the input does: the kit's ff and
+                            # hd tables have such points too); elsewhere it is positive
+                            tr = t.find(x.kind.replace("cell_", "") + "_transition")[0]
+                            trv = liberty.numbers(tr.attrs["values"])
+                            slews = liberty.numbers(x.attrs["index_1"])
+                            bad = [(i, j, y) for i, r in enumerate(v) for j, y in enumerate(r)
+                                   if y <= 0 and not slews[i] > trv[i][j]]
+                            assert not bad, (g.name, p.name, ttype, x.kind, bad[:3])
             if g.find("pin") and any(p.find("timing") for p in g.find("pin")):
                 assert len(g.find("leakage_power")) >= 2 and all("when" in l.attrs for l in g.find("leakage_power"))
 
