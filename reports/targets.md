@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 30 | 66 | 0 | 0.76 |
+| 30 | 66 | 0 | 0.78 |
 
 Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`, `points` = `P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)`
 
@@ -75,7 +75,7 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | kit_time.hdll.pinaccess | `pinaccess` on the whole hdll library (make audit-kit) | <= 60 s | 116 s | reports/kit/summary.json |
 | time.make_audit | `make audit` wall time on 8 cores | <= 15 min | 32.7 min on 8 cores (2026-12-16) | reports/timings.json make_audit |
 | char_time.library_3_corners | `pollen-audit characterize`: the whole library at the three corners, no cache | <= 15 min | 34.4 min on 8 jobs (2026-12-16) | reports/timings.json characterize_library |
-| char_time.flop_per_corner | ngspice CPU seconds per flop and corner (make bench) | <= 300 s | not measured | reports/bench_history.json (newest run) per_kind.seq |
+| char_time.flop_per_corner | ngspice CPU seconds per flop and corner (make bench) | <= 300 s | 544 s (65964ce) | reports/bench_history.json (newest run) per_kind.seq |
 
 ## Met targets (35)
 
@@ -186,4 +186,4 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | hdll | target.kit_time | error |  |  |  | `pinaccess` on the whole hdll library (make audit-kit): 116 s, goal <= 60 s |
 | make_audit | target.time | error |  |  |  | `make audit` wall time on 8 cores: 32.7 min on 8 cores (2026-12-16), goal <= 15 min |
 | library_3_corners | target.char_time | error |  |  |  | `pollen-audit characterize`: the whole library at the three corners, no cache: 34.4 min on 8 jobs (2026-12-16), goal <= 15 min |
-| flop_per_corner | target.char_time | error |  |  |  | ngspice CPU seconds per flop and corner (make bench): not measured, goal <= 300 s |
+| flop_per_corner | target.char_time | error |  |  |  | ngspice CPU seconds per flop and corner (make bench): 544 s (65964ce), goal <= 300 s |
