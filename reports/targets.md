@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 30 | 66 | 0 | 0.78 |
+| 30 | 66 | 0 | 0.93 |
 
 Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`, `points` = `P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)`
 
@@ -115,7 +115,7 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | kit_time.hs.pinaccess | `pinaccess` on the whole hs library (make audit-kit) | <= 60 s | 39 s | reports/kit/summary.json |
 | kit_time.hs.views-check | `views-check` on the whole hs library (make audit-kit) | <= 60 s | 7 s | reports/kit/summary.json |
 | kit_time.hs.yield | `yield` on the whole hs library (make audit-kit) | <= 60 s | 4 s | reports/kit/summary.json |
-| time.ci_make_test | `.ci/run (make test)` wall time on 2 cores | <= 20 min | 10.6 min on 2 cores (2026-12-16) | reports/timings.json ci_make_test |
+| time.ci_make_test | `.ci/run (make test)` wall time on 2 cores | <= 20 min | 14.6 min on 2 cores (2026-12-16) | reports/timings.json ci_make_test |
 
 ## Findings
 
