@@ -412,15 +412,15 @@ def simulate(cells: list[DCell], rundir: Path, temp_C: float = 25.0, corner: str
     # leakage: one circuit and one ngspice per cell (all at once), a tight current tolerance and gmin (pA
     # currents: the default gmin of 1e-12 S alone would put 1.8 pA across every junction). One op over every
     # cell's instances did not converge at -40 C, and several circuits sourced into one process stalled.
-    leak = {}
-    for sec in d.leak_sections():
-        sub = rundir / sec
+    def leak_deck(name: str, body: list, members: set | None = None) -> tuple:
+        """(folder, deck) of a leakage op in rundir/<name>: ``body`` (the sources and instances), an op and the
+        LEAK lines of ``members``."""
+        sub = rundir / name
         sub.mkdir(exist_ok=True)
         (sub / ".spiceinit").write_text(pexsim.spiceinit())
-        text = "\n".join(head(f"leakage ({sec})", "../") + [".option abstol=1e-15 gmin=1e-15"] + d.sec[sec]
-                         + leak_control(d, jobs, sec) + [".end", ""])
-        leak[sec] = (sub, text)
-    runs = pexsim._run_decks(leak)
+        return sub, "\n".join(head(f"leakage ({name})", "../") + [".option abstol=1e-15 gmin=1e-15"] + body
+                              + leak_control(d, jobs, name if members is None else "", members) + [".end", ""])
+    runs = pexsim._run_decks({sec: leak_deck(sec, d.sec[sec]) for sec in d.leak_sections()})
     # an instance whose op left the state (a bistable keeper loop: when Newton from the nodesets fails, ngspice's
     # gmin / source stepping ignores them and may settle in the other state) is solved again alone, where
     # Newton from its nodesets converges; the state is checked again in ``evaluate``
@@ -429,13 +429,8 @@ def simulate(cells: list[DCell], rundir: Path, temp_C: float = 25.0, corner: str
     for name, v, mode, p, x in jobs["leak"]:
         got = vals.get(("LEAK", p))
         if got is None or len(got) < 2 or not abs(got[1] - x * c.vdd) <= LEVEL_FRACTION * c.vdd:
-            sub = rundir / f"alone_{p}"
-            sub.mkdir(exist_ok=True)
-            (sub / ".spiceinit").write_text(pexsim.spiceinit())
-            text = "\n".join(head(f"leakage ({p} alone)", "../") + [".option abstol=1e-15 gmin=1e-15"]
-                             + [f"VLK_CLK lk_clk 0 DC {c.vdd}", f"VLK_1 lk_1 0 DC {c.vdd}"] + d.inst_lines[p]
-                             + leak_control(d, jobs, "", {p}) + [".end", ""])
-            again[f"alone_{p}"] = (sub, text)
+            shared = [f"VLK_CLK lk_clk 0 DC {c.vdd}", f"VLK_1 lk_1 0 DC {c.vdd}"]
+            again[f"alone_{p}"] = leak_deck(f"alone_{p}", shared + d.inst_lines[p], {p})
     if again:
         runs.update(pexsim._run_decks(again))
     deck = "\n".join(head("sleep entry, idle energy, active") + d.sec["main"] + control(d, jobs, tm) + [".end", ""])
