@@ -100,6 +100,24 @@ def test_bisection_from_a_guess_keeps_the_tolerance(guess):
         CH.bisect(lambda t: True, 2.0, -1.0, guess=guess)
 
 
+@pytest.mark.parametrize("guess", [None, 0.15, 1.5])
+def test_bisection_result_is_stable_against_simulation_noise(guess):
+    """Two runs whose margins differ in the last digits (a re-extracted netlist) return the same value,
+    on the tolerance grid: before VERSION 6 the interpolated probes fell anywhere and dffs_1's regenerated
+    setup differed from the committed one by 1 fs (0.009761 / 0.009762 ns)."""
+    bound = 0.1234
+
+    def run(noise):
+        def smooth(t):
+            m = 0.02 * (math.exp(3 * (t - bound)) - 1) + noise
+            return m >= 0, m
+        return CH.bisect(smooth, 2.0, -1.0, tol=0.002, guess=guess)
+    a, b = run(0.0), run(3e-9)
+    assert a == b
+    assert abs(a / 0.002 - round(a / 0.002)) < 1e-9
+    assert bound <= a <= bound + 0.002
+
+
 def test_bisection_with_margins_keeps_the_tolerance_in_fewer_runs():
     """A test that returns (passes, margin) (the flops' clock-to-output pushout): the same guarantee
     (passing side of an interval <= tol around the boundary) in at most half the runs of the plain

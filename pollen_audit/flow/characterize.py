@@ -70,7 +70,7 @@ REPO = library.REPO
 BUILD = library.BUILD / "char"
 LIB_DIR = REPO / "views" / "lib"
 LIBNAME = "pollen_sc"
-VERSION = 5                   # bump when a measurement changes: invalidates build/char caches
+VERSION = 6                   # bump when a measurement changes: invalidates build/char caches
 
 
 @dataclass(frozen=True)
@@ -452,6 +452,21 @@ def _outcome(r) -> tuple:
     return bool(r), None
 
 
+def _on_grid(t: float, tol: float) -> float:
+    """t rounded to the nearest multiple of ``tol`` (the bisection grid)."""
+    return round(t / tol) * tol
+
+
+def _grid_inside(a: float, b: float, tol: float, near: float) -> float | None:
+    """The multiple of ``tol`` strictly between a and b nearest to ``near``; None when there is none."""
+    lo, hi = min(a, b), max(a, b)
+    k_lo = math.floor(lo / tol + 1e-9) + 1
+    k_hi = math.ceil(hi / tol - 1e-9) - 1
+    if k_lo > k_hi:
+        return None
+    return min(max(round(near / tol), k_lo), k_hi) * tol
+
+
 def bisect(passes: Callable, t_pass: float, t_fail: float, tol: float = BISECT_TOL,
            guess: float | None = None, span: float = GUESS_SPAN) -> float:
     """The boundary between a passing and a failing value of a monotonic parameter (ns).
@@ -463,22 +478,29 @@ def bisect(passes: Callable, t_pass: float, t_fail: float, tol: float = BISECT_T
     side of the final interval (width <= ``tol``, both ends simulated or the outer bound) is
     returned (the safe value) -- the same guarantee with or without margins and guess.
 
+    Every value tried between the bounds is a multiple of ``tol`` (the grid), so the result is a
+    grid point (or an outer bound): a simulation that differs in its last digits (a re-extracted
+    netlist, another machine) gives the same Liberty text unless the boundary lies within that noise
+    of a grid point. Until VERSION 6 the interpolated probes were anywhere, and the regenerated
+    Liberty of dffs_1 differed from the committed one in the last written digit (0.009761 / 0.009762).
+
     With ``guess`` (e.g. the neighbouring grid point's result) the first bracket is
     ``guess +- span``, widened (x4 each time, up to the outer bounds) until one side passes and
     the other fails; the outer bounds are then only simulated when the bracket reaches them.
 
-    Inside the bracket: once it is at most ``INTERP_WIDTH`` wide and both ends have margins, the boundary is estimated by linear
-    interpolation of the margins (regula falsi) and the two values ``tol / 2`` either side of the
-    estimate are simulated, so a good estimate closes the interval to ``tol`` in two runs; a round
-    that does not halve the interval is followed by a plain halving (never slower than bisection
-    by more than a factor of two, on a margin that is not smooth)."""
+    Inside the bracket: once it is at most ``INTERP_WIDTH`` wide and both ends have margins, the
+    boundary is estimated by linear interpolation of the margins (regula falsi) and the two grid
+    points either side of the estimate are simulated, so a good estimate closes the interval to
+    ``tol`` in two runs; a round that does not halve the interval is followed by a plain halving
+    (never slower than bisection by more than a factor of two, on a margin that is not smooth)."""
     sgn = 1.0 if t_pass > t_fail else -1.0           # direction from the fail side to the pass side
     mp = mf = None                                   # margins at the current pass / fail ends
     if guess is not None:
         lo, hi = min(t_pass, t_fail), max(t_pass, t_fail)
+        guess = _on_grid(guess, tol)
 
         def clip(t):
-            return min(max(t, lo), hi)
+            return min(max(_on_grid(t, tol), lo), hi)
         known_pass = known_fail = None
         w = span
         while True:                                   # a passing value on the pass side of the guess
@@ -519,19 +541,24 @@ def bisect(passes: Callable, t_pass: float, t_fail: float, tol: float = BISECT_T
             t_pass, mp = t, m
         else:
             t_fail, mf = t, m
+
+    def wide():
+        return abs(t_pass - t_fail) > tol * (1 + 1e-9)
     halve = False
-    while abs(t_pass - t_fail) > tol:
+    while wide():
         width = abs(t_pass - t_fail)
         if not halve and width <= INTERP_WIDTH and mp is not None and mf is not None and mp >= 0 > mf:
             est = t_pass + (t_fail - t_pass) * mp / (mp - mf)
-            d = -sgn                                  # from the pass end towards the fail end
-            for x in (est - d * tol / 2, est + d * tol / 2):
-                inside = (x - t_pass) * d > 0 and (t_fail - x) * d > 0
-                if inside and abs(t_pass - t_fail) > tol:
+            below = math.floor(est / tol + 1e-9) * tol    # the grid points either side of the estimate,
+            pair = (below, below + tol)                   # the pass side's first
+            for x in (pair if sgn < 0 else pair[::-1]):
+                if wide() and (x - t_pass) * (t_fail - x) > 0:
                     probe(x)
             halve = abs(t_pass - t_fail) > width / 2
             continue
-        probe((t_pass + t_fail) / 2)
+        mid = (t_pass + t_fail) / 2
+        x = _grid_inside(t_pass, t_fail, tol, mid)
+        probe(mid if x is None else x)
         halve = False
     return t_pass
 
