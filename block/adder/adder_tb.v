@@ -12,6 +12,8 @@
 //   ADDER_PERIOD   clock period in ns (default 10); the inputs change while clk is low
 //   ADDER_FLUSH    cycles after the last vector (default 1: its sum is checked too; 0 leaves it unchecked)
 //   ADDER_TIE0     a DUT input port held at 0 (e.g. a domino adder's sleep request)
+//   ADDER_WARMUP   cycles with a = b = 0 before the first vector, not checked (default 0): a netlist without a
+//                  reset (the domino adders' clock gate) settles its control flops
 //   ADDER_VCD      "file": a VCD of the DUT, from cycle ADDER_DUMP_FROM (default 0) to the end, or, with
 //   ADDER_HOLD_NS, only while the clock is stopped high after the last cycle (the inputs held) for that long
 `timescale 1ns/1ps
@@ -23,6 +25,9 @@
 `endif
 `ifndef ADDER_FLUSH
  `define ADDER_FLUSH 1
+`endif
+`ifndef ADDER_WARMUP
+ `define ADDER_WARMUP 0
 `endif
 `ifndef ADDER_DUMP_FROM
  `define ADDER_DUMP_FROM 0
@@ -86,6 +91,8 @@ module adder_tb;
 
   initial begin
     $readmemh(`ADDER_VECTORS, vec);
+    for (i = 0; i < `ADDER_WARMUP; i = i + 1)
+      cycle;
     for (i = 0; i < NVEC + `ADDER_FLUSH; i = i + 1) begin
       if (i < NVEC)
         {b, a} = vec[i];

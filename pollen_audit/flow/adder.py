@@ -133,15 +133,16 @@ def reference_copy(rundir: Path, ref: Path = REF) -> Path:
 def simulate(netlist: Path, models: list[Path], rundir: Path, words: list[int], *, top: str = TOP,
              tie0: str | None = None, period_ns: float = 10.0, vcd: Path | None = None, dump_from: int = 0,
              hold_ns: float | None = None, flush: int = 1, extra: tuple = (), ref: Path = REF,
-             timeout: int = 3600) -> SimResult:
+             timeout: int = 3600, warmup: int = 0) -> SimResult:
     """The bench on ``netlist`` with ``words`` ({b, a}, one per cycle) in Icarus against the reference ``ref``;
-    ``extra`` are more iverilog arguments (e.g. ``-gspecify`` for the domino adders' path delays)."""
+    ``extra`` are more iverilog arguments (e.g. ``-gspecify`` for the domino adders' path delays); ``warmup``
+    unchecked cycles with zero inputs come first (a netlist without a reset settles its control flops)."""
     rundir.mkdir(parents=True, exist_ok=True)
     vec = rundir / "vectors.hex"
     vec.write_text("".join(f"{w:04x}\n" for w in words))
     defs = {"ADDER_VECTORS": f'"{vec.resolve()}"', "ADDER_NVEC": str(len(words)), "ADDER_DUT": top,
             "ADDER_PERIOD": f"{period_ns:g}", "ADDER_FLUSH": str(flush), "FUNCTIONAL": "",
-            "UNIT_DELAY": UNIT_DELAY}
+            "UNIT_DELAY": UNIT_DELAY, "ADDER_WARMUP": str(warmup)}
     if tie0:
         defs["ADDER_TIE0"] = tie0
     if vcd is not None:
