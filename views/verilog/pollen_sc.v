@@ -329,13 +329,13 @@ module pollen_sc__dffr_1 (input CLK, input D, input RESET_B, output reg Q);
   specify
     (posedge CLK => (Q +: 1'b1)) = (0.2839, 0.1895);
     (RESET_B +=> Q) = (0.1318, 0.1318);
-    $width(posedge CLK, 0.1221);
-    $width(negedge CLK, 0.2071);
-    $setup(D, posedge CLK, 0.2146);
+    $width(posedge CLK, 0.122);
+    $width(negedge CLK, 0.208);
+    $setup(D, posedge CLK, 0.216);
     $hold(posedge CLK, D, 0);
     $recovery(posedge RESET_B, posedge CLK, 0);
-    $removal(posedge RESET_B, posedge CLK, 0.1751);
-    $width(negedge RESET_B, 0.0958);
+    $removal(posedge RESET_B, posedge CLK, 0.176);
+    $width(negedge RESET_B, 0.096);
   endspecify
 endmodule
 
@@ -351,12 +351,12 @@ module pollen_sc__dffr_2 (input CLK, input D, input RESET_B, output reg Q);
     (posedge CLK => (Q +: 1'b1)) = (0.2876, 0.2029);
     (RESET_B +=> Q) = (0.1404, 0.1404);
     $width(posedge CLK, 0.128);
-    $width(negedge CLK, 0.2086);
-    $setup(D, posedge CLK, 0.2144);
+    $width(negedge CLK, 0.21);
+    $setup(D, posedge CLK, 0.214);
     $hold(posedge CLK, D, 0);
     $recovery(posedge RESET_B, posedge CLK, 0);
-    $removal(posedge RESET_B, posedge CLK, 0.1736);
-    $width(negedge RESET_B, 0.1133);
+    $removal(posedge RESET_B, posedge CLK, 0.174);
+    $width(negedge RESET_B, 0.114);
   endspecify
 endmodule
 
@@ -371,13 +371,13 @@ module pollen_sc__dffs_1 (input CLK, input D, input SET_B, output reg Q);
   specify
     (posedge CLK => (Q +: 1'b1)) = (0.222, 0.3364);
     (SET_B -=> Q) = (0.2986, 0.2986);
-    $width(posedge CLK, 0.109);
-    $width(negedge CLK, 0.2086);
+    $width(posedge CLK, 0.11);
+    $width(negedge CLK, 0.21);
     $setup(D, posedge CLK, 0.5);
     $hold(posedge CLK, D, 0);
-    $recovery(posedge SET_B, posedge CLK, 0.0934);
+    $recovery(posedge SET_B, posedge CLK, 0.094);
     $removal(posedge SET_B, posedge CLK, 0);
-    $width(negedge SET_B, 0.1221);
+    $width(negedge SET_B, 0.124);
   endspecify
 endmodule
 
@@ -392,13 +392,13 @@ module pollen_sc__dffs_2 (input CLK, input D, input SET_B, output reg Q);
   specify
     (posedge CLK => (Q +: 1'b1)) = (0.2158, 0.3475);
     (SET_B -=> Q) = (0.2951, 0.2951);
-    $width(posedge CLK, 0.1309);
-    $width(negedge CLK, 0.2144);
-    $setup(D, posedge CLK, 0.5091);
+    $width(posedge CLK, 0.13);
+    $width(negedge CLK, 0.214);
+    $setup(D, posedge CLK, 0.51);
     $hold(posedge CLK, D, 0);
-    $recovery(posedge SET_B, posedge CLK, 0.1008);
+    $recovery(posedge SET_B, posedge CLK, 0.1);
     $removal(posedge SET_B, posedge CLK, 0);
-    $width(negedge SET_B, 0.1324);
+    $width(negedge SET_B, 0.134);
   endspecify
 endmodule
 
@@ -425,16 +425,16 @@ module pollen_sc__dffsr_1 (input CLK, input D, input RESET_B, input SET_B, outpu
     (posedge CLK => (Q_N +: 1'b1)) = (0.4052, 0.6021);
     (RESET_B -=> Q_N) = (0.305, 0.305);
     (SET_B +=> Q_N) = (0.5652, 0.5652);
-    $width(posedge CLK, 0.2364);
-    $width(negedge CLK, 0.1881);
-    $setup(D, posedge CLK, 0.1578);
-    $hold(posedge CLK, D, 0.0135);
-    $recovery(posedge RESET_B, posedge CLK, 0.0307);
+    $width(posedge CLK, 0.236);
+    $width(negedge CLK, 0.188);
+    $setup(D, posedge CLK, 0.158);
+    $hold(posedge CLK, D, 0.014);
+    $recovery(posedge RESET_B, posedge CLK, 0.03);
     $removal(posedge RESET_B, posedge CLK, 0);
-    $width(negedge RESET_B, 0.1558);
+    $width(negedge RESET_B, 0.156);
     $recovery(posedge SET_B, posedge CLK, 0);
     $removal(posedge SET_B, posedge CLK, 0.196);
-    $width(negedge SET_B, 0.251);
+    $width(negedge SET_B, 0.252);
   endspecify
 endmodule
 
@@ -461,16 +461,16 @@ module pollen_sc__dffsr_2 (input CLK, input D, input RESET_B, input SET_B, outpu
     (posedge CLK => (Q_N +: 1'b1)) = (0.3792, 0.5632);
     (RESET_B -=> Q_N) = (0.2805, 0.2805);
     (SET_B +=> Q_N) = (0.5205, 0.5205);
-    $width(posedge CLK, 0.251);
-    $width(negedge CLK, 0.1866);
-    $setup(D, posedge CLK, 0.1586);
-    $hold(posedge CLK, D, 0.0138);
-    $recovery(posedge RESET_B, posedge CLK, 0.0295);
+    $width(posedge CLK, 0.252);
+    $width(negedge CLK, 0.188);
+    $setup(D, posedge CLK, 0.16);
+    $hold(posedge CLK, D, 0.014);
+    $recovery(posedge RESET_B, posedge CLK, 0.03);
     $removal(posedge RESET_B, posedge CLK, 0);
-    $width(negedge RESET_B, 0.1837);
+    $width(negedge RESET_B, 0.184);
     $recovery(posedge SET_B, posedge CLK, 0);
     $removal(posedge SET_B, posedge CLK, 0.202);
-    $width(negedge SET_B, 0.2613);
+    $width(negedge SET_B, 0.262);
   endspecify
 endmodule
 

@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 30 | 66 | 0 | 0.93 |
+| 30 | 66 | 0 | 2.34 |
 
 Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib`, `points` = `P1 0.05 ns / 5 fF, P2 0.2 ns / 20 fF (tt)`
 
@@ -23,41 +23,41 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | domino_delay.dao22_1.P2 | pollen_sc__dao22_1: worse of CLK->X evaluate and data->X vs sky130_fd_sc_hs__a22o_1 worst input->X at P2 | <= 0.70x | 1.05x (0.2814 / 0.2683 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | domino_area.dao22_1 | pollen_sc__dao22_1: area vs sky130_fd_sc_hs__a22o_1 | <= 1.15x | 1.43x (15.98 / 11.19 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffr_1.P1.rise | pollen_sc__dffr_1: CLK->Q rise vs sky130_fd_sc_hs__dfrtp_1 at P1 | <= 1.00x | 1.48x (0.2926 / 0.198 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffr_1.P1 | pollen_sc__dffr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_1 at P1 | <= 1.00x | 1.57x (0.5299 / 0.3369 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffr_1.P1 | pollen_sc__dffr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_1 at P1 | <= 1.00x | 1.58x (0.531 / 0.3369 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffr_1.P2.rise | pollen_sc__dffr_1: CLK->Q rise vs sky130_fd_sc_hs__dfrtp_1 at P2 | <= 1.00x | 1.51x (0.443 / 0.2925 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffr_1.P2.fall | pollen_sc__dffr_1: CLK->Q fall vs sky130_fd_sc_hs__dfrtp_1 at P2 | <= 1.00x | 1.09x (0.3 / 0.2757 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffr_1.P2 | pollen_sc__dffr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_1 at P2 | <= 1.00x | 1.61x (0.7628 / 0.4741 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffr_1.P2 | pollen_sc__dffr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_1 at P2 | <= 1.00x | 1.61x (0.7634 / 0.4741 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_d_cap.dffr_1 | pollen_sc__dffr_1: D capacitance vs sky130_fd_sc_hs__dfrtp_1 | <= 1.20x | 1.58x (0.002933 / 0.00186 pF) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffr_2.P1.rise | pollen_sc__dffr_2: CLK->Q rise vs sky130_fd_sc_hs__dfrtp_2 at P1 | <= 1.00x | 1.50x (0.2888 / 0.1926 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffr_2.P1 | pollen_sc__dffr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_2 at P1 | <= 1.00x | 1.49x (0.5257 / 0.353 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffr_2.P1 | pollen_sc__dffr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_2 at P1 | <= 1.00x | 1.49x (0.5253 / 0.353 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffr_2.P2.rise | pollen_sc__dffr_2: CLK->Q rise vs sky130_fd_sc_hs__dfrtp_2 at P2 | <= 1.00x | 1.53x (0.3975 / 0.2601 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffr_2.P2.fall | pollen_sc__dffr_2: CLK->Q fall vs sky130_fd_sc_hs__dfrtp_2 at P2 | <= 1.00x | 1.04x (0.2857 / 0.2753 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffr_2.P2 | pollen_sc__dffr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_2 at P2 | <= 1.00x | 1.56x (0.7163 / 0.4582 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffr_2.P2 | pollen_sc__dffr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_2 at P2 | <= 1.00x | 1.56x (0.7158 / 0.4582 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_d_cap.dffr_2 | pollen_sc__dffr_2: D capacitance vs sky130_fd_sc_hs__dfrtp_2 | <= 1.20x | 1.57x (0.002925 / 0.00186 pF) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffs_1.P1.rise | pollen_sc__dffs_1: CLK->Q rise vs sky130_fd_sc_hs__dfstp_1 at P1 | <= 1.00x | 1.14x (0.2467 / 0.2171 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffs_1.P1.fall | pollen_sc__dffs_1: CLK->Q fall vs sky130_fd_sc_hs__dfstp_1 at P1 | <= 1.00x | 1.60x (0.3563 / 0.2226 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffs_1.P1 | pollen_sc__dffs_1: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_1 at P1 | <= 1.00x | 2.39x (0.8754 / 0.3669 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffs_1.P1 | pollen_sc__dffs_1: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_1 at P1 | <= 1.00x | 2.39x (0.8753 / 0.3669 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffs_1.P2.rise | pollen_sc__dffs_1: CLK->Q rise vs sky130_fd_sc_hs__dfstp_1 at P2 | <= 1.00x | 1.70x (0.532 / 0.3126 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffs_1.P2.fall | pollen_sc__dffs_1: CLK->Q fall vs sky130_fd_sc_hs__dfstp_1 at P2 | <= 1.00x | 1.97x (0.5869 / 0.2976 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffs_1.P2 | pollen_sc__dffs_1: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_1 at P2 | <= 1.00x | 2.35x (1.177 / 0.502 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffs_1.P2 | pollen_sc__dffs_1: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_1 at P2 | <= 1.00x | 2.34x (1.177 / 0.502 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffs_2.P1.fall | pollen_sc__dffs_2: CLK->Q fall vs sky130_fd_sc_hs__dfstp_2 at P1 | <= 1.00x | 1.54x (0.3527 / 0.2294 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffs_2.P1 | pollen_sc__dffs_2: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_2 at P1 | <= 1.00x | 2.30x (0.8794 / 0.3818 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffs_2.P1 | pollen_sc__dffs_2: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_2 at P1 | <= 1.00x | 2.31x (0.8803 / 0.3818 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffs_2.P2.rise | pollen_sc__dffs_2: CLK->Q rise vs sky130_fd_sc_hs__dfstp_2 at P2 | <= 1.00x | 1.39x (0.4069 / 0.2918 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffs_2.P2.fall | pollen_sc__dffs_2: CLK->Q fall vs sky130_fd_sc_hs__dfstp_2 at P2 | <= 1.00x | 1.84x (0.5289 / 0.2872 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_setup_clk_q.dffs_2.P2 | pollen_sc__dffs_2: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_2 at P2 | <= 1.00x | 2.30x (1.122 / 0.4881 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffsr_1.P1.rise | pollen_sc__dffsr_1: CLK->Q rise vs sky130_fd_sc_hs__dfbbp_1 at P1 | <= 1.00x | 1.52x (0.539 / 0.3538 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffsr_1.P1.fall | pollen_sc__dffsr_1: CLK->Q fall vs sky130_fd_sc_hs__dfbbp_1 at P1 | <= 1.00x | 1.07x (0.3011 / 0.2827 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffsr_1.P1 | pollen_sc__dffsr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P1 | <= 1.00x | 1.44x (0.7238 / 0.502 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffsr_1.P1 | pollen_sc__dffsr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P1 | <= 1.00x | 1.44x (0.7241 / 0.502 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffsr_1.P2.rise | pollen_sc__dffsr_1: CLK->Q rise vs sky130_fd_sc_hs__dfbbp_1 at P2 | <= 1.00x | 1.82x (0.8193 / 0.4506 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffsr_1.P2.fall | pollen_sc__dffsr_1: CLK->Q fall vs sky130_fd_sc_hs__dfbbp_1 at P2 | <= 1.00x | 1.23x (0.4389 / 0.3577 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_setup_clk_q.dffsr_1.P2 | pollen_sc__dffsr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P2 | <= 1.00x | 1.74x (1.106 / 0.6358 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_d_cap.dffsr_1 | pollen_sc__dffsr_1: D capacitance vs sky130_fd_sc_hs__dfbbp_1 | <= 1.20x | 2.15x (0.003287 / 0.00153 pF) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffsr_2.P1.rise | pollen_sc__dffsr_2: CLK->Q rise vs sky130_fd_sc_hs__dfbbp_1 at P1 | <= 1.00x | 1.46x (0.5151 / 0.3538 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffsr_2.P1.fall | pollen_sc__dffsr_2: CLK->Q fall vs sky130_fd_sc_hs__dfbbp_1 at P1 | <= 1.00x | 1.06x (0.3005 / 0.2827 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffsr_2.P1 | pollen_sc__dffsr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P1 | <= 1.00x | 1.40x (0.7012 / 0.502 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffsr_2.P1 | pollen_sc__dffsr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P1 | <= 1.00x | 1.40x (0.7024 / 0.502 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffsr_2.P2.rise | pollen_sc__dffsr_2: CLK->Q rise vs sky130_fd_sc_hs__dfbbp_1 at P2 | <= 1.00x | 1.54x (0.6935 / 0.4506 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_clk_q.dffsr_2.P2.fall | pollen_sc__dffsr_2: CLK->Q fall vs sky130_fd_sc_hs__dfbbp_1 at P2 | <= 1.00x | 1.12x (0.4018 / 0.3577 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
-| flop_setup_clk_q.dffsr_2.P2 | pollen_sc__dffsr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P2 | <= 1.00x | 1.55x (0.9824 / 0.6358 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
+| flop_setup_clk_q.dffsr_2.P2 | pollen_sc__dffsr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P2 | <= 1.00x | 1.55x (0.983 / 0.6358 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_d_cap.dffsr_2 | pollen_sc__dffsr_2: D capacitance vs sky130_fd_sc_hs__dfbbp_1 | <= 1.20x | 2.13x (0.003264 / 0.00153 pF) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | flop_area.dffsr_2 | pollen_sc__dffsr_2: area vs sky130_fd_sc_hs__dfbbp_1 | <= 1.00x | 1.04x (44.76 / 43.16 um^2) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
 | domino_delay.dor4_1.P2 | pollen_sc__dor4_1: worse of CLK->X evaluate and data->X vs sky130_fd_sc_hs__or4_1 worst input->X at P2 | <= 0.70x | 0.75x (0.2782 / 0.3714 ns) | views/lib/pollen_sc__tt_025C_1v80.lib vs $FLOW_HOME/platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib |
@@ -74,7 +74,7 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | views_check.errors | views-check on our library (cell lists, pins, functions, Liberty tables, corner order): errors | 0 | 73 errors | reports/views-check.json summary.errors |
 | kit_time.hdll.pinaccess | `pinaccess` on the whole hdll library (make audit-kit) | <= 60 s | 116 s | reports/kit/summary.json |
 | time.make_audit | `make audit` wall time on 8 cores | <= 15 min | 32.7 min on 8 cores (2026-12-16) | reports/timings.json make_audit |
-| char_time.library_3_corners | `pollen-audit characterize`: the whole library at the three corners, no cache | <= 15 min | 34.4 min on 8 jobs (2026-12-16) | reports/timings.json characterize_library |
+| char_time.library_3_corners | `pollen-audit characterize`: the whole library at the three corners, no cache | <= 15 min | not measured on 8 jobs | reports/timings.json characterize_library |
 | char_time.flop_per_corner | ngspice CPU seconds per flop and corner (make bench) | <= 300 s | 544 s (65964ce) | reports/bench_history.json (newest run) per_kind.seq |
 
 ## Met targets (35)
@@ -134,41 +134,41 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | dao22_1 | target.domino_delay | error |  |  |  | pollen_sc__dao22_1: worse of CLK->X evaluate and data->X vs sky130_fd_sc_hs__a22o_1 worst input->X at P2: 1.05x (0.2814 / 0.2683 ns), goal <= 0.70x |
 | dao22_1 | target.domino_area | error |  |  |  | pollen_sc__dao22_1: area vs sky130_fd_sc_hs__a22o_1: 1.43x (15.98 / 11.19 um^2), goal <= 1.15x |
 | dffr_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffr_1: CLK->Q rise vs sky130_fd_sc_hs__dfrtp_1 at P1: 1.48x (0.2926 / 0.198 ns), goal <= 1.00x |
-| dffr_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_1 at P1: 1.57x (0.5299 / 0.3369 ns), goal <= 1.00x |
+| dffr_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_1 at P1: 1.58x (0.531 / 0.3369 ns), goal <= 1.00x |
 | dffr_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffr_1: CLK->Q rise vs sky130_fd_sc_hs__dfrtp_1 at P2: 1.51x (0.443 / 0.2925 ns), goal <= 1.00x |
 | dffr_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffr_1: CLK->Q fall vs sky130_fd_sc_hs__dfrtp_1 at P2: 1.09x (0.3 / 0.2757 ns), goal <= 1.00x |
-| dffr_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_1 at P2: 1.61x (0.7628 / 0.4741 ns), goal <= 1.00x |
+| dffr_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_1 at P2: 1.61x (0.7634 / 0.4741 ns), goal <= 1.00x |
 | dffr_1 | target.flop_d_cap | error |  |  |  | pollen_sc__dffr_1: D capacitance vs sky130_fd_sc_hs__dfrtp_1: 1.58x (0.002933 / 0.00186 pF), goal <= 1.20x |
 | dffr_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffr_2: CLK->Q rise vs sky130_fd_sc_hs__dfrtp_2 at P1: 1.50x (0.2888 / 0.1926 ns), goal <= 1.00x |
-| dffr_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_2 at P1: 1.49x (0.5257 / 0.353 ns), goal <= 1.00x |
+| dffr_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_2 at P1: 1.49x (0.5253 / 0.353 ns), goal <= 1.00x |
 | dffr_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffr_2: CLK->Q rise vs sky130_fd_sc_hs__dfrtp_2 at P2: 1.53x (0.3975 / 0.2601 ns), goal <= 1.00x |
 | dffr_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffr_2: CLK->Q fall vs sky130_fd_sc_hs__dfrtp_2 at P2: 1.04x (0.2857 / 0.2753 ns), goal <= 1.00x |
-| dffr_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_2 at P2: 1.56x (0.7163 / 0.4582 ns), goal <= 1.00x |
+| dffr_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfrtp_2 at P2: 1.56x (0.7158 / 0.4582 ns), goal <= 1.00x |
 | dffr_2 | target.flop_d_cap | error |  |  |  | pollen_sc__dffr_2: D capacitance vs sky130_fd_sc_hs__dfrtp_2: 1.57x (0.002925 / 0.00186 pF), goal <= 1.20x |
 | dffs_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffs_1: CLK->Q rise vs sky130_fd_sc_hs__dfstp_1 at P1: 1.14x (0.2467 / 0.2171 ns), goal <= 1.00x |
 | dffs_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffs_1: CLK->Q fall vs sky130_fd_sc_hs__dfstp_1 at P1: 1.60x (0.3563 / 0.2226 ns), goal <= 1.00x |
-| dffs_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffs_1: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_1 at P1: 2.39x (0.8754 / 0.3669 ns), goal <= 1.00x |
+| dffs_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffs_1: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_1 at P1: 2.39x (0.8753 / 0.3669 ns), goal <= 1.00x |
 | dffs_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffs_1: CLK->Q rise vs sky130_fd_sc_hs__dfstp_1 at P2: 1.70x (0.532 / 0.3126 ns), goal <= 1.00x |
 | dffs_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffs_1: CLK->Q fall vs sky130_fd_sc_hs__dfstp_1 at P2: 1.97x (0.5869 / 0.2976 ns), goal <= 1.00x |
-| dffs_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffs_1: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_1 at P2: 2.35x (1.177 / 0.502 ns), goal <= 1.00x |
+| dffs_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffs_1: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_1 at P2: 2.34x (1.177 / 0.502 ns), goal <= 1.00x |
 | dffs_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffs_2: CLK->Q fall vs sky130_fd_sc_hs__dfstp_2 at P1: 1.54x (0.3527 / 0.2294 ns), goal <= 1.00x |
-| dffs_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffs_2: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_2 at P1: 2.30x (0.8794 / 0.3818 ns), goal <= 1.00x |
+| dffs_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffs_2: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_2 at P1: 2.31x (0.8803 / 0.3818 ns), goal <= 1.00x |
 | dffs_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffs_2: CLK->Q rise vs sky130_fd_sc_hs__dfstp_2 at P2: 1.39x (0.4069 / 0.2918 ns), goal <= 1.00x |
 | dffs_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffs_2: CLK->Q fall vs sky130_fd_sc_hs__dfstp_2 at P2: 1.84x (0.5289 / 0.2872 ns), goal <= 1.00x |
 | dffs_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffs_2: setup + CLK->Q vs sky130_fd_sc_hs__dfstp_2 at P2: 2.30x (1.122 / 0.4881 ns), goal <= 1.00x |
 | dffsr_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffsr_1: CLK->Q rise vs sky130_fd_sc_hs__dfbbp_1 at P1: 1.52x (0.539 / 0.3538 ns), goal <= 1.00x |
 | dffsr_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffsr_1: CLK->Q fall vs sky130_fd_sc_hs__dfbbp_1 at P1: 1.07x (0.3011 / 0.2827 ns), goal <= 1.00x |
-| dffsr_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffsr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P1: 1.44x (0.7238 / 0.502 ns), goal <= 1.00x |
+| dffsr_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffsr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P1: 1.44x (0.7241 / 0.502 ns), goal <= 1.00x |
 | dffsr_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffsr_1: CLK->Q rise vs sky130_fd_sc_hs__dfbbp_1 at P2: 1.82x (0.8193 / 0.4506 ns), goal <= 1.00x |
 | dffsr_1 | target.flop_clk_q | error |  |  |  | pollen_sc__dffsr_1: CLK->Q fall vs sky130_fd_sc_hs__dfbbp_1 at P2: 1.23x (0.4389 / 0.3577 ns), goal <= 1.00x |
 | dffsr_1 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffsr_1: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P2: 1.74x (1.106 / 0.6358 ns), goal <= 1.00x |
 | dffsr_1 | target.flop_d_cap | error |  |  |  | pollen_sc__dffsr_1: D capacitance vs sky130_fd_sc_hs__dfbbp_1: 2.15x (0.003287 / 0.00153 pF), goal <= 1.20x |
 | dffsr_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffsr_2: CLK->Q rise vs sky130_fd_sc_hs__dfbbp_1 at P1: 1.46x (0.5151 / 0.3538 ns), goal <= 1.00x |
 | dffsr_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffsr_2: CLK->Q fall vs sky130_fd_sc_hs__dfbbp_1 at P1: 1.06x (0.3005 / 0.2827 ns), goal <= 1.00x |
-| dffsr_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffsr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P1: 1.40x (0.7012 / 0.502 ns), goal <= 1.00x |
+| dffsr_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffsr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P1: 1.40x (0.7024 / 0.502 ns), goal <= 1.00x |
 | dffsr_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffsr_2: CLK->Q rise vs sky130_fd_sc_hs__dfbbp_1 at P2: 1.54x (0.6935 / 0.4506 ns), goal <= 1.00x |
 | dffsr_2 | target.flop_clk_q | error |  |  |  | pollen_sc__dffsr_2: CLK->Q fall vs sky130_fd_sc_hs__dfbbp_1 at P2: 1.12x (0.4018 / 0.3577 ns), goal <= 1.00x |
-| dffsr_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffsr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P2: 1.55x (0.9824 / 0.6358 ns), goal <= 1.00x |
+| dffsr_2 | target.flop_setup_clk_q | error |  |  |  | pollen_sc__dffsr_2: setup + CLK->Q vs sky130_fd_sc_hs__dfbbp_1 at P2: 1.55x (0.983 / 0.6358 ns), goal <= 1.00x |
 | dffsr_2 | target.flop_d_cap | error |  |  |  | pollen_sc__dffsr_2: D capacitance vs sky130_fd_sc_hs__dfbbp_1: 2.13x (0.003264 / 0.00153 pF), goal <= 1.20x |
 | dffsr_2 | target.flop_area | error |  |  |  | pollen_sc__dffsr_2: area vs sky130_fd_sc_hs__dfbbp_1: 1.04x (44.76 / 43.16 um^2), goal <= 1.00x |
 | dor4_1 | target.domino_delay | error |  |  |  | pollen_sc__dor4_1: worse of CLK->X evaluate and data->X vs sky130_fd_sc_hs__or4_1 worst input->X at P2: 0.75x (0.2782 / 0.3714 ns), goal <= 0.70x |
@@ -185,5 +185,5 @@ Inputs: `ours` = `views/lib/pollen_sc__tt_025C_1v80.lib`, `hs` = `$FLOW_HOME/pla
 | errors | target.views_check | error |  |  |  | views-check on our library (cell lists, pins, functions, Liberty tables, corner order): errors: 73 errors, goal 0 |
 | hdll | target.kit_time | error |  |  |  | `pinaccess` on the whole hdll library (make audit-kit): 116 s, goal <= 60 s |
 | make_audit | target.time | error |  |  |  | `make audit` wall time on 8 cores: 32.7 min on 8 cores (2026-12-16), goal <= 15 min |
-| library_3_corners | target.char_time | error |  |  |  | `pollen-audit characterize`: the whole library at the three corners, no cache: 34.4 min on 8 jobs (2026-12-16), goal <= 15 min |
+| library_3_corners | target.char_time | error |  |  |  | `pollen-audit characterize`: the whole library at the three corners, no cache: not measured on 8 jobs, goal <= 15 min |
 | flop_per_corner | target.char_time | error |  |  |  | ngspice CPU seconds per flop and corner (make bench): 544 s (65964ce), goal <= 300 s |

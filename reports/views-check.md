@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 30 | 73 | 41 | 0.23 |
+| 30 | 73 | 41 | 0.46 |
 
 Inputs: `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `liberty` = `views/lib/pollen_sc__ff_n40C_1v95.lib views/lib/pollen_sc__ss_100C_1v60.lib views/lib/pollen_sc__tt_025C_1v80.lib`, `verilog` = `views/verilog/pollen_sc.v`, `spice` = `none`, `cdl` = `none`, `cells` = `all`, `report_only` = `False`
 
@@ -54,7 +54,7 @@ Inputs: `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `l
 - Functions: 7008 output samples compared; 26 cells simulated against the Verilog (20 combinational, every vector after the all-zero vector; 6 sequential, a seeded one-flip walk against the Liberty ff/latch state machine), Liberty functions of views/lib/pollen_sc__ff_n40C_1v95.lib
 - Liberty corners: views/lib/pollen_sc__ff_n40C_1v95.lib: ff_n40C_1v95; views/lib/pollen_sc__ss_100C_1v60.lib: ss_100C_1v60; views/lib/pollen_sc__tt_025C_1v80.lib: tt_025C_1v80. Delay order compared between different processes (ss > tt > ff) on cell_rise/cell_fall tables; leakage between temperatures at the same process and voltage; transition, setup/hold and power tables are not ordered. Compared: 348 delay table pairs, 0 leakage value pairs.
 - Pins are compared against the first of LEF, Liberty, Verilog, SPICE, CDL given; power pins of Verilog and SPICE are the ports that are power pins in the LEF or Liberty, the usual rail names, and Verilog supply0/supply1 nets.
-- Times: LEF, GDS, Verilog, SPICE read 0.0 s, Liberty read and sanity (waited for) 0.0 s, function simulation 0.1 s; total 0.2 s on up to 8 cores
+- Times: LEF, GDS, Verilog, SPICE read 0.1 s, Liberty read and sanity (waited for) 0.2 s, function simulation 0.1 s; total 0.5 s on up to 8 cores
 
 ## Findings
 
