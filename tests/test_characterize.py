@@ -38,6 +38,28 @@ def committed_cells() -> list:
 
 # ----------------------------------------------------------------------------- no simulation
 
+def test_extraction_text_does_not_depend_on_magics_element_order(tmp_path):
+    """Two extractions of one layout list the same coupling capacitors in another order (seen on dao22_1_lvt:
+    the regenerated ff Liberty differed by 30 % at one slow-ramp point); canonical order makes them equal, keeps
+    every element and changes nothing else."""
+    from pollen_audit.tools import magic
+    head = ".subckt x A B VGND\nX0 A B VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+    paras = ["C0 A VGND 0.1f", "C1 A B 0.02f", "R0 A A.t0 10.5", "C2 B VGND 0", "R1 B B.t0 3.2"]
+    a, b = tmp_path / "a.spice", tmp_path / "b.spice"
+    a.write_text(head + "\n".join(paras) + "\n.ends\n")
+    shuffled = [paras[i] for i in (3, 4, 1, 0, 2)]
+    b.write_text(head + "\n".join(f"{l.split()[0][0]}{9 - i} {l.split(None, 1)[1]}" for i, l in enumerate(shuffled))
+                 + "\n.ends\n")
+    assert a.read_text() != b.read_text()
+    magic.canonical_parasitics(a)
+    magic.canonical_parasitics(b)
+    assert a.read_text() == b.read_text()
+    text = a.read_text()
+    assert text.startswith(head) and text.rstrip().endswith(".ends")
+    assert sorted(l.split(None, 1)[1] for l in text.splitlines() if l[:1] in "CR") == \
+        sorted(l.split(None, 1)[1] for l in paras)
+
+
 def test_liberty_numbers_are_stable_text():
     assert liberty.fmt(0.0230506) == "0.02305"
     assert liberty.fmt(-0.0) == "0" and liberty.fmt(1e-15) == "0"

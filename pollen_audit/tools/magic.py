@@ -159,7 +159,45 @@ ext2spice extresist on
 ext2spice -o {out}
 """
     run_tcl(body, mag_dir, f"pex_{cell}")
+    canonical_parasitics(out)
     return out
+
+
+_PARASITIC = re.compile(r"^([CR])\d+\s")
+
+
+def canonical_parasitics(netlist: Path) -> None:
+    """Sort each subcircuit's parasitic capacitors and resistors (``C<n>``/``R<n>`` lines from ext2spice) by
+    their nodes and value and number them again, in place. Magic writes the coupling capacitors in an order
+    that changes from one extraction of the same layout to the next (the same elements, other names), and
+    ngspice's sums then differ in the last bits: a delay measured where the waveform is ill-conditioned
+    (a slow input ramp into a domino gate) moved by 30 % between two extractions. In canonical order
+    the same layout gives the same netlist text, and the same simulation."""
+    lines = Path(netlist).read_text().splitlines()
+    out, para, at = [], [], None
+    for line in lines:
+        m = _PARASITIC.match(line)
+        if m:
+            if at is None:
+                at = len(out)
+            para.append((m.group(1), line.split(None, 1)[1]))
+            continue
+        if line.strip().lower().startswith(".ends") and para:
+            out[at:at] = _numbered(para)
+            para, at = [], None
+        out.append(line)
+    if para:
+        out[at:at] = _numbered(para)
+    Path(netlist).write_text("\n".join(out) + "\n")
+
+
+def _numbered(para: list) -> list[str]:
+    n = {"C": 0, "R": 0}
+    res = []
+    for kind, rest in sorted(para):
+        res.append(f"{kind}{n[kind]} {rest}")
+        n[kind] += 1
+    return res
 
 
 # ---------------------------------------------------------------------------- placement (.mag with `use`)
