@@ -70,7 +70,7 @@ REPO = library.REPO
 BUILD = library.BUILD / "char"
 LIB_DIR = REPO / "views" / "lib"
 LIBNAME = "pollen_sc"
-VERSION = 6                   # bump when a measurement changes: invalidates build/char caches
+VERSION = 7                   # bump when a measurement changes: invalidates build/char caches
 
 
 @dataclass(frozen=True)
@@ -103,6 +103,12 @@ ASYNC_WINDOW_GROWTH = (1, 2, 4)  # async pin -> Q: the window is half_period x t
 CHECK_FLOOR = 0.001           # ns
 PREFIX_SETTLE = 0.9           # ns: a capture's clock edge comes this long after the set-up's last event (the
                               # reset's release or the set-up clock's fall) at the earliest
+NLDM_MAX_STEP = 0.01          # ns: the largest time step of an arc's transient (``nldm_step``). Until VERSION 7 it was
+                              # a tenth of the input ramp or a fiftieth of the window, up to 90 ps at the 1.5 ns slew;
+                              # an output that snaps while a slow input ramps was then placed by the step, not by the
+                              # circuit: dao22_1_lvt ff A1->X at 1.5 ns / 0.5 fF read 0.290 ns with a 50 ps step, 0.225
+                              # with 100 ps and 0.301 with 2-10 ps (two extractions in another element order gave
+                              # 0.290 and 0.224), and the tables lost their monotonicity in the load
 FLOP_MAX_STEP = 0.02          # ns: a flop transient's largest time step (a fifth of its shortest ramp or interval)
 FLOP_MIN_STEP = 0.005         # ns: ... and no finer than this. The step holds for the WHOLE transient (ngspice has
                               # one maximum step), so the 0.01 ns slews' ramp / 5 = 3.3 ps made a 10 ns setup run
@@ -335,6 +341,12 @@ def half_period(slew: float, load: float, corner: LibCorner) -> float:
     return slew / SLEW_FRAC * 1.2 + 0.5 + k * load
 
 
+def nldm_step(ramp: float, window: float) -> float:
+    """Largest time step (ns) of an NLDM transient: a tenth of the input ramp, a fiftieth of the window, at
+    most ``NLDM_MAX_STEP``, at least 1 ps."""
+    return max(min(ramp / 10, window / 50, NLDM_MAX_STEP), 0.001)
+
+
 def edge_meas(prefix: str, vdd: float, trig: str, trig_dir: str, out: str, out_dir: str,
               t_from: float, t_to: float) -> list:
     """delay (50-50) and transition (20-80) of ``out`` after the ``trig`` edge in [t_from, t_to] ns."""
@@ -381,7 +393,7 @@ def measure_nldm(s: Session, arc: Arc, slews: list, loads: list, *, energy: bool
             cmds = [s.load(o, ld if o == arc.pin else loads[0]) for o in s.outputs]
             cmds += [s.const(p, v) for p, v in arc.side.items()]
             cmds.append(s.pwl(arc.related, [(0, 0), (t1, 0), (t1 + ramp, 1), (t2, 1), (t2 + ramp, 0)]))
-            cmds.append(s.tran(t2 + H, max(min(ramp / 10, H / 50), 0.001)))
+            cmds.append(s.tran(t2 + H, nldm_step(ramp, H)))
             m = edge_meas("a", vdd, node_in(arc.related), "rise", node_out(arc.pin), out_up, t1, t2)
             m += edge_meas("b", vdd, node_in(arc.related), "fall", node_out(arc.pin), out_dn, t2, t2 + H)
             if energy:

@@ -25,7 +25,7 @@ import itertools
 from . import characterize as CH
 from ..formats import liberty
 from .characterize import (SLEWS, SLEW_FRAC, T0, Arc, SimError, Unit, _cell_base, _rel, charge_meas, edge_meas,
-                           half_period, leakage_states, load_grid, measure_nldm, meas, node_in, node_out)
+                           half_period, leakage_states, load_grid, measure_nldm, meas, nldm_step, node_in, node_out)
 
 
 DOM_EXTRA = 1.0   # ns added to characterize.half_period: a 4-high stack at ss evaluates in ~0.6 ns and its
@@ -51,7 +51,7 @@ def measure_clk(s, arc, slews: list, loads: list) -> dict:
             cmds = [s.load(o, ld) for o in s.outputs]
             cmds += [s.const(p, v) for p, v in arc.side.items()]
             cmds.append(s.pwl(arc.related, [(0, 0), (t1, 0), (t1 + ramp, 1), (t2, 1), (t2 + ramp, 0)]))
-            cmds.append(s.tran(t2 + H, max(min(ramp / 10, H / 50), 0.001)))
+            cmds.append(s.tran(t2 + H, nldm_step(ramp, H)))
             m = edge_meas("a", vdd, node_in(arc.related), "rise", node_out(arc.pin), "rise", t1, t2)
             m += edge_meas("b", vdd, node_in(arc.related), "fall", node_out(arc.pin), "fall", t2, t2 + H)
             m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={t2 * 1e-9:.6g}"),
@@ -94,7 +94,7 @@ def measure_rise(s, pin: str, out: str, setup: list, slews: list, loads: list, t
             t1 = t_ready
             cmds = [s.load(o, ld) for o in s.outputs] + list(setup)
             cmds.append(s.pwl(pin, [(0, 0), (t1, 0), (t1 + ramp, 1)]))
-            cmds.append(s.tran(t1 + H, max(min(ramp / 10, H / 50), 0.001)))
+            cmds.append(s.tran(t1 + H, nldm_step(ramp, H)))
             m = edge_meas("a", vdd, node_in(pin), "rise", node_out(out), "rise", t1, t1 + H)
             m += [("ea", f"tran NAME integ i(VPWR) from={t1 * 1e-9:.6g} to={(t1 + H) * 1e-9:.6g}"),
                   charge_meas("qa", pin, t1, ramp)]
@@ -199,7 +199,7 @@ def input_power(s, d, slews: list, load: float) -> dict:
             wins += [(p, "rise", t, t + H), (p, "fall", t + H, t + 2 * H)]
             t += 2 * H
         cmds = [s.load(o, load) for o in s.outputs] + [s.pwl(p, ev[p]) for p in s.inputs]
-        cmds.append(s.tran(t, max(min(ramp / 10, H / 50), 0.001)))
+        cmds.append(s.tran(t, nldm_step(ramp, H)))
         m = [(f"e{k}", f"tran NAME integ i(VPWR) from={a * 1e-9:.6g} to={b * 1e-9:.6g}")
              for k, (_, _, a, b) in enumerate(wins)]
         m.append(("xmax", f"tran NAME max {node_out('X')} from={T0 * 1e-9:.6g} to={t * 1e-9:.6g}"))
