@@ -11,17 +11,7 @@ export PLATFORM_DIR = $(POLLEN_REPO)/platform/pollen_sc
 export VERILOG_FILES = $(POLLEN_REPO)/block/pollen_block.v
 export SDC_FILE = $(POLLEN_REPO)/block/constraint.sdc
 
-# a structural netlist of library cells: nothing for abc to restructure
-export SYNTH_ARGS = -noabc
-export CORE_UTILIZATION ?= 35
-export CORE_ASPECT_RATIO ?= 1
-export CORE_MARGIN ?= 2
-export PLACE_DENSITY ?= 0.50
-export TNS_END_PERCENT = 100
-# keep the block's own buffers (remove_buffers would take out the sleep fan-out buffer)
-export GPL_TIMING_DRIVEN = 0
-export REMOVE_ABC_BUFFERS = 0
-export DONT_BUFFER_PORTS = 1
+include $(POLLEN_REPO)/block/structural.mk
 # CTS on the clock port's net only: TritonCTS traces clocks through the dominoes' CLK->X arcs and would build
 # trees on the domino outputs (data); the domino clock is clk through inverters (repair_clock_inverters
 # clones u_dclk next to its loads).

@@ -14,6 +14,13 @@
 //   ADDER_TIE0     a DUT input port held at 0 (e.g. a domino adder's sleep request)
 //   ADDER_WARMUP   cycles with a = b = 0 before the first vector, not checked (default 0): a netlist without a
 //                  reset (the domino adders' clock gate) settles its control flops
+//   ADDER_IDLE_PORT  a DUT input port (e.g. `idle`, the domino adders' request to stop) driven by the bench: 0,
+//                  then 1 for ADDER_IDLE_CYCLES cycles from vector ADDER_IDLE_FROM on, then 0 again (a sleep/wake
+//                  sequence; it changes with clk's rise, as the adder samples it on the fall). The sums of vectors ADDER_IDLE_FROM + 1 .. ADDER_IDLE_FROM + ADDER_IDLE_CYCLES are
+//                  not checked (the adder stops, sleeps and wakes with one precharge: the first vector after
+//                  idle falls is checked again), but an x on the outputs in those cycles is counted (idle_x);
+//                  with ADDER_SLEEP_NET (a hierarchical net, e.g. dut.sleep) the cycles it is 1 are counted
+//                  (slept). One more line: ADDER_IDLE from=.. cycles=.. skipped=.. idle_x=.. slept=..
 //   ADDER_VCD      "file": a VCD of the DUT, from cycle ADDER_DUMP_FROM (default 0) to the end, or, with
 //   ADDER_HOLD_NS, only while the clock is stopped high after the last cycle (the inputs held) for that long
 `timescale 1ns/1ps
@@ -32,6 +39,12 @@
 `ifndef ADDER_DUMP_FROM
  `define ADDER_DUMP_FROM 0
 `endif
+`ifndef ADDER_IDLE_FROM
+ `define ADDER_IDLE_FROM 0
+`endif
+`ifndef ADDER_IDLE_CYCLES
+ `define ADDER_IDLE_CYCLES 0
+`endif
 `ifndef ADDER_MAX_REPORTS
  `define ADDER_MAX_REPORTS 10
 `endif
@@ -46,10 +59,15 @@ module adder_tb;
   reg [8:0] exp1, exp2;          // a + b one and two rising edges ago
   reg [15:0] in1, in2;           // the inputs behind exp1 and exp2
   integer i, n_checked = 0, n_dut = 0, n_x = 0, n_ref = 0;
+  integer n_skipped = 0, n_idle_x = 0, n_slept = 0;
+  reg idle_r = 1'b0;
 
   `ADDER_DUT dut (.clk(clk), .a(a), .b(b), .s(s_dut), .cout(c_dut)
 `ifdef ADDER_TIE0
     , .`ADDER_TIE0(1'b0)
+`endif
+`ifdef ADDER_IDLE_PORT
+    , .`ADDER_IDLE_PORT(idle_r)
 `endif
   );
   adder8_ref ref_model (.clk(clk), .a(a), .b(b), .s(s_ref), .cout(c_ref));
@@ -96,6 +114,13 @@ module adder_tb;
     for (i = 0; i < NVEC + `ADDER_FLUSH; i = i + 1) begin
       if (i < NVEC)
         {b, a} = vec[i];
+`ifdef ADDER_IDLE_PORT
+      // idle changes with this cycle's rising edge, half a period from the falling edges where the adder samples it
+      if (i == `ADDER_IDLE_FROM)
+        idle_r <= #(`ADDER_PERIOD / 2.0) 1'b1;
+      if (i == `ADDER_IDLE_FROM + `ADDER_IDLE_CYCLES)
+        idle_r <= #(`ADDER_PERIOD / 2.0) 1'b0;
+`endif
 `ifdef ADDER_VCD
 `ifndef ADDER_HOLD_NS
       if (i == `ADDER_DUMP_FROM) begin
@@ -105,6 +130,21 @@ module adder_tb;
 `endif
 `endif
       cycle;
+`ifdef ADDER_SLEEP_NET
+      if (`ADDER_SLEEP_NET === 1'b1)
+        n_slept = n_slept + 1;
+`endif
+`ifdef ADDER_IDLE_PORT
+      // the check after cycle i is of vector i - 1
+      if (i >= `ADDER_IDLE_FROM + 2 && i <= `ADDER_IDLE_FROM + `ADDER_IDLE_CYCLES + 1) begin
+        n_skipped = n_skipped + 1;
+        if (^{c_dut, s_dut} === 1'bx) begin
+          n_idle_x = n_idle_x + 1;
+          if (n_idle_x <= `ADDER_MAX_REPORTS)
+            $display("ADDER_IDLE_X cycle=%0d netlist=%b", i, {c_dut, s_dut});
+        end
+      end else
+`endif
       if (i >= 1)
         check;
     end
@@ -118,6 +158,10 @@ module adder_tb;
     $dumpvars(0, dut);
 `endif
     #(`ADDER_HOLD_NS);
+`endif
+`ifdef ADDER_IDLE_PORT
+    $display("ADDER_IDLE from=%0d cycles=%0d skipped=%0d idle_x=%0d slept=%0d", `ADDER_IDLE_FROM,
+             `ADDER_IDLE_CYCLES, n_skipped, n_idle_x, n_slept);
 `endif
     $display("ADDER_CHECK vectors=%0d checked=%0d netlist_errors=%0d netlist_x=%0d reference_errors=%0d",
              NVEC, n_checked, n_dut, n_x, n_ref);

@@ -107,16 +107,22 @@ class SimResult:
     mismatches: list = field(default_factory=list)
     seconds: float = 0.0
     log: str = ""
+    skipped: int = 0            # a sleep/wake sequence (``idle``): vectors not checked while the adder was idle
+    idle_x: int = 0             # ... and the cycles of that window with an x on the outputs
+    slept: int | None = None    # ... and the cycles the sleep net was 1 (when ``sleep_net`` was given)
 
     @property
     def ok(self) -> bool:
-        """Every vector checked, the netlist and the reference right on each."""
-        return (self.checked == self.vectors and not self.netlist_errors and not self.netlist_x
-                and not self.reference_errors)
+        """Every vector checked (but those of an idle window), the netlist and the reference right on each, no x
+        in an idle window."""
+        return (self.checked == self.vectors - self.skipped and not self.netlist_errors and not self.netlist_x
+                and not self.reference_errors and not self.idle_x)
 
     def summary(self) -> str:
-        return (f"{self.checked}/{self.vectors} vectors checked, {self.netlist_errors} wrong, {self.netlist_x} x, "
-                f"reference wrong {self.reference_errors}")
+        idle = (f"; idle window: {self.skipped} unchecked, {self.idle_x} x"
+                + (f", sleep net high {self.slept} cycles" if self.slept is not None else "")) if self.skipped else ""
+        return (f"{self.checked}/{self.vectors - self.skipped} vectors checked, {self.netlist_errors} wrong, "
+                f"{self.netlist_x} x, reference wrong {self.reference_errors}{idle}")
 
 
 def reference_copy(rundir: Path, ref: Path = REF) -> Path:
@@ -133,10 +139,14 @@ def reference_copy(rundir: Path, ref: Path = REF) -> Path:
 def simulate(netlist: Path, models: list[Path], rundir: Path, words: list[int], *, top: str = TOP,
              tie0: str | None = None, period_ns: float = 10.0, vcd: Path | None = None, dump_from: int = 0,
              hold_ns: float | None = None, flush: int = 1, extra: tuple = (), ref: Path = REF,
-             timeout: int = 3600, warmup: int = 0) -> SimResult:
+             timeout: int = 3600, warmup: int = 0, idle: tuple[str, int, int] | None = None,
+             sleep_net: str | None = None) -> SimResult:
     """The bench on ``netlist`` with ``words`` ({b, a}, one per cycle) in Icarus against the reference ``ref``;
     ``extra`` are more iverilog arguments (e.g. ``-gspecify`` for the domino adders' path delays); ``warmup``
-    unchecked cycles with zero inputs come first (a netlist without a reset settles its control flops)."""
+    unchecked cycles with zero inputs come first (a netlist without a reset settles its control flops).
+    ``idle`` = (port, first vector, cycles): a sleep/wake sequence on that port (block/adder/adder_tb.v,
+    ADDER_IDLE_PORT), ``sleep_net`` a hierarchical net under the bench (e.g. ``dut.sleep``) whose high cycles
+    are counted."""
     rundir.mkdir(parents=True, exist_ok=True)
     vec = rundir / "vectors.hex"
     vec.write_text("".join(f"{w:04x}\n" for w in words))
@@ -145,6 +155,10 @@ def simulate(netlist: Path, models: list[Path], rundir: Path, words: list[int], 
             "UNIT_DELAY": UNIT_DELAY, "ADDER_WARMUP": str(warmup)}
     if tie0:
         defs["ADDER_TIE0"] = tie0
+    if idle:
+        defs.update(ADDER_IDLE_PORT=idle[0], ADDER_IDLE_FROM=str(idle[1]), ADDER_IDLE_CYCLES=str(idle[2]))
+    if sleep_net:
+        defs["ADDER_SLEEP_NET"] = sleep_net
     if vcd is not None:
         defs["ADDER_VCD"] = f'"{Path(vcd).resolve()}"'
         defs["ADDER_DUMP_FROM"] = str(dump_from)
@@ -166,7 +180,11 @@ def simulate(netlist: Path, models: list[Path], rundir: Path, words: list[int], 
     if p.returncode != 0 or not m:
         raise ToolError(f"vvp gave no ADDER_CHECK line for {block.rel(netlist)}: {(p.stdout + p.stderr)[-1200:]}")
     _, res.checked, res.netlist_errors, res.netlist_x, res.reference_errors = map(int, m.groups())
-    res.mismatches = re.findall(r"^ADDER_(?:REF_)?MISMATCH .*$", p.stdout, re.M)
+    m = re.search(r"ADDER_IDLE from=\d+ cycles=\d+ skipped=(\d+) idle_x=(\d+) slept=(\d+)", p.stdout)
+    if m:
+        res.skipped, res.idle_x = int(m.group(1)), int(m.group(2))
+        res.slept = int(m.group(3)) if sleep_net else None
+    res.mismatches = re.findall(r"^ADDER_(?:REF_|IDLE_)?(?:MISMATCH|X) .*$", p.stdout, re.M)
     return res
 
 

@@ -14,6 +14,9 @@ Steps (each timed):
 5. STA: OpenSTA on the flow's netlist with the Liberty (tt and ss from views/lib), setup and hold,
    and the domino paths as docs/domino-sta.md describes.
 
+The same stages run for any design of our platform (``Design``: top module, Verilog, SDC, ORFS config, work
+folder; ``route_and_sign_off``): pollen_block here, the paper's domino adders in ``adder_route``.
+
 Cells the block uses that views/lib has no Liberty for get a stub (function and scalar timing only,
 ``build/block/stub.lib``) so that the flow can run; each is an error finding: the block is signed off only
 on views/lib.
@@ -26,6 +29,7 @@ import re
 import shutil
 import subprocess
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import env
@@ -48,6 +52,28 @@ LIB_FF = "pollen_sc__ff_n40C_1v95.lib"
 # met at the slow corner and hold at the fast one, but the gate holds every corner to both.
 STA_LIBS = {"tt": LIB_TT, "ss": LIB_SS, "ff": LIB_FF}
 FLOPS_LATER = ("dffs_2", "dffsr_1", "dffsr_2")   # used by the block when their layout exists
+
+
+@dataclass
+class Design:
+    """One design of our platform through ``route_and_sign_off``: its top module (DESIGN_NAME and
+    DESIGN_NICKNAME of its ORFS config), the Verilog it is read from, its SDC and ORFS config, its work folder;
+    ``make_vars`` and ``env`` go to the flow (``env`` to OpenSTA too: an SDC may read its period from there);
+    ``rule`` prefixes the report's finding rules."""
+    name: str
+    verilog: Path
+    sdc: Path
+    config: Path
+    work: Path
+    make_vars: dict = field(default_factory=dict)
+    env: dict = field(default_factory=dict)
+    rule: str = "block"
+
+
+def pollen_block(work: Path, defs: list[str]) -> Design:
+    """pollen_block (block/pollen_block.v, block/config.mk, block/constraint.sdc) under ``defs``."""
+    return Design(DESIGN, block_verilog(), REPO / "block/constraint.sdc", REPO / "block/config.mk", work,
+                  make_vars={"VERILOG_DEFINES": " ".join(defs)})
 
 
 def add_arguments(p) -> None:
@@ -212,20 +238,20 @@ def run_cmd(cmd, cwd, log: Path, env=None, timeout=3600) -> tuple[int, float]:
     return p.returncode, round(time.monotonic() - t0, 1)
 
 
-def flow_paths(work: Path) -> dict:
+def flow_paths(work: Path, top: str = DESIGN) -> dict:
     orfs = work / "orfs"
-    return {"orfs": orfs, "results": orfs / "results/pollen_sc" / DESIGN / "base",
-            "logs": orfs / "logs/pollen_sc" / DESIGN / "base", "reports": orfs / "reports/pollen_sc" / DESIGN / "base"}
+    return {"orfs": orfs, "results": orfs / "results/pollen_sc" / top / "base",
+            "logs": orfs / "logs/pollen_sc" / top / "base", "reports": orfs / "reports/pollen_sc" / top / "base"}
 
 
-def run_flow(work: Path, gen: Path, cores: int, defs: list[str]) -> tuple[int, float, Path]:
-    fp = flow_paths(work)
+def run_flow(d: Design, gen: Path, cores: int) -> tuple[int, float, Path]:
+    fp = flow_paths(d.work, d.name)
     fp["orfs"].mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores))
-    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={REPO / 'block/config.mk'}",
+    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(cores), **d.env)
+    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={d.config}",
            f"POLLEN_REPO={REPO}", f"POLLEN_GEN={gen}", "WORK_HOME=.", f"NUM_CORES={cores}",
-           f"VERILOG_DEFINES={' '.join(defs)}", "finish"]
-    log = work / "flow.log"
+           *[f"{k}={v}" for k, v in d.make_vars.items()], "finish"]
+    log = d.work / "flow.log"
     rc, secs = run_cmd(cmd, fp["orfs"], log, env=env)
     return rc, secs, log
 
@@ -248,17 +274,17 @@ gds read {gds}
 """
 
 
-def magic_drc(gds: Path, rundir: Path) -> magic.DrcResult:
-    return magic.drc(rundir, DESIGN, prelude=_GDS_READ.format(gds=gds), timeout=3600)
+def magic_drc(gds: Path, rundir: Path, top: str = DESIGN) -> magic.DrcResult:
+    return magic.drc(rundir, top, prelude=_GDS_READ.format(gds=gds), timeout=3600)
 
 
-def density(gds: Path, rundir: Path) -> tuple[list, list]:
+def density(gds: Path, rundir: Path, top: str = DESIGN) -> tuple[list, list]:
     """The kit's chip-level density deck (met_min_ca_density.lydrc) on the block; its log has the figures."""
     deck = library.pdk_root() / "sky130A/libs.tech/klayout/drc/met_min_ca_density.lydrc"
-    report = (rundir / f"{DESIGN}.density.lyrdb").resolve()
+    report = (rundir / f"{top}.density.lyrdb").resolve()
     if report.exists():
         report.unlink()
-    p = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={DESIGN}",
+    p = subprocess.run(["klayout", "-b", "-r", str(deck), "-rd", f"input={gds.resolve()}", "-rd", f"top_cell={top}",
                         "-rd", f"report={report}"], capture_output=True, text=True, timeout=1800)
     if p.returncode != 0 or not report.exists():
         raise ToolError(f"KLayout density deck failed: {(p.stderr or p.stdout)[-1500:]}")
@@ -267,17 +293,17 @@ def density(gds: Path, rundir: Path) -> tuple[list, list]:
 
 
 # ---------------------------------------------------------------------------- LVS
-def extract_block(gds: Path, rundir: Path) -> Path:
-    out = (rundir / f"{DESIGN}.spice").resolve()
-    body = (_GDS_READ.format(gds=gds) + f"load {DESIGN}\nselect top cell\nextract no all\nextract do local\n"
+def extract_block(gds: Path, rundir: Path, top: str = DESIGN) -> Path:
+    out = (rundir / f"{top}.spice").resolve()
+    body = (_GDS_READ.format(gds=gds) + f"load {top}\nselect top cell\nextract no all\nextract do local\n"
             f"extract all\next2spice lvs\next2spice -o {out}\n")
     magic.run_tcl(body, rundir, "extract_block", timeout=3600)
     return out
 
 
-def write_pg_netlist(results: Path, rundir: Path) -> Path:
+def write_pg_netlist(results: Path, rundir: Path, top: str = DESIGN) -> Path:
     """The flow's final netlist with power pins and every instance (tap, fill and decap cells too)."""
-    out = (rundir / f"{DESIGN}.pg.v").resolve()
+    out = (rundir / f"{top}.pg.v").resolve()
     tcl = rundir / "write_pg.tcl"
     tcl.write_text(f"read_db {(results / '6_final.odb').resolve()}\nwrite_verilog -include_pwr_gnd {out}\nexit\n")
     p = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], cwd=rundir,
@@ -290,7 +316,7 @@ def write_pg_netlist(results: Path, rundir: Path) -> Path:
 def schematic_spice(cells: set[str], rundir: Path) -> Path:
     """One SPICE file with the Hdl21 schematic of every cell the block holds."""
     keys = sorted(c.removeprefix(T.LIB + "__") for c in cells)
-    sch = BUILD / "block" / "schematic"
+    sch = rundir / "schematic"
     py = REPO / ".venv-hdl21/bin/python"
     if not py.exists():
         raise RuntimeError(".venv-hdl21 is missing: run `make setup`")
@@ -303,22 +329,22 @@ def schematic_spice(cells: set[str], rundir: Path) -> Path:
     return out
 
 
-def netgen_lvs(layout: Path, cells_spice: Path, verilog: Path, rundir: Path) -> lvs.LvsResult:
+def netgen_lvs(layout: Path, cells_spice: Path, verilog: Path, rundir: Path, top: str = DESIGN) -> lvs.LvsResult:
     report = (rundir / "lvs.out").resolve()
     tcl = rundir / "lvs.tcl"
     tcl.write_text(
         f"set c1 [readnet spice {layout.resolve()}]\n"
         f"set c2 [readnet spice {cells_spice.resolve()}]\n"
         f"readnet verilog {verilog.resolve()} $c2\n"
-        f"lvs \"$c1 {DESIGN}\" \"$c2 {DESIGN}\" {lvs.setup_tcl()} {report} -json\n")
+        f"lvs \"$c1 {top}\" \"$c2 {top}\" {lvs.setup_tcl()} {report} -json\n")
     for stale in (report, report.with_suffix(".json")):
         stale.unlink(missing_ok=True)
     p = subprocess.run(["netgen", "-batch", "source", str(tcl.resolve())], cwd=rundir,
                        capture_output=True, text=True, timeout=3600)
     (rundir / "netgen.log").write_text(p.stdout + p.stderr)
     text = report.read_text() if report.exists() else ""
-    res = lvs.LvsResult(DESIGN, "error")
-    res.status, res.detail = lvs.verdict(report, DESIGN, tool_output=p.stdout + p.stderr)
+    res = lvs.LvsResult(top, "error")
+    res.status, res.detail = lvs.verdict(report, top, tool_output=p.stdout + p.stderr)
     m = re.findall(r"Number of devices:\s*(\d+)\s*\|\s*Number of devices:\s*(\d+)", text)
     if m:
         res.detail = (res.detail + f"; devices layout {m[-1][0]} / netlist {m[-1][1]}").strip("; ")
@@ -337,21 +363,26 @@ puts "POLLEN_WNS_HOLD [sta::format_time [sta::worst_slack_cmd min] 4]"
 puts "POLLEN_TNS_SETUP [sta::format_time [sta::total_negative_slack_cmd max] 4]"
 report_checks -path_delay max -format full_clock_expanded -digits 3
 report_checks -path_delay min -format full_clock_expanded -digits 3
-puts "POLLEN_DOMINO_RISE"
-report_checks -path_delay max -rise_through [get_pins u_d1/X] -digits 3
-puts "POLLEN_DOMINO_PRECHARGE"
-report_checks -path_delay min -fall_through [get_pins u_d1/X] -digits 3
+{extra}
 puts "POLLEN_LIMITS"
 report_check_types -max_slew -max_capacitance -violators
 """
+# pollen_block's domino stage u_d1: its evaluation (setup) and precharge (hold) paths
+BLOCK_STA_EXTRA = """puts "POLLEN_DOMINO_RISE"
+report_checks -path_delay max -rise_through [get_pins u_d1/X] -digits 3
+puts "POLLEN_DOMINO_PRECHARGE"
+report_checks -path_delay min -fall_through [get_pins u_d1/X] -digits 3"""
 
 
-def sta(lib: Path, netlist: Path, sdc: Path, spef: Path | None, rundir: Path, corner: str) -> dict:
+def sta(lib: Path, netlist: Path, sdc: Path, spef: Path | None, rundir: Path, corner: str, top: str = DESIGN,
+        extra: str = BLOCK_STA_EXTRA, env: dict | None = None) -> dict:
+    """OpenSTA at one corner: WNS/TNS, the worst paths, limits; ``extra`` Tcl before the limits (its text stays
+    in ``sta_<corner>.txt``); ``env`` for the SDC (e.g. the period)."""
     tcl = rundir / f"sta_{corner}.tcl"
-    tcl.write_text(STA_TCL.format(lib=lib.resolve(), netlist=netlist.resolve(), top=DESIGN, sdc=sdc.resolve(),
-                                  spef=f"read_spef {spef.resolve()}" if spef else ""))
+    tcl.write_text(STA_TCL.format(lib=lib.resolve(), netlist=netlist.resolve(), top=top, sdc=sdc.resolve(),
+                                  spef=f"read_spef {spef.resolve()}" if spef else "", extra=extra))
     p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl.resolve())], cwd=rundir,
-                       capture_output=True, text=True, timeout=600)
+                       capture_output=True, text=True, timeout=600, env=dict(os.environ, **(env or {})))
     text = p.stdout + p.stderr
     (rundir / f"sta_{corner}.txt").write_text(text)
     get = lambda k: (re.search(rf"{k} (\S+)", text) or [None, None])[1]
@@ -383,23 +414,172 @@ def limit_violations(sta_text: str) -> dict:
     return out
 
 
-def sta_findings(rep: Report, r: dict, where: str) -> None:
-    """The block's timing gate at one corner: STA ran and linked every cell, setup and hold slack >= 0, no
-    max-slew and no max-capacitance violation."""
+def sta_findings(rep: Report, r: dict, where: str, top: str = DESIGN, rule: str = "block") -> None:
+    """The block's timing gate at one corner: STA ran and linked every cell, setup and hold slack >= 0 (data
+    checks included: OpenSTA counts them in the worst slack), no max-slew and no max-capacitance violation."""
     corner = r["corner"]
     if r["black_boxes"]:
-        rep.add(DESIGN, "block.sta.black_box", "error", f"OpenSTA {corner}: no Liberty cell for "
+        rep.add(top, f"{rule}.sta.black_box", "error", f"OpenSTA {corner}: no Liberty cell for "
                 + ", ".join(sorted(set(r["black_boxes"]))))
     if r["rc"] != 0 or r["wns_setup"] is None or r["wns_hold"] is None:
-        rep.add(DESIGN, "block.sta", "error", f"OpenSTA {corner} failed: {r['errors'][:3]}")
+        rep.add(top, f"{rule}.sta", "error", f"OpenSTA {corner} failed: {r['errors'][:3]}")
         return
     for k in ("wns_setup", "wns_hold"):
         if float(r[k]) < 0:
-            rep.add(DESIGN, f"block.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {where})")
+            rep.add(top, f"{rule}.sta.{k}", "error", f"{corner}: {k} {r[k]} ns < 0 (see {where})")
     for k, what in (("max_slew_violations", "max_slew"), ("max_capacitance_violations", "max_capacitance")):
         if r[k]:
-            rep.add(DESIGN, f"block.sta.{what}", "error",
+            rep.add(top, f"{rule}.sta.{what}", "error",
                     f"{corner}: {len(r[k])} {what} violation(s): {', '.join(r[k][:5])} (see {where})")
+
+
+def sta_closes(r: dict) -> bool:
+    """Timing met at one corner: STA ran, setup and hold slack >= 0, no slew or capacitance violation."""
+    return (r["rc"] == 0 and r["wns_setup"] is not None and r["wns_hold"] is not None and not r["black_boxes"]
+            and float(r["wns_setup"]) >= 0 and float(r["wns_hold"]) >= 0 and not r["max_slew_violations"]
+            and not r["max_capacitance_violations"])
+
+
+# ---------------------------------------------------------------------------- any design of the platform
+def corner_libs(rep: Report, used: set[str], lib_dir: Path, work: Path, rule: str = "block") -> tuple[dict, list, set]:
+    """The Liberty per corner for the cells ``used`` ({corner: file}; tt required, ss and ff where views/lib
+    has them), with a stub for each cell a corner lacks (an error finding each); also the cells tt lacks and
+    the cells tt has."""
+    lib_tt = Path(lib_dir) / LIB_TT
+    cells_by_name = {c.name: c for c in library.cells()}
+    have = lib_cells(lib_tt)
+    missing = sorted(n for n in used if n not in have)
+    for n in missing:
+        rep.add(n, f"{rule}.liberty_stub", "error",
+                f"no Liberty for {n} in {rel(lib_tt)}: the flow ran on a stub (function, scalar timing)")
+    libs = {"tt": merged_lib(lib_tt, [cells_by_name[n] for n in missing], work / "lib" / LIB_TT)}
+    for corner, name in STA_LIBS.items():
+        lib_c = Path(lib_dir) / name
+        if corner == "tt" or not lib_c.is_file():
+            continue
+        miss_c = sorted(n for n in used if n not in lib_cells(lib_c))
+        for n in sorted(set(miss_c) - set(missing)):
+            rep.add(n, f"{rule}.liberty_stub", "error", f"no Liberty for {n} in {rel(lib_c)}: {corner} timing on a stub")
+        libs[corner] = merged_lib(lib_c, [cells_by_name[n] for n in miss_c], work / "lib" / name)
+    return libs, missing, have
+
+
+def platform(rep: Report, gds_in: Path, lef_in: Path, lib_tt: Path, work: Path) -> Path:
+    """The runtime platform (tech LEF, tracks, snapshots of GDS, LEF and the tt Liberty) in ``work``/platform."""
+    gen = work / "platform"
+    platgen = library.platform_generator()
+    platgen.generate(gen, gds_in, lef_in, [lib_tt])
+    n_in = platgen.power_pins_as_input(lef_in.read_text())
+    if n_in:
+        rep.add("-", "block.lef_power_direction", "warning",
+                f"{rel(lef_in)}: {n_in} power/ground pins are DIRECTION INPUT (the .mag ports say `inout`, which "
+                "Magic does not know: its class is `bidirectional`); OpenROAD then refuses buf_4 as a buffer "
+                "(ODB-1207, RSZ-3003). The flow's runtime LEF copy has them INOUT")
+    return gen
+
+
+def route_and_sign_off(d: Design, rep: Report, libs: dict, gen: Path, cores: int, stage, *, skip_flow: bool = False,
+                       stop_after: str | None = None, sta_extra: str = BLOCK_STA_EXTRA) -> dict:
+    """The flow, Magic and KLayout DRC (with density), netgen LVS and OpenSTA at every corner of ``libs`` for
+    design ``d``: findings go to ``rep`` (rules ``<d.rule>.flow``, ``.drc.*``, ``.lvs``, ``.sta.*``), the DRC and
+    ``stage(name, seconds)`` records each step. Returns what was found: flow_rc, drc, lvs,
+    density, instances, sta {corner: ...}, and the flow's paths (fp); a step that did not run leaves its key
+    out (``drc_lvs_tables`` gives the DRC and LVS tables of the report)."""
+    top, rule = d.name, d.rule
+    fp = flow_paths(d.work, top)
+    res = {"fp": fp}
+    if not skip_flow:
+        if fp["orfs"].exists():
+            shutil.rmtree(fp["orfs"])
+        rc, secs, log = run_flow(d, gen, cores)
+        res["flow_rc"] = rc
+        stage("ORFS flow (synth .. finish)", secs)
+        if rc != 0:
+            tail = log.read_text(errors="replace")[-1500:]
+            rep.add(top, f"{rule}.flow", "error", f"the flow failed (exit {rc}); see {rel(log)}: ...{tail[-600:]}")
+            return res
+    final_gds = fp["results"] / "6_final.gds"
+    if not final_gds.is_file():
+        raise ToolError(f"{rel(final_gds)}: no merged GDS from the flow")
+    if stop_after == "flow":
+        return res
+
+    # DRC
+    drcdir = d.work / "drc"
+    t0 = time.monotonic()
+    m = magic_drc(final_gds, drcdir, top)
+    stage("Magic full DRC", round(time.monotonic() - t0, 1))
+    t0 = time.monotonic()
+    kv = kdrc.run(final_gds, top, drcdir / f"{top}.lyrdb")
+    stage("KLayout DRC (sky130A_mr.drc, all groups)", round(time.monotonic() - t0, 1))
+    t0 = time.monotonic()
+    dens, dens_log = density(final_gds, drcdir, top)
+    kv += dens
+    stage("KLayout density (met_min_ca_density.lydrc)", round(time.monotonic() - t0, 1))
+    res["drc"] = {"magic": m.count, "magic_rules": m.why, "klayout": len(kv),
+                  "klayout_rules": {r: len([v for v in kv if v.rule == r]) for r in {v.rule for v in kv}}}
+    res["density"] = dens_log
+    for why, n in sorted(m.why.items()):
+        where = m.boxes.get(why, [None])[0]
+        rep.add(top, f"{rule}.drc.magic", "error", f"Magic: {n} x {why}; first boxes {m.boxes.get(why, [])[:3]}",
+                where=where[:2] if where else None)
+    krules = {}
+    for v in kv:
+        krules.setdefault(v.rule, []).append(v)
+    for kr, vs in sorted(krules.items()):
+        rep.add(top, f"{rule}.drc.klayout.{kr}", "error", f"KLayout: {len(vs)} x {kr} ({vs[0].description})",
+                where=vs[0].where)
+    if stop_after == "drc":
+        return res
+
+    # LVS
+    lvsdir = d.work / "lvs"
+    lvsdir.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    layout = extract_block(final_gds, lvsdir, top)
+    pg = write_pg_netlist(fp["results"], lvsdir, top)
+    placed = set(re.findall(r"^\s*(pollen_sc__\w+)\s", pg.read_text(), re.M))
+    cells_sp = schematic_spice(placed, lvsdir)
+    lv = netgen_lvs(layout, cells_sp, pg, lvsdir, top)
+    stage("LVS (Magic extraction, netgen)", round(time.monotonic() - t0, 1))
+    res["lvs"] = {"status": lv.status, "detail": lv.detail}
+    if not lv.ok:
+        rep.add(top, f"{rule}.lvs", "error", f"netgen: {lv.status}: {lv.detail} (see {rel(lvsdir / 'lvs.out')})")
+    res["instances"] = _instance_counts(pg)
+    if stop_after == "lvs":
+        return res
+
+    # STA
+    stadir = d.work / "sta"
+    stadir.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    spef = fp["results"] / "6_final.spef"
+    for corner, lib in libs.items():
+        r = sta(lib, fp["results"] / "6_final.v", d.sdc, spef if spef.exists() else None, stadir, corner, top,
+                sta_extra, d.env)
+        res.setdefault("sta", {})[corner] = r
+        sta_findings(rep, r, f"{rel(stadir)}/sta_{corner}.txt", top, rule)
+    stage(f"OpenSTA ({', '.join(libs)})", round(time.monotonic() - t0, 1))
+    return res
+
+
+def drc_lvs_tables(res: dict, title: str = "") -> tuple[list, list]:
+    """The report's DRC and LVS tables (and the density note) from ``route_and_sign_off``'s result."""
+    out, notes = [], []
+    if "drc" in res:
+        drc = res["drc"]
+        out.append((f"DRC of the merged GDS{title}", ["deck", "errors", "rules"],
+                    [["Magic drc(full), flattened", drc["magic"],
+                      ", ".join(f"{k}: {v}" for k, v in drc["magic_rules"].items()) or "-"],
+                     ["KLayout sky130A_mr.drc (" + ", ".join(kdrc.GROUPS) + ") and met_min_ca_density.lydrc",
+                      drc["klayout"], ", ".join(f"{k}: {v}" for k, v in drc["klayout_rules"].items()) or "-"]]))
+        notes.append(f"density{title} (clear area per layer, >= 0.4 required): "
+                     + (", ".join(res.get("density", [])) or "not reported"))
+    if "lvs" in res:
+        out.append((f"LVS{title}", ["layout", "schematic", "result", "detail"],
+                    [["Magic extraction of 6_final.gds", "flow netlist (write_verilog -include_pwr_gnd) + Hdl21 cells",
+                      res["lvs"]["status"], res["lvs"]["detail"] or "-"]]))
+    return out, notes
 
 
 # ---------------------------------------------------------------------------- main
@@ -431,134 +611,41 @@ def run(args) -> Report:
 
     # 1. platform and Liberty
     t0 = time.monotonic()
-    cells_by_name = {c.name: c for c in library.cells()}
-    have = lib_cells(lib_tt)
-    missing = sorted(n for n in used if n not in have)
-    stubs = [cells_by_name[n] for n in missing]
+    libs, missing, have = corner_libs(rep, used, Path(args.lib_dir), work)
     rep.result["stub_liberty"] = missing
-    for n in missing:
-        rep.add(n, "block.liberty_stub", "error",
-                f"no Liberty for {n} in {rel(lib_tt)}: the flow ran on a stub (function, scalar timing)")
-    libs = {"tt": merged_lib(lib_tt, stubs, work / "lib" / LIB_TT)}
-    for corner, name in STA_LIBS.items():
-        lib_c = Path(args.lib_dir) / name
-        if corner == "tt" or not lib_c.is_file():
-            continue
-        have_c = lib_cells(lib_c)
-        miss_c = sorted(n for n in used if n not in have_c)
-        for n in sorted(set(miss_c) - set(missing)):
-            rep.add(n, "block.liberty_stub", "error", f"no Liberty for {n} in {rel(lib_c)}: {corner} timing on a stub")
-        libs[corner] = merged_lib(lib_c, [cells_by_name[n] for n in miss_c], work / "lib" / name)
-    gen = work / "platform"
-    platgen = library.platform_generator()
-    platgen.generate(gen, gds_in, lef_in, [libs["tt"]])
-    n_in = platgen.power_pins_as_input(lef_in.read_text())
-    if n_in:
-        rep.add("-", "block.lef_power_direction", "warning",
-                f"{rel(lef_in)}: {n_in} power/ground pins are DIRECTION INPUT (the .mag ports say `inout`, which "
-                "Magic does not know: its class is `bidirectional`); OpenROAD then refuses buf_4 as a buffer "
-                "(ODB-1207, RSZ-3003). The flow's runtime LEF copy has them INOUT")
+    gen = platform(rep, gds_in, lef_in, libs["tt"], work)
     stage("platform (tech LEF, tracks, snapshots)", round(time.monotonic() - t0, 1))
 
-    # 2. the flow
-    fp = flow_paths(work)
-    if not args.skip_flow:
-        if fp["orfs"].exists():
-            shutil.rmtree(fp["orfs"])
-        rc, secs, log = run_flow(work, gen, args.cores, defs)
-        rep.result["flow_rc"] = rc
-        stage("ORFS flow (synth .. finish)", secs)
-        if rc != 0:
-            tail = log.read_text(errors="replace")[-1500:]
-            rep.add(DESIGN, "block.flow", "error", f"the flow failed (exit {rc}); see {rel(log)}: ...{tail[-600:]}")
-            return _finish(rep, times, t_all, fp, used)
-    final_gds = fp["results"] / "6_final.gds"
-    if not final_gds.is_file():
-        raise ToolError(f"{rel(final_gds)}: no merged GDS from the flow")
+    # 2.-5. flow, DRC, LVS, STA
+    d = pollen_block(work, defs)
+    res = route_and_sign_off(d, rep, libs, gen, args.cores, stage, skip_flow=args.skip_flow,
+                             stop_after=args.stop_after)
+    fp = res.pop("fp")
+    dens = res.pop("density", None)
+    rep.result.update(res)
+    if res.get("flow_rc"):
+        return _finish(rep, times, t_all, fp, used)
     rep.cells = len(used)
-    if args.stop_after == "flow":
-        return _finish(rep, times, t_all, fp, used)
-
-    # 3. DRC
-    drcdir = work / "drc"
-    t0 = time.monotonic()
-    m = magic_drc(final_gds, drcdir)
-    stage("Magic full DRC", round(time.monotonic() - t0, 1))
-    t0 = time.monotonic()
-    kv = kdrc.run(final_gds, DESIGN, drcdir / f"{DESIGN}.lyrdb")
-    stage("KLayout DRC (sky130A_mr.drc, all groups)", round(time.monotonic() - t0, 1))
-    t0 = time.monotonic()
-    dens, dens_log = density(final_gds, drcdir)
-    kv += dens
-    stage("KLayout density (met_min_ca_density.lydrc)", round(time.monotonic() - t0, 1))
-    rep.result["drc"] = {"magic": m.count, "magic_rules": m.why, "klayout": len(kv),
-                         "klayout_rules": {r: len([v for v in kv if v.rule == r]) for r in {v.rule for v in kv}}}
-    for why, n in sorted(m.why.items()):
-        where = m.boxes.get(why, [None])[0]
-        rep.add(DESIGN, "block.drc.magic", "error", f"Magic: {n} x {why}; first boxes {m.boxes.get(why, [])[:3]}",
-                where=where[:2] if where else None)
-    krules = {}
-    for v in kv:
-        krules.setdefault(v.rule, []).append(v)
-    for rule, vs in sorted(krules.items()):
-        rep.add(DESIGN, f"block.drc.klayout.{rule}", "error", f"KLayout: {len(vs)} x {rule} ({vs[0].description})",
-                where=vs[0].where)
-    rep.tables.append(("DRC of the merged GDS", ["deck", "errors", "rules"],
-                       [["Magic drc(full), flattened", m.count, ", ".join(f"{k}: {v}" for k, v in m.why.items()) or "-"],
-                        ["KLayout sky130A_mr.drc (" + ", ".join(kdrc.GROUPS) + ") and met_min_ca_density.lydrc",
-                         len(kv), ", ".join(f"{k}: {len(v)}" for k, v in krules.items()) or "-"]]))
-    rep.notes.append("density (clear area per layer, >= 0.4 required): " + (", ".join(dens_log) or "not reported"))
-    if args.stop_after == "drc":
-        return _finish(rep, times, t_all, fp, used)
-
-    # 4. LVS
-    lvsdir = work / "lvs"
-    lvsdir.mkdir(parents=True, exist_ok=True)
-    t0 = time.monotonic()
-    layout = extract_block(final_gds, lvsdir)
-    pg = write_pg_netlist(fp["results"], lvsdir)
-    placed = set(re.findall(r"^\s*(pollen_sc__\w+)\s", pg.read_text(), re.M))
-    cells_sp = schematic_spice(placed, lvsdir)
-    res = netgen_lvs(layout, cells_sp, pg, lvsdir)
-    stage("LVS (Magic extraction, netgen)", round(time.monotonic() - t0, 1))
-    rep.result["lvs"] = {"status": res.status, "detail": res.detail}
-    if not res.ok:
-        rep.add(DESIGN, "block.lvs", "error", f"netgen: {res.status}: {res.detail} (see {rel(lvsdir / 'lvs.out')})")
-    rep.tables.append(("LVS", ["layout", "schematic", "result", "detail"],
-                       [[f"Magic extraction of 6_final.gds", "flow netlist (write_verilog -include_pwr_gnd) + Hdl21 cells",
-                         res.status, res.detail or "-"]]))
-    inst = _instance_counts(pg)
-    rep.result["instances"] = inst
-    rep.tables.append(("Cells placed", ["cell", "instances", "Liberty"],
-                       [[n, k, "stub" if n in missing else ("views/lib" if n in have else "none (physical)")]
-                        for n, k in sorted(inst.items())]))
-    absent = sorted(c.name for c in library.cells() if c.name not in inst and c.name not in left_out)
-    if absent:
-        rep.add("-", "block.cells_unused", "error", "row cells not in the routed block: " + ", ".join(absent))
-    if args.stop_after == "lvs":
-        return _finish(rep, times, t_all, fp, used)
-
-    # 5. STA
-    stadir = work / "sta"
-    stadir.mkdir(parents=True, exist_ok=True)
-    t0 = time.monotonic()
-    spef = fp["results"] / "6_final.spef"
-    rows = []
-    for corner, lib in libs.items():
-        r = sta(lib, fp["results"] / "6_final.v", REPO / "block/constraint.sdc", spef if spef.exists() else None,
-                stadir, corner)
-        rep.result.setdefault("sta", {})[corner] = r
-        rows.append([corner, r["wns_setup"], r["tns_setup"], r["wns_hold"], r["domino_eval_slack"],
-                     r["domino_precharge_hold_slack"], len(r["max_slew_violations"]),
-                     len(r["max_capacitance_violations"]),
-                     "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"])
-        sta_findings(rep, r, f"{rel(stadir)}/sta_{corner}.txt")
-    stage(f"OpenSTA ({', '.join(libs)})", round(time.monotonic() - t0, 1))
-    period = clock_period_ns(REPO / "block/constraint.sdc")
-    rep.tables.append((f"Timing (OpenSTA, clk {period} ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
-                                                      "u_d1 X rise, setup slack", "u_d1 X fall (precharge), hold slack",
-                                                      "max slew violations", "max cap violations",
-                                                      "parasitics"], rows))
+    tables, notes = drc_lvs_tables(dict(res, density=dens or []))
+    rep.tables += tables
+    rep.notes += notes
+    if "instances" in res:
+        inst = res["instances"]
+        rep.tables.append(("Cells placed", ["cell", "instances", "Liberty"],
+                           [[n, k, "stub" if n in missing else ("views/lib" if n in have else "none (physical)")]
+                            for n, k in sorted(inst.items())]))
+        absent = sorted(c.name for c in library.cells() if c.name not in inst and c.name not in left_out)
+        if absent:
+            rep.add("-", "block.cells_unused", "error", "row cells not in the routed block: " + ", ".join(absent))
+    if "sta" in res:
+        rows = [[corner, r["wns_setup"], r["tns_setup"], r["wns_hold"], r["domino_eval_slack"],
+                 r["domino_precharge_hold_slack"], len(r["max_slew_violations"]), len(r["max_capacitance_violations"]),
+                 "6_final.spef (OpenRCX)" if r["spef"] else "none (ideal wires)"] for corner, r in res["sta"].items()]
+        period = clock_period_ns(REPO / "block/constraint.sdc")
+        rep.tables.append((f"Timing (OpenSTA, clk {period} ns)", ["corner", "WNS setup (ns)", "TNS setup", "WNS hold (ns)",
+                                                          "u_d1 X rise, setup slack", "u_d1 X fall (precharge), hold slack",
+                                                          "max slew violations", "max cap violations",
+                                                          "parasitics"], rows))
     return _finish(rep, times, t_all, fp, used)
 
 
