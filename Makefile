@@ -49,6 +49,7 @@ audit: setup
 	$(MAKE) --no-print-directory views || status=1; \
 	$(MAKE) --no-print-directory block || status=1; \
 	$(MAKE) --no-print-directory adder-kit || status=1; \
+	$(MAKE) --no-print-directory adder || status=1; \
 	$(AUDIT) targets --record make_audit $$(( $$(date +%s) - start )) --cores $(JOBS) || true; \
 	exit $$status
 
@@ -177,3 +178,18 @@ block: setup
 	$(AUDIT) signoff --skip-pex --skip-array --jobs $(BLOCK_CORES) --out build/reports-block || \
 	  echo "make block: the sign-off build has findings (build/reports-block/summary.md); going on"
 	$(AUDIT) block --cores $(BLOCK_CORES)
+
+# The paper's three domino adders (issue 16): the library's sign-off build (as `make block`), then
+# `pollen-audit adder`: each style (lvt, dvt, sleep) of pollen_audit/flow/adder_domino.py through ORFS on
+# platform/pollen_sc (block/adder/domino.mk, domino.sdc) at ADDER_DOMINO_PERIOD ns, Magic and KLayout DRC, netgen
+# LVS, OpenSTA at tt/ss/ff, the routed netlists' function test (all 2^16 pairs) and the sleep adder's sleep/wake
+# sequence; the periods of ADDER_DOMINO_SWEEP routed and timed only (the 0.1 ns step below, which must fail) ->
+# reports/adder.md and .json (work folders in build/adder; one flow at a time on 2 cores). The measurements of
+# the extracted adders are composed in from build/adder/measure.json when their step has written it.
+ADDER_DOMINO_PERIOD ?= 5.2
+ADDER_DOMINO_SWEEP ?= 5.1
+.PHONY: adder
+adder: setup
+	$(AUDIT) signoff --skip-pex --skip-array --jobs 2 --out build/reports-block || \
+	  echo "make adder: the sign-off build has findings (build/reports-block/summary.md); going on"
+	$(AUDIT) adder --period $(ADDER_DOMINO_PERIOD) --also $(ADDER_DOMINO_SWEEP) --cores 2

@@ -33,6 +33,7 @@ CHECKS = {
     "margins": "flow.margins",           # sleep-switch domino margins, one ngspice process
     "block": "flow.block",               # routed block through ORFS on platform/pollen_sc, DRC, LVS, STA
     "adder-kit": "flow.adder",           # the paper's 8-bit adder as the kit's static adder (ORFS on hs, hd), measured
+    "adder": "flow.adder_route",         # the paper's three domino adders routed on our platform, signed off, timed, tested
     "targets": "flow.targets",           # the figures we aim at; unmet ones -> TARGETS.md
 }
 

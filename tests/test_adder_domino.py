@@ -42,12 +42,18 @@ def test_a_carry_from_the_wrong_group_fails(tmp_path):
 
 
 def test_three_styles_have_one_shape():
-    """Same instance names and nets; only domino and delay cell names differ, and the sleep adder adds its SLEEP
-    control (one flop, a NAND2, an inverter and a buffer) and the SLEEP pins of the P, G and S gates."""
+    """Same instance names and nets; only domino and delay cell names differ, the sleep adder adds its SLEEP
+    control (one flop, a NAND2, an inverter and a buffer) and the SLEEP pins of the P, G and S gates, and the
+    low-Vt adder its third delay element (its low-Vt elements are faster than its carry network otherwise)."""
     def shape(style):
         insts = re.findall(r"^\s+pollen_sc__(\w+) (\w+) \((.*)\);", AD.netlist(style), re.M)
         return {i: re.sub(r",?\s*\.SLEEP\(sleep\)", "", conn) for _, i, conn in insts}
     lvt, dvt, slp = shape("lvt"), shape("dvt"), shape("sleep")
+    more = {f"u_dly{k}" for k in range(AD.DELAY_STAGES + 1, AD.LVT_DELAY_STAGES + 1)}
+    assert set(lvt) - set(dvt) == more and len(more) == 1
+    for k in more:
+        del lvt[k]
+    lvt["u_clks"] = lvt["u_clks"].replace(f"clk_d{AD.LVT_DELAY_STAGES}", f"clk_d{AD.DELAY_STAGES}")
     assert lvt == dvt
     extra = set(slp) - set(lvt)
     assert extra == {"u_sleepand", "u_sleepinv", "u_sleep", "u_sleepbuf"}

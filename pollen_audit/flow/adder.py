@@ -458,12 +458,14 @@ def add_arguments(p) -> None:
     p.add_argument("--stem", default="adder_kit", help="report name (default adder_kit)")
 
 
-def _also(items: list[str], platforms: list[str]) -> list[tuple[str, float]]:
+def _also(items: list[str], platforms: list[str], valid=PLATFORMS) -> list[tuple[str, float]]:
+    """``--also`` items ``[NAME:]NS`` as (name, period) pairs: a bare period for each of ``platforms``, a name
+    from ``valid`` (the kit's platforms, or the domino adders' styles) for that one alone."""
     out = []
     for it in items:
         plat, _, ns = it.rpartition(":")
-        if plat and plat not in PLATFORMS:
-            raise BadInput(f"--also {it}: {plat} is not one of {', '.join(PLATFORMS)}")
+        if plat and plat not in valid:
+            raise BadInput(f"--also {it}: {plat} is not one of {', '.join(valid)}")
         try:
             out += [(q, float(ns)) for q in ([plat] if plat else platforms)]
         except ValueError:

@@ -9,15 +9,16 @@ our library's cells, for ``style`` in ``STYLES``:
   puts no switch there), dual-Vt delay elements, and the SLEEP net.
 
 The three share every instance name, every net and every static cell; only the domino and delay cells'
-names change (and the sleep adder has its SLEEP flop, its AND and its buffer, and SLEEP pins): the shapes
-are the same by construction, as in the paper. The design (logic, Sklansky carry network, clock phases,
-sleep order) is written down in ``block/adder/README.md``; in brief:
+names change (and the sleep adder has its SLEEP flop, its AND and its buffer, and SLEEP pins; the low-Vt adder
+a third delay element, ``LVT_DELAY_STAGES``): the shapes are the same by construction, as in the paper. The
+design (logic, Sklansky carry network, clock phases, sleep order) is written down in ``block/adder/README.md``;
+in brief:
 
 - ports ``clk, idle, a[7:0], b[7:0] -> s[7:0], cout``: the reference's (``block/adder/adder8.v``) plus
   ``idle``, the request to stop (held 0 by the function test, ``ADDER_TIE0``); two rising edges of latency;
 - launch flops on ``clk``; the domino clock ``clk_pg = NAND2(clk, run)`` evaluates while ``clk`` is low;
   ``run`` falls (the clock gated high) one ``clk`` fall after ``idle`` is seen; ``clk_s`` is ``clk_pg``
-  through ``DELAY_STAGES`` delay elements and clocks the sum gates; capture flops on the next ``clk`` rise;
+  through the style's delay elements (``Style.delay_stages``) and clocks the sum gates; capture flops on the next ``clk`` rise;
 - the sleep adder's SLEEP rises at the ``clk`` fall after ``run`` fell (one period after the clock was gated,
   so the gated edge has reached the last stage) and falls at the ``clk`` fall where ``run`` rises again,
   half a period before the domino clock's next precharge edge.
@@ -30,6 +31,10 @@ from pathlib import Path
 PREFIX = "pollen_sc__"
 BITS = 8
 DELAY_STAGES = 2          # delay elements between clk_pg and clk_s (README: two cover the carry network at tt)
+# ... but three in the low-Vt adder: its two low-Vt elements (0.34 ns each at tt against 0.55 for dly_1) fall short
+# of its carry network: OpenSTA's check that the S gates' inverted inputs fall before CLK_S rises, a zero-cycle
+# check that no clock period changes, fails by 0.04 ns at tt and 0.06 ns at ff before routing (block/adder/README.md)
+LVT_DELAY_STAGES = 3
 TOP = "adder8"
 
 
@@ -44,6 +49,7 @@ class Style:
     s: str          # S_i = P_i ^ C_i            (S block, AO22)
     dly: str        # clock delay element
     sleep: bool     # SLEEP pins on the P, G and S gates
+    delay_stages: int = DELAY_STAGES    # delay elements between clk_pg and clk_s
 
     @property
     def module(self) -> str:
@@ -51,7 +57,8 @@ class Style:
 
 
 STYLES = {
-    "lvt": Style("lvt", "dand2_1_lvt", "dao22_1_lvt", "dao21_1_lvt", "dand2_1_lvt", "dao22_1_lvt", "dly_1_lvt", False),
+    "lvt": Style("lvt", "dand2_1_lvt", "dao22_1_lvt", "dao21_1_lvt", "dand2_1_lvt", "dao22_1_lvt", "dly_1_lvt", False,
+                 LVT_DELAY_STAGES),
     "dvt": Style("dvt", "dand2_1_dvt", "dao22_1_dvt", "dao21_1_dvt", "dand2_1_dvt", "dao22_1_dvt", "dly_1", False),
     "sleep": Style("sleep", "dand2_1", "dao22_1", "dao21_1_dvt", "dand2_1_dvt", "dao22_1", "dly_1", True),
 }
@@ -102,7 +109,7 @@ def netlist(style: str) -> str:
 
     n = BITS
     wires += [f"wire [{n - 1}:0] ra, rb, ra_n, rb_n;", "wire clk_n, q_idle, run, clk_pg_raw, clk_pg, clk_c;",
-              "wire " + ", ".join(f"clk_d{k}" for k in range(1, DELAY_STAGES + 1)) + ", clk_s;"]
+              "wire " + ", ".join(f"clk_d{k}" for k in range(1, st.delay_stages + 1)) + ", clk_s;"]
     lines.append("  // ---------------------------------------------------------------- clock gate and control")
     cell(INV, "u_clkn", A="clk", Y="clk_n")
     cell(FLOP, "u_idle", CLK="clk_n", D="idle", RESET_B="1'b1", Q="q_idle")
@@ -111,7 +118,7 @@ def netlist(style: str) -> str:
     cell(CLKBUF, "u_clkpg", A="clk_pg_raw", X="clk_pg")      # the PG block's clock pins
     cell(CLKBUF, "u_clkc", A="clk_pg_raw", X="clk_c")        # the C block's clock pins and the delay chain
     prev = "clk_c"
-    for k in range(1, DELAY_STAGES + 1):
+    for k in range(1, st.delay_stages + 1):
         cell(st.dly, f"u_dly{k}", A=prev, X=f"clk_d{k}")
         prev = f"clk_d{k}"
     cell(CLKBUF, "u_clks", A=prev, X="clk_s")                # the S block's clock pins

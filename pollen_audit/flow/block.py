@@ -479,12 +479,13 @@ def platform(rep: Report, gds_in: Path, lef_in: Path, lib_tt: Path, work: Path) 
 
 
 def route_and_sign_off(d: Design, rep: Report, libs: dict, gen: Path, cores: int, stage, *, skip_flow: bool = False,
-                       stop_after: str | None = None, sta_extra: str = BLOCK_STA_EXTRA) -> dict:
+                       stop_after: str | None = None, sta_extra: str = BLOCK_STA_EXTRA, physical: bool = True) -> dict:
     """The flow, Magic and KLayout DRC (with density), netgen LVS and OpenSTA at every corner of ``libs`` for
-    design ``d``: findings go to ``rep`` (rules ``<d.rule>.flow``, ``.drc.*``, ``.lvs``, ``.sta.*``), the DRC and
-    ``stage(name, seconds)`` records each step. Returns what was found: flow_rc, drc, lvs,
-    density, instances, sta {corner: ...}, and the flow's paths (fp); a step that did not run leaves its key
-    out (``drc_lvs_tables`` gives the DRC and LVS tables of the report)."""
+    design ``d``: findings go to ``rep`` (rules ``<d.rule>.flow``, ``.drc.*``, ``.lvs``, ``.sta.*``);
+    ``stage(name, seconds)`` records each step. Returns what was found: flow_rc, drc, lvs, density, instances,
+    sta {corner: ...}, and the flow's paths (fp); a step that did not run leaves its key out
+    (``drc_lvs_tables`` gives the DRC and LVS tables of the report). ``physical=False``: no DRC and LVS (a
+    clock sweep's runs, routed and timed only)."""
     top, rule = d.name, d.rule
     fp = flow_paths(d.work, top)
     res = {"fp": fp}
@@ -504,50 +505,51 @@ def route_and_sign_off(d: Design, rep: Report, libs: dict, gen: Path, cores: int
     if stop_after == "flow":
         return res
 
-    # DRC
-    drcdir = d.work / "drc"
-    t0 = time.monotonic()
-    m = magic_drc(final_gds, drcdir, top)
-    stage("Magic full DRC", round(time.monotonic() - t0, 1))
-    t0 = time.monotonic()
-    kv = kdrc.run(final_gds, top, drcdir / f"{top}.lyrdb")
-    stage("KLayout DRC (sky130A_mr.drc, all groups)", round(time.monotonic() - t0, 1))
-    t0 = time.monotonic()
-    dens, dens_log = density(final_gds, drcdir, top)
-    kv += dens
-    stage("KLayout density (met_min_ca_density.lydrc)", round(time.monotonic() - t0, 1))
-    res["drc"] = {"magic": m.count, "magic_rules": m.why, "klayout": len(kv),
-                  "klayout_rules": {r: len([v for v in kv if v.rule == r]) for r in {v.rule for v in kv}}}
-    res["density"] = dens_log
-    for why, n in sorted(m.why.items()):
-        where = m.boxes.get(why, [None])[0]
-        rep.add(top, f"{rule}.drc.magic", "error", f"Magic: {n} x {why}; first boxes {m.boxes.get(why, [])[:3]}",
-                where=where[:2] if where else None)
-    krules = {}
-    for v in kv:
-        krules.setdefault(v.rule, []).append(v)
-    for kr, vs in sorted(krules.items()):
-        rep.add(top, f"{rule}.drc.klayout.{kr}", "error", f"KLayout: {len(vs)} x {kr} ({vs[0].description})",
-                where=vs[0].where)
-    if stop_after == "drc":
-        return res
+    if physical:
+        # DRC
+        drcdir = d.work / "drc"
+        t0 = time.monotonic()
+        m = magic_drc(final_gds, drcdir, top)
+        stage("Magic full DRC", round(time.monotonic() - t0, 1))
+        t0 = time.monotonic()
+        kv = kdrc.run(final_gds, top, drcdir / f"{top}.lyrdb")
+        stage("KLayout DRC (sky130A_mr.drc, all groups)", round(time.monotonic() - t0, 1))
+        t0 = time.monotonic()
+        dens, dens_log = density(final_gds, drcdir, top)
+        kv += dens
+        stage("KLayout density (met_min_ca_density.lydrc)", round(time.monotonic() - t0, 1))
+        res["drc"] = {"magic": m.count, "magic_rules": m.why, "klayout": len(kv),
+                      "klayout_rules": {r: len([v for v in kv if v.rule == r]) for r in {v.rule for v in kv}}}
+        res["density"] = dens_log
+        for why, n in sorted(m.why.items()):
+            where = m.boxes.get(why, [None])[0]
+            rep.add(top, f"{rule}.drc.magic", "error", f"Magic: {n} x {why}; first boxes {m.boxes.get(why, [])[:3]}",
+                    where=where[:2] if where else None)
+        krules = {}
+        for v in kv:
+            krules.setdefault(v.rule, []).append(v)
+        for kr, vs in sorted(krules.items()):
+            rep.add(top, f"{rule}.drc.klayout.{kr}", "error", f"KLayout: {len(vs)} x {kr} ({vs[0].description})",
+                    where=vs[0].where)
+        if stop_after == "drc":
+            return res
 
-    # LVS
-    lvsdir = d.work / "lvs"
-    lvsdir.mkdir(parents=True, exist_ok=True)
-    t0 = time.monotonic()
-    layout = extract_block(final_gds, lvsdir, top)
-    pg = write_pg_netlist(fp["results"], lvsdir, top)
-    placed = set(re.findall(r"^\s*(pollen_sc__\w+)\s", pg.read_text(), re.M))
-    cells_sp = schematic_spice(placed, lvsdir)
-    lv = netgen_lvs(layout, cells_sp, pg, lvsdir, top)
-    stage("LVS (Magic extraction, netgen)", round(time.monotonic() - t0, 1))
-    res["lvs"] = {"status": lv.status, "detail": lv.detail}
-    if not lv.ok:
-        rep.add(top, f"{rule}.lvs", "error", f"netgen: {lv.status}: {lv.detail} (see {rel(lvsdir / 'lvs.out')})")
-    res["instances"] = _instance_counts(pg)
-    if stop_after == "lvs":
-        return res
+        # LVS
+        lvsdir = d.work / "lvs"
+        lvsdir.mkdir(parents=True, exist_ok=True)
+        t0 = time.monotonic()
+        layout = extract_block(final_gds, lvsdir, top)
+        pg = write_pg_netlist(fp["results"], lvsdir, top)
+        placed = set(re.findall(r"^\s*(pollen_sc__\w+)\s", pg.read_text(), re.M))
+        cells_sp = schematic_spice(placed, lvsdir)
+        lv = netgen_lvs(layout, cells_sp, pg, lvsdir, top)
+        stage("LVS (Magic extraction, netgen)", round(time.monotonic() - t0, 1))
+        res["lvs"] = {"status": lv.status, "detail": lv.detail}
+        if not lv.ok:
+            rep.add(top, f"{rule}.lvs", "error", f"netgen: {lv.status}: {lv.detail} (see {rel(lvsdir / 'lvs.out')})")
+        res["instances"] = _instance_counts(pg)
+        if stop_after == "lvs":
+            return res
 
     # STA
     stadir = d.work / "sta"
