@@ -12,6 +12,7 @@ that they are compared with.
 | `adder8.v` | the reference: Verilog `+` between launch and capture flops, ports `clk, a[7:0], b[7:0] -> s[7:0], cout`; the kit's static adder is this file synthesized |
 | `adder_tb.v` | the function test bench: any netlist of `adder8` against the reference for a list of input pairs (all 2^16 in the exhaustive test), optional VCD |
 | `kit.mk`, `kit.sdc` | the kit's static adder through ORFS on sky130hs and sky130hd (`make adder-kit`, `reports/adder_kit.md`) |
+| `domino.mk`, `domino.sdc`, `domino_keep.tcl` | the three domino adders (`pollen_audit/flow/adder_domino.py`) through ORFS on our platform, their constraints, and the flow hook that keeps the resizer off the domino gates (`make adder`, `pollen-audit adder`, `reports/adder.md`) |
 
 ## What the paper fixes
 
@@ -70,7 +71,8 @@ For bit i (0..7), with no carry-in (the reference has none):
   own style): the S gates start evaluating only after the latest carry and its inverter have settled,
   because their inverted inputs fall during the evaluation (that is what clock delay is for here).
 - Capture: the sums and `cout` are sampled at the next `clk` rise (the PG block's precharge). Evaluation
-  window: `T/2 >= t(CLK_PG->P/G) + 3 t(AO21) + t(inv) [= delay chain, with margin] + t(S) + t(setup)`. From
+  window: `T/2 >= t(CLK_PG->P/G) + 3 t(AO21) + t(inv) [= delay chain, with margin] + t(S) + t(setup)` (this
+  estimate leaves out the clock gate and its buffers before `CLK_S`; the routed numbers: "Routed" below). From
   the committed tt Liberty at the typical point (`views/verilog/pollen_sc.v`'s specify values: dao22_1
   CLK->X 0.19-0.22 ns, dao21_1_dvt A->X 0.18, inv_1 0.06, dffr_1 setup 0.19) that is about 1.2 ns before wires and
   fan-out: a clock near 2.5 ns (400 MHz) at tt, not the paper's 1 GHz in 0.18 um. The routed STA decides.
@@ -91,7 +93,7 @@ For bit i (0..7), with no carry-in (the reference has none):
   pfets are low-Vt, `dly_1`'s evaluate-edge pfets are `pfet_01v8`: Magic's lvtn.9 keeps LVTN 0.74 um from
   HVTP). Two elements are then 1.1 ns in the dual-Vt adders and 0.68 ns in the low-Vt one, whose gates are
   faster too; the same chain length keeps the three netlists alike, STA says whether the low-Vt adder
-  needs a third.
+  needs a third. It does ("Routed" below): the low-Vt adder has three.
 
 ### Cells
 
@@ -120,37 +122,79 @@ Our domino models make X = x for SLEEP = 1 with CLK = 0 (the precharge pMOS woul
 so every SLEEP pin must rise after its own cell's CLK has risen and fall before that CLK falls. The sleep
 controller (on the free-running `clk`) orders it as the paper does: `run` falls (the clock gate holds
 `CLK_PG`, and so `CLK_S`, high from that evaluation on); one cycle later SLEEP rises; on wake-up SLEEP falls
-one cycle before `run` rises. `run`'s flop is clocked by `~clk` so that `run` changes while `clk` is low and
-the NAND2 output is high anyway (no glitch).
+at the `clk` fall where `run` rises, half a period before the first precharge (the next `clk` rise). `run`'s
+flop is clocked by `~clk` so that `run` changes while `clk` is low and the NAND2 output is high anyway (no
+glitch).
 
-The SDC states each stage's clock and checks every SLEEP pin against the CLK pin of its own cell. One
-generated clock (`CLK_PG`, the inverse of `clk` through the gate) propagates through the delay chain, so each
-CLK pin has its own latency (`CLK_S` pins later than `CLK_PG` pins); the clock stops at the domino outputs
-(`set_sense -stop_propagation`, as `block/constraint.sdc`):
+### The SDC (`domino.sdc`, tested in OpenSTA 3.1)
 
-```
-foreach_in_collection slp [get_pins -hierarchical */SLEEP] {     ;# every sleep-switch gate, each with its own CLK
-  set c [get_full_name [get_cells -of_objects $slp]]
-  set_data_check -rise_from [get_pins $c/CLK] -rise_to $slp -hold  $sleep_margin   ;# rises after CLK rose
-  set_data_check -fall_from [get_pins $c/CLK] -fall_to $slp -setup $sleep_margin   ;# falls before CLK falls
-}
-# the inverted inputs of an XOR gate (A2, B1 of (P & ~C) | (~P & C), and of (A & ~B) | (~A & B) in the P gates)
-# may fall only while its CLK is low: before CLK_S rises for an S gate, before CLK_PG rises for a P gate
-foreach s [concat $sum_gates $p_gates] {
-  set_data_check -rise_from [get_pins $s/CLK] -fall_to [get_pins "$s/A2 $s/B1"] -setup $margin
-}
-```
+The period is `ADDER_CLK_PERIOD` from the environment (`pollen-audit adder --period`), else the file's default.
 
-(`-from` names the reference pin and `-to` the checked one: `-setup` wants the checked edge before the
-reference edge, `-hold` after it. To be run in OpenSTA on the first netlist: the syntax above is the plan,
-not yet a tested file.)
+- Clocks: `clk` on the port; `clk_pg` a generated clock on `u_clkgate/Y` (`-source [get_ports clk] -combinational
+  -invert`), `clk_s` one on `u_clks/X` (`-source [get_pins u_clkgate/Y] -combinational`), all propagated, so each
+  CLK pin has its own latency (the `CLK_S` pins the delay chain's). `-combinational` matters: without it OpenSTA
+  traced `clk_pg`'s source latency through the `run` flop (`u_idle` CLK->Q, `u_run`, the NAND's B pin).
+- The clock stops at the domino outputs (`set_sense -type clock -stop_propagation`, as `block/constraint.sdc`): a
+  domino output is data launched by its gate's clock. 20 % of the period as input and output delay, and the
+  paper's 10 fF on each output port (`set_load 0.010`), as `kit.sdc`.
+- SLEEP of every sleep gate against its own gate's CLK: `set_data_check -rise_from CLK -rise_to SLEEP -hold` (rises
+  after CLK rose) and `-fall_from CLK -fall_to SLEEP -setup` (falls before CLK falls), 0.05 ns margin.
+- The XOR gates' inverted inputs (A2, B1 of the P and S AO22 gates) against their CLK: `set_data_check -rise_from
+  CLK -fall_to A2|B1 -setup` (fall before CLK rises), 0.05 ns margin.
 
-With the clock running these checks pair SLEEP with the same cycle's edges, which is stricter than the
-sequence above (SLEEP moves only while the clock is gated): if a SLEEP flop clocked by `CLK_S` (SLEEP
-then rises after the last stage's edge by construction) cannot also fall before the first `CLK_PG` fall
-(`T/2 >= delay chain + clock-to-Q + SLEEP buffer`), the one-cycle separation is stated as a multicycle on
-those paths and the order is proved by the gate-level simulation of a sleep/wake sequence instead. STA
-reports every check at every corner with Liberty.
+What OpenSTA cannot take as the sketch had it, and the form used: `foreach_in_collection` and
+`sizeof_collection` do not exist (a collection is a Tcl list: `foreach`, `llength`), `-hierarchical` is not
+needed (the netlist is flat), and `set_data_check -to` takes one pin (a loop over A2 and B1).
+
+Which edges a data check pairs (OpenSTA's `CycleAccting`, checked on the reports): data checks are **zero-cycle**.
+The setup check is against the reference edge at or before the launch edge, the hold check against the one a
+period before that. So:
+
+- XOR inputs of the S gates: `~P`, `~C` come from gates that `clk_pg` launches at the same `clk` fall as the S
+  gate's own `CLK_S` rise: the zero-cycle default is the check wanted. Paths from the flops (launched on a `clk`
+  rise, e.g. into the P gates) are checked against the `CLK` rise of the `clk` fall after them:
+  `set_multicycle_path 1 -setup -from [get_clocks clk]` on those pins.
+- SLEEP fall (wake-up): SLEEP falls at a `clk` fall, the gate's CLK falls (precharge) at the next `clk` rise:
+  `set_multicycle_path 1 -setup -fall_to` the SLEEP pins (the default would compare with the CLK fall before).
+- SLEEP rise (sleep entry): the default hold pairing is already the CLK rise a period before SLEEP's. The SDC
+  makes it the same `clk` fall's CLK rise for every gate (`set_multicycle_path -1 -hold -rise_to` the SLEEP
+  pins: SLEEP may never rise before the CLK rise of its own cycle), except the S gates (`set_multicycle_path 0
+  -hold -rise_to u_s*/SLEEP`, back to the period before): under a running clock their `CLK_S` rises a delay
+  chain after the `clk` fall, later than SLEEP (u_sleep's clock-to-Q and the SLEEP buffer), so the same-cycle
+  check fails (by about 0.8 ns at tt; `tests/test_adder_route.py` checks that it does). It is not a real
+  hazard: SLEEP moves only while the clock is gated. It rises at the `clk` fall one period after `run` fell,
+  i.e. one period after the last `CLK_S` rise, which is what the S gates' check states; that order is the
+  generator's logic (u_sleep's D is `q_idle & idle`), which STA cannot see, and the gate-level sleep/wake
+  simulation of the routed netlist proves it (`pollen-audit adder`, and a SLEEP raised one cycle early, straight
+  from `q_idle`, puts x on the outputs: caught).
+- OpenSTA warns `'u_s1/SLEEP' is not a valid endpoint` for these multicycles (the pins carry no Liberty timing
+  check), and applies them all the same: the reports show the edges move.
+
+### Routed (`pollen-audit adder`, `make adder`; results in `reports/adder.md`)
+
+`block/adder/domino.mk` runs each style through ORFS on our platform with the shared settings of
+`block/structural.mk` (as pollen_block), then the same sign-off as pollen_block (`block.route_and_sign_off`),
+the routed netlist's function test on all 2^16 pairs in random order, and the sleep adder's sleep/wake sequence.
+What routing taught:
+
+- The resizer's pin swap took a domino gate's CLK for a data input (the Liberty function `(A & B) & CLK` is
+  symmetric in them): the first routed sleep adder had `u_g0` with CLK on `ra[0]` and A on `clk_pg`. DRC, LVS
+  (against the flow's own netlist) and STA passed it, and so did the function test with the pairs in counting
+  order (bit 0 of `a` toggles every cycle and precharges the gate); in random order 5,449 of 65,536 sums were
+  wrong. So: `SKIP_PIN_SWAP`, `SKIP_GATE_CLONING`, `SKIP_VT_SWAP`, `SKIP_CRIT_VT_SWAP`, `SKIP_BUFFER_REMOVAL`;
+  floorplan.tcl's own move sequence loses `swap`, `vt_swap` and `unbuffer` (`domino_keep.tcl`); every domino and
+  delay cell of the other styles is dont_use, so no sizing move can turn a `_dvt` gate into its `_lvt` twin; the
+  function test takes the pairs in random order; and `pollen-audit adder` checks that every domino gate and delay
+  element keeps its cell and its CLK and SLEEP nets (`adder.shape`). (`set_dont_touch` on the gates was tried
+  first: it stops `global_connect` from connecting their power pins, LVS then fails, and the resizer's buffer
+  moves on a clock net stop the flow with ODB-0370.)
+- The low-Vt adder needs a third delay element: with two, the S gates' XOR check fails by 0.04 ns (tt) and 0.06
+  ns (ff) before routing, a zero-cycle check that no clock period changes. `adder_domino.LVT_DELAY_STAGES = 3`;
+  the dual-Vt and sleep adders keep two (with a third they would be slower by about two element delays at ss).
+  This is the one difference of shape between the three netlists besides the sleep adder's SLEEP control.
+- The evaluation window is `T/2 >= t(clk -> CLK_S) + t(S CLK->X) + t(setup)`, with the delay chain in
+  `t(clk -> CLK_S)` no shorter than `t(CLK_PG -> P/G) + 3 t(AO21) + t(inv)` (the XOR check): the S gates evaluate
+  only after the chain, so the period is about twice the clock gate, chain, S gate and setup at the slow corner.
 
 ### The six leakage vectors (the paper's Table I is missing)
 
