@@ -183,11 +183,13 @@ block: setup
 # `pollen-audit adder`: each style (lvt, dvt, sleep) of pollen_audit/flow/adder_domino.py through ORFS on
 # platform/pollen_sc (block/adder/domino.mk, domino.sdc) at ADDER_DOMINO_PERIOD ns, Magic and KLayout DRC, netgen
 # LVS, OpenSTA at tt/ss/ff, the routed netlists' function test (all 2^16 pairs) and the sleep adder's sleep/wake
-# sequence; the periods of ADDER_DOMINO_SWEEP routed and timed only (the 0.1 ns step below, which must fail) ->
-# reports/adder.md and .json (work folders in build/adder; one flow at a time on 2 cores). The measurements of
-# the extracted adders are composed in from build/adder/measure.json when their step has written it.
+# sequence; the periods of ADDER_DOMINO_SWEEP ([style:]ns) routed and timed only -> reports/adder.md and .json
+# (work folders in build/adder; one flow at a time on 2 cores). 5.2 ns is the fastest period (0.1 ns steps) at
+# which all three close (the sleep adder's own fastest; 5.1 fails at ss); the sweep shows each style's fastest and
+# the step below it that fails. The measurements of the extracted adders are composed in from
+# build/adder/measure.json when their step has written it.
 ADDER_DOMINO_PERIOD ?= 5.2
-ADDER_DOMINO_SWEEP ?= 5.1
+ADDER_DOMINO_SWEEP ?= sleep:5.1 lvt:4.9 lvt:4.8 lvt:4.7 dvt:4.7 dvt:4.6 dvt:4.5 dvt:4.4
 .PHONY: adder
 adder: setup
 	$(AUDIT) signoff --skip-pex --skip-array --jobs 2 --out build/reports-block || \

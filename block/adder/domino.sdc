@@ -1,7 +1,7 @@
 # The paper's domino adders (issue 16), any style: adder8_lvt, adder8_dvt, adder8_sleep from
 # pollen_audit/flow/adder_domino.py. The period is ADDER_CLK_PERIOD (ns) when the environment sets it
 # (`pollen-audit adder --period`), else the default below. Why each constraint: block/adder/README.md, "The SDC".
-set clk_period 3.0
+set clk_period 5.2
 if {[info exists ::env(ADDER_CLK_PERIOD)]} { set clk_period $::env(ADDER_CLK_PERIOD) }
 # margins of the domino checks (ns): SLEEP against its own gate's CLK, an XOR gate's inverted inputs against CLK
 set sleep_margin 0.05

@@ -301,12 +301,12 @@ def compose(rep: Report, results: list, period: float, corners: list[str], measu
     col = lambda f: [f(r) for r in ok]
     hdr = ["", *[f"{r['style']} ({r['module']})" for r in ok]]
     sweep = [r for r in results if not r.get("flow_rc") and "sta" in r]
-    fastest = {s: min((r["period_ns"] for r in sweep if r["style"] == s and r["closes"]), default=None)
-               for s in AD.STYLES}
+    fastest = {s: fastest_closing([r for r in sweep if r["style"] == s]) for s in AD.STYLES}
     rows = [
         ["clock period (ns) / frequency (MHz)", *col(lambda r: f"{r['period_ns']:g} / {1e3 / r['period_ns']:.0f}")],
         ["closes at every corner (setup, hold, data checks, slew, cap)", *col(lambda r: "yes" if r["closes"] else "no")],
-        ["fastest routed period that closed (ns, this run's sweep)", *col(lambda r: fastest[r["style"]] or "-")],
+        ["fastest period that closed, 0.1 ns steps (each routed; this run's sweep)",
+         *col(lambda r: fastest[r["style"]])],
         ["core area (um2)", *col(lambda r: f"{r['area']['core_area_um2']:.1f}")],
         ["cell area (um2, without fill and tap cells)", *col(lambda r: f"{r['area']['logic_area_um2']:.1f}")],
         ["cells (without fill and tap cells)", *col(lambda r: r["area"]["logic_count"])],
@@ -364,6 +364,15 @@ def compose(rep: Report, results: list, period: float, corners: list[str], measu
         "The clock sweep routes each faster period again (the flow sizes and places for the period it is given); a "
         "period is reported as the fastest when it closes and the next 0.1 ns step down does not.",
     ]
+
+
+def fastest_closing(runs: list) -> str:
+    """The fastest period of ``runs`` (one style, each routed) that closed, and the one below it that did not."""
+    ok = sorted(r["period_ns"] for r in runs if r["closes"])
+    if not ok:
+        return "none closed"
+    below = [r["period_ns"] for r in runs if not r["closes"] and r["period_ns"] < ok[0]]
+    return f"{ok[0]:g} ns" + (f" ({max(below):g} ns does not close)" if below else " (nothing faster routed)")
 
 
 def _section(r: dict, corner: str, key: str) -> str:
