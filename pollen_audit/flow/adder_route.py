@@ -318,6 +318,7 @@ def compose(rep: Report, results: list, period: float, corners: list[str], measu
         rows.append([f"{c}: setup WNS / hold WNS (ns)",
                      *col(lambda r: f"{r['sta'][c]['wns_setup']} / {r['sta'][c]['wns_hold']}" if c in r.get("sta", {})
                           else "-")])
+    rows.append(["worst setup path (corner: slack, from -> to)", *col(_limit)])
     rows += [
         ["function: all 2^16 input pairs, routed netlist", *col(lambda r: r["function"]["summary"] if "function" in r
                                                                   else "-")],
@@ -363,7 +364,19 @@ def compose(rep: Report, results: list, period: float, corners: list[str], measu
         "other one is, no x is allowed on the outputs, and the sleep net must be seen high.",
         "The clock sweep routes each faster period again (the flow sizes and places for the period it is given); a "
         "period is reported as the fastest when it closes and the next 0.1 ns step down does not.",
+        "The sleep adder's worst setup path starts at u_sleep: SLEEP rising discharges the P and G gates, the C "
+        "gates follow in domino fashion (the paper's sleep entry) and the S gates rise into the capture flops "
+        "within the half period after the clk fall that raised SLEEP. It is timed like any path, although the sums "
+        "captured while the adder sleeps are not used (the sleep/wake test leaves them unchecked); no exception is "
+        "made for it here (block/adder/README.md).",
     ]
+
+
+def _limit(r: dict) -> str:
+    """The worst setup-type check of a run over its corners: corner, slack, start and end."""
+    worst = min(((c, s) for c, st in r["sta"].items() for k, s in st["sections"].items()
+                 if STA_SECTIONS[k][0] == "max" and s["slack"] is not None), key=lambda cs: cs[1]["slack"], default=None)
+    return "-" if worst is None else f"{worst[0]}: {worst[1]['slack']:.3f} ns, {worst[1]['from']} -> {worst[1]['to']}"
 
 
 def fastest_closing(runs: list) -> str:

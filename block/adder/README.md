@@ -192,6 +192,14 @@ What routing taught:
   ns (ff) before routing, a zero-cycle check that no clock period changes. `adder_domino.LVT_DELAY_STAGES = 3`;
   the dual-Vt and sleep adders keep two (with a third they would be slower by about two element delays at ss).
   This is the one difference of shape between the three netlists besides the sleep adder's SLEEP control.
+- The sleep adder's limit at ss is not its evaluation but its sleep entry: the path from `u_sleep` through a P
+  gate's SLEEP->X arc, the C gates (which evaluate in domino fashion behind the slept P and G gates, as the
+  paper says) and an S gate into a capture flop, within the half period after the `clk` fall that raised SLEEP.
+  The sums captured while the adder sleeps are not used (the sleep/wake test leaves them unchecked), so a
+  `set_false_path -from [get_pins u_sleep/CLK]` to the capture flops' D would be justified; it is not in
+  `domino.sdc` (no check is taken out to reach a figure). With it, OpenSTA on the 5.2 ns routing gives the ss
+  setup slack 0.276 ns (0.046 without), and the sleep adder would close at about 4.7 ns (an estimate, not
+  routed at that period).
 - The evaluation window is `T/2 >= t(clk -> CLK_S) + t(S CLK->X) + t(setup)`, with the delay chain in
   `t(clk -> CLK_S)` no shorter than `t(CLK_PG -> P/G) + 3 t(AO21) + t(inv)` (the XOR check): the S gates evaluate
   only after the chain, so the period is about twice the clock gate, chain, S gate and setup at the slow corner.
