@@ -1,0 +1,176 @@
+# pollen-audit adder
+
+| cells | errors | warnings | seconds |
+|---:|---:|---:|---:|
+| 3 | 0 | 0 | 568.9 |
+
+Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/adder/domino.mk`, `sdc` = `block/adder/domino.sdc`, `styles` = `lvt dvt sleep`, `period_ns` = `5.2`, `sweep` = `sleep:5.1 lvt:4.9 lvt:4.8 lvt:4.7 dvt:4.7 dvt:4.6 dvt:4.5 dvt:4.4`, `platform` = `platform/pollen_sc`, `flow` = `$FLOW_HOME`, `cores_per_flow` = `2`, `routed` = `by this run`
+
+## Summary (the routed adders; OpenSTA on the flow's SPEF)
+
+|  | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
+|---|---|---|---|
+| clock period (ns) / frequency (MHz) | 5.2 / 192 | 5.2 / 192 | 5.2 / 192 |
+| closes at every corner (setup, hold, data checks, slew, cap) | yes | yes | yes |
+| fastest period that closed, 0.1 ns steps (each routed; this run's sweep) | 4.8 ns (4.7 ns does not close) | 4.6 ns (4.5 ns does not close) | 5.2 ns (5.1 ns does not close) |
+| core area (um2) | 4539.5 | 4507.5 | 4667.3 |
+| cell area (um2, without fill and tap cells) | 1884.5 | 1871.7 | 1998.0 |
+| cells (without fill and tap cells) | 138 | 137 | 143 |
+| DRC: Magic full / KLayout (all groups, density) | 0 / 0 | 0 / 0 | 0 / 0 |
+| LVS (netgen, Hdl21 cells) | match | match | match |
+| tt: setup WNS / hold WNS (ns) | 0.1602 / 0.4418 | 0.3702 / 0.4194 | 0.3514 / 0.4415 |
+| ss: setup WNS / hold WNS (ns) | 0.2375 / 0.4534 | 0.3476 / 0.4456 | 0.0462 / 0.4510 |
+| ff: setup WNS / hold WNS (ns) | 0.0719 / 0.2949 | 0.1920 / 0.2760 | 0.1796 / 0.3073 |
+| worst setup path (corner: slack, from -> to) | ff: 0.072 ns, u_clkgate/Y -> u_s7 | ff: 0.192 ns, u_clkgate/Y -> u_s5 | ss: 0.046 ns, u_sleep -> u_rs5 |
+| function: all 2^16 input pairs, routed netlist | 65536/65536 vectors checked, 0 wrong, 0 x, reference wrong 0 | 65536/65536 vectors checked, 0 wrong, 0 x, reference wrong 0 | 65536/65536 vectors checked, 0 wrong, 0 x, reference wrong 0 |
+| sleep/wake: idle 8 cycles in 300 random vectors | - (no sleep switch) | - (no sleep switch) | 292/292 vectors checked, 0 wrong, 0 x, reference wrong 0; idle window: 8 unchecked, 0 x, sleep net high 7 cycles |
+
+## Worst path of each check at tt (slack in ns; the SDC's checks, block/adder/domino.sdc)
+
+| check | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
+|---|---|---|---|
+| the sums' evaluation: worst setup path to a capture flop | 1.097 (u_clks/X -> u_rs5) | 1.087 (u_clks/X -> u_rs2) | 0.859 (u_sleep -> u_rs5) |
+| worst hold path to a capture flop (precharge, false evaluation after the capture edge) | 0.442 (u_ra0 -> u_rs0) | 0.419 (u_clkgate/Y -> u_rs7) | 0.442 (u_ra0 -> u_rs0) |
+| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.160 (u_clkgate/Y -> u_s7) | 0.370 (u_clkgate/Y -> u_s5) | 0.351 (u_clkgate/Y -> u_s6) |
+| SLEEP rises after its gate's CLK rose (P, G gates: same edge; S gates: the period before) | - | - | 0.498 (u_sleep -> u_g5) |
+| ... of the S gates alone | - | - | 4.436 (u_sleep -> u_s3) |
+| SLEEP falls before its gate's CLK falls | - | - | 2.111 (u_sleep -> u_g1) |
+
+## Worst path of each check at ss (slack in ns; the SDC's checks, block/adder/domino.sdc)
+
+| check | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
+|---|---|---|---|
+| the sums' evaluation: worst setup path to a capture flop | 0.238 (u_clks/X -> u_rs5) | 0.348 (u_clks/X -> u_rs2) | 0.046 (u_sleep -> u_rs5) |
+| worst hold path to a capture flop (precharge, false evaluation after the capture edge) | 0.644 (u_ra0 -> u_rs0) | 0.611 (u_ra0 -> u_rs0) | 0.633 (u_ra0 -> u_rs0) |
+| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.349 (u_clkgate/Y -> u_s7) | 0.622 (u_clkgate/Y -> u_s5) | 0.587 (u_clkgate/Y -> u_s6) |
+| SLEEP rises after its gate's CLK rose (P, G gates: same edge; S gates: the period before) | - | - | 0.768 (u_sleep -> u_g5) |
+| ... of the S gates alone | - | - | 4.086 (u_sleep -> u_s3) |
+| SLEEP falls before its gate's CLK falls | - | - | 1.935 (u_sleep -> u_g1) |
+
+## Worst path of each check at ff (slack in ns; the SDC's checks, block/adder/domino.sdc)
+
+| check | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
+|---|---|---|---|
+| the sums' evaluation: worst setup path to a capture flop | 1.542 (u_clks/X -> u_rs5) | 1.499 (u_clks/X -> u_rs2) | 1.258 (u_sleep -> u_rs5) |
+| worst hold path to a capture flop (precharge, false evaluation after the capture edge) | 0.295 (u_clkgate/Y -> u_rs0) | 0.276 (u_clkgate/Y -> u_rs7) | 0.307 (u_clkgate/Y -> u_rs3) |
+| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.072 (u_clkgate/Y -> u_s7) | 0.192 (u_clkgate/Y -> u_s5) | 0.180 (u_clkgate/Y -> u_s6) |
+| SLEEP rises after its gate's CLK rose (P, G gates: same edge; S gates: the period before) | - | - | 0.353 (u_sleep -> u_g5) |
+| ... of the S gates alone | - | - | 4.646 (u_sleep -> u_s3) |
+| SLEEP falls before its gate's CLK falls | - | - | 2.209 (u_sleep -> u_g1) |
+
+## Clock sweep (each period routed by the flow; timed at every corner)
+
+| style | period (ns) | tt setup / hold WNS | ss setup / hold WNS | ff setup / hold WNS | slew / cap violations | closes | signed off (DRC, LVS, function) |
+|---|---|---|---|---|---|---|---|
+| dvt | 4.4 | 0.3702 / 0.4194 | -0.0524 / 0.2856 | 0.1920 / 0.2760 | 0 / 0 | no | routed and timed only |
+| dvt | 4.5 | 0.3702 / 0.4194 | -0.0024 / 0.3056 | 0.1920 / 0.2760 | 0 / 0 | no | routed and timed only |
+| dvt | 4.6 | 0.3702 / 0.4194 | 0.0476 / 0.3256 | 0.1920 / 0.2760 | 0 / 0 | yes | routed and timed only |
+| dvt | 4.7 | 0.3702 / 0.4194 | 0.0976 / 0.3456 | 0.1920 / 0.2760 | 0 / 0 | yes | routed and timed only |
+| dvt | 5.2 | 0.3702 / 0.4194 | 0.3476 / 0.4456 | 0.1920 / 0.2760 | 0 / 0 | yes | yes |
+| lvt | 4.7 | 0.1602 / 0.4418 | -0.0125 / 0.3534 | 0.0719 / 0.2949 | 0 / 0 | no | routed and timed only |
+| lvt | 4.8 | 0.1602 / 0.4418 | 0.0375 / 0.3734 | 0.0719 / 0.2949 | 0 / 0 | yes | routed and timed only |
+| lvt | 4.9 | 0.1602 / 0.4418 | 0.0875 / 0.3934 | 0.0719 / 0.2949 | 0 / 0 | yes | routed and timed only |
+| lvt | 5.2 | 0.1602 / 0.4418 | 0.2375 / 0.4534 | 0.0719 / 0.2949 | 0 / 0 | yes | yes |
+| sleep | 5.1 | 0.3514 / 0.4415 | -0.0038 / 0.4310 | 0.1796 / 0.3073 | 0 / 0 | no | routed and timed only |
+| sleep | 5.2 | 0.3514 / 0.4415 | 0.0462 / 0.4510 | 0.1796 / 0.3073 | 0 / 0 | yes | yes |
+
+## Area by cell class (the flow's metrics: count / um2)
+
+| class | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
+|---|---|---|---|
+| buffer | 6 / 81.518 | 5 / 65.534 | 6 / 76.723 |
+| clock_buffer | 6 / 67.133 | 6 / 67.133 | 6 / 67.133 |
+| clock_inverter | 16 / 76.723 | 16 / 79.92 | 17 / 81.518 |
+| fill_cell | 453 / 2367.23 | 447 / 2348.05 | 444 / 2285.71 |
+| inverter | 17 / 81.518 | 17 / 81.518 | 18 / 86.314 |
+| multi_input_combinational_cell | 67 / 621.778 | 67 / 621.778 | 69 / 693.706 |
+| sequential_cell | 26 / 955.843 | 26 / 955.843 | 27 / 992.606 |
+| tap_cell | 60 / 287.712 | 60 / 287.712 | 80 / 383.616 |
+| die / core (um2) | 5287.5 / 4539.5 | 5239.6 / 4507.5 | 5596.5 / 4667.3 |
+
+## Cells placed (the flow's netlist, physical cells too)
+
+| cell | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
+|---|---|---|---|
+| pollen_sc__buf_4 | 9 | 9 | 10 |
+| pollen_sc__dand2_1 | 0 | 0 | 8 |
+| pollen_sc__dand2_1_dvt | 0 | 13 | 5 |
+| pollen_sc__dand2_1_lvt | 13 | 0 | 0 |
+| pollen_sc__dao21_1_dvt | 0 | 12 | 12 |
+| pollen_sc__dao21_1_lvt | 12 | 0 | 0 |
+| pollen_sc__dao22_1 | 0 | 0 | 15 |
+| pollen_sc__dao22_1_dvt | 0 | 15 | 0 |
+| pollen_sc__dao22_1_lvt | 15 | 0 | 0 |
+| pollen_sc__decap_4 | 321 | 318 | 314 |
+| pollen_sc__dffr_1 | 26 | 26 | 27 |
+| pollen_sc__dly_1 | 0 | 2 | 2 |
+| pollen_sc__dly_1_lvt | 3 | 0 | 0 |
+| pollen_sc__fill_1 | 67 | 61 | 86 |
+| pollen_sc__fill_2 | 65 | 68 | 44 |
+| pollen_sc__inv_1 | 33 | 32 | 35 |
+| pollen_sc__inv_4 | 0 | 1 | 0 |
+| pollen_sc__nand2_1 | 1 | 1 | 2 |
+| pollen_sc__tiehilo_1 | 26 | 26 | 27 |
+| pollen_sc__welltap | 60 | 60 | 80 |
+
+## Measured on the extracted adders (ngspice)
+
+| status |
+|---|
+| not measured yet: build/adder/measure.json is not there (the extracted adders' ngspice measurements write it) |
+
+## Run time (s)
+
+| what | seconds |
+|---|---|
+| lvt 5.2 ns: ORFS flow (synth .. finish) | 55.2 |
+| lvt 5.2 ns: Magic full DRC | 2.6 |
+| lvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 5.3 |
+| lvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 1.5 |
+| lvt 5.2 ns: LVS (Magic extraction, netgen) | 2.4 |
+| lvt 5.2 ns: OpenSTA (tt, ss, ff) | 0.3 |
+| lvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 5.8 |
+| dvt 5.2 ns: ORFS flow (synth .. finish) | 44.9 |
+| dvt 5.2 ns: Magic full DRC | 2.3 |
+| dvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 5.4 |
+| dvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 2.1 |
+| dvt 5.2 ns: LVS (Magic extraction, netgen) | 2.3 |
+| dvt 5.2 ns: OpenSTA (tt, ss, ff) | 0.3 |
+| dvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 5.7 |
+| sleep 5.2 ns: ORFS flow (synth .. finish) | 42.5 |
+| sleep 5.2 ns: Magic full DRC | 2.5 |
+| sleep 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 4.7 |
+| sleep 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 1.6 |
+| sleep 5.2 ns: LVS (Magic extraction, netgen) | 2.1 |
+| sleep 5.2 ns: OpenSTA (tt, ss, ff) | 0.3 |
+| sleep 5.2 ns: exhaustive function test (Icarus, -gspecify) | 5.4 |
+| sleep 5.2 ns: sleep/wake sequence (Icarus, -gspecify) | 0.1 |
+| sleep 5.1 ns: ORFS flow (synth .. finish) | 43.7 |
+| sleep 5.1 ns: OpenSTA (tt, ss, ff) | 0.3 |
+| lvt 4.9 ns: ORFS flow (synth .. finish) | 51.4 |
+| lvt 4.9 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| lvt 4.8 ns: ORFS flow (synth .. finish) | 52.2 |
+| lvt 4.8 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| lvt 4.7 ns: ORFS flow (synth .. finish) | 49.5 |
+| lvt 4.7 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| dvt 4.7 ns: ORFS flow (synth .. finish) | 39.8 |
+| dvt 4.7 ns: OpenSTA (tt, ss, ff) | 0.3 |
+| dvt 4.6 ns: ORFS flow (synth .. finish) | 43.7 |
+| dvt 4.6 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| dvt 4.5 ns: ORFS flow (synth .. finish) | 44.2 |
+| dvt 4.5 ns: OpenSTA (tt, ss, ff) | 0.3 |
+| dvt 4.4 ns: ORFS flow (synth .. finish) | 45.2 |
+| dvt 4.4 ns: OpenSTA (tt, ss, ff) | 0.4 |
+| make adder total (one flow at a time, 2 cores each) | 568.9 |
+
+## Notes
+
+- Each adder is the netlist of pollen_audit/flow/adder_domino.py (block/adder/README.md) through ORFS on our platform (block/adder/domino.mk, block/structural.mk) with block/adder/domino.sdc at the period given; the sign-off steps are pollen_block's (pollen_audit/flow/block.py, route_and_sign_off).
+- Timing: OpenSTA with each corner's Liberty from views/lib and the flow's SPEF (OpenRCX), propagated clocks (clk, and the generated clk_pg and clk_s through the clock gate and the delay chain). The worst slack counts the SDC's data checks (SLEEP against its own gate's CLK, the XOR gates' inverted inputs against CLK); 'closes' = setup and hold slack >= 0 and no max-slew or max-capacitance violation at every corner.
+- Function: the routed netlist (6_final.v) against block/adder/adder8.v in Icarus with views/verilog/pollen_sc.v and its specify delays (-gspecify; the tt values at the typical point, no SDF of the routed wires), 2 warm-up cycles, idle held 0. Sleep/wake: idle high for 8 cycles from vector 100 (block/adder/adder_tb.v, ADDER_IDLE_PORT): the sums of those vectors are not checked, every other one is, no x is allowed on the outputs, and the sleep net must be seen high.
+- The clock sweep routes each faster period again (the flow sizes and places for the period it is given); a period is reported as the fastest when it closes and the next 0.1 ns step down does not.
+- The sleep adder's worst setup path starts at u_sleep: SLEEP rising discharges the P and G gates, the C gates follow in domino fashion (the paper's sleep entry) and the S gates rise into the capture flops within the half period after the clk fall that raised SLEEP. It is timed like any path, although the sums captured while the adder sleeps are not used (the sleep/wake test leaves them unchecked); no exception is made for it here (block/adder/README.md).
+
+## Findings
+
+None.
