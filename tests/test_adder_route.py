@@ -9,8 +9,9 @@ CI (not slow): the sleep adder through the flow at the committed period, Magic a
 at every corner with Liberty, the routed netlist's function test on all 2^16 pairs and its sleep/wake sequence;
 then, on that run, LVS with one C-block cell swapped for its low-Vt twin, STA with the S gates' SLEEP rise checked
 against the same-cycle CLK_S edge, and the function test with one inverter swapped for a buffer, each caught.
-About 2.5 minutes on 2 cores (taskset -c 0,1; the sign-off build of the library, when the session has none, is
-another minute). The low-Vt and dual-Vt adders' runs are `slow`.
+Measured with CI=true on 2 cores (taskset -c 0,1), this file alone: 95 s (the sleep adder's fixture 85 s, the
+library's sign-off build of the session included; the flow about 45 s of it). The low-Vt and dual-Vt adders' runs
+are `slow` (100 s and 83 s).
 """
 from __future__ import annotations
 

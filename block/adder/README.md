@@ -172,6 +172,13 @@ period before that. So:
 
 ### Routed (`pollen-audit adder`, `make adder`; results in `reports/adder.md`)
 
+At 5.2 ns (192 MHz) the three adders close at tt, ss and ff (setup, hold, the SDC's data checks, no slew or
+capacitance violation), with Magic full DRC 0, the kit's KLayout deck 0 (all groups and density), netgen LVS
+match, and every one of the 2^16 pairs right on each routed netlist; the sleep adder's sleep/wake sequence is
+right too. Each style's fastest period, each routed (0.1 ns steps, the step below fails at ss): low-Vt 4.8 ns,
+dual-Vt 4.6 ns, sleep 5.2 ns (its limit: the sleep-entry path below). `make adder` took 569 s on 2 cores (three
+full runs, eight sweep runs of about 50 s each); a full run is about 45-55 s of flow and 20 s of checks.
+
 `block/adder/domino.mk` runs each style through ORFS on our platform with the shared settings of
 `block/structural.mk` (as pollen_block), then the same sign-off as pollen_block (`block.route_and_sign_off`),
 the routed netlist's function test on all 2^16 pairs in random order, and the sleep adder's sleep/wake sequence.
