@@ -41,7 +41,10 @@ fall = the rise value for the rise-only arcs).
      -hold` / `-setup` on the domino's pins, or with the static logic's min/max paths by hand;
    - SLEEP must rise after CLK has risen and fall before CLK falls (the cell's Verilog model outputs x
      otherwise); the sleep controller drives it from the clock gate, so time it with
-     `set_data_check` against the CLK pin in the same way.
+     `set_data_check` against the CLK pin in the same way. OpenSTA's data checks are zero-cycle (the
+     setup check against the reference edge at or before the launch edge, the hold check against the one a
+     period before that): which edge each check needs, and the multicycles that set it, are worked out and
+     tested for the adders in `block/adder/README.md` ("The SDC") and `block/adder/domino.sdc`.
 4. **Domino to domino**: X of one stage is a monotonically rising input of the next; put both on
    the same (or a later, clock-delayed) phase; the next stage's `A->X` arc carries the ripple. The
    precharge of the second stage must not start before the first one's X has fallen: both precharge
