@@ -1,14 +1,14 @@
 """Issue 16: the three domino adders from one generator (pollen_audit/flow/adder_domino.py), before routing.
 
 Both ways: each style's gate-level netlist with our cells' Verilog models and their specify delays passes the
-exhaustive function test at a 3 ns clock; the same netlist without path delays fails (the sum gates then evaluate
-on carries that have not yet arrived: the clock delay is what makes clock-delayed domino work), and so does a
-netlist with one carry wired to the wrong group."""
+exhaustive function test (all pairs in random order) at a 3 ns clock; the same netlist without path delays fails
+(the sum gates then evaluate on carries that have not yet arrived: the clock delay is what makes clock-delayed
+domino work), and so does a netlist with one carry wired to the wrong group."""
 import re
 
 import pytest
 
-from pollen_audit.flow import adder, adder_domino as AD
+from pollen_audit.flow import adder, adder_domino as AD, adder_route
 
 MODELS = [adder.REPO / "views/verilog/pollen_sc.v"]
 PERIOD_NS = 3.0
@@ -18,7 +18,7 @@ def run(tmp_path, style, text=None, extra=("-gspecify",), words=None):
     net = AD.write(style, tmp_path)
     if text is not None:
         net.write_text(text)
-    return adder.simulate(net, MODELS, tmp_path / "sim", words or adder.exhaustive(), top=AD.STYLES[style].module,
+    return adder.simulate(net, MODELS, tmp_path / "sim", words or adder_route.all_pairs(), top=AD.STYLES[style].module,
                           tie0="idle", period_ns=PERIOD_NS, extra=extra, warmup=2)
 
 

@@ -18,17 +18,9 @@ export SDC_FILE = $(POLLEN_REPO)/block/adder/domino.sdc
 
 # a structural netlist of library cells, as block/config.mk
 include $(POLLEN_REPO)/block/structural.mk
-# The resizer must not change the domino gates or the delay elements: no pin swap (it takes a domino gate's CLK for
-# a data input: the Liberty function (A & B) & CLK is symmetric in them), no Vt swap, cloning or buffer removal,
-# and the other styles' domino and delay cells are dont_use (pollen-audit adder gives DONT_USE_CELLS on the make
-# command line: the platform's list and those cells), so that no sizing move can turn dand2_1_dvt into
-# dand2_1_lvt. floorplan.tcl's own move sequence: domino_keep.tcl.
-export SKIP_PIN_SWAP = 1
-export SKIP_GATE_CLONING = 1
-export SKIP_VT_SWAP = 1
-export SKIP_CRIT_VT_SWAP = 1
-export SKIP_BUFFER_REMOVAL = 1
-export PRE_FLOORPLAN_TCL = $(POLLEN_REPO)/block/adder/domino_keep.tcl
+# The resizer keeps the domino gates (block/structural.mk: no pin swap, Vt swap, cloning or buffer removal); the
+# other styles' domino and delay cells are dont_use (pollen-audit adder gives DONT_USE_CELLS on the make command
+# line: the platform's list and those cells), so that no sizing move can turn dand2_1_dvt into dand2_1_lvt.
 # CTS on the clock port's net only: the domino clocks clk_pg and clk_s are the generator's own buffers and delay
 # elements (clock-delayed domino needs that delay, a balanced tree would remove it)
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clk

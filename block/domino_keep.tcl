@@ -1,5 +1,5 @@
-# PRE_FLOORPLAN_TCL of block/adder/domino.mk: floorplan.tcl repairs timing with its own move sequence
-# ("unbuffer,sizeup,swap,vt_swap"), which the SKIP_* variables of domino.mk do not reach; the pin swap and the Vt
+# PRE_FLOORPLAN_TCL of block/structural.mk (the adders and pollen_block): floorplan.tcl repairs timing with its own move sequence
+# ("unbuffer,sizeup,swap,vt_swap"), which the SKIP_* variables of structural.mk do not reach; the pin swap and the Vt
 # swap are taken out of any -sequence given to repair_timing here. Why: the pin swap takes a domino gate's CLK for
 # a data input (the Liberty function (A & B) & CLK is symmetric in them; seen: u_g0 routed with CLK on ra[0] and
 # A on clk_pg, which DRC, LVS and STA pass and the function test in random order fails).

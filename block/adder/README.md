@@ -12,7 +12,7 @@ that they are compared with.
 | `adder8.v` | the reference: Verilog `+` between launch and capture flops, ports `clk, a[7:0], b[7:0] -> s[7:0], cout`; the kit's static adder is this file synthesized |
 | `adder_tb.v` | the function test bench: any netlist of `adder8` against the reference for a list of input pairs (all 2^16 in the exhaustive test), optional VCD |
 | `kit.mk`, `kit.sdc` | the kit's static adder through ORFS on sky130hs and sky130hd (`make adder-kit`, `reports/adder_kit.md`) |
-| `domino.mk`, `domino.sdc`, `domino_keep.tcl` | the three domino adders (`pollen_audit/flow/adder_domino.py`) through ORFS on our platform, their constraints, and the flow hook that keeps the resizer off the domino gates (`make adder`, `pollen-audit adder`, `reports/adder.md`) |
+| `domino.mk`, `domino.sdc`, `../domino_keep.tcl` | the three domino adders (`pollen_audit/flow/adder_domino.py`) through ORFS on our platform, their constraints, and the flow hook that keeps the resizer off the domino gates (`make adder`, `pollen-audit adder`, `reports/adder.md`) |
 
 ## What the paper fixes
 
