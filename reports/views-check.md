@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 30 | 73 | 41 | 0.46 |
+| 30 | 0 | 39 | 0.27 |
 
 Inputs: `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `liberty` = `views/lib/pollen_sc__ff_n40C_1v95.lib views/lib/pollen_sc__ss_100C_1v60.lib views/lib/pollen_sc__tt_025C_1v80.lib`, `verilog` = `views/verilog/pollen_sc.v`, `spice` = `none`, `cdl` = `none`, `cells` = `all`, `report_only` = `False`
 
@@ -22,47 +22,29 @@ Inputs: `gds` = `build/gds/pollen_sc.gds`, `lef` = `build/lef/pollen_sc.lef`, `l
 | rule | severity | count |
 |---|---|---|
 | views.corner_order_input_ramp | info | 11 |
-| views.delay_nonpositive | warning | 6 |
+| views.delay_nonpositive | warning | 4 |
 | views.function_x | warning | 5 |
-| views.load_monotonic | error | 73 |
 | views.power_undeclared | warning | 30 |
 
 ## Cells with errors
 
 | cell | rules |
 |---|---|
-| pollen_sc__buf_4 | views.load_monotonic |
-| pollen_sc__dand2_1 | views.load_monotonic |
-| pollen_sc__dand2_1_dvt | views.load_monotonic |
-| pollen_sc__dand2_1_lvt | views.load_monotonic |
-| pollen_sc__dand4_1 | views.load_monotonic |
-| pollen_sc__dand4_1_dvt | views.load_monotonic |
-| pollen_sc__dand4_1_lvt | views.load_monotonic |
-| pollen_sc__dao21_1 | views.load_monotonic |
-| pollen_sc__dao21_1_dvt | views.load_monotonic |
-| pollen_sc__dao21_1_lvt | views.load_monotonic |
-| pollen_sc__dao22_1 | views.load_monotonic |
-| pollen_sc__dao22_1_dvt | views.load_monotonic |
-| pollen_sc__dao22_1_lvt | views.load_monotonic |
-| pollen_sc__dly_1 | views.load_monotonic |
-| pollen_sc__dly_1_lvt | views.load_monotonic |
-| pollen_sc__dor4_1 | views.load_monotonic |
-| pollen_sc__inv_4 | views.load_monotonic |
+| (none) |  |
 
 ## Notes
 
 - Functions: 7008 output samples compared; 26 cells simulated against the Verilog (20 combinational, every vector after the all-zero vector; 6 sequential, a seeded one-flip walk against the Liberty ff/latch state machine), Liberty functions of views/lib/pollen_sc__ff_n40C_1v95.lib
 - Liberty corners: views/lib/pollen_sc__ff_n40C_1v95.lib: ff_n40C_1v95; views/lib/pollen_sc__ss_100C_1v60.lib: ss_100C_1v60; views/lib/pollen_sc__tt_025C_1v80.lib: tt_025C_1v80. Delay order compared between different processes (ss > tt > ff) on cell_rise/cell_fall tables; leakage between temperatures at the same process and voltage; transition, setup/hold and power tables are not ordered. Compared: 348 delay table pairs, 0 leakage value pairs.
 - Pins are compared against the first of LEF, Liberty, Verilog, SPICE, CDL given; power pins of Verilog and SPICE are the ports that are power pins in the LEF or Liberty, the usual rail names, and Verilog supply0/supply1 nets.
-- Times: LEF, GDS, Verilog, SPICE read 0.1 s, Liberty read and sanity (waited for) 0.2 s, function simulation 0.1 s; total 0.5 s on up to 8 cores
+- Times: LEF, GDS, Verilog, SPICE read 0.1 s, Liberty read and sanity (waited for) 0.0 s, function simulation 0.1 s; total 0.3 s on up to 8 cores
 
 ## Findings
 
 | rule | severity | findings | listed here |
 |---|---|---|---|
 | views.power_undeclared | warning | 30 | 25 |
-| views.load_monotonic | error | 73 | 25 |
-| views.delay_nonpositive | warning | 6 | 6 |
+| views.delay_nonpositive | warning | 4 | 4 |
 | views.corner_order_input_ramp | info | 11 | 11 |
 | views.function_x | warning | 5 | 5 |
 
@@ -95,48 +77,21 @@ At most 25 findings per rule are listed here; the JSON lists every one.
 | pollen_sc__dor4_1 | views.power_undeclared | warning |  |  |  | the verilog view views/verilog/pollen_sc.v declares no power pin (lef has VGND, VNB, VPB, VPWR) |
 | pollen_sc__fill_1 | views.power_undeclared | warning |  |  |  | the verilog view views/verilog/pollen_sc.v declares no power pin (lef has VGND, VNB, VPB, VPWR) |
 | pollen_sc__fill_2 | views.power_undeclared | warning |  |  |  | the verilog view views/verilog/pollen_sc.v declares no power pin (lef has VGND, VNB, VPB, VPWR) |
-| pollen_sc__buf_4 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related A combinational cell_fall: 2 step(s) decrease with load (worst -0.0029 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__buf_4 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related A combinational fall_transition: 2 step(s) decrease with load (worst -0.01716 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__buf_4 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related A combinational rise_transition: 1 step(s) decrease with load (worst -0.00239 between load points 2 and 3 at the other index's point 7) |
-| pollen_sc__dand2_1 | views.delay_nonpositive | warning | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational cell_rise: 1 value(s) <= 0 (lowest -0.006393) |
-| pollen_sc__dand2_1 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related B combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.0105 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dand2_1_dvt | views.delay_nonpositive | warning | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational cell_rise: 1 value(s) <= 0 (lowest -0.008636) |
-| pollen_sc__dand2_1_dvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational fall_transition: 1 step(s) decrease with load (worst -0.00398 between load points 2 and 3 at the other index's point 6) |
-| pollen_sc__dand2_1_dvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related B combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.00327 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dand2_1_lvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational cell_fall: 1 step(s) decrease with load (worst -0.0105 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dand2_1_lvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational fall_transition: 3 step(s) decrease with load (worst -0.01815 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dand2_1_lvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related B combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.0072 between load points 2 and 3 at the other index's point 7) |
-| pollen_sc__dand4_1 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational fall_transition: 1 step(s) decrease with load (worst -0.00547 between load points 2 and 3 at the other index's point 6) |
-| pollen_sc__dand4_1_dvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational fall_transition: 1 step(s) decrease with load (worst -0.0065 between load points 2 and 3 at the other index's point 6) |
-| pollen_sc__dand4_1_dvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related A combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.0414 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dand4_1_dvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related B combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.0286 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dand4_1_dvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related D combinational_rise rise_transition: 1 step(s) decrease with load (worst -0.0023 between load points 2 and 3 at the other index's point 7) |
-| pollen_sc__dand4_1_lvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational cell_rise: 1 step(s) decrease with load (worst -0.0088 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dand4_1_lvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related B combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.0369 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dand4_1_lvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related B combinational_rise rise_transition: 1 step(s) decrease with load (worst -0.0014 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dao21_1 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational rise_transition: 1 step(s) decrease with load (worst -0.02111 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dao21_1 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related A2 combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.0168 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dao21_1 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related SLEEP combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.0299 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dao21_1_dvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational fall_transition: 1 step(s) decrease with load (worst -0.00313 between load points 2 and 3 at the other index's point 6) |
-| pollen_sc__dao21_1_dvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related A2 combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.02612 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dao21_1_lvt | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational fall_transition: 1 step(s) decrease with load (worst -0.00076 between load points 1 and 2 at the other index's point 6) |
-| pollen_sc__dao22_1 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related CLK combinational fall_transition: 1 step(s) decrease with load (worst -0.00077 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__dao22_1 | views.load_monotonic | error | X |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin X related A2 combinational_rise cell_rise: 1 step(s) decrease with load (worst -0.0255 between load points 1 and 2 at the other index's point 7) |
-| pollen_sc__inv_1 | views.delay_nonpositive | warning | Y |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin Y related A combinational cell_fall: 2 value(s) <= 0 (lowest -0.0173) |
-| pollen_sc__inv_4 | views.delay_nonpositive | warning | Y |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin Y related A combinational cell_fall: 3 value(s) <= 0 (lowest -0.03036) |
-| pollen_sc__nand2_1 | views.delay_nonpositive | warning | Y |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin Y related A combinational cell_fall: 1 value(s) <= 0 (lowest -0.01633) |
-| pollen_sc__nand2_1 | views.delay_nonpositive | warning | Y |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin Y related B combinational cell_fall: 1 value(s) <= 0 (lowest -0.01603) |
-| pollen_sc__inv_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 3 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.05891 < 0.1095 |
-| pollen_sc__inv_4 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 5 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.0395 < 0.1056 |
-| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 1 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1943 < 0.1994 |
-| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise B->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 2 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1389 < 0.1581 |
-| pollen_sc__inv_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 4 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.08241 < 0.1095 |
-| pollen_sc__inv_4 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 5 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.07562 < 0.1056 |
-| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 2 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1912 < 0.1994 |
-| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise B->Y (combinational): tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 2 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1441 < 0.1581 |
-| pollen_sc__inv_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) at 3 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.05891 < 0.08241 |
-| pollen_sc__inv_4 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) at 4 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.0395 < 0.07562 |
-| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise B->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) at 1 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1389 < 0.1441 |
+| pollen_sc__inv_1 | views.delay_nonpositive | warning | Y |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin Y related A combinational cell_fall: 2 value(s) <= 0 (lowest -0.01813) |
+| pollen_sc__inv_4 | views.delay_nonpositive | warning | Y |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin Y related A combinational cell_fall: 3 value(s) <= 0 (lowest -0.03141) |
+| pollen_sc__nand2_1 | views.delay_nonpositive | warning | Y |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin Y related A combinational cell_fall: 1 value(s) <= 0 (lowest -0.01644) |
+| pollen_sc__nand2_1 | views.delay_nonpositive | warning | Y |  |  | views/lib/pollen_sc__ff_n40C_1v95.lib: pin Y related B combinational cell_fall: 1 value(s) <= 0 (lowest -0.01689) |
+| pollen_sc__inv_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 3 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.05924 < 0.1097 |
+| pollen_sc__inv_4 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 5 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.0405 < 0.1063 |
+| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 1 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.197 < 0.1992 |
+| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise B->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 2 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1386 < 0.1583 |
+| pollen_sc__inv_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 4 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.0826 < 0.1097 |
+| pollen_sc__inv_4 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 5 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.07551 < 0.1063 |
+| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 2 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1919 < 0.1992 |
+| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise B->Y (combinational): tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) is faster than ff_n40C_1v95 (views/lib/pollen_sc__ff_n40C_1v95.lib) at 2 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1442 < 0.1583 |
+| pollen_sc__inv_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) at 3 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.05924 < 0.0826 |
+| pollen_sc__inv_4 | views.corner_order_input_ramp | info | Y |  |  | cell_rise A->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) at 4 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.0405 < 0.07551 |
+| pollen_sc__nand2_1 | views.corner_order_input_ramp | info | Y |  |  | cell_rise B->Y (combinational): ss_100C_1v60 (views/lib/pollen_sc__ss_100C_1v60.lib) is faster than tt_025C_1v80 (views/lib/pollen_sc__tt_025C_1v80.lib) at 1 point(s) where the input slew exceeds the output transition (not ordered there); worst at (index 1.5, 0.0005): 0.1386 < 0.1442 |
 | pollen_sc__dor4_1 | views.function_x | warning | X |  |  | the Verilog model leaves an output X at 16 sample(s) where views/lib/pollen_sc__ff_n40C_1v95.lib gives a level; e.g. A=0 B=0 C=0 D=0 CLK=0 SLEEP=1: X is x, Liberty gives 1; A=0 B=0 C=0 D=1 CLK=0 SLEEP=1: X is x, Liberty gives 1; A=0 B=0 C=1 D=0 CLK=0 SLEEP=1: X is x, Liberty gives 1 |
 | pollen_sc__dand2_1 | views.function_x | warning | X |  |  | the Verilog model leaves an output X at 4 sample(s) where views/lib/pollen_sc__ff_n40C_1v95.lib gives a level; e.g. A=0 B=0 CLK=0 SLEEP=1: X is x, Liberty gives 1; A=0 B=1 CLK=0 SLEEP=1: X is x, Liberty gives 1; A=1 B=0 CLK=0 SLEEP=1: X is x, Liberty gives 1 |
 | pollen_sc__dand4_1 | views.function_x | warning | X |  |  | the Verilog model leaves an output X at 16 sample(s) where views/lib/pollen_sc__ff_n40C_1v95.lib gives a level; e.g. A=0 B=0 C=0 D=0 CLK=0 SLEEP=1: X is x, Liberty gives 1; A=0 B=0 C=0 D=1 CLK=0 SLEEP=1: X is x, Liberty gives 1; A=0 B=0 C=1 D=0 CLK=0 SLEEP=1: X is x, Liberty gives 1 |

@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 30 | 0 | 0 | 6.03 |
+| 30 | 0 | 0 | 4.9 |
 
 Inputs: `lib_dir` = `views/lib`, `gds` = `build/gds/pollen_sc.gds`, `out_root` = `.`
 

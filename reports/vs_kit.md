@@ -6,17 +6,17 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 
 | cell | kit cell | arc | delay | transition | input cap | leakage | energy | area |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.69 | 0.92 | 2.09 | 284.30 | 1.07 | 1.49 |
+| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.69 | 0.92 | 2.10 | 284.30 | 1.07 | 1.49 |
 | pollen_sc__dand2_1 | sky130_fd_sc_hd__and2_1 | A->X | 0.88 | 1.09 | 1.13 | 89.98 | 1.92 | 1.79 |
-| pollen_sc__dand2_1_dvt | sky130_fd_sc_hd__and2_1 | A->X | 0.86 | 1.08 | 1.15 | 159.44 | 1.86 | 1.53 |
-| pollen_sc__dand2_1_lvt | sky130_fd_sc_hd__and2_1 | A->X | 1.01 | 1.39 | 1.23 | 2825.13 | 2.54 | 1.53 |
+| pollen_sc__dand2_1_dvt | sky130_fd_sc_hd__and2_1 | A->X | 0.86 | 1.08 | 1.16 | 159.44 | 1.86 | 1.53 |
+| pollen_sc__dand2_1_lvt | sky130_fd_sc_hd__and2_1 | A->X | 1.01 | 1.39 | 1.24 | 2825.13 | 2.54 | 1.53 |
 | pollen_sc__dand4_1 | sky130_fd_sc_hd__and4_1 | A->X | 0.80 | 1.11 | 0.99 | 76.64 | 2.34 | 1.64 |
-| pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 0.77 | 1.10 | 0.98 | 146.43 | 2.28 | 1.46 |
-| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 0.90 | 1.42 | 1.02 | 2024.00 | 2.99 | 1.46 |
-| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 1.14 | 1.41 | 0.66 | 34.90 | 1.82 | 1.92 |
+| pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 0.77 | 1.10 | 0.99 | 146.43 | 2.28 | 1.46 |
+| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 0.90 | 1.42 | 1.03 | 2024.00 | 2.99 | 1.46 |
+| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 1.14 | 1.41 | 0.67 | 34.90 | 1.82 | 1.92 |
 | pollen_sc__dao21_1_dvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.07 | 1.37 | 0.70 | 55.68 | 1.61 | 1.49 |
-| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.25 | 1.80 | 0.73 | 1290.17 | 2.18 | 1.49 |
-| pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 0.94 | 1.19 | 0.65 | 54.42 | 1.47 | 1.82 |
+| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.25 | 1.80 | 0.74 | 1290.17 | 2.18 | 1.49 |
+| pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 0.94 | 1.19 | 0.66 | 54.42 | 1.47 | 1.82 |
 | pollen_sc__dao22_1_dvt | sky130_fd_sc_hd__a22o_1 | A1->X | 0.88 | 1.16 | 0.68 | 91.17 | 1.31 | 1.46 |
 | pollen_sc__dao22_1_lvt | sky130_fd_sc_hd__a22o_1 | A1->X | 1.03 | 1.52 | 0.70 | 1822.90 | 1.77 | 1.46 |
 | pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | 0.00 | - | 1.28 |
@@ -26,9 +26,9 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.64 | 3.37 | 1.46 | 9.44 | 0.81 | 1.46 |
 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.86 | 3.20 | 2.39 | 7.69 | 14.38 | 1.33 |
 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.85 | 2.47 | 2.54 | 9.37 | 17.97 | 1.38 |
-| pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.83 | 1.29 | 1.61 | 0.61 | 1.07 | 1.60 |
-| pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.58 | 0.87 | 1.39 | 2012.82 | 0.89 | 1.60 |
-| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.18 | 1.40 | 1.03 | 216.06 | 2.31 | 2.13 |
+| pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.83 | 1.29 | 1.63 | 0.61 | 1.07 | 1.60 |
+| pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.58 | 0.87 | 1.40 | 2012.82 | 0.89 | 1.60 |
+| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.18 | 1.40 | 1.04 | 216.06 | 2.31 | 2.13 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
 | pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.88 | 0.90 | 1.77 | 94.71 | 1.43 | 1.28 |
@@ -48,9 +48,9 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__dand4_1 | sky130_fd_sc_hd__and4_1 | A->X | 0.58 | 0.83 | 1.00 | 0.34 | 2.24 | 1.64 |
 | pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 0.56 | 0.82 | 0.99 | 0.66 | 2.18 | 1.46 |
 | pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 0.68 | 1.16 | 1.04 | 4.73 | 2.81 | 1.46 |
-| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 0.87 | 1.11 | 0.62 | 0.20 | 1.71 | 1.92 |
+| pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 0.87 | 1.11 | 0.63 | 0.20 | 1.71 | 1.92 |
 | pollen_sc__dao21_1_dvt | sky130_fd_sc_hd__a21o_1 | A1->X | 0.79 | 1.07 | 0.65 | 0.32 | 1.52 | 1.49 |
-| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 0.97 | 1.52 | 0.69 | 3.48 | 2.02 | 1.49 |
+| pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 0.97 | 1.52 | 0.70 | 3.48 | 2.02 | 1.49 |
 | pollen_sc__dao22_1 | sky130_fd_sc_hd__a22o_1 | A1->X | 0.68 | 0.96 | 0.61 | 0.25 | 1.34 | 1.82 |
 | pollen_sc__dao22_1_dvt | sky130_fd_sc_hd__a22o_1 | A1->X | 0.62 | 0.92 | 0.63 | 0.42 | 1.20 | 1.46 |
 | pollen_sc__dao22_1_lvt | sky130_fd_sc_hd__a22o_1 | A1->X | 0.76 | 1.32 | 0.66 | 4.06 | 1.59 | 1.46 |
@@ -76,13 +76,13 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 
 | cell | kit cell | arc | delay | transition | input cap | leakage | energy | area |
 |---|---|---|---:|---:|---:|---:|---:|---:|
-| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.80 | 1.04 | 2.10 | 21.94 | 1.09 | 1.49 |
-| pollen_sc__dand2_1 | sky130_fd_sc_hd__and2_1 | A->X | 1.04 | 1.31 | 1.10 | 14.13 | 2.01 | 1.79 |
-| pollen_sc__dand2_1_dvt | sky130_fd_sc_hd__and2_1 | A->X | 1.02 | 1.30 | 1.12 | 22.30 | 1.96 | 1.53 |
-| pollen_sc__dand2_1_lvt | sky130_fd_sc_hd__and2_1 | A->X | 1.12 | 1.46 | 1.22 | 678.87 | 2.73 | 1.53 |
+| pollen_sc__buf_4 | sky130_fd_sc_hd__buf_4 | A->X | 0.80 | 1.04 | 2.12 | 21.94 | 1.09 | 1.49 |
+| pollen_sc__dand2_1 | sky130_fd_sc_hd__and2_1 | A->X | 1.04 | 1.31 | 1.11 | 14.13 | 2.01 | 1.79 |
+| pollen_sc__dand2_1_dvt | sky130_fd_sc_hd__and2_1 | A->X | 1.02 | 1.30 | 1.14 | 22.30 | 1.96 | 1.53 |
+| pollen_sc__dand2_1_lvt | sky130_fd_sc_hd__and2_1 | A->X | 1.12 | 1.46 | 1.23 | 678.87 | 2.73 | 1.53 |
 | pollen_sc__dand4_1 | sky130_fd_sc_hd__and4_1 | A->X | 0.98 | 1.36 | 0.99 | 12.12 | 2.44 | 1.64 |
 | pollen_sc__dand4_1_dvt | sky130_fd_sc_hd__and4_1 | A->X | 0.96 | 1.35 | 1.00 | 20.54 | 2.38 | 1.46 |
-| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 1.06 | 1.54 | 1.01 | 413.30 | 3.20 | 1.46 |
+| pollen_sc__dand4_1_lvt | sky130_fd_sc_hd__and4_1 | A->X | 1.06 | 1.54 | 1.02 | 413.30 | 3.20 | 1.46 |
 | pollen_sc__dao21_1 | sky130_fd_sc_hd__a21o_1 | A1->X | 1.35 | 1.66 | 0.69 | 10.08 | 1.93 | 1.92 |
 | pollen_sc__dao21_1_dvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.28 | 1.63 | 0.72 | 14.83 | 1.70 | 1.49 |
 | pollen_sc__dao21_1_lvt | sky130_fd_sc_hd__a21o_1 | A1->X | 1.40 | 1.86 | 0.76 | 534.25 | 2.34 | 1.49 |
@@ -94,15 +94,15 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.79 | 1.27 | 2.19 | 22.21 | 1.83 | 1.46 |
 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.69 | 3.37 | 1.47 | 1.19 | 0.86 | 1.40 |
 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.67 | 3.64 | 1.45 | 1.22 | 0.86 | 1.46 |
-| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.93 | 3.44 | 2.34 | 0.86 | 13.49 | 1.33 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.93 | 3.44 | 2.34 | 0.87 | 13.49 | 1.33 |
 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.92 | 2.67 | 2.48 | 1.05 | 16.88 | 1.38 |
-| pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.88 | 1.33 | 1.54 | 0.12 | 1.05 | 1.60 |
-| pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.61 | 0.92 | 1.43 | 429.50 | 0.90 | 1.60 |
-| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.33 | 1.65 | 1.04 | 115.70 | 2.34 | 2.13 |
+| pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.88 | 1.33 | 1.55 | 0.12 | 1.05 | 1.60 |
+| pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.61 | 0.92 | 1.44 | 429.50 | 0.90 | 1.60 |
+| pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.33 | 1.65 | 1.05 | 115.70 | 2.34 | 2.13 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
 | pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.98 | 0.98 | 1.83 | 36.11 | 1.47 | 1.28 |
-| pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 1.12 | 1.20 | 1.10 | 21.95 | 1.17 | 1.28 |
+| pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 1.12 | 1.20 | 1.11 | 21.95 | 1.17 | 1.28 |
 | pollen_sc__nand2_1 | sky130_fd_sc_hd__nand2_1 | A->Y | 1.20 | 1.19 | 1.29 | 21.90 | 2.35 | 1.28 |
 | pollen_sc__tiehilo_1 | sky130_fd_sc_hd__conb_1 | - | - | - | - | 0.00 | - | 1.70 |
 | pollen_sc__welltap | sky130_fd_sc_hd__tapvpwrvgnd_1 | - | - | - | - | - | - | - |

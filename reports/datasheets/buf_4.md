@@ -13,7 +13,7 @@ Layout: ![pollen_sc__buf_4 layout](img/pollen_sc__buf_4.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 5.01 | 4.81 | 5.11 | 2.40 |
+| A | 5.04 | 4.81 | 5.16 | 2.40 |
 
 ## Timing and energy at the typical point
 

@@ -21,9 +21,9 @@ Layout: ![pollen_sc__dand2_1 layout](img/pollen_sc__dand2_1.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 1.45 | 1.28 | 1.54 | 1.46 |
-| B | 1.52 | 1.43 | 1.56 | 1.50 |
-| CLK | 2.19 | 2.14 | 2.25 | - |
+| A | 1.47 | 1.28 | 1.57 | 1.46 |
+| B | 1.54 | 1.43 | 1.61 | 1.50 |
+| CLK | 2.21 | 2.15 | 2.26 | - |
 | SLEEP | 1.50 | 1.47 | 1.55 | - |
 
 ## Timing and energy at the typical point

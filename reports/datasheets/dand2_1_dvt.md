@@ -21,9 +21,9 @@ Layout: ![pollen_sc__dand2_1_dvt layout](img/pollen_sc__dand2_1_dvt.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 1.39 | 1.21 | 1.45 | 1.46 |
-| B | 1.53 | 1.44 | 1.56 | 1.50 |
-| CLK | 2.19 | 2.14 | 2.25 | - |
+| A | 1.40 | 1.22 | 1.50 | 1.46 |
+| B | 1.55 | 1.43 | 1.61 | 1.50 |
+| CLK | 2.21 | 2.15 | 2.26 | - |
 
 ## Timing and energy at the typical point
 

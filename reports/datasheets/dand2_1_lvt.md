@@ -21,9 +21,9 @@ Layout: ![pollen_sc__dand2_1_lvt layout](img/pollen_sc__dand2_1_lvt.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 1.28 | 1.14 | 1.41 | 1.46 |
-| B | 1.43 | 1.37 | 1.54 | 1.50 |
-| CLK | 2.76 | 2.70 | 2.81 | - |
+| A | 1.29 | 1.14 | 1.42 | 1.46 |
+| B | 1.45 | 1.37 | 1.53 | 1.50 |
+| CLK | 2.77 | 2.71 | 2.83 | - |
 
 ## Timing and energy at the typical point
 

@@ -21,11 +21,11 @@ Layout: ![pollen_sc__dand4_1_lvt layout](img/pollen_sc__dand4_1_lvt.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 1.12 | 1.04 | 1.22 | 1.53 |
-| B | 1.25 | 1.24 | 1.34 | 1.55 |
+| A | 1.12 | 1.05 | 1.24 | 1.53 |
+| B | 1.27 | 1.24 | 1.35 | 1.55 |
 | C | 1.35 | 1.33 | 1.42 | 1.54 |
-| D | 1.44 | 1.41 | 1.49 | 1.57 |
-| CLK | 2.75 | 2.70 | 2.81 | - |
+| D | 1.45 | 1.42 | 1.49 | 1.57 |
+| CLK | 2.77 | 2.71 | 2.82 | - |
 
 ## Timing and energy at the typical point
 

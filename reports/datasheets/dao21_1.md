@@ -21,10 +21,10 @@ Layout: ![pollen_sc__dao21_1 layout](img/pollen_sc__dao21_1.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A1 | 1.38 | 1.24 | 1.53 | 2.39 |
-| A2 | 1.47 | 1.42 | 1.59 | 2.33 |
-| B1 | 1.31 | 1.16 | 1.42 | 2.42 |
-| CLK | 2.22 | 2.17 | 2.26 | - |
+| A1 | 1.40 | 1.25 | 1.54 | 2.39 |
+| A2 | 1.49 | 1.42 | 1.59 | 2.33 |
+| B1 | 1.33 | 1.17 | 1.43 | 2.42 |
+| CLK | 2.23 | 2.17 | 2.30 | - |
 | SLEEP | 1.51 | 1.49 | 1.54 | - |
 
 ## Timing and energy at the typical point

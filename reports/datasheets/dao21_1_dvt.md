@@ -21,10 +21,10 @@ Layout: ![pollen_sc__dao21_1_dvt layout](img/pollen_sc__dao21_1_dvt.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A1 | 1.43 | 1.28 | 1.56 | 2.39 |
-| A2 | 1.35 | 1.29 | 1.47 | 2.33 |
-| B1 | 1.60 | 1.45 | 1.59 | 2.42 |
-| CLK | 2.25 | 2.21 | 2.31 | - |
+| A1 | 1.45 | 1.28 | 1.57 | 2.39 |
+| A2 | 1.37 | 1.28 | 1.46 | 2.33 |
+| B1 | 1.60 | 1.46 | 1.66 | 2.42 |
+| CLK | 2.27 | 2.21 | 2.33 | - |
 
 ## Timing and energy at the typical point
 

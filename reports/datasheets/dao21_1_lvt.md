@@ -21,10 +21,10 @@ Layout: ![pollen_sc__dao21_1_lvt layout](img/pollen_sc__dao21_1_lvt.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A1 | 1.32 | 1.22 | 1.44 | 2.39 |
-| A2 | 1.28 | 1.26 | 1.38 | 2.33 |
-| B1 | 1.48 | 1.34 | 1.59 | 2.42 |
-| CLK | 2.90 | 2.84 | 2.95 | - |
+| A1 | 1.33 | 1.22 | 1.46 | 2.39 |
+| A2 | 1.30 | 1.25 | 1.38 | 2.33 |
+| B1 | 1.50 | 1.35 | 1.58 | 2.42 |
+| CLK | 2.91 | 2.85 | 2.97 | - |
 
 ## Timing and energy at the typical point
 

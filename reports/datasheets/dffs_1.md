@@ -44,6 +44,6 @@ Input slew 0.0531 ns, load 3.47 fF (every corner and the kit). Values rise / fal
 |---|---:|---:|---:|---:|
 | tt_025C_1v80 | 0.0459 | 0.1821 | 0.0085 | 0.0132 |
 | ss_100C_1v60 | 0.4018 | 1.5480 | 17.6922 | 26.2668 |
-| ff_n40C_1v95 | 0.0095 | 0.0376 | 0.0145 | 0.0208 |
+| ff_n40C_1v95 | 0.0096 | 0.0376 | 0.0145 | 0.0208 |
 
 Source: views/lib (ngspice on the Magic R+C extraction); kit: sky130_fd_sc_hd Liberty at the same slew and load.

@@ -55,6 +55,6 @@ Input slew 0.0531 ns, load 3.48 fF (every corner and the kit). Values rise / fal
 |---|---:|---:|---:|---:|
 | tt_025C_1v80 | 0.0561 | 0.1594 | 0.0113 | 0.0161 |
 | ss_100C_1v60 | 0.5255 | 1.3560 | 15.3885 | 27.3539 |
-| ff_n40C_1v95 | 0.0106 | 0.0329 | 0.0170 | 0.0327 |
+| ff_n40C_1v95 | 0.0106 | 0.0330 | 0.0170 | 0.0327 |
 
 Source: views/lib (ngspice on the Magic R+C extraction); kit: sky130_fd_sc_hd Liberty at the same slew and load.

@@ -13,7 +13,7 @@ Layout: ![pollen_sc__dly_1 layout](img/pollen_sc__dly_1.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 2.64 | 2.58 | 2.70 | 1.64 |
+| A | 2.67 | 2.58 | 2.72 | 1.64 |
 
 ## Timing and energy at the typical point
 

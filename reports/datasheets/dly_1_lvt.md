@@ -13,7 +13,7 @@ Layout: ![pollen_sc__dly_1_lvt layout](img/pollen_sc__dly_1_lvt.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 3.02 | 2.91 | 3.14 | 2.17 |
+| A | 3.04 | 2.90 | 3.17 | 2.17 |
 
 ## Timing and energy at the typical point
 

@@ -13,7 +13,7 @@ Layout: ![pollen_sc__inv_1 layout](img/pollen_sc__inv_1.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 4.06 | 3.92 | 4.20 | 2.30 |
+| A | 4.07 | 3.92 | 4.20 | 2.30 |
 
 ## Timing and energy at the typical point
 

@@ -13,7 +13,7 @@ Layout: ![pollen_sc__inv_4 layout](img/pollen_sc__inv_4.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 9.64 | 9.27 | 9.93 | 9.00 |
+| A | 9.66 | 9.28 | 9.99 | 9.00 |
 
 ## Timing and energy at the typical point
 

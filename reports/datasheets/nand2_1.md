@@ -13,7 +13,7 @@ Layout: ![pollen_sc__nand2_1 layout](img/pollen_sc__nand2_1.png)
 
 | input | cap tt (fF) | cap ss (fF) | cap ff (fF) | kit tt (fF) |
 |---|---:|---:|---:|---:|
-| A | 2.91 | 2.85 | 3.00 | 2.31 |
+| A | 2.92 | 2.86 | 3.00 | 2.31 |
 | B | 2.87 | 2.77 | 2.98 | 2.32 |
 
 ## Timing and energy at the typical point
