@@ -33,6 +33,7 @@ CHECKS = {
     "margins": "flow.margins",           # sleep-switch domino margins, one ngspice process
     "block": "flow.block",               # routed block through ORFS on platform/pollen_sc, DRC, LVS, STA
     "adder-kit": "flow.adder",           # the paper's 8-bit adder as the kit's static adder (ORFS on hs, hd), measured
+    "adder-sim": "flow.addersim",        # the three domino adders measured in ngspice on an extracted netlist
     "targets": "flow.targets",           # the figures we aim at; unmet ones -> TARGETS.md
 }
 

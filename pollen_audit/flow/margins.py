@@ -220,6 +220,18 @@ class Timing:
         return 1.25 * self.T   # the evaluation half and a quarter period after it (X's peak)
 
 
+def noise_insts(d: Deck, cells: list[DCell], tm: Timing, jobs: dict) -> None:
+    """Section "noise" of ``d``: per cell one instance with one DC source Vn on every data input (and SLEEP)
+    and the 50 % clock; ``jobs["noise"][cell] = (instance, source)``."""
+    d.use("noise")
+    for c in cells:
+        p = f"n{len(jobs['noise']) + 1}"
+        shared = {pin: f"{p}_vn" for pin in c.ins + (["SLEEP"] if c.has_sleep else [])}
+        d.lines.append(f"V{p}_N {p}_vn 0 DC 0")
+        u = d.inst(c, "noise", {"CLK": _pwl(clock_points(tm.t_end), d.vdd)}, shared=shared)
+        jobs["noise"][c.name] = (u, f"V{p}_N")
+
+
 def build(cells: list[DCell], vdd: float):
     d = Deck(vdd)
     tm = Timing()
@@ -257,13 +269,7 @@ def build(cells: list[DCell], vdd: float):
                                                                {}, shared=shared, nodeset_x=x * vdd), x))
     # 3. noise: one DC source Vn on every data input (and SLEEP), 50 % clock; bisected in .control,
     #    a circuit of its own (its NOISE_ITER short transients do not carry the other instances)
-    d.use("noise")
-    for c in cells:
-        p = f"n{len(jobs['noise']) + 1}"
-        shared = {pin: f"{p}_vn" for pin in c.ins + (["SLEEP"] if c.has_sleep else [])}
-        d.lines.append(f"V{p}_N {p}_vn 0 DC 0")
-        u = d.inst(c, "noise", {"CLK": _pwl(clock_points(tm.t_end), vdd)}, shared=shared)
-        jobs["noise"][c.name] = (u, f"V{p}_N")
+    noise_insts(d, cells, tm, jobs)
     # 4. idle entry / exit energy per vector: every sleep cell slept and, the same idle period with
     #    SLEEP held low, awake (the difference is its sleep/wake overhead); the dual-Vt / low-Vt cells
     #    of a function that has a sleep cell, CLK-gated (for the break-even)
@@ -330,8 +336,17 @@ def control(d: Deck, jobs, tm: Timing) -> list[str]:
         lines.append(f"meas tran dl_{p} trig v({p}_clk) val={vdd / 2:.6g} rise=2 "
                      f"targ v({p}_x) val={vdd / 2:.6g} rise=2")
         lines.append(f"echo QA {p} $&qa_{p} $&dl_{p}")
-    # noise immunity: bisection on the noise circuit, every cell at once, one short transient per step
-    lines.append("source noise.cir")
+    lines += noise_control(jobs, vdd, tm)
+    lines += ["rusage totaltime", "quit", ".endc"]
+    return lines
+
+
+def noise_control(jobs: dict, vdd: float, tm: Timing) -> list[str]:
+    """The noise-immunity bisection (control lines): ``source noise.cir``, then every cell at once, one short
+    transient per step; prints ``NZ`` per step and ``NI <inst> lo hi`` at the end."""
+    T = tm.T
+    tr = f"tran {TSTEP:.6g} {{}} 0 {TMAX:.6g}"
+    lines = ["source noise.cir"]
     nz = list(jobs["noise"].values())
     for p, src in nz:
         lines += [f"set lo_{p} = 0", f"set hi_{p} = {vdd}"]
@@ -347,7 +362,6 @@ def control(d: Deck, jobs, tm: Timing) -> list[str]:
     lines.append("end")
     for p, src in nz:
         lines.append(f"echo NI {p} $lo_{p} $hi_{p}")
-    lines += ["rusage totaltime", "quit", ".endc"]
     return lines
 
 
@@ -449,6 +463,15 @@ def simulate(cells: list[DCell], rundir: Path, temp_C: float = 25.0, corner: str
             "instances": d.n, "corner": c, "temp_C": c.temp}
 
 
+def noise_result(vals: dict, p: str, vdd: float) -> dict:
+    """The noise immunity (the bisection's final bracket's middle; None when the output noise stays below the
+    input noise up to VDD) and the bisection's steps, of noise instance ``p``."""
+    lo, hi = (vals.get(("NI", p)) or [math.nan, math.nan])[:2]
+    found = not (math.isnan(hi) or hi >= vdd - 1e-9)
+    return {"noise_immunity_V": round((lo + hi) / 2, 4) if found else None,
+            "noise_steps": [[round(a, 4), round(b, 4)] for a, b in (vals.get(("NZ", p)) or [])]}
+
+
 def evaluate(cells: list[DCell], sim: dict) -> dict:
     vals, jobs, vdd, tm = sim["vals"], sim["jobs"], sim["vdd"], sim["tm"]
     T = tm.T
@@ -469,10 +492,7 @@ def evaluate(cells: list[DCell], sim: dict) -> dict:
             res[name].setdefault("leak_state_errors", []).append(f"{mode} {vs}: X = {xv:.3g} V, expected {x}")
     # 3 noise immunity: the bisection's final bracket [lo, hi]
     for name, (p, src) in jobs["noise"].items():
-        lo, hi = g("NI", p, 0), g("NI", p, 1)
-        found = not (math.isnan(hi) or hi >= vdd - 1e-9)
-        res[name]["noise_immunity_V"] = round((lo + hi) / 2, 4) if found else None
-        res[name]["noise_steps"] = [[round(a, 4), round(b, 4)] for a, b in (vals.get(("NZ", p)) or [])]
+        res[name].update(noise_result(vals, p, vdd))
     # 4 idle window energy per vector (J) less leakage over the window
     w = tm.t_clk_back + T / 2 - (tm.t_hold - 0.05e-9)
     for name, v, mode, p in jobs["idle"]:
