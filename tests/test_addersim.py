@@ -16,7 +16,7 @@ from pollen_audit.flow import adder_domino as AD
 from pollen_audit.flow import addersim as A
 from pollen_audit.flow import library, pexsim
 
-PERIOD = 3e-9
+PERIOD = A.PERIOD_NS * 1e-9
 WORDS = [(0x02, 0x00), (0x01, 0xFF), (0x5A, 0x3C)]     # 0x02 + 0: P1 = 1 with G0 = 0 (the damaged case below)
 
 

@@ -704,10 +704,19 @@ def eval_active(r: Run, d: Dut, plan: ActivePlan, period: float, vdd: float) -> 
         if not xs:
             return None, None
         last = max(xs)
+        arrival.append(last[0] - f)
         return last[0] - t0, last[1]
-    rows = {}
+    rows, arrival = {}, []
     for j in plan.checked():
         rows[j] = delay(j)
+    # the evaluation window: the capture edge is half a period after the clk fall that starts the evaluation
+    out["latest_output_after_clk_fall_ps"] = round(max(arrival) * 1e12, 1) if arrival else None
+    out["capture_after_clk_fall_ps"] = round(period / 2 * 1e12, 1)
+    if "clk_s" in d.has:
+        cs = [pexsim._crossing(t, w["d.clk_s"], mid, ck.fall(j + 1), ck.fall(j + 1) + period, True)
+              for j in plan.checked()]
+        cs = [x - ck.fall(j + 1) for x, j in zip(cs, plan.checked()) if x is not None]
+        out["clk_s_after_clk_fall_ps"] = round(max(cs) * 1e12, 1) if cs else None
     for lab in ("V5s", "V6s"):
         js = [j for j in plan.checked() if plan.labels[j] == lab]
         if not js:
@@ -795,7 +804,7 @@ def eval_idle(runs: list, d: Dut, vectors: dict, period: float, vdd: float, idle
             done = []
             for n in [f"sum_{i}" for i in range(BITS)] + ["cout_d"]:
                 if n in d.has and pexsim._interp(tc, wc[f"{tag}.{n}"], t_pre) > pexsim.LEVEL_FRACTION * vdd:
-                    x = pexsim._crossing(tc, wc[f"{tag}.{n}"], pexsim.LEVEL_FRACTION * vdd, t_pre, pl.w1, False)
+                    x = pexsim._crossing(tc, wc[f"{tag}.{n}"], pexsim.LEVEL_FRACTION * vdd, t_pre, pl.t_check, False)
                     done.append(math.inf if x is None else x)
             t_done = max(done) if done else t_pre
             res["precharge_ps"] = None if math.isinf(t_done) else round((t_done - t_pre) * 1e12, 1)
@@ -882,15 +891,22 @@ def eval_noise(r: Run, jobs: dict, cells: list, styles, vdd: float) -> dict:
 
 
 # ============================================================================ the measurement
-PERIOD_NS = 3.0               # the adders' clock (the function test's 3 ns); a parameter (--period)
+PERIOD_NS = 4.5               # the adders' clock in ngspice at tt (--period); see CHECK_PERIOD_NS
+SS_PERIOD_NS = 7.0            # the sleep adder's function run at ss (--ss-period): its sums arrive about 2.5 ns
+                              # after the clk fall there
+CHECK_PERIOD_NS = 3.0         # the gate-level test's clock: with the extracted cells and 10 fF on each sum node
+                              # the sums arrive after the capture edge at tt (the report shows by how much)
 TEMPS_C = (25.0, 100.0)       # leakage and break-even (tt, 1.80 V)
 N_ENERGY_RANDOM = 10          # random words every style evaluates (the energy per cycle compares these)
 
 
 def measure(nets: dict, period: float, rundir: Path, styles=("lvt", "dvt", "sleep"), temps=TEMPS_C,
             idle_s: float = IDLE_S, jobs: int = 2, noise: bool = True, n_random: int = N_RANDOM,
-            function_corners=("tt", "ss"), prog=None) -> dict:
-    """Every ngspice run for ``nets`` (style -> Dut), at most ``jobs`` at once; returns the results."""
+            function_corners=("tt", "ss"), check_periods=(), prog=None, corner_periods=None) -> dict:
+    """Every ngspice run for ``nets`` (style -> Dut), at most ``jobs`` at once; returns the results.
+    ``check_periods``: more clock periods (s) at which the sleep adder's function is checked at tt (six
+    vectors and four random words), e.g. the period the router closed at; ``corner_periods``: corner -> period
+    (s) of the sleep adder's function run at that corner (default ``period``)."""
     from concurrent.futures import ThreadPoolExecutor
     from . import margins
     rundir = Path(rundir)
@@ -901,10 +917,18 @@ def measure(nets: dict, period: float, rundir: Path, styles=("lvt", "dvt", "slee
             full = s == "sleep"
             plan = active_plan(n_random if full else min(n_random, N_ENERGY_RANDOM))
             c = pexsim.CORNERS[corner]
-            plans[(s, corner)] = (plan, c)
-            tasks.append((f"active {s} {corner}", [active_deck(nets[s], c, period, plan,
+            per = (corner_periods or {}).get(corner, period)
+            plans[(s, corner)] = (plan, c, per)
+            tasks.append((f"active {s} {corner}", [active_deck(nets[s], c, per, plan,
                                                                 rundir / f"active_{s}_{corner}", f"active {s} {corner}")],
                           nets[s]))
+    for cp in check_periods:
+        if "sleep" in styles and abs(cp - period) > 1e-13:
+            key = f"tt@{cp * 1e9:g}ns"
+            plan, c = active_plan(4, steady=2), pexsim.CORNERS["tt"]
+            plans[("sleep", key)] = (plan, c, cp)
+            tasks.append((f"active sleep {key}", [active_deck(nets["sleep"], c, cp, plan, rundir / f"active_sleep_{key}",
+                                                              f"active sleep {key}")], nets["sleep"]))
     for s in styles:
         for t in temps:
             c = margins.temp_corner(t)
@@ -943,15 +967,18 @@ def measure(nets: dict, period: float, rundir: Path, styles=("lvt", "dvt", "slee
             res["errors"].append(f"{bad[0].name}: {bad[0].error}")
             continue
         kind, s, rest = label.split(" ", 2) if label != "noise" else ("noise", None, None)
-        if kind == "active":
-            plan, c = plans[(s, rest)]
-            res["active"].setdefault(s, {})[rest] = eval_active(runs[0], d, plan, period, c.vdd)
-        elif kind == "idle":
-            t = float(rest.split()[0])
-            res["idle"].setdefault(s, {})[f"{t:g}"] = eval_idle(runs, d, VECTORS, period, margins.temp_corner(t).vdd,
-                                                                  idle_s)
-        else:
-            res["noise"] = eval_noise(runs[0], *noise_job, styles, pexsim.CORNERS["tt"].vdd)
+        try:
+            if kind == "active":
+                plan, c, per = plans[(s, rest)]
+                res["active"].setdefault(s, {})[rest] = eval_active(runs[0], d, plan, per, c.vdd)
+            elif kind == "idle":
+                t = float(rest.split()[0])
+                res["idle"].setdefault(s, {})[f"{t:g}"] = eval_idle(runs, d, VECTORS, period,
+                                                                      margins.temp_corner(t).vdd, idle_s)
+            else:
+                res["noise"] = eval_noise(runs[0], *noise_job, styles, pexsim.CORNERS["tt"].vdd)
+        except (KeyError, ValueError, IndexError, ZeroDivisionError, TypeError) as e:   # a result we cannot read
+            res["errors"].append(f"{label}: evaluation failed: {type(e).__name__}: {e}")
     res["break_even"] = {}
     if "sleep" in res["idle"]:
         for o in ("lvt", "dvt"):
@@ -976,6 +1003,9 @@ MEASURE_JSON = "adder/measure.json"      # under the build folder: the routing h
 def add_arguments(p) -> None:
     p.add_argument("--styles", nargs="*", default=list(AD.STYLES), choices=list(AD.STYLES))
     p.add_argument("--period", type=float, default=PERIOD_NS, help=f"clock period, ns (default {PERIOD_NS})")
+    p.add_argument("--check-period", type=float, nargs="*", default=[CHECK_PERIOD_NS],
+                   help=f"more periods (ns) for the sleep adder's function at tt (default {CHECK_PERIOD_NS}: the "
+                        "gate-level test's and the router's)")
     p.add_argument("--netlist-dir", type=Path, default=None,
                    help="folder with adder8_<style>.spice to measure as they are (e.g. the routed adders' Magic "
                         "R+C extraction, see from_gds); default: the pre-route netlists built here")
@@ -983,6 +1013,8 @@ def add_arguments(p) -> None:
     p.add_argument("--temps", nargs="*", type=float, default=list(TEMPS_C), help="leakage temperatures, C")
     p.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default 2)")
     p.add_argument("--random", type=int, default=N_RANDOM, help="random words in the sleep adder's function run")
+    p.add_argument("--ss-period", type=float, default=SS_PERIOD_NS,
+                   help=f"clock period (ns) of the sleep adder's function run at ss (default {SS_PERIOD_NS})")
     p.add_argument("--function-corners", nargs="*", default=["tt", "ss"], choices=list(pexsim.CORNERS),
                    help="corners of the sleep adder's function run (default tt ss)")
     p.add_argument("--no-noise", action="store_true", help="leave out the gates' noise immunity")
@@ -1026,7 +1058,8 @@ def run(args):
     prog = Progress("adder-sim", 1, quiet=getattr(args, "quiet", False))
     res = measure(nets, period, build / f"run{__import__('os').getpid()}", styles, tuple(args.temps),
                   args.idle_us * 1e-6, args.jobs, not args.no_noise, args.random, tuple(args.function_corners),
-                  prog=prog)
+                  tuple(x * 1e-9 for x in args.check_period), prog=prog,
+                  corner_periods={"ss": args.ss_period * 1e-9})
     wall = time.monotonic() - t0
     res.update({"period_ns": args.period, "netlists": source, "wall_s": round(wall, 1),
                 "probes": {s: nets[s].probes for s in styles},
@@ -1255,12 +1288,15 @@ def _report(rep, res: dict, styles, args) -> None:
         for corner, r in res["active"].get(s, {}).items():
             e = r["energy_fJ"]
             arows.append([NAMES[s], corner, f"{r['vectors']} / {len(r['errors'])}",
+                          f"{_f(r.get('clk_s_after_clk_fall_ps'), '{:.0f}')} / {_f(r.get('latest_output_after_clk_fall_ps'), '{:.0f}')}"
+                          f" / {_f(r.get('capture_after_clk_fall_ps'), '{:.0f}')}",
                           *[_f(r["delays"].get(k, {}).get("ps"), "{:.0f}") for k in ("V5", "V6", "random_max")],
                           *[f"{_f(e.get('paper', {}).get(k), '{:.0f}')} / {_f(e.get('total', {}).get(k), '{:.0f}')}"
                             for k in ("V5", "V6", "random")]])
     rep.tables.append((f"Active mode at {args.period:g} ns: function, delay (ps), energy per cycle (fJ, paper's adder / "
                        "whole adder)",
-                       ["adder", "corner", "vectors / wrong", "delay V5", "delay V6", "delay random max",
+                       ["adder", "corner", "vectors / wrong", "after the clk fall: clk_s / last output / capture (ps)",
+                        "delay V5", "delay V6", "delay random max",
                         "energy V5", "energy V6", f"energy random ({N_ENERGY_RANDOM} words)"], arows))
     if "noise" in res:
         nrows = [[NAMES[s], blk, v["cell"], _f(v["noise_immunity_V"], "{:.3f}"), _f(v["degradation_vs_lvt_pct"], "{:.1f}")]
@@ -1282,7 +1318,11 @@ def notes(res: dict, args) -> list[str]:
         "VPWR_INV the 14 static inverters on P and C that feed the S gates (with CORE: 'the paper's adder', "
         "which has these inverters and no flops), VPWR the rest (25 flops, 16 input inverters, the clock gate "
         "and its buffers, the sleep controller); 'whole adder' is the three",
-        f"clock {args.period:g} ns, 50 % duty, tt models and 1.80 V at 25 C unless stated (ss: 1.60 V, 100 C); "
+        f"clock {args.period:g} ns, 50 % duty, tt models and 1.80 V at 25 C unless stated (the sleep adder's "
+        f"function also at ss, 1.60 V, 100 C, with a {args.ss_period:g} ns clock, and at tt with "
+        f"{', '.join(f'{x:g}' for x in args.check_period)} ns: the active-mode table gives, per run, when the S "
+        "block's clock and the last domino output arrive after the clk fall that starts the evaluation, against "
+        "the capture edge half a period later); "
         "10 fF on each sum node (the S gates' outputs and S0 = P0); inputs from ideal sources, 50 ps edges",
         "leakage: the adder clocked with the vector, `idle` raised: the clock gate holds the domino clock high from "
         "the next evaluation on (the gating edge is the rising clk edge where it would have precharged), SLEEP "
