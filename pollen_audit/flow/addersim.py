@@ -21,6 +21,7 @@ What is measured (``run``), per style, tt models: see ``block/adder/README.md`` 
 """
 from __future__ import annotations
 
+import json
 import math
 import re
 from dataclasses import dataclass, field
@@ -296,6 +297,7 @@ class Run:
     error: str | None = None
     wave: dict | None = None          # column -> list, "t" -> time
     log: str = ""
+    reused: bool = False
 
     def col(self, name: str) -> list:
         return self.wave[name]
@@ -310,12 +312,19 @@ def _guard(cpu_s: int):
     return f
 
 
-def run_ngspice(r: Run, netlist: Path, module: str, cpu_s: int = CPU_S, wall_s: int = WALL_S) -> Run:
-    """Run one deck (``nice``d, with a CPU and a wall-clock guard) and read its waveform."""
+def run_ngspice(r: Run, netlist: Path, module: str, cpu_s: int = CPU_S, wall_s: int = WALL_S,
+                reuse: bool = False) -> Run:
+    """Run one deck (``nice``d, with a CPU and a wall-clock guard) and read its waveform. ``reuse``: a folder
+    that holds this very deck and netlist, run to the end before (its log, waveform and ``times.json``), is
+    read instead of run again."""
     import os
     import signal
     import subprocess
     import time
+    if reuse and _reusable(r, netlist):
+        t = json.loads((r.rundir / "times.json").read_text())
+        r.rc, r.seconds, r.cpu_s, r.reused = t["rc"], t["seconds"], t["cpu_s"], True
+        return _finish_run(r, (r.rundir / "ngspice.log").read_text(errors="replace"), cpu_s, wall_s)
     if netlist is not None:
         pexsim._prepare(netlist, module, r.rundir)
     else:
@@ -343,6 +352,22 @@ def run_ngspice(r: Run, netlist: Path, module: str, cpu_s: int = CPU_S, wall_s: 
             time.sleep(0.5)
     r.seconds = time.monotonic() - t0
     log = (r.rundir / "ngspice.log").read_text(errors="replace")
+    (r.rundir / "times.json").write_text(json.dumps({"rc": r.rc, "seconds": round(r.seconds, 1), "cpu_s": r.cpu_s}))
+    return _finish_run(r, log, cpu_s, wall_s)
+
+
+def _reusable(r: Run, netlist) -> bool:
+    d = r.rundir
+    if not all((d / f).is_file() for f in ("deck.sp", "ngspice.log", "times.json")):
+        return False
+    same_net = netlist is None or ((d / "cell.spice").is_file() and (d / "cell.spice").read_text() ==
+                                   "\n".join(l for l in Path(netlist).read_text().splitlines()
+                                             if l.strip().lower() != ".end") + "\n")
+    return same_net and (d / "deck.sp").read_text() == r.deck
+
+
+def _finish_run(r: Run, log: str, cpu_s: int, wall_s: int) -> Run:
+    import signal
     if r.rc is None:
         r.error = f"ngspice stopped by the wall-clock guard ({wall_s} s)"
     elif r.rc in (-signal.SIGXCPU, -signal.SIGKILL):
@@ -734,7 +759,7 @@ def eval_active(r: Run, d: Dut, plan: ActivePlan, period: float, vdd: float) -> 
         if pw is None:
             continue
         e = lambda j: integ(t, pw, ck.fall(j + 1), ck.fall(j + 2))
-        rj = [j for j in plan.checked() if plan.labels[j] == "rand"]
+        rj = [j for j in plan.checked() if plan.labels[j] == "rand"][:N_ENERGY_RANDOM]   # the same in every style
         res = {"random": sum(e(j) for j in rj) / len(rj) * 1e15 if rj else None, "random_words": len(rj)}
         for lab in ("V5s", "V6s"):
             js = [j for j in plan.checked() if plan.labels[j] == lab][1:-1]   # launches the same word again
@@ -902,7 +927,8 @@ N_ENERGY_RANDOM = 10          # random words every style evaluates (the energy p
 
 def measure(nets: dict, period: float, rundir: Path, styles=("lvt", "dvt", "sleep"), temps=TEMPS_C,
             idle_s: float = IDLE_S, jobs: int = 2, noise: bool = True, n_random: int = N_RANDOM,
-            function_corners=("tt", "ss"), check_periods=(), prog=None, corner_periods=None) -> dict:
+            function_corners=("tt", "ss"), check_periods=(), prog=None, corner_periods=None,
+            reuse: bool = False) -> dict:
     """Every ngspice run for ``nets`` (style -> Dut), at most ``jobs`` at once; returns the results.
     ``check_periods``: more clock periods (s) at which the sleep adder's function is checked at tt (six
     vectors and four random words), e.g. the period the router closed at; ``corner_periods``: corner -> period
@@ -951,7 +977,7 @@ def measure(nets: dict, period: float, rundir: Path, styles=("lvt", "dvt", "slee
                     r.error = f"not run: stage {runs[k - 1].name} failed"
                     break
                 pass_state(runs[k - 1], r)
-            run_ngspice(r, d.netlist if d else None, d.module if d else None)
+            run_ngspice(r, d.netlist if d else None, d.module if d else None, reuse=reuse)
         if prog:
             errs = [r.error for r in runs if r.error]
             prog.done(f"{label}: {sum(r.seconds for r in runs):.0f} s" + (f" ({errs[0]})" if errs else ""))
@@ -960,8 +986,8 @@ def measure(nets: dict, period: float, rundir: Path, styles=("lvt", "dvt", "slee
         list(ex.map(one, tasks))
     res = {"active": {}, "idle": {}, "runs": [], "errors": []}
     for label, runs, d in tasks:
-        res["runs"] += [{"run": r.name, "seconds": round(r.seconds, 1), "cpu_s": r.cpu_s, "error": r.error}
-                        for r in runs]
+        res["runs"] += [{"run": r.name, "seconds": round(r.seconds, 1), "cpu_s": r.cpu_s, "error": r.error,
+                         "reused": r.reused} for r in runs]
         bad = [r for r in runs if r.error]
         if bad:
             res["errors"].append(f"{bad[0].name}: {bad[0].error}")
@@ -1019,6 +1045,11 @@ def add_arguments(p) -> None:
                    help="corners of the sleep adder's function run (default tt ss)")
     p.add_argument("--no-noise", action="store_true", help="leave out the gates' noise immunity")
     p.add_argument("--stem", default="adder_sim", help="report name (default adder_sim)")
+    p.add_argument("--run-dir", type=Path, default=None,
+                   help="ngspice work folder (default build/adder/run<pid>); with --reuse, a folder of an earlier run")
+    p.add_argument("--reuse", action="store_true",
+                   help="read the runs whose deck, netlist and results are already in --run-dir instead of running "
+                        "them again (the report says which)")
 
 
 def _rng(xs, fmt="{:.3g}", unit=""):
@@ -1056,10 +1087,13 @@ def run(args):
                                "temperatures_C": " ".join(f"{t:g}" for t in args.temps)})
     rep.cells = len(styles)
     prog = Progress("adder-sim", 1, quiet=getattr(args, "quiet", False))
-    res = measure(nets, period, build / f"run{__import__('os').getpid()}", styles, tuple(args.temps),
+    rundir = args.run_dir or build / f"run{__import__('os').getpid()}"
+    if args.reuse and args.run_dir is None:
+        raise BadInput("--reuse needs --run-dir")
+    res = measure(nets, period, rundir, styles, tuple(args.temps),
                   args.idle_us * 1e-6, args.jobs, not args.no_noise, args.random, tuple(args.function_corners),
                   tuple(x * 1e-9 for x in args.check_period), prog=prog,
-                  corner_periods={"ss": args.ss_period * 1e-9})
+                  corner_periods={"ss": args.ss_period * 1e-9}, reuse=args.reuse)
     wall = time.monotonic() - t0
     res.update({"period_ns": args.period, "netlists": source, "wall_s": round(wall, 1),
                 "probes": {s: nets[s].probes for s in styles},
@@ -1303,9 +1337,12 @@ def _report(rep, res: dict, styles, args) -> None:
                  for s, per in res["noise"].items() for blk, v in per.items()]
         rep.tables.append(("Noise immunity of the gates as used in the adder (margins.py's definition, 25 C)",
                            ["adder", "block", "cell", "noise immunity (V)", "below the low-Vt adder's gate (%)"], nrows))
-    rrows = [[r["run"], _f(r["seconds"], "{:.0f}"), _f(r["cpu_s"], "{:.0f}"), r["error"] or ""] for r in res["runs"]]
+    rrows = [[r["run"], _f(r["seconds"], "{:.0f}"), _f(r["cpu_s"], "{:.0f}"),
+              "read from an earlier run of the same deck" if r.get("reused") else "", r["error"] or ""]
+             for r in res["runs"]]
     rep.tables.append(("ngspice runs (wall and CPU seconds; each nice 10, CPU guard "
-                       f"{CPU_S} s, wall guard {WALL_S} s, {args.jobs} at once)", ["run", "wall s", "CPU s", "error"], rrows))
+                       f"{CPU_S} s, wall guard {WALL_S} s, {args.jobs} at once)", ["run", "wall s", "CPU s", "reused", "error"],
+                       rrows))
     rep.notes += notes(res, args)
 
 
