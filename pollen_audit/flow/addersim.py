@@ -423,7 +423,10 @@ def bench(d: Dut, corner, title: str, clk: str, idle: str, duts: dict) -> tuple[
     inputs, its own supplies, the 10 fF loads and the instance. Returns (lines, saved vectors, column names
     "<tag>.<what>")."""
     vdd = corner.vdd
-    lines = pexsim._deck_head(title, corner) + [".option klu", f"Vclk clk 0 {clk}", f"Vidle idle 0 {idle}"]
+    # KLU: twice as fast as Sparse 1.3 on these decks; Gear: trapezoidal integration left the supply current
+    # ringing by a few uA from step to step in quiet stretches (the energy integrals averaged it out, the
+    # settling of the leakage did not)
+    lines = pexsim._deck_head(title, corner) + [".option klu method=gear", f"Vclk clk 0 {clk}", f"Vidle idle 0 {idle}"]
     save, cols = [], []
     for tag, srcs in duts.items():
         inst, nodes = instance(d, tag, {"clk": "clk", "idle": "idle"})
@@ -543,7 +546,7 @@ def idle_decks(d: Dut, corner, period: float, vectors: dict, rundir: Path, name:
     stages = {
         "A": (pwl(ck.points(3) + [(ck.fall(3), 0)], vdd), pwl([(0, 0), (pl.t_idle, 1)], vdd), pl.t_a,
               TMAX_ENTRY, []),
-        "B": ("DC 0", f"DC {vdd}", pl.idle_s, pl.idle_s / 200, [".option method=gear"]),
+        "B": ("DC 0", f"DC {vdd}", pl.idle_s, pl.idle_s / 200, []),
         "C": (pwl([(0, 0), (0.5 * period, 1), (period, 0), (1.5 * period, 1), (2 * period, 0),
                    (2.5 * period, 1)], vdd), pwl([(0, 1), (0.1e-9, 0)], vdd), pl.t_c,
               TMAX_ACTIVE, []),
@@ -770,8 +773,7 @@ def eval_active(r: Run, d: Dut, plan: ActivePlan, period: float, vdd: float) -> 
 
 
 def eval_idle(runs: list, d: Dut, vectors: dict, period: float, vdd: float, idle_s: float = IDLE_S) -> dict:
-    """Per vector: settled leakage (each supply part), its drift over the second half of the idle, the step at the
-    stage boundary, sleep entry, wake-up, function after wake-up, the idle-period energy overhead and the
+    """Per vector: settled leakage (each supply part), its drift over the second half of the idle, sleep entry, wake-up, function after wake-up, the idle-period energy overhead and the
     cumulative energy curve (for the break-even)."""
     ra, rb, rc = runs
     pl = IdlePlan(period, idle_s)
@@ -789,8 +791,6 @@ def eval_idle(runs: list, d: Dut, vectors: dict, period: float, vdd: float, idle
             res[f"leak_{part}_A"] = p_end / vdd
             res[f"leak_{part}_W"] = p_end
             res[f"drift_{part}_pct"] = round(100 * abs(p_end - p_mid) / abs(p_end), 3) if p_end else None
-            res[f"step_{part}_pct"] = (round(100 * (pb[0] - pexsim._interp(ra.wave["t"], pa, pl.t_a)) / p_end, 2)
-                                       if p_end else None)
             # the curve from the gating edge: stage A from t_gate, then B
             ta = ra.wave["t"]
             ts = [x - pl.t_gate for x in ta if x >= pl.t_gate]
@@ -1363,9 +1363,10 @@ def notes(res: dict, args) -> list[str]:
         "10 fF on each sum node (the S gates' outputs and S0 = P0); inputs from ideal sources, 50 ps edges",
         "leakage: the adder clocked with the vector, `idle` raised: the clock gate holds the domino clock high from "
         "the next evaluation on (the gating edge is the rising clk edge where it would have precharged), SLEEP "
-        "rises one clk fall later (sleep adder), then clk stops low. Stage A (that sequence, 20 ps steps) hands "
-        f"its node voltages (ngspice wrnodev -> .ic) to stage B, the idle itself ({args.idle_us:g} us, Gear "
-        "integration, steps up to 1 % of it), which hands them to stage C, the wake-up. The leakage is the supply "
+        "rises one clk fall later (sleep adder), then clk stops low. Stage A (that sequence, steps up to 50 ps) hands "
+        f"its node voltages (ngspice wrnodev -> .ic, uic) to stage B, the idle itself ({args.idle_us:g} us, "
+        "steps up to 0.5 % of it), which hands them to stage C, the wake-up (steps up to 20 ps). Every deck: KLU, "
+        "Gear integration. The leakage is the supply "
         "current at the end of B; its drift over B's second half is in the per-vector table",
         "sleep entry: from the gating edge until the leakage (the paper's adder where the netlist splits the supply) stays within "
         "10 % of its value at the end of the idle. Our controller raises SLEEP half a period after the gating "
