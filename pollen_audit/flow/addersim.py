@@ -911,7 +911,7 @@ def eval_noise(r: Run, jobs: dict, cells: list, styles, vdd: float) -> dict:
             k, kl = getattr(AD.STYLES[s], attr), getattr(AD.STYLES["lvt"], attr)
             v, vl = ni.get(k), ni.get(kl)
             out[s][blk] = {"cell": k, "noise_immunity_V": v,
-                           "degradation_vs_lvt_pct": round(100 * (1 - v / vl), 2) if v and vl else None}
+                           "degradation_vs_lvt_pct": round(100 * (1 - v / vl), 2) if v and vl and s != "lvt" else None}
     return out
 
 
@@ -1211,11 +1211,15 @@ def _report(rep, res: dict, styles, args) -> None:
     part = "paper" if "paper" in sm["ratio"] else "total"
     pname = {"paper": "paper's adder", "domino": "domino gates + delay", "total": "whole adder"}
     rows = []
-    lk = sm["leakage_nA"].get(part, {})
+    lk_all = sm["leakage_nA"]
+    lk = lk_all.get(part, {})
     rat = sm["ratio"].get(part, {})
     for t in temps:
         rows.append([f"leakage, {pname[part]}, {t} C (nA, min - max over V1..V6)",
                      *[_r(lk.get(t, {}).get(s)) for s in styles], "-"])
+    for other in [x for x in PARTS if x != part and x in lk_all]:
+        rows.append([f"leakage, {pname[other]}, {t25} C (nA, min - max over V1..V6)",
+                     *[_r(lk_all[other].get(t25, {}).get(s)) for s in styles], "-"])
     for key, lab, pap in (("sleep_vs_lvt", "leakage low-Vt / sleep", "ratio_sleep_lvt"),
                           ("sleep_vs_dvt", "leakage dual-Vt / sleep", "ratio_sleep_dvt"),
                           ("dvt_vs_lvt", "leakage low-Vt / dual-Vt", "ratio_dvt_lvt")):
@@ -1259,6 +1263,8 @@ def _report(rep, res: dict, styles, args) -> None:
                 txt = f"{_r(be['model'], '{:.3g}')} (curves: {_r(be['cumulative'], '{:.3g}')})"
                 if be["never"]:
                     txt += f"; never: {', '.join(be['never'])}"
+                if be["beyond_idle"]:
+                    txt += f"; curves not crossed within the {args.idle_us:g} us idle: {', '.join(be['beyond_idle'])}"
                 rows.append([f"break-even vs {NAMES[o]}, {t} C (cycles)", *([""] * (len(styles) - 1)), txt,
                              PAPER[f"break_even_{o}"]])
     if "noise_degradation_pct" in sm:
@@ -1298,13 +1304,14 @@ def _report(rep, res: dict, styles, args) -> None:
             if not r:
                 continue
             erows.append([t, v, _f(r.get("sleep_rise_after_gate_ps"), "{:.0f}"),
-                          _f(r.get("entry_paper_ps"), "{:.0f}"), _f(r.get("entry_total_ps"), "{:.0f}"),
+                          *[_f(r.get(f"entry_{x}_ps"), "{:.0f}") for x in PARTS],
                           _f(r.get("precharge_ps"), "{:.0f}"), _f(r.get("wake_after_sleep_fall_ps"), "{:.0f}"),
                           _f(r.get("drift_paper_pct", r.get("drift_total_pct")), "{:.2f}"),
                           "ok" if r["after_wake_ok"] else f"WRONG {r['after_wake']}"])
     rep.tables.append(("Sleep adder: sleep entry and wake-up per vector (ps from the gating edge; leakage within 10 % "
                        "of its value at the end of the idle)",
-                       ["T (C)", "vector", "SLEEP rises", "entry (paper's adder)", "entry (whole)", "precharge",
+                       ["T (C)", "vector", "SLEEP rises", "entry (domino gates + delay)", "entry (paper's adder)",
+                        "entry (whole adder)", "precharge",
                         "SLEEP fall to precharged", "leakage drift, 2nd half of idle (%)", "sum after wake-up"], erows))
     brows = []
     for o in ("lvt", "dvt"):
@@ -1346,9 +1353,28 @@ def _report(rep, res: dict, styles, args) -> None:
     rep.notes += notes(res, args)
 
 
+def leak_note(res: dict) -> list[str]:
+    """Where the slept adder's leakage goes, per temperature, from this run's numbers."""
+    out = []
+    for t, per in res["idle"].get("sleep", {}).items():
+        if not all(f"leak_{x}_A" in r for r in per.values() for x in PARTS):
+            return []
+        dom = max(r["leak_domino_A"] for r in per.values())
+        pap = max(r["leak_paper_A"] for r in per.values())
+        tot = max(r["leak_total_A"] for r in per.values())
+        out.append(f"{t} C: the 14 inverters on P and C {(pap - dom) * 1e9:.3g} nA, the 40 domino gates and the "
+                   f"delay elements {dom * 1e9:.3g} nA, the flops and the rest {(tot - pap) * 1e9:.3g} nA")
+    if not out:
+        return []
+    return ["where the slept sleep adder leaks (max over the vectors): " + "; ".join(out) + ". Slept, every P and C "
+            "output is high, so each of these static inverters has its input high and its (regular-Vt) pfet off "
+            "with VDD across it: they, not the domino gates, set the sleep adder's leakage, and the ratios for the "
+            "paper's adder follow them (the domino gates alone are in the 'domino gates + delay' rows)"]
+
+
 def notes(res: dict, args) -> list[str]:
     src = "; ".join(f"{NAMES[s]}: {v}" for s, v in res["netlists"].items())
-    return [
+    return leak_note(res) + [
         f"netlists: {src}. `pollen-audit adder-sim --netlist-dir DIR` measures other netlists of the same top "
         "(e.g. the routed adders' Magic R+C extraction, `addersim.from_gds`); the pre-route netlist splits the "
         "supply: VPWR_CORE feeds the 40 domino gates and the two delay elements ('domino gates + delay'), "
