@@ -1035,6 +1035,9 @@ def add_arguments(p) -> None:
     p.add_argument("--netlist-dir", type=Path, default=None,
                    help="folder with adder8_<style>.spice to measure as they are (e.g. the routed adders' Magic "
                         "R+C extraction, see from_gds); default: the pre-route netlists built here")
+    p.add_argument("--gds", nargs="*", default=[], metavar="STYLE=GDS",
+                   help="routed adders: the merged GDS of each style (top adder8_<style>), extracted here by Magic "
+                        "(R+C, from_gds) and measured instead of the pre-route netlist")
     p.add_argument("--idle-us", type=float, default=IDLE_S * 1e6, help="idle (stage B) length, us")
     p.add_argument("--temps", nargs="*", type=float, default=list(TEMPS_C), help="leakage temperatures, C")
     p.add_argument("--jobs", type=int, default=2, help="ngspice processes at once (default 2)")
@@ -1070,9 +1073,19 @@ def run(args):
     t0 = time.monotonic()
     build = library.BUILD / "adder"
     nets, source = {}, {}
+    gds = {}
+    for g in args.gds:
+        k, _, v = g.partition("=")
+        if k not in styles or not v:
+            raise BadInput(f"--gds {g}: give STYLE=PATH with STYLE one of {' '.join(styles)}")
+        gds[k] = Path(v)
     for s in styles:
         mod = AD.STYLES[s].module
-        if args.netlist_dir is None:
+        if s in gds:
+            path = from_gds(gds[s], mod, build / "pex" / s)
+            source[s] = (f"routed: Magic R+C extraction of {gds[s].name} (every R and C, cells as subcircuits; "
+                         f"probes found by structure: {', '.join(dut(path, mod).probes) or 'none'})")
+        elif args.netlist_dir is None:
             path = preroute(s, build / "net")
             source[s] = "pre-route: generated Verilog, each cell instance its own R+C extraction, wires ideal"
         else:
