@@ -1094,8 +1094,8 @@ def run(args):
                 raise BadInput(f"{path}: no such netlist")
             source[s] = f"given: {path.name}"
         nets[s] = dut(path, mod)
-    rep = Report("adder-sim", {"netlists": "build/adder/net/adder8_<style>.spice (pre-route)" if args.netlist_dir
-                               is None else f"{args.netlist_dir}/adder8_<style>.spice", "styles": " ".join(styles),
+    rep = Report("adder-sim", {"netlists": ", ".join(f"{s}: {source[s].split(':')[0]}" for s in styles),
+                               "styles": " ".join(styles),
                                "period_ns": args.period, "corner": "tt (function also ss)",
                                "temperatures_C": " ".join(f"{t:g}" for t in args.temps)})
     rep.cells = len(styles)
