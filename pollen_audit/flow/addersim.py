@@ -817,6 +817,17 @@ def eval_idle(runs: list, d: Dut, vectors: dict, period: float, vdd: float, idle
         if "sleep" in d.has:
             t_sl = pexsim._crossing(wa["t"], wa[f"{tag}.sleep"], vdd / 2, pl.t_gate, pl.t_a, True)
             res["sleep_rise_after_gate_ps"] = None if t_sl is None else round((t_sl - pl.t_gate) * 1e12, 1)
+            # the digital side of the entry: every sum and carry-out domino output high (its dynamic node
+            # discharged by the sleep switches, or by the C gates' domino evaluation)
+            if t_sl is not None:
+                ups = []
+                for n in [f"sum_{i}" for i in range(BITS)] + ["cout_d"]:
+                    if n in d.has and pexsim._interp(wa["t"], wa[f"{tag}.{n}"], t_sl) < 0.9 * vdd:
+                        x = pexsim._crossing(wa["t"], wa[f"{tag}.{n}"], 0.9 * vdd, t_sl, pl.t_a, True)
+                        ups.append(math.inf if x is None else x)
+                t_up = max(ups) if ups else t_sl
+                res["outputs_high_after_gate_ps"] = None if math.isinf(t_up) else round((t_up - pl.t_gate) * 1e12, 1)
+                res["outputs_high_after_sleep_ps"] = None if math.isinf(t_up) else round((t_up - t_sl) * 1e12, 1)
             for part in PARTS:
                 if f"entry_{part}_ps" in res and t_sl is not None:
                     res[f"entry_{part}_after_sleep_ps"] = round(res[f"entry_{part}_ps"] - (t_sl - pl.t_gate) * 1e12, 1)
@@ -1170,7 +1181,9 @@ def summary(res: dict, styles) -> dict:
         part = "paper" if any("entry_paper_ps" in r for r in per.values()) else "total"
         sm["sleep_entry_ps"][t] = {"part": part, "after_gate": _mm([r.get(f"entry_{part}_ps") for r in per.values()]),
                                    "after_sleep": _mm([r.get(f"entry_{part}_after_sleep_ps") for r in per.values()]),
-                                   "sleep_rise_after_gate": _mm([r.get("sleep_rise_after_gate_ps") for r in per.values()])}
+                                   "sleep_rise_after_gate": _mm([r.get("sleep_rise_after_gate_ps") for r in per.values()]),
+                                   "outputs_high_after_gate": _mm([r.get("outputs_high_after_gate_ps") for r in per.values()]),
+                                   "outputs_high_after_sleep": _mm([r.get("outputs_high_after_sleep_ps") for r in per.values()])}
         sm["wake"][t] = {"precharge_ps": _mm([r.get("precharge_ps") for r in per.values()]),
                          "after_sleep_fall_ps": _mm([r.get("wake_after_sleep_fall_ps") for r in per.values()])}
     for o, per_t in res.get("break_even", {}).items():
@@ -1265,6 +1278,10 @@ def _report(rep, res: dict, styles, args) -> None:
         rows.append([f"  of which SLEEP rises after the gating edge (ps) / entry after SLEEP (ps)",
                      *([""] * (len(styles) - 1)),
                      f"{_r(se['sleep_rise_after_gate'], '{:.0f}')} / {_r(se['after_sleep'], '{:.0f}')}", "-"])
+        rows.append([f"sleep state, {t25} C: gating edge to every sum / cout domino output > 90 % (dynamic nodes "
+                     "discharged) (ps); after SLEEP's rise (ps)", *([""] * (len(styles) - 1)),
+                     f"{_r(se['outputs_high_after_gate'], '{:.0f}')}; {_r(se['outputs_high_after_sleep'], '{:.0f}')}",
+                     PAPER["entry"]])
         wk = sm["wake"][t25]
         rows.append([f"wake-up, {t25} C: precharge edge to every sum / cout node < 10 % (ps); from SLEEP's fall (ps)",
                      *([""] * (len(styles) - 1)),
@@ -1316,14 +1333,15 @@ def _report(rep, res: dict, styles, args) -> None:
             r = res["idle"].get("sleep", {}).get(t, {}).get(v)
             if not r:
                 continue
-            erows.append([t, v, _f(r.get("sleep_rise_after_gate_ps"), "{:.0f}"),
+            erows.append([t, v, _f(r.get("sleep_rise_after_gate_ps"), "{:.0f}"), _f(r.get("outputs_high_after_gate_ps"), "{:.0f}"),
                           *[_f(r.get(f"entry_{x}_ps"), "{:.0f}") for x in PARTS],
                           _f(r.get("precharge_ps"), "{:.0f}"), _f(r.get("wake_after_sleep_fall_ps"), "{:.0f}"),
                           _f(r.get("drift_paper_pct", r.get("drift_total_pct")), "{:.2f}"),
                           "ok" if r["after_wake_ok"] else f"WRONG {r['after_wake']}"])
     rep.tables.append(("Sleep adder: sleep entry and wake-up per vector (ps from the gating edge; leakage within 10 % "
                        "of its value at the end of the idle)",
-                       ["T (C)", "vector", "SLEEP rises", "entry (domino gates + delay)", "entry (paper's adder)",
+                       ["T (C)", "vector", "SLEEP rises", "domino outputs all high", "entry (domino gates + delay)",
+                        "entry (paper's adder)",
                         "entry (whole adder)", "precharge",
                         "SLEEP fall to precharged", "leakage drift, 2nd half of idle (%)", "sum after wake-up"], erows))
     brows = []
@@ -1410,7 +1428,10 @@ def notes(res: dict, args) -> list[str]:
         "sleep entry: from the gating edge until the leakage (the paper's adder where the netlist splits the supply) stays within "
         "10 % of its value at the end of the idle. Our controller raises SLEEP half a period after the gating "
         "edge (one clk fall later: README, 'SLEEP against each stage's clock'), so the entry time includes that "
-        "half period; the paper raised SLEEP as soon as the gated edge had reached the last stage",
+        "half period; the paper raised SLEEP as soon as the gated edge had reached the last stage. The digital "
+        "side ('sleep state'): from the gating edge until every sum and carry-out domino output is above 90 % of "
+        "VDD, i.e. the dynamic nodes are discharged; the leakage then still settles for a while (stack and "
+        "internal nodes), which the 10 % criterion counts",
         "wake-up: stage C lowers `idle`; at the next clk fall SLEEP falls and `run` rises, at the following rise "
         "the domino clock falls (the wake-up precharge). Reported: from that precharge edge (and from SLEEP's "
         "fall) until every sum and carry-out domino node is below 10 % of VDD; the sums of the held vector are "
