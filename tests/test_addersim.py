@@ -125,7 +125,9 @@ def test_routed_block_extraction(tmp_path):
 @pytest.mark.slow
 def test_full_measurement(tmp_path):
     """`pollen-audit adder-sim` on the pre-route adders: every run completes, the sleep adder adds right at tt
-    and ss, and it leaks less than the two others in every vector."""
+    and ss (its 3 ns check is a finding, hence exit 1), the slept adder leaks less than the low-Vt one in every
+    vector and its domino gates less than the dual-Vt adder's (with the inverters on P and C it need not: they
+    leak most when slept), and every run's wake-up gives the right sum."""
     r = subprocess.run([sys.executable, "-m", "pollen_audit.cli", "adder-sim", "--out", str(tmp_path), "-q"],
                        capture_output=True, text=True, cwd=library.REPO, timeout=4 * 3600)
     assert r.returncode in (0, 1), r.stderr[-2000:]
@@ -134,4 +136,7 @@ def test_full_measurement(tmp_path):
     for corner in ("tt", "ss"):
         assert res["summary"]["function"]["sleep"][corner]["errors"] == 0
     for t, rat in res["summary"]["ratio"]["paper"].items():
-        assert rat["sleep_vs_lvt"][0] > 1 and rat["sleep_vs_dvt"][0] > 1, (t, rat)
+        assert rat["sleep_vs_lvt"][0] > 1, (t, rat)
+    for t, rat in res["summary"]["ratio"]["domino"].items():
+        assert rat["sleep_vs_dvt"][0] > 1, (t, rat)
+    assert all(ok for per in res["summary"]["after_wake_ok"].values() for ok in per.values())

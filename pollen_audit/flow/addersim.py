@@ -1244,8 +1244,9 @@ def _report(rep, res: dict, styles, args) -> None:
         rows.append([f"leakage, {pname[part]}, {t} C (nA, min - max over V1..V6)",
                      *[_r(lk.get(t, {}).get(s)) for s in styles], "-"])
     for other in [x for x in PARTS if x != part and x in lk_all]:
-        rows.append([f"leakage, {pname[other]}, {t25} C (nA, min - max over V1..V6)",
-                     *[_r(lk_all[other].get(t25, {}).get(s)) for s in styles], "-"])
+        for t in temps:
+            rows.append([f"leakage, {pname[other]}, {t} C (nA, min - max over V1..V6)",
+                         *[_r(lk_all[other].get(t, {}).get(s)) for s in styles], "-"])
     for key, lab, pap in (("sleep_vs_lvt", "leakage low-Vt / sleep", "ratio_sleep_lvt"),
                           ("sleep_vs_dvt", "leakage dual-Vt / sleep", "ratio_sleep_dvt"),
                           ("dvt_vs_lvt", "leakage low-Vt / dual-Vt", "ratio_dvt_lvt")):
@@ -1256,8 +1257,9 @@ def _report(rep, res: dict, styles, args) -> None:
         for key, lab, pap in (("sleep_vs_lvt", "leakage low-Vt / sleep", "ratio_sleep_lvt"),
                               ("sleep_vs_dvt", "leakage dual-Vt / sleep", "ratio_sleep_dvt"),
                               ("dvt_vs_lvt", "leakage low-Vt / dual-Vt", "ratio_dvt_lvt")):
-            rows.append([f"{lab}, {pname[other]}, {t25} C", *([""] * (len(styles) - 1)),
-                         _r(sm["ratio"][other].get(t25, {}).get(key), "{:.3g}", "x"), PAPER[pap]])
+            for t in temps:
+                rows.append([f"{lab}, {pname[other]}, {t} C", *([""] * (len(styles) - 1)),
+                             _r(sm["ratio"][other].get(t, {}).get(key), "{:.3g}", "x"), PAPER[pap]])
     for k in ("V5", "V6", "random_max"):
         rows.append([f"delay {k} (ps, {res['active'].get(styles[-1], {}).get('tt', {}).get('delay_reference', '')} "
                      "to the last sum / cout 50 %)", *[_f(sm["delay_ps"].get(s, {}).get(k), "{:.0f}") for s in styles], "-"])

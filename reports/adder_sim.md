@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 3 | 7 | 0 | 3.82 |
+| 3 | 7 | 0 | 2.3 |
 
 Inputs: `netlists` = `lvt: pre-route, dvt: pre-route, sleep: pre-route`, `styles` = `lvt dvt sleep`, `period_ns` = `4.5`, `corner` = `tt (function also ss)`, `temperatures_C` = `25 100`
 
@@ -13,7 +13,9 @@ Inputs: `netlists` = `lvt: pre-route, dvt: pre-route, sleep: pre-route`, `styles
 | leakage, paper's adder, 25 C (nA, min - max over V1..V6) | 158 - 210 | 8.16 - 14.2 | 8.28 | - |
 | leakage, paper's adder, 100 C (nA, min - max over V1..V6) | 4.9e+03 - 6.08e+03 | 325 - 575 | 324 | - |
 | leakage, domino gates + delay, 25 C (nA, min - max over V1..V6) | 158 - 206 | 4.2 - 12.1 | 0.385 - 0.386 | - |
+| leakage, domino gates + delay, 100 C (nA, min - max over V1..V6) | 4.9e+03 - 5.92e+03 | 164 - 502 | 0.849 | - |
 | leakage, whole adder, 25 C (nA, min - max over V1..V6) | 180 - 240 | 33.6 - 40.4 | 32.9 - 40.2 | - |
+| leakage, whole adder, 100 C (nA, min - max over V1..V6) | 5.78e+03 - 7.33e+03 | 1.38e+03 - 1.66e+03 | 1.35e+03 - 1.67e+03 | - |
 | leakage low-Vt / sleep, paper's adder, 25 C |  |  | 19.1 - 25.4x | 461x - 830x |
 | leakage low-Vt / sleep, paper's adder, 100 C |  |  | 15.2 - 18.8x | 461x - 830x |
 | leakage dual-Vt / sleep, paper's adder, 25 C |  |  | 0.985 - 1.71x | 167x - 714x |
@@ -21,11 +23,17 @@ Inputs: `netlists` = `lvt: pre-route, dvt: pre-route, sleep: pre-route`, `styles
 | leakage low-Vt / dual-Vt, paper's adder, 25 C |  |  | 13.1 - 25.8x | 1.2x - 2.8x |
 | leakage low-Vt / dual-Vt, paper's adder, 100 C |  |  | 9.76 - 18.7x | 1.2x - 2.8x |
 | leakage low-Vt / sleep, domino gates + delay, 25 C |  |  | 411 - 535x | 461x - 830x |
+| leakage low-Vt / sleep, domino gates + delay, 100 C |  |  | 5.77e+03 - 6.97e+03x | 461x - 830x |
 | leakage dual-Vt / sleep, domino gates + delay, 25 C |  |  | 10.9 - 31.3x | 167x - 714x |
+| leakage dual-Vt / sleep, domino gates + delay, 100 C |  |  | 193 - 591x | 167x - 714x |
 | leakage low-Vt / dual-Vt, domino gates + delay, 25 C |  |  | 13.1 - 49.1x | 1.2x - 2.8x |
+| leakage low-Vt / dual-Vt, domino gates + delay, 100 C |  |  | 9.77 - 36.1x | 1.2x - 2.8x |
 | leakage low-Vt / sleep, whole adder, 25 C |  |  | 5.46 - 6.17x | 461x - 830x |
+| leakage low-Vt / sleep, whole adder, 100 C |  |  | 4.28 - 4.64x | 461x - 830x |
 | leakage dual-Vt / sleep, whole adder, 25 C |  |  | 0.939 - 1.08x | 167x - 714x |
+| leakage dual-Vt / sleep, whole adder, 100 C |  |  | 0.941 - 1.07x | 167x - 714x |
 | leakage low-Vt / dual-Vt, whole adder, 25 C |  |  | 5.35 - 6.35x | 1.2x - 2.8x |
+| leakage low-Vt / dual-Vt, whole adder, 100 C |  |  | 4.2 - 4.68x | 1.2x - 2.8x |
 | delay V5 (ps, clk_pg rise (50 %) to the last sum / cout 50 %) | 753 | 628 | 642 | - |
 | delay V6 (ps, clk_pg rise (50 %) to the last sum / cout 50 %) | 758 | 632 | 639 | - |
 | delay random_max (ps, clk_pg rise (50 %) to the last sum / cout 50 %) | 1073 | 1443 | 1459 | - |
