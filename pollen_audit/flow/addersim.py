@@ -1123,10 +1123,13 @@ def run(args):
                 "probes": {s: nets[s].probes for s in styles},
                 "split_supply": {s: "VPWR_CORE" in nets[s].has for s in styles}})
     res["summary"] = summary(res, styles)
+    _report(rep, res, styles, args)
+    # the routed adders' report (`pollen-audit adder`) composes these tables as they are
+    res["sections"] = [{"title": t, "header": list(h), "rows": [list(r) for r in rows], "notes": []}
+                       for t, h, rows in rep.tables]
     out = library.BUILD / MEASURE_JSON
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(res, indent=1, default=str))
-    _report(rep, res, styles, args)
     return rep
 
 
