@@ -91,6 +91,30 @@ def internal(mod: h.Module, name: str) -> None:
     mod.add(h.Signal(name=name))
 
 
+def fet_makers(mod, l):
+    """``N(inst, d, g, s, w)`` and ``P(...)``: nfet_01v8 / pfet_01v8 of length ``l`` in ``mod``."""
+    def N(i, d, g, s, w):
+        nfet(mod, i, w=w, l=l, d=d, g=g, s=s)
+
+    def P(i, d, g, s, w):
+        pfet(mod, i, w=w, l=l, d=d, g=g, s=s)
+    return N, P
+
+
+def flop_input(mod, sz: dict, l) -> None:
+    """The flops' clock inverter and clocked input inverter (cells/dffr_1/netlist.py, issue 15).
+
+    INV_ck ckb = ~CLK (MCKn<i>/MCKp<i>, b1n/b1p, ``ck_fingers``); TINV_d m <- ~D while CLK = 0:
+    n m -[ckb]- a -[D]- VGND (MT1N0, MT1N1), p m -[CLK]- b -[D]- VPWR (MT1P0, MT1P1), in_n/in_p (default b1n/b1p).
+    """
+    N, P = fet_makers(mod, l)
+    n1, p1 = sz["b1n"], sz["b1p"]
+    inverter(mod, "MCK", a="CLK", y="ckb", wn=n1, wp=p1, l=l, fingers=sz["ck_fingers"])
+    i_n, i_p = sz.get("in_n", n1), sz.get("in_p", p1)
+    N("MT1N0", "m", "ckb", "a", i_n); N("MT1N1", "a", "D", "VGND", i_n)
+    P("MT1P0", "m", "CLK", "b", i_p); P("MT1P1", "b", "D", "VPWR", i_p)
+
+
 # ---------------------------------------------------------------------------- domino cells (issue 6)
 # Device roles fixed by the library owner; the low-Vt versions use the kit's lvt devices wherever it has them.
 NFET_LVT = prim.NMOS_1p8V_LOW     # sky130_fd_pr__nfet_01v8_lvt

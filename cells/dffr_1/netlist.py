@@ -98,18 +98,9 @@ def build(key: str, sizes: dict | None = None, l: float = L):
     for n in NETS:
         _hdl.internal(mod, n)
 
-    def N(i, d, g, s, w):
-        _hdl.nfet(mod, i, w=w, l=l, d=d, g=g, s=s)
-
-    def P(i, d, g, s, w):
-        _hdl.pfet(mod, i, w=w, l=l, d=d, g=g, s=s)
+    N, P = _hdl.fet_makers(mod, l)
     n1, p1, n2, p2, n3, p3 = (sz[k] for k in ("b1n", "b1p", "b2n", "b2p", "b3n", "b3p"))
-    # INV_ck
-    _hdl.inverter(mod, "MCK", a="CLK", y="ckb", wn=n1, wp=p1, l=l, fingers=sz["ck_fingers"])
-    # TINV_d: m <- ~D (on while CLK = 0)
-    i_n, i_p = sz.get("in_n", n1), sz.get("in_p", p1)
-    N("MT1N0", "m", "ckb", "a", i_n); N("MT1N1", "a", "D", "VGND", i_n)
-    P("MT1P0", "m", "CLK", "b", i_p); P("MT1P1", "b", "D", "VPWR", i_p)
+    _hdl.flop_input(mod, sz, l)                       # INV_ck, TINV_d (m <- ~D while CLK = 0)
     # FB_m: m <- ~(mb & R) (on while CLK = 1)
     N("MFMN0", "m", "CLK", "x1", n1); N("MFMN1", "x1", "mb", "x2", n1); N("MFMN2", "x2", "RESET_B", "VGND", n1)
     P("MFMP0", "m", "ckb", "z", p1); P("MFMP1", "z", "mb", "VPWR", p1); P("MFMP2", "z", "RESET_B", "VPWR", p1)

@@ -1,31 +1,62 @@
 """pollen_sc__dffs_1 -- LVS schematic (Hdl21): positive-edge D flip-flop, async active-low set.
 
 Ports: CLK D SET_B Q VGND VPWR VNB VPB      (S = SET_B below)
-Internal nets: ckb dn a b c dq xm ym zm xs ys zs
+Internal nets: ckb m mb s sb a b x1 z y v w1 w2
 
-The slave NAND output is named dq, not d: SPICE and netgen fold case, so a net d would be the
-input pin D.
+The core of dffr_1 (cells/dffr_1/netlist.py: clocked input inverter, static master gate driving the
+slave transmission gate) with the set where dffr_1 has its reset, polarity swapped: dffr_1 resets in the
+master's clocked feedback and the slave's forward NAND; here the set is in the master's forward NAND and
+the slave's clocked feedback NAND, and the slave's forward gate is a plain inverter. Series stacks are
+listed from the output node to the rail, in the device order the layout keeps (netgen compares series
+stacks literally).
 
-The dffr core with SET_B in place of RESET_B, an input inverter (the latch stores ~D) and the output
-taken from c. Series stacks are listed from the output node to the rail, in the device order the
-layout keeps (netgen compares series stacks literally).
+  INV_ck : ckb = ~CLK                           MCKn<i>, MCKp<i>
+  TINV_d : m <- ~D, on while CLK = 0            n: m -[ckb]- a -[D]- VGND    (MT1N0, MT1N1)
+                                                p: m -[CLK]- b -[D]- VPWR    (MT1P0, MT1P1)
+  FB_m   : m <- ~mb, on while CLK = 1           n: m -[CLK]- x1 -[mb]- VGND  (MFMN0, MFMN1)
+                                                p: m -[ckb]- z -[mb]- VPWR   (MFMP0, MFMP1)
+  NAND_m : mb = ~(m & S)                        n: mb -[m]- y -[S]- VGND     (MNMN0, MNMN1)
+           (drives TG2 and the slave)           p: mb -[m]- VPWR, mb -[S]- VPWR (MNMP0, MNMP1)
+  TG2    : mb <-> s, passes while CLK = 1       MT2N g=CLK; MT2P g=ckb
+  FB_s   : s <- ~(sb & S), on while CLK = 0     n: s -[ckb]- w1 -[S]- w2 -[sb]- VGND   (MFSN0..2)
+                                                p: s -[CLK]- v, v -[sb]- VPWR, v -[S]- VPWR (MFSP0..2)
+  INV_s  : sb = ~s                              MSn<i>, MSp<i>
+  INV_Q  : Q = ~sb, OUT_FINGERS fingers         MQn<i>, MQp<i>
 
-  INV_ck : ckb = ~CLK                        MCKN d=ckb g=CLK s=VGND; MCKP d=ckb g=CLK s=VPWR
-  INV_d  : dn = ~D                           MDN, MDP (W)
-  TG1    : dn <-> a, passes while CLK = 0    MT1N g=ckb; MT1P g=CLK
-  TINV_m : a <- ~b, on while CLK = 1         n: a -[b]- xm -[CLK]- VGND   (MTMN0, MTMN1)
-                                             p: a -[b]- ym -[ckb]- VPWR   (MTMP0, MTMP1)
-  NAND_m : b = ~(a & S)                      n: b -[a]- zm -[S]- VGND     (MNMN0, MNMN1)
-                                             p: b -[a]- VPWR, b -[S]- VPWR (MNMP0, MNMP1)
-  TG2    : a <-> c, passes while CLK = 1     MT2N g=CLK; MT2P g=ckb
-  TINV_s : c <- ~dq, on while CLK = 0         n: c -[dq]- xs -[ckb]- VGND   (MTSN0, MTSN1)
-                                             p: c -[dq]- ys -[CLK]- VPWR   (MTSP0, MTSP1)
-  NAND_s : dq = ~(c & S)                      n: dq -[c]- zs -[S]- VGND     (MNSN0, MNSN1)
-                                             p: dq -[c]- VPWR, dq -[S]- VPWR (MNSP0, MNSP1)
-  INV_Q  : Q = ~c, OUT_FINGERS parallel fingers (MQn<i> W=OUT_NFET_W, MQp<i> W=OUT_PFET_W)
+CLK = 0: the master follows D (m = ~D, mb = D); the slave holds (s, sb = ~s). CLK rises: TINV_d and FB_s
+turn off, FB_m and TG2 on: the master holds and the slave takes s = mb = D, so sb = ~D and Q = D. The
+clock-to-Q path is TG2 -> INV_s -> INV_Q (two inverters after the gate, where dffr_1 has a NAND and an
+inverter), driven by the static NAND_m.
+SET_B = 0: mb = 1 at once (NAND_m); with CLK high TG2 passes it to s, with CLK low FB_s forces s = 1; so
+s = 1, sb = 0, Q = 1 whatever the clock. With CLK high FB_m holds m = ~mb = 0, so mb stays 1 when SET_B
+rises before the next edge; with CLK low FB_s keeps s = ~sb = 1.
 
-Normal operation: a = ~D, c = ~D, Q = D. SET_B = 0 forces b = 1 and dq = 1, so a = 0 (CLK high) /
-c = 0 (CLK low) and Q = 1.
+Sizing (W in um, L = 0.15), by simulation: `cells/_flopsweep.py` (pre-layout: this schematic with 0.5 fF on
+every internal net, tt 1.80 V 25 C, CLK->Q 50-50 and setup at 10 % CLK->Q pushout, P1 = 0.05 ns / 5 fF,
+P2 = 0.2 ns / 20 fF), starting from dffr_1's strip widths. The layout groups widths by diffusion strip
+(SIZES keys):
+
+  B1 (INV_ck, TINV_d, FB_m)   n 0.42 / p 0.84   (dffr_1's B1)
+  B2 (NAND_m, TG2, FB_s)      n 0.64 / p 0.84
+  B3 (INV_s, INV_Q)           n 0.65 / p 1.0    (one finger each)
+
+Sweep (ns; "clkq r/f", setup r/f of D rising/falling, "s+cq" = worse setup + worse CLK->Q; hs dfstp_1 from
+its Liberty: P1 0.217 / 0.223, s+cq 0.367; P2 0.313 / 0.298, s+cq 0.502):
+
+  SIZES (dffr_1's strips)                 P1 0.208 / 0.165, s+cq 0.429   P2 0.353 / 0.263, s+cq 0.644
+  ... TINV_d p 0.42 (D cap)               P1 0.208 / 0.166, s+cq 0.569   P2 setup fall beyond 0.4
+  ... TINV_d p 0.55                       P1 0.208 / 0.166, s+cq 0.504   P2 0.353 / 0.264, s+cq 0.712
+  ... TINV_d p 0.64                       P1 0.208 / 0.166, s+cq 0.472   P2 0.353 / 0.264, s+cq 0.682
+  ... B2 p 1.0                            P1 0.203 / 0.170, s+cq 0.431   P2 0.347 / 0.269, s+cq 0.644
+  ... B2 p 1.2                            P1 0.198 / 0.175, s+cq 0.435   P2 0.342 / 0.275, s+cq 0.645
+  ... B2 n 0.84                           P1 0.217 / 0.154, s+cq 0.432   P2 0.362 / 0.248, s+cq 0.655
+  ... B3 n 0.84 / p 1.2                   P1 0.202 / 0.161, s+cq 0.425   P2 0.331 / 0.249, s+cq 0.624
+  ... FB_s n 0.42 / p 0.42                P1 0.191 / 0.151, s+cq 0.413   P2 0.335 / 0.246, s+cq 0.627
+  ... FB_s n 0.42                         P1 0.197 / 0.161, s+cq 0.419   P2 0.341 / 0.258, s+cq 0.633
+  ... INV_ck 2 fingers                    P1 0.199 / 0.165, s+cq 0.418   P2 0.334 / 0.263, s+cq 0.622
+
+The setup for D falling (m rising through TINV_d's two series pfets, then NAND_m's series nfets) sets
+TINV_d's p width, and with it the D capacitance: p 0.64 or less costs 40-140 ps of setup.
 """
 import sys
 from pathlib import Path
@@ -35,48 +66,46 @@ if _CELLS_DIR not in sys.path:
     sys.path.insert(0, _CELLS_DIR)
 import _hdl  # noqa: E402  (cells/_hdl.py)
 
-# Device sizes, micrometres.
-W = 0.42              # every core device, n and p (input inverter too)
-OUT_NFET_W = 0.42     # output inverter, per finger (every device 0.42 in the routed layout)
-OUT_PFET_W = 0.42
-OUT_FINGERS = 1
 L = 0.15
+# Widths (um) per layout strip: the devices of one diffusion strip share its height.
+#   b1n/b1p: INV_ck, TINV_d, FB_m        b2n/b2p: NAND_m, TG2, FB_s
+#   b3n/b3p: INV_s, INV_Q (q_fingers; qn/qp per INV_Q finger, default b3n/b3p)
+#   ck_fingers: INV_ck fingers; per-device overrides (sweeps only): in_n/in_p (TINV_d), fbs_n/fbs_p (FB_s),
+#   sn/sp (INV_s)
+SIZES = {"b1n": 0.42, "b1p": 0.84, "b2n": 0.64, "b2p": 0.84, "b3n": 0.65, "b3p": 1.0,
+         "q_fingers": 1, "ck_fingers": 1}
+OUT_FINGERS = SIZES["q_fingers"]
 
 PORTS = ("CLK", "D", "SET_B", "Q", *_hdl.SUPPLY_PORTS)
+NETS = ("ckb", "m", "mb", "s", "sb", "a", "b", "x1", "z", "y", "v", "w1", "w2")
 
 
-def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
-          out_wp: float = OUT_PFET_W, l: float = L):
-    """The dffs topology above as pollen_sc__<key> with ``out_fingers`` output fingers."""
+def build(key: str, sizes: dict | None = None, l: float = L):
+    """The dffs topology above as pollen_sc__<key> with the widths of ``sizes`` (SIZES by default)."""
+    sz = dict(SIZES, **(sizes or {}))
     mod = _hdl.new_cell(key, PORTS)
-    for n in ("ckb", "dn", "a", "b", "c", "dq", "xm", "ym", "zm", "xs", "ys", "zs"):
+    for n in NETS:
         _hdl.internal(mod, n)
-    N = lambda i, d, g, s: _hdl.nfet(mod, i, w=w, l=l, d=d, g=g, s=s)
-    P = lambda i, d, g, s: _hdl.pfet(mod, i, w=w, l=l, d=d, g=g, s=s)
-    # INV_ck
-    N("MCKN", "ckb", "CLK", "VGND"); P("MCKP", "ckb", "CLK", "VPWR")
-    # INV_d
-    N("MDN", "dn", "D", "VGND"); P("MDP", "dn", "D", "VPWR")
-    # TG1: dn <-> a (on while CLK = 0)
-    N("MT1N", "a", "ckb", "dn"); P("MT1P", "a", "CLK", "dn")
-    # TINV_m: a <- ~b (on while CLK = 1)
-    N("MTMN0", "a", "b", "xm"); N("MTMN1", "xm", "CLK", "VGND")
-    P("MTMP0", "a", "b", "ym"); P("MTMP1", "ym", "ckb", "VPWR")
-    # NAND_m: b = ~(a & SET_B)
-    N("MNMN0", "b", "a", "zm"); N("MNMN1", "zm", "SET_B", "VGND")
-    P("MNMP0", "b", "a", "VPWR"); P("MNMP1", "b", "SET_B", "VPWR")
-    # TG2: a <-> c (on while CLK = 1)
-    N("MT2N", "c", "CLK", "a"); P("MT2P", "c", "ckb", "a")
-    # TINV_s: c <- ~d (on while CLK = 0)
-    N("MTSN0", "c", "dq", "xs"); N("MTSN1", "xs", "ckb", "VGND")
-    P("MTSP0", "c", "dq", "ys"); P("MTSP1", "ys", "CLK", "VPWR")
-    # NAND_s: d = ~(c & SET_B)
-    N("MNSN0", "dq", "c", "zs"); N("MNSN1", "zs", "SET_B", "VGND")
-    P("MNSP0", "dq", "c", "VPWR"); P("MNSP1", "dq", "SET_B", "VPWR")
-    # INV_Q: Q = ~c
-    _hdl.inverter(mod, "MQ", a="c", y="Q", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
+    N, P = _hdl.fet_makers(mod, l)
+    n1, p1, n2, p2, n3, p3 = (sz[k] for k in ("b1n", "b1p", "b2n", "b2p", "b3n", "b3p"))
+    _hdl.flop_input(mod, sz, l)                       # INV_ck, TINV_d (m <- ~D while CLK = 0)
+    # FB_m: m <- ~mb (on while CLK = 1)
+    N("MFMN0", "m", "CLK", "x1", n1); N("MFMN1", "x1", "mb", "VGND", n1)
+    P("MFMP0", "m", "ckb", "z", p1); P("MFMP1", "z", "mb", "VPWR", p1)
+    # NAND_m: mb = ~(m & S)
+    N("MNMN0", "mb", "m", "y", n2); N("MNMN1", "y", "SET_B", "VGND", n2)
+    P("MNMP0", "mb", "m", "VPWR", p2); P("MNMP1", "mb", "SET_B", "VPWR", p2)
+    # TG2: mb <-> s (on while CLK = 1)
+    N("MT2N", "s", "CLK", "mb", n2); P("MT2P", "s", "ckb", "mb", p2)
+    # FB_s: s <- ~(sb & S) (on while CLK = 0)
+    fn, fp = sz.get("fbs_n", n2), sz.get("fbs_p", p2)
+    N("MFSN0", "s", "ckb", "w1", fn); N("MFSN1", "w1", "SET_B", "w2", fn); N("MFSN2", "w2", "sb", "VGND", fn)
+    P("MFSP0", "s", "CLK", "v", fp); P("MFSP1", "v", "sb", "VPWR", fp); P("MFSP2", "v", "SET_B", "VPWR", fp)
+    # INV_s: sb = ~s; INV_Q: Q = ~sb
+    _hdl.inverter(mod, "MS", a="s", y="sb", wn=sz.get("sn", n3), wp=sz.get("sp", p3), l=l)
+    _hdl.inverter(mod, "MQ", a="sb", y="Q", wn=sz.get("qn", n3), wp=sz.get("qp", p3), l=l, fingers=sz["q_fingers"])
     return mod
 
 
 def module():
-    return build("dffs_1", OUT_FINGERS)
+    return build("dffs_1")
