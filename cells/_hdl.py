@@ -115,6 +115,44 @@ def flop_input(mod, sz: dict, l) -> None:
     P("MT1P0", "m", "CLK", "b", i_p); P("MT1P1", "b", "D", "VPWR", i_p)
 
 
+def flop_fb_m(mod, sz: dict, l, reset: bool) -> None:
+    """The master's clocked feedback (on while CLK = 1), b1n/b1p: m <- ~mb, or m <- ~(mb & RESET_B) with ``reset``.
+
+    n m -[CLK]- x1 -[mb]- (x2 -[RESET_B]-) VGND (MFMN0..); p m -[ckb]- z -[mb]- VPWR (and z -[RESET_B]- VPWR).
+    """
+    N, P = fet_makers(mod, l)
+    n1, p1 = sz["b1n"], sz["b1p"]
+    N("MFMN0", "m", "CLK", "x1", n1); P("MFMP0", "m", "ckb", "z", p1); P("MFMP1", "z", "mb", "VPWR", p1)
+    if reset:
+        N("MFMN1", "x1", "mb", "x2", n1); N("MFMN2", "x2", "RESET_B", "VGND", n1)
+        P("MFMP2", "z", "RESET_B", "VPWR", p1)
+    else:
+        N("MFMN1", "x1", "mb", "VGND", n1)
+
+
+def flop_set_core(mod, sz: dict, l) -> None:
+    """The set flops' B2 strip (b2n/b2p; cells/dffs_1/netlist.py): NAND_m mb = ~(m & SET_B), TG2 mb <-> s
+    (on while CLK = 1) and the slave's clocked feedback NAND s <- ~(sb & SET_B) (on while CLK = 0;
+    fbs_n/fbs_p override its widths)."""
+    N, P = fet_makers(mod, l)
+    n2, p2 = sz["b2n"], sz["b2p"]
+    N("MNMN0", "mb", "m", "y", n2); N("MNMN1", "y", "SET_B", "VGND", n2)
+    P("MNMP0", "mb", "m", "VPWR", p2); P("MNMP1", "mb", "SET_B", "VPWR", p2)
+    N("MT2N", "s", "CLK", "mb", sz.get("tg_n", n2)); P("MT2P", "s", "ckb", "mb", sz.get("tg_p", p2))
+    fn, fp = sz.get("fbs_n", n2), sz.get("fbs_p", p2)
+    N("MFSN0", "s", "ckb", "w1", fn); N("MFSN1", "w1", "SET_B", "w2", fn); N("MFSN2", "w2", "sb", "VGND", fn)
+    P("MFSP0", "s", "CLK", "v", fp); P("MFSP1", "v", "sb", "VPWR", fp); P("MFSP2", "v", "SET_B", "VPWR", fp)
+
+
+def flop_nand_s(mod, sz: dict, l, y: str = "y") -> None:
+    """The reset flops' slave NAND sb = ~(s & RESET_B), b3n/b3p: n sb -[s]- ``y`` -[RESET_B]- VGND (MNSN0, MNSN1);
+    p sb -[s]- VPWR, sb -[RESET_B]- VPWR (MNSP0, MNSP1)."""
+    N, P = fet_makers(mod, l)
+    n3, p3 = sz["b3n"], sz["b3p"]
+    N("MNSN0", "sb", "s", y, n3); N("MNSN1", y, "RESET_B", "VGND", n3)
+    P("MNSP0", "sb", "s", "VPWR", p3); P("MNSP1", "sb", "RESET_B", "VPWR", p3)
+
+
 # ---------------------------------------------------------------------------- domino cells (issue 6)
 # Device roles fixed by the library owner; the low-Vt versions use the kit's lvt devices wherever it has them.
 NFET_LVT = prim.NMOS_1p8V_LOW     # sky130_fd_pr__nfet_01v8_lvt

@@ -97,13 +97,10 @@ def build(key: str, sizes: dict | None = None, l: float = L):
     mod = _hdl.new_cell(key, PORTS)
     for n in NETS:
         _hdl.internal(mod, n)
-
     N, P = _hdl.fet_makers(mod, l)
-    n1, p1, n2, p2, n3, p3 = (sz[k] for k in ("b1n", "b1p", "b2n", "b2p", "b3n", "b3p"))
+    n2, p2, n3, p3 = (sz[k] for k in ("b2n", "b2p", "b3n", "b3p"))
     _hdl.flop_input(mod, sz, l)                       # INV_ck, TINV_d (m <- ~D while CLK = 0)
-    # FB_m: m <- ~(mb & R) (on while CLK = 1)
-    N("MFMN0", "m", "CLK", "x1", n1); N("MFMN1", "x1", "mb", "x2", n1); N("MFMN2", "x2", "RESET_B", "VGND", n1)
-    P("MFMP0", "m", "ckb", "z", p1); P("MFMP1", "z", "mb", "VPWR", p1); P("MFMP2", "z", "RESET_B", "VPWR", p1)
+    _hdl.flop_fb_m(mod, sz, l, reset=True)            # FB_m: m <- ~(mb & R) (on while CLK = 1)
     # INV_m: mb = ~m
     _hdl.inverter(mod, "MM", a="m", y="mb", wn=n2, wp=p2, l=l, fingers=sz["m_fingers"])
     # TG2: mb <-> s (on while CLK = 1)
@@ -112,9 +109,7 @@ def build(key: str, sizes: dict | None = None, l: float = L):
     fn, fp = sz.get("fbs_n", n2), sz.get("fbs_p", p2)
     N("MFSN0", "s", "sb", "w", fn); N("MFSN1", "w", "ckb", "VGND", fn)
     P("MFSP0", "s", "sb", "v", fp); P("MFSP1", "v", "CLK", "VPWR", fp)
-    # NAND_s: sb = ~(s & R)
-    N("MNSN0", "sb", "s", "y", n3); N("MNSN1", "y", "RESET_B", "VGND", n3)
-    P("MNSP0", "sb", "s", "VPWR", p3); P("MNSP1", "sb", "RESET_B", "VPWR", p3)
+    _hdl.flop_nand_s(mod, sz, l)                      # NAND_s: sb = ~(s & R)
     # INV_Q: Q = ~sb
     _hdl.inverter(mod, "MQ", a="sb", y="Q", wn=sz.get("qn", n3), wp=sz.get("qp", p3), l=l, fingers=sz["q_fingers"])
     return mod

@@ -38,12 +38,13 @@ P2 = 0.2 ns / 20 fF), starting from dffr_1's strip widths. The layout groups wid
 
   B1 (INV_ck, TINV_d, FB_m)   n 0.42 / p 0.84   (dffr_1's B1)
   B2 (NAND_m, TG2, FB_s)      n 0.64 / p 0.84
-  B3 (INV_s, INV_Q)           n 0.65 / p 1.0    (one finger each)
+  B3 (INV_s, INV_Q)           n 0.84 / p 1.2    (one finger each; the most a strip holds under the
+                                                 gate contacts at y 1.48)
 
 Sweep (ns; "clkq r/f", setup r/f of D rising/falling, "s+cq" = worse setup + worse CLK->Q; hs dfstp_1 from
 its Liberty: P1 0.217 / 0.223, s+cq 0.367; P2 0.313 / 0.298, s+cq 0.502):
 
-  SIZES (dffr_1's strips)                 P1 0.208 / 0.165, s+cq 0.429   P2 0.353 / 0.263, s+cq 0.644
+  dffr_1's strips (B3 0.65/1.0)     P1 0.208 / 0.165, s+cq 0.429   P2 0.353 / 0.263, s+cq 0.644
   ... TINV_d p 0.42 (D cap)               P1 0.208 / 0.166, s+cq 0.569   P2 setup fall beyond 0.4
   ... TINV_d p 0.55                       P1 0.208 / 0.166, s+cq 0.504   P2 0.353 / 0.264, s+cq 0.712
   ... TINV_d p 0.64                       P1 0.208 / 0.166, s+cq 0.472   P2 0.353 / 0.264, s+cq 0.682
@@ -54,6 +55,9 @@ its Liberty: P1 0.217 / 0.223, s+cq 0.367; P2 0.313 / 0.298, s+cq 0.502):
   ... FB_s n 0.42 / p 0.42                P1 0.191 / 0.151, s+cq 0.413   P2 0.335 / 0.246, s+cq 0.627
   ... FB_s n 0.42                         P1 0.197 / 0.161, s+cq 0.419   P2 0.341 / 0.258, s+cq 0.633
   ... INV_ck 2 fingers                    P1 0.199 / 0.165, s+cq 0.418   P2 0.334 / 0.263, s+cq 0.622
+  B3 0.84/1.2, B2 n 0.42                  P1 0.197 / 0.188, s+cq 0.434   P2 0.323 / 0.281, s+cq 0.614
+  B3 0.84/1.2, B2 n 0.42 / p 1.0          P1 0.191 / 0.194, s+cq 0.440   P2 0.317 / 0.286, s+cq 0.614
+  this cell (B3 0.84/1.2, B2 0.64/0.84)   P1 0.202 / 0.161, s+cq 0.425   P2 0.331 / 0.249, s+cq 0.624
 
 The setup for D falling (m rising through TINV_d's two series pfets, then NAND_m's series nfets) sets
 TINV_d's p width, and with it the D capacitance: p 0.64 or less costs 40-140 ps of setup.
@@ -72,7 +76,7 @@ L = 0.15
 #   b3n/b3p: INV_s, INV_Q (q_fingers; qn/qp per INV_Q finger, default b3n/b3p)
 #   ck_fingers: INV_ck fingers; per-device overrides (sweeps only): in_n/in_p (TINV_d), fbs_n/fbs_p (FB_s),
 #   sn/sp (INV_s)
-SIZES = {"b1n": 0.42, "b1p": 0.84, "b2n": 0.64, "b2p": 0.84, "b3n": 0.65, "b3p": 1.0,
+SIZES = {"b1n": 0.42, "b1p": 0.84, "b2n": 0.64, "b2p": 0.84, "b3n": 0.84, "b3p": 1.2,
          "q_fingers": 1, "ck_fingers": 1}
 OUT_FINGERS = SIZES["q_fingers"]
 
@@ -86,21 +90,10 @@ def build(key: str, sizes: dict | None = None, l: float = L):
     mod = _hdl.new_cell(key, PORTS)
     for n in NETS:
         _hdl.internal(mod, n)
-    N, P = _hdl.fet_makers(mod, l)
-    n1, p1, n2, p2, n3, p3 = (sz[k] for k in ("b1n", "b1p", "b2n", "b2p", "b3n", "b3p"))
+    n3, p3 = sz["b3n"], sz["b3p"]
     _hdl.flop_input(mod, sz, l)                       # INV_ck, TINV_d (m <- ~D while CLK = 0)
-    # FB_m: m <- ~mb (on while CLK = 1)
-    N("MFMN0", "m", "CLK", "x1", n1); N("MFMN1", "x1", "mb", "VGND", n1)
-    P("MFMP0", "m", "ckb", "z", p1); P("MFMP1", "z", "mb", "VPWR", p1)
-    # NAND_m: mb = ~(m & S)
-    N("MNMN0", "mb", "m", "y", n2); N("MNMN1", "y", "SET_B", "VGND", n2)
-    P("MNMP0", "mb", "m", "VPWR", p2); P("MNMP1", "mb", "SET_B", "VPWR", p2)
-    # TG2: mb <-> s (on while CLK = 1)
-    N("MT2N", "s", "CLK", "mb", n2); P("MT2P", "s", "ckb", "mb", p2)
-    # FB_s: s <- ~(sb & S) (on while CLK = 0)
-    fn, fp = sz.get("fbs_n", n2), sz.get("fbs_p", p2)
-    N("MFSN0", "s", "ckb", "w1", fn); N("MFSN1", "w1", "SET_B", "w2", fn); N("MFSN2", "w2", "sb", "VGND", fn)
-    P("MFSP0", "s", "CLK", "v", fp); P("MFSP1", "v", "sb", "VPWR", fp); P("MFSP2", "v", "SET_B", "VPWR", fp)
+    _hdl.flop_fb_m(mod, sz, l, reset=False)           # FB_m: m <- ~mb (on while CLK = 1)
+    _hdl.flop_set_core(mod, sz, l)                    # NAND_m, TG2, FB_s
     # INV_s: sb = ~s; INV_Q: Q = ~sb
     _hdl.inverter(mod, "MS", a="s", y="sb", wn=sz.get("sn", n3), wp=sz.get("sp", p3), l=l)
     _hdl.inverter(mod, "MQ", a="sb", y="Q", wn=sz.get("qn", n3), wp=sz.get("qp", p3), l=l, fingers=sz["q_fingers"])

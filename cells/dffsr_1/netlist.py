@@ -2,33 +2,39 @@
 reset, outputs Q and Q_N. RESET_B dominates: RESET_B = SET_B = 0 gives Q = 0, Q_N = 1.
 
 Ports: CLK D RESET_B SET_B Q Q_N VGND VPWR VNB VPB      (R = RESET_B, S = SET_B below)
-Internal nets: ckb a b c dq xm xm2 ym zm xs xs2 ys zs
+Internal nets: ckb m mb s sb a b x1 x2 z y v w1 w2 u
 
-The slave NAND output is named dq, not d: SPICE and netgen fold case, so a net d would be the
-input pin D.
+The core of dffr_1 and dffs_1 (issue 15; cells/dffr_1/netlist.py, cells/dffs_1/netlist.py) with both:
+the reset where dffr_1 has it (the master's clocked feedback NAND and the slave's forward NAND), the set
+where dffs_1 has it (the master's forward NAND and the slave's clocked feedback NAND). Series stacks are
+listed from the output node to the rail, in the device order the layout keeps (netgen compares series
+stacks literally).
 
-Series stacks are listed from the output node to the rail, in the device order the layout keeps
-(netgen compares series stacks literally).
+  INV_ck : ckb = ~CLK                           MCKn<i>, MCKp<i>
+  TINV_d : m <- ~D, on while CLK = 0            n: m -[ckb]- a -[D]- VGND    (MT1N0, MT1N1)
+                                                p: m -[CLK]- b -[D]- VPWR    (MT1P0, MT1P1)
+  FB_m   : m <- ~(mb & R), on while CLK = 1     n: m -[CLK]- x1 -[mb]- x2 -[R]- VGND   (MFMN0..2)
+                                                p: m -[ckb]- z, z -[mb]- VPWR, z -[R]- VPWR (MFMP0..2)
+  NAND_m : mb = ~(m & S)                        n: mb -[m]- y -[S]- VGND     (MNMN0, MNMN1)
+           (drives TG2 and the slave)           p: mb -[m]- VPWR, mb -[S]- VPWR (MNMP0, MNMP1)
+  TG2    : mb <-> s, passes while CLK = 1       MT2N g=CLK; MT2P g=ckb
+  FB_s   : s <- ~(sb & S), on while CLK = 0     n: s -[ckb]- w1 -[S]- w2 -[sb]- VGND   (MFSN0..2)
+                                                p: s -[CLK]- v, v -[sb]- VPWR, v -[S]- VPWR (MFSP0..2)
+  NAND_s : sb = ~(s & R)                        n: sb -[s]- u -[R]- VGND     (MNSN0, MNSN1)
+                                                p: sb -[s]- VPWR, sb -[R]- VPWR (MNSP0, MNSP1)
+  INV_Q  : Q = ~sb, OUT_FINGERS fingers         MQn<i>, MQp<i>
+  INV_QN : Q_N = ~Q, OUT_FINGERS fingers        MQBn<i>, MQBp<i>
 
-  INV_ck  : ckb = ~CLK                       MCKN d=ckb g=CLK s=VGND; MCKP d=ckb g=CLK s=VPWR
-  TG1     : D <-> a, passes while CLK = 0    MT1N g=ckb; MT1P g=CLK
-  NAND_m  : b = ~(a & R)                     n: b -[a]- zm -[R]- VGND     (MNMN0, MNMN1)
-                                             p: b -[a]- VPWR, b -[R]- VPWR (MNMP0, MNMP1)
-  TNAND_m : a <- ~(b & S), on while CLK = 1  n: a -[b]- xm -[S]- xm2 -[CLK]- VGND (MTMN0..2)
-                                             p: a -[ckb]- ym; ym -[b]- VPWR; ym -[S]- VPWR
-                                                (MTMP0, MTMP1, MTMP2)
-  TG2     : a <-> c, passes while CLK = 1    MT2N g=CLK; MT2P g=ckb
-  NAND_s  : dq = ~(c & R)                     n: dq -[c]- zs -[R]- VGND     (MNSN0, MNSN1)
-                                             p: dq -[c]- VPWR, dq -[R]- VPWR (MNSP0, MNSP1)
-  TNAND_s : c <- ~(dq & S), on while CLK = 0  n: c -[dq]- xs -[S]- xs2 -[ckb]- VGND (MTSN0..2)
-                                             p: c -[CLK]- ys; ys -[dq]- VPWR; ys -[S]- VPWR
-                                                (MTSP0, MTSP1, MTSP2)
-  INV_Q   : Q = ~dq     OUT_FINGERS fingers (MQn<i>/MQp<i>, W = OUT_NFET_W / OUT_PFET_W)
-  INV_QN  : Q_N = ~Q   OUT_FINGERS fingers (MQBn<i>/MQBp<i>, same widths)
+CLK = 0: the master follows D (m = ~D, mb = D); the slave holds. CLK rises: the slave takes s = mb = D,
+sb = ~D, Q = D, Q_N = ~D. Clock-to-Q path: TG2 -> NAND_s -> INV_Q (as dffr_1), driven by the static NAND_m.
+RESET_B = 0: sb = 1 at once (Q = 0, Q_N = 1) whatever SET_B and the clock do; with CLK high FB_m also
+forces m = 1 (mb = ~(m & S): 0 if SET_B is high, so s = 0). SET_B = 0 with RESET_B = 1: mb = 1 (NAND_m),
+passed to s by TG2 with CLK high, forced on s by FB_s with CLK low, so sb = ~(1 & 1) = 0, Q = 1.
+Both low: s = 1 and sb = 1 (Q = 0); releasing RESET_B first gives sb = ~s = 0 (Q = 1: the set takes over,
+as the Verilog model says); releasing SET_B first leaves Q = 0 (FB_s: s <- ~(sb & S) = 0 with CLK low; with
+CLK high FB_m holds m = 1, so mb = 0 and s = 0).
 
-RESET_B = 0: b = 1, dq = 1, so Q = 0 whatever SET_B does (the reset NANDs drive the nodes the set
-inputs only release). SET_B = 0 (RESET_B = 1): a = 1 (CLK high) / c = 1 (CLK low), dq = 0, Q = 1.
-Every other device W = W (nfet_01v8 / pfet_01v8, L = L).
+Sizing: see SIZES (sweep quoted below when run).
 """
 import sys
 from pathlib import Path
@@ -38,47 +44,35 @@ if _CELLS_DIR not in sys.path:
     sys.path.insert(0, _CELLS_DIR)
 import _hdl  # noqa: E402  (cells/_hdl.py)
 
-# Device sizes, micrometres.
-W = 0.42              # every core device, n and p
-OUT_NFET_W = 0.42     # INV_Q and INV_QN, per finger (every device 0.42 in the routed layout)
-OUT_PFET_W = 0.42
-OUT_FINGERS = 1
 L = 0.15
+# Widths (um) per layout strip: the devices of one diffusion strip share its height.
+#   b1n/b1p: INV_ck, TINV_d, FB_m (dffr_1's B1)    b2n/b2p: NAND_m, TG2, FB_s (dffs_1's B2)
+#   b3n/b3p: NAND_s, INV_Q (q_fingers; qn/qp per INV_Q finger, default b3n/b3p)
+#   qbn/qbp: INV_QN (its own strip, q_fingers fingers)
+#   per-device overrides (sweeps only): in_n/in_p (TINV_d), fbs_n/fbs_p (FB_s), tg_n/tg_p (TG2)
+SIZES = {"b1n": 0.42, "b1p": 0.84, "b2n": 0.64, "b2p": 0.84, "b3n": 0.65, "b3p": 1.0,
+         "qbn": 0.42, "qbp": 0.64, "q_fingers": 1, "ck_fingers": 1}
+OUT_FINGERS = SIZES["q_fingers"]
 
 PORTS = ("CLK", "D", "RESET_B", "SET_B", "Q", "Q_N", *_hdl.SUPPLY_PORTS)
+NETS = ("ckb", "m", "mb", "s", "sb", "a", "b", "x1", "x2", "z", "y", "v", "w1", "w2", "u")
 
 
-def build(key: str, out_fingers: int, w: float = W, out_wn: float = OUT_NFET_W,
-          out_wp: float = OUT_PFET_W, l: float = L):
-    """The dffsr topology above as pollen_sc__<key> with ``out_fingers`` fingers per output."""
+def build(key: str, sizes: dict | None = None, l: float = L):
+    """The dffsr topology above as pollen_sc__<key> with the widths of ``sizes`` (SIZES by default)."""
+    sz = dict(SIZES, **(sizes or {}))
     mod = _hdl.new_cell(key, PORTS)
-    for n in ("ckb", "a", "b", "c", "dq", "xm", "xm2", "ym", "zm", "xs", "xs2", "ys", "zs"):
+    for n in NETS:
         _hdl.internal(mod, n)
-    N = lambda i, d, g, s: _hdl.nfet(mod, i, w=w, l=l, d=d, g=g, s=s)
-    P = lambda i, d, g, s: _hdl.pfet(mod, i, w=w, l=l, d=d, g=g, s=s)
-    # INV_ck
-    N("MCKN", "ckb", "CLK", "VGND"); P("MCKP", "ckb", "CLK", "VPWR")
-    # TG1: D <-> a (on while CLK = 0)
-    N("MT1N", "a", "ckb", "D"); P("MT1P", "a", "CLK", "D")
-    # NAND_m: b = ~(a & RESET_B)
-    N("MNMN0", "b", "a", "zm"); N("MNMN1", "zm", "RESET_B", "VGND")
-    P("MNMP0", "b", "a", "VPWR"); P("MNMP1", "b", "RESET_B", "VPWR")
-    # TNAND_m: a <- ~(b & SET_B) (on while CLK = 1)
-    N("MTMN0", "a", "b", "xm"); N("MTMN1", "xm", "SET_B", "xm2"); N("MTMN2", "xm2", "CLK", "VGND")
-    P("MTMP0", "a", "ckb", "ym"); P("MTMP1", "ym", "b", "VPWR"); P("MTMP2", "ym", "SET_B", "VPWR")
-    # TG2: a <-> c (on while CLK = 1)
-    N("MT2N", "c", "CLK", "a"); P("MT2P", "c", "ckb", "a")
-    # NAND_s: d = ~(c & RESET_B)
-    N("MNSN0", "dq", "c", "zs"); N("MNSN1", "zs", "RESET_B", "VGND")
-    P("MNSP0", "dq", "c", "VPWR"); P("MNSP1", "dq", "RESET_B", "VPWR")
-    # TNAND_s: c <- ~(d & SET_B) (on while CLK = 0)
-    N("MTSN0", "c", "dq", "xs"); N("MTSN1", "xs", "SET_B", "xs2"); N("MTSN2", "xs2", "ckb", "VGND")
-    P("MTSP0", "c", "CLK", "ys"); P("MTSP1", "ys", "dq", "VPWR"); P("MTSP2", "ys", "SET_B", "VPWR")
-    # INV_Q: Q = ~d; INV_QN: Q_N = ~Q
-    _hdl.inverter(mod, "MQ", a="dq", y="Q", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
-    _hdl.inverter(mod, "MQB", a="Q", y="Q_N", wn=out_wn, wp=out_wp, l=l, fingers=out_fingers)
+    _hdl.flop_input(mod, sz, l)                       # INV_ck, TINV_d (m <- ~D while CLK = 0)
+    _hdl.flop_fb_m(mod, sz, l, reset=True)            # FB_m: m <- ~(mb & R) (on while CLK = 1)
+    _hdl.flop_set_core(mod, sz, l)                    # NAND_m, TG2, FB_s
+    _hdl.flop_nand_s(mod, sz, l, y="u")               # NAND_s: sb = ~(s & R)
+    nf = sz["q_fingers"]
+    _hdl.inverter(mod, "MQ", a="sb", y="Q", wn=sz.get("qn", sz["b3n"]), wp=sz.get("qp", sz["b3p"]), l=l, fingers=nf)
+    _hdl.inverter(mod, "MQB", a="Q", y="Q_N", wn=sz["qbn"], wp=sz["qbp"], l=l, fingers=nf)
     return mod
 
 
 def module():
-    return build("dffsr_1", OUT_FINGERS)
+    return build("dffsr_1")
