@@ -214,7 +214,7 @@ def test_damaged_flops_fail_function(tmp_path, schematics):
         "dffsr_1 SET_B/RESET_B swapped": ("dffsr_1", swap_nets("RESET_B", "SET_B")),
         "dffr_1 D/CLK swapped": ("dffr_1", swap_nets("CLK", "D")),
         "dffr_1 node mb cut (INV_m nfet)": ("dffr_1", _cut("MMn0", "mb")),
-        "dffsr_1 node b cut (NAND_m nfet)": ("dffsr_1", _cut("MNMN0", "b")),
+        "dffsr_1 node mb cut (NAND_m nfet)": ("dffsr_1", _cut("MNMN0", "mb")),
     }
     jobs = {}
     for i, (label, (key, edit)) in enumerate(damages.items()):
