@@ -58,9 +58,19 @@ its Liberty: P1 0.217 / 0.223, s+cq 0.367; P2 0.313 / 0.298, s+cq 0.502):
   B3 0.84/1.2, B2 n 0.42                  P1 0.197 / 0.188, s+cq 0.434   P2 0.323 / 0.281, s+cq 0.614
   B3 0.84/1.2, B2 n 0.42 / p 1.0          P1 0.191 / 0.194, s+cq 0.440   P2 0.317 / 0.286, s+cq 0.614
   this cell (B3 0.84/1.2, B2 0.64/0.84)   P1 0.202 / 0.161, s+cq 0.425   P2 0.331 / 0.249, s+cq 0.624
+  ... extracted, `pollen-audit characterize` P1 0.243 / 0.182, s+cq 0.510   P2 0.377 / 0.274, s+cq 0.717
+    (pre-issue-15 dffs_1 extracted: P1 0.247 / 0.356, s+cq 0.875; P2 0.532 / 0.587, s+cq 1.177); D 2.94 fF
+    (was 1.69: the old cell's D drove a 0.42/0.42 input inverter)
 
 The setup for D falling (m rising through TINV_d's two series pfets, then NAND_m's series nfets) sets
-TINV_d's p width, and with it the D capacitance: p 0.64 or less costs 40-140 ps of setup.
+TINV_d's p width, and with it the D capacitance: p 0.64 or less costs 40-140 ps of setup. TINV_d shares
+its strip (and height) with INV_ck and FB_m, whose p devices stand next to it on one diffusion, so a
+narrower TINV_d p would need its own diffusion box (and the poly-to-diffusion spacing that a box step costs
+between contacted gates at 0.48 um), which 23 sites do not leave. The strips cannot grow either: B1's p
+strip stops at y 2.19 for the crossed gates' p contacts at y 1.85, B3 at 1.14 / 1.83 for the gate
+contacts at 1.48. CLK->Q rise (the slower edge) is held by s rising through TG2, whose pfet waits for
+ckb, against FB_s's nfet stack that ckb also releases; a weaker FB_s (n 0.42) helps but sits in B2's
+0.64 strip. The extraction adds about 1.15-1.2x to the pre-layout figures.
 """
 import sys
 from pathlib import Path
