@@ -23,7 +23,7 @@ stacks literally).
   NAND_s : sb = ~(s & R)                        n: sb -[s]- u -[R]- VGND     (MNSN0, MNSN1)
                                                 p: sb -[s]- VPWR, sb -[R]- VPWR (MNSP0, MNSP1)
   INV_Q  : Q = ~sb, OUT_FINGERS fingers         MQn<i>, MQp<i>
-  INV_QN : Q_N = ~Q, OUT_FINGERS fingers        MQBn<i>, MQBp<i>
+  INV_QN : Q_N = ~Q                             MQBn<i>, MQBp<i>
 
 CLK = 0: the master follows D (m = ~D, mb = D); the slave holds. CLK rises: the slave takes s = mb = D,
 sb = ~D, Q = D, Q_N = ~D. Clock-to-Q path: TG2 -> NAND_s -> INV_Q (as dffr_1), driven by the static NAND_m.
@@ -48,7 +48,7 @@ L = 0.15
 # Widths (um) per layout strip: the devices of one diffusion strip share its height.
 #   b1n/b1p: INV_ck, TINV_d, FB_m (dffr_1's B1)    b2n/b2p: NAND_m, TG2, FB_s (dffs_1's B2)
 #   b3n/b3p: NAND_s, INV_Q (q_fingers; qn/qp per INV_Q finger, default b3n/b3p)
-#   qbn/qbp: INV_QN (q_fingers fingers; it shares B4 with INV_Q: Q [sb] VGND/VPWR [Q] Q_N)
+#   qbn/qbp: INV_QN (qn_fingers fingers, default q_fingers; it shares B4 with INV_Q: Q [sb] VGND/VPWR [Q] Q_N)
 #   per-device overrides (sweeps only): in_n/in_p (TINV_d), fbs_n/fbs_p (FB_s), tg_n/tg_p (TG2)
 SIZES = {"b1n": 0.42, "b1p": 0.84, "b2n": 0.64, "b2p": 0.84, "b3n": 0.65, "b3p": 1.0,
          "qbn": 0.65, "qbp": 1.0, "q_fingers": 1, "ck_fingers": 1}
@@ -70,7 +70,7 @@ def build(key: str, sizes: dict | None = None, l: float = L):
     _hdl.flop_nand_s(mod, sz, l, y="u")               # NAND_s: sb = ~(s & R)
     nf = sz["q_fingers"]
     _hdl.inverter(mod, "MQ", a="sb", y="Q", wn=sz.get("qn", sz["b3n"]), wp=sz.get("qp", sz["b3p"]), l=l, fingers=nf)
-    _hdl.inverter(mod, "MQB", a="Q", y="Q_N", wn=sz["qbn"], wp=sz["qbp"], l=l, fingers=nf)
+    _hdl.inverter(mod, "MQB", a="Q", y="Q_N", wn=sz["qbn"], wp=sz["qbp"], l=l, fingers=sz.get("qn_fingers", nf))
     return mod
 
 
