@@ -50,8 +50,8 @@ L = 0.15
 #   b3n/b3p: NAND_s, INV_Q (q_fingers; qn/qp per INV_Q finger, default b3n/b3p)
 #   qbn/qbp: INV_QN (qn_fingers fingers, default q_fingers; it shares B4 with INV_Q: Q [sb] VGND/VPWR [Q] Q_N)
 #   per-device overrides (sweeps only): in_n/in_p (TINV_d), fbs_n/fbs_p (FB_s), tg_n/tg_p (TG2)
-SIZES = {"b1n": 0.42, "b1p": 0.84, "b2n": 0.64, "b2p": 0.84, "b3n": 0.65, "b3p": 1.0,
-         "qbn": 0.65, "qbp": 1.0, "q_fingers": 1, "ck_fingers": 1}
+SIZES = {"b1n": 0.42, "b1p": 0.84, "b2n": 0.64, "b2p": 0.84, "b3n": 0.84, "b3p": 1.2,
+         "qbn": 0.84, "qbp": 1.2, "q_fingers": 1, "ck_fingers": 1}
 OUT_FINGERS = SIZES["q_fingers"]
 
 PORTS = ("CLK", "D", "RESET_B", "SET_B", "Q", "Q_N", *_hdl.SUPPLY_PORTS)
