@@ -34,7 +34,33 @@ Both low: s = 1 and sb = 1 (Q = 0); releasing RESET_B first gives sb = ~s = 0 (Q
 as the Verilog model says); releasing SET_B first leaves Q = 0 (FB_s: s <- ~(sb & S) = 0 with CLK low; with
 CLK high FB_m holds m = 1, so mb = 0 and s = 0).
 
-Sizing: see SIZES (sweep quoted below when run).
+Sizing (W in um, L = 0.15), by simulation: `cells/_flopsweep.py` (pre-layout: this schematic with 0.5 fF on
+every internal net, tt 1.80 V 25 C, CLK->Q 50-50 and setup at 10 % CLK->Q pushout, P1 = 0.05 ns / 5 fF on Q
+and on Q_N, P2 = 0.2 ns / 20 fF), starting from dffr_1's and dffs_1's strips. SIZES by layout strip:
+
+  B1 (INV_ck, TINV_d, FB_m)   n 0.42 / p 0.84   (dffr_1's B1)
+  B2 (NAND_m, TG2, FB_s)      n 0.64 / p 0.84   (dffs_1's B2)
+  B3 (NAND_s)                 n 0.84 / p 1.2
+  B4 (INV_Q, INV_QN)          n 0.84 / p 1.2    (the most a strip holds under the gate contacts at y 1.48)
+
+Sweep (ns; "clkq r/f" of Q, "s+cq" = worse setup + worse CLK->Q; hs dfbbp_1 from its Liberty: P1 0.354 /
+0.283, s+cq 0.502; P2 0.451 / 0.358, s+cq 0.636):
+
+  B3 0.65/1.0, INV_QN 0.42/0.64            P1 0.250 / 0.177, s+cq 0.470   P2 0.396 / 0.274, s+cq 0.687
+  B3, B4 0.65/1.0                          P1 0.254 / 0.180, s+cq 0.474   P2 0.400 / 0.277, s+cq 0.691
+  ... extracted, `pollen-audit characterize` P1 0.308 / 0.219, s+cq 0.582   P2 0.457 / 0.320, s+cq 0.806
+  NAND_s, INV_Q 0.84/1.2, INV_QN 0.65/1.0  P1 0.241 / 0.174, s+cq 0.463   P2 0.372 / 0.260, s+cq 0.664
+  this cell (B3, B4 0.84/1.2)              P1 0.244 / 0.175, s+cq 0.465   P2 0.374 / 0.261, s+cq 0.666
+  ... extracted, `pollen-audit characterize` P1 0.294 / 0.213, s+cq 0.570   P2 0.429 / 0.304, s+cq 0.779
+    (D 3.04 fF)
+  (pre-issue-15 dffsr_1 extracted: P1 0.539 / 0.301, s+cq 0.724; P2 0.819 / 0.439, s+cq 1.106; D 3.29 fF)
+
+The core's widths and their trades (setup against D capacitance, FB_s against CLK->Q rise) are dffs_1's
+(cells/dffs_1/netlist.py); the strips here are bounded the same way. INV_QN shares B4 and its height with
+INV_Q, so it loads Q with 2 um of gate; a narrower INV_QN would need a box step between contacted gates
+at 0.48 um, which the 27 sites (hs dfbbp_1's width) do not leave. The layout needed cellroute seed 88:
+at 27 sites seeds 1-87 leave congestion, as did 40-300 seeds of each other arrangement tried (the slave NAND
+and INV_Q in one strip, B2 orders with crossed clock gates, other block spacings; 25 and 26 sites).
 """
 import sys
 from pathlib import Path

@@ -9,6 +9,16 @@ Sizing: two INV_Q fingers, so that Q drives twice dffsr_1's load with the same p
 unit load. INV_QN keeps dffsr_1's single finger: Q_N drives as dffsr_1's, and a second INV_QN finger needs
 one more contact and gate column, which makes the cell 28 sites (hs dfbbp_1, the nearest kit cell, is 27;
 there is no dfbbp_2), and at 28 sites with both doubled no routing was found in 92 seeds of cellroute.
+Pre-layout (`.venv-hdl21/bin/python cells/_flopsweep.py dffsr_2 --load-scale 2`: P1 0.05 ns / 10 fF, P2
+0.2 ns / 40 fF on Q and on Q_N; ns, CLK->Q rise / fall):
+
+  B3, B4 0.65/1.0, twice the load        P1 0.269 / 0.196, s+cq 0.488   P2 0.417 / 0.296, s+cq 0.707
+  this cell (0.84/1.2), twice the load   P1 0.258 / 0.192, s+cq 0.478   P2 0.390 / 0.281, s+cq 0.681
+  dffsr_1 at the P1/P2 load              P1 0.244 / 0.175, s+cq 0.465   P2 0.374 / 0.261, s+cq 0.666
+
+Extracted (`pollen-audit characterize`, tt, from the Liberty tables): at twice dffsr_1's load dffsr_2 is
+4 % / 8 % slower than dffsr_1 at P1 (0.305 / 0.230 against 0.294 / 0.213 ns) and 3 % / 7 % at P2 (0.444 /
+0.325 against 0.429 / 0.304 ns): the slave NAND, dffsr_1's, drives two INV_Q fingers.
 """
 import importlib.util
 from pathlib import Path
