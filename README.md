@@ -85,12 +85,14 @@ shared layers below them.
 | flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss), Liberty (clk-Q, async arcs, setup/hold/recovery/removal, min pulse width) and datasheets; the router keeps two on-track access points per pin |
 | static, issue 16 | nand2_1 (the adder's clock gate), dly_1 (dual-Vt clock delay element), dly_1_lvt (low-Vt) | signed off (both DRC decks, LVS, PEX tt/ss); abutment clean; every pin 2+ on-track access points; sized by `python -m pollen_audit.flow.sweep_static` (the sweep in each `netlist.py`): nand2_1 1.17x hs nand2_1's delay at equal area (P1), the delay elements 0.55 / 0.34 ns rising at tt |
 
-The flops are 22-28 sites. dffr_1 (23 sites, the hs dfrtp_1's width) and dffr_2 (24, dfrtp_2's) have the
-issue-15 topology: a clocked input inverter (D drives two gates), a static master inverter driving the slave
-transmission gate, the reset in the master's clocked feedback; widths per diffusion strip from a simulated
-sweep (`cells/_flopsweep.py`, figures in `cells/dffr_1/netlist.py`), crossed gates (a gate column cut between
-the rows, n and p halves contacted at y 1.11 and 1.85) placed by `cellroute`. The other four keep the
-earlier all-0.42 um layouts (every poly contact at y 1.48, wide breaks for the router's free columns).
+The flops are 23-27 sites, each no wider than its hs cell: dffr_1 / dffs_1 23 (hs dfrtp_1, dfstp_1), dffr_2 /
+dffs_2 24 (dfrtp_2 24, dfstp_2 25), dffsr_1 / dffsr_2 27 (dfbbp_1). All six have the issue-15 core: a clocked
+input inverter (D drives two gates), a static master gate driving the slave transmission gate, widths per
+diffusion strip from a simulated sweep (`cells/_flopsweep.py`; figures in each `netlist.py`), crossed gates (a
+gate column cut between the rows, n and p halves contacted at y 1.11 and 1.85) placed by `cellroute`. The
+reset sits in the master's clocked feedback NAND and the slave's forward NAND; the set, polarity swapped, in
+the master's forward NAND and the slave's clocked feedback NAND (dffs: the slave's forward gate is then an
+inverter); dffsr has both (`cells/_hdl.py` flop_* builders shared by the three).
 The tap cell is 3 sites (its implant ring matches the bands, see TEMPLATE.md).
 
 ## The CLI
