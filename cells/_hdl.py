@@ -77,13 +77,26 @@ def pfet(mod, inst, *, w, l, d, g, s, b="VPB"):
     _add(mod, PFET, inst, w, l, d, g, s, b)
 
 
-def inverter(mod, prefix, *, a, y, wn, wp, l, fingers=1, pfingers=None):
+def inverter(mod, prefix, *, a, y, wn, wp, l, fingers=1, pfingers=None, nkind=None, pkind=None, lp=None):
     """``fingers`` parallel nfets and ``pfingers`` (default ``fingers``) parallel pfets a -> y (VGND/VPWR
-    sources)."""
+    sources). ``nkind`` / ``pkind``: the devices (default NFET / PFET, the regular-Vt ones); ``lp``: the pfets'
+    length (default ``l``)."""
     for i in range(fingers):
-        nfet(mod, f"{prefix}n{i}", w=wn, l=l, d=y, g=a, s="VGND")
+        _add(mod, nkind or NFET, f"{prefix}n{i}", wn, l, y, a, "VGND", "VNB")
     for i in range(fingers if pfingers is None else pfingers):
-        pfet(mod, f"{prefix}p{i}", w=wp, l=l, d=y, g=a, s="VPWR")
+        _add(mod, pkind or PFET, f"{prefix}p{i}", wp, l if lp is None else lp, y, a, "VPWR", "VPB")
+
+
+def sibling(cell: str):
+    """Another cell's netlist.py as a module (cells/<cell>/netlist.py, loaded by path as the export does): the
+    Vt variants of a static cell read their base cell's sizes from it, so the two cannot drift apart."""
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent / cell / "netlist.py"
+    spec = importlib.util.spec_from_file_location(f"_pollen_cell_{cell}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
 
 
 def internal(mod: h.Module, name: str) -> None:

@@ -3,7 +3,7 @@
 cells/<dir>/<dir>.stick   stick diagram (layout source)
 cells/<dir>/netlist.py    Hdl21 schematic (LVS source, exported by pollen_audit.flow.schematic)
 cells/<dir>/<dir>.v       Verilog functional model
-cells/<dir>/cell.toml     kind (logic|seq|domino|tie|decap|tap|fill), the kit's nearest cell, role (delay)
+cells/<dir>/cell.toml     kind (logic|seq|domino|tie|decap|tap|fill), the kit's nearest cell, role (delay, domino-output)
 """
 from __future__ import annotations
 
@@ -59,7 +59,8 @@ class CellSource:
 
     @property
     def role(self) -> str | None:
-        """cell.toml ``role``: e.g. "delay" for a clock delay element (a logic cell that is meant to be slow)."""
+        """cell.toml ``role``: e.g. "delay" for a clock delay element (a logic cell that is meant to be slow),
+        "domino-output" for inv_1's Vt variants on the adders' domino outputs (targets.NO_SPEED_GOAL)."""
         return self.meta.get("role")
 
     @cached_property

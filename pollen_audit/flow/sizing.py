@@ -60,23 +60,59 @@ def _gates(xs: list, y0: float = 0.17) -> list:
     return [f"poly {_f(x)},{_f(y0)} {_f(x)},3.16" for x in xs]
 
 
-def inv_1(wn: float = 0.55, wp: float = 1.08) -> str:
-    """One n finger, two p fingers sharing their drain (3 sites)."""
+# inv_1's Vt variants (issue 16): the adders' inverters on the domino outputs. Their lvt / hvt boxes stop 0.37 um
+# from the row edges (cells/STICK.md: the implant Magic grows round their gates stays 0.19 um off the rails), so the
+# strips are inv_1's widths moved in; the lvt pfets are L 0.35 (pfet_01v8_lvt's shortest), which widens the
+# contacted pitch on that side (contact centre to gate centre 0.14 + L / 2) and the cell to four sites.
+NLVT, PHVT, PLVT = "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt", "sky130_fd_pr__pfet_01v8_lvt"
+VT_Y0, VT_Y1 = 0.37, 2.96
+INV_VT = {None: (None, None, 0.15), "dvt": (NLVT, PHVT, 0.15), "lvt": (NLVT, PLVT, 0.35)}
+
+
+def inv_1(wn: float = 0.55, wp: float = 1.08, style: str | None = None) -> str:
+    """One n finger, two p fingers sharing their drain (3 sites; inv_1_lvt 4). ``style``: None (inv_1),
+    "dvt" (inv_1_dvt: nfet_01v8_lvt, pfet_01v8_hvt) or "lvt" (inv_1_lvt: nfet_01v8_lvt, pfet_01v8_lvt)."""
+    nfet, pfet, lp = INV_VT[style]
     n1, p0 = _check(wn, wp)
-    s0, g1, d, g2, s1 = (round(X0 + i * PITCH / 2, 3) for i in range(5))
-    return f"""# pollen_sc__inv_1: static inverter, one n finger Wn {wn:.2f} and two p fingers of Wp {wp:.2f} (L 0.15), three sites.
-# Drawn by pollen_audit/flow/sizing.py (inv_1 wn={wn:g} wp={wp:g}); the sweep that chose the sizes is in netlist.py.
-# Columns (contacted pitch 0.43): S {_f(s0)} | G {_f(g1)} (p only) | D {_f(d)} | G {_f(g2)} | S {_f(s1)}.
-# A sits on the x = 0.24 track (tracks 0.925, 1.295, 1.665), Y on the drain column at x = 0.72.
-cell pollen_sc__inv_1
-sites 3
-diff p {_f(s0 - 0.145)} {_f(s1 + 0.145)} {_f(p0)} {_f(P_Y1)}
-diff n {_f(d - 0.145)} {_f(s1 + 0.145)} {_f(N_Y0)} {_f(n1)}
-poly {_f(g2)},0.17 {_f(g2)},3.16               # gate 2: the n finger and the second p finger
-poly {_f(g1)},{_f(YB)} {_f(g1)},3.16              # gate 1: first p finger, from the gate bar
-poly w={_f(BAR_W)} 0.38,{_f(YB)} {_f(g2 + 0.075)},{_f(YB)}             # gate bar in the middle band
+    n0, p1 = N_Y0, P_Y1
+    if style:
+        n0, n1, p0, p1 = VT_Y0, round(VT_Y0 + wn, 3), round(VT_Y1 - wp, 3), VT_Y1
+        if n1 > N_Y1_MAX + 1e-9 or p0 < P_Y0_MIN - 1e-9:
+            raise ValueError(f"{style}: wn {wn} / wp {wp} do not fit between the Vt boxes' limits")
+    c = round(0.14 + lp / 2, 3)                    # contact centre to gate centre (0.215 at L 0.15)
+    s0, g1, d, g2, s1 = (round(X0 + i * c, 3) for i in range(5))
+    key = "inv_1" + (f"_{style}" if style else "")
+    sites = 3 if s1 + 0.145 + 0.135 <= 1.44 + 1e-9 else 4
+    fet = (lambda f: f" fet={f}" if f else "")
+    wide = f"w={_f(lp)} " if lp != 0.15 else ""
+    vt = {None: "", "dvt": "; n nfet_01v8_lvt, p pfet_01v8_hvt",
+          "lvt": "; n nfet_01v8_lvt, p pfet_01v8_lvt (L 0.35)"}[style]
+    head = (f"# pollen_sc__{key}: static inverter, one n finger Wn {wn:.2f} and two p fingers of Wp {wp:.2f} "
+            f"(L {_f(lp) if style == 'lvt' else '0.15'}){vt}, {['three', 'four'][sites - 3]} sites.\n"
+            f"# Drawn by pollen_audit/flow/sizing.py ({key} wn={wn:g} wp={wp:g}); "
+            + ("the sweep that chose the sizes is in netlist.py.\n" if not style else "inv_1's sizes (its netlist.py).\n")
+            + f"# Columns (contacted pitch {_f(2 * c)}): S {_f(s0)} | G {_f(g1)} (p only) | D {_f(d)} | G {_f(g2)} | S {_f(s1)}.\n")
+    if d == 0.72:
+        head += "# A sits on the x = 0.24 track (tracks 0.925, 1.295, 1.665), Y on the drain column at x = 0.72.\n"
+        ypad, ypin = "", f"pin Y {_f(d - 0.085)} 1.13 {_f(d + 0.085)} 1.85 dir=output"
+    else:
+        head += f"# A sits on the x = 0.24 track (tracks 0.925, 1.295, 1.665), Y on a pad from the drain column x = {_f(d)} over the x = 0.72 track.\n"
+        ypad = f"rect li 0.635 1.13 {_f(d + 0.085)} 1.85                  # Y pad over the x = 0.72 track\n"
+        ypin = f"pin Y 0.635 1.13 {_f(d + 0.085)} 1.85 dir=output"
+    if lp == 0.15:
+        gates = (f"poly {_f(g2)},0.17 {_f(g2)},3.16               # gate 2: the n finger and the second p finger\n"
+                 f"poly {_f(g1)},{_f(YB)} {_f(g1)},3.16              # gate 1: first p finger, from the gate bar\n")
+    else:
+        gates = (f"poly {_f(g2)},0.17 {_f(g2)},{_f(YB)}               # gate 2: the n finger (L 0.15)\n"
+                 f"poly {wide}{_f(g2)},{_f(YB)} {_f(g2)},3.16              # gate 2: the second p finger\n"
+                 f"poly {wide}{_f(g1)},{_f(YB)} {_f(g1)},3.16              # gate 1: first p finger, from the gate bar\n")
+    return f"""{head}cell pollen_sc__{key}
+sites {sites}
+diff p {_f(s0 - 0.145)} {_f(s1 + 0.145)} {_f(p0)} {_f(p1)}{fet(pfet)}
+diff n {_f(d - 0.145)} {_f(s1 + 0.145)} {_f(n0)} {_f(n1)}{fet(nfet)}
+{gates}poly w={_f(BAR_W)} 0.38,{_f(YB)} {_f(g2 + 0.075)},{_f(YB)}             # gate bar in the middle band
 pcont 0.38 {_f(YB)}
-conts p {_f(s0)} {_f(P_CUT_BOT_A)} {_f(P_Y1 - 0.04)}                # p source 1 (clear of the A bar)
+conts p {_f(s0)} {_f(P_CUT_BOT_A)} {_f(p1 - 0.04)}                # p source 1 (clear of the A bar)
 conts p {_f(d)}                                # p drain (shared)
 conts p {_f(s1)}                               # p source 2
 conts n {_f(d)}                                # n drain
@@ -85,9 +121,9 @@ li {_f(s0)},2.2 {_f(s0)},3.33                       # sources to VPWR
 li {_f(s1)},2.2 {_f(s1)},3.33
 li {_f(s1)},0 {_f(s1)},0.5                          # source to VGND
 li {_f(d)},0.29 {_f(d)},3.04                        # drain column: Y
-li 0.24,0.84 0.24,1.75                         # input bar on the x = 0.24 track, over the contact's pad
+{ypad}li 0.24,0.84 0.24,1.75                         # input bar on the x = 0.24 track, over the contact's pad
 pin A 0.155 0.84 0.325 1.75 dir=input
-pin Y {_f(d - 0.085)} 1.13 {_f(d + 0.085)} 1.85 dir=output
+{ypin}
 """
 
 
@@ -182,7 +218,8 @@ def buf_4(wn1: float = 0.65, wp1: float = 1.0, wn: float = 0.74, wp: float = 1.2
     return "\n".join(lines) + "\n"
 
 
-GENERATORS = {"inv_1": inv_1, "inv_4": inv_4, "buf_4": buf_4}
+GENERATORS = {"inv_1": inv_1, "inv_1_dvt": lambda **k: inv_1(style="dvt", **k),
+              "inv_1_lvt": lambda **k: inv_1(style="lvt", **k), "inv_4": inv_4, "buf_4": buf_4}
 # The sweeps recorded in the cells' netlist.py (parameter -> values; the grid is their product, or the union
 # of the products of a list of such).
 SWEEPS = {

@@ -9,7 +9,8 @@ P1 = 0.05 ns input slew / 5 fF load and P2 = 0.2 ns / 20 fF (bilinear in the tab
   the hs static cell's worst input -> X (cell_rise and cell_fall): <= 0.7x; area <= 1.15x.
 - flops: CLK->Q rise and fall <= 1.0x; setup + CLK->Q <= 1.0x; D capacitance <= 1.2x; area <= 1.0x.
 - inv/buf and the other static logic cells (nand2_1): worst input->output delay <= 1.0x; area <= 1.0x
-  (clock delay elements, cell.toml role = "delay", have no such goal).
+  (clock delay elements, cell.toml role = "delay", and the Vt variants of inv_1 on the adders' domino outputs,
+  role = "domino-output", have no such goal: NO_SPEED_GOAL).
 - characterizer against the kit's own Liberty (reports/char_vs_kit.json, `pollen-audit char-vs-kit`: kit cells
   simulated from the kit's SPICE): delay and transition median error <= 3 %, max <= 10 %; input capacitance
   <= 10 %; setup/hold within 30 ps (issue 15).
@@ -177,7 +178,7 @@ def library_figures(ours: liberty.LibertyFile, hs: liberty.LibertyFile) -> list[
             out.append(_ratio(f"flop_d_cap.{base}", f"{c.name}: D capacitance vs {kit}", "flop_d_cap",
                               pin_cap(mine, "D") if mine else None, pin_cap(theirs, "D") if theirs else None, src, "pF"))
             out.append(_area(c, mine, theirs, kit, "flop_area", src))
-        elif c.kind == "logic" and kit and c.role != "delay":   # a delay element is meant to be slow: no goal
+        elif c.kind == "logic" and kit and c.role not in NO_SPEED_GOAL:
             for pn, pt in POINTS.items():
                 a = b = None
                 if mine is not None and theirs is not None:
@@ -187,6 +188,11 @@ def library_figures(ours: liberty.LibertyFile, hs: liberty.LibertyFile) -> list[
                                   "invbuf_delay", a, b, src))
             out.append(_area(c, mine, theirs, kit, "invbuf_area", src))
     return out
+
+
+# A delay element is meant to be slow; inv_1_dvt's high-Vt pfet makes its precharge (rising) edge slow on
+# purpose (the paper's rule), and inv_1_lvt is its low-Vt comparison cell: no "faster than hs" goal for either.
+NO_SPEED_GOAL = ("delay", "domino-output")
 
 
 def _area(c, mine, theirs, kit, key, src) -> Figure:

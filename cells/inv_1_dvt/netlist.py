@@ -1,0 +1,40 @@
+"""pollen_sc__inv_1_dvt -- LVS schematic (Hdl21): dual-Vt static inverter on a domino output (the dual-Vt and
+sleep-switch adders' P / C inverters u_pn<i>, u_cn<i>).
+
+Ports: A Y VGND VPWR VNB VPB
+
+Topology (inv_1's: one n finger, two p fingers sharing their drain, 3 sites):
+  MN0:     nfet_01v8_lvt  d=Y g=A s=VGND b=VNB  W=0.75 L=0.15
+  MP0..1:  pfet_01v8_hvt  d=Y g=A s=VPWR b=VPB  W=1.00 L=0.15 (each)
+
+Role (issue 16): the input is a domino output. Its rising edge (evaluation) is the critical one and switches the
+nfet on (Y falls): low-Vt. Its falling edge (precharge) switches the pfet on: off the critical path, high-Vt
+(the paper's rule, Section II: high-Vt on the non-critical transition). In sleep every domino output is high,
+so the off device is the pfet with the full supply across it: high-Vt, the inverter's standby leakage is that
+of a pfet_01v8_hvt instead of inv_1's pfet_01v8 (the adders' standby leakage was set by these 14 inverters,
+reports/adder_sim.md).
+
+Sizes: inv_1's own (read from cells/inv_1/netlist.py, where its sweep against hs's inv_1 is), so that the three
+adders keep common sizes; pfet_01v8_hvt and nfet_01v8_lvt both allow L 0.15. Layout (cells/inv_1_dvt/*.stick,
+pollen_audit/flow/sizing.py inv_1_dvt): inv_1's columns, the lvt and hvt strips kept 0.37 um from the row edges
+(cells/STICK.md); the nfet's LVTN and the pfets' HVTP gates are 0.84 um apart (Magic's lvtn.9: 0.74).
+"""
+import sys
+from pathlib import Path
+
+_CELLS_DIR = str(Path(__file__).resolve().parent.parent)
+if _CELLS_DIR not in sys.path:
+    sys.path.insert(0, _CELLS_DIR)
+import _hdl  # noqa: E402  (cells/_hdl.py)
+
+INV_1 = _hdl.sibling("inv_1")
+NFET_W, PFET_W, L, PFINGERS = INV_1.NFET_W, INV_1.PFET_W, INV_1.L, INV_1.PFINGERS
+
+PORTS = ("A", "Y", *_hdl.SUPPLY_PORTS)
+
+
+def module():
+    mod = _hdl.new_cell("inv_1_dvt", PORTS)
+    _hdl.inverter(mod, "m", a="A", y="Y", wn=NFET_W, wp=PFET_W, l=L, pfingers=PFINGERS,
+                  nkind=_hdl.NFET_LVT, pkind=_hdl.PFET_HVT)
+    return mod
