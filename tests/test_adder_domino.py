@@ -42,7 +42,8 @@ def test_a_carry_from_the_wrong_group_fails(tmp_path):
 
 
 def test_three_styles_have_one_shape():
-    """Same instance names and nets; only domino and delay cell names differ, the sleep adder adds its SLEEP
+    """Same instance names and nets; only domino, delay and P / C inverter (u_pn<i>, u_cn<i>: inv_1_lvt in the
+    low-Vt adder, inv_1_dvt in the other two) cell names differ, the sleep adder adds its SLEEP
     control (one flop, a NAND2, an inverter and a buffer) and the SLEEP pins of the P, G and S gates, and the
     low-Vt adder its third delay element (its low-Vt elements are faster than its carry network otherwise)."""
     def shape(style):
@@ -60,5 +61,16 @@ def test_three_styles_have_one_shape():
     assert {k: slp[k] for k in lvt} == lvt
     n_sleep = len(re.findall(r"\.SLEEP\(sleep\)", AD.netlist("sleep")))
     assert n_sleep == 8 + 8 + 7                       # G, P and S gates; none in the C block
+    cells = {st: {i: c for c, i, _ in re.findall(r"^\s+pollen_sc__(\w+) (\w+) \((.*)\);", AD.netlist(st), re.M)}
+             for st in AD.STYLES}
+    pc_inv = {f"u_{k}n{i}" for k in "pc" for i in range(1, AD.BITS)}
+    domino = ("u_g", "u_p", "u_cg", "u_cp", "u_s")
+    for st, want in (("lvt", "inv_1_lvt"), ("dvt", "inv_1_dvt"), ("sleep", "inv_1_dvt")):
+        assert {cells[st][i] for i in pc_inv} == {want}, st
+        assert {c for i, c in cells[st].items() if c.startswith("inv") and i not in pc_inv} == {"inv_1"}, st
+    for a_st, b_st in (("lvt", "dvt"), ("dvt", "sleep"), ("lvt", "sleep")):
+        for i in set(cells[a_st]) & set(cells[b_st]):
+            if cells[a_st][i] != cells[b_st][i]:
+                assert i in pc_inv or i.startswith("u_dly") or (i.startswith(domino) and i not in pc_inv), (a_st, b_st, i)
     counts = AD.cell_counts("sleep")
     assert counts["dao21_1_dvt"] == 12 and counts["dand2_1_dvt"] == 5          # the Sklansky network

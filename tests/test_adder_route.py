@@ -189,7 +189,8 @@ def test_routed_function_test_catches_a_swapped_cell(sleep_run, tmp_path):
     _, r, work = sleep_run
     _, fp = _results(work, "sleep")
     text = (fp["results"] / "6_final.v").read_text()
-    bad, n = re.subn(r"pollen_sc__inv_1 (u_pn3\w*) \(\.A\(([^)]*)\),\s*\.Y\(", r"pollen_sc__buf_4 \1 (.A(\2), .X(", text)
+    inv = AD.STYLES["sleep"].inv
+    bad, n = re.subn(rf"pollen_sc__{inv} (u_pn3\w*) \(\.A\(([^)]*)\),\s*\.Y\(", r"pollen_sc__buf_4 \1 (.A(\2), .X(", text)
     assert n == 1
     damaged = tmp_path / "damaged.v"
     damaged.write_text(bad)

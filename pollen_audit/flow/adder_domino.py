@@ -8,8 +8,8 @@ our library's cells, for ``style`` in ``STYLES``:
 - ``sleep``: sleep-switch dual-Vt gates in the P, G and S blocks, standard dual-Vt in the C block (the paper
   puts no switch there), dual-Vt delay elements, and the SLEEP net.
 
-The three share every instance name, every net and every static cell; only the domino and delay cells'
-names change (and the sleep adder has its SLEEP flop, its AND and its buffer, and SLEEP pins; the low-Vt adder
+The three share every instance name, every net and every static cell; only the domino and delay cells' and the
+P / C inverters' (``Style.inv``: inv_1_lvt, inv_1_dvt) names change (and the sleep adder has its SLEEP flop, its AND and its buffer, and SLEEP pins; the low-Vt adder
 a third delay element, ``LVT_DELAY_STAGES``): the shapes are the same by construction, as in the paper. The
 design (logic, Sklansky carry network, clock phases, sleep order) is written down in ``block/adder/README.md``;
 in brief:
@@ -48,6 +48,7 @@ class Style:
     cp: str         # group propagate            (C block, AND2)
     s: str          # S_i = P_i ^ C_i            (S block, AO22)
     dly: str        # clock delay element
+    inv: str        # the static inverters on the P and C domino outputs (u_pn<i>, u_cn<i>) that feed the S gates
     sleep: bool     # SLEEP pins on the P, G and S gates
     delay_stages: int = DELAY_STAGES    # delay elements between clk_pg and clk_s
 
@@ -57,13 +58,19 @@ class Style:
 
 
 STYLES = {
-    "lvt": Style("lvt", "dand2_1_lvt", "dao22_1_lvt", "dao21_1_lvt", "dand2_1_lvt", "dao22_1_lvt", "dly_1_lvt", False,
-                 LVT_DELAY_STAGES),
-    "dvt": Style("dvt", "dand2_1_dvt", "dao22_1_dvt", "dao21_1_dvt", "dand2_1_dvt", "dao22_1_dvt", "dly_1", False),
-    "sleep": Style("sleep", "dand2_1", "dao22_1", "dao21_1_dvt", "dand2_1_dvt", "dao22_1", "dly_1", True),
+    "lvt": Style("lvt", "dand2_1_lvt", "dao22_1_lvt", "dao21_1_lvt", "dand2_1_lvt", "dao22_1_lvt", "dly_1_lvt",
+                 "inv_1_lvt", False, LVT_DELAY_STAGES),
+    "dvt": Style("dvt", "dand2_1_dvt", "dao22_1_dvt", "dao21_1_dvt", "dand2_1_dvt", "dao22_1_dvt", "dly_1",
+                 "inv_1_dvt", False),
+    "sleep": Style("sleep", "dand2_1", "dao22_1", "dao21_1_dvt", "dand2_1_dvt", "dao22_1", "dly_1", "inv_1_dvt", True),
 }
+# The P / C inverters take a domino output: its rising edge (evaluation) switches their nfet on, its falling edge
+# (precharge) their pfet. inv_1_dvt has a low-Vt nfet and a high-Vt pfet (the paper's rule: high-Vt on the
+# non-critical transition), so in sleep (every domino output high) its off device is a high-Vt pfet; with inv_1
+# (regular-Vt) these 14 inverters set the sleep adder's standby leakage (reports/adder_sim.md). inv_1_lvt is the
+# all-low-Vt inverter of the low-Vt adder.
 
-# Static cells, the same in every style.
+# Static cells, the same in every style (but the P / C inverters, Style.inv).
 FLOP = "dffr_1"           # launch, capture and control flops (RESET_B tied high)
 INV = "inv_1"
 NAND2 = "nand2_1"
@@ -163,8 +170,8 @@ def netlist(style: str) -> str:
     wires.append(f"wire [{n - 1}:0] sum;")
     lines.append("  assign sum[0] = p[0];")
     for i in range(1, n):
-        cell(INV, f"u_pn{i}", A=f"p[{i}]", Y=f"p_n[{i}]")
-        cell(INV, f"u_cn{i}", A=carry[i - 1], Y=f"c_n[{i}]")
+        cell(st.inv, f"u_pn{i}", A=f"p[{i}]", Y=f"p_n[{i}]")
+        cell(st.inv, f"u_cn{i}", A=carry[i - 1], Y=f"c_n[{i}]")
         domino(st.s, f"u_s{i}", "clk_s", True, A1=f"p[{i}]", A2=f"c_n[{i}]", B1=f"p_n[{i}]", B2=carry[i - 1],
                X=f"sum[{i}]")
     for i in range(n):
