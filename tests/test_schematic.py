@@ -24,6 +24,15 @@ EXPECTED = {
         (NFET, "Y", "A", "VGND", "VNB", 0.75, L): 1,
         (PFET, "Y", "A", "VPWR", "VPB", 1.00, L): 2,
     }),
+    # issue 16's inverters on the adders' domino outputs: inv_1's sizes; the lvt pfets L 0.35 (pfet_01v8_lvt's minimum)
+    "inv_1_dvt": (["A", "Y", *SUP], {
+        (NFET + "_lvt", "Y", "A", "VGND", "VNB", 0.75, L): 1,
+        (PFET + "_hvt", "Y", "A", "VPWR", "VPB", 1.00, L): 2,
+    }),
+    "inv_1_lvt": (["A", "Y", *SUP], {
+        (NFET + "_lvt", "Y", "A", "VGND", "VNB", 0.75, L): 1,
+        (PFET + "_lvt", "Y", "A", "VPWR", "VPB", 1.00, 0.35): 2,
+    }),
     "inv_4": (["A", "Y", *SUP], {
         (NFET, "Y", "A", "VGND", "VNB", 0.50, L): 4,
         (PFET, "Y", "A", "VPWR", "VPB", 1.27, L): 4,

@@ -62,7 +62,7 @@ shared layers below them.
 | `pollen_audit/flow/template.py`, `TEMPLATE.md` | the cell template: one definition read by every generator |
 | `cells/<name>/` | one folder per cell: `<name>.stick` (layout source), `netlist.py` (Hdl21 schematic, with the sizing and the sweep that chose it), `<name>.v` (Verilog model), `cell.toml` (kind, kit's nearest cell, role) |
 | `cells/STICK.md`, `pollen_audit/flow/stick.py`, `cellroute.py` | the stick diagram format, the stick -> Magic `.mag` converter, and the in-cell router that turns a skeleton (`.skel`) into a stick |
-| `pollen_audit/flow/sizing.py` | inv_1, inv_4 and buf_4 drawn from their sizes, and the sweep that sized them: each point extracted (R+C) and measured at P1/P2 beside sky130_fd_sc_hs (`python -m pollen_audit.flow.sizing inv_1`) |
+| `pollen_audit/flow/sizing.py` | inv_1 (and its Vt variants inv_1_dvt, inv_1_lvt), inv_4 and buf_4 drawn from their sizes, and the sweep that sized them: each point extracted (R+C) and measured at P1/P2 beside sky130_fd_sc_hs (`python -m pollen_audit.flow.sizing inv_1`) |
 | `pollen_audit/flow/sweep_static.py` | the sizing sweeps of issue 16's static cells (nand2_1, dly_1, dly_1_lvt): each point drawn as a stick, extracted and measured as `characterize` does; `--write` writes the committed stick |
 | `pollen_audit/flow/signoff.py`, `extraction.py`, `pexsim.py`, `seqsim.py`, `dominosim.py` | `pollen-audit signoff`: per-cell DRC, LVS, extracted simulation (logic, flops, domino) and the abutment array; extractions kept current by key |
 | `pollen_audit/flow/characterize.py`, `domino_char.py`, `views.py` | Liberty at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 from ngspice on the R+C extraction (one ngspice session per cell-corner for the cheap arcs, one per flop arc, each with a CPU and a wall-clock guard naming cell, corner and arc; wall and CPU seconds per unit in `reports/characterize.md`; `--bench` for `make bench`), Verilog with specify blocks, datasheets with committed pictures (`views/`, `reports/datasheets/`) |
@@ -85,7 +85,7 @@ shared layers below them.
 | support | inv_1, inv_4, buf_4, tiehilo_1, welltap, fill_1, fill_2, decap_4 | signed off (both DRC decks, LVS, PEX tt/ss), Liberty and datasheets; inv_1, inv_4, buf_4 sized by simulation against sky130_fd_sc_hs (`python -m pollen_audit.flow.sizing`, the sweep in each `netlist.py`): shared-diffusion fingers at a 0.43 um contacted pitch, the hs cell's area (3, 5, 7 sites) |
 | domino | dand2_1, dand4_1, dor4_1, dao21_1, dao22_1, dand4_1_lvt, dand4_1_dvt, dao21_1_lvt, dao21_1_dvt, dand2_1_lvt, dand2_1_dvt, dao22_1_lvt, dao22_1_dvt | signed off; margins report; abutment clean in alternate rows (hvtp/lvtn kept 0.19 um off the rails); every pin 2+ on-track access points; sized by simulation per function (`cells/_hdl.py` DOMINO_SIZING, the sweep in each cell's `netlist.py`), one n-diffusion row per cell: the sleep-switch cells 7-10 sites, 1.29x-1.43x the hs cell of the same function; the low-Vt (`_lvt`) and standard dual-Vt (`_dvt`) comparison cells (the paper's Fig. 2; issue 16 adds AND2 and AO22 for the adders) share their sleep cell's sizes, 6-8 sites |
 | flops | dffr_1, dffr_2, dffs_1, dffs_2, dffsr_1, dffsr_2 | layouts routed by `cellroute` from `.skel` skeletons; all six signed off (both DRC decks, LVS, PEX function test with clk-Q/setup/hold by bisection at tt and ss), Liberty (clk-Q, async arcs, setup/hold/recovery/removal, min pulse width) and datasheets; the router keeps two on-track access points per pin |
-| static, issue 16 | nand2_1 (the adder's clock gate), dly_1 (dual-Vt clock delay element), dly_1_lvt (low-Vt) | signed off (both DRC decks, LVS, PEX tt/ss); abutment clean; every pin 2+ on-track access points; sized by `python -m pollen_audit.flow.sweep_static` (the sweep in each `netlist.py`): nand2_1 1.17x hs nand2_1's delay at equal area (P1), the delay elements 0.55 / 0.34 ns rising at tt |
+| static, issue 16 | nand2_1 (the adder's clock gate), dly_1 (dual-Vt clock delay element), dly_1_lvt (low-Vt), inv_1_dvt and inv_1_lvt (the adders' inverters on the P / C domino outputs: inv_1's widths, low-Vt nfet with a high-Vt / low-Vt pfet; 3 / 4 sites) | signed off (both DRC decks, LVS, PEX tt/ss); abutment clean; every pin 2+ on-track access points; sized by `python -m pollen_audit.flow.sweep_static` (the sweep in each `netlist.py`): nand2_1 1.17x hs nand2_1's delay at equal area (P1), the delay elements 0.55 / 0.34 ns rising at tt; inv_1_dvt leaks 186x less than inv_1 with its input high (the sleep state) at tt |
 
 The flops are 22-28 sites. dffr_1 (23 sites, the hs dfrtp_1's width) and dffr_2 (24, dfrtp_2's) have the
 issue-15 topology: a clocked input inverter (D drives two gates), a static master inverter driving the slave

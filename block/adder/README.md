@@ -106,7 +106,8 @@ For bit i (0..7), with no carry-in (the reference has none):
 | S (AO22, XOR) | `dao22_1_lvt` | `dao22_1_dvt` | `dao22_1` | yes |
 | delay element | `dly_1_lvt` (kit analogue `clkdlybuf4s50_1`) | `dly_1` (`dlygate4sd3_1`) | `dly_1` | yes, both |
 | clock gate `CLK_PG` | static `nand2_1` (or an integrated clock gate) | same | same | yes |
-| inverters, SLEEP buffer | `inv_1`, `buf_4` | same | same | yes |
+| inverters on P and C (`u_pn<i>`, `u_cn<i>`, before the S gates) | `inv_1_lvt` (all low-Vt, pfets L 0.35) | `inv_1_dvt` (nfet low-Vt, pfet high-Vt) | `inv_1_dvt` | yes |
+| other inverters (launch-flop outputs, control), SLEEP buffer | `inv_1`, `buf_4` | same | same | yes |
 | flops, sleep controller | `dffr_1` (RESET_B tied high), `dffs_1` | same | same | yes |
 
 Every cell of the table is in `cells/`: `dand2_1_lvt`, `dand2_1_dvt`, `dao22_1_lvt`, `dao22_1_dvt` (issue 16) are
@@ -114,7 +115,12 @@ their sleep-switch cell without the switch (`_dvt`) or with every device low-Vt 
 from `cells/_hdl.py`'s domino generator with the sleep cell's DOMINO_SIZING entry: common devices keep the sizes
 of the sleep-switch cells (6 sites for the AND2s, 8 for the AO22s, against 7 and 10 with the switch); their
 Liberty and datasheets come with the lead's next views run. The three adders use one netlist written by one
-generator (only the cell names change), so their shapes are the same by construction.
+generator (only the cell names change), so their shapes are the same by construction. The inverters on the P
+and C domino outputs follow the domino rule (issue 16, after `reports/adder_sim.md` found that with `inv_1` these
+14 inverters set the sleep adder's standby leakage: in sleep every domino output is high and each inverter's
+regular-Vt pfet is off with the full supply across it): the evaluate edge (input rises) is on the nfet, low-Vt,
+the precharge edge on the pfet, high-Vt in `inv_1_dvt`; `inv_1_lvt` is the low-Vt adder's. Both keep `inv_1`'s
+widths (`cells/inv_1_dvt/netlist.py`, `cells/inv_1_lvt/netlist.py`: figures).
 
 ### SLEEP against each stage's clock
 
