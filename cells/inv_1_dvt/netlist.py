@@ -18,6 +18,18 @@ Sizes: inv_1's own (read from cells/inv_1/netlist.py, where its sweep against hs
 adders keep common sizes; pfet_01v8_hvt and nfet_01v8_lvt both allow L 0.15. Layout (cells/inv_1_dvt/*.stick,
 pollen_audit/flow/sizing.py inv_1_dvt): inv_1's columns, the lvt and hvt strips kept 0.37 um from the row edges
 (cells/STICK.md); the nfet's LVTN and the pfets' HVTP gates are 0.84 um apart (Magic's lvtn.9: 0.74).
+
+Figures (`pollen-audit characterize --cells inv_1_dvt inv_1_lvt inv_1`, R+C extraction, tt_025C_1v80; delay at
+P1 = 0.05 ns / 5 fF and P2 = 0.2 ns / 20 fF from the NLDM tables, as targets reads them):
+  | cell | P1 rise / fall ps | P2 rise / fall ps | A cap fF | leakage A high (sleep) / A low nW | sites |
+  |---|---|---|---|---|---|
+  | inv_1     | 46.4 / 46.2 | 145.3 / 142.2 | 4.07 | 1.009 / 0.00027  | 3 |
+  | inv_1_dvt | 57.7 / 39.2 | 185.5 / 116.6 | 3.82 | 0.0054 / 0.0036  | 3 |
+  | inv_1_lvt | 48.3 / 44.5 | 139.0 / 126.0 | 6.32 | 10.82 / 0.0036   | 4 |
+The evaluate edge (A rises, Y falls) is 0.85x inv_1's at P1 and 0.82x at P2; the precharge edge (Y rises, on the
+high-Vt pfets) 1.24x / 1.28x, off the critical path. With A high (the sleep state) the cell leaks 186x less than
+inv_1 (5.4 pW against 1.0 nW); with A low its low-Vt nfet leaks 13x more than inv_1's (3.6 against 0.27 pW), a
+state the sleeping adder does not hold. At ss_100C_1v60: A high 0.0032 nW against inv_1's 5.64 nW.
 """
 import sys
 from pathlib import Path

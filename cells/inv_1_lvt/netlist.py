@@ -16,6 +16,11 @@ domino cells and dly_1_lvt, cells/_hdl.py l_plvt), so the pfets are 0.35 long; t
 grows from 0.43 to 0.63 um (contact centre to gate centre 0.14 + L / 2) and the cell is four sites, not three.
 The nfet keeps L 0.15. Layout (cells/inv_1_lvt/*.stick, pollen_audit/flow/sizing.py inv_1_lvt): the lvt strips
 0.37 um from the row edges (cells/STICK.md), Y's drain column at x 0.92 with a li1 pad over the x = 0.72 track.
+
+Figures (tt_025C_1v80, R+C; cells/inv_1_dvt/netlist.py has the table of the three inverters): P1 rise / fall
+48.3 / 44.5 ps (inv_1 46.4 / 46.2), P2 139.0 / 126.0 ps (inv_1 145.3 / 142.2); A capacitance 6.32 fF (inv_1 4.07:
+the 0.35 um pfet gates); leakage with A high 10.82 nW (10.7x inv_1's 1.009: the off pfet is low-Vt), A low
+0.0036 nW. The longer pfets cost the low-Vt pfet's speed advantage at P1 (rise 1.04x inv_1's).
 """
 import sys
 from pathlib import Path
