@@ -1,4 +1,6 @@
-"""Sizing sweeps of the static support cells (issue 15): inv_1, inv_4, buf_4 against sky130_fd_sc_hs.
+"""Sizing sweeps of the static support cells (issue 15): inv_1, inv_4, buf_4 against sky130_fd_sc_hs. inv_1's
+generator also draws its Vt variants inv_1_dvt and inv_1_lvt (issue 16; inv_1's sizes, one point each:
+``--write wn=0.75 wp=1``), measured beside hs's inv_1.
 
 Each sweep point is the cell's stick drawn from its parameters (the generators below write the same text as
 the committed ``cells/<key>/<key>.stick`` at the chosen point: ``--write`` puts it there), converted, extracted
@@ -230,6 +232,9 @@ SWEEPS = {
 }
 
 
+HS_CELL = {"inv_1_dvt": "inv_1", "inv_1_lvt": "inv_1"}     # the hs cell a Vt variant is set beside
+
+
 # ----------------------------------------------------------------------------- measurement
 def measure(netlist: Path, subckt: str, inp: str, out: str, inverting: bool, rundir: Path) -> dict:
     """{P1: {rise, fall, delay, cap}, P2: ...} (ns, pF) with the characterizer's measurement."""
@@ -251,7 +256,7 @@ def measure(netlist: Path, subckt: str, inp: str, out: str, inverting: bool, run
 def hs_figures(key: str) -> dict:
     """hs's figures for the cell (targets' reading): delay per point, input capacitance, area."""
     hs = liberty.LibertyFile(targets.hs_lib())
-    c = hs.cell(f"sky130_fd_sc_hs__{key}")
+    c = hs.cell(f"sky130_fd_sc_hs__{HS_CELL.get(key, key)}")
     o, ins = targets.outputs(c)[0], targets.inputs(c)
     out = {pn: targets.delay(hs, c, o, set(ins), ("cell_rise", "cell_fall"), pt) for pn, pt in targets.POINTS.items()}
     out["cap"] = targets.pin_cap(c, ins[0])
@@ -312,13 +317,15 @@ def main(argv=None) -> int:
             ap.error("--write needs the point's parameters")
         (library.CELLS_DIR / a.cell / f"{a.cell}.stick").write_text(GENERATORS[a.cell](**params))
         return 0
+    if not params and a.cell not in SWEEPS:
+        ap.error(f"{a.cell} has no recorded sweep (it takes inv_1's sizes): give the point, e.g. wn=0.75 wp=1")
     hs = hs_figures(a.cell)
     work = Path(tempfile.mkdtemp(prefix=f"sizing-{a.cell}-", dir=library.BUILD if library.BUILD.exists() else None))
     rows = []
     for p in ([params] if params else grid(SWEEPS[a.cell])):
         rows.append((p, point(a.cell, p, work)))
         print(table(a.cell, rows[-1:], hs).splitlines()[-1], file=sys.stderr, flush=True)
-    print(f"hs {a.cell}: P1 {hs['P1'] * 1e3:.1f} ps, P2 {hs['P2'] * 1e3:.1f} ps, cap {hs['cap'] * 1e3:.2f} fF, "
+    print(f"hs {HS_CELL.get(a.cell, a.cell)}: P1 {hs['P1'] * 1e3:.1f} ps, P2 {hs['P2'] * 1e3:.1f} ps, cap {hs['cap'] * 1e3:.2f} fF, "
           f"area {hs['area']:.2f} um2")
     print(table(a.cell, rows, hs))
     shutil.rmtree(work, ignore_errors=True)
