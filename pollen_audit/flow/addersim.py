@@ -1388,21 +1388,28 @@ def _report(rep, res: dict, styles, args) -> None:
 
 def leak_note(res: dict) -> list[str]:
     """Where the slept adder's leakage goes, per temperature, from this run's numbers."""
-    out = []
+    out, inv_over = [], []
     for t, per in res["idle"].get("sleep", {}).items():
         if not all(f"leak_{x}_A" in r for r in per.values() for x in PARTS):
             return []
         dom = max(r["leak_domino_A"] for r in per.values())
         pap = max(r["leak_paper_A"] for r in per.values())
         tot = max(r["leak_total_A"] for r in per.values())
+        inv_over.append(pap - dom > dom)
         out.append(f"{t} C: the 14 inverters on P and C {(pap - dom) * 1e9:.3g} nA, the 40 domino gates and the "
                    f"delay elements {dom * 1e9:.3g} nA, the flops and the rest {(tot - pap) * 1e9:.3g} nA")
     if not out:
         return []
-    return ["where the slept sleep adder leaks (max over the vectors): " + "; ".join(out) + ". Slept, every P and C "
-            "output is high, so each of these static inverters has its input high and its (regular-Vt) pfet off "
-            "with VDD across it: they, not the domino gates, set the sleep adder's leakage, and the ratios for the "
-            "paper's adder follow them (the domino gates alone are in the 'domino gates + delay' rows)"]
+    inv = AD.STYLES["sleep"].inv
+    head = ("where the slept sleep adder leaks (max over the vectors): " + "; ".join(out) + ". Slept, every P and C "
+            f"output is high, so each of these static inverters ({inv}) has its input high and its pfet off with VDD "
+            "across it")
+    if all(inv_over):
+        return [head + ": they, not the domino gates, set the sleep adder's leakage, and the ratios for the paper's "
+                "adder follow them (the domino gates alone are in the 'domino gates + delay' rows)"]
+    return [head + ("; where they leak less than the domino gates (the " + ", ".join(
+        f"{t} C" for t, o in zip(res["idle"]["sleep"], inv_over) if not o) + " rows) the domino gates set the paper's "
+        "adder's leakage, the flops and the rest the whole adder's")]
 
 
 def notes(res: dict, args) -> list[str]:
