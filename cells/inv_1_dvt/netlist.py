@@ -30,6 +30,11 @@ The evaluate edge (A rises, Y falls) is 0.85x inv_1's at P1 and 0.82x at P2; the
 high-Vt pfets) 1.24x / 1.28x, off the critical path. With A high (the sleep state) the cell leaks 186x less than
 inv_1 (5.4 pW against 1.0 nW); with A low its low-Vt nfet leaks 13x more than inv_1's (3.6 against 0.27 pW), a
 state the sleeping adder does not hold. At ss_100C_1v60: A high 0.0032 nW against inv_1's 5.64 nW.
+In the pre-route sleep adder, slept, 25 C (`pollen-audit adder-sim --styles dvt sleep --temps 25
+--function-corners tt --no-noise --check-period`): the 14 P / C inverters leak 0.0925 nA (7.9 nA with inv_1,
+reports/adder_sim.md), the paper's adder (domino gates, delay elements and these inverters) 0.478 nA (8.28), and
+the dual-Vt / sleep ratio of the paper's adder is 8.9-25x (0.99-1.7x with inv_1); the domino gates and delay
+elements (0.386 nA) now set it. Both adders still add right (tt, 24 and 40 vectors), delay V5 640 ps (sleep).
 """
 import sys
 from pathlib import Path
