@@ -14,7 +14,7 @@ module sta_all (input clk, input rst_n, input set_n, input sleep, input in, inpu
                 output out, output out5, output out10, output out14, output q6, output q6_n, output hi, output lo);
   wire ckn, la, lb, n1, n2, n3, q1, q3, q5, q5_n;
   wire x1, x2, x3, x4, x5, x6, x7, x8, x9, x10, ckg, ckd1, ckd2;
-  wire x11, x12, x12_n, x13, x14;
+  wire x11, x12, x12_n, x12_nl, x13, x14;
   pollen_sc__inv_1 u9 (.A(clk), .Y(ckn));
   pollen_sc__dffr_1 f1 (.CLK(ckn), .D(in), .RESET_B(rst_n), .Q(la));
   pollen_sc__dffs_1 f2 (.CLK(ckn), .D(in2), .SET_B(set_n), .Q(lb));
@@ -41,9 +41,10 @@ module sta_all (input clk, input rst_n, input set_n, input sleep, input in, inpu
   pollen_sc__dffr_1 f7 (.CLK(ckn), .D(x10), .RESET_B(rst_n), .Q(out10));
   pollen_sc__dand2_1_dvt d11 (.A(q1), .B(q3), .CLK(ckg), .X(x11));
   pollen_sc__dand2_1_lvt d12 (.A(x11), .B(n3), .CLK(ckg), .X(x12));
-  pollen_sc__inv_1 u10 (.A(x12), .Y(x12_n));
+  pollen_sc__inv_1_dvt u10 (.A(x12), .Y(x12_n));      // the dual-Vt inverter on a domino output (issue 16)
+  pollen_sc__inv_1_lvt u11 (.A(x12), .Y(x12_nl));     // ... and its low-Vt twin
   pollen_sc__dao22_1_dvt d13 (.A1(x10), .A2(x12_n), .B1(n1), .B2(x12), .CLK(ckd2), .X(x13));
-  pollen_sc__dao22_1_lvt d14 (.A1(x13), .A2(x12_n), .B1(n1), .B2(x12), .CLK(ckd2), .X(x14));
+  pollen_sc__dao22_1_lvt d14 (.A1(x13), .A2(x12_nl), .B1(n1), .B2(x12), .CLK(ckd2), .X(x14));
   pollen_sc__dffr_1 f8 (.CLK(ckn), .D(x14), .RESET_B(rst_n), .Q(out14));
   pollen_sc__dffsr_1 f5 (.CLK(clk), .D(out), .RESET_B(rst_n), .SET_B(set_n), .Q(q5), .Q_N(q5_n));
   pollen_sc__dffsr_2 f6 (.CLK(clk), .D(q5_n), .RESET_B(rst_n), .SET_B(set_n), .Q(q6), .Q_N(q6_n));
