@@ -12,7 +12,7 @@
 // stage 3  clock-delayed domino (issue 16's cells): dclk through dly_1 (dual-Vt) clocks the AND2 comparison
 //          cells (_dvt, _lvt) on stage-1 outputs; that clock through dly_1_lvt clocks the AO22 comparison cells
 //          on stage-1 and stage-3 outputs (the adder's clock plan: a later stage's clock waits for its inputs).
-// static   nand2_1 on two stage-1 outputs.
+// static   nand2_1 on two stage-1 outputs through the dual-Vt and low-Vt inverters (inv_1_dvt, inv_1_lvt).
 // capture  flops of each kind; one reset flop with RESET_B tied high (tie cell).
 // Tie, tap, fill and decap cells come from the flow (hilomap, tapcell, filler_placement).
 //
@@ -75,9 +75,11 @@ module pollen_block (
   pollen_sc__dao22_1_lvt u_f3 (.A1(x[3]), .A2(z[1]), .B1(x[0]), .B2(z[0]), .CLK(dclk_d2), .X(z[3]));
 
   // ------------------------------------------------------------ static logic after a domino
-  wire nd;
+  wire nd, x3_n, x4_n;
   pollen_sc__inv_1 u_inv (.A(x[0]), .Y(x0_n));
-  pollen_sc__nand2_1 u_nd (.A(x[3]), .B(x[4]), .Y(nd));
+  pollen_sc__inv_1_dvt u_invd (.A(x[3]), .Y(x3_n));     // the adders' inverters on domino outputs (issue 16)
+  pollen_sc__inv_1_lvt u_invl (.A(x[4]), .Y(x4_n));
+  pollen_sc__nand2_1 u_nd (.A(x3_n), .B(x4_n), .Y(nd));
 
   // ------------------------------------------------------------ capture flops
   pollen_sc__dffr_2 u_c0 (.CLK(clk), .D(x0_n), .RESET_B(rst_n), .Q(dout[0]));
