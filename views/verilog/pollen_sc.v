@@ -369,15 +369,15 @@ module pollen_sc__dffs_1 (input CLK, input D, input SET_B, output reg Q);
     else        Q <= D;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.222, 0.3364);
-    (SET_B -=> Q) = (0.2986, 0.2986);
-    $width(posedge CLK, 0.11);
-    $width(negedge CLK, 0.21);
-    $setup(D, posedge CLK, 0.5);
+    (posedge CLK => (Q +: 1'b1)) = (0.2365, 0.1776);
+    (SET_B -=> Q) = (0.2773, 0.2773);
+    $width(posedge CLK, 0.122);
+    $width(negedge CLK, 0.19);
+    $setup(D, posedge CLK, 0.246);
     $hold(posedge CLK, D, 0);
-    $recovery(posedge SET_B, posedge CLK, 0.094);
+    $recovery(posedge SET_B, posedge CLK, 0.09);
     $removal(posedge SET_B, posedge CLK, 0);
-    $width(negedge SET_B, 0.124);
+    $width(negedge SET_B, 0.176);
   endspecify
 endmodule
 
@@ -390,15 +390,15 @@ module pollen_sc__dffs_2 (input CLK, input D, input SET_B, output reg Q);
     else        Q <= D;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.2158, 0.3475);
-    (SET_B -=> Q) = (0.2951, 0.2951);
-    $width(posedge CLK, 0.13);
-    $width(negedge CLK, 0.214);
-    $setup(D, posedge CLK, 0.51);
+    (posedge CLK => (Q +: 1'b1)) = (0.2434, 0.1908);
+    (SET_B -=> Q) = (0.285, 0.285);
+    $width(posedge CLK, 0.132);
+    $width(negedge CLK, 0.19);
+    $setup(D, posedge CLK, 0.244);
     $hold(posedge CLK, D, 0);
-    $recovery(posedge SET_B, posedge CLK, 0.1);
+    $recovery(posedge SET_B, posedge CLK, 0.088);
     $removal(posedge SET_B, posedge CLK, 0);
-    $width(negedge SET_B, 0.134);
+    $width(negedge SET_B, 0.186);
   endspecify
 endmodule
 
@@ -419,22 +419,22 @@ module pollen_sc__dffsr_1 (input CLK, input D, input RESET_B, input SET_B, outpu
     if (!SET_B)       Q <= 1'b1;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.5186, 0.2917);
-    (RESET_B +=> Q) = (0.1916, 0.1916);
-    (SET_B -=> Q) = (0.4816, 0.4816);
-    (posedge CLK => (Q_N +: 1'b1)) = (0.4052, 0.6021);
-    (RESET_B -=> Q_N) = (0.305, 0.305);
-    (SET_B +=> Q_N) = (0.5652, 0.5652);
-    $width(posedge CLK, 0.236);
-    $width(negedge CLK, 0.188);
-    $setup(D, posedge CLK, 0.158);
-    $hold(posedge CLK, D, 0.014);
-    $recovery(posedge RESET_B, posedge CLK, 0.03);
-    $removal(posedge RESET_B, posedge CLK, 0);
-    $width(negedge RESET_B, 0.156);
-    $recovery(posedge SET_B, posedge CLK, 0);
-    $removal(posedge SET_B, posedge CLK, 0.196);
-    $width(negedge SET_B, 0.252);
+    (posedge CLK => (Q +: 1'b1)) = (0.2865, 0.2084);
+    (RESET_B +=> Q) = (0.1401, 0.1401);
+    (SET_B -=> Q) = (0.3327, 0.3327);
+    (posedge CLK => (Q_N +: 1'b1)) = (0.2623, 0.3302);
+    (RESET_B -=> Q_N) = (0.1939, 0.1939);
+    (SET_B +=> Q_N) = (0.3763, 0.3763);
+    $width(posedge CLK, 0.142);
+    $width(negedge CLK, 0.208);
+    $setup(D, posedge CLK, 0.256);
+    $hold(posedge CLK, D, 0);
+    $recovery(posedge RESET_B, posedge CLK, 0);
+    $removal(posedge RESET_B, posedge CLK, 0.192);
+    $width(negedge RESET_B, 0.12);
+    $recovery(posedge SET_B, posedge CLK, 0.092);
+    $removal(posedge SET_B, posedge CLK, 0);
+    $width(negedge SET_B, 0.196);
   endspecify
 endmodule
 
@@ -455,22 +455,22 @@ module pollen_sc__dffsr_2 (input CLK, input D, input RESET_B, input SET_B, outpu
     if (!SET_B)       Q <= 1'b1;
   // specify block (timing arcs) goes here
   specify
-    (posedge CLK => (Q +: 1'b1)) = (0.5049, 0.2948);
-    (RESET_B +=> Q) = (0.1961, 0.1961);
-    (SET_B -=> Q) = (0.4624, 0.4624);
-    (posedge CLK => (Q_N +: 1'b1)) = (0.3792, 0.5632);
-    (RESET_B -=> Q_N) = (0.2805, 0.2805);
-    (SET_B +=> Q_N) = (0.5205, 0.5205);
-    $width(posedge CLK, 0.252);
-    $width(negedge CLK, 0.188);
-    $setup(D, posedge CLK, 0.16);
-    $hold(posedge CLK, D, 0.014);
-    $recovery(posedge RESET_B, posedge CLK, 0.03);
-    $removal(posedge RESET_B, posedge CLK, 0);
-    $width(negedge RESET_B, 0.184);
-    $recovery(posedge SET_B, posedge CLK, 0);
-    $removal(posedge SET_B, posedge CLK, 0.202);
-    $width(negedge SET_B, 0.262);
+    (posedge CLK => (Q +: 1'b1)) = (0.2846, 0.2148);
+    (RESET_B +=> Q) = (0.1433, 0.1433);
+    (SET_B -=> Q) = (0.3307, 0.3307);
+    (posedge CLK => (Q_N +: 1'b1)) = (0.2647, 0.3229);
+    (RESET_B -=> Q_N) = (0.1934, 0.1934);
+    (SET_B +=> Q_N) = (0.3681, 0.3681);
+    $width(posedge CLK, 0.156);
+    $width(negedge CLK, 0.206);
+    $setup(D, posedge CLK, 0.254);
+    $hold(posedge CLK, D, 0);
+    $recovery(posedge RESET_B, posedge CLK, 0);
+    $removal(posedge RESET_B, posedge CLK, 0.192);
+    $width(negedge RESET_B, 0.142);
+    $recovery(posedge SET_B, posedge CLK, 0.092);
+    $removal(posedge SET_B, posedge CLK, 0);
+    $width(negedge SET_B, 0.208);
   endspecify
 endmodule
 
@@ -531,6 +531,22 @@ module pollen_sc__inv_1 (input A, output Y);
   assign Y = ~A;
   specify
     (A -=> Y) = (0.0431, 0.0428);
+  endspecify
+endmodule
+
+// pollen_sc__inv_1_dvt functional model
+module pollen_sc__inv_1_dvt (input A, output Y);
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.0532, 0.036);
+  endspecify
+endmodule
+
+// pollen_sc__inv_1_lvt functional model
+module pollen_sc__inv_1_lvt (input A, output Y);
+  assign Y = ~A;
+  specify
+    (A -=> Y) = (0.0445, 0.0414);
   endspecify
 endmodule
 

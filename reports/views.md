@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 30 | 0 | 0 | 4.9 |
+| 32 | 0 | 0 | 3.5 |
 
 Inputs: `lib_dir` = `views/lib`, `gds` = `build/gds/pollen_sc.gds`, `out_root` = `.`
 
@@ -36,6 +36,8 @@ Inputs: `lib_dir` = `views/lib`, `gds` = `build/gds/pollen_sc.gds`, `out_root` =
 | pollen_sc__fill_1 | reports/datasheets/fill_1.md | 25 | yes |
 | pollen_sc__fill_2 | reports/datasheets/fill_2.md | 25 | yes |
 | pollen_sc__inv_1 | reports/datasheets/inv_1.md | 34 | yes |
+| pollen_sc__inv_1_dvt | reports/datasheets/inv_1_dvt.md | 34 | yes |
+| pollen_sc__inv_1_lvt | reports/datasheets/inv_1_lvt.md | 34 | yes |
 | pollen_sc__inv_4 | reports/datasheets/inv_4.md | 34 | yes |
 | pollen_sc__nand2_1 | reports/datasheets/nand2_1.md | 36 | yes |
 | pollen_sc__tiehilo_1 | reports/datasheets/tiehilo_1.md | 26 | yes |

@@ -22,16 +22,18 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | 0.00 | - | 1.28 |
 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 0.69 | 1.05 | 2.17 | 126.41 | 1.67 | 1.47 |
 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.67 | 1.06 | 2.22 | 171.79 | 1.82 | 1.46 |
-| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.65 | 3.11 | 1.47 | 9.20 | 0.83 | 1.40 |
-| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.64 | 3.37 | 1.46 | 9.44 | 0.81 | 1.46 |
-| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.86 | 3.20 | 2.39 | 7.69 | 14.38 | 1.33 |
-| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.85 | 2.47 | 2.54 | 9.37 | 17.97 | 1.38 |
+| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.49 | 1.02 | 2.01 | 127.26 | 1.22 | 1.40 |
+| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.49 | 1.14 | 2.00 | 137.50 | 1.22 | 1.46 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.53 | 1.67 | 2.66 | 143.85 | 20.06 | 1.33 |
+| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.53 | 1.26 | 2.66 | 163.62 | 22.76 | 1.33 |
 | pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.83 | 1.29 | 1.63 | 0.61 | 1.07 | 1.60 |
 | pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.58 | 0.87 | 1.40 | 2012.82 | 0.89 | 1.60 |
 | pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.18 | 1.40 | 1.04 | 216.06 | 2.31 | 2.13 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
 | pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.88 | 0.90 | 1.77 | 94.71 | 1.43 | 1.28 |
+| pollen_sc__inv_1_dvt | sky130_fd_sc_hd__inv_1 | A->Y | 0.91 | 0.92 | 1.66 | 0.85 | 1.34 | 1.28 |
+| pollen_sc__inv_1_lvt | sky130_fd_sc_hd__inv_1 | A->Y | 0.88 | 0.93 | 2.75 | 1016.39 | 2.14 | 1.70 |
 | pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 1.00 | 1.13 | 1.07 | 244.92 | 1.12 | 1.28 |
 | pollen_sc__nand2_1 | sky130_fd_sc_hd__nand2_1 | A->Y | 1.07 | 1.12 | 1.25 | 128.99 | 2.32 | 1.28 |
 | pollen_sc__tiehilo_1 | sky130_fd_sc_hd__conb_1 | - | - | - | - | 0.00 | - | 1.70 |
@@ -57,16 +59,18 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | 0.00 | - | 1.28 |
 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 0.51 | 0.79 | 2.31 | 0.47 | 1.66 | 1.47 |
 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.48 | 0.77 | 2.35 | 0.55 | 1.80 | 1.46 |
-| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.52 | 2.49 | 1.49 | 0.04 | 0.79 | 1.40 |
-| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.51 | 2.67 | 1.48 | 0.04 | 0.75 | 1.46 |
-| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.71 | 2.59 | 2.49 | 0.04 | 11.80 | 1.33 |
-| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.70 | 1.97 | 2.65 | 0.05 | 14.76 | 1.38 |
+| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.34 | 0.77 | 2.06 | 0.37 | 1.20 | 1.40 |
+| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.35 | 0.84 | 2.05 | 0.41 | 1.19 | 1.46 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.39 | 1.26 | 2.81 | 0.53 | 16.80 | 1.33 |
+| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.40 | 0.96 | 2.80 | 0.59 | 18.98 | 1.33 |
 | pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.63 | 0.99 | 1.65 | 0.00 | 1.09 | 1.60 |
 | pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.53 | 0.78 | 1.42 | 4.69 | 0.91 | 1.60 |
 | pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 0.99 | 1.11 | 1.01 | 0.63 | 2.24 | 2.13 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
 | pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.76 | 0.68 | 1.75 | 0.70 | 1.39 | 1.28 |
+| pollen_sc__inv_1_dvt | sky130_fd_sc_hd__inv_1 | A->Y | 0.82 | 0.73 | 1.64 | 0.00 | 1.31 | 1.28 |
+| pollen_sc__inv_1_lvt | sky130_fd_sc_hd__inv_1 | A->Y | 0.79 | 0.73 | 2.76 | 3.88 | 2.05 | 1.70 |
 | pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 0.87 | 0.93 | 1.03 | 0.93 | 1.08 | 1.28 |
 | pollen_sc__nand2_1 | sky130_fd_sc_hd__nand2_1 | A->Y | 0.87 | 0.83 | 1.21 | 0.63 | 2.27 | 1.28 |
 | pollen_sc__tiehilo_1 | sky130_fd_sc_hd__conb_1 | - | - | - | - | 0.00 | - | 1.70 |
@@ -92,16 +96,18 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | pollen_sc__decap_4 | sky130_fd_sc_hd__decap_4 | - | - | - | - | 0.00 | - | 1.28 |
 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | CLK->Q | 0.81 | 1.22 | 2.14 | 22.52 | 1.71 | 1.47 |
 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | CLK->Q | 0.79 | 1.27 | 2.19 | 22.21 | 1.83 | 1.46 |
-| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.69 | 3.37 | 1.47 | 1.19 | 0.86 | 1.40 |
-| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.67 | 3.64 | 1.45 | 1.22 | 0.86 | 1.46 |
-| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.93 | 3.44 | 2.34 | 0.87 | 13.49 | 1.33 |
-| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.92 | 2.67 | 2.48 | 1.05 | 16.88 | 1.38 |
+| pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | CLK->Q | 0.58 | 1.25 | 1.99 | 14.91 | 1.22 | 1.40 |
+| pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | CLK->Q | 0.60 | 1.33 | 1.97 | 16.47 | 1.23 | 1.46 |
+| pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.62 | 1.94 | 2.58 | 16.60 | 18.41 | 1.33 |
+| pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | CLK->Q | 0.63 | 1.48 | 2.58 | 19.13 | 21.07 | 1.33 |
 | pollen_sc__dly_1 | sky130_fd_sc_hd__dlygate4sd3_1 | A->X | 0.88 | 1.33 | 1.55 | 0.12 | 1.05 | 1.60 |
 | pollen_sc__dly_1_lvt | sky130_fd_sc_hd__clkdlybuf4s50_1 | A->X | 0.61 | 0.92 | 1.44 | 429.50 | 0.90 | 1.60 |
 | pollen_sc__dor4_1 | sky130_fd_sc_hd__or4_1 | A->X | 1.33 | 1.65 | 1.05 | 115.70 | 2.34 | 2.13 |
 | pollen_sc__fill_1 | sky130_fd_sc_hd__fill_1 | - | - | - | - | - | - | - |
 | pollen_sc__fill_2 | sky130_fd_sc_hd__fill_2 | - | - | - | - | - | - | - |
 | pollen_sc__inv_1 | sky130_fd_sc_hd__inv_1 | A->Y | 0.98 | 0.98 | 1.83 | 36.11 | 1.47 | 1.28 |
+| pollen_sc__inv_1_dvt | sky130_fd_sc_hd__inv_1 | A->Y | 1.01 | 1.01 | 1.72 | 3.05 | 1.38 | 1.28 |
+| pollen_sc__inv_1_lvt | sky130_fd_sc_hd__inv_1 | A->Y | 0.94 | 0.96 | 2.89 | 574.14 | 2.23 | 1.70 |
 | pollen_sc__inv_4 | sky130_fd_sc_hd__inv_4 | A->Y | 1.12 | 1.20 | 1.11 | 21.95 | 1.17 | 1.28 |
 | pollen_sc__nand2_1 | sky130_fd_sc_hd__nand2_1 | A->Y | 1.20 | 1.19 | 1.29 | 21.90 | 2.35 | 1.28 |
 | pollen_sc__tiehilo_1 | sky130_fd_sc_hd__conb_1 | - | - | - | - | 0.00 | - | 1.70 |
@@ -123,36 +129,36 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | -0.122 / - | -0.219 / - | - |
 | tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | 0.174 / - | 0.301 / - | 0.58 |
 | tt_025C_1v80 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.114 | - / 0.231 | 0.49 |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.110 / 0.210 | 0.327 / 0.192 | 0.64 |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.198 / 0.500 | 0.052 / 0.064 | 7.78 |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.026 / -0.044 | -0.032 / -0.010 | - |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.094 / - | -0.131 / - | - |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.034 / - | 0.148 / - | -0.23 |
-| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.124 | - / 0.215 | 0.58 |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.130 / 0.214 | 0.357 / 0.196 | 0.60 |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.208 / 0.510 | 0.052 / 0.067 | 7.65 |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.026 / -0.044 | -0.030 / -0.005 | - |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.100 / - | -0.130 / - | - |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.042 / - | 0.150 / - | -0.28 |
-| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.134 | - / 0.226 | 0.59 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.236 / 0.188 | 0.209 / 0.270 | 0.87 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.158 / 0.096 | 0.072 / 0.170 | 0.93 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.014 / 0.006 | -0.047 / -0.086 | - |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.030 / - | 0.064 / - | 0.47 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.016 / - | -0.038 / - | - |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.156 | - / 0.218 | 0.72 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.050 / - | -0.040 / - | - |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.196 / - | 0.117 / - | 1.68 |
-| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.252 | - / 0.252 | 1.00 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.252 / 0.188 | 0.209 / 0.270 | 0.93 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.160 / 0.094 | 0.072 / 0.170 | 0.94 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.014 / 0.006 | -0.047 / -0.086 | - |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.030 / - | 0.064 / - | 0.47 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.014 / - | -0.038 / - | - |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.184 | - / 0.218 | 0.84 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.054 / - | -0.040 / - | - |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.202 / - | 0.117 / - | 1.73 |
-| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.262 | - / 0.252 | 1.04 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.122 / 0.190 | 0.327 / 0.192 | 0.58 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.178 / 0.246 | 0.052 / 0.064 | 3.83 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.024 / -0.118 | -0.032 / -0.010 | - |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.090 / - | -0.131 / - | - |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.020 / - | 0.148 / - | -0.13 |
+| tt_025C_1v80 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.176 | - / 0.215 | 0.82 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.132 / 0.190 | 0.357 / 0.196 | 0.53 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.178 / 0.244 | 0.052 / 0.067 | 3.66 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.024 / -0.118 | -0.030 / -0.005 | - |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.088 / - | -0.130 / - | - |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.020 / - | 0.150 / - | -0.13 |
+| tt_025C_1v80 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.186 | - / 0.226 | 0.82 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.142 / 0.208 | 0.209 / 0.270 | 0.77 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.188 / 0.256 | 0.072 / 0.170 | 1.50 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | -0.030 / -0.114 | -0.047 / -0.086 | - |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | -0.126 / - | 0.064 / - | -1.96 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | 0.192 / - | -0.038 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.120 | - / 0.218 | 0.55 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | 0.092 / - | -0.040 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | -0.018 / - | 0.117 / - | -0.15 |
+| tt_025C_1v80 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.196 | - / 0.252 | 0.78 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.156 / 0.206 | 0.209 / 0.270 | 0.76 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.188 / 0.254 | 0.072 / 0.170 | 1.49 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | -0.030 / -0.112 | -0.047 / -0.086 | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | -0.124 / - | 0.064 / - | -1.93 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | 0.192 / - | -0.038 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.142 | - / 0.218 | 0.65 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | 0.092 / - | -0.040 / - | - |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | -0.018 / - | 0.117 / - | -0.15 |
+| tt_025C_1v80 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.208 | - / 0.252 | 0.82 |
 | ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.186 / 0.318 | 0.326 / 0.464 | 0.69 |
 | ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.282 / 0.310 | 0.128 / 0.268 | 1.16 |
 | ss_100C_1v60 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | -0.040 / -0.128 | -0.073 / -0.090 | - |
@@ -165,36 +171,36 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | -0.180 / - | -0.450 / - | - |
 | ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | 0.244 / - | 0.621 / - | 0.39 |
 | ss_100C_1v60 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.148 | - / 0.481 | 0.31 |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.192 / 0.314 | 0.753 / 0.408 | 0.42 |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.328 / 0.680 | 0.117 / 0.148 | 4.58 |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.052 / -0.056 | -0.066 / -0.009 | - |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.122 / - | -0.258 / - | - |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.056 / - | 0.291 / - | -0.19 |
-| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.178 | - / 0.344 | 0.52 |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.228 / 0.324 | 0.832 / 0.418 | 0.39 |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.340 / 0.684 | 0.117 / 0.158 | 4.34 |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.052 / -0.056 | -0.060 / -0.003 | - |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.130 / - | -0.254 / - | - |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.068 / - | 0.293 / - | -0.23 |
-| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.194 | - / 0.379 | 0.51 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.408 / 0.274 | 0.435 / 0.342 | 0.94 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.238 / 0.156 | 0.148 / 0.399 | 0.60 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.016 / 0.004 | -0.106 / -0.205 | - |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.050 / - | 0.108 / - | 0.46 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.024 / - | -0.049 / - | - |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.232 | - / 0.438 | 0.53 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.074 / - | -0.079 / - | - |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.300 / - | 0.236 / - | 1.27 |
-| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.368 | - / 0.530 | 0.69 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.428 / 0.272 | 0.435 / 0.342 | 0.98 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.238 / 0.154 | 0.148 / 0.399 | 0.60 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.018 / 0.004 | -0.106 / -0.205 | - |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.048 / - | 0.108 / - | 0.44 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.020 / - | -0.049 / - | - |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.270 | - / 0.438 | 0.62 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.078 / - | -0.079 / - | - |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.304 / - | 0.236 / - | 1.29 |
-| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.382 | - / 0.530 | 0.72 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.194 / 0.296 | 0.753 / 0.408 | 0.39 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.282 / 0.368 | 0.117 / 0.148 | 2.48 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.042 / -0.156 | -0.066 / -0.009 | - |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.160 / - | -0.258 / - | - |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.026 / - | 0.291 / - | -0.09 |
+| ss_100C_1v60 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.238 | - / 0.344 | 0.69 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.206 / 0.296 | 0.832 / 0.418 | 0.36 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.280 / 0.364 | 0.117 / 0.158 | 2.31 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.042 / -0.156 | -0.060 / -0.003 | - |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.156 / - | -0.254 / - | - |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.026 / - | 0.293 / - | -0.09 |
+| ss_100C_1v60 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.250 | - / 0.379 | 0.66 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.224 / 0.318 | 0.435 / 0.342 | 0.73 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.292 / 0.384 | 0.148 / 0.399 | 0.96 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | -0.050 / -0.146 | -0.106 / -0.205 | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | -0.190 / - | 0.108 / - | -1.76 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | 0.270 / - | -0.049 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.164 | - / 0.438 | 0.37 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | 0.164 / - | -0.079 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | -0.026 / - | 0.236 / - | -0.11 |
+| ss_100C_1v60 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.264 | - / 0.530 | 0.50 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.242 / 0.318 | 0.435 / 0.342 | 0.73 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.290 / 0.382 | 0.148 / 0.399 | 0.96 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | -0.050 / -0.146 | -0.106 / -0.205 | - |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | -0.186 / - | 0.108 / - | -1.72 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | 0.268 / - | -0.049 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.190 | - / 0.438 | 0.43 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | 0.162 / - | -0.079 / - | - |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | -0.026 / - | 0.236 / - | -0.11 |
+| ss_100C_1v60 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.278 | - / 0.530 | 0.52 |
 | ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | min_pulse_width CLK | 0.088 / 0.156 | 0.074 / 0.098 | 1.59 |
 | ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | setup_rising D | 0.136 / 0.162 | 0.033 / 0.067 | 2.43 |
 | ff_n40C_1v95 | pollen_sc__dffr_1 | sky130_fd_sc_hd__dfrtp_1 | hold_rising D | -0.018 / -0.080 | -0.019 / -0.027 | - |
@@ -207,33 +213,33 @@ Ratios ours / kit at the typical point of each arc (input slew 0.0531 ns, load i
 | ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | recovery_rising RESET_B | -0.088 / - | -0.136 / - | - |
 | ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | removal_rising RESET_B | 0.132 / - | 0.189 / - | 0.70 |
 | ff_n40C_1v95 | pollen_sc__dffr_2 | sky130_fd_sc_hd__dfrtp_2 | min_pulse_width RESET_B | - / 0.094 | - / 0.190 | 0.50 |
-| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.074 / 0.154 | 0.086 / 0.103 | 1.50 |
-| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.136 / 0.398 | 0.031 / 0.041 | 9.69 |
-| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.016 / -0.038 | -0.019 / -0.010 | - |
-| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.092 / - | -0.082 / - | - |
-| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.024 / - | 0.096 / - | -0.25 |
-| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.092 | - / 0.110 | 0.83 |
-| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.088 / 0.158 | 0.091 / 0.104 | 1.52 |
-| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.142 / 0.414 | 0.031 / 0.044 | 9.52 |
-| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.014 / -0.036 | -0.018 / -0.007 | - |
-| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.104 / - | -0.081 / - | - |
-| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.030 / - | 0.097 / - | -0.31 |
-| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.098 | - / 0.118 | 0.83 |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.150 / 0.138 | 0.082 / 0.108 | 1.39 |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.118 / 0.066 | 0.044 / 0.096 | 1.23 |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.012 / 0.006 | -0.027 / -0.054 | - |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.022 / - | 0.044 / - | 0.51 |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.010 / - | -0.027 / - | - |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.114 | - / 0.130 | 0.88 |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.038 / - | -0.025 / - | - |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.140 / - | 0.074 / - | 1.89 |
-| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.184 | - / 0.142 | 1.29 |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.160 / 0.138 | 0.082 / 0.108 | 1.48 |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.118 / 0.064 | 0.044 / 0.096 | 1.23 |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | 0.012 / 0.006 | -0.027 / -0.054 | - |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | 0.022 / - | 0.044 / - | 0.51 |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | -0.010 / - | -0.027 / - | - |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.136 | - / 0.130 | 1.04 |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | -0.040 / - | -0.025 / - | - |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | 0.146 / - | 0.074 / - | 1.97 |
-| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.190 | - / 0.142 | 1.34 |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width CLK | 0.084 / 0.142 | 0.086 / 0.103 | 1.38 |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | setup_rising D | 0.134 / 0.178 | 0.031 / 0.041 | 4.33 |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | hold_rising D | -0.016 / -0.092 | -0.019 / -0.010 | - |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | recovery_rising SET_B | 0.056 / - | -0.082 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | removal_rising SET_B | -0.014 / - | 0.096 / - | -0.15 |
+| ff_n40C_1v95 | pollen_sc__dffs_1 | sky130_fd_sc_hd__dfstp_1 | min_pulse_width SET_B | - / 0.140 | - / 0.110 | 1.27 |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width CLK | 0.092 / 0.142 | 0.091 / 0.104 | 1.37 |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | setup_rising D | 0.134 / 0.178 | 0.031 / 0.044 | 4.09 |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | hold_rising D | -0.016 / -0.092 | -0.018 / -0.007 | - |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | recovery_rising SET_B | 0.054 / - | -0.081 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | removal_rising SET_B | -0.014 / - | 0.097 / - | -0.14 |
+| ff_n40C_1v95 | pollen_sc__dffs_2 | sky130_fd_sc_hd__dfstp_2 | min_pulse_width SET_B | - / 0.152 | - / 0.118 | 1.29 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.098 / 0.156 | 0.082 / 0.108 | 1.44 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.142 / 0.186 | 0.044 / 0.096 | 1.94 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | -0.022 / -0.092 | -0.027 / -0.054 | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | -0.086 / - | 0.044 / - | -1.98 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | 0.148 / - | -0.027 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.098 | - / 0.130 | 0.75 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | 0.056 / - | -0.025 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | -0.012 / - | 0.074 / - | -0.16 |
+| ff_n40C_1v95 | pollen_sc__dffsr_1 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.156 | - / 0.142 | 1.10 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width CLK | 0.110 / 0.156 | 0.082 / 0.108 | 1.44 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | setup_rising D | 0.142 / 0.184 | 0.044 / 0.096 | 1.92 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | hold_rising D | -0.022 / -0.090 | -0.027 / -0.054 | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising RESET_B | -0.086 / - | 0.044 / - | -1.98 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising RESET_B | 0.146 / - | -0.027 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width RESET_B | - / 0.116 | - / 0.130 | 0.89 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | recovery_rising SET_B | 0.056 / - | -0.025 / - | - |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | removal_rising SET_B | -0.012 / - | 0.074 / - | -0.16 |
+| ff_n40C_1v95 | pollen_sc__dffsr_2 | sky130_fd_sc_hd__dfbbp_1 | min_pulse_width SET_B | - / 0.166 | - / 0.142 | 1.17 |
