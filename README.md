@@ -11,7 +11,7 @@ make audit    # rebuild every cell from source, sign it off, run every check; wr
 make test     # the CI test suite (pytest -m "not slow"), what .ci/run calls
 make block    # place and route pollen_block with our own ORFS platform; DRC, LVS, STA (part of make audit)
 make adder-kit  # the paper's 8-bit adder as the kit's static adder, routed on sky130hs and sky130hd: reports/adder_kit.md
-make adder    # the paper's three domino adders routed on our platform, DRC, LVS, STA, function tests: reports/adder.md (part of make audit)
+make adder    # the paper's three domino adders measured in ngspice (reports/adder_sim.md), routed on our platform, DRC, LVS, STA, function tests: reports/adder.md (part of make audit)
 make audit-kit  # every applicable check on SkyWater's whole hd, hdll and hs: reports/kit/ (the three in parallel)
 make targets  # the figures we aim at, from views/lib and reports/: TARGETS.md lists the unmet ones
 make char-vs-kit  # our characterizer on kit cells whose Liberty is known: reports/char_vs_kit.md
@@ -72,6 +72,7 @@ shared layers below them.
 | `pollen_audit/flow/block.py`, `block/` | `pollen_block` (uses every row cell) and `pollen-audit block`: ORFS to GDS, Magic + KLayout DRC, density, netgen LVS, OpenSTA at every committed Liberty corner (tt, ss, ff) with the timing gate (`reports/block.md`) |
 | `pollen_audit/flow/adder.py`, `block/adder/` | issue 16's 8-bit adder: the Verilog reference, the exhaustive gate-level function test (`adder_tb.v`, Icarus), the domino adders' design (`block/adder/README.md`) and `pollen-audit adder-kit`: the kit's static adder through ORFS on sky130hs and sky130hd, STA, area, energy and leakage (`reports/adder_kit.md`) |
 | `pollen_audit/flow/adder_domino.py`, `adder_route.py` | the three domino adders' generator, and `pollen-audit adder`: each routed on our platform with pollen_block's sign-off stages (`block.route_and_sign_off`), the routed netlist's function test and the sleep/wake sequence (`reports/adder.md`) |
+| `pollen_audit/flow/addersim.py` | `pollen-audit adder-sim`: the three domino adders in ngspice on any netlist of the adder top (pre-route: each instance its cell's R+C extraction; or a routed GDS through Magic R+C): leakage of the six vectors at 25 and 100 C, carry-chain delay, energy per cycle, sleep entry and wake-up, break-even, noise immunity, function at tt and ss (`reports/adder_sim.md`, `build/adder/measure.json` for `reports/adder.md`) |
 | `pollen_audit/flow/targets.py`, `TARGETS.md` | `pollen-audit targets`: every figure we aim at (vs sky130_fd_sc_hs at P1/P2, characterizer accuracy, run times) and the table of unmet ones |
 | `platform/pollen_sc/` | our OpenROAD-flow-scripts platform (tech LEF and tracks generated from `template.py` at run time, tap columns, met1 rail power grid) |
 | `docs/report-format.md` | the JSON report shape shared by every check |
