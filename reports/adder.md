@@ -2,7 +2,7 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 3 | 0 | 0 | 568.9 |
+| 3 | 0 | 0 | 550.75 |
 
 Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/adder/domino.mk`, `sdc` = `block/adder/domino.sdc`, `styles` = `lvt dvt sleep`, `period_ns` = `5.2`, `sweep` = `sleep:5.1 lvt:4.9 lvt:4.8 lvt:4.7 dvt:4.7 dvt:4.6 dvt:4.5 dvt:4.4`, `platform` = `platform/pollen_sc`, `flow` = `$FLOW_HOME`, `cores_per_flow` = `2`, `routed` = `by this run`
 
@@ -12,16 +12,16 @@ Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/add
 |---|---|---|---|
 | clock period (ns) / frequency (MHz) | 5.2 / 192 | 5.2 / 192 | 5.2 / 192 |
 | closes at every corner (setup, hold, data checks, slew, cap) | yes | yes | yes |
-| fastest period that closed, 0.1 ns steps (each routed; this run's sweep) | 4.8 ns (4.7 ns does not close) | 4.6 ns (4.5 ns does not close) | 5.2 ns (5.1 ns does not close) |
-| core area (um2) | 4539.5 | 4507.5 | 4667.3 |
-| cell area (um2, without fill and tap cells) | 1884.5 | 1871.7 | 1998.0 |
+| fastest period that closed, 0.1 ns steps (each routed; this run's sweep) | 4.7 ns (nothing faster routed) | 4.5 ns (4.4 ns does not close) | 5.1 ns (nothing faster routed) |
+| core area (um2) | 4571.4 | 4507.5 | 4667.3 |
+| cell area (um2, without fill and tap cells) | 1887.7 | 1871.7 | 1998.0 |
 | cells (without fill and tap cells) | 138 | 137 | 143 |
 | DRC: Magic full / KLayout (all groups, density) | 0 / 0 | 0 / 0 | 0 / 0 |
 | LVS (netgen, Hdl21 cells) | match | match | match |
-| tt: setup WNS / hold WNS (ns) | 0.1602 / 0.4418 | 0.3702 / 0.4194 | 0.3514 / 0.4415 |
-| ss: setup WNS / hold WNS (ns) | 0.2375 / 0.4534 | 0.3476 / 0.4456 | 0.0462 / 0.4510 |
-| ff: setup WNS / hold WNS (ns) | 0.0719 / 0.2949 | 0.1920 / 0.2760 | 0.1796 / 0.3073 |
-| worst setup path (corner: slack, from -> to) | ff: 0.072 ns, u_clkgate/Y -> u_s7 | ff: 0.192 ns, u_clkgate/Y -> u_s5 | ss: 0.046 ns, u_sleep -> u_rs5 |
+| tt: setup WNS / hold WNS (ns) | 0.1656 / 0.4383 | 0.3864 / 0.4281 | 0.3668 / 0.4415 |
+| ss: setup WNS / hold WNS (ns) | 0.2573 / 0.4331 | 0.3517 / 0.4459 | 0.0606 / 0.4518 |
+| ff: setup WNS / hold WNS (ns) | 0.0780 / 0.2862 | 0.2060 / 0.2842 | 0.1935 / 0.3131 |
+| worst setup path (corner: slack, from -> to) | ff: 0.078 ns, u_clkgate/Y -> u_s6 | ff: 0.206 ns, u_clkgate/Y -> u_s5 | ss: 0.061 ns, u_sleep -> u_rs5 |
 | function: all 2^16 input pairs, routed netlist | 65536/65536 vectors checked, 0 wrong, 0 x, reference wrong 0 | 65536/65536 vectors checked, 0 wrong, 0 x, reference wrong 0 | 65536/65536 vectors checked, 0 wrong, 0 x, reference wrong 0 |
 | sleep/wake: idle 8 cycles in 300 random vectors | - (no sleep switch) | - (no sleep switch) | 292/292 vectors checked, 0 wrong, 0 x, reference wrong 0; idle window: 8 unchecked, 0 x, sleep net high 7 cycles |
 
@@ -29,50 +29,50 @@ Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/add
 
 | check | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
 |---|---|---|---|
-| the sums' evaluation: worst setup path to a capture flop | 1.097 (u_clks/X -> u_rs5) | 1.087 (u_clks/X -> u_rs2) | 0.859 (u_sleep -> u_rs5) |
-| worst hold path to a capture flop (precharge, false evaluation after the capture edge) | 0.442 (u_ra0 -> u_rs0) | 0.419 (u_clkgate/Y -> u_rs7) | 0.442 (u_ra0 -> u_rs0) |
-| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.160 (u_clkgate/Y -> u_s7) | 0.370 (u_clkgate/Y -> u_s5) | 0.351 (u_clkgate/Y -> u_s6) |
-| SLEEP rises after its gate's CLK rose (P, G gates: same edge; S gates: the period before) | - | - | 0.498 (u_sleep -> u_g5) |
+| the sums' evaluation: worst setup path to a capture flop | 1.109 (u_clks/X -> u_rs2) | 1.088 (u_clks/X -> u_rs2) | 0.866 (u_sleep -> u_rs5) |
+| worst hold path to a capture flop (precharge, false evaluation after the capture edge) | 0.438 (u_clkgate/Y -> u_rs7) | 0.428 (u_ra0 -> u_rs0) | 0.441 (u_ra0 -> u_rs0) |
+| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.166 (u_clkgate/Y -> u_s6) | 0.386 (u_clkgate/Y -> u_s5) | 0.367 (u_clkgate/Y -> u_s6) |
+| SLEEP rises after its gate's CLK rose (P, G gates: same edge; S gates: the period before) | - | - | 0.497 (u_sleep -> u_g5) |
 | ... of the S gates alone | - | - | 4.436 (u_sleep -> u_s3) |
-| SLEEP falls before its gate's CLK falls | - | - | 2.111 (u_sleep -> u_g1) |
+| SLEEP falls before its gate's CLK falls | - | - | 2.112 (u_sleep -> u_g1) |
 
 ## Worst path of each check at ss (slack in ns; the SDC's checks, block/adder/domino.sdc)
 
 | check | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
 |---|---|---|---|
-| the sums' evaluation: worst setup path to a capture flop | 0.238 (u_clks/X -> u_rs5) | 0.348 (u_clks/X -> u_rs2) | 0.046 (u_sleep -> u_rs5) |
+| the sums' evaluation: worst setup path to a capture flop | 0.257 (u_clks/X -> u_rs2) | 0.352 (u_clks/X -> u_rs2) | 0.061 (u_sleep -> u_rs5) |
 | worst hold path to a capture flop (precharge, false evaluation after the capture edge) | 0.644 (u_ra0 -> u_rs0) | 0.611 (u_ra0 -> u_rs0) | 0.633 (u_ra0 -> u_rs0) |
-| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.349 (u_clkgate/Y -> u_s7) | 0.622 (u_clkgate/Y -> u_s5) | 0.587 (u_clkgate/Y -> u_s6) |
-| SLEEP rises after its gate's CLK rose (P, G gates: same edge; S gates: the period before) | - | - | 0.768 (u_sleep -> u_g5) |
-| ... of the S gates alone | - | - | 4.086 (u_sleep -> u_s3) |
-| SLEEP falls before its gate's CLK falls | - | - | 1.935 (u_sleep -> u_g1) |
+| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.355 (u_clkgate/Y -> u_s6) | 0.645 (u_clkgate/Y -> u_s5) | 0.607 (u_clkgate/Y -> u_s6) |
+| SLEEP rises after its gate's CLK rose (P, G gates: same edge; S gates: the period before) | - | - | 0.766 (u_sleep -> u_g5) |
+| ... of the S gates alone | - | - | 4.088 (u_sleep -> u_s3) |
+| SLEEP falls before its gate's CLK falls | - | - | 1.937 (u_sleep -> u_g1) |
 
 ## Worst path of each check at ff (slack in ns; the SDC's checks, block/adder/domino.sdc)
 
 | check | lvt (adder8_lvt) | dvt (adder8_dvt) | sleep (adder8_sleep) |
 |---|---|---|---|
-| the sums' evaluation: worst setup path to a capture flop | 1.542 (u_clks/X -> u_rs5) | 1.499 (u_clks/X -> u_rs2) | 1.258 (u_sleep -> u_rs5) |
-| worst hold path to a capture flop (precharge, false evaluation after the capture edge) | 0.295 (u_clkgate/Y -> u_rs0) | 0.276 (u_clkgate/Y -> u_rs7) | 0.307 (u_clkgate/Y -> u_rs3) |
-| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.072 (u_clkgate/Y -> u_s7) | 0.192 (u_clkgate/Y -> u_s5) | 0.180 (u_clkgate/Y -> u_s6) |
+| the sums' evaluation: worst setup path to a capture flop | 1.549 (u_clks/X -> u_rs2) | 1.500 (u_clks/X -> u_rs2) | 1.266 (u_sleep -> u_rs5) |
+| worst hold path to a capture flop (precharge, false evaluation after the capture edge) | 0.286 (u_clkgate/Y -> u_rs7) | 0.284 (u_clkgate/Y -> u_rs7) | 0.313 (u_clkgate/Y -> u_rcout) |
+| XOR inverted inputs (A2, B1 of the P and S gates) fall before CLK rises | 0.078 (u_clkgate/Y -> u_s6) | 0.206 (u_clkgate/Y -> u_s5) | 0.193 (u_clkgate/Y -> u_s6) |
 | SLEEP rises after its gate's CLK rose (P, G gates: same edge; S gates: the period before) | - | - | 0.353 (u_sleep -> u_g5) |
-| ... of the S gates alone | - | - | 4.646 (u_sleep -> u_s3) |
+| ... of the S gates alone | - | - | 4.647 (u_sleep -> u_s3) |
 | SLEEP falls before its gate's CLK falls | - | - | 2.209 (u_sleep -> u_g1) |
 
 ## Clock sweep (each period routed by the flow; timed at every corner)
 
 | style | period (ns) | tt setup / hold WNS | ss setup / hold WNS | ff setup / hold WNS | slew / cap violations | closes | signed off (DRC, LVS, function) |
 |---|---|---|---|---|---|---|---|
-| dvt | 4.4 | 0.3702 / 0.4194 | -0.0524 / 0.2856 | 0.1920 / 0.2760 | 0 / 0 | no | routed and timed only |
-| dvt | 4.5 | 0.3702 / 0.4194 | -0.0024 / 0.3056 | 0.1920 / 0.2760 | 0 / 0 | no | routed and timed only |
-| dvt | 4.6 | 0.3702 / 0.4194 | 0.0476 / 0.3256 | 0.1920 / 0.2760 | 0 / 0 | yes | routed and timed only |
-| dvt | 4.7 | 0.3702 / 0.4194 | 0.0976 / 0.3456 | 0.1920 / 0.2760 | 0 / 0 | yes | routed and timed only |
-| dvt | 5.2 | 0.3702 / 0.4194 | 0.3476 / 0.4456 | 0.1920 / 0.2760 | 0 / 0 | yes | yes |
-| lvt | 4.7 | 0.1602 / 0.4418 | -0.0125 / 0.3534 | 0.0719 / 0.2949 | 0 / 0 | no | routed and timed only |
-| lvt | 4.8 | 0.1602 / 0.4418 | 0.0375 / 0.3734 | 0.0719 / 0.2949 | 0 / 0 | yes | routed and timed only |
-| lvt | 4.9 | 0.1602 / 0.4418 | 0.0875 / 0.3934 | 0.0719 / 0.2949 | 0 / 0 | yes | routed and timed only |
-| lvt | 5.2 | 0.1602 / 0.4418 | 0.2375 / 0.4534 | 0.0719 / 0.2949 | 0 / 0 | yes | yes |
-| sleep | 5.1 | 0.3514 / 0.4415 | -0.0038 / 0.4310 | 0.1796 / 0.3073 | 0 / 0 | no | routed and timed only |
-| sleep | 5.2 | 0.3514 / 0.4415 | 0.0462 / 0.4510 | 0.1796 / 0.3073 | 0 / 0 | yes | yes |
+| dvt | 4.4 | 0.3864 / 0.4281 | -0.0483 / 0.2859 | 0.2060 / 0.2842 | 0 / 0 | no | routed and timed only |
+| dvt | 4.5 | 0.3864 / 0.4281 | 0.0017 / 0.3059 | 0.2060 / 0.2842 | 0 / 0 | yes | routed and timed only |
+| dvt | 4.6 | 0.3864 / 0.4281 | 0.0517 / 0.3259 | 0.2060 / 0.2842 | 0 / 0 | yes | routed and timed only |
+| dvt | 4.7 | 0.3864 / 0.4281 | 0.1017 / 0.3459 | 0.2060 / 0.2842 | 0 / 0 | yes | routed and timed only |
+| dvt | 5.2 | 0.3864 / 0.4281 | 0.3517 / 0.4459 | 0.2060 / 0.2842 | 0 / 0 | yes | yes |
+| lvt | 4.7 | 0.1656 / 0.4383 | 0.0073 / 0.3331 | 0.0780 / 0.2862 | 0 / 0 | yes | routed and timed only |
+| lvt | 4.8 | 0.1656 / 0.4383 | 0.0573 / 0.3531 | 0.0780 / 0.2862 | 0 / 0 | yes | routed and timed only |
+| lvt | 4.9 | 0.1656 / 0.4383 | 0.1073 / 0.3731 | 0.0780 / 0.2862 | 0 / 0 | yes | routed and timed only |
+| lvt | 5.2 | 0.1656 / 0.4383 | 0.2573 / 0.4331 | 0.0780 / 0.2862 | 0 / 0 | yes | yes |
+| sleep | 5.1 | 0.3668 / 0.4415 | 0.0106 / 0.4318 | 0.1935 / 0.3131 | 0 / 0 | yes | routed and timed only |
+| sleep | 5.2 | 0.3668 / 0.4415 | 0.0606 / 0.4518 | 0.1935 / 0.3131 | 0 / 0 | yes | yes |
 
 ## Area by cell class (the flow's metrics: count / um2)
 
@@ -80,13 +80,13 @@ Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/add
 |---|---|---|---|
 | buffer | 6 / 81.518 | 5 / 65.534 | 6 / 76.723 |
 | clock_buffer | 6 / 67.133 | 6 / 67.133 | 6 / 67.133 |
-| clock_inverter | 16 / 76.723 | 16 / 79.92 | 17 / 81.518 |
-| fill_cell | 453 / 2367.23 | 447 / 2348.05 | 444 / 2285.71 |
+| clock_inverter | 16 / 79.92 | 16 / 79.92 | 17 / 81.518 |
+| fill_cell | 456 / 2396 | 447 / 2348.05 | 444 / 2285.71 |
 | inverter | 17 / 81.518 | 17 / 81.518 | 18 / 86.314 |
 | multi_input_combinational_cell | 67 / 621.778 | 67 / 621.778 | 69 / 693.706 |
 | sequential_cell | 26 / 955.843 | 26 / 955.843 | 27 / 992.606 |
 | tap_cell | 60 / 287.712 | 60 / 287.712 | 80 / 383.616 |
-| die / core (um2) | 5287.5 / 4539.5 | 5239.6 / 4507.5 | 5596.5 / 4667.3 |
+| die / core (um2) | 5355.3 / 4571.4 | 5239.6 / 4507.5 | 5596.5 / 4667.3 |
 
 ## Cells placed (the flow's netlist, physical cells too)
 
@@ -101,14 +101,15 @@ Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/add
 | pollen_sc__dao22_1 | 0 | 0 | 15 |
 | pollen_sc__dao22_1_dvt | 0 | 15 | 0 |
 | pollen_sc__dao22_1_lvt | 15 | 0 | 0 |
-| pollen_sc__decap_4 | 321 | 318 | 314 |
+| pollen_sc__decap_4 | 329 | 318 | 314 |
 | pollen_sc__dffr_1 | 26 | 26 | 27 |
 | pollen_sc__dly_1 | 0 | 2 | 2 |
 | pollen_sc__dly_1_lvt | 3 | 0 | 0 |
-| pollen_sc__fill_1 | 67 | 61 | 86 |
-| pollen_sc__fill_2 | 65 | 68 | 44 |
-| pollen_sc__inv_1 | 33 | 32 | 35 |
-| pollen_sc__inv_4 | 0 | 1 | 0 |
+| pollen_sc__fill_1 | 71 | 61 | 86 |
+| pollen_sc__fill_2 | 56 | 68 | 44 |
+| pollen_sc__inv_1 | 32 | 18 | 20 |
+| pollen_sc__inv_1_dvt | 0 | 14 | 15 |
+| pollen_sc__inv_4 | 1 | 1 | 0 |
 | pollen_sc__nand2_1 | 1 | 1 | 2 |
 | pollen_sc__tiehilo_1 | 26 | 26 | 27 |
 | pollen_sc__welltap | 60 | 60 | 80 |
@@ -123,45 +124,45 @@ Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/add
 
 | what | seconds |
 |---|---|
-| lvt 5.2 ns: ORFS flow (synth .. finish) | 55.2 |
-| lvt 5.2 ns: Magic full DRC | 2.6 |
-| lvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 5.3 |
-| lvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 1.5 |
-| lvt 5.2 ns: LVS (Magic extraction, netgen) | 2.4 |
+| lvt 5.2 ns: ORFS flow (synth .. finish) | 79.7 |
+| lvt 5.2 ns: Magic full DRC | 5.2 |
+| lvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 7.7 |
+| lvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 2.3 |
+| lvt 5.2 ns: LVS (Magic extraction, netgen) | 3.5 |
 | lvt 5.2 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| lvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 5.8 |
-| dvt 5.2 ns: ORFS flow (synth .. finish) | 44.9 |
-| dvt 5.2 ns: Magic full DRC | 2.3 |
-| dvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 5.4 |
-| dvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 2.1 |
+| lvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 12.1 |
+| dvt 5.2 ns: ORFS flow (synth .. finish) | 67.6 |
+| dvt 5.2 ns: Magic full DRC | 3.0 |
+| dvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 5.5 |
+| dvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 1.7 |
 | dvt 5.2 ns: LVS (Magic extraction, netgen) | 2.3 |
-| dvt 5.2 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| dvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 5.7 |
-| sleep 5.2 ns: ORFS flow (synth .. finish) | 42.5 |
-| sleep 5.2 ns: Magic full DRC | 2.5 |
-| sleep 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 4.7 |
-| sleep 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 1.6 |
-| sleep 5.2 ns: LVS (Magic extraction, netgen) | 2.1 |
+| dvt 5.2 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| dvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 6.0 |
+| sleep 5.2 ns: ORFS flow (synth .. finish) | 41.0 |
+| sleep 5.2 ns: Magic full DRC | 2.9 |
+| sleep 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 5.6 |
+| sleep 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 2.3 |
+| sleep 5.2 ns: LVS (Magic extraction, netgen) | 3.0 |
 | sleep 5.2 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| sleep 5.2 ns: exhaustive function test (Icarus, -gspecify) | 5.4 |
+| sleep 5.2 ns: exhaustive function test (Icarus, -gspecify) | 7.3 |
 | sleep 5.2 ns: sleep/wake sequence (Icarus, -gspecify) | 0.1 |
-| sleep 5.1 ns: ORFS flow (synth .. finish) | 43.7 |
+| sleep 5.1 ns: ORFS flow (synth .. finish) | 42.8 |
 | sleep 5.1 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| lvt 4.9 ns: ORFS flow (synth .. finish) | 51.4 |
-| lvt 4.9 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| lvt 4.8 ns: ORFS flow (synth .. finish) | 52.2 |
+| lvt 4.9 ns: ORFS flow (synth .. finish) | 42.2 |
+| lvt 4.9 ns: OpenSTA (tt, ss, ff) | 0.3 |
+| lvt 4.8 ns: ORFS flow (synth .. finish) | 34.6 |
 | lvt 4.8 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| lvt 4.7 ns: ORFS flow (synth .. finish) | 49.5 |
+| lvt 4.7 ns: ORFS flow (synth .. finish) | 33.7 |
 | lvt 4.7 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| dvt 4.7 ns: ORFS flow (synth .. finish) | 39.8 |
-| dvt 4.7 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| dvt 4.6 ns: ORFS flow (synth .. finish) | 43.7 |
+| dvt 4.7 ns: ORFS flow (synth .. finish) | 34.0 |
+| dvt 4.7 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| dvt 4.6 ns: ORFS flow (synth .. finish) | 34.2 |
 | dvt 4.6 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| dvt 4.5 ns: ORFS flow (synth .. finish) | 44.2 |
-| dvt 4.5 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| dvt 4.4 ns: ORFS flow (synth .. finish) | 45.2 |
-| dvt 4.4 ns: OpenSTA (tt, ss, ff) | 0.4 |
-| make adder total (one flow at a time, 2 cores each) | 568.9 |
+| dvt 4.5 ns: ORFS flow (synth .. finish) | 32.7 |
+| dvt 4.5 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| dvt 4.4 ns: ORFS flow (synth .. finish) | 34.7 |
+| dvt 4.4 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| make adder total (one flow at a time, 2 cores each) | 550.7 |
 
 ## Notes
 
