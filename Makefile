@@ -184,14 +184,14 @@ block: setup
 # platform/pollen_sc (block/adder/domino.mk, domino.sdc) at ADDER_DOMINO_PERIOD ns, Magic and KLayout DRC, netgen
 # LVS, OpenSTA at tt/ss/ff, the routed netlists' function test (all 2^16 pairs) and the sleep adder's sleep/wake
 # sequence; the periods of ADDER_DOMINO_SWEEP ([style:]ns) routed and timed only -> reports/adder.md and .json
-# (work folders in build/adder; one flow at a time on 2 cores). 5.2 ns is the fastest period (0.1 ns steps) at
-# which all three close (the sleep adder's own fastest; 5.1 fails at ss); the sweep shows each style's fastest and
-# the step below it that fails. First `pollen-audit adder-sim` (pollen_audit/flow/addersim.py): the three adders
+# (work folders in build/adder; one flow at a time on 2 cores). 5.2 ns is the period the measurements were made
+# at; the sweep (this session's Liberty) shows each style's fastest and the step below it that fails: lvt 4.7,
+# dvt 4.5, sleep 5.1 (5.0 fails at ss). First `pollen-audit adder-sim` (pollen_audit/flow/addersim.py): the three adders
 # in ngspice (each cell instance its R+C extraction; leakage of the six vectors at 25 and 100 C, carry-chain delay,
 # energy, sleep entry and wake-up, break-even, noise immunity, function at tt and ss) at the same period ->
 # reports/adder_sim.md and build/adder/measure.json, whose tables reports/adder.md composes (about 40 min on 2 cores).
 ADDER_DOMINO_PERIOD ?= 5.2
-ADDER_DOMINO_SWEEP ?= sleep:5.1 lvt:4.9 lvt:4.8 lvt:4.7 dvt:4.7 dvt:4.6 dvt:4.5 dvt:4.4
+ADDER_DOMINO_SWEEP ?= sleep:5.1 sleep:5.0 lvt:4.7 lvt:4.6 dvt:4.5 dvt:4.4
 .PHONY: adder
 adder: setup
 	$(AUDIT) signoff --skip-pex --skip-array --jobs 2 --out build/reports-block || \

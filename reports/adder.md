@@ -2,9 +2,9 @@
 
 | cells | errors | warnings | seconds |
 |---:|---:|---:|---:|
-| 3 | 0 | 0 | 550.75 |
+| 3 | 0 | 0 | 339.52 |
 
-Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/adder/domino.mk`, `sdc` = `block/adder/domino.sdc`, `styles` = `lvt dvt sleep`, `period_ns` = `5.2`, `sweep` = `sleep:5.1 lvt:4.9 lvt:4.8 lvt:4.7 dvt:4.7 dvt:4.6 dvt:4.5 dvt:4.4`, `platform` = `platform/pollen_sc`, `flow` = `$FLOW_HOME`, `cores_per_flow` = `2`, `routed` = `by this run`
+Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/adder/domino.mk`, `sdc` = `block/adder/domino.sdc`, `styles` = `lvt dvt sleep`, `period_ns` = `5.2`, `sweep` = `sleep:5.1 sleep:5 lvt:4.7 lvt:4.6 dvt:4.5 dvt:4.4`, `platform` = `platform/pollen_sc`, `flow` = `$FLOW_HOME`, `cores_per_flow` = `3`, `routed` = `by this run`
 
 ## Summary (the routed adders; OpenSTA on the flow's SPEF)
 
@@ -12,7 +12,7 @@ Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/add
 |---|---|---|---|
 | clock period (ns) / frequency (MHz) | 5.2 / 192 | 5.2 / 192 | 5.2 / 192 |
 | closes at every corner (setup, hold, data checks, slew, cap) | yes | yes | yes |
-| fastest period that closed, 0.1 ns steps (each routed; this run's sweep) | 4.7 ns (nothing faster routed) | 4.5 ns (4.4 ns does not close) | 5.1 ns (nothing faster routed) |
+| fastest period that closed, 0.1 ns steps (each routed; this run's sweep) | 4.7 ns (4.6 ns does not close) | 4.5 ns (4.4 ns does not close) | 5.1 ns (5 ns does not close) |
 | core area (um2) | 4571.4 | 4507.5 | 4667.3 |
 | cell area (um2, without fill and tap cells) | 1887.7 | 1871.7 | 1998.0 |
 | cells (without fill and tap cells) | 138 | 137 | 143 |
@@ -64,13 +64,11 @@ Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/add
 |---|---|---|---|---|---|---|---|
 | dvt | 4.4 | 0.3864 / 0.4281 | -0.0483 / 0.2859 | 0.2060 / 0.2842 | 0 / 0 | no | routed and timed only |
 | dvt | 4.5 | 0.3864 / 0.4281 | 0.0017 / 0.3059 | 0.2060 / 0.2842 | 0 / 0 | yes | routed and timed only |
-| dvt | 4.6 | 0.3864 / 0.4281 | 0.0517 / 0.3259 | 0.2060 / 0.2842 | 0 / 0 | yes | routed and timed only |
-| dvt | 4.7 | 0.3864 / 0.4281 | 0.1017 / 0.3459 | 0.2060 / 0.2842 | 0 / 0 | yes | routed and timed only |
 | dvt | 5.2 | 0.3864 / 0.4281 | 0.3517 / 0.4459 | 0.2060 / 0.2842 | 0 / 0 | yes | yes |
+| lvt | 4.6 | 0.1656 / 0.4383 | -0.0427 / 0.3131 | 0.0780 / 0.2862 | 0 / 0 | no | routed and timed only |
 | lvt | 4.7 | 0.1656 / 0.4383 | 0.0073 / 0.3331 | 0.0780 / 0.2862 | 0 / 0 | yes | routed and timed only |
-| lvt | 4.8 | 0.1656 / 0.4383 | 0.0573 / 0.3531 | 0.0780 / 0.2862 | 0 / 0 | yes | routed and timed only |
-| lvt | 4.9 | 0.1656 / 0.4383 | 0.1073 / 0.3731 | 0.0780 / 0.2862 | 0 / 0 | yes | routed and timed only |
 | lvt | 5.2 | 0.1656 / 0.4383 | 0.2573 / 0.4331 | 0.0780 / 0.2862 | 0 / 0 | yes | yes |
+| sleep | 5 | 0.3668 / 0.4415 | -0.0394 / 0.4118 | 0.1935 / 0.3131 | 0 / 0 | no | routed and timed only |
 | sleep | 5.1 | 0.3668 / 0.4415 | 0.0106 / 0.4318 | 0.1935 / 0.3131 | 0 / 0 | yes | routed and timed only |
 | sleep | 5.2 | 0.3668 / 0.4415 | 0.0606 / 0.4518 | 0.1935 / 0.3131 | 0 / 0 | yes | yes |
 
@@ -124,45 +122,41 @@ Inputs: `generator` = `pollen_audit/flow/adder_domino.py`, `config` = `block/add
 
 | what | seconds |
 |---|---|
-| lvt 5.2 ns: ORFS flow (synth .. finish) | 79.7 |
-| lvt 5.2 ns: Magic full DRC | 5.2 |
-| lvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 7.7 |
-| lvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 2.3 |
-| lvt 5.2 ns: LVS (Magic extraction, netgen) | 3.5 |
-| lvt 5.2 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| lvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 12.1 |
-| dvt 5.2 ns: ORFS flow (synth .. finish) | 67.6 |
-| dvt 5.2 ns: Magic full DRC | 3.0 |
-| dvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 5.5 |
+| lvt 5.2 ns: ORFS flow (synth .. finish) | 40.1 |
+| lvt 5.2 ns: Magic full DRC | 3.0 |
+| lvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 4.5 |
+| lvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 1.6 |
+| lvt 5.2 ns: LVS (Magic extraction, netgen) | 2.0 |
+| lvt 5.2 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| lvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 5.2 |
+| dvt 5.2 ns: ORFS flow (synth .. finish) | 28.0 |
+| dvt 5.2 ns: Magic full DRC | 2.3 |
+| dvt 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 4.3 |
 | dvt 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 1.7 |
-| dvt 5.2 ns: LVS (Magic extraction, netgen) | 2.3 |
+| dvt 5.2 ns: LVS (Magic extraction, netgen) | 1.9 |
 | dvt 5.2 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| dvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 6.0 |
-| sleep 5.2 ns: ORFS flow (synth .. finish) | 41.0 |
-| sleep 5.2 ns: Magic full DRC | 2.9 |
-| sleep 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 5.6 |
-| sleep 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 2.3 |
-| sleep 5.2 ns: LVS (Magic extraction, netgen) | 3.0 |
-| sleep 5.2 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| sleep 5.2 ns: exhaustive function test (Icarus, -gspecify) | 7.3 |
+| dvt 5.2 ns: exhaustive function test (Icarus, -gspecify) | 5.1 |
+| sleep 5.2 ns: ORFS flow (synth .. finish) | 34.2 |
+| sleep 5.2 ns: Magic full DRC | 2.4 |
+| sleep 5.2 ns: KLayout DRC (sky130A_mr.drc, all groups) | 4.4 |
+| sleep 5.2 ns: KLayout density (met_min_ca_density.lydrc) | 1.6 |
+| sleep 5.2 ns: LVS (Magic extraction, netgen) | 2.3 |
+| sleep 5.2 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| sleep 5.2 ns: exhaustive function test (Icarus, -gspecify) | 6.1 |
 | sleep 5.2 ns: sleep/wake sequence (Icarus, -gspecify) | 0.1 |
-| sleep 5.1 ns: ORFS flow (synth .. finish) | 42.8 |
-| sleep 5.1 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| lvt 4.9 ns: ORFS flow (synth .. finish) | 42.2 |
-| lvt 4.9 ns: OpenSTA (tt, ss, ff) | 0.3 |
-| lvt 4.8 ns: ORFS flow (synth .. finish) | 34.6 |
-| lvt 4.8 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| lvt 4.7 ns: ORFS flow (synth .. finish) | 33.7 |
+| sleep 5.1 ns: ORFS flow (synth .. finish) | 33.6 |
+| sleep 5.1 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| sleep 5 ns: ORFS flow (synth .. finish) | 32.7 |
+| sleep 5 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| lvt 4.7 ns: ORFS flow (synth .. finish) | 30.2 |
 | lvt 4.7 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| dvt 4.7 ns: ORFS flow (synth .. finish) | 34.0 |
-| dvt 4.7 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| dvt 4.6 ns: ORFS flow (synth .. finish) | 34.2 |
-| dvt 4.6 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| dvt 4.5 ns: ORFS flow (synth .. finish) | 32.7 |
+| lvt 4.6 ns: ORFS flow (synth .. finish) | 29.1 |
+| lvt 4.6 ns: OpenSTA (tt, ss, ff) | 0.2 |
+| dvt 4.5 ns: ORFS flow (synth .. finish) | 32.4 |
 | dvt 4.5 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| dvt 4.4 ns: ORFS flow (synth .. finish) | 34.7 |
+| dvt 4.4 ns: ORFS flow (synth .. finish) | 28.6 |
 | dvt 4.4 ns: OpenSTA (tt, ss, ff) | 0.2 |
-| make adder total (one flow at a time, 2 cores each) | 550.7 |
+| make adder total (one flow at a time, 3 cores each) | 339.5 |
 
 ## Notes
 
