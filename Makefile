@@ -186,7 +186,7 @@ block: setup
 # sequence; the periods of ADDER_DOMINO_SWEEP ([style:]ns) routed and timed only -> reports/adder.md and .json
 # (work folders in build/adder; one flow at a time on 2 cores). 5.2 ns is the period the measurements were made
 # at; the sweep (this session's Liberty) shows each style's fastest and the step below it that fails: lvt 4.7,
-# dvt 4.5, sleep 5.1 (5.0 fails at ss). First `pollen-audit adder-sim` (pollen_audit/flow/addersim.py): the three adders
+# dvt 4.5, sleep 5.1 (4.6, 4.4 and 5.0 do not close). First `pollen-audit adder-sim` (pollen_audit/flow/addersim.py): the three adders
 # in ngspice (each cell instance its R+C extraction; leakage of the six vectors at 25 and 100 C, carry-chain delay,
 # energy, sleep entry and wake-up, break-even, noise immunity, function at tt and ss) at the same period ->
 # reports/adder_sim.md and build/adder/measure.json, whose tables reports/adder.md composes (about 40 min on 2 cores).
